@@ -1,0 +1,164 @@
+#!/usr/bin/env python3
+"""clkbuf8 bench: duty trim against code, supply-induced jitter and power.
+
+("tickcleantx: architecture", Blocks and Budgets; "tickcleantx: design review", R3.)
+Two decks, each one ngspice run with one thread, at one corner:
+  trim   17 copies of the block at codes 0..16 and one at code 31 (must act as 16), each with
+         its own ideal 50 ohm differential 8 GHz source (20 ps 10-90 % edges, rail to rail on
+         vdd, 50 % duty) and its own load; clean supply. Even-to-odd difference = ck8 low time
+         minus high time, both taken between ck_p/ck_n crossings (v(ck_p) = v(ck_n)), mean over
+         the cycles after the first ns.
+  jitter two copies at code 8 from identical sources, one on a clean vddd and one on vddd plus
+         seeded uniform noise of +-10 mV, a new value every 20 ps, linear between (numpy
+         default_rng, seed NOISE_SEED). Jitter pp = peak-to-peak of the crossing-time
+         difference between the two copies, every ck_p/ck_n crossing after the first 0.5 ns.
+         Power = vdd x mean current of the clean copy's supply (load charging included).
+Load on each phase: 4 rtlatch clock pins and the cmlmux clock inputs. Until blocks/rtlatch.sp
+and blocks/cmlmux.sp exist these are capacitors, stated below, plus 1 fF inter-block net.
+Prints `name = number` lines; exits non-zero when a run fails.
+"""
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from benches.common.spice import Env, run, measures, read_wrdata  # noqa: E402
+
+NOISE_SEED = 20250801      # fixed seed of the supply noise
+NOISE_MV = 10.0            # uniform +-10 mV
+NOISE_STEP = 20e-12        # a new value every 20 ps
+PERIOD = 125e-12           # 8 GHz
+EDGE_0_100 = 25e-12        # 20 ps 10-90 % is 25 ps 0-100 % on a linear ramp
+# Stand-in loads per phase (gate capacitance of the clock pins; device capacitance, so not
+# scaled by cap_scale): 4 rtlatch x 2 fF (pass-gate n and p halves of both sides) and the
+# cmlmux's clocked-tail switch gates, 6 fF; plus the 1 fF inter-block net of the group.
+C_LATCH = "8f"
+C_MUX = "6f"
+CODES = list(range(17)) + [31]
+
+
+def bits(code, sup):
+    return [sup if (code >> b) & 1 else "vss" for b in (4, 3, 2, 1, 0)]
+
+
+def source(tag, out_p, out_n, vdd):
+    pw = PERIOD / 2 - EDGE_0_100
+    td = 20e-12
+    return (f"Vsp{tag} sp{tag} vss PULSE(0 {vdd} {td} {EDGE_0_100} {EDGE_0_100} {pw} {PERIOD})\n"
+            f"Vsn{tag} sn{tag} vss PULSE({vdd} 0 {td} {EDGE_0_100} {EDGE_0_100} {pw} {PERIOD})\n"
+            f"Rsp{tag} sp{tag} {out_p} 50\n"
+            f"Rsn{tag} sn{tag} {out_n} 50\n")
+
+
+def load(tag, ckp, ckn):
+    return (f"Clp{tag} {ckp} vss {C_LATCH}\nCln{tag} {ckn} vss {C_LATCH}\n"
+            f"Cmp{tag} {ckp} vss {C_MUX}\nCmn{tag} {ckn} vss {C_MUX}\n"
+            f"Cwp{tag} {ckp} vss {{1f*cap_scale*wire_scale*wire_scale_group}}\n"
+            f"Cwn{tag} {ckn} vss {{1f*cap_scale*wire_scale*wire_scale_group}}\n")
+
+
+def crossings(t, d):
+    """Times where d changes sign, linear between points; sign +1 rising, -1 falling."""
+    s = np.sign(d)
+    i = np.nonzero((s[:-1] != s[1:]) & (s[:-1] != 0))[0]
+    tc = t[i] - d[i] * (t[i + 1] - t[i]) / (d[i + 1] - d[i])
+    return tc, np.sign(d[i + 1] - d[i])
+
+
+def even_odd(t, d, t0):
+    tc, sg = crossings(t, d)
+    keep = tc > t0
+    tc, sg = tc[keep], sg[keep]
+    if len(tc) < 6 or np.any(np.diff(sg) == 0):
+        raise SystemExit("trim deck: missing or doubled ck_p/ck_n crossings")
+    hi, lo = [], []
+    for k in range(len(tc) - 1):
+        (hi if sg[k] > 0 else lo).append(tc[k + 1] - tc[k])
+    return (np.mean(lo) - np.mean(hi)) * 1e12, np.mean(hi) * 1e12
+
+
+def trim_deck(env, tstop=2.5e-9):
+    txt = ["* clkbuf8 trim: codes 0..16 and 31", ".param cfix=1", env.includes(),
+           "Vdd vddd vss {vdd}", "Vss vss 0 0"]
+    for c in CODES:
+        txt.append(source(c, f"ip{c}", f"in{c}", env.vdd))
+        txt.append(f"X{c} ip{c} in{c} " + " ".join(bits(c, "vddd")) + f" ckp{c} ckn{c} vddd vss clkbuf8")
+        txt.append(load(c, f"ckp{c}", f"ckn{c}"))
+    vecs = " ".join(f"v(ckp{c},ckn{c})" for c in CODES)
+    txt += [f".tran 0.5p {tstop} 0 0.5p",
+            ".control", "set num_threads=1", "run",
+            f"wrdata trim.dat {vecs}", "echo trim_done = 1", "quit", ".endc", ".end"]
+    deck = env.dir / "trim.sp"
+    deck.write_text("\n".join(txt) + "\n")
+    log = run(deck, env.dir)
+    measures(log, ["trim_done"])
+    t, v = read_wrdata(env.dir / "trim.dat")
+    return {c: even_odd(t, v[:, i], 1e-9) for i, c in enumerate(CODES)}
+
+
+def noise_pwl(vdd, tstop):
+    rng = np.random.default_rng(NOISE_SEED)
+    n = int(round(tstop / NOISE_STEP)) + 1
+    v = vdd + rng.uniform(-NOISE_MV, NOISE_MV, n) * 1e-3
+    pts = " ".join(f"{k * NOISE_STEP:.4g} {x:.6f}" for k, x in enumerate(v))
+    return f"Vnz vddn vss PWL({pts})"
+
+
+def jitter_deck(env, tstop=5e-9):
+    c = 8
+    txt = ["* clkbuf8 supply-induced jitter and power, code 8", env.includes(),
+           "Vdd vddq vss {vdd}", noise_pwl(env.vdd, tstop), "Vss vss 0 0"]
+    for tag, sup in (("q", "vddq"), ("n", "vddn")):
+        txt.append(source(tag, f"ip{tag}", f"in{tag}", env.vdd))
+        txt.append(f"X{tag} ip{tag} in{tag} " + " ".join(bits(c, sup)) +
+                   f" ckp{tag} ckn{tag} {sup} vss clkbuf8")
+        txt.append(load(tag, f"ckp{tag}", f"ckn{tag}"))
+    txt += [f".tran 0.5p {tstop} 0 0.5p",
+            f".meas tran iavg AVG i(Vdd) from=1n to={tstop}",
+            ".control", "set num_threads=1", "run",
+            "wrdata jit.dat v(ckpq,cknq) v(ckpn,cknn)", "quit", ".endc", ".end"]
+    deck = env.dir / "jitter.sp"
+    deck.write_text("\n".join(txt) + "\n")
+    log = run(deck, env.dir)
+    m = measures(log, ["iavg"])
+    t, v = read_wrdata(env.dir / "jit.dat")
+    tq, sq = crossings(t, v[:, 0])
+    tn, sn = crossings(t, v[:, 1])
+    kq, kn = tq > 0.5e-9, tn > 0.5e-9
+    tq, sq, tn, sn = tq[kq], sq[kq], tn[kn], sn[kn]
+    if len(tq) != len(tn) or len(tq) < 60 or np.any(sq != sn):
+        raise SystemExit(f"jitter deck: crossings do not pair ({len(tq)} against {len(tn)})")
+    dt = (tn - tq) * 1e12
+    return dt.max() - dt.min(), -m["iavg"] * env.vdd * 1e3, len(dt)
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--view", default="blocks", choices=["blocks", "blocks/beh"])
+    ap.add_argument("--only", choices=["trim", "jitter"])
+    a = ap.parse_args()
+    env = Env("clkbuf8", a.corner, view=a.view, cells=["clkbuf8"])
+    print(f"corner = 0  # {env.corner}, view {a.view}")
+    if a.only != "jitter":
+        eo = trim_deck(env)
+        for c in CODES:
+            print(f"even_odd_code{c}_ps = {eo[c][0]:.3f}")
+        for c in (0, 8, 16):
+            print(f"high_time_code{c}_ps = {eo[c][1]:.3f}")
+        steps = [eo[c][0] - eo[c + 1][0] for c in range(16)]
+        print(f"step_min_ps = {min(steps):.3f}")
+        print(f"step_max_ps = {max(steps):.3f}")
+        print(f"trim_range_ps = {eo[0][0] - eo[16][0]:.3f}")
+        print(f"even_odd_untrimmed_ps = {eo[8][0]:.3f}")
+        print(f"code31_minus_code16_ps = {eo[31][0] - eo[16][0]:.3f}")
+    if a.only != "trim":
+        jpp, p, n = jitter_deck(env)
+        print(f"supply_jitter_pp_ps = {jpp:.3f}  # {n} crossings, seed {NOISE_SEED}, +-{NOISE_MV:g} mV every 20 ps")
+        print(f"power_mw = {p:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,72 @@
+"""Bench sources of the lane ("tickcleantx: architecture", Data path and clocks).
+
+Each clock comes through 50 ohm with 20 ps 10-90 % edges, rail to rail on {vdd}: ck8
+(differential, 8 GHz), the 2 GHz quadrature I, Ib, Q, Qb (Q lags I by 90 degrees) and cks
+(0.97 GHz, single-ended). iref is 100 uA into the bias pin. vdda and vddd are {vdd} plus their
+own seeded noise: uniform within +-10 mV (20 mVpp), a new value every 20 ps, linear between.
+"""
+import numpy as np
+
+UI = 62.5e-12            # 16 Gb/s
+T8 = 125e-12             # 8 GHz
+T2 = 500e-12             # 2 GHz
+TS = 1 / 0.97e9          # sampler clock, incommensurate with the data
+EDGE = 20e-12 / 0.8      # 0-100 % ramp of a 20 ps 10-90 % edge
+NOISE_STEP = 20e-12
+NOISE_AMP = 10e-3
+SEEDS = {"vdda": 1101, "vddd": 2202}   # named fixed seeds of the supply noise
+
+
+def _pulse(name, node, vdd, period, delay, invert=False):
+    lo, hi = (vdd, 0.0) if invert else (0.0, vdd)
+    pw = period / 2 - EDGE
+    return (f"V{name} {name}_s 0 PULSE({lo} {hi} {delay:.4e} {EDGE:.4e} {EDGE:.4e} "
+            f"{pw:.4e} {period:.4e})\nR{name} {name}_s {node} 50\n")
+
+
+def clocks(vdd, t8_delay=30e-12, t2_delay=60e-12):
+    """ck8 on ckin_p/ckin_n, the 2 GHz quadrature on i_p/i_n/q_p/q_n, cks; all through 50 ohm."""
+    s = "* bench clocks, each through 50 ohm with 20 ps 10-90 % edges\n"
+    s += _pulse("ck8p", "ckin_p", vdd, T8, t8_delay)
+    s += _pulse("ck8n", "ckin_n", vdd, T8, t8_delay, invert=True)
+    s += _pulse("ckip", "i_p", vdd, T2, t2_delay)
+    s += _pulse("ckin", "i_n", vdd, T2, t2_delay, invert=True)
+    s += _pulse("ckqp", "q_p", vdd, T2, t2_delay + T2 / 4)
+    s += _pulse("ckqn", "q_n", vdd, T2, t2_delay + T2 / 4, invert=True)
+    s += _pulse("cks", "cks", vdd, TS, 77e-12)
+    s += "Iref vref_clean iref 100u\nVref_clean vref_clean 0 {vdd}\n"
+    return s
+
+
+def supply(name, node, vdd, t_stop, noise=True):
+    """A supply source: {vdd} plus seeded uniform noise (+-10 mV, 20 ps steps, linear between)."""
+    if not noise:
+        return f"V{name} {node} 0 {vdd}\n"
+    rng = np.random.default_rng(SEEDS[name])
+    n = int(np.ceil(t_stop / NOISE_STEP)) + 2
+    v = vdd + rng.uniform(-NOISE_AMP, NOISE_AMP, n)
+    v[0] = vdd                                  # the operating point sees the nominal supply
+    pts = " ".join(f"{i * NOISE_STEP:.4e} {x:.5f}" for i, x in enumerate(v))
+    lines = [f"V{name} {node} 0 PWL("]
+    words = pts.split()
+    for i in range(0, len(words), 16):
+        lines.append("+ " + " ".join(words[i:i + 16]))
+    lines.append("+ )")
+    return "\n".join(lines) + "\n"
+
+
+def code_sources(prefix, nodes, value, vdd):
+    """Static digital code on nodes (MSB first), CMOS levels."""
+    nbits = len(nodes)
+    s = ""
+    for i, n in enumerate(nodes):
+        bit = (value >> (nbits - 1 - i)) & 1
+        s += f"V{prefix}{i} {n} 0 {vdd if bit else 0}\n"
+    return s
+
+
+def receiver(vdd):
+    """The bench receiver: 50 ohm per side to a clean {vdd}, 150 fF per side (a bench fixture,
+    not scaled with the die's corners)."""
+    return ("* bench receiver\nVrx vrx 0 {vdd}\nRrx_p far_p vrx 50\nRrx_n far_n vrx 50\n"
+            "Crx_p far_p 0 150f\nCrx_n far_n 0 150f\n")

@@ -1,0 +1,197 @@
+#!/usr/bin/env python3
+"""tickcleantx: tail-current bench (design review R7, R11).
+
+bias + cmlmux, transistors, with the clocks running: ideal 8 GHz ck_p/ck_n, rail to rail, 20 ps
+10-90 % edges; a and b driven with CMOS data that changes in the middle of the other pair's UI.
+Near-end load: the pad's 150 fF per side (x cap_scale) and 50 ohm per side to a clean vdd
+standing for the terminated channel. iref = 100 uA into the bias pin, vdda clean.
+
+Pattern after a settling stretch (a 1100 pattern): a run of ones, a run of zeros, then 1010.
+  tail current  = average current from the supplies into the loads (cmlmux vdda pin plus the
+                  channel termination) over the last 4 clock periods of the ones run
+  DC swing      = differential level at the end of the ones run minus that at the end of the
+                  zeros run (each averaged over its last 2 clock periods)
+  edge          = 20-80 % of that swing, differential, worse of the first rise and the first fall
+                  of the 1010 stretch
+  bias_mw       = vdd x bias vdda-pin current + iref x V(iref), averaged over the whole window
+  cmlmux_mw     = vdd x (cmlmux vdda-pin current + termination current), same window
+
+Mismatch: each device line of a copy of the netlist gets delvtrand= drawn from a normal
+distribution of sigma 10 mV, one value per device line (its m copies share it), from each named
+fixed seed below. The 3-sigma-low figures are mean - 3 x (sample standard deviation) over those
+seeds; the nominal figures are from the netlist with no mismatch.
+
+Usage: tail_bench.py [--corner tt|ss_hot|ss_cold|ff_cold] [--seeds N]
+Prints `name = number` lines; exits non-zero when a simulation or a measure fails.
+"""
+import argparse
+import re
+import statistics
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from benches.common.spice import Env, run, measures  # noqa: E402
+
+# named fixed seeds: name -> seed of numpy's default_rng
+SEEDS = {"tail_s1": 1101, "tail_s2": 2203, "tail_s3": 3307, "tail_s4": 4409,
+         "tail_s5": 5501, "tail_s6": 6607, "tail_s7": 7703, "tail_s8": 8803,
+         "tail_s9": 9901, "tail_s10": 10007}
+SIGMA_VT = 0.010
+
+T = 125e-12            # 8 GHz clock period; a passed while ck_p = 0, b while ck_p = 1
+UI = T / 2
+N_SETTLE = 24          # clock periods of 1100 pattern while the bias loop settles (3 ns)
+N_RUN = 8              # clock periods of each long run (16 UIs)
+N_ALT = 4              # clock periods of 1010 at the end
+T_EDGE = 25e-12        # 0-100 % ramp for 20 ps 10-90 %
+
+
+def bits():
+    """Output bit sequence, one per UI; even UIs come from a, odd from b."""
+    seq = [1, 1, 0, 0] * (N_SETTLE // 2)
+    seq += [1] * (2 * N_RUN) + [0] * (2 * N_RUN) + [1, 0] * N_ALT
+    return seq
+
+
+def pwl(levels, t_change, vdd):
+    """PWL text for a CMOS signal taking levels[k] from t_change[k] on (ramp T_EDGE)."""
+    pts = [(0.0, levels[0] * vdd)]
+    for k in range(1, len(levels)):
+        if levels[k] != levels[k - 1]:
+            t = t_change[k]
+            pts.append((t - T_EDGE / 2, levels[k - 1] * vdd))
+            pts.append((t + T_EDGE / 2, levels[k] * vdd))
+    return " ".join(f"{t:.4e} {v:.4g}" for t, v in pts)
+
+
+def deck(env, netlist, tag):
+    vdd = env.vdd
+    seq = bits()
+    a = seq[0::2]       # a's bit k is passed in UI 2k: [kT, kT + T/2)
+    b = seq[1::2]       # b's bit k is passed in UI 2k+1: [kT + T/2, (k+1)T)
+    # a changes in the middle of b's UI before, b in the middle of a's UI before
+    ta = [k * T - UI / 2 for k in range(len(a))]
+    tb = [k * T + UI / 2 for k in range(len(b))]
+    t_ones = N_SETTLE * T
+    t_zeros = t_ones + N_RUN * T
+    t_alt = t_zeros + N_RUN * T
+    t_end = t_alt + N_ALT * T
+    vp = f"pwl({pwl(a, ta, vdd)})"
+    vn = f"pwl({pwl([1 - x for x in a], ta, vdd)})"
+    wp = f"pwl({pwl(b, tb, vdd)})"
+    wn = f"pwl({pwl([1 - x for x in b], tb, vdd)})"
+    # ck_p: low for the first half period (a passed), 50 % at T/2 and T
+    ck = f"0 {{vdd}} {UI - T_EDGE / 2:.4e} {T_EDGE:.4e} {T_EDGE:.4e} {UI - T_EDGE:.4e} {T:.4e}"
+    ckb = f"{{vdd}} 0 {UI - T_EDGE / 2:.4e} {T_EDGE:.4e} {T_EDGE:.4e} {UI - T_EDGE:.4e} {T:.4e}"
+    # first rise and fall of the 1010 stretch: rise at t_alt (a = 1), fall at t_alt + UI
+    txt = f"""* tail-current bench, {env.corner}, {tag}
+.param res_scale=1 cap_scale=1 wire_scale=1 wire_scale_group=1
+.include {env.header}
+.include {netlist}
+Vdda vdda 0 {{vdd}}
+Vdd_b vdda_b 0 {{vdd}}
+Vdd_m vdda_m 0 {{vdd}}
+Vterm vterm 0 {{vdd}}
+Iref 0 iref 100u
+Xb iref vbn vdda_b 0 bias
+Xm a_p a_n b_p b_n ck_p ck_n vbn out_p out_n vdda_m 0 cmlmux
+* pad 150 fF per side, channel termination 50 ohm per side to a clean vdd
+Cpad_p out_p 0 {{150f*cap_scale}}
+Cpad_n out_n 0 {{150f*cap_scale}}
+Rch_p out_p vterm 50
+Rch_n out_n vterm 50
+Vckp ck_p 0 pulse({ck})
+Vckn ck_n 0 pulse({ckb})
+Vap a_p 0 {vp}
+Van a_n 0 {vn}
+Vbp b_p 0 {wp}
+Vbnn b_n 0 {wn}
+.tran 0.5p {t_end:.4e}
+.control
+run
+let vd = v(out_p) - v(out_n)
+let itail = -i(Vdd_m) - i(Vterm)
+let pbias = -i(Vdd_b)*{vdd} + 100u*v(iref)
+let pmux = itail*{vdd}
+meas tran tail_a avg itail from={t_zeros - 4 * T:.5e} to={t_zeros:.5e}
+meas tran vhi avg vd from={t_zeros - 2 * T:.5e} to={t_zeros:.5e}
+meas tran vlo avg vd from={t_alt - 2 * T:.5e} to={t_alt:.5e}
+meas tran vbn_end avg v(vbn) from={t_zeros - 4 * T:.5e} to={t_zeros:.5e}
+meas tran vbn_pp pp v(vbn) from={t_zeros - 4 * T:.5e} to={t_zeros:.5e}
+meas tran pbias_w avg pbias from={t_ones:.5e} to={t_end:.5e}
+meas tran pmux_w avg pmux from={t_ones:.5e} to={t_end:.5e}
+let sw = vhi - vlo
+let l20 = vlo + 0.2*sw
+let l80 = vlo + 0.8*sw
+let h20 = vhi - 0.2*sw
+let h80 = vhi - 0.8*sw
+meas tran trise trig vd val=$&l20 rise=1 from={t_alt - UI / 2:.5e} targ vd val=$&l80 rise=1 from={t_alt - UI / 2:.5e}
+meas tran tfall trig vd val=$&h20 fall=1 from={t_alt + UI / 2:.5e} targ vd val=$&h80 fall=1 from={t_alt + UI / 2:.5e}
+echo "analysis done"
+.endc
+.end
+"""
+    return txt
+
+
+NAMES = ["tail_a", "vhi", "vlo", "vbn_end", "vbn_pp", "pbias_w", "pmux_w", "trise", "tfall"]
+
+
+def with_mismatch(text, seed):
+    """Each device line (name starting with N) gets its own delvtrand, sigma 10 mV."""
+    rng = np.random.default_rng(seed)
+    out = []
+    for line in text.splitlines():
+        if re.match(r"^\s*N\S+\s", line):
+            line = f"{line} delvtrand={rng.normal(0.0, SIGMA_VT):.5f}"
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def one(env, netlist, tag):
+    path = env.dir / f"tail_{tag}.sp"
+    path.write_text(deck(env, netlist, tag))
+    log = run(path, env.dir)
+    if "analysis done" not in log:
+        raise SystemExit(f"{tag}: analysis did not finish")
+    m = measures(log, NAMES)
+    return m
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--corner", default=None)
+    ap.add_argument("--seeds", type=int, default=len(SEEDS))
+    args = ap.parse_args()
+    env = Env("tail", args.corner, cells=["bias", "cmlmux"])
+    base = env.netlist.read_text()
+    m0 = one(env, env.netlist, "nominal")
+    tails, swings = [], []
+    names = list(SEEDS)[:args.seeds]
+    if len(names) < 8:
+        raise SystemExit("at least 8 named seeds are needed")
+    for name in names:
+        net = env.dir / f"cells_{name}.spice"
+        net.write_text(with_mismatch(base, SEEDS[name]))
+        m = one(env, net, name)
+        tails.append(m["tail_a"] * 1e3)
+        swings.append((m["vhi"] - m["vlo"]) * 1e3)
+        print(f"# seed {name} ({SEEDS[name]}): tail {tails[-1]:.3f} mA, "
+              f"swing {swings[-1]:.1f} mVppd, vbn {m['vbn_end']:.4f} V")
+    print(f"# corner {env.corner}; mismatch: delvtrand on every device line, sigma 10 mV, "
+          f"{len(names)} named seeds; 3sigma_low = mean - 3 x sample std over the seeds")
+    print(f"# vbn {m0['vbn_end']:.4f} V, vbn ripple {m0['vbn_pp'] * 1e3:.2f} mVpp (nominal)")
+    print(f"tail_ma_nominal = {m0['tail_a'] * 1e3:.4f}")
+    print(f"tail_ma_3sigma_low = {statistics.mean(tails) - 3 * statistics.stdev(tails):.4f}")
+    print(f"swing_mvppd_nominal = {(m0['vhi'] - m0['vlo']) * 1e3:.2f}")
+    print(f"swing_mvppd_3sigma_low = {statistics.mean(swings) - 3 * statistics.stdev(swings):.2f}")
+    print(f"edge_20_80_ps = {max(m0['trise'], m0['tfall']) * 1e12:.2f}")
+    print(f"bias_mw = {m0['pbias_w'] * 1e3:.4f}")
+    print(f"cmlmux_mw = {m0['pmux_w'] * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    main()
