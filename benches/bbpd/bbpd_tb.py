@@ -5,14 +5,20 @@ Two vernier transients (bbpd_sweep.sp, written here from one template): ck_p/ck_
 ideal complementary 8 GHz pair (125 ps, 20 ps 10-90 % edges), ckr a 1,0,1,0 stream whose
 period is 250 ps + step, so each rise lands `step` later (up sweep) or earlier (down sweep)
 against ck_p's rising mid-point, over +-span. early is read 200 ps after each ckr rise; its
-flip between neighbouring edges gives the switching point, and the offset is the mean of the
+flip between neighbouring edges gives the switching point (the
+slowest change, ckr_to_early_max_ps, is the one nearest metastability, at the flip), and the offset is the mean of the
 up and down flips (their difference is the hysteresis). early must flip once per sweep and
 hold its level between decisions (glitch count). Prints `name = number` lines; exits
 non-zero when a run, a measure or a check's input is missing.
 
-Usage: bbpd_tb.py [--corner tt] [--view blocks|blocks/beh]
+With --seed N the bench rewrites the device lines of its own copy of the netlist with
+delvtrand values drawn from numpy's generator seeded N (sigma 10 mV a device, the
+specification's mismatch) and runs the same sweeps on it.
+
+Usage: bbpd_tb.py [--corner tt] [--view blocks|blocks/beh] [--span 12] [--seed N]
 """
 import argparse
+from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -77,9 +83,9 @@ def analyse(env, name, vdd):
         if min(abs(e - vdd), abs(e)) > 0.1 * vdd:
             glitch += 1                      # early not at a rail when it is read
     rel, dec = np.array(rel), np.array(dec)
-    # hold: between 60 ps after a rise and the next rise, early stays at one rail
+    # hold: from 200 ps after a rise (decision read) to the next rise, early stays at one rail
     for k in range(len(rel) - 1):
-        a, b = tr_r[k] + 60e-12, tr_r[k + 1]
+        a, b = tr_r[k] + 200e-12, tr_r[k + 1]
         w = (t > a) & (t < b)
         seg = early[w]
         if seg.size and (seg.max() - seg.min()) > 0.1 * vdd:
@@ -101,20 +107,38 @@ def analyse(env, name, vdd):
     a = t[w][0]
     ww = (t >= a) & (t <= a + n_cyc * 500e-12)
     p = vdd * -np.trapezoid(ivdd[ww], t[ww]) / (t[ww][-1] - t[ww][0])
+    if not delays:
+        raise SystemExit(f"{name}: early never crossed mid-rail")
     return dict(flip=flip_t, flips=len(flips), glitch=glitch, first=dec[0], last=dec[-1],
-                delay=max(delays) if delays else float("nan"), power=p)
+                delay=max(delays), power=p)
 
 
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--view", default="blocks")
+    ap.add_argument("--span", type=float, default=12.0, help="sweep +-span, ps")
+    ap.add_argument("--seed", type=int, default=None)
     a = ap.parse_args()
-    env = Env("bbpd", a.corner, view=a.view, cells=["bbpd"])
+    global SPAN
+    SPAN = a.span * 1e-12
+    ap_seed = a.seed
+    at = {} if ap_seed is None else {"seed": ap_seed}
+    env = Env("bbpd", a.corner, view=a.view, cells=["bbpd"], **at)
+    if ap_seed is not None:
+        rng = np.random.default_rng(ap_seed)
+        lines = []
+        for ln in env.netlist.read_text().splitlines():
+            if ln[:1] in "Nn" and "mos_lvt" in ln:
+                ln += f" delvtrand={rng.normal(0.0, 0.010):.5f}"
+            lines.append(ln)
+        env.netlist = env.dir / "cells_mismatch.spice"
+        env.netlist.write_text("\n".join(lines) + "\n")
+        print(f"mismatch_seed = {ap_seed}")
     up, down = sweep(env, +1), sweep(env, -1)
-    # the two sweeps run one after the other (at most two ngspice runs a helper)
-    for d in (up, down):
-        run(env.dir / d, env.dir)
+    # the two sweeps run side by side: two ngspice runs, one thread each
+    with ThreadPoolExecutor(2) as ex:
+        list(ex.map(lambda d: run(env.dir / d, env.dir), (up, down)))
     ru = analyse(env, "sweep_up.txt", env.vdd)
     rd = analyse(env, "sweep_down.txt", env.vdd)
     # up sweep walks from leading (early=1) to lagging (early=0); down the other way
@@ -128,7 +152,7 @@ def main():
     print(f"early_flips = {ru['flips'] + rd['flips']}")
     print(f"early_sense_errors = {0 if sense_ok else 1}")
     print(f"early_glitches = {ru['glitch'] + rd['glitch']}")
-    print(f"ckr_to_early_ps = {max(ru['delay'], rd['delay']) * 1e12:.2f}")
+    print(f"ckr_to_early_max_ps = {max(ru['delay'], rd['delay']) * 1e12:.2f}")
     print(f"power_uw = {0.5 * (ru['power'] + rd['power']) * 1e6:.2f}")
     ok = abs(offset) <= 3e-12 and sense_ok and ru["flips"] + rd["flips"] == 2 \
         and ru["glitch"] + rd["glitch"] == 0

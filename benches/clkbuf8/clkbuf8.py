@@ -7,14 +7,19 @@ Two decks, each one ngspice run with one thread, at one corner:
          its own ideal 50 ohm differential 8 GHz source (20 ps 10-90 % edges, rail to rail on
          vdd, 50 % duty) and its own load; clean supply. Even-to-odd difference = ck8 low time
          minus high time, both taken between ck_p/ck_n crossings (v(ck_p) = v(ck_n)), mean over
-         the cycles after the first ns.
+         the last 6 cycles of a 1 ns run (one deck a code, 1 ps steps). Also printed at code 8:
+         ck_p's 10-90 % edges, the crossing level and the delay from the pins' crossing.
   jitter two copies at code 8 from identical sources, one on a clean vddd and one on vddd plus
          seeded uniform noise of +-10 mV, a new value every 20 ps, linear between (numpy
          default_rng, seed NOISE_SEED). Jitter pp = peak-to-peak of the crossing-time
-         difference between the two copies, every ck_p/ck_n crossing after the first 0.5 ns.
-         Power = vdd x mean current of the clean copy's supply (load charging included).
-Load on each phase: 4 rtlatch clock pins and the cmlmux clock inputs. Until blocks/rtlatch.sp
-and blocks/cmlmux.sp exist these are capacitors, stated below, plus 1 fF inter-block net.
+         difference between the two copies, every ck_p/ck_n crossing from 0.5 to 3 ns.
+         Power = vdd x mean current of the clean copy's supply from 1 to 3 ns (load charging
+         included; the loads' own supplies are separate).
+Load on each phase: 4 rtlatch copies (two with ck = ck_p, ckb = ck_n as E1 and O1, two with
+ck = ck_n, ckb = ck_p as O2 and a fourth), a cmlmux (vbn an ideal 0.45 V, data inputs static,
+its own vdda) and 1 fF of inter-block net a phase (x wire_scale x wire_scale_group). The loads
+sit on their own clean supplies, so power and jitter are the buffer's alone. With --caps (or
+when a view lacks rtlatch or cmlmux) the loads are capacitors instead: 8 fF + 6 fF a phase.
 Prints `name = number` lines; exits non-zero when a run fails.
 """
 import argparse
@@ -52,11 +57,24 @@ def source(tag, out_p, out_n, vdd):
             f"Rsn{tag} sn{tag} {out_n} 50\n")
 
 
+REAL_LOADS = True
+
+
 def load(tag, ckp, ckn):
-    return (f"Clp{tag} {ckp} vss {C_LATCH}\nCln{tag} {ckn} vss {C_LATCH}\n"
-            f"Cmp{tag} {ckp} vss {C_MUX}\nCmn{tag} {ckn} vss {C_MUX}\n"
-            f"Cwp{tag} {ckp} vss {{1f*cap_scale*wire_scale*wire_scale_group}}\n"
-            f"Cwn{tag} {ckn} vss {{1f*cap_scale*wire_scale*wire_scale_group}}\n")
+    w = (f"Cwp{tag} {ckp} vss {{1f*cap_scale*wire_scale*wire_scale_group}}\n"
+         f"Cwn{tag} {ckn} vss {{1f*cap_scale*wire_scale*wire_scale_group}}\n")
+    if not REAL_LOADS:
+        return (w + f"Clp{tag} {ckp} vss {C_LATCH}\nCln{tag} {ckn} vss {C_LATCH}\n"
+                f"Cmp{tag} {ckp} vss {C_MUX}\nCmn{tag} {ckn} vss {C_MUX}\n")
+    out = [w]
+    for k, (ck, ckb) in enumerate(((ckp, ckn), (ckp, ckn), (ckn, ckp), (ckn, ckp))):
+        d, db = ("vdl", "vss") if k % 2 else ("vss", "vdl")
+        out.append(f"XL{tag}_{k} {d} {db} {ck} {ckb} lq{tag}_{k} lqb{tag}_{k} vdl vss rtlatch")
+    out.append(f"XM{tag} vdl vss vss vdl {ckp} {ckn} vbn mo{tag}p mo{tag}n vdda vss cmlmux")
+    return "\n".join(out) + "\n"
+
+
+LOAD_SUPPLIES = "Vdl vdl vss {vdd}\nVdda vdda vss {vdd}\nVbn vbn vss 0.45\n"
 
 
 def crossings(t, d):
@@ -79,23 +97,63 @@ def even_odd(t, d, t0):
     return (np.mean(lo) - np.mean(hi)) * 1e12, np.mean(hi) * 1e12
 
 
-def trim_deck(env, tstop=2.5e-9):
-    txt = ["* clkbuf8 trim: codes 0..16 and 31", ".param cfix=1", env.includes(),
-           "Vdd vddd vss {vdd}", "Vss vss 0 0"]
-    for c in CODES:
-        txt.append(source(c, f"ip{c}", f"in{c}", env.vdd))
-        txt.append(f"X{c} ip{c} in{c} " + " ".join(bits(c, "vddd")) + f" ckp{c} ckn{c} vddd vss clkbuf8")
-        txt.append(load(c, f"ckp{c}", f"ckn{c}"))
-    vecs = " ".join(f"v(ckp{c},ckn{c})" for c in CODES)
-    txt += [f".tran 0.5p {tstop} 0 0.5p",
-            ".control", "set num_threads=1", "run",
-            f"wrdata trim.dat {vecs}", "echo trim_done = 1", "quit", ".endc", ".end"]
-    deck = env.dir / "trim.sp"
+def trim_one(env, c, tstop):
+    txt = [f"* clkbuf8 trim: code {c}", env.includes(),
+           "Vdd vddd vss {vdd}", "Vss vss 0 0", LOAD_SUPPLIES,
+           source(c, f"ip{c}", f"in{c}", env.vdd),
+           f"X{c} ip{c} in{c} " + " ".join(bits(c, "vddd")) + f" ckp{c} ckn{c} vddd vss clkbuf8",
+           load(c, f"ckp{c}", f"ckn{c}"),
+           f".tran 1p {tstop} 0 1p",
+           ".control", "set num_threads=1", "run",
+           f"wrdata trim{c}.dat v(ckp{c},ckn{c}) v(ckp{c}) v(ckn{c}) v(ip{c},in{c})", "echo trim_done = 1", "quit", ".endc", ".end"]
+    deck = env.dir / f"trim{c}.sp"
     deck.write_text("\n".join(txt) + "\n")
     log = run(deck, env.dir)
     measures(log, ["trim_done"])
-    t, v = read_wrdata(env.dir / "trim.dat")
-    return {c: even_odd(t, v[:, i], 1e-9) for i, c in enumerate(CODES)}
+    t, v = read_wrdata(env.dir / f"trim{c}.dat")
+    t0 = tstop - 6 * PERIOD - 10e-12
+    return (even_odd(t, v[:, 0], t0) + edges(t, v[:, 1], v[:, 0], t0, env.vdd)
+            + (delay(t, v[:, 3], v[:, 0], t0),))
+
+
+def delay(t, din, dout, t0):
+    """Mean delay (ps) from the pins' crossing (ckin_p = ckin_n) to the next ck_p/ck_n crossing
+    of the same sense."""
+    ti, si = crossings(t, din)
+    to, so = crossings(t, dout)
+    d = []
+    for tx, sx in zip(to[to > t0], so[to > t0]):
+        prev = ti[(ti < tx) & (si == sx)]
+        d.append(tx - prev[-1])
+    return np.mean(d) * 1e12
+
+
+def edges(t, vp, d, t0, vdd):
+    """ck_p's mean 10-90 % rise and fall times (ps) and the mean ck_p level at the crossings."""
+    tc, _ = crossings(t, d)
+    vx = np.interp(tc[tc > t0], t, vp)
+    lo, hi = crossings(t, vp - 0.1 * vdd), crossings(t, vp - 0.9 * vdd)
+    rise, fall = [], []
+    for tl, sl in zip(*lo):
+        if tl < t0:
+            continue
+        if sl > 0:
+            nxt = hi[0][(hi[0] > tl) & (hi[1] > 0)]
+            if len(nxt):
+                rise.append(nxt[0] - tl)
+        else:
+            prv = hi[0][(hi[0] < tl) & (hi[1] < 0)]
+            if len(prv):
+                fall.append(tl - prv[-1])
+    return np.mean(rise) * 1e12, np.mean(fall) * 1e12, np.mean(vx)
+
+
+def trim_deck(env, codes, tstop=1.0e-9):
+    """One deck a code (the runs are short and independent); two runs at a time."""
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        res = list(ex.map(lambda c: trim_one(env, c, tstop), codes))
+    return dict(zip(codes, res))
 
 
 def noise_pwl(vdd, tstop):
@@ -106,16 +164,16 @@ def noise_pwl(vdd, tstop):
     return f"Vnz vddn vss PWL({pts})"
 
 
-def jitter_deck(env, tstop=5e-9):
+def jitter_deck(env, tstop=3e-9):
     c = 8
     txt = ["* clkbuf8 supply-induced jitter and power, code 8", env.includes(),
-           "Vdd vddq vss {vdd}", noise_pwl(env.vdd, tstop), "Vss vss 0 0"]
+           "Vdd vddq vss {vdd}", noise_pwl(env.vdd, tstop), "Vss vss 0 0", LOAD_SUPPLIES]
     for tag, sup in (("q", "vddq"), ("n", "vddn")):
         txt.append(source(tag, f"ip{tag}", f"in{tag}", env.vdd))
         txt.append(f"X{tag} ip{tag} in{tag} " + " ".join(bits(c, sup)) +
                    f" ckp{tag} ckn{tag} {sup} vss clkbuf8")
         txt.append(load(tag, f"ckp{tag}", f"ckn{tag}"))
-    txt += [f".tran 0.5p {tstop} 0 0.5p",
+    txt += [f".tran 1p {tstop} 0 1p",
             f".meas tran iavg AVG i(Vdd) from=1n to={tstop}",
             ".control", "set num_threads=1", "run",
             "wrdata jit.dat v(ckpq,cknq) v(ckpn,cknn)", "quit", ".endc", ".end"]
@@ -128,7 +186,7 @@ def jitter_deck(env, tstop=5e-9):
     tn, sn = crossings(t, v[:, 1])
     kq, kn = tq > 0.5e-9, tn > 0.5e-9
     tq, sq, tn, sn = tq[kq], sq[kq], tn[kn], sn[kn]
-    if len(tq) != len(tn) or len(tq) < 60 or np.any(sq != sn):
+    if len(tq) != len(tn) or len(tq) < 36 or np.any(sq != sn):
         raise SystemExit(f"jitter deck: crossings do not pair ({len(tq)} against {len(tn)})")
     dt = (tn - tq) * 1e12
     return dt.max() - dt.min(), -m["iavg"] * env.vdd * 1e3, len(dt)
@@ -137,15 +195,31 @@ def jitter_deck(env, tstop=5e-9):
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", default="tt")
-    ap.add_argument("--view", default="blocks", choices=["blocks", "blocks/beh"])
+    ap.add_argument("--view", default="blocks",
+                    help="blocks (transistors) or blocks/beh; a build/clkbuf8/... folder while tuning")
+    ap.add_argument("--tag", default="", help="run-folder tag while tuning")
+    ap.add_argument("--caps", action="store_true", help="capacitor loads instead of the real cells")
     ap.add_argument("--only", choices=["trim", "jitter"])
+    ap.add_argument("--codes", help="comma list of codes (tuning only; figures need all)")
     a = ap.parse_args()
-    env = Env("clkbuf8", a.corner, view=a.view, cells=["clkbuf8"])
-    print(f"corner = 0  # {env.corner}, view {a.view}")
+    global REAL_LOADS
+    root = Path(__file__).resolve().parents[2]
+    REAL_LOADS = not a.caps and all((root / a.view / f"{c}.sp").exists() for c in ("rtlatch", "cmlmux"))
+    cells = ["clkbuf8", "rtlatch", "cmlmux"] if REAL_LOADS else ["clkbuf8"]
+    env = Env("clkbuf8" + (f"/{a.tag}" if a.tag else ""), a.corner, view=a.view, cells=cells)
+    print(f"real_loads = {int(REAL_LOADS)}  # {env.corner}, view {a.view}")
     if a.only != "jitter":
-        eo = trim_deck(env)
-        for c in CODES:
+        codes = [int(x) for x in a.codes.split(",")] if a.codes else CODES
+        eo = trim_deck(env, codes)
+        for c in codes:
             print(f"even_odd_code{c}_ps = {eo[c][0]:.3f}")
+        if 8 in eo:
+            print(f"ck_p_rise_10_90_ps = {eo[8][2]:.2f}")
+            print(f"ck_p_fall_10_90_ps = {eo[8][3]:.2f}")
+            print(f"crossing_level_v = {eo[8][4]:.3f}")
+            print(f"delay_pins_to_outputs_ps = {eo[8][5]:.2f}")
+        if a.codes:
+            return
         for c in (0, 8, 16):
             print(f"high_time_code{c}_ps = {eo[c][1]:.3f}")
         steps = [eo[c][0] - eo[c + 1][0] for c in range(16)]

@@ -42,11 +42,13 @@ def header_text(corner, **at):
     return "\n".join(lines) + "\n"
 
 
-def netlist_text(cells=CELLS, view="blocks"):
-    """The listed cells, as signoff gathers them; view 'blocks/beh' gives the behavioural ones."""
+def netlist_text(cells=CELLS, view="blocks", beh=()):
+    """The listed cells, as signoff gathers them; view 'blocks/beh' gives the behavioural ones,
+    and cells named in `beh` take their behavioural view while the rest take `view`."""
     out = []
     for c in cells:
-        out.append(f"* {c}\n" + (ROOT / view / f"{c}.sp").read_text())
+        v = "blocks/beh" if c in beh else view
+        out.append(f"* {c} ({v})\n" + (ROOT / v / f"{c}.sp").read_text())
     return "\n".join(out)
 
 
@@ -54,7 +56,7 @@ class Env:
     """Where a bench runs and what it includes: signoff's files when signoff runs it,
     otherwise files written for --corner (default tt) into build/<bench>/<corner>/."""
 
-    def __init__(self, bench, corner=None, view="blocks", cells=CELLS, **at):
+    def __init__(self, bench, corner=None, view="blocks", cells=CELLS, beh=(), **at):
         if os.environ.get("SIGNOFF_HEADER"):
             self.dir = Path(os.environ["SIGNOFF_DIR"])
             self.header = Path(os.environ["SIGNOFF_HEADER"])
@@ -66,12 +68,14 @@ class Env:
             tag = self.corner + "".join(f"_{k}{v}" for k, v in at.items())
             if view != "blocks":
                 tag += "_beh"
+            elif beh:
+                tag += "_beh_" + "_".join(sorted(beh))
             self.dir = ROOT / "build" / bench / tag
             self.dir.mkdir(parents=True, exist_ok=True)
             self.header = self.dir / "header.spice"
             self.header.write_text(header_text(self.corner, **at))
             self.netlist = self.dir / "cells.spice"
-            self.netlist.write_text(netlist_text(cells, view))
+            self.netlist.write_text(netlist_text(cells, view, beh))
             self.vdd = corner_params(self.corner)["vdd"]
         self.dir.mkdir(parents=True, exist_ok=True)
         (self.dir / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
@@ -91,8 +95,10 @@ def run(deck_path, cwd, timeout_steps=None):
                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log = r.stdout
     log_path.write_text(log)
+    # "singular matrix" alone is a warning that gmin stepping may recover from; a run that does
+    # not recover ends in an error line or an abort, and a missing measure or vector fails later
     bad = [l for l in log.splitlines()
-           if re.search(r"(?i)\berror\b|timestep too small|aborted|singular matrix|fatal", l)
+           if re.search(r"(?i)\berror\b|timestep too small|aborted|fatal", l)
            and "no error" not in l.lower()]
     if r.returncode != 0 or bad:
         sys.stderr.write(log[-4000:])
@@ -118,3 +124,40 @@ def read_wrdata(path):
     a = np.loadtxt(path)
     t = a[:, 0]
     return t, a[:, 1::2]
+
+
+def run_tran(deck_path, cwd):
+    """Runs a transient deck whose operating point needs help: first an operating point of the
+    same circuit alone (source stepping finds it where the transient's own start does not),
+    then the transient with every node's voltage from it as a .nodeset. Returns the log."""
+    deck_path = Path(deck_path)
+    text = deck_path.read_text()
+    body, keep, in_ctl = [], True, False
+    for line in text.splitlines():
+        low = line.strip().lower()
+        if low.startswith(".control"):
+            in_ctl = True
+        if not in_ctl and not low.startswith((".tran", ".save", ".end")):
+            body.append(line)
+        if low.startswith(".endc"):
+            in_ctl = False
+    op_path = deck_path.with_name(deck_path.stem + "_op.sp")
+    nodes = deck_path.stem + "_op_nodes.txt"
+    op_path.write_text("\n".join(body) + f"\n.control\nop\nprint all > {nodes}\n.endc\n.end\n")
+    run(op_path, cwd)
+    ns = []
+    for line in (Path(cwd) / nodes).read_text().splitlines():
+        if "=" not in line:
+            continue
+        n, v = (x.strip() for x in line.split("=", 1))
+        if "#" in n or "(" in n:
+            continue
+        ns.append(f"v({n})={float(v):.6g}")
+    if not ns:
+        raise SystemExit(f"operating point of {deck_path.name} gave no node voltages")
+    ns_path = deck_path.with_name(deck_path.stem + "_nodeset.sp")
+    ns_path.write_text(".nodeset " + "\n+ ".join(ns) + "\n")
+    lines = text.splitlines()
+    lines.insert(1, f".include {ns_path.name}")
+    deck_path.write_text("\n".join(lines) + "\n")
+    return run(deck_path, cwd)

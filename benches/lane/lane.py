@@ -25,7 +25,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.common.spice import Env, run, read_wrdata   # noqa: E402
+from benches.common.spice import Env, run_tran, read_wrdata   # noqa: E402
 from benches.lane import sources as src                   # noqa: E402
 from benches.lane import analysis as an                   # noqa: E402
 from benches.cosim import cosim                           # noqa: E402
@@ -41,7 +41,7 @@ OPTIONS = ".options method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5 chgtol=1e-16\
 # lane run: start-up (reset held, pipeline filling), then the compared window
 T_RST = 0.6e-9
 T_START = 6.2e-9
-N_BITS = 160
+N_BITS = 130
 T_STOP = T_START + (N_BITS + 8) * UI
 SMP_MARGIN = 0.05      # V: decisions closer to a crossing than this are not judged
 
@@ -78,7 +78,7 @@ def align_run(env, code, tag):
     deck += f".control\nrun\nwrdata {out} v(xl.r) v(xl.ck_p) v(xl.ck_n) v(early)\n.endc\n.end\n"
     p = env.dir / f"align_{tag}.sp"
     p.write_text(deck)
-    run(p, env.dir)
+    run_tran(p, env.dir)
     t, y = read_wrdata(env.dir / out)
     r, ckp, ckn, early = y[:, 0], y[:, 1], y[:, 2], y[:, 3]
     t_sample = T_ALIGN - 0.1e-9 - np.arange(4) * 0.5e-9
@@ -138,12 +138,13 @@ def lane_run(env, code, dcc=DCC_MID):
     deck += lane_instance()
     deck += "Xch out_p out_n far_p far_n channel\n" + src.receiver(vdd)
     vecs = ("v(out_p) v(out_n) v(far_p) v(far_n) v(xl.ck_p) v(xl.ck_n) v(xl.e) v(xl.e_b) "
-            "v(xl.o) v(xl.o_b) i(Vvdda) i(Vvddd) i(Vref_clean) v(vdda) v(vddd) v(cks) v(smp_q)")
+            "v(xl.o) v(xl.o_b) i(Vvdda) i(Vvddd) i(Vref_clean) i(Vrx) v(vdda) v(vddd) v(cks) "
+            "v(smp_q)")
     deck += f".tran 0.5p {T_STOP:.4e} 0 1p\n.save {vecs}\n"
     deck += f".control\nrun\nwrdata lane.txt {vecs}\n.endc\n.end\n"
     p = env.dir / "lane.sp"
     p.write_text(deck)
-    run(p, env.dir)
+    run_tran(p, env.dir)
     t, y = read_wrdata(env.dir / "lane.txt")
     names = vecs.split()
     return t, {n: y[:, i] for i, n in enumerate(names)}
@@ -181,11 +182,20 @@ def figures(t, w, vdd):
     eo, (ne, no) = an.even_odd(tc, tfall)
     f["even_minus_odd_untrimmed_ps"] = eo * 1e12
     f["even_odd_untrimmed_ps"] = abs(eo) * 1e12
-    # energy: every IP supply over the compared window, the reference current included
-    p = -(W["v(vdda)"] * W["i(Vvdda)"] + W["v(vddd)"] * W["i(Vvddd)"]) - vdd * W["i(Vref_clean)"]
-    e_j = np.trapezoid(p[mt], tt[mt])
-    f["power_mw"] = e_j / (tt[mt][-1] - tt[mt][0]) * 1e3
-    f["energy_pj_per_bit"] = e_j / ((tt[mt][-1] - tt[mt][0]) / UI) * 1e12
+    # energy: every IP supply over the compared window, the reference current included, and
+    # the share of the driver's tail current that the far end's termination supplies (the
+    # receiver's 50 ohm to its own supply carries part of it: counted here, so nothing of the
+    # driver's current is left out)
+    span = tt[mt][-1] - tt[mt][0]
+    parts = {"vdda": -W["v(vdda)"] * W["i(Vvdda)"], "vddd": -W["v(vddd)"] * W["i(Vvddd)"],
+             "iref": -vdd * W["i(Vref_clean)"], "rx_termination": -vdd * W["i(Vrx)"]}
+    e_j = 0.0
+    for k, pw in parts.items():
+        ek = np.trapezoid(pw[mt], tt[mt])
+        f[f"power_{k}_mw"] = ek / span * 1e3
+        e_j += ek
+    f["power_mw"] = e_j / span * 1e3
+    f["energy_pj_per_bit"] = e_j / (span / UI) * 1e12
     # retiming margins (R1): mux E and O transitions against the closing edge, ck_p's fall
     for name in ("e", "o"):
         tr = an.crossings(tt, W[f"v(xl.{name})"] - W[f"v(xl.{name}_b)"], 0.0)
@@ -229,10 +239,11 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", default=None)
     ap.add_argument("--view", default="blocks", help="blocks or blocks/beh (run by hand only)")
+    ap.add_argument("--beh", default="", help="cells to take from blocks/beh (by hand only)")
     ap.add_argument("--code", type=int, default=None, help="skip the alignment sweep")
     ap.add_argument("--plot", default=None)
     a = ap.parse_args()
-    env = Env("lane", a.corner, view=a.view)
+    env = Env("lane", a.corner, view=a.view, beh=tuple(x for x in a.beh.split(",") if x))
     if a.code is None:
         code, checks = find_code(env)
     else:

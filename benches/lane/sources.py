@@ -47,7 +47,7 @@ def supply(name, node, vdd, t_stop, noise=True):
     v = vdd + rng.uniform(-NOISE_AMP, NOISE_AMP, n)
     v[0] = vdd                                  # the operating point sees the nominal supply
     pts = " ".join(f"{i * NOISE_STEP:.4e} {x:.5f}" for i, x in enumerate(v))
-    lines = [f"V{name} {node} 0 PWL("]
+    lines = [f"V{name} {node} 0 DC {vdd} PWL("]   # DC: the operating point (PWL alone fails it)
     words = pts.split()
     for i in range(0, len(words), 16):
         lines.append("+ " + " ".join(words[i:i + 16]))

@@ -5,6 +5,11 @@
 .param vbn_bench=$vbn
 $includes
 .option method=gear
+* The latches' storage nodes and the mux's stack nodes float at the operating point (a latch
+* holding at t = 0, stacks with both ends off): at ss_cold the operating point failed (NaN), with
+* or without 1 Tohm shunts. The transient starts from zero node voltages (uic) instead; the
+* supplies are DC sources, so the blocks settle within the first 2 GHz cycle, which is not
+* checked (checks and power start at 600 ps).
 
 * supplies, one per instance so each block's power is read from its own source
 Vmuxe vmuxe 0 {vdd}
@@ -44,7 +49,7 @@ Cn_o2q o2q 0 {1f*cap_scale*wire_scale*wire_scale_group}
 Cn_o2qb o2qb 0 {1f*cap_scale*wire_scale*wire_scale_group}
 $load
 
-.tran 1p $tstop
+.tran 1p $tstop uic
 * gate charge drawn by each phase on its rise (both muxes), taken at cycle 1
 .meas tran q_ck0 integ i(Vck0) from={$tq0+0*125p} to={$tq1+0*125p}
 .meas tran q_ck90 integ i(Vck90) from={$tq0+1*125p} to={$tq1+1*125p}

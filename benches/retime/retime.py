@@ -18,7 +18,7 @@ Prints `name = number` lines (tickcleantx: design review, R1 and R2):
   p_mux4_mw, p_rtlatch_mw   supply power of mux E and the mean of E1, O1, O2 (mW)
 A bit counts as right when the latch's |q - qb| >= 0.3 V with the right sign at the middle of the
 interval the cmlmux passes it (E1: ck8 low; O2: ck8 high).
-Usage: retime.py [--corner C] [--beh] [--no-sweep]
+Usage: retime.py [--corner C] [--beh] [--no-sweep] [--at param=value ...]
 """
 import argparse
 import sys
@@ -96,8 +96,8 @@ def load_text():
 
 def crossings(t, y, level=0.0):
     """Times where y crosses level (linear interpolation), and the direction (+1 rising)."""
-    s = np.sign(y - level)
-    idx = np.nonzero(s[:-1] * s[1:] < 0)[0]
+    s = y >= level                      # a sample exactly on the level counts as above
+    idx = np.nonzero(s[:-1] != s[1:])[0]
     tc = t[idx] - (y[idx] - level) * (t[idx + 1] - t[idx]) / (y[idx + 1] - y[idx])
     return tc, np.sign(y[idx + 1] - y[idx])
 
@@ -192,9 +192,13 @@ def main():
     ap.add_argument("--corner", default=None)
     ap.add_argument("--beh", action="store_true", help="behavioural views (blocks/beh)")
     ap.add_argument("--no-sweep", action="store_true")
+    ap.add_argument("--at", action="append", default=[],
+                    help="param=value over the corner's (e.g. wire_scale_group=2); by hand only")
     a = ap.parse_args()
+    at = {k: float(v) for k, v in (x.split("=", 1) for x in a.at)}
     cells = ["mux4", "rtlatch"] + (["cmlmux"] if USE_CML else [])
-    env = Env("retime", a.corner, view="blocks/beh" if a.beh else "blocks", cells=cells)
+    env = Env("retime", a.corner, view="blocks/beh" if a.beh else "blocks", cells=cells,
+              **at)
     # run 1: place ck8 on a guessed clock-to-q; run 2: on the measured one (transition at ck8 rise)
     tcq = 25e-12
     for it in range(2):
@@ -231,6 +235,10 @@ def main():
         return good
     with ThreadPoolExecutor(2) as ex:
         late, early = ex.map(edge, (-1, +1))
+    # the bisection never ran at its 80 ps bound: an edge that reached it found no failing run,
+    # and then the bit check could not fail; that is an error, not a figure
+    if max(late, early) > 78e-12:
+        raise SystemExit("bisection reached its bound: no failing run, check the bit check")
     print(f"late_ps = {1e12 * late:.4g}")
     print(f"early_ps = {1e12 * early:.4g}")
     return 0 if ok else 1

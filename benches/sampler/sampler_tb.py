@@ -16,7 +16,12 @@ Three decks, written here:
              in each state; the charge it draws over 20 mV is the input capacitance.
 Prints `name = number` lines; exits non-zero when a run or a measure fails.
 
-Usage: sampler_tb.py [--corner tt] [--view blocks|blocks/beh]
+With --seed N the bench rewrites the device lines of its own copy of the netlist with
+delvtrand values drawn from numpy's generator seeded N (sigma 10 mV a device, the
+specification's mismatch), runs the offset deck alone over +-40 mV in 2 mV steps and prints
+offset_mv for that seed.
+
+Usage: sampler_tb.py [--corner tt] [--view blocks|blocks/beh] [--seed N]
 """
 import argparse
 import sys
@@ -145,6 +150,34 @@ echo "analysis done"
     (env.dir / "cin.sp").write_text(d)
 
 
+def mismatch_offset(env, seed):
+    """Offset with mismatch: delvtrand on every device of this run's own netlist copy."""
+    global OFF_RANGE, OFF_STEP
+    OFF_RANGE, OFF_STEP = 40e-3, 2e-3
+    rng = np.random.default_rng(seed)
+    lines = []
+    for ln in env.netlist.read_text().splitlines():
+        if ln[:1] in "Nn" and "mos_lvt" in ln:
+            ln += f" delvtrand={rng.normal(0.0, 0.010):.5f}"
+        lines.append(ln)
+    env.netlist = env.dir / "cells_mismatch.spice"
+    env.netlist.write_text("\n".join(lines) + "\n")
+    lv_o, r_o = offset_deck(env)
+    run(env.dir / "offset.sp", env.dir)
+    t, y = read_wrdata(env.dir / "offset.txt")
+    dec = decisions(t, y[:, 0], r_o, env.vdd, len(lv_o))[1:]
+    lv = np.array(lv_o[1:])
+    n = len(lv) // 2
+    fu, fd = np.where(np.diff(dec[:n]) != 0)[0], np.where(np.diff(dec[n:]) != 0)[0]
+    if len(fu) == 0 or len(fd) == 0:
+        raise SystemExit(f"seed {seed}: q did not flip inside +-40 mV")
+    v_up = 0.5 * (lv[fu[0]] + lv[fu[0] + 1])
+    v_dn = 0.5 * (lv[n + fd[0]] + lv[n + fd[0] + 1])
+    print(f"offset_mismatch_seed{seed}_mv = {0.5 * (v_up + v_dn) * 1e3:.3f}")
+    print(f"offset_mismatch_resolution_mv = {OFF_STEP * 1e3:.3f}")
+    print(f"offset_mismatch_flips = {len(fu) + len(fd)}")
+
+
 def decisions(t, q, rises, vdd, n):
     out = []
     for k in range(n):
@@ -157,9 +190,15 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--view", default="blocks")
+    ap.add_argument("--seed", type=int, default=None)
     a = ap.parse_args()
-    env = Env("sampler", a.corner, view=a.view, cells=["sampler"])
+    # a seeded run gets its own folder (header param seed is unused by the cells)
+    at = {} if a.seed is None else {"seed": a.seed}
+    env = Env("sampler", a.corner, view=a.view, cells=["sampler"], **at)
     vdd = env.vdd
+    if a.seed is not None:
+        mismatch_offset(env, a.seed)
+        return
     lv_o, r_o = offset_deck(env)
     lv_s, r_s = speed_deck(env)
     cin_deck(env)

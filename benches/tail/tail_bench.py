@@ -7,10 +7,13 @@ Near-end load: the pad's 150 fF per side (x cap_scale) and 50 ohm per side to a 
 standing for the terminated channel. iref = 100 uA into the bias pin, vdda clean.
 
 Pattern after a settling stretch (a 1100 pattern): a run of ones, a run of zeros, then 1010.
-  tail current  = average current from the supplies into the loads (cmlmux vdda pin plus the
-                  channel termination) over the last 4 clock periods of the ones run
-  DC swing      = differential level at the end of the ones run minus that at the end of the
-                  zeros run (each averaged over its last 2 clock periods)
+  tail current  = current from the supplies into the loads (cmlmux vdda pin plus the channel
+                  termination), settled: sampled 15 ps before each of the last 4 select edges
+                  of the ones run (the clock ramps start 12.5 ps before) and averaged. The
+                  time average over those 4 clock periods, select crossovers included, is
+                  printed as a comment line (it is not the tail's bias accuracy)
+  DC swing      = settled differential level, sampled likewise at the last 4 UI ends of the
+                  ones run, minus that of the zeros run
   edge          = 20-80 % of that swing, differential, worse of the first rise and the first fall
                   of the 1010 stretch
   bias_mw       = vdd x bias vdda-pin current + iref x V(iref), averaged over the whole window
@@ -21,7 +24,7 @@ distribution of sigma 10 mV, one value per device line (its m copies share it), 
 fixed seed below. The 3-sigma-low figures are mean - 3 x (sample standard deviation) over those
 seeds; the nominal figures are from the netlist with no mismatch.
 
-Usage: tail_bench.py [--corner tt|ss_hot|ss_cold|ff_cold] [--seeds N]
+Usage: tail_bench.py [--corner tt|ss_hot|ss_cold|ff_cold] [--seeds N] [--view blocks/beh]
 Prints `name = number` lines; exits non-zero when a simulation or a measure fails.
 """
 import argparse
@@ -47,6 +50,7 @@ N_SETTLE = 24          # clock periods of 1100 pattern while the bias loop settl
 N_RUN = 8              # clock periods of each long run (16 UIs)
 N_ALT = 4              # clock periods of 1010 at the end
 T_EDGE = 25e-12        # 0-100 % ramp for 20 ps 10-90 %
+T_SAMPLE = 15e-12      # settled samples: this long before each select edge's 50 % point
 
 
 def bits():
@@ -87,6 +91,17 @@ def deck(env, netlist, tag):
     ck = f"0 {{vdd}} {UI - T_EDGE / 2:.4e} {T_EDGE:.4e} {T_EDGE:.4e} {UI - T_EDGE:.4e} {T:.4e}"
     ckb = f"{{vdd}} 0 {UI - T_EDGE / 2:.4e} {T_EDGE:.4e} {T_EDGE:.4e} {UI - T_EDGE:.4e} {T:.4e}"
     # first rise and fall of the 1010 stretch: rise at t_alt (a = 1), fall at t_alt + UI
+    samples = ""
+    for j in range(4):
+        ti = t_zeros - j * UI - T_SAMPLE
+        tz = t_alt - j * UI - T_SAMPLE
+        samples += (f"meas tran tail_s{j} find itail at={ti:.5e}\n"
+                    f"meas tran vhi_s{j} find vd at={ti:.5e}\n"
+                    f"meas tran vlo_s{j} find vd at={tz:.5e}\n")
+    samples += ("let tail_a = (tail_s0 + tail_s1 + tail_s2 + tail_s3)/4\n"
+                "let vhi = (vhi_s0 + vhi_s1 + vhi_s2 + vhi_s3)/4\n"
+                "let vlo = (vlo_s0 + vlo_s1 + vlo_s2 + vlo_s3)/4\n"
+                "print tail_a vhi vlo\n")
     txt = f"""* tail-current bench, {env.corner}, {tag}
 .param res_scale=1 cap_scale=1 wire_scale=1 wire_scale_group=1
 .include {env.header}
@@ -109,6 +124,10 @@ Vap a_p 0 {vp}
 Van a_n 0 {vn}
 Vbp b_p 0 {wp}
 Vbnn b_n 0 {wn}
+* operating point by gmin stepping from the start: with some seeds the first direct Newton
+* step met a singular matrix at the bias's OTA reference node (ss_cold, tail_s8), and the
+* shared run() rightly fails any run that logs one
+.options noopiter
 .tran 0.5p {t_end:.4e}
 .control
 run
@@ -116,10 +135,8 @@ let vd = v(out_p) - v(out_n)
 let itail = -i(Vdd_m) - i(Vterm)
 let pbias = -i(Vdd_b)*{vdd} + 100u*v(iref)
 let pmux = itail*{vdd}
-meas tran tail_a avg itail from={t_zeros - 4 * T:.5e} to={t_zeros:.5e}
-meas tran vhi avg vd from={t_zeros - 2 * T:.5e} to={t_zeros:.5e}
-meas tran vlo avg vd from={t_alt - 2 * T:.5e} to={t_alt:.5e}
-meas tran vbn_end avg v(vbn) from={t_zeros - 4 * T:.5e} to={t_zeros:.5e}
+meas tran tail_avg avg itail from={t_zeros - 4 * T:.5e} to={t_zeros:.5e}
+{samples}meas tran vbn_end avg v(vbn) from={t_zeros - 4 * T:.5e} to={t_zeros:.5e}
 meas tran vbn_pp pp v(vbn) from={t_zeros - 4 * T:.5e} to={t_zeros:.5e}
 meas tran pbias_w avg pbias from={t_ones:.5e} to={t_end:.5e}
 meas tran pmux_w avg pmux from={t_ones:.5e} to={t_end:.5e}
@@ -137,7 +154,7 @@ echo "analysis done"
     return txt
 
 
-NAMES = ["tail_a", "vhi", "vlo", "vbn_end", "vbn_pp", "pbias_w", "pmux_w", "trise", "tfall"]
+NAMES = ["tail_avg", "tail_a", "vhi", "vlo", "vbn_end", "vbn_pp", "pbias_w", "pmux_w", "trise", "tfall"]
 
 
 def with_mismatch(text, seed):
@@ -165,8 +182,11 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", default=None)
     ap.add_argument("--seeds", type=int, default=len(SEEDS))
+    ap.add_argument("--view", default="blocks",
+                    help="blocks (transistors) or blocks/beh (behavioural; no device lines, so "
+                         "the seeds change nothing)")
     args = ap.parse_args()
-    env = Env("tail", args.corner, cells=["bias", "cmlmux"])
+    env = Env("tail", args.corner, view=args.view, cells=["bias", "cmlmux"])
     base = env.netlist.read_text()
     m0 = one(env, env.netlist, "nominal")
     tails, swings = [], []
@@ -183,6 +203,8 @@ def main():
               f"swing {swings[-1]:.1f} mVppd, vbn {m['vbn_end']:.4f} V")
     print(f"# corner {env.corner}; mismatch: delvtrand on every device line, sigma 10 mV, "
           f"{len(names)} named seeds; 3sigma_low = mean - 3 x sample std over the seeds")
+    print(f"# time-average tail over the last 4 periods of the ones run, select crossovers "
+          f"included: {m0['tail_avg'] * 1e3:.3f} mA (nominal)")
     print(f"# vbn {m0['vbn_end']:.4f} V, vbn ripple {m0['vbn_pp'] * 1e3:.2f} mVpp (nominal)")
     print(f"tail_ma_nominal = {m0['tail_a'] * 1e3:.4f}")
     print(f"tail_ma_3sigma_low = {statistics.mean(tails) - 3 * statistics.stdev(tails):.4f}")

@@ -2,11 +2,12 @@
 * Ideal edge-triggered flip-flop clocked by ck's rise, data = sign(in_p - in_n): q = 1 when
 * in_p > in_n at ck's rising mid-point, held for the whole sampler cycle. No offset here and
 * a 2 ps output edge; the transistor view's figures come from its bench. Input loads are
-* 1.5 fF a side, about the transistor view's input capacitance (gate of the input pair).
+* 0.3 fF a side, about the transistor view's input capacitance when latched (bench sampler, tt:
+* 0.08 fF in reset, 0.26 fF latched).
 * Ports as "tickcleantx: architecture", Blocks.
 .subckt sampler in_p in_n ck q vddd vss
-Cip in_p vss {1.5f*cap_scale}
-Cin in_n vss {1.5f*cap_scale}
+Cip in_p vss {0.3f*cap_scale}
+Cin in_n vss {0.3f*cap_scale}
 Cck ck vss {1f*cap_scale}
 * switches: the master tracks while ck is below its mid-point and holds from the mid-point
 * crossing (the sampling instant); the slave tracks only above mid-point + 30 mV, so the two

@@ -1,0 +1,55 @@
+* bias: the cmlmux's tail bias (tickcleantx: architecture, Blocks; design review R7, R11).
+* iref (100 uA from the bench, into the pin) is forced, by KCL, through a 1/80 replica of the
+* cmlmux's on-state half: replica data devices (gate at vdda, as the on-side data gate at vddd)
+* over replica tails (gate vbn), built of the same unit fins. An OTA drives vbn until the replica
+* carries iref with its drain near the cmlmux's out-low level (vt = 0.714 vdda): vbn is whatever
+* gate voltage makes the tail fins carry 12.5 uA each at the stack's own Vds. The OTA's offset only
+* moves the replica's drain (a small Vds change of the data device), not the current.
+* vbn is low impedance: the OTA output sources the clocked tails' gate charge (~0.25 mA average at
+* 8 GHz, design review R11) and an ideal decoupling capacitor holds it within a cycle.
+.subckt bias iref vbn vdda vss
+* ---- replica of one on-state half at 1/80: 8 one-fin tails, 6 one-fin data devices ------------
+* separate lines so the 10 mV per-device mismatch averages (10 mV/sqrt(8) = 3.5 mV on the tail)
+Nrd1 iref vdda xr vss nmos_lvt l=20n nfin=1
+Nrd2 iref vdda xr vss nmos_lvt l=20n nfin=1
+Nrd3 iref vdda xr vss nmos_lvt l=20n nfin=1
+Nrd4 iref vdda xr vss nmos_lvt l=20n nfin=1
+Nrd5 iref vdda xr vss nmos_lvt l=20n nfin=1
+Nrd6 iref vdda xr vss nmos_lvt l=20n nfin=1
+Nrt1 xr vbn vss vss nmos_lvt l=20n nfin=1
+Nrt2 xr vbn vss vss nmos_lvt l=20n nfin=1
+Nrt3 xr vbn vss vss nmos_lvt l=20n nfin=1
+Nrt4 xr vbn vss vss nmos_lvt l=20n nfin=1
+Nrt5 xr vbn vss vss nmos_lvt l=20n nfin=1
+Nrt6 xr vbn vss vss nmos_lvt l=20n nfin=1
+Nrt7 xr vbn vss vss nmos_lvt l=20n nfin=1
+Nrt8 xr vbn vss vss nmos_lvt l=20n nfin=1
+* ---- target for the replica's drain: out low = vdda - 8 mA*(R||50) ~ 0.71 vdda -----------------
+Rt1 vdda vt {2k*res_scale}
+Rt2 vt vss {5k*res_scale}
+* ---- OTA: vbn rises when iref's node rises (replica carrying less than iref) --------------------
+* OTA tail reference: ~50 uA through 5 kohm into a 4-fin diode
+Rb vdda nb {5k*res_scale}
+Nb nb nb vss vss nmos_lvt l=20n nfin=4
+* OTA tail x12: ~0.6 mA, so the output can source the tails' 0.25 mA of gate charge
+Not ts nb vss vss nmos_lvt l=20n nfin=12 m=4
+* input pair, 64 fins each: Vgs ~0.33 V at 0.3 mA, leaving ~0.15 V on the OTA tail
+N1 m iref ts vss nmos_lvt l=20n nfin=16 m=4
+N2 vbn vt ts vss nmos_lvt l=20n nfin=16 m=4
+* pmos mirror load, 40 : 80 fins: the output side can source up to twice the input side's
+* current (~1.2 mA at tt), so vbn holds at ss_hot (0.52 V, 0.14 V below vdda) while the clocked
+* tails draw their gate charge; the ratio's systematic offset only moves the replica's drain
+Np1 m m vdda vdda pmos_lvt l=20n nfin=10 m=4
+Np2 vbn m vdda vdda pmos_lvt l=20n nfin=10 m=8
+* decoupling: holds vbn against each half-cycle's ~16 fC of tail-gate charge (1 mV) and makes
+* vbn the loop's dominant pole
+Cvbn vbn vss {20p*cap_scale}
+* wire loads
+Cw_iref iref vss {0.15f*cap_scale*wire_scale}
+Cw_vbn vbn vss {0.15f*cap_scale*wire_scale}
+Cw_xr xr vss {0.15f*cap_scale*wire_scale}
+Cw_vt vt vss {0.15f*cap_scale*wire_scale}
+Cw_nb nb vss {0.15f*cap_scale*wire_scale}
+Cw_ts ts vss {0.15f*cap_scale*wire_scale}
+Cw_m m vss {0.15f*cap_scale*wire_scale}
+.ends bias

@@ -1,0 +1,61 @@
+# tickcleantx
+
+tickcleantx is a 16 Gb/s NRZ transmitter slice for a port of a network switch or retimer chip,
+pre-layout, on the ASAP7 predictive FinFET models (low-threshold devices) at 0.7 V ±5 % over
+−40 to 105 °C. Its one idea, taken from the source design "20 Gb/s 0.13 µm CMOS Serial Link"
+(Chiang, Dally, Lee): timing uncertainty comes only from the last stage. Quarter-rate CMOS 4:1
+muxes run on dirty 2 GHz clocks; pass-gate retiming latches and a CML 2:1 mux-driver take one
+clean two-phase 8 GHz clock, so every output edge is an edge of that clock.
+
+```
+word[15:0] @1 GHz   PRBS7 (rtl, co-simulated)
+     │
+ ser16to8 @2 GHz ─ even bits ─► mux4 E ─8 Gb/s─► rtlatch E1 (ck8=1) ───────────────────────┐
+ (rtl, d_cosim)  ─ odd bits ──► mux4 O ─8 Gb/s─► rtlatch O1 (ck8=1) ─► rtlatch O2 (ck8=0) ─┴► cmlmux ─► pad ─► channel ─► bench RX
+ 1,0,1,0 (tied) ──────────────► mux4 R ─► latch + input-pair dummy load ─► bbpd ◄─ ck8      ▲    150 fF   6 dB @ 8 GHz   50 Ω ‖ 150 fF
+                                  ▲ ck0/90/180/270                                         │ ck8, two-phase, duty trim
+ bench 2 GHz I/Q ────────────► pi ┘                                 bench 8 GHz ─► clkbuf8
+ bench 0.97 GHz ─────────────► sampler (at the pad)                 bench iref ─► bias ─► cmlmux tail
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Two commands
+
+- `make lane`: the main job. The whole lane at the typical corner on transistors: the
+  alignment sweep finds the interpolator code, then PRBS7 runs through the channel with noisy
+  supplies; it prints every figure and writes the far-end eye to docs/eye_tt.png.
+- `make test`: the project's own tests (measurement code on made-up waveforms, the
+  co-simulation's bit order and launch delay), then `signoff run signoff/tickcleantx.toml`,
+  then the pending list signoff/pending. SIGNOFF FAIL or SIGNOFF ERROR fails it.
+
+`.ci/run` installs what these use (Debian's make, patch and python3-venv; numpy, scipy,
+matplotlib, cocotb and pytest from PyPI) and runs `make test`.
+
+## Sign-off
+
+The project needs `signoff`, the machine's sign-off command: it judges the IP by the
+specification's locked rows (signoff/tickcleantx.limits.toml, an equal copy of the locked
+file) through the benches that signoff/tickcleantx.toml names. Its last line is the verdict,
+and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
+signoff/pending, the one list of what is not met or not built yet, with its reason.
+
+Tools also needed, as installed on the machine: ngspice 45 (with the OSDI BSIM-CMG of the kit),
+Icarus Verilog 13 (for ngspice's d_cosim and cocotb), and the ASAP7 kit under $PDK_ROOT.
+
+## Where things are
+
+| path | what |
+|---|---|
+| blocks/NAME.sp | the eight leaf blocks as transistor subcircuits: bias, clkbuf8, pi, mux4, rtlatch, cmlmux, bbpd, sampler |
+| blocks/beh/NAME.sp | the behavioural view of each leaf, same ports (a fast view for the lane) |
+| top/tx_lane.sp | the level above the leaves: retiming structure, replica load, pad, inter-block wire loads |
+| rtl/ | prbs (PRBS7), ser16to8 (the 16:8 stage), tx_cosim (the d_cosim wrapper) |
+| benches/ | lane, pi, tail, channel, logic (signoff's benches) and the block benches |
+| tests/ | unit tests of the measurement code; cocotb tests of the logic |
+| docs/ | datasheet, conventions, review table, failures, channel, plots |
+| signoff/ | the sign-off configuration, the locked limits' copy, the pending list |
+
+The datasheet is docs/datasheet.md.
