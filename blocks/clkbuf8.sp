@@ -8,7 +8,7 @@
 * mean delay hardly moves with the code, and each code step lengthens ck_p's high time (the
 * ck_p/ck_n crossing interval). code = dcc4..0; 17..31 act as 16 (dcc4 overrides the low bits).
 * The two paths are alike, so stage 1's rise/fall skew cancels in the crossing intervals; it
-* shows only as a crossing level above mid-rail (~0.47 V at tt).
+* shows only as a crossing level above mid-rail (0.52 V at tt with the real loads).
 .subckt clkbuf8 ckin_p ckin_n dcc4 dcc3 dcc2 dcc1 dcc0 ck_p ck_n vddd vss
 
 * ---- stage 1: 48-fin pull-down; pull-up = 48-fin pmos switch behind an ideal 800 ohm, so the

@@ -12,7 +12,7 @@
 * 1 fF inter-block net; sizes are for that.
 .subckt mux4 d0 d1 d2 d3 ck0 ck90 ck180 ck270 q qb vddd vss
 * window 0: n on by ck0 (opens) and ck270 (closes); p on by ck180 low (opens), ck90 low (closes)
-* 3-high stacks, n 3 fins, p 4 (the p stack was 3-8 ps slower at 3 fins): ~1-fin inverter
+* 3-high stacks, n 3 fins, p 4 (at 3 p fins q fell 3-8 ps later than it rose, tt, retime bench)
 Npd0 pa0 d0 vddd vddd pmos_lvt l=20n nfin=4
 Npc0 pb0 ck90 pa0 vddd pmos_lvt l=20n nfin=4
 Npo0 bus ck180 pb0 vddd pmos_lvt l=20n nfin=4
@@ -20,7 +20,7 @@ Nno0 bus ck0 nb0 vss nmos_lvt l=20n nfin=3
 Nnc0 nb0 ck270 na0 vss nmos_lvt l=20n nfin=3
 Nnd0 na0 d0 vss vss nmos_lvt l=20n nfin=3
 * window 1: n on by ck90 (opens) and ck0 (closes); p on by ck270 low (opens), ck180 low (closes)
-* 3-high stacks, n 3 fins, p 4 (the p stack was 3-8 ps slower at 3 fins): ~1-fin inverter
+* 3-high stacks, n 3 fins, p 4 (at 3 p fins q fell 3-8 ps later than it rose, tt, retime bench)
 Npd1 pa1 d1 vddd vddd pmos_lvt l=20n nfin=4
 Npc1 pb1 ck180 pa1 vddd pmos_lvt l=20n nfin=4
 Npo1 bus ck270 pb1 vddd pmos_lvt l=20n nfin=4
@@ -28,7 +28,7 @@ Nno1 bus ck90 nb1 vss nmos_lvt l=20n nfin=3
 Nnc1 nb1 ck0 na1 vss nmos_lvt l=20n nfin=3
 Nnd1 na1 d1 vss vss nmos_lvt l=20n nfin=3
 * window 2: n on by ck180 (opens) and ck90 (closes); p on by ck0 low (opens), ck270 low (closes)
-* 3-high stacks, n 3 fins, p 4 (the p stack was 3-8 ps slower at 3 fins): ~1-fin inverter
+* 3-high stacks, n 3 fins, p 4 (at 3 p fins q fell 3-8 ps later than it rose, tt, retime bench)
 Npd2 pa2 d2 vddd vddd pmos_lvt l=20n nfin=4
 Npc2 pb2 ck270 pa2 vddd pmos_lvt l=20n nfin=4
 Npo2 bus ck0 pb2 vddd pmos_lvt l=20n nfin=4
@@ -36,7 +36,7 @@ Nno2 bus ck180 nb2 vss nmos_lvt l=20n nfin=3
 Nnc2 nb2 ck90 na2 vss nmos_lvt l=20n nfin=3
 Nnd2 na2 d2 vss vss nmos_lvt l=20n nfin=3
 * window 3: n on by ck270 (opens) and ck180 (closes); p on by ck90 low (opens), ck0 low (closes)
-* 3-high stacks, n 3 fins, p 4 (the p stack was 3-8 ps slower at 3 fins): ~1-fin inverter
+* 3-high stacks, n 3 fins, p 4 (at 3 p fins q fell 3-8 ps later than it rose, tt, retime bench)
 Npd3 pa3 d3 vddd vddd pmos_lvt l=20n nfin=4
 Npc3 pb3 ck0 pa3 vddd pmos_lvt l=20n nfin=4
 Npo3 bus ck90 pb3 vddd pmos_lvt l=20n nfin=4
@@ -46,7 +46,7 @@ Nnd3 na3 d3 vss vss nmos_lvt l=20n nfin=3
 * splitter, q side: always-on transmission gate (2 fins each) then an inverter
 Ntgn bus vddd s1 vss nmos_lvt l=20n nfin=2
 Ntgp bus vss s1 vddd pmos_lvt l=20n nfin=2
-* output inverters: 3 fins each side drive ~2 fF (latch input + 1 fF net) in ~6 ps
+* output inverters: 3 fins each side for ~2 fF (latch input + 1 fF net)
 Nq_n q s1 vss vss nmos_lvt l=20n nfin=3
 Nq_p q s1 vddd vddd pmos_lvt l=20n nfin=3
 * splitter, qb side: two inverters (the first 2 fins, its load is one 3-fin inverter)

@@ -14,30 +14,47 @@
 * i_p's rise; Q' roles = (I, Q, Ib, Qb), i.e. Q' sits at code + 32 by wiring.
 *
 * Retiming (second review's case, R10): all seven bits are captured together on the rise of
-* ck0, taken one stage after I's mixing node (node n1 of slice I, about 40 ps before the ck0
-* port), by seven master-slave flops; the decode behind them is static. The new enables
-* reach both slices 55-85 ps after I's mixing node crosses and 40-70 ps before Q's does: both
-* mixing nodes are then far from their trip points, so no slice sees a half-changed code and
-* no runt pulse is made. ck0 is also the phase that launches the code (word_clk = ck0 / 2).
+* ck0, taken one stage after slice I's mixing node (tap of n1, some 40 ps before the ck0 port),
+* by seven static master-slave flops (clock p1 -> ckfn -> ckf); the decode behind them is
+* static. Why ck0: it is the phase that launches the code (word_clk = ck0 / 2), so the bus has
+* the whole cycle to settle, and the new enables reach the slices after slice I's mixing node
+* has crossed and before slice Q's crosses (intent: the middle of the 125 ps between them;
+* the dynamic bench run is the check). Every code step toggles one unit or one fine
+* capacitor, in both slices together.
 * Code bus arrival window: the bus may change from 420 ps to 90 ps before the capturing ck0
-* rise at the port (60 to 410 ps after the ck0 rise that launched it); the dynamic pi bench
-* skews the bits to both limits.
+* rise at the port (80 to 410 ps after the ck0 rise before it); the dynamic pi bench puts the
+* changing bits at both limits, alternately.
+* Start-up: the mixing nodes centre themselves in a few ns after power-up; the DC operating
+* point has no unique answer (latches), so benches ramp the supply from 0 (uic).
 .subckt pi i_p i_n q_p q_n c6 c5 c4 c3 c2 c1 c0 ck0 ck90 ck180 ck270 vddd vss
 
-* ---- one slice: inputs a (I-role), b (Q-role), ab, bb; selects; enables u0..u7 and ub0..ub7
+* ---- one slice: inputs a (I-role), b (Q-role), ab, bb; selects; enables u0..u7 and ub0..ub7.
+* Two mixing nodes: m from banks X, Y and mb from their complements, so m and mb make the same
+* waveform half a period apart: cka and ckb each take their rise from the same kind of crossing
+* of their own node, so the cka-to-ckb spacing does not rest on the duty of one slow node
+* (a single node with an inverted output gave 175 ps instead of 250 at tt).
 .subckt pi_slice a b ab bb sx sxb sy syb u0 u1 u2 u3 u4 u5 u6 u7 ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7
 + f0 f1 cka ckb tap vddd vss
-* bank inputs: X = sx ? ab : a, Y = sy ? bb : b (transmission gates, nfin=1: 8 gate loads)
-Nxa1 x a sxb vss nmos_lvt l=20n nfin=1
-Nxa2 x a sx vddd pmos_lvt l=20n nfin=1
-Nxb1 x ab sx vss nmos_lvt l=20n nfin=1
-Nxb2 x ab sxb vddd pmos_lvt l=20n nfin=1
-Nya1 y b syb vss nmos_lvt l=20n nfin=1
-Nya2 y b sy vddd pmos_lvt l=20n nfin=1
-Nyb1 y bb sy vss nmos_lvt l=20n nfin=1
-Nyb2 y bb syb vddd pmos_lvt l=20n nfin=1
-* eight units: X tri-state on when u_j = 0, Y tri-state on when u_j = 1; nfin=1 everywhere,
-* the unit current (about 15 uA) against Cmix sets the integrator slope
+* bank inputs: X = sx ? ab : a, Y = sy ? bb : b, Xb and Yb the complements (transmission gates,
+* nfin=1: each drives 8 tri-state gates straight from the 50 ohm pins)
+Nxa1 x sxb a vss nmos_lvt l=20n nfin=1
+Nxa2 x sx a vddd pmos_lvt l=20n nfin=1
+Nxb1 x sx ab vss nmos_lvt l=20n nfin=1
+Nxb2 x sxb ab vddd pmos_lvt l=20n nfin=1
+Nya1 y syb b vss nmos_lvt l=20n nfin=1
+Nya2 y sy b vddd pmos_lvt l=20n nfin=1
+Nyb1 y sy bb vss nmos_lvt l=20n nfin=1
+Nyb2 y syb bb vddd pmos_lvt l=20n nfin=1
+Nza1 xb sxb ab vss nmos_lvt l=20n nfin=1
+Nza2 xb sx ab vddd pmos_lvt l=20n nfin=1
+Nzb1 xb sx a vss nmos_lvt l=20n nfin=1
+Nzb2 xb sxb a vddd pmos_lvt l=20n nfin=1
+Nwa1 yb syb bb vss nmos_lvt l=20n nfin=1
+Nwa2 yb sy bb vddd pmos_lvt l=20n nfin=1
+Nwb1 yb sy b vss nmos_lvt l=20n nfin=1
+Nwb2 yb syb b vddd pmos_lvt l=20n nfin=1
+* eight units a node: X tri-state on when u_j = 0, Y tri-state on when u_j = 1; nfin=1 (about
+* 15 uA a unit) against Cmix sets the integrator slope
 Xu0 x y u0 ub0 m vddd vss pi_unit
 Xu1 x y u1 ub1 m vddd vss pi_unit
 Xu2 x y u2 ub2 m vddd vss pi_unit
@@ -46,81 +63,114 @@ Xu4 x y u4 ub4 m vddd vss pi_unit
 Xu5 x y u5 ub5 m vddd vss pi_unit
 Xu6 x y u6 ub6 m vddd vss pi_unit
 Xu7 x y u7 ub7 m vddd vss pi_unit
-* mixing capacitance: the triangle on m stays inside the rails at weight 8 (linear integrator)
-Cmix m vss {20f*cap_scale}
-* inv1 (small: its input is slow, so it stays small for crowbar current), inv2 (sharpens)
-Nm1p n1 m vddd vddd pmos_lvt l=20n nfin=1
-Nm1n n1 m vss vss nmos_lvt l=20n nfin=1
+Xv0 xb yb u0 ub0 mb vddd vss pi_unit
+Xv1 xb yb u1 ub1 mb vddd vss pi_unit
+Xv2 xb yb u2 ub2 mb vddd vss pi_unit
+Xv3 xb yb u3 ub3 mb vddd vss pi_unit
+Xv4 xb yb u4 ub4 mb vddd vss pi_unit
+Xv5 xb yb u5 ub5 mb vddd vss pi_unit
+Xv6 xb yb u6 ub6 mb vddd vss pi_unit
+Xv7 xb yb u7 ub7 mb vddd vss pi_unit
+* mixing capacitance: 150 fF keeps the triangle at 0.16-0.48 V at tt, inside the stacks'
+* linear range at every weight (70 fF gave coarse steps of 19 to 12 ps, 150 fF 18 to 15 ps);
+* its self-centring takes a few ns after power-up
+Cmix m vss {150f*cap_scale}
+Cmixb mb vss {150f*cap_scale}
+* inv1 on each node (p 3 fins, n 2: trip near mid-rail, as the triangle's centre). A weak
+* cross-coupled pair between n1 and n1b was tried and dropped: with the slow triangles it held
+* the pair at the middle codes (see the project's failure notes)
+Nm1p n1 m vddd vddd pmos_lvt l=20n nfin=3
+Nm1n n1 m vss vss nmos_lvt l=20n nfin=2
+Nb1p n1b mb vddd vddd pmos_lvt l=20n nfin=3
+Nb1n n1b mb vss vss nmos_lvt l=20n nfin=2
+* inv2 (nfin=2: sharpens the edge that the fine capacitors load)
 Nm2p n2 n1 vddd vddd pmos_lvt l=20n nfin=2
 Nm2n n2 n1 vss vss nmos_lvt l=20n nfin=2
-* tap for the code flops' clock (a dummy of the same load on the other slice keeps them equal)
+Nb2p n2b n1b vddd vddd pmos_lvt l=20n nfin=2
+Nb2n n2b n1b vss vss nmos_lvt l=20n nfin=2
+* tap for the code flops' clock, in phase with cka (a dummy of the same load on slice Q)
 Ntp tap n1 vddd vddd pmos_lvt l=20n nfin=1
 Ntn tap n1 vss vss nmos_lvt l=20n nfin=1
-* fine steps: bottom-plate switched capacitors on n2, 1 and 2 units (f0 = c0, f1 = c1)
-Cf0 n2 x0 {0.6f*cap_scale}
+Ntbp tapb n1b vddd vddd pmos_lvt l=20n nfin=1
+Ntbn tapb n1b vss vss nmos_lvt l=20n nfin=1
+* fine steps: bottom-plate switched capacitors on n2 and n2b, 1 and 2 units (f0 = c0, f1 = c1);
+* 0.6 fF a unit gave 5.0 ps a step at tt, so 0.45 fF aims at about 3.8 at tt and 4.3 at ss,
+* three of them below the smallest coarse step at ss_hot (14.5 ps)
+Cf0 n2 x0 {0.45f*cap_scale}
 Nf0 x0 f0 vss vss nmos_lvt l=20n nfin=2
-Cf1 n2 x1 {1.2f*cap_scale}
+Cf1 n2 x1 {0.9f*cap_scale}
 Nf1 x1 f1 vss vss nmos_lvt l=20n nfin=2 m=2
-* splitter: n2 -> inverter -> sa (in phase with a) and n2 -> always-on TG -> sb (matched delay),
-* weak cross-coupled pair pulls their crossings together; then the output drivers
-Nsap sa n2 vddd vddd pmos_lvt l=20n nfin=2
-Nsan sa n2 vss vss nmos_lvt l=20n nfin=2
-Nsbn sb vddd n2 vss nmos_lvt l=20n nfin=2
-Nsbp sb vss n2 vddd pmos_lvt l=20n nfin=2
-Nxcap sa sb vddd vddd pmos_lvt l=20n nfin=1
-Nxcan sa sb vss vss nmos_lvt l=20n nfin=1
-Nxcbp sb sa vddd vddd pmos_lvt l=20n nfin=1
-Nxcbn sb sa vss vss nmos_lvt l=20n nfin=1
+Cg0 n2b y0 {0.45f*cap_scale}
+Ng0 y0 f0 vss vss nmos_lvt l=20n nfin=2
+Cg1 n2b y1 {0.9f*cap_scale}
+Ng1 y1 f1 vss vss nmos_lvt l=20n nfin=2 m=2
 * drivers: three mux4 clock pins and 1 fF of net, about 8 fF, 20-25 ps edges
-Ndap ckb sa vddd vddd pmos_lvt l=20n nfin=3
-Ndan ckb sa vss vss nmos_lvt l=20n nfin=3
-Ndbp cka sb vddd vddd pmos_lvt l=20n nfin=3
-Ndbn cka sb vss vss nmos_lvt l=20n nfin=3
+Ndap cka n2 vddd vddd pmos_lvt l=20n nfin=3
+Ndan cka n2 vss vss nmos_lvt l=20n nfin=3
+Ndbp ckb n2b vddd vddd pmos_lvt l=20n nfin=3
+Ndbn ckb n2b vss vss nmos_lvt l=20n nfin=3
 Cw_x x vss {0.15f*cap_scale*wire_scale}
 Cw_y y vss {0.15f*cap_scale*wire_scale}
+Cw_xb xb vss {0.15f*cap_scale*wire_scale}
+Cw_yb yb vss {0.15f*cap_scale*wire_scale}
 Cw_m m vss {0.15f*cap_scale*wire_scale}
+Cw_mb mb vss {0.15f*cap_scale*wire_scale}
 Cw_n1 n1 vss {0.15f*cap_scale*wire_scale}
+Cw_n1b n1b vss {0.15f*cap_scale*wire_scale}
 Cw_n2 n2 vss {0.15f*cap_scale*wire_scale}
-Cw_sa sa vss {0.15f*cap_scale*wire_scale}
-Cw_sb sb vss {0.15f*cap_scale*wire_scale}
+Cw_n2b n2b vss {0.15f*cap_scale*wire_scale}
 Cw_tap tap vss {0.15f*cap_scale*wire_scale}
+Cw_tapb tapb vss {0.15f*cap_scale*wire_scale}
 .ends pi_slice
 
-* ---- one unit: two tri-state inverters onto m (enable devices at the rails)
+* ---- one unit: two tri-state inverters onto m (enable devices at the rails). The p input
+* device has two fins so that the p stack matches the n stack at mid-rail at every corner
+* (22.4/21.7 uA tt, 15.2/13.8 ss_hot, 17.6/17.1 ss_cold, 32.5/33.6 ff_cold): the triangle on m
+* then centres near mid-rail
 .subckt pi_unit x y u ub m vddd vss
 Nxpe px u vddd vddd pmos_lvt l=20n nfin=1
-Nxp m x px vddd pmos_lvt l=20n nfin=1
+Nxp m x px vddd pmos_lvt l=20n nfin=2
 Nxn m x nx vss nmos_lvt l=20n nfin=1
 Nxne nx ub vss vss nmos_lvt l=20n nfin=1
 Nype py ub vddd vddd pmos_lvt l=20n nfin=1
-Nyp m y py vddd pmos_lvt l=20n nfin=1
+Nyp m y py vddd pmos_lvt l=20n nfin=2
 Nyn m y ny vss nmos_lvt l=20n nfin=1
 Nyne ny u vss vss nmos_lvt l=20n nfin=1
 .ends pi_unit
 
-* ---- dynamic master-slave flop, captures d on ck's rise; q = d, qb = not d (static outputs)
+* ---- static master-slave flop, captures d on ck's rise; q = d, qb = not d. Clocked feedback
+* holds both latches, so the code survives a stopped clock: a dynamic flop lost its state at
+* ss_hot (105 C leakage) while ck0 was not yet running after power-up, and the half-level code
+* that it then gave kept the slices from starting (see the project's failure notes)
 .subckt pi_dff d q qb ck ckn vddd vss
-Nm1 a d ckn vss nmos_lvt l=20n nfin=1
-Nm2 a d ck vddd pmos_lvt l=20n nfin=1
+Nm1 a ckn d vss nmos_lvt l=20n nfin=1
+Nm2 a ck d vddd pmos_lvt l=20n nfin=1
 Nmip b a vddd vddd pmos_lvt l=20n nfin=1
 Nmin b a vss vss nmos_lvt l=20n nfin=1
-Ns1 s b ck vss nmos_lvt l=20n nfin=1
-Ns2 s b ckn vddd pmos_lvt l=20n nfin=1
+Nfip bf b vddd vddd pmos_lvt l=20n nfin=1
+Nfin bf b vss vss nmos_lvt l=20n nfin=1
+Nf1 a ck bf vss nmos_lvt l=20n nfin=1
+Nf2 a ckn bf vddd pmos_lvt l=20n nfin=1
+Ns1 s ck b vss nmos_lvt l=20n nfin=1
+Ns2 s ckn b vddd pmos_lvt l=20n nfin=1
 Nqp q s vddd vddd pmos_lvt l=20n nfin=1
 Nqn q s vss vss nmos_lvt l=20n nfin=1
 Nbp qb q vddd vddd pmos_lvt l=20n nfin=1
 Nbn qb q vss vss nmos_lvt l=20n nfin=1
+Ng1 s ckn qb vss nmos_lvt l=20n nfin=1
+Ng2 s ck qb vddd pmos_lvt l=20n nfin=1
 Cw_a a vss {0.15f*cap_scale*wire_scale}
 Cw_b b vss {0.15f*cap_scale*wire_scale}
+Cw_bf bf vss {0.15f*cap_scale*wire_scale}
 Cw_s s vss {0.15f*cap_scale*wire_scale}
 .ends pi_dff
 
 * ---- XOR by transmission gates: o = s ? db : d (inputs static CMOS)
 .subckt pi_xor d db s sb o vddd vss
-N1 o d sb vss nmos_lvt l=20n nfin=1
-N2 o d s vddd pmos_lvt l=20n nfin=1
-N3 o db s vss nmos_lvt l=20n nfin=1
-N4 o db sb vddd pmos_lvt l=20n nfin=1
+N1 o sb d vss nmos_lvt l=20n nfin=1
+N2 o s d vddd pmos_lvt l=20n nfin=1
+N3 o s db vss nmos_lvt l=20n nfin=1
+N4 o sb db vddd pmos_lvt l=20n nfin=1
 .ends pi_xor
 
 * ---- the two slices
@@ -128,11 +178,16 @@ XsI q_n i_p q_p i_n sx sxb sy syb u0 u1 u2 u3 u4 u5 u6 u7 ub0 ub1 ub2 ub3 ub4 ub
 + f0 f1 ck0 ck180 tapi vddd vss pi_slice
 XsQ i_p q_p i_n q_n sx sxb sy syb u0 u1 u2 u3 u4 u5 u6 u7 ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7
 + f0 f1 ck90 ck270 tapq vddd vss pi_slice
-* flop clock: tapi is ck0's phase inverted; ckf rises with ck0 (one more inverter), ckfn its complement
-Nckp ckf tapi vddd vddd pmos_lvt l=20n nfin=2
-Nckn ckf tapi vss vss nmos_lvt l=20n nfin=2
-Ncnp ckfn ckf vddd vddd pmos_lvt l=20n nfin=2
-Ncnn ckfn ckf vss vss nmos_lvt l=20n nfin=2
+* flop clock: tapi is ck0's phase inverted; p1 (nfin=2) rises with ck0, ckfn (nfin=4) falls,
+* ckf (nfin=4) rises with ck0. The seven flops put 28 gates on ckf and on ckfn: a single
+* nfin=2 inverter gave a 0.08-0.57 V clock at ss_hot and the flops raced through
+Nc1p p1 tapi vddd vddd pmos_lvt l=20n nfin=2
+Nc1n p1 tapi vss vss nmos_lvt l=20n nfin=2
+Ncnp ckfn p1 vddd vddd pmos_lvt l=20n nfin=4
+Ncnn ckfn p1 vss vss nmos_lvt l=20n nfin=4
+Nckp ckf ckfn vddd vddd pmos_lvt l=20n nfin=4
+Nckn ckf ckfn vss vss nmos_lvt l=20n nfin=4
+Cw_p1 p1 vss {0.15f*cap_scale*wire_scale}
 * tapq is the dummy tap load of slice Q (one inverter input, so the slices match)
 Ntqp tqd tapq vddd vddd pmos_lvt l=20n nfin=2
 Ntqn tqd tapq vss vss nmos_lvt l=20n nfin=2

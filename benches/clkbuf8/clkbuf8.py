@@ -2,11 +2,11 @@
 """clkbuf8 bench: duty trim against code, supply-induced jitter and power.
 
 ("tickcleantx: architecture", Blocks and Budgets; "tickcleantx: design review", R3.)
-Two decks, each one ngspice run with one thread, at one corner:
-  trim   17 copies of the block at codes 0..16 and one at code 31 (must act as 16), each with
-         its own ideal 50 ohm differential 8 GHz source (20 ps 10-90 % edges, rail to rail on
-         vdd, 50 % duty) and its own load; clean supply. Even-to-odd difference = ck8 low time
-         minus high time, both taken between ck_p/ck_n crossings (v(ck_p) = v(ck_n)), mean over
+ngspice runs with one thread each (at most two at a time), at one corner:
+  trim   one deck a code, codes 0..16 and 31 (must act as 16), each with an ideal 50 ohm
+         differential 8 GHz source (20 ps 10-90 % edges, rail to rail on vdd, 50 % duty) and
+         the load below; clean supply. Even-to-odd difference = ck8 low time minus high time,
+         both taken between ck_p/ck_n crossings (v(ck_p) = v(ck_n)), mean over
          the last 6 cycles of a 1 ns run (one deck a code, 1 ps steps). Also printed at code 8:
          ck_p's 10-90 % edges, the crossing level and the delay from the pins' crossing.
   jitter two copies at code 8 from identical sources, one on a clean vddd and one on vddd plus
@@ -74,7 +74,10 @@ def load(tag, ckp, ckn):
     return "\n".join(out) + "\n"
 
 
-LOAD_SUPPLIES = "Vdl vdl vss {vdd}\nVdda vdda vss {vdd}\nVbn vbn vss 0.45\n"
+# rshunt: 1 Tohm from every node to ground, a solver aid only (tau >> 1 us): the closed latches'
+# storage nodes float at the operating point, and at -40 C the OSDI leakage leaves them singular.
+LOAD_SUPPLIES = ("Vdl vdl vss {vdd}\nVdda vdda vss {vdd}\nVbn vbn vss 0.45\n"
+                 ".option rshunt=1e12\n")
 
 
 def crossings(t, d):

@@ -126,13 +126,28 @@ def read_wrdata(path):
     return t, a[:, 1::2]
 
 
-def run_tran(deck_path, cwd):
-    """Runs a transient deck whose operating point needs help: first an operating point of the
-    same circuit alone (source stepping finds it where the transient's own start does not),
-    then the transient with every node's voltage from it as a .nodeset. Returns the log."""
+def _with_include(text, name):
+    lines = text.splitlines()
+    lines.insert(1, f".include {name}")
+    return "\n".join(lines) + "\n"
+
+
+def run_tran(deck_path, cwd, nodeset=None):
+    """Runs a transient deck whose operating point needs help. With `nodeset` (a file of an
+    earlier operating point of the same circuit), the transient starts from it. Without it, or
+    when that start fails, an operating point of the circuit alone is found first (source
+    stepping finds it where the transient's own start does not) and every node's voltage from
+    it is passed as a .nodeset. Returns (log, the nodeset file used)."""
     deck_path = Path(deck_path)
     text = deck_path.read_text()
-    body, keep, in_ctl = [], True, False
+    if nodeset:
+        deck_path.write_text(_with_include(text, Path(nodeset).resolve()))
+        try:
+            return run(deck_path, cwd), Path(nodeset)
+        except SystemExit as e:
+            sys.stderr.write(f"start from {nodeset} failed ({e}); finding the operating point\n")
+            deck_path.write_text(text)
+    body, in_ctl = [], False
     for line in text.splitlines():
         low = line.strip().lower()
         if low.startswith(".control"):
@@ -155,9 +170,7 @@ def run_tran(deck_path, cwd):
         ns.append(f"v({n})={float(v):.6g}")
     if not ns:
         raise SystemExit(f"operating point of {deck_path.name} gave no node voltages")
-    ns_path = deck_path.with_name(deck_path.stem + "_nodeset.sp")
+    ns_path = deck_path.with_name(deck_path.stem + "_nodeset.sp").resolve()
     ns_path.write_text(".nodeset " + "\n+ ".join(ns) + "\n")
-    lines = text.splitlines()
-    lines.insert(1, f".include {ns_path.name}")
-    deck_path.write_text("\n".join(lines) + "\n")
-    return run(deck_path, cwd)
+    deck_path.write_text(_with_include(text, ns_path))
+    return run(deck_path, cwd), ns_path

@@ -48,7 +48,17 @@ def eye(t, v, t0, n_ui, ref, step=0.25e-12):
     phase. Height is the best over phases of (lowest one - highest zero); width is the share of
     the UI over which every one lies above 0 V and every zero below (the zero-volt threshold).
     Errors are counted by an ideal slicer at the eye's centre (the middle of the open phases, or
-    the phase of greatest height when none is open) against the labels."""
+    the phase of greatest height when none is open) against the labels. The scan covers
+    n_ui - 1 bits from the first mean crossing after t0."""
+    t0_in = t0
+    # start the phase scan at the mean zero crossing, so that every phase of the scan lies in
+    # the same unit interval and one rotation of the labels holds for all of them
+    tc = crossings(t[(t >= t0) & (t <= t0 + n_ui * UI)], v[(t >= t0) & (t <= t0 + n_ui * UI)])
+    if len(tc) < 10:
+        raise MeasureError(f"only {len(tc)} zero crossings in the eye's window")
+    ang = 2 * np.pi * ((tc - t0) % UI) / UI
+    t0 = t0 + (np.angle(np.mean(np.exp(1j * ang))) % (2 * np.pi)) * UI / (2 * np.pi)
+    n_ui -= 1
     phases = np.arange(0, UI, step)
     k = np.arange(n_ui)
     S = np.array([sample(t, v, t0 + k * UI + p) for p in phases])   # phases x bits
@@ -76,7 +86,8 @@ def eye(t, v, t0, n_ui, ref, step=0.25e-12):
         width_n = best_run
         centre = (best_end - best_run // 2) % len(phases)
     errors = int(np.sum((S[centre] > 0) != lab))
-    return dict(height=float(height.max()), width_ui=width_n * step / UI, centre=phases[centre],
+    return dict(height=float(height.max()), width_ui=width_n * step / UI,
+                centre=t0 - t0_in + phases[centre], t0=t0, centre_abs=t0 + phases[centre],
                 errors=errors, bits=int(n_ui), offset=off, labels=lab, samples=S[centre],
                 phase_best_height=phases[int(np.argmax(height))])
 

@@ -36,13 +36,16 @@ CODE_PS = 500.0 / 128
 DCC_MID = 8
 PI_NODES = ["c6", "c5", "c4", "c3", "c2", "c1", "c0"]
 DCC_NODES = ["dcc4", "dcc3", "dcc2", "dcc1", "dcc0"]
-OPTIONS = ".options method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5 chgtol=1e-16\n"
+# rshunt: 1 Gohm from every node to ground (under a nanoampere at 0.7 V) lets source stepping
+# find the operating point of the whole lane, whose off switches leave nodes without a DC path
+OPTIONS = ".options method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5 chgtol=1e-16 rshunt=1e9\n"
 
 # lane run: start-up (reset held, pipeline filling), then the compared window
-T_RST = 0.6e-9
-T_START = 6.2e-9
+T_RST = 0.3e-9
+T_DATA = 3.0e-9          # data cannot reach the pad before this (reset sync, word clock, pipeline)
 N_BITS = 130
-T_STOP = T_START + (N_BITS + 8) * UI
+T_STOP = 15.0e-9         # room for N_BITS after data starts by 6.3 ns, the far end's delay included
+CH_DELAY_MAX = 0.25e-9   # the channel's delay is 157 ps (bench channel): the far-end window waits this
 SMP_MARGIN = 0.05      # V: decisions closer to a crossing than this are not judged
 
 
@@ -61,6 +64,53 @@ def deck_head(env, title):
 T_ALIGN = 4.0e-9
 
 
+NODESET = {}      # the first operating point found, reused as the start of later runs
+
+# where each leaf sits in tx_lane (instance names under Xl)
+INSTANCES = {"clkbuf8": ["xck8"], "pi": ["xpi"], "mux4": ["xmuxe", "xmuxo", "xmuxr"],
+             "rtlatch": ["xe1", "xo1", "xo2", "xrl"], "cmlmux": ["xdrv", "xrc"],
+             "bias": ["xbias"], "bbpd": ["xpd"], "sampler": ["xsmp"]}
+
+
+def stitched_nodeset(env, deck_path):
+    """A starting guess for the whole lane's operating point, stitched from one operating point
+    per leaf: that leaf's transistors with every other leaf behavioural (each of these converges
+    where the whole lane, from nothing, may not). Only a guess: the run that follows solves the
+    transistor lane itself from it."""
+    from benches.common.spice import run, CELLS
+    text = deck_path.read_text()
+    guess = {}
+    for cell in CELLS:
+        parts = [(ROOT / ("blocks" if c == cell else "blocks/beh") / f"{c}.sp").read_text()
+                 for c in CELLS]
+        cf = env.dir / f"stitch_{cell}.spice"
+        cf.write_text("\n".join(parts))
+        body, in_ctl = [], False
+        for line in text.replace(str(env.netlist), str(cf)).splitlines():
+            low = line.strip().lower()
+            in_ctl = in_ctl or low.startswith(".control")
+            if not in_ctl and not low.startswith((".tran", ".save", ".end")):
+                body.append(line)
+            in_ctl = in_ctl and not low.startswith(".endc")
+        op = env.dir / f"stitch_{cell}.sp"
+        nodes = f"stitch_{cell}_nodes.txt"
+        op.write_text("\n".join(body) + f"\n.control\nop\nprint all > {nodes}\n.endc\n.end\n")
+        run(op, env.dir)
+        for line in (env.dir / nodes).read_text().splitlines():
+            if "=" not in line:
+                continue
+            n, v = (x.strip() for x in line.split("=", 1))
+            if "#" in n or "(" in n:
+                continue
+            inside = any(n.startswith(f"xl.{i}.") for i in INSTANCES[cell])
+            top = not (n.startswith("xl.x") and n.count(".") >= 2)
+            if inside or (top and n not in guess):
+                guess[n] = float(v)
+    ns = env.dir / "stitched_nodeset.sp"
+    ns.write_text(".nodeset " + "\n+ ".join(f"v({n})={v:.6g}" for n, v in guess.items()) + "\n")
+    return ns
+
+
 def align_run(env, code, tag):
     """The lane with data held low and no channel (50 ohm per side to vdd stands for it):
     returns the bbpd's majority decision over the last four 2 GHz cycles and the replica's
@@ -69,8 +119,8 @@ def align_run(env, code, tag):
     deck = deck_head(env, f"alignment path, pi code {code}")
     deck += src.supply("vdda", "vdda", vdd, T_ALIGN) + src.supply("vddd", "vddd", vdd, T_ALIGN)
     deck += src.clocks(vdd)
-    deck += src.code_sources("pic", PI_NODES, code, vdd)
-    deck += src.code_sources("dcc", DCC_NODES, DCC_MID, vdd)
+    deck += src.code_sources("pic", PI_NODES, code, vdd, start=0)
+    deck += src.code_sources("dcc", DCC_NODES, DCC_MID, vdd, start=DCC_MID)
     deck += lane_instance(cosim_nets=False)
     deck += f"Rtp out_p vt 50\nRtn out_n vt 50\nVt vt 0 {vdd}\n"
     out = f"align_{tag}.txt"
@@ -78,7 +128,9 @@ def align_run(env, code, tag):
     deck += f".control\nrun\nwrdata {out} v(xl.r) v(xl.ck_p) v(xl.ck_n) v(early)\n.endc\n.end\n"
     p = env.dir / f"align_{tag}.sp"
     p.write_text(deck)
-    run_tran(p, env.dir)
+    if "align" not in NODESET:
+        NODESET["align"] = stitched_nodeset(env, p)
+    run_tran(p, env.dir, NODESET["align"])
     t, y = read_wrdata(env.dir / out)
     r, ckp, ckn, early = y[:, 0], y[:, 1], y[:, 2], y[:, 3]
     t_sample = T_ALIGN - 0.1e-9 - np.arange(4) * 0.5e-9
@@ -89,6 +141,7 @@ def align_run(env, code, tag):
     if len(tr) < 3 or len(tck) < 3:
         raise SystemExit(f"alignment run at code {code}: replica or clock not toggling "
                          f"({len(tr)} replica rises, {len(tck)} clock rises)")
+    tr = tr[-5:-1]                                 # the last, settled replica rises
     j = np.searchsorted(tck, tr)
     ok = j < len(tck)
     lag = (tck[j[ok]] - tr[ok]) % T8
@@ -129,8 +182,8 @@ def lane_run(env, code, dcc=DCC_MID):
     deck = deck_head(env, f"tx_lane, PRBS7, pi code {code}, dcc {dcc}")
     deck += src.supply("vdda", "vdda", vdd, T_STOP) + src.supply("vddd", "vddd", vdd, T_STOP)
     deck += src.clocks(vdd)
-    deck += src.code_sources("pic", PI_NODES, code, vdd)
-    deck += src.code_sources("dcc", DCC_NODES, dcc, vdd)
+    deck += src.code_sources("pic", PI_NODES, code, vdd, start=0)
+    deck += src.code_sources("dcc", DCC_NODES, dcc, vdd, start=DCC_MID)
     deck += f"Vrst rst_n 0 PWL(0 0 {T_RST:.4e} 0 {T_RST + 20e-12:.4e} {vdd})\n"
     vvp = cosim.build(env.dir)
     deck += cosim.spice_text(vvp, ck0="ck0", ck180="ck180", rst_n="rst_n",
@@ -144,7 +197,9 @@ def lane_run(env, code, dcc=DCC_MID):
     deck += f".control\nrun\nwrdata lane.txt {vecs}\n.endc\n.end\n"
     p = env.dir / "lane.sp"
     p.write_text(deck)
-    run_tran(p, env.dir)
+    if "align" not in NODESET:
+        NODESET["align"] = stitched_nodeset(env, p)
+    run_tran(p, env.dir, NODESET["align"])
     t, y = read_wrdata(env.dir / "lane.txt")
     names = vecs.split()
     return t, {n: y[:, i] for i, n in enumerate(names)}
@@ -152,19 +207,29 @@ def lane_run(env, code, dcc=DCC_MID):
 
 def figures(t, w, vdd):
     ref = np.array(cosim.prbs7_bits(127), dtype=int)
-    m = t >= T_START - UI
+    # the compared window starts two UIs after the data's first crossing at the pad; the far
+    # end's window waits the channel's delay more, so that no bit from before the data is judged
+    vn0 = w["v(out_p)"] - w["v(out_n)"]
+    first = an.crossings(t[t > T_DATA], vn0[t > T_DATA], 0.0)
+    if len(first) == 0:
+        raise an.MeasureError("no data at the pad")
+    t_near = first[0] + 2 * UI
+    t_far = t_near + CH_DELAY_MAX
+    if t_far + (N_BITS + 1) * UI > t[-1]:
+        raise an.MeasureError(f"data started at {first[0]*1e9:.2f} ns: too late for {N_BITS} bits")
+    m = t >= t_near - UI
     tt, W = t[m], {k: v[m] for k, v in w.items()}
     vn = W["v(out_p)"] - W["v(out_n)"]
     vf = W["v(far_p)"] - W["v(far_n)"]
-    f = {}
+    f = {"data_start_ns": first[0] * 1e9}
     # far end: eye and errors (the channel's delay is found by the phase scan and alignment)
-    far = an.eye(tt, vf, T_START, N_BITS, ref)
+    far = an.eye(tt, vf, t_far, N_BITS, ref)
     f["errors"] = far["errors"]
     f["bits_checked"] = far["bits"]
     f["far_eye_height_mv"] = far["height"] * 1e3
     f["far_eye_width_ui"] = far["width_ui"]
     # near end: swing from bits whose neighbour before is the same (settled levels)
-    near = an.eye(tt, vn, T_START, N_BITS, ref)
+    near = an.eye(tt, vn, t_near, N_BITS, ref)
     lab, s = near["labels"], near["samples"]
     settled = np.r_[False, lab[1:] == lab[:-1]]
     hi, lo = s[settled & lab], s[settled & ~lab]
@@ -173,7 +238,7 @@ def figures(t, w, vdd):
     f["near_swing_mvppd"] = (hi.mean() - lo.mean()) * 1e3
     f["near_eye_height_mv"] = near["height"] * 1e3
     f["near_errors"] = near["errors"]
-    mt = (tt >= T_START) & (tt <= T_START + N_BITS * UI)
+    mt = (tt >= t_near) & (tt <= t_near + N_BITS * UI)
     tc = an.crossings(tt[mt], vn[mt], 0.0)
     f["near_jitter_pp_ps"], _ = an.grid_jitter(tc)
     f["near_jitter_pp_ps"] *= 1e12
@@ -221,8 +286,8 @@ def plot_eye(path, tt, vf, far, corner):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(figsize=(5, 3.2), dpi=90)
-    t0 = T_START + far["centre"] - UI
-    for k in range(N_BITS - 2):
+    t0 = far["centre_abs"] - UI
+    for k in range(far["bits"] - 2):
         a = t0 + k * UI
         sel = (tt >= a) & (tt <= a + 2 * UI)
         ax.plot((tt[sel] - a) * 1e12, vf[sel] * 1e3, color="C0", lw=0.4, alpha=0.5)

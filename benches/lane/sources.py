@@ -55,13 +55,21 @@ def supply(name, node, vdd, t_stop, noise=True):
     return "\n".join(lines) + "\n"
 
 
-def code_sources(prefix, nodes, value, vdd):
-    """Static digital code on nodes (MSB first), CMOS levels."""
+def code_sources(prefix, nodes, value, vdd, start=None, t_switch=100e-12):
+    """Digital code on nodes (MSB first), CMOS levels. With `start`, the code holds `start` at
+    the operating point and moves to `value` at t_switch (a 20 ps edge), so that runs at
+    different codes share one operating point."""
     nbits = len(nodes)
     s = ""
     for i, n in enumerate(nodes):
         bit = (value >> (nbits - 1 - i)) & 1
-        s += f"V{prefix}{i} {n} 0 {vdd if bit else 0}\n"
+        if start is None:
+            s += f"V{prefix}{i} {n} 0 {vdd if bit else 0}\n"
+        else:
+            b0 = (start >> (nbits - 1 - i)) & 1
+            v0, v1 = (vdd if b0 else 0), (vdd if bit else 0)
+            s += (f"V{prefix}{i} {n} 0 PWL(0 {v0} {t_switch:.4e} {v0} "
+                  f"{t_switch + 20e-12:.4e} {v1})\n")
     return s
 
 

@@ -3,7 +3,7 @@
 
 Runs, at the corner given (or signoff's), three ngspice decks on the pi alone:
   pre      code 0 from power-up: the latency of ck0 behind i_p, to place the code bus.
-  static   codes 0..127 and the wrap back to 0, one ramp; a code change is placed in the
+  static   code 0 for 5 ns of start-up (the mixing nodes centre themselves), then codes 0..127 and the wrap back to 0, one ramp; a code change is placed in the
            middle of the bus window, so the slices take every code cleanly. The phase of a
            code is the ck0 rise one cycle after the flops took it (the code steady in the slices
            for 400 ps and more); at every 16th code the code is held three cycles and the first and
@@ -13,7 +13,8 @@ Runs, at the corner given (or signoff's), three ngspice decks on the pi alone:
            stated window (420 ps or 90 ps before the capturing ck0 rise), alternating, so the bus
            holds half-changed codes for 330 ps before each capture. Counts ck0 edges and the
            narrowest pulse.
-Load on each phase: 3 mux4 clock pins (2 fF each, an assumption until blocks/mux4.sp exists)
+The supply ramps from 0 in 100 ps and the run starts from zero (uic): the code flops' dynamic
+nodes leave the DC operating point without a unique answer. Load on each phase: 3 mux4 clock pins (2 fF each, an assumption until blocks/mux4.sp exists)
 and 1 fF of net, x cap_scale. Prints `name = number` lines; exits non-zero when a run or a
 measurement fails. Figures come from these runs only.
 """
@@ -39,7 +40,7 @@ def deck(env, name, t_stop, bit_pwl, extra=""):
     vdd = env.vdd
     rise = 25e-12      # 0-100 % ramp = 20 ps 10-90 %
     lines = [f"* pi bench: {name}", ".param vdd=0.7", env.includes().rstrip(),
-             "Vdd vddd 0 {vdd}", "Vss vss 0 0"]
+             "Vdd vddd 0 PWL(0 0 100p {vdd})", "Vss vss 0 0"]
     for nm, t0, inv in (("ip", 0, 0), ("in", 0, 1), ("qp", T / 4, 0), ("qn", T / 4, 1)):
         v1, v2 = ("{vdd}", "0") if inv else ("0", "{vdd}")
         td = T_I0 - rise / 2 + t0
@@ -52,7 +53,12 @@ def deck(env, name, t_stop, bit_pwl, extra=""):
     lines.append("Xpi i_p i_n q_p q_n c6 c5 c4 c3 c2 c1 c0 ck0 ck90 ck180 ck270 vddd vss pi")
     for n in NAMES:
         lines.append(f"Cl_{n} {n} 0 {{(3*{C_PIN}+1f)*cap_scale}}")
-    lines += [extra, f".tran 1p {t_stop:.4e} 0 1p", ".control", "set num_threads=1", "run",
+    # start-up: the four mixing nodes begin at 0.45 vdd, near their self-centred level, instead
+    # of 0 V (150 fF charged by a small imbalance current took over 3 ns at ss_hot)
+    ics = " ".join(f"v(xpi.{sl}.{m})={0.45 * vdd:.3f}" for sl in ("xsi", "xsq") for m in ("m", "mb"))
+    if "pi_slice" in env.netlist.read_text():
+        lines.append(f".ic {ics}")
+    lines += [extra, f".tran 1p {t_stop:.4e} 0 1p uic", ".control", "set num_threads=1", "run",
               f"wrdata {name}.dat v(ck0) v(ck90) v(ck180) v(ck270) i(Vdd)",
               "echo analysis_done", ".endc", ".end"]
     p = env.dir / f"{name}.sp"
@@ -98,6 +104,8 @@ def main():
     ap.add_argument("--view", default="blocks", help="blocks or blocks/beh")
     ap.add_argument("--only", default="all", help="all, pre, static or dynamic")
     ap.add_argument("--codes", type=int, default=128, help="static ramp length (128 = all)")
+    ap.add_argument("--dyn", default="full",
+                    help="full: every seam and the wrap both ways; wrap: 120..127 -> 0..8 and back only")
     a = ap.parse_args()
     env = Env("pi", a.corner, view=a.view, cells=["pi"])
     vdd = env.vdd
@@ -105,18 +113,18 @@ def main():
     out = {}
 
     # ---- pre: latency of ck0 behind i_p at code 0
-    t, y = deck(env, "pre", 3e-9, pwl_from_changes(vdd, [(0, 0, None)]))
+    t, y = deck(env, "pre", 4e-9, pwl_from_changes(vdd, [(0, 0, None)]))
     r = crossings(t, y[:, 0], th)
-    r = r[r > 2e-9]
+    r = r[r > 3e-9]
     if len(r) < 1:
-        raise SystemExit("pre: no ck0 rise after 2 ns")
+        raise SystemExit("pre: no ck0 rise after 3 ns")
     lat0 = (r[0] - T_I0) % T
     out["latency_ps"] = lat0 * 1e12
 
     def est_rise(n, code):      # estimated ck0 rise of cycle n at a code (nominal slope)
         return T_I0 + n * T + lat0 + code * STEP
 
-    t_start = 3e-9
+    t_start = 5e-9
     n0 = int(t_start / T)
     fails = []
 
@@ -152,7 +160,8 @@ def main():
                     raise SystemExit(f"static: no third rise at code {code}")
                 settle.append(abs(e3[0] - e1[0] - 2 * T))
                 held.append(e3[0])
-        ph[0] = lat0
+        # code 0 before the ramp: the rise at the capture of code 1 (after 5 ns of start-up)
+        ph[0] = (r0[np.argmin(np.abs(r0 - plan[0][1]))] - T_I0) % T
         codes = sorted(ph)
         phi = np.unwrap(np.array([ph[c] for c in codes]) / T * 2 * np.pi) / (2 * np.pi) * T
         steps = np.diff(phi)                     # codes 0->1 ... 127->0(=128)
@@ -190,11 +199,17 @@ def main():
 
     # ---- dynamic: up through every seam and 127 -> 0, then down through 0 -> 127
     if a.only in ("all", "dynamic"):
-        seq = list(range(1, 128)) + [0, 1, 2, 3, 4, 3, 2, 1, 0, 127, 126, 125, 124, 123]
-        changes = [(0.0, 0, None)]
+        if a.dyn == "full":
+            first = 0
+            seq = list(range(1, 128)) + [0, 1, 2, 3, 4, 3, 2, 1, 0, 127, 126, 125, 124, 123]
+        else:
+            first = 120
+            seq = list(range(121, 128)) + list(range(0, 9)) + list(range(7, -1, -1)) + \
+                [127, 126, 125, 124, 123, 122]
+        changes = [(0.0, first, None)]
         caps = []
         n = n0
-        prev = 0
+        prev = first
         for j, code in enumerate(seq):
             tc = est_rise(n, prev)
             offs = [-EARLY if (i + j) % 2 == 0 else -LATE for i in range(7)]
@@ -233,6 +248,7 @@ def main():
         out["dyn_bus_earliest_ps"] = min(offs) * 1e12
         out["dyn_bus_latest_ps"] = max(offs) * 1e12
         out["dyn_code_steps"] = len(seq)
+        out["dyn_full"] = int(a.dyn == "full")
 
     for k, v in out.items():
         print(f"{k} = {v:.4g}" if isinstance(v, float) else f"{k} = {v}")

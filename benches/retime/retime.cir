@@ -27,6 +27,9 @@ Vck270 ck270 0 PULSE(0 {vdd} $td270 25p 25p 225p 500p)
 * ideal 8 GHz two-phase clock, ck_p rises where the mux transitions sit plus the bench's shift
 Vckp ckp 0 PULSE(0 {vdd} $td8 25p 25p 37.5p 125p)
 Vckn ckn 0 PULSE({vdd} 0 $td8 25p 25p 37.5p 125p)
+* the same clock, own sources for the three latches, so that their clock charge is read alone
+Vcklp cklp 0 PULSE(0 {vdd} $td8 25p 25p 37.5p 125p)
+Vckln ckln 0 PULSE({vdd} 0 $td8 25p 25p 37.5p 125p)
 
 * data: windows 0-1 launched 60 ps after ck180's rise, windows 2-3 60 ps after ck0's rise (R2)
 $data
@@ -38,9 +41,9 @@ Cn_eq emq 0 {1f*cap_scale*wire_scale}
 Cn_eqb emq_b 0 {1f*cap_scale*wire_scale}
 Cn_oq omq 0 {1f*cap_scale*wire_scale}
 Cn_oqb omq_b 0 {1f*cap_scale*wire_scale}
-XE1 emq emq_b ckp ckn e1q e1qb vle1 0 rtlatch
-XO1 omq omq_b ckp ckn o1q o1qb vlo1 0 rtlatch
-XO2 o1q o1qb ckn ckp o2q o2qb vlo2 0 rtlatch
+XE1 emq emq_b cklp ckln e1q e1qb vle1 0 rtlatch
+XO1 omq omq_b cklp ckln o1q o1qb vlo1 0 rtlatch
+XO2 o1q o1qb ckln cklp o2q o2qb vlo2 0 rtlatch
 Cn_e1q e1q 0 {1f*cap_scale*wire_scale*wire_scale_group}
 Cn_e1qb e1qb 0 {1f*cap_scale*wire_scale*wire_scale_group}
 Cn_o1q o1q 0 {1f*cap_scale*wire_scale*wire_scale_group}
@@ -55,6 +58,9 @@ $load
 .meas tran q_ck90 integ i(Vck90) from={$tq0+1*125p} to={$tq1+1*125p}
 .meas tran q_ck180 integ i(Vck180) from={$tq0+2*125p} to={$tq1+2*125p}
 .meas tran q_ck270 integ i(Vck270) from={$tq0+3*125p} to={$tq1+3*125p}
+* charge the three latches draw from ck_p on its rise and from ck_n on its rise
+.meas tran q_cklp integ i(Vcklp) from=$tcr0 to=$tcr1
+.meas tran q_ckln integ i(Vckln) from=$tcf0 to=$tcf1
 .meas tran i_muxe avg i(Vmuxe) from=$tp0 to=$tp1
 .meas tran i_muxo avg i(Vmuxo) from=$tp0 to=$tp1
 .meas tran i_le1 avg i(Vle1) from=$tp0 to=$tp1

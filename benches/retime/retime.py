@@ -13,6 +13,8 @@ Prints `name = number` lines (tickcleantx: design review, R1 and R2):
                      that latch's last output crossing before it): the output is settled in time
   p_ck2_equiv_mw     gate charge the mux drew from the four 2 GHz phase sources on their rises,
                      as C*V^2*f for one mux (what a CMOS phase driver would spend on it)
+  c_rtlatch_ck_ff, c_rtlatch_ckb_ff  charge one latch draws on its ck (ckb) pin's rise / vdd
+  p_rtlatch_ck_equiv_mw  that charge as C*V^2*f on both clock pins of one latch
   latch_swing_v      min |q - qb| of E1 and O2 at the middle of the interval the cmlmux passes them
   latch_se_swing_v   single-ended q swing of E1 (max - min over the checked interval)
   p_mux4_mw, p_rtlatch_mw   supply power of mux E and the mean of E1, O1, O2 (mW)
@@ -104,17 +106,20 @@ def crossings(t, y, level=0.0):
 
 def simulate(env, tag, shift, tcq, vbn=0.45):
     td8 = (T0 + tcq + shift - RAMP / 2) % T8
+    t8r = td8 + T8 * np.ceil((T0 + T2 - td8) / T8)    # a ck_p rise (start of ramp) after 600 ps
     ph = {f"td{d}": f"{T0 + i * T8 - RAMP / 2:.4e}" for i, d in enumerate((0, 90, 180, 270))}
     deck = Template((HERE / "retime.cir").read_text()).substitute(
         includes=env.includes(), vbn=vbn, td8=f"{td8:.4e}", data=data_sources(env.vdd),
         load=load_text(), tstop=f"{T0 + NCYC * T2 + 100e-12:.4e}",
+        tcr0=f"{t8r - 5e-12:.4e}", tcr1=f"{t8r + RAMP + 5e-12:.4e}",
+        tcf0=f"{t8r + T8 / 2 - 5e-12:.4e}", tcf1=f"{t8r + T8 / 2 + RAMP + 5e-12:.4e}",
         tq0=f"{T0 + T2 - RAMP:.4e}", tq1=f"{T0 + T2 + RAMP:.4e}",
         tp0=f"{T0 + T2:.4e}", tp1=f"{T0 + (NCYC - 1) * T2:.4e}", waves=f"waves_{tag}.txt", **ph)
     path = env.dir / f"retime_{tag}.cir"
     path.write_text(deck)
     log = run(path, env.dir)
     meas = measures(log, ["i_muxe", "i_muxo", "i_le1", "i_lo1", "i_lo2", "q_ck0", "q_ck90",
-                          "q_ck180", "q_ck270", "retime_done"])
+                          "q_ck180", "q_ck270", "q_cklp", "q_ckln", "retime_done"])
     t, v = read_wrdata(env.dir / f"waves_{tag}.txt")
     names = "ck0 ck90 ck180 ck270 ckp emq emq_b omq omq_b e1q e1qb o1q o1qb o2q o2qb".split()
     return meas, t, dict(zip(names, v.T)), td8
@@ -217,6 +222,11 @@ def main():
     print(f"p_rtlatch_mw = {-1e3 * vdd * (meas['i_le1'] + meas['i_lo1'] + meas['i_lo2']) / 3:.4g}")
     qck = sum(-meas[f"q_ck{d}"] for d in (0, 90, 180, 270)) / 2   # two muxes on the phases
     print(f"p_ck2_equiv_mw = {1e3 * qck * vdd / T2:.4g}")
+    # per latch, each clock pin: charge on its rise as a capacitance, and C*V^2*f for both pins
+    qp, qn = -meas["q_cklp"] / 3, -meas["q_ckln"] / 3
+    print(f"c_rtlatch_ck_ff = {1e15 * qp / vdd:.4g}")
+    print(f"c_rtlatch_ckb_ff = {1e15 * qn / vdd:.4g}")
+    print(f"p_rtlatch_ck_equiv_mw = {1e3 * (qp + qn) * vdd / T8:.4g}")
     if a.no_sweep:
         return 0 if ok else 1
     # early / late tolerance: bisection on the ck8 shift to 1 ps; a transition moving late

@@ -17,8 +17,9 @@
 *   edges about 18 ps 10-90 %; outputs through 10 ohm; the charging current is drawn again
 *   from vddd (the load's C*V^2*f is seen on vddd; the block's own power is not modelled).
 * Exact at 2 GHz only (the RC poles' lag is compensated for that frequency). The RC poles
-* settle in about 1 ns after start-up. The code bus may change from 460 ps to 40 ps before the
-* capturing ck0 rise, as in the transistor view.
+* settle in about 1 ns after start-up. The code bus may change from 420 ps to 90 ps before the
+* capturing ck0 rise, as in the transistor view. D = 45 ps is near the transistor view's
+* latency at tt (48 ps, pi bench pre run).
 .subckt pi i_p i_n q_p q_n c6 c5 c4 c3 c2 c1 c0 ck0 ck90 ck180 ck270 vddd vss
 * input pins: a small gate load each, so the bench's 50 ohm sees a real edge
 Cin_ip i_p vss {2f*cap_scale}

@@ -81,3 +81,13 @@ def test_retiming_margins():
 def test_too_few_crossings_fail():
     with pytest.raises(an.MeasureError):
         an.grid_jitter(np.arange(5) * UI)
+
+
+def test_eye_independent_of_scan_start():
+    """The eye must not depend on where its scan starts against the data's crossings."""
+    ref = prbs7(127)
+    bits = np.tile(ref, 2)[:200]
+    t, v = nrz(bits, 1e-9, np.zeros(200))
+    widths = [an.eye(t, v, 1e-9 + f * UI, 190, ref)["width_ui"] for f in (0.0, 0.3, 0.5, 0.8)]
+    assert min(widths) > 0.95
+    assert max(widths) - min(widths) < 0.02

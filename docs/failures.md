@@ -48,3 +48,109 @@
   mid-point; the master lagged its data.
 - Fix: the slave tracks only above mid-point + 30 mV (non-overlapping), 0.1 ps master time
   constant, regenerated slave input, a 2 ps output edge (no numerical ringing).
+
+## clkbuf8: duty-trim step spread over corners, and no operating point at -40 C (attempts 1-2)
+- What failed: attempt 1 (stage-1 pull-up a bare 24-fin pmos, trim capacitors on its output,
+  capacitor loads of 15 fF a phase) gave 0.93-1.08 ps a code at tt but about 2.2 ps a code at
+  ss_hot (range 34.8 ps) and about 0.43 at ff_cold; at ss_cold and ff_cold the operating point
+  failed (nan, or 1e15 V on the decode and bottom-plate nodes).
+- Cause: the step is the difference between the capacitor's effect on stage 1's rise and on its
+  fall, each set by device current, so it follows the pmos/nmos strength at each corner. At -40 C
+  the off switches leave bottom plates and NOR-stack midpoints with almost no conductance in the
+  OSDI model, so the matrix was singular.
+- Fix: attempt 2 puts an ideal 800 ohm (x res_scale) behind a 48-fin pmos switch, so R*C sets
+  most of the rise: step spread 0.52 (ff_cold) to 1.54 (ss_hot) of tt in a three-code check with
+  capacitor loads. 1 Gohm from every such node to vss (leakage stand-in). The spread at ss_hot
+  is still above the 1.4 ps budget (architecture, Budgets, duty): open.
+
+## mux4: data-dependent clock-to-q from a weak p stack (attempt 1; fixed in attempt 2)
+- What failed: with 3-fin devices in both 3-high stacks, q rose 32.2-32.8 ps after its phase's
+  rise but fell 35.0-40.7 ps after it (tt, retime bench): 8.5 ps of data-dependent delay in the
+  dirty path, taken out of the ±62.5 ps retiming window.
+- Cause: the p stack (bus rising, q falling) drives less than the n stack at equal fins.
+- Fix: p stack at 4 fins. Attempt 2 spread 30.4-36.8 ps at tt (mean 33.6); 40.2-43.5 ss_cold,
+  45.6-49.1 ss_hot, 25.8-28.1 ff_cold (mean-max, retime bench).
+
+## rtlatch with mux4: operating point failed at ss_cold (retime bench, attempt 1)
+- What failed: the retime deck's operating point gave NaN at ss_cold ("trouble with node
+  xmuxe.pa0"); at tt it passed only by source stepping. 1 Tohm shunts on every node did not help.
+- Cause: dynamic nodes with no DC path: the latches' storage nodes while holding, and the
+  mux's stack nodes between two off devices; at -40 C leakage alone ties them.
+- Fix: the bench starts its transient from zero node voltages (.tran ... uic) with DC supplies
+  and checks nothing in the first 2 GHz cycle. A lane deck with these leaves needs the same.
+
+## rtlatch: output stage too weak for the cmlmux's data pair (attempt 1; fixed in attempt 2)
+- What failed: with a 2-6-16-fin output chain, the cmlmux's 480-fin data pair (24 fF a gate)
+  kicked the latch outputs up to 0.25 V above vddd at ck8 edges (0.95 V at tt, 1.02 V at
+  ff_cold), and E1's output settled only 19 ps before the cmlmux selected it at ss_hot.
+- Cause: the last stage drove 25 fF at a fan-out of about 16.
+- Fix: chain 2-7-28 fins. Attempt 2 at ss_hot: settled 22 ps before selection, kicks to
+  0.81 V (retime bench, same run).
+- Note on the figures above: 0.95 V (tt), 1.02 V (ff_cold) and 0.81 V (ss_hot) are E1's
+  single-ended output swing, max minus min (the outputs also dip about 0.03-0.06 V below vss).
+  In attempt 2 E1's q peaks at 0.85 V at tt (0.15 V above vddd) and 0.77 V at ss_hot.
+
+## cmlmux: slow select edges and corner-dependent tail overlap (attempt 4)
+- What failed: with the first cut (tail-gate pass 32 + 64 fins, pull-down 12) the driver bench
+  (rtlatch E1, O1 -> O2, bias, cmlmux, pad, channel, ideal 8 GHz clocks) gave near-end 20-80 %
+  edges of 14.8 ps at tt, 17.9 at ss_hot, 16.1 at ss_cold and 14.4 at ff_cold, and the pairs'
+  current rose to 10.3 mA at each select edge at ss_hot (far-end eye 0.82-0.86 UI at every corner).
+  A trial of pass 48 + 96 with the pull-down left at 12 made ss_hot worse: 11.2 mA overlap,
+  18.8 ps edges, 5.85 mW.
+- Cause: the select edge is the tail-gate crossover; its speed is the pass devices' current into
+  ~40 fF of tail gate, and its overlap is the pass-to-pull-down strength ratio, which moves with
+  vbn (0.40 V at ff_cold, 0.52 V at ss_hot).
+- Fix: pass 48 + 96 fins with the pull-down at 18, keeping the first cut's 1 : 8 ratio: edges
+  12.8 / 15.4 / 14.1 / 13.1 ps (tt / ss_hot / ss_cold / ff_cold), overlap 9.2 mA at ss_hot. The
+  break-before-make dip remains (narrow, to 3.9 mA at tt and 1.5 mA at ff_cold in the pairs'
+  current); open.
+
+## cmlmux: attempt 4 reverted (vbn ripple with the clock buffer's phases)
+- What failed: the 48 + 96 / 18-fin tail-gate switches of attempt 4, run in the driver bench with
+  blocks/clkbuf8 (code 8) instead of ideal clocks, put 26.9 mVpp of ripple on vbn at tt and
+  43.9 mVpp at ss_hot (first cut: 0.56 and 2.4 mVpp); at ss_hot vbn fell from 0.522 to 0.500 V, the
+  settled tail from 7.92 to 7.59 mA and the near-end swing from 389 to 371 mVppd. The far-end eye
+  was unchanged (0.836 UI) and the edges faster (13.9 / 14.9 ps against 15.8 / 17.6).
+- Cause (not yet confirmed by a current probe): the buffer's phases cross above mid-rail, so ck_p
+  and ck_n are both high for a few ps; the pass nmos of one tail and the pull-down of the same
+  tail then conduct together from vbn to vss, and the larger devices draw more than the bias OTA
+  sources. The tail bench uses ideal clocks and does not see it.
+- Fix: first cut restored. Faster switches need a pull-down that cannot overlap the pass gate
+  (non-overlapping phases, or the pull-down gated off while its pass gate conducts); open.
+
+## pi (phase interpolator), first cut
+
+- Attempt 1, one mixing node a slice, ck180 taken by inverting ck0's path: ck0-to-ck180 spacing
+  175 ps instead of 250 at tt (slice tune deck). Cause: the slow triangle on the mixing node sat
+  off the first inverter's trip point, so the duty of that node set the spacing. Fix: two mixing
+  nodes a slice, driven by the banks and their complements; each output rises from the same kind
+  of crossing of its own node (spacing 250.0-254.7 ps at tt).
+- Attempt 2, weak cross-coupled inverters between the two first-inverter outputs: at the middle
+  codes the pair held and ck0 stopped for 2 ns at tt; with 120 fF the last coarse step fell to
+  8.8 ps. Cause: the slow mixing-node drive could not overturn the pair. Fix: pair removed.
+- Attempt 3, 20 fF on each mixing node: coarse steps 6.5-30.7 ps at tt, node rail to rail. Cause:
+  the integrator saturated. Fix: 150 fF, and two fins on the tri-states' p input devices so the
+  p and n stacks match at mid-rail at every corner (tt coarse steps 15.1-18.1 ps).
+- Attempt 4, transistor node order: every transmission gate (bank input muxes, code flops, XORs)
+  was written with the signal on the gate and the control on the source. The flops oscillated
+  with a 31 ps period and no phase ran steadily at any corner. Cause: d g s b order mixed up on
+  29 device lines. Fix: node order corrected; the tt pre run then gave 4 clean phases. The
+  tuning of attempts 1-3 was done on the miswired input muxes; the tt tune deck repeated after
+  the fix gave the same coarse steps within 0.5 ps.
+- Attempt 5, dynamic code flops and a single nfin=2 flop-clock inverter: at ss_hot no ck0 after
+  3 ns and a 0.08-0.57 V flop clock. Seen while the fault of attempt 4 was present, so its own
+  cause is not separated. Fix kept: static flops with clocked feedback, and a p1 -> ckfn -> ckf
+  clock chain (nfin 2, 4, 4).
+- Attempt 6, the full pi at ss_hot (pi bench, static ramp): all four phases ran for about 9 ns
+  and then stayed high; the ramp found no ck0 rise after code 8. Suspected cause (internal nodes
+  not yet probed in that run): the mixing nodes centre themselves where the p and n stacks'
+  currents balance, below the first inverters' trip point at ss_hot, so at some codes the
+  triangle stops crossing; the code flops' clock comes from slice I, so the block cannot recover.
+  Fix proposed, not yet run: AC-couple each mixing node into a first inverter self-biased by a
+  feedback resistor (trip point equal to its own input bias at every corner).
+- Attempt 7, fine switched capacitors of 0.45 and 0.9 fF on n2 (pi bench, static, ss_cold): fine
+  steps 9.1, 6.9 and 5.7 ps and coarse seams of -13.9 to +2.0 ps, 24 reversals, max step 14.9 ps.
+  Cause: the n2 edge is slower at ss_cold than the tt slice deck showed, and the switch's own
+  charge adds a transient (third-cycle settle error 6.7 ps). Fix proposed, not yet run: unit of
+  about 0.2 fF sized on the ss_cold and ss_hot slice decks, and the fine caps moved to a node
+  driven by a stronger inverter.

@@ -7,7 +7,7 @@ that carries the fix, or its guard, is not built yet, and the item stands in sig
 
 | # | finding | guard in this project | state |
 |---|---|---|---|
-| R1 | retiming window overspent | bench `lane` prints `e_setup_margin_ps`, `e_hold_margin_ps`, `o_setup_margin_ps`, `o_hold_margin_ps` (mux E and O transitions against ck_p's fall, the closing edge of E1 and O1) at every corner and point; top/tx_lane.sp closes E1 and O1 on ck8's fall and O2 holds the odd bit | printed; no gate on the 20 ps yet (pending row `review_r1_margin_gate`) |
+| R1 | retiming window overspent | bench `lane` prints `e_setup_margin_ps`, `e_hold_margin_ps`, `o_setup_margin_ps`, `o_hold_margin_ps` (mux E and O transitions against ck_p's fall, the closing edge of E1 and O1) at every corner and point; top/tx_lane.sp closes E1 and O1 on ck8's fall and O2 holds the odd bit | gated by the project rows retime_e_setup_margin, retime_e_hold_margin, retime_o_setup_margin, retime_o_hold_margin (≥ 20 ps) |
 | R2 | 16:8 launched every bit at window 0 | rtl/ser16to8.sv launches windows 0–1 on ck180's rise and 2–3 on ck0's rise; the co-simulated outputs carry 60 ps of clock-to-output delay; benches/cosim/cosim_check.py measures `launch_delay_ps` and the bit order; the mux4 window bench (benches/retime) launches inputs at that delay | see the bench figures in the datasheet; the lane at ss_cold is pending with the corners |
 | R3 | duty step as large as the 2 ps row | clkbuf8 trim steps of 1 ps of even-to-odd a code (benches/clkbuf8 prints the step per code at each corner) | the calibration logic and its cocotb cases are pending (`even_odd_trimmed`, `review_r3_cal_cases`) |
 | R4 | frozen loop needs retraining | — | pending: the alignment loop and the model's slow-drift run are not built (`lock_time`, `review_r4_drift_case`) |
