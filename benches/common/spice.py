@@ -133,11 +133,14 @@ def _with_include(text, name):
 
 
 def run_tran(deck_path, cwd, nodeset=None):
-    """Runs a transient deck whose operating point needs help. With `nodeset` (a file of an
-    earlier operating point of the same circuit), the transient starts from it. Without it, or
-    when that start fails, an operating point of the circuit alone is found first (source
-    stepping finds it where the transient's own start does not) and every node's voltage from
-    it is passed as a .nodeset. Returns (log, the nodeset file used)."""
+    """Runs a transient deck whose operating point needs help. Returns (log, the start file).
+
+    With `nodeset` (an operating point, or a guess of one, for the same circuit), the transient
+    starts from it as a .nodeset; if that start fails, no operating point is solved: the
+    transient starts from the same values as initial conditions (uic) and settles during its
+    own start-up time, which the benches leave out of every measurement. Without `nodeset`, an
+    operating point of the circuit alone is found first (source stepping finds it where the
+    transient's own start does not), and every node's voltage from it is the .nodeset."""
     deck_path = Path(deck_path)
     text = deck_path.read_text()
     if nodeset:
@@ -145,8 +148,13 @@ def run_tran(deck_path, cwd, nodeset=None):
         try:
             return run(deck_path, cwd), Path(nodeset)
         except SystemExit as e:
-            sys.stderr.write(f"start from {nodeset} failed ({e}); finding the operating point\n")
-            deck_path.write_text(text)
+            sys.stderr.write(f"start from {nodeset} failed ({e}); starting from it with uic\n")
+        ic_path = deck_path.with_name(deck_path.stem + "_ic.sp").resolve()
+        ic_path.write_text(Path(nodeset).read_text().replace(".nodeset", ".ic", 1))
+        lines = [l + " uic" if l.strip().lower().startswith(".tran") else l
+                 for l in text.splitlines()]
+        deck_path.write_text(_with_include("\n".join(lines), ic_path))
+        return run(deck_path, cwd), Path(nodeset)
     body, in_ctl = [], False
     for line in text.splitlines():
         low = line.strip().lower()

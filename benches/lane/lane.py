@@ -130,7 +130,7 @@ def align_run(env, code, tag):
     p.write_text(deck)
     if "align" not in NODESET:
         NODESET["align"] = stitched_nodeset(env, p)
-    run_tran(p, env.dir, NODESET["align"])
+    _, NODESET["align"] = run_tran(p, env.dir, NODESET["align"])
     t, y = read_wrdata(env.dir / out)
     r, ckp, ckn, early = y[:, 0], y[:, 1], y[:, 2], y[:, 3]
     t_sample = T_ALIGN - 0.1e-9 - np.arange(4) * 0.5e-9

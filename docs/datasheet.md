@@ -34,4 +34,76 @@ DATASHEET_RESULTS
 
 ## Blocks
 
-BLOCK_FIGURES
+Figures of the leaf benches, each from the command named, on the leaf files as committed with
+this datasheet (first-cut transistors). Corners as above; "—" where the bench was not run.
+
+**cmlmux and bias** (`python3 benches/driver/driver_bench.py --corner C`: latches, bias, output
+mux, pad, channel and receiver with ideal 8 GHz clocks and PRBS7 data; and
+`python3 benches/tail/tail_bench.py --corner C`: ten named delvtrand seeds, sigma 10 mV, with the
+clocks running)
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| far-end eye height, mV (driver bench) | 185.7 | 152.6 | 192.4 | 173.2 |
+| far-end eye width, UI (driver bench) | 0.856 | 0.832 | 0.848 | 0.864 |
+| pad edge 20–80 %, ps (driver bench) | 14.8 | 17.9 | 16.1 | 14.4 |
+| tail current nominal / 3σ low, mA (tail bench) | 7.93 / 7.37 | 8.11 / 7.83 | 7.89 / 7.51 | see signoff |
+| DC swing nominal / 3σ low, mVppd (tail bench) | 391.8 / 363.9 | 364.6 / 352.8 | 416.3 / 396.1 | see signoff |
+| cmlmux power, mW (tail bench) | 5.03 | 5.69 | 4.98 | 5.03 |
+| bias power, mW (tail bench) | 0.67 | 0.62 | 0.53 | 0.86 |
+
+The tail device sits 38 mV below saturation at ss_cold (a hand operating point, not a bench);
+the replica bias holds the current there. At each select edge the pair current dips (to about
+4.6 mA at tt) or overlaps (to about 10 mA at ss_hot): the clocked tails switch through CMOS pass
+gates; faster switching without a vbn-to-vss path is open.
+
+**mux4 and rtlatch** (`python3 benches/retime/retime.py --corner C`: the mux window bench of
+design review R2, inputs launched 60 ps after ck180 and ck0, into E1 and O1→O2 and a cmlmux)
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| mux clock-to-q mean / max, ps | 33.6 / 36.5 | 45.6 / 49.1 | 40.2 / 43.5 | 25.8 / 28.1 |
+| transition to closing edge E / O, ps (R1) | 62.4 / 60.1 | 61.0 / 60.2 | 62.3 / 60.2 | 61.5 / 60.0 |
+| latch output ready before its select, E / O, ps | 31.4 / 34.1 | 22.4 / 27.2 | 26.7 / 29.6 | 37.7 / 39.7 |
+| mux transition may move late / early, ps | 48.1 / 68.8 | 44.4 / 70.0 | 44.4 / 71.3 | 51.3 / 66.9 |
+
+**clkbuf8** (`python3 benches/clkbuf8/clkbuf8.py --corner C`, with latch and cmlmux loads)
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| trim step min / max, ps a code (1 ps target, ≤ 1.4 at ss) | 0.85 / 1.07 | 1.06 / 2.11 | — (operating point failed) | 0.39 / 0.54 |
+| trim range code 0 − code 16, ps | 15.4 | 28.5 | — | 7.3 |
+| even-to-odd at code 8, ps | 0.19 | 0.74 | — | 0.03 |
+| supply-induced jitter pp, ps | 0.54 | 0.65 | — | — |
+| power, mW | 0.58 | 0.49 | — | — |
+
+The trim step follows device strength over corners (misses at ss_hot and ff_cold): a trim set by
+resistors and capacitors alone is the fix proposed, not yet built.
+
+**bbpd and sampler** (`python3 benches/bbpd/bbpd_tb.py --corner C`,
+`python3 benches/sampler/sampler_tb.py --corner C`; no mismatch unless stated)
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| bbpd offset, ps (≤ 3) | +0.6 | −0.3 | −0.1 | +1.1 |
+| sampler offset, mV (0.5 mV steps) | −0.125 | −0.125 | −0.125 | −0.125 |
+| sampler decisions wrong at ±20 / ±100 mV | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| sampler clock-to-q at 20 mV, ps | 48.1 | 67.6 | 59.7 | 35.0 |
+
+With mismatch at tt (named seeds 1 and 2): bbpd offset 0.9 and 0.6 ps; sampler offset +13.5 and
++33.5 mV (it cancels in the duty calibration).
+
+**pi** (`python3 benches/pi/pi_bench.py --corner C`)
+
+| figure | tt | ss_hot | ss_cold |
+|---|---|---|---|
+| max step, ps (≤ 6) | — | run failed: phases stop after about 9 ns | 14.9 |
+| reversals (0) | — | — | 24 |
+| ps per code (3.906 nominal) | — | — | 3.909 |
+
+The behavioural view meets both rows at tt (3.99 ps, 0 reversals). The transistor view's fine
+switched capacitors are about twice too large at ss_cold, and at ss_hot its mixing nodes settle
+below the first inverters' trip point; both are open (docs/failures.md).
+
+**channel** (`python3 benches/channel/channel_bench.py`): SDD21 −6.15 dB at 8 GHz, pulse against
+the inverse FFT of its own S21 0.0044 %, delay 157.5 ps, 101.7 Ω differential.

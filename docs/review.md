@@ -18,3 +18,13 @@ that carries the fix, or its guard, is not built yet, and the item stands in sig
 | R9 | replica mux without the data muxes' load | top/tx_lane.sp: mux R drives an always-tracking rtlatch and a cmlmux input-pair copy; the lane's alignment runs use that load | built; R1's margins printed |
 | R10 | interpolator seams, wrap and self-clocked code changes | bench `pi`: `max_step_ps` and `reversals` over all 128 steps with the wrap; a dynamic run through every seam and 127 → 0 counting edges and the narrowest pulse | see the pi rows |
 | R11 | clocked tails' gate charge pulls vbn down | bench `tail` runs with the 8 GHz clocks running, not at DC | see the bench figures |
+
+## Second review of the plan
+
+Two cases found by reading the plan and the specification (no simulation), taken along with the
+first lane. Each is kept here in the project's own words, with what now guards it.
+
+| # | case | state | guard or reason |
+|---|---|---|---|
+| S1 | The interpolator could capture a half-changed code (63 → 64 changes all seven bits) and jump by about 250 ps in mission, since each slice retimed the bus on its own phase and no arrival window was agreed | partly fixed; the flow's constraint is not built yet | blocks/pi.sp captures all seven bits together on one phase (ck0, taken one stage before the port) and states the bus's arrival window (420 to 90 ps before the capturing ck0 rise); bench `pi` steps the code through the seams and 127 → 0 with the bits skewed to both ends of that window and counts edges and the narrowest pulse (row pi_dynamic_edges). The window as a constraint of the logic's flow waits for the flow (pending `second_review_case1_flow`) |
+| S2 | No bench checked the transistor sampler's decisions: a sampler wired the wrong way round, or wrong at speed, would drive the duty calibration away from balance while the model's stand-in kept the sign right | fixed | bench `lane` compares, at every corner, the transistor sampler's q (read just before its next decision) with the sign of the pad's differential voltage at each rise of cks during PRBS7, where the pad is at least 50 mV from zero; it prints `sampler_decisions` and `sampler_mismatches`, and the project row sampler_sign holds the mismatches at 0 |
