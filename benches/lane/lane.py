@@ -41,10 +41,10 @@ DCC_NODES = ["dcc4", "dcc3", "dcc2", "dcc1", "dcc0"]
 OPTIONS = ".options method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5 chgtol=1e-16 rshunt=1e9\n"
 
 # lane run: start-up (reset held, pipeline filling), then the compared window
-T_RST = 0.3e-9
+T_RST = 1.5e-9        # the interpolator's ck0 must run some cycles before release, for the reset synchroniser
 T_DATA = 3.0e-9          # data cannot reach the pad before this (reset sync, word clock, pipeline)
 N_BITS = 130
-T_STOP = 15.0e-9         # room for N_BITS after data starts by 6.3 ns, the far end's delay included
+T_STOP = 16.2e-9         # room for N_BITS after data starts by 7.5 ns, the far end's delay included
 CH_DELAY_MAX = 0.25e-9   # the channel's delay is 157 ps (bench channel): the far-end window waits this
 SMP_MARGIN = 0.05      # V: decisions closer to a crossing than this are not judged
 
