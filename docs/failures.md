@@ -1,3 +1,8 @@
+# tickcleantx: design failures
+
+Each failure met while building the design, with its cause and its fix, and the attempt count.
+Notes are appended as they happen; the latest attempt of a block is its last note.
+
 
 ## channel: fit script aborted (attempt 1)
 - What failed: make_channel.py stopped with "cells leave no room for the main L or C" before
@@ -154,3 +159,56 @@
   charge adds a transient (third-cycle settle error 6.7 ps). Fix proposed, not yet run: unit of
   about 0.2 fF sized on the ss_cold and ss_hot slice decks, and the fine caps moved to a node
   driven by a stronger inverter.
+
+## lane: no operating point for the whole transistor lane (attempts 1-4)
+- What failed: the lane's transient start ("Transient op failed, timestep too small", node
+  ckin_p or cks) with every leaf as transistors, while each leaf alone with the others
+  behavioural converged.
+- Cause: many nodes with no DC path (closed pass gates, latch storage, tri-state buses, off
+  switches at -40 C), and supplies given as a bare PWL.
+- Fixes, in order: the supplies carry a DC value beside their PWL (attempt 1); 1 Gohm from every
+  node to ground (rshunt) so that source stepping converges at tt (attempt 2); one operating
+  point per leaf (that leaf's transistors, the others behavioural) stitched into a .nodeset for
+  the whole lane, every run holding the same codes at its start so that one guess serves all
+  (attempt 3); where the .nodeset start still fails (ss_cold, ff_cold), the transient starts from
+  the same guess as initial conditions (uic) and settles before any measurement (attempt 4).
+
+## lane: eye width read low by the measurement (attempt 1)
+- What failed: the far-end eye at tt read 0.448 UI while the waveform showed about 0.83 UI.
+- Cause: the phase scan ran one UI from a fixed time and used one rotation of the labels, so
+  phases past a crossing were labelled with the wrong bit.
+- Fix: the scan starts at the mean zero crossing, so every phase lies in the same UI; a unit test
+  moves the scan start and checks the width does not change.
+
+## lane: a bit from before the data judged at the far end (attempt 1)
+- What failed: one error at the far end at tt while the near end had none.
+- Cause: the compared window started at a fixed time; with the transistor interpolator the data
+  reached the pad at 6.27 ns, and the far end's window included the last bit before it.
+- Fix: the window starts two UIs after the data's first crossing at the pad, and the far end's
+  window waits the channel's delay (at most 0.25 ns) more.
+
+## lane: no data with the reset released at 0.3 or 0.6 ns (attempt 1)
+- What failed: word_clk stayed low for the whole run on the behavioural interpolator.
+- Cause: the reset was released before ck0 had run enough cycles for the logic's reset
+  synchroniser.
+- Fix: release at 1.5 ns, and the run is long enough for 130 bits after data starting by 7.5 ns.
+
+## pi, second attempt (the candidate in blocks/next, not yet the listed cell)
+
+- Attempt 8, first inverters AC-coupled (20 fF) and self-biased (150 kohm from their outputs),
+  fine unit 0.27 fF (pi tune decks and pi bench, static only, tt, ss_hot, ss_cold). Attempt 6's
+  cause confirmed on a tune deck of the first cut at ss_hot: from code 8 on, m stayed at
+  0.25-0.34 V and n1 at 0.48-0.65 V, never crossing. With the fix every corner ran all 128 codes
+  and the wrap: tt max step 7.9 ps, 0 reversals, spacing error 4.5 ps (first cut 12.1 ps, 22,
+  9.0); ss_hot 10.5 ps, 14 reversals; ss_cold 9.7 ps, 12 reversals (first cut 14.9, 24). Still
+  a miss at both slow corners. Cause of what remains: a unit that changes bank leaves the mixing
+  node off its new waveform, so the first cycle after a coarse step comes about 4 ps early and the
+  next code's step is that much larger (tune decks: ss_hot code 4 at 54.0 then 58.1 ps); every
+  reversal is at a code 4k, the large steps at 4k+1. Started from an operating point at tt
+  (as the lane starts), the phase still moved 7-10 ps a cycle at 4 ns (first cut: 2 ps), from
+  the inputs' 3 ns time constant. Fix proposed, not yet run: each slice retimes its enables at
+  the middle of its X-not-equal-Y quarter, where the waveform does not change with the weight.
+- Attempt 9, enables of units 0-6 and of the fine switches through 100 kohm and 4 fF (0.5 ns)
+  so that a unit hands over across a whole period: at ss_cold the phase went 63.7 then 58.8 ps
+  within one held code and drifted 5 ps a cycle after start-up. Cause: the fine switches and the
+  units turn at different points of the slow ramps. Dropped.
