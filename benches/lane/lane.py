@@ -177,6 +177,11 @@ def find_code(env):
 
 
 # ---------------------------------------------------------------- the lane
+LANE_VECS = ("v(out_p) v(out_n) v(far_p) v(far_n) v(xl.ck_p) v(xl.ck_n) v(xl.e) v(xl.e_b) "
+             "v(xl.o) v(xl.o_b) i(Vvdda) i(Vvddd) i(Vref_clean) i(Vrx) v(vdda) v(vddd) v(cks) "
+             "v(smp_q)")
+
+
 def lane_run(env, code, dcc=DCC_MID):
     vdd = env.vdd
     deck = deck_head(env, f"tx_lane, PRBS7, pi code {code}, dcc {dcc}")
@@ -190,9 +195,7 @@ def lane_run(env, code, dcc=DCC_MID):
                              d=[f"d{i}" for i in range(8)], word_clk="word_clk")
     deck += lane_instance()
     deck += "Xch out_p out_n far_p far_n channel\n" + src.receiver(vdd)
-    vecs = ("v(out_p) v(out_n) v(far_p) v(far_n) v(xl.ck_p) v(xl.ck_n) v(xl.e) v(xl.e_b) "
-            "v(xl.o) v(xl.o_b) i(Vvdda) i(Vvddd) i(Vref_clean) i(Vrx) v(vdda) v(vddd) v(cks) "
-            "v(smp_q)")
+    vecs = LANE_VECS
     deck += f".tran 0.5p {T_STOP:.4e} 0 1p\n.save {vecs}\n"
     deck += f".control\nrun\nwrdata lane.txt {vecs}\n.endc\n.end\n"
     p = env.dir / "lane.sp"
@@ -307,7 +310,20 @@ def main():
     ap.add_argument("--beh", default="", help="cells to take from blocks/beh (by hand only)")
     ap.add_argument("--code", type=int, default=None, help="skip the alignment sweep")
     ap.add_argument("--plot", default=None)
+    ap.add_argument("--replot", default=None,
+                    help="a lane run folder: measure and plot its stored waveforms, no simulation")
     a = ap.parse_args()
+    if a.replot:
+        t, y = read_wrdata(Path(a.replot) / "lane.txt")
+        vdd = float(next(l.split("=")[1] for l in (Path(a.replot) / "header.spice").read_text()
+                         .splitlines() if l.startswith(".param vdd=")))
+        w = {n: y[:, i] for i, n in enumerate(LANE_VECS.split())}
+        f, far, tt, vf = figures(t, w, vdd)
+        for k, v in f.items():
+            print(f"{k} = {v:.4g}" if isinstance(v, float) else f"{k} = {v}")
+        if a.plot:
+            plot_eye(a.plot, tt, vf, far, Path(a.replot).name)
+        return
     env = Env("lane", a.corner, view=a.view, beh=tuple(x for x in a.beh.split(",") if x))
     if a.code is None:
         code, checks = find_code(env)
