@@ -132,6 +132,9 @@ def _with_include(text, name):
     return "\n".join(lines) + "\n"
 
 
+_NODESET_FAILED = set()      # guesses whose .nodeset start failed once in this process
+
+
 def run_tran(deck_path, cwd, nodeset=None):
     """Runs a transient deck whose operating point needs help. Returns (log, the start file).
 
@@ -143,12 +146,15 @@ def run_tran(deck_path, cwd, nodeset=None):
     transient's own start does not), and every node's voltage from it is the .nodeset."""
     deck_path = Path(deck_path)
     text = deck_path.read_text()
-    if nodeset:
+    if nodeset and Path(nodeset) not in _NODESET_FAILED:
         deck_path.write_text(_with_include(text, Path(nodeset).resolve()))
         try:
             return run(deck_path, cwd), Path(nodeset)
         except SystemExit as e:
-            sys.stderr.write(f"start from {nodeset} failed ({e}); starting from it with uic\n")
+            _NODESET_FAILED.add(Path(nodeset))
+            sys.stderr.write(f"start from {nodeset} failed ({e}); starting from it with uic"
+                             " (and so for the later runs of this guess)\n")
+    if nodeset:
         ic_path = deck_path.with_name(deck_path.stem + "_ic.sp").resolve()
         ic_path.write_text(Path(nodeset).read_text().replace(".nodeset", ".ic", 1))
         lines = [l + " uic" if l.strip().lower().startswith(".tran") else l

@@ -138,9 +138,11 @@ def align_run(env, code, tag):
     m = t > 1.5e-9
     tr = an.crossings(t[m], r[m], vdd / 2, +1)
     tck = an.crossings(t[m], ckp[m] - ckn[m], 0.0, +1)
-    if len(tr) < 3 or len(tck) < 3:
+    # mux R's 1,0,1,0 rises every 250 ps: 10 rises in the 2.5 ns looked at; fewer than 8 is a
+    # replica (or interpolator) that does not run, and no code can be found from it
+    if len(tr) < 8 or len(tck) < 16:
         raise SystemExit(f"alignment run at code {code}: replica or clock not toggling "
-                         f"({len(tr)} replica rises, {len(tck)} clock rises)")
+                         f"({len(tr)} replica rises of 10, {len(tck)} clock rises of 20)")
     tr = tr[-5:-1]                                 # the last, settled replica rises
     j = np.searchsorted(tck, tr)
     ok = j < len(tck)
