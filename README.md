@@ -20,7 +20,34 @@ word[15:0] @1 GHz   PRBS7 (rtl, co-simulated)
 
 ## Results
 
-RESULTS_TABLE
+From the sign-off run of `.ci/run` on a fresh clone of main at commit c19817f (2026-12-19,
+empty HOME): `signoff run signoff/tickcleantx.toml`, whole lane on transistor leaves. Its last
+line is the verdict; everything that fails stands in signoff/pending. Far-end eye at tt:
+docs/eye_tt.png; channel loss: docs/channel_loss.png.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | state |
+|---|---|---|---|---|---|---|
+| PRBS7 errors at the receiver (bits compared) | 0 (≥ 127) | 0 (129) | no figure | no figure | 0 (129) | typical met; corners pending |
+| far-end eye height, mV | ≥ 70 | 181.4 | no figure | no figure | 173.4 | pending (corners) |
+| far-end eye width, UI | ≥ 0.55 | 0.836 | no figure | no figure | 0.852 | pending (corners) |
+| near-end swing, mVppd | ≥ 300 at ss | 425.1 | no figure | no figure | 391.3 | pending |
+| near-end jitter pp, ps | ≤ 9 at ss | 2.03 | no figure | no figure | 1.67 | pending |
+| even-to-odd after trim, ps | ≤ 2 | — | — | — | — | pending: calibration not built |
+| even-to-odd untrimmed (dcc = 8), ps | printed | 0.17 | no figure | no figure | 0.33 | printed |
+| energy, pJ/bit | ≤ 2.5 at tt | 0.418 | | | | met |
+| interpolator max step, ps / reversals | ≤ 6 / 0 at ss | | run fails (phases stop) | 14.9 / 24 | | pending |
+| lock time, µs (model) | ≤ 1000 | — | — | — | — | pending: model not built |
+| model against transistors, % | ≤ 20 | — | — | — | — | pending: model not built |
+| logic tests failed | 0 | 0 of 8 | | | | met |
+| flow slack, DRC | ≥ 0, 0 | — | | | | pending: flow not built |
+| channel SDD21 at 8 GHz, dB / pulse error, % | 6.0–6.3 / ≤ 5 | 6.15 / 0.0044 | | | | met |
+| eye width, every wire load doubled (stretch), UI | ≥ 0.55 | 0.848 | no figure | no figure | 0.852 | printed |
+| eye width, group's wire loads doubled (sensitivity), UI | printed | 0.840 | no figure | no figure | see run | printed |
+
+"No figure": at ss_hot the transistor interpolator's phases stop, so the lane's alignment run
+finds no replica edge and the lane ends; at ss_cold the interpolator runs at code 0 but not at
+the codes the alignment asks for. The reasons stand in signoff/pending. The datasheet
+(docs/datasheet.md) has the block benches' figures.
 
 ## Two commands
 

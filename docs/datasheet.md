@@ -30,7 +30,37 @@ clean LC-oscillator clock.
 
 ## Results
 
-DATASHEET_RESULTS
+The whole lane on transistor leaves, from the sign-off run of `.ci/run` on a fresh clone of
+main at commit c19817f (bench `lane`, `signoff run signoff/tickcleantx.toml`, 2026-12-19). The
+far-end eye below is docs/eye_tt.png, drawn from that run's stored waveforms by
+`python3 benches/lane/lane.py --replot RUN_FOLDER --plot docs/eye_tt.png`.
+
+| figure | tt | tt, every wire load doubled | limit |
+|---|---|---|---|
+| PRBS7 errors at the bench receiver / bits compared | 0 / 129 | 0 / 129 | 0 / ≥ 127 |
+| far-end eye height, mV | 181.4 | 180.2 | ≥ 70 |
+| far-end eye width, UI | 0.836 | 0.848 | ≥ 0.55 |
+| near-end swing, mVppd | 425.1 | 424.9 | ≥ 300 (judged at the slow corners) |
+| near-end jitter pp against the 62.5 ps grid, ps (20 mVpp supply noise) | 2.03 | 1.77 | ≤ 9 (judged at the slow corners) |
+| even-to-odd UI difference, untrimmed (dcc = 8), ps | 0.17 | | printed |
+| energy, pJ/bit (all IP supplies, iref, and the receiver termination's share of the tail) | 0.418 | | ≤ 2.5 |
+| power: vdda / vddd / iref / receiver termination, mW | 3.12 / 1.11 / 0.07 / 2.40 | | |
+| retiming margin, mux transition to E1 / O1 closing edge, setup side, ps | 28.1 / 27.5 | | ≥ 20 (R1) |
+| retiming margin, hold side, ps | 66.0 / 66.4 | | ≥ 20 (R1) |
+| interpolator code found; bbpd at code − 1 / code + 1 (early fraction) | 14; early (0.75) / late (0.25) | | straddles (R5) |
+| transistor sampler decisions against the pad's sign | 7 judged, 0 wrong | | 0 wrong |
+
+At the other corners the lane does not yet give its figures: at ss_hot the transistor
+interpolator's phases stop (no replica edge, so the alignment run ends); at ss_cold the
+interpolator runs at code 0 but not at the codes the alignment asks for; ff_cold: see the
+sign-off table. These rows stand in signoff/pending with their reasons, and the interpolator's
+second attempt, which runs at every corner on its own bench, is kept in blocks/next for the next
+change.
+
+The error count is an ideal slicer at the far-end eye's centre against PRBS7 over the bits
+compared; it is a count over 129 bits of one seeded run, not an error rate. The supply noise
+assumed is the bench's: uniform ±10 mV on each supply, a new value every 20 ps, seeds 1101
+(vdda) and 2202 (vddd); no device mismatch is applied in the lane.
 
 ## Blocks
 
