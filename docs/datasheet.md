@@ -50,10 +50,17 @@ far-end eye below is docs/eye_tt.png, drawn from that run's stored waveforms by
 | interpolator code found; bbpd at code − 1 / code + 1 (early fraction) | 14; early (0.75) / late (0.25) | | straddles (R5) |
 | transistor sampler decisions against the pad's sign | 7 judged, 0 wrong | | 0 wrong |
 
-At the other corners the lane does not yet give its figures: at ss_hot the transistor
-interpolator's phases stop (no replica edge, so the alignment run ends); at ss_cold the
-interpolator runs at code 0 but not at the codes the alignment asks for; ff_cold: see the
-sign-off table. These rows stand in signoff/pending with their reasons, and the interpolator's
+ff_cold, same run: 0 errors over 129 bits, far eye 173.4 mV / 0.852 UI, near swing
+391.3 mVppd, jitter 1.67 ps, untrimmed even-to-odd 0.33 ps, 0.457 pJ/bit, retiming setup
+margins 62.7 / 62.1 ps, sampler 0 wrong.
+
+At the slow corners the lane does not give its figures yet. At ss_hot the transistor
+interpolator's phases stop (no replica edge, so the alignment run ends). At ss_cold the
+interpolator runs at code 0 but its replica misses most rises at the codes near the turn; in
+this run the alignment walked 14 runs to code 11 and the lane then gave 28 errors, 253 mVppd of
+near swing, 40.6 ps of jitter and 2.8 ps of setup margin (E). Since this run, an alignment run
+whose replica misses its rises fails at once (the ss_cold points now end in about 8 minutes
+instead of 70), so the committed bench prints no ss_cold figure. These rows stand in signoff/pending with their reasons, and the interpolator's
 second attempt, which runs at every corner on its own bench, is kept in blocks/next for the next
 change.
 
