@@ -7,7 +7,7 @@ CONFIG = signoff/tickcleantx.toml
 
 # the whole lane at typical, transistors: prints its figures and writes the far-end eye
 lane:
-	$(PY) benches/lane/lane.py --corner tt --plot docs/eye_tt.png
+	$(PY) benches/lane/lane.py --corner tt --plot doc/eye_tt.png
 
 # the same lane on the behavioural views of the leaves (fast view while designing)
 lane-beh:

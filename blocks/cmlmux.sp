@@ -45,7 +45,7 @@ Nta16 xa ga vss vss nmos_lvt l=20n nfin=10 m=4
 * The pass devices see only Vsg = vbn (pmos) and Vgs = vdd - vbn (nmos), so they are large
 * (64 + 32 fins) to bring ~40 fF of tail gate to vbn within ~20 ps. The pull-down is weaker
 * (12 fins) so the outgoing tail lets go a little after the incoming one takes over: 8 or 16 fins
-* gave a 6.6 mA dip at tt or 11 mA of overlap at ss_hot at each select edge (docs/failures.md).
+* gave a 6.6 mA dip at tt or 11 mA of overlap at ss_hot at each select edge (doc/failures.md).
 Nsa_n vbn ck_n ga vss nmos_lvt l=20n nfin=32
 Nsa_p vbn ck_p ga vdda pmos_lvt l=20n nfin=64
 Nsa_d ga ck_p vss vss nmos_lvt l=20n nfin=12

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Generates docs/channel_loss.png: SDD21 of benches/channel/channel.sp against frequency,
+"""Generates doc/channel_loss.png: SDD21 of benches/channel/channel.sp against frequency,
 from the channel bench's own ac run (ngspice, 100 ohm differential ports), 8 GHz marked.
 
 Run folder build/channel/plot/ (never the bench's own).

@@ -13,7 +13,7 @@
    energy per bit, and the E and O retiming margins (R1).
 
 Run by signoff as a command bench, or by hand: `python3 benches/lane/lane.py --corner tt
-[--view blocks/beh] [--plot docs/eye_tt.png]`. Exits non-zero when a run or measure fails.
+[--view blocks/beh] [--plot doc/eye_tt.png]`. Exits non-zero when a run or measure fails.
 """
 import argparse
 import sys

@@ -23,7 +23,7 @@ word[15:0] @1 GHz   PRBS7 (rtl, co-simulated)
 From the sign-off run of `.ci/run` on a fresh clone of main at commit c19817f (2026-12-19,
 empty HOME): `signoff run signoff/tickcleantx.toml`, whole lane on transistor leaves. Its last
 line is the verdict; everything that fails stands in signoff/pending. Far-end eye at tt:
-docs/eye_tt.png; channel loss: docs/channel_loss.png.
+doc/eye_tt.png; channel loss: doc/channel_loss.png.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | state |
 |---|---|---|---|---|---|---|
@@ -47,13 +47,13 @@ docs/eye_tt.png; channel loss: docs/channel_loss.png.
 "No figure": at ss_hot the transistor interpolator's phases stop, so the lane's alignment run
 finds no replica edge and the lane ends; at ss_cold the interpolator runs at code 0 but not at
 the codes the alignment asks for. The reasons stand in signoff/pending. The datasheet
-(docs/datasheet.md) has the block benches' figures.
+(doc/datasheet.md) has the block benches' figures.
 
 ## Two commands
 
 - `make lane`: the main job. The whole lane at the typical corner on transistors: the
   alignment sweep finds the interpolator code, then PRBS7 runs through the channel with noisy
-  supplies; it prints every figure and writes the far-end eye to docs/eye_tt.png.
+  supplies; it prints every figure and writes the far-end eye to doc/eye_tt.png.
 - `make test`: the project's own tests (measurement code on made-up waveforms, the
   co-simulation's bit order and launch delay), then `signoff run signoff/tickcleantx.toml`,
   then the pending list signoff/pending. SIGNOFF FAIL or SIGNOFF ERROR fails it.
@@ -82,7 +82,7 @@ Icarus Verilog 13 (for ngspice's d_cosim and cocotb), and the ASAP7 kit under $P
 | rtl/ | prbs (PRBS7), ser16to8 (the 16:8 stage), tx_cosim (the d_cosim wrapper) |
 | benches/ | lane, pi, tail, channel, logic (signoff's benches) and the block benches |
 | tests/ | unit tests of the measurement code; cocotb tests of the logic |
-| docs/ | datasheet, conventions, review table, failures, channel, plots |
+| doc/ | datasheet, conventions, review table, failures, channel, plots |
 | signoff/ | the sign-off configuration, the locked limits' copy, the pending list |
 
-The datasheet is docs/datasheet.md.
+The datasheet is doc/datasheet.md.

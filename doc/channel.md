@@ -53,7 +53,7 @@ That the pulse check can fail was seen in side runs (not part of the bench): the
 comparison with the transient shifted by 1 ps gives 2.95 %; with a 4 ps max step, 0.91 %; with
 a 1 ps max step (the lane's order of step), 0.07 %.
 
-`python3 benches/channel/plot_channel.py` makes `docs/channel_loss.png` (SDD21 to 40 GHz,
+`python3 benches/channel/plot_channel.py` makes `doc/channel_loss.png` (SDD21 to 40 GHz,
 8 GHz marked) from its own ac run in `build/channel/plot/`.
 
 Not run here: the channel inside the transistor lane. A side run with an ideal 8 mA

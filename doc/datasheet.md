@@ -32,8 +32,8 @@ clean LC-oscillator clock.
 
 The whole lane on transistor leaves, from the sign-off run of `.ci/run` on a fresh clone of
 main at commit c19817f (bench `lane`, `signoff run signoff/tickcleantx.toml`, 2026-12-19). The
-far-end eye below is docs/eye_tt.png, drawn from that run's stored waveforms by
-`python3 benches/lane/lane.py --replot RUN_FOLDER --plot docs/eye_tt.png`.
+far-end eye below is doc/eye_tt.png, drawn from that run's stored waveforms by
+`python3 benches/lane/lane.py --replot RUN_FOLDER --plot doc/eye_tt.png`.
 
 | figure | tt | tt, every wire load doubled | limit |
 |---|---|---|---|
@@ -140,7 +140,7 @@ With mismatch at tt (named seeds 1 and 2): bbpd offset 0.9 and 0.6 ps; sampler o
 
 The behavioural view meets both rows at tt (3.99 ps, 0 reversals). The transistor view's fine
 switched capacitors are about twice too large at ss_cold, and at ss_hot its mixing nodes settle
-below the first inverters' trip point; both are open (docs/failures.md).
+below the first inverters' trip point; both are open (doc/failures.md).
 
 **channel** (`python3 benches/channel/channel_bench.py`): SDD21 −6.15 dB at 8 GHz, pulse against
 the inverse FFT of its own S21 0.0044 %, delay 157.5 ps, 101.7 Ω differential.
