@@ -1,0 +1,171 @@
+Design review
+=============
+
+The plan was reviewed twice before design work: once before any circuit existed, and once after
+the first transistor lane. Each finding below has its failing case, a severity, the fix, and the
+bench figure or test that guards it. A guard that is not built yet, or a row it holds that is not
+met, stands in signoff/pending.
+
+Severity: *high* means a binding row of the specification fails without the fix; *medium* means
+a margin or a measurement is wrong without it, but no row fails by itself.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - guard
+   * - R1
+     - Latches closing on opposite ck8 edges left ±31 ps, overspent by dither, interpolator
+       error, replica skew and latch settling at ss_cold
+     - high
+     - E1 and O1 close on ck8's fall, O2 holds the odd bit; the window is ±62.5 ps around
+       ck8's rise
+     - bench ``lane``: ``e_setup_margin_ps``, ``e_hold_margin_ps``, ``o_setup_margin_ps``,
+       ``o_hold_margin_ps`` at every corner; project rows ``retime_*_margin`` (≥ 20 ps)
+   * - R2
+     - The 16:8 launched all eight bits at window 0's opening; a zero-delay co-simulation hid
+       late bits 0 and 8 at ss
+     - high
+     - Windows 0–1 launch on ck180, windows 2–3 on ck0; the co-simulated outputs carry 60 ps
+     - ``benches/cosim/cosim_check.py`` (``make unit``) fails on a launch under 60 ps or a
+       wrong bit; bench ``retime`` launches at that delay; ``prbs7_errors`` at ss_cold
+   * - R3
+     - A 2 ps trim step left ``even_odd_trimmed`` a whole step from balance at ss
+     - high
+     - 1 ps of even-to-odd a code at tt, ±8 ps; calibration ends on the better code of the
+       bracketing pair; a pinned code flags
+     - the duty-path run of bench ``lane`` (even-to-odd against dcc); cocotb cases of
+       ``tests/logic``: sign change between codes, pinned code ends in its status flag
+   * - R4
+     - A frozen loop needed retraining, and every retrain broke traffic
+     - high
+     - The loop locks at the operating point, stays closed in mission, and tracks drift
+     - bench ``model``: training under slow drift (``lock_time``); cocotb case of a drift in
+       mission keeping the code within the window
+   * - R5
+     - Codes trained on a model without the loops' offsets were wrong on transistors
+     - high
+     - Stand-ins answer from transistor runs at the lane's corner and wire scales
+     - bench ``lane``: ``bbpd_early_code_minus_1`` = 1 and ``bbpd_early_code_plus_1`` = 0
+       (project rows ``bbpd_early_below_code``, ``bbpd_late_above_code``)
+   * - R6
+     - A toggle handshake kept one sampler decision in five, on a fixed 6 ps grid
+     - high
+     - smp_pack packs eight decisions a byte in the smp_ck domain; every sample is counted,
+       N = 97 · 2^k
+     - cocotb case: ones + zeros = N exactly
+   * - R7
+     - The tail current rested on one diode and a ×80 mirror: 3σ swing under 300 mVppd at
+       ss_hot
+     - high
+     - Replica bias of the on-state half, mirrors of unit cells, 8 mA ± 8 %
+     - bench ``tail``: 3σ-low tail current and swing over named seeds (project rows
+       ``tail_current_3sigma``, ``tail_swing_3sigma``)
+   * - R8
+     - No budget covered the model's phase and duty error
+     - medium
+     - Covered by R1's window and R5's stand-ins
+     - as R1 and R5
+   * - R9
+     - Mux R drove only the bbpd, about 10 ps faster than mux E
+     - medium
+     - Mux R drives an always-tracking rtlatch and a cmlmux input-pair copy
+     - the alignment-path run includes that load; R1's margins
+   * - R10
+     - Interpolator seams, the wrap, and multi-bit code changes clocked by the interpolator
+       itself
+     - high
+     - Thermometer coarse weights, fine steps sized at both slow corners, all bits captured
+       on one phase, ±1 code moves
+     - bench ``pi``: ``max_step_ps``, ``reversals`` over 128 steps and the wrap; the dynamic
+       run's ``dyn_missing_edges`` (project row ``pi_dynamic_edges``)
+   * - R11
+     - Two clocked tails' gate charge pulled vbn down by three times the reference current
+     - medium
+     - vbn buffered and decoupled; bias budget 1 mW
+     - bench ``tail`` runs with the 8 GHz clocks running
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - guard
+   * - R12
+     - Two fine bits left no room for corner spread: 14.9 ps step and 24 reversals at
+       ss_cold; phases stopped at ss_hot
+     - high
+     - Code split 2 + 4 + 1, coarse steps 6–9.5 ps at every corner, first stage self-biased
+       and AC-coupled
+     - bench ``pi`` at all four corners: ``coarse_step_min_ps``, ``coarse_step_max_ps``,
+       ``max_step_ps``, ``reversals``, the dynamic run
+   * - R13
+     - Alignment by a walk of whole-lane runs cost 30–45 CPU-min a point, and the codes were
+       not the logic's
+     - high
+     - One alignment-path run and one duty-path run, each with its code stepped; the logic
+       trains on stand-ins built from them
+     - benches ``lane`` and ``model`` print ``cpu_s``; the lane runs at the codes of the
+       training
+   * - R14
+     - A 13 ns lane held about 101 bits, and the 1 µs bias wait put data beyond any run
+     - medium
+     - tx_lane runs 15 ns; seq's manual mode takes the codes from registers
+     - ``prbs7_bits`` at every corner; cocotb case of the manual mode
+   * - R15
+     - The CI budget was about 2.5 times too small
+     - high
+     - Simulated ns cut: lane 15 ns, alignment ≤ 8 ns, duty ≤ 6 ns, the pi bench one sweep a
+       corner
+     - benches ``lane``, ``model`` and ``pi`` print ``cpu_s``; CI prints its wall time
+   * - R16
+     - The interpolator's start-up transient lay inside every short run: 7–10 ps a cycle at
+       4 ns
+     - high
+     - The first stage starts settled
+     - bench ``pi``: ``drift_ps_per_cycle`` after 2 ns (project row ``pi_drift``, ≤ 0.3 ps)
+   * - R17
+     - The first cycle after a coarse step is about 4 ps early, so both interpolator rows
+       failed on a settled transfer that passes
+     - medium
+     - Steps judged on the settled phase; the first cycle's error is printed and spent in the
+       retiming window
+     - bench ``pi``: ``first_cycle_err_ps`` at every corner; R1's margins
+   * - R18
+     - The straddle judged one sample of a dithering code, from the table it was built on
+     - medium
+     - The trained code is the mean of the last 64 loop updates; it must lie within one code
+       of the alignment table's turn
+     - bench ``lane``: ``trained_code_distance`` (project row ``trained_code_near_turn``) and
+       ``lane_early_fraction``
+   * - R19
+     - The clocked-tail 2:1 mux dips by 90–107 mV of 217–232 mV at each select edge in runs
+       of equal bits
+     - high
+     - One static tail; the select moves to the data pairs' gate drive
+     - pending: the new output mux and its glitch row are not built yet
+   * - S1
+     - The interpolator could capture a half-changed code and jump about 250 ps
+     - high
+     - All seven bits captured on ck0; the bus's arrival window stated; the logic launches the
+       bus from ck180
+     - bench ``pi``'s dynamic run skews the bits to both ends of the window; the window as a
+       flow constraint is pending
+   * - S2
+     - No bench checked the transistor sampler's decisions
+     - medium
+     - The lane compares the sampler's q with the pad's sign at every judged decision
+     - bench ``lane``: ``sampler_mismatches`` (project row ``sampler_sign``)
