@@ -16,11 +16,14 @@ def _numbers(name, values):
             raise ParamsError(f"{name} holds {v!r}, not a finite number")
 
 
-def _table(p, codes_name, *value_names):
+def _table(p, codes_name, *value_names, turn=None):
     codes = getattr(p, codes_name)
     _numbers(codes_name, codes)
-    if any(b <= a for a, b in zip(codes, codes[1:])):
-        raise ParamsError(f"{codes_name} is not strictly increasing")
+    steps = [b - a for a, b in zip(codes, codes[1:])]
+    if turn:
+        steps = [s % turn for s in steps]
+    if any(s <= 0 or (turn and s >= turn // 2) for s in steps):
+        raise ParamsError(f"{codes_name} is not increasing")
     for name in value_names:
         values = getattr(p, name)
         _numbers(name, values)
@@ -34,7 +37,7 @@ def check_params(p):
         raise ParamsError(f"not a CornerParams: {type(p).__name__}")
 
     # alignment and duty tables
-    _table(p, "align_codes", "align_early_fraction", "align_phase_ps")
+    _table(p, "align_codes", "align_early_fraction", "align_phase_ps", turn=128)
     if any(not 0 <= f <= 1 for f in p.align_early_fraction):
         raise ParamsError("align_early_fraction outside 0..1")
     if any(abs(x) > 62.5 for x in p.align_phase_ps):

@@ -45,7 +45,9 @@ class AlignStandin:
         self.noise = SupplyNoise(seed, noise_mvpp)
         self.drift_pct = drift_pct
         self.drift_period_us = drift_period_us
-        self.codes = np.asarray(params.align_codes, dtype=float)
+        # unwrap a table that runs through 127 -> 0
+        codes = np.asarray(params.align_codes, dtype=float)
+        self.codes = codes[0] + np.r_[0, np.cumsum(np.mod(np.diff(codes), CODES))]
         self.phase = np.asarray(params.align_phase_ps, dtype=float)
         self.offset_ps = self._bbpd_offset()
 

@@ -1,0 +1,113 @@
+"""Training of tx_core's RTL on the stand-ins"""
+import json
+import resource
+import sys
+import time
+from dataclasses import asdict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model.checks import check_params    # noqa: E402
+
+RTL = ROOT / "rtl"
+SMP_HALF_PS = 1e3 / 0.97 / 2
+
+TOP = f"""`timescale 1ps/1fs
+// tx_core on its bench clocks: 2 GHz ck0 and ck180, the 0.97 GHz sampler clock
+module train_top (
+    input  logic        rst_n, early, smp_q, psel, penable, pwrite,
+    input  logic [7:0]  paddr,
+    input  logic [15:0] pwdata,
+    output logic [15:0] prdata,
+    output logic [7:0]  d,
+    output logic [6:0]  pi_code,
+    output logic [4:0]  dcc,
+    output logic [7:0]  status,
+    output logic        word_clk,
+    output logic        ck0,
+    output logic        smp_ck
+);
+    initial begin
+        ck0 = 1'b0;
+        forever #250 ck0 = ~ck0;
+    end
+    initial begin
+        smp_ck = 1'b0;
+        #77;
+        forever #({SMP_HALF_PS:.7f}) smp_ck = ~smp_ck;
+    end
+
+    tx_core u_core (
+        .ck2({{~ck0, ck0}}), .rst_n(rst_n), .word(16'h0000), .word_clk(word_clk),
+        .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
+        .prdata(prdata), .early(early), .smp_q(smp_q), .smp_ck(smp_ck),
+        .d(d), .pi_code(pi_code), .dcc(dcc), .status(status)
+    );
+endmodule
+"""
+
+
+class TrainingError(RuntimeError):
+    pass
+
+
+def train(params, seed=1, start_code=None, run_dir=None, max_word_cycles=250_000,
+          mission_word_cycles=2_000):
+    """Reset, bias wait, alignment and duty calibration of tx_core's RTL against the stand-ins.
+
+    Returns lock_time_us (reset release to mission), pi_code (the trained code tx_core reports),
+    dcc (its code in mission), status and trace [(t_us, pi_code, dcc, status)]. Raises
+    TrainingError when mission is not reached within max_word_cycles."""
+    from cocotb_tools.runner import get_runner
+
+    check_params(params)
+    if run_dir is None:
+        run_dir = ROOT / "build" / "model" / params.corner / "train"
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / "train_top.sv").write_text(TOP)
+    params_path = run_dir / "params.json"
+    params_path.write_text(json.dumps(asdict(params)))
+    out = run_dir / "train_result.json"
+    if out.exists():
+        out.unlink()
+
+    # build
+    sources = sorted(p for p in RTL.glob("*.sv") if p.name != "tx_cosim.sv")
+    sources.append(run_dir / "train_top.sv")
+    runner = get_runner("icarus")
+    cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    wall0 = time.time()
+    print(f"training: corner {params.corner}, seed {seed}, building {len(sources)} sources",
+          flush=True)
+    runner.build(sources=sources, hdl_toplevel="train_top", build_dir=run_dir / "sim_build",
+                 always=True, log_file=run_dir / "build.log")
+
+    # run
+    env = dict(TRAIN_PARAMS=str(params_path), TRAIN_SEED=str(seed),
+               TRAIN_START_CODE="" if start_code is None else str(int(start_code)),
+               TRAIN_MAX_WORDS=str(int(max_word_cycles)),
+               TRAIN_MISSION_WORDS=str(int(mission_word_cycles)), TRAIN_OUT=str(out),
+               PYTHONPATH=str(ROOT))
+    runner.test(test_module="model.train_bench", hdl_toplevel="train_top",
+                build_dir=run_dir / "sim_build", test_dir=run_dir, extra_env=env,
+                results_xml=str(run_dir / "results.xml"), log_file=run_dir / "sim.log")
+    cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_s = (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime)
+
+    # results
+    if not out.exists():
+        raise TrainingError(f"the training run wrote no result; see {run_dir}/sim.log")
+    result = json.loads(out.read_text())
+    result["cpu_s"] = cpu_s
+    print(f"training: {result['sim_us']:.2f} us simulated, {cpu_s:.1f} CPU s, "
+          f"{time.time() - wall0:.1f} s", flush=True)
+    if not result["reached"]:
+        raise TrainingError(result["reason"])
+    if not result["trained_valid"]:
+        raise TrainingError("mission reached but tx_core reports no trained code")
+    result["trace"] = [tuple(x) for x in result["trace"]]
+    return result
