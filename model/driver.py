@@ -29,4 +29,9 @@ class EdgeShape:
         return float(self.tau[0]), float(self.tau[-1])
 
     def __call__(self, tau_ps):
+        if np.ndim(tau_ps) == 0:
+            if tau_ps <= self.tau[0]:
+                return float(self.y[0])
+            if tau_ps >= self.tau[-1]:
+                return float(self.y[-1])
         return np.interp(tau_ps, self.tau, self.y)

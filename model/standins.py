@@ -50,6 +50,7 @@ class AlignStandin:
         self.codes = codes[0] + np.r_[0, np.cumsum(np.mod(np.diff(codes), CODES))]
         self.phase = np.asarray(params.align_phase_ps, dtype=float)
         self.offset_ps = self._bbpd_offset()
+        self._phase_cache = {}
 
     def _bbpd_offset(self):
         """Replica phase at which the measured early fraction turns through one half.
@@ -64,6 +65,12 @@ class AlignStandin:
 
     def phase_ps(self, code):
         """Settled replica phase at a code: the table inside it, pi_step_ps a code outside."""
+        code = int(code) % CODES
+        if code not in self._phase_cache:
+            self._phase_cache[code] = self._phase(code)
+        return self._phase_cache[code]
+
+    def _phase(self, code):
         step = self.params.pi_step_ps
         code = int(code) % CODES
         nearest = int(np.argmin(np.abs(wrap_code(code - self.codes))))
@@ -78,11 +85,12 @@ class AlignStandin:
     def supply_mv(self, t_ns):
         t_ps = t_ns * 1e3
         return (self.noise.mv(t_ps)
-                + drift_mv(t_ps, self.params.vdd, self.drift_pct, self.drift_period_us))
+                + float(drift_mv(t_ps, self.params.vdd, self.drift_pct, self.drift_period_us)))
 
     def early(self, code, t_ns):
         shift = self.params.replica_sens_ps_per_mv * self.supply_mv(t_ns)
-        return int(wrap_phase(self.phase_ps(code) + shift - self.offset_ps) > 0)
+        x = self.phase_ps(code) + shift - self.offset_ps
+        return int(T8_PS / 2 - (T8_PS / 2 - x) % T8_PS > 0)
 
 
 class SamplerStandin:
@@ -105,27 +113,27 @@ class SamplerStandin:
         self.reach = (int(math.ceil(-pre / UI_PS)) + 1, int(math.ceil(post / UI_PS)) + 1)
 
     def edge_ps(self, n):
-        """Time of the boundary that starts UI n (array of n)."""
-        n = np.asarray(n)
+        """Time of the boundary that starts UI n."""
+        if np.ndim(n):
+            return np.array([self.edge_ps(k) for k in np.asarray(n)])
         quarter = even_minus_odd_ps(self.params, self.dcc) / 4
-        duty = np.where(n % 2 == 0, -quarter, quarter)
         t = n * UI_PS
-        supply = self.noise.mv(np.maximum(t, 0)) + drift_mv(
-            t, self.params.vdd, self.drift_pct, self.drift_period_us)
-        return t + duty + self.params.clock_sens_ps_per_mv * supply
+        supply = self.noise.mv(max(t, 0.0)) + float(drift_mv(
+            t, self.params.vdd, self.drift_pct, self.drift_period_us))
+        return t + (quarter if n % 2 else -quarter) + self.params.clock_sens_ps_per_mv * supply
 
     def pad_mv(self, t_ps, bit_at):
         """Differential pad voltage at t_ps from the bits around it."""
         half = self.params.swing_mvppd / 2
         n0 = int(math.floor(t_ps / UI_PS))
         first = max(n0 - self.reach[1], 1)
-        n = np.arange(first, n0 + self.reach[0] + 1)
-        bits = np.array([bit_at(k) for k in range(first - 1, n[-1] + 1)], dtype=float)
-        steps = np.diff(bits) * 2 * half
-        moved = steps != 0
-        v = (2 * bits[0] - 1) * half
-        if moved.any():
-            v += float(np.sum(steps[moved] * self.edge(t_ps - self.edge_ps(n[moved]))))
+        level = bit_at(first - 1)
+        v = (2 * level - 1) * half
+        for n in range(first, n0 + self.reach[0] + 1):
+            bit = bit_at(n)
+            if bit != level:
+                v += (2 * bit - 1) * 2 * half * float(self.edge(t_ps - float(self.edge_ps(n))))
+                level = bit
         return v
 
     def decide(self, t_ns, bit_at):

@@ -33,8 +33,21 @@ class SupplyNoise:
             out[sel] = self._chunks[c][pos[sel]]
         return out
 
+    def _point(self, i):
+        chunk, pos = divmod(i, CHUNK)
+        if chunk not in self._chunks:
+            self._points(np.array([i]))
+        return self._chunks[chunk][pos]
+
     def mv(self, t_ps):
         """Noise in mV at t_ps (scalar or array)."""
+        if np.ndim(t_ps) == 0:
+            x = float(t_ps) / self.step_ps
+            if x < 0:
+                raise ValueError("supply noise before t = 0")
+            i = int(x)
+            frac = x - i
+            return float(self._point(i) * (1 - frac) + self._point(i + 1) * frac)
         x = np.asarray(t_ps, dtype=float) / self.step_ps
         i = np.floor(x).astype(np.int64)
         frac = x - i

@@ -55,7 +55,7 @@ class TrainingError(RuntimeError):
 
 
 def train(params, seed=1, start_code=None, run_dir=None, max_word_cycles=250_000,
-          mission_word_cycles=2_000):
+          mission_word_cycles=2_000, drift_pct=5.0, drift_period_us=1000.0):
     """Reset, bias wait, alignment and duty calibration of tx_core's RTL against the stand-ins.
 
     Returns lock_time_us (reset release to mission), pi_code (the trained code tx_core reports),
@@ -91,6 +91,8 @@ def train(params, seed=1, start_code=None, run_dir=None, max_word_cycles=250_000
                TRAIN_START_CODE="" if start_code is None else str(int(start_code)),
                TRAIN_MAX_WORDS=str(int(max_word_cycles)),
                TRAIN_MISSION_WORDS=str(int(mission_word_cycles)), TRAIN_OUT=str(out),
+               TRAIN_DRIFT_PCT=repr(float(drift_pct)),
+               TRAIN_DRIFT_PERIOD_US=repr(float(drift_period_us)),
                PYTHONPATH=str(ROOT))
     runner.test(test_module="model.train_bench", hdl_toplevel="train_top",
                 build_dir=run_dir / "sim_build", test_dir=run_dir, extra_env=env,
@@ -102,7 +104,10 @@ def train(params, seed=1, start_code=None, run_dir=None, max_word_cycles=250_000
     if not out.exists():
         raise TrainingError(f"the training run wrote no result; see {run_dir}/sim.log")
     result = json.loads(out.read_text())
-    result["cpu_s"] = cpu_s
+    result.update(cpu_s=cpu_s, corner=params.corner, note=params.note, seed=seed,
+                  start_code=start_code,
+                  drift_pct=drift_pct, drift_period_us=drift_period_us)
+    out.write_text(json.dumps(result))
     print(f"training: {result['sim_us']:.2f} us simulated, {cpu_s:.1f} CPU s, "
           f"{time.time() - wall0:.1f} s", flush=True)
     if not result["reached"]:

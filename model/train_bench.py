@@ -55,10 +55,11 @@ async def apb_read(dut, addr):
 class Link:
     """The stand-ins wired to tx_core's pins."""
 
-    def __init__(self, dut, params, seed):
+    def __init__(self, dut, params, seed, drift_pct, drift_period_us):
+        # both answer from one supply, vddd, so they share its seed
         self.dut = dut
-        self.align = AlignStandin(params, seed)
-        self.sampler = SamplerStandin(params, seed)
+        self.align = AlignStandin(params, seed, drift_pct, drift_period_us)
+        self.sampler = SamplerStandin(params, seed, drift_pct, drift_period_us)
         self.groups = []
         self.early_count = [0, 0]
         self.released = False
@@ -124,7 +125,8 @@ async def train(dut):
     # reset with the pins quiet
     for name in ("rst_n", "early", "smp_q", "psel", "penable", "pwrite", "paddr", "pwdata"):
         getattr(dut, name).value = 0
-    link = Link(dut, params, seed)
+    link = Link(dut, params, seed, float(os.environ["TRAIN_DRIFT_PCT"]),
+                float(os.environ["TRAIN_DRIFT_PERIOD_US"]))
     cocotb.start_soon(link.bbpd())
     cocotb.start_soon(link.sample())
     await Timer(T_RELEASE_PS, unit="ps")

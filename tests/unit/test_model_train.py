@@ -1,0 +1,72 @@
+"""Training of tx_core's RTL on the stand-ins (cocotb on Icarus)"""
+import dataclasses
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from model.checks import load  # noqa: E402
+from model.plot_training import plot  # noqa: E402
+from model.standins import even_minus_odd_ps  # noqa: E402
+from model.train import TrainingError, train  # noqa: E402
+
+SYNTHETIC = ROOT / "tests" / "cases" / "params_synthetic.json"
+
+pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None or
+                                not (ROOT / "rtl" / "tx_core.sv").exists(),
+                                reason="needs iverilog and rtl/tx_core.sv")
+
+
+@pytest.fixture(scope="module")
+def params():
+    # made-up set (its note field says so)
+    return load(SYNTHETIC)
+
+
+@pytest.fixture(scope="module")
+def trained(params, tmp_path_factory):
+    return train(params, seed=1, run_dir=tmp_path_factory.mktemp("train"))
+
+
+def test_training_reaches_mission(trained):
+    print({k: v for k, v in trained.items() if k != "trace"})
+    assert trained["reached"] and trained["status"] & 0x07 == 0x07
+    assert 1.0 < trained["lock_time_us"] < 1000.0
+    assert trained["count_samples"] % 97 == 0
+
+
+def test_trained_code_sits_on_the_turn(trained):
+    # early at codes 10..12, late at 13 and 14 in the made-up table
+    assert trained["pi_code"] in (12, 13)
+    assert set(trained["mission_codes"]) <= {11, 12, 13, 14}
+
+
+def test_duty_ends_on_the_best_code(params, trained):
+    best = min(range(17), key=lambda c: abs(even_minus_odd_ps(params, c)))
+    assert trained["dcc"] == best == 11
+    assert trained["dcc_pin"] == trained["dcc"]
+
+
+def test_trace_plots(trained, tmp_path):
+    path = tmp_path / "trace.png"
+    plot(trained, path)
+    assert path.stat().st_size > 5000
+    t = [x[0] for x in trained["trace"]]
+    assert t == sorted(t) and t[-1] > trained["lock_time_us"]
+
+
+def test_step_limit_raises(params, tmp_path):
+    # the bias wait alone takes 1000 word cycles
+    with pytest.raises(TrainingError):
+        train(params, seed=1, run_dir=tmp_path, max_word_cycles=1500)
+
+
+def test_duty_that_cannot_trim_raises(params, tmp_path):
+    # a clock buffer whose even-to-odd difference rises with the code walks the trim to a rail
+    swapped = dataclasses.replace(params, even_minus_odd_ps=[-x for x in params.even_minus_odd_ps])
+    with pytest.raises(TrainingError) as failure:
+        train(swapped, seed=1, run_dir=tmp_path)
+    print(failure.value)
