@@ -70,3 +70,21 @@ def test_duty_that_cannot_trim_raises(params, tmp_path):
     with pytest.raises(TrainingError) as failure:
         train(swapped, seed=1, run_dir=tmp_path)
     print(failure.value)
+
+
+def test_loop_tracks_drift_in_mission(params, tmp_path):
+    # 0.25 ps/mV against +-35 mV moves the turn by +-2.2 codes over an 8 us period
+    from model.supply import drift_mv
+    result = train(params, seed=2, run_dir=tmp_path, mission_word_cycles=8000,
+                   drift_period_us=8.0)
+    slope = params.pi_step_ps
+    worst = 0.0
+    for t_us, code, _, status in result["trace"]:
+        if status & 0x01:
+            t_ps = (t_us + 0.002) * 1e6          # release at 2 ns of the stand-ins' time
+            turn = 12.53 + params.replica_sens_ps_per_mv * float(drift_mv(t_ps, 0.7, 5.0, 8.0)) / slope
+            worst = max(worst, abs(code - turn))
+    codes = sorted(result["mission_codes"])
+    print(f"mission codes {codes}, worst distance from the moving turn {worst:.2f} codes")
+    assert codes[-1] - codes[0] >= 4
+    assert worst <= 2.5
