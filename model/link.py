@@ -155,3 +155,38 @@ def far_eye(params, pi_code, dcc, seed, n_bits, run_dir=None, responses=None):
                 ber_assumes="samples at the far eye's centre taken as two Gaussians (ISI, duty "
                             "and 20 mVpp supply-noise jitter together), extrapolated",
                 t=t, far=far_v, near=near_v, centre_abs=eye["centre_abs"])
+
+
+def main():
+    import argparse
+    import resource
+    from model.checks import load
+
+    def cpu_s():
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--params", required=True, help="CornerParams JSON")
+    ap.add_argument("--pi-code", type=int, required=True)
+    ap.add_argument("--dcc", type=int, required=True)
+    ap.add_argument("--seed", type=int, default=1)
+    ap.add_argument("--bits", type=int, default=130)
+    ap.add_argument("--run-dir", default=None)
+    a = ap.parse_args()
+
+    # eye at the given codes
+    params = load(a.params)
+    run_dir = a.run_dir or ROOT / "build" / "model" / params.corner
+    cpu = cpu_s()
+    out = far_eye(params, a.pi_code, a.dcc, a.seed, a.bits, run_dir=run_dir)
+    for name in ("height_mv", "width_ui", "errors", "bits", "near_swing_mvppd",
+                 "near_jitter_pp_ps", "even_odd_ps", "far_delay_ps", "retime_phase_ps"):
+        print(f"model_{name} = {out[name]:.4g}")
+    print(f"model_ber_estimate = {out['ber_estimate']:.3g}  ({out['ber_assumes']})")
+    print(f"model_cpu_s = {cpu_s() - cpu:.2f}  (ngspice ac run included)")
+
+
+if __name__ == "__main__":
+    main()
