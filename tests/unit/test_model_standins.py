@@ -178,3 +178,19 @@ def test_unknown_field_fails(tmp_path):
     path.write_text(text)
     with pytest.raises(ParamsError):
         load(path)
+
+
+def test_edge_from_a_step_or_from_its_2080_time(params):
+    from model.driver import EdgeShape
+    # a linear step sampled every ps gives the same edge as the ramp made from its 20-80 % time
+    ramp_ps = 20.0
+    tau = np.arange(-20.0, 261.0) - 10.0
+    sampled = quiet(params, near_step=list(np.clip(0.5 + (tau + 10.0) / ramp_ps, 0, 1)),
+                    near_step_dt_ps=1.0)
+    from_time = quiet(params, near_step=[], edge_2080_ps=0.6 * ramp_ps)
+    t = np.linspace(-30, 30, 121)
+    a, b = EdgeShape(sampled)(t), EdgeShape(from_time)(t)
+    print(f"largest difference {np.max(np.abs(a - b)):.4f}")
+    assert np.max(np.abs(a - b)) < 0.01
+    assert EdgeShape(from_time)(0.0) == pytest.approx(0.5)
+    assert EdgeShape(from_time)(-6.0) == pytest.approx(0.2)
