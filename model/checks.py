@@ -50,12 +50,15 @@ def check_params(p):
     scalars = dict(vdd=p.vdd, pi_step_ps=p.pi_step_ps, swing_mvppd=p.swing_mvppd,
                    replica_sens_ps_per_mv=p.replica_sens_ps_per_mv,
                    clock_sens_ps_per_mv=p.clock_sens_ps_per_mv,
-                   edge_2080_ps=p.edge_2080_ps, sampler_offset_mv=p.sampler_offset_mv)
+                   edge_2080_ps=p.edge_2080_ps, sampler_offset_mv=p.sampler_offset_mv,
+                   swing_settle_ps=p.swing_settle_ps)
     for name, v in scalars.items():
         _numbers(name, [v])
     for name in ("vdd", "pi_step_ps", "swing_mvppd"):
         if scalars[name] <= 0:
             raise ParamsError(f"{name} must be positive")
+    if p.swing_settle_ps != 0 and not 40 <= p.swing_settle_ps <= 10000:
+        raise ParamsError("swing_settle_ps must be 0 (DC) or 40 ps to 10 ns")
 
     # driver edge
     if p.near_step:

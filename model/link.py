@@ -65,6 +65,17 @@ def lane_responses(params, run_dir):
                          near_dc=near[0].real, far_dc=far[0].real)
 
 
+def swing_level(r, settle_ps):
+    """Near-end step level where the swing was read: the mean over the 40 ps before settle_ps,
+    or DC for 0."""
+    if settle_ps == 0:
+        return r.near_dc
+    window = (r.t_ps > settle_ps - 40.0) & (r.t_ps <= settle_ps)
+    if settle_ps > r.t_ps[-1] or window.sum() < 2:
+        raise ValueError(f"swing read at {settle_ps} ps lies outside the step response")
+    return float(r.near[window].mean())
+
+
 def edge_times_ps(params, n_bits, dcc, seed, t0_ps=0.0):
     """Start of every UI: ideal ck8 edge, duty term by even/odd UI, supply noise through the
     clock path."""
@@ -115,7 +126,7 @@ def far_eye(params, pi_code, dcc, seed, n_bits, run_dir=None, responses=None):
 
     # near and far waveforms
     t_ps = np.arange(-UI_PS, total * UI_PS, GRID_PS)
-    amplitude = params.swing_mvppd / 2 / r.near_dc
+    amplitude = params.swing_mvppd / 2 / swing_level(r, params.swing_settle_ps)
     near = superpose(bits, edges, r.t_ps, r.near, r.near_dc, t_ps, amplitude)
     far = superpose(bits, edges, r.t_ps, r.far, r.far_dc, t_ps, amplitude)
     t = t_ps * 1e-12

@@ -25,6 +25,7 @@ class CornerParams:
     edge_2080_ps: float = 0.0
     near_step: list = field(default_factory=list)
     near_step_dt_ps: float = 0.0
+    swing_settle_ps: float = 0.0      # swing read over the 40 ps before this time after the edge's 50 % point; 0 for DC
 
     # sampler
     sampler_offset_mv: float = 0.0

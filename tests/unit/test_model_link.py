@@ -117,3 +117,18 @@ def test_channel_transfer_from_ngspice(tmp_path, params):
     assert r.far_dc / r.near_dc == pytest.approx(50 / 52, rel=0.001)
     assert r.far[-1] / r.near[-1] == pytest.approx(50 / 52, rel=0.01)
     assert 120 < r.far_delay_ps < 220
+
+
+def test_swing_is_read_where_the_bench_read_it(params):
+    from model.link import swing_level
+    # a pad step that overshoots to 1.1 from 200 to 800 ps and settles at 1.0
+    t = np.arange(-50.0, 1500.0, 0.5)
+    near = ramp(t) + 0.1 * ramp(t - 200.0) - 0.1 * ramp(t - 800.0)
+    r = StepResponses(t, near, ramp(t - DELAY_PS))
+    assert swing_level(r, 0) == pytest.approx(1.0)
+    assert swing_level(r, 500.0) == pytest.approx(1.1)
+    at_dc = eye(params, r)
+    at_500 = eye(dataclasses.replace(params, swing_settle_ps=500.0), r)
+    assert at_500["height_mv"] == pytest.approx(at_dc["height_mv"] / 1.1, rel=0.005)
+    with pytest.raises(ValueError):
+        swing_level(r, 5000.0)
