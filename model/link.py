@@ -1,5 +1,6 @@
 """Bit-by-bit link model"""
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -24,6 +25,13 @@ SPAN_PS = 16000.0                        # an edge's response is held at its las
 GRID_PS = 0.25                           # waveform grid, as the lane's eye scan steps
 CK_TO_EDGE_PS = UI_PS / 2                # even UIs start this long after a fall of ck_p
 FAR_WAIT_PS = 250.0                      # far-end window starts this long after the near end's, as in the lane
+
+
+def default_run_dir(params, name):
+    """The signoff run folder when there is one, else build/model/<corner>/."""
+    base = os.environ.get("SIGNOFF_DIR")
+    base = Path(base) / "model" if base else ROOT / "build" / "model" / params.corner
+    return base / name
 
 
 class StepResponses:
@@ -113,9 +121,7 @@ def far_eye(params, pi_code, dcc, seed, n_bits, run_dir=None, responses=None):
     if n_bits < 20:
         raise ValueError("far_eye needs 20 bits or more")
     if responses is None:
-        if run_dir is None:
-            raise ValueError("far_eye needs a run folder for its ac run")
-        responses = lane_responses(params, run_dir)
+        responses = lane_responses(params, run_dir or default_run_dir(params, "eye"))
     r = responses
 
     # PRBS7 from a settled zero, as the lane starts it
@@ -189,7 +195,7 @@ def main():
 
     # eye at the given codes
     params = load(a.params)
-    run_dir = a.run_dir or ROOT / "build" / "model" / params.corner
+    run_dir = a.run_dir or default_run_dir(params, "eye")
     cpu = cpu_s()
     out = far_eye(params, a.pi_code, a.dcc, a.seed, a.bits, run_dir=run_dir)
     for name in ("height_mv", "width_ui", "errors", "bits", "near_swing_mvppd",

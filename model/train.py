@@ -65,7 +65,8 @@ def train(params, seed=1, start_code=None, run_dir=None, max_word_cycles=250_000
 
     check_params(params)
     if run_dir is None:
-        run_dir = ROOT / "build" / "model" / params.corner / "train"
+        from model.link import default_run_dir
+        run_dir = default_run_dir(params, "train")
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "train_top.sv").write_text(TOP)
