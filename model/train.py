@@ -109,6 +109,8 @@ def train(params, seed=1, start_code=None, run_dir=None, max_word_cycles=250_000
                   start_code=start_code,
                   drift_pct=drift_pct, drift_period_us=drift_period_us)
     out.write_text(json.dumps(result))
+    for t_us, status in result["events"]:
+        print(f"training: {t_us:7.3f} us  status 0x{status:02x}", flush=True)
     print(f"training: {result['sim_us']:.2f} us simulated, {cpu_s:.1f} CPU s, "
           f"{time.time() - wall0:.1f} s", flush=True)
     if not result["reached"]:

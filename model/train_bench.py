@@ -66,6 +66,7 @@ class Link:
         self.released = False
         self.mission = False
         self.mission_codes = set()
+        self.t_mission = None
 
     def resolved(self, value, name):
         """An output as an integer; unknown bits count as 0 only while reset is held."""
@@ -97,6 +98,14 @@ class Link:
             await Timer(BBPD_DELAY_PS, unit="ps")
             dut.early.value = early
             self.groups.append(self.resolved(dut.d.value, "d"))
+
+    async def watch(self):
+        """Time of the first status with mission set, to the picosecond."""
+        while self.t_mission is None:
+            await self.dut.status.value_change
+            await ReadOnly()
+            if self.dut.status.value.is_resolvable and int(self.dut.status.value) & MISSION:
+                self.t_mission = now_ps()
 
     async def sample(self):
         """One decision a rise of smp_ck, at the trim code tx_core drives now."""
@@ -130,6 +139,7 @@ async def train(dut):
                 float(os.environ["TRAIN_DRIFT_PERIOD_US"]))
     cocotb.start_soon(link.bbpd())
     cocotb.start_soon(link.sample())
+    cocotb.start_soon(link.watch())
     await Timer(T_RELEASE_PS, unit="ps")
     dut.rst_n.value = 1
     link.released = True
@@ -162,7 +172,7 @@ async def train(dut):
         if t_mission is None and status & MISSION:
             t_mission = t
             link.mission = True
-            result.update(reached=True, lock_time_us=(t - t0) * 1e-6)
+            result.update(reached=True, lock_time_us=(link.t_mission - t0) * 1e-6)
         if t_mission is not None:
             if (t - t_mission) / 1000 >= mission_words:
                 break
