@@ -50,6 +50,15 @@ def test_noise_range_and_steps():
     assert mid == pytest.approx((n.mv(20.0) + n.mv(40.0)) / 2)
 
 
+def test_drift_is_five_percent_of_vdd_over_its_period():
+    from model.supply import drift_mv
+    quarter = 250e6                       # ps: a quarter of 1 ms
+    assert drift_mv(0.0, 0.7) == pytest.approx(0.0)
+    assert drift_mv(quarter, 0.7) == pytest.approx(35.0)
+    assert drift_mv(3 * quarter, 0.7) == pytest.approx(-35.0)
+    assert drift_mv(quarter, 0.7, pct=2.0, period_us=4000.0) == pytest.approx(14 * 2 ** -0.5)
+
+
 def test_noise_refuses_negative_time():
     with pytest.raises(ValueError):
         SupplyNoise(1).mv(-5.0)
