@@ -56,7 +56,7 @@ def test_drift_is_five_percent_of_vdd_over_its_period():
     assert drift_mv(0.0, 0.7) == pytest.approx(0.0)
     assert drift_mv(quarter, 0.7) == pytest.approx(35.0)
     assert drift_mv(3 * quarter, 0.7) == pytest.approx(-35.0)
-    assert drift_mv(quarter, 0.7, pct=2.0, period_us=4000.0) == pytest.approx(14 * 2 ** -0.5)
+    assert drift_mv(2 * quarter, 0.7, pct=2.0, period_us=4000.0) == pytest.approx(14 * 2 ** -0.5)
 
 
 def test_noise_refuses_negative_time():
