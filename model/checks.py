@@ -1,6 +1,7 @@
 """Parameter checks"""
 import math
 
+from model.driver import EdgeShape
 from model.params import CornerParams
 
 
@@ -67,8 +68,12 @@ def check_params(p):
             raise ParamsError("near_step given without a positive near_step_dt_ps")
         if p.near_step_dt_ps * (len(p.near_step) - 1) < 250:
             raise ParamsError("near_step shorter than 250 ps")
-        if abs(p.near_step[0]) > 0.2 or abs(p.near_step[-1] - 1) > 0.2:
+        if abs(p.near_step[0]) > 0.5 or abs(p.near_step[-1] - 1) > 0.2:
             raise ParamsError("near_step is not normalised 0 to 1")
+        try:
+            EdgeShape(p)
+        except ValueError as e:
+            raise ParamsError(str(e)) from e
     elif not p.edge_2080_ps > 0:
         raise ParamsError("neither near_step nor a positive edge_2080_ps")
     return p

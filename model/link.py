@@ -14,7 +14,7 @@ from benches.cosim.cosim import prbs7_bits             # noqa: E402
 from benches.lane import analysis as an                 # noqa: E402
 from model import channel                               # noqa: E402
 from model.checks import check_params                   # noqa: E402
-from model.driver import EdgeShape                      # noqa: E402
+from model.driver import EdgeShape, pad_swing_mvppd     # noqa: E402
 from model.standins import UI_PS, AlignStandin, even_minus_odd_ps   # noqa: E402
 from model.supply import SupplyNoise                    # noqa: E402
 
@@ -38,6 +38,8 @@ class StepResponses:
     """Near-end and far-end responses to one rising edge of the driver, on a grid t_ps from the
     pad's 50 % point; near_dc and far_dc are the settled levels (the last points if not given)."""
 
+    step_at_ps = None      # set when the swing is the measured step's own rise up to this time
+
     def __init__(self, t_ps, near, far, near_dc=None, far_dc=None):
         self.t_ps, self.near, self.far = (np.asarray(x, dtype=float) for x in (t_ps, near, far))
         self.near_dc = float(self.near[-1] if near_dc is None else near_dc)
@@ -57,8 +59,8 @@ def lane_responses(params, run_dir):
     f, near, far = channel.transfer(run_dir, params.corner)
     n = int(round(1e12 / (channel.DF * DT_PS)))
     t = np.arange(n) * DT_PS - EDGE_AT_PS
-    x = EdgeShape(params)(t)
-    x = x / x[-1]
+    shape = EdgeShape(params)
+    x = shape(t)
     spectrum = np.fft.rfft(np.diff(x, prepend=0.0))
 
     # zero above the ac sweep's top
@@ -69,8 +71,11 @@ def lane_responses(params, run_dir):
     near_step = np.cumsum(np.fft.irfft(spectrum * h_near, n))
     far_step = np.cumsum(np.fft.irfft(spectrum * h_far, n))
     keep = t <= SPAN_PS
-    return StepResponses(t[keep], near_step[keep], far_step[keep],
-                         near_dc=near[0].real, far_dc=far[0].real)
+    r = StepResponses(t[keep], near_step[keep], far_step[keep],
+                      near_dc=near[0].real, far_dc=far[0].real)
+    if shape.step is not None:
+        r.step_at_ps = shape.span_ps[1]
+    return r
 
 
 def swing_level(r, settle_ps):
@@ -132,7 +137,10 @@ def far_eye(params, pi_code, dcc, seed, n_bits, run_dir=None, responses=None):
 
     # near and far waveforms
     t_ps = np.arange(-UI_PS, total * UI_PS, GRID_PS)
-    amplitude = params.swing_mvppd / 2 / swing_level(r, params.swing_settle_ps)
+    if r.step_at_ps is not None:
+        amplitude = pad_swing_mvppd(params) / 2 / float(np.interp(r.step_at_ps, r.t_ps, r.near))
+    else:
+        amplitude = params.swing_mvppd / 2 / swing_level(r, params.swing_settle_ps)
     near = superpose(bits, edges, r.t_ps, r.near, r.near_dc, t_ps, amplitude)
     far = superpose(bits, edges, r.t_ps, r.far, r.far_dc, t_ps, amplitude)
     t = t_ps * 1e-12

@@ -4,7 +4,7 @@ import math
 import numpy as np
 
 from model.checks import check_params
-from model.driver import EdgeShape
+from model.driver import EdgeShape, pad_swing_mvppd
 from model.supply import SupplyNoise, drift_mv
 
 UI_PS = 62.5
@@ -108,6 +108,7 @@ class SamplerStandin:
         self.drift_pct = drift_pct
         self.drift_period_us = drift_period_us
         self.edge = EdgeShape(params)
+        self.swing = pad_swing_mvppd(params, self.edge)
         self.dcc = dcc
         pre, post = self.edge.span_ps
         self.reach = (int(math.ceil(-pre / UI_PS)) + 1, int(math.ceil(post / UI_PS)) + 1)
@@ -124,7 +125,7 @@ class SamplerStandin:
 
     def pad_mv(self, t_ps, bit_at):
         """Differential pad voltage at t_ps from the bits around it."""
-        half = self.params.swing_mvppd / 2
+        half = self.swing / 2
         n0 = int(math.floor(t_ps / UI_PS))
         first = max(n0 - self.reach[1], 1)
         level = bit_at(first - 1)

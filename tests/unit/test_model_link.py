@@ -132,3 +132,18 @@ def test_swing_is_read_where_the_bench_read_it(params):
     assert at_500["height_mv"] == pytest.approx(at_dc["height_mv"] / 1.1, rel=0.005)
     with pytest.raises(ValueError):
         swing_level(r, 5000.0)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
+def test_measured_step_sets_the_swing(tmp_path, params):
+    # the same edge read from -0.2 with a swing of 350 mV, or from 0 with 420 mV
+    t = np.arange(0.0, 261.0)
+    clean = np.clip((t - 10.0) / 20.0, 0, 1)
+    offset = dataclasses.replace(params, near_step=list(-0.2 + 1.2 * clean), swing_mvppd=350.0)
+    plain = dataclasses.replace(params, near_step=list(clean), swing_mvppd=420.0)
+    a = far_eye(offset, 12, 8, 1, 130, run_dir=tmp_path)
+    b = far_eye(plain, 12, 8, 1, 130, run_dir=tmp_path)
+    print(f"heights {a['height_mv']:.1f} / {b['height_mv']:.1f} mV")
+    assert a["height_mv"] == pytest.approx(b["height_mv"], rel=0.002)
+    assert a["near_swing_mvppd"] == pytest.approx(b["near_swing_mvppd"], rel=0.002)
+    assert 380 < b["near_swing_mvppd"] < 470

@@ -203,3 +203,25 @@ def test_edge_from_a_step_or_from_its_2080_time(params):
     assert np.max(np.abs(a - b)) < 0.01
     assert EdgeShape(from_time)(0.0) == pytest.approx(0.5)
     assert EdgeShape(from_time)(-6.0) == pytest.approx(0.2)
+
+
+def test_measured_step_with_an_offset_start_and_select_dips(params):
+    from model.driver import EdgeShape, pad_swing_mvppd
+    # a 20 ps ramp from -0.2 to 1.0 (swing units), with a 10 % dip at every later UI boundary
+    t = np.arange(0.0, 261.0)
+    y = -0.2 + 1.2 * np.clip((t - 10.0) / 20.0, 0, 1)
+    for k in range(1, 4):
+        y -= 0.1 * np.exp(-((t - 20.0 - 62.5 * k) / 4.0) ** 2)
+    p = quiet(params, near_step=list(y), near_step_dt_ps=1.0, swing_mvppd=350.0)
+    shape = EdgeShape(p)
+    print(f"step {shape.step:.3f} of the swing, span {shape.span_ps}")
+
+    # the step is the rise from its own first sample, the dips are left out
+    assert shape.step == pytest.approx(1.2, abs=0.01)
+    assert pad_swing_mvppd(p) == pytest.approx(420.0, rel=0.01)
+    assert shape(0.0) == pytest.approx(0.5, abs=0.01)
+    assert shape(62.5) == 1.0 and shape(-15.0) == 0.0
+
+    # the sampler sees the whole step: 210 mV a side
+    s = SamplerStandin(p, seed=1, noise_mvpp=0.0)
+    assert s.pad_mv(500.0, lambda n: 1) == pytest.approx(210.0, rel=0.01)
