@@ -212,3 +212,39 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   so that a unit hands over across a whole period: at ss_cold the phase went 63.7 then 58.8 ps
   within one held code and drifted 5 ps a cycle after start-up. Cause: the fine switches and the
   units turn at different points of the slow ramps. Dropped.
+
+## lane: alignment-path run from an operating point (attempt 1)
+- What failed: the alignment path (clkbuf8, pi, mux R with its dummy load, bbpd) started from
+  its DC operating point at code 64 had no replica rise by 0.8 ns at tt; ck0 stayed at 0.70 V.
+- Cause: the first-cut interpolator's operating point is one of several (code flops and
+  latched nodes), and the one found does not run. The pi bench starts it from zero for this
+  reason.
+- Fix: the path runs and the lane power up from zero (supplies ramp in 100 ps, uic), with the
+  mixing nodes preset near their running level as in the pi bench. The alignment run then
+  holds its first code 2 ns before it estimates the turn, so it simulates 9.9 ns, not 8.
+
+## lane: duty table from a stepped dcc, non-monotonic (attempt 1)
+- What failed: with dcc stepping every 250 ps at multiples of 125 ps and each code judged on the
+  last three pad crossings before the next change, the tt table read 1.73, -4.21, -0.99 ps at
+  dcc 7, 8, 9 and -10.02, -17.42 at 15, 16 (the other steps about 1.2 ps).
+- Cause: each change fell within a few ps of a fall of ck_p, and the judged pad cycle ended with
+  a crossing launched just after the next change; the fall after a change that switches a large
+  trim capacitor comes about 2.5 ps late.
+- Fix: codes change 65 ps after a multiple of 125 ps, and each code is judged on the ck8 cycle
+  between its first two falls of ck_p (30 ps or more after the change), with every pad
+  crossing taken from the clock edge that launched it. The tt table then falls evenly from
+  8.12 to -7.93 ps (0.53 ps at dcc 8).
+
+## model: far-end eye from the measured pad step (attempt 1)
+- What failed: with the parameters of the lane bench's tt run (alignment, duty and sampler runs
+  of `python3 benches/lane/lane.py --corner tt --jobs 2`), `python3 model/link.py` at pi_code 74,
+  dcc 8 gave a far-end eye of 147.2 mV and 0.700 UI with 4.73 ps of near-end jitter. The last
+  sign-off lane at tt measured 181.4 mV, 0.836 UI and 2.03 ps.
+- Cause: the model took the duty path's whole 260 ps pad step as the driver's response. That
+  step starts at -0.2 of the swing, because its low level is read while the pad is still starting
+  up, and it carries the output mux's select-edge dips once a UI. Superposed per transition, the
+  dips turned into data-dependent crossings, and the swing was read as 350 mVppd instead of the
+  417 mV that the step itself rises.
+- Fix: the measured step is used from its first sample to half a UI after its 50 % point and
+  held there, and the swing is the step's own rise. The same parameters then give 181.2 mV,
+  0.812 UI and 2.03 ps. The select-edge dips are not modelled.
