@@ -1,43 +1,61 @@
-* clkbuf8: 8 GHz clock buffer with switched-capacitor duty trim, transistor view
-* ("tickcleantx: architecture", Blocks; "tickcleantx: design review", R3).
-* Two inverting stages from each pin (ckin_p -> a_n -> ck_p, ckin_n -> b_n -> ck_n), so ck_p is
-* in phase with ckin_p; a cross-coupled pair on the outputs pulls the two phases' crossings
-* together. Duty trim: stage 1 is skewed (slow resistive pull-up, strong pull-down), so a
-* capacitor on its output delays its rise (ck_p's fall) several times more than its fall (ck_p's
-* rise). Code k puts k unit capacitors on a_n and 16 - k on b_n: the total stays 16 units, so the
-* mean delay hardly moves with the code, and each code step lengthens ck_p's high time (the
-* ck_p/ck_n crossing interval). code = dcc4..0; 17..31 act as 16 (dcc4 overrides the low bits).
-* The two paths are alike, so stage 1's rise/fall skew cancels in the crossing intervals; it
-* shows only as a crossing level above mid-rail (0.52 V at tt with the real loads).
+* clkbuf8: 8 GHz clock buffer with duty trim
 .subckt clkbuf8 ckin_p ckin_n dcc4 dcc3 dcc2 dcc1 dcc0 ck_p ck_n vddd vss
 
-* ---- stage 1: 48-fin pull-down; pull-up = 48-fin pmos switch behind an ideal 800 ohm, so the
-* ---- rise that the trim capacitors slow is set mostly by R*C rather than by device current
-* ---- (pmos alone: the step spread 0.43 to 2.2 ps a code over corners). Input ~5 fF to 50 ohm.
-Nm1p a_n ckin_p vss vss nmos_lvt l=20n nfin=48
-Nm1pp a_r ckin_p vddd vddd pmos_lvt l=20n nfin=48
-R1p a_r a_n {800*res_scale}
-Nm1n b_n ckin_n vss vss nmos_lvt l=20n nfin=48
-Nm1np b_r ckin_n vddd vddd pmos_lvt l=20n nfin=48
-R1n b_r b_n {800*res_scale}
+* The trim moves each stage-1 input's bias against its trip point, g_p up and g_n down by
+* 0.9 % of vddd a code. The pins ramp by vddd in 25 ps, so that is 0.25 ps an edge and 1 ps of
+* even-to-odd a code at every corner: the step is set by the bench's 20 ps edge and resistor
+* ratios, not by device strength. A slower clock edge at the pins gives a larger step.
 
-* ---- stage 2: drives the latch and cmlmux clock pins (~10-15 fF a phase with the 1 fF net) plus
-* ---- its own drains with 9-15 ps edges. n (88) stronger than p (64): the low threshold lets
-* ---- a_n's slow rise trip it early, which pulls the crossing level toward mid-rail
+* input coupling, 40 fF against ~3 fF of stage-1 gate (Miller included): 93 % of the pin's ramp
+Ccp ckin_p g_p {40f*cap_scale}
+Ccn ckin_n g_n {40f*cap_scale}
+* DC path from each pin: without it the operating point is the metastable one of an AC-coupled
+* pair and failed with the latch loads. It outweighs the DAC's largest offset at DC.
+Rdp ckin_p g_p {7.5k*res_scale}
+Rdn ckin_n g_n {7.5k*res_scale}
+
+* stage 1: plain inverters, trip near mid-rail
+Nm1p a_n g_p vss vss nmos_lvt l=20n nfin=16
+Nm1pp a_n g_p vddd vddd pmos_lvt l=20n nfin=16
+Nm1n b_n g_n vss vss nmos_lvt l=20n nfin=16
+Nm1np b_n g_n vddd vddd pmos_lvt l=20n nfin=16
+
+* stage 2: drives the latch and cmlmux clock pins (~10-15 fF a phase with the 1 fF net); n
+* stronger than p to pull the crossing level toward mid-rail
 Nm2p ck_p a_n vss vss nmos_lvt l=20n nfin=88
 Nm2pp ck_p a_n vddd vddd pmos_lvt l=20n nfin=64
 Nm2n ck_n b_n vss vss nmos_lvt l=20n nfin=88
 Nm2np ck_n b_n vddd vddd pmos_lvt l=20n nfin=64
 
-* ---- cross-coupled output pair, about 40 % of stage 2: pulls the crossing level down (without
-* ---- it ~0.57 V: ck_p rises early, ck_n falls late) and doubles the trim's reach
+* cross-coupled output pair, about 40 % of stage 2, holds the two phases' crossings together
 Nxp ck_n ck_p vss vss nmos_lvt l=20n nfin=32
 Nxpp ck_n ck_p vddd vddd pmos_lvt l=20n nfin=40
 Nxn ck_p ck_n vss vss nmos_lvt l=20n nfin=32
 Nxnp ck_p ck_n vddd vddd pmos_lvt l=20n nfin=40
 
-* ---- code decode (static, off the clock path; minimum devices)
-* nd_k = not dcc_k, nb4 = not dcc4
+* bias DAC: each g node sees 82 units of conductance (unit ru), so it sits at vddd times (units
+* to vddd) / 82. Code k < 16 puts k switched units of g_p and 16 - k of g_n at vddd; 16..31 put
+* all 16 of g_p there and none of g_n. With 33 fixed units up, both sit at vddd/2 at code 8.
+* Rdp and Rdn take a quarter of each step. Source resistance 1.9 kohm with 43 fF: a code settles
+* in 0.4 ns. The node droops within each half period, which moves both edges of a path alike
+* and so leaves the duty alone.
+.param ru = 205k
+Rpu g_p vddd {ru/33*res_scale}
+Rpd g_p vss {ru/18*res_scale}
+Rp0 g_p ea0 {ru/1*res_scale}
+Rp1 g_p ea1 {ru/2*res_scale}
+Rp2 g_p ea2 {ru/4*res_scale}
+Rp3 g_p ea3 {ru/8*res_scale}
+Rp4 g_p ea4 {ru/16*res_scale}
+Rnu g_n vddd {ru/33*res_scale}
+Rnd g_n vss {ru/33*res_scale}
+Rn0 g_n eb0 {ru/1*res_scale}
+Rn1 g_n eb1 {ru/2*res_scale}
+Rn2 g_n eb2 {ru/4*res_scale}
+Rn3 g_n eb3 {ru/8*res_scale}
+Rnu4 g_n nb4 {ru/1*res_scale}
+
+* code decode, off the clock path
 Ni0 nd0 dcc0 vss vss nmos_lvt l=20n nfin=1
 Ni0p nd0 dcc0 vddd vddd pmos_lvt l=20n nfin=1
 Ni1 nd1 dcc1 vss vss nmos_lvt l=20n nfin=1
@@ -46,142 +64,111 @@ Ni2 nd2 dcc2 vss vss nmos_lvt l=20n nfin=1
 Ni2p nd2 dcc2 vddd vddd pmos_lvt l=20n nfin=1
 Ni3 nd3 dcc3 vss vss nmos_lvt l=20n nfin=1
 Ni3p nd3 dcc3 vddd vddd pmos_lvt l=20n nfin=1
-Ni4 nb4 dcc4 vss vss nmos_lvt l=20n nfin=1
-Ni4p nb4 dcc4 vddd vddd pmos_lvt l=20n nfin=1
-* ea4 = dcc4 buffered (16 units on a_n)
-Ni5 ea4 nb4 vss vss nmos_lvt l=20n nfin=1
-Ni5p ea4 nb4 vddd vddd pmos_lvt l=20n nfin=1
-* ea_k = dcc_k and not dcc4 = nor(nd_k, dcc4): 2^k units on a_n
-* eb_k = not dcc_k and not dcc4 = nor(dcc_k, dcc4): 2^k units on b_n; nb4: 1 unit on b_n
-* (b_n carries 15 - low + 1 = 16 - k units when dcc4 = 0, none when dcc4 = 1)
-Nna0 ea0 nd0 vss vss nmos_lvt l=20n nfin=1
-Nna0b ea0 dcc4 vss vss nmos_lvt l=20n nfin=1
-Nna0p ea0 nd0 xa0 vddd pmos_lvt l=20n nfin=1
-Nna0q xa0 dcc4 vddd vddd pmos_lvt l=20n nfin=1
-Nna1 ea1 nd1 vss vss nmos_lvt l=20n nfin=1
-Nna1b ea1 dcc4 vss vss nmos_lvt l=20n nfin=1
-Nna1p ea1 nd1 xa1 vddd pmos_lvt l=20n nfin=1
-Nna1q xa1 dcc4 vddd vddd pmos_lvt l=20n nfin=1
-Nna2 ea2 nd2 vss vss nmos_lvt l=20n nfin=1
-Nna2b ea2 dcc4 vss vss nmos_lvt l=20n nfin=1
-Nna2p ea2 nd2 xa2 vddd pmos_lvt l=20n nfin=1
-Nna2q xa2 dcc4 vddd vddd pmos_lvt l=20n nfin=1
-Nna3 ea3 nd3 vss vss nmos_lvt l=20n nfin=1
-Nna3b ea3 dcc4 vss vss nmos_lvt l=20n nfin=1
-Nna3p ea3 nd3 xa3 vddd pmos_lvt l=20n nfin=1
-Nna3q xa3 dcc4 vddd vddd pmos_lvt l=20n nfin=1
-Nnb0 eb0 dcc0 vss vss nmos_lvt l=20n nfin=1
-Nnb0b eb0 dcc4 vss vss nmos_lvt l=20n nfin=1
-Nnb0p eb0 dcc0 xb0 vddd pmos_lvt l=20n nfin=1
-Nnb0q xb0 dcc4 vddd vddd pmos_lvt l=20n nfin=1
-Nnb1 eb1 dcc1 vss vss nmos_lvt l=20n nfin=1
-Nnb1b eb1 dcc4 vss vss nmos_lvt l=20n nfin=1
-Nnb1p eb1 dcc1 xb1 vddd pmos_lvt l=20n nfin=1
-Nnb1q xb1 dcc4 vddd vddd pmos_lvt l=20n nfin=1
-Nnb2 eb2 dcc2 vss vss nmos_lvt l=20n nfin=1
-Nnb2b eb2 dcc4 vss vss nmos_lvt l=20n nfin=1
-Nnb2p eb2 dcc2 xb2 vddd pmos_lvt l=20n nfin=1
-Nnb2q xb2 dcc4 vddd vddd pmos_lvt l=20n nfin=1
-Nnb3 eb3 dcc3 vss vss nmos_lvt l=20n nfin=1
-Nnb3b eb3 dcc4 vss vss nmos_lvt l=20n nfin=1
-Nnb3p eb3 dcc3 xb3 vddd pmos_lvt l=20n nfin=1
-Nnb3q xb3 dcc4 vddd vddd pmos_lvt l=20n nfin=1
+Ni4 nb4 dcc4 vss vss nmos_lvt l=20n nfin=2
+Ni4p nb4 dcc4 vddd vddd pmos_lvt l=20n nfin=2
 
-* ---- switched capacitors: a unit is CU to a 4-fin n switch (~3 kohm, 5 ps with CU); bit k is 2^k units (m = 2^k
-* ---- and 2^k CU), so each switch's off-state drain capacitance scales with its cap and the
-* ---- steps stay equal. CU sets the step: 0.5 ps of high time a code at tt.
-.param cu = 2.75f
-Csa0 a_n sa0 {1*cu*cap_scale}
-Nsa0 sa0 ea0 vss vss nmos_lvt l=20n nfin=4 m=1
-Csa1 a_n sa1 {2*cu*cap_scale}
-Nsa1 sa1 ea1 vss vss nmos_lvt l=20n nfin=4 m=2
-Csa2 a_n sa2 {4*cu*cap_scale}
-Nsa2 sa2 ea2 vss vss nmos_lvt l=20n nfin=4 m=4
-Csa3 a_n sa3 {8*cu*cap_scale}
-Nsa3 sa3 ea3 vss vss nmos_lvt l=20n nfin=4 m=8
-Csa4 a_n sa4 {16*cu*cap_scale}
-Nsa4 sa4 ea4 vss vss nmos_lvt l=20n nfin=4 m=16
-Csbu b_n sbu {1*cu*cap_scale}
-Nsbu sbu nb4 vss vss nmos_lvt l=20n nfin=4 m=1
-Csb0 b_n sb0 {1*cu*cap_scale}
-Nsb0 sb0 eb0 vss vss nmos_lvt l=20n nfin=4 m=1
-Csb1 b_n sb1 {2*cu*cap_scale}
-Nsb1 sb1 eb1 vss vss nmos_lvt l=20n nfin=4 m=2
-Csb2 b_n sb2 {4*cu*cap_scale}
-Nsb2 sb2 eb2 vss vss nmos_lvt l=20n nfin=4 m=4
-Csb3 b_n sb3 {8*cu*cap_scale}
-Nsb3 sb3 eb3 vss vss nmos_lvt l=20n nfin=4 m=8
-* b_n's side has no 16-unit bank; a dummy off bank (switch gate at vss) gives b_n the same
-* off-state load that a_n's 16-unit bank gives a_n at codes 0..15
-Csbd b_n sbd {16*cu*cap_scale}
-Nsbd sbd vss vss vss nmos_lvt l=20n nfin=4 m=16
+* pa_k = nand(dcc_k, nb4), pb_k = nand(nd_k, nb4)
+Nga0 pa0 dcc0 sa0 vss nmos_lvt l=20n nfin=1
+Nga0b sa0 nb4 vss vss nmos_lvt l=20n nfin=1
+Nga0p pa0 dcc0 vddd vddd pmos_lvt l=20n nfin=1
+Nga0q pa0 nb4 vddd vddd pmos_lvt l=20n nfin=1
+Nga1 pa1 dcc1 sa1 vss nmos_lvt l=20n nfin=1
+Nga1b sa1 nb4 vss vss nmos_lvt l=20n nfin=1
+Nga1p pa1 dcc1 vddd vddd pmos_lvt l=20n nfin=1
+Nga1q pa1 nb4 vddd vddd pmos_lvt l=20n nfin=1
+Nga2 pa2 dcc2 sa2 vss nmos_lvt l=20n nfin=1
+Nga2b sa2 nb4 vss vss nmos_lvt l=20n nfin=1
+Nga2p pa2 dcc2 vddd vddd pmos_lvt l=20n nfin=1
+Nga2q pa2 nb4 vddd vddd pmos_lvt l=20n nfin=1
+Nga3 pa3 dcc3 sa3 vss nmos_lvt l=20n nfin=1
+Nga3b sa3 nb4 vss vss nmos_lvt l=20n nfin=1
+Nga3p pa3 dcc3 vddd vddd pmos_lvt l=20n nfin=1
+Nga3q pa3 nb4 vddd vddd pmos_lvt l=20n nfin=1
+Ngb0 pb0 nd0 sb0 vss nmos_lvt l=20n nfin=1
+Ngb0b sb0 nb4 vss vss nmos_lvt l=20n nfin=1
+Ngb0p pb0 nd0 vddd vddd pmos_lvt l=20n nfin=1
+Ngb0q pb0 nb4 vddd vddd pmos_lvt l=20n nfin=1
+Ngb1 pb1 nd1 sb1 vss nmos_lvt l=20n nfin=1
+Ngb1b sb1 nb4 vss vss nmos_lvt l=20n nfin=1
+Ngb1p pb1 nd1 vddd vddd pmos_lvt l=20n nfin=1
+Ngb1q pb1 nb4 vddd vddd pmos_lvt l=20n nfin=1
+Ngb2 pb2 nd2 sb2 vss nmos_lvt l=20n nfin=1
+Ngb2b sb2 nb4 vss vss nmos_lvt l=20n nfin=1
+Ngb2p pb2 nd2 vddd vddd pmos_lvt l=20n nfin=1
+Ngb2q pb2 nb4 vddd vddd pmos_lvt l=20n nfin=1
+Ngb3 pb3 nd3 sb3 vss nmos_lvt l=20n nfin=1
+Ngb3b sb3 nb4 vss vss nmos_lvt l=20n nfin=1
+Ngb3p pb3 nd3 vddd vddd pmos_lvt l=20n nfin=1
+Ngb3q pb3 nb4 vddd vddd pmos_lvt l=20n nfin=1
 
-* ---- 1 Gohm on each node that an off switch can leave floating (bottom plates, NOR stack
-* ---- midpoints): it stands for junction leakage, which the OSDI models give too little of at
-* ---- -40 C to define these nodes (the operating point failed at ss_cold and ff_cold without
-* ---- them); 1 Gohm x 2-30 fF is microseconds, nothing at 8 GHz
+* DAC drivers, fins in step with the resistor they drive, so the switch adds the same small
+* share (~2 %) to every weight
+Nda0 ea0 pa0 vss vss nmos_lvt l=20n nfin=1
+Nda0p ea0 pa0 vddd vddd pmos_lvt l=20n nfin=1
+Nda1 ea1 pa1 vss vss nmos_lvt l=20n nfin=2
+Nda1p ea1 pa1 vddd vddd pmos_lvt l=20n nfin=2
+Nda2 ea2 pa2 vss vss nmos_lvt l=20n nfin=4
+Nda2p ea2 pa2 vddd vddd pmos_lvt l=20n nfin=4
+Nda3 ea3 pa3 vss vss nmos_lvt l=20n nfin=8
+Nda3p ea3 pa3 vddd vddd pmos_lvt l=20n nfin=8
+Nda4 ea4 nb4 vss vss nmos_lvt l=20n nfin=16
+Nda4p ea4 nb4 vddd vddd pmos_lvt l=20n nfin=16
+Ndb0 eb0 pb0 vss vss nmos_lvt l=20n nfin=1
+Ndb0p eb0 pb0 vddd vddd pmos_lvt l=20n nfin=1
+Ndb1 eb1 pb1 vss vss nmos_lvt l=20n nfin=2
+Ndb1p eb1 pb1 vddd vddd pmos_lvt l=20n nfin=2
+Ndb2 eb2 pb2 vss vss nmos_lvt l=20n nfin=4
+Ndb2p eb2 pb2 vddd vddd pmos_lvt l=20n nfin=4
+Ndb3 eb3 pb3 vss vss nmos_lvt l=20n nfin=8
+Ndb3p eb3 pb3 vddd vddd pmos_lvt l=20n nfin=8
+
+* 1 Gohm on the NAND stack midpoints: junction leakage stand-in, since the OSDI models leave
+* these nodes undefined at -40 C
 Rlk_sa0 sa0 vss 1g
 Rlk_sa1 sa1 vss 1g
 Rlk_sa2 sa2 vss 1g
 Rlk_sa3 sa3 vss 1g
-Rlk_sa4 sa4 vss 1g
-Rlk_sbu sbu vss 1g
 Rlk_sb0 sb0 vss 1g
 Rlk_sb1 sb1 vss 1g
 Rlk_sb2 sb2 vss 1g
 Rlk_sb3 sb3 vss 1g
-Rlk_sbd sbd vss 1g
-Rlk_xa0 xa0 vss 1g
-Rlk_xa1 xa1 vss 1g
-Rlk_xa2 xa2 vss 1g
-Rlk_xa3 xa3 vss 1g
-Rlk_xb0 xb0 vss 1g
-Rlk_xb1 xb1 vss 1g
-Rlk_xb2 xb2 vss 1g
-Rlk_xb3 xb3 vss 1g
 
-* ---- wire loads, 0.15 fF a net, parasitic-sensitive group. A bank of 2^k units is 2^k unit
-* ---- cells, each with its own bottom-plate net, so its merged bottom net carries 2^k loads
-* ---- (with one load a bank, the small banks' off-state residual differed and the 7 -> 8 step
-* ---- was 1.33 ps against 0.88-1.15 elsewhere)
+* wire loads, parasitic-sensitive group
 .param cwl = {0.15f*cap_scale*wire_scale*wire_scale_group}
+Cw_g_p g_p vss {cwl}
+Cw_g_n g_n vss {cwl}
 Cw_a_n a_n vss {cwl}
 Cw_b_n b_n vss {cwl}
-Cw_a_r a_r vss {cwl}
-Cw_b_r b_r vss {cwl}
 Cw_ck_p ck_p vss {cwl}
 Cw_ck_n ck_n vss {cwl}
-Cw_sa0 sa0 vss {1*cwl}
-Cw_sa1 sa1 vss {2*cwl}
-Cw_sa2 sa2 vss {4*cwl}
-Cw_sa3 sa3 vss {8*cwl}
-Cw_sa4 sa4 vss {16*cwl}
-Cw_sbu sbu vss {1*cwl}
-Cw_sb0 sb0 vss {1*cwl}
-Cw_sb1 sb1 vss {2*cwl}
-Cw_sb2 sb2 vss {4*cwl}
-Cw_sb3 sb3 vss {8*cwl}
-Cw_sbd sbd vss {16*cwl}
 Cw_nd0 nd0 vss {cwl}
 Cw_nd1 nd1 vss {cwl}
 Cw_nd2 nd2 vss {cwl}
 Cw_nd3 nd3 vss {cwl}
 Cw_nb4 nb4 vss {cwl}
-Cw_ea4 ea4 vss {cwl}
+Cw_pa0 pa0 vss {cwl}
+Cw_pa1 pa1 vss {cwl}
+Cw_pa2 pa2 vss {cwl}
+Cw_pa3 pa3 vss {cwl}
+Cw_pb0 pb0 vss {cwl}
+Cw_pb1 pb1 vss {cwl}
+Cw_pb2 pb2 vss {cwl}
+Cw_pb3 pb3 vss {cwl}
+Cw_sa0 sa0 vss {cwl}
+Cw_sa1 sa1 vss {cwl}
+Cw_sa2 sa2 vss {cwl}
+Cw_sa3 sa3 vss {cwl}
+Cw_sb0 sb0 vss {cwl}
+Cw_sb1 sb1 vss {cwl}
+Cw_sb2 sb2 vss {cwl}
+Cw_sb3 sb3 vss {cwl}
 Cw_ea0 ea0 vss {cwl}
 Cw_ea1 ea1 vss {cwl}
 Cw_ea2 ea2 vss {cwl}
 Cw_ea3 ea3 vss {cwl}
+Cw_ea4 ea4 vss {cwl}
 Cw_eb0 eb0 vss {cwl}
 Cw_eb1 eb1 vss {cwl}
 Cw_eb2 eb2 vss {cwl}
 Cw_eb3 eb3 vss {cwl}
-Cw_xa0 xa0 vss {cwl}
-Cw_xa1 xa1 vss {cwl}
-Cw_xa2 xa2 vss {cwl}
-Cw_xa3 xa3 vss {cwl}
-Cw_xb0 xb0 vss {cwl}
-Cw_xb1 xb1 vss {cwl}
-Cw_xb2 xb2 vss {cwl}
-Cw_xb3 xb3 vss {cwl}
 .ends clkbuf8

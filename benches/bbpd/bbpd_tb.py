@@ -26,6 +26,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from common.spice import Env, run, read_wrdata  # noqa: E402
+from common.mismatch import with_mismatch  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 T8 = 125e-12           # ck8 period
@@ -126,14 +127,9 @@ def main():
     at = {} if ap_seed is None else {"seed": ap_seed}
     env = Env("bbpd", a.corner, view=a.view, cells=["bbpd"], **at)
     if ap_seed is not None:
-        rng = np.random.default_rng(ap_seed)
-        lines = []
-        for ln in env.netlist.read_text().splitlines():
-            if ln[:1] in "Nn" and "mos_lvt" in ln:
-                ln += f" delvtrand={rng.normal(0.0, 0.010):.5f}"
-            lines.append(ln)
+        text = with_mismatch(env.netlist.read_text(), ap_seed)
         env.netlist = env.dir / "cells_mismatch.spice"
-        env.netlist.write_text("\n".join(lines) + "\n")
+        env.netlist.write_text(text)
         print(f"mismatch_seed = {ap_seed}")
     up, down = sweep(env, +1), sweep(env, -1)
     # the two sweeps run side by side: two ngspice runs, one thread each

@@ -23,6 +23,7 @@ when a view lacks rtlatch or cmlmux) the loads are capacitors instead: 8 fF + 6 
 Prints `name = number` lines; exits non-zero when a run fails.
 """
 import argparse
+import resource
 import sys
 from pathlib import Path
 
@@ -74,10 +75,10 @@ def load(tag, ckp, ckn):
     return "\n".join(out) + "\n"
 
 
-# rshunt: 1 Tohm from every node to ground, a solver aid only (tau >> 1 us): the closed latches'
-# storage nodes float at the operating point, and at -40 C the OSDI leakage leaves them singular.
+# Put 1 Gohm from every node to ground, as the lane does: the holding latches' storage nodes
+# have no DC path, and at ss_cold the operating point failed with 1 Tohm (rtlatch alone too).
 LOAD_SUPPLIES = ("Vdl vdl vss {vdd}\nVdda vdda vss {vdd}\nVbn vbn vss 0.45\n"
-                 ".option rshunt=1e12\n")
+                 ".option rshunt=1e9\n")
 
 
 def crossings(t, d):
@@ -113,6 +114,7 @@ def trim_one(env, c, tstop):
     deck.write_text("\n".join(txt) + "\n")
     log = run(deck, env.dir)
     measures(log, ["trim_done"])
+    print(f"# code {c} done", flush=True)
     t, v = read_wrdata(env.dir / f"trim{c}.dat")
     t0 = tstop - 6 * PERIOD - 10e-12
     return (even_odd(t, v[:, 0], t0) + edges(t, v[:, 1], v[:, 0], t0, env.vdd)
@@ -235,6 +237,8 @@ def main():
         jpp, p, n = jitter_deck(env)
         print(f"supply_jitter_pp_ps = {jpp:.3f}  # {n} crossings, seed {NOISE_SEED}, +-{NOISE_MV:g} mV every 20 ps")
         print(f"power_mw = {p:.3f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# {used.ru_utime + used.ru_stime:.0f} CPU s in ngspice")
 
 
 if __name__ == "__main__":

@@ -40,6 +40,7 @@ Usage: driver_bench.py [--corner tt|ss_hot|ss_cold|ff_cold] [--clkbuf] [--at k=v
                        [--plot PNG]
 """
 import argparse
+import resource
 import sys
 from pathlib import Path
 
@@ -188,25 +189,6 @@ def edges(t, v, lo, hi, tc, lab_after, runs_ok):
     return np.array(out)
 
 
-def centred_eye(tt, v, ref):
-    """analysis.eye() with its one-UI phase scan starting at the signal's mean zero crossing.
-
-    eye() rotates one label sequence for all phases of its scan; phases on the far side of a
-    crossing that lies inside the scan then sample the neighbouring bit, so a scan starting
-    mid-eye reports only the part of the eye on one side of that crossing. Starting the scan at
-    the mean crossing (circular mean of the crossing phases) keeps the open part contiguous.
-    Returns (eye, eye with the scan from T_START as lane.py calls it)."""
-    m = (tt >= T_START) & (tt <= T_START + N_BITS * UI)
-    tc = an.crossings(tt[m], v[m], 0.0)
-    if len(tc) < 20:
-        raise an.MeasureError(f"only {len(tc)} crossings")
-    ang = 2 * np.pi * ((tc - T_START) % UI) / UI
-    phi = (np.angle(np.mean(np.exp(1j * ang))) * UI / (2 * np.pi)) % UI
-    e = an.eye(tt, v, T_START + phi, N_BITS, ref)
-    e["t0"] = T_START + phi
-    return e, an.eye(tt, v, T_START, N_BITS, ref)
-
-
 def figures(t, w, vdd):
     ref = np.array(prbs7_bits(127), dtype=int)
     m = t >= T_START - UI
@@ -215,13 +197,12 @@ def figures(t, w, vdd):
     vn = W["v(out_p)"] - W["v(out_n)"]
     vf = W["v(far_p)"] - W["v(far_n)"]
     f = {}
-    far, far_raw = centred_eye(tt, vf, ref)
+    far = an.eye(tt, vf, T_START, N_BITS, ref)
     f["far_eye_height_mv"] = far["height"] * 1e3
     f["far_eye_width_ui"] = far["width_ui"]
-    f["far_eye_width_ui_scan_from_start"] = far_raw["width_ui"]
     f["far_errors"] = far["errors"]
     f["bits_checked"] = far["bits"]
-    near, near_raw = centred_eye(tt, vn, ref)
+    near = an.eye(tt, vn, T_START, N_BITS, ref)
     lab, smp = near["labels"], near["samples"]
     settled = np.r_[False, lab[1:] == lab[:-1]]
     hi, lo = smp[settled & lab], smp[settled & ~lab]
@@ -230,16 +211,15 @@ def figures(t, w, vdd):
     f["near_swing_mvppd"] = (hi.mean() - lo.mean()) * 1e3
     f["near_eye_height_mv"] = near["height"] * 1e3
     f["near_eye_width_ui"] = near["width_ui"]
-    f["near_eye_width_ui_scan_from_start"] = near_raw["width_ui"]
     mt = (tt >= T_START) & (tt <= T_START + N_BITS * UI)
     tcr = an.crossings(tt[mt], vn[mt], 0.0)
     jit, _ = an.grid_jitter(tcr)
     f["near_jitter_pp_ps"] = jit * 1e12
     # edges: the crossing between bit k-1 and k lies near t0 + centre + (k - 1/2) UI
-    t_bit0 = near["t0"] + near["centre"]              # centre of bit 0 of the window
+    t_bit0 = near["centre_abs"]                       # centre of bit 0 of the window
     kk = np.round((tcr - t_bit0) / UI + 0.5).astype(int)   # the bit the crossing starts
-    ok = (kk >= 2) & (kk < N_BITS - 1)
-    kk_c = np.clip(kk, 2, N_BITS - 2)
+    ok = (kk >= 2) & (kk < len(lab) - 1)
+    kk_c = np.clip(kk, 2, len(lab) - 2)
     runs_ok = ok & (lab[kk_c - 2] == lab[kk_c - 1]) & (lab[kk_c] == lab[kk_c + 1]) \
         & (lab[kk_c] != lab[kk_c - 1])
     e = edges(tt, vn, lo.mean(), hi.mean(), tcr, lab[kk_c], runs_ok)
@@ -275,7 +255,7 @@ def plot(path, tt, vn, vf, far, near, itail, W, corner):
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(1, 3, figsize=(12, 3.4), dpi=80)
     for a_, v, e, nm in ((ax[0], vn, near, "near end"), (ax[1], vf, far, "far end")):
-        t0 = e["t0"] + e["centre"] - UI
+        t0 = e["centre_abs"] - UI
         for k in range(N_BITS - 2):
             a = t0 + k * UI
             sel = (tt >= a) & (tt <= a + 2 * UI)
@@ -330,6 +310,8 @@ def main():
           f"{N_BITS} bits compared after {T_START*1e9:.1f} ns")
     for k, v in f.items():
         print(f"{k} = {v:.4g}" if isinstance(v, float) else f"{k} = {v}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# {used.ru_utime + used.ru_stime:.0f} CPU s in ngspice")
     if a.plot:
         plot(a.plot, tt, vn, vf, far, near, itail, W, env.corner)
 

@@ -31,6 +31,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from common.spice import Env, run, measures, read_wrdata  # noqa: E402
+from common.mismatch import with_mismatch  # noqa: E402
 
 TCK = 1e-9 / 0.97      # sampler period
 TR = 25e-12            # 0-100 % ramp of a 20 ps 10-90 % edge
@@ -154,14 +155,9 @@ def mismatch_offset(env, seed):
     """Offset with mismatch: delvtrand on every device of this run's own netlist copy."""
     global OFF_RANGE, OFF_STEP
     OFF_RANGE, OFF_STEP = 40e-3, 2e-3
-    rng = np.random.default_rng(seed)
-    lines = []
-    for ln in env.netlist.read_text().splitlines():
-        if ln[:1] in "Nn" and "mos_lvt" in ln:
-            ln += f" delvtrand={rng.normal(0.0, 0.010):.5f}"
-        lines.append(ln)
+    text = with_mismatch(env.netlist.read_text(), seed)
     env.netlist = env.dir / "cells_mismatch.spice"
-    env.netlist.write_text("\n".join(lines) + "\n")
+    env.netlist.write_text(text)
     lv_o, r_o = offset_deck(env)
     run(env.dir / "offset.sp", env.dir)
     t, y = read_wrdata(env.dir / "offset.txt")

@@ -28,21 +28,19 @@ Usage: tail_bench.py [--corner tt|ss_hot|ss_cold|ff_cold] [--seeds N] [--view bl
 Prints `name = number` lines; exits non-zero when a simulation or a measure fails.
 """
 import argparse
-import re
 import statistics
 import sys
+import resource
 from pathlib import Path
-
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from benches.common.spice import Env, run, measures  # noqa: E402
+from benches.common.mismatch import with_mismatch  # noqa: E402
 
 # named fixed seeds: name -> seed of numpy's default_rng
 SEEDS = {"tail_s1": 1101, "tail_s2": 2203, "tail_s3": 3307, "tail_s4": 4409,
          "tail_s5": 5501, "tail_s6": 6607, "tail_s7": 7703, "tail_s8": 8803,
          "tail_s9": 9901, "tail_s10": 10007}
-SIGMA_VT = 0.010
 
 T = 125e-12            # 8 GHz clock period; a passed while ck_p = 0, b while ck_p = 1
 UI = T / 2
@@ -157,17 +155,6 @@ echo "analysis done"
 NAMES = ["tail_avg", "tail_a", "vhi", "vlo", "vbn_end", "vbn_pp", "pbias_w", "pmux_w", "trise", "tfall"]
 
 
-def with_mismatch(text, seed):
-    """Each device line (name starting with N) gets its own delvtrand, sigma 10 mV."""
-    rng = np.random.default_rng(seed)
-    out = []
-    for line in text.splitlines():
-        if re.match(r"^\s*N\S+\s", line):
-            line = f"{line} delvtrand={rng.normal(0.0, SIGMA_VT):.5f}"
-        out.append(line)
-    return "\n".join(out) + "\n"
-
-
 def one(env, netlist, tag):
     path = env.dir / f"tail_{tag}.sp"
     path.write_text(deck(env, netlist, tag))
@@ -189,6 +176,7 @@ def main():
     env = Env("tail", args.corner, view=args.view, cells=["bias", "cmlmux"])
     base = env.netlist.read_text()
     m0 = one(env, env.netlist, "nominal")
+    print("# nominal run done", flush=True)
     tails, swings = [], []
     names = list(SEEDS)[:args.seeds]
     if len(names) < 8:
@@ -200,7 +188,7 @@ def main():
         tails.append(m["tail_a"] * 1e3)
         swings.append((m["vhi"] - m["vlo"]) * 1e3)
         print(f"# seed {name} ({SEEDS[name]}): tail {tails[-1]:.3f} mA, "
-              f"swing {swings[-1]:.1f} mVppd, vbn {m['vbn_end']:.4f} V")
+              f"swing {swings[-1]:.1f} mVppd, vbn {m['vbn_end']:.4f} V", flush=True)
     print(f"# corner {env.corner}; mismatch: delvtrand on every device line, sigma 10 mV, "
           f"{len(names)} named seeds; 3sigma_low = mean - 3 x sample std over the seeds")
     print(f"# time-average tail over the last 4 periods of the ones run, select crossovers "
@@ -213,6 +201,8 @@ def main():
     print(f"edge_20_80_ps = {max(m0['trise'], m0['tfall']) * 1e12:.2f}")
     print(f"bias_mw = {m0['pbias_w'] * 1e3:.4f}")
     print(f"cmlmux_mw = {m0['pmux_w'] * 1e3:.4f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# {used.ru_utime + used.ru_stime:.0f} CPU s in ngspice")
 
 
 if __name__ == "__main__":

@@ -1,15 +1,15 @@
-* clkbuf8, behavioural view: 8 GHz clock buffer with switched-capacitor duty trim
+* clkbuf8, behavioural view: 8 GHz clock buffer with duty trim
 * ("tickcleantx: architecture", Blocks; "tickcleantx: design review", R3).
 * Same ports as blocks/clkbuf8.sp. Ideal elements and B-sources only.
 *
 * How it works (each line an equation):
 *   x  = tanh(20/V * (ckin_p - ckin_n))          ideal comparator, +-1
-*   y  = x through R*C, tau = 10 ps * cap_scale   the timing ramp (settles in 6 tau < 62.5 ps)
+*   y  = x through R*C, tau = 10 ps               the timing ramp (settles in 6 tau < 62.5 ps)
 *   th = -tanh(ds / (2 * 10.56 ps)), ds = 0.5 ps * (code - 8); 10.56 ps is tau plus the
 *        soft comparator's share, set on benches/clkbuf8 at tt (1.056 ps a code with 10 ps)
 *        a rising ramp crosses th earlier and a falling ramp later by tau*atanh(-th) each,
-*        so ck_p's high time changes by -2*tau*atanh(th) = ds (exact at tt; x cap_scale elsewhere,
-*        as a switched-capacitor step scales with C)
+*        so ck_p's high time changes by -2*tau*atanh(th) = ds at every corner, as the
+*        transistor view's step is set by the pins' edge rate and resistor ratios
 *   o  = 0.5 * (1 + tanh(5 * (y - th)))             0..1, ck_p target; ck_n target = 1 - o
 *   the targets pass an RC of 4.5 ps (10-90 % edge about 10 ps) and a 10 ohm output;
 *   its charging current is drawn again from vddd (load power C*V^2*f is seen on vddd;
@@ -33,7 +33,7 @@ Bth th vss V = -tanh(0.5e-12*(V(code)-8)/(2*10.56e-12))
 * comparator and timing ramp
 Bx x vss V = tanh(20*V(ckin_p,ckin_n))
 Rr x y 1k
-Cr y vss {10f*cap_scale}
+Cr y vss 10f
 Bo o vss V = 0.5*(1+tanh(5*(V(y)-V(th))))
 * output edge shaping, 4.5 ps
 Bop op0 vss V = V(o)

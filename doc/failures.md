@@ -248,3 +248,40 @@ Notes are appended as they happen; the latest attempt of a block is its last not
 - Fix: the measured step is used from its first sample to half a UI after its 50 % point and
   held there, and the swing is the step's own rise. The same parameters then give 181.2 mV,
   0.812 UI and 2.03 ps. The select-edge dips are not modelled.
+
+## clkbuf8 bench: no operating point at ss_cold with the latch loads (attempt 1)
+- What failed: every trim deck at ss_cold stopped at its operating point ("timestep too small",
+  node ip8), with the old clkbuf8 and the new one alike. clkbuf8 alone with capacitor loads
+  solved.
+- Cause: the four rtlatch loads hold with floating storage nodes. An rtlatch with its clock held
+  low fails its operating point at ss_cold on its own with the bench's 1 Tohm shunts.
+- Fix: the bench puts 1 Gohm from every node to ground (rshunt), as the lane does.
+
+## clkbuf8: trim by input bias, operating point of the AC-coupled pair (attempt 3)
+- What failed: the trim was moved from switched capacitors to a shift of each stage-1 input's
+  bias against its trip point (pins AC-coupled through 40 fF, a resistor DAC on each input,
+  both at vddd/2 at code 8). With capacitor loads it gave 1.10 ps a code at tt (range 17.6 ps),
+  but with the latch and cmlmux loads it had no operating point at tt. With 25 kohm of DC path
+  from each pin it solved at tt (16.0 ps range) but failed again at ss_cold at code 16.
+- Cause: AC coupling leaves both stage-1 inputs at the same DC level, so the cross-coupled
+  outputs start at their metastable point. With 25 kohm the DAC's offset across the pair at
+  code 16 (0.16 vddd at the DAC) outweighed the pins' DC difference, and they cancel near
+  code 13.
+- Fix: 7.5 kohm from each pin, so the pins' DC difference wins at every code (0.25 vddd
+  against at most 0.15 vddd at the pair); DAC unit raised to 1/82 of vddd to keep 1 ps a code.
+  Bench clkbuf8 (`python3 benches/clkbuf8/clkbuf8.py --corner C`, latch and cmlmux loads):
+  step 0.97-1.05 ps a code at tt, 0.99-1.04 ss_hot, 0.96-1.04 ss_cold, 1.03-1.07 ff_cold;
+  range 16.1 / 16.2 / 16.0 / 16.7 ps; supply jitter 0.31 / 0.37 / 0.37 / 0.26 ps pp; power
+  0.34 / 0.31 / 0.26 / 0.43 mW. The step now rests on the bench's 20 ps clock edge at the pins.
+
+## bias: 3-sigma-low tail current at ff_cold (attempt 2, analysis only)
+- What failed: bench tail at ff_cold, ten named seeds: nominal 8.013 mA, 3-sigma-low 7.131 mA
+  against 7.36 mA (sample sigma 0.294 mA).
+- Cause: runs with delvtrand on one group of device lines at a time (same seeds, ff_cold) gave a
+  sigma of 0.261 mA for the replica (its data devices alone 0.009), 0.099 mA for the cmlmux and
+  0.007 mA for the OTA and its reference. The replica's eight one-fin tails put 10 mV/sqrt(8) =
+  3.5 mV on vbn, and at ff_cold the tail turns that into about 3 % of its current. With 100 uA
+  at the tail's own current density the replica cannot have more tail lines, so splitting the
+  OTA or its mirror into unit cells would not help.
+- Fix: none yet. The replica needs about four times the lines, fed by a copy of iref that is
+  itself accurate to about 1.5 %, within the 1 mW budget; or a tail with a lower gm/Id. Open.
