@@ -38,8 +38,10 @@ def plot(result, path):
     for ax in (top, bottom):
         ax.grid(alpha=0.3)
     made_up = " (made-up parameters)" if "made-up" in result.get("note", "").lower() else ""
+    start = result.get("start_code")
+    start = f", from code {start}" if start is not None else ""
     top.set_title(f"tx_core on the stand-ins, corner {result['corner']}{made_up}, seed "
-                  f"{result['seed']}\nmission at {result['lock_time_us']:.2f} µs, "
+                  f"{result['seed']}{start}\nmission at {result['lock_time_us']:.2f} µs, "
                   f"pi_code {result['pi_code']}, dcc {result['dcc']}", fontsize=8)
     fig.tight_layout()
     fig.savefig(path)
@@ -50,6 +52,7 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--params", help="CornerParams JSON: train on it first")
     ap.add_argument("--seed", type=int, default=1)
+    ap.add_argument("--start-code", type=int, default=None, help="interpolator code to start from")
     ap.add_argument("--result", help="train_result.json of an earlier run, instead of training")
     ap.add_argument("--run-dir", default=None)
     ap.add_argument("--out", default=str(ROOT / "doc" / "training_trace.png"))
@@ -64,7 +67,7 @@ def main():
         from model.checks import load
         from model.train import train
         params = load(a.params)
-        result = train(params, seed=a.seed, run_dir=a.run_dir)
+        result = train(params, seed=a.seed, start_code=a.start_code, run_dir=a.run_dir)
         print(f"lock_time_us = {result['lock_time_us']:.3f}")
         print(f"pi_code = {result['pi_code']}")
         print(f"dcc = {result['dcc']}")
