@@ -1,37 +1,63 @@
 `timescale 1ps/1ps
-// prbs: PRBS7 generator (x^7 + x^6 + 1), sixteen bits a word-clock cycle.
-//
-// Sequence: b[n] = b[n-6] ^ b[n-7], seed b[0..6] = 1 (the all-ones state).
-// Word k holds b[16k .. 16k+15]; word bit 0 is the earlier bit, sent first.
-// The period is 127 bits. PRBS15 and PRBS31 come later.
-//
-// Synchronous active-low reset: state back to the seed, word to zero. With en
-// low the word and state hold. The first enabled edge after reset gives b[0..15].
+// PRBS generator, sixteen bits a word
+
 module prbs (
     input  logic        word_clk,
     input  logic        rst_n,
     input  logic        en,
+    input  logic [1:0]  sel,
     output logic [15:0] word
 );
-    localparam logic [6:0] SEED = 7'h7F;
+    localparam logic [1:0] PRBS7  = 2'd0;
+    localparam logic [1:0] PRBS15 = 2'd1;
+    localparam logic [1:0] PRBS31 = 2'd2;
 
-    // s[j] = b[n+j]: the next seven bits of the sequence.
-    logic [6:0]  s;
-    logic [22:0] b;    // the next 16 bits and the 7 after them
+    // s[j] is the next bit j of the sequence; every order starts from all ones
+    logic [30:0] s, start;
+    logic [1:0]  sel_q;
+    logic [22:0] b7;
+    logic [30:0] b15;
+    logic [46:0] b31;
 
+    // Restart from the seed on a change of order, because a PRBS31 state can hold seven zeros
+    assign start = sel != sel_q ? '1 : s;
+
+    // Unroll sixteen steps of each polynomial
     always_comb begin
-        b[6:0] = s;
+        b7[6:0] = start[6:0];
         for (int i = 7; i < 23; i++)
-            b[i] = b[i-6] ^ b[i-7];
+            b7[i] = b7[i-6] ^ b7[i-7];
+        b15[14:0] = start[14:0];
+        for (int i = 15; i < 31; i++)
+            b15[i] = b15[i-14] ^ b15[i-15];
+        b31[30:0] = start;
+        for (int i = 31; i < 47; i++)
+            b31[i] = b31[i-28] ^ b31[i-31];
     end
 
-    always_ff @(posedge word_clk) begin
+    always_ff @(posedge word_clk or negedge rst_n) begin
         if (!rst_n) begin
-            s    <= SEED;
-            word <= '0;
-        end else if (en) begin
-            word <= b[15:0];
-            s    <= b[22:16];
+            s     <= '1;
+            sel_q <= PRBS7;
+            word  <= '0;
+        end else begin
+            sel_q <= sel;
+            if (!en)
+                s <= start;
+            else case (sel)
+                PRBS15: begin
+                    word <= b15[15:0];
+                    s    <= {16'h0000, b15[30:16]};
+                end
+                PRBS31: begin
+                    word <= b31[15:0];
+                    s    <= b31[46:16];
+                end
+                default: begin
+                    word <= b7[15:0];
+                    s    <= {24'h000000, b7[22:16]};
+                end
+            endcase
         end
     end
 endmodule

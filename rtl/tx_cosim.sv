@@ -1,62 +1,92 @@
 `timescale 1ps/1ps
-// tx_cosim: the data path as ngspice's d_cosim runs it on Icarus (simulation="ivlng").
-// One input vector and one output vector; ivlng maps a vector port big-endian, so the
-// first net in the SPICE bracket is the port's most significant bit:
-//   ain  = {rst_n, ck180, ck0}       SPICE: [rst_n ck180 ck0]
-//   dout = {word_clk, d[7:0]}        SPICE: [word_clk d7 d6 d5 d4 d3 d2 d1 d0]
-// Inside: reset synchroniser, word_clk = ck0 / 2, PRBS7 on word_clk, ser16to8.
-//
-// TCO_PS is the clock-to-output delay put on every output: the routed logic's slow
-// corner clock-to-output, 60 ps until the flow gives its own (design review R2).
-// It is never zero. This wrapper is for simulation only; the delay is not synthesised.
+// Co-simulation wrapper for ngspice d_cosim
+
 module tx_cosim #(
-    parameter int TCO_PS = 60
+    parameter int TCO_PS  = 60,
+    parameter int MANUAL  = 0,
+    parameter int MAN_PI  = 0,
+    parameter int MAN_DCC = 8,
+    parameter int BIAS_WAIT = 0
 ) (
-    input  logic [2:0] ain,
-    output logic [8:0] dout
+    input  logic [5:0]  ain,
+    output logic [28:0] dout
 );
-    logic ck0, ck180, rst_n_pin;
-    assign {rst_n_pin, ck180, ck0} = ain;
+    logic ck0, ck180, rst_n, early, smp_q, smp_ck;
+    assign {smp_ck, smp_q, early, rst_n, ck180, ck0} = ain;
 
-    // Reset synchroniser in the ck0 domain (rst_n from the bench is asynchronous).
-    logic [2:0] rs;
-    always_ff @(posedge ck0) rs <= {rs[1:0], rst_n_pin};
-    logic rst_ck_n;
-    assign rst_ck_n = rs[2];
+    logic        word_clk;
+    logic        psel, penable, pwrite;
+    logic [7:0]  paddr;
+    logic [15:0] pwdata, prdata;
+    logic [7:0]  d, status;
+    logic [6:0]  core_pi;
+    logic [4:0]  core_dcc;
 
-    // Word clock: ck0 / 2, held low in reset.
-    logic word_clk;
-    always_ff @(posedge ck0) begin
-        if (!rst_ck_n) word_clk <= 1'b0;
-        else           word_clk <= ~word_clk;
-    end
-
-    // Word-domain reset, released two word_clk falls after the divider starts; it
-    // changes only where word_clk falls, so it is steady at every word_clk rise and
-    // the word domain sees two rises in reset.
-    logic [1:0] rw;
-    always_ff @(posedge ck0) begin
-        if (!rst_ck_n)     rw <= 2'b00;
-        else if (word_clk) rw <= {rw[0], 1'b1};
-    end
-
-    logic [15:0] word;
-    prbs u_prbs (
-        .word_clk (word_clk),
-        .rst_n    (rw[1]),
-        .en       (1'b1),
-        .word     (word)
+    tx_core u_core (
+        .ck2({ck180, ck0}), .rst_n(rst_n), .word(16'h0000), .word_clk(word_clk),
+        .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
+        .prdata(prdata), .early(early), .smp_q(smp_q), .smp_ck(smp_ck),
+        .d(d), .pi_code(core_pi), .dcc(core_dcc), .status(status)
     );
 
-    logic [7:0] d;
-    ser16to8 u_ser (
-        .ck0      (ck0),
-        .ck180    (ck180),
-        .word_clk (word_clk),
-        .rst_n    (rst_ck_n),
-        .word     (word),
-        .d        (d)
-    );
+    initial begin
+        if (TCO_PS <= 0) $fatal(1, "TCO_PS must be positive");
+        if (MAN_PI < 0 || MAN_PI > 127 || MAN_DCC < 0 || MAN_DCC > 16)
+            $fatal(1, "MAN_PI must lie in 0..127 and MAN_DCC in 0..16");
+    end
 
-    assign #(TCO_PS) dout = {word_clk, d};
+    // Bring-up script: manual codes and PRBS7, or a short bias wait, written right after reset
+    task automatic apb_write(input logic [7:0] addr, input logic [15:0] data);
+        @(posedge word_clk);
+        psel    <= 1'b1;
+        penable <= 1'b0;
+        pwrite  <= 1'b1;
+        paddr   <= addr;
+        pwdata  <= data;
+        @(posedge word_clk);
+        penable <= 1'b1;
+        @(posedge word_clk);
+        psel    <= 1'b0;
+        penable <= 1'b0;
+        pwrite  <= 1'b0;
+    endtask
+
+    initial begin
+        psel    = 1'b0;
+        penable = 1'b0;
+        pwrite  = 1'b0;
+        paddr   = '0;
+        pwdata  = '0;
+        if (MANUAL != 0 || BIAS_WAIT != 0) begin
+            wait (rst_n === 1'b1);
+            // Wait out the reset synchronisers of the ck0 and word domains
+            repeat (3) @(posedge word_clk);
+        end
+        if (MANUAL != 0) begin
+            apb_write(8'h04, 16'(MAN_PI));
+            apb_write(8'h08, 16'(MAN_DCC));
+            apb_write(8'h00, 16'h0001);
+        end else if (BIAS_WAIT != 0) begin
+            apb_write(8'h10, 16'(BIAS_WAIT));
+        end
+    end
+
+    // Hold the manual codes until the core drives the same codes from its registers
+    logic       released;
+    logic [6:0] pi_out;
+    logic [4:0] dcc_out;
+
+    initial released = MANUAL == 0;
+    always @(posedge ck180)
+        if (status[3] && core_pi == 7'(MAN_PI) && core_dcc == 5'(MAN_DCC))
+            released <= 1'b1;
+
+    assign pi_out  = released ? core_pi : 7'(MAN_PI);
+    assign dcc_out = released ? core_dcc : 5'(MAN_DCC);
+
+    // Every output is delayed by TCO_PS as a transport delay
+    logic [28:0] dout_now;
+    assign dout_now = {status, word_clk, pi_out, dcc_out, d};
+    always @(dout_now)
+        dout <= #(TCO_PS) dout_now;
 endmodule

@@ -1,80 +1,137 @@
-"""The data path's co-simulation in ngspice: rtl/tx_cosim.sv on Icarus through d_cosim.
+"""tx_core in ngspice: rtl/tx_cosim.sv on Icarus through d_cosim.
 
-    from benches.cosim.cosim import build, spice_text, prbs7_bits
-    vvp = build(run_dir)                                   # iverilog into the run folder
-    deck += spice_text(vvp, ck0="ck0", ck180="ck180", rst_n="rst_n",
-                       d=[f"d{i}" for i in range(8)], word_clk="wclk")
+    from benches.cosim.cosim import build, spice_text
+    vvp = build(run_dir, manual=(pi, dcc))
+    deck += spice_text(vvp, ck0="ck0", ck180="ck180", rst_n="rst_n", early="early",
+                       smp_q="smp_q", smp_ck="cks", d=[f"d{i}" for i in range(8)],
+                       word_clk="word_clk", pi_code=[f"c{i}" for i in range(7)],
+                       dcc=[f"dcc{i}" for i in range(5)])
 
-Bridges: adc_bridge on ck0, ck180 and rst_n (threshold vdd/2, 1 ps delay); d_cosim with a
-1 ps output delay (its default is 1 ns); dac_bridge on d[7:0] and word_clk, 0..vdd, 15 ps
-rise and fall (0-100 %, the dac_bridge ramp). The clock-to-output delay of the logic is in the
-Verilog (tx_cosim's TCO_PS, 60 ps by default); cosim_check.py measures it through the bridges.
-The dac_bridge levels are ideal (no supply noise on d); X from Icarus before reset shows as vdd/2.
-
-prbs7_bits() is the pure-Python reference of rtl/prbs.sv: b[n] = b[n-6] ^ b[n-7]
-(x^7 + x^6 + 1), seed b[0..6] = 1, bit 0 sent first.
+Inputs go through adc_bridge at vdd/2 with 1 ps of delay; outputs through dac_bridge, 0 to vdd
+with 15 ps ramps. The logic's clock-to-output delay is in the Verilog (TCO_PS), never in the
+bridges. An input given as None is tied low; an output bus given as None is left digital.
 """
 import shutil
 import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-RTL = [ROOT / "rtl" / f for f in ("prbs.sv", "ser16to8.sv", "tx_cosim.sv")]
-TCO_PS = 60          # the routed logic's slow-corner clock-to-output, until the flow gives its own
-EDGE = 15e-12        # dac_bridge rise and fall
+RTL = [ROOT / "rtl" / f for f in ("sync.sv", "prbs.sv", "ser16to8.sv", "regs.sv", "seq.sv",
+                                  "align_loop.sv", "dcc_cal.sv", "smp_pack.sv", "tx_core.sv",
+                                  "tx_cosim.sv")]
+TCO_PS = 60          # the routed logic's slow-corner clock-to-output until the flow gives its own
+EDGE = 15e-12        # dac_bridge ramp
+
+# PRBS orders as rtl/prbs.sv makes them: b[n] = b[n - tap] ^ b[n - order]
+PRBS_TAPS = {7: 6, 15: 14, 31: 28}
 
 
-def build(run_dir, tco_ps=TCO_PS):
-    """Compiles tx_cosim with iverilog into run_dir; returns the absolute path of the .vvp."""
+def build(run_dir, tco_ps=TCO_PS, manual=None, bias_wait=None):
+    """Compile tx_cosim with iverilog into run_dir and return the .vvp path.
+
+    manual is None (training runs) or (pi_code, dcc), which the wrapper writes after reset.
+    bias_wait (word cycles) shortens the bias wait of a training run for short checks."""
     if not shutil.which("iverilog"):
         raise SystemExit("iverilog not on PATH: the co-simulation cannot be built")
     if tco_ps <= 0:
-        raise SystemExit("tco_ps must be positive: a zero clock-to-output hides late launches (R2)")
+        raise SystemExit("tco_ps must be positive: a zero clock-to-output hides late launches")
+    params = {"TCO_PS": int(tco_ps), "MANUAL": 0}
+    tag = "auto"
+    if manual is not None:
+        pi, dcc = (int(x) for x in manual)
+        if not (0 <= pi <= 127 and 0 <= dcc <= 16):
+            raise SystemExit(f"manual codes out of range: pi {pi}, dcc {dcc}")
+        params.update(MANUAL=1, MAN_PI=pi, MAN_DCC=dcc)
+        tag = f"pi{pi}_dcc{dcc}"
+    elif bias_wait is not None:
+        if not 0 < int(bias_wait) < 65536:
+            raise SystemExit(f"bias wait out of range: {bias_wait}")
+        params["BIAS_WAIT"] = int(bias_wait)
+        tag = f"bias{int(bias_wait)}"
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
-    vvp = run_dir / "tx_cosim.vvp"
-    cmd = ["iverilog", "-g2012", "-s", "tx_cosim", f"-Ptx_cosim.TCO_PS={int(tco_ps)}",
-           "-o", str(vvp)] + [str(f) for f in RTL]
+    vvp = run_dir / f"tx_cosim_{tag}_tco{int(tco_ps)}.vvp"
+    cmd = ["iverilog", "-g2012", "-s", "tx_cosim", "-o", str(vvp)]
+    cmd += [f"-Ptx_cosim.{k}={v}" for k, v in params.items()]
+    cmd += [str(f) for f in RTL]
     r = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     if r.returncode != 0 or not vvp.exists():
         raise SystemExit("iverilog failed:\n" + r.stdout)
     return vvp
 
 
-def spice_text(vvp, ck0, ck180, rst_n, d, word_clk, vdd="vdd", prefix="cosim", edge=EDGE):
-    """SPICE lines that put the co-simulation between the given analog nets.
+def _nets(name, nets, count):
+    if nets is None:
+        return None
+    nets = list(nets)
+    if len(nets) != count:
+        raise ValueError(f"{name} needs {count} nets, bit 0 first")
+    return nets
 
-    d lists the eight analog nets for d[0]..d[7]; vdd is a number or the name of a .param
-    (default the corner header's vdd). Digital nets and models are named after prefix."""
-    if len(d) != 8:
-        raise ValueError("d needs eight nets, d[0] first")
+
+def spice_text(vvp, ck0, ck180, rst_n, early=None, smp_q=None, smp_ck=None, d=None,
+               word_clk=None, pi_code=None, dcc=None, status=None, vdd="vdd",
+               prefix="cosim", edge=EDGE):
+    """SPICE lines that put the co-simulated tx_core between the given analog nets.
+
+    d, pi_code, dcc and status list their nets bit 0 first (8, 7, 5 and 8 nets); vdd is a
+    number or the name of a .param. Digital nets and models are named after prefix."""
+    d = _nets("d", d, 8)
+    if d is None or word_clk is None:
+        raise ValueError("d and word_clk are needed")
+    pi_code = _nets("pi_code", pi_code, 7)
+    dcc = _nets("dcc", dcc, 5)
+    status = _nets("status", status, 8)
     p = prefix
     v = f"{{{vdd}}}" if isinstance(vdd, str) else f"{vdd:g}"
     vh = f"{{{vdd}/2}}" if isinstance(vdd, str) else f"{vdd / 2:g}"
-    din = [f"{p}_rst_n", f"{p}_ck180", f"{p}_ck0"]                      # ain = {rst_n, ck180, ck0}
-    dout = [f"{p}_wclk"] + [f"{p}_d{i}" for i in range(7, -1, -1)]      # dout = {word_clk, d[7:0]}
-    aout = [word_clk] + [d[i] for i in range(7, -1, -1)]
+
+    # ain = {smp_ck, smp_q, early, rst_n, ck180, ck0}, most significant first
+    analog_in = [smp_ck or "0", smp_q or "0", early or "0", rst_n, ck180, ck0]
+    digital_in = [f"{p}_{n}" for n in ("smp_ck", "smp_q", "early", "rst_n", "ck180", "ck0")]
+
+    # dout = {status[7:0], word_clk, pi_code[6:0], dcc[4:0], d[7:0]}
+    digital_out = ([f"{p}_st{i}" for i in range(7, -1, -1)] + [f"{p}_wclk"]
+                   + [f"{p}_c{i}" for i in range(6, -1, -1)]
+                   + [f"{p}_dcc{i}" for i in range(4, -1, -1)]
+                   + [f"{p}_d{i}" for i in range(7, -1, -1)])
+    analog_out = ((status[::-1] if status else [None] * 8) + [word_clk]
+                  + (pi_code[::-1] if pi_code else [None] * 7)
+                  + (dcc[::-1] if dcc else [None] * 5) + d[::-1])
+    pairs = [(dn, an) for dn, an in zip(digital_out, analog_out) if an is not None]
+
     return "\n".join([
-        f"* tx_cosim co-simulation: Icarus through d_cosim ({Path(vvp).name})",
-        f"a{p}_adc [ {rst_n} {ck180} {ck0} ] [ {' '.join(din)} ] {p}_adc",
-        f"a{p}_dut [ {' '.join(din)} ] [ {' '.join(dout)} ] {p}_vlog",
-        f"a{p}_dac [ {' '.join(dout)} ] [ {' '.join(aout)} ] {p}_dac",
+        f"* tx_core co-simulation: Icarus through d_cosim ({Path(vvp).name})",
+        f"a{p}_adc [ {' '.join(analog_in)} ] [ {' '.join(digital_in)} ] {p}_adc",
+        f"a{p}_dut [ {' '.join(digital_in)} ] [ {' '.join(digital_out)} ] {p}_vlog",
+        f"a{p}_dac [ {' '.join(dn for dn, _ in pairs)} ] [ {' '.join(an for _, an in pairs)} ]"
+        f" {p}_dac",
         f".model {p}_adc adc_bridge in_low={vh} in_high={vh} rise_delay=1e-12 fall_delay=1e-12",
-        f".model {p}_vlog d_cosim simulation=\"ivlng\" sim_args=[\"{Path(vvp).resolve()}\"] delay=1e-12",
+        f".model {p}_vlog d_cosim simulation=\"ivlng\" sim_args=[\"{Path(vvp).resolve()}\"]"
+        " delay=1e-12",
         f".model {p}_dac dac_bridge out_low=0 out_high={v} out_undef={vh} input_load=1e-15"
         f" t_rise={edge:g} t_fall={edge:g}",
         ""])
 
 
-def prbs7_bits(n, seed=0x7F):
-    """The first n bits of PRBS7 as rtl/prbs.sv sends them; seed bit j is b[j]."""
-    b = [(seed >> j) & 1 for j in range(7)]
+def prbs_bits(n, order=7):
+    """The first n bits of a PRBS as rtl/prbs.sv sends them, from the all-ones seed."""
+    tap = PRBS_TAPS[order]
+    b = [1] * order
     while len(b) < n:
-        b.append(b[-6] ^ b[-7])
+        b.append(b[-tap] ^ b[-order])
     return b[:n]
 
 
-def prbs7_words(n, seed=0x7F):
-    """The first n 16-bit words of rtl/prbs.sv (word bit i = b[16k + i])."""
-    b = prbs7_bits(16 * n, seed)
+def prbs_words(n, order=7):
+    """The first n 16-bit words of rtl/prbs.sv (word bit i is b[16k + i])."""
+    b = prbs_bits(16 * n, order)
     return [sum(b[16 * k + i] << i for i in range(16)) for k in range(n)]
+
+
+def prbs7_bits(n):
+    return prbs_bits(n, 7)
+
+
+def prbs7_words(n):
+    return prbs_words(n, 7)

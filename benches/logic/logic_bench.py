@@ -8,10 +8,11 @@ but has no result counts as a failure, and the bench then exits non-zero, as it 
 tool is missing, a run crashes or a results file is absent: tests that did not run never
 count as passed.
 
-    python3 benches/logic/logic_bench.py
+    python3 benches/logic/logic_bench.py [module ...]
 """
 import os
 import re
+import resource
 import shutil
 import sys
 import xml.etree.ElementTree as ET
@@ -20,11 +21,22 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 TESTS = ROOT / "tests" / "logic"
 RTL = ROOT / "rtl"
-# toplevel: the sources it needs
+# test name: (toplevel, sources, parameters)
+CORE = ["sync.sv", "prbs.sv", "ser16to8.sv", "regs.sv", "seq.sv", "align_loop.sv",
+        "dcc_cal.sv", "smp_pack.sv", "tx_core.sv"]
 MODULES = {
-    "prbs": ["prbs.sv"],
-    "ser16to8": ["ser16to8.sv"],
-    "tx_cosim": ["prbs.sv", "ser16to8.sv", "tx_cosim.sv"],
+    "prbs": ("prbs", ["prbs.sv"], {}),
+    "ser16to8": ("ser16to8", ["ser16to8.sv"], {}),
+    "sync": ("sync_tb", ["sync.sv", "../tests/logic/sync_tb.sv"], {}),
+    "regs": ("regs", ["regs.sv"], {}),
+    "seq": ("seq", ["seq.sv"], {}),
+    "align_loop": ("align_loop", ["align_loop.sv"], {}),
+    "dcc_cal": ("dcc_cal", ["dcc_cal.sv"], {}),
+    "smp_pack": ("smp_pack", ["sync.sv", "smp_pack.sv"], {}),
+    "tx_core": ("tx_core", CORE, {}),
+    "tx_cosim": ("tx_cosim", CORE + ["tx_cosim.sv"], {}),
+    "tx_cosim_manual": ("tx_cosim", CORE + ["tx_cosim.sv"],
+                        {"MANUAL": 1, "MAN_PI": 37, "MAN_DCC": 5, "TCO_PS": 150}),
 }
 
 
@@ -61,43 +73,53 @@ def main():
     env = {"COCOTB_RANDOM_SEED": "1"}
     total = failed = 0
     broken = []
-    for top, srcs in MODULES.items():
-        tf = TESTS / f"test_{top}.py"
+    only = sys.argv[1:]
+    unknown = [m for m in only if m not in MODULES]
+    if unknown:
+        sys.exit(f"no such module: {' '.join(unknown)}")
+    for name, (top, srcs, params) in MODULES.items():
+        if only and name not in only:
+            continue
+        tf = TESTS / f"test_{name}.py"
         want = declared(tf) if tf.exists() else []
         if not want:
-            broken.append(f"{top}: no tests declared in {tf.relative_to(ROOT)}")
+            broken.append(f"{name}: no tests declared in {tf.relative_to(ROOT)}")
             total += 1
             failed += 1
             continue
-        bdir = base / top
+        print(f"# {name}: {len(want)} tests", flush=True)
+        bdir = base / name
         xml = bdir / "results.xml"
         xml.unlink(missing_ok=True)
         try:
             r = get_runner("icarus")
             r.build(sources=[RTL / s for s in srcs], hdl_toplevel=top, build_dir=bdir,
-                    always=True, build_args=["-g2012"], log_file=bdir / "build.log")
-            r.test(test_module=f"test_{top}", hdl_toplevel=top, build_dir=bdir,
+                    parameters=params, always=True, build_args=["-g2012"],
+                    log_file=bdir / "build.log")
+            r.test(test_module=f"test_{name}", hdl_toplevel=top, build_dir=bdir,
                    test_dir=bdir, results_xml=str(xml), extra_env=env, seed=1,
                    log_file=bdir / "test.log")
         except Exception as e:                     # build or simulator crash
-            broken.append(f"{top}: {type(e).__name__}: {e}")
+            broken.append(f"{name}: {type(e).__name__}: {e}")
         got = results(xml) if xml.exists() else {}
         if not xml.exists():
-            broken.append(f"{top}: no results file")
-        for name in want:
+            broken.append(f"{name}: no results file")
+        for test in want:
             total += 1
-            ok = got.get(name)
+            ok = got.get(test)
             if ok is None:
-                broken.append(f"{top}.{name}: no result")
+                broken.append(f"{name}.{test}: no result")
             if not ok:
                 failed += 1
-                print(f"# FAIL {top}.{name}")
+                print(f"# FAIL {name}.{test}", flush=True)
             else:
-                print(f"# pass {top}.{name}")
+                print(f"# pass {name}.{test}", flush=True)
         for extra in set(got) - set(want):
-            broken.append(f"{top}.{extra}: result for an undeclared test")
+            broken.append(f"{name}.{extra}: result for an undeclared test")
     print(f"tests = {total}")
     print(f"failures = {failed}")
+    used = [resource.getrusage(w) for w in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"# cpu_s {sum(u.ru_utime + u.ru_stime for u in used):.1f}", flush=True)
     if broken:
         for b in broken:
             print("# " + b)

@@ -1,0 +1,160 @@
+`timescale 1ps/1ps
+// Duty calibration
+
+module dcc_cal (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        follow,
+    input  logic [4:0]  follow_code,
+    input  logic        run,
+    input  logic [3:0]  k,
+    input  logic        byte_valid,
+    input  logic [7:0]  byte_data,
+    output logic [4:0]  code,
+    output logic        busy,
+    output logic        pattern,
+    output logic        done,
+    output logic        pinned,
+    output logic [15:0] count_1010,
+    output logic [15:0] count_0101,
+    output logic [15:0] count_samples
+);
+    localparam logic [4:0] CODE_MAX = 5'd16;
+    localparam logic [2:0] DISCARD_BYTES = 3'd4;
+
+    typedef enum logic [1:0] {IDLE, DISCARD, COUNT, EVAL} state_t;
+    state_t state;
+
+    logic        run_q;
+    logic [2:0]  discarded;
+    logic [12:0] bytes, bytes_needed;
+    logic [15:0] ones, ones_next;
+    logic [3:0]  weight;
+    logic [3:0]  k_used;
+    logic        have_prev;
+    logic [4:0]  prev_code;
+    logic signed [16:0] diff, prev_diff;
+    logic [16:0] diff_mag, prev_mag;
+
+    // N = 97 * 2^k samples, k from 3 to 9, counted as whole bytes
+    assign k_used       = k < 4'd3 ? 4'd3 : (k > 4'd9 ? 4'd9 : k);
+    assign bytes_needed = 13'd97 << (k_used - 4'd3);
+
+    always_comb begin
+        weight = '0;
+        for (int i = 0; i < 8; i++)
+            weight = weight + byte_data[i];
+    end
+    assign ones_next = ones + weight;
+
+    // Positive diff means the even UI is the longer, and a higher code shortens it
+    assign diff      = $signed({1'b0, count_1010}) - $signed({1'b0, count_0101});
+    assign diff_mag  = diff < 0 ? -diff : diff;
+    assign prev_mag  = prev_diff < 0 ? -prev_diff : prev_diff;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state         <= IDLE;
+            run_q         <= 1'b0;
+            code          <= 5'd8;
+            pattern       <= 1'b0;
+            done          <= 1'b0;
+            pinned        <= 1'b0;
+            discarded     <= '0;
+            bytes         <= '0;
+            ones          <= '0;
+            have_prev     <= 1'b0;
+            prev_code     <= '0;
+            prev_diff     <= '0;
+            count_1010    <= '0;
+            count_0101    <= '0;
+            count_samples <= '0;
+        end else begin
+            run_q  <= run;
+            done   <= 1'b0;
+            pinned <= 1'b0;
+
+            if (!run) begin
+                state <= IDLE;
+                if (follow)
+                    code <= follow_code > CODE_MAX ? CODE_MAX : follow_code;
+            end else begin
+                case (state)
+                    IDLE:
+                        if (!run_q) begin
+                            state     <= DISCARD;
+                            pattern   <= 1'b0;
+                            discarded <= '0;
+                            have_prev <= 1'b0;
+                        end
+
+                    // Drop the bytes already in flight from the previous pattern or code
+                    DISCARD:
+                        if (byte_valid) begin
+                            discarded <= discarded + 3'd1;
+                            if (discarded == DISCARD_BYTES - 3'd1) begin
+                                state <= COUNT;
+                                bytes <= '0;
+                                ones  <= '0;
+                            end
+                        end
+
+                    COUNT:
+                        if (byte_valid) begin
+                            bytes <= bytes + 13'd1;
+                            ones  <= ones_next;
+                            if (bytes == bytes_needed - 13'd1) begin
+                                count_samples <= {bytes_needed, 3'd0};
+                                discarded     <= '0;
+                                if (!pattern) begin
+                                    count_1010 <= ones_next;
+                                    pattern    <= 1'b1;
+                                    state      <= DISCARD;
+                                end else begin
+                                    count_0101 <= ones_next;
+                                    state      <= EVAL;
+                                end
+                            end
+                        end
+
+                    EVAL: begin
+                        pattern   <= 1'b0;
+                        state     <= DISCARD;
+                        prev_code <= code;
+                        prev_diff <= diff;
+                        have_prev <= 1'b1;
+
+                        if (diff == 0) begin
+                            done  <= 1'b1;
+                            state <= IDLE;
+                        end else if (have_prev && (diff < 0) != (prev_diff < 0)) begin
+                            // End on the better code of the bracketing pair
+                            done  <= 1'b1;
+                            state <= IDLE;
+                            if (prev_mag < diff_mag)
+                                code <= prev_code;
+                        end else if (diff > 0) begin
+                            if (code >= CODE_MAX) begin
+                                pinned <= 1'b1;
+                                state  <= IDLE;
+                            end else begin
+                                code <= code + 5'd1;
+                            end
+                        end else begin
+                            if (code == 5'd0) begin
+                                pinned <= 1'b1;
+                                state  <= IDLE;
+                            end else begin
+                                code <= code - 5'd1;
+                            end
+                        end
+                    end
+
+                    default: state <= IDLE;
+                endcase
+            end
+        end
+    end
+
+    assign busy = state != IDLE;
+endmodule

@@ -1,0 +1,119 @@
+`timescale 1ps/1ps
+// Training sequencer
+
+module seq (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        manual,
+    input  logic        retrain,
+    input  logic [15:0] bias_wait,
+    input  logic [15:0] align_timeout,
+    input  logic [15:0] duty_timeout,
+    input  logic        align_done,
+    input  logic        duty_done,
+    input  logic        duty_pinned,
+    output logic        loop_en,
+    output logic        duty_run,
+    output logic [2:0]  step,
+    output logic [6:0]  status
+);
+    localparam logic [2:0] BIAS    = 3'd0;
+    localparam logic [2:0] ALIGN   = 3'd1;
+    localparam logic [2:0] DUTY    = 3'd2;
+    localparam logic [2:0] MISSION = 3'd3;
+    localparam logic [2:0] FAIL    = 3'd4;
+    localparam logic [2:0] MANUAL  = 3'd5;
+
+    logic [23:0] elapsed;
+    logic        mission, aligned, duty_ok, manual_on;
+    logic        align_late, duty_late, pinned;
+    logic        align_over, duty_over, bias_over;
+
+    // Time-outs count in units of 256 word cycles, and 0 turns one off
+    assign bias_over  = elapsed[15:0] >= bias_wait;
+    assign align_over = align_timeout != 0 && elapsed >= {align_timeout, 8'd0};
+    assign duty_over  = duty_timeout != 0 && elapsed >= {duty_timeout, 8'd0};
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            step       <= BIAS;
+            elapsed    <= '0;
+            mission    <= 1'b0;
+            aligned    <= 1'b0;
+            duty_ok    <= 1'b0;
+            manual_on  <= 1'b0;
+            align_late <= 1'b0;
+            duty_late  <= 1'b0;
+            pinned     <= 1'b0;
+        end else if (manual && step != MANUAL) begin
+            step       <= MANUAL;
+            elapsed    <= '0;
+            mission    <= 1'b1;
+            manual_on  <= 1'b1;
+            aligned    <= 1'b0;
+            duty_ok    <= 1'b0;
+            align_late <= 1'b0;
+            duty_late  <= 1'b0;
+            pinned     <= 1'b0;
+        end else begin
+            if (elapsed != '1)
+                elapsed <= elapsed + 1'b1;
+
+            case (step)
+                BIAS:
+                    if (bias_over) begin
+                        step    <= ALIGN;
+                        elapsed <= '0;
+                    end
+
+                ALIGN:
+                    if (align_done) begin
+                        step    <= DUTY;
+                        elapsed <= '0;
+                        aligned <= 1'b1;
+                    end else if (align_over) begin
+                        step       <= FAIL;
+                        align_late <= 1'b1;
+                    end
+
+                DUTY:
+                    if (duty_done) begin
+                        step    <= MISSION;
+                        mission <= 1'b1;
+                        duty_ok <= 1'b1;
+                    end else if (duty_pinned) begin
+                        step   <= FAIL;
+                        pinned <= 1'b1;
+                    end else if (duty_over) begin
+                        step      <= FAIL;
+                        duty_late <= 1'b1;
+                    end
+
+                MISSION, FAIL:
+                    if (retrain && aligned) begin
+                        step      <= DUTY;
+                        elapsed   <= '0;
+                        mission   <= 1'b0;
+                        duty_ok   <= 1'b0;
+                        duty_late <= 1'b0;
+                        pinned    <= 1'b0;
+                    end
+
+                MANUAL:
+                    if (!manual) begin
+                        step      <= ALIGN;
+                        elapsed   <= '0;
+                        mission   <= 1'b0;
+                        manual_on <= 1'b0;
+                    end
+
+                default: step <= FAIL;
+            endcase
+        end
+    end
+
+    // The loop stays closed through duty calibration, mission and failure
+    assign loop_en  = step == ALIGN || step == DUTY || step == MISSION || step == FAIL;
+    assign duty_run = step == DUTY;
+    assign status   = {pinned, duty_late, align_late, manual_on, duty_ok, aligned, mission};
+endmodule
