@@ -30,6 +30,7 @@ module regs (
     input  logic [7:0]  status,
     input  logic [2:0]  step,
     input  logic [6:0]  pi_code,
+    input  logic        locked,
     input  logic [6:0]  trained,
     input  logic        trained_valid,
     input  logic [4:0]  dcc,
@@ -106,7 +107,7 @@ module regs (
                 CAL_CFG:       prdata = {lock_reversals, 4'd0, cal_k};
                 STATUS:        prdata = {5'd0, step, status};
                 PI_CODE:       prdata = {9'd0, pi_code};
-                PI_TRAINED:    prdata = {trained_valid, 8'd0, trained};
+                PI_TRAINED:    prdata = {trained_valid, locked, 7'd0, trained};
                 DCC_CODE:      prdata = {11'd0, dcc};
                 COUNT_1010:    prdata = count_1010;
                 COUNT_0101:    prdata = count_0101;

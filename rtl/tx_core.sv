@@ -69,8 +69,8 @@ module tx_core (
         .man_dcc(man_dcc), .retrain(retrain), .bias_wait(bias_wait),
         .align_timeout(align_timeout), .duty_timeout(duty_timeout), .cal_k(cal_k),
         .lock_reversals(lock_reversals),
-        .status(status), .step(step), .pi_code(loop_code), .trained(trained),
-        .trained_valid(trained_valid), .dcc(cal_code), .count_1010(count_1010),
+        .status(status), .step(step), .pi_code(loop_code), .locked(locked),
+        .trained(trained), .trained_valid(trained_valid), .dcc(cal_code), .count_1010(count_1010),
         .count_0101(count_0101), .count_samples(count_samples), .bytes_lost(bytes_lost)
     );
 

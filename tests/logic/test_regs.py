@@ -23,7 +23,7 @@ RW = {
 async def start(dut):
     Clock(dut.clk, PERIOD_PS, unit="ps").start()
     bus = Apb(dut, dut.clk)
-    readback = {"status": 0xA5, "step": 5, "pi_code": 0x5A, "trained": 0x33, "trained_valid": 1,
+    readback = {"status": 0xA5, "step": 5, "pi_code": 0x5A, "trained": 0x33, "trained_valid": 1, "locked": 1,
                 "dcc": 0x11, "count_1010": 0x1234, "count_0101": 0x4321,
                 "count_samples": 776, "bytes_lost": 3}
     for name, value in readback.items():
@@ -67,7 +67,7 @@ async def read_only_fields(dut):
     """Status, codes and counts read back from their inputs, and writes leave them alone."""
     bus, rb = await start(dut)
     expect = {apb.STATUS: (rb["step"] << 8) | rb["status"], apb.PI_CODE: rb["pi_code"],
-              apb.PI_TRAINED: 0x8000 | rb["trained"], apb.DCC_CODE: rb["dcc"],
+              apb.PI_TRAINED: 0xC000 | rb["trained"], apb.DCC_CODE: rb["dcc"],
               apb.COUNT_1010: rb["count_1010"], apb.COUNT_0101: rb["count_0101"],
               apb.COUNT_SAMPLES: rb["count_samples"], apb.BYTES_LOST: rb["bytes_lost"]}
     for addr, value in expect.items():

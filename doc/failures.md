@@ -285,3 +285,12 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   OTA or its mirror into unit cells would not help.
 - Fix: none yet. The replica needs about four times the lines, fed by a copy of iref that is
   itself accurate to about 1.5 %, within the 1 mW budget; or a tail with a lower gm/Id. Open.
+
+## prbs: a change of order cost a word (attempt 1)
+- What failed: the cocotb case prbs15_and_31 read a zero word first and then PRBS15 one word
+  late (0 of 40 words matched), and prbs15_period found no period of 32767.
+- Cause: the generator reseeded on the word-clock edge that saw the new order and sent nothing
+  on that edge, and it keeps PRBS7 as its order in reset, so every start in PRBS15 or PRBS31
+  began with that empty word.
+- Fix: the seed is put in front of the unrolled sequence on the same edge that sees the new
+  order, so the first word of the new order comes out at once. All six prbs cases pass.

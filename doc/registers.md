@@ -153,7 +153,7 @@ registers are ignored.
 | 0x1C | CAL_CFG | rw | [3:0] k, [15:8] lock_reversals | 0x0803 | N = 97 · 2^k samples a count (k below 3 acts as 3, above 9 as 9), reversals to lock |
 | 0x20 | STATUS | ro | [7:0] status, [10:8] step | 0 | status bits and the step in progress |
 | 0x24 | PI_CODE | ro | [6:0] | 0 | the loop's present code |
-| 0x28 | PI_TRAINED | ro | [6:0] code, [15] valid | 0 | mean of the last block of 64 loop updates, rounded |
+| 0x28 | PI_TRAINED | ro | [6:0] code, [14] locked, [15] valid | 0 | mean of the last block of 64 loop updates, rounded, and the loop's lock |
 | 0x2C | DCC_CODE | ro | [4:0] | 8 | present duty trim code |
 | 0x30 | COUNT_1010 | ro | [15:0] | 0 | ones counted with 1010 at the last measured code |
 | 0x34 | COUNT_0101 | ro | [15:0] | 0 | ones counted with 0101 at the last measured code |
