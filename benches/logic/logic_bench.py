@@ -1,14 +1,10 @@
 #!/usr/bin/env python3
-"""logic bench: the logic's cocotb tests on Icarus (no corners).
+"""Logic bench: the cocotb tests of rtl/ on Icarus.
 
-Runs tests/logic/test_<module>.py against rtl/ for each module below, each in its own build
-folder (build/logic/<module>/, or $SIGNOFF_DIR/logic/<module>/ under signoff), and reads the
-results files. Prints `tests = T` and `failures = N`. A test that is declared in a test file
-but has no result counts as a failure, and the bench then exits non-zero, as it does when a
-tool is missing, a run crashes or a results file is absent: tests that did not run never
-count as passed.
+Prints `tests = T` and `failures = N`. A declared test without a result counts as a failure,
+and the bench then exits non-zero, as it does when a tool is missing or a run crashes.
 
-    python3 benches/logic/logic_bench.py [module ...]
+    python3 benches/logic/logic_bench.py [name ...]
 """
 import os
 import re
