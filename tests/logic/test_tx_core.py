@@ -198,7 +198,7 @@ async def no_x_after_reset(dut):
             assert v.is_resolvable, f"{name} = {v} {when}"
 
     await Timer(3 * T2, unit="ps")
-    for name in ("pi_code", "dcc", "status", "prdata", "word_clk"):
+    for name in outputs:
         v = getattr(dut, name).value
         assert v.is_resolvable, f"{name} = {v} in reset"
     await core.release()
@@ -301,10 +301,15 @@ async def duty_cannot_succeed(dut):
 
 @cocotb.test()
 async def drift_in_mission(dut):
-    """The loop tracks a supply drift of +-5 % in mission, 250 times faster than over 1 ms."""
+    """The loop tracks a slow supply drift in mission, here 250 times faster than over 1 ms."""
     params = corner_params()
     period_us = 4.0
-    align = AlignStandin(params, SEED, drift_pct=5.0, drift_period_us=period_us)
+    sens = params.replica_sens_ps_per_mv
+    assert sens > 0, "no replica supply sensitivity in the parameters: the drift case cannot run"
+
+    # Use +-5 % of vdd, or more where that moves the replica by less than 16 ps pp
+    pct = max(5.0, 16.0 / (2 * params.vdd * 1e3 * sens) * 100)
+    align = AlignStandin(params, SEED, drift_pct=pct, drift_period_us=period_us)
     core = Core(dut, params, align=align)
     await core.start()
     await core.train_setup(0)
@@ -312,19 +317,18 @@ async def drift_in_mission(dut):
     assert n is not None, f"no mission: status {core.status():#04x}"
     t_mission = get_sim_time(unit="ps")
     worst, codes = 0.0, set()
-    sens = params.replica_sens_ps_per_mv
     while get_sim_time(unit="ps") < t_mission + period_us * 1e6:
         await FallingEdge(dut.word_clk)
         t = get_sim_time(unit="ps")
         code = int(dut.pi_code.value)
         codes.add(code)
-        drift = sens * drift_mv(t, params.vdd, 5.0, period_us)
+        drift = sens * drift_mv(t, params.vdd, pct, period_us)
         error = float(wrap_phase(align.phase_ps(code) + drift - align.offset_ps))
         worst = max(worst, abs(error))
         assert core.status() >> apb.MISSION & 1, "left mission during the drift"
-    shift = 2 * 0.05 * params.vdd * 1e3 * sens
-    print(f"# drift {shift:.1f} ps pp over {period_us} us: codes {min(codes)}..{max(codes)}, "
-          f"worst replica error {worst:.2f} ps", flush=True)
+    shift = 2 * pct / 100 * params.vdd * 1e3 * sens
+    print(f"# drift of {pct:.1f} % of vdd, {shift:.1f} ps pp over {period_us} us: codes "
+          f"{min(codes)}..{max(codes)}, worst replica error {worst:.2f} ps", flush=True)
     assert worst <= 8.0, f"replica {worst:.1f} ps from the bbpd's null, more than the 8 ps dither"
     assert len(codes) >= round(shift / params.pi_step_ps) - 1, "the code did not follow the drift"
 

@@ -172,3 +172,30 @@ The co-simulation wrapper rtl/tx_cosim.sv runs tx_core in ngspice. With MANUAL =
 a bring-up script: it writes MAN_PI, MAN_DCC and then CTRL.manual (with PRBS7) three word
 cycles after reset release, and holds pi_code and dcc at MAN_PI and MAN_DCC until tx_core drives
 the same codes itself. Every output of the wrapper is delayed by TCO_PS (60 ps by default).
+
+## Verification
+
+`python3 benches/logic/logic_bench.py` runs the cocotb tests of every module on Icarus and
+printed `tests = 53` and `failures = 0` (102 CPU seconds). The tx_core cases drive the model's
+bbpd and sampler stand-ins with the made-up parameter set tests/cases/params_synthetic.json,
+whose bbpd null lies at code 12.5 (and every 32 codes from it) and whose even-to-odd difference
+changes sign between dcc 10 (+0.72 ps) and 11 (−0.13 ps). Their results in that run:
+
+| case | result |
+|---|---|
+| lock from code 0, 64, 127 (bias wait 100 words) | aligned 1.47, 1.47, 1.49 µs after reset at trained codes 13, 77, 13 |
+| duty calibration from dcc 8 | mission 9.82 µs after reset at dcc 11, count differences 19, 15, 5, 2, −3 at codes 8 to 12 |
+| even-to-odd shifted to +3 ps or more at every code | pinned flag at dcc 16, status 0x42, no mission |
+| drift of ±5 % of vdd over 4 µs in mission (17.5 ps pp) | codes 9 to 15, replica at most 5.07 ps from the bbpd null |
+| sampler answer of period 97 with 37 ones | 296 and 296 ones of 776 samples (k = 3), 592 and 592 of 1552 (k = 4), no byte lost |
+| manual mode | codes 40 and 5 within 17.4 ns of reset release, PRBS7 at d 10 cycles of 2 GHz after it |
+| code bus | 40 changes, every one at ck180's rise |
+
+`python3 benches/cosim/cosim_check.py --corner tt` runs tx_cosim in ngspice through d_cosim
+and measured a launch delay of 69.5 ps on d and on the code bus (60 ps of clock-to-output and
+the bridges), a code bus arrival 319.5 ps after ck0, pi_code climbing 0 to 5 one code at a
+time, the manual codes 37 and 5 with status 0x09, and 2096 bits of PRBS7 with no error
+(40 CPU seconds). With `--tco 30` it fails on the launch delay, as it must.
+
+`yosys` with read_slang and `synth -top tx_core` maps the logic with no latch and no problem
+from `check` (467 flops).
