@@ -3,11 +3,15 @@
 *
 * Two slices, I' (ck0, ck180) and Q' (ck90, ck270). Each slice is a linear-integrator
 * interpolator: eight identical tri-state-inverter units share one mixing node m; unit j drives
-* m from bank X or bank Y (thermometer, one unit a step). The slow mixing node crosses its trip
-* point only after both bank edges have passed, so the crossing moves linearly with the
-* weight: 8 coarse steps of 15.6 ps a quadrant. Two switched capacitors (1 and 2 units) on the
-* sharp node n2 add 3 fine steps of about 3.9 ps inside each coarse step (c1, c0), sized at
-* ss_hot and ss_cold so that 3 fine steps stay below one coarse step (R10).
+* m from bank X or bank Y (thermometer, one unit a step). The slow mixing node, AC-coupled into a
+* self-biased first inverter, crosses its trip point only after both bank edges have passed, so
+* the crossing moves linearly with the weight: 8 coarse steps of 15.6 ps a quadrant. Two
+* switched capacitors (1 and 2 units) on the sharp node n2 add 3 fine steps inside each coarse
+* step (c1, c0), sized on ss_hot and ss_cold tune decks so that 3 fine steps stay below one
+* coarse step (R10).
+* Known limit: a unit that changes bank leaves the mixing node off its new waveform for some
+* cycles (the integrator has no fast DC restoring), so the first cycle after a coarse step comes
+* about 4 ps early at ss_hot and ss_cold (tune decks; the static bench's first-cycle phase sees it).
 * Quadrants (c6 c5): bank X takes I-role or its complement, bank Y Q-role or its complement;
 * the bank that switches polarity at a quadrant seam has weight 0 on both sides of it.
 * Wiring: I' roles (I, Q, Ib, Qb) = (Qb, I, Q, Ib), so code 0 puts ck0 one chain delay after
@@ -24,7 +28,8 @@
 * Code bus arrival window: the bus may change from 420 ps to 90 ps before the capturing ck0
 * rise at the port (80 to 410 ps after the ck0 rise before it); the dynamic pi bench puts the
 * changing bits at both limits, alternately.
-* Start-up: the mixing nodes centre themselves in a few ns after power-up; the DC operating
+* Start-up: the mixing nodes centre themselves in a few ns after power-up, and the first
+* inverters' inputs reach their trip points with the 3 ns feedback time constant; the DC operating
 * point has no unique answer (latches), so benches ramp the supply from 0 (uic).
 .subckt pi i_p i_n q_p q_n c6 c5 c4 c3 c2 c1 c0 ck0 ck90 ck180 ck270 vddd vss
 
@@ -76,13 +81,23 @@ Xv7 xb yb u7 ub7 mb vddd vss pi_unit
 * its self-centring takes a few ns after power-up
 Cmix m vss {150f*cap_scale}
 Cmixb mb vss {150f*cap_scale}
-* inv1 on each node (p 3 fins, n 2: trip near mid-rail, as the triangle's centre). A weak
+* inv1 on each node (p 3 fins, n 2). A weak
 * cross-coupled pair between n1 and n1b was tried and dropped: with the slow triangles it held
 * the pair at the middle codes (see the project's failure notes)
-Nm1p n1 m vddd vddd pmos_lvt l=20n nfin=3
-Nm1n n1 m vss vss nmos_lvt l=20n nfin=2
-Nb1p n1b mb vddd vddd pmos_lvt l=20n nfin=3
-Nb1n n1b mb vss vss nmos_lvt l=20n nfin=2
+* The first inverters take m and mb through 20 fF coupling capacitors and are self-biased by
+* 150 kohm from their outputs, so each input sits at its own trip point at every corner (tau
+* about 3 ns; the feedback's 2 uA is about 1/7 of the coupled current at the crossing, and the
+* input keeps 0.15 V of the triangle at ss_cold). Without them the triangle on m
+* centred where the unit stacks balance, which at ss_hot lay below the inverter's trip point:
+* the phases stopped after about 9 ns (see the project's failure notes, pi attempt 6)
+Cc_m m g {20f*cap_scale}
+Rf_m n1 g {150k*res_scale}
+Cc_mb mb gb {20f*cap_scale}
+Rf_mb n1b gb {150k*res_scale}
+Nm1p n1 g vddd vddd pmos_lvt l=20n nfin=3
+Nm1n n1 g vss vss nmos_lvt l=20n nfin=2
+Nb1p n1b gb vddd vddd pmos_lvt l=20n nfin=3
+Nb1n n1b gb vss vss nmos_lvt l=20n nfin=2
 * inv2 (nfin=2: sharpens the edge that the fine capacitors load)
 Nm2p n2 n1 vddd vddd pmos_lvt l=20n nfin=2
 Nm2n n2 n1 vss vss nmos_lvt l=20n nfin=2
@@ -94,15 +109,16 @@ Ntn tap n1 vss vss nmos_lvt l=20n nfin=1
 Ntbp tapb n1b vddd vddd pmos_lvt l=20n nfin=1
 Ntbn tapb n1b vss vss nmos_lvt l=20n nfin=1
 * fine steps: bottom-plate switched capacitors on n2 and n2b, 1 and 2 units (f0 = c0, f1 = c1);
-* 0.6 fF a unit gave 5.0 ps a step at tt, so 0.45 fF aims at about 3.8 at tt and 4.3 at ss,
-* three of them below the smallest coarse step at ss_hot (14.5 ps)
-Cf0 n2 x0 {0.45f*cap_scale}
+* 0.45 fF a unit gave 9.1, 6.9, 5.7 ps at ss_cold (pi attempt 7); with the AC-coupled first
+* inverter 0.3 fF gave 5.6, 5.0, 4.5 ps at ss_hot and 3.9, 3.7, 3.5 at ss_cold (tune decks, codes
+* 0-3), against coarse steps of 13.5-18 ps: 0.27 fF aims at about 4.6 (ss_hot) and 3.4 (ss_cold)
+Cf0 n2 x0 {0.27f*cap_scale}
 Nf0 x0 f0 vss vss nmos_lvt l=20n nfin=2
-Cf1 n2 x1 {0.9f*cap_scale}
+Cf1 n2 x1 {2*0.27f*cap_scale}
 Nf1 x1 f1 vss vss nmos_lvt l=20n nfin=2 m=2
-Cg0 n2b y0 {0.45f*cap_scale}
+Cg0 n2b y0 {0.27f*cap_scale}
 Ng0 y0 f0 vss vss nmos_lvt l=20n nfin=2
-Cg1 n2b y1 {0.9f*cap_scale}
+Cg1 n2b y1 {2*0.27f*cap_scale}
 Ng1 y1 f1 vss vss nmos_lvt l=20n nfin=2 m=2
 * drivers: three mux4 clock pins and 1 fF of net, about 8 fF, 20-25 ps edges
 Ndap cka n2 vddd vddd pmos_lvt l=20n nfin=3
@@ -115,6 +131,8 @@ Cw_xb xb vss {0.15f*cap_scale*wire_scale}
 Cw_yb yb vss {0.15f*cap_scale*wire_scale}
 Cw_m m vss {0.15f*cap_scale*wire_scale}
 Cw_mb mb vss {0.15f*cap_scale*wire_scale}
+Cw_g g vss {0.15f*cap_scale*wire_scale}
+Cw_gb gb vss {0.15f*cap_scale*wire_scale}
 Cw_n1 n1 vss {0.15f*cap_scale*wire_scale}
 Cw_n1b n1b vss {0.15f*cap_scale*wire_scale}
 Cw_n2 n2 vss {0.15f*cap_scale*wire_scale}

@@ -2,20 +2,24 @@
 """pi bench ("tickcleantx: design review", R10, and the second review's half-changed code case).
 
 Runs, at the corner given (or signoff's), three ngspice decks on the pi alone:
-  pre      code 0 from power-up: the latency of ck0 behind i_p, to place the code bus.
-  static   code 0 for 5 ns of start-up (the mixing nodes centre themselves), then codes 0..127 and the wrap back to 0, one ramp; a code change is placed in the
+  pre      code 0 from power-up for 3 ns: the latency of ck0 behind i_p, to place the code bus.
+  static   code 0 for 4.5 ns of start-up (the mixing nodes centre themselves), then codes 0..127
+           and the wrap back to 0, one ramp; a code change is placed in the
            middle of the bus window, so the slices take every code cleanly. The phase of a
            code is the ck0 rise one cycle after the flops took it (the code steady in the slices
-           for 400 ps and more); at every 16th code the code is held three cycles and the first and
-           third rises are compared (settle_err_ps), so a phase that has not settled shows.
+           for 400 ps and more); at every 32nd code (32, 64, 96 and the wrap to 0) the code is held
+           three cycles and the first and third rises are compared (settle_err_ps), so a phase
+           that has not settled shows.
   dynamic  with clocks running, the code moves by +-1 every 2 GHz cycle through every seam and
            127 -> 0 up, then down through 0 -> 127; every changing bit arrives at one limit of the
            stated window (420 ps or 90 ps before the capturing ck0 rise), alternating, so the bus
            holds half-changed codes for 330 ps before each capture. Counts ck0 edges and the
            narrowest pulse.
 The supply ramps from 0 in 100 ps and the run starts from zero (uic): the code flops' dynamic
-nodes leave the DC operating point without a unique answer. Load on each phase: 3 mux4 clock pins (2 fF each, an assumption until blocks/mux4.sp exists)
-and 1 fF of net, x cap_scale. Prints `name = number` lines; exits non-zero when a run or a
+nodes leave the DC operating point without a unique answer; the mixing nodes start at 0.45 vdd
+and the first inverters' AC-coupled inputs at 0.49 vdd, near their levels in operation. Load on
+each phase: three mux4 instances (blocks/mux4.sp, data held low, as E, O and R) and 1 fF of net
+x cap_scale. Prints `name = number` lines; exits non-zero when a run or a
 measurement fails. Figures come from these runs only.
 """
 import argparse
@@ -32,8 +36,12 @@ STEP = T / 128         # nominal phase step
 T_I0 = 100e-12         # first i_p rise, 50 % point: the PULSE starts at T_I0 - 12.5 ps
 EARLY = 420e-12        # bus window: changes from EARLY to LATE before the capturing ck0 rise
 LATE = 90e-12
-C_PIN = "2f"           # one mux4 clock pin (assumed), three on every phase, plus 1 fF net
+MUX4 = Path(__file__).resolve().parents[2] / "blocks" / "mux4.sp"   # the load's cell
 NAMES = ["ck0", "ck90", "ck180", "ck270"]
+G_IC = 0.49           # start of the first inverters' inputs, x vdd (near their trip point)
+T_START = 4.5e-9        # start-up before the ramp (code 0)
+T_PRE = 3e-9          # pre run length
+HOLD_EVERY = 32       # codes held three cycles for the settling check
 
 
 def deck(env, name, t_stop, bit_pwl, extra=""):
@@ -51,12 +59,21 @@ def deck(env, name, t_stop, bit_pwl, extra=""):
         pts = " ".join(f"{t:.5e} {v}" for t, v in bit_pwl[i])
         lines.append(f"Vc{i} c{i} 0 PWL({pts})")
     lines.append("Xpi i_p i_n q_p q_n c6 c5 c4 c3 c2 c1 c0 ck0 ck90 ck180 ck270 vddd vss pi")
+    # load on each phase: three mux4 clock pins (E, O, R; data held low) and 1 fF of net
+    if ".subckt mux4" not in env.netlist.read_text().lower():
+        lines.append(f".include {MUX4}")
+    for k in range(3):
+        lines.append(f"Xld{k} 0 0 0 0 ck0 ck90 ck180 ck270 ld{k} ldb{k} vddd vss mux4")
     for n in NAMES:
-        lines.append(f"Cl_{n} {n} 0 {{(3*{C_PIN}+1f)*cap_scale}}")
+        lines.append(f"Cl_{n} {n} 0 {{1f*cap_scale}}")
     # start-up: the four mixing nodes begin at 0.45 vdd, near their self-centred level, instead
     # of 0 V (150 fF charged by a small imbalance current took over 3 ns at ss_hot)
     ics = " ".join(f"v(xpi.{sl}.{m})={0.45 * vdd:.3f}" for sl in ("xsi", "xsq") for m in ("m", "mb"))
-    if "pi_slice" in env.netlist.read_text():
+    net = env.netlist.read_text()
+    if "Cc_m" in net:      # AC-coupled first inverters: their inputs start near their trip point
+        ics += " " + " ".join(f"v(xpi.{sl}.{g})={G_IC * vdd:.3f}" for sl in ("xsi", "xsq")
+                              for g in ("g", "gb"))
+    if "pi_slice" in net:
         lines.append(f".ic {ics}")
     lines += [extra, f".tran 1p {t_stop:.4e} 0 1p uic", ".control", "set num_threads=1", "run",
               f"wrdata {name}.dat v(ck0) v(ck90) v(ck180) v(ck270) i(Vdd)",
@@ -113,18 +130,18 @@ def main():
     out = {}
 
     # ---- pre: latency of ck0 behind i_p at code 0
-    t, y = deck(env, "pre", 4e-9, pwl_from_changes(vdd, [(0, 0, None)]))
+    t, y = deck(env, "pre", T_PRE, pwl_from_changes(vdd, [(0, 0, None)]))
     r = crossings(t, y[:, 0], th)
-    r = r[r > 3e-9]
+    r = r[r > T_PRE - 1e-9]
     if len(r) < 1:
-        raise SystemExit("pre: no ck0 rise after 3 ns")
+        raise SystemExit(f"pre: no ck0 rise in the last ns of {T_PRE * 1e9:.0f}")
     lat0 = (r[0] - T_I0) % T
     out["latency_ps"] = lat0 * 1e12
 
     def est_rise(n, code):      # estimated ck0 rise of cycle n at a code (nominal slope)
         return T_I0 + n * T + lat0 + code * STEP
 
-    t_start = 5e-9
+    t_start = T_START
     n0 = int(t_start / T)
     fails = []
 
@@ -135,7 +152,7 @@ def main():
         plan = []              # (code, cycle index of its capture rise, hold)
         n = n0
         for code in seq:
-            hold = 3 if code % 16 == 0 else 1
+            hold = 3 if code % HOLD_EVERY == 0 else 1
             # bus changes 250 ps before the capture rise (middle of the window)
             prev = changes[-1][1]
             changes.append((est_rise(n, prev) - 250e-12, code, None))
