@@ -195,7 +195,9 @@ changes sign between dcc 10 (+0.72 ps) and 11 (−0.13 ps). Their results in tha
 and measured a launch delay of 69.5 ps on d and on the code bus (60 ps of clock-to-output and
 the bridges), a code bus arrival 319.5 ps after ck0, pi_code climbing 0 to 5 one code at a
 time, the manual codes 37 and 5 with status 0x09, and 2096 bits of PRBS7 with no error
-(40 CPU seconds). With `--tco 30` it fails on the launch delay, as it must.
+(41 CPU seconds). With `--tco 150` the code bus arrived 409.5 ps after ck0, of which 9.5 ps
+are the bridges, so the check passed with 0.5 ps to spare. With `--tco 30` it fails on the
+launch delay, as it must.
 
 `yosys` with read_slang and `synth -top tx_core` maps the logic with no latch and no problem
 from `check` (467 flops).
