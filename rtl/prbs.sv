@@ -12,7 +12,7 @@ module prbs (
     localparam logic [1:0] PRBS15 = 2'd1;
     localparam logic [1:0] PRBS31 = 2'd2;
 
-    // s[j] is the next bit j of the sequence; every order starts from all ones
+    // s[j] is the next bit j of the sequence, and every order starts from all ones
     logic [30:0] s, start;
     logic [1:0]  sel_q;
     logic [22:0] b7;
