@@ -304,11 +304,15 @@ async def drift_in_mission(dut):
     """The loop tracks a slow supply drift in mission, here 250 times faster than over 1 ms."""
     params = corner_params()
     period_us = 4.0
-    sens = params.replica_sens_ps_per_mv
-    assert sens > 0, "no replica supply sensitivity in the parameters: the drift case cannot run"
+    pct = 5.0
 
-    # Use +-5 % of vdd, or more where that moves the replica by less than 16 ps pp
-    pct = max(5.0, 16.0 / (2 * params.vdd * 1e3 * sens) * 100)
+    # Raise the replica's supply sensitivity where +-5 % would move it by less than 16 ps pp
+    least = 16.0 / (2 * pct / 100 * params.vdd * 1e3)
+    if params.replica_sens_ps_per_mv < least:
+        print(f"# replica sensitivity {params.replica_sens_ps_per_mv} ps/mV raised to "
+              f"{least:.3f} for this case", flush=True)
+        params = dataclasses.replace(params, replica_sens_ps_per_mv=least)
+    sens = params.replica_sens_ps_per_mv
     align = AlignStandin(params, SEED, drift_pct=pct, drift_period_us=period_us)
     core = Core(dut, params, align=align)
     await core.start()
@@ -327,7 +331,7 @@ async def drift_in_mission(dut):
         worst = max(worst, abs(error))
         assert core.status() >> apb.MISSION & 1, "left mission during the drift"
     shift = 2 * pct / 100 * params.vdd * 1e3 * sens
-    print(f"# drift of {pct:.1f} % of vdd, {shift:.1f} ps pp over {period_us} us: codes "
+    print(f"# drift of {pct:.0f} % of vdd, {shift:.1f} ps pp over {period_us} us: codes "
           f"{min(codes)}..{max(codes)}, worst replica error {worst:.2f} ps", flush=True)
     assert worst <= 8.0, f"replica {worst:.1f} ps from the bbpd's null, more than the 8 ps dither"
     assert len(codes) >= round(shift / params.pi_step_ps) - 1, "the code did not follow the drift"
