@@ -176,7 +176,7 @@ the same codes itself. Every output of the wrapper is delayed by TCO_PS (60 ps b
 ## Verification
 
 `python3 benches/logic/logic_bench.py` runs the cocotb tests of every module on Icarus and
-printed `tests = 53` and `failures = 0` (102 CPU seconds). The tx_core cases drive the model's
+printed `tests = 53` and `failures = 0` (112 CPU seconds). The tx_core cases drive the model's
 bbpd and sampler stand-ins with the made-up parameter set tests/cases/params_synthetic.json,
 whose bbpd null lies at code 12.5 (and every 32 codes from it) and whose even-to-odd difference
 changes sign between dcc 10 (+0.72 ps) and 11 (−0.13 ps). Their results in that run:
@@ -195,7 +195,7 @@ changes sign between dcc 10 (+0.72 ps) and 11 (−0.13 ps). Their results in tha
 and measured a launch delay of 69.5 ps on d and on the code bus (60 ps of clock-to-output and
 the bridges), a code bus arrival 319.5 ps after ck0, pi_code climbing 0 to 5 one code at a
 time, the manual codes 37 and 5 with status 0x09, and 2096 bits of PRBS7 with no error
-(41 CPU seconds). With `--tco 150` the code bus arrived 409.5 ps after ck0, of which 9.5 ps
+(48 CPU seconds). With `--tco 150` the code bus arrived 409.5 ps after ck0, of which 9.5 ps
 are the bridges, so the check passed with 0.5 ps to spare. With `--tco 30` it fails on the
 launch delay, as it must.
 
