@@ -95,7 +95,7 @@ def train(params, seed=1, start_code=None, run_dir=None, max_word_cycles=250_000
                TRAIN_DRIFT_PCT=repr(float(drift_pct)),
                TRAIN_DRIFT_PERIOD_US=repr(float(drift_period_us)),
                PYTHONPATH=str(ROOT))
-    runner.test(test_module="model.train_bench", hdl_toplevel="train_top",
+    runner.test(test_module="model.train_bench", hdl_toplevel="train_top", seed=seed,
                 build_dir=run_dir / "sim_build", test_dir=run_dir, extra_env=env,
                 results_xml=str(run_dir / "results.xml"), log_file=run_dir / "sim.log")
     cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
