@@ -1,10 +1,11 @@
 * clkbuf8: 8 GHz clock buffer with duty trim
 .subckt clkbuf8 ckin_p ckin_n dcc4 dcc3 dcc2 dcc1 dcc0 ck_p ck_n vddd vss
 
-* The trim moves each stage-1 input's bias against its trip point, g_p up and g_n down by
-* 0.9 % of vddd a code. The pins ramp by vddd in 25 ps, so that is 0.25 ps an edge and 1 ps of
-* even-to-odd a code at every corner: the step is set by the bench's 20 ps edge and resistor
-* ratios, not by device strength. A slower clock edge at the pins gives a larger step.
+* The trim moves each stage-1 input's bias against its trip point, g_p up and g_n down by about
+* 1 % of vddd a code. The pins ramp by vddd in 25 ps, so a code moves each edge by about 0.25 ps
+* and the even-to-odd difference by about 1 ps at every corner. The step is set by the bench's
+* 20 ps edge and resistor ratios, not by device strength, so a slower edge at the pins gives a
+* larger step.
 
 * input coupling, 40 fF against ~3 fF of stage-1 gate (Miller included): 93 % of the pin's ramp
 Ccp ckin_p g_p {40f*cap_scale}
@@ -33,22 +34,22 @@ Nxpp ck_n ck_p vddd vddd pmos_lvt l=20n nfin=40
 Nxn ck_p ck_n vss vss nmos_lvt l=20n nfin=32
 Nxnp ck_p ck_n vddd vddd pmos_lvt l=20n nfin=40
 
-* bias DAC: each g node sees 82 units of conductance (unit ru), so it sits at vddd times (units
-* to vddd) / 82. Code k < 16 puts k switched units of g_p and 16 - k of g_n at vddd; 16..31 put
-* all 16 of g_p there and none of g_n. With 33 fixed units up, both sit at vddd/2 at code 8.
+* bias DAC: each g node sees 78 units of conductance (unit ru), so it sits at vddd times (units
+* to vddd) / 78. Code k < 16 puts k switched units of g_p and 16 - k of g_n at vddd; 16..31 put
+* all 16 of g_p there and none of g_n. With 31 fixed units up, both sit at vddd/2 at code 8.
 * Rdp and Rdn take a quarter of each step. Source resistance 1.9 kohm with 43 fF: a code settles
 * in 0.4 ns. The node droops within each half period, which moves both edges of a path alike
 * and so leaves the duty alone.
-.param ru = 205k
-Rpu g_p vddd {ru/33*res_scale}
-Rpd g_p vss {ru/18*res_scale}
+.param ru = 195k
+Rpu g_p vddd {ru/31*res_scale}
+Rpd g_p vss {ru/16*res_scale}
 Rp0 g_p ea0 {ru/1*res_scale}
 Rp1 g_p ea1 {ru/2*res_scale}
 Rp2 g_p ea2 {ru/4*res_scale}
 Rp3 g_p ea3 {ru/8*res_scale}
 Rp4 g_p ea4 {ru/16*res_scale}
-Rnu g_n vddd {ru/33*res_scale}
-Rnd g_n vss {ru/33*res_scale}
+Rnu g_n vddd {ru/31*res_scale}
+Rnd g_n vss {ru/31*res_scale}
 Rn0 g_n eb0 {ru/1*res_scale}
 Rn1 g_n eb1 {ru/2*res_scale}
 Rn2 g_n eb2 {ru/4*res_scale}

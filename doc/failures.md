@@ -294,3 +294,15 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   began with that empty word.
 - Fix: the seed is put in front of the unrolled sequence on the same edge that sees the new
   order, so the first word of the new order comes out at once. All six prbs cases pass.
+
+## clkbuf8: trim range at the slow, cold, high-supply crossing (attempt 4)
+- What failed: with attempt 3's DAC (unit 1/82 of vddd) the crossed case ss_cold_high (ss,
+  0.735 V, -40 C, R and C +15 %) gave a range of 15.72 ps against 16 (steps 0.93-1.04 ps), and
+  the locked ss_cold had only 16.03 ps.
+- Cause: the step was set at 1.0 ps a code at tt with no margin, and it moves by a few percent
+  with the coupling loss and the input node's droop.
+- Fix: DAC unit 1/78 of vddd (31 fixed units up). Bench clkbuf8, `python3
+  benches/clkbuf8/clkbuf8.py --corner C`: steps 1.01-1.10 ps a code at tt, 1.03-1.09 ss_hot,
+  1.01-1.10 ss_cold, 1.09-1.12 ff_cold; ranges 16.89 / 17.00 / 16.86 / 17.63 ps. Supply jitter
+  and power at code 8 are unchanged (0.31 / 0.37 / 0.37 / 0.26 ps pp; 0.34 / 0.31 / 0.26 /
+  0.43 mW).
