@@ -84,6 +84,20 @@ class Env:
         return f".include {self.header}\n.include {self.netlist}\n"
 
 
+CPU = []        # (run name, CPU seconds) of every ngspice process this bench ran
+
+
+def _reap(proc, name):
+    """Waits for a child and books its own CPU time (user + system) under name."""
+    _, status, usage = os.wait4(proc.pid, 0)
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    CPU.append((name, usage.ru_utime + usage.ru_stime))
+    return proc.returncode
+
+
+BAD_LINE = r"(?i)\berror\b|timestep too small|aborted|fatal"
+
+
 def run(deck_path, cwd, timeout_steps=None):
     """Runs one deck in batch mode with one thread; returns its log text.
 
@@ -91,18 +105,19 @@ def run(deck_path, cwd, timeout_steps=None):
     an ASAP7 abort can still exit 0, so the log is read, not only the exit code."""
     deck_path = Path(deck_path)
     log_path = deck_path.with_suffix(".log")
-    r = subprocess.run(["ngspice", "-b", str(deck_path.name)], cwd=cwd,
-                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log = r.stdout
+    proc = subprocess.Popen(["ngspice", "-b", str(deck_path.name)], cwd=cwd,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log = proc.stdout.read()
+    returncode = _reap(proc, deck_path.name)
     log_path.write_text(log)
     # "singular matrix" alone is a warning that gmin stepping may recover from; a run that does
     # not recover ends in an error line or an abort, and a missing measure or vector fails later
     bad = [l for l in log.splitlines()
-           if re.search(r"(?i)\berror\b|timestep too small|aborted|fatal", l)
+           if re.search(BAD_LINE, l)
            and "no error" not in l.lower()]
-    if r.returncode != 0 or bad:
+    if returncode != 0 or bad:
         sys.stderr.write(log[-4000:])
-        raise SystemExit(f"ngspice failed on {deck_path} (exit {r.returncode}): {bad[:3]}")
+        raise SystemExit(f"ngspice failed on {deck_path} (exit {returncode}): {bad[:3]}")
     return log
 
 
@@ -188,3 +203,72 @@ def run_tran(deck_path, cwd, nodeset=None):
     ns_path.write_text(".nodeset " + "\n+ ".join(ns) + "\n")
     deck_path.write_text(_with_include(text, ns_path))
     return run(deck_path, cwd), ns_path
+
+
+class Session:
+    """One ngspice process in pipe mode, fed one command at a time, so that a transient can stop
+    at a time, be read, have its sources altered and resume. Its CPU time is booked like run()'s.
+
+    Each command is followed by an echo of a marker, and the reply is read up to that marker.
+    A reply with an error line, or a process that ends, fails the session."""
+
+    MARK = "session_command_done"
+
+    def __init__(self, deck_path, cwd):
+        self.deck = Path(deck_path)
+        self.cwd = cwd
+        self.log = []
+        self.proc = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=cwd,
+                                     stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                     stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.cmd("echo session open")
+
+    def cmd(self, line):
+        self.proc.stdin.write(f"{line}\necho {self.MARK}\n")
+        self.proc.stdin.flush()
+        reply = []
+        while True:
+            out = self.proc.stdout.readline()
+            if not out:
+                self.close(failed=True)
+                raise SystemExit(f"ngspice session on {self.deck.name} ended at `{line}`:\n"
+                                 + "".join(reply[-20:]))
+            if out.strip() == self.MARK:
+                break
+            reply.append(out)
+        text = "".join(reply)
+        self.log.append(f"> {line}\n{text}")
+        bad = [l for l in reply if re.search(BAD_LINE, l) and "no error" not in l.lower()]
+        if bad:
+            self.close(failed=True)
+            raise SystemExit(f"ngspice session on {self.deck.name} failed at `{line}`: {bad[:3]}")
+        return text
+
+    def run_to(self, t, first=False):
+        """Runs (first call) or resumes the transient up to time t."""
+        self.cmd("delete all")
+        self.cmd(f"stop when time >= {t:.6e}")
+        reply = self.cmd("run" if first else "resume")
+        if "condition met" not in reply:
+            self.close(failed=True)
+            raise SystemExit(f"ngspice session on {self.deck.name}: no stop at {t:.4e} s"
+                             f" (the transient ended early or never started):\n{reply[-1500:]}")
+        return reply
+
+    def finish(self):
+        """Resumes the transient to its end."""
+        self.cmd("delete all")
+        self.cmd("resume")
+
+    def close(self, failed=False):
+        if self.proc.returncode is not None:
+            return
+        try:
+            self.proc.stdin.write("quit\n")
+            self.proc.stdin.flush()
+            self.proc.stdin.close()
+        except (BrokenPipeError, OSError):
+            pass
+        self.log.append(self.proc.stdout.read())
+        _reap(self.proc, self.deck.name)
+        self.deck.with_suffix(".log").write_text("".join(self.log))

@@ -134,3 +134,212 @@ def retiming_margins(t_trans, t_close):
     setup = t_close[j[ok]] - t_trans[ok]
     hold = t_trans[ok] - t_close[j[ok] - 1]
     return float(setup.min()), float(hold.min())
+
+
+# ---------------------------------------------------------------- path runs
+
+T8 = 2 * UI
+
+
+def wrap(x, period=T8):
+    """x folded into (-period/2, period/2]."""
+    y = np.mod(np.asarray(x, dtype=float) + period / 2, period) - period / 2
+    return np.where(y <= -period / 2, y + period, y)
+
+
+def replica_phase(t_ck_rise, t_replica_rise):
+    """ck_p's rise minus the replica's rise, wrapped to (-62.5, 62.5] ps and averaged on the
+    circle over the given replica rises; positive when the replica leads."""
+    t_ck_rise = np.asarray(t_ck_rise)
+    t_replica_rise = np.asarray(t_replica_rise)
+    if len(t_replica_rise) < 1 or len(t_ck_rise) < 2:
+        raise MeasureError("no replica or clock rise to phase")
+    j = np.clip(np.searchsorted(t_ck_rise, t_replica_rise), 1, len(t_ck_rise) - 1)
+    nearest = np.where(np.abs(t_ck_rise[j] - t_replica_rise) < np.abs(t_ck_rise[j - 1] - t_replica_rise),
+                       t_ck_rise[j], t_ck_rise[j - 1])
+    d = nearest - t_replica_rise
+    if np.any(np.abs(d) > T8):
+        raise MeasureError("a replica rise has no clock rise within one ck8 period")
+    ang = np.angle(np.mean(np.exp(2j * np.pi * d / T8)))
+    return float(wrap(ang * T8 / (2 * np.pi)))
+
+
+def decisions_after(t, v, t_events, hold, threshold):
+    """Logic level of v a time `hold` after each event (1 above threshold)."""
+    return (np.interp(np.asarray(t_events) + hold, t, v) > threshold).astype(int)
+
+
+def turn_code(codes, early_fraction):
+    """Code where the early fraction falls through one half as the code rises (the bbpd's
+    early-to-late turn), interpolated between neighbouring codes of the table.
+
+    codes must be consecutive (wrap allowed); the first fall through one half counts."""
+    codes = np.asarray(codes, dtype=float)
+    f = np.asarray(early_fraction, dtype=float)
+    if len(codes) < 2 or len(codes) != len(f):
+        raise MeasureError("alignment table too short or ragged")
+    steps = np.mod(np.diff(codes), 128)
+    if np.any(steps != 1):
+        raise MeasureError("alignment table codes are not consecutive")
+    for k in range(len(f)):
+        if f[k] == 0.5 and 0 < k < len(f) - 1 and f[k - 1] > 0.5 and f[k + 1] < 0.5:
+            return float(codes[k] % 128)
+    for k in range(len(f) - 1):
+        if f[k] > 0.5 >= f[k + 1] or f[k] >= 0.5 > f[k + 1]:
+            x = codes[k] + (f[k] - 0.5) / (f[k] - f[k + 1])
+            return float(x % 128)
+    raise MeasureError("no early-to-late turn in the alignment table")
+
+
+def code_distance(a, b, turn=128):
+    """|a - b| on a circle of `turn` codes."""
+    d = np.mod(a - b, turn)
+    return float(min(d, turn - d))
+
+
+def square_wave_duty(t_rise, t_fall):
+    """Even UI minus odd UI from one 1010 cycle at the pad, E = 1 and O = 0: the rising crossing
+    starts an even UI (ck_p's fall) and the falling crossing an odd UI. Uses the last rising
+    crossing that has a falling one and a rising one before it."""
+    t_rise, t_fall = np.sort(t_rise), np.sort(t_fall)
+    if len(t_rise) < 2 or len(t_fall) < 1:
+        raise MeasureError("too few crossings for one even and one odd UI")
+    for r2 in t_rise[::-1]:
+        f1 = t_fall[t_fall < r2]
+        if not len(f1):
+            continue
+        r1 = t_rise[t_rise < f1[-1]]
+        if len(r1):
+            even, odd = f1[-1] - r1[-1], r2 - f1[-1]
+            if not (0.5 * UI < even < 1.5 * UI and 0.5 * UI < odd < 1.5 * UI):
+                raise MeasureError(f"UIs of {even*1e12:.1f} and {odd*1e12:.1f} ps: not a 1010 pattern")
+            return float(even - odd)
+    raise MeasureError("no rise-fall-rise sequence")
+
+
+def step_response(t, v, t_from, t_to, dt, length, lead=20e-12, lo_at=-2 * UI + 52e-12,
+                  hi_at=4 * UI + 52e-12, settle=40e-12):
+    """One rising step of v between t_from and t_to. Its low and high levels are means over the
+    `settle` before lo_at and hi_at (times from the 50 % point); the defaults sit in the middle
+    of a UI two before and four after the edge, clear of the dips at the mux's select edges.
+    Returns the levels, the 20-80 % time, and the step normalised 0 -> 1, sampled every dt from
+    `lead` before the 50 % crossing for `length`."""
+    m = (t >= t_from) & (t <= t_to)
+    tt, vv = t[m], v[m]
+    if len(tt) < 10:
+        raise MeasureError("no samples in the step's window")
+
+    def level(a, b):
+        sel = (tt >= a) & (tt <= b)
+        if sel.sum() < 3 or a < tt[0] or b > tt[-1]:
+            raise MeasureError("a level window lies outside the step's window")
+        return float(np.mean(vv[sel]))
+
+    def mid(lo, hi):
+        x = crossings(tt, vv, lo + 0.5 * (hi - lo), +1)
+        if len(x) != 1:
+            raise MeasureError(f"{len(x)} rising 50 % crossings in the step's window (want 1)")
+        return x[0]
+
+    # first the window's ends, then windows placed from the edge
+    lo = level(tt[0], tt[0] + settle)
+    hi = level(tt[-1] - settle, tt[-1])
+    if hi - lo <= 0:
+        raise MeasureError("no rising step in the window")
+    t50 = mid(lo, hi)
+    lo = level(t50 + lo_at - settle, t50 + lo_at)
+    hi = level(t50 + hi_at - settle, t50 + hi_at)
+    if hi - lo <= 0:
+        raise MeasureError("no rising step in the window")
+    t50 = mid(lo, hi)
+    x20 = crossings(tt[tt <= t50], vv[tt <= t50], lo + 0.2 * (hi - lo), +1)
+    x80 = crossings(tt[tt >= t50], vv[tt >= t50], lo + 0.8 * (hi - lo), +1)
+    if not len(x20) or not len(x80):
+        raise MeasureError("20 % or 80 % point missing")
+    ts = t50 - lead + np.arange(int(round(length / dt)) + 1) * dt
+    if ts[-1] > tt[-1]:
+        raise MeasureError("the step's window is shorter than the response asked for")
+    shape = (np.interp(ts, tt, vv) - lo) / (hi - lo)
+    return dict(low=lo, high=hi, swing=hi - lo, edge_2080=float(x80[0] - x20[-1]), t50=float(t50),
+                shape=shape, settle_at=hi_at)
+
+
+def crossing_shift(t_before, t_after, period=T8):
+    """Mean shift of crossings after a change against before, folded to one period: each list
+    holds crossings of the same kind (the pattern repeats every period)."""
+    if len(t_before) < 1 or len(t_after) < 1:
+        raise MeasureError("no crossings to compare")
+    ref = np.angle(np.mean(np.exp(2j * np.pi * np.asarray(t_before) / period)))
+    new = np.angle(np.mean(np.exp(2j * np.pi * np.asarray(t_after) / period)))
+    return float(wrap((new - ref) * period / (2 * np.pi), period))
+
+
+def staircase_offset(levels, decisions):
+    """Switching point of a comparator from a staircase that rises and then falls through the
+    same levels: the mean of the first flip on the way up and the first on the way down."""
+    levels, decisions = np.asarray(levels, float), np.asarray(decisions, int)
+    n = len(levels) // 2
+    if len(levels) != 2 * n or n < 3 or len(decisions) != len(levels):
+        raise MeasureError("staircase must rise and fall through the same levels")
+    up_l, up_d, dn_l, dn_d = levels[:n], decisions[:n], levels[n:], decisions[n:]
+    if not (np.all(np.diff(up_l) > 0) and np.all(np.diff(dn_l) < 0)):
+        raise MeasureError("staircase levels not monotonic")
+    if up_d[0] != 0 or up_d[-1] != 1 or dn_d[0] != 1 or dn_d[-1] != 0:
+        raise MeasureError("comparator did not switch inside the staircase")
+    ku = int(np.argmax(up_d == 1))
+    kd = int(np.argmax(dn_d == 0))
+    v_up = 0.5 * (up_l[ku - 1] + up_l[ku])
+    v_dn = 0.5 * (dn_l[kd - 1] + dn_l[kd])
+    return float(0.5 * (v_up + v_dn)), float(v_up - v_dn)
+
+
+def select_glitch(t, v, t_bit0, labels, t_select, min_run=4, window=50e-12):
+    """Largest dip toward zero at the mux's select edges inside runs of at least min_run equal
+    bits, in volts: v at the edge less its extreme toward zero over the next `window`. Only
+    edges with a whole equal bit on each side count, so data transitions and their ISI do not."""
+    labels = np.asarray(labels, bool)
+    t_select = np.asarray(t_select)
+    worst, edges = 0.0, 0
+    k = 0
+    while k < len(labels):
+        j = k
+        while j + 1 < len(labels) and labels[j + 1] == labels[k]:
+            j += 1
+        if j - k + 1 >= min_run:
+            a, b = t_bit0 + (k + 1) * UI, t_bit0 + j * UI
+            for te in t_select[(t_select >= a) & (t_select + window <= b)]:
+                m = (t >= te) & (t <= te + window)
+                if m.sum() < 3:
+                    continue
+                seg = v[m] if labels[k] else -v[m]
+                ref = np.interp(te, t, v) * (1 if labels[k] else -1)
+                worst = max(worst, float(ref - seg.min()))
+                edges += 1
+        k = j + 1
+    if edges == 0:
+        raise MeasureError(f"no select edge inside a run of {min_run} equal bits")
+    return worst, edges
+
+
+def clocked_duty(ck_rise, ck_fall, pad_rise, pad_fall, t_from, t_to):
+    """Even UI minus odd UI at the pad (E = 1, O = 0) over one ck8 cycle inside [t_from, t_to]:
+    ck_p's first fall F after t_from launches the even UI's rise at the pad, the next ck_p rise
+    the odd UI's fall, the next fall F' (before t_to) the following rise."""
+    ck_rise, ck_fall = np.sort(ck_rise), np.sort(ck_fall)
+    f = ck_fall[(ck_fall >= t_from) & (ck_fall <= t_to)]
+    if len(f) < 2:
+        raise MeasureError(f"no whole ck8 cycle in {t_from*1e9:.3f}-{t_to*1e9:.3f} ns")
+    r = ck_rise[(ck_rise > f[0]) & (ck_rise < f[1])]
+    if len(r) != 1:
+        raise MeasureError("ck_p does not rise once between two falls")
+
+    def first_after(x, t):
+        x = x[x > t]
+        if not len(x) or x[0] - t > UI:
+            raise MeasureError(f"no pad crossing within one UI of the clock edge at {t*1e9:.3f} ns")
+        return x[0]
+
+    r1 = first_after(np.sort(pad_rise), f[0])
+    f1 = first_after(np.sort(pad_fall), r[0])
+    r2 = first_after(np.sort(pad_rise), f[1])
+    return float((f1 - r1) - (r2 - f1))

@@ -1,240 +1,240 @@
 #!/usr/bin/env python3
-"""Bench `lane`: the whole transmitter lane at one corner ("tickcleantx: architecture", Benches).
-
-1. Alignment: a short transistor run of the alignment path (the lane with its data held, so pi,
-   mux4 R with its dummy load, bbpd and clkbuf8 act as in mission) finds the interpolator code
-   where the bbpd's decision turns from early to late. Until the logic's training exists this
-   sweep stands in for it. The bbpd's decisions at that code - 1 and + 1 are printed (R5).
-2. The lane: tx_lane with the co-simulated 16:8 stage and PRBS7, the channel, the bench receiver,
-   supplies with 20 mVpp of seeded noise, the duty trim at its middle code (8).
-3. Figures, from the waveforms: errors and bits_checked (ideal slicer at the far-end eye's
-   centre against PRBS7, after alignment), near-end swing, far-end eye height and width,
-   near-end jitter against the best-fit 62.5 ps grid, the untrimmed even-to-odd difference,
-   energy per bit, and the E and O retiming margins (R1).
-
-Run by signoff as a command bench, or by hand: `python3 benches/lane/lane.py --corner tt
-[--view blocks/beh] [--plot doc/eye_tt.png]`. Exits non-zero when a run or measure fails.
-"""
+"""Lane and model benches"""
 import argparse
+import importlib.util
+import json
+import resource
+import shutil
 import sys
+from dataclasses import asdict
 from pathlib import Path
-
-import numpy as np
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.common.spice import Env, run_tran, read_wrdata   # noqa: E402
-from benches.lane import sources as src                   # noqa: E402
-from benches.lane import analysis as an                   # noqa: E402
-from benches.cosim import cosim                           # noqa: E402
-
-UI = an.UI
+UI = 62.5e-12
 T8 = 2 * UI
-CODE_PS = 500.0 / 128
+SEED = 1
 DCC_MID = 8
 PI_NODES = ["c6", "c5", "c4", "c3", "c2", "c1", "c0"]
 DCC_NODES = ["dcc4", "dcc3", "dcc2", "dcc1", "dcc0"]
-# rshunt: 1 Gohm from every node to ground (under a nanoampere at 0.7 V) lets source stepping
-# find the operating point of the whole lane, whose off switches leave nodes without a DC path
-OPTIONS = ".options method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5 chgtol=1e-16 rshunt=1e9\n"
 
-# lane run: start-up (reset held, pipeline filling), then the compared window
-T_RST = 1.5e-9        # the interpolator's ck0 must run some cycles before release, for the reset synchroniser
-T_DATA = 3.0e-9          # data cannot reach the pad before this (reset sync, word clock, pipeline)
-N_BITS = 130
-T_STOP = 16.2e-9         # room for N_BITS after data starts by 7.5 ns, the far end's delay included
-CH_DELAY_MAX = 0.25e-9   # the channel's delay is 157 ps (bench channel): the far-end window waits this
-SMP_MARGIN = 0.05      # V: decisions closer to a crossing than this are not judged
-
-
-def lane_instance(cosim_nets=True):
-    d = " ".join(f"d{i}" for i in range(8)) if cosim_nets else " ".join(["0"] * 8)
-    return ("Xl ckin_p ckin_n i_p i_n q_p q_n cks iref c6 c5 c4 c3 c2 c1 c0 "
-            f"dcc4 dcc3 dcc2 dcc1 dcc0 {d} out_p out_n ck0 ck180 early smp_q vdda vddd 0 tx_lane\n")
+# lane run: power-up, reset, bring-up writes, then the compared window
+T_RST = 1.5e-9           # the reset synchroniser needs ck0 running for some cycles first
+T_DATA = 3.0e-9          # no data can reach the pad before this
+T_STOP = 15e-9
+N_BITS_MAX = 130
+N_BITS_MIN = 128         # 127 compared bits
+CH_DELAY_MAX = 0.25e-9   # the channel's delay is 157 ps: the far end's window waits this
+SMP_MARGIN = 0.05        # V: sampler decisions closer to a crossing than this are not judged
+T_SETTLED = 2.0e-9       # lane bbpd decisions and codes are read from here on
+LANE_STEP = 1.5e-9       # progress line every this much simulated time
+XTRTOL = 7
 
 
-def deck_head(env, title):
-    return (f"* {title}\n{env.includes()}.include {ROOT}/top/tx_lane.sp\n"
-            f".include {ROOT}/benches/channel/channel.sp\n{OPTIONS}")
+def check_setup(plot):
+    """Python packages and tools, before any simulation."""
+    missing = [m for m in ("numpy", "scipy", "cocotb", "cocotb_tools")
+               if importlib.util.find_spec(m) is None]
+    if plot and importlib.util.find_spec("matplotlib") is None:
+        missing.append("matplotlib")
+    tools = [t for t in ("ngspice", "iverilog", "vvp") if shutil.which(t) is None]
+    if missing or tools:
+        msg = []
+        if missing:
+            msg.append("Python packages missing: " + ", ".join(missing)
+                       + " (install them into the Python that runs this script)")
+        if tools:
+            msg.append("tools not on PATH: " + ", ".join(tools))
+        raise SystemExit("lane bench cannot start: " + "; ".join(msg))
 
 
-# ---------------------------------------------------------------- alignment
-T_ALIGN = 4.0e-9
+def cpu_now():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
 
 
-NODESET = {}      # the first operating point found, reused as the start of later runs
-
-# where each leaf sits in tx_lane (instance names under Xl)
-INSTANCES = {"clkbuf8": ["xck8"], "pi": ["xpi"], "mux4": ["xmuxe", "xmuxo", "xmuxr"],
-             "rtlatch": ["xe1", "xo1", "xo2", "xrl"], "cmlmux": ["xdrv", "xrc"],
-             "bias": ["xbias"], "bbpd": ["xpd"], "sampler": ["xsmp"]}
+def emit(name, value):
+    text = f"{value:.4g}" if isinstance(value, float) else f"{value}"
+    print(f"{name} = {text}", flush=True)
 
 
-def stitched_nodeset(env, deck_path):
-    """A starting guess for the whole lane's operating point, stitched from one operating point
-    per leaf: that leaf's transistors with every other leaf behavioural (each of these converges
-    where the whole lane, from nothing, may not). Only a guess: the run that follows solves the
-    transistor lane itself from it."""
-    from benches.common.spice import run, CELLS
-    text = deck_path.read_text()
-    guess = {}
-    for cell in CELLS:
-        parts = [(ROOT / ("blocks" if c == cell else "blocks/beh") / f"{c}.sp").read_text()
-                 for c in CELLS]
-        cf = env.dir / f"stitch_{cell}.spice"
-        cf.write_text("\n".join(parts))
-        body, in_ctl = [], False
-        for line in text.replace(str(env.netlist), str(cf)).splitlines():
-            low = line.strip().lower()
-            in_ctl = in_ctl or low.startswith(".control")
-            if not in_ctl and not low.startswith((".tran", ".save", ".end")):
-                body.append(line)
-            in_ctl = in_ctl and not low.startswith(".endc")
-        op = env.dir / f"stitch_{cell}.sp"
-        nodes = f"stitch_{cell}_nodes.txt"
-        op.write_text("\n".join(body) + f"\n.control\nop\nprint all > {nodes}\n.endc\n.end\n")
-        run(op, env.dir)
-        for line in (env.dir / nodes).read_text().splitlines():
-            if "=" not in line:
-                continue
-            n, v = (x.strip() for x in line.split("=", 1))
-            if "#" in n or "(" in n:
-                continue
-            inside = any(n.startswith(f"xl.{i}.") for i in INSTANCES[cell])
-            top = not (n.startswith("xl.x") and n.count(".") >= 2)
-            if inside or (top and n not in guess):
-                guess[n] = float(v)
-    ns = env.dir / "stitched_nodeset.sp"
-    ns.write_text(".nodeset " + "\n+ ".join(f"v({n})={v:.6g}" for n, v in guess.items()) + "\n")
-    return ns
+# ---------------------------------------------------------------- model part
+
+def corner_params(env, align, duty, smp, command):
+    from model.params import CornerParams
+    return CornerParams(
+        corner=env.corner, vdd=env.vdd,
+        align_codes=list(align["codes"]), align_early_fraction=list(align["early"]),
+        align_phase_ps=list(align["phase_ps"]),
+        replica_sens_ps_per_mv=align["replica_sens_ps_per_mv"],
+        duty_codes=list(duty["duty_codes"]), even_minus_odd_ps=list(duty["even_minus_odd_ps"]),
+        clock_sens_ps_per_mv=duty["clock_sens_ps_per_mv"],
+        swing_mvppd=duty["swing_mvppd"], edge_2080_ps=duty["edge_2080_ps"],
+        near_step=list(duty["near_step"]), near_step_dt_ps=duty["near_step_dt_ps"],
+        swing_settle_ps=duty["swing_settle_ps"],
+        sampler_offset_mv=smp["sampler_offset_mv"],
+        note=(f"transistor runs of `{command}` at {env.corner}: alignment path "
+              f"{align['sim_ns']:.2f} ns, duty path {duty['sim_ns']:.2f} ns, sampler "
+              f"{smp['sim_ns']:.1f} ns"))
 
 
-def align_run(env, code, tag):
-    """The lane with data held low and no channel (50 ohm per side to vdd stands for it):
-    returns the bbpd's majority decision over the last four 2 GHz cycles and the replica's
-    phase error (time by which its rise must move later to meet ck_p's rise)."""
-    vdd = env.vdd
-    deck = deck_head(env, f"alignment path, pi code {code}")
-    deck += src.supply("vdda", "vdda", vdd, T_ALIGN) + src.supply("vddd", "vddd", vdd, T_ALIGN)
-    deck += src.clocks(vdd)
-    deck += src.code_sources("pic", PI_NODES, code, vdd, start=0)
-    deck += src.code_sources("dcc", DCC_NODES, DCC_MID, vdd, start=DCC_MID)
-    deck += lane_instance(cosim_nets=False)
-    deck += f"Rtp out_p vt 50\nRtn out_n vt 50\nVt vt 0 {vdd}\n"
-    out = f"align_{tag}.txt"
-    deck += f".tran 0.5p {T_ALIGN:.4e} 0 1p\n.save v(xl.r) v(xl.ck_p) v(xl.ck_n) v(early)\n"
-    deck += f".control\nrun\nwrdata {out} v(xl.r) v(xl.ck_p) v(xl.ck_n) v(early)\n.endc\n.end\n"
-    p = env.dir / f"align_{tag}.sp"
-    p.write_text(deck)
-    if "align" not in NODESET:
-        NODESET["align"] = stitched_nodeset(env, p)
-    _, NODESET["align"] = run_tran(p, env.dir, NODESET["align"])
-    t, y = read_wrdata(env.dir / out)
-    r, ckp, ckn, early = y[:, 0], y[:, 1], y[:, 2], y[:, 3]
-    t_sample = T_ALIGN - 0.1e-9 - np.arange(4) * 0.5e-9
-    dec = np.interp(t_sample, t, early) > vdd / 2
-    m = t > 1.5e-9
-    tr = an.crossings(t[m], r[m], vdd / 2, +1)
-    tck = an.crossings(t[m], ckp[m] - ckn[m], 0.0, +1)
-    # mux R's 1,0,1,0 rises every 250 ps: 10 rises in the 2.5 ns looked at; fewer than 8 is a
-    # replica (or interpolator) that does not run, and no code can be found from it
-    if len(tr) < 8 or len(tck) < 16:
-        raise SystemExit(f"alignment run at code {code}: replica or clock not toggling "
-                         f"({len(tr)} replica rises of 10, {len(tck)} clock rises of 20)")
-    tr = tr[-5:-1]                                 # the last, settled replica rises
-    j = np.searchsorted(tck, tr)
-    ok = j < len(tck)
-    lag = (tck[j[ok]] - tr[ok]) % T8
-    phase = float(np.angle(np.mean(np.exp(2j * np.pi * lag / T8))) * T8 / (2 * np.pi)) % T8
-    return int(dec.sum() >= 2), float(dec.mean()), phase
+def model_part(env, command, jobs, cpu):
+    from benches.lane import paths
+    from benches.common.spice import CPU
 
-
-def find_code(env):
-    """Code where the bbpd turns from early to late: early at the code, late at code + 1."""
-    seen = {}
-
-    def ask(c):
-        c %= 128
-        if c not in seen:
-            seen[c] = align_run(env, c, str(c))
-        return seen[c]
-
-    _, _, ph = ask(0)
-    c = int(round(ph * 1e12 / CODE_PS)) % 128
-    for _ in range(12):                           # walk toward the early-to-late turn, by count
-        e, _, _ = ask(c)
-        e1, _, _ = ask(c + 1)
-        if e == 1 and e1 == 0:
-            break
-        c = (c + 1) % 128 if e == 1 else (c - 1) % 128
+    # transistor runs
+    paths.progress(f"model: transistor runs at {env.corner}")
+    if jobs > 1:
+        from concurrent.futures import ThreadPoolExecutor
+        with ThreadPoolExecutor(2) as pool:
+            fa = pool.submit(paths.align_run, env)
+            duty = paths.duty_run(env)
+            smp = paths.sampler_run(env, duty["pad_cm_v"])
+            align = fa.result()
     else:
-        raise SystemExit("alignment: no early-to-late turn found within 12 steps")
-    em1, fm1, _ = ask(c - 1)
-    ep1, fp1, _ = ask(c + 1)
-    return c, dict(bbpd_early_code_minus_1=em1, bbpd_early_code_plus_1=ep1,
-                   bbpd_early_fraction_code_minus_1=fm1, bbpd_early_fraction_code_plus_1=fp1,
-                   align_runs=len(seen))
+        duty = paths.duty_run(env)
+        smp = paths.sampler_run(env, duty["pad_cm_v"])
+        align = paths.align_run(env)
+    runs = {name: sec for name, sec in CPU}
+    params = corner_params(env, align, duty, smp, command)
+
+    from benches.lane import analysis as an
+    turn = an.turn_code(align["codes"], align["early"])
+    paths.progress(f"model: table turn at code {turn:.2f}; training on the stand-ins")
+
+    # training
+    from model.train import train
+    from model.link import far_eye
+    tr = train(params, seed=SEED, start_code=align["first_code"], run_dir=env.dir / "train")
+    pi_code, dcc = int(tr["pi_code"]), int(tr["dcc"])
+    paths.progress(f"model: trained pi_code {pi_code}, dcc {dcc}, lock {tr['lock_time_us']:.2f} us")
+    eye = far_eye(params, pi_code, dcc, SEED, N_BITS_MAX, run_dir=env.dir / "link")
+    return dict(params=params, align=align, duty=duty, smp=smp, train=tr, eye=eye, turn=turn,
+                pi_code=pi_code, dcc=dcc, runs=runs)
 
 
-# ---------------------------------------------------------------- the lane
+def print_model(m):
+    align, duty = m["align"], m["duty"]
+    emit("lock_time_us", float(m["train"]["lock_time_us"]))
+    emit("pi_code", m["pi_code"])
+    emit("dcc", m["dcc"])
+    emit("model_far_eye_height_mv", float(m["eye"]["height_mv"]))
+    emit("model_far_eye_width_ui", float(m["eye"]["width_ui"]))
+    emit("model_far_errors", int(m["eye"]["errors"]))
+    emit("align_first_code", align["first_code"])
+    emit("align_first_phase_ps", float(align["first_phase_ps"]))
+    for c, f, p in zip(align["codes"], align["early"], align["phase_ps"]):
+        emit(f"align_code_{c % 128}_early_fraction", float(f))
+        emit(f"align_code_{c % 128}_phase_ps", float(p))
+    emit("align_turn_code", float(m["turn"]))
+    emit("align_sim_ns", float(align["sim_ns"]))
+    emit("replica_sens_ps_per_mv", float(align["replica_sens_ps_per_mv"]))
+    for c, x in zip(duty["duty_codes"], duty["even_minus_odd_ps"]):
+        emit(f"duty_dcc_{c}_even_minus_odd_ps", float(x))
+    emit("duty_sim_ns", float(duty["sim_ns"]))
+    emit("clock_sens_ps_per_mv", float(duty["clock_sens_ps_per_mv"]))
+    emit("duty_swing_mvppd", float(duty["swing_mvppd"]))
+    emit("duty_edge_2080_ps", float(duty["edge_2080_ps"]))
+    emit("sampler_offset_mv", float(m["smp"]["sampler_offset_mv"]))
+    emit("sampler_hysteresis_mv", float(m["smp"]["sampler_hysteresis_mv"]))
+    emit("training_cpu_s", float(m["train"]["cpu_s"]))
+
+
+# ---------------------------------------------------------------- lane part
+
 LANE_VECS = ("v(out_p) v(out_n) v(far_p) v(far_n) v(xl.ck_p) v(xl.ck_n) v(xl.e) v(xl.e_b) "
-             "v(xl.o) v(xl.o_b) i(Vvdda) i(Vvddd) i(Vref_clean) i(Vrx) v(vdda) v(vddd) v(cks) "
-             "v(smp_q)")
+             "v(xl.o) v(xl.o_b) v(xl.r) v(early) i(Vvdda) i(Vvddd) i(Vref_clean) i(Vrx) "
+             "v(vdda) v(vddd) v(cks) v(smp_q) "
+             + " ".join(f"v({n})" for n in PI_NODES + DCC_NODES))
 
 
-def lane_run(env, code, dcc=DCC_MID):
+def lane_deck(env, vvp, duty_op):
+    from benches.lane import paths
+    from benches.lane import sources as src
+    from benches.cosim import cosim
     vdd = env.vdd
-    deck = deck_head(env, f"tx_lane, PRBS7, pi code {code}, dcc {dcc}")
-    deck += src.supply("vdda", "vdda", vdd, T_STOP) + src.supply("vddd", "vddd", vdd, T_STOP)
-    deck += src.clocks(vdd)
-    deck += src.code_sources("pic", PI_NODES, code, vdd, start=0)
-    deck += src.code_sources("dcc", DCC_NODES, dcc, vdd, start=DCC_MID)
-    deck += f"Vrst rst_n 0 PWL(0 0 {T_RST:.4e} 0 {T_RST + 20e-12:.4e} {vdd})\n"
-    vvp = cosim.build(env.dir)
-    deck += cosim.spice_text(vvp, ck0="ck0", ck180="ck180", rst_n="rst_n",
-                             d=[f"d{i}" for i in range(8)], word_clk="word_clk")
-    deck += lane_instance()
-    deck += "Xch out_p out_n far_p far_n channel\n" + src.receiver(vdd)
-    vecs = LANE_VECS
-    deck += f".tran 0.5p {T_STOP:.4e} 0 1p\n.save {vecs}\n"
-    deck += f".control\nrun\nwrdata lane.txt {vecs}\n.endc\n.end\n"
-    p = env.dir / "lane.sp"
-    p.write_text(deck)
-    if "align" not in NODESET:
-        NODESET["align"] = stitched_nodeset(env, p)
-    run_tran(p, env.dir, NODESET["align"])
-    t, y = read_wrdata(env.dir / "lane.txt")
-    names = vecs.split()
-    return t, {n: y[:, i] for i, n in enumerate(names)}
+    d = paths.head(env, f"tx_lane, PRBS7, {env.corner}", ["tx_lane"])
+    d += f".include {ROOT}/benches/channel/channel.sp\n"
+    # ngspice cuts trtol from 7 to 1 when XSPICE devices are present; the co-simulation's
+    # bridges are its only ones, so the analog lane keeps the trtol of the path runs
+    d += f".options xtrtol={XTRTOL}\n"
+    d += src.supply("vdda", "vdda", vdd, T_STOP, ramp=paths.T_RAMP)
+    d += src.supply("vddd", "vddd", vdd, T_STOP, ramp=paths.T_RAMP)
+    d += src.clocks(vdd)
+    d += f"Vrst rst_n 0 PWL(0 0 {T_RST:.4e} 0 {T_RST + 20e-12:.4e} {vdd})\n"
+    d += cosim.spice_text(vvp, ck0="ck0", ck180="ck180", rst_n="rst_n", early="early",
+                          smp_q="smp_q", smp_ck="cks", d=[f"d{i}" for i in range(8)],
+                          word_clk="word_clk", pi_code=[f"c{i}" for i in range(7)],
+                          dcc=[f"dcc{i}" for i in range(5)])
+    d += ("Xl ckin_p ckin_n i_p i_n q_p q_n cks iref c6 c5 c4 c3 c2 c1 c0 "
+          "dcc4 dcc3 dcc2 dcc1 dcc0 " + " ".join(f"d{i}" for i in range(8))
+          + " out_p out_n ck0 ck180 early smp_q vdda vddd 0 tx_lane\n")
+    d += "Xch out_p out_n far_p far_n channel\n" + src.receiver(vdd)
+
+    # start: the bias line at its operating point from the duty run, the interpolator near its
+    # running levels, every other node from zero with the supplies' ramp
+    ics = paths.pi_start(env.netlist.read_text(), "xl.xa.", vdd)
+    if "xd.vbn" not in duty_op:
+        raise SystemExit("duty path's operating point holds no bias line (xd.vbn)")
+    ics += f".ic v(xl.xd.vbn)={duty_op['xd.vbn']:.5f}\n"
+    d += ics
+    d += f".tran 0.5p {T_STOP:.4e} 0 1p uic\n.save {LANE_VECS}\n.end\n"
+    return d
 
 
-def figures(t, w, vdd):
-    ref = np.array(cosim.prbs7_bits(127), dtype=int)
-    # the compared window starts two UIs after the data's first crossing at the pad; the far
-    # end's window waits the channel's delay more, so that no bit from before the data is judged
+def read_code(t, w, nodes, vdd, times):
+    """Binary code on nodes (MSB first) at each time."""
+    import numpy as np
+    out = []
+    for x in times:
+        bits = [int(np.interp(x, t, w[f"v({n})"]) > vdd / 2) for n in nodes]
+        out.append(int("".join(map(str, bits)), 2))
+    return out
+
+
+def lane_figures(t, w, vdd, m):
+    import numpy as np
+    from benches.lane import analysis as an
+    from benches.cosim.cosim import prbs7_bits
+    ref = np.array(prbs7_bits(127), dtype=int)
+    f = {}
+
+    # codes that tx_core drove, over the whole run after its start
+    times = np.arange(0.2e-9, t[-1], T8 * 4)
+    pis = read_code(t, w, PI_NODES, vdd, times)
+    dccs = read_code(t, w, DCC_NODES, vdd, times)
+    f["lane_pi_code_changes"] = int(sum(x != m["pi_code"] for x in pis))
+    f["lane_dcc_changes"] = int(sum(x != m["dcc"] for x in dccs))
+
+    # compared window: two UIs after the data's first crossing at the pad, the far end a
+    # channel delay later
     vn0 = w["v(out_p)"] - w["v(out_n)"]
     first = an.crossings(t[t > T_DATA], vn0[t > T_DATA], 0.0)
     if len(first) == 0:
         raise an.MeasureError("no data at the pad")
     t_near = first[0] + 2 * UI
     t_far = t_near + CH_DELAY_MAX
-    if t_far + (N_BITS + 1) * UI > t[-1]:
-        raise an.MeasureError(f"data started at {first[0]*1e9:.2f} ns: too late for {N_BITS} bits")
-    m = t >= t_near - UI
-    tt, W = t[m], {k: v[m] for k, v in w.items()}
+    n_bits = min(N_BITS_MAX, int((t[-1] - t_far) / UI) - 1)
+    f["data_start_ns"] = first[0] * 1e9
+    if n_bits < N_BITS_MIN:
+        raise an.MeasureError(f"data started at {first[0]*1e9:.2f} ns: room for {n_bits} bits only")
+    m_ = t >= t_near - UI
+    tt, W = t[m_], {k: v[m_] for k, v in w.items()}
     vn = W["v(out_p)"] - W["v(out_n)"]
     vf = W["v(far_p)"] - W["v(far_n)"]
-    f = {"data_start_ns": first[0] * 1e9}
-    # far end: eye and errors (the channel's delay is found by the phase scan and alignment)
-    far = an.eye(tt, vf, t_far, N_BITS, ref)
+
+    # far end
+    far = an.eye(tt, vf, t_far, n_bits, ref)
     f["errors"] = far["errors"]
     f["bits_checked"] = far["bits"]
     f["far_eye_height_mv"] = far["height"] * 1e3
     f["far_eye_width_ui"] = far["width_ui"]
-    # near end: swing from bits whose neighbour before is the same (settled levels)
-    near = an.eye(tt, vn, t_near, N_BITS, ref)
+
+    # near end: swing from bits after an equal bit, glitch in runs of four or more
+    near = an.eye(tt, vn, t_near, n_bits, ref)
     lab, s = near["labels"], near["samples"]
     settled = np.r_[False, lab[1:] == lab[:-1]]
     hi, lo = s[settled & lab], s[settled & ~lab]
@@ -243,19 +243,27 @@ def figures(t, w, vdd):
     f["near_swing_mvppd"] = (hi.mean() - lo.mean()) * 1e3
     f["near_eye_height_mv"] = near["height"] * 1e3
     f["near_errors"] = near["errors"]
-    mt = (tt >= t_near) & (tt <= t_near + N_BITS * UI)
+    ck_edges = an.crossings(tt, W["v(xl.ck_p)"] - W["v(xl.ck_n)"], 0.0)
+    glitch, n_edges = an.select_glitch(tt, vn, near["centre_abs"] - UI / 2, lab, ck_edges)
+    f["near_glitch_mv"] = glitch * 1e3
+    f["near_glitch_pct"] = glitch * 1e3 / f["near_swing_mvppd"] * 100
+    f["near_glitch_edges"] = n_edges
+
+    # jitter and duty at the logic's dcc
+    mt = (tt >= t_near) & (tt <= t_near + n_bits * UI)
     tc = an.crossings(tt[mt], vn[mt], 0.0)
-    f["near_jitter_pp_ps"], _ = an.grid_jitter(tc)
-    f["near_jitter_pp_ps"] *= 1e12
+    jit, _ = an.grid_jitter(tc)
+    f["near_jitter_pp_ps"] = jit * 1e12
     f["near_crossings"] = len(tc)
     tfall = an.crossings(tt, W["v(xl.ck_p)"] - W["v(xl.ck_n)"], 0.0, -1)
-    eo, (ne, no) = an.even_odd(tc, tfall)
-    f["even_minus_odd_untrimmed_ps"] = eo * 1e12
-    f["even_odd_untrimmed_ps"] = abs(eo) * 1e12
-    # energy: every IP supply over the compared window, the reference current included, and
-    # the share of the driver's tail current that the far end's termination supplies (the
-    # receiver's 50 ohm to its own supply carries part of it: counted here, so nothing of the
-    # driver's current is left out)
+    eo, _ = an.even_odd(tc, tfall)
+    f["even_minus_odd_ps"] = eo * 1e12
+    f["even_odd_ps"] = abs(eo) * 1e12
+    duty = m["duty"]
+    f["even_odd_untrimmed_ps"] = abs(duty["even_minus_odd_ps"][duty["duty_codes"].index(DCC_MID)])
+
+    # energy over the compared window: both supplies, iref, and the receiver termination's
+    # share of the driver's current
     span = tt[mt][-1] - tt[mt][0]
     parts = {"vdda": -W["v(vdda)"] * W["i(Vvdda)"], "vddd": -W["v(vddd)"] * W["i(Vvddd)"],
              "iref": -vdd * W["i(Vref_clean)"], "rx_termination": -vdd * W["i(Vrx)"]}
@@ -266,15 +274,15 @@ def figures(t, w, vdd):
         e_j += ek
     f["power_mw"] = e_j / span * 1e3
     f["energy_pj_per_bit"] = e_j / (span / UI) * 1e12
-    # retiming margins (R1): mux E and O transitions against the closing edge, ck_p's fall
+
+    # retiming margins (R1): mux transitions against ck_p's fall
     for name in ("e", "o"):
         tr = an.crossings(tt, W[f"v(xl.{name})"] - W[f"v(xl.{name}_b)"], 0.0)
         su, ho = an.retiming_margins(tr, tfall)
         f[f"{name}_setup_margin_ps"] = su * 1e12
         f[f"{name}_hold_margin_ps"] = ho * 1e12
-    # the transistor sampler's decisions against the pad's sign (second review, case 2): at
-    # each rise of cks where the pad is at least SMP_MARGIN from zero, q read just before the
-    # next rise must equal the sign of in_p - in_n
+
+    # transistor sampler against the pad's sign
     tks = an.crossings(tt, W["v(cks)"], vdd / 2, +1)
     vk = np.interp(tks[:-1], tt, vn)
     qk = np.interp(tks[1:] - 20e-12, tt, W["v(smp_q)"]) > vdd / 2
@@ -283,7 +291,50 @@ def figures(t, w, vdd):
         raise an.MeasureError(f"only {use.sum()} sampler decisions away from the crossings")
     f["sampler_decisions"] = int(use.sum())
     f["sampler_mismatches"] = int(np.sum(qk[use] != (vk[use] > 0)))
+
+    # the lane's own bbpd at the trained code, and its replica phase against the table's
+    ms = t >= T_SETTLED
+    r_rise = an.crossings(t[ms], w["v(xl.r)"][ms], vdd / 2, +1)
+    r_rise = r_rise[r_rise < t[-1] - 0.3e-9]
+    ck_rise = an.crossings(t[ms], (w["v(xl.ck_p)"] - w["v(xl.ck_n)"])[ms], 0.0, +1)
+    if len(r_rise) < 8:
+        raise an.MeasureError(f"{len(r_rise)} replica rises in the lane")
+    dec = an.decisions_after(t, w["v(early)"], r_rise, 200e-12, vdd / 2)
+    f["lane_early_fraction"] = float(dec.mean())
+    f["lane_bbpd_decisions"] = len(dec)
+    f["lane_replica_phase_ps"] = an.replica_phase(ck_rise, r_rise) * 1e12
+    align = m["align"]
+    codes = [c % 128 for c in align["codes"]]
+    if m["pi_code"] in codes:
+        f["lane_minus_table_phase_ps"] = (f["lane_replica_phase_ps"]
+                                          - align["phase_ps"][codes.index(m["pi_code"])])
     return f, far, tt, vf
+
+
+def lane_part(env, m):
+    from benches.lane import paths
+    import numpy as np
+    from benches.common.spice import Session, read_wrdata
+    from benches.cosim import cosim
+    vvp = cosim.build(env.dir, manual=(m["pi_code"], m["dcc"]))
+    deck = env.dir / "lane.sp"
+    deck.write_text(lane_deck(env, vvp, m["duty"]["op"]))
+    paths.progress(f"lane: tx_lane for {T_STOP*1e9:.0f} ns at pi_code {m['pi_code']}, "
+                   f"dcc {m['dcc']} (tx_core in manual mode)")
+    s = Session(deck, env.dir)
+    try:
+        for k, t_at in enumerate(np.arange(1, int(T_STOP / LANE_STEP)) * LANE_STEP):
+            s.run_to(t_at, first=(k == 0))
+            paths.progress(f"lane: {t_at*1e9:.1f} of {T_STOP*1e9:.0f} ns")
+        s.finish()
+        s.cmd(f"wrdata lane.txt {LANE_VECS}")
+    finally:
+        s.close()
+    t, y = read_wrdata(env.dir / "lane.txt")
+    if t[-1] < T_STOP * 0.999:
+        raise SystemExit(f"lane: waveform ends at {t[-1]*1e9:.3f} ns")
+    w = {n: y[:, i] for i, n in enumerate(LANE_VECS.split())}
+    return t, w
 
 
 def plot_eye(path, tt, vf, far, corner):
@@ -307,42 +358,70 @@ def plot_eye(path, tt, vf, far, corner):
 
 def main():
     ap = argparse.ArgumentParser()
+    ap.add_argument("--bench", choices=("model", "lane"), default="lane")
     ap.add_argument("--corner", default=None)
-    ap.add_argument("--view", default="blocks", help="blocks or blocks/beh (run by hand only)")
-    ap.add_argument("--beh", default="", help="cells to take from blocks/beh (by hand only)")
-    ap.add_argument("--code", type=int, default=None, help="skip the alignment sweep")
+    ap.add_argument("--at", nargs="*", default=[], help="param=value overrides, e.g. wire_scale=2")
+    ap.add_argument("--view", default="blocks", help="blocks or blocks/beh (by hand only)")
     ap.add_argument("--plot", default=None)
-    ap.add_argument("--replot", default=None,
-                    help="a lane run folder: measure and plot its stored waveforms, no simulation")
+    ap.add_argument("--write-params", default=None)
+    ap.add_argument("--jobs", type=int, default=1, choices=(1, 2),
+                    help="ngspice runs at once for the path runs (2 by hand)")
     a = ap.parse_args()
-    if a.replot:
-        t, y = read_wrdata(Path(a.replot) / "lane.txt")
-        vdd = float(next(l.split("=")[1] for l in (Path(a.replot) / "header.spice").read_text()
-                         .splitlines() if l.startswith(".param vdd=")))
-        w = {n: y[:, i] for i, n in enumerate(LANE_VECS.split())}
-        f, far, tt, vf = figures(t, w, vdd)
-        for k, v in f.items():
-            print(f"{k} = {v:.4g}" if isinstance(v, float) else f"{k} = {v}")
-        if a.plot:
-            plot_eye(a.plot, tt, vf, far, Path(a.replot).name)
+    check_setup(a.plot)
+    import numpy as np                                        # noqa: F401
+    from benches.common.spice import Env, CPU
+    from benches.lane import analysis as an
+    from benches.lane import paths
+
+    at = dict(x.split("=", 1) for x in a.at)
+    env = Env(a.bench, a.corner, view=a.view, **at)
+    command = " ".join(["python3 benches/lane/lane.py"] + sys.argv[1:])
+    cpu0 = cpu_now()
+
+    # model part
+    m = model_part(env, command, a.jobs, cpu0)
+    print_model(m)
+    for name, sec in CPU:
+        emit(f"cpu_s_{Path(name).stem}", float(sec))
+    emit("model_part_cpu_s", cpu_now() - cpu0)
+    if a.write_params:
+        path = Path(a.write_params)
+        data = asdict(m["params"])
+        path.write_text(json.dumps(data, indent=1) + "\n")
+        paths.progress(f"parameters written to {path}")
+    if a.bench == "model":
+        emit("cpu_s", cpu_now() - cpu0)
         return
-    env = Env("lane", a.corner, view=a.view, beh=tuple(x for x in a.beh.split(",") if x))
-    if a.code is None:
-        code, checks = find_code(env)
-    else:
-        code, checks = a.code, {}
-    print(f"pi_code = {code}")
-    for k, v in checks.items():
-        print(f"{k} = {v}")
-    t, w = lane_run(env, code)
+
+    # lane part
+    t, w = lane_part(env, m)
     try:
-        f, far, tt, vf = figures(t, w, env.vdd)
+        f, far, tt, vf = lane_figures(t, w, env.vdd, m)
     except an.MeasureError as e:
         raise SystemExit(f"lane measure failed: {e}")
+    f["model_height_err_pct"] = abs(m["eye"]["height_mv"] - f["far_eye_height_mv"]) \
+        / f["far_eye_height_mv"] * 100
+    f["model_width_err_pct"] = abs(m["eye"]["width_ui"] - f["far_eye_width_ui"]) \
+        / f["far_eye_width_ui"] * 100
+    f["trained_code_distance"] = an.code_distance(m["pi_code"], m["turn"])
+    align = m["align"]
+    codes = [c % 128 for c in align["codes"]]
+    for side, c in (("minus", (m["pi_code"] - 1) % 128), ("plus", (m["pi_code"] + 1) % 128)):
+        if c not in codes:
+            raise SystemExit(f"trained code {m['pi_code']}: code {c} is not in the alignment table")
+        f[f"bbpd_early_code_{side}_1"] = float(align["early"][codes.index(c)])
     for k, v in f.items():
-        print(f"{k} = {v:.4g}" if isinstance(v, float) else f"{k} = {v}")
+        emit(k, v)
+    lane_cpu = [sec for name, sec in CPU if Path(name).stem == "lane"]
+    emit("cpu_s_lane", float(lane_cpu[-1]) if lane_cpu else float("nan"))
+    emit("cpu_s", cpu_now() - cpu0)
     if a.plot:
         plot_eye(a.plot, tt, vf, far, env.corner)
+
+    # the bench's own codes must be the trained ones
+    if f["lane_pi_code_changes"] or f["lane_dcc_changes"]:
+        raise SystemExit(f"tx_core drove codes other than pi_code {m['pi_code']}, dcc {m['dcc']} "
+                         f"({f['lane_pi_code_changes']} and {f['lane_dcc_changes']} reads differ)")
 
 
 if __name__ == "__main__":

@@ -24,29 +24,39 @@ def _pulse(name, node, vdd, period, delay, invert=False):
             f"{pw:.4e} {period:.4e})\nR{name} {name}_s {node} 50\n")
 
 
-def clocks(vdd, t8_delay=30e-12, t2_delay=60e-12):
-    """ck8 on ckin_p/ckin_n, the 2 GHz quadrature on i_p/i_n/q_p/q_n, cks; all through 50 ohm."""
+def clocks(vdd, t8_delay=30e-12, t2_delay=60e-12, parts=("ck8", "ck2", "cks", "iref")):
+    """ck8 on ckin_p/ckin_n, the 2 GHz quadrature on i_p/i_n/q_p/q_n, cks; all through 50 ohm.
+    iref is 100 uA into the bias pin. parts picks the sources a bench needs."""
     s = "* bench clocks, each through 50 ohm with 20 ps 10-90 % edges\n"
-    s += _pulse("ck8p", "ckin_p", vdd, T8, t8_delay)
-    s += _pulse("ck8n", "ckin_n", vdd, T8, t8_delay, invert=True)
-    s += _pulse("ckip", "i_p", vdd, T2, t2_delay)
-    s += _pulse("ckin", "i_n", vdd, T2, t2_delay, invert=True)
-    s += _pulse("ckqp", "q_p", vdd, T2, t2_delay + T2 / 4)
-    s += _pulse("ckqn", "q_n", vdd, T2, t2_delay + T2 / 4, invert=True)
-    s += _pulse("cks", "cks", vdd, TS, 77e-12)
-    s += "Iref vref_clean iref 100u\nVref_clean vref_clean 0 {vdd}\n"
+    if "ck8" in parts:
+        s += _pulse("ck8p", "ckin_p", vdd, T8, t8_delay)
+        s += _pulse("ck8n", "ckin_n", vdd, T8, t8_delay, invert=True)
+    if "ck2" in parts:
+        s += _pulse("ckip", "i_p", vdd, T2, t2_delay)
+        s += _pulse("ckin", "i_n", vdd, T2, t2_delay, invert=True)
+        s += _pulse("ckqp", "q_p", vdd, T2, t2_delay + T2 / 4)
+        s += _pulse("ckqn", "q_n", vdd, T2, t2_delay + T2 / 4, invert=True)
+    if "cks" in parts:
+        s += _pulse("cks", "cks", vdd, TS, 77e-12)
+    if "iref" in parts:
+        s += "Iref vref_clean iref 100u\nVref_clean vref_clean 0 {vdd}\n"
     return s
 
 
-def supply(name, node, vdd, t_stop, noise=True):
-    """A supply source: {vdd} plus seeded uniform noise (+-10 mV, 20 ps steps, linear between)."""
+def supply(name, node, vdd, t_stop, noise=True, ramp=None):
+    """A supply source: {vdd} plus seeded uniform noise (+-10 mV, 20 ps steps, linear between).
+    With ramp, it rises from 0 over that time first (a power-up from zero) and the noise
+    follows, unchanged, from the first step after the ramp."""
     if not noise:
         return f"V{name} {node} 0 {vdd}\n"
     rng = np.random.default_rng(SEEDS[name])
     n = int(np.ceil(t_stop / NOISE_STEP)) + 2
     v = vdd + rng.uniform(-NOISE_AMP, NOISE_AMP, n)
     v[0] = vdd                                  # the operating point sees the nominal supply
-    pts = " ".join(f"{i * NOISE_STEP:.4e} {x:.5f}" for i, x in enumerate(v))
+    pts = [(i * NOISE_STEP, x) for i, x in enumerate(v)]
+    if ramp:
+        pts = [(0.0, 0.0), (ramp, vdd)] + [(t, x) for t, x in pts if t > ramp]
+    pts = " ".join(f"{t:.4e} {x:.5f}" for t, x in pts)
     lines = [f"V{name} {node} 0 DC {vdd} PWL("]   # DC: the operating point (PWL alone fails it)
     words = pts.split()
     for i in range(0, len(words), 16):
@@ -78,3 +88,40 @@ def receiver(vdd):
     not scaled with the die's corners)."""
     return ("* bench receiver\nVrx vrx 0 {vdd}\nRrx_p far_p vrx 50\nRrx_n far_n vrx 50\n"
             "Crx_p far_p 0 150f\nCrx_n far_n 0 150f\n")
+
+
+def held_code(prefix, nodes, value, vdd, r_source=1e3, c_pin=5e-15):
+    """Code bits from DC sources (MSB first) through a 1 kohm, 5 fF edge: the alignment bench
+    alters these sources between steps of one transient, and the RC gives each change a 5 ps
+    time constant instead of a step."""
+    nbits = len(nodes)
+    s = ""
+    for i, n in enumerate(nodes):
+        bit = (value >> (nbits - 1 - i)) & 1
+        s += (f"V{prefix}{i} {n}_src 0 DC {vdd if bit else 0}\n"
+              f"R{prefix}{i} {n}_src {n} {r_source:g}\nC{prefix}{i} {n} 0 {c_pin:g}\n")
+    return s
+
+
+def code_alters(prefix, nodes, value, vdd):
+    """ngspice alter commands that set the held_code sources to value."""
+    nbits = len(nodes)
+    return [f"alter V{prefix}{i} dc={vdd if (value >> (nbits - 1 - i)) & 1 else 0}"
+            for i in range(nbits)]
+
+
+def timed_code(prefix, nodes, steps, vdd, edge=20e-12):
+    """Code bits (MSB first) as PWL sources: steps lists (time, code), the first at time 0."""
+    nbits = len(nodes)
+    s = ""
+    for i, n in enumerate(nodes):
+        pts, last = [], None
+        for t, code in steps:
+            v = vdd if (code >> (nbits - 1 - i)) & 1 else 0.0
+            if last is None:
+                pts.append((0.0, v))
+            elif v != last:
+                pts += [(t, last), (t + edge, v)]
+            last = v
+        s += f"V{prefix}{i} {n} 0 PWL(" + " ".join(f"{t:.5e} {v:g}" for t, v in pts) + ")\n"
+    return s

@@ -1,0 +1,366 @@
+"""Path runs of the lane bench"""
+import time
+from pathlib import Path
+
+import numpy as np
+
+from benches.common.spice import Session, run, run_tran, read_wrdata
+from benches.lane import analysis as an
+from benches.lane import sources as src
+
+ROOT = Path(__file__).resolve().parents[2]
+UI = an.UI
+T8 = an.T8
+T2 = 4 * T8
+PI_STEP = 500e-12 / 128
+PI_NODES = ["c6", "c5", "c4", "c3", "c2", "c1", "c0"]
+DCC_NODES = ["dcc4", "dcc3", "dcc2", "dcc1", "dcc0"]
+DCC_MID = 8
+
+# rshunt: 1 Gohm from every node to ground (under a nanoampere at 0.7 V) gives the nodes behind
+# off switches and closed pass gates a DC path, so the operating point converges
+OPTIONS = ".options method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5 chgtol=1e-16 rshunt=1e9\n"
+
+T_RAMP = 100e-12                # supplies' ramp at power-up
+
+# alignment run: first code, then each stepped code held three 2 GHz cycles
+FIRST_CODE = 64
+T_ESTIMATE = 2.0e-9
+ALTER_AFTER_CK0 = 300e-12       # inside the pi's 80-410 ps capture window, with 70 ps to spare
+HOLD = 3 * T2
+EXTRA_CODES = 3                 # further codes when the turn is outside the first five
+DECISION_DELAY = 200e-12        # early read this long after the replica rise that set it
+
+# duty run: one rising data edge, then 1010 with dcc 0..16, then a vddd step at dcc 8
+T_STEP = 0.25e-9
+DUTY_HOLD = 2 * T8
+DCC_PHASE = 65e-12              # code changes this long after a multiple of 125 ps
+SUPPLY_STEP = 0.02
+STEP_DT = 1e-12
+STEP_LENGTH = 260e-12
+DATA_EDGE = 15e-12
+
+
+def progress(msg):
+    print(f"[{time.strftime('%H:%M:%S')}] {msg}", flush=True)
+
+
+def head(env, title, levels):
+    inc = "".join(f".include {ROOT}/top/{lv}.sp\n" for lv in levels)
+    return (f"* {title}\n.param res_scale=1 cap_scale=1 wire_scale=1 wire_scale_group=1\n"
+            f"{env.includes()}{inc}{OPTIONS}")
+
+
+def power_up(vdd, names=("vdda", "vddd"), t_ramp=None):
+    """Supplies that ramp from 0 in t_ramp: every transient starts from zero (uic), as the code
+    flops and latches leave the operating point without a unique answer."""
+    t_ramp = t_ramp or T_RAMP
+    return "".join(f"V{n} {n} 0 PWL(0 0 {t_ramp:.3e} {vdd})\n" for n in names)
+
+
+def pi_start(netlist_text, prefix, vdd):
+    """Initial conditions near the interpolator's running levels: its mixing nodes at 0.45 vdd,
+    and its AC-coupled first-inverter inputs at 0.49 vdd where it has them. From 0 V the 150 fF
+    mixing nodes take several ns to centre."""
+    if "pi_slice" not in netlist_text:
+        return ""
+    ics = [f"v({prefix}xpi.{sl}.{m})={0.45 * vdd:.3f}" for sl in ("xsi", "xsq") for m in ("m", "mb")]
+    if "Cc_m" in netlist_text:
+        ics += [f"v({prefix}xpi.{sl}.{g})={0.49 * vdd:.3f}" for sl in ("xsi", "xsq") for g in ("g", "gb")]
+    return ".ic " + " ".join(ics) + "\n"
+
+
+def op_nodes(path):
+    """Node voltages from an ngspice `print all` file."""
+    out = {}
+    for line in Path(path).read_text().splitlines():
+        if "=" not in line:
+            continue
+        n, v = (x.strip() for x in line.split("=", 1))
+        if "#" in n or "(" in n:
+            continue
+        out[n] = float(v)
+    if not out:
+        raise SystemExit(f"{path}: no node voltages")
+    return out
+
+
+# ---------------------------------------------------------------- alignment path
+
+ALIGN_VECS = "v(r) v(ck_p) v(ck_n) v(early) v(ck0)"
+
+
+def align_deck(env, first_code, t_stop):
+    vdd = env.vdd
+    d = head(env, f"alignment path, {env.corner}", ["align_path"])
+    d += power_up(vdd, names=("vdda", "vddd_ramp"))
+    d += "Vstep vddd vddd_ramp DC 0\n"
+    d += pi_start(env.netlist.read_text(), "xa.", vdd)
+    d += src.clocks(vdd, parts=("ck8", "ck2"))
+    d += src.held_code("pic", PI_NODES, first_code, vdd)
+    d += "".join(f"Vdcc{i} {n} 0 {vdd if (DCC_MID >> (4 - i)) & 1 else 0}\n"
+                 for i, n in enumerate(DCC_NODES))
+    d += ("Xa ckin_p ckin_n i_p i_n q_p q_n c6 c5 c4 c3 c2 c1 c0 dcc4 dcc3 dcc2 dcc1 dcc0 "
+          "ck_p ck_n ck0 ck90 ck180 ck270 r early vdda vddd 0 align_path\n")
+    d += f".tran 0.5p {t_stop:.4e} 0 1p uic\n.save {ALIGN_VECS}\n.end\n"
+    return d
+
+
+def align_edges(path, vdd):
+    t, y = read_wrdata(path)
+    r, ckd, early, ck0 = y[:, 0], y[:, 1] - y[:, 2], y[:, 3], y[:, 4]
+    return dict(t=t, early=early, r_rise=an.crossings(t, r, vdd / 2, +1),
+                ck_rise=an.crossings(t, ckd, 0.0, +1), ck0_rise=an.crossings(t, ck0, vdd / 2, +1))
+
+
+def judge_code(e, t_capture, vdd):
+    """Early fraction and replica phase on the third 2 GHz cycle after the code's capture."""
+    a, b = t_capture + 2 * T2, t_capture + 3 * T2
+    rises = e["r_rise"][(e["r_rise"] >= a) & (e["r_rise"] < b)]
+    if len(rises) != 2:
+        raise SystemExit(f"alignment: {len(rises)} replica rises in the judged cycle "
+                         f"{a*1e9:.3f}-{b*1e9:.3f} ns (want 2): replica or interpolator not running")
+    dec = an.decisions_after(e["t"], e["early"], rises, DECISION_DELAY, vdd / 2)
+    return float(dec.mean()), an.replica_phase(e["ck_rise"], rises) * 1e12
+
+
+def align_run(env, first_code=FIRST_CODE):
+    """One transient of the alignment path: the first code's replica phase gives an estimate of
+    the turn, then the five codes around it are held three cycles each (more when the turn lies
+    outside them). Returns the table, the op node voltages and the simulated time."""
+    vdd = env.vdd
+    t_max = T_ESTIMATE + T2 + 5 * HOLD + EXTRA_CODES * (HOLD + T2) + 4 * T2
+    deck = env.dir / "align.sp"
+    deck.write_text(align_deck(env, first_code, t_max))
+    s = Session(deck, env.dir)
+    try:
+        progress(f"alignment: power-up at code {first_code}")
+        s.run_to(T_ESTIMATE, first=True)
+        s.cmd(f"wrdata align_partial.txt {ALIGN_VECS}")
+        e = align_edges(env.dir / "align_partial.txt", vdd)
+        rises = e["r_rise"][e["r_rise"] > T_ESTIMATE - T2]
+        if len(rises) < 2:
+            raise SystemExit(f"alignment: {len(rises)} replica rises by {T_ESTIMATE*1e9:.2f} ns")
+        phase0 = an.replica_phase(e["ck_rise"], rises)
+        estimate = first_code + int(round(phase0 / PI_STEP))
+        progress(f"alignment: code {first_code} phase {phase0*1e12:+.1f} ps, turn near {estimate}")
+        ck0 = e["ck0_rise"][e["ck0_rise"] <= T_ESTIMATE]
+        if not len(ck0):
+            raise SystemExit("alignment: no ck0 rise before the estimate")
+        t1 = ck0[-1] + ALTER_AFTER_CK0
+        while t1 < T_ESTIMATE + 5e-12:
+            t1 += T2
+
+        codes = [estimate + k for k in range(-2, 3)]
+        alters = []
+
+        def judged_until(t_alter):
+            return t_alter + (T2 - ALTER_AFTER_CK0) + 3 * T2 + 50e-12
+
+        t_alter = t1
+        while True:
+            for c in codes[len(alters):]:
+                s.run_to(t_alter)
+                for line in src.code_alters("pic", PI_NODES, c % 128, vdd):
+                    s.cmd(line)
+                alters.append(t_alter)
+                progress(f"alignment: code {c % 128} from {t_alter*1e9:.3f} ns")
+                t_alter += HOLD
+            t_end = judged_until(alters[-1])
+            s.run_to(t_end)
+            s.cmd(f"wrdata align.txt {ALIGN_VECS}")
+            more = _extend(env, codes, alters, vdd)
+            if more is None or len(codes) >= 5 + EXTRA_CODES:
+                break
+            codes.append(more)
+            t_alter += T2           # the last code's judged cycle ends after its hold
+
+        # replica's supply sensitivity: vddd up 20 mV at the last code, judged a cycle later
+        s.cmd(f"alter Vstep dc={SUPPLY_STEP}")
+        t_sens = t_end + 2 * T2
+        s.run_to(t_sens)
+        s.cmd(f"wrdata align.txt {ALIGN_VECS}")
+    finally:
+        s.close()
+
+    e = align_edges(env.dir / "align.txt", vdd)
+    table = []
+    for c, ta in zip(codes, alters):
+        cap = e["ck0_rise"][e["ck0_rise"] > ta]
+        if not len(cap):
+            raise SystemExit(f"alignment: no ck0 rise after code {c}'s change")
+        frac, phase = judge_code(e, cap[0], vdd)
+        table.append((c, frac, phase))
+        progress(f"alignment: code {c % 128} early {frac:.2f} phase {phase:+.2f} ps")
+    last = dict(zip(codes, table))[codes[-1]]
+    rises = e["r_rise"][(e["r_rise"] > t_sens - T2) & (e["r_rise"] < t_sens - 0.05e-9)]
+    shift = an.wrap(an.replica_phase(e["ck_rise"], rises) * 1e12 - last[2], 125.0)
+    sens = float(shift / (SUPPLY_STEP * 1e3))
+    progress(f"alignment: replica phase {shift:+.2f} ps with vddd +{SUPPLY_STEP*1e3:.0f} mV")
+    table.sort()
+    return dict(codes=[c for c, _, _ in table], early=[f for _, f, _ in table],
+                phase_ps=[p for _, _, p in table], first_code=first_code,
+                first_phase_ps=phase0 * 1e12, replica_sens_ps_per_mv=sens,
+                sim_ns=t_sens * 1e9)
+
+
+def _extend(env, codes, alters, vdd):
+    """The next code to hold when the table so far has no turn: one beyond its early end or its
+    late end. None when the turn is there, or the table gives no direction."""
+    e = align_edges(env.dir / "align.txt", vdd)
+    fr = []
+    for c, ta in zip(codes, alters):
+        cap = e["ck0_rise"][e["ck0_rise"] > ta]
+        fr.append(judge_code(e, cap[0], vdd)[0])
+    order = np.argsort(codes)
+    cs, fs = [codes[i] for i in order], [fr[i] for i in order]
+    try:
+        an.turn_code(cs, fs)
+        return None
+    except an.MeasureError:
+        pass
+    if all(f > 0.5 for f in fs):
+        return max(cs) + 1
+    if all(f < 0.5 for f in fs):
+        return min(cs) - 1
+    return None
+
+
+# ---------------------------------------------------------------- duty path
+
+DUTY_VECS = "v(out_p) v(out_n) v(ck_p) v(ck_n) v(far_p) v(far_n)"
+
+
+def duty_schedule():
+    """Times of the duty run. Both muxes low from the start, both high at t_step (one rising edge
+    at the pad), E = 1 and O = 0 from t_1010 (1010 at the pad two ck8 periods later); dcc steps
+    0..16 every DUTY_HOLD, then holds 8 across a vddd step at t_supply. A code changes DCC_PHASE after a multiple of
+    125 ps, so ck_p's falls at every corner come 30-100 ps after the change."""
+    t_1010 = T_STEP + 4 * T8
+    codes = list(range(17))
+    t_codes = [t_1010 + 2 * T8 + DCC_PHASE + k * DUTY_HOLD for k in codes]
+    t_mid = t_codes[-1] + DUTY_HOLD
+    t_supply = t_mid + 2 * T8
+    return dict(codes=codes, t_codes=t_codes, t_mid=t_mid, t_supply=t_supply, t_1010=t_1010,
+                t_stop=t_supply + 3 * T8)
+
+
+def duty_deck(env):
+    vdd = env.vdd
+    sch = duty_schedule()
+    d = head(env, f"duty path, {env.corner}", ["drive_path"])
+    d += f".include {ROOT}/benches/channel/channel.sp\n"
+    d += f"Vvdda vdda 0 {vdd}\n"
+    ts = sch["t_supply"]
+    d += (f"Vvddd vddd 0 DC {vdd} PWL(0 {vdd} {ts:.4e} {vdd} {ts + 20e-12:.4e} "
+          f"{vdd + SUPPLY_STEP})\n")
+    d += src.clocks(vdd, parts=("ck8", "iref"))
+    steps = [(0.0, 0)] + [(t, c) for t, c in zip(sch["t_codes"][1:], sch["codes"][1:])]
+    steps.append((sch["t_mid"], DCC_MID))
+    d += src.timed_code("dcc", DCC_NODES, steps, vdd)
+
+    # data: low, one rising edge, then E = 1 and O = 0
+    a, b = T_STEP, sch["t_1010"]
+    for node, high_at_end in (("e", 1), ("o", 0)):
+        for name, inv in ((node, 0), (node + "_b", 1)):
+            lv = [x ^ inv for x in (0, 1, high_at_end)]
+            d += (f"V{name} {name} 0 PWL(0 {lv[0] * vdd} {a:.4e} {lv[0] * vdd} "
+                  f"{a + DATA_EDGE:.4e} {lv[1] * vdd} {b:.4e} {lv[1] * vdd} "
+                  f"{b + DATA_EDGE:.4e} {lv[2] * vdd})\n")
+    d += "Xck ckin_p ckin_n dcc4 dcc3 dcc2 dcc1 dcc0 ck_p ck_n vddd 0 clkbuf8\n"
+    d += ".param cwg = {1f*cap_scale*wire_scale*wire_scale_group}\n"
+    d += "Cw_ckp ck_p 0 {cwg}\nCw_ckn ck_n 0 {cwg}\n"
+    d += "Xd e e_b o o_b ck_p ck_n iref out_p out_n vdda vddd 0 drive_path\n"
+    d += "Xch out_p out_n far_p far_n channel\n" + src.receiver(vdd)
+    d += f".tran 0.5p {sch['t_stop']:.4e} 0 1p\n.save {DUTY_VECS}\n"
+    d += f".control\nrun\nwrdata duty.txt {DUTY_VECS}\necho \"analysis done\"\n.endc\n.end\n"
+    return d, sch
+
+
+def duty_run(env):
+    """One rising edge, dcc 0..16 with 1010 at the pad, a 20 mV vddd step at dcc 8."""
+    deck = env.dir / "duty.sp"
+    text, sch = duty_deck(env)
+    deck.write_text(text)
+    log, ns_path = run_tran(deck, env.dir)
+    if "analysis done" not in log:
+        raise SystemExit("duty path: analysis did not finish")
+    t, y = read_wrdata(env.dir / "duty.txt")
+    if t[-1] < sch["t_stop"] * 0.999:
+        raise SystemExit(f"duty path: waveform ends at {t[-1]*1e9:.3f} ns")
+    vn, ckd = y[:, 0] - y[:, 1], y[:, 2] - y[:, 3]
+    rise, fall = an.crossings(t, vn, 0.0, +1), an.crossings(t, vn, 0.0, -1)
+    ck_rise, ck_fall = an.crossings(t, ckd, 0.0, +1), an.crossings(t, ckd, 0.0, -1)
+    table = []
+    for c, tc in zip(sch["codes"], sch["t_codes"]):
+        table.append(an.clocked_duty(ck_rise, ck_fall, rise, fall, tc + 30e-12,
+                                     tc + DUTY_HOLD) * 1e12)
+    progress("duty: even - odd (ps) at dcc 0..16: " + " ".join(f"{x:.2f}" for x in table))
+
+    # clock path's supply sensitivity: pad crossings in the two ck8 periods before the step
+    # against those in the last period of the run
+    ts, te = sch["t_supply"], sch["t_stop"]
+    before = lambda x: x[(x > ts - 2 * T8) & (x <= ts)]
+    after = lambda x: x[(x > te - T8) & (x <= te)]
+    shift = 0.5 * (an.crossing_shift(before(rise), after(rise))
+                   + an.crossing_shift(before(fall), after(fall)))
+    sens = shift * 1e12 / (SUPPLY_STEP * 1e3)
+
+    st = an.step_response(t, vn, T_STEP - UI, sch["t_1010"], STEP_DT, STEP_LENGTH)
+    cm = 0.5 * (y[:, 0] + y[:, 1])
+    m = (t > sch["t_1010"] - 2 * T8) & (t < sch["t_1010"])
+    return dict(duty_codes=sch["codes"], even_minus_odd_ps=table, clock_sens_ps_per_mv=sens,
+                swing_mvppd=st["swing"] * 1e3, edge_2080_ps=st["edge_2080"] * 1e12,
+                swing_settle_ps=st["settle_at"] * 1e12,
+                near_step=[float(x) for x in st["shape"]], near_step_dt_ps=STEP_DT * 1e12,
+                pad_cm_v=float(cm[m].mean()), sim_ns=sch["t_stop"] * 1e9,
+                op=op_nodes(ns_path.with_name("duty_op_nodes.txt")) if ns_path else {})
+
+
+# ---------------------------------------------------------------- sampler
+
+TS = src.TS
+SMP_RANGE = 6e-3
+SMP_STEP = 0.5e-3
+
+
+def sampler_run(env, cm):
+    """Offset of the transistor sampler at the pad's common mode: a staircase of differential
+    levels, one a sampler cycle, rising from -6 mV to +6 mV and back."""
+    vdd = env.vdd
+    n = int(round(2 * SMP_RANGE / SMP_STEP))
+    up = [-SMP_RANGE + (k + 0.5) * SMP_STEP for k in range(n)]
+    levels = up + up[::-1]
+    t0 = 0.2e-9
+    rises = t0 + src.EDGE / 2 + TS * (np.arange(len(levels) + 1) + 1)
+    t_change = rises - TS / 2
+    pp, pn = [(0.0, cm + levels[0] / 2)], [(0.0, cm - levels[0] / 2)]
+    for k, lv in enumerate(levels):
+        prev = levels[k - 1] if k else levels[0]
+        for pts, sgn in ((pp, 1), (pn, -1)):
+            pts.append((t_change[k], cm + sgn * prev / 2))
+            pts.append((t_change[k] + 20e-12, cm + sgn * lv / 2))
+    pwl = lambda pts: "PWL(" + " ".join(f"{t:.5e} {v:.6f}" for t, v in pts) + ")"
+    d = head(env, f"sampler offset at the pad's common mode, {env.corner}", [])
+    d += f"Vvddd vddd 0 {vdd}\n"
+    d += f"Vcks cks_s 0 PULSE(0 {vdd} {t0:.4e} {src.EDGE:.4e} {src.EDGE:.4e} {TS/2 - src.EDGE:.4e} {TS:.4e})\n"
+    d += "Rcks cks_s cks 50\n"
+    # the pad: 25 ohm a side (50 ohm load beside the channel's 50 ohm) and 150 fF
+    d += f"Vsp sp 0 {pwl(pp)}\nVsn sn 0 {pwl(pn)}\n"
+    d += "Rsp sp in_p {25*res_scale}\nRsn sn in_n {25*res_scale}\n"
+    d += "Cpp in_p 0 {150f*cap_scale}\nCpn in_n 0 {150f*cap_scale}\n"
+    d += "Cw_q q 0 {1f*cap_scale*wire_scale}\n"
+    d += "Xs in_p in_n cks q vddd 0 sampler\n"
+    t_stop = rises[len(levels)] + 50e-12
+    d += f".tran 1p {t_stop:.4e}\n.save v(q)\n"
+    d += ".control\nrun\nwrdata sampler.txt v(q)\necho \"analysis done\"\n.endc\n.end\n"
+    deck = env.dir / "sampler.sp"
+    deck.write_text(d)
+    log = run(deck, env.dir)
+    if "analysis done" not in log:
+        raise SystemExit("sampler: analysis did not finish")
+    t, y = read_wrdata(env.dir / "sampler.txt")
+    dec = an.decisions_after(t, y[:, 0], rises[:len(levels)], 0.9 * TS, vdd / 2)
+    off, hyst = an.staircase_offset(levels, dec)
+    return dict(sampler_offset_mv=off * 1e3, sampler_hysteresis_mv=hyst * 1e3,
+                sim_ns=t_stop * 1e9)
