@@ -191,6 +191,32 @@ def turn_code(codes, early_fraction):
     raise MeasureError("no early-to-late turn in the alignment table")
 
 
+def next_table_code(codes, early_fraction, margin):
+    """The next code an alignment table needs. With a turn in it, one beyond the end that lies
+    within `margin` codes of the turn, so that a trained code one from the turn has both
+    neighbours; without one, one above when the highest code is early, else one below when the
+    lowest is late. None when nothing is missing or the table gives no direction."""
+    order = np.argsort(codes)
+    cs = [codes[i] for i in order]
+    fs = [early_fraction[i] for i in order]
+    try:
+        turn = turn_code(cs, fs)
+    except MeasureError:
+        turn = None
+    if turn is not None:
+        turn = cs[0] + (turn - cs[0]) % 128
+        if cs[-1] < turn + margin:
+            return cs[-1] + 1
+        if cs[0] > turn - margin:
+            return cs[0] - 1
+        return None
+    if fs[-1] > 0.5:
+        return cs[-1] + 1
+    if fs[0] < 0.5:
+        return cs[0] - 1
+    return None
+
+
 def code_distance(a, b, turn=128):
     """|a - b| on a circle of `turn` codes."""
     d = np.mod(a - b, turn)

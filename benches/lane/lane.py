@@ -81,7 +81,7 @@ def corner_params(env, align, duty, smp, command):
               f"{smp['sim_ns']:.1f} ns"))
 
 
-def model_part(env, command, jobs, cpu):
+def model_part(env, command, jobs):
     from benches.lane import paths
     from benches.common.spice import CPU
 
@@ -356,6 +356,53 @@ def plot_eye(path, tt, vf, far, corner):
     fig.savefig(path)
 
 
+def summary(m):
+    """What the lane's figures need from the model part, as stored for --replot."""
+    return dict(pi_code=m["pi_code"], dcc=m["dcc"], turn=m["turn"],
+                align={k: m["align"][k] for k in ("codes", "early", "phase_ps")},
+                duty={k: m["duty"][k] for k in ("duty_codes", "even_minus_odd_ps")},
+                eye={k: float(m["eye"][k]) for k in ("height_mv", "width_ui")})
+
+
+def lane_checks(f, m):
+    """Figures set against the model part's; returns what fails."""
+    from benches.lane import analysis as an
+    fails = []
+    f["model_height_err_pct"] = abs(m["eye"]["height_mv"] - f["far_eye_height_mv"]) \
+        / f["far_eye_height_mv"] * 100
+    f["model_width_err_pct"] = abs(m["eye"]["width_ui"] - f["far_eye_width_ui"]) \
+        / f["far_eye_width_ui"] * 100
+    f["trained_code_distance"] = an.code_distance(m["pi_code"], m["turn"])
+    codes = [c % 128 for c in m["align"]["codes"]]
+    for side, c in (("minus", (m["pi_code"] - 1) % 128), ("plus", (m["pi_code"] + 1) % 128)):
+        if c in codes:
+            f[f"bbpd_early_code_{side}_1"] = float(m["align"]["early"][codes.index(c)])
+        else:
+            fails.append(f"trained code {m['pi_code']}: code {c} is not in the alignment table")
+    if f["lane_pi_code_changes"] or f["lane_dcc_changes"]:
+        fails.append(f"tx_core drove codes other than pi_code {m['pi_code']}, dcc {m['dcc']} "
+                     f"({f['lane_pi_code_changes']} and {f['lane_dcc_changes']} reads differ)")
+    return fails
+
+
+def replot(run_dir, plot):
+    from benches.common.spice import read_wrdata
+    run_dir = Path(run_dir)
+    m = json.loads((run_dir / "model_part.json").read_text())
+    vdd = float(next(line.split("=")[1] for line in (run_dir / "header.spice").read_text()
+                     .splitlines() if line.startswith(".param vdd=")))
+    t, y = read_wrdata(run_dir / "lane.txt")
+    w = {n: y[:, i] for i, n in enumerate(LANE_VECS.split())}
+    f, far, tt, vf = lane_figures(t, w, vdd, m)
+    fails = lane_checks(f, m)
+    for k, v in f.items():
+        emit(k, v)
+    if plot:
+        plot_eye(plot, tt, vf, far, run_dir.name)
+    if fails:
+        raise SystemExit("; ".join(fails))
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--bench", choices=("model", "lane"), default="lane")
@@ -366,12 +413,16 @@ def main():
     ap.add_argument("--write-params", default=None)
     ap.add_argument("--jobs", type=int, default=1, choices=(1, 2),
                     help="ngspice runs at once for the path runs (2 by hand)")
+    ap.add_argument("--replot", default=None,
+                    help="a lane run folder: measure its stored waveforms again, no simulation")
     a = ap.parse_args()
     check_setup(a.plot)
-    import numpy as np                                        # noqa: F401
     from benches.common.spice import Env, CPU
     from benches.lane import analysis as an
     from benches.lane import paths
+    if a.replot:
+        replot(a.replot, a.plot)
+        return
 
     at = dict(x.split("=", 1) for x in a.at)
     env = Env(a.bench, a.corner, view=a.view, **at)
@@ -379,15 +430,15 @@ def main():
     cpu0 = cpu_now()
 
     # model part
-    m = model_part(env, command, a.jobs, cpu0)
+    m = model_part(env, command, a.jobs)
     print_model(m)
+    (env.dir / "model_part.json").write_text(json.dumps(summary(m)))
     for name, sec in CPU:
         emit(f"cpu_s_{Path(name).stem}", float(sec))
     emit("model_part_cpu_s", cpu_now() - cpu0)
     if a.write_params:
         path = Path(a.write_params)
-        data = asdict(m["params"])
-        path.write_text(json.dumps(data, indent=1) + "\n")
+        path.write_text(json.dumps(asdict(m["params"]), indent=1) + "\n")
         paths.progress(f"parameters written to {path}")
     if a.bench == "model":
         emit("cpu_s", cpu_now() - cpu0)
@@ -399,17 +450,7 @@ def main():
         f, far, tt, vf = lane_figures(t, w, env.vdd, m)
     except an.MeasureError as e:
         raise SystemExit(f"lane measure failed: {e}")
-    f["model_height_err_pct"] = abs(m["eye"]["height_mv"] - f["far_eye_height_mv"]) \
-        / f["far_eye_height_mv"] * 100
-    f["model_width_err_pct"] = abs(m["eye"]["width_ui"] - f["far_eye_width_ui"]) \
-        / f["far_eye_width_ui"] * 100
-    f["trained_code_distance"] = an.code_distance(m["pi_code"], m["turn"])
-    align = m["align"]
-    codes = [c % 128 for c in align["codes"]]
-    for side, c in (("minus", (m["pi_code"] - 1) % 128), ("plus", (m["pi_code"] + 1) % 128)):
-        if c not in codes:
-            raise SystemExit(f"trained code {m['pi_code']}: code {c} is not in the alignment table")
-        f[f"bbpd_early_code_{side}_1"] = float(align["early"][codes.index(c)])
+    fails = lane_checks(f, m)
     for k, v in f.items():
         emit(k, v)
     lane_cpu = [sec for name, sec in CPU if Path(name).stem == "lane"]
@@ -417,11 +458,8 @@ def main():
     emit("cpu_s", cpu_now() - cpu0)
     if a.plot:
         plot_eye(a.plot, tt, vf, far, env.corner)
-
-    # the bench's own codes must be the trained ones
-    if f["lane_pi_code_changes"] or f["lane_dcc_changes"]:
-        raise SystemExit(f"tx_core drove codes other than pi_code {m['pi_code']}, dcc {m['dcc']} "
-                         f"({f['lane_pi_code_changes']} and {f['lane_dcc_changes']} reads differ)")
+    if fails:
+        raise SystemExit("; ".join(fails))
 
 
 if __name__ == "__main__":

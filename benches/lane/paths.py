@@ -29,6 +29,7 @@ T_ESTIMATE = 2.0e-9
 ALTER_AFTER_CK0 = 300e-12       # inside the pi's 80-410 ps capture window, with 70 ps to spare
 HOLD = 3 * T2
 EXTRA_CODES = 3                 # further codes when the turn is outside the first five
+TURN_MARGIN = 1.5               # codes the table must reach beyond its turn on each side
 DECISION_DELAY = 200e-12        # early read this long after the replica rise that set it
 
 # duty run: one rising data edge, then 1010 with dcc 0..16, then a vddd step at dcc 8
@@ -205,25 +206,13 @@ def align_run(env, first_code=FIRST_CODE):
 
 
 def _extend(env, codes, alters, vdd):
-    """The next code to hold when the table so far has no turn: one beyond its early end or its
-    late end. None when the turn is there, or the table gives no direction."""
+    """The next code to hold, from the table judged so far (None when it is complete)."""
     e = align_edges(env.dir / "align.txt", vdd)
     fr = []
     for c, ta in zip(codes, alters):
         cap = e["ck0_rise"][e["ck0_rise"] > ta]
         fr.append(judge_code(e, cap[0], vdd)[0])
-    order = np.argsort(codes)
-    cs, fs = [codes[i] for i in order], [fr[i] for i in order]
-    try:
-        an.turn_code(cs, fs)
-        return None
-    except an.MeasureError:
-        pass
-    if all(f > 0.5 for f in fs):
-        return max(cs) + 1
-    if all(f < 0.5 for f in fs):
-        return min(cs) - 1
-    return None
+    return an.next_table_code(codes, fr, TURN_MARGIN)
 
 
 # ---------------------------------------------------------------- duty path
