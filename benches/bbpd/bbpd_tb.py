@@ -120,6 +120,7 @@ def main():
     ap.add_argument("--view", default="blocks")
     ap.add_argument("--span", type=float, default=12.0, help="sweep +-span, ps")
     ap.add_argument("--seed", type=int, default=None)
+    ap.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
     a = ap.parse_args()
     global SPAN
     SPAN = a.span * 1e-12
@@ -133,7 +134,7 @@ def main():
         print(f"mismatch_seed = {ap_seed}")
     up, down = sweep(env, +1), sweep(env, -1)
     # the two sweeps run side by side: two ngspice runs, one thread each
-    with ThreadPoolExecutor(2) as ex:
+    with ThreadPoolExecutor(a.jobs) as ex:
         list(ex.map(lambda d: run(env.dir / d, env.dir), (up, down)))
     ru = analyse(env, "sweep_up.txt", env.vdd)
     rd = analyse(env, "sweep_down.txt", env.vdd)

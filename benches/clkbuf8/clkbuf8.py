@@ -153,10 +153,10 @@ def edges(t, vp, d, t0, vdd):
     return np.mean(rise) * 1e12, np.mean(fall) * 1e12, np.mean(vx)
 
 
-def trim_deck(env, codes, tstop=1.0e-9):
+def trim_deck(env, codes, tstop=1.0e-9, jobs=2):
     """One deck a code (the runs are short and independent); two runs at a time."""
     from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(max_workers=2) as ex:
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
         res = list(ex.map(lambda c: trim_one(env, c, tstop), codes))
     return dict(zip(codes, res))
 
@@ -205,6 +205,7 @@ def main():
     ap.add_argument("--tag", default="", help="run-folder tag while tuning")
     ap.add_argument("--caps", action="store_true", help="capacitor loads instead of the real cells")
     ap.add_argument("--only", choices=["trim", "jitter"])
+    ap.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
     ap.add_argument("--codes", help="comma list of codes (tuning only; figures need all)")
     a = ap.parse_args()
     global REAL_LOADS
@@ -215,7 +216,7 @@ def main():
     print(f"real_loads = {int(REAL_LOADS)}  # {env.corner}, view {a.view}")
     if a.only != "jitter":
         codes = [int(x) for x in a.codes.split(",")] if a.codes else CODES
-        eo = trim_deck(env, codes)
+        eo = trim_deck(env, codes, jobs=a.jobs)
         for c in codes:
             print(f"even_odd_code{c}_ps = {eo[c][0]:.3f}")
         if 8 in eo:

@@ -46,7 +46,7 @@ BENCHES = {
         judge={"step_min_ps": ("> 0", at_least(1e-3)),
                "step_max_ps": ("<= 1.4", at_most(1.4)),
                "trim_range_ps": (">= 16", at_least(16.0)),
-               "code31_minus_code16_ps": ("|x| <= 0.1", magnitude_at_most(0.1)),
+               "code31_minus_code16_ps": ("within ±0.1", magnitude_at_most(0.1)),
                "supply_jitter_pp_ps": ("<= 3", at_most(3.0)),
                "power_mw": ("<= 3", at_most(3.0))},
         show=["even_odd_untrimmed_ps"]),
@@ -78,7 +78,7 @@ BENCHES = {
         show=["near_jitter_pp_ps", "tail_settled_ma", "cmlmux_mw", "bias_mw"]),
     "bbpd": dict(
         command=["benches/bbpd/bbpd_tb.py"], cells=["bbpd"],
-        judge={"offset_ps": ("|x| <= 3", magnitude_at_most(3.0)),
+        judge={"offset_ps": ("within ±3", magnitude_at_most(3.0)),
                "bbpd_pass": ("= 1", equal(1))},
         show=["hysteresis_ps", "ckr_to_early_max_ps"]),
     "sampler": dict(
@@ -117,7 +117,7 @@ def figures(text):
     return out
 
 
-def run_one(case, bench):
+def run_one(case, bench, jobs=2):
     spec = BENCHES[bench]
     folder = ROOT / "build" / "crossed" / case / bench
     folder.mkdir(parents=True, exist_ok=True)
@@ -128,7 +128,8 @@ def run_one(case, bench):
                SIGNOFF_VDD=str(CASES[case]["vdd"]), SIGNOFF_CORNER=case)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.time()
-    proc = subprocess.run([sys.executable] + spec["command"], cwd=ROOT, env=env,
+    extra = ["--jobs", str(jobs)] if bench in ("clkbuf8", "bbpd") else []
+    proc = subprocess.run([sys.executable] + spec["command"] + extra, cwd=ROOT, env=env,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
@@ -175,6 +176,8 @@ def main():
     ap.add_argument("--bench", action="append", choices=list(BENCHES),
                     help="default: every block bench but pi")
     ap.add_argument("--pi", action="store_true", help="run the pi bench last in each case")
+    ap.add_argument("--jobs", type=int, default=2,
+                    help="ngspice runs at a time inside the clkbuf8 and bbpd benches")
     a = ap.parse_args()
     cases = a.case or list(CASES)
     benches = a.bench or ORDER + (["pi"] if a.pi else [])
@@ -185,7 +188,7 @@ def main():
     for case in cases:
         for bench in benches:
             print(f"crossed: {case} {bench} ...", flush=True)
-            r = run_one(case, bench)
+            r = run_one(case, bench, a.jobs)
             results.append(r)
             print(f"crossed: {case} {bench} {r['status']} in {r['cpu']:.0f} CPU s", flush=True)
             print(row(r), flush=True)

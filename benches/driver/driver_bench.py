@@ -63,7 +63,9 @@ D_RAMP = 15e-12           # data ramps, 0-100 %
 CK_RAMP = 20e-12 / 0.8    # 0-100 % ramp of a 20 ps 10-90 % edge
 OPTIONS = (".options method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5 chgtol=1e-16\n"
            "* operating point by gmin stepping from the start: the direct Newton step fails at\n"
-           "* the bias OTA's iref node at -40 C (as in the tail bench)\n.options noopiter\n")
+           "* the bias OTA's iref node at -40 C (as in the tail bench)\n.options noopiter\n"
+           "* 1 Gohm from every node to ground, as in the lane: at ss, -40 C and 0.735 V the\n"
+           "* operating point failed at the iref node without it\n.options rshunt=1e9\n")
 
 
 def streams(n_ui):

@@ -306,3 +306,34 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   1.01-1.10 ss_cold, 1.09-1.12 ff_cold; ranges 16.89 / 17.00 / 16.86 / 17.63 ps. Supply jitter
   and power at code 8 are unchanged (0.31 / 0.37 / 0.37 / 0.26 ps pp; 0.34 / 0.31 / 0.26 /
   0.43 mW).
+
+## driver bench: no operating point at the slow, cold, high-supply crossing (attempt 1)
+- What failed: crossed case ss_cold_high (ss, 0.735 V, -40 C, R and C +15 %): the driver
+  bench's operating point failed by gmin and source stepping ("trouble with node iref"), while
+  the tail bench, with the same bias and cmlmux, solved there.
+- Cause: the retiming latches' holding nodes have no DC path, and at -40 C the bias OTA's
+  input node then leaves the matrix nearly singular.
+- Fix: the bench puts 1 Gohm from every node to ground (rshunt), as the lane does; the
+  operating point then solves in that case.
+
+## lane: alignment table without the trained code's neighbours (attempt 2)
+- What failed: at tt (after the interpolator's second attempt became the listed pi) the five
+  codes held were 72-76 with the turn at 75.5, and training ended on 76, so the bbpd's decision at
+  code 77 had no entry and the bench stopped before printing. At ss_cold the table was 64-68,
+  all early but code 64 (0.50), so no turn and no extension followed.
+- Cause: the table was extended only when every code was early or every code late, and a turn
+  found at the table's edge was taken as complete.
+- Fix: the run holds further codes (three at most, 2 ns each) until the table reaches 1.5 codes
+  beyond its turn on both sides, or, with no turn, past its early end upward or its late end
+  downward. The bench also prints every other figure before it fails on a missing one.
+
+## lane: interpolator phases still settling in the ss_cold alignment run (attempt 1)
+- What failed: at ss_cold the replica's rises from ck0 and from ck180 met ck8 at +32.7 and
+  -8.4 ps at 2.1-2.4 ns after power-up, +22.1 and +5.3 ps at 4.7-4.9 ns and +8.8 and +6.0 ps at
+  7.7-7.9 ns. The estimate from 2 ns put the turn at 66 (it lay at 68.5) and code 64 was judged
+  at 0.50 early.
+- Cause: the interpolator's ck0-to-ck180 spacing settles over about 6 ns at ss_cold from the
+  power-up start the pi bench uses (mixing nodes at 0.45 vdd, first-inverter inputs at 0.49 vdd).
+- Fix: none in the bench beyond the table's extension, which found the turn with one more code
+  (12.9 ns simulated). The start-up belongs to the interpolator (its settled-start figure at
+  ss_cold); open.
