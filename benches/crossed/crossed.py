@@ -90,8 +90,9 @@ BENCHES = {
     "pi": dict(
         command=["benches/pi/pi_bench.py"], cells=["pi"],
         judge={"max_step_ps": ("<= 6", at_most(6.0)),
-               "reversals": ("= 0", equal(0))},
-        show=[]),
+               "reversals": ("= 0", equal(0)),
+               "dyn_missing_edges": ("= 0", equal(0))},
+        show=["dyn_narrowest_pulse_ps", "drift_ps_per_cycle", "power_mw"]),
 }
 ORDER = ["clkbuf8", "tail", "retime", "driver", "bbpd", "sampler"]
 

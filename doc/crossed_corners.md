@@ -47,6 +47,7 @@ although the specification judges swing at the slow corners only.
 | driver | bias, rtlatch, cmlmux | no far-end errors, far eye ≥ 70 mV and ≥ 0.55 UI, near swing ≥ 300 mVppd, pad edge 20–80 % ≤ 20 ps |
 | bbpd | bbpd | offset within ±3 ps, one flip per sweep with the right sense and no glitch |
 | sampler | sampler | no wrong decision at ±20 mV and ±100 mV |
+| pi (with `--pi`) | pi | largest step ≤ 6 ps, no reversal, no edge lost in the seam runs |
 
 ## Results
 
@@ -81,7 +82,19 @@ script and its ngspice runs.
 | ff_slow_rc | bbpd | offset_ps 0.875 [within ±3]; bbpd_pass 1 [= 1]; hysteresis_ps -0; ckr_to_early_max_ps 89.9 | pass | `python3 benches/crossed/crossed.py --case ff_slow_rc --bench bbpd`, 66 CPU s |
 | ff_slow_rc | sampler | errors_20mv 0 [= 0]; errors_100mv 0 [= 0]; sampler_pass 1 [= 1]; offset_mv -0.125; clk_to_q_20mv_ps 41.29 | pass | `python3 benches/crossed/crossed.py --case ff_slow_rc --bench sampler`, 48 CPU s |
 
-Twenty-one of the 24 runs pass. The interpolator bench (`--pi`) was not run in these cases.
+Twenty-one of the 24 runs pass.
+
+The interpolator bench ran in two cases only, because the interpolator is being redesigned, and
+it was not run at ss_fast_rc or ff_slow_rc. Both runs use the listed pi.
+
+| case | bench | figures [budget] | result | run, CPU |
+|---|---|---|---|---|
+| ff_hot_low | pi | max_step_ps 14.61 [<= 6] (miss); reversals 0 [= 0]; dyn_missing_edges 0 [= 0]; dyn_narrowest_pulse_ps 125.8; drift_ps_per_cycle 21.56; power_mw 0.2687 | miss | `python3 benches/crossed/crossed.py --case ff_hot_low --bench pi`, 1042 CPU s |
+| ss_cold_high | pi | run failed (exit 1): a held code lost or gained an edge | failed | `python3 benches/crossed/crossed.py --case ss_cold_high --bench pi`, 824 CPU s |
+
+At ss_cold_high the bench stopped in its seam64 run, where a held code lost or gained an edge.
+Its log shows, before that, a static sweep with a largest step of 17.99 ps and 5 reversals, and
+2 missing edges in the seam32 run.
 
 ## Misses and open points
 
@@ -97,6 +110,7 @@ put 10 mV/√8 on vbn (doc/failures.md, bias attempt 2).
 
 At ff_hot_low the swing misses by 0.9 mV although the tail current passes, because the load
 resistors are 15 % low there, as at ss_hot. These misses stay open until the bias is mended.
+The interpolator misses its step budget in both cases where it ran.
 
 Two runs stopped or missed before the rows above and were mended:
 
