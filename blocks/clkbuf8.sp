@@ -7,7 +7,7 @@
 * 20 ps edge and resistor ratios, not by device strength, so a slower edge at the pins gives a
 * larger step.
 
-* input coupling, 40 fF against ~3 fF of stage-1 gate (Miller included): 93 % of the pin's ramp
+* input coupling, large against stage 1's gate, so most of the pin's ramp reaches it
 Ccp ckin_p g_p {40f*cap_scale}
 Ccn ckin_n g_n {40f*cap_scale}
 * DC path from each pin: without it the operating point is the metastable one of an AC-coupled
@@ -102,8 +102,8 @@ Ngb3b sb3 nb4 vss vss nmos_lvt l=20n nfin=1
 Ngb3p pb3 nd3 vddd vddd pmos_lvt l=20n nfin=1
 Ngb3q pb3 nb4 vddd vddd pmos_lvt l=20n nfin=1
 
-* DAC drivers, fins in step with the resistor they drive, so the switch adds the same small
-* share (~2 %) to every weight
+* DAC drivers, fins in step with the resistor they drive, so the switch takes the same small
+* share of every weight
 Nda0 ea0 pa0 vss vss nmos_lvt l=20n nfin=1
 Nda0p ea0 pa0 vddd vddd pmos_lvt l=20n nfin=1
 Nda1 ea1 pa1 vss vss nmos_lvt l=20n nfin=2
