@@ -337,3 +337,16 @@ Notes are appended as they happen; the latest attempt of a block is its last not
 - Fix: none in the bench beyond the table's extension, which found the turn with one more code
   (12.9 ns simulated). The start-up belongs to the interpolator (its settled-start figure at
   ss_cold); open.
+
+## lane: alignment table 6 ps off the lane's own replica (attempt 1)
+- What failed: at the trained code the whole lane's replica met ck8's rise 6.0 ps later than the
+  alignment-path run at the same code (tt, code 76: -7.85 against -1.84 ps) and 5.9 ps later at
+  ss_cold (code 69), about 1.5 codes. The lane's own bbpd was late at the trained code in 96 %
+  (tt) and 92 % (ss_cold) of its decisions.
+- Cause: the alignment path carries mux R and its dummy load only, while in tx_lane the
+  interpolator's phases also drive mux E and O and ck_p drives the latches' and the cmlmux's clock
+  pins. A 4.5 ns run at tt, code 76, with mux E and O (data low) and drive_path added to the
+  alignment path moved the replica's phase from -3.1 to -8.3 ps.
+- Fix proposed, not yet run in the bench: load the alignment path as the lane does (mux E and O on
+  the phases, the drive path's clock pins on ck_p), at the cost of simulating those devices in the
+  alignment run; open.
