@@ -84,13 +84,14 @@ script and its ngspice runs.
 
 Twenty-one of the 24 runs pass.
 
-The interpolator bench ran in two cases only, because the interpolator is being redesigned, and
-it was not run at ss_fast_rc or ff_slow_rc. Both runs use the listed pi.
+The interpolator bench ran last, on the listed pi, which is being redesigned.
 
 | case | bench | figures [budget] | result | run, CPU |
 |---|---|---|---|---|
 | ff_hot_low | pi | max_step_ps 14.61 [<= 6] (miss); reversals 0 [= 0]; dyn_missing_edges 0 [= 0]; dyn_narrowest_pulse_ps 125.8; drift_ps_per_cycle 21.56; power_mw 0.2687 | miss | `python3 benches/crossed/crossed.py --case ff_hot_low --bench pi`, 1042 CPU s |
 | ss_cold_high | pi | run failed (exit 1): a held code lost or gained an edge | failed | `python3 benches/crossed/crossed.py --case ss_cold_high --bench pi`, 824 CPU s |
+| ss_fast_rc | pi | max_step_ps 9.241 [<= 6] (miss); reversals 0 [= 0]; dyn_missing_edges 0 [= 0]; dyn_narrowest_pulse_ps 116.8; drift_ps_per_cycle 18.07; power_mw 0.1855 | miss | `python3 benches/crossed/crossed.py --case ss_fast_rc --bench pi`, 1200 CPU s |
+| ff_slow_rc | pi | max_step_ps 11.44 [<= 6] (miss); reversals 0 [= 0]; dyn_missing_edges 2 [= 0] (miss); dyn_narrowest_pulse_ps 46.27; drift_ps_per_cycle 264.5; power_mw 0.3876 | miss | `python3 benches/crossed/crossed.py --case ff_slow_rc --bench pi`, 1202 CPU s |
 
 At ss_cold_high the bench stopped in its seam64 run, where a held code lost or gained an edge.
 Its log shows, before that, a static sweep with a largest step of 17.99 ps and 5 reversals, and
@@ -110,7 +111,8 @@ put 10 mV/√8 on vbn (doc/failures.md, bias attempt 2).
 
 At ff_hot_low the swing misses by 0.9 mV although the tail current passes, because the load
 resistors are 15 % low there, as at ss_hot. These misses stay open until the bias is mended.
-The interpolator misses its step budget in both cases where it ran.
+The interpolator misses its step budget in every case, stops at ss_cold_high and loses 2 edges
+in the seam runs at ff_slow_rc.
 
 Two runs stopped or missed before the rows above and were mended:
 
