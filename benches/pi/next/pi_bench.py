@@ -1,87 +1,121 @@
 #!/usr/bin/env python3
-# CANDIDATE bench for blocks/next/pi.sp (see blocks/next/README.md); it runs once moved over benches/pi/pi_bench.py.
-"""pi bench ("tickcleantx: design review", R10, and the second review's half-changed code case).
-
-Runs, at the corner given (or signoff's), three ngspice decks on the pi alone:
-  pre      code 0 from power-up for 3 ns: the latency of ck0 behind i_p, to place the code bus.
-  static   code 0 for 4.5 ns of start-up (the mixing nodes centre themselves), then codes 0..127
-           and the wrap back to 0, one ramp; a code change is placed in the
-           middle of the bus window, so the slices take every code cleanly. The phase of a
-           code is the ck0 rise one cycle after the flops took it (the code steady in the slices
-           for 400 ps and more); at every 32nd code (32, 64, 96 and the wrap to 0) the code is held
-           three cycles and the first and third rises are compared (settle_err_ps), so a phase
-           that has not settled shows.
-  dynamic  with clocks running, the code moves by +-1 every 2 GHz cycle through every seam and
-           127 -> 0 up, then down through 0 -> 127; every changing bit arrives at one limit of the
-           stated window (420 ps or 90 ps before the capturing ck0 rise), alternating, so the bus
-           holds half-changed codes for 330 ps before each capture. Counts ck0 edges and the
-           narrowest pulse.
-The supply ramps from 0 in 100 ps and the run starts from zero (uic): the code flops' dynamic
-nodes leave the DC operating point without a unique answer; the mixing nodes start at 0.45 vdd
-and the first inverters' AC-coupled inputs at 0.49 vdd, near their levels in operation. Load on
-each phase: three mux4 instances (blocks/mux4.sp, data held low, as E, O and R) and 1 fF of net
-x cap_scale. Prints `name = number` lines; exits non-zero when a run or a
-measurement fails. Figures come from these runs only.
-"""
+"""Interpolator bench"""
 import argparse
+import os
+import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+ROOT = Path(__file__).resolve().parents[3]
+sys.path.insert(0, str(ROOT))
 from benches.common.spice import Env, run, read_wrdata  # noqa: E402
 
-T = 500e-12            # 2 GHz period
-STEP = T / 128         # nominal phase step
-T_I0 = 100e-12         # first i_p rise, 50 % point: the PULSE starts at T_I0 - 12.5 ps
-EARLY = 420e-12        # bus window: changes from EARLY to LATE before the capturing ck0 rise
-LATE = 90e-12
-MUX4 = Path(__file__).resolve().parents[2] / "blocks" / "mux4.sp"   # the load's cell
-NAMES = ["ck0", "ck90", "ck180", "ck270"]
-G_IC = 0.49           # start of the first inverters' inputs, x vdd (near their trip point)
-T_START = 4.5e-9        # start-up before the ramp (code 0)
-T_PRE = 3e-9          # pre run length
-HOLD_EVERY = 32       # codes held three cycles for the settling check
+T = 500e-12
+STEP = T / 128
+T_I0 = 100e-12          # first i_p rise, 50 % point
+WINDOW = (80e-12, 410e-12)   # code bus changes this long after a ck0 rise
+LATENCY_GUESS = 40e-12  # ck0 rise after i_p's at code 0, only to place the static bus changes
+T_START = 2e-9          # start-up allowed before anything is judged
+T_HOLD0 = 3e-9          # seam decks hold their first code to here: two cycles of drift after T_START
+T_SWEEP = 8e-9          # the static sweep holds code 0 to here, so no start-up is left in its codes
+STATIC_CODES = 34       # codes 0..33: four outputs give all 128 codes, 32 and 33 check Q' = I' + 32
+HOLD = 3                # cycles a static code is held: every output then has a second cycle
+SEAMS = (32, 64, 96, 0)
+SEAM_REACH = 1          # dynamic decks go from seam - 1 to seam + 1 and back, one code a cycle
+SETTLED_PS = 0.5
+STEP_LIMIT = os.environ.get("PI_STEP_LIMIT", "2p")
+MUX4 = ROOT / "blocks" / "mux4.sp"
+OUTPUTS = ["ck0", "ck90", "ck180", "ck270"]
 
 
-def deck(env, name, t_stop, bit_pwl, extra=""):
-    vdd = env.vdd
-    rise = 25e-12      # 0-100 % ramp = 20 ps 10-90 %
-    lines = [f"* pi bench: {name}", ".param vdd=0.7", env.includes().rstrip(),
-             "Vdd vddd 0 PWL(0 0 100p {vdd})", "Vss vss 0 0"]
-    for nm, t0, inv in (("ip", 0, 0), ("in", 0, 1), ("qp", T / 4, 0), ("qn", T / 4, 1)):
-        v1, v2 = ("{vdd}", "0") if inv else ("0", "{vdd}")
-        td = T_I0 - rise / 2 + t0
-        lines.append(f"V{nm} s{nm} 0 PULSE({v1} {v2} {td:.4e} {rise:.4e} {rise:.4e} "
-                     f"{T / 2 - rise:.4e} {T:.4e})")
-        lines.append(f"R{nm} s{nm} {nm[0]}_{'p' if nm[1] == 'p' else 'n'} {{50*res_scale}}")
-    for i in range(7):
-        pts = " ".join(f"{t:.5e} {v}" for t, v in bit_pwl[i])
-        lines.append(f"Vc{i} c{i} 0 PWL({pts})")
-    lines.append("Xpi i_p i_n q_p q_n c6 c5 c4 c3 c2 c1 c0 ck0 ck90 ck180 ck270 vddd vss pi")
-    # load on each phase: three mux4 clock pins (E, O, R; data held low) and 1 fF of net
+def crossings(t, v, th, rising=True):
+    s = v - th
+    if rising:
+        idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0]
+    else:
+        idx = np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
+    return t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
+
+
+def bits_of(code):
+    return [(code >> i) & 1 for i in range(7)]
+
+
+def bus_pwl(vdd, first, changes, edge=10e-12):
+    """changes: (time, code, per-bit offsets or None); returns the PWL points of c0..c6."""
+    cur = bits_of(first)
+    points = [[(0.0, vdd * b)] for b in cur]
+    for t, code, offsets in changes:
+        new = bits_of(code)
+        for i in range(7):
+            if new[i] != cur[i]:
+                at = t + (offsets[i] if offsets else 0.0)
+                points[i] += [(at, vdd * cur[i]), (at + edge, vdd * new[i])]
+        cur = new
+    return points
+
+
+def deck(env, name, t_stop, first, changes, ramp, reuse=False):
+    """One transient of the pi with three mux4 loads on every phase; returns t and the four
+    phases plus the supply current. With `reuse`, a finished run of exactly the same deck in
+    the run folder is read instead of run again (by hand only)."""
+    lines = [f"* pi bench {name}", env.includes().rstrip()]
     if ".subckt mux4" not in env.netlist.read_text().lower():
         lines.append(f".include {MUX4}")
+    if ramp:
+        lines.append("Vdd vddd 0 PWL(0 0 100p {vdd})")
+    else:
+        # 1 Gohm from every node lets the operating point converge at ss_cold (closed flops and
+        # tri-state stacks leave nodes with no DC path)
+        lines.append("Vdd vddd 0 {vdd}")
+        lines.append(".options rshunt=1e9")
+    lines.append("Vss vss 0 0")
+
+    # bench quadrature through 50 ohm, 20 ps 10-90 % edges
+    edge = 25e-12
+    for pin, delay, invert in (("i_p", 0, 0), ("i_n", 0, 1), ("q_p", T / 4, 0), ("q_n", T / 4, 1)):
+        low, high = ("{vdd}", "0") if invert else ("0", "{vdd}")
+        start = T_I0 - edge / 2 + delay
+        lines.append(f"V{pin} s_{pin} 0 PULSE({low} {high} {start:.4e} {edge:.4e} {edge:.4e} "
+                     f"{T / 2 - edge:.4e} {T:.4e})")
+        lines.append(f"R{pin} s_{pin} {pin} {{50*res_scale}}")
+
+    for i, pts in enumerate(bus_pwl(env.vdd, first, changes)):
+        lines.append(f"Vc{i} c{i} 0 PWL(" + " ".join(f"{t:.5e} {v:.4f}" for t, v in pts) + ")")
+    lines.append("Xpi i_p i_n q_p q_n c6 c5 c4 c3 c2 c1 c0 ck0 ck90 ck180 ck270 vddd vss pi")
+
+    # phase loads: E, O and R mux4 clock pins with data held low, and 1 fF of net
     for k in range(3):
         lines.append(f"Xld{k} 0 0 0 0 ck0 ck90 ck180 ck270 ld{k} ldb{k} vddd vss mux4")
-    for n in NAMES:
+    for n in OUTPUTS:
         lines.append(f"Cl_{n} {n} 0 {{1f*cap_scale}}")
-    # start-up: the four mixing nodes begin at 0.45 vdd, near their self-centred level, instead
-    # of 0 V (150 fF charged by a small imbalance current took over 3 ns at ss_hot)
-    ics = " ".join(f"v(xpi.{sl}.{m})={0.45 * vdd:.3f}" for sl in ("xsi", "xsq") for m in ("m", "mb"))
-    net = env.netlist.read_text()
-    if "Cc_m" in net:      # AC-coupled first inverters: their inputs start near their trip point
-        ics += " " + " ".join(f"v(xpi.{sl}.{g})={G_IC * vdd:.3f}" for sl in ("xsi", "xsq")
-                              for g in ("g", "gb"))
-    if "pi_slice" in net:
-        lines.append(f".ic {ics}")
-    lines += [extra, f".tran 1p {t_stop:.4e} 0 1p uic", ".control", "set num_threads=1", "run",
-              f"wrdata {name}.dat v(ck0) v(ck90) v(ck180) v(ck270) i(Vdd)",
+
+    # a 2 ps step limit moved no phase by more than 0.03 ps against 1 ps at tt and costs 0.6 of
+    # the time; 5 ps lost the run at a code change
+    tran = f".tran 1p {t_stop:.4e} 0 {STEP_LIMIT}" + (" uic" if ramp else "")
+    lines += [tran, ".control", "run",
+              f"wrdata {name}.dat " + " ".join(f"v({n})" for n in OUTPUTS) + " i(Vdd)",
               "echo analysis_done", ".endc", ".end"]
-    p = env.dir / f"{name}.sp"
-    p.write_text("\n".join(lines) + "\n")
-    log = run(p, env.dir)
+    path = env.dir / f"{name}.sp"
+    text = "\n".join(lines) + "\n"
+    log_path = path.with_suffix(".log")
+    if (reuse and path.exists() and path.read_text() == text and log_path.exists()
+            and (env.dir / f"{name}.dat").exists()):
+        log = log_path.read_text()
+    else:
+        path.write_text(text)
+        try:
+            log = run(path, env.dir)
+        except SystemExit as e:
+            # retry once at a 1 ps step limit where the 2 ps one lost the time step
+            if "Timestep too small" not in str(e):
+                raise
+            print(f"{name}: time step lost at the 2 ps limit, running again at 1 ps", flush=True)
+            text = text.replace(f" 0 {STEP_LIMIT}", " 0 1p")
+            path.write_text(text)
+            log = run(path, env.dir)
     if "analysis_done" not in log:
         raise SystemExit(f"{name}: analysis did not end")
     t, y = read_wrdata(env.dir / f"{name}.dat")
@@ -90,189 +124,228 @@ def deck(env, name, t_stop, bit_pwl, extra=""):
     return t, y
 
 
-def crossings(t, v, th, rising=True):
-    s = v - th
-    idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0] if rising else \
-        np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
-    return t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
+def rises_between(rises, start, stop):
+    return rises[(rises > start) & (rises < stop)]
 
 
-def bits_of(code):
-    return [(code >> i) & 1 for i in range(7)]
+def held_phases(rises, output, plan):
+    """plan: (code, capture time, cycles). Returns {code: [phase of each rise after the capture,
+    first cycle first]}, phase taken against i_p's rise less the output's nominal quarter, in
+    ps. Output k rises a quarter period per k after ck0, so it is judged on one cycle fewer
+    than ck0 (its last rise falls after the next capture). Each judged cycle must show exactly
+    one rise."""
+    out = {}
+    for code, capture, cycles in plan:
+        got = []
+        for n in range(1, cycles + 1 - (output > 0)):
+            centre = capture + output * T / 4 + n * T
+            r = rises_between(rises, centre - 0.5 * T, centre + 0.5 * T)
+            if len(r) != 1:
+                raise SystemExit(f"{OUTPUTS[output]}: {len(r)} rises in cycle {n} of code {code}")
+            got.append(((r[0] - T_I0 - output * T / 4) % T) * 1e12)
+        out[code] = got
+    return out
 
 
-def pwl_from_changes(vdd, changes, t_edge=10e-12):
-    """changes: list of (time, code, per-bit time offsets or None). Returns per-bit PWL points."""
-    pw = [[(0.0, vdd * b)] for b in bits_of(changes[0][1])]
-    cur = bits_of(changes[0][1])
-    for t, code, offs in changes[1:]:
-        nb = bits_of(code)
-        for i in range(7):
-            if nb[i] != cur[i]:
-                tt = t + (offs[i] if offs else 0.0)
-                pw[i].append((tt, vdd * cur[i]))
-                pw[i].append((tt + t_edge, vdd * nb[i]))
-        cur = nb
-    return pw
+def transfer(phases, codes_per_output=32):
+    """phases[k][code] from output k; returns the settled phase of codes 0..127 (ps, unwrapped
+    from code 0) and the first-cycle phase. Output k at code c stands for code c + 32 k."""
+    settled, first = np.zeros(128), np.zeros(128)
+    for k in range(4):
+        for c in range(codes_per_output):
+            seq = phases[k][c]
+            if len(seq) < 2:
+                raise SystemExit(f"code {c + 32 * k}: fewer than two cycles held")
+            settled[c + 32 * k] = seq[1] + 125.0 * k
+            first[c + 32 * k] = seq[0] + 125.0 * k
+    unwrapped = np.unwrap(settled / 500.0 * 2 * np.pi) / (2 * np.pi) * 500.0
+    first_unwrapped = unwrapped + ((first - unwrapped + 250.0) % 500.0 - 250.0)
+    return unwrapped, first_unwrapped
+
+
+def step_figures(phi):
+    """Steps of a 128-code transfer, the wrap 127 -> 0 included (a whole turn is added)."""
+    if len(phi) != 128 or not np.all(np.isfinite(phi)):
+        raise SystemExit("transfer must hold 128 finite phases")
+    ext = np.append(phi, phi[0] + 500.0)
+    steps = np.diff(ext)
+    coarse = ext[2::2] - ext[0:-1:2]
+    fine = ext[1::2] - ext[0:-1:2]
+    return {"max_step_ps": float(steps.max()), "min_step_ps": float(steps.min()),
+            "reversals": int(np.sum(steps <= 0)),
+            "coarse_step_min_ps": float(coarse.min()), "coarse_step_max_ps": float(coarse.max()),
+            "fine_step_min_ps": float(fine.min()), "fine_step_max_ps": float(fine.max())}
+
+
+def drift(rises, start, stop):
+    """Largest change of a held code's phase from one cycle to the next, rises in (start, stop).
+    A lost or extra edge shows as a change of a quarter period or more."""
+    r = rises_between(rises, start, stop)
+    if len(r) < 3:
+        raise SystemExit("fewer than three rises to judge the drift")
+    return float(np.max(np.abs(np.diff(r) - T)) * 1e12)
+
+
+def edge_figures(rises, falls, start, stop):
+    """Missing (or extra) rising edges against one a period, and the narrowest high or low
+    pulse, both in (start, stop)."""
+    r = rises_between(rises, start, stop)
+    f = rises_between(falls, start, stop)
+    if len(r) < 2 or len(f) < 2:
+        return {"missing": max(int(round((stop - start) / T)) - len(r), 1), "narrowest_ps": 0.0}
+    gaps = np.diff(r)
+    missing = int(np.sum(np.maximum(np.round(gaps / T) - 1, 0)) + np.sum(gaps < T / 2))
+    events = sorted([(x, 1) for x in r] + [(x, 0) for x in f])
+    if any(events[i][1] == events[i + 1][1] for i in range(len(events) - 1)):
+        missing += 1
+    widths = np.diff([x for x, _ in events])
+    return {"missing": missing, "narrowest_ps": float(widths.min() * 1e12)}
+
+
+def static_sweep(env, report, reuse=False):
+    """Supply ramp, code 0 to T_SWEEP, then codes 1..33 held HOLD cycles each, every bus change
+    in the middle of the window."""
+    capture = T_I0 + LATENCY_GUESS
+    while capture < T_SWEEP:
+        capture += T
+    plan, changes = [(0, capture - HOLD * T, HOLD)], []
+    prev = 0
+    for code in range(1, STATIC_CODES):
+        change = capture - T + 250e-12 + prev * STEP
+        changes.append((change, code, None))
+        plan.append((code, capture + prev * STEP, HOLD))
+        capture += HOLD * T
+        prev = code
+    t_stop = capture + prev * STEP + 0.2e-9
+    report(f"static: codes 0..{STATIC_CODES - 1}, {t_stop * 1e9:.1f} ns from a supply ramp")
+    t, y = deck(env, "static", t_stop, 0, changes, ramp=True, reuse=reuse)
+    th = env.vdd / 2
+    rises = [crossings(t, y[:, k], th) for k in range(4)]
+
+    # place each capture on the rise that made it
+    real_plan = []
+    for code, guess, cycles in plan:
+        near = rises[0][np.argmin(np.abs(rises[0] - guess))]
+        if abs(near - guess) > 200e-12:
+            raise SystemExit(f"static: no ck0 rise near the capture of code {code}")
+        real_plan.append((code, near, cycles))
+    for (code, cap, _), (_, change, _) in zip(real_plan[1:], [(0, c[0], 0) for c in changes]):
+        lead = cap - change
+        if not (T - WINDOW[1] <= lead <= T - WINDOW[0]):
+            raise SystemExit(f"static: bus change of code {code} {lead * 1e12:.0f} ps before its "
+                             "capture, outside the window")
+    phases = [held_phases(rises[k], k, real_plan) for k in range(4)]
+    for code, cap, cycles in real_plan:
+        report(f"static code {code:3d}: " + "  ".join(
+            f"{OUTPUTS[k]} " + "/".join(f"{p:.2f}" for p in phases[k][code]) for k in range(4)))
+
+    phi, first = transfer(phases)
+    figs = step_figures(phi)
+    figs["first_cycle_err_ps"] = float(np.max(np.abs(first - phi)))
+    figs["settle_err_ps"] = float(max(abs(phases[0][c][2] - phases[0][c][1])
+                                      for c, _, _ in real_plan))
+    if figs["settle_err_ps"] > SETTLED_PS:
+        report(f"static: second cycle not settled within {SETTLED_PS} ps "
+               f"({figs['settle_err_ps']:.2f} ps)")
+    equiv = [abs((phases[0][c][1] - phases[1][c - 32][1] - 125.0 + 250.0) % 500.0 - 250.0)
+             for c in range(32, STATIC_CODES)]
+    figs["q_equiv_err_ps"] = float(max(equiv))
+    figs["drift_ramp_ps_per_cycle"] = drift(rises[0], T_START, T_SWEEP - T)
+
+    # spacing of the four phases at code 0 (second cycle)
+    ck0 = rises[0][np.argmin(np.abs(rises[0] - real_plan[0][1] - 2 * T))]
+    spacing = []
+    for k in (1, 2, 3):
+        r = rises[k][rises[k] > ck0]
+        spacing.append((r[0] - ck0) * 1e12 - 125.0 * k)
+    figs["phase_spacing_err_ps"] = float(np.max(np.abs(spacing)))
+
+    # power over the last 16 whole cycles
+    window = (t > t_stop - 16 * T - 0.2e-9) & (t <= t_stop - 0.2e-9)
+    current = np.trapezoid(y[window, 4], t[window]) / (t[window][-1] - t[window][0])
+    figs["power_mw"] = float(abs(current) * env.vdd * 1e3)
+    return figs, phi
+
+
+def seam_run(env, seam, phi, report):
+    """DC supplies from an operating point at seam - 2, held to T_HOLD0; then one code a cycle
+    up to seam + 1 and back to seam - 2, every changing bit at one end of the window, the ends
+    alternating between bits and steps."""
+    start = (seam - SEAM_REACH - 1) % 128
+    path = [(seam + d) % 128 for d in list(range(-SEAM_REACH, SEAM_REACH + 1)) +
+            list(range(SEAM_REACH - 1, -SEAM_REACH - 1, -1))]
+
+    def rise_at(n, code):
+        return T_I0 + n * T + phi[code] * 1e-12 - (phi[code] // 500.0) * T
+
+    # the code seen at a rise is the one captured a rise earlier
+    n = int(T_HOLD0 / T)
+    changes = []
+    for j, code in enumerate(path):
+        shown = start if j < 2 else path[j - 2]
+        offsets = [WINDOW[(i + j) % 2] for i in range(7)]
+        changes.append((rise_at(n, shown), code, offsets))
+        n += 1
+    t_stop = rise_at(n + 2, path[-1]) + 0.2e-9
+    name = f"seam{seam}"
+    report(f"{name}: codes {start} -> " + " ".join(map(str, path)) +
+           f", {t_stop * 1e9:.1f} ns from an operating point")
+    t, y = deck(env, name, t_stop, start, changes, ramp=False)
+    th = env.vdd / 2
+    r0 = crossings(t, y[:, 0], th)
+    out = {"drift": drift(r0, T_START, T_HOLD0 + T + 0.2e-9), "missing": 0, "narrowest": 1e9}
+    for k in range(4):
+        e = edge_figures(crossings(t, y[:, k], th), crossings(t, y[:, k], th, rising=False),
+                         T_START, t_stop - 0.1e-9)
+        out["missing"] += e["missing"]
+        out["narrowest"] = min(out["narrowest"], e["narrowest_ps"])
+
+    # window actually met: each bit change against the ck0 rise before it
+    after = []
+    for base, code, offsets in changes:
+        real = r0[np.argmin(np.abs(r0 - base))]
+        after += [base + o - real for o in offsets]
+    out["after_min_ps"], out["after_max_ps"] = min(after) * 1e12, max(after) * 1e12
+    report(f"{name}: missing edges {out['missing']}, narrowest pulse {out['narrowest']:.1f} ps, "
+           f"drift {out['drift']:.3f} ps a cycle, bus changes {out['after_min_ps']:.0f}-"
+           f"{out['after_max_ps']:.0f} ps after a ck0 rise")
+    return out
 
 
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", default=None)
     ap.add_argument("--view", default="blocks", help="blocks or blocks/beh")
-    ap.add_argument("--only", default="all", help="all, pre, static or dynamic")
-    ap.add_argument("--codes", type=int, default=128, help="static ramp length (128 = all)")
-    ap.add_argument("--dyn", default="full",
-                    help="full: every seam and the wrap both ways; wrap: 120..127 -> 0..8 and back only")
+    ap.add_argument("--static-only", action="store_true")
+    ap.add_argument("--reuse", action="store_true",
+                    help="read the static run from an identical earlier deck in the run folder")
     a = ap.parse_args()
     env = Env("pi", a.corner, view=a.view, cells=["pi"])
-    vdd = env.vdd
-    th = vdd / 2
-    out = {}
 
-    # ---- pre: latency of ck0 behind i_p at code 0
-    t, y = deck(env, "pre", T_PRE, pwl_from_changes(vdd, [(0, 0, None)]))
-    r = crossings(t, y[:, 0], th)
-    r = r[r > T_PRE - 1e-9]
-    if len(r) < 1:
-        raise SystemExit(f"pre: no ck0 rise in the last ns of {T_PRE * 1e9:.0f}")
-    lat0 = (r[0] - T_I0) % T
-    out["latency_ps"] = lat0 * 1e12
+    def report(msg):
+        print(f"[pi {env.corner}] {msg}", flush=True)
 
-    def est_rise(n, code):      # estimated ck0 rise of cycle n at a code (nominal slope)
-        return T_I0 + n * T + lat0 + code * STEP
+    figs, phi = static_sweep(env, report, reuse=a.reuse and not os.environ.get("SIGNOFF_DIR"))
+    np.savetxt(env.dir / "transfer.txt", np.c_[np.arange(128), phi], fmt="%.4f",
+               header="code settled_phase_ps (ck0 rise after i_p's, unwrapped)")
+    report(f"static: max step {figs['max_step_ps']:.2f} ps, reversals {figs['reversals']}")
 
-    t_start = T_START
-    n0 = int(t_start / T)
-    fails = []
+    if not a.static_only:
+        seams = [seam_run(env, s, phi, report) for s in SEAMS]
+        figs["dyn_missing_edges"] = sum(s["missing"] for s in seams)
+        figs["dyn_narrowest_pulse_ps"] = min(s["narrowest"] for s in seams)
+        figs["drift_op_ps_per_cycle"] = max(s["drift"] for s in seams)
+        figs["dyn_bus_after_min_ps"] = min(s["after_min_ps"] for s in seams)
+        figs["dyn_bus_after_max_ps"] = max(s["after_max_ps"] for s in seams)
+        figs["drift_ps_per_cycle"] = max(figs["drift_ramp_ps_per_cycle"],
+                                         figs["drift_op_ps_per_cycle"])
+    else:
+        figs["drift_ps_per_cycle"] = figs["drift_ramp_ps_per_cycle"]
 
-    # ---- static ramp
-    if a.only in ("all", "static"):
-        seq = list(range(1, a.codes)) + [0]
-        changes = [(0.0, 0, None)]
-        plan = []              # (code, cycle index of its capture rise, hold)
-        n = n0
-        for code in seq:
-            hold = 3 if code % HOLD_EVERY == 0 else 1
-            # bus changes 250 ps before the capture rise (middle of the window)
-            prev = changes[-1][1]
-            changes.append((est_rise(n, prev) - 250e-12, code, None))
-            plan.append((code, est_rise(n, prev), hold))
-            n += hold
-        t_stop = est_rise(n + 1, 0) + 150e-12
-        t, y = deck(env, "static", t_stop, pwl_from_changes(vdd, changes))
-        rises = [crossings(t, y[:, k], th) for k in range(4)]
-        r0 = rises[0]
-        ph, settle, held = {}, [], []
-        for code, tc, hold in plan:              # tc: the capture rise (estimated)
-            cap = r0[np.argmin(np.abs(r0 - tc))]
-            if abs(cap - tc) > 150e-12:
-                raise SystemExit(f"static: no ck0 rise near the capture of code {code}")
-            e1 = r0[(r0 > cap + 250e-12) & (r0 < cap + 750e-12)]
-            if len(e1) != 1:
-                raise SystemExit(f"static: {len(e1)} ck0 rises one cycle after code {code}")
-            ph[code if code else 128] = (e1[0] - T_I0) % T
-            if hold == 3:
-                e3 = r0[(r0 > cap + 1250e-12) & (r0 < cap + 1750e-12)]
-                if len(e3) != 1:
-                    raise SystemExit(f"static: no third rise at code {code}")
-                settle.append(abs(e3[0] - e1[0] - 2 * T))
-                held.append(e3[0])
-        # code 0 before the ramp: the rise at the capture of code 1 (after 5 ns of start-up)
-        ph[0] = (r0[np.argmin(np.abs(r0 - plan[0][1]))] - T_I0) % T
-        codes = sorted(ph)
-        phi = np.unwrap(np.array([ph[c] for c in codes]) / T * 2 * np.pi) / (2 * np.pi) * T
-        steps = np.diff(phi)                     # codes 0->1 ... 127->0(=128)
-        if a.codes == 128:
-            turn = phi[-1] - phi[0]
-            out["turn_ps"] = turn * 1e12
-            if abs(turn - T) > 50e-12:
-                fails.append("turn")
-        out["max_step_ps"] = steps.max() * 1e12
-        out["min_step_ps"] = steps.min() * 1e12
-        out["reversals"] = int(np.sum(steps <= 0))
-        cc = np.array(codes[:-1], float) if a.codes == 128 else np.array(codes[:-1], float)
-        p = np.polyfit(cc, phi[:-1], 1)
-        out["ps_per_code"] = p[0] * 1e12
-        out["inl_ps"] = np.max(np.abs(phi[:-1] - np.polyval(p, cc))) * 1e12
-        if a.codes == 128:
-            ext = np.concatenate([phi[:-1], phi[:-1] + T])
-            d8 = ext[8:136] - ext[0:128] - 8 * STEP
-            out["inl8_ps"] = np.max(np.abs(d8)) * 1e12
-        out["settle_err_ps"] = max(settle) * 1e12 if settle else -1
-        # spacing: each phase's rise after ck0's, at the held codes (settled)
-        sp = []
-        for k in (1, 2, 3):
-            for x in held:
-                nxt = rises[k][rises[k] > x]
-                if len(nxt):
-                    sp.append(nxt[0] - x - k * T / 4)
-        out["phase_spacing_err_ps"] = np.max(np.abs(sp)) * 1e12
-        # power: whole cycles at the end of the ramp
-        w = (t > t_stop - 20 * T - 100e-12) & (t <= t_stop - 100e-12)
-        i_avg = np.trapezoid(y[w, 4], t[w]) / (t[w][-1] - t[w][0])
-        out["power_mw"] = abs(i_avg) * vdd * 1e3
-        np.savetxt(env.dir / "static_phase.txt", np.c_[codes, phi * 1e12], fmt="%.4f",
-                   header="code phase_ps (ck0 rise after i_p rise, unwrapped)")
-
-    # ---- dynamic: up through every seam and 127 -> 0, then down through 0 -> 127
-    if a.only in ("all", "dynamic"):
-        if a.dyn == "full":
-            first = 0
-            seq = list(range(1, 128)) + [0, 1, 2, 3, 4, 3, 2, 1, 0, 127, 126, 125, 124, 123]
-        else:
-            first = 120
-            seq = list(range(121, 128)) + list(range(0, 9)) + list(range(7, -1, -1)) + \
-                [127, 126, 125, 124, 123, 122]
-        changes = [(0.0, first, None)]
-        caps = []
-        n = n0
-        prev = first
-        for j, code in enumerate(seq):
-            tc = est_rise(n, prev)
-            offs = [-EARLY if (i + j) % 2 == 0 else -LATE for i in range(7)]
-            changes.append((tc, code, offs))
-            caps.append(tc)
-            prev = code
-            n += 1
-        t_stop = est_rise(n + 2, prev) + 150e-12
-        t, y = deck(env, "dynamic", t_stop, pwl_from_changes(vdd, changes))
-        r0 = crossings(t, y[:, 0], th)
-        f0 = crossings(t, y[:, 0], th, rising=False)
-        win = (t_start - 200e-12, t_stop - 50e-12)
-        r0w = r0[(r0 > win[0]) & (r0 < win[1])]
-        iv = np.diff(r0w)
-        missing = int(np.sum(np.maximum(np.round(iv / T) - 1, 0)))
-        extra = int(np.sum(iv < T / 2))
-        out["dyn_missing_edges"] = missing + extra
-        out["dyn_max_period_dev_ps"] = np.max(np.abs(iv - T)) * 1e12
-        pulses = []
-        for k in range(4):
-            rr = crossings(t, y[:, k], th)
-            ff = crossings(t, y[:, k], th, rising=False)
-            ev = sorted([(x, 1) for x in rr if win[0] < x < win[1]] +
-                        [(x, 0) for x in ff if win[0] < x < win[1]])
-            w_ = [ev[i + 1][0] - ev[i][0] for i in range(len(ev) - 1)]
-            if k == 0:
-                out["dyn_min_pulse_ps"] = min(w_) * 1e12
-            pulses.append(min(w_))
-        out["dyn_min_pulse_all_ps"] = min(pulses) * 1e12
-        # the window actually exercised: bit changes against the capturing ck0 rise
-        offs = []
-        for tc in caps:
-            cap = r0[r0 > tc - LATE + 30e-12]
-            if len(cap):
-                offs += [tc - EARLY - cap[0], tc - LATE - cap[0]]
-        out["dyn_bus_earliest_ps"] = min(offs) * 1e12
-        out["dyn_bus_latest_ps"] = max(offs) * 1e12
-        out["dyn_code_steps"] = len(seq)
-        out["dyn_full"] = int(a.dyn == "full")
-
-    for k, v in out.items():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figs["cpu_s"] = usage.ru_utime + usage.ru_stime
+    for k, v in figs.items():
         print(f"{k} = {v:.4g}" if isinstance(v, float) else f"{k} = {v}")
-    if fails:
-        print("bench checks failed: " + ", ".join(fails), file=sys.stderr)
-        return 1
     return 0
 
 

@@ -350,3 +350,67 @@ Notes are appended as they happen; the latest attempt of a block is its last not
 - Fix proposed, not yet run in the bench: load the alignment path as the lane does (mux E and O on
   the phases, the drive path's clock pins on ck_p), at the cost of simulating those devices in the
   alignment run; open.
+
+## pi: 2 + 4 + 1 split, every enable switched at the capture (attempt 10)
+- What failed: sixteen one-fin units a node, thermometer decode, all enables changed just after
+  the ck0 capture (tune decks of the whole pi with its mux4 loads, codes held two cycles, ss_cold
+  and ss_hot). The coarse steps read on the second cycle were linear (7.4-8.0 ps at ss_cold,
+  7.0-8.8 ps at ss_hot), but the phase had not settled: the first cycle after a coarse step came
+  about 6 ps early, and code 34 held three cycles still moved 2.3 ps between its second and
+  third (168.65, 172.13, 174.46 ps at ss_cold).
+- Cause: a unit that changes bank leaves the mixing node's charge where the old waveform had it.
+  The old and new waveforms meet only in the middle of the quarter in which the two banks differ,
+  and a ck0-timed change lands anywhere in the cycle. The offset then leaks away only through the
+  units' output conductance and the first stage's feedback, each about 2 ns.
+- Fix: the p side of every unit is enabled from the captured code and the n side from a second
+  rank that takes the code half a cycle later. The current that a moving unit adds is
+  antiperiodic, so the two half-moves leave equal and opposite charge errors. With codes held four
+  cycles (tune decks at ss_cold, ss_hot, tt) the first cycle after a coarse step on ck0 was
+  1.0-1.2 ps late and the second lay 0.2-0.4 ps from the last.
+
+## pi: fine step lost at the seam, coarse steps short beside it (attempt 11)
+- What failed: with the enable devices at the rails, the fine step from 32 to 33 measured 0.4 ps
+  with 0.2 fF and 5.8 ps with 0.5 fF (a fine step elsewhere 7.2 ps), and the coarse step from 32
+  to 34 fell to 5.3-5.5 ps (ss_cold tune decks).
+- Cause: a disabled half-unit still couples its bank's edges into the mixing node through its
+  input device's overlap and the floating stack node. From 32 to 33 the empty bank changes
+  polarity, so that coupling changes sign with the fine step. The switched capacitor's off-state
+  load is not linear in its size, because its floating bottom plate is clamped by the switch's
+  junction.
+- Fix: the enable devices sit next to the mixing node, so a disabled input sees it only through an
+  off device, and the fine capacitor is 0.3 fF. Tune decks, settled: fine steps 3.4-3.9 ps at
+  ss_cold, 4.6-4.9 at ss_hot, 2.3-2.5 at tt; coarse step 32 to 34 6.7 ps at ss_cold.
+
+## pi bench: no operating point at ss_cold, lost time step at ff_cold (attempt 1)
+- What failed: a tune deck started from an operating point at ss_cold gave no operating point
+  (gmin and source stepping failed). The static sweep at ff_cold with a 2 ps step limit stopped
+  at 9.57 ns ("Timestep too small", node i_p); a 5 ps limit had done the same at tt.
+- Cause: closed flops and off tri-state stacks leave nodes with no DC path; the step-limit failure
+  comes at a code change (not separated further).
+- Fix: the decks that start from an operating point carry 1 Gohm from every node (rshunt), as
+  the lane does; a deck that loses its time step runs again once at a 1 ps limit.
+
+## pi: start-up of the 2 + 4 + 1 interpolator (attempt 12)
+- What failed: a clock-activity detector (a pumped capacitor on bank x) holds a switch across
+  each first-stage feedback resistor for about the first 1.3 ns, from a supply ramp and from an
+  operating point alike. The phase still drifted 3-7 ps a cycle between 2.5 and 4 ns at ss_cold
+  from either start (tune decks, code 0 held), and from a supply ramp at ss_hot ck0 rose only
+  every other cycle until 5.4 ns (static deck of the pi bench, first try).
+- Cause: the mixing nodes' mean level is set only by the units' output conductance, about 1.1 ns
+  with 345 fF (ss_cold: 0.285 V at 2 ns, 0.313 V at 3 ns, 0.323 V at 3.75 ns). The switch settles
+  the first stage but not the nodes ahead of it, and the first stage passes their slow move on
+  as phase until it ends. At ss_hot from a ramp the coupled input sat so far off the trip point
+  that the triangle crossed it only on alternate cycles.
+- Fix: none yet. The static sweep waits 8 ns before its first code and the bench prints the
+  drift after 2 ns as it is. A start-up that also sets the mixing nodes (a replica of the units'
+  balance point switched onto them with the same detector) is the next try.
+
+## pi: half-rate phases and a stopped slice at ss_hot (attempt 13)
+- What failed: the static sweep of the pi bench at ss_hot from a supply ramp (candidate with the
+  enable devices next to the mixing node): all four phases rose once every 1 ns until 8.4 ns,
+  and after the first code changes ck90 stopped from 9.9 to 25.7 ns. The same circuit had started
+  cleanly at ss_hot from an operating point (tune deck), and the earlier unit order had started
+  cleanly from a ramp there.
+- Cause: not yet found. The first stage's self-bias can hold a state in which the coupled triangle
+  crosses the trip point only every other cycle (the feedback sees a 50 % duty either way).
+- Fix: none yet; the candidate stays out of the lane.

@@ -1,12 +1,20 @@
-# Candidates for the next change (not signed off)
+# Candidate interpolator (not the listed cell)
 
-Files here are not cells and no bench includes them. They hold work that ran on block benches
-but not yet in the lane, kept for the next change to take in place of the listed leaf.
+`pi.sp` here is the interpolator with the 2 + 4 + 1 code split. It keeps the listed pi's ports and
+is not included by any bench unless you ask for it. Its bench, `benches/pi/next/pi_bench.py`,
+judges every code on its second cycle after a change, covers all 128 codes with the four phases
+of codes 0..33, and steps every seam with the code bus at both ends of its window:
 
-- `pi.sp`: the interpolator's second attempt (attempts 8 and 9 in docs/failures.md): each first
-  inverter AC-coupled from its mixing node (20 fF) and self-biased (150 kΩ), fine unit 0.27 fF.
-  It runs all 128 codes and the wrap at tt, ss_hot and ss_cold, where the listed pi stops at
-  ss_hot; static figures from its own bench (max step / reversals): tt 7.87 ps / 0, ss_hot
-  10.46 ps / 14, ss_cold 9.73 ps / 12 — both slow-corner rows still missed. Not run in the lane;
-  its start-up settles more slowly than the listed pi's. Its bench, with mux4 instances as the
-  phases' load, is benches/pi/next/pi_bench.py (to be moved over benches/pi/pi_bench.py with it).
+    python3 benches/pi/next/pi_bench.py --corner ss_cold --view blocks/next
+
+Each slice has two mixing nodes, each driven by sixteen one-fin tri-state units from two banks
+(thermometer weight from c4..c1, bank polarity from c6 c5). A unit's p side moves at the ck0
+capture and its n side half a cycle later, so the mixing node is on its new waveform after one
+cycle. The first stage is AC-coupled and self-biased (20 fF, 50 kohm), and a switch driven by a
+clock-activity detector shorts its feedback resistor for about the first 1.3 ns. The fine step
+is a 0.3 fF switched capacitor on the second stage.
+
+It does not replace `blocks/pi.sp`. From a supply ramp at ss_hot all four phases ran at half rate
+until 8.4 ns and ck90 then stopped for 16 ns, its start-up drifts after 2 ns at every corner
+tried, and it has not completed the bench at any corner (see the pi notes in doc/failures.md,
+attempts 10-13).
