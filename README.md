@@ -51,15 +51,23 @@ the codes the alignment asks for. The reasons stand in signoff/pending. The data
 
 ## Two commands
 
-- `make lane`: the main job. The whole lane at the typical corner on transistors: the
-  alignment sweep finds the interpolator code, then PRBS7 runs through the channel with noisy
-  supplies; it prints every figure and writes the far-end eye to doc/eye_tt.png.
-- `make test`: the project's own tests (measurement code on made-up waveforms, the
-  co-simulation's bit order and launch delay), then `signoff run signoff/tickcleantx.toml`,
-  then the pending list signoff/pending. SIGNOFF FAIL or SIGNOFF ERROR fails it.
+- `make lane`: the main job, the whole lane at the typical corner on transistors. It runs the
+  alignment-path and duty-path transistor runs and the sampler's offset, builds the link model
+  from them, trains tx_core's RTL on the model in cocotb, then runs tx_lane for 15 ns with
+  tx_core co-simulated in manual mode at the trained codes, PRBS7 through the channel with noisy
+  supplies. It prints every figure, with progress lines and its CPU seconds, and writes the
+  far-end eye to doc/eye_tt.png.
+- `make test`: the project's own tests (measurement code and the model on made-up inputs, the
+  co-simulation's bit order, launch delay and code-bus arrival), then
+  `signoff run signoff/tickcleantx.toml`, then the pending list signoff/pending. SIGNOFF FAIL
+  or SIGNOFF ERROR fails it.
 
-`.ci/run` installs what these use (Debian's make, patch and python3-venv; numpy, scipy,
-matplotlib, cocotb and pytest from PyPI) and runs `make test`.
+Both make their own Python venv (build/venv: numpy, scipy, matplotlib, cocotb and pytest from
+PyPI) on first use; a machine without Debian's python3-venv, ngspice or iverilog fails there,
+before any simulation. `.ci/run` installs Debian's make, patch and python3-venv, then runs
+`make venv` and `make test`. Other targets: `make model` (the transistor runs and the training
+only), `make pi`, `make tail`, `make logic`, `make channel`, and `make crossed` (every block
+bench at the crossed corners, outside CI; doc/crossed_corners.md).
 
 ## Sign-off
 
@@ -78,11 +86,12 @@ Icarus Verilog 13 (for ngspice's d_cosim and cocotb), and the ASAP7 kit under $P
 |---|---|
 | blocks/NAME.sp | the eight leaf blocks as transistor subcircuits: bias, clkbuf8, pi, mux4, rtlatch, cmlmux, bbpd, sampler |
 | blocks/beh/NAME.sp | the behavioural view of each leaf, same ports (a fast view for the lane) |
-| top/tx_lane.sp | the level above the leaves: retiming structure, replica load, pad, inter-block wire loads |
-| rtl/ | prbs (PRBS7), ser16to8 (the 16:8 stage), tx_cosim (the d_cosim wrapper) |
-| benches/ | lane, pi, tail, channel, logic (signoff's benches) and the block benches |
-| tests/ | unit tests of the measurement code; cocotb tests of the logic |
-| doc/ | datasheet, conventions, review table, failures, channel, plots |
+| top/ | the levels above the leaves: align_path (clkbuf8, pi, mux R with its dummy load, bbpd), drive_path (latches, bias, cmlmux, pad) and tx_lane, which holds both with mux E, mux O and the sampler |
+| rtl/ | tx_core and its modules (regs, seq, align_loop, dcc_cal, smp_pack, sync, prbs, ser16to8); tx_cosim, the d_cosim wrapper for simulation |
+| model/ | the bit-by-bit link model, the bbpd and sampler stand-ins, and the training of tx_core in cocotb |
+| benches/ | lane (benches lane and model), pi, tail, channel, logic, and the block benches |
+| tests/ | unit tests of the measurement code and the model; cocotb tests of the logic; test inputs in tests/cases |
+| doc/ | datasheet, register map, design review, failures, crossed corners, channel, plots |
 | signoff/ | the sign-off configuration, the locked limits' copy, the pending list |
 
-The datasheet is doc/datasheet.md.
+The datasheet is doc/datasheet.md and the register map doc/registers.md.

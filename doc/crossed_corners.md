@@ -84,7 +84,7 @@ script and its ngspice runs.
 
 Twenty-one of the 24 runs pass.
 
-The interpolator bench ran last, on the listed pi, which is being redesigned.
+The interpolator bench ran last, on the listed pi. These four runs took an uncommitted working copy of benches/pi/pi_bench.py, not the committed bench, so their figures stand only as a first look and must be taken again with `make crossed`.
 
 | case | bench | figures [budget] | result | run, CPU |
 |---|---|---|---|---|

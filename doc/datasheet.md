@@ -61,7 +61,7 @@ this run the alignment walked 14 runs to code 11 and the lane then gave 28 error
 near swing, 40.6 ps of jitter and 2.8 ps of setup margin (E). Since this run, an alignment run
 whose replica misses its rises fails at once (the ss_cold points now end in about 8 minutes
 instead of 70), so the committed bench prints no ss_cold figure. These rows stand in signoff/pending with their reasons, and the interpolator's
-second attempt, which runs at every corner on its own bench, is kept in blocks/next for the next
+second attempt, which runs at every corner on its own bench, was tried as a 2 + 4 + 1 candidate and is not yet in the tree; see doc/failures.md for the next
 change.
 
 The error count is an ideal slicer at the far-end eye's centre against PRBS7 over the bits

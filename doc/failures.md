@@ -193,7 +193,7 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   synchroniser.
 - Fix: release at 1.5 ns, and the run is long enough for 130 bits after data starting by 7.5 ns.
 
-## pi, second attempt (the candidate in blocks/next, not yet the listed cell)
+## pi, second attempt (now the listed cell)
 
 - Attempt 8, first inverters AC-coupled (20 fF) and self-biased (150 kohm from their outputs),
   fine unit 0.27 fF (pi tune decks and pi bench, static only, tt, ss_hot, ss_cold). Attempt 6's
@@ -414,3 +414,9 @@ Notes are appended as they happen; the latest attempt of a block is its last not
 - Cause: not yet found. The first stage's self-bias can hold a state in which the coupled triangle
   crosses the trip point only every other cycle (the feedback sees a 50 % duty either way).
 - Fix: none yet; the candidate stays out of the lane.
+
+## pi: the 2 + 4 + 1 candidate taken out of the tree (after attempt 13)
+- The candidate of attempts 10-13 (blocks/next/pi.sp and its bench benches/pi/next/pi_bench.py,
+  with unit tests of that bench's measurements) never completed its bench at any corner, so
+  nothing of it was taken into the listed pi. It was removed to keep one interpolator and one
+  bench; it stays in the history at commit fd969f1 as the start of the next attempt.
