@@ -41,14 +41,14 @@ First review
      - high
      - 1 ps of even-to-odd a code at tt, ±8 ps; calibration ends on the better code of the
        bracketing pair; a pinned code flags
-     - the duty-path run of bench ``lane`` (even-to-odd against dcc); cocotb cases of
-       ``tests/logic``: sign change between codes, pinned code ends in its status flag
+     - the duty-path run of bench ``lane`` (even-to-odd against dcc at every corner); cocotb
+       cases ``duty_sign_change`` and ``duty_cannot_succeed`` of ``tests/logic/test_tx_core.py``
    * - R4
      - A frozen loop needed retraining, and every retrain broke traffic
      - high
      - The loop locks at the operating point, stays closed in mission, and tracks drift
-     - bench ``model``: training under slow drift (``lock_time``); cocotb case of a drift in
-       mission keeping the code within the window
+     - bench ``model``: training under slow drift (``lock_time``); cocotb case
+       ``drift_in_mission`` keeps the replica within 8 ps of the null
    * - R5
      - Codes trained on a model without the loops' offsets were wrong on transistors
      - high
@@ -60,7 +60,7 @@ First review
      - high
      - smp_pack packs eight decisions a byte in the smp_ck domain; every sample is counted,
        N = 97 · 2^k
-     - cocotb case: ones + zeros = N exactly
+     - cocotb case ``samples_counted_exactly``: ones + zeros = N exactly
    * - R7
      - The tail current rested on one diode and a ×80 mirror: 3σ swing under 300 mVppd at
        ss_hot
@@ -110,8 +110,9 @@ Second review
      - high
      - Code split 2 + 4 + 1, coarse steps 6–9.5 ps at every corner, first stage self-biased
        and AC-coupled
-     - bench ``pi`` at all four corners: ``coarse_step_min_ps``, ``coarse_step_max_ps``,
-       ``max_step_ps``, ``reversals``, the dynamic run
+     - bench ``pi``: ``max_step_ps``, ``reversals`` and the dynamic run (rows ``pi_step``,
+       ``pi_monotonic``, ``pi_dynamic_edges``); pending: the 2 + 4 + 1 split is not built, and the
+       listed bench runs past its 45 minutes
    * - R13
      - Alignment by a walk of whole-lane runs cost 30–45 CPU-min a point, and the codes were
        not the logic's
@@ -124,7 +125,7 @@ Second review
      - A 13 ns lane held about 101 bits, and the 1 µs bias wait put data beyond any run
      - medium
      - tx_lane runs 15 ns; seq's manual mode takes the codes from registers
-     - ``prbs7_bits`` at every corner; cocotb case of the manual mode
+     - ``prbs7_bits`` at every corner; cocotb case ``manual_mode``
    * - R15
      - The CI budget was about 2.5 times too small
      - high
@@ -136,14 +137,16 @@ Second review
        4 ns
      - high
      - The first stage starts settled
-     - bench ``pi``: ``drift_ps_per_cycle`` after 2 ns (project row ``pi_drift``, ≤ 0.3 ps)
+     - pending: the listed interpolator does not start settled, and its bench prints no drift
+       figure yet (``review_r16_settled_start`` on signoff/pending)
    * - R17
      - The first cycle after a coarse step is about 4 ps early, so both interpolator rows
        failed on a settled transfer that passes
      - medium
      - Steps judged on the settled phase; the first cycle's error is printed and spent in the
        retiming window
-     - bench ``pi``: ``first_cycle_err_ps`` at every corner; R1's margins
+     - pending: the listed bench judges each code one cycle after capture and prints no
+       first-cycle error (``review_r17_first_cycle``); the lane's R1 margins hold 45 ps
    * - R18
      - The straddle judged one sample of a dithering code, from the table it was built on
      - medium
@@ -162,8 +165,9 @@ Second review
      - high
      - All seven bits captured on ck0; the bus's arrival window stated; the logic launches the
        bus from ck180
-     - bench ``pi``'s dynamic run skews the bits to both ends of the window; the window as a
-       flow constraint is pending
+     - bench ``pi``'s dynamic run skews the bits to both ends of the window;
+       ``benches/cosim/cosim_check.py`` measures the bus's arrival (319.5 ps after ck0 at 60 ps
+       of clock-to-output); the window as a flow constraint is pending
    * - S2
      - No bench checked the transistor sampler's decisions
      - medium

@@ -1,8 +1,12 @@
 # tickcleantx datasheet
 
-16 Gb/s NRZ transmitter slice, pre-layout, ASAP7 predictive FinFET models, low-threshold
-devices, 0.7 V ±5 %, −40 to 105 °C. Every figure below names the run that made it; a figure
-that no run made is not given. What is not met or not built yet stands in signoff/pending.
+tickcleantx is a 16 Gb/s NRZ transmitter slice for a port of a switch or retimer chip,
+pre-layout, on the ASAP7 predictive FinFET models with low-threshold devices, at 0.7 V ±5 %
+over −40 to 105 °C. Quarter-rate CMOS 4:1 muxes run on 2 GHz clocks from a phase
+interpolator, and only the retiming latches and the CML 2:1 mux-driver see the clean two-phase
+8 GHz clock, so every output edge is an edge of that clock. Every figure below names the run
+that made it and whether it comes from the transistor schematic or the link model. Nothing here
+is extracted from a layout. What is not met or not built yet stands in signoff/pending.
 
 ## Two changes from the source design
 
@@ -20,59 +24,132 @@ clean LC-oscillator clock.
 
 | item | value |
 |---|---|
-| supply | vdda (driver, bias) and vddd (all else), 0.70 V typical, 0.665 V slow, 0.735 V fast; each with its own seeded noise, uniform ±10 mV (20 mVpp), a new value every 20 ps |
-| corners | tt (0.70 V, 25 °C); ss_hot (0.665 V, 105 °C, R −15 %, C +15 %); ss_cold (0.665 V, −40 °C, R +15 %, C +15 %); ff_cold (0.735 V, −40 °C, R −15 %, C −15 %) |
-| bench clocks | 8 GHz differential, 2 GHz quadrature, 0.97 GHz sampler clock: each through 50 Ω, 20 ps 10–90 % edges, rail to rail |
+| supply | vdda (driver, bias) and vddd (all else), 0.70 V typical, 0.665 V slow, 0.735 V fast, each with its own seeded noise, uniform ±10 mV (20 mVpp), a new value every 20 ps |
+| corners | tt (0.70 V, 25 °C), ss_hot (0.665 V, 105 °C, R −15 %, C +15 %), ss_cold (0.665 V, −40 °C, R +15 %, C +15 %), ff_cold (0.735 V, −40 °C, R −15 %, C −15 %) |
+| bench clocks | 8 GHz differential, 2 GHz quadrature, 0.97 GHz sampler clock, each through 50 Ω with 20 ps 10–90 % edges, rail to rail |
 | reference current | 100 µA into the bias pin |
-| load | pad 150 fF per side (ESD included); channel 6.15 dB SDD21 at 8 GHz (bench `channel`); bench receiver 50 Ω per side to a clean supply and 150 fF per side |
-| wire loads | 0.15 fF on every net inside a leaf, 1 fF on every net between leaves, × cap_scale (× wire_scale, × wire_scale_group in the latch, output mux and clock buffer group) |
-| data | PRBS7 from the logic (rtl/prbs.sv) through the co-simulated 16:8 stage (rtl/ser16to8.sv on Icarus by ngspice's d_cosim), 60 ps clock-to-output |
+| load | pad 150 fF per side (ESD included), channel 6.15 dB SDD21 at 8 GHz (bench `channel`), bench receiver 50 Ω per side to a clean supply and 150 fF per side |
+| wire loads | 0.15 fF on every net inside a leaf, 1 fF on every net between leaves, × cap_scale (× wire_scale, and × wire_scale_group in the latch, output mux and clock buffer group) |
+| data | PRBS7 from tx_core, through the 16:8 stage co-simulated on Icarus by ngspice's d_cosim, 60 ps clock-to-output |
+
+## Bring-up
+
+After you release rst_n, tx_core waits for the bias (1 µs), closes the alignment loop from the
+code in MAN_PI, calibrates the duty trim from the code in MAN_DCC, and enters mission, where the
+loop stays closed and tracks drift. Status bit 0 (mission) rises at the end. A failed step
+sets its own flag (bits 4 to 7) and never reaches mission. You can skip training with the
+manual bit of CTRL, and then pi_code and dcc come from MAN_PI and MAN_DCC. A write to RETRAIN
+runs the duty calibration again without leaving the loop. doc/registers.md has the register
+map, the status bits and the timing of the code bus.
+
+The lane is judged at the codes that tx_core trains on the link model at each corner. The lane
+bench first runs two short transistor simulations at the corner: the alignment path (clkbuf8,
+pi, mux R with its dummy load, bbpd) with its code stepped, and the duty path (clkbuf8, the
+latches, bias, cmlmux, pad and receiver) with the trim code stepped 0 to 16, plus the sampler's
+offset. The model's bbpd and sampler stand-ins answer from these tables, with seeded supply
+noise and a slow drift of ±5 % over 1 ms, while cocotb drives tx_core's RTL through its whole
+training. The lane then runs tx_lane for 15 ns with tx_core co-simulated in manual mode at the
+trained codes.
+
+doc/training_trace.png shows one training at tt (made by
+`python3 model/plot_training.py --params tests/cases/params_tt.json --seed 1 --start-code 64 --out doc/training_trace.png`,
+on the parameters that the lane bench's tt run wrote): mission at 5.68 µs, pi_code 76, dcc 9.
 
 ## Results
 
 The whole lane on transistor leaves, from the sign-off run of `.ci/run` on a fresh clone of
-main at commit c19817f (bench `lane`, `signoff run signoff/tickcleantx.toml`, 2026-12-19). The
-far-end eye below is doc/eye_tt.png, drawn from that run's stored waveforms by
-`python3 benches/lane/lane.py --replot RUN_FOLDER --plot doc/eye_tt.png`.
+main at commit 7e09cce (2026-12-20, empty HOME; `signoff run signoff/tickcleantx.toml`, bench
+`lane`). At each corner the lane ran at the codes that tx_core trained on the link model at that
+corner. Errors are counted by an ideal slicer at the far-end eye's centre against PRBS7 over the
+bits compared, in one seeded run: a count, not an error rate. The supply noise is the bench's
+(uniform ±10 mV on each supply, a new value every 20 ps, seeds 1101 for vdda and 2202 for vddd),
+and no device mismatch is applied in the lane.
 
-| figure | tt | tt, every wire load doubled | limit |
-|---|---|---|---|
-| PRBS7 errors at the bench receiver / bits compared | 0 / 129 | 0 / 129 | 0 / ≥ 127 |
-| far-end eye height, mV | 181.4 | 180.2 | ≥ 70 |
-| far-end eye width, UI | 0.836 | 0.848 | ≥ 0.55 |
-| near-end swing, mVppd | 425.1 | 424.9 | ≥ 300 (judged at the slow corners) |
-| near-end jitter pp against the 62.5 ps grid, ps (20 mVpp supply noise) | 2.03 | 1.77 | ≤ 9 (judged at the slow corners) |
-| even-to-odd UI difference, untrimmed (dcc = 8), ps | 0.17 | | printed |
-| energy, pJ/bit (all IP supplies, iref, and the receiver termination's share of the tail) | 0.418 | | ≤ 2.5 |
-| power: vdda / vddd / iref / receiver termination, mW | 3.12 / 1.11 / 0.07 / 2.40 | | |
-| retiming margin, mux transition to E1 / O1 closing edge, setup side, ps | 28.1 / 27.5 | | ≥ 20 (R1) |
-| retiming margin, hold side, ps | 66.0 / 66.4 | | ≥ 20 (R1) |
-| interpolator code found; bbpd at code − 1 / code + 1 (early fraction) | 14; early (0.75) / late (0.25) | | straddles (R5) |
-| transistor sampler decisions against the pad's sign | 7 judged, 0 wrong | | 0 wrong |
+| figure (transistor schematic unless marked) | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|
+| PRBS7 errors / bits compared | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 129 | 0 / ≥ 127 |
+| far-end eye height, mV | 184.9 | 147.1 | 189.0 | 174.3 | ≥ 70 |
+| far-end eye width, UI | 0.844 | 0.804 | 0.832 | 0.852 | ≥ 0.55 |
+| model far-end eye height, mV (model) | 181.1 | 156.9 | 188.3 | 172.8 | |
+| model far-end eye width, UI (model) | 0.824 | 0.812 | 0.820 | 0.828 | |
+| model against transistors, height / width, % | 2.0 / 2.4 | 6.7 / 1.0 | 0.4 / 1.4 | 0.8 / 2.8 | ≤ 20 |
+| near-end swing, mVppd | 428.6 | 390.1 | 457.7 | 393.7 | ≥ 300 at ss |
+| near-end jitter pp against the 62.5 ps grid, ps | 2.19 | 3.03 | 2.71 | 1.86 | ≤ 9 at ss (5 stretch) |
+| even-to-odd after trim (the logic's dcc), ps | 1.41 | 1.58 | 1.52 | 1.47 | ≤ 2 |
+| even-to-odd untrimmed (dcc = 8, duty-path run), ps | 0.56 | 1.17 | 0.59 | 0.44 | printed |
+| energy, pJ/bit | 0.429 | 0.444 | 0.399 | 0.463 | ≤ 2.5 at tt |
+| lock time, µs (model, tx_core RTL in cocotb) | 5.68 | 5.72 | 5.57 | 5.70 | ≤ 1000 |
+| trained pi_code / dcc | 76 / 9 | 68 / 9 | 69 / 9 | 52 / 9 | |
+| alignment table's turn, code / trained code's distance | 75.5 / 0.5 | 67 / 1 | 68.5 / 0.5 | 51.5 / 0.5 | ≤ 1 (R18) |
+| bbpd at trained code − 1 / + 1 (early fraction) | 1 / 0 | 0.5 / 0 | 1 / 0 | 1 / 0 | 1 / 0 (R5) |
+| lane's own bbpd early fraction at the trained code | 0.04 | 0.18 | 0.08 | 0 | printed (R18) |
+| retiming margin E setup / hold, ps | 52.2 / 60.2 | 45.2 / 52.9 | 52.4 / 56.5 | 49.8 / 65.0 | ≥ 20 (R1) |
+| retiming margin O setup / hold, ps | 50.7 / 59.2 | 45.0 / 50.4 | 53.9 / 54.9 | 49.6 / 65.8 | ≥ 20 (R1) |
+| largest select-edge glitch in runs of equal bits, % of swing | 8.3 | 1.7 | 4.1 | 19.6 | (R19, not yet a row) |
+| transistor sampler decisions wrong / judged | 0 / 7 | 0 / 5 | 0 / 7 | 0 / 7 | 0 (S2) |
 
-ff_cold, same run: 0 errors over 129 bits, far eye 173.4 mV / 0.852 UI, near swing
-391.3 mVppd, jitter 1.67 ps, untrimmed even-to-odd 0.33 ps, 0.457 pJ/bit, retiming setup
-margins 62.7 / 62.1 ps, sampler 0 wrong.
+At tt the lane draws 6.87 mW: vdda 3.33, vddd 0.88, iref 0.07, and the receiver termination's
+share of the tail current 2.59. With every wire load doubled the far-end eye width is 0.844,
+0.796 and 0.832 UI (tt, ss_hot, ss_cold), against 0.55 UI for the stretch row. At ff_cold the
+lane printed 0.860 UI and then exited non-zero, because the trained code 49 had no neighbour in
+that run's alignment table, so the sign-off took no value there. With the group's wire loads
+doubled (wire_scale_group = 2) the eye is 184.7 mV / 0.844 UI, 146.7 / 0.800, 188.7 / 0.832 and
+174.0 / 0.856 (tt, ss_hot, ss_cold, ff_cold).
 
-At the slow corners the lane does not give its figures yet. At ss_hot the transistor
-interpolator's phases stop (no replica edge, so the alignment run ends). At ss_cold the
-interpolator runs at code 0 but its replica misses most rises at the codes near the turn; in
-this run the alignment walked 14 runs to code 11 and the lane then gave 28 errors, 253 mVppd of
-near swing, 40.6 ps of jitter and 2.8 ps of setup margin (E). Since this run, an alignment run
-whose replica misses its rises fails at once (the ss_cold points now end in about 8 minutes
-instead of 70), so the committed bench prints no ss_cold figure. These rows stand in signoff/pending with their reasons, and the interpolator's
-second attempt, which runs at every corner on its own bench, was tried as a 2 + 4 + 1 candidate and is not yet in the tree; see doc/failures.md for the next
-change.
+Note that the trimmed even-to-odd difference is larger than the untrimmed one at three corners.
+The calibration counts the sampler's ones on the 1.29 ps grid that the 0.97 GHz clock makes
+against the 8 GHz pattern, so at k = 3 it cannot tell dcc 8 (+0.56 ps at tt) from dcc 9
+(−0.82 ps), and the lane's own crossings read dcc 9 as 1.41 ps. Both are inside the 2 ps row.
 
-The error count is an ideal slicer at the far-end eye's centre against PRBS7 over the bits
-compared; it is a count over 129 bits of one seeded run, not an error rate. The supply noise
-assumed is the bench's: uniform ±10 mV on each supply, a new value every 20 ps, seeds 1101
-(vdda) and 2202 (vddd); no device mismatch is applied in the lane.
+The alignment table of the alignment-path run sits about 6 ps early against the lane's own
+replica (lane_minus_table_phase_ps −4.0 to −6.2), since that path leaves out the data muxes on
+the interpolator's phases and the latches' clock pins. The window budget holds 3 ps for this
+skew, and the retiming margins above keep at least 45 ps.
+
+## Link model
+
+The model (model/) is bit by bit. Each output edge is the ideal ck8 edge, plus half the
+even-to-odd difference of the trim code (with the sign of its UI), plus the clock path's supply
+sensitivity times the seeded supply noise at that time. The near-end waveform is the sum of the
+driver's measured step response, one for each edge, and the far end is that waveform through the
+channel's transfer, taken from a short ngspice AC run of the channel with the driver's 50 Ω and
+150 fF per side and the receiver's 50 Ω ‖ 150 fF. The eye is measured with the same code as the
+transistor lane's. Every parameter comes from the transistor runs of the same corner and wire
+scales: the alignment path gives the early fraction and replica phase against the code and the
+replica's supply sensitivity, the duty path gives the even-to-odd difference against the trim
+code, the driver's step and the clock path's sensitivity, and a short run gives the sampler's
+offset. The bench `model` prints the training and the model's eye alone; bench `lane` puts the
+model's eye beside the transistors'.
+
+An error rate printed by the model is an estimate. It takes the samples at the eye's centre as
+two Gaussian distributions, which hold the ISI, the duty term and the jitter of 20 mVpp supply
+noise together, and extrapolates them. It assumes no random jitter of the devices, since ngspice's
+devices are silent in transient.
 
 ## Blocks
 
 Figures of the leaf benches, each from the command named, on the leaf files as committed with
-this datasheet (first-cut transistors). Corners as above; "—" where the bench was not run.
+this datasheet. These are transistor-schematic figures. "—" marks a bench that was not run
+there.
+
+**clkbuf8** (`python3 benches/clkbuf8/clkbuf8.py --corner C`, with the latch and cmlmux clock
+loads). Each first-stage input is AC-coupled from its pin and biased by a resistor DAC with a
+unit of 1/78 of vddd, so a code moves the input's bias against the stage's trip point and the
+step is set by the pins' 20 ps edge and resistor ratios. A slower clock edge at the pins gives
+a larger step.
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| trim step min / max, ps a code (1 ps target, ≤ 1.4 at ss) | 1.010 / 1.104 | 1.031 / 1.091 | 1.011 / 1.103 | 1.085 / 1.122 |
+| trim range code 0 − code 16, ps | 16.89 | 17.00 | 16.86 | 17.63 |
+| even-to-odd at code 8, ps | −0.236 | −0.278 | −0.459 | −0.116 |
+| supply-induced jitter pp, ps | 0.312 | 0.366 | 0.372 | 0.256 |
+| power, mW | 0.342 | 0.310 | 0.260 | 0.430 |
+
+Note that the specification names a switched-capacitor trim. The switched-capacitor versions
+(clkbuf8 attempts 1 and 2 in doc/failures.md) gave 2.1 ps a code at ss_hot, because their step
+followed device strength, so the resistor DAC is used and the switched-capacitor trim stays on
+signoff/pending.
 
 **cmlmux and bias** (`python3 benches/driver/driver_bench.py --corner C`: latches, bias, output
 mux, pad, channel and receiver with ideal 8 GHz clocks and PRBS7 data; and
@@ -83,39 +160,24 @@ clocks running)
 |---|---|---|---|---|
 | far-end eye height, mV (driver bench) | 185.7 | 152.6 | 192.4 | 173.2 |
 | far-end eye width, UI (driver bench) | 0.856 | 0.832 | 0.848 | 0.864 |
-| pad edge 20–80 %, ps (driver bench) | 14.8 | 17.9 | 16.1 | 14.4 |
-| tail current nominal / 3σ low, mA (tail bench) | 7.93 / 7.37 | 8.11 / 7.83 | 7.89 / 7.51 | see signoff |
-| DC swing nominal / 3σ low, mVppd (tail bench) | 391.8 / 363.9 | 364.6 / 352.8 | 416.3 / 396.1 | see signoff |
-| cmlmux power, mW (tail bench) | 5.03 | 5.69 | 4.98 | 5.03 |
-| bias power, mW (tail bench) | 0.67 | 0.62 | 0.53 | 0.86 |
+| near-end swing, mVppd (driver bench) | 428.6 | 391.1 | 459.2 | 392.7 |
+| pad edge 20–80 %, ps (driver bench) | 14.78 | 17.93 | 16.07 | 14.40 |
+| tail current nominal / 3σ low, mA (tail bench) | 7.93 / 7.37 | 8.11 / 7.83 | 7.89 / 7.51 | 8.01 / 7.13 |
+| DC swing nominal / 3σ low, mVppd (tail bench) | 391.8 / 363.9 | 364.6 / 352.8 | 416.3 / 396.1 | see the sign-off run |
 
-The tail device sits 38 mV below saturation at ss_cold (a hand operating point, not a bench);
-the replica bias holds the current there. At each select edge the pair current dips (to about
-4.6 mA at tt) or overlaps (to about 10 mA at ss_hot): the clocked tails switch through CMOS pass
-gates; faster switching without a vbn-to-vss path is open.
+The 3σ-low tail current misses 7.36 mA at ff_cold. Runs with mismatch on one group of devices
+at a time put 0.261 mA of the 0.294 mA sigma in the replica's eight one-fin tails; a replica of
+32 lines fed by 300 µA reached 7.59 mA but cost 1.08 mW against the bias's 1 mW.
 
 **mux4 and rtlatch** (`python3 benches/retime/retime.py --corner C`: the mux window bench of
-design review R2, inputs launched 60 ps after ck180 and ck0, into E1 and O1→O2 and a cmlmux)
+design review R2, inputs launched 60 ps after ck180 and ck0, into E1 and O1→O2 and a cmlmux;
+figures of the previous datasheet, blocks unchanged since)
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | mux clock-to-q mean / max, ps | 33.6 / 36.5 | 45.6 / 49.1 | 40.2 / 43.5 | 25.8 / 28.1 |
 | transition to closing edge E / O, ps (R1) | 62.4 / 60.1 | 61.0 / 60.2 | 62.3 / 60.2 | 61.5 / 60.0 |
 | latch output ready before its select, E / O, ps | 31.4 / 34.1 | 22.4 / 27.2 | 26.7 / 29.6 | 37.7 / 39.7 |
-| mux transition may move late / early, ps | 48.1 / 68.8 | 44.4 / 70.0 | 44.4 / 71.3 | 51.3 / 66.9 |
-
-**clkbuf8** (`python3 benches/clkbuf8/clkbuf8.py --corner C`, with latch and cmlmux loads)
-
-| figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| trim step min / max, ps a code (1 ps target, ≤ 1.4 at ss) | 0.85 / 1.07 | 1.06 / 2.11 | — (operating point failed) | 0.39 / 0.54 |
-| trim range code 0 − code 16, ps | 15.4 | 28.5 | — | 7.3 |
-| even-to-odd at code 8, ps | 0.19 | 0.74 | — | 0.03 |
-| supply-induced jitter pp, ps | 0.54 | 0.65 | — | — |
-| power, mW | 0.58 | 0.49 | — | — |
-
-The trim step follows device strength over corners (misses at ss_hot and ff_cold): a trim set by
-resistors and capacitors alone is the fix proposed, not yet built.
 
 **bbpd and sampler** (`python3 benches/bbpd/bbpd_tb.py --corner C`,
 `python3 benches/sampler/sampler_tb.py --corner C`; no mismatch unless stated)
@@ -127,20 +189,59 @@ resistors and capacitors alone is the fix proposed, not yet built.
 | sampler decisions wrong at ±20 / ±100 mV | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | sampler clock-to-q at 20 mV, ps | 48.1 | 67.6 | 59.7 | 35.0 |
 
-With mismatch at tt (named seeds 1 and 2): bbpd offset 0.9 and 0.6 ps; sampler offset +13.5 and
-+33.5 mV (it cancels in the duty calibration).
+With mismatch at tt (named seed 1): bbpd offset 0.875 ps, sampler offset +13.5 mV (it cancels in
+the duty calibration).
 
-**pi** (`python3 benches/pi/pi_bench.py --corner C`)
+**pi** (`python3 benches/pi/pi_bench.py --corner C`). The listed interpolator is the second
+attempt: each slice's mixing nodes are AC-coupled into a self-biased first stage, with eight
+coarse units and two fine bits. In the sign-off run its bench ran past its 45 minutes at every
+corner and printed nothing. The figures below come from the same bench on the same circuit in
+earlier runs: tt, ss_hot and ss_cold from the static sweep recorded with the second attempt
+(doc/failures.md, pi attempt 8), ff_cold from a static sweep during this change.
 
-| figure | tt | ss_hot | ss_cold |
-|---|---|---|---|
-| max step, ps (≤ 6) | — | run failed: phases stop after about 9 ns | 14.9 |
-| reversals (0) | — | — | 24 |
-| ps per code (3.906 nominal) | — | — | 3.909 |
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| max step, ps (≤ 6 at ss) | 7.87 | 10.46 | 9.73 | 13.8 |
+| reversals (0 at ss) | 0 | 14 | 12 | 0 |
 
-The behavioural view meets both rows at tt (3.99 ps, 0 reversals). The transistor view's fine
-switched capacitors are about twice too large at ss_cold, and at ss_hot its mixing nodes settle
-below the first inverters' trip point; both are open (doc/failures.md).
+Every reversal lies at a code 4k, where a unit changes bank and the first cycle comes about 4 ps
+early. The 2 + 4 + 1 split of the architecture (16 coarse units, one fine step) was built as a
+candidate and tuned on slice decks (fine steps 3.4–3.9 ps at ss_cold and 4.6–4.9 ps at ss_hot,
+coarse steps about 6.2–9 ps), but it did not start at ss_hot and never completed its bench, so
+it is not in the tree (doc/failures.md, pi attempts 10–13).
 
 **channel** (`python3 benches/channel/channel_bench.py`): SDD21 −6.15 dB at 8 GHz, pulse against
-the inverse FFT of its own S21 0.0044 %, delay 157.5 ps, 101.7 Ω differential.
+the inverse FFT of its own S21 0.0044 %, delay 157.5 ps, 101.7 Ω differential. doc/channel.md
+describes it, and doc/channel_loss.png plots its loss.
+
+The crossed corners (slow and cold at the high supply, fast and hot at the low supply, and the
+passives against the transistors) are in doc/crossed_corners.md.
+
+## Simulation cost
+
+CPU seconds of each bench point in the sign-off run at 7e09cce (one ngspice thread a run, on
+this 8-core machine), as the benches print them (cpu_s) or as the bench's time-out ended them.
+
+| bench | tt | ss_hot | ss_cold | ff_cold | of which |
+|---|---|---|---|---|---|
+| lane | 1458 | 1408 | 1533 | 1729 | alignment run 500 s (12.9 to 14.9 ns simulated), duty run 55 s (5.94 ns), sampler 34 s, training 9 s, tx_lane 15 ns 789 to 975 s |
+| lane, every wire load doubled | 1434 | 1380 | 1477 | 1713 | |
+| lane, group's wire loads doubled | 1457 | 1399 | 1591 | 1766 | |
+| model | 604 | 621 | 664 | 738 | the lane's runs up to the training and the model's eye |
+| pi | 2700 (time-out) | 2700 (time-out) | 2700 (time-out) | 2700 (time-out) | static sweep about 34 min, dynamic run unfinished; the runs at tt and ff_cold came from a stretch row since dropped |
+| logic | 112 (no corner) | | | | 53 cocotb tests |
+
+The whole CI run took 103 minutes of wall time, against the architecture's 60. The lane points alone came to about 300
+CPU-minutes and the interpolator bench's four time-outs to 180, so the run is over the 400
+CPU-minute budget of the architecture while the interpolator bench stays as it is. ngspice forces
+its transient tolerance trtol to 1 when XSPICE devices are present, which the co-simulation
+bridges are; the lane deck sets `.options xtrtol=7`, which cut tx_lane from 1117 to 822 CPU s at
+tt with every figure within 0.2 mV, 0.02 ps and 0.4 %.
+
+## Plots
+
+| file | what | made by |
+|---|---|---|
+| doc/eye_tt.png | far-end eye at tt, PRBS7, transistors | `python3 benches/lane/lane.py --replot RUN --plot doc/eye_tt.png` on the sign-off run's lane folder at tt (its stored waveforms; 184.9 mV, 0.844 UI) |
+| doc/training_trace.png | tx_core's codes against time, training on the model at tt | the command under Bring-up |
+| doc/channel_loss.png | the channel's SDD21 | `make channel` |
