@@ -154,7 +154,7 @@ signoff/pending.
 **cmlmux and bias** (`python3 benches/driver/driver_bench.py --corner C`: latches, bias, output
 mux, pad, channel and receiver with ideal 8 GHz clocks and PRBS7 data; and
 `python3 benches/tail/tail_bench.py --corner C`: ten named delvtrand seeds, sigma 10 mV, with the
-clocks running)
+clocks running; the tail rows are the sign-off run's at 7e09cce)
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -163,7 +163,7 @@ clocks running)
 | near-end swing, mVppd (driver bench) | 428.6 | 391.1 | 459.2 | 392.7 |
 | pad edge 20–80 %, ps (driver bench) | 14.78 | 17.93 | 16.07 | 14.40 |
 | tail current nominal / 3σ low, mA (tail bench) | 7.93 / 7.37 | 8.11 / 7.83 | 7.89 / 7.51 | 8.01 / 7.13 |
-| DC swing nominal / 3σ low, mVppd (tail bench) | 391.8 / 363.9 | 364.6 / 352.8 | 416.3 / 396.1 | see the sign-off run |
+| DC swing nominal / 3σ low, mVppd (tail bench) | 391.8 / 363.9 | 364.6 / 352.8 | 416.3 / 396.1 | 365.9 / 325.4 |
 
 The 3σ-low tail current misses 7.36 mA at ff_cold. Runs with mismatch on one group of devices
 at a time put 0.261 mA of the 0.294 mA sigma in the replica's eight one-fin tails; a replica of
