@@ -420,3 +420,43 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   with unit tests of that bench's measurements) never completed its bench at any corner, so
   nothing of it was taken into the listed pi. It was removed to keep one interpolator and one
   bench; it stays in the history at commit fd969f1 as the start of the next attempt.
+
+## bias: 3-sigma-low tail current (attempt 3)
+- What failed: bench tail at ff_cold on main, rerun unchanged: nominal 8.013 mA, sample sigma
+  0.289 mA over the ten named seeds, 3-sigma-low 7.131 mA against 7.36 mA, bias_mw 0.863.
+- Estimates: the candidates were compared by operating points of bias and cmlmux (pair a
+  selected, 0.3 mA drawn from vbn for the gate charge) over 30 seeds of 10 mV delvtrand a line,
+  not by the tail bench. On main these give a sigma of 3.69 % at ff_cold, of which the bias's
+  lines give 2.69 % and the cmlmux's 2.43 %. The shares are 1.74 and 1.58 % at tt, 1.14 and
+  1.15 % at ss_hot, 1.19 and 1.24 % at ss_cold. With no mismatch in the bias the cmlmux alone
+  leaves a 3-sigma-low of 7.45 mA at ff_cold, where vbn is lowest (0.398 V).
+- Shares in the tail bench at ff_cold (named seeds, mismatch on one cell's lines only): the bias
+  alone gives a sigma of 0.260 mA and a 3-sigma-low of 7.198 mA, the cmlmux alone 0.136 mA and
+  7.643 mA. The bench averages pairs a and b, so the cmlmux's share is smaller than at an
+  operating point. To reach 7.36 mA the bias's share must fall to about 0.17 mA, which takes
+  about 2.4 times the replica lines with an exact copy of iref.
+- Stacked replica tails: two, three or four one-fin devices in series a line (14, 22 or 30
+  lines on iref, more lines at the same power). Over the four corners and the four crossed cases
+  the nominal tail spread from 7.91 to 8.96 mA, 7.72 to 8.61 mA and 7.55 to 8.46 mA, against
+  7.77 to 8.01 mA today. With two-stacks the tail is 1.02 times today's at ss and 1.12 times at
+  ff_cold, because a stack does not track a single fin over corners. Dropped.
+- Copy of iref into the replica: 32 diode lines from the pin and 96 copy lines, one fin over
+  30 kohm each, with their sources on the node of 32 replica tails' drains. Ideal loops held the
+  copy's drain at the pin and the tails' drain at the level of a small data-device column, so
+  the figures are a bound. The nominal tail held 7.95 to 8.01 mA over the four corners. At
+  ff_cold the sigma was 3.11 % and the 3-sigma-low 7.25 mA, with 1.95 % from the bias (copy
+  1.46 %, replica 1.37 %). The pin rose to 0.689 V at a 0.735 V supply, which leaves no room
+  for the copy's pmos. With 10 kohm the pin fell to 0.635 V and the copy alone gave 2.56 %.
+  Two-fin stacks in place of the resistors gave 1.82 % at ff_cold (pin 0.647 V) and 1.46 % at
+  ss_cold, more than the whole bias gives there today.
+- Ideal copy as a bound: replicas of 16, 32 or 64 lines fed by 200, 400 or 800 uA from an ideal
+  source gave bias shares of 1.82, 1.66 and 0.98 % at ff_cold.
+- Cause: a copy line sits between the pin, which must stay about 0.1 V below vdda, and the
+  tails' drain (0.15 to 0.30 V over corners), so only about 30 mV of degeneration fits at
+  ff_cold. Even with 94 mV a 3 uA copy line errs by 9.5 %, against 7.7 % for a replica line at
+  12.5 uA, so a copy of iref averages no better than the eight replica lines it would feed, and
+  a pmos stage adds as much again. About 32 replica lines on an accurate 400 uA are needed.
+- Fix: none within 1 mW, and blocks/bias.sp stays as it was. What is left lies outside the
+  bias: a larger iref from the bench (400 uA into a 32-line replica, about 0.16 mW more at
+  ff_cold, so the OTA's tail or the 7 kohm divider must be cut to stay within 1 mW), more tail
+  lines in the cmlmux, or the row taken out of reach.
