@@ -1,98 +1,61 @@
 #!/usr/bin/env python3
-"""pi bench ("tickcleantx: design review", R10, and the second review's half-changed code case).
-
-Runs, at the corner given (or signoff's), three ngspice decks on the pi alone:
-  pre      code 0 from power-up for 3 ns: the latency of ck0 behind i_p, to place the code bus.
-  static   code 0 for 4.5 ns of start-up (the mixing nodes centre themselves), then codes 0..127
-           and the wrap back to 0, one ramp; a code change is placed in the
-           middle of the bus window, so the slices take every code cleanly. The phase of a
-           code is the ck0 rise one cycle after the flops took it (the code steady in the slices
-           for 400 ps and more); at every 32nd code (32, 64, 96 and the wrap to 0) the code is held
-           three cycles and the first and third rises are compared (settle_err_ps), so a phase
-           that has not settled shows.
-  dynamic  with clocks running, the code moves by +-1 every 2 GHz cycle through every seam and
-           127 -> 0 up, then down through 0 -> 127; every changing bit arrives at one limit of the
-           stated window (420 ps or 90 ps before the capturing ck0 rise), alternating, so the bus
-           holds half-changed codes for 330 ps before each capture. Counts ck0 edges and the
-           narrowest pulse.
-The supply ramps from 0 in 100 ps and the run starts from zero (uic): the code flops' dynamic
-nodes leave the DC operating point without a unique answer; the mixing nodes start at 0.45 vdd
-and the first inverters' AC-coupled inputs at 0.49 vdd, near their levels in operation. Load on
-each phase: three mux4 instances (blocks/mux4.sp, data held low, as E, O and R) and 1 fF of net
-x cap_scale. Prints `name = number` lines; exits non-zero when a run or a
-measurement fails. Figures come from these runs only.
-"""
+"""Interpolator bench"""
 import argparse
+import math
+import os
+import re
+import resource
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from benches.common.spice import Env, run, read_wrdata  # noqa: E402
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from benches.common.spice import Env, Session, read_wrdata  # noqa: E402
 
-T = 500e-12            # 2 GHz period
-STEP = T / 128         # nominal phase step
-T_I0 = 100e-12         # first i_p rise, 50 % point: the PULSE starts at T_I0 - 12.5 ps
-EARLY = 420e-12        # bus window: changes from EARLY to LATE before the capturing ck0 rise
-LATE = 90e-12
-MUX4 = Path(__file__).resolve().parents[2] / "blocks" / "mux4.sp"   # the load's cell
-NAMES = ["ck0", "ck90", "ck180", "ck270"]
-G_IC = 0.49           # start of the first inverters' inputs, x vdd (near their trip point)
-T_START = 4.5e-9        # start-up before the ramp (code 0)
-T_PRE = 3e-9          # pre run length
-HOLD_EVERY = 32       # codes held three cycles for the settling check
+T = 500e-12
+STEP = T / 128
+T_I0 = 100e-12                  # first i_p rise, 50 % point
+T_RAMP = 100e-12
+EDGE = 25e-12                   # 0-100 % ramp of i and q, 20 ps 10-90 %
+WINDOW = (80e-12, 410e-12)      # the bus may change this long after a ck0 rise
+MID = 0.5 * (WINDOW[0] + WINDOW[1])
+MID_MARGIN = 30e-12
+BUS_R = 1e3
+BUS_C = 5e-15
+BUS_LAG = math.log(2) * BUS_R * BUS_C
+BUS_TOL = 2e-12
+PROBE = 40e-12                  # a ck0 rise is read this long after its prediction
+LOST = 100e-12                  # a rise further than this from its prediction is missing
+SPACING_OK = 10e-12
+START_CYCLES = 4
+START_LIMIT = 20e-9             # simulated time allowed for the start
+T_DRIFT = 2e-9
+DRIFT_CYCLES = 4
+HOLD = 2
+SEAM_HOLD = 5
+JUMP_HOLD = 3
+TAIL_CYCLES = 4
+SEAMS = (32, 64, 96, 0)
+SETTLED = 0.5e-12               # second cycle against later ones at long-held codes
+PROGRESS_EVERY = 4
+MUX4 = ROOT / "blocks" / "mux4.sp"
+BITS = [f"c{i}" for i in range(7)]
+SAVED = ["v(ck0)", "v(ck180)"] + [f"v({b})" for b in BITS] + ["i(vdd)"]
 
 
-def deck(env, name, t_stop, bit_pwl, extra=""):
-    vdd = env.vdd
-    rise = 25e-12      # 0-100 % ramp = 20 ps 10-90 %
-    lines = [f"* pi bench: {name}", ".param vdd=0.7", env.includes().rstrip(),
-             "Vdd vddd 0 PWL(0 0 100p {vdd})", "Vss vss 0 0"]
-    for nm, t0, inv in (("ip", 0, 0), ("in", 0, 1), ("qp", T / 4, 0), ("qn", T / 4, 1)):
-        v1, v2 = ("{vdd}", "0") if inv else ("0", "{vdd}")
-        td = T_I0 - rise / 2 + t0
-        lines.append(f"V{nm} s{nm} 0 PULSE({v1} {v2} {td:.4e} {rise:.4e} {rise:.4e} "
-                     f"{T / 2 - rise:.4e} {T:.4e})")
-        lines.append(f"R{nm} s{nm} {nm[0]}_{'p' if nm[1] == 'p' else 'n'} {{50*res_scale}}")
-    for i in range(7):
-        pts = " ".join(f"{t:.5e} {v}" for t, v in bit_pwl[i])
-        lines.append(f"Vc{i} c{i} 0 PWL({pts})")
-    lines.append("Xpi i_p i_n q_p q_n c6 c5 c4 c3 c2 c1 c0 ck0 ck90 ck180 ck270 vddd vss pi")
-    # load on each phase: three mux4 clock pins (E, O, R; data held low) and 1 fF of net
-    if ".subckt mux4" not in env.netlist.read_text().lower():
-        lines.append(f".include {MUX4}")
-    for k in range(3):
-        lines.append(f"Xld{k} 0 0 0 0 ck0 ck90 ck180 ck270 ld{k} ldb{k} vddd vss mux4")
-    for n in NAMES:
-        lines.append(f"Cl_{n} {n} 0 {{1f*cap_scale}}")
-    # start-up: the four mixing nodes begin at 0.45 vdd, near their self-centred level, instead
-    # of 0 V (150 fF charged by a small imbalance current took over 3 ns at ss_hot)
-    ics = " ".join(f"v(xpi.{sl}.{m})={0.45 * vdd:.3f}" for sl in ("xsi", "xsq") for m in ("m", "mb"))
-    net = env.netlist.read_text()
-    if "Cc_m" in net:      # AC-coupled first inverters: their inputs start near their trip point
-        ics += " " + " ".join(f"v(xpi.{sl}.{g})={G_IC * vdd:.3f}" for sl in ("xsi", "xsq")
-                              for g in ("g", "gb"))
-    if "pi_slice" in net:
-        lines.append(f".ic {ics}")
-    lines += [extra, f".tran 1p {t_stop:.4e} 0 1p uic", ".control", "set num_threads=1", "run",
-              f"wrdata {name}.dat v(ck0) v(ck90) v(ck180) v(ck270) i(Vdd)",
-              "echo analysis_done", ".endc", ".end"]
-    p = env.dir / f"{name}.sp"
-    p.write_text("\n".join(lines) + "\n")
-    log = run(p, env.dir)
-    if "analysis_done" not in log:
-        raise SystemExit(f"{name}: analysis did not end")
-    t, y = read_wrdata(env.dir / f"{name}.dat")
-    if t[-1] < t_stop * 0.999:
-        raise SystemExit(f"{name}: run stopped at {t[-1]:.3e} s")
-    return t, y
+class MeasureError(SystemExit):
+    pass
 
 
 def crossings(t, v, th, rising=True):
     s = v - th
-    idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0] if rising else \
-        np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
+    if rising:
+        idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0]
+    else:
+        idx = np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
     return t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
 
 
@@ -100,177 +63,533 @@ def bits_of(code):
     return [(code >> i) & 1 for i in range(7)]
 
 
-def pwl_from_changes(vdd, changes, t_edge=10e-12):
-    """changes: list of (time, code, per-bit time offsets or None). Returns per-bit PWL points."""
-    pw = [[(0.0, vdd * b)] for b in bits_of(changes[0][1])]
-    cur = bits_of(changes[0][1])
-    for t, code, offs in changes[1:]:
-        nb = bits_of(code)
-        for i in range(7):
-            if nb[i] != cur[i]:
-                tt = t + (offs[i] if offs else 0.0)
-                pw[i].append((tt, vdd * cur[i]))
-                pw[i].append((tt + t_edge, vdd * nb[i]))
-        cur = nb
-    return pw
+def wrap(x):
+    return (x + T / 2) % T - T / 2
+
+
+def phase(r):
+    return (r - T_I0) % T
+
+
+# ---------------------------------------------------------------- measurements
+
+def start_time(r0, r180, min_cycles=START_CYCLES):
+    """First ck0 rise from which every cycle up to the last complete one has the next ck0 rise
+    one period on and a ck180 rise within SPACING_OK of half a period; None before min_cycles
+    such cycles have run."""
+    r0, r180 = np.asarray(r0), np.asarray(r180)
+    if len(r0) < 2:
+        return None
+    good = []
+    for k in range(len(r0) - 1):
+        gap = r0[k + 1] - r0[k]
+        half = r180[(r180 > r0[k]) & (r180 < r0[k + 1])]
+        good.append(abs(gap - T) < T / 4 and len(half) == 1
+                    and abs(half[0] - r0[k] - T / 2) <= SPACING_OK)
+    bad = [k for k, g in enumerate(good) if not g]
+    first = bad[-1] + 1 if bad else 0
+    if len(good) - first < min_cycles:
+        return None
+    return float(r0[first])
+
+
+def drift(rises, start, stop):
+    """Largest change of phase from one cycle to the next, rises in (start, stop)."""
+    r = np.asarray(rises)
+    r = r[(r > start) & (r < stop)]
+    if len(r) < 3:
+        raise MeasureError(f"drift: {len(r)} ck0 rises between {start * 1e9:.2f} and "
+                           f"{stop * 1e9:.2f} ns, three or more needed")
+    return float(np.max(np.abs(np.diff(r) - T)))
+
+
+def held_phases(rises, capture, cycles):
+    """Phases of the rises one to `cycles` periods after a capture rise, each alone in its
+    period-wide window."""
+    out = []
+    for m in range(1, cycles + 1):
+        centre = capture + m * T
+        r = rises[(rises > centre - T / 2) & (rises <= centre + T / 2)]
+        if len(r) != 1:
+            raise MeasureError(f"{len(r)} ck0 rises in cycle {m} after the capture at "
+                               f"{capture * 1e9:.4f} ns, one expected")
+        out.append(phase(r[0]))
+    return out
+
+
+def step_figures(path):
+    """Steps along phases in code order (0, 1, ... and, for the whole turn, 0 again at the
+    end, so that the wrap is a step)."""
+    p = np.asarray(path, float)
+    if len(p) < 3 or not np.all(np.isfinite(p)):
+        raise MeasureError(f"step figures need three or more finite phases, got {len(p)}")
+    ext = np.unwrap(p, period=T)
+    steps = np.diff(ext)
+    coarse = ext[2::2] - ext[0:-2:2]
+    fine = ext[1::2] - ext[0:-1:2]
+    return {"max_step_ps": steps.max() * 1e12, "min_step_ps": steps.min() * 1e12,
+            "reversals": int(np.sum(steps <= 0)),
+            "min_coarse_step_ps": coarse.min() * 1e12, "max_coarse_step_ps": coarse.max() * 1e12,
+            "min_fine_step_ps": fine.min() * 1e12, "max_fine_step_ps": fine.max() * 1e12,
+            "turn_ps": (ext[-1] - ext[0]) * 1e12}
+
+
+def inl(path):
+    """Largest departure of codes 0..127 from a line of slope T / 128 through their mean."""
+    p = np.unwrap(np.asarray(path[:128], float), period=T)
+    if len(p) != 128:
+        raise MeasureError(f"INL needs 128 codes, got {len(p)}")
+    e = p - np.arange(128) * STEP
+    return float(np.max(np.abs(e - e.mean())))
+
+
+def worst(values):
+    """The value of largest magnitude, sign kept."""
+    v = np.asarray(values, float)
+    if not len(v):
+        raise MeasureError("no values to judge")
+    return float(v[np.argmax(np.abs(v))])
+
+
+def first_periods(rises, changes):
+    """For a code change after each ck0 rise in changes, the period ending on the first rise
+    that shows the new code (two rises on); NaN where a rise is missing."""
+    out = []
+    for c in changes:
+        pair = [rises[(rises > c + (k - 0.5) * T) & (rises <= c + (k + 0.5) * T)] for k in (1, 2)]
+        out.append(pair[1][0] - pair[0][0] if all(len(p) == 1 for p in pair) else np.nan)
+    return np.array(out)
+
+
+def edge_figures(rises, falls, start, stop):
+    """Missing and extra rises and falls against one of each a period, and the narrowest high
+    or low pulse, over (start, stop)."""
+    count = 0
+    for e in (rises, falls):
+        e = np.asarray(e)
+        e = e[(e > start) & (e < stop)]
+        if not len(e):
+            count += int(round((stop - start) / T))
+            continue
+
+        # Walk the edges: one under half a period after the last kept edge is extra
+        kept = e[0]
+        for x in e[1:]:
+            if x - kept < T / 2:
+                count += 1
+            else:
+                count += int(round((x - kept) / T)) - 1
+                kept = x
+        count += int((e[0] - start) // T) + int((stop - kept) // T)
+    r = np.asarray(rises)
+    f = np.asarray(falls)
+    events = np.sort(np.concatenate([r[(r > start) & (r < stop)], f[(f > start) & (f < stop)]]))
+    narrowest = float(np.diff(events).min()) if len(events) > 1 else 0.0
+    return count, narrowest
+
+
+def bus_offsets(t, v, th, alters, ck0_rises):
+    """Each bit change's 50 % crossing against the ck0 rise before it. alters: (time of the
+    source step, new level 0/1)."""
+    out = []
+    for t_alter, level in alters:
+        c = crossings(t, v, th, rising=bool(level))
+        c = c[(c >= t_alter) & (c < t_alter + 50e-12)]
+        if not len(c):
+            raise MeasureError(f"bus bit did not cross {th:.3f} V within 50 ps of its change at "
+                               f"{t_alter * 1e9:.4f} ns")
+        before = ck0_rises[ck0_rises < c[0]]
+        if not len(before):
+            raise MeasureError("bus change before the first ck0 rise")
+        out.append(c[0] - before[-1])
+    return out
+
+
+# ---------------------------------------------------------------- the run
+
+def deck_text(env, t_max, max_step=2e-12):
+    net = env.netlist.read_text()
+    if not re.search(r"^\s*\.subckt\s+pi_islice\s", net, re.M | re.I):
+        raise SystemExit(f"{env.netlist}: no .subckt pi_islice (the bench simulates the I' slice)")
+    lines = ["* interpolator bench, I' slice",
+             ".param res_scale=1 cap_scale=1 wire_scale=1 wire_scale_group=1",
+             env.includes().rstrip()]
+    if not re.search(r"^\s*\.subckt\s+mux4\s", net, re.M | re.I):
+        lines.append(f".include {MUX4}")
+
+    # Give the loads their own supply, so that i(vdd) is pi_islice's alone
+    ramp = f"PWL(0 0 {T_RAMP:.4e} {{vdd}})"
+    lines += [f"Vdd vddd 0 {ramp}", f"Vld vddl 0 {ramp}", "Vss vss 0 0"]
+
+    # Drive the quadrature inputs through 50 ohm
+    for pin, delay, invert in (("i_p", 0, 0), ("i_n", 0, 1), ("q_p", T / 4, 0), ("q_n", T / 4, 1)):
+        low, high = ("{vdd}", "0") if invert else ("0", "{vdd}")
+        start = T_I0 - EDGE / 2 + delay
+        lines.append(f"V{pin} s_{pin} 0 PULSE({low} {high} {start:.4e} {EDGE:.4e} {EDGE:.4e} "
+                     f"{T / 2 - EDGE:.4e} {T:.4e})")
+        lines.append(f"R{pin} s_{pin} {pin} {{50*res_scale}}")
+
+    # Drive the loads' ck90 and ck270 pins from fixed quadrature, because Q' is not simulated
+    for pin, delay in (("ck90", T / 4), ("ck270", 3 * T / 4)):
+        start = T_I0 - EDGE / 2 + delay
+        lines.append(f"V{pin} {pin} 0 PULSE(0 {{vdd}} {start:.4e} {EDGE:.4e} {EDGE:.4e} "
+                     f"{T / 2 - EDGE:.4e} {T:.4e})")
+
+    # Step the code bus from DC sources during the run, each through 1 kohm and 5 fF
+    for b in BITS:
+        lines += [f"V{b} {b}_s 0 DC 0", f"R{b} {b}_s {b} {BUS_R:g}", f"C{b} {b} 0 {BUS_C:g}"]
+
+    lines.append("Xpi i_p i_n q_p q_n c6 c5 c4 c3 c2 c1 c0 ck0 ck180 vddd vss pi_islice")
+
+    # Load each phase with the E, O and R mux4 clock pins (data low) and 1 fF of net
+    for k in range(3):
+        lines.append(f"Xld{k} 0 0 0 0 ck0 ck90 ck180 ck270 ld{k} ldb{k} vddl vss mux4")
+    lines += ["Cl_ck0 ck0 0 {1f*cap_scale}", "Cl_ck180 ck180 0 {1f*cap_scale}"]
+
+    # Keep the step limit at 2 ps: at 4 ps the run lost its time step near a capture (ss_cold)
+    lines += [f".tran 1p {t_max:.4e} 0 {max_step:.3e} uic",
+              ".save v(ck0) v(ck180) " + " ".join(f"v({b})" for b in BITS) + " vdd#branch",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+class Run:
+    """One transient in an ngspice session: stops, reads ck0 rises and steps the code bus."""
+
+    def __init__(self, env, report, t_max, max_step):
+        self.env = env
+        self.report = report
+        self.th = env.vdd / 2
+        deck = env.dir / "pi.sp"
+        deck.write_text(deck_text(env, t_max, max_step))
+        self.session = Session(deck, env.dir)
+        self.now = 0.0
+        self.started = False
+        self.bits = [0] * 7
+        self.alters = {b: [] for b in range(7)}
+
+    def to(self, t):
+        if t <= self.now:
+            return
+        self.session.run_to(t, first=not self.started)
+        self.started = True
+        self.now = t
+
+    def last_rise(self):
+        reply = self.session.cmd(f"meas tran rlast when v(ck0)={self.th:.6g} rise=last")
+        m = re.search(r"^\s*rlast\s*=\s*([-+0-9.eE]+)", reply, re.M)
+        if not m:
+            raise MeasureError(f"no ck0 rise read at {self.now * 1e9:.3f} ns: {reply[-300:]}")
+        return float(m.group(1))
+
+    def set_bit(self, i, level):
+        self.session.cmd(f"alter V{BITS[i]} dc={self.env.vdd * level:.6g}")
+        self.alters[i].append((self.now, level))
+        self.bits[i] = level
+
+    def wrdata(self, name):
+        self.session.cmd(f"wrdata {name} " + " ".join(SAVED))
+        return read_wrdata(self.env.dir / name)
+
+    def cpu(self):
+        try:
+            fields = Path(f"/proc/{self.session.proc.pid}/stat").read_text().rsplit(")", 1)[1].split()
+            return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+        except (OSError, IndexError, ValueError):
+            return float("nan")
+
+    def close(self):
+        self.session.close()
+
+
+class Plan:
+    """Cycle bookkeeping: cycle n's ck0 rise is predicted from the last one read, and from the
+    phases of the codes the two rises show (a code changed in cycle n shows from n + 2)."""
+
+    def __init__(self, r_anchor):
+        self.anchor = (0, r_anchor)
+        self.changes = [(-10, 0)]
+        self.table = {}
+        self.n = 1
+
+    def shown(self, m):
+        return [c for n, c in self.changes if n <= m - 2][-1]
+
+    def move(self, a, b):
+        if a in self.table and b in self.table:
+            return wrap(self.table[b] - self.table[a])
+        return wrap((b - a) * STEP)
+
+    def predict(self, m):
+        n0, r0 = self.anchor
+        return r0 + (m - n0) * T + self.move(self.shown(n0), self.shown(m))
+
+    def read(self, m, r):
+        self.anchor = (m, r)
+        self.table[self.shown(m)] = phase(r)
+
+
+def drive(run, plan, schedule, label, records):
+    """Steps the bus through schedule entries (code, cycles held, per-bit offsets or None for
+    the middle of the window). Returns the number of ck0 rises not found near their
+    prediction."""
+    lost = 0
+    for j, (code, hold, offsets) in enumerate(schedule):
+        n = plan.n
+        r_pred = plan.predict(n)
+        run.to(r_pred + PROBE)
+        r = run.last_rise()
+        if abs(r - r_pred) > LOST:
+            lost += 1
+            run.report(f"{label}: ck0 rise of cycle {n} not found near {r_pred * 1e9:.4f} ns "
+                       f"(last rise {r * 1e9:.4f} ns)")
+            r = r_pred
+        else:
+            plan.read(n, r)
+        new = bits_of(code)
+        offs = offsets or [MID] * 7
+        changing = [i for i in range(7) if new[i] != run.bits[i]]
+        for off in sorted({offs[i] for i in changing}):
+            run.to(r + off - BUS_LAG)
+            for i in changing:
+                if offs[i] == off:
+                    run.set_bit(i, new[i])
+        records.append(dict(code=code, n=n, hold=hold, rise=r, offsets=offsets,
+                            changed=changing))
+        plan.changes.append((n, code))
+        plan.n += hold
+        if j % PROGRESS_EVERY == PROGRESS_EVERY - 1 or j == len(schedule) - 1:
+            run.report(f"{label}: code {code:3d} from {r * 1e9:8.3f} ns, phase of the last "
+                       f"rise {phase(r) * 1e12:6.1f} ps, ngspice {run.cpu():.0f} CPU s")
+    return lost
+
+
+def static_schedule(codes):
+    seq = list(range(1, codes)) + [0]
+    return [(c, SEAM_HOLD if c % 32 == 0 else HOLD, None) for c in seq]
+
+
+def dynamic_schedule(seams):
+    """Per seam: a jump to the code below it, then below -> seam -> above -> seam -> below twice,
+    one code a cycle. Bits alternate between the window's ends from bit to bit and from step
+    to step, and the second pass swaps them, so every bit crosses every seam both ways at both
+    ends."""
+    out = []
+    for s in seams:
+        below, above = (s - 1) % 128, (s + 1) % 128
+        out.append((below, JUMP_HOLD, None))
+        for j, code in enumerate([s, above, s, below] * 2):
+            out.append((code, 1, [WINDOW[(i + j + j // 4) % 2] for i in range(7)]))
+    return out
+
+
+def simulate(env, codes, seams, report, max_step, sim):
+    """Runs the transient and fills sim: the start, the waveforms and the records of every code
+    change. The static sweep's waveforms are kept before the dynamic section runs, so that a
+    run lost there still leaves them (sim["complete"] stays unset)."""
+    cycles = sum(h for _, h, _ in static_schedule(codes) + dynamic_schedule(seams))
+    t_max = START_LIMIT + (cycles + TAIL_CYCLES + 20) * T
+    run = Run(env, report, t_max, max_step)
+    try:
+        # Hold code 0 from the supply ramp until both phases run
+        t = 1e-9
+        while True:
+            run.to(t)
+            tw, y = run.wrdata("start.txt")
+            r0 = crossings(tw, y[:, 0], run.th)
+            r180 = crossings(tw, y[:, 1], run.th)
+            start = start_time(r0, r180)
+            report(f"start: {t * 1e9:.0f} ns, {len(r0)} ck0 rises, "
+                   + ("running from " + f"{start * 1e9:.3f} ns" if start else "not running yet")
+                   + f", ngspice {run.cpu():.0f} CPU s")
+            if start is not None and t >= T_DRIFT + DRIFT_CYCLES * T:
+                break
+            if t >= START_LIMIT:
+                raise MeasureError(f"start: ck0 and ck180 not running by {t * 1e9:.0f} ns")
+            t += 1e-9
+        sim["start"] = start
+
+        # Capture the first code DRIFT_CYCLES periods after 2 ns and after the start
+        plan = Plan(float(r0[-1]))
+        first_capture = max(T_DRIFT, start) + DRIFT_CYCLES * T
+        while plan.predict(plan.n + 1) < first_capture or plan.predict(plan.n) < t:
+            plan.n += 1
+
+        records = []
+        lost = drive(run, plan, static_schedule(codes), "static", records)
+
+        # Keep the static sweep through its last judged rise, then wait two cycles
+        t_static = plan.predict(plan.n + 1) + T / 4
+        run.to(t_static)
+        tw, y = run.wrdata("static.txt")
+        sim.update(t=tw, y=y, records=list(records), n_static=len(records), lost=lost,
+                   t_end=t_static, alters={i: list(v) for i, v in run.alters.items()})
+        plan.n += 2
+
+        lost += drive(run, plan, dynamic_schedule(seams), "dynamic", records)
+        t_end = plan.predict(plan.n + TAIL_CYCLES) + T / 2
+        run.to(t_end)
+        report(f"end: {t_end * 1e9:.3f} ns, ngspice {run.cpu():.0f} CPU s")
+        tw, y = run.wrdata("pi.txt")
+        if tw[-1] < t_end * 0.999:
+            raise MeasureError(f"waveform ends at {tw[-1] * 1e9:.3f} ns, not {t_end * 1e9:.3f}")
+        sim.update(t=tw, y=y, records=records, lost=lost, t_end=t_end, alters=run.alters,
+                   complete=True)
+    finally:
+        run.close()
+
+
+# ---------------------------------------------------------------- figures
+
+def figures(sim, vdd, codes, out):
+    """Fills out with the figures, in order; raises MeasureError at the first that cannot be
+    taken (those before it stay)."""
+    t, y = sim["t"], sim["y"]
+    th = vdd / 2
+    r0, f0 = crossings(t, y[:, 0], th), crossings(t, y[:, 0], th, rising=False)
+    r180, f180 = crossings(t, y[:, 1], th), crossings(t, y[:, 1], th, rising=False)
+    recs = sim["records"]
+    static, dynamic = recs[:sim["n_static"]], recs[sim["n_static"]:]
+    start = sim["start"]
+    out["start_ns"] = (start - T_RAMP) * 1e9
+    out["sim_ns"] = sim["t_end"] * 1e9
+
+    # Count edges over the whole run after the start
+    stop = sim["t_end"] - T / 4
+    missing, narrowest = 0, np.inf
+    for rises, falls in ((r0, f0), (r180, f180)):
+        m, w = edge_figures(rises, falls, start - T / 4, stop)
+        missing += m
+        narrowest = min(narrowest, w)
+    out["dyn_missing_edges"] = missing
+    out["dyn_min_pulse_ps"] = narrowest * 1e12
+    out["rises_lost_while_running"] = sim["lost"]
+
+    # Take the period that first shows each one-code step (jumps between seams left out)
+    steps = [rec["rise"] for rec in dynamic if rec["offsets"]]
+    dev = np.abs(first_periods(r0, steps) - T) if steps else np.array([np.nan])
+    if np.any(np.isfinite(dev)):
+        out["dyn_max_period_dev_ps"] = float(np.nanmax(dev)) * 1e12
+
+    # Judge drift on code 0, held until the capture of code 1
+    out["drift_ps_per_cycle"] = drift(r0, T_DRIFT, recs[0]["rise"] + 5 * T / 4) * 1e12
+
+    # Check the bus: static changes in the middle of the window, dynamic ones at its ends
+    changes = {id(rec): [] for rec in recs}
+    for i in range(7):
+        queue = list(sim["alters"][i])
+        for rec in recs:
+            if i in rec["changed"]:
+                changes[id(rec)].append((i, queue.pop(0)))
+    mids, ends = [], []
+    for rec in recs:
+        for i, (t_alter, level) in changes[id(rec)]:
+            off = bus_offsets(t, y[:, 2 + i], th, [(t_alter, level)], r0)[0]
+            if rec["offsets"]:
+                ends.append((off, rec["offsets"][i]))
+            else:
+                mids.append(off)
+    if mids:
+        lo, hi = min(mids), max(mids)
+        out["bus_mid_earliest_ps"], out["bus_mid_latest_ps"] = lo * 1e12, hi * 1e12
+        if lo < WINDOW[0] + MID_MARGIN or hi > WINDOW[1] - MID_MARGIN:
+            raise MeasureError(f"static bus changes at {lo * 1e12:.0f} to {hi * 1e12:.0f} ps "
+                               "after a ck0 rise, outside the middle of the window")
+    if ends:
+        out["dyn_bus_earliest_ps"] = min(o for o, _ in ends) * 1e12
+        out["dyn_bus_latest_ps"] = max(o for o, _ in ends) * 1e12
+        off_by = max(abs(o - want) for o, want in ends)
+        out["dyn_bus_placement_err_ps"] = off_by * 1e12
+        if off_by > BUS_TOL:
+            raise MeasureError(f"a dynamic bus change lands {off_by * 1e12:.1f} ps from its "
+                               "window end")
+
+    # Take static phases: code 0 at the first capture, then each code's held cycles
+    caps = []
+    for rec in static:
+        near = r0[(r0 > rec["rise"] + T / 2) & (r0 <= rec["rise"] + 3 * T / 2)]
+        if len(near) != 1:
+            raise MeasureError(f"{len(near)} ck0 rises at the capture of code {rec['code']} "
+                               f"(cycle {rec['n']}), one expected")
+        caps.append(near[0])
+    first, second, settle, spacing = [], [phase(caps[0])], [], []
+    for k, (rec, cap) in enumerate(zip(static, caps)):
+        ph = held_phases(r0, cap, rec["hold"])
+        second.append(ph[1])
+
+        # Skip the jump back to 0 that ends a short sweep
+        if codes != 128 and k == len(static) - 1:
+            break
+        first.append(wrap(ph[0] - ph[1]))
+        settle += [wrap(p - ph[1]) for p in ph[2:]]
+        x = r0[np.argmin(np.abs(r0 - cap - 2 * T))]
+        half = r180[(r180 > x) & (r180 < x + T)]
+        if not len(half):
+            raise MeasureError(f"no ck180 rise after the ck0 rise at {x * 1e9:.4f} ns")
+        spacing.append(half[0] - x - T / 2)
+    path = second if codes == 128 else second[:-1]
+    out.update(step_figures(path))
+    if codes != 128:
+        del out["turn_ps"]
+    else:
+        out["inl_ps"] = inl(path) * 1e12
+    out["first_cycle_err_ps"] = abs(worst(first)) * 1e12
+    out["settle_err_ps"] = abs(worst(settle)) * 1e12 if settle else float("nan")
+    out["spacing_err_ps"] = worst(spacing) * 1e12
+
+    # Average the supply current over whole periods of the static sweep
+    a = caps[0]
+    b = a + int((caps[len(static) - 1] - a) / T) * T
+    w = (t >= a) & (t <= b)
+    out["power_mw"] = abs(np.trapezoid(y[w, 9], t[w]) / (b - a)) * vdd * 1e3
+    return np.unwrap(np.asarray(path), period=T)
 
 
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", default=None)
-    ap.add_argument("--view", default="blocks", help="blocks or blocks/beh")
-    ap.add_argument("--only", default="all", help="all, pre, static or dynamic")
-    ap.add_argument("--codes", type=int, default=128, help="static ramp length (128 = all)")
-    ap.add_argument("--dyn", default="full",
-                    help="full: every seam and the wrap both ways; wrap: 120..127 -> 0..8 and back only")
+    ap.add_argument("--view", default="blocks", help="folder that holds pi.sp")
+    ap.add_argument("--build", default="pi", help="folder under build/ for runs by hand")
+    ap.add_argument("--max-step", type=float, default=2.0, help="time step limit, ps")
+    ap.add_argument("--codes", type=int, default=128,
+                    help="static sweep over codes 0..N-1 (even N; 128 is the whole turn)")
+    ap.add_argument("--seams", default=",".join(map(str, SEAMS)),
+                    help="seams of the dynamic section, comma-separated (empty for none)")
     a = ap.parse_args()
-    env = Env("pi", a.corner, view=a.view, cells=["pi"])
-    vdd = env.vdd
-    th = vdd / 2
-    out = {}
+    if a.codes % 2 or not 4 <= a.codes <= 128:
+        raise SystemExit("--codes must be even, 4 to 128")
+    seams = [int(s) % 128 for s in a.seams.split(",") if s.strip()]
+    env = Env(a.build, a.corner, view=a.view, cells=["pi"])
 
-    # ---- pre: latency of ck0 behind i_p at code 0
-    t, y = deck(env, "pre", T_PRE, pwl_from_changes(vdd, [(0, 0, None)]))
-    r = crossings(t, y[:, 0], th)
-    r = r[r > T_PRE - 1e-9]
-    if len(r) < 1:
-        raise SystemExit(f"pre: no ck0 rise in the last ns of {T_PRE * 1e9:.0f}")
-    lat0 = (r[0] - T_I0) % T
-    out["latency_ps"] = lat0 * 1e12
+    def report(msg):
+        print(f"[pi {env.corner} {time.strftime('%H:%M:%S')}] {msg}", flush=True)
 
-    def est_rise(n, code):      # estimated ck0 rise of cycle n at a code (nominal slope)
-        return T_I0 + n * T + lat0 + code * STEP
-
-    t_start = T_START
-    n0 = int(t_start / T)
-    fails = []
-
-    # ---- static ramp
-    if a.only in ("all", "static"):
-        seq = list(range(1, a.codes)) + [0]
-        changes = [(0.0, 0, None)]
-        plan = []              # (code, cycle index of its capture rise, hold)
-        n = n0
-        for code in seq:
-            hold = 3 if code % HOLD_EVERY == 0 else 1
-            # bus changes 250 ps before the capture rise (middle of the window)
-            prev = changes[-1][1]
-            changes.append((est_rise(n, prev) - 250e-12, code, None))
-            plan.append((code, est_rise(n, prev), hold))
-            n += hold
-        t_stop = est_rise(n + 1, 0) + 150e-12
-        t, y = deck(env, "static", t_stop, pwl_from_changes(vdd, changes))
-        rises = [crossings(t, y[:, k], th) for k in range(4)]
-        r0 = rises[0]
-        ph, settle, held = {}, [], []
-        for code, tc, hold in plan:              # tc: the capture rise (estimated)
-            cap = r0[np.argmin(np.abs(r0 - tc))]
-            if abs(cap - tc) > 150e-12:
-                raise SystemExit(f"static: no ck0 rise near the capture of code {code}")
-            e1 = r0[(r0 > cap + 250e-12) & (r0 < cap + 750e-12)]
-            if len(e1) != 1:
-                raise SystemExit(f"static: {len(e1)} ck0 rises one cycle after code {code}")
-            ph[code if code else 128] = (e1[0] - T_I0) % T
-            if hold == 3:
-                e3 = r0[(r0 > cap + 1250e-12) & (r0 < cap + 1750e-12)]
-                if len(e3) != 1:
-                    raise SystemExit(f"static: no third rise at code {code}")
-                settle.append(abs(e3[0] - e1[0] - 2 * T))
-                held.append(e3[0])
-        # code 0 before the ramp: the rise at the capture of code 1 (after 5 ns of start-up)
-        ph[0] = (r0[np.argmin(np.abs(r0 - plan[0][1]))] - T_I0) % T
-        codes = sorted(ph)
-        phi = np.unwrap(np.array([ph[c] for c in codes]) / T * 2 * np.pi) / (2 * np.pi) * T
-        steps = np.diff(phi)                     # codes 0->1 ... 127->0(=128)
-        if a.codes == 128:
-            turn = phi[-1] - phi[0]
-            out["turn_ps"] = turn * 1e12
-            if abs(turn - T) > 50e-12:
-                fails.append("turn")
-        out["max_step_ps"] = steps.max() * 1e12
-        out["min_step_ps"] = steps.min() * 1e12
-        out["reversals"] = int(np.sum(steps <= 0))
-        cc = np.array(codes[:-1], float) if a.codes == 128 else np.array(codes[:-1], float)
-        p = np.polyfit(cc, phi[:-1], 1)
-        out["ps_per_code"] = p[0] * 1e12
-        out["inl_ps"] = np.max(np.abs(phi[:-1] - np.polyval(p, cc))) * 1e12
-        if a.codes == 128:
-            ext = np.concatenate([phi[:-1], phi[:-1] + T])
-            d8 = ext[8:136] - ext[0:128] - 8 * STEP
-            out["inl8_ps"] = np.max(np.abs(d8)) * 1e12
-        out["settle_err_ps"] = max(settle) * 1e12 if settle else -1
-        # spacing: each phase's rise after ck0's, at the held codes (settled)
-        sp = []
-        for k in (1, 2, 3):
-            for x in held:
-                nxt = rises[k][rises[k] > x]
-                if len(nxt):
-                    sp.append(nxt[0] - x - k * T / 4)
-        out["phase_spacing_err_ps"] = np.max(np.abs(sp)) * 1e12
-        # power: whole cycles at the end of the ramp
-        w = (t > t_stop - 20 * T - 100e-12) & (t <= t_stop - 100e-12)
-        i_avg = np.trapezoid(y[w, 4], t[w]) / (t[w][-1] - t[w][0])
-        out["power_mw"] = abs(i_avg) * vdd * 1e3
-        np.savetxt(env.dir / "static_phase.txt", np.c_[codes, phi * 1e12], fmt="%.4f",
-                   header="code phase_ps (ck0 rise after i_p rise, unwrapped)")
-
-    # ---- dynamic: up through every seam and 127 -> 0, then down through 0 -> 127
-    if a.only in ("all", "dynamic"):
-        if a.dyn == "full":
-            first = 0
-            seq = list(range(1, 128)) + [0, 1, 2, 3, 4, 3, 2, 1, 0, 127, 126, 125, 124, 123]
-        else:
-            first = 120
-            seq = list(range(121, 128)) + list(range(0, 9)) + list(range(7, -1, -1)) + \
-                [127, 126, 125, 124, 123, 122]
-        changes = [(0.0, first, None)]
-        caps = []
-        n = n0
-        prev = first
-        for j, code in enumerate(seq):
-            tc = est_rise(n, prev)
-            offs = [-EARLY if (i + j) % 2 == 0 else -LATE for i in range(7)]
-            changes.append((tc, code, offs))
-            caps.append(tc)
-            prev = code
-            n += 1
-        t_stop = est_rise(n + 2, prev) + 150e-12
-        t, y = deck(env, "dynamic", t_stop, pwl_from_changes(vdd, changes))
-        r0 = crossings(t, y[:, 0], th)
-        f0 = crossings(t, y[:, 0], th, rising=False)
-        win = (t_start - 200e-12, t_stop - 50e-12)
-        r0w = r0[(r0 > win[0]) & (r0 < win[1])]
-        iv = np.diff(r0w)
-        missing = int(np.sum(np.maximum(np.round(iv / T) - 1, 0)))
-        extra = int(np.sum(iv < T / 2))
-        out["dyn_missing_edges"] = missing + extra
-        out["dyn_max_period_dev_ps"] = np.max(np.abs(iv - T)) * 1e12
-        pulses = []
-        for k in range(4):
-            rr = crossings(t, y[:, k], th)
-            ff = crossings(t, y[:, k], th, rising=False)
-            ev = sorted([(x, 1) for x in rr if win[0] < x < win[1]] +
-                        [(x, 0) for x in ff if win[0] < x < win[1]])
-            w_ = [ev[i + 1][0] - ev[i][0] for i in range(len(ev) - 1)]
-            if k == 0:
-                out["dyn_min_pulse_ps"] = min(w_) * 1e12
-            pulses.append(min(w_))
-        out["dyn_min_pulse_all_ps"] = min(pulses) * 1e12
-        # the window actually exercised: bit changes against the capturing ck0 rise
-        offs = []
-        for tc in caps:
-            cap = r0[r0 > tc - LATE + 30e-12]
-            if len(cap):
-                offs += [tc - EARLY - cap[0], tc - LATE - cap[0]]
-        out["dyn_bus_earliest_ps"] = min(offs) * 1e12
-        out["dyn_bus_latest_ps"] = max(offs) * 1e12
-        out["dyn_code_steps"] = len(seq)
-        out["dyn_full"] = int(a.dyn == "full")
-
+    report(f"run folder {env.dir}; codes 0..{a.codes - 1}, seams {seams}")
+    out, sim = {}, {}
+    failure = None
+    try:
+        simulate(env, a.codes, seams, report, a.max_step * 1e-12, sim)
+    except SystemExit as e:
+        failure = str(e)
+    if "t" in sim:
+        if not sim.get("complete"):
+            report("run lost in the dynamic section: figures of the static sweep only")
+        try:
+            phi = figures(sim, env.vdd, a.codes, out)
+            np.savetxt(env.dir / "transfer.txt", np.c_[np.arange(len(phi)), phi * 1e12],
+                       fmt="%.4f", header="code settled_phase_ps (ck0 rise after i_p's, unwrapped)")
+            if out["settle_err_ps"] > SETTLED * 1e12:
+                report(f"second cycle not settled within {SETTLED * 1e12} ps at the held codes")
+        except SystemExit as e:
+            failure = failure or str(e)
+        if not sim.get("complete"):
+            out = {k: v for k, v in out.items() if not k.startswith("dyn_")}
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    out["cpu_s"] = usage.ru_utime + usage.ru_stime
     for k, v in out.items():
-        print(f"{k} = {v:.4g}" if isinstance(v, float) else f"{k} = {v}")
-    if fails:
-        print("bench checks failed: " + ", ".join(fails), file=sys.stderr)
+        print(f"{k} = {v}" if isinstance(v, int) else f"{k} = {v:.4g}")
+    if failure:
+        print(f"pi bench failed: {failure}", file=sys.stderr, flush=True)
         return 1
     return 0
 

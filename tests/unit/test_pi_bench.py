@@ -1,0 +1,363 @@
+"""Interpolator bench measurements"""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from benches.pi import pi_bench as pb   # noqa: E402
+
+T_PS = 500.0
+STEP_PS = T_PS / 128
+VDD = 0.7
+
+
+def clock(rises_ps, width_ps=250.0, dt=0.25e-12, stop=None):
+    """A rail-to-rail clock with 10 ps ramps, rising at the given times (ps)."""
+    stop = stop or (max(rises_ps) + 600.0) * 1e-12
+    t = np.arange(0, stop, dt)
+    v = np.zeros_like(t)
+    for r in rises_ps:
+        r *= 1e-12
+        w = width_ps * 1e-12
+        v = np.maximum(v, np.clip((t - r + 5e-12) / 10e-12, 0, 1)
+                       * np.clip((r + w + 5e-12 - t) / 10e-12, 0, 1))
+    return t, VDD * v
+
+
+def edges(t, v):
+    return pb.crossings(t, v, VDD / 2), pb.crossings(t, v, VDD / 2, rising=False)
+
+
+def ideal_path(offset_ps=0.0):
+    """Phases of codes 0..127 and the wrap back to 0, mod one period, in seconds."""
+    p = (offset_ps + np.arange(129) * STEP_PS) % T_PS
+    return p * 1e-12
+
+
+# crossings and phase
+
+def test_crossings_rising_and_falling():
+    t, v = clock([100.0, 600.0])
+    r, f = edges(t, v)
+    assert np.allclose(r * 1e12, [100.0, 600.0], atol=0.05)
+    assert np.allclose(f * 1e12, [350.0, 850.0], atol=0.05)
+
+
+def test_phase_against_i_p():
+    assert pb.phase(pb.T_I0 + 7 * pb.T + 3.9e-12) == pytest.approx(3.9e-12, abs=1e-16)
+    assert pb.phase(pb.T_I0 - 2e-12) == pytest.approx(498e-12, abs=1e-16)
+    assert pb.wrap(480e-12) == pytest.approx(-20e-12, abs=1e-16)
+    assert pb.wrap(-260e-12) == pytest.approx(240e-12, abs=1e-16)
+
+
+# start
+
+def quadrature(first_ps, cycles, spacing_ps=250.0):
+    r0 = (first_ps + np.arange(cycles) * T_PS) * 1e-12
+    return r0, r0 + spacing_ps * 1e-12
+
+
+def test_start_of_clean_clocks():
+    r0, r180 = quadrature(300.0, 8)
+    assert pb.start_time(r0, r180) == pytest.approx(300e-12)
+
+
+def test_start_after_a_bad_spacing():
+    r0, r180 = quadrature(300.0, 12)
+    r180[3] += 12e-12             # 12 ps off at cycle 3: the run starts at cycle 4
+    assert pb.start_time(r0, r180) == pytest.approx(r0[4])
+    r180[3] -= 3e-12              # 9 ps off is within the 10 ps allowed
+    assert pb.start_time(r0, r180) == pytest.approx(r0[0])
+    r180[3] -= 18e-12             # 9 ps early is within too
+    assert pb.start_time(r0, r180) == pytest.approx(r0[0])
+
+
+def test_no_start_at_half_rate_or_too_early():
+    r0, r180 = quadrature(300.0, 12)
+    assert pb.start_time(r0[::2], r180[::2]) is None
+    assert pb.start_time(r0[:4], r180[:4]) is None      # three whole cycles, four needed
+    assert pb.start_time(r0[:5], r180[:5]) == pytest.approx(r0[0])
+    assert pb.start_time(r0, np.array([])) is None
+
+
+# drift
+
+def test_drift_and_a_lost_edge():
+    r = (np.arange(10) * 500.2 + 100.0) * 1e-12
+    assert pb.drift(r, 0, 1e-8) == pytest.approx(0.2e-12, abs=1e-18)
+    r2 = r.copy()
+    r2[5:] += 0.6e-12
+    assert pb.drift(r2, 0, 1e-8) == pytest.approx(0.8e-12, abs=1e-18)
+    r3 = r.copy()
+    r3[5:] -= 1.1e-12             # a move back counts by its size
+    assert pb.drift(r3, 0, 1e-8) == pytest.approx(0.9e-12, abs=1e-18)
+    assert pb.drift(np.delete(r, 4), 0, 1e-8) >= 500e-12 - 1e-15
+    with pytest.raises(SystemExit):
+        pb.drift(r[:2], 0, 1e-8)
+
+
+# held phases
+
+def test_held_phases_and_a_missing_or_extra_rise():
+    cap = 1000e-12
+    rises = np.array([cap, cap + 503e-12, cap + 1003.5e-12, cap + 1503e-12])
+    got = np.array(pb.held_phases(rises, cap, 3)) * 1e12
+    assert np.allclose(got, [(1503.0 - 100.0) % 500, (2003.5 - 100.0) % 500,
+                             (2503.0 - 100.0) % 500])
+    with pytest.raises(SystemExit):
+        pb.held_phases(np.delete(rises, 2), cap, 3)
+    with pytest.raises(SystemExit):
+        pb.held_phases(np.sort(np.append(rises, cap + 700e-12)), cap, 3)
+
+
+# steps
+
+def test_steps_of_an_ideal_turn():
+    f = pb.step_figures(ideal_path(30.0))
+    assert f["max_step_ps"] == pytest.approx(STEP_PS)
+    assert f["min_step_ps"] == pytest.approx(STEP_PS)
+    assert f["reversals"] == 0
+    assert f["min_coarse_step_ps"] == pytest.approx(2 * STEP_PS)
+    assert f["max_coarse_step_ps"] == pytest.approx(2 * STEP_PS)
+    assert f["min_fine_step_ps"] == pytest.approx(STEP_PS)
+    assert f["turn_ps"] == pytest.approx(T_PS)
+
+
+@pytest.mark.parametrize("late", [5, 6])
+def test_a_reversal_and_unequal_steps(late):
+    p = ideal_path(490.0)         # phases wrap past 500 ps at code 3
+    p[late] += 9e-12
+    f = pb.step_figures(p)
+    assert f["reversals"] == 1
+    assert f["max_step_ps"] == pytest.approx(STEP_PS + 9.0)
+    assert f["min_step_ps"] == pytest.approx(STEP_PS - 9.0)
+    if late % 2 == 0:
+        assert f["max_coarse_step_ps"] == pytest.approx(2 * STEP_PS + 9.0)
+        assert f["min_coarse_step_ps"] == pytest.approx(2 * STEP_PS - 9.0)
+        assert f["min_fine_step_ps"] == pytest.approx(STEP_PS - 9.0)
+        assert f["max_fine_step_ps"] == pytest.approx(STEP_PS)
+    else:
+        assert f["max_fine_step_ps"] == pytest.approx(STEP_PS + 9.0)
+        assert f["min_fine_step_ps"] == pytest.approx(STEP_PS)
+        assert f["max_coarse_step_ps"] == pytest.approx(2 * STEP_PS)
+
+
+def test_the_wrap_is_a_step():
+    p = ideal_path()
+    p[127] += 5e-12               # 127 -> 0 then goes back
+    f = pb.step_figures(p)
+    assert f["reversals"] == 1
+    assert f["min_step_ps"] == pytest.approx(STEP_PS - 5.0)
+    p = ideal_path()
+    p[128] -= 4e-12               # code 0 again, 4 ps short of a whole turn
+    f = pb.step_figures(p)
+    assert f["turn_ps"] == pytest.approx(T_PS - 4.0)
+    assert f["reversals"] == 1
+
+
+def test_a_flat_step_is_a_reversal():
+    p = ideal_path()
+    p[40] = p[39]
+    assert pb.step_figures(p)["reversals"] == 1
+
+
+def test_garbled_steps_fail():
+    with pytest.raises(SystemExit):
+        pb.step_figures([1e-12, 2e-12])
+    p = ideal_path()
+    p[3] = np.nan
+    with pytest.raises(SystemExit):
+        pb.step_figures(p)
+
+
+def test_inl():
+    p = ideal_path(100.0)
+    assert pb.inl(p) == pytest.approx(0.0, abs=1e-18)
+    p[10] += 3e-12
+    assert pb.inl(p) * 1e12 == pytest.approx(3.0 - 3.0 / 128)
+    # a 4 ps bow: codes 0 and 127 sit furthest from the mean
+    bow = ideal_path(100.0) + 4e-12 * np.sin(np.pi * np.arange(129) / 128)
+    mean = 4.0 * np.mean(np.sin(np.pi * np.arange(128) / 128))
+    assert pb.inl(bow) * 1e12 == pytest.approx(max(mean, 4.0 - mean), abs=1e-6)
+    with pytest.raises(SystemExit):
+        pb.inl(p[:100])
+
+
+def test_worst_keeps_the_sign_in_either_order():
+    assert pb.worst([-5.0, 3.0]) == -5.0
+    assert pb.worst([3.0, -5.0]) == -5.0
+    assert pb.worst([5.0, -3.0]) == 5.0
+    assert pb.worst([-3.0, 5.0]) == 5.0
+    with pytest.raises(SystemExit):
+        pb.worst([])
+
+
+# edges
+
+CLEAN = [100.0 + 500.0 * n for n in range(10)]
+
+
+def test_edges_of_a_clean_clock():
+    r, f = edges(*clock(CLEAN))
+    count, narrowest = pb.edge_figures(r, f, 0, 4.9e-9)
+    assert count == 0
+    assert narrowest * 1e12 == pytest.approx(250.0, abs=0.1)
+
+
+def test_edges_with_a_lost_cycle():
+    r, f = edges(*clock(CLEAN[:4] + CLEAN[5:]))
+    assert pb.edge_figures(r, f, 0, 4.9e-9)[0] == 2          # one rise and one fall
+    r, f = edges(*clock(CLEAN[:4] + CLEAN[6:]))
+    assert pb.edge_figures(r, f, 0, 4.9e-9)[0] == 4
+
+
+def test_edges_lost_at_either_end():
+    r, f = edges(*clock(CLEAN[2:]))
+    assert pb.edge_figures(r, f, 0, 4.9e-9)[0] == 4          # rises at 100, 600, falls at 350, 850
+    r, f = edges(*clock(CLEAN[:7]))
+    assert pb.edge_figures(r, f, 0, 4.9e-9)[0] == 6          # three rises, three falls
+
+
+def test_a_runt_is_an_extra_edge_and_a_narrow_pulse():
+    t, v = clock(CLEAN)
+    _, runt = clock([2400.0], width_ps=20.0, stop=t[-1] + 1e-13)
+    v = np.maximum(v, runt[:len(v)])
+    r, f = edges(t, v)
+    count, narrowest = pb.edge_figures(r, f, 0, 4.9e-9)
+    assert count == 2
+    assert narrowest * 1e12 == pytest.approx(20.0, abs=0.5)
+
+
+def test_a_short_low_pulse_is_narrowest():
+    t, v = clock(CLEAN, width_ps=440.0)
+    r, f = edges(t, v)
+    assert pb.edge_figures(r, f, 0, 4.9e-9)[1] * 1e12 == pytest.approx(60.0, abs=0.1)
+
+
+def test_no_edges_at_all():
+    t = np.arange(0, 4e-9, 1e-12)
+    r, f = edges(t, np.zeros_like(t))
+    count, narrowest = pb.edge_figures(r, f, 0, 4e-9)
+    assert count == 16
+    assert narrowest == 0.0
+
+
+# bus
+
+def test_bus_offsets_against_the_ck0_rise_before():
+    ck0 = np.array([100e-12, 600e-12, 1100e-12])
+    t = np.arange(0, 1.5e-9, 0.5e-12)
+    # a bit rising through 0.35 V at 680 ps, one falling at 1010 ps
+    up = VDD * np.clip((t - 675e-12) / 10e-12, 0, 1)
+    down = VDD * (1 - np.clip((t - 1005e-12) / 10e-12, 0, 1))
+    assert pb.bus_offsets(t, up, VDD / 2, [(676e-12, 1)], ck0)[0] == pytest.approx(80e-12)
+    assert pb.bus_offsets(t, down, VDD / 2, [(1006e-12, 0)], ck0)[0] == pytest.approx(410e-12)
+    with pytest.raises(SystemExit):
+        pb.bus_offsets(t, up, VDD / 2, [(676e-12, 0)], ck0)     # it rose, a fall was set
+    with pytest.raises(SystemExit):
+        pb.bus_offsets(t, up, VDD / 2, [(900e-12, 1)], ck0)     # no change after the step
+
+
+# schedules and cycle bookkeeping
+
+def test_static_schedule():
+    s = pb.static_schedule(128)
+    assert [c for c, _, _ in s] == list(range(1, 128)) + [0]
+    assert {c for c, h, _ in s if h == pb.SEAM_HOLD} == {32, 64, 96, 0}
+    assert all(h == 2 for c, h, _ in s if c % 32)
+    assert all(o is None for _, _, o in s)
+
+
+def test_dynamic_schedule_covers_each_seam_both_ways_at_both_ends():
+    s = pb.dynamic_schedule([32, 0])
+    prev = 0
+    seen = {}
+    for code, hold, offsets in s:
+        if offsets is None:
+            assert hold == pb.JUMP_HOLD
+        else:
+            assert hold == 1
+            assert set(offsets) <= set(pb.WINDOW)
+            assert (code - prev) % 128 in (1, 127)
+            direction = 1 if (code - prev) % 128 == 1 else -1
+            for i in range(7):
+                if pb.bits_of(code)[i] != pb.bits_of(prev)[i]:
+                    seen.setdefault((min(code, prev, key=lambda c: c % 32 != 0), direction, i),
+                                    set()).add(offsets[i])
+            assert len(set(offsets)) == 2                        # half-changed codes
+        prev = code
+    assert [c for c, _, _ in s][:9] == [31, 32, 33, 32, 31, 32, 33, 32, 31]
+    assert [c for c, _, _ in s][9:11] == [127, 0]
+    # bits 0..5 change between 31 and 32, bit 6 and all others between 127 and 0
+    crossing = {k: v for k, v in seen.items() if k[0] in (32, 0)}
+    assert len(crossing) == 2 * 6 + 2 * 7
+    assert all(v == set(pb.WINDOW) for v in crossing.values())
+
+
+def test_plan_shows_a_code_two_cycles_after_its_change():
+    plan = pb.Plan(10e-9)
+    plan.changes.append((3, 8))
+    assert plan.shown(4) == 0 and plan.shown(5) == 8
+    # nominal move of 8 codes from cycle 5 on
+    assert plan.predict(4) == pytest.approx(10e-9 + 4 * pb.T)
+    assert plan.predict(5) == pytest.approx(10e-9 + 5 * pb.T + 8 * pb.STEP)
+    # measured phases take over from the nominal ones
+    plan.read(5, 12.5e-9 + 40e-12)
+    plan.table[0] = 10e-12
+    assert plan.predict(6) == pytest.approx(12.5e-9 + 40e-12 + pb.T)
+    plan.changes.append((6, 0))
+    assert plan.predict(8) == pytest.approx(12.5e-9 + 40e-12 + 3 * pb.T
+                                            + pb.wrap(10e-12 - plan.table[8]))
+
+
+def test_deck_needs_pi_islice(tmp_path):
+    class FakeEnv:
+        vdd = VDD
+        netlist = tmp_path / "cells.spice"
+
+        def includes(self):
+            return f".include {self.netlist}\n"
+
+    env = FakeEnv()
+    env.netlist.write_text(".subckt pi i_p i_n q_p q_n c6 c5 c4 c3 c2 c1 c0 ck0 ck90 ck180 "
+                           "ck270 vddd vss\n.ends pi\n")
+    with pytest.raises(SystemExit):
+        pb.deck_text(env, 10e-9)
+    env.netlist.write_text(".subckt pi_islice i_p i_n q_p q_n c6 c5 c4 c3 c2 c1 c0 ck0 ck180 "
+                           "vddd vss\n.ends pi_islice\n")
+    text = pb.deck_text(env, 10e-9)
+    assert "pi_islice" in text and text.count(" mux4\n") == 3
+
+
+def test_first_periods_show_each_step():
+    rises = (100.0 + 500.0 * np.arange(10)) * 1e-12
+    rises[4:] += 3.9e-12           # a change after rise 2 shows at rise 4
+    rises[6:] -= 7.8e-12           # a change after rise 4 shows at rise 6
+    got = pb.first_periods(rises, rises[[2, 4]]) - pb.T
+    assert np.allclose(got * 1e12, [3.9, -7.8])
+    got = pb.first_periods(np.delete(rises, 3), rises[[2, 4]])
+    assert np.isnan(got[0]) and np.isfinite(got[1])
+
+
+@pytest.mark.parametrize("at", [2375.0, 2465.0, 2475.0, 2560.0])
+def test_a_runt_anywhere_in_the_low_half_counts_once_a_side(at):
+    t, v = clock(CLEAN)
+    _, runt = clock([at], width_ps=15.0, stop=t[-1] + 1e-13)
+    v = np.maximum(v, runt[:len(v)])
+    r, f = edges(t, v)
+    count, narrowest = pb.edge_figures(r, f, 0, 4.9e-9)
+    assert count == 2
+    assert narrowest * 1e12 == pytest.approx(15.0, abs=0.5)
+
+
+@pytest.mark.parametrize("at", [2130.0, 2220.0, 2320.0])
+def test_a_dip_in_the_high_half_counts_once_a_side(at):
+    t, v = clock(CLEAN)
+    _, dip = clock([at], width_ps=15.0, stop=t[-1] + 1e-13)
+    v = np.minimum(v, VDD - dip[:len(v)])
+    r, f = edges(t, v)
+    count, narrowest = pb.edge_figures(r, f, 0, 4.9e-9)
+    assert count == 2
+    assert narrowest * 1e12 == pytest.approx(15.0, abs=0.5)
