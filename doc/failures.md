@@ -460,3 +460,15 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   bias: a larger iref from the bench (400 uA into a 32-line replica, about 0.16 mW more at
   ff_cold, so the OTA's tail or the 7 kohm divider must be cut to stay within 1 mW), more tail
   lines in the cmlmux, or the row taken out of reach.
+
+## pi bench: lost time step at a 4 ps step limit (attempt 2)
+- What failed: the one-transient bench on a stand-in pi_islice (the listed pi's I' slice, in a
+  scratch folder) stopped with "Timestep too small" (node i_p) at ss_cold, with a 4 ps step
+  limit at 145.8 ns (trapezoidal) and 32.8 ns (gear), and with gear and the lane's tolerances
+  (abstol 1 nA, vntol 10 uV, rshunt 1 Gohm) at 48.8 ns. Each stop came 15-40 ps after a ck0
+  rise that captured a code. A 6 ps limit stopped at 81 ps, in the supply ramp.
+- Cause: not separated further. The 4 ps runs had cost 0.6 of the 2 ps ones, and their steps
+  differed from the 2 ps ones by at most 0.05 ps on codes 0-7.
+- Fix: the bench keeps a 2 ps limit, which ran the whole transient at ss_cold (165 ns, 1236 CPU s)
+  and a short one at ff_cold. The bench now keeps the static sweep's waveforms before its dynamic
+  section, so a run lost there still prints the static figures and exits non-zero.
