@@ -1,7 +1,8 @@
 * align_path: clocks, replica and phase detector of tx_lane
 * The 8 GHz buffer, the interpolator, mux R with the dummy latch and input-pair copy that load it
-* like mux E (R9), and the bbpd. tx_lane instantiates this level as it stands, and the alignment
-* bench runs it alone, so the table and the lane share instances and wire loads.
+* like mux E (R9), and the bbpd. tx_lane instantiates this level as it stands. The alignment run
+* simulates the whole tx_lane, because mux E and O on the phases and the drive path's clock pins
+* on ck_p move the replica by about 5 ps against this level alone.
 .subckt align_path ckin_p ckin_n i_p i_n q_p q_n c6 c5 c4 c3 c2 c1 c0
 + dcc4 dcc3 dcc2 dcc1 dcc0 ck_p ck_n ck0 ck90 ck180 ck270 r early vdda vddd vss
 

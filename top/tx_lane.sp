@@ -1,7 +1,8 @@
 * tx_lane: the lane above the leaves
-* Built from two levels that the path benches also run alone: align_path (clkbuf8, pi, mux R
-* with its dummy load, bbpd) and drive_path (latches, bias, cmlmux, pad). Benches include this
-* file after the cells; it includes both levels.
+* Built from two levels: align_path (clkbuf8, pi, mux R with its dummy load, bbpd) and
+* drive_path (latches, bias, cmlmux, pad). The alignment run and the lane run both simulate this
+* level, and the duty-path run simulates drive_path alone. Benches include this file after the
+* cells; it includes both levels.
 .include align_path.sp
 .include drive_path.sp
 

@@ -369,3 +369,82 @@ def clocked_duty(ck_rise, ck_fall, pad_rise, pad_fall, t_from, t_to):
     f1 = first_after(np.sort(pad_fall), r[0])
     r2 = first_after(np.sort(pad_rise), f[1])
     return float((f1 - r1) - (r2 - f1))
+
+
+def _run_of(codes, code):
+    """The consecutive run of codes (no wrap) that holds code, sorted."""
+    have = set(codes)
+    lo = hi = code
+    while lo - 1 in have:
+        lo -= 1
+    while hi + 1 in have:
+        hi += 1
+    return list(range(lo, hi + 1))
+
+
+JUMP_CODES = 2.5        # a predicted turn this many codes past the run's end is jumped to
+
+
+def next_align_code(entries, margin, step_ps):
+    """The next code an alignment run holds, from entries {code: (early fraction, phase ps)} in
+    the order held. The run of consecutive codes around the last one held is extended as
+    next_table_code says; when that run has no turn and its end's phase puts the turn
+    JUMP_CODES or more beyond it, the next code is the one just short of the predicted turn.
+    None when the run is complete or gives no direction."""
+    if not entries:
+        raise MeasureError("no code held yet")
+    if step_ps <= 0:
+        raise MeasureError("interpolator step must be positive")
+    last = list(entries)[-1]
+    run = _run_of(entries, last)
+    fr = [entries[c][0] for c in run]
+    nxt = next_table_code(run, fr, margin)
+    try:
+        turn_code(run, fr)
+        return nxt
+    except MeasureError:
+        pass
+    if nxt is None:
+        # a tie at an end with no turn yet: the turn lies at that code, so hold its neighbour
+        if fr[-1] == 0.5:
+            return run[-1] + 1
+        if fr[0] == 0.5:
+            return run[0] - 1
+        return None
+    if nxt > run[-1]:
+        k = entries[run[-1]][1] / step_ps
+        jump = run[-1] + int(np.floor(k)) if k >= JUMP_CODES else nxt
+    else:
+        k = -entries[run[0]][1] / step_ps
+        jump = run[0] - int(np.floor(k)) if k >= JUMP_CODES else nxt
+    return nxt if jump in entries else jump
+
+
+def table_run(entries):
+    """The alignment table out of the codes held: the longest run of consecutive codes with an
+    early-to-late turn, or without one the run around the last code held. Returns its codes
+    and the codes left out, each sorted."""
+    if not entries:
+        raise MeasureError("no code held")
+    runs, seen = [], set()
+    for c in entries:
+        if c not in seen:
+            r = _run_of(entries, c)
+            seen.update(r)
+            runs.append(r)
+    with_turn = []
+    for r in runs:
+        try:
+            turn_code(r, [entries[c][0] for c in r])
+            with_turn.append(r)
+        except MeasureError:
+            pass
+    best = max(with_turn, key=len) if with_turn else _run_of(entries, list(entries)[-1])
+    return best, sorted(c for c in entries if c not in best)
+
+
+def missing_neighbours(code, table_codes):
+    """Codes of code - 1, code and code + 1 (on the 128-code circle) that the table lacks, in
+    rising order from code - 1."""
+    have = {int(c) % 128 for c in table_codes}
+    return [(code + k) % 128 for k in (-1, 0, 1) if (code + k) % 128 not in have]

@@ -84,36 +84,91 @@ def corner_params(env, align, duty, smp, command):
 def model_part(env, command, jobs):
     from benches.lane import paths
     from benches.common.spice import CPU
-
-    # transistor runs
-    paths.progress(f"model: transistor runs at {env.corner}")
-    if jobs > 1:
-        from concurrent.futures import ThreadPoolExecutor
-        with ThreadPoolExecutor(2) as pool:
-            fa = pool.submit(paths.align_run, env)
-            duty = paths.duty_run(env)
-            smp = paths.sampler_run(env, duty["pad_cm_v"])
-            align = fa.result()
-    else:
-        duty = paths.duty_run(env)
-        smp = paths.sampler_run(env, duty["pad_cm_v"])
-        align = paths.align_run(env)
-    runs = {name: sec for name, sec in CPU}
-    params = corner_params(env, align, duty, smp, command)
-
     from benches.lane import analysis as an
-    turn = an.turn_code(align["codes"], align["early"])
-    paths.progress(f"model: table turn at code {turn:.2f}; training on the stand-ins")
 
-    # training
-    from model.train import train
-    from model.link import far_eye
-    tr = train(params, seed=SEED, start_code=align["first_code"], run_dir=env.dir / "train")
-    pi_code, dcc = int(tr["pi_code"]), int(tr["dcc"])
-    paths.progress(f"model: trained pi_code {pi_code}, dcc {dcc}, lock {tr['lock_time_us']:.2f} us")
+    # transistor runs: the alignment run starts tx_lane's bias line from the duty run's point
+    paths.progress(f"model: transistor runs at {env.corner}")
+    cpu0 = cpu_now()
+    duty = paths.duty_run(env)
+    paths.progress(f"duty: {duty['sim_ns']:.2f} ns simulated, {cpu_now() - cpu0:.0f} CPU s")
+    align_run = paths.AlignRun(env, duty["op"])
+    try:
+        if jobs > 1:
+            from concurrent.futures import ThreadPoolExecutor
+            with ThreadPoolExecutor(1) as pool:
+                fa = pool.submit(align_run.table)
+                smp = paths.sampler_run(env, duty["pad_cm_v"])
+                align = fa.result()
+        else:
+            align = align_run.table()
+            smp = paths.sampler_run(env, duty["pad_cm_v"])
+        paths.progress(f"alignment: {align['sim_ns']:.2f} ns simulated, "
+                       f"{align['cpu_s']:.0f} CPU s")
+        runs = {name: sec for name, sec in CPU}
+        params = corner_params(env, align, duty, smp, command)
+        try:
+            turn = an.turn_code(align["codes"], align["early"])
+            paths.progress(f"model: table turn at code {turn:.2f}; training on the stand-ins")
+        except an.MeasureError as e:
+            turn = None
+            paths.progress(f"model: no turn in the alignment table ({e}); training on the "
+                           "stand-ins, which extend the table by the nominal step")
+
+        # training
+        from model.train import train
+        from model.link import far_eye
+        tr = train(params, seed=SEED, start_code=align["first_code"], run_dir=env.dir / "train")
+        pi_code, dcc = int(tr["pi_code"]), int(tr["dcc"])
+        paths.progress(f"model: trained pi_code {pi_code}, dcc {dcc}, lock "
+                       f"{tr['lock_time_us']:.2f} us, training {tr['cpu_s']:.0f} CPU s")
+
+        # the trained code and its neighbours, where the table lacks them
+        extra = dict(codes=[], early=[], phase_ps=[], sim_ns=0.0, cpu_s=0.0)
+        missing = an.missing_neighbours(pi_code, align["codes"])
+        if missing or turn is None:
+            paths.progress(f"alignment: codes {missing} missing around the trained code"
+                           + ("" if turn is not None else ", and no turn in the table")
+                           + "; holding further codes in the same transient")
+            extra = align_run.extend(missing, find_turn=turn is None)
+            paths.progress(f"alignment, further codes: {extra['sim_ns']:.2f} ns simulated, "
+                           f"{extra['cpu_s']:.0f} CPU s")
+        if turn is None:
+            turn = merged_turn(align, extra)
+    finally:
+        align_run.close()
     eye = far_eye(params, pi_code, dcc, SEED, N_BITS_MAX, run_dir=env.dir / "link")
-    return dict(params=params, align=align, duty=duty, smp=smp, train=tr, eye=eye, turn=turn,
-                pi_code=pi_code, dcc=dcc, runs=runs)
+    return dict(params=params, align=align, align_extra=extra, duty=duty, smp=smp, train=tr,
+                eye=eye, turn=turn, pi_code=pi_code, dcc=dcc, runs=runs)
+
+
+def merged_turn(align, extra):
+    """Turn of the table together with the codes held after training, or None."""
+    from benches.lane import analysis as an
+    from benches.lane import paths
+    entries = dict(zip(align["codes"], zip(align["early"], align["phase_ps"])))
+    for c, f, p in zip(extra["codes"], extra["early"], extra["phase_ps"]):
+        near = min(entries, key=lambda x: abs(an.wrap(x - c, 128))) if entries else c
+        entries[near + int(an.wrap(c - near, 128))] = (f, p)
+    run, _ = an.table_run(entries)
+    try:
+        turn = an.turn_code(run, [entries[c][0] for c in run])
+    except an.MeasureError:
+        paths.progress("alignment: still no turn with the further codes")
+        return None
+    paths.progress(f"alignment: turn at code {turn:.2f} with the further codes")
+    return turn
+
+
+def table_entry(m, code):
+    """(early fraction, phase ps) of a code from the alignment table or the codes held after
+    training; None when neither has it."""
+    for part in ("align", "align_extra"):
+        t = m.get(part) or {}
+        codes = [c % 128 for c in t.get("codes", [])]
+        if code % 128 in codes:
+            k = codes.index(code % 128)
+            return float(t["early"][k]), float(t["phase_ps"][k])
+    return None
 
 
 def print_model(m):
@@ -129,8 +184,20 @@ def print_model(m):
     for c, f, p in zip(align["codes"], align["early"], align["phase_ps"]):
         emit(f"align_code_{c % 128}_early_fraction", float(f))
         emit(f"align_code_{c % 128}_phase_ps", float(p))
-    emit("align_turn_code", float(m["turn"]))
+    if m["turn"] is not None:
+        emit("align_turn_code", float(m["turn"]))
     emit("align_sim_ns", float(align["sim_ns"]))
+    emit("align_cpu_s", float(align["cpu_s"]))
+    for c, f, p in zip(align["probe_codes"], align["probe_early"], align["probe_phase_ps"]):
+        emit(f"align_probe_code_{c % 128}_early_fraction", float(f))
+        emit(f"align_probe_code_{c % 128}_phase_ps", float(p))
+    extra = m["align_extra"]
+    for c, f, p in zip(extra["codes"], extra["early"], extra["phase_ps"]):
+        emit(f"align_extra_code_{c % 128}_early_fraction", float(f))
+        emit(f"align_extra_code_{c % 128}_phase_ps", float(p))
+    emit("align_extra_codes", len(extra["codes"]))
+    emit("align_extra_sim_ns", float(extra["sim_ns"]))
+    emit("align_extra_cpu_s", float(extra["cpu_s"]))
     emit("replica_sens_ps_per_mv", float(align["replica_sens_ps_per_mv"]))
     for c, x in zip(duty["duty_codes"], duty["even_minus_odd_ps"]):
         emit(f"duty_dcc_{c}_even_minus_odd_ps", float(x))
@@ -169,18 +236,8 @@ def lane_deck(env, vvp, duty_op):
                           smp_q="smp_q", smp_ck="cks", d=[f"d{i}" for i in range(8)],
                           word_clk="word_clk", pi_code=[f"c{i}" for i in range(7)],
                           dcc=[f"dcc{i}" for i in range(5)])
-    d += ("Xl ckin_p ckin_n i_p i_n q_p q_n cks iref c6 c5 c4 c3 c2 c1 c0 "
-          "dcc4 dcc3 dcc2 dcc1 dcc0 " + " ".join(f"d{i}" for i in range(8))
-          + " out_p out_n ck0 ck180 early smp_q vdda vddd 0 tx_lane\n")
-    d += "Xch out_p out_n far_p far_n channel\n" + src.receiver(vdd)
-
-    # start: the bias line at its operating point from the duty run, the interpolator near its
-    # running levels, every other node from zero with the supplies' ramp
-    ics = paths.pi_start(env.netlist.read_text(), "xl.xa.", vdd)
-    if "xd.vbn" not in duty_op:
-        raise SystemExit("duty path's operating point holds no bias line (xd.vbn)")
-    ics += f".ic v(xl.xd.vbn)={duty_op['xd.vbn']:.5f}\n"
-    d += ics
+    d += paths.lane_instance() + src.receiver(vdd)
+    d += paths.lane_start(env, vdd, duty_op)
     d += f".tran 0.5p {T_STOP:.4e} 0 1p uic\n.save {LANE_VECS}\n.end\n"
     return d
 
@@ -303,11 +360,9 @@ def lane_figures(t, w, vdd, m):
     f["lane_early_fraction"] = float(dec.mean())
     f["lane_bbpd_decisions"] = len(dec)
     f["lane_replica_phase_ps"] = an.replica_phase(ck_rise, r_rise) * 1e12
-    align = m["align"]
-    codes = [c % 128 for c in align["codes"]]
-    if m["pi_code"] in codes:
-        f["lane_minus_table_phase_ps"] = (f["lane_replica_phase_ps"]
-                                          - align["phase_ps"][codes.index(m["pi_code"])])
+    entry = table_entry(m, m["pi_code"])
+    if entry is not None:
+        f["lane_minus_table_phase_ps"] = f["lane_replica_phase_ps"] - entry[1]
     return f, far, tt, vf
 
 
@@ -360,6 +415,7 @@ def summary(m):
     """What the lane's figures need from the model part, as stored for --replot."""
     return dict(pi_code=m["pi_code"], dcc=m["dcc"], turn=m["turn"],
                 align={k: m["align"][k] for k in ("codes", "early", "phase_ps")},
+                align_extra={k: m["align_extra"][k] for k in ("codes", "early", "phase_ps")},
                 duty={k: m["duty"][k] for k in ("duty_codes", "even_minus_odd_ps")},
                 eye={k: float(m["eye"][k]) for k in ("height_mv", "width_ui")})
 
@@ -372,13 +428,18 @@ def lane_checks(f, m):
         / f["far_eye_height_mv"] * 100
     f["model_width_err_pct"] = abs(m["eye"]["width_ui"] - f["far_eye_width_ui"]) \
         / f["far_eye_width_ui"] * 100
-    f["trained_code_distance"] = an.code_distance(m["pi_code"], m["turn"])
-    codes = [c % 128 for c in m["align"]["codes"]]
+    if m["turn"] is None:
+        fails.append("the alignment table has no early-to-late turn, with or without the "
+                     "codes held after training")
+    else:
+        f["trained_code_distance"] = an.code_distance(m["pi_code"], m["turn"])
     for side, c in (("minus", (m["pi_code"] - 1) % 128), ("plus", (m["pi_code"] + 1) % 128)):
-        if c in codes:
-            f[f"bbpd_early_code_{side}_1"] = float(m["align"]["early"][codes.index(c)])
+        entry = table_entry(m, c)
+        if entry is not None:
+            f[f"bbpd_early_code_{side}_1"] = entry[0]
         else:
-            fails.append(f"trained code {m['pi_code']}: code {c} is not in the alignment table")
+            fails.append(f"trained code {m['pi_code']}: code {c} is neither in the alignment "
+                         "table nor among the codes held after training")
     if f["lane_pi_code_changes"] or f["lane_dcc_changes"]:
         fails.append(f"tx_core drove codes other than pi_code {m['pi_code']}, dcc {m['dcc']} "
                      f"({f['lane_pi_code_changes']} and {f['lane_dcc_changes']} reads differ)")
@@ -442,6 +503,9 @@ def main():
         paths.progress(f"parameters written to {path}")
     if a.bench == "model":
         emit("cpu_s", cpu_now() - cpu0)
+        if m["turn"] is None:
+            raise SystemExit("the alignment table has no early-to-late turn, with or without "
+                             "the codes held after training")
         return
 
     # lane part

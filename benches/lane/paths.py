@@ -1,4 +1,5 @@
 """Path runs of the lane bench"""
+import os
 import time
 from pathlib import Path
 
@@ -23,14 +24,18 @@ OPTIONS = ".options method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5 chgtol=1e-16 
 
 T_RAMP = 100e-12                # supplies' ramp at power-up
 
-# alignment run: first code, then each stepped code held three 2 GHz cycles
+# alignment run: first code, then each stepped code held two 2 GHz cycles, judged on the second
 FIRST_CODE = 64
 T_ESTIMATE = 2.0e-9
 ALTER_AFTER_CK0 = 300e-12       # inside the pi's 80-410 ps capture window, with 70 ps to spare
-HOLD = 3 * T2
-EXTRA_CODES = 3                 # further codes when the turn is outside the first five
+JUDGED_CYCLE = 2
+HOLD = JUDGED_CYCLE * T2
 TURN_MARGIN = 1.5               # codes the table must reach beyond its turn on each side
 DECISION_DELAY = 200e-12        # early read this long after the replica rise that set it
+ALIGN_NS = 8e-9                 # the architecture's budget for one alignment run
+SENS_SPAN = (T2 - ALTER_AFTER_CK0) + JUDGED_CYCLE * T2 + 50e-12 + 2 * T2
+T_RESERVE = 20e-9               # the deck's stop time, room for further codes after training
+FURTHER_MAX = 6                 # codes held after training at most
 
 # duty run: one rising data edge, then 1010 with dcc 0..16, then a vddd step at dcc 8
 T_STEP = 0.25e-9
@@ -86,23 +91,44 @@ def op_nodes(path):
     return out
 
 
-# ---------------------------------------------------------------- alignment path
+# ---------------------------------------------------------------- tx_lane, as both runs load it
 
-ALIGN_VECS = "v(r) v(ck_p) v(ck_n) v(early) v(ck0)"
+def lane_instance():
+    """tx_lane with the channel and the bench receiver, as the lane run and the alignment run
+    both place it."""
+    return ("Xl ckin_p ckin_n i_p i_n q_p q_n cks iref c6 c5 c4 c3 c2 c1 c0 "
+            "dcc4 dcc3 dcc2 dcc1 dcc0 " + " ".join(f"d{i}" for i in range(8))
+            + " out_p out_n ck0 ck180 early smp_q vdda vddd 0 tx_lane\n"
+            + "Xch out_p out_n far_p far_n channel\n")
 
 
-def align_deck(env, first_code, t_stop):
+def lane_start(env, vdd, duty_op):
+    """Start of a tx_lane transient: the bias line at its operating point from the duty run,
+    the interpolator near its running levels, every other node from zero."""
+    ics = pi_start(env.netlist.read_text(), "xl.xa.", vdd)
+    if "xd.vbn" not in duty_op:
+        raise SystemExit("duty path's operating point holds no bias line (xd.vbn)")
+    return ics + f".ic v(xl.xd.vbn)={duty_op['xd.vbn']:.5f}\n"
+
+
+# ---------------------------------------------------------------- alignment run
+
+ALIGN_VECS = "v(xl.r) v(xl.ck_p) v(xl.ck_n) v(early) v(ck0)"
+
+
+def align_deck(env, first_code, t_stop, duty_op):
     vdd = env.vdd
-    d = head(env, f"alignment path, {env.corner}", ["align_path"])
+    d = head(env, f"alignment run on tx_lane, {env.corner}", ["tx_lane"])
+    d += f".include {ROOT}/benches/channel/channel.sp\n"
     d += power_up(vdd, names=("vdda", "vddd_ramp"))
     d += "Vstep vddd vddd_ramp DC 0\n"
-    d += pi_start(env.netlist.read_text(), "xa.", vdd)
-    d += src.clocks(vdd, parts=("ck8", "ck2"))
+    d += src.clocks(vdd)
     d += src.held_code("pic", PI_NODES, first_code, vdd)
     d += "".join(f"Vdcc{i} {n} 0 {vdd if (DCC_MID >> (4 - i)) & 1 else 0}\n"
                  for i, n in enumerate(DCC_NODES))
-    d += ("Xa ckin_p ckin_n i_p i_n q_p q_n c6 c5 c4 c3 c2 c1 c0 dcc4 dcc3 dcc2 dcc1 dcc0 "
-          "ck_p ck_n ck0 ck90 ck180 ck270 r early vdda vddd 0 align_path\n")
+    d += src.data_sources(vdd, t_stop)
+    d += lane_instance() + src.receiver(vdd)
+    d += lane_start(env, vdd, duty_op)
     d += f".tran 0.5p {t_stop:.4e} 0 1p uic\n.save {ALIGN_VECS}\n.end\n"
     return d
 
@@ -114,9 +140,13 @@ def align_edges(path, vdd):
                 ck_rise=an.crossings(t, ckd, 0.0, +1), ck0_rise=an.crossings(t, ck0, vdd / 2, +1))
 
 
-def judge_code(e, t_capture, vdd):
-    """Early fraction and replica phase on the third 2 GHz cycle after the code's capture."""
-    a, b = t_capture + 2 * T2, t_capture + 3 * T2
+def judge_code(e, t_alter, vdd):
+    """Early fraction and replica phase of the code altered at t_alter, on the second 2 GHz
+    cycle after its capture (the first ck0 rise after the alter)."""
+    cap = e["ck0_rise"][e["ck0_rise"] > t_alter]
+    if not len(cap):
+        raise SystemExit(f"alignment: no ck0 rise after the change at {t_alter*1e9:.3f} ns")
+    a, b = cap[0] + (JUDGED_CYCLE - 1) * T2, cap[0] + JUDGED_CYCLE * T2
     rises = e["r_rise"][(e["r_rise"] >= a) & (e["r_rise"] < b)]
     if len(rises) != 2:
         raise SystemExit(f"alignment: {len(rises)} replica rises in the judged cycle "
@@ -125,94 +155,148 @@ def judge_code(e, t_capture, vdd):
     return float(dec.mean()), an.replica_phase(e["ck_rise"], rises) * 1e12
 
 
-def align_run(env, first_code=FIRST_CODE):
-    """One transient of the alignment path: the first code's replica phase gives an estimate of
-    the turn, then the five codes around it are held three cycles each (more when the turn lies
-    outside them). Returns the table, the op node voltages and the simulated time."""
-    vdd = env.vdd
-    t_max = T_ESTIMATE + T2 + 5 * HOLD + EXTRA_CODES * (HOLD + T2) + 4 * T2
-    deck = env.dir / "align.sp"
-    deck.write_text(align_deck(env, first_code, t_max))
-    s = Session(deck, env.dir)
-    try:
-        progress(f"alignment: power-up at code {first_code}")
+def session_cpu(session):
+    """CPU seconds (user + system) that a live ngspice session has used so far."""
+    fields = Path(f"/proc/{session.proc.pid}/stat").read_text().rsplit(")", 1)[1].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+class AlignRun:
+    """The alignment run: tx_lane, loaded and clocked as in the lane run, in one ngspice
+    session whose pi code is stepped by alter commands.
+
+    table() powers up at the first code, estimates the turn from the replica's phase, holds
+    codes around it and measures the replica's supply sensitivity, all within ALIGN_NS.
+    extend() later holds further codes in the same transient (the supply back at its level),
+    for a trained code that lands beside the table. close() ends the session."""
+
+    def __init__(self, env, duty_op, first_code=FIRST_CODE):
+        self.env, self.vdd, self.first_code = env, env.vdd, first_code
+        self.deck = env.dir / "align.sp"
+        self.deck.write_text(align_deck(env, first_code, T_RESERVE, duty_op))
+        self.session = Session(self.deck, env.dir)
+        self.alters = []            # (time, code)
+        self.t_now = 0.0
+        self.cpu_table = None
+        self.entries = {}           # code (not wrapped): (early fraction, phase ps), as held
+
+    def close(self):
+        self.session.close()
+
+    def _hold(self, code):
+        """Alters the code at the next slot and runs through its judged cycle."""
+        s = self.session
+        s.run_to(self.t_next)
+        for line in src.code_alters("pic", PI_NODES, code % 128, self.vdd):
+            s.cmd(line)
+        self.alters.append((self.t_next, code))
+        progress(f"alignment: code {code % 128} from {self.t_next*1e9:.3f} ns")
+        self.t_now = self.t_next + (T2 - ALTER_AFTER_CK0) + JUDGED_CYCLE * T2 + 50e-12
+        self.t_next += HOLD
+        s.run_to(self.t_now)
+        s.cmd(f"wrdata align.txt {ALIGN_VECS}")
+        e = align_edges(self.env.dir / "align.txt", self.vdd)
+        return judge_code(e, self.alters[-1][0], self.vdd)
+
+    def table(self):
+        vdd, s = self.vdd, self.session
+        progress(f"alignment: power-up at code {self.first_code}")
         s.run_to(T_ESTIMATE, first=True)
         s.cmd(f"wrdata align_partial.txt {ALIGN_VECS}")
-        e = align_edges(env.dir / "align_partial.txt", vdd)
+        e = align_edges(self.env.dir / "align_partial.txt", vdd)
         rises = e["r_rise"][e["r_rise"] > T_ESTIMATE - T2]
         if len(rises) < 2:
             raise SystemExit(f"alignment: {len(rises)} replica rises by {T_ESTIMATE*1e9:.2f} ns")
         phase0 = an.replica_phase(e["ck_rise"], rises)
-        estimate = first_code + int(round(phase0 / PI_STEP))
-        progress(f"alignment: code {first_code} phase {phase0*1e12:+.1f} ps, turn near {estimate}")
+        estimate = self.first_code + phase0 / PI_STEP
+        progress(f"alignment: code {self.first_code} phase {phase0*1e12:+.1f} ps, "
+                 f"turn near {estimate:.1f}")
         ck0 = e["ck0_rise"][e["ck0_rise"] <= T_ESTIMATE]
         if not len(ck0):
             raise SystemExit("alignment: no ck0 rise before the estimate")
-        t1 = ck0[-1] + ALTER_AFTER_CK0
-        while t1 < T_ESTIMATE + 5e-12:
-            t1 += T2
+        self.t_next = ck0[-1] + ALTER_AFTER_CK0
+        while self.t_next < T_ESTIMATE + 5e-12:
+            self.t_next += T2
+        # time the data from ck0, as tx_core launches it
+        s.cmd(f"alter Vdshift dc={ck0[-1] % T2 + T2:.6e}")
 
-        codes = [estimate + k for k in range(-2, 3)]
-        alters = []
-
-        def judged_until(t_alter):
-            return t_alter + (T2 - ALTER_AFTER_CK0) + 3 * T2 + 50e-12
-
-        t_alter = t1
-        while True:
-            for c in codes[len(alters):]:
-                s.run_to(t_alter)
-                for line in src.code_alters("pic", PI_NODES, c % 128, vdd):
-                    s.cmd(line)
-                alters.append(t_alter)
-                progress(f"alignment: code {c % 128} from {t_alter*1e9:.3f} ns")
-                t_alter += HOLD
-            t_end = judged_until(alters[-1])
-            s.run_to(t_end)
-            s.cmd(f"wrdata align.txt {ALIGN_VECS}")
-            more = _extend(env, codes, alters, vdd)
-            if more is None or len(codes) >= 5 + EXTRA_CODES:
-                break
-            codes.append(more)
-            t_alter += T2           # the last code's judged cycle ends after its hold
+        # codes around the turn, while the run still ends within ALIGN_NS
+        entries = self.entries
+        code = int(np.floor(estimate))
+        while code is not None and self.t_next + SENS_SPAN <= ALIGN_NS:
+            entries[code] = self._hold(code)
+            progress(f"alignment: code {code % 128} early {entries[code][0]:.2f} "
+                     f"phase {entries[code][1]:+.2f} ps")
+            code = an.next_align_code(entries, TURN_MARGIN, PI_STEP * 1e12)
 
         # replica's supply sensitivity: vddd up 20 mV at the last code, judged a cycle later
+        last = self.alters[-1][1]
         s.cmd(f"alter Vstep dc={SUPPLY_STEP}")
-        t_sens = t_end + 2 * T2
+        t_sens = self.t_now + 2 * T2
         s.run_to(t_sens)
         s.cmd(f"wrdata align.txt {ALIGN_VECS}")
-    finally:
-        s.close()
+        self.t_now = t_sens
+        e = align_edges(self.env.dir / "align.txt", vdd)
+        rises = e["r_rise"][(e["r_rise"] > t_sens - T2) & (e["r_rise"] < t_sens - 0.05e-9)]
+        shift = an.wrap(an.replica_phase(e["ck_rise"], rises) * 1e12 - entries[last][1], 125.0)
+        sens = float(shift / (SUPPLY_STEP * 1e3))
+        progress(f"alignment: replica phase {shift:+.2f} ps with vddd +{SUPPLY_STEP*1e3:.0f} mV")
+        self.cpu_table = session_cpu(s)
 
-    e = align_edges(env.dir / "align.txt", vdd)
-    table = []
-    for c, ta in zip(codes, alters):
-        cap = e["ck0_rise"][e["ck0_rise"] > ta]
-        if not len(cap):
-            raise SystemExit(f"alignment: no ck0 rise after code {c}'s change")
-        frac, phase = judge_code(e, cap[0], vdd)
-        table.append((c, frac, phase))
-        progress(f"alignment: code {c % 128} early {frac:.2f} phase {phase:+.2f} ps")
-    last = dict(zip(codes, table))[codes[-1]]
-    rises = e["r_rise"][(e["r_rise"] > t_sens - T2) & (e["r_rise"] < t_sens - 0.05e-9)]
-    shift = an.wrap(an.replica_phase(e["ck_rise"], rises) * 1e12 - last[2], 125.0)
-    sens = float(shift / (SUPPLY_STEP * 1e3))
-    progress(f"alignment: replica phase {shift:+.2f} ps with vddd +{SUPPLY_STEP*1e3:.0f} mV")
-    table.sort()
-    return dict(codes=[c for c, _, _ in table], early=[f for _, f, _ in table],
-                phase_ps=[p for _, _, p in table], first_code=first_code,
-                first_phase_ps=phase0 * 1e12, replica_sens_ps_per_mv=sens,
-                sim_ns=t_sens * 1e9)
+        codes, probes = an.table_run(entries)
+        for c in probes:
+            progress(f"alignment: code {c % 128} held but left out of the table (not next to it)")
+        return dict(codes=codes, early=[entries[c][0] for c in codes],
+                    phase_ps=[entries[c][1] for c in codes], first_code=self.first_code,
+                    first_phase_ps=phase0 * 1e12, replica_sens_ps_per_mv=sens,
+                    probe_codes=probes, probe_early=[entries[c][0] for c in probes],
+                    probe_phase_ps=[entries[c][1] for c in probes],
+                    sim_ns=t_sens * 1e9, cpu_s=self.cpu_table)
 
+    def extend(self, codes, find_turn=False):
+        """Further codes in the same transient, with vddd back at its level: the first code's
+        judged cycle comes at least 1.2 ns after the supply's return. With find_turn, codes
+        beyond these follow, as the table's own run chooses them, until the codes held have a
+        turn or FURTHER_MAX codes are held."""
+        t0, cpu0 = self.t_now, session_cpu(self.session)
+        self.session.cmd("alter Vstep dc=0")
+        e = align_edges(self.env.dir / "align.txt", self.vdd)
+        ck0 = e["ck0_rise"][e["ck0_rise"] <= self.t_now]
+        self.t_next = ck0[-1] + ALTER_AFTER_CK0
+        while self.t_next < self.t_now + 5e-12:
+            self.t_next += T2
 
-def _extend(env, codes, alters, vdd):
-    """The next code to hold, from the table judged so far (None when it is complete)."""
-    e = align_edges(env.dir / "align.txt", vdd)
-    fr = []
-    for c, ta in zip(codes, alters):
-        cap = e["ck0_rise"][e["ck0_rise"] > ta]
-        fr.append(judge_code(e, cap[0], vdd)[0])
-    return an.next_table_code(codes, fr, TURN_MARGIN)
+        # codes as held, unwrapped next to the table
+        centre = float(np.mean(list(self.entries))) if self.entries else 64.0
+        queue = [int(round(centre + an.wrap(c - centre, 128))) for c in codes]
+        out = []
+        while len(out) < FURTHER_MAX:
+            if queue:
+                c = queue.pop(0)
+            elif find_turn and not self._has_turn():
+                c = an.next_align_code(self.entries, TURN_MARGIN, PI_STEP * 1e12)
+                if c is None:
+                    break
+            else:
+                break
+            frac, phase = self._hold(c)
+            self.entries.pop(c, None)
+            self.entries[c] = (frac, phase)
+            progress(f"alignment, further code {c % 128}: early {frac:.2f} phase {phase:+.2f} ps")
+            out.append((c, frac, phase))
+        if queue:
+            progress(f"alignment: {len(queue)} further codes not held (limit {FURTHER_MAX})")
+        return dict(codes=[c for c, _, _ in out], early=[f for _, f, _ in out],
+                    phase_ps=[p for _, _, p in out], sim_ns=(self.t_now - t0) * 1e9,
+                    cpu_s=session_cpu(self.session) - cpu0)
+
+    def _has_turn(self):
+        run, _ = an.table_run(self.entries)
+        try:
+            an.turn_code(run, [self.entries[c][0] for c in run])
+            return True
+        except an.MeasureError:
+            return False
 
 
 # ---------------------------------------------------------------- duty path

@@ -125,3 +125,53 @@ def timed_code(prefix, nodes, steps, vdd, edge=20e-12):
             last = v
         s += f"V{prefix}{i} {n} 0 PWL(" + " ".join(f"{t:.5e} {v:g}" for t, v in pts) + ")\n"
     return s
+
+
+DATA_LAUNCH = 61e-12     # tx_core's d after ck0 or ck180: 1 ps adc_bridge, 60 ps clock-to-output
+DATA_EDGE = 15e-12       # dac_bridge ramp
+
+
+def data_levels(bits, n_cycles):
+    """Bit of each d pin in each 2 GHz cycle, as tx_core's 16:8 serialiser sends a bit stream:
+    cycle m carries bits 8m .. 8m+7 with d[j] = bit 8m + j (d[2k] to mux E window k, d[2k+1]
+    to mux O window k). Returns an array of n_cycles rows and 8 columns."""
+    bits = np.asarray(bits, dtype=int)
+    if bits.ndim != 1 or len(bits) < 8 * n_cycles:
+        raise ValueError(f"{len(bits)} bits for {n_cycles} cycles of 8")
+    if np.any((bits != 0) & (bits != 1)):
+        raise ValueError("bits must be 0 or 1")
+    return bits[:8 * n_cycles].reshape(n_cycles, 8)
+
+
+def data_points(levels, pin, launch=DATA_LAUNCH, edge=DATA_EDGE, period=T2):
+    """(x, level) corners of one d pin against time from a ck0 rise at x = 0: d[7:4] of cycle m
+    launch at ck0's rise m, d[3:0] of cycle m half a period earlier at ck180's rise. Low before
+    the first launch, as after tx_core's reset."""
+    start = 0.0 if pin >= 4 else -period / 2
+    pts, last = [(start - period, 0)], 0
+    for m, row in enumerate(levels):
+        x = start + m * period + launch
+        if row[pin] != last:
+            pts += [(x, last), (x + edge, int(row[pin]))]
+            last = int(row[pin])
+    return pts
+
+
+def data_sources(vdd, t_stop, shift_name="dshift"):
+    """PRBS7 on d0..d7 as tx_core sends it, timed from a ck0 rise at the voltage of node
+    `shift_name` (seconds as volts). The bench alters V<shift_name> once it has seen ck0, so
+    every pin launches 61 ps after ck0 or ck180 as in the lane; the shift moves through a 5 ps
+    RC, which gives the data a short burst of edges at that moment and nothing else."""
+    from benches.cosim.cosim import prbs7_bits
+    n = int(np.ceil(t_stop / T2)) + 2
+    levels = data_levels(prbs7_bits(8 * n), n)
+    s = (f"* PRBS7 on the data pins, timed from ck0\nV{shift_name} {shift_name}_src 0 DC 0\n"
+         f"R{shift_name} {shift_name}_src {shift_name} 1k\nC{shift_name} {shift_name} 0 5f\n")
+    for pin in range(8):
+        pts = data_points(levels, pin)
+        pts.append((n * T2 + 1e-9, pts[-1][1]))
+        pairs = [f"{x:.5e}, {lv}" for x, lv in pts]
+        lines = [", ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8)]
+        s += (f"Bd{pin} d{pin} 0 V = {vdd} * pwl(time - v({shift_name}),\n+ "
+              + ",\n+ ".join(lines) + ")\n")
+    return s

@@ -1,0 +1,157 @@
+"""Alignment run's code choice and data pins, on made-up tables"""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from benches.lane import analysis as an   # noqa: E402
+from benches.lane import sources as src   # noqa: E402
+
+STEP = 500 / 128
+
+
+def held(pairs):
+    """Entries {code: (early fraction, phase ps)} in the order given."""
+    return {c: (f, p) for c, f, p in pairs}
+
+
+# next code of the alignment run
+
+def test_next_code_steps_towards_the_turn():
+    # early one code from the turn: one up; late: one down
+    assert an.next_align_code(held([(75, 1, 3.0)]), 1.5, STEP) == 76
+    assert an.next_align_code(held([(75, 0, -3.0)]), 1.5, STEP) == 74
+
+
+def test_next_code_fills_the_margin_then_stops():
+    e = held([(75, 1, 2.0), (76, 0, -2.0)])
+    assert an.next_align_code(e, 1.5, STEP) == 77
+    e[77] = (0, -6.0)
+    assert an.next_align_code(e, 1.5, STEP) == 74
+    e[74] = (1, 6.0)
+    assert an.next_align_code(e, 1.5, STEP) is None
+
+
+def test_next_code_jumps_to_a_far_turn_either_way():
+    # 13 ps early is 3.3 codes: jump to the code just short of the turn
+    assert an.next_align_code(held([(60, 1, 13.0)]), 1.5, STEP) == 63
+    assert an.next_align_code(held([(60, 0, -13.0)]), 1.5, STEP) == 57
+
+
+def test_next_code_does_not_jump_against_the_bbpd():
+    # early with a negative phase (a bbpd offset): one code up, not a jump down
+    assert an.next_align_code(held([(60, 1, -13.0)]), 1.5, STEP) == 61
+
+
+def test_next_code_after_a_tie():
+    assert an.next_align_code(held([(60, 0.5, 0.3)]), 1.5, STEP) == 61
+
+
+def test_next_code_never_holds_a_code_twice():
+    # a jump that would land on a code already held steps by one instead
+    e = held([(63, 0, -2.0), (60, 1, 13.0)])
+    assert an.next_align_code(e, 1.5, STEP) == 61
+
+
+def test_next_code_needs_entries_and_a_step():
+    with pytest.raises(an.MeasureError):
+        an.next_align_code({}, 1.5, STEP)
+    with pytest.raises(an.MeasureError):
+        an.next_align_code(held([(60, 1, 1.0)]), 1.5, 0.0)
+
+
+# table out of the codes held
+
+def test_table_run_keeps_the_run_with_the_turn():
+    e = held([(60, 1, 13.0), (63, 1, 1.0), (64, 0, -3.0), (62, 1, 5.0)])
+    codes, probes = an.table_run(e)
+    assert codes == [62, 63, 64]
+    assert probes == [60]
+
+
+def test_table_run_without_a_turn_takes_the_last_run():
+    e = held([(70, 0, -9.0), (60, 1, 13.0), (61, 1, 9.0)])
+    assert an.table_run(e) == ([60, 61], [70])
+    with pytest.raises(an.MeasureError):
+        an.table_run({})
+
+
+def test_missing_neighbours_wrap():
+    assert an.missing_neighbours(76, [73, 74, 75, 76]) == [77]
+    assert an.missing_neighbours(74, [74, 75]) == [73]
+    assert an.missing_neighbours(0, [126, 127, 128]) == [1]
+    assert an.missing_neighbours(127, [0, 1]) == [126, 127]
+    assert an.missing_neighbours(75, [74, 75, 76]) == []
+
+
+# data pins
+
+def test_data_levels_follow_the_serialiser():
+    bits = list(range(16))
+    bits = [b % 2 for b in bits]
+    lv = src.data_levels(bits, 2)
+    assert lv.shape == (2, 8)
+    assert list(lv[0]) == [0, 1, 0, 1, 0, 1, 0, 1]
+    with pytest.raises(ValueError):
+        src.data_levels(bits, 3)
+    with pytest.raises(ValueError):
+        src.data_levels([0, 1, 2, 0, 1, 0, 1, 0], 1)
+
+
+def test_data_points_launch_after_ck0_and_ck180():
+    lv = np.array([[1, 0, 0, 0, 1, 0, 0, 0], [0, 0, 0, 0, 0, 0, 0, 0]])
+    # d4 (mux E window 2) launches 61 ps after ck0's rise of its own cycle
+    p4 = src.data_points(lv, 4)
+    assert p4[1] == (pytest.approx(61e-12), 0) and p4[2] == (pytest.approx(76e-12), 1)
+    assert p4[3] == (pytest.approx(561e-12), 1) and p4[4][1] == 0
+    # d0 (window 0) launches at ck180's rise, half a cycle earlier
+    p0 = src.data_points(lv, 0)
+    assert p0[1] == (pytest.approx(-189e-12), 0) and p0[2][1] == 1
+    # a pin that never rises has only its starting level
+    assert src.data_points(lv, 1) == [(pytest.approx(-750e-12), 0)]
+
+
+# codes held after training
+
+def model_part(pi_code, extra_codes=(), turn=75.5):
+    from benches.lane import lane
+    extra = dict(codes=list(extra_codes), early=[0] * len(extra_codes),
+                 phase_ps=[-10.0] * len(extra_codes))
+    return lane, dict(pi_code=pi_code, dcc=9, turn=turn,
+                      align=dict(codes=[73, 74, 75, 76, 77], early=[1, 1, 1, 0, 0],
+                                 phase_ps=[9, 7, 2, -2, -6]),
+                      align_extra=extra, eye=dict(height_mv=150.0, width_ui=0.66))
+
+
+def figures():
+    return dict(far_eye_height_mv=200.0, far_eye_width_ui=0.6, lane_pi_code_changes=0,
+                lane_dcc_changes=0)
+
+
+def test_further_codes_give_the_missing_neighbour():
+    lane, m = model_part(77, extra_codes=[78])
+    f = figures()
+    assert lane.lane_checks(f, m) == []
+    assert f["bbpd_early_code_plus_1"] == 0
+    assert lane.table_entry(m, 78) == (0.0, -10.0)
+    assert lane.table_entry(m, 75) == (1.0, 2.0)
+    assert lane.table_entry(m, 79) is None
+
+
+def test_no_turn_fails_the_checks():
+    lane, m = model_part(75, turn=None)
+    f = figures()
+    fails = lane.lane_checks(f, m)
+    assert any("no early-to-late turn" in x for x in fails)
+    assert "trained_code_distance" not in f
+
+
+def test_merged_turn_across_the_wrap():
+    from benches.lane import lane
+    align = dict(codes=[125, 126, 127], early=[1, 1, 1], phase_ps=[9, 5, 1])
+    extra = dict(codes=[0, 1], early=[0, 0], phase_ps=[-3, -7])
+    assert lane.merged_turn(align, extra) == pytest.approx(127.5)
+    extra = dict(codes=[0], early=[1], phase_ps=[0.5])
+    assert lane.merged_turn(align, extra) is None

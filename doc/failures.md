@@ -472,3 +472,49 @@ Notes are appended as they happen; the latest attempt of a block is its last not
 - Fix: the bench keeps a 2 ps limit, which ran the whole transient at ss_cold (165 ns, 1236 CPU s)
   and a short one at ff_cold. The bench now keeps the static sweep's waveforms before its dynamic
   section, so a run lost there still prints the static figures and exits non-zero.
+
+## lane: alignment table 6 ps off the lane's own replica (attempt 2)
+- What was done: the alignment run now simulates tx_lane itself (the instance line, channel,
+  receiver and start conditions are shared with the lane run in benches/lane/paths.py), so mux E
+  and O load the interpolator's phases and the latches and cmlmux load ck_p exactly as in the
+  lane. d0..d7 carry PRBS7 from B-sources, launched 61 ps after ck0 or ck180 as tx_core sends
+  them. The sources are timed from ck0 once the power-up has shown where ck0 lies.
+- Result (lane bench, this machine): the lane's replica minus the table at the trained code was
+  -1.94 ps at tt (code 75), -0.91 ps at ss_cold (code 67) and -2.32 ps at ff_cold with every wire
+  doubled (code 79). Attempt 1 gave -6.0 and -5.9 ps. The lane's own bbpd was early in 45 %
+  (tt), 45 % (ss_cold) and 14 % (ff_cold, wires doubled) of its decisions.
+- What remains: over 6.5-15 ns, after the listed interpolator has settled in the lane, the
+  differences are -1.36, -0.24 and -1.72 ps. The same deck held at code 75 from power-up (tt,
+  scratch run) settles to +1.6 ps over 5-8 ns, within 0.2 ps of the lane's +1.41 ps, so the
+  loads now agree. The rest comes from the listed interpolator, whose phase after a code step
+  has not settled on the judged cycle 2.7-5.4 ns after power-up. The lane's trained dcc 9
+  against the table's dcc 8 adds -0.27 ps (same scratch deck at dcc 9).
+
+## lane: alignment run of 12.9-14.9 ns against 8 (attempt 1)
+- What failed: the alignment run held its first code 2 ns, then five codes of three cycles each
+  and up to three more, and simulated 12.9-14.9 ns against the budget of 8 ns.
+- Fix: each code is held two cycles and judged on the second after its capture. The first code
+  held is the floor of the estimate from the power-up phase. The next code extends the run of
+  consecutive codes toward the turn, or jumps to just short of a turn that the phase puts 2.5
+  codes or more away. Codes are added only while the run, with its supply step, still ends
+  within 8 ns, which leaves room for four codes. Runs: 7.42 ns and 283 CPU s at tt, 7.45 ns
+  and 362 CPU s at ss_cold, 7.40 ns and 378 CPU s at ff_cold with wires doubled (attempt 1
+  used about 500 CPU s).
+- What remains: the listed interpolator is not settled 2 ns after power-up, so with it the
+  table is judged while the ck0 and ck180 rises still split by several ps. Three codes at each
+  corner read an early fraction of 0.5 (tt 73-75, ss_cold 65-67, ff_cold 76-79), and the bbpd
+  at code - 1 then gives a tie. The run is meant for an interpolator that settles within 2 ns.
+
+## lane: trained code beside the table at ff_cold, wires doubled (attempt 1)
+- What failed: the lane at ff_cold with every wire load doubled printed its eye and exited
+  non-zero, because the trained code 49 had no neighbour in the alignment table. With the 8 ns
+  run the first try stopped earlier: its four codes 76-79 all read 0.5, so the table had no
+  turn and the bench stopped before training.
+- Fix: the alignment run's ngspice session stays open through training. Codes that the trained
+  code needs (itself and both neighbours) and the table lacks are then held in the same
+  transient, with vddd back at its level first. With no turn in the table, further codes follow
+  until one appears (six at most). They are printed as align_extra_code_* with their own
+  simulated time and CPU seconds. Training used the table as it stood.
+- Result: ff_cold, wire_scale 2: trained code 79, code 80 held after training (early 0, -7.85
+  ps; 1.54 ns and 86 CPU s), turn at 79. Far eye 175.9 mV, 0.852 UI, no errors, and every
+  figure printed (exit 0).
