@@ -518,3 +518,27 @@ Notes are appended as they happen; the latest attempt of a block is its last not
 - Result: ff_cold, wire_scale 2: trained code 79, code 80 held after training (early 0, -7.85
   ps; 1.54 ns and 86 CPU s), turn at 79. Far eye 175.9 mV, 0.852 UI, no errors, and every
   figure printed (exit 0).
+
+## bias: 3-sigma-low tail current (attempt 3, continued)
+- A larger reference as a bound: the tail bench's decks with 400 uA into the pin (and in the
+  power term) in place of 100 uA, a replica of 32 tail lines and 24 data lines, and the 7 kohm
+  divider raised to 70 kohm, OTA unchanged. These runs changed the bench's iref, so they show
+  what the architecture would gain, not a figure of the listed bias.
+
+| case | nominal, mA | sigma, mA | 3σ low, mA | swing 3σ low, mVppd | bias_mw | edge, ps |
+|---|---|---|---|---|---|---|
+| tt | 7.928 | 0.096 | 7.637 | 377.2 | 0.755 | 11.95 |
+| ss_hot | 8.118 | 0.091 | 7.839 | 353.5 | 0.717 | 16.11 |
+| ss_cold | 7.886 | 0.083 | 7.635 | 402.6 | 0.628 | 12.55 |
+| ff_cold | 8.013 | 0.137 | 7.591 | 346.5 | 0.935 | 12.26 |
+| ss_cold_high | 7.883 | 0.089 | 7.614 | 402.5 | 0.758 | 12.53 |
+| ff_slow_rc | 7.953 | 0.121 | 7.581 | 403.2 | 0.835 | 12.62 |
+| ff_hot_low | 8.000 | 0.104 | 7.683 | 348.2 | 0.759 | 11.23 |
+
+- An internal copy in two stages, estimated by operating points over 30 seeds: an nmos stage
+  of 32 diode and 32 copy lines referred to vss is good enough (0.81 % at ff_cold and 0.76 % at
+  ss_cold with two-fin stacks over 40 kohm, pin at 0.47 and 0.51 V). The pmos stage that must
+  turn the copy round into the replica's top (about 0.5 V) is not. A pmos diode line at
+  3.125 uA sits at 0.24 to 0.40 V, below that node, and errs by 8 to 17 % a line, so a 1:4 pmos
+  stage alone gives 1.6 to 3.4 %. A pmos stage with more room, which needs the replica's top
+  moved away from the cmlmux's out-low level, is the part still open.
