@@ -571,6 +571,8 @@ def main():
         simulate(env, a.codes, seams, report, a.max_step * 1e-12, sim)
     except SystemExit as e:
         failure = str(e)
+    if "t" not in sim and "start" in sim:
+        out["start_ns"] = (sim["start"] - T_RAMP) * 1e9
     if "t" in sim:
         if not sim.get("complete"):
             report("run lost in the dynamic section: figures of the static sweep only")
