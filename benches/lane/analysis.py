@@ -382,19 +382,13 @@ def _run_of(codes, code):
     return list(range(lo, hi + 1))
 
 
-JUMP_CODES = 2.5        # a predicted turn this many codes past the run's end is jumped to
-
-
-def next_align_code(entries, margin, step_ps):
+def next_align_code(entries, margin):
     """The next code an alignment run holds, from entries {code: (early fraction, phase ps)} in
-    the order held. The run of consecutive codes around the last one held is extended as
-    next_table_code says; when that run has no turn and its end's phase puts the turn
-    JUMP_CODES or more beyond it, the next code is the one just short of the predicted turn.
-    None when the run is complete or gives no direction."""
+    the order held: the run of consecutive codes around the last one held, extended one code at
+    a time as next_table_code says, or past a tie at its end when it has no turn yet. None when
+    the run is complete or gives no direction."""
     if not entries:
         raise MeasureError("no code held yet")
-    if step_ps <= 0:
-        raise MeasureError("interpolator step must be positive")
     last = list(entries)[-1]
     run = _run_of(entries, last)
     fr = [entries[c][0] for c in run]
@@ -410,14 +404,7 @@ def next_align_code(entries, margin, step_ps):
             return run[-1] + 1
         if fr[0] == 0.5:
             return run[0] - 1
-        return None
-    if nxt > run[-1]:
-        k = entries[run[-1]][1] / step_ps
-        jump = run[-1] + int(np.floor(k)) if k >= JUMP_CODES else nxt
-    else:
-        k = -entries[run[0]][1] / step_ps
-        jump = run[0] - int(np.floor(k)) if k >= JUMP_CODES else nxt
-    return nxt if jump in entries else jump
+    return nxt
 
 
 def table_run(entries):
@@ -448,3 +435,15 @@ def missing_neighbours(code, table_codes):
     rising order from code - 1."""
     have = {int(c) % 128 for c in table_codes}
     return [(code + k) % 128 for k in (-1, 0, 1) if (code + k) % 128 not in have]
+
+
+def rise_moves(t_ck_rise, t_replica_rise, t_end, cycles=3, period=500e-12):
+    """Moves of the replica's phase from one 2 GHz cycle to the next, each of the cycle's two
+    rises against the same rise a cycle earlier, over the `cycles` cycles before t_end."""
+    r = np.asarray(t_replica_rise)
+    r = r[(r > t_end - cycles * period) & (r <= t_end)]
+    if len(r) != 2 * cycles:
+        raise MeasureError(f"{len(r)} replica rises in the last {cycles} cycles "
+                           f"(want {2 * cycles})")
+    p = np.array([replica_phase(t_ck_rise, [x]) for x in r])
+    return wrap(p[2:] - p[:-2])

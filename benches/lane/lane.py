@@ -181,6 +181,8 @@ def print_model(m):
     emit("model_far_errors", int(m["eye"]["errors"]))
     emit("align_first_code", align["first_code"])
     emit("align_first_phase_ps", float(align["first_phase_ps"]))
+    emit("align_powerup_ns", float(align["powerup_ns"]))
+    emit("align_powerup_move_ps", float(align["powerup_move_ps"]))
     for c, f, p in zip(align["codes"], align["early"], align["phase_ps"]):
         emit(f"align_code_{c % 128}_early_fraction", float(f))
         emit(f"align_code_{c % 128}_phase_ps", float(p))

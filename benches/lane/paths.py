@@ -28,12 +28,12 @@ T_RAMP = 100e-12                # supplies' ramp at power-up
 FIRST_CODE = 64
 T_ESTIMATE = 2.0e-9
 ALTER_AFTER_CK0 = 300e-12       # inside the pi's 80-410 ps capture window, with 70 ps to spare
+SETTLE_PS = 1.5                 # replica move a cycle above which the start is called unsettled
 JUDGED_CYCLE = 2
 HOLD = JUDGED_CYCLE * T2
+TABLE_CODES = 4                 # after a 2 ns power-up, four codes end the run within 8 ns
 TURN_MARGIN = 1.5               # codes the table must reach beyond its turn on each side
 DECISION_DELAY = 200e-12        # early read this long after the replica rise that set it
-ALIGN_NS = 8e-9                 # the architecture's budget for one alignment run
-SENS_SPAN = (T2 - ALTER_AFTER_CK0) + JUDGED_CYCLE * T2 + 50e-12 + 2 * T2
 T_RESERVE = 20e-9               # the deck's stop time, room for further codes after training
 FURTHER_MAX = 6                 # codes held after training at most
 
@@ -166,7 +166,7 @@ class AlignRun:
     session whose pi code is stepped by alter commands.
 
     table() powers up at the first code, estimates the turn from the replica's phase, holds
-    codes around it and measures the replica's supply sensitivity, all within ALIGN_NS.
+    TABLE_CODES codes around it and measures the replica's supply sensitivity.
     extend() later holds further codes in the same transient (the supply back at its level),
     for a trained code that lands beside the table. close() ends the session."""
 
@@ -202,32 +202,45 @@ class AlignRun:
         vdd, s = self.vdd, self.session
         progress(f"alignment: power-up at code {self.first_code}")
         s.run_to(T_ESTIMATE, first=True)
+        t_up = T_ESTIMATE
         s.cmd(f"wrdata align_partial.txt {ALIGN_VECS}")
         e = align_edges(self.env.dir / "align_partial.txt", vdd)
-        rises = e["r_rise"][e["r_rise"] > T_ESTIMATE - T2]
+
+        # how far the replica still moves a cycle: the table assumes it has settled
+        try:
+            moves = an.rise_moves(e["ck_rise"], e["r_rise"], t_up, cycles=2) * 1e12
+            worst = float(np.max(np.abs(moves)))
+            progress(f"alignment: replica moves up to {worst:.2f} ps a cycle at "
+                     f"{t_up*1e9:.2f} ns" + ("" if worst <= SETTLE_PS else
+                                            f", more than the {SETTLE_PS} ps of a settled start"))
+        except an.MeasureError as err:
+            worst = float("nan")
+            progress(f"alignment: replica's move a cycle not measured at {t_up*1e9:.2f} ns ({err})")
+        rises = e["r_rise"][e["r_rise"] > t_up - T2]
         if len(rises) < 2:
-            raise SystemExit(f"alignment: {len(rises)} replica rises by {T_ESTIMATE*1e9:.2f} ns")
+            raise SystemExit(f"alignment: {len(rises)} replica rises by {t_up*1e9:.2f} ns")
         phase0 = an.replica_phase(e["ck_rise"], rises)
         estimate = self.first_code + phase0 / PI_STEP
         progress(f"alignment: code {self.first_code} phase {phase0*1e12:+.1f} ps, "
                  f"turn near {estimate:.1f}")
-        ck0 = e["ck0_rise"][e["ck0_rise"] <= T_ESTIMATE]
+        ck0 = e["ck0_rise"][e["ck0_rise"] <= t_up]
         if not len(ck0):
             raise SystemExit("alignment: no ck0 rise before the estimate")
         self.t_next = ck0[-1] + ALTER_AFTER_CK0
-        while self.t_next < T_ESTIMATE + 5e-12:
+        while self.t_next < t_up + 5e-12:
             self.t_next += T2
         # time the data from ck0, as tx_core launches it
         s.cmd(f"alter Vdshift dc={ck0[-1] % T2 + T2:.6e}")
 
-        # codes around the turn, while the run still ends within ALIGN_NS
+        # codes around the turn, from the estimate's floor one code at a time: a code held
+        # right after a step of several codes is still moving on its judged cycle
         entries = self.entries
         code = int(np.floor(estimate))
-        while code is not None and self.t_next + SENS_SPAN <= ALIGN_NS:
+        while code is not None and len(entries) < TABLE_CODES:
             entries[code] = self._hold(code)
             progress(f"alignment: code {code % 128} early {entries[code][0]:.2f} "
                      f"phase {entries[code][1]:+.2f} ps")
-            code = an.next_align_code(entries, TURN_MARGIN, PI_STEP * 1e12)
+            code = an.next_align_code(entries, TURN_MARGIN)
 
         # replica's supply sensitivity: vddd up 20 mV at the last code, judged a cycle later
         last = self.alters[-1][1]
@@ -251,6 +264,7 @@ class AlignRun:
                     first_phase_ps=phase0 * 1e12, replica_sens_ps_per_mv=sens,
                     probe_codes=probes, probe_early=[entries[c][0] for c in probes],
                     probe_phase_ps=[entries[c][1] for c in probes],
+                    powerup_ns=t_up * 1e9, powerup_move_ps=worst,
                     sim_ns=t_sens * 1e9, cpu_s=self.cpu_table)
 
     def extend(self, codes, find_turn=False):
@@ -274,7 +288,7 @@ class AlignRun:
             if queue:
                 c = queue.pop(0)
             elif find_turn and not self._has_turn():
-                c = an.next_align_code(self.entries, TURN_MARGIN, PI_STEP * 1e12)
+                c = an.next_align_code(self.entries, TURN_MARGIN)
                 if c is None:
                     break
             else:

@@ -9,9 +9,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from benches.lane import analysis as an   # noqa: E402
 from benches.lane import sources as src   # noqa: E402
 
-STEP = 500 / 128
-
-
 def held(pairs):
     """Entries {code: (early fraction, phase ps)} in the order given."""
     return {c: (f, p) for c, f, p in pairs}
@@ -21,45 +18,40 @@ def held(pairs):
 
 def test_next_code_steps_towards_the_turn():
     # early one code from the turn: one up; late: one down
-    assert an.next_align_code(held([(75, 1, 3.0)]), 1.5, STEP) == 76
-    assert an.next_align_code(held([(75, 0, -3.0)]), 1.5, STEP) == 74
+    assert an.next_align_code(held([(75, 1, 3.0)]), 1.5) == 76
+    assert an.next_align_code(held([(75, 0, -3.0)]), 1.5) == 74
 
 
 def test_next_code_fills_the_margin_then_stops():
     e = held([(75, 1, 2.0), (76, 0, -2.0)])
-    assert an.next_align_code(e, 1.5, STEP) == 77
+    assert an.next_align_code(e, 1.5) == 77
     e[77] = (0, -6.0)
-    assert an.next_align_code(e, 1.5, STEP) == 74
+    assert an.next_align_code(e, 1.5) == 74
     e[74] = (1, 6.0)
-    assert an.next_align_code(e, 1.5, STEP) is None
+    assert an.next_align_code(e, 1.5) is None
 
 
-def test_next_code_jumps_to_a_far_turn_either_way():
-    # 13 ps early is 3.3 codes: jump to the code just short of the turn
-    assert an.next_align_code(held([(60, 1, 13.0)]), 1.5, STEP) == 63
-    assert an.next_align_code(held([(60, 0, -13.0)]), 1.5, STEP) == 57
+def test_next_code_steps_one_code_however_far_the_turn():
+    # 13 ps early is 3.3 codes, but a step of several codes leaves the phase moving
+    assert an.next_align_code(held([(60, 1, 13.0)]), 1.5) == 61
+    assert an.next_align_code(held([(60, 0, -13.0)]), 1.5) == 59
 
 
-def test_next_code_does_not_jump_against_the_bbpd():
-    # early with a negative phase (a bbpd offset): one code up, not a jump down
-    assert an.next_align_code(held([(60, 1, -13.0)]), 1.5, STEP) == 61
+def test_next_code_after_ties():
+    assert an.next_align_code(held([(60, 0.5, 0.3)]), 1.5) == 61
+    # a run of ties with no turn goes on upward
+    assert an.next_align_code(held([(76, 0.5, 4.1), (77, 0.5, 2.3), (78, 0.5, 1.4)]), 1.5) == 79
 
 
-def test_next_code_after_a_tie():
-    assert an.next_align_code(held([(60, 0.5, 0.3)]), 1.5, STEP) == 61
-
-
-def test_next_code_never_holds_a_code_twice():
-    # a jump that would land on a code already held steps by one instead
+def test_next_code_follows_the_last_run():
+    # the run around the last code held decides, not an earlier code apart from it
     e = held([(63, 0, -2.0), (60, 1, 13.0)])
-    assert an.next_align_code(e, 1.5, STEP) == 61
+    assert an.next_align_code(e, 1.5) == 61
 
 
-def test_next_code_needs_entries_and_a_step():
+def test_next_code_needs_entries():
     with pytest.raises(an.MeasureError):
-        an.next_align_code({}, 1.5, STEP)
-    with pytest.raises(an.MeasureError):
-        an.next_align_code(held([(60, 1, 1.0)]), 1.5, 0.0)
+        an.next_align_code({}, 1.5)
 
 
 # table out of the codes held
@@ -155,3 +147,27 @@ def test_merged_turn_across_the_wrap():
     assert lane.merged_turn(align, extra) == pytest.approx(127.5)
     extra = dict(codes=[0], early=[1], phase_ps=[0.5])
     assert lane.merged_turn(align, extra) is None
+
+
+# settling of the replica during the power-up
+
+def rises(phases_ps, t0=2e-9):
+    """Replica rises two a 2 GHz cycle, each phases_ps[k] ahead of a ck8 rise."""
+    return np.array([t0 + k * 250e-12 - p * 1e-12 for k, p in enumerate(phases_ps)])
+
+
+def test_rise_moves_known_answer():
+    ck = np.arange(0, 4e-9, an.T8)
+    r = rises([12, -15, 10, -9, 9, -8])
+    moves = an.rise_moves(ck, r, r[-1] + 1e-12) * 1e12
+    assert moves == pytest.approx([-2, 6, -1, 1], abs=1e-6)
+    # settling in the other direction gives the same sizes
+    r = rises([-12, 15, -10, 9, -9, 8])
+    assert np.abs(an.rise_moves(ck, r, r[-1] + 1e-12) * 1e12) == pytest.approx([2, 6, 1, 1], abs=1e-6)
+
+
+def test_rise_moves_needs_whole_cycles():
+    ck = np.arange(0, 4e-9, an.T8)
+    r = rises([1, 1, 1, 1, 1])
+    with pytest.raises(an.MeasureError):
+        an.rise_moves(ck, r, r[-1] + 1e-12)

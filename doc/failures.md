@@ -542,3 +542,24 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   3.125 uA sits at 0.24 to 0.40 V, below that node, and errs by 8 to 17 % a line, so a 1:4 pmos
   stage alone gives 1.6 to 3.4 %. A pmos stage with more room, which needs the replica's top
   moved away from the cmlmux's out-low level, is the part still open.
+
+## lane: alignment table after code steps with the listed interpolator (attempt 2)
+- What was tried: the first code held a cycle at a time until each replica rise moved at most
+  1.5 ps from one cycle to the next (6 ns at most), then the table's codes as before (lane
+  bench, tt and ss_cold). A second try started the four codes one below the estimate's floor.
+- What failed: the listed interpolator still moved 2.2 ps a cycle at 6 ns, so both runs held
+  6 ns and simulated 11.4 ns (558 and 603 CPU s). Their tables were not monotonic (tt: 74 at
+  +2.43 ps, 75 at +3.85 ps; ss_cold: 67 early 0 at +1.04 ps, 68 early 0.5 at -5.23 ps), and the
+  lane minus the table at the trained code was +0.72 ps (tt, 74) and +2.14 ps (ss_cold, 66),
+  +1.3 and +2.8 ps over 6.5-15 ns. Starting one code lower at tt gave a table of 72-75 with
+  early fractions 1, 0.5, 1, 1, so the turn read 73 and the trained code 76 lay 3 codes from it.
+  At ff_cold with every wire doubled, code 75 read +15.8 ps right after the step from 64, the run
+  jumped four codes to 79, and the table at 79 sat 5.68 ps off the lane's replica there.
+- Cause: after a step of several codes the listed interpolator approaches its new phase over
+  several cycles, so its second cycle misses by 1-3 ps, and by more after the table's jump back
+  to its lower margin. Its two rises a cycle still scatter by about 2 ps at 6 ns, so a code near
+  the turn reads 0.5 or 1 by chance.
+- Fix: the power-up stays 2 ns, the first code is the estimate's floor (attempt 1), and the run
+  moves one code at a time with no jump. The replica's largest move a cycle over the last two
+  cycles of the power-up is printed (align_powerup_move_ps: 10.2 ps at tt and 23.5 ps at
+  ss_cold with the listed interpolator), so a table taken from an unsettled start shows as such.
