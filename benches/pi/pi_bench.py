@@ -246,7 +246,8 @@ def deck_text(env, t_max, max_step=2e-12):
         lines.append(f"Xld{k} 0 0 0 0 ck0 ck90 ck180 ck270 ld{k} ldb{k} vddl vss mux4")
     lines += ["Cl_ck0 ck0 0 {1f*cap_scale}", "Cl_ck180 ck180 0 {1f*cap_scale}"]
 
-    # Keep the step limit at 2 ps: at 4 ps the run lost its time step near a capture (ss_cold)
+    # Keep the step limit at 2 ps: at 4 ps the run lost its time step near a capture (ss_cold).
+    # Some circuits lose it at 2 ps as well, and then the bench fails rather than runs again.
     lines += [f".tran 1p {t_max:.4e} 0 {max_step:.3e} uic",
               ".save v(ck0) v(ck180) " + " ".join(f"v({b})" for b in BITS) + " vdd#branch",
               ".end"]

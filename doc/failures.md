@@ -563,3 +563,58 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   moves one code at a time with no jump. The replica's largest move a cycle over the last two
   cycles of the power-up is printed (align_powerup_move_ps: 10.2 ps at tt and 23.5 ps at
   ss_cold with the listed interpolator), so a table taken from an unsettled start shows as such.
+
+## pi: capture clock shorted to a bank-polarity net (attempt 14)
+- What failed: with the differential first stage in place, pi_islice from a supply ramp gave ck0
+  only every 1-1.5 ns at ss_cold and ss_hot, and the captured c6 (r6) toggled with ckf while
+  code 0 was held (tune decks in build/h1 of the pi-next worktree, v1).
+- Cause: in the candidate of attempts 10-13 the first node of the capture-clock chain and the
+  output of the bank-polarity gate were both named p1, so the two drove one net. It was present
+  in every run of attempts 10-13, and may be part of the half-rate start of attempt 13 (not
+  separated).
+- Fix: the clock node is ckp. The same deck then ran every cycle from 1.25 ns.
+
+## pi: differential first stage, slow common level (attempt 15)
+- What failed: with current comparators on m against mb and nothing else, a held code drifted
+  10.0 ps a cycle just after 2 ns at ss_cold and 6.3 ps at ss_hot, falling by about 0.55 a cycle
+  (pi_islice tune decks from a supply ramp, code 0).
+- Cause: the mixing nodes' common level still settles through the units' output conductance
+  (0.234 V at 1.25 ns, 0.329 V at 5.5 ns at ss_cold), and the comparators' delay follows it, about
+  0.45 ps a mV in weak inversion. Their difference also kept a mean offset that settled with about
+  0.9 ns (3.4 mV to 0.6 mV over cycles 2-5).
+- Fix: inverters of 8 and 16 fins driven from the nodes' mean hold the common level, and 2 kohm
+  across m and mb lets the offset go in about 0.25 ns. Drift after 2 ns 0.06 ps a cycle at ss_cold
+  and 0.02 at ss_hot. With 1.5 and 3 kohm to the mean and inverters of 4 and 8 fins it was 0.49
+  and 0.84 ps at ss_cold.
+
+## pi: no operating point with the leak across the mixing nodes (attempt 16)
+- What failed: the tune deck started from an operating point (1 Gohm on every node) at ss_cold
+  stopped before its first step ("Transient op failed, timestep too small", node i_p, after gmin
+  and source stepping failed). A lone `op` failed at tt as well. The same circuit without the
+  leak and common-mode hold solved, and 1 Mohm on every node (instead of 1 Gohm) solved with them.
+- Cause: the units' disabled stack nodes (px, nx, py, ny) have no DC path; with m and mb tied by
+  2 kohm the solver no longer found an answer. The exact mechanism was not separated.
+- Fix: 1 Mohm from each stack node to its rail (under 2 % of a unit's current). From an operating
+  point the phase drifts 0.17 ps a cycle after 2 ns at ss_cold and 0.03 at ss_hot.
+
+## pi: coarse steps fall across each quadrant (attempt 17, open)
+- What failed: coarse steps fall steadily through each quadrant, 9.63 ps (codes 4 to 6) down to
+  6.11 ps (30 to 32) at ss_hot and 9.22 to 6.46 ps at ss_cold (pi_islice tune decks, settled
+  phase, codes 0-36). The row allows 9.5 ps, so ss_hot misses by 0.13 ps.
+- Cause: not found. It is not the comparators (ck0 comes 61-63 ps after the m = mb crossing at
+  codes 2 and 28), not the 2 kohm leak (1.5 and 3 kohm gave the same fall) and not the swing
+  (450 fF gave 9.23 to 6.06 ps). The crossing sits 102 ps after the x edge at code 2 and 211 ps
+  at code 28, where an ideal integrator gives 133 and 234 ps.
+- Fix: none yet.
+
+## pi bench: lost time step at 2 ps on the differential-first-stage interpolator (attempt 3)
+- What failed: the one-transient bench on pi_islice of the interpolator at commit e34941c (branch
+  pi-next, file copied unchanged) stopped at ss_cold with "Timestep too small" (node i_p) at
+  19.7545 ns with a 2 ps step limit, 38 ps after the ck0 rise that captured code 16. Gear
+  integration stopped at 20.0025 ns, and so did the 2 ps run again with itl4 = 100 and, in another
+  run, with 1 fF on each i/q pin (both at 19.7545 ns). The same bench ran the whole transient at
+  ss_hot (164.4 ns, 3575 CPU s).
+- Cause: not found. A 1 ps limit ran through the same point (codes 0-19, 28.9 ns, 1158 CPU s),
+  at about twice the CPU time a simulated ns.
+- Fix: none yet. The bench fails plainly there (exit non-zero, start figure printed); a 1 ps run
+  of the whole transient would cost about 113 CPU-minutes.
