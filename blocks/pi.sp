@@ -1,4 +1,4 @@
-* pi: 7-bit phase interpolator on the 2 GHz quadrature, first-cut transistors
+* pi: 7-bit phase interpolator on the 2 GHz quadrature
 * ("tickcleantx: architecture", Blocks; "tickcleantx: design review", R10).
 *
 * Two slices, I' (ck0, ck180) and Q' (ck90, ck270). Each slice is a linear-integrator
@@ -31,7 +31,9 @@
 * Start-up: the mixing nodes centre themselves in a few ns after power-up, and the first
 * inverters' inputs reach their trip points with the 3 ns feedback time constant; the DC operating
 * point has no unique answer (latches), so benches ramp the supply from 0 (uic).
-.subckt pi i_p i_n q_p q_n c6 c5 c4 c3 c2 c1 c0 ck0 ck90 ck180 ck270 vddd vss
+*
+* pi_islice is slice I' with the capture and decode alone, for the interpolator bench: slice Q'
+* is the same circuit one quadrant on, so I' covers every code of both slices.
 
 * ---- one slice: inputs a (I-role), b (Q-role), ab, bb; selects; enables u0..u7 and ub0..ub7.
 * Two mixing nodes: m from banks X, Y and mb from their complements, so m and mb make the same
@@ -191,11 +193,9 @@ N3 o s db vss nmos_lvt l=20n nfin=1
 N4 o sb db vddd pmos_lvt l=20n nfin=1
 .ends pi_xor
 
-* ---- the two slices
-XsI q_n i_p q_p i_n sx sxb sy syb u0 u1 u2 u3 u4 u5 u6 u7 ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7
-+ f0 f1 ck0 ck180 tapi vddd vss pi_slice
-XsQ i_p q_p i_n q_n sx sxb sy syb u0 u1 u2 u3 u4 u5 u6 u7 ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7
-+ f0 f1 ck90 ck270 tapq vddd vss pi_slice
+* ---- capture and decode, shared by both slices
+.subckt pi_ctl c6 c5 c4 c3 c2 c1 c0 tapi sx sxb sy syb u0 u1 u2 u3 u4 u5 u6 u7
++ ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7 f0 f1 vddd vss
 * flop clock: tapi is ck0's phase inverted; p1 (nfin=2) rises with ck0, ckfn (nfin=4) falls,
 * ckf (nfin=4) rises with ck0. The seven flops put 28 gates on ckf and on ckfn: a single
 * nfin=2 inverter gave a 0.08-0.57 V clock at ss_hot and the flops raced through
@@ -206,9 +206,6 @@ Ncnn ckfn p1 vss vss nmos_lvt l=20n nfin=4
 Nckp ckf ckfn vddd vddd pmos_lvt l=20n nfin=4
 Nckn ckf ckfn vss vss nmos_lvt l=20n nfin=4
 Cw_p1 p1 vss {0.15f*cap_scale*wire_scale}
-* tapq is the dummy tap load of slice Q (one inverter input, so the slices match)
-Ntqp tqd tapq vddd vddd pmos_lvt l=20n nfin=2
-Ntqn tqd tapq vss vss nmos_lvt l=20n nfin=2
 * seven code flops, all on ckf's rise
 Xd6 c6 r6 r6b ckf ckfn vddd vss pi_dff
 Xd5 c5 r5 r5b ckf ckfn vddd vss pi_dff
@@ -310,8 +307,81 @@ Cw_u0 u0 vss {0.15f*cap_scale*wire_scale}
 Cw_u7 u7 vss {0.15f*cap_scale*wire_scale}
 Cw_f0 f0 vss {0.15f*cap_scale*wire_scale}
 Cw_f1 f1 vss {0.15f*cap_scale*wire_scale}
+.ends pi_ctl
+
+* ---- gate load of one slice on the shared nets: each net carries as many fins of n and p
+* gate as a pi_slice puts on it, as one device of each kind with its channel at its rail
+.subckt pi_sliceload sx sxb sy syb u0 u1 u2 u3 u4 u5 u6 u7 ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7
++ f0 f1 vddd vss
+Nld_sx vss sx vss vss nmos_lvt l=20n nfin=2
+Nldp_sx vddd sx vddd vddd pmos_lvt l=20n nfin=2
+Nld_sxb vss sxb vss vss nmos_lvt l=20n nfin=2
+Nldp_sxb vddd sxb vddd vddd pmos_lvt l=20n nfin=2
+Nld_sy vss sy vss vss nmos_lvt l=20n nfin=2
+Nldp_sy vddd sy vddd vddd pmos_lvt l=20n nfin=2
+Nld_syb vss syb vss vss nmos_lvt l=20n nfin=2
+Nldp_syb vddd syb vddd vddd pmos_lvt l=20n nfin=2
+Nld_u0 vss u0 vss vss nmos_lvt l=20n nfin=2
+Nldp_u0 vddd u0 vddd vddd pmos_lvt l=20n nfin=2
+Nld_u1 vss u1 vss vss nmos_lvt l=20n nfin=2
+Nldp_u1 vddd u1 vddd vddd pmos_lvt l=20n nfin=2
+Nld_u2 vss u2 vss vss nmos_lvt l=20n nfin=2
+Nldp_u2 vddd u2 vddd vddd pmos_lvt l=20n nfin=2
+Nld_u3 vss u3 vss vss nmos_lvt l=20n nfin=2
+Nldp_u3 vddd u3 vddd vddd pmos_lvt l=20n nfin=2
+Nld_u4 vss u4 vss vss nmos_lvt l=20n nfin=2
+Nldp_u4 vddd u4 vddd vddd pmos_lvt l=20n nfin=2
+Nld_u5 vss u5 vss vss nmos_lvt l=20n nfin=2
+Nldp_u5 vddd u5 vddd vddd pmos_lvt l=20n nfin=2
+Nld_u6 vss u6 vss vss nmos_lvt l=20n nfin=2
+Nldp_u6 vddd u6 vddd vddd pmos_lvt l=20n nfin=2
+Nld_u7 vss u7 vss vss nmos_lvt l=20n nfin=2
+Nldp_u7 vddd u7 vddd vddd pmos_lvt l=20n nfin=2
+Nld_ub0 vss ub0 vss vss nmos_lvt l=20n nfin=2
+Nldp_ub0 vddd ub0 vddd vddd pmos_lvt l=20n nfin=2
+Nld_ub1 vss ub1 vss vss nmos_lvt l=20n nfin=2
+Nldp_ub1 vddd ub1 vddd vddd pmos_lvt l=20n nfin=2
+Nld_ub2 vss ub2 vss vss nmos_lvt l=20n nfin=2
+Nldp_ub2 vddd ub2 vddd vddd pmos_lvt l=20n nfin=2
+Nld_ub3 vss ub3 vss vss nmos_lvt l=20n nfin=2
+Nldp_ub3 vddd ub3 vddd vddd pmos_lvt l=20n nfin=2
+Nld_ub4 vss ub4 vss vss nmos_lvt l=20n nfin=2
+Nldp_ub4 vddd ub4 vddd vddd pmos_lvt l=20n nfin=2
+Nld_ub5 vss ub5 vss vss nmos_lvt l=20n nfin=2
+Nldp_ub5 vddd ub5 vddd vddd pmos_lvt l=20n nfin=2
+Nld_ub6 vss ub6 vss vss nmos_lvt l=20n nfin=2
+Nldp_ub6 vddd ub6 vddd vddd pmos_lvt l=20n nfin=2
+Nld_ub7 vss ub7 vss vss nmos_lvt l=20n nfin=2
+Nldp_ub7 vddd ub7 vddd vddd pmos_lvt l=20n nfin=2
+Nld_f0 vss f0 vss vss nmos_lvt l=20n nfin=4
+Nld_f1 vss f1 vss vss nmos_lvt l=20n nfin=8
+.ends pi_sliceload
+
+.subckt pi i_p i_n q_p q_n c6 c5 c4 c3 c2 c1 c0 ck0 ck90 ck180 ck270 vddd vss
+* ---- the two slices
+XsI q_n i_p q_p i_n sx sxb sy syb u0 u1 u2 u3 u4 u5 u6 u7 ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7
++ f0 f1 ck0 ck180 tapi vddd vss pi_slice
+XsQ i_p q_p i_n q_n sx sxb sy syb u0 u1 u2 u3 u4 u5 u6 u7 ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7
++ f0 f1 ck90 ck270 tapq vddd vss pi_slice
+Xctl c6 c5 c4 c3 c2 c1 c0 tapi sx sxb sy syb u0 u1 u2 u3 u4 u5 u6 u7
++ ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7 f0 f1 vddd vss pi_ctl
+* tapq is the dummy tap load of slice Q (one inverter input, so the slices match)
+Ntqp tqd tapq vddd vddd pmos_lvt l=20n nfin=2
+Ntqn tqd tapq vss vss nmos_lvt l=20n nfin=2
 Cw_ck0 ck0 vss {0.15f*cap_scale*wire_scale}
 Cw_ck90 ck90 vss {0.15f*cap_scale*wire_scale}
 Cw_ck180 ck180 vss {0.15f*cap_scale*wire_scale}
 Cw_ck270 ck270 vss {0.15f*cap_scale*wire_scale}
 .ends pi
+
+* ---- slice I' alone, with slice Q' as a gate load on the shared nets
+.subckt pi_islice i_p i_n q_p q_n c6 c5 c4 c3 c2 c1 c0 ck0 ck180 vddd vss
+XsI q_n i_p q_p i_n sx sxb sy syb u0 u1 u2 u3 u4 u5 u6 u7 ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7
++ f0 f1 ck0 ck180 tapi vddd vss pi_slice
+Xctl c6 c5 c4 c3 c2 c1 c0 tapi sx sxb sy syb u0 u1 u2 u3 u4 u5 u6 u7
++ ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7 f0 f1 vddd vss pi_ctl
+Xqld sx sxb sy syb u0 u1 u2 u3 u4 u5 u6 u7 ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7 f0 f1 vddd vss
++ pi_sliceload
+Cw_ck0 ck0 vss {0.15f*cap_scale*wire_scale}
+Cw_ck180 ck180 vss {0.15f*cap_scale*wire_scale}
+.ends pi_islice
