@@ -599,13 +599,26 @@ Notes are appended as they happen; the latest attempt of a block is its last not
 
 ## pi: coarse steps fall across each quadrant (attempt 17, open)
 - What failed: coarse steps fall steadily through each quadrant, 9.63 ps (codes 4 to 6) down to
-  6.11 ps (30 to 32) at ss_hot and 9.22 to 6.46 ps at ss_cold (pi_islice tune decks, settled
-  phase, codes 0-36). The row allows 9.5 ps, so ss_hot misses by 0.13 ps.
-- Cause: not found. It is not the comparators (ck0 comes 61-63 ps after the m = mb crossing at
-  codes 2 and 28), not the 2 kohm leak (1.5 and 3 kohm gave the same fall) and not the swing
-  (450 fF gave 9.23 to 6.06 ps). The crossing sits 102 ps after the x edge at code 2 and 211 ps
-  at code 28, where an ideal integrator gives 133 and 234 ps.
-- Fix: none yet.
+  6.11 ps (30 to 32) at ss_hot, 9.22 to 6.46 ps at ss_cold and 10.40 to 5.77 ps at tt, so the
+  largest one-code step at tt is 7.51 ps (pi_islice tune decks, settled phase, codes 0-36).
+- Cause: the leak that settles the start (2 kohm across m and mb and the output conductance of
+  the common-mode inverters) makes each mixing node a lossy integrator with about 0.25 ns, so the
+  m = mb crossing sits 102 ps after the x edge at code 2 and 211 ps at code 28 (an ideal
+  integrator gives 133 and 234 ps) and moves less per unit late in the quadrant. The comparators
+  are not the cause (ck0 comes 61-63 ps after the crossing at both codes). With a weaker leak
+  (20 kohm to the mean and no resistor across, inverters of 2 and 4 fins) the tt coarse steps were
+  8.64 to 7.32 ps, and with 4 kohm to the mean 8.84 to 6.99 ps, but at ss_cold the 4 kohm version
+  drifted 1.98 ps a cycle at 2 ns from a supply ramp.
+- Fix: none yet. The leak has to act on the start-up offset without damping the 2 GHz waveform,
+  which a fixed resistor cannot do.
+
+## pi: time step lost at the capture of code 16 (attempt 18, open)
+- What failed: at ff_cold a tune deck with a 2 ps step limit stopped at 18.69 ns ("Timestep too
+  small", node i_p), at the capture of code 16 after 14, where the thermometer's top bit turns over
+  and every enable of units 0-14 switches; a shorter deck stopped at the same capture. The pi
+  bench's runs on commit e34941c stopped the same way at ss_cold at 19.75 and 20.00 ns.
+- Cause: not separated.
+- Fix: with a 1 ps step limit the same capture passed at ff_cold (codes 12 to 18).
 
 ## pi bench: lost time step at 2 ps on the differential-first-stage interpolator (attempt 3)
 - What failed: the one-transient bench on pi_islice of the interpolator at commit e34941c (branch
