@@ -69,34 +69,31 @@ Xv15 xb yb u15 ub15 d15 db15 mb vddd vss pi_unit
 Cmix m vss {300f*cap_scale}
 Cmixb mb vss {300f*cap_scale}
 
-* first stage, AC-coupled and self-biased
-* Each input sits at its own inverter's trip point at every corner, so the node's crossing is
-* judged at its mean. 20 fF and 50 kohm (1 ns) is slow enough for the transfer to stay linear and
-* fast enough for the start-up.
-Cc_m m g {20f*cap_scale}
-Rf_m n1 g {50k*res_scale}
-Cc_mb mb gb {20f*cap_scale}
-Rf_mb n1b gb {50k*res_scale}
-Nm1p n1 g vddd vddd pmos_lvt l=20n nfin=3
-Nm1n n1 g vss vss nmos_lvt l=20n nfin=2
-Nb1p n1b gb vddd vddd pmos_lvt l=20n nfin=3
-Nb1n n1b gb vss vss nmos_lvt l=20n nfin=2
+* common-mode hold and differential leak
+* Each node's level and its difference from the other otherwise settle only through the units'
+* output conductance (about 1.1 ns), and the comparators' delay follows the common level.
+* 2 kohm across m and mb brings the difference to about 0.25 ns, and inverters of 8 and 16 fins
+* driven from the mean s hold the common level, so a held code drifts 0.06 ps a cycle at 2 ns
+* (ss_cold tune deck, from a supply ramp) instead of 10 ps.
+Rcm_m m s {1k*res_scale}
+Rcm_mb mb s {1k*res_scale}
+Ncm_mn m s vss vss nmos_lvt l=20n nfin=8
+Ncm_mp m s vddd vddd pmos_lvt l=20n nfin=16
+Ncm_bn mb s vss vss nmos_lvt l=20n nfin=8
+Ncm_bp mb s vddd vddd pmos_lvt l=20n nfin=16
 
-* start-up switches across the feedback resistors
-Nsw_m g sw n1 vss nmos_lvt l=20n nfin=1
-Nsw_mb gb sw n1b vss nmos_lvt l=20n nfin=1
-
-* clock-activity detector: sw stays high until bank x has run for about 1 ns
-* It works from a supply ramp and from an operating point alike, because a held clock gives run = 0.
-Cpump x kp {2f*cap_scale}
-Nkc kp xb vss vss nmos_lvt l=20n nfin=1
-Nkt run xb kp vddd pmos_lvt l=20n nfin=1
-Rrun run vss {1meg*res_scale}
-Crun run vss {2f*cap_scale}
-Nrip swr run vddd vddd pmos_lvt l=20n nfin=1
-Nrin swr run vss vss nmos_lvt l=20n nfin=1
-Rsw swr sw {100k*res_scale}
-Csw sw vss {1.5f*cap_scale}
+* first stage: two current comparators on m against mb
+* Each n pair carries the two nodes' currents and a p mirror copies mb's (mb's for n1, m's for
+* n1b), so n1 rises as m falls through mb, whatever their common level. Both nodes have the
+* same slow common-mode move at start-up, which the comparison rejects.
+Nc1a q1 mb vss vss nmos_lvt l=20n nfin=2
+Nc1d q1 q1 vddd vddd pmos_lvt l=20n nfin=2
+Nc1m n1 q1 vddd vddd pmos_lvt l=20n nfin=2
+Nc1b n1 m vss vss nmos_lvt l=20n nfin=2
+Nc2a q2 m vss vss nmos_lvt l=20n nfin=2
+Nc2d q2 q2 vddd vddd pmos_lvt l=20n nfin=2
+Nc2m n1b q2 vddd vddd pmos_lvt l=20n nfin=2
+Nc2b n1b mb vss vss nmos_lvt l=20n nfin=2
 
 * second stage
 Nm2p n2 n1 vddd vddd pmos_lvt l=20n nfin=2
@@ -128,18 +125,15 @@ Cw_xb xb vss {0.15f*cap_scale*wire_scale}
 Cw_yb yb vss {0.15f*cap_scale*wire_scale}
 Cw_m m vss {0.15f*cap_scale*wire_scale}
 Cw_mb mb vss {0.15f*cap_scale*wire_scale}
-Cw_g g vss {0.15f*cap_scale*wire_scale}
-Cw_gb gb vss {0.15f*cap_scale*wire_scale}
+Cw_s s vss {0.15f*cap_scale*wire_scale}
+Cw_q1 q1 vss {0.15f*cap_scale*wire_scale}
+Cw_q2 q2 vss {0.15f*cap_scale*wire_scale}
 Cw_n1 n1 vss {0.15f*cap_scale*wire_scale}
 Cw_n1b n1b vss {0.15f*cap_scale*wire_scale}
 Cw_n2 n2 vss {0.15f*cap_scale*wire_scale}
 Cw_n2b n2b vss {0.15f*cap_scale*wire_scale}
 Cw_tap tap vss {0.15f*cap_scale*wire_scale}
 Cw_tapb tapb vss {0.15f*cap_scale*wire_scale}
-Cw_kp kp vss {0.15f*cap_scale*wire_scale}
-Cw_run run vss {0.15f*cap_scale*wire_scale}
-Cw_swr swr vss {0.15f*cap_scale*wire_scale}
-Cw_sw sw vss {0.15f*cap_scale*wire_scale}
 Cw_fx fx vss {0.15f*cap_scale*wire_scale}
 Cw_fy fy vss {0.15f*cap_scale*wire_scale}
 Cw_cka cka vss {0.15f*cap_scale*wire_scale}
@@ -306,10 +300,10 @@ Xi15 u15 ub15 vddd vss pi_inv
 
 * capture clock: ckf rises with ck0
 * Seven flops load ckf and ckfn with 28 gates each, hence the four-fin stages.
-Nc1p p1 tap vddd vddd pmos_lvt l=20n nfin=2
-Nc1n p1 tap vss vss nmos_lvt l=20n nfin=2
-Ncnp ckfn p1 vddd vddd pmos_lvt l=20n nfin=4
-Ncnn ckfn p1 vss vss nmos_lvt l=20n nfin=4
+Nc1p ckp tap vddd vddd pmos_lvt l=20n nfin=2
+Nc1n ckp tap vss vss nmos_lvt l=20n nfin=2
+Ncnp ckfn ckp vddd vddd pmos_lvt l=20n nfin=4
+Ncnn ckfn ckp vss vss nmos_lvt l=20n nfin=4
 Nckp ckf ckfn vddd vddd pmos_lvt l=20n nfin=4
 Nckn ckf ckfn vss vss nmos_lvt l=20n nfin=4
 
@@ -358,6 +352,7 @@ Xf2 f0a f vddd vss pi_inv
 
 Cw_ckf ckf vss {0.15f*cap_scale*wire_scale}
 Cw_ckfn ckfn vss {0.15f*cap_scale*wire_scale}
+Cw_ckp ckp vss {0.15f*cap_scale*wire_scale}
 Cw_p1 p1 vss {0.15f*cap_scale*wire_scale}
 Cw_sx sx vss {0.15f*cap_scale*wire_scale}
 Cw_sy sy vss {0.15f*cap_scale*wire_scale}
