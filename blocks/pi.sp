@@ -108,9 +108,10 @@ Ntbp tapb n1b vddd vddd pmos_lvt l=20n nfin=1
 Ntbn tapb n1b vss vss nmos_lvt l=20n nfin=1
 
 * fine step: bottom-plate switched capacitor on the second stage
-Cf n2 fx {0.3f*cap_scale}
+* 0.4 fF gives 3.9-4.3 ps at ss_cold and 4.8-5.1 at ss_hot, about half a coarse step (tune decks).
+Cf n2 fx {0.4f*cap_scale}
 Nf fx f vss vss nmos_lvt l=20n nfin=2
-Cg n2b fy {0.3f*cap_scale}
+Cg n2b fy {0.4f*cap_scale}
 Ng fy f vss vss nmos_lvt l=20n nfin=2
 
 * output drivers: three mux4 clock pins and the net
@@ -149,6 +150,14 @@ Nyp py y vddd vddd pmos_lvt l=20n nfin=2
 Nype m upb py vddd pmos_lvt l=20n nfin=1
 Nyne m un ny vss nmos_lvt l=20n nfin=1
 Nyn ny y vss vss nmos_lvt l=20n nfin=1
+
+* keep the disabled side's stack nodes at their rails
+* Without these the operating point at ss_cold found no answer once m and mb were tied by the
+* 2 kohm leak. 1 Mohm takes under 2 % of a unit's current.
+Rpx px vddd {1meg*res_scale}
+Rnx nx vss {1meg*res_scale}
+Rpy py vddd {1meg*res_scale}
+Rny ny vss {1meg*res_scale}
 .ends pi_unit
 
 .subckt pi_dff d q qb ck ckn vddd vss
