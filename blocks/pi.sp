@@ -74,7 +74,8 @@ Cmixb mb vss {300f*cap_scale}
 * output conductance (about 1.1 ns), and the comparators' delay follows the common level.
 * 2 kohm across m and mb brings the difference to about 0.25 ns, and inverters of 8 and 16 fins
 * driven from the mean s hold the common level, so a held code drifts 0.06 ps a cycle at 2 ns
-* (ss_cold tune deck, from a supply ramp) instead of 10 ps.
+* (ss_cold tune deck, from a supply ramp) instead of 10 ps. The leak also makes the nodes lossy
+* integrators (about 0.25 ns), so the coarse steps fall through each quadrant (10.4 to 5.8 ps at tt).
 Rcm_m m s {1k*res_scale}
 Rcm_mb mb s {1k*res_scale}
 Ncm_mn m s vss vss nmos_lvt l=20n nfin=8
@@ -108,7 +109,7 @@ Ntbp tapb n1b vddd vddd pmos_lvt l=20n nfin=1
 Ntbn tapb n1b vss vss nmos_lvt l=20n nfin=1
 
 * fine step: bottom-plate switched capacitor on the second stage
-* 0.4 fF gives 3.9-4.3 ps at ss_cold and 4.8-5.1 at ss_hot, about half a coarse step (tune decks).
+* 0.4 fF gives 3.9-4.3 ps at ss_cold, 4.8-5.1 at ss_hot and 2.9 at tt (tune decks).
 Cf n2 fx {0.4f*cap_scale}
 Nf fx f vss vss nmos_lvt l=20n nfin=2
 Cg n2b fy {0.4f*cap_scale}
