@@ -110,15 +110,18 @@ Second review
      - high
      - Code split 2 + 4 + 1, coarse steps 6–9.5 ps at every corner, first stage self-biased
        and AC-coupled
-     - bench ``pi``: ``max_step_ps``, ``reversals`` and the dynamic run (rows ``pi_step``,
-       ``pi_monotonic``, ``pi_dynamic_edges``); pending: the 2 + 4 + 1 split is not built, and the
-       listed bench runs past its 45 minutes
+     - bench ``pi``: one transient of slice I' (``pi_islice``) a corner, ``max_step_ps`` and
+       ``reversals`` on the settled phase and the one-code steps through every seam (rows
+       ``pi_step``, ``pi_monotonic``, ``pi_dynamic_edges``); pending: the listed interpolator
+       keeps two fine bits, and the 2 + 4 + 1 candidate with a differential first stage is in the
+       history only (pi attempts 14-18)
    * - R13
      - Alignment by a walk of whole-lane runs cost 30–45 CPU-min a point, and the codes were
        not the logic's
      - high
-     - One alignment-path run and one duty-path run, each with its code stepped; the logic
-       trains on stand-ins built from them
+     - One alignment run of at most 8 ns on tx_lane itself (so its table sees the lane's own
+       loads) and one duty-path run of 5.94 ns, each with its code stepped; the logic trains on
+       stand-ins built from them
      - benches ``lane`` and ``model`` print ``cpu_s``; the lane runs at the codes of the
        training
    * - R14
@@ -137,16 +140,17 @@ Second review
        4 ns
      - high
      - The first stage starts settled
-     - pending: the listed interpolator does not start settled, and its bench prints no drift
-       figure yet (``review_r16_settled_start`` on signoff/pending)
+     - bench ``pi``: ``start_ns`` and ``drift_ps_per_cycle`` at a held code after 2 ns; lane
+       bench: ``align_powerup_move_ps``; pending: the listed interpolator drifts several ps a
+       cycle after 2 ns (``review_r16_settled_start`` on signoff/pending)
    * - R17
      - The first cycle after a coarse step is about 4 ps early, so both interpolator rows
        failed on a settled transfer that passes
      - medium
      - Steps judged on the settled phase; the first cycle's error is printed and spent in the
        retiming window
-     - pending: the listed bench judges each code one cycle after capture and prints no
-       first-cycle error (``review_r17_first_cycle``); the lane's R1 margins hold 45 ps
+     - bench ``pi``: steps judged on the second cycle after capture, ``first_cycle_err_ps``
+       printed; the lane's R1 margins (rows ``retime_*``) hold the first cycle's error
    * - R18
      - The straddle judged one sample of a dithering code, from the table it was built on
      - medium

@@ -92,7 +92,7 @@ BENCHES = {
         judge={"max_step_ps": ("<= 6", at_most(6.0)),
                "reversals": ("= 0", equal(0)),
                "dyn_missing_edges": ("= 0", equal(0))},
-        show=["dyn_narrowest_pulse_ps", "drift_ps_per_cycle", "power_mw"]),
+        show=["dyn_min_pulse_ps", "first_cycle_err_ps", "drift_ps_per_cycle", "power_mw"]),
 }
 ORDER = ["clkbuf8", "tail", "retime", "driver", "bbpd", "sampler"]
 

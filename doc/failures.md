@@ -631,3 +631,21 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   at about twice the CPU time a simulated ns.
 - Fix: none yet. The bench fails plainly there (exit non-zero, start figure printed); a 1 ps run
   of the whole transient would cost about 113 CPU-minutes.
+
+## pi: differential-first-stage candidate not listed (after attempt 18)
+- What failed: the candidate of attempts 14-18 starts settled at every corner (drift 0.002-0.17
+  ps a cycle after 2 ns, from a supply ramp and from an operating point), but its one-sweep bench
+  gave a largest step of 6.22 ps at ss_hot (whole transient, 0 reversals, no lost edge), lost its
+  time step at ss_cold at a 2 ps limit, and its tune decks gave 7.51 ps at tt. With 1130 devices
+  against 532 it costs about three times as much a simulated ns on its bench (20-23 CPU s against
+  7.5) and raises the alignment run from 283 to 659 CPU s at tt, which by estimate
+  takes CI past its 120 minutes with twelve lane points and four interpolator sweeps.
+- The whole lane on the candidate (lane bench at 4e61f16's predecessor c50b8bf, tt and ss_cold)
+  carried PRBS7 with 0 errors, but cost 2116 and 2213 CPU s a lane point (1101-1339 with the
+  listed interpolator), and at ss_cold the trained code lay 2 codes from the table's turn with the
+  lane's replica 6.4 ps off the table.
+- Cause: the leak that settles the start flattens the transfer late in each quadrant (attempt
+  17); the cost is the 16-unit banks and the second decode rank of attempt 10 in both slices.
+- Fix: none in the tree. The candidate stays in the history at 4e61f16 (merged into main with
+  its tree left out at d464d78); the listed interpolator keeps its second attempt and now runs on
+  the one-sweep bench through pi_islice.
