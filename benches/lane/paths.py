@@ -140,17 +140,21 @@ def align_edges(path, vdd):
                 ck_rise=an.crossings(t, ckd, 0.0, +1), ck0_rise=an.crossings(t, ck0, vdd / 2, +1))
 
 
-def judge_code(e, t_alter, vdd):
-    """Early fraction and replica phase of the code altered at t_alter, on the second 2 GHz
+class RiseCount(SystemExit):
+    """A judged cycle without exactly two replica rises."""
+
+
+def judge_code(e, t_alter, vdd, cycle=JUDGED_CYCLE):
+    """Early fraction and replica phase of the code altered at t_alter, on the given 2 GHz
     cycle after its capture (the first ck0 rise after the alter)."""
     cap = e["ck0_rise"][e["ck0_rise"] > t_alter]
     if not len(cap):
         raise SystemExit(f"alignment: no ck0 rise after the change at {t_alter*1e9:.3f} ns")
-    a, b = cap[0] + (JUDGED_CYCLE - 1) * T2, cap[0] + JUDGED_CYCLE * T2
+    a, b = cap[0] + (cycle - 1) * T2, cap[0] + cycle * T2
     rises = e["r_rise"][(e["r_rise"] >= a) & (e["r_rise"] < b)]
     if len(rises) != 2:
-        raise SystemExit(f"alignment: {len(rises)} replica rises in the judged cycle "
-                         f"{a*1e9:.3f}-{b*1e9:.3f} ns (want 2): replica or interpolator not running")
+        raise RiseCount(f"alignment: {len(rises)} replica rises in the judged cycle "
+                        f"{a*1e9:.3f}-{b*1e9:.3f} ns (want 2): replica or interpolator not running")
     dec = an.decisions_after(e["t"], e["early"], rises, DECISION_DELAY, vdd / 2)
     return float(dec.mean()), an.replica_phase(e["ck_rise"], rises) * 1e12
 
@@ -196,7 +200,18 @@ class AlignRun:
         s.run_to(self.t_now)
         s.cmd(f"wrdata align.txt {ALIGN_VECS}")
         e = align_edges(self.env.dir / "align.txt", self.vdd)
-        return judge_code(e, self.alters[-1][0], self.vdd)
+        try:
+            return judge_code(e, self.alters[-1][0], self.vdd)
+        except RiseCount as err:
+            # Hold the code a cycle more and judge that one: after a step of several codes an
+            # interpolator that is still settling can put a replica rise on the cycle's edge
+            progress(f"{err}; holding code {code % 128} one cycle more")
+            self.t_now += T2
+            self.t_next += T2
+            s.run_to(self.t_now)
+            s.cmd(f"wrdata align.txt {ALIGN_VECS}")
+            e = align_edges(self.env.dir / "align.txt", self.vdd)
+            return judge_code(e, self.alters[-1][0], self.vdd, JUDGED_CYCLE + 1)
 
     def table(self):
         vdd, s = self.vdd, self.session

@@ -41,6 +41,7 @@ TAIL_CYCLES = 4
 SEAMS = (32, 64, 96, 0)
 SETTLED = 0.5e-12               # second cycle against later ones at long-held codes
 PROGRESS_EVERY = 4
+ISLICE = ROOT / "benches" / "pi" / "pi_islice.sp"   # slice I' from the cell's subcircuits
 MUX4 = ROOT / "blocks" / "mux4.sp"
 BITS = [f"c{i}" for i in range(7)]
 SAVED = ["v(ck0)", "v(ck180)"] + [f"v({b})" for b in BITS] + ["i(vdd)"]
@@ -209,11 +210,12 @@ def bus_offsets(t, v, th, alters, ck0_rises):
 
 def deck_text(env, t_max, max_step=2e-12):
     net = env.netlist.read_text()
-    if not re.search(r"^\s*\.subckt\s+pi_islice\s", net, re.M | re.I):
-        raise SystemExit(f"{env.netlist}: no .subckt pi_islice (the bench simulates the I' slice)")
+    for sub in ("pi_slice", "pi_ctl"):
+        if not re.search(rf"^\s*\.subckt\s+{sub}\s", net, re.M | re.I):
+            raise SystemExit(f"{env.netlist}: no .subckt {sub} (slice I' is built from it)")
     lines = ["* interpolator bench, I' slice",
              ".param res_scale=1 cap_scale=1 wire_scale=1 wire_scale_group=1",
-             env.includes().rstrip()]
+             env.includes().rstrip(), f".include {ISLICE}"]
     if not re.search(r"^\s*\.subckt\s+mux4\s", net, re.M | re.I):
         lines.append(f".include {MUX4}")
 

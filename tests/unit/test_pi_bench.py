@@ -312,7 +312,7 @@ def test_plan_shows_a_code_two_cycles_after_its_change():
                                             + pb.wrap(10e-12 - plan.table[8]))
 
 
-def test_deck_needs_pi_islice(tmp_path):
+def test_deck_needs_the_slice_and_its_decode(tmp_path):
     class FakeEnv:
         vdd = VDD
         netlist = tmp_path / "cells.spice"
@@ -325,10 +325,19 @@ def test_deck_needs_pi_islice(tmp_path):
                            "ck270 vddd vss\n.ends pi\n")
     with pytest.raises(SystemExit):
         pb.deck_text(env, 10e-9)
-    env.netlist.write_text(".subckt pi_islice i_p i_n q_p q_n c6 c5 c4 c3 c2 c1 c0 ck0 ck180 "
-                           "vddd vss\n.ends pi_islice\n")
+    env.netlist.write_text(".subckt pi_slice a b\n.ends pi_slice\n")
+    with pytest.raises(SystemExit):
+        pb.deck_text(env, 10e-9)
+    env.netlist.write_text(".subckt pi_slice a b\n.ends pi_slice\n.subckt pi_ctl c6\n.ends pi_ctl\n")
     text = pb.deck_text(env, 10e-9)
-    assert "pi_islice" in text and text.count(" mux4\n") == 3
+    assert str(pb.ISLICE) in text and " pi_islice\n" in text and text.count(" mux4\n") == 3
+
+
+def test_slice_wrapper_uses_the_cell():
+    text = pb.ISLICE.read_text()
+    assert ".subckt pi_islice i_p i_n q_p q_n c6 c5 c4 c3 c2 c1 c0 ck0 ck180 vddd vss" in text
+    assert " pi_slice\n" in text and " pi_ctl\n" in text
+    assert ".subckt pi_slice " not in text and ".subckt pi_ctl " not in text
 
 
 def test_first_periods_show_each_step():
