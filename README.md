@@ -20,44 +20,40 @@ tx_core @1 GHz: PRBS7, alignment loop, duty calibration (rtl, co-simulated)
 
 ## Results
 
-From the sign-off run of `.ci/run` on a fresh clone of main at commit 7e09cce (2026-12-20,
+From the sign-off run of `.ci/run` on a fresh clone of main at commit c33ccfe (2026-12-20,
 empty HOME): `signoff run signoff/tickcleantx.toml`, the whole lane on transistor leaves at the
-codes that tx_core trained on the link model at each corner. It took 103 minutes of wall time.
-Its last line was SIGNOFF FAIL, for two reasons mended after the run without a new run: two
-rows that failed there were not yet on signoff/pending (bbpd_early_below_code at ss_hot, and
-pi_dynamic_edges, which got no figure), and two [[goal]] entries on the benches' CPU seconds named
-figures that a goal cannot take (they are gone; the benches still print cpu_s). A stretch row
-that ran the interpolator bench at tt and ff_cold only to time out was dropped too. Everything
-that fails now stands in signoff/pending. Far-end eye at tt: doc/eye_tt.png; training at tt:
-doc/training_trace.png; channel loss: doc/channel_loss.png.
+codes that tx_core trained on the link model at each corner. It took 49 minutes of wall time
+and about 340 CPU-minutes, within the architecture's 60 minutes and 400 CPU-minutes. Its last
+line was SIGNOFF OPEN: 25 of 31 spec items passed, and the six that fail (pi_step, the three
+flow rows, bbpd_early_below_code and tail_current_3sigma) stand in signoff/pending. Far-end eye at tt: doc/eye_tt.png; training at tt: doc/training_trace.png;
+channel loss: doc/channel_loss.png.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | state |
 |---|---|---|---|---|---|---|
 | PRBS7 errors at the receiver (bits compared) | 0 (≥ 127) | 0 (127) | 0 (127) | 0 (127) | 0 (129) | met |
-| far-end eye height, mV | ≥ 70 | 184.9 | 147.1 | 189.0 | 174.3 | met |
-| far-end eye width, UI | ≥ 0.55 | 0.844 | 0.804 | 0.832 | 0.852 | met |
-| near-end swing, mVppd | ≥ 300 at ss | 428.6 | 390.1 | 457.7 | 393.7 | met |
-| near-end jitter pp, ps | ≤ 9 at ss (5 stretch) | 2.19 | 3.03 | 2.71 | 1.86 | met, stretch met |
-| even-to-odd after trim (logic's dcc), ps | ≤ 2 | 1.41 | 1.58 | 1.52 | 1.47 | met |
+| far-end eye height, mV | ≥ 70 | 185.0 | 147.1 | 189.1 | 175.3 | met |
+| far-end eye width, UI | ≥ 0.55 | 0.844 | 0.804 | 0.836 | 0.852 | met |
+| near-end swing, mVppd | ≥ 300 at ss | 428.4 | 390.2 | 457.6 | 393.6 | met |
+| near-end jitter pp, ps | ≤ 9 at ss (5 stretch) | 2.16 | 2.98 | 2.66 | 1.88 | met, stretch met |
+| even-to-odd after trim (logic's dcc), ps | ≤ 2 | 1.34 | 1.56 | 1.42 | 1.44 | met |
 | even-to-odd untrimmed (dcc = 8), ps | printed | 0.56 | 1.17 | 0.59 | 0.44 | printed |
-| energy, pJ/bit | ≤ 2.5 at tt | 0.429 | | | | met |
-| lock time, µs (model) | ≤ 1000 | 5.68 | 5.72 | 5.57 | 5.70 | met |
-| model against transistors, height / width, % | ≤ 20 | 2.0 / 2.4 | 6.7 / 1.0 | 0.4 / 1.4 | 0.8 / 2.8 | met |
-| interpolator max step, ps / reversals | ≤ 6 / 0 at ss | no figure | no figure | no figure | no figure | pending: bench past its 45 min |
-| logic tests failed | 0 | 0 of 53 | | | | met |
-| flow slack, DRC | ≥ 0, 0 | — | | | | pending: flow not built |
-| channel SDD21 at 8 GHz, dB / pulse error, % | 6.0–6.3 / ≤ 5 | 6.15 / 0.0044 | | | | met |
-| eye width, every wire load doubled (stretch), UI | ≥ 0.55 | 0.844 | 0.796 | 0.832 | no value (0.860 printed) | met where measured |
-| eye height / width, group's wire loads doubled, mV / UI | printed | 184.7 / 0.844 | 146.7 / 0.800 | 188.7 / 0.832 | 174.0 / 0.856 | printed |
+| energy, pJ/bit | ≤ 2.5 at tt | 0.430 |  |  |  | met |
+| lock time, µs (model) | ≤ 1000 | 5.86 | 5.72 | 5.74 | 5.87 | met |
+| model against transistors, height / width, % | ≤ 20 | 2.1 / 2.4 | 6.7 / 1.0 | 0.4 / 1.9 | 1.4 / 2.8 | met |
+| interpolator max step, ps / reversals / lost edges | ≤ 6 / 0 / 0 at ss | not run | 6.57 / 0 / 0 | 6.97 / 0 / 0 | not run | step pending, others met |
+| logic tests failed | 0 | 0 of 53 |  |  |  | met |
+| flow slack, DRC | ≥ 0, 0 | — |  |  |  | pending: flow not built |
+| channel SDD21 at 8 GHz, dB / pulse error, % | 6.0–6.3 / ≤ 5 | 6.15 / 0.0044 |  |  |  | met |
+| eye width, every wire load doubled (stretch), UI | ≥ 0.55 | 0.844 | 0.796 | 0.832 | 0.852 | met |
+| eye height / width, group's wire loads doubled, mV / UI | printed | 184.9 / 0.844 | 146.7 / 0.800 | 188.7 / 0.832 | 175.1 / 0.848 | printed |
 
-The interpolator is the listed second attempt (AC-coupled, self-biased first stage, two fine
-bits). Its own bench ran past its 45 minutes at every corner, so the run has no interpolator
-figure; on that bench's earlier runs of the same circuit it misses both slow-corner rows
-(10.5 ps and 14 reversals at ss_hot, 9.7 ps and 12 at ss_cold). The 2 + 4 + 1 redesign did not
-start at ss_hot and is not in the tree (doc/failures.md). At ff_cold with every wire load
-doubled the lane printed a 0.860 UI eye and then exited non-zero, because the trained code 49
-had no neighbour in that run's alignment table, so the sign-off took no value there. The datasheet (doc/datasheet.md) has
-every lane figure and the block benches' figures.
+The interpolator is the listed second attempt (AC-coupled, self-biased first stage, eight coarse
+units and two fine bits), judged on slice I' in one transient a corner (the sign-off runs it at the slow corners only). It
+is monotonic and loses no edge at the slow corners, but its largest step misses by 0.6 and 1.0 ps. A 2 + 4 + 1
+candidate with a differential first stage starts settled but costs three times as much to
+simulate and did not yet meet the step row either; it is kept in the history only
+(doc/failures.md, pi attempts 14 to 18). The datasheet (doc/datasheet.md) has every lane figure
+and the block benches' figures.
 
 ## Two commands
 

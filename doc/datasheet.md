@@ -58,7 +58,7 @@ on the parameters that the lane bench's tt run wrote): mission at 5.68 µs, pi_c
 ## Results
 
 The whole lane on transistor leaves, from the sign-off run of `.ci/run` on a fresh clone of
-main at commit 7e09cce (2026-12-20, empty HOME; `signoff run signoff/tickcleantx.toml`, bench
+main at commit c33ccfe (2026-12-20, empty HOME; `signoff run signoff/tickcleantx.toml`, bench
 `lane`). At each corner the lane ran at the codes that tx_core trained on the link model at that
 corner. Errors are counted by an ideal slicer at the far-end eye's centre against PRBS7 over the
 bits compared, in one seeded run: a count, not an error rate. The supply noise is the bench's
@@ -68,43 +68,43 @@ and no device mismatch is applied in the lane.
 | figure (transistor schematic unless marked) | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
 | PRBS7 errors / bits compared | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 129 | 0 / ≥ 127 |
-| far-end eye height, mV | 184.9 | 147.1 | 189.0 | 174.3 | ≥ 70 |
-| far-end eye width, UI | 0.844 | 0.804 | 0.832 | 0.852 | ≥ 0.55 |
-| model far-end eye height, mV (model) | 181.1 | 156.9 | 188.3 | 172.8 | |
-| model far-end eye width, UI (model) | 0.824 | 0.812 | 0.820 | 0.828 | |
-| model against transistors, height / width, % | 2.0 / 2.4 | 6.7 / 1.0 | 0.4 / 1.4 | 0.8 / 2.8 | ≤ 20 |
-| near-end swing, mVppd | 428.6 | 390.1 | 457.7 | 393.7 | ≥ 300 at ss |
-| near-end jitter pp against the 62.5 ps grid, ps | 2.19 | 3.03 | 2.71 | 1.86 | ≤ 9 at ss (5 stretch) |
-| even-to-odd after trim (the logic's dcc), ps | 1.41 | 1.58 | 1.52 | 1.47 | ≤ 2 |
+| far-end eye height, mV | 185.0 | 147.1 | 189.1 | 175.3 | ≥ 70 |
+| far-end eye width, UI | 0.844 | 0.804 | 0.836 | 0.852 | ≥ 0.55 |
+| model far-end eye height, mV (model) | 181.1 | 156.9 | 188.3 | 172.8 |  |
+| model far-end eye width, UI (model) | 0.824 | 0.812 | 0.820 | 0.828 |  |
+| model against transistors, height / width, % | 2.1 / 2.4 | 6.7 / 1.0 | 0.4 / 1.9 | 1.4 / 2.8 | ≤ 20 |
+| near-end swing, mVppd | 428.4 | 390.2 | 457.6 | 393.6 | ≥ 300 at ss |
+| near-end jitter pp against the 62.5 ps grid, ps | 2.16 | 2.98 | 2.66 | 1.88 | ≤ 9 at ss (5 stretch) |
+| even-to-odd after trim (the logic's dcc), ps | 1.34 | 1.56 | 1.42 | 1.44 | ≤ 2 |
 | even-to-odd untrimmed (dcc = 8, duty-path run), ps | 0.56 | 1.17 | 0.59 | 0.44 | printed |
-| energy, pJ/bit | 0.429 | 0.444 | 0.399 | 0.463 | ≤ 2.5 at tt |
-| lock time, µs (model, tx_core RTL in cocotb) | 5.68 | 5.72 | 5.57 | 5.70 | ≤ 1000 |
-| trained pi_code / dcc | 76 / 9 | 68 / 9 | 69 / 9 | 52 / 9 | |
-| alignment table's turn, code / trained code's distance | 75.5 / 0.5 | 67 / 1 | 68.5 / 0.5 | 51.5 / 0.5 | ≤ 1 (R18) |
-| bbpd at trained code − 1 / + 1 (early fraction) | 1 / 0 | 0.5 / 0 | 1 / 0 | 1 / 0 | 1 / 0 (R5) |
-| lane's own bbpd early fraction at the trained code | 0.04 | 0.18 | 0.08 | 0 | printed (R18) |
-| retiming margin E setup / hold, ps | 52.2 / 60.2 | 45.2 / 52.9 | 52.4 / 56.5 | 49.8 / 65.0 | ≥ 20 (R1) |
-| retiming margin O setup / hold, ps | 50.7 / 59.2 | 45.0 / 50.4 | 53.9 / 54.9 | 49.6 / 65.8 | ≥ 20 (R1) |
+| energy, pJ/bit | 0.430 | 0.444 | 0.400 | 0.464 | ≤ 2.5 at tt |
+| lock time, µs (model, tx_core RTL in cocotb) | 5.86 | 5.72 | 5.74 | 5.87 | ≤ 1000 |
+| trained pi_code / dcc | 75 / 9 | 67 / 9 | 67 / 9 | 50 / 9 |  |
+| trained code's distance from the alignment table's turn, codes | 0.0 | 0.0 | 0.0 | 0.0 | ≤ 1 (R18) |
+| bbpd at trained code − 1 / + 1 (early fraction) | 0.50 / 0.00 | 0.50 / 0.00 | 0.50 / 0.00 | 1.00 / 0.00 | 1 / 0 (R5) |
+| lane's own bbpd early fraction at the trained code | 0.45 | 0.29 | 0.45 | 0.14 | printed (R18) |
+| lane's replica minus the table at the trained code, ps | -1.94 | 0.58 | -0.91 | -1.27 | printed (R5) |
+| retiming margin E setup / hold, ps | 62.2 / 51.8 | 46.4 / 51.1 | 63.0 / 48.3 | 61.7 / 51.1 | ≥ 20 (R1) |
+| retiming margin O setup / hold, ps | 61.0 / 51.0 | 47.1 / 49.5 | 65.0 / 45.7 | 63.1 / 52.0 | ≥ 20 (R1) |
 | largest select-edge glitch in runs of equal bits, % of swing | 8.3 | 1.7 | 4.1 | 19.6 | (R19, not yet a row) |
 | transistor sampler decisions wrong / judged | 0 / 7 | 0 / 5 | 0 / 7 | 0 / 7 | 0 (S2) |
+| far-end eye height / width, every wire load doubled | 184.8 / 0.844 | 146.4 / 0.796 | 188.6 / 0.832 | 175.9 / 0.852 | width ≥ 0.55 (stretch) |
+| far-end eye height / width, group's wire loads doubled | 184.9 / 0.844 | 146.7 / 0.800 | 188.7 / 0.832 | 175.1 / 0.848 | printed |
 
-At tt the lane draws 6.87 mW: vdda 3.33, vddd 0.88, iref 0.07, and the receiver termination's
-share of the tail current 2.59. With every wire load doubled the far-end eye width is 0.844,
-0.796 and 0.832 UI (tt, ss_hot, ss_cold), against 0.55 UI for the stretch row. At ff_cold the
-lane printed 0.860 UI and then exited non-zero, because the trained code 49 had no neighbour in
-that run's alignment table, so the sign-off took no value there. With the group's wire loads
-doubled (wire_scale_group = 2) the eye is 184.7 mV / 0.844 UI, 146.7 / 0.800, 188.7 / 0.832 and
-174.0 / 0.856 (tt, ss_hot, ss_cold, ff_cold).
+At tt the lane draws 6.88 mW: vdda 3.33, vddd 0.88, iref 0.07, and the receiver termination's
+share of the tail current 2.59.
 
-Note that the trimmed even-to-odd difference is larger than the untrimmed one at three corners.
+Note that the trimmed even-to-odd difference is larger than the untrimmed one at every corner.
 The calibration counts the sampler's ones on the 1.29 ps grid that the 0.97 GHz clock makes
 against the 8 GHz pattern, so at k = 3 it cannot tell dcc 8 (+0.56 ps at tt) from dcc 9
-(−0.82 ps), and the lane's own crossings read dcc 9 as 1.41 ps. Both are inside the 2 ps row.
+(−0.82 ps), and the lane's own crossings read dcc 9 as 1.34 ps. Both are inside the 2 ps row.
 
-The alignment table of the alignment-path run sits about 6 ps early against the lane's own
-replica (lane_minus_table_phase_ps −4.0 to −6.2), since that path leaves out the data muxes on
-the interpolator's phases and the latches' clock pins. The window budget holds 3 ps for this
-skew, and the retiming margins above keep at least 45 ps.
+The alignment run simulates tx_lane itself for about 7.4 ns, so its table sees the lane's own
+loads, and the lane's replica sits within 1.9 ps of the table at the trained code. Each code is
+judged on the second cycle after its capture, 2.7 to 5.4 ns after power-up, while the listed
+interpolator is still settling (R16). Codes next to the turn then read 0.5 by chance, which is
+why the bbpd at the trained code − 1 reads 0.5 at three corners (bbpd_early_below_code stays on
+signoff/pending).
 
 ## Link model
 
@@ -154,7 +154,7 @@ signoff/pending.
 **cmlmux and bias** (`python3 benches/driver/driver_bench.py --corner C`: latches, bias, output
 mux, pad, channel and receiver with ideal 8 GHz clocks and PRBS7 data; and
 `python3 benches/tail/tail_bench.py --corner C`: ten named delvtrand seeds, sigma 10 mV, with the
-clocks running; the tail rows are the sign-off run's at 7e09cce)
+clocks running; the tail rows are the sign-off run's at c33ccfe)
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -165,9 +165,13 @@ clocks running; the tail rows are the sign-off run's at 7e09cce)
 | tail current nominal / 3σ low, mA (tail bench) | 7.93 / 7.37 | 8.11 / 7.83 | 7.89 / 7.51 | 8.01 / 7.13 |
 | DC swing nominal / 3σ low, mVppd (tail bench) | 391.8 / 363.9 | 364.6 / 352.8 | 416.3 / 396.1 | 365.9 / 325.4 |
 
-The 3σ-low tail current misses 7.36 mA at ff_cold. Runs with mismatch on one group of devices
-at a time put 0.261 mA of the 0.294 mA sigma in the replica's eight one-fin tails; a replica of
-32 lines fed by 300 µA reached 7.59 mA but cost 1.08 mW against the bias's 1 mW.
+The 3σ-low tail current misses 7.36 mA at ff_cold. Runs with mismatch on one cell at a time put
+a sigma of 0.260 mA in the bias and 0.136 mA in the cmlmux, so the bias alone leaves 7.20 mA.
+Stacked replica tails did not track a single fin over corners, and an internal copy of the
+100 µA reference averages no better than the replica lines it would feed, because it has about
+30 mV of room at ff_cold (bias attempt 3 in doc/failures.md). In estimate runs a 400 µA reference
+into a 32-line replica met every corner (3σ low 7.58 to 7.84 mA, bias 0.935 mW at ff_cold),
+which would change the bias port's current.
 
 **mux4 and rtlatch** (`python3 benches/retime/retime.py --corner C`: the mux window bench of
 design review R2, inputs launched 60 ps after ck180 and ck0, into E1 and O1→O2 and a cmlmux;
@@ -194,21 +198,43 @@ the duty calibration).
 
 **pi** (`python3 benches/pi/pi_bench.py --corner C`). The listed interpolator is the second
 attempt: each slice's mixing nodes are AC-coupled into a self-biased first stage, with eight
-coarse units and two fine bits. In the sign-off run its bench ran past its 45 minutes at every
-corner and printed nothing. The figures below come from the same bench on the same circuit in
-earlier runs: tt, ss_hot and ss_cold from the static sweep recorded with the second attempt
-(doc/failures.md, pi attempt 8), ff_cold from a static sweep during this change.
+coarse units and two fine bits. The bench simulates slice I' alone (pi_islice, with slice Q' as
+a gate load on the shared enables), because Q' is the same circuit one quadrant on. Each corner
+is one transient: the start from a supply ramp with code 0 held, every code and the wrap held two
+cycles and judged on the second (the settled phase), and one-code steps through every seam with
+the changing bits at both ends of the code bus's window. The sign-off runs the bench only at the
+slow corners, where its rows are judged: ss_hot and ss_cold below come from the sign-off run at
+c33ccfe, tt and ff_cold from `python3 benches/pi/pi_bench.py --corner tt` (and `ff_cold`) on the
+same netlist at 8be8ab1.
 
-| figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| max step, ps (≤ 6 at ss) | 7.87 | 10.46 | 9.73 | 13.8 |
-| reversals (0 at ss) | 0 | 14 | 12 | 0 |
+| figure | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|
+| max step, ps | 10.23 | 6.57 | 6.97 | 16.83 | ≤ 6 at ss |
+| smallest step, ps | 0.22 | 0.68 | 0.88 | 0.28 |  |
+| reversals | 0 | 0 | 0 | 0 | 0 at ss |
+| lost or extra edges over the run | 0 | 0 | 0 | 0 | 0 at ss |
+| narrowest pulse, ps | 184 | 169 | 146 | 197 |  |
+| first-cycle error, ps | 5.15 | 5.23 | 5.33 | 3.18 | printed (R17) |
+| drift at a held code after 2 ns, ps a cycle | 6.63 | 7.21 | 5.66 | 4.46 | 0.3 (R16) |
+| start after the supply ramp, ns | 1.56 | 1.57 | 2.08 | 1.03 | 2 (R16) |
+| turn / INL, ps | 496.4 / 5.0 | 491.3 / 5.4 | 492.8 / 6.5 | 500.5 / 8.2 |  |
+| ck0 to ck180 spacing error, ps | 22.4 | 18.9 | 20.7 | 22.8 |  |
+| power of slice I' with capture and decode, mW | 0.140 | 0.097 | 0.103 | 0.199 |  |
+| CPU s | 1600 | 1422 | 1556 | 1715 |  |
 
-Every reversal lies at a code 4k, where a unit changes bank and the first cycle comes about 4 ps
-early. The 2 + 4 + 1 split of the architecture (16 coarse units, one fine step) was built as a
-candidate and tuned on slice decks (fine steps 3.4–3.9 ps at ss_cold and 4.6–4.9 ps at ss_hot,
-coarse steps about 6.2–9 ps), but it did not start at ss_hot and never completed its bench, so
-it is not in the tree (doc/failures.md, pi attempts 10–13).
+The interpolator is monotonic and loses no edge at every corner, but its single code steps run
+from 0.7 to 7.0 ps at the slow corners, because the two fine bits do not split each unit's step
+evenly. ck0 and ck180 run every cycle 1.0 to 2.1 ns after the supply ramp, but a held code still
+moves 4.5 to 7.2 ps a cycle after 2 ns, against 0.3 ps in the architecture (R16), because the
+AC-coupled first stage settles with the mixing nodes' slow common level.
+
+A 2 + 4 + 1 candidate (16 coarse units, one fine step) with a differential first stage, current
+comparators on m against mb, starts settled at every corner (0.002 to 0.17 ps a cycle after 2 ns)
+and kept its tune decks' steps within 5.3 ps at both slow corners over codes 0 to 36. On the
+one-sweep bench it gave 6.22 ps at ss_hot with no reversal and lost its time step at ss_cold.
+It has 1130 devices against 532, costs about three times as much a simulated ns, and made a lane
+point 2116 to 2213 CPU s, so it is kept in the history only (doc/failures.md, pi attempts
+14 to 18).
 
 **channel** (`python3 benches/channel/channel_bench.py`): SDD21 −6.15 dB at 8 GHz, pulse against
 the inverse FFT of its own S21 0.0044 %, delay 157.5 ps, 101.7 Ω differential. doc/channel.md
@@ -219,29 +245,29 @@ passives against the transistors) are in doc/crossed_corners.md.
 
 ## Simulation cost
 
-CPU seconds of each bench point in the sign-off run at 7e09cce (one ngspice thread a run, on
-this 8-core machine), as the benches print them (cpu_s) or as the bench's time-out ended them.
+CPU seconds of each bench point in the sign-off run at c33ccfe (one ngspice thread a run, on
+this 8-core machine), as the benches print them (cpu_s).
 
-| bench | tt | ss_hot | ss_cold | ff_cold | of which |
-|---|---|---|---|---|---|
-| lane | 1458 | 1408 | 1533 | 1729 | alignment run 500 s (12.9 to 14.9 ns simulated), duty run 55 s (5.94 ns), sampler 34 s, training 9 s, tx_lane 15 ns 789 to 975 s |
-| lane, every wire load doubled | 1434 | 1380 | 1477 | 1713 | |
-| lane, group's wire loads doubled | 1457 | 1399 | 1591 | 1766 | |
-| model | 604 | 621 | 664 | 738 | the lane's runs up to the training and the model's eye |
-| pi | 2700 (time-out) | 2700 (time-out) | 2700 (time-out) | 2700 (time-out) | static sweep about 34 min, dynamic run unfinished; the runs at tt and ff_cold came from a stretch row since dropped |
-| logic | 112 (no corner) | | | | 53 cocotb tests |
+| bench | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| lane | 1147 | 1102 | 1178 | 1336 |
+| lane, every wire load doubled | 1199 | 1101 | 1250 | 1415 |
+| lane, group's wire loads doubled | 1207 | 1105 | 1153 | 1215 |
+| model | 423 | 411 | 466 | 499 |
+| pi (run at the slow corners only) | | 1422 | 1556 | |
+| tail (ngspice CPU s as the bench prints it) | 231 | 261 | 278 | 223 |
+| lane: alignment run CPU s / simulated ns, tx_lane CPU s | 346 / 7.42 / 714 | 321 / 7.43 / 686 | 351 / 7.45 / 739 | 402 / 7.39 / 838 |
 
-The whole CI run took 103 minutes of wall time, against the architecture's 60. The lane points alone came to about 300
-CPU-minutes and the interpolator bench's four time-outs to 180, so the run is over the 400
-CPU-minute budget of the architecture while the interpolator bench stays as it is. ngspice forces
-its transient tolerance trtol to 1 when XSPICE devices are present, which the co-simulation
-bridges are; the lane deck sets `.options xtrtol=7`, which cut tx_lane from 1117 to 822 CPU s at
-tt with every figure within 0.2 mV, 0.02 ps and 0.4 %.
+The logic bench took 100 CPU s (53 cocotb tests). The whole CI run took 49 minutes of wall
+time (2931 s, `.ci/run`'s own figure) and about 340 CPU-minutes (the sum of the benches' cpu_s
+and the unit tests), within the architecture's 60 minutes and 400 CPU-minutes (R15). ngspice forces its transient tolerance trtol to 1 when XSPICE devices are present, which
+the co-simulation bridges are; the lane deck sets `.options xtrtol=7`, which cut tx_lane from
+1117 to 822 CPU s at tt with every figure within 0.2 mV, 0.02 ps and 0.4 %.
 
 ## Plots
 
 | file | what | made by |
 |---|---|---|
-| doc/eye_tt.png | far-end eye at tt, PRBS7, transistors | `python3 benches/lane/lane.py --replot RUN --plot doc/eye_tt.png` on the sign-off run's lane folder at tt (its stored waveforms; 184.9 mV, 0.844 UI) |
+| doc/eye_tt.png | far-end eye at tt, PRBS7, transistors | `python3 benches/lane/lane.py --replot RUN --plot doc/eye_tt.png` on the lane folder at tt of the sign-off run at c33ccfe (its stored waveforms; 185.0 mV, 0.844 UI) |
 | doc/training_trace.png | tx_core's codes against time, training on the model at tt | the command under Bring-up |
 | doc/channel_loss.png | the channel's SDD21 | `make channel` |
