@@ -84,18 +84,17 @@ script and its ngspice runs.
 
 Twenty-one of the 24 runs pass.
 
-The interpolator bench ran last, on the listed pi. These four runs took an uncommitted working copy of benches/pi/pi_bench.py, not the committed bench, so their figures stand only as a first look and must be taken again with `make crossed`.
+The interpolator bench ran once in each case, on the listed pi, with the committed one-sweep
+bench (slice I' alone, every code held two cycles and judged on the second, one-code steps
+through every seam). The rows it judges are the specification's interpolator rows, which the
+locked corners judge at ss_hot and ss_cold only.
 
 | case | bench | figures [budget] | result | run, CPU |
 |---|---|---|---|---|
-| ff_hot_low | pi | max_step_ps 14.61 [<= 6] (miss); reversals 0 [= 0]; dyn_missing_edges 0 [= 0]; dyn_narrowest_pulse_ps 125.8; drift_ps_per_cycle 21.56; power_mw 0.2687 | miss | `python3 benches/crossed/crossed.py --case ff_hot_low --bench pi`, 1042 CPU s |
-| ss_cold_high | pi | run failed (exit 1): a held code lost or gained an edge | failed | `python3 benches/crossed/crossed.py --case ss_cold_high --bench pi`, 824 CPU s |
-| ss_fast_rc | pi | max_step_ps 9.241 [<= 6] (miss); reversals 0 [= 0]; dyn_missing_edges 0 [= 0]; dyn_narrowest_pulse_ps 116.8; drift_ps_per_cycle 18.07; power_mw 0.1855 | miss | `python3 benches/crossed/crossed.py --case ss_fast_rc --bench pi`, 1200 CPU s |
-| ff_slow_rc | pi | max_step_ps 11.44 [<= 6] (miss); reversals 0 [= 0]; dyn_missing_edges 2 [= 0] (miss); dyn_narrowest_pulse_ps 46.27; drift_ps_per_cycle 264.5; power_mw 0.3876 | miss | `python3 benches/crossed/crossed.py --case ff_slow_rc --bench pi`, 1202 CPU s |
-
-At ss_cold_high the bench stopped in its seam64 run, where a held code lost or gained an edge.
-Its log shows, before that, a static sweep with a largest step of 17.99 ps and 5 reversals, and
-2 missing edges in the seam32 run.
+| ff_hot_low | pi | max_step_ps 14.76 [<= 6] (miss); reversals 0 [= 0]; dyn_missing_edges 0 [= 0]; dyn_min_pulse_ps 198.1; first_cycle_err_ps 4.195; drift_ps_per_cycle 5.85; power_mw 0.139 | miss | `python3 benches/crossed/crossed.py --case ff_hot_low --bench pi`, 1423 CPU s |
+| ss_cold_high | pi | max_step_ps 6.403 [<= 6] (miss); reversals 2 [= 0] (miss); dyn_missing_edges 0 [= 0]; dyn_min_pulse_ps 156.5; first_cycle_err_ps 5.481; drift_ps_per_cycle 6.456; power_mw 0.1421 | miss | `python3 benches/crossed/crossed.py --case ss_cold_high --bench pi`, 1523 CPU s |
+| ss_fast_rc | pi | max_step_ps 9.254 [<= 6] (miss); reversals 0 [= 0]; dyn_missing_edges 0 [= 0]; dyn_min_pulse_ps 193.5; first_cycle_err_ps 4.644; drift_ps_per_cycle 7.089; power_mw 0.09549 | miss | `python3 benches/crossed/crossed.py --case ss_fast_rc --bench pi`, 1446 CPU s |
+| ff_slow_rc | pi | max_step_ps 11.3 [<= 6] (miss); reversals 1 [= 0] (miss); dyn_missing_edges 0 [= 0]; dyn_min_pulse_ps 183.4; first_cycle_err_ps 5.098; drift_ps_per_cycle 5.69; power_mw 0.1996 | miss | `python3 benches/crossed/crossed.py --case ff_slow_rc --bench pi`, 1425 CPU s |
 
 ## Misses and open points
 
@@ -111,8 +110,8 @@ put 10 mV/√8 on vbn (doc/failures.md, bias attempt 2).
 
 At ff_hot_low the swing misses by 0.9 mV although the tail current passes, because the load
 resistors are 15 % low there, as at ss_hot. These misses stay open until the bias is mended.
-The interpolator misses its step budget in every case, stops at ss_cold_high and loses 2 edges
-in the seam runs at ff_slow_rc.
+The interpolator's results in the crossed cases are in the table above; its step row is open at
+the locked slow corners as well (signoff/pending, pi_step).
 
 Two runs stopped or missed before the rows above and were mended:
 
