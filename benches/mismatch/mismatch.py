@@ -1,0 +1,169 @@
+#!/usr/bin/env python3
+"""Mismatch bench"""
+import argparse
+import copy
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+# named fixed seeds of numpy's default_rng, sigma 10 mV of delvtrand a device line
+SEEDS = {"mm_s1": 5101, "mm_s2": 5209, "mm_s3": 5303, "mm_s4": 5407, "mm_s5": 5501,
+         "mm_s6": 5623, "mm_s7": 5701, "mm_s8": 5807}
+BENCH_SEEDS = 2
+SWEEP_SEEDS = 6
+LANE_CORNER = "ss_cold"
+LANE_SEED = "mm_s1"
+
+
+def seed_env(base, name, seed):
+    """The corner's run environment with its own folder and a netlist whose every device line
+    carries delvtrand from the seed."""
+    from benches.common.mismatch import with_mismatch, device_count, SIGMA_VT
+    text = base.netlist.read_text()
+    if device_count(text) == 0:
+        raise SystemExit("the netlist holds no device lines: mismatch would change nothing")
+    env = copy.copy(base)
+    env.dir = base.dir / name
+    env.dir.mkdir(parents=True, exist_ok=True)
+    (env.dir / ".spiceinit").write_text((base.dir / ".spiceinit").read_text())
+    env.netlist = env.dir / "cells.spice"
+    env.netlist.write_text(f"* cells with delvtrand from seed {seed}, sigma {SIGMA_VT * 1e3:.0f} mV\n"
+                           + with_mismatch(text, seed))
+    return env, device_count(text)
+
+
+def one_seed(env, name, command, with_lane):
+    """Transistor runs and training at one seed, then the lane when asked; returns the seed's
+    figures."""
+    from benches.lane import lane
+    from benches.lane import paths
+    from benches.lane import analysis as an
+    from benches.mismatch import measure as ms
+
+    cpu0 = lane.cpu_now()
+    m = lane.model_part(env, command, 1)
+    f = dict(pi_code=m["pi_code"], dcc=m["dcc"],
+             sampler_offset_mv=float(m["smp"]["sampler_offset_mv"]))
+    if m["turn"] is None:
+        raise an.MeasureError("the alignment table has no early-to-late turn, with or without "
+                              "the codes held after training")
+    f["turn_code"] = float(m["turn"])
+
+    # offset and distance from the table and the codes held after training
+    codes = list(m["align"]["codes"]) + list(m["align_extra"]["codes"])
+    phases = list(m["align"]["phase_ps"]) + list(m["align_extra"]["phase_ps"])
+    f["bbpd_offset_ps"] = ms.bbpd_offset_ps(m["turn"], codes, phases)
+    f["trained_code_distance"] = an.code_distance(m["pi_code"], m["turn"])
+    duty = m["duty"]
+    f["even_minus_odd_ps"] = ms.even_minus_odd_at(duty["duty_codes"],
+                                                  duty["even_minus_odd_ps"], m["dcc"])
+    f["model_cpu_s"] = lane.cpu_now() - cpu0
+    paths.progress(f"{name}: turn {f['turn_code']:.2f}, bbpd offset {f['bbpd_offset_ps']:+.2f} ps, "
+                   f"pi_code {m['pi_code']} ({f['trained_code_distance']:.2f} from the turn), "
+                   f"dcc {m['dcc']} even - odd {f['even_minus_odd_ps']:+.2f} ps, "
+                   f"{f['model_cpu_s']:.0f} CPU s")
+
+    # whole lane at the trained codes
+    if with_lane:
+        cpu1 = lane.cpu_now()
+        t, w = lane.lane_part(env, m)
+        lf = lane.lane_figures(t, w, env.vdd, m)[0]
+        if lf["lane_pi_code_changes"] or lf["lane_dcc_changes"]:
+            raise an.MeasureError(f"tx_core drove codes other than pi_code {m['pi_code']}, "
+                                  f"dcc {m['dcc']} in the lane")
+        f.update(lane_far_eye_height_mv=lf["far_eye_height_mv"],
+                 lane_far_eye_width_ui=lf["far_eye_width_ui"], lane_errors=int(lf["errors"]),
+                 lane_bits_checked=int(lf["bits_checked"]),
+                 lane_even_minus_odd_ps=lf["even_minus_odd_ps"],
+                 lane_replica_phase_ps=lf["lane_replica_phase_ps"],
+                 lane_cpu_s=lane.cpu_now() - cpu1)
+        paths.progress(f"{name}: lane far eye {lf['far_eye_height_mv']:.1f} mV "
+                       f"{lf['far_eye_width_ui']:.3f} UI, {lf['errors']} errors, even - odd "
+                       f"{lf['even_minus_odd_ps']:+.2f} ps, {f['lane_cpu_s']:.0f} CPU s")
+    f["cpu_s"] = lane.cpu_now() - cpu0
+    return f
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--corner", default=None)
+    ap.add_argument("--seeds", type=int, default=BENCH_SEEDS, help="the first N named seeds")
+    ap.add_argument("--lane", choices=("auto", "none"), default="auto",
+                    help=f"auto: the whole lane at seed {LANE_SEED} when the corner is {LANE_CORNER}")
+    ap.add_argument("--build", default="mismatch", help="run folder under build/ by hand")
+    ap.add_argument("--jobs", type=int, default=1, choices=(1, 2),
+                    help="seeds at once (2 by hand; CPU seconds are then given for the whole run only)")
+    a = ap.parse_args()
+    from benches.lane import lane
+    from benches.lane import paths
+    from benches.lane import analysis as an
+    from benches.common.spice import Env
+    from benches.mismatch import measure as ms
+
+    lane.check_setup(False)
+    names = list(SEEDS)[:a.seeds]
+    if len(names) < a.seeds or a.seeds < 1:
+        raise SystemExit(f"{a.seeds} seeds asked, {len(SEEDS)} named")
+    base = Env(a.build, a.corner)
+    with_lane = a.lane == "auto" and base.corner == LANE_CORNER
+    command = " ".join(["python3 benches/mismatch/mismatch.py"] + sys.argv[1:])
+    cpu0 = lane.cpu_now()
+    paths.progress(f"mismatch at {base.corner}: seeds " + ", ".join(f"{n} ({SEEDS[n]})" for n in names)
+                   + ", delvtrand sigma 10 mV a device line"
+                   + (f"; whole lane at {LANE_SEED}" if with_lane else "; no lane"))
+
+    # every seed, its failure kept and the next one run
+    results, fails = {}, []
+
+    def attempt(k, name):
+        env, devices = seed_env(base, name, SEEDS[name])
+        paths.progress(f"{name}: seed {SEEDS[name]} on {devices} devices ({k} of {len(names)})")
+        try:
+            results[name] = one_seed(env, name, command, with_lane and name == LANE_SEED)
+        except (an.MeasureError, SystemExit, Exception) as e:
+            fails.append(f"{name}: {e}")
+            paths.progress(f"{name} failed: {e}")
+
+    if a.jobs == 1:
+        for k, name in enumerate(names, 1):
+            attempt(k, name)
+    else:
+        from concurrent.futures import ThreadPoolExecutor
+        with ThreadPoolExecutor(a.jobs) as pool:
+            list(pool.map(attempt, range(1, len(names) + 1), names))
+        # CPU seconds of one seed mix with the other's while two run at once
+        for f in results.values():
+            for key in ("cpu_s", "model_cpu_s", "lane_cpu_s"):
+                f.pop(key, None)
+    results = {n: results[n] for n in names if n in results}
+
+    # figures a seed
+    for name, f in results.items():
+        for key, value in f.items():
+            lane.emit(f"mm_{name}_{key}", value)
+
+    # worst over the seeds
+    lane.emit("mm_seeds", len(names))
+    lane.emit("mm_seeds_measured", len(results))
+    if not fails:
+        res = list(results.values())
+        lane.emit("mm_bbpd_offset_ps_worst", ms.worst(f["bbpd_offset_ps"] for f in res))
+        lane.emit("mm_trained_code_distance_worst", ms.worst(f["trained_code_distance"] for f in res))
+        eo = [f["even_minus_odd_ps"] for f in res] + [f["lane_even_minus_odd_ps"] for f in res
+                                                      if "lane_even_minus_odd_ps" in f]
+        lane.emit("mm_even_odd_ps_worst", ms.worst(eo))
+        lane.emit("mm_sampler_offset_mv_worst", ms.worst(f["sampler_offset_mv"] for f in res))
+        if with_lane:
+            f = results[LANE_SEED]
+            lane.emit("mm_far_eye_height_mv", float(f["lane_far_eye_height_mv"]))
+            lane.emit("mm_far_eye_width_ui", float(f["lane_far_eye_width_ui"]))
+            lane.emit("mm_errors", int(f["lane_errors"]))
+    lane.emit("cpu_s", lane.cpu_now() - cpu0)
+    if fails:
+        raise SystemExit("mismatch: " + "; ".join(fails))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,83 @@
+"""Mismatch bench measures on made-up tables"""
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from benches.lane import analysis as an      # noqa: E402
+from benches.mismatch import measure as ms   # noqa: E402
+
+
+# bbpd offset: replica phase at the turn
+
+def test_offset_interpolates_between_the_codes_around_the_turn():
+    # turn a quarter of the way from 40 to 41: 6 + 0.25 * (2 - 6) = 5 ps
+    assert ms.bbpd_offset_ps(40.25, [39, 40, 41, 42], [10.0, 6.0, 2.0, -2.0]) == pytest.approx(5.0)
+
+
+def test_offset_keeps_its_sign():
+    # replica lagging at the turn gives a negative offset
+    assert ms.bbpd_offset_ps(40.5, [40, 41], [-1.0, -5.0]) == pytest.approx(-3.0)
+
+
+def test_offset_on_a_held_code():
+    assert ms.bbpd_offset_ps(41.0, [40, 41, 42], [4.0, 1.5, -2.0]) == pytest.approx(1.5)
+
+
+def test_offset_across_the_code_wrap():
+    # turn at 127.5 between codes 127 and 128 (= 0)
+    assert ms.bbpd_offset_ps(127.5, [126, 127, 128], [6.0, 2.0, -2.0]) == pytest.approx(0.0)
+    assert ms.bbpd_offset_ps(127.75, [126, 127, 0], [6.0, 2.0, -2.0]) == pytest.approx(-1.0)
+
+
+def test_offset_across_the_phase_wrap():
+    # 60 ps to -62 ps is a 3 ps step across the 125 ps wrap: half way is 61.5 ps
+    assert ms.bbpd_offset_ps(10.5, [10, 11], [60.0, -62.0]) == pytest.approx(61.5)
+
+
+def test_offset_without_a_table_fails():
+    with pytest.raises(an.MeasureError):
+        ms.bbpd_offset_ps(40.5, [], [])
+    with pytest.raises(an.MeasureError):
+        ms.bbpd_offset_ps(None, [40, 41], [1.0, -1.0])
+
+
+def test_offset_without_codes_around_the_turn_fails():
+    with pytest.raises(an.MeasureError):
+        ms.bbpd_offset_ps(44.5, [40, 41, 42], [4.0, 1.5, -2.0])
+    with pytest.raises(an.MeasureError):
+        ms.bbpd_offset_ps(40.5, [40, 41], [1.0])
+
+
+# even-to-odd at the trained dcc
+
+def test_even_odd_at_the_trained_code():
+    assert ms.even_minus_odd_at([0, 1, 2], [3.0, -1.5, 0.5], 1) == -1.5
+
+
+def test_even_odd_missing_table_fails():
+    with pytest.raises(an.MeasureError):
+        ms.even_minus_odd_at([], [], 8)
+    with pytest.raises(an.MeasureError):
+        ms.even_minus_odd_at(None, None, 8)
+    with pytest.raises(an.MeasureError):
+        ms.even_minus_odd_at([0, 1], [1.0, 2.0], 8)
+
+
+# worst over seeds
+
+def test_worst_is_the_largest_magnitude_in_either_order():
+    assert ms.worst([1.0, -2.5, 2.0]) == 2.5
+    assert ms.worst([2.0, -2.5, 1.0][::-1]) == 2.5
+    assert ms.worst([0.5, 3.0]) == 3.0
+    assert ms.worst([3.0, 0.5]) == 3.0
+
+
+def test_worst_fails_on_a_missing_seed():
+    with pytest.raises(an.MeasureError):
+        ms.worst([])
+    with pytest.raises(an.MeasureError):
+        ms.worst([1.0, None])
+    with pytest.raises(an.MeasureError):
+        ms.worst([float("nan"), 1.0])
