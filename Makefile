@@ -8,7 +8,7 @@ BASE_PY := $(shell command -v python3)
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 PY = python3
 
-.PHONY: venv lane lane-beh model test unit signoff pending channel pi tail logic cosim crossed clean
+.PHONY: venv lane lane-beh model test unit signoff pending channel pi tail logic cosim crossed mismatch mismatch-sweep clean
 
 venv: $(STAMP)
 
@@ -41,6 +41,18 @@ pi: $(STAMP)
 
 tail: $(STAMP)
 	$(PY) benches/tail/tail_bench.py --corner ss_hot
+
+# Mismatch seeds at one corner as CI runs them (two seeds; the lane at ss_cold)
+MISMATCH_CORNER ?= ss_cold
+mismatch: $(STAMP)
+	$(PY) benches/mismatch/mismatch.py --corner $(MISMATCH_CORNER)
+
+# Longer sweep, outside CI (results in doc/mismatch.md); JOBS=2 runs two seeds at once
+SWEEP_CORNER ?= ss_cold
+SWEEP_SEEDS ?= 6
+JOBS ?= 1
+mismatch-sweep: $(STAMP)
+	$(PY) benches/mismatch/mismatch.py --corner $(SWEEP_CORNER) --seeds $(SWEEP_SEEDS) --lane none --build mismatch_sweep --jobs $(JOBS)
 
 logic: $(STAMP)
 	$(PY) benches/logic/logic_bench.py

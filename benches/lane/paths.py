@@ -424,14 +424,15 @@ def duty_run(env):
 TS = src.TS
 SMP_RANGE = 6e-3
 SMP_STEP = 0.5e-3
+SMP_SHIFTS = 3          # staircases moved further out at most, each by 11 mV
 
 
-def sampler_run(env, cm):
-    """Offset of the transistor sampler at the pad's common mode: a staircase of differential
-    levels, one a sampler cycle, rising from -6 mV to +6 mV and back."""
+def sampler_deck(env, cm, centre):
+    """Staircase of differential levels around centre, one a sampler cycle, rising through
+    2 x SMP_RANGE and back. Returns the deck, the levels, the sampler's rises and the stop."""
     vdd = env.vdd
     n = int(round(2 * SMP_RANGE / SMP_STEP))
-    up = [-SMP_RANGE + (k + 0.5) * SMP_STEP for k in range(n)]
+    up = [centre - SMP_RANGE + (k + 0.5) * SMP_STEP for k in range(n)]
     levels = up + up[::-1]
     t0 = 0.2e-9
     rises = t0 + src.EDGE / 2 + TS * (np.arange(len(levels) + 1) + 1)
@@ -456,13 +457,34 @@ def sampler_run(env, cm):
     t_stop = rises[len(levels)] + 50e-12
     d += f".tran 1p {t_stop:.4e}\n.save v(q)\n"
     d += ".control\nrun\nwrdata sampler.txt v(q)\necho \"analysis done\"\n.endc\n.end\n"
-    deck = env.dir / "sampler.sp"
-    deck.write_text(d)
-    log = run(deck, env.dir)
-    if "analysis done" not in log:
-        raise SystemExit("sampler: analysis did not finish")
-    t, y = read_wrdata(env.dir / "sampler.txt")
-    dec = an.decisions_after(t, y[:, 0], rises[:len(levels)], 0.9 * TS, vdd / 2)
+    return d, levels, rises, t_stop
+
+
+def sampler_run(env, cm):
+    """Offset of the transistor sampler at the pad's common mode: a staircase of differential
+    levels, one a sampler cycle, rising from -6 mV to +6 mV and back. A sampler that does not
+    switch on it gets the staircase moved 11 mV towards its offset, SMP_SHIFTS times at most."""
+    vdd = env.vdd
+    centre, sim_ns = 0.0, 0.0
+    for shift in range(SMP_SHIFTS + 1):
+        text, levels, rises, t_stop = sampler_deck(env, cm, centre)
+        deck = env.dir / "sampler.sp"
+        deck.write_text(text)
+        log = run(deck, env.dir)
+        if "analysis done" not in log:
+            raise SystemExit("sampler: analysis did not finish")
+        sim_ns += t_stop * 1e9
+        t, y = read_wrdata(env.dir / "sampler.txt")
+        dec = an.decisions_after(t, y[:, 0], rises[:len(levels)], 0.9 * TS, vdd / 2)
+
+        # Move the staircase out when every decision is the same: with device mismatch the
+        # offset can lie beyond 6 mV, and a wider staircase at the same step would cost the
+        # lane bench's nominal runs several times as much.
+        if dec.min() != dec.max() or shift == SMP_SHIFTS:
+            break
+        centre += (-1 if dec[0] else 1) * (2 * SMP_RANGE - SMP_STEP)
+        progress(f"sampler: every decision {int(dec[0])} from {(min(levels)) * 1e3:+.2f} to "
+                 f"{max(levels) * 1e3:+.2f} mV; staircase moved to {centre * 1e3:+.1f} mV")
     off, hyst = an.staircase_offset(levels, dec)
     return dict(sampler_offset_mv=off * 1e3, sampler_hysteresis_mv=hyst * 1e3,
-                sim_ns=t_stop * 1e9)
+                sim_ns=sim_ns)

@@ -142,7 +142,7 @@ def main():
     # figures a seed
     for name, f in results.items():
         for key, value in f.items():
-            lane.emit(f"mm_{name}_{key}", value)
+            lane.emit(f"{name}_{key}", value)
 
     # worst over the seeds
     lane.emit("mm_seeds", len(names))
