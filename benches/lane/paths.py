@@ -460,6 +460,17 @@ def sampler_deck(env, cm, centre):
     return d, levels, rises, t_stop
 
 
+def next_staircase_centre(centre, decisions):
+    """Centre of the next staircase when the sampler gave one decision throughout, or None:
+    one staircase's span less a step towards its offset (down when it always said 1)."""
+    decisions = np.asarray(decisions, dtype=int)
+    if not len(decisions):
+        raise an.MeasureError("no sampler decisions")
+    if decisions.min() != decisions.max():
+        return None
+    return centre + (-1 if decisions[0] else 1) * (2 * SMP_RANGE - SMP_STEP)
+
+
 def sampler_run(env, cm):
     """Offset of the transistor sampler at the pad's common mode: a staircase of differential
     levels, one a sampler cycle, rising from -6 mV to +6 mV and back. A sampler that does not
@@ -480,9 +491,10 @@ def sampler_run(env, cm):
         # Move the staircase out when every decision is the same: with device mismatch the
         # offset can lie beyond 6 mV, and a wider staircase at the same step would cost the
         # lane bench's nominal runs several times as much.
-        if dec.min() != dec.max() or shift == SMP_SHIFTS:
+        moved = next_staircase_centre(centre, dec)
+        if moved is None or shift == SMP_SHIFTS:
             break
-        centre += (-1 if dec[0] else 1) * (2 * SMP_RANGE - SMP_STEP)
+        centre = moved
         progress(f"sampler: every decision {int(dec[0])} from {(min(levels)) * 1e3:+.2f} to "
                  f"{max(levels) * 1e3:+.2f} mV; staircase moved to {centre * 1e3:+.1f} mV")
     off, hyst = an.staircase_offset(levels, dec)

@@ -81,3 +81,23 @@ def test_worst_fails_on_a_missing_seed():
         ms.worst([1.0, None])
     with pytest.raises(an.MeasureError):
         ms.worst([float("nan"), 1.0])
+
+
+# sampler staircase moved towards an offset beyond it
+
+def test_staircase_moves_down_when_the_sampler_always_says_one():
+    from benches.lane import paths
+    assert paths.next_staircase_centre(0.0, [1] * 48) == pytest.approx(-11.5e-3)
+    assert paths.next_staircase_centre(-11.5e-3, [1] * 48) == pytest.approx(-23e-3)
+
+
+def test_staircase_moves_up_when_the_sampler_always_says_zero():
+    from benches.lane import paths
+    assert paths.next_staircase_centre(0.0, [0] * 48) == pytest.approx(11.5e-3)
+
+
+def test_staircase_stays_when_the_sampler_switches_on_it():
+    from benches.lane import paths
+    assert paths.next_staircase_centre(0.0, [0, 0, 1, 1, 1, 0]) is None
+    with pytest.raises(an.MeasureError):
+        paths.next_staircase_centre(0.0, [])
