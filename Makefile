@@ -49,7 +49,7 @@ mismatch: $(STAMP)
 
 # Longer sweep, outside CI (results in doc/mismatch.md); JOBS=2 runs two seeds at once
 SWEEP_CORNER ?= ss_cold
-SWEEP_SEEDS ?= 6
+SWEEP_SEEDS ?= 8
 JOBS ?= 1
 mismatch-sweep: $(STAMP)
 	$(PY) benches/mismatch/mismatch.py --corner $(SWEEP_CORNER) --seeds $(SWEEP_SEEDS) --lane none --build mismatch_sweep --jobs $(JOBS)

@@ -12,7 +12,6 @@ sys.path.insert(0, str(ROOT))
 SEEDS = {"mm_s1": 5101, "mm_s2": 5209, "mm_s3": 5303, "mm_s4": 5407, "mm_s5": 5501,
          "mm_s6": 5623, "mm_s7": 5701, "mm_s8": 5807}
 BENCH_SEEDS = 2
-SWEEP_SEEDS = 6
 LANE_CORNER = "ss_cold"
 LANE_SEED = "mm_s1"
 
