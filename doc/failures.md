@@ -649,3 +649,26 @@ Notes are appended as they happen; the latest attempt of a block is its last not
 - Fix: none in the tree. The candidate stays in the history at 4e61f16 (merged into main with
   its tree left out at d464d78); the listed interpolator keeps its second attempt and now runs on
   the one-sweep bench through pi_islice.
+
+## sampler offset run: staircase too narrow under mismatch (attempt 1)
+- What failed: on the mismatch bench at tt, seed mm_s2 (5209, delvtrand sigma 10 mV a device
+  line), the sampler said 1 at every level of its staircase from −5.75 to +5.75 mV, and the
+  transistor runs stopped with "comparator did not switch inside the staircase" (commit
+  3014132).
+- Cause: the sampler's offset under that seed is −23.0 to −26.5 mV at tt, ss_hot and ss_cold,
+  beyond the ±6 mV that the staircase covers. The sampler's block bench gives −0.125 mV
+  without mismatch.
+- Fix: when every decision is the same, the sampler run moves its staircase 11.5 mV towards the
+  offset and runs again, three times at most (reach ±40 mV), at 67141d6. A sampler that
+  switches on the first staircase runs exactly as before, so the lane and model benches'
+  nominal runs are unchanged.
+
+## bbpd: offset at the alignment table's turn above 3 ps under mismatch (attempt 1)
+- What failed: the mismatch bench (commit 67141d6, two seeds a corner) measured a worst bbpd
+  offset of 3.86 ps at tt and 3.53 ps at ss_cold (both at seed mm_s1) against 3 ps. ss_hot gave
+  1.69 ps.
+- Cause: the nominal tables already give +2.77 ps at tt and +2.75 ps at ss_cold by the same
+  definition (sign-off run at c33ccfe), and the two seeds move it by −1.5 to +1.1 ps. The table judges each code
+  on two decisions, so the turn falls on the last tied code, and the replica then steps 6.5 to
+  11.4 ps to the first late code. The offset is resolved no finer than that step.
+- Fix: none yet. The row stays in with its figure on the pending list.
