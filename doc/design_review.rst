@@ -162,8 +162,13 @@ Second review
      - The clocked-tail 2:1 mux dips by 90–107 mV of 217–232 mV at each select edge in runs
        of equal bits
      - high
-     - One static tail; the select moves to the data pairs' gate drive
-     - pending: the new output mux and its glitch row are not built yet
+     - One static tail under both data pairs; the select moves into a NOR stage in the cell
+       that drives each data gate (pair a while ck_p = 0, pair b while ck_p = 1), with a
+       strong pull-up and a weak clocked pull-down, so the incoming gate is high before the
+       outgoing one falls and the stack keeps two levels
+     - bench ``lane``: ``near_glitch_pct`` (project row ``near_glitch``, at most 10 % of the
+       near-end swing); bench ``tail``: ``tail_spare_vds_mv`` with every supply 10 mV low
+       (project row ``tail_spare_vds``, at least 30 mV at ss_hot and ss_cold)
    * - S1
      - The interpolator could capture a half-changed code and jump about 250 ps
      - high

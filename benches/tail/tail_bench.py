@@ -18,6 +18,13 @@ Pattern after a settling stretch (a 1100 pattern): a run of ones, a run of zeros
                   of the 1010 stretch
   bias_mw       = vdd x bias vdda-pin current + iref x V(iref), averaged over the whole window
   cmlmux_mw     = vdd x (cmlmux vdda-pin current + termination current), same window
+  clock load    = charge that each clock source delivers over one of its rising edges in the
+                  ones run (the half period from the ramp's start), over vdd, in fF
+  tail spare Vds = from a further run of the nominal netlist with every supply, clock and data
+                  level 10 mV below the corner's vdd: the tail line Nt01's drain-source voltage
+                  less the model's own saturation voltage (BSIM-CMG vdssat, at that instant),
+                  least value over the last 4 clock periods of the ones run and of the zeros
+                  run, select edges included
 
 Mismatch: each device line of a copy of the netlist gets delvtrand= drawn from a normal
 distribution of sigma 10 mV, one value per device line (its m copies share it), from each named
@@ -33,8 +40,10 @@ import sys
 import resource
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from benches.common.spice import Env, run, measures  # noqa: E402
+from benches.common.spice import Env, run, measures, read_wrdata  # noqa: E402
 from benches.common.mismatch import with_mismatch  # noqa: E402
 
 # named fixed seeds: name -> seed of numpy's default_rng
@@ -49,6 +58,8 @@ N_RUN = 8              # clock periods of each long run (16 UIs)
 N_ALT = 4              # clock periods of 1010 at the end
 T_EDGE = 25e-12        # 0-100 % ramp for 20 ps 10-90 %
 T_SAMPLE = 15e-12      # settled samples: this long before each select edge's 50 % point
+SUPPLY_DROP = 0.010    # supply noise allowance of the spare-Vds run
+TAIL_LINE = "n.xm.nt01"
 
 
 def bits():
@@ -56,6 +67,32 @@ def bits():
     seq = [1, 1, 0, 0] * (N_SETTLE // 2)
     seq += [1] * (2 * N_RUN) + [0] * (2 * N_RUN) + [1, 0] * N_ALT
     return seq
+
+
+def windows():
+    """(start, end) of the last 4 clock periods of the ones run and of the zeros run."""
+    t_zeros = (N_SETTLE + N_RUN) * T
+    t_alt = t_zeros + N_RUN * T
+    return [(t_zeros - 4 * T, t_zeros), (t_alt - 4 * T, t_alt)]
+
+
+def spare_vds(t, vds, vdsat, spans):
+    """Least of vds - vdsat inside the spans, in volts; each span must hold samples."""
+    t, vds, vdsat = (np.asarray(a, float) for a in (t, vds, vdsat))
+    if not (len(t) == len(vds) == len(vdsat)) or len(t) < 3:
+        raise ValueError("spare_vds needs equal, non-empty time, vds and vdsat traces")
+    if not np.all(np.isfinite(vds)) or not np.all(np.isfinite(vdsat)):
+        raise ValueError("spare_vds: non-finite sample in vds or vdsat")
+    worst = None
+    for a, b in spans:
+        m = (t >= a) & (t <= b)
+        if m.sum() < 3:
+            raise ValueError(f"no samples in {a:.4e}..{b:.4e} s")
+        least = float((vds[m] - vdsat[m]).min())
+        worst = least if worst is None else min(worst, least)
+    if worst is None:
+        raise ValueError("spare_vds needs at least one span")
+    return worst
 
 
 def pwl(levels, t_change, vdd):
@@ -69,8 +106,8 @@ def pwl(levels, t_change, vdd):
     return " ".join(f"{t:.4e} {v:.4g}" for t, v in pts)
 
 
-def deck(env, netlist, tag):
-    vdd = env.vdd
+def deck(env, netlist, tag, drop=0.0):
+    vdd = env.vdd - drop
     seq = bits()
     a = seq[0::2]       # a's bit k is passed in UI 2k: [kT, kT + T/2)
     b = seq[1::2]       # b's bit k is passed in UI 2k+1: [kT + T/2, (k+1)T)
@@ -86,8 +123,8 @@ def deck(env, netlist, tag):
     wp = f"pwl({pwl(b, tb, vdd)})"
     wn = f"pwl({pwl([1 - x for x in b], tb, vdd)})"
     # ck_p: low for the first half period (a passed), 50 % at T/2 and T
-    ck = f"0 {{vdd}} {UI - T_EDGE / 2:.4e} {T_EDGE:.4e} {T_EDGE:.4e} {UI - T_EDGE:.4e} {T:.4e}"
-    ckb = f"{{vdd}} 0 {UI - T_EDGE / 2:.4e} {T_EDGE:.4e} {T_EDGE:.4e} {UI - T_EDGE:.4e} {T:.4e}"
+    ck = f"0 {{vsup}} {UI - T_EDGE / 2:.4e} {T_EDGE:.4e} {T_EDGE:.4e} {UI - T_EDGE:.4e} {T:.4e}"
+    ckb = f"{{vsup}} 0 {UI - T_EDGE / 2:.4e} {T_EDGE:.4e} {T_EDGE:.4e} {UI - T_EDGE:.4e} {T:.4e}"
     # first rise and fall of the 1010 stretch: rise at t_alt (a = 1), fall at t_alt + UI
     samples = ""
     for j in range(4):
@@ -104,10 +141,11 @@ def deck(env, netlist, tag):
 .param res_scale=1 cap_scale=1 wire_scale=1 wire_scale_group=1
 .include {env.header}
 .include {netlist}
-Vdda vdda 0 {{vdd}}
-Vdd_b vdda_b 0 {{vdd}}
-Vdd_m vdda_m 0 {{vdd}}
-Vterm vterm 0 {{vdd}}
+.param vsup={{vdd - {drop}}}
+Vdda vdda 0 {{vsup}}
+Vdd_b vdda_b 0 {{vsup}}
+Vdd_m vdda_m 0 {{vsup}}
+Vterm vterm 0 {{vsup}}
 Iref 0 iref 100u
 Xb iref vbn vdda_b 0 bias
 Xm a_p a_n b_p b_n ck_p ck_n vbn out_p out_n vdda_m 0 cmlmux
@@ -126,9 +164,11 @@ Vbnn b_n 0 {wn}
 * step met a singular matrix at the bias's OTA reference node (ss_cold, tail_s8), and the
 * shared run() rightly fails any run that logs one
 .options noopiter
+.save all @{TAIL_LINE}[vdssat]
 .tran 0.5p {t_end:.4e}
 .control
 run
+wrdata tail_{tag}_vds.txt v(xm.x) @{TAIL_LINE}[vdssat]
 let vd = v(out_p) - v(out_n)
 let itail = -i(Vdd_m) - i(Vterm)
 let pbias = -i(Vdd_b)*{vdd} + 100u*v(iref)
@@ -138,6 +178,8 @@ meas tran tail_avg avg itail from={t_zeros - 4 * T:.5e} to={t_zeros:.5e}
 meas tran vbn_pp pp v(vbn) from={t_zeros - 4 * T:.5e} to={t_zeros:.5e}
 meas tran pbias_w avg pbias from={t_ones:.5e} to={t_end:.5e}
 meas tran pmux_w avg pmux from={t_ones:.5e} to={t_end:.5e}
+meas tran qckp integ i(Vckp) from={t_zeros - 4 * T + UI - T_EDGE / 2:.5e} to={t_zeros - 3 * T - T_EDGE / 2:.5e}
+meas tran qckn integ i(Vckn) from={t_zeros - 4 * T - T_EDGE / 2:.5e} to={t_zeros - 4 * T + UI - T_EDGE / 2:.5e}
 let sw = vhi - vlo
 let l20 = vlo + 0.2*sw
 let l80 = vlo + 0.8*sw
@@ -152,17 +194,36 @@ echo "analysis done"
     return txt
 
 
-NAMES = ["tail_avg", "tail_a", "vhi", "vlo", "vbn_end", "vbn_pp", "pbias_w", "pmux_w", "trise", "tfall"]
+NAMES = ["tail_avg", "tail_a", "vhi", "vlo", "vbn_end", "vbn_pp", "pbias_w", "pmux_w", "trise",
+         "tfall", "qckp", "qckn"]
 
 
-def one(env, netlist, tag):
+def one(env, netlist, tag, drop=0.0):
     path = env.dir / f"tail_{tag}.sp"
-    path.write_text(deck(env, netlist, tag))
+    path.write_text(deck(env, netlist, tag, drop))
     log = run(path, env.dir)
     if "analysis done" not in log:
         raise SystemExit(f"{tag}: analysis did not finish")
     m = measures(log, NAMES)
     return m
+
+
+def tail_spare(env, netlist):
+    """Least spare Vds of the tail with the supplies SUPPLY_DROP low, in volts."""
+    m = one(env, netlist, "supply_low", SUPPLY_DROP)
+    t, cols = read_wrdata(env.dir / "tail_supply_low_vds.txt")
+    if cols.shape[1] != 2:
+        raise SystemExit("tail_supply_low_vds.txt: expected Vds and vdssat columns")
+    try:
+        spare = spare_vds(t, cols[:, 0], cols[:, 1], windows())
+    except ValueError as e:
+        raise SystemExit(f"tail spare Vds: {e}")
+    inside = np.zeros(len(t), bool)
+    for a, b in windows():
+        inside |= (t >= a) & (t <= b)
+    print(f"# supply low: tail Vds median {np.median(cols[inside, 0]):.4f} V, least "
+          f"{cols[inside, 0].min():.4f} V; vdssat median {np.median(cols[inside, 1]):.4f} V")
+    return spare, m
 
 
 def main():
@@ -177,6 +238,9 @@ def main():
     base = env.netlist.read_text()
     m0 = one(env, env.netlist, "nominal")
     print("# nominal run done", flush=True)
+    spare, m_low = tail_spare(env, env.netlist)
+    print(f"# supply-low run done ({SUPPLY_DROP * 1e3:.0f} mV below vdd): tail "
+          f"{m_low['tail_a'] * 1e3:.3f} mA, vbn {m_low['vbn_end']:.4f} V", flush=True)
     tails, swings = [], []
     names = list(SEEDS)[:args.seeds]
     if len(names) < 8:
@@ -201,6 +265,9 @@ def main():
     print(f"edge_20_80_ps = {max(m0['trise'], m0['tfall']) * 1e12:.2f}")
     print(f"bias_mw = {m0['pbias_w'] * 1e3:.4f}")
     print(f"cmlmux_mw = {m0['pmux_w'] * 1e3:.4f}")
+    print(f"ck_p_load_ff = {-m0['qckp'] / env.vdd * 1e15:.2f}")
+    print(f"ck_n_load_ff = {-m0['qckn'] / env.vdd * 1e15:.2f}")
+    print(f"tail_spare_vds_mv = {spare * 1e3:.1f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# {used.ru_utime + used.ru_stime:.0f} CPU s in ngspice")
 

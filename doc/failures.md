@@ -649,3 +649,38 @@ Notes are appended as they happen; the latest attempt of a block is its last not
 - Fix: none in the tree. The candidate stays in the history at 4e61f16 (merged into main with
   its tree left out at d464d78); the listed interpolator keeps its second attempt and now runs on
   the one-sweep bench through pi_islice.
+
+## cmlmux: select-edge glitch (attempt 1)
+- What failed: the first cut of the static-tail mux (one 640-fin tail, select by a NOR stage on
+  each data gate, clock pmos 48 fins shared by a pair, data pmos 48, clocked pull-down 12, data
+  pull-down 6) still dipped at each select edge on the tail bench at tt (ideal clocks): 33 mV of
+  glitch in runs of equal bits (8.2 % of the 403 mVppd DC swing), tail current down to 7.26 mA
+  and the tail's drain node x down to 0.132 V from about 0.21 V.
+- Cause: the outgoing gate fell about as fast as the incoming gate rose, so for a few ps neither
+  device on the conducting side was fully on and x fell into the tail's triode region.
+- Fix: a stronger pull-up and a weaker clocked pull-down (attempt 2).
+
+## cmlmux: select-edge glitch (attempt 2)
+- What failed: with 64-fin pull-ups the pull-down was swept on the tail bench at tt. At 3 fins the
+  glitch was gone (0.7 mV) but the pad edge took 40.5 ps (20-80 %), because the outgoing device
+  kept part of the current long after a data transition at the select edge. At 6 fins the edge
+  was 18.0 ps (glitch 3.2 %). A 96-fin clock pmos with an 8-fin pull-down gave an 11.5 ps edge
+  but let x dip to 0.189 V.
+- Cause: the same device sets both the overlap in runs of equal bits and the speed at which the
+  outgoing pair lets go at a data transition.
+- Fix: clock pmos 64, data pmos 64, clocked pull-down 9, data pull-down 6 (the listed sizes).
+  Tail bench (scratch decks of the bench's own pattern, before the bench was rerun): glitch 3.8 %
+  at tt, 3.2 % at ss_hot, 4.7 % at ss_cold and 6.3 % at ff_cold; pad edge 14.1, 17.9, 14.3 and
+  7.4 ps.
+
+## cmlmux: tail spare Vds at the slow corners (attempt 1)
+- What failed: the tail bench's spare Vds (tail line Nt01's Vds less BSIM-CMG's own vdssat, least
+  over the runs of equal bits, every supply 10 mV low) is -136.0 mV at ss_hot and -71.4 mV at
+  ss_cold against the 30 mV row (`signoff sim signoff/tickcleantx.toml tail --corner C`). At
+  ss_cold the tail's drain sits at 0.143 V (least 0.124 V at a select edge) and vdssat at 0.196 V.
+- Cause: at 8 mA the 480-fin data devices need Vgs of about 0.5 V, so the shared drain node x
+  sits near 0.14 V, while the 640-fin tail at its vbn (0.49-0.55 V) has a vdssat of 0.20-0.26 V.
+  The clocked-tail mux was no better on the same measure (about -111 mV at ss_hot on a scratch
+  run of the tail bench's deck, pair a's tail while it was selected). The replica in the bias
+  fixes the unit sizes of both devices, and a larger data device gains only tens of mV.
+- Fix: none within the fixed unit sizes; the row stays pending with its figures.
