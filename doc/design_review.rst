@@ -168,7 +168,9 @@ Second review
        outgoing one falls and the stack keeps two levels
      - bench ``lane``: ``near_glitch_pct`` (project row ``near_glitch``, at most 10 % of the
        near-end swing); bench ``tail``: ``tail_spare_vds_mv`` with every supply 10 mV low
-       (project row ``tail_spare_vds``, at least 30 mV at ss_hot and ss_cold)
+       (project row ``tail_spare_vds``, at least 30 mV at ss_hot and ss_cold); pending: the
+       tail sits below the model's vdssat at both slow corners (``tail_spare_vds`` on
+       signoff/pending)
    * - S1
      - The interpolator could capture a half-changed code and jump about 250 ps
      - high
