@@ -8,7 +8,8 @@ BASE_PY := $(shell command -v python3)
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 PY = python3
 
-.PHONY: venv lane lane-beh model test unit signoff pending channel pi tail logic cosim crossed clean
+.PHONY: venv lane lane-beh model test unit signoff pending channel pi tail logic cosim crossed clean \
+	group-blocks
 
 venv: $(STAMP)
 
@@ -51,6 +52,17 @@ cosim: $(STAMP)
 # Block benches at the crossed corners (outside CI; results in doc/crossed_corners.md)
 crossed: $(STAMP)
 	$(PY) benches/crossed/crossed.py
+
+# Lane at tt with one block of the group at twice its own wire loads, one run a block (outside
+# CI, about 20 CPU minutes each); doc/plots/margin_moves.py reads their command.logs
+GROUP_BLOCKS = rtlatch cmlmux clkbuf8
+group-blocks: $(addprefix group-block-,$(GROUP_BLOCKS))
+
+group-block-%: SHELL := /bin/bash
+group-block-%: $(STAMP)
+	@mkdir -p build/lane/tt_$*_wires2
+	@set -o pipefail; $(PY) benches/lane/lane.py --bench lane --corner tt --block-wires $*=2 \
+		2>&1 | tee build/lane/tt_$*_wires2/command.log
 
 # Own tests: measurement code on made-up waveforms, the co-simulation's bit order
 unit: $(STAMP)

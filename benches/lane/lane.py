@@ -3,6 +3,7 @@
 import argparse
 import importlib.util
 import json
+import os
 import resource
 import shutil
 import sys
@@ -31,6 +32,48 @@ SMP_MARGIN = 0.05        # V: sampler decisions closer to a crossing than this a
 T_SETTLED = 2.0e-9       # lane bbpd decisions and codes are read from here on
 LANE_STEP = 1.5e-9       # progress line every this much simulated time
 XTRTOL = 7
+
+
+def scale_wires(text, block, factor):
+    """The netlist text with each Cw_ wire load inside block's own .subckt times factor."""
+    out, inside, hits, found = [], False, 0, False
+    for line in text.splitlines():
+        words = line.split()
+        low = [w.lower() for w in words[:2]]
+        if low[:1] == [".subckt"] and len(low) > 1 and low[1] == block.lower():
+            inside = found = True
+        elif low[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0].lower().startswith("cw_"):
+            value = words[3] if len(words) > 3 else ""
+            if len(words) != 4 or not value.startswith("{") or not value.endswith("}"):
+                raise SystemExit(f"{block}: wire load line not of the form "
+                                 f"`Cw_name a b {{value}}`: {line}")
+            words[3] = f"{{({value[1:-1]})*{factor:g}}}"
+            line = " ".join(words)
+            hits += 1
+        out.append(line)
+    if not found:
+        raise SystemExit(f"no .subckt {block} in the netlist")
+    if hits == 0:
+        raise SystemExit(f".subckt {block} has no Cw_ wire load")
+    return "\n".join(out) + "\n", hits
+
+
+def block_wires(env, spec):
+    """Moves the run to its own folder with one block's wire loads scaled (BLOCK=FACTOR)."""
+    from benches.lane import paths
+    block, _, factor = spec.partition("=")
+    factor = float(factor or 2)
+    text, hits = scale_wires(env.netlist.read_text(), block, factor)
+    if not os.environ.get("SIGNOFF_HEADER"):
+        run_dir = env.dir.with_name(f"{env.dir.name}_{block}_wires{factor:g}")
+        run_dir.mkdir(parents=True, exist_ok=True)
+        shutil.copy(env.dir / ".spiceinit", run_dir / ".spiceinit")
+        env.dir = run_dir
+    env.netlist = env.dir / f"cells_{block}_wires{factor:g}.spice"
+    env.netlist.write_text(text)
+    paths.progress(f"wire loads: {hits} Cw_ lines of {block} x {factor:g} in {env.netlist}")
 
 
 def check_setup(plot):
@@ -476,6 +519,8 @@ def main():
     ap.add_argument("--write-params", default=None)
     ap.add_argument("--jobs", type=int, default=1, choices=(1, 2),
                     help="ngspice runs at once for the path runs (2 by hand)")
+    ap.add_argument("--block-wires", default=None, metavar="BLOCK=FACTOR",
+                    help="scale the Cw_ wire loads inside one subcircuit only, e.g. cmlmux=2")
     ap.add_argument("--replot", default=None,
                     help="a lane run folder: measure its stored waveforms again, no simulation")
     a = ap.parse_args()
@@ -489,6 +534,8 @@ def main():
 
     at = dict(x.split("=", 1) for x in a.at)
     env = Env(a.bench, a.corner, view=a.view, **at)
+    if a.block_wires:
+        block_wires(env, a.block_wires)
     command = " ".join(["python3 benches/lane/lane.py"] + sys.argv[1:])
     cpu0 = cpu_now()
 
