@@ -9,7 +9,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 PY = python3
 
 .PHONY: venv lane lane-beh model test unit signoff pending channel pi tail logic cosim crossed clean \
-	group-blocks
+	group-blocks plots
 
 venv: $(STAMP)
 
@@ -61,8 +61,17 @@ group-blocks: $(addprefix group-block-,$(GROUP_BLOCKS))
 group-block-%: SHELL := /bin/bash
 group-block-%: $(STAMP)
 	@mkdir -p build/lane/tt_$*_wires2
+	@git describe --always --dirty --abbrev=7 > build/lane/tt_$*_wires2/commit
 	@set -o pipefail; $(PY) benches/lane/lane.py --bench lane --corner tt --block-wires $*=2 \
-		2>&1 | tee build/lane/tt_$*_wires2/command.log
+		2>&1 | tee build/lane/tt_$*_wires2/command.log; \
+	status=$$?; echo $$status > build/lane/tt_$*_wires2/exit; exit $$status
+
+# Datasheet plots and the margin tables from a sign-off run's spec folder
+SPEC ?= build/signoff/tickcleantx/spec
+plots: $(STAMP)
+	$(PY) benches/lane/eyes.py $(SPEC) --eyes doc/eyes.png --scan doc/margin_scan.png
+	$(PY) benches/lane/margin_moves.py $(SPEC) --blocks build/lane --out doc/margin_moves.md \
+		--png doc/margin_moves.png
 
 # Own tests: measurement code on made-up waveforms, the co-simulation's bit order
 unit: $(STAMP)

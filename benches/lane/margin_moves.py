@@ -1,0 +1,265 @@
+#!/usr/bin/env python3
+"""Margin moves under doubled wire loads"""
+import argparse
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches.lane.eyes import CORNERS, progress, read_figures, run_commit   # noqa: E402
+
+GROUP_BLOCKS = ("rtlatch", "cmlmux", "clkbuf8")
+VARIANTS = (("", "plain"), ("_wire_scale_group_2", "group ×2"), ("_wire_scale_2", "all ×2"))
+
+# (figure, label, unit, margin: +1 larger is better, -1 smaller is better, 0 not a margin)
+FIGURES = [
+    ("far_eye_height_mv", "far eye height, transistors", "mV", +1),
+    ("model_far_eye_height_mv", "far eye height, model", "mV", +1),
+    ("far_eye_width_ui", "far eye width, transistors", "UI", +1),
+    ("model_far_eye_width_ui", "far eye width, model", "UI", +1),
+    ("near_jitter_pp_ps", "near jitter, peak to peak", "ps", -1),
+    ("near_swing_mvppd", "near swing", "mVppd", +1),
+    ("even_odd_ps", "even-to-odd, trimmed", "ps", -1),
+    ("even_odd_untrimmed_ps", "even-to-odd, trim at middle code", "ps", -1),
+    ("e_setup_margin_ps", "E retiming setup margin", "ps", +1),
+    ("e_hold_margin_ps", "E retiming hold margin", "ps", +1),
+    ("o_setup_margin_ps", "O retiming setup margin", "ps", +1),
+    ("o_hold_margin_ps", "O retiming hold margin", "ps", +1),
+    ("pi_code", "trained pi_code", "code", 0),
+    ("dcc", "trained dcc", "code", 0),
+    ("energy_pj_per_bit", "energy", "pJ/bit", -1),
+]
+
+
+def number(figures, key):
+    """A figure of a run, or None when the run did not print it (never zero)."""
+    if figures is None or key not in figures or not math.isfinite(figures[key]):
+        return None
+    return figures[key]
+
+
+def cell(x):
+    return "missing" if x is None else f"{x:.4g}"
+
+
+def move(x, base):
+    if x is None or base is None:
+        return "missing"
+    d = x - base
+    return "0" if d == 0 else f"{d:+.3g}"
+
+
+def load(folder):
+    """Figures of a run folder's command.log, or None with the reason it has none."""
+    log = Path(folder) / "command.log"
+    if not log.is_file():
+        return None, f"no command.log in {folder}"
+    return read_figures(log), None
+
+
+def run_failure(folder):
+    """Why a run did not finish, from its own log: None when it printed its total CPU time and
+    exited 0 (where the exit status was kept)."""
+    folder = Path(folder)
+    log = folder / "command.log"
+    if not log.is_file():
+        return "not run"
+    lines = [line for line in log.read_text().splitlines() if line.strip()]
+    figures = read_figures(log)
+    status = folder / "exit"
+    code = int(status.read_text().split()[0]) if status.is_file() else None
+    if "cpu_s" in figures and code in (0, None):
+        return None
+    last = lines[-1] if lines else "empty log"
+    return f"exit {code}: {last}" if code is not None else f"unfinished: {last}"
+
+
+def corner_table(spec):
+    rows = ["| figure | unit | corner | plain | group ×2 | move | all ×2 | move |",
+            "|---|---|---|---|---|---|---|---|"]
+    runs = {}
+    for corner in CORNERS:
+        for suffix, _ in VARIANTS:
+            runs[corner + suffix], _ = load(spec / "lane" / (corner + suffix))
+    for key, label, unit, _ in FIGURES:
+        for corner in CORNERS:
+            base = number(runs[corner], key)
+            group = number(runs[corner + "_wire_scale_group_2"], key)
+            every = number(runs[corner + "_wire_scale_2"], key)
+            rows.append(f"| {label} | {unit} | {corner} | {cell(base)} | {cell(group)} | "
+                        f"{move(group, base)} | {cell(every)} | {move(every, base)} |")
+    return "\n".join(rows), runs
+
+
+def largest_mover(moves):
+    """Block whose own doubling moves a figure most, from {block: move or None}; None when a
+    block is missing or nothing moves."""
+    if any(m is None for m in moves.values()) or not moves:
+        return None
+    block = max(moves, key=lambda b: abs(moves[b]))
+    return block if moves[block] != 0 else None
+
+
+def block_table(spec, blocks_dir):
+    header = ("| figure | unit | plain | group ×2 | "
+              + " | ".join(f"{b} ×2" for b in GROUP_BLOCKS) + " | moved most by |")
+    rows = [header, "|" + "---|" * (header.count("|") - 1)]
+    plain, _ = load(spec / "lane" / "tt")
+    group, _ = load(spec / "lane" / "tt_wire_scale_group_2")
+    runs = {b: load(blocks_dir / f"tt_{b}_wires2")[0] for b in GROUP_BLOCKS}
+    for key, label, unit, _ in FIGURES:
+        base = number(plain, key)
+        values = {b: number(runs[b], key) for b in GROUP_BLOCKS}
+        moves = {b: None if v is None or base is None else v - base for b, v in values.items()}
+        most = largest_mover(moves)
+        text = "missing" if any(m is None for m in moves.values()) else (most or "none")
+        rows.append(f"| {label} | {unit} | {cell(base)} | {cell(number(group, key))} | "
+                    + " | ".join(f"{cell(values[b])} ({move(values[b], base)})"
+                                 for b in GROUP_BLOCKS)
+                    + f" | {text} |")
+    return "\n".join(rows), runs
+
+
+def block_commits(blocks_dir):
+    out = {}
+    for b in GROUP_BLOCKS:
+        f = blocks_dir / f"tt_{b}_wires2" / "commit"
+        out[b] = f.read_text().strip() if f.is_file() else None
+    return out
+
+
+# lane.py is left out because it holds the one-block option itself
+SAME_PATHS = ["blocks", "top", "rtl", "model", "benches/common", "benches/cosim",
+              "benches/channel/channel.sp", "benches/lane/paths.py", "benches/lane/sources.py",
+              "benches/lane/analysis.py"]
+
+
+def same_circuit(a, b):
+    """Whether the circuit, the logic, the model and the lane's decks and measurements are the
+    same at two commits (None: unknown)."""
+    if not a or not b or a.endswith("dirty") or b.endswith("dirty"):
+        return None
+    r = subprocess.run(["git", "-C", str(ROOT), "diff", "--quiet", a, b, "--"] + SAME_PATHS)
+    return {0: True, 1: False}.get(r.returncode)
+
+
+def plot_moves(path, runs_by_corner, block_runs, label):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+    from benches.lane.eyes import save_small
+    panels = [("mV", ["far_eye_height_mv", "model_far_eye_height_mv", "near_swing_mvppd"]),
+              ("ps", ["near_jitter_pp_ps", "even_odd_ps", "e_setup_margin_ps",
+                      "e_hold_margin_ps", "o_setup_margin_ps", "o_hold_margin_ps"])]
+    names = {k: lab for k, lab, _, _ in FIGURES}
+    rows = [("group ×2, every corner", [(c, runs_by_corner[c],
+                                         runs_by_corner[c + "_wire_scale_group_2"])
+                                        for c in CORNERS])]
+    if block_runs:
+        rows.append(("one block ×2 at tt", [(b, runs_by_corner["tt"], block_runs[b])
+                                            for b in GROUP_BLOCKS]))
+    fig, axes = plt.subplots(len(rows), 2, figsize=(9, 3.0 * len(rows)), dpi=72,
+                             squeeze=False, gridspec_kw=dict(width_ratios=[1, 2]))
+    for r, (title, sets) in enumerate(rows):
+        for c, (unit, keys) in enumerate(panels):
+            ax = axes[r][c]
+            x = np.arange(len(keys))
+            width = 0.8 / len(sets)
+            for j, (name, base, run) in enumerate(sets):
+                d = [None if number(run, k) is None or number(base, k) is None
+                     else number(run, k) - number(base, k) for k in keys]
+                y = [0 if v is None else v for v in d]
+                bars = ax.bar(x + (j - (len(sets) - 1) / 2) * width, y, width, label=name)
+                for bar, v in zip(bars, d):
+                    if v is None:
+                        bar.set_hatch("xx")
+                        ax.annotate("missing", (bar.get_x(), 0), fontsize=6, rotation=90)
+            ax.axhline(0, color="k", lw=0.6)
+            ax.set_xticks(x, [names[k].replace(" margin", "").replace(", transistors", "")
+                              for k in keys], rotation=30, ha="right", fontsize=7)
+            ax.set_ylabel(f"move ({unit})")
+            ax.grid(axis="y", alpha=0.3)
+            ax.set_title(title, fontsize=9)
+        axes[r][1].legend(fontsize=7, ncol=2)
+    fig.suptitle(f"margin moves against the plain run; {label}", fontsize=9)
+    fig.tight_layout()
+    save_small(fig, path, 100)
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("spec", help="a sign-off run's spec folder (holds lane/CORNER[_VAR]/)")
+    ap.add_argument("--blocks", default=None,
+                    help="folder of the `make group-blocks` runs (tt_BLOCK_wires2/)")
+    ap.add_argument("--commit", default=None, help="commit of the sign-off run")
+    ap.add_argument("--out", default="doc/margin_moves.md")
+    ap.add_argument("--png", default="doc/margin_moves.png")
+    a = ap.parse_args()
+    spec = Path(a.spec).resolve()
+    commit = run_commit(spec, a.commit)
+    command = "python3 benches/lane/margin_moves.py " + " ".join(sys.argv[1:])
+
+    progress(f"reading the lane runs under {spec / 'lane'}")
+    table1, runs = corner_table(spec)
+    for name, figures in runs.items():
+        if figures is None:
+            progress(f"{name}: no command.log, its figures print as missing")
+
+    text = ["# Margin moves under doubled wire loads", "",
+            f"This file is generated by `{command}`. Do not edit it by hand.", "",
+            "The latch, output mux and clock buffer group (rtlatch, cmlmux, clkbuf8 and the nets "
+            "among them) is the part of the lane most sensitive to wire capacitance. The tables "
+            "show how the lane's figures move when you double those wire loads "
+            "(wire_scale_group = 2), when you double every wire load (wire_scale = 2), and when "
+            "you double the wire loads inside one block of the group alone. A move is the "
+            "figure less the plain run's figure at the same corner. A figure that a run did "
+            "not print reads as missing.", "",
+            "## Group and all wire loads doubled", "",
+            f"Every column comes from the sign-off run at commit {commit} (the lane bench, "
+            "`signoff sim signoff/tickcleantx.toml lane --corner CORNER`, with its `at` "
+            "points). The model's eye is the link model's far-end eye at the same corner and "
+            "trained codes, next to the transistor lane's own.", "",
+            table1, ""]
+
+    block_runs = None
+    if a.blocks:
+        blocks_dir = Path(a.blocks).resolve()
+        progress(f"reading the one-block runs under {blocks_dir}")
+        table2, block_runs = block_table(spec, blocks_dir)
+        commits = block_commits(blocks_dir)
+        failures = {b: run_failure(blocks_dir / f"tt_{b}_wires2") for b in GROUP_BLOCKS}
+        used = sorted({c for c in commits.values() if c})
+        text += ["## One block of the group doubled", "",
+                 "Each run doubles the Cw_ wire loads inside one subcircuit only, at tt, with "
+                 "`make group-block-BLOCK` (`python3 benches/lane/lane.py --bench lane --corner "
+                 "tt --block-wires BLOCK=2`). The nets between the group's blocks keep their "
+                 "nominal load in these runs, while wire_scale_group also doubles them. Plain "
+                 f"and group ×2 are the sign-off run's tt columns (commit {commit}). Each block "
+                 "cell gives the figure and its move from the plain run.", ""]
+        for b in GROUP_BLOCKS:
+            state = failures[b] or "finished"
+            text.append(f"- {b} ×2: commit {commits[b] or 'unknown'}, {state}.")
+        for c in used:
+            same = same_circuit(commit, c)
+            verdict = {True: "the same as", False: "not the same as",
+                       None: "not compared with"}[same]
+            text.append(f"- The files that make the lane's figures ({', '.join(SAME_PATHS)}) "
+                        f"at {c} are {verdict} those at {commit}.")
+        text += ["", table2, ""]
+        for b, why in failures.items():
+            progress(f"{b} x2: {why or 'finished'}")
+
+    Path(a.out).write_text("\n".join(text))
+    progress(f"wrote {a.out}")
+    plot_moves(a.png, runs, block_runs, f"sign-off run at {commit}"
+               + (", one-block runs at " + ", ".join(sorted({c for c in block_commits(
+                   Path(a.blocks).resolve()).values() if c})) if a.blocks else ""))
+
+
+if __name__ == "__main__":
+    main()
