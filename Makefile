@@ -9,7 +9,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 PY = python3
 
 .PHONY: venv lane lane-beh model test unit signoff pending channel pi tail logic cosim crossed clean \
-	group-blocks plots
+	group-blocks jitter-quiet plots
 
 venv: $(STAMP)
 
@@ -53,18 +53,24 @@ cosim: $(STAMP)
 crossed: $(STAMP)
 	$(PY) benches/crossed/crossed.py
 
+# One lane run by hand into FOLDER with OPTIONS, keeping its commit, log and exit status
+LANE_RUN = mkdir -p $(1) && git describe --always --dirty --abbrev=7 > $(1)/commit; \
+	set -o pipefail; $(PY) benches/lane/lane.py --bench lane $(2) 2>&1 | tee $(1)/command.log; \
+	status=$$?; echo $$status > $(1)/exit; exit $$status
+
 # Lane at tt with one block of the group at twice its own wire loads, one run a block (outside
-# CI, about 20 CPU minutes each); doc/plots/margin_moves.py reads their command.logs
+# CI, about 20 CPU minutes each); benches/lane/margin_moves.py reads their command.logs
 GROUP_BLOCKS = rtlatch cmlmux clkbuf8
 group-blocks: $(addprefix group-block-,$(GROUP_BLOCKS))
 
 group-block-%: SHELL := /bin/bash
 group-block-%: $(STAMP)
-	@mkdir -p build/lane/tt_$*_wires2
-	@git describe --always --dirty --abbrev=7 > build/lane/tt_$*_wires2/commit
-	@set -o pipefail; $(PY) benches/lane/lane.py --bench lane --corner tt --block-wires $*=2 \
-		2>&1 | tee build/lane/tt_$*_wires2/command.log; \
-	status=$$?; echo $$status > build/lane/tt_$*_wires2/exit; exit $$status
+	@$(call LANE_RUN,build/lane/tt_$*_wires2,--corner tt --block-wires $*=2)
+
+# Lane at ss_hot with quiet supplies, for the near-end jitter budget (outside CI)
+jitter-quiet: SHELL := /bin/bash
+jitter-quiet: $(STAMP)
+	@$(call LANE_RUN,build/lane/ss_hot_quiet,--corner ss_hot --quiet-supplies)
 
 # Datasheet plots and the margin tables from a sign-off run's spec folder
 SPEC ?= build/signoff/tickcleantx/spec

@@ -65,8 +65,8 @@ def worst_corner(figures_by_corner):
     return min(keys, key=keys.get)
 
 
-def far_end(run_dir):
-    """Far-end waveform and eye of a lane run folder, measured again as the lane bench does."""
+def load_lane(run_dir):
+    """Waveforms of a lane run folder as the lane bench saved them, its vdd and model part."""
     from benches.lane import lane
     from benches.common.spice import read_wrdata
     run_dir = Path(run_dir)
@@ -83,9 +83,15 @@ def far_end(run_dir):
     if y.shape[1] != len(names):
         raise SystemExit(f"{run_dir}: lane.txt holds {y.shape[1]} vectors, the bench saves "
                          f"{len(names)}")
-    w = {n: y[:, i] for i, n in enumerate(names)}
+    return t, {n: y[:, i] for i, n in enumerate(names)}, float(vdd[0]), m
+
+
+def far_end(run_dir):
+    """Far-end waveform and eye of a lane run folder, measured again as the lane bench does."""
+    from benches.lane import lane
+    t, w, vdd, m = load_lane(run_dir)
     try:
-        f, far, tt, vf = lane.lane_figures(t, w, float(vdd[0]), m)
+        f, far, tt, vf = lane.lane_figures(t, w, vdd, m)
     except an.MeasureError as e:
         raise SystemExit(f"{run_dir}: {e}")
 

@@ -60,17 +60,23 @@ def scale_wires(text, block, factor):
     return "\n".join(out) + "\n", hits
 
 
+def own_folder(env, tag):
+    """By hand, a run that differs from the corner's own moves to a folder of its own."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return
+    run_dir = env.dir.with_name(f"{env.dir.name}_{tag}")
+    run_dir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(env.dir / ".spiceinit", run_dir / ".spiceinit")
+    env.dir = run_dir
+
+
 def block_wires(env, spec):
     """Moves the run to its own folder with one block's wire loads scaled (BLOCK=FACTOR)."""
     from benches.lane import paths
     block, _, factor = spec.partition("=")
     factor = float(factor or 2)
     text, hits = scale_wires(env.netlist.read_text(), block, factor)
-    if not os.environ.get("SIGNOFF_HEADER"):
-        run_dir = env.dir.with_name(f"{env.dir.name}_{block}_wires{factor:g}")
-        run_dir.mkdir(parents=True, exist_ok=True)
-        shutil.copy(env.dir / ".spiceinit", run_dir / ".spiceinit")
-        env.dir = run_dir
+    own_folder(env, f"{block}_wires{factor:g}")
     env.netlist = env.dir / f"cells_{block}_wires{factor:g}.spice"
     env.netlist.write_text(text)
     paths.progress(f"wire loads: {hits} Cw_ lines of {block} x {factor:g} in {env.netlist}")
@@ -263,7 +269,17 @@ LANE_VECS = ("v(out_p) v(out_n) v(far_p) v(far_n) v(xl.ck_p) v(xl.ck_n) v(xl.e) 
              + " ".join(f"v({n})" for n in PI_NODES + DCC_NODES))
 
 
-def lane_deck(env, vvp, duty_op):
+def lane_supplies(vdd, quiet=False):
+    """vdda and vddd ramping up from zero, with their seeded noise unless quiet."""
+    from benches.lane import paths
+    from benches.lane import sources as src
+    if quiet:
+        return paths.power_up(vdd, t_ramp=paths.T_RAMP)
+    return (src.supply("vdda", "vdda", vdd, T_STOP, ramp=paths.T_RAMP)
+            + src.supply("vddd", "vddd", vdd, T_STOP, ramp=paths.T_RAMP))
+
+
+def lane_deck(env, vvp, duty_op, quiet=False):
     from benches.lane import paths
     from benches.lane import sources as src
     from benches.cosim import cosim
@@ -273,8 +289,7 @@ def lane_deck(env, vvp, duty_op):
     # ngspice cuts trtol from 7 to 1 when XSPICE devices are present; the co-simulation's
     # bridges are its only ones, so the analog lane keeps the trtol of the path runs
     d += f".options xtrtol={XTRTOL}\n"
-    d += src.supply("vdda", "vdda", vdd, T_STOP, ramp=paths.T_RAMP)
-    d += src.supply("vddd", "vddd", vdd, T_STOP, ramp=paths.T_RAMP)
+    d += lane_supplies(vdd, quiet)
     d += src.clocks(vdd)
     d += f"Vrst rst_n 0 PWL(0 0 {T_RST:.4e} 0 {T_RST + 20e-12:.4e} {vdd})\n"
     d += cosim.spice_text(vvp, ck0="ck0", ck180="ck180", rst_n="rst_n", early="early",
@@ -411,14 +426,14 @@ def lane_figures(t, w, vdd, m):
     return f, far, tt, vf
 
 
-def lane_part(env, m):
+def lane_part(env, m, quiet=False):
     from benches.lane import paths
     import numpy as np
     from benches.common.spice import Session, read_wrdata
     from benches.cosim import cosim
     vvp = cosim.build(env.dir, manual=(m["pi_code"], m["dcc"]))
     deck = env.dir / "lane.sp"
-    deck.write_text(lane_deck(env, vvp, m["duty"]["op"]))
+    deck.write_text(lane_deck(env, vvp, m["duty"]["op"], quiet))
     paths.progress(f"lane: tx_lane for {T_STOP*1e9:.0f} ns at pi_code {m['pi_code']}, "
                    f"dcc {m['dcc']} (tx_core in manual mode)")
     s = Session(deck, env.dir)
@@ -521,6 +536,8 @@ def main():
                     help="ngspice runs at once for the path runs (2 by hand)")
     ap.add_argument("--block-wires", default=None, metavar="BLOCK=FACTOR",
                     help="scale the Cw_ wire loads inside one subcircuit only, e.g. cmlmux=2")
+    ap.add_argument("--quiet-supplies", action="store_true",
+                    help="the lane run's vdda and vddd without their noise (by hand only)")
     ap.add_argument("--replot", default=None,
                     help="a lane run folder: measure its stored waveforms again, no simulation")
     a = ap.parse_args()
@@ -536,6 +553,8 @@ def main():
     env = Env(a.bench, a.corner, view=a.view, **at)
     if a.block_wires:
         block_wires(env, a.block_wires)
+    if a.quiet_supplies:
+        own_folder(env, "quiet")
     command = " ".join(["python3 benches/lane/lane.py"] + sys.argv[1:])
     cpu0 = cpu_now()
 
@@ -558,7 +577,7 @@ def main():
         return
 
     # lane part
-    t, w = lane_part(env, m)
+    t, w = lane_part(env, m, a.quiet_supplies)
     try:
         f, far, tt, vf = lane_figures(t, w, env.vdd, m)
     except an.MeasureError as e:

@@ -147,6 +147,58 @@ def same_circuit(a, b):
     return {0: True, 1: False}.get(r.returncode)
 
 
+def budget_table(spec, quiet_dir):
+    """Near-end jitter terms at every corner of the sign-off run, and at ss_hot with quiet
+    supplies when that run is given."""
+    from benches.lane import budget
+    from benches.lane import sources
+    from benches.lane.analysis import MeasureError
+    columns = [(c, spec / "lane" / c) for c in CORNERS]
+    if quiet_dir is not None:
+        columns.append(("ss_hot, quiet supplies", quiet_dir))
+    terms, logs = {}, {}
+    for name, folder in columns:
+        progress(f"jitter terms of {folder}")
+        try:
+            tc, rising, t_fall, f = budget.near_crossings(folder)
+            terms[name] = budget.jitter_terms(tc, rising, t_fall)
+            logs[name] = f
+        except (SystemExit, MeasureError) as e:
+            progress(f"{name}: no jitter terms ({e})")
+            terms[name], logs[name] = None, load(folder)[0]
+
+    def term(name, key):
+        return None if terms[name] is None else terms[name][key] * 1e12
+
+    def logged(name, key, scale=1.0):
+        x = number(logs[name], key)
+        return None if x is None else abs(x) * scale
+
+    noise_mvpp = 2 * sources.NOISE_AMP * 1e3
+    rows = [
+        ("near jitter, peak to peak (the lane's figure)", "ps",
+         lambda n: logged(n, "near_jitter_pp_ps")),
+        ("residual duty, step between even and odd crossings", "ps",
+         lambda n: term(n, "duty")),
+        ("half the lane's even-to-odd difference, for comparison", "ps",
+         lambda n: logged(n, "even_minus_odd_ps", 0.5)),
+        ("driver ISI and reflections, spread over direction and run length", "ps",
+         lambda n: term(n, "pattern")),
+        ("rest: supply noise through the clock path and driver, latch feedthrough", "ps",
+         lambda n: term(n, "rest")),
+        (f"clock path, estimate: the duty path's vddd sensitivity x {noise_mvpp:.0f} mVpp",
+         "ps", lambda n: logged(n, "clock_sens_ps_per_mv", noise_mvpp)),
+        ("select glitch at the pad inside runs (amplitude, not timing)", "mV",
+         lambda n: logged(n, "near_glitch_mv")),
+    ]
+    header = "| term | unit | " + " | ".join(n for n, _ in columns) + " |"
+    lines = [header, "|" + "---|" * (len(columns) + 2)]
+    for label, unit, get in rows:
+        lines.append(f"| {label} | {unit} | " + " | ".join(cell(get(n)) for n, _ in columns)
+                     + " |")
+    return "\n".join(lines), terms
+
+
 def plot_moves(path, runs_by_corner, block_runs, label):
     import matplotlib
     matplotlib.use("Agg")
@@ -196,6 +248,8 @@ def main():
     ap.add_argument("spec", help="a sign-off run's spec folder (holds lane/CORNER[_VAR]/)")
     ap.add_argument("--blocks", default=None,
                     help="folder of the `make group-blocks` runs (tt_BLOCK_wires2/)")
+    ap.add_argument("--quiet", default=None,
+                    help="the `make jitter-quiet` run folder (ss_hot, supplies without noise)")
     ap.add_argument("--commit", default=None, help="commit of the sign-off run")
     ap.add_argument("--out", default="doc/margin_moves.md")
     ap.add_argument("--png", default="doc/margin_moves.png")
@@ -253,6 +307,33 @@ def main():
         text += ["", table2, ""]
         for b, why in failures.items():
             progress(f"{b} x2: {why or 'finished'}")
+
+    # near-end jitter terms
+    quiet_dir = Path(a.quiet).resolve() if a.quiet else None
+    table3, _ = budget_table(spec, quiet_dir)
+    text += ["## Near-end jitter terms", "",
+             "The near-end crossings of each lane run are fitted, by least squares, with a step "
+             "between even and odd crossings (residual duty) and one level for each edge "
+             "direction and length of the run the edge ends, up to 4 bits (the driver's ISI and "
+             "its reflections). The rest is what neither explains. The terms are peak to peak "
+             "and do not add. The corner columns come from the sign-off run at commit "
+             f"{commit}."]
+    if quiet_dir is not None:
+        qc = (quiet_dir / "commit").read_text().strip() if (quiet_dir / "commit").is_file() \
+            else "unknown"
+        state = run_failure(quiet_dir) or "finished"
+        text += ["", f"The quiet column is the lane at ss_hot with vdda and vddd held at their "
+                 f"nominal value, `make jitter-quiet` (`python3 benches/lane/lane.py --bench lane "
+                 f"--corner ss_hot --quiet-supplies`) at commit {qc}, {state}. Its rest, set "
+                 "against the ss_hot column's, gives the share of the supply noise."]
+    else:
+        text += ["", "No run with quiet supplies was given, so the supply noise's share is not "
+                 "separated from the rest."]
+    from benches.lane.paths import SUPPLY_STEP
+    text += ["", "The clock path row is an estimate from the model part's duty path run (a "
+             f"{SUPPLY_STEP * 1e3:.0f} mV vddd step), not a jitter measurement. The latch feedthrough is not measured "
+             "as timing: the select glitch row gives its amplitude inside runs of equal bits, "
+             "where no crossing lies.", "", table3, ""]
 
     Path(a.out).write_text("\n".join(text))
     progress(f"wrote {a.out}")

@@ -67,3 +67,17 @@ def test_group_blocks_have_wire_loads(block):
     scaled, hits = lane.scale_wires(text, block, 2)
     assert hits >= 6
     assert scaled.count(")*2}") == hits
+
+
+def test_quiet_supplies_ramp_without_noise():
+    print("lane supplies with and without their noise")
+    quiet = lane.lane_supplies(0.665, quiet=True).splitlines()
+    assert len(quiet) == 2
+    assert all(line.startswith(("Vvdda vdda 0 PWL(0 0", "Vvddd vddd 0 PWL(0 0")) for line in quiet)
+    assert all(line.endswith(" 0.665)") for line in quiet)
+    noisy = lane.lane_supplies(0.665)
+    words = [w for line in noisy.splitlines() if line.startswith("+ ") and line != "+ )"
+             for w in line[2:].split()]
+    values = [float(w) for w in words[1::2]][2:]
+    assert len(values) > 500
+    assert max(values) > 0.665 + 0.005 and min(values) < 0.665 - 0.005
