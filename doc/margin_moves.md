@@ -70,3 +70,21 @@ Every column comes from the sign-off run at commit c33ccfe (the lane bench, `sig
 | energy | pJ/bit | ss_hot | 0.4437 | 0.4462 | +0.0025 | 0.4475 | +0.0038 |
 | energy | pJ/bit | ss_cold | 0.3997 | 0.4009 | +0.0012 | 0.4023 | +0.0026 |
 | energy | pJ/bit | ff_cold | 0.4636 | 0.4648 | +0.0012 | 0.4663 | +0.0027 |
+
+## Near-end jitter terms
+
+The near-end crossings of each lane run are fitted, by least squares, with a step between even and odd crossings (residual duty) and one level for each edge direction and length of the run the edge ends, up to 4 bits (the driver's ISI and its reflections). The rest is what neither explains. The terms are peak to peak and do not add. The corner columns come from the sign-off run at commit c33ccfe.
+
+No run with quiet supplies was given, so the supply noise's share is not separated from the rest.
+
+The clock path row is an estimate from the model part's duty path run (a 20 mV vddd step), not a jitter measurement. The latch feedthrough is not measured as timing: the select glitch row gives its amplitude inside runs of equal bits, where no crossing lies.
+
+| term | unit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| near jitter, peak to peak (the lane's figure) | ps | 2.159 | 2.982 | 2.66 | 1.882 |
+| residual duty, step between even and odd crossings | ps | 0.7671 | 0.9168 | 0.8394 | 0.7414 |
+| half the lane's even-to-odd difference, for comparison | ps | 0.6715 | 0.7825 | 0.7085 | 0.721 |
+| driver ISI and reflections, spread over direction and run length | ps | 0.3987 | 0.4812 | 0.5297 | 0.2686 |
+| rest: supply noise through the clock path and driver, latch feedthrough | ps | 1.616 | 2.659 | 2.18 | 1.22 |
+| clock path, estimate: the duty path's vddd sensitivity x 20 mVpp | ps | 0.502 | 0.8652 | 0.7758 | 0.701 |
+| select glitch at the pad inside runs (amplitude, not timing) | mV | 35.7 | 6.588 | 18.82 | 77.24 |
