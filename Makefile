@@ -76,8 +76,8 @@ jitter-quiet: $(STAMP)
 SPEC ?= build/signoff/tickcleantx/spec
 plots: $(STAMP)
 	$(PY) benches/lane/eyes.py $(SPEC) --eyes doc/eyes.png --scan doc/margin_scan.png
-	$(PY) benches/lane/margin_moves.py $(SPEC) --blocks build/lane --out doc/margin_moves.md \
-		--png doc/margin_moves.png
+	$(PY) benches/lane/margin_moves.py $(SPEC) --blocks build/lane --quiet build/lane/ss_hot_quiet \
+		--out doc/margin_moves.md --png doc/margin_moves.png
 
 # Own tests: measurement code on made-up waveforms, the co-simulation's bit order
 unit: $(STAMP)
