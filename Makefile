@@ -9,7 +9,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 PY = python3
 
 .PHONY: venv lane lane-beh model test unit signoff pending channel pi tail logic cosim crossed clean \
-	group-blocks jitter-quiet plots
+	group-blocks group-nets jitter-quiet plots
 
 venv: $(STAMP)
 
@@ -66,6 +66,15 @@ group-blocks: $(addprefix group-block-,$(GROUP_BLOCKS))
 group-block-%: SHELL := /bin/bash
 group-block-%: $(STAMP)
 	@$(call LANE_RUN,build/lane/tt_$*_wires2,--corner tt --block-wires $*=2)
+
+# Lane at tt with the nets between the group's blocks doubled alone: wire_scale_group = 2 with
+# each block's own wire loads halved back to nominal
+GROUP_NETS = build/lane/tt_wire_scale_group2_$(subst $(space),_,$(GROUP_BLOCKS:%=%_wires0.5))
+space := $(subst ,, )
+group-nets: SHELL := /bin/bash
+group-nets: $(STAMP)
+	@$(call LANE_RUN,$(GROUP_NETS),--corner tt --at wire_scale_group=2 \
+		--block-wires $(GROUP_BLOCKS:%=%=0.5))
 
 # Lane at ss_hot with quiet supplies, for the near-end jitter budget (outside CI)
 jitter-quiet: SHELL := /bin/bash

@@ -70,16 +70,21 @@ def own_folder(env, tag):
     env.dir = run_dir
 
 
-def block_wires(env, spec):
-    """Moves the run to its own folder with one block's wire loads scaled (BLOCK=FACTOR)."""
+def block_wires(env, specs):
+    """Moves the run to its own folder with some blocks' own wire loads scaled, each spec
+    BLOCK=FACTOR."""
     from benches.lane import paths
-    block, _, factor = spec.partition("=")
-    factor = float(factor or 2)
-    text, hits = scale_wires(env.netlist.read_text(), block, factor)
-    own_folder(env, f"{block}_wires{factor:g}")
-    env.netlist = env.dir / f"cells_{block}_wires{factor:g}.spice"
+    text, tags = env.netlist.read_text(), []
+    for spec in specs:
+        block, _, factor = spec.partition("=")
+        factor = float(factor or 2)
+        text, hits = scale_wires(text, block, factor)
+        tags.append(f"{block}_wires{factor:g}")
+        paths.progress(f"wire loads: {hits} Cw_ lines of {block} x {factor:g}")
+    own_folder(env, "_".join(tags))
+    env.netlist = env.dir / f"cells_{'_'.join(tags)}.spice"
     env.netlist.write_text(text)
-    paths.progress(f"wire loads: {hits} Cw_ lines of {block} x {factor:g} in {env.netlist}")
+    paths.progress(f"netlist with scaled wire loads: {env.netlist}")
 
 
 def check_setup(plot):
@@ -534,8 +539,8 @@ def main():
     ap.add_argument("--write-params", default=None)
     ap.add_argument("--jobs", type=int, default=1, choices=(1, 2),
                     help="ngspice runs at once for the path runs (2 by hand)")
-    ap.add_argument("--block-wires", default=None, metavar="BLOCK=FACTOR",
-                    help="scale the Cw_ wire loads inside one subcircuit only, e.g. cmlmux=2")
+    ap.add_argument("--block-wires", nargs="+", default=None, metavar="BLOCK=FACTOR",
+                    help="scale the Cw_ wire loads inside these subcircuits only, e.g. cmlmux=2")
     ap.add_argument("--quiet-supplies", action="store_true",
                     help="the lane run's vdda and vddd without their noise (by hand only)")
     ap.add_argument("--replot", default=None,

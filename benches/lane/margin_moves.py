@@ -13,6 +13,9 @@ sys.path.insert(0, str(ROOT))
 from benches.lane.eyes import CORNERS, progress, read_figures, run_commit   # noqa: E402
 
 GROUP_BLOCKS = ("rtlatch", "cmlmux", "clkbuf8")
+# one-part runs at tt: each block's own wire loads, then the nets between the blocks alone
+PARTS = [(b, f"tt_{b}_wires2") for b in GROUP_BLOCKS] + [
+    ("nets", "tt_wire_scale_group2_" + "_".join(f"{b}_wires0.5" for b in GROUP_BLOCKS))]
 VARIANTS = (("", "plain"), ("_wire_scale_group_2", "group ×2"), ("_wire_scale_2", "all ×2"))
 
 # (figure, label, unit, margin: +1 larger is better, -1 smaller is better, 0 not a margin)
@@ -106,29 +109,29 @@ def largest_mover(moves):
 
 def block_table(spec, blocks_dir):
     header = ("| figure | unit | plain | group ×2 | "
-              + " | ".join(f"{b} ×2" for b in GROUP_BLOCKS) + " | moved most by |")
+              + " | ".join(f"{name} ×2" for name, _ in PARTS) + " | moved most by |")
     rows = [header, "|" + "---|" * (header.count("|") - 1)]
     plain, _ = load(spec / "lane" / "tt")
     group, _ = load(spec / "lane" / "tt_wire_scale_group_2")
-    runs = {b: load(blocks_dir / f"tt_{b}_wires2")[0] for b in GROUP_BLOCKS}
+    runs = {name: load(blocks_dir / folder)[0] for name, folder in PARTS}
     for key, label, unit, _ in FIGURES:
         base = number(plain, key)
-        values = {b: number(runs[b], key) for b in GROUP_BLOCKS}
-        moves = {b: None if v is None or base is None else v - base for b, v in values.items()}
+        values = {name: number(runs[name], key) for name, _ in PARTS}
+        moves = {n: None if v is None or base is None else v - base for n, v in values.items()}
         most = largest_mover(moves)
         text = "missing" if any(m is None for m in moves.values()) else (most or "none")
         rows.append(f"| {label} | {unit} | {cell(base)} | {cell(number(group, key))} | "
-                    + " | ".join(f"{cell(values[b])} ({move(values[b], base)})"
-                                 for b in GROUP_BLOCKS)
+                    + " | ".join(f"{cell(values[n])} ({move(values[n], base)})"
+                                 for n, _ in PARTS)
                     + f" | {text} |")
     return "\n".join(rows), runs
 
 
 def block_commits(blocks_dir):
     out = {}
-    for b in GROUP_BLOCKS:
-        f = blocks_dir / f"tt_{b}_wires2" / "commit"
-        out[b] = f.read_text().strip() if f.is_file() else None
+    for name, folder in PARTS:
+        f = blocks_dir / folder / "commit"
+        out[name] = f.read_text().strip() if f.is_file() else None
     return out
 
 
@@ -213,8 +216,8 @@ def plot_moves(path, runs_by_corner, block_runs, label):
                                          runs_by_corner[c + "_wire_scale_group_2"])
                                         for c in CORNERS])]
     if block_runs:
-        rows.append(("one block ×2 at tt", [(b, runs_by_corner["tt"], block_runs[b])
-                                            for b in GROUP_BLOCKS]))
+        rows.append(("one part ×2 at tt", [(n, runs_by_corner["tt"], block_runs[n])
+                                           for n, _ in PARTS]))
     fig, axes = plt.subplots(len(rows), 2, figsize=(9, 3.0 * len(rows)), dpi=72,
                              squeeze=False, gridspec_kw=dict(width_ratios=[1, 2]))
     for r, (title, sets) in enumerate(rows):
@@ -286,27 +289,31 @@ def main():
         progress(f"reading the one-block runs under {blocks_dir}")
         table2, block_runs = block_table(spec, blocks_dir)
         commits = block_commits(blocks_dir)
-        failures = {b: run_failure(blocks_dir / f"tt_{b}_wires2") for b in GROUP_BLOCKS}
+        failures = {name: run_failure(blocks_dir / folder) for name, folder in PARTS}
         used = sorted({c for c in commits.values() if c})
-        text += ["## One block of the group doubled", "",
+        text += ["## One part of the group doubled", "",
                  "Each run doubles the Cw_ wire loads inside one subcircuit only, at tt, with "
                  "`make group-block-BLOCK` (`python3 benches/lane/lane.py --bench lane --corner "
                  "tt --block-wires BLOCK=2`). The nets between the group's blocks keep their "
-                 "nominal load in these runs, while wire_scale_group also doubles them. Plain "
-                 f"and group ×2 are the sign-off run's tt columns (commit {commit}). Each block "
-                 "cell gives the figure and its move from the plain run.", ""]
-        for b in GROUP_BLOCKS:
-            state = failures[b] or "finished"
-            text.append(f"- {b} ×2: commit {commits[b] or 'unknown'}, {state}.")
+                 "nominal load in these runs, while wire_scale_group also doubles them. The "
+                 "nets column doubles those nets alone, with `make group-nets` (`--at "
+                 "wire_scale_group=2 --block-wires rtlatch=0.5 cmlmux=0.5 clkbuf8=0.5`). Plain "
+                 f"and group ×2 are the sign-off run's tt columns (commit {commit}). Each cell "
+                 "gives the figure and its move from the plain run.", ""]
+        for name, _ in PARTS:
+            state = failures[name] or "finished"
+            text.append(f"- {name} ×2: commit {commits[name] or 'unknown'}, {state}.")
+        verdicts = {True: [], False: [], None: []}
         for c in used:
-            same = same_circuit(commit, c)
-            verdict = {True: "the same as", False: "not the same as",
-                       None: "not compared with"}[same]
-            text.append(f"- The files that make the lane's figures ({', '.join(SAME_PATHS)}) "
-                        f"at {c} are {verdict} those at {commit}.")
+            verdicts[same_circuit(commit, c)].append(c)
+        for state, words in ((True, "are the same as"), (False, "differ from"),
+                             (None, "were not compared with")):
+            if verdicts[state]:
+                text.append(f"- The files that make the lane's figures ({', '.join(SAME_PATHS)})"
+                            f" at {' and '.join(verdicts[state])} {words} those at {commit}.")
         text += ["", table2, ""]
-        for b, why in failures.items():
-            progress(f"{b} x2: {why or 'finished'}")
+        for name, why in failures.items():
+            progress(f"{name} x2: {why or 'finished'}")
 
     # near-end jitter terms
     quiet_dir = Path(a.quiet).resolve() if a.quiet else None

@@ -81,3 +81,13 @@ def test_quiet_supplies_ramp_without_noise():
     values = [float(w) for w in words[1::2]][2:]
     assert len(values) > 500
     assert max(values) > 0.665 + 0.005 and min(values) < 0.665 - 0.005
+
+
+def test_two_blocks_in_turn():
+    print("two blocks scaled one after the other, each by its own factor")
+    text, _ = lane.scale_wires(NETLIST, "alpha", 0.5)
+    text, _ = lane.scale_wires(text, "beta", 2)
+    lines = text.splitlines()
+    assert lines[3] == "Cw_a a vss {(0.15f*wire_scale)*0.5}"
+    assert lines[7] == "Cw_a a vss {(0.15f*wire_scale)*2}"
+    assert lines[9] == "Cw_top a vss {1f}"
