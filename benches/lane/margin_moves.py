@@ -1,0 +1,353 @@
+#!/usr/bin/env python3
+"""Margin moves under doubled wire loads"""
+import argparse
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches.lane.eyes import CORNERS, progress, read_figures, run_commit   # noqa: E402
+
+GROUP_BLOCKS = ("rtlatch", "cmlmux", "clkbuf8")
+# one-part runs at tt: each block's own wire loads, then the nets between the blocks alone
+PARTS = [(b, f"tt_{b}_wires2") for b in GROUP_BLOCKS] + [
+    ("nets", "tt_wire_scale_group2_" + "_".join(f"{b}_wires0.5" for b in GROUP_BLOCKS))]
+VARIANTS = (("", "plain"), ("_wire_scale_group_2", "group ×2"), ("_wire_scale_2", "all ×2"))
+
+# (figure, label, unit, margin: +1 larger is better, -1 smaller is better, 0 not a margin)
+FIGURES = [
+    ("far_eye_height_mv", "far eye height, transistors", "mV", +1),
+    ("model_far_eye_height_mv", "far eye height, model", "mV", +1),
+    ("far_eye_width_ui", "far eye width, transistors", "UI", +1),
+    ("model_far_eye_width_ui", "far eye width, model", "UI", +1),
+    ("near_jitter_pp_ps", "near jitter, peak to peak", "ps", -1),
+    ("near_swing_mvppd", "near swing", "mVppd", +1),
+    ("even_odd_ps", "even-to-odd, trimmed", "ps", -1),
+    ("even_odd_untrimmed_ps", "even-to-odd, trim at middle code", "ps", -1),
+    ("e_setup_margin_ps", "E retiming setup margin", "ps", +1),
+    ("e_hold_margin_ps", "E retiming hold margin", "ps", +1),
+    ("o_setup_margin_ps", "O retiming setup margin", "ps", +1),
+    ("o_hold_margin_ps", "O retiming hold margin", "ps", +1),
+    ("pi_code", "trained pi_code", "code", 0),
+    ("dcc", "trained dcc", "code", 0),
+    ("energy_pj_per_bit", "energy", "pJ/bit", -1),
+]
+
+
+def number(figures, key):
+    """A figure of a run, or None when the run did not print it (never zero)."""
+    if figures is None or key not in figures or not math.isfinite(figures[key]):
+        return None
+    return figures[key]
+
+
+def cell(x):
+    return "missing" if x is None else f"{x:.4g}"
+
+
+def move(x, base):
+    if x is None or base is None:
+        return "missing"
+    d = x - base
+    return "0" if d == 0 else f"{d:+.3g}"
+
+
+def load(folder):
+    """Figures of a run folder's command.log, or None with the reason it has none."""
+    log = Path(folder) / "command.log"
+    if not log.is_file():
+        return None, f"no command.log in {folder}"
+    return read_figures(log), None
+
+
+def run_failure(folder):
+    """Why a run did not finish, from its own log: None when it printed its total CPU time and
+    exited 0 (where the exit status was kept)."""
+    folder = Path(folder)
+    log = folder / "command.log"
+    if not log.is_file():
+        return "not run"
+    lines = [line for line in log.read_text().splitlines() if line.strip()]
+    figures = read_figures(log)
+    status = folder / "exit"
+    code = int(status.read_text().split()[0]) if status.is_file() else None
+    if "cpu_s" in figures and code in (0, None):
+        return None
+    last = lines[-1] if lines else "empty log"
+    return f"exit {code}: {last}" if code is not None else f"unfinished: {last}"
+
+
+def corner_table(spec):
+    rows = ["| figure | unit | corner | plain | group ×2 | move | all ×2 | move |",
+            "|---|---|---|---|---|---|---|---|"]
+    runs = {}
+    for corner in CORNERS:
+        for suffix, _ in VARIANTS:
+            runs[corner + suffix], _ = load(spec / "lane" / (corner + suffix))
+    for key, label, unit, _ in FIGURES:
+        for corner in CORNERS:
+            base = number(runs[corner], key)
+            group = number(runs[corner + "_wire_scale_group_2"], key)
+            every = number(runs[corner + "_wire_scale_2"], key)
+            rows.append(f"| {label} | {unit} | {corner} | {cell(base)} | {cell(group)} | "
+                        f"{move(group, base)} | {cell(every)} | {move(every, base)} |")
+    return "\n".join(rows), runs
+
+
+def largest_mover(moves):
+    """Block whose own doubling moves a figure most, from {block: move or None}; None when a
+    block is missing or nothing moves."""
+    if any(m is None for m in moves.values()) or not moves:
+        return None
+    block = max(moves, key=lambda b: abs(moves[b]))
+    return block if moves[block] != 0 else None
+
+
+def block_table(spec, blocks_dir):
+    header = ("| figure | unit | plain | group ×2 | "
+              + " | ".join(f"{name} ×2" for name, _ in PARTS) + " | moved most by |")
+    rows = [header, "|" + "---|" * (header.count("|") - 1)]
+    plain, _ = load(spec / "lane" / "tt")
+    group, _ = load(spec / "lane" / "tt_wire_scale_group_2")
+    runs = {name: load(blocks_dir / folder)[0] for name, folder in PARTS}
+    for key, label, unit, _ in FIGURES:
+        base = number(plain, key)
+        values = {name: number(runs[name], key) for name, _ in PARTS}
+        moves = {n: None if v is None or base is None else v - base for n, v in values.items()}
+        most = largest_mover(moves)
+        text = "missing" if any(m is None for m in moves.values()) else (most or "none")
+        rows.append(f"| {label} | {unit} | {cell(base)} | {cell(number(group, key))} | "
+                    + " | ".join(f"{cell(values[n])} ({move(values[n], base)})"
+                                 for n, _ in PARTS)
+                    + f" | {text} |")
+    return "\n".join(rows), runs
+
+
+def block_commits(blocks_dir):
+    out = {}
+    for name, folder in PARTS:
+        f = blocks_dir / folder / "commit"
+        out[name] = f.read_text().strip() if f.is_file() else None
+    return out
+
+
+# lane.py is left out because it holds the one-block option itself
+SAME_PATHS = ["blocks", "top", "rtl", "model", "benches/common", "benches/cosim",
+              "benches/channel/channel.sp", "benches/lane/paths.py", "benches/lane/sources.py",
+              "benches/lane/analysis.py"]
+
+
+def same_circuit(a, b):
+    """Whether the circuit, the logic, the model and the lane's decks and measurements are the
+    same at two commits (None: unknown)."""
+    if not a or not b or a.endswith("dirty") or b.endswith("dirty"):
+        return None
+    r = subprocess.run(["git", "-C", str(ROOT), "diff", "--quiet", a, b, "--"] + SAME_PATHS)
+    return {0: True, 1: False}.get(r.returncode)
+
+
+def budget_table(spec, quiet_dir):
+    """Near-end jitter terms at every corner of the sign-off run, and at ss_hot with quiet
+    supplies when that run is given."""
+    from benches.lane import budget
+    from benches.lane import sources
+    from benches.lane.analysis import MeasureError
+    columns = [(c, spec / "lane" / c) for c in CORNERS]
+    if quiet_dir is not None:
+        columns.append(("ss_hot, quiet supplies", quiet_dir))
+    terms, logs = {}, {}
+    for name, folder in columns:
+        progress(f"jitter terms of {folder}")
+        try:
+            tc, rising, t_fall, f = budget.near_crossings(folder)
+            terms[name] = budget.jitter_terms(tc, rising, t_fall)
+            logs[name] = f
+        except (SystemExit, MeasureError) as e:
+            progress(f"{name}: no jitter terms ({e})")
+            terms[name], logs[name] = None, load(folder)[0]
+
+    def term(name, key):
+        return None if terms[name] is None else terms[name][key] * 1e12
+
+    def logged(name, key, scale=1.0):
+        x = number(logs[name], key)
+        return None if x is None else abs(x) * scale
+
+    noise_mvpp = 2 * sources.NOISE_AMP * 1e3
+    rows = [
+        ("near jitter, peak to peak (the lane's figure)", "ps",
+         lambda n: logged(n, "near_jitter_pp_ps")),
+        ("residual duty, step between even and odd crossings", "ps",
+         lambda n: term(n, "duty")),
+        ("half the lane's even-to-odd difference, for comparison", "ps",
+         lambda n: logged(n, "even_minus_odd_ps", 0.5)),
+        ("driver ISI and reflections, spread over direction and run length", "ps",
+         lambda n: term(n, "pattern")),
+        ("rest: supply noise through the clock path and driver, latch feedthrough", "ps",
+         lambda n: term(n, "rest")),
+        (f"clock path, estimate: the duty path's vddd sensitivity x {noise_mvpp:.0f} mVpp",
+         "ps", lambda n: logged(n, "clock_sens_ps_per_mv", noise_mvpp)),
+        ("select glitch at the pad inside runs (amplitude, not timing)", "mV",
+         lambda n: logged(n, "near_glitch_mv")),
+    ]
+    header = "| term | unit | " + " | ".join(n for n, _ in columns) + " |"
+    lines = [header, "|" + "---|" * (len(columns) + 2)]
+    for label, unit, get in rows:
+        lines.append(f"| {label} | {unit} | " + " | ".join(cell(get(n)) for n, _ in columns)
+                     + " |")
+    return "\n".join(lines), terms
+
+
+def plot_moves(path, runs_by_corner, block_runs, label):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+    from benches.lane.eyes import save_small
+    panels = [("mV", ["far_eye_height_mv", "model_far_eye_height_mv", "near_swing_mvppd"]),
+              ("ps", ["near_jitter_pp_ps", "even_odd_ps", "e_setup_margin_ps",
+                      "e_hold_margin_ps", "o_setup_margin_ps", "o_hold_margin_ps"])]
+    names = {k: lab for k, lab, _, _ in FIGURES}
+    rows = [("group ×2, every corner", [(c, runs_by_corner[c],
+                                         runs_by_corner[c + "_wire_scale_group_2"])
+                                        for c in CORNERS])]
+    if block_runs:
+        rows.append(("one part ×2 at tt", [(n, runs_by_corner["tt"], block_runs[n])
+                                           for n, _ in PARTS]))
+    fig, axes = plt.subplots(len(rows), 2, figsize=(9, 3.0 * len(rows)), dpi=72,
+                             squeeze=False, gridspec_kw=dict(width_ratios=[1, 2]))
+    for r, (title, sets) in enumerate(rows):
+        for c, (unit, keys) in enumerate(panels):
+            ax = axes[r][c]
+            x = np.arange(len(keys))
+            width = 0.8 / len(sets)
+            for j, (name, base, run) in enumerate(sets):
+                d = [None if number(run, k) is None or number(base, k) is None
+                     else number(run, k) - number(base, k) for k in keys]
+                y = [0 if v is None else v for v in d]
+                bars = ax.bar(x + (j - (len(sets) - 1) / 2) * width, y, width, label=name)
+                for bar, v in zip(bars, d):
+                    if v is None:
+                        bar.set_hatch("xx")
+                        ax.annotate("missing", (bar.get_x(), 0), fontsize=6, rotation=90)
+            ax.axhline(0, color="k", lw=0.6)
+            ax.set_xticks(x, [names[k].replace(" margin", "").replace(", transistors", "")
+                              for k in keys], rotation=30, ha="right", fontsize=7)
+            ax.set_ylabel(f"move ({unit})")
+            ax.grid(axis="y", alpha=0.3)
+            ax.set_title(title, fontsize=9)
+        axes[r][1].legend(fontsize=7, ncol=2)
+    fig.suptitle(f"margin moves against the plain run; {label}", fontsize=9)
+    fig.tight_layout()
+    save_small(fig, path, 100)
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("spec", help="a sign-off run's spec folder (holds lane/CORNER[_VAR]/)")
+    ap.add_argument("--blocks", default=None,
+                    help="folder of the `make group-blocks` runs (tt_BLOCK_wires2/)")
+    ap.add_argument("--quiet", default=None,
+                    help="the `make jitter-quiet` run folder (ss_hot, supplies without noise)")
+    ap.add_argument("--commit", default=None, help="commit of the sign-off run")
+    ap.add_argument("--out", default="doc/margin_moves.md")
+    ap.add_argument("--png", default="doc/margin_moves.png")
+    a = ap.parse_args()
+    spec = Path(a.spec).resolve()
+    commit = run_commit(spec, a.commit)
+    command = "python3 benches/lane/margin_moves.py " + " ".join(sys.argv[1:])
+
+    progress(f"reading the lane runs under {spec / 'lane'}")
+    table1, runs = corner_table(spec)
+    for name, figures in runs.items():
+        if figures is None:
+            progress(f"{name}: no command.log, its figures print as missing")
+
+    text = ["# Margin moves under doubled wire loads", "",
+            f"This file is generated by `{command}`. Do not edit it by hand.", "",
+            "The retiming latches, the output mux and the 8 GHz clock buffer (rtlatch, cmlmux, "
+            "clkbuf8 and the nets among them) form the lane's parasitic-sensitive group, whose "
+            "wire loads wire_scale_group scales. The tables show how the lane's figures move when you double those wire loads "
+            "(wire_scale_group = 2), when you double every wire load (wire_scale = 2), and when "
+            "you double the wire loads inside one block of the group alone. A move is the "
+            "figure less the plain run's figure at the same corner. A figure that a run did "
+            "not print reads as missing.", "",
+            "## Group and all wire loads doubled", "",
+            f"Every column comes from the sign-off run at commit {commit} (the lane bench, "
+            "`signoff sim signoff/tickcleantx.toml lane --corner CORNER`, with its `at` "
+            "points). The model's eye is the link model's far-end eye at the same corner and "
+            "trained codes, next to the transistor lane's own.", "",
+            table1, ""]
+
+    block_runs = None
+    if a.blocks:
+        blocks_dir = Path(a.blocks).resolve()
+        progress(f"reading the one-block runs under {blocks_dir}")
+        table2, block_runs = block_table(spec, blocks_dir)
+        commits = block_commits(blocks_dir)
+        failures = {name: run_failure(blocks_dir / folder) for name, folder in PARTS}
+        used = sorted({c for c in commits.values() if c})
+        text += ["## One part of the group doubled", "",
+                 "Each run doubles the Cw_ wire loads inside one subcircuit only, at tt, with "
+                 "`make group-block-BLOCK` (`python3 benches/lane/lane.py --bench lane --corner "
+                 "tt --block-wires BLOCK=2`). The nets between the group's blocks keep their "
+                 "nominal load in these runs, while wire_scale_group also doubles them. The "
+                 "nets column doubles those nets alone, with `make group-nets` (`--at "
+                 "wire_scale_group=2 --block-wires rtlatch=0.5 cmlmux=0.5 clkbuf8=0.5`). Plain "
+                 f"and group ×2 are the sign-off run's tt columns (commit {commit}). Each cell "
+                 "gives the figure and its move from the plain run.", ""]
+        for name, _ in PARTS:
+            state = failures[name] or "finished"
+            text.append(f"- {name} ×2: commit {commits[name] or 'unknown'}, {state}.")
+        verdicts = {True: [], False: [], None: []}
+        for c in used:
+            verdicts[same_circuit(commit, c)].append(c)
+        for state, words in ((True, "are the same as"), (False, "differ from"),
+                             (None, "were not compared with")):
+            if verdicts[state]:
+                text.append(f"- The files that make the lane's figures ({', '.join(SAME_PATHS)})"
+                            f" at {' and '.join(verdicts[state])} {words} those at {commit}.")
+        text += ["", table2, ""]
+        for name, why in failures.items():
+            progress(f"{name} x2: {why or 'finished'}")
+
+    # near-end jitter terms
+    quiet_dir = Path(a.quiet).resolve() if a.quiet else None
+    table3, _ = budget_table(spec, quiet_dir)
+    text += ["## Near-end jitter terms", "",
+             "The near-end crossings of each lane run are fitted, by least squares, with a step "
+             "between even and odd crossings (residual duty) and one level for each edge "
+             "direction and length of the run the edge ends, up to 4 bits (the driver's ISI and "
+             "its reflections). The rest is what neither explains. The terms are peak to peak "
+             "and do not add. The corner columns come from the sign-off run at commit "
+             f"{commit}."]
+    if quiet_dir is not None:
+        qc = (quiet_dir / "commit").read_text().strip() if (quiet_dir / "commit").is_file() \
+            else "unknown"
+        state = run_failure(quiet_dir) or "finished"
+        text += ["", f"The quiet column is the lane at ss_hot with vdda and vddd held at their "
+                 f"nominal value, `make jitter-quiet` (`python3 benches/lane/lane.py --bench lane "
+                 f"--corner ss_hot --quiet-supplies`) at commit {qc}, {state}. Its rest, set "
+                 "against the ss_hot column's, gives the share of the supply noise."]
+    else:
+        text += ["", "No run with quiet supplies was given, so the supply noise's share is not "
+                 "separated from the rest."]
+    from benches.lane.paths import SUPPLY_STEP
+    text += ["", "The clock path row is an estimate from the model part's duty path run (a "
+             f"{SUPPLY_STEP * 1e3:.0f} mV vddd step), not a jitter measurement. The latch feedthrough is not measured "
+             "as timing: the select glitch row gives its amplitude inside runs of equal bits, "
+             "where no crossing lies.", "", table3, ""]
+
+    Path(a.out).write_text("\n".join(text))
+    progress(f"wrote {a.out}")
+    plot_moves(a.png, runs, block_runs, f"sign-off run at {commit}"
+               + (", one-block runs at " + ", ".join(sorted({c for c in block_commits(
+                   Path(a.blocks).resolve()).values() if c})) if a.blocks else ""))
+
+
+if __name__ == "__main__":
+    main()
