@@ -649,3 +649,49 @@ Notes are appended as they happen; the latest attempt of a block is its last not
 - Fix: none in the tree. The candidate stays in the history at 4e61f16 (merged into main with
   its tree left out at d464d78); the listed interpolator keeps its second attempt and now runs on
   the one-sweep bench through pi_islice.
+
+## bias: 3-sigma-low tail current (attempt 4)
+- What failed: no bias within the 100 uA pin and 1 mW was found that brings the tail's
+  3-sigma-low to 7.36 mA at ff_cold. The best figure stays the listed bias's, 7.131 mA at
+  ff_cold (tail bench, sign-off run at c33ccfe). The tail bench was not run on a candidate,
+  because no candidate estimated better than the listed bias there.
+- Estimates: operating points of bias and cmlmux with pair a selected and the clocks stopped,
+  which stands for the static tail (no gate charge drawn from vbn). Each run used 30 seeds
+  (numpy 5000 + 17 k) of 10 mV delvtrand a line, on one cell's lines or one group of lines at a
+  time. The script was a scratch file at 8ec2b6d and is not kept. A seed whose operating point
+  failed was left out (at most 2 of 30).
+
+| corner | bias share, % | cmlmux, one tail of 16 lines, % | nominal, mA |
+|---|---|---|---|
+| tt | 1.94 | 1.50 | 8.033 |
+| ss_hot | 0.90 | 1.03 | 8.053 |
+| ss_cold | 1.28 | 1.15 | 8.000 |
+| ff_cold | 3.04 | 2.34 | 8.025 |
+
+- Budget at ff_cold: a 3-sigma-low of 7.36 mA from 8.01 mA allows a sigma of 2.7 %. One
+  static tail of 16 lines (m = 4 each) takes 2.34 % of that, which leaves 1.39 % for the bias.
+  The same tail written as 64 lines of one 10-fin unit gave 1.18 % at ff_cold and 0.87 % at tt,
+  which leaves 2.45 %. The listed replica's eight tails alone give 2.93 % at ff_cold.
+- Candidate: the pin into 32 nmos diode lines (4 fins, bank resistor), nmos copies into two pmos
+  diode banks, a pmos copy of 300 uA (112 lines) into the replica tails' drain, where the
+  headroom is 0.37-0.52 V, and a pmos copy of 50 uA into the replica's top over 3 data lines.
+  The replica has 32 tail lines and the OTA is unchanged. At ff_cold the nominal was 8.022 mA
+  and the sigma 3.13 %, made of the diode bank 1.30, its copy 1.24, the pmos stage 1.09, the top
+  feed 1.37, the replica tails 1.79 and the OTA 1.04 %. The OTA's offset now moves the top feed's
+  current, because that pmos has only 0.2 V below vdda. The bias drew 1.114 mW. At ss_cold the
+  nominal fell to 7.706 mA, because the nmos copy's drain had only 0.09 V of Vds.
+- Tail degeneration as a bound: 5 ohm under each clocked tail and 400 ohm under the replica's
+  tails cut the ff_cold shares to 2.23 % (bias) and 1.70 % (cmlmux). At ss_cold, however, the tail
+  line's Vds falls to 0.109 V against a BSIM-CMG vdssat of 0.227 V (0.154 against 0.192 V today),
+  which breaks the tail's spare-Vds requirement (design review R19).
+- Cause: with 10 mV a line whatever its size, a copy line errs by about 10 mV over its
+  degeneration plus n kT/q. An nmos stage and the pmos stage above it share about 0.3 V of
+  degeneration at ss_cold, so each line errs by 5 to 7 %, and a copy of iref needs about as many
+  lines as the replica it feeds. A 32-line replica on an exact 400 uA still leaves 1.79 % at
+  ff_cold. The candidate has 297 device lines against the listed bias's 20. The whole lane has
+  about 570, so the candidate would add about half again to the lane's device lines (not
+  run on the lane).
+- Fix: none, and blocks/bias.sp is unchanged. The row needs both the static tail written as
+  unit lines (about 1.2 % at ff_cold) and a copy of iref within about 1.6 %, for example a pmos
+  stage whose diode gate is level-shifted below its drain so that each stage gets about 0.25 V of
+  degeneration. Otherwise the row goes out of reach.
