@@ -3,6 +3,7 @@
 import argparse
 import importlib.util
 import json
+import os
 import resource
 import shutil
 import sys
@@ -31,6 +32,59 @@ SMP_MARGIN = 0.05        # V: sampler decisions closer to a crossing than this a
 T_SETTLED = 2.0e-9       # lane bbpd decisions and codes are read from here on
 LANE_STEP = 1.5e-9       # progress line every this much simulated time
 XTRTOL = 7
+
+
+def scale_wires(text, block, factor):
+    """The netlist text with each Cw_ wire load inside block's own .subckt times factor."""
+    out, inside, hits, found = [], False, 0, False
+    for line in text.splitlines():
+        words = line.split()
+        low = [w.lower() for w in words[:2]]
+        if low[:1] == [".subckt"] and len(low) > 1 and low[1] == block.lower():
+            inside = found = True
+        elif low[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0].lower().startswith("cw_"):
+            value = words[3] if len(words) > 3 else ""
+            if len(words) != 4 or not value.startswith("{") or not value.endswith("}"):
+                raise SystemExit(f"{block}: wire load line not of the form "
+                                 f"`Cw_name a b {{value}}`: {line}")
+            words[3] = f"{{({value[1:-1]})*{factor:g}}}"
+            line = " ".join(words)
+            hits += 1
+        out.append(line)
+    if not found:
+        raise SystemExit(f"no .subckt {block} in the netlist")
+    if hits == 0:
+        raise SystemExit(f".subckt {block} has no Cw_ wire load")
+    return "\n".join(out) + "\n", hits
+
+
+def own_folder(env, tag):
+    """By hand, a run that differs from the corner's own moves to a folder of its own."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return
+    run_dir = env.dir.with_name(f"{env.dir.name}_{tag}")
+    run_dir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(env.dir / ".spiceinit", run_dir / ".spiceinit")
+    env.dir = run_dir
+
+
+def block_wires(env, specs):
+    """Moves the run to its own folder with some blocks' own wire loads scaled, each spec
+    BLOCK=FACTOR."""
+    from benches.lane import paths
+    text, tags = env.netlist.read_text(), []
+    for spec in specs:
+        block, _, factor = spec.partition("=")
+        factor = float(factor or 2)
+        text, hits = scale_wires(text, block, factor)
+        tags.append(f"{block}_wires{factor:g}")
+        paths.progress(f"wire loads: {hits} Cw_ lines of {block} x {factor:g}")
+    own_folder(env, "_".join(tags))
+    env.netlist = env.dir / f"cells_{'_'.join(tags)}.spice"
+    env.netlist.write_text(text)
+    paths.progress(f"netlist with scaled wire loads: {env.netlist}")
 
 
 def check_setup(plot):
@@ -220,7 +274,17 @@ LANE_VECS = ("v(out_p) v(out_n) v(far_p) v(far_n) v(xl.ck_p) v(xl.ck_n) v(xl.e) 
              + " ".join(f"v({n})" for n in PI_NODES + DCC_NODES))
 
 
-def lane_deck(env, vvp, duty_op):
+def lane_supplies(vdd, quiet=False):
+    """vdda and vddd ramping up from zero, with their seeded noise unless quiet."""
+    from benches.lane import paths
+    from benches.lane import sources as src
+    if quiet:
+        return paths.power_up(vdd, t_ramp=paths.T_RAMP)
+    return (src.supply("vdda", "vdda", vdd, T_STOP, ramp=paths.T_RAMP)
+            + src.supply("vddd", "vddd", vdd, T_STOP, ramp=paths.T_RAMP))
+
+
+def lane_deck(env, vvp, duty_op, quiet=False):
     from benches.lane import paths
     from benches.lane import sources as src
     from benches.cosim import cosim
@@ -230,8 +294,7 @@ def lane_deck(env, vvp, duty_op):
     # ngspice cuts trtol from 7 to 1 when XSPICE devices are present; the co-simulation's
     # bridges are its only ones, so the analog lane keeps the trtol of the path runs
     d += f".options xtrtol={XTRTOL}\n"
-    d += src.supply("vdda", "vdda", vdd, T_STOP, ramp=paths.T_RAMP)
-    d += src.supply("vddd", "vddd", vdd, T_STOP, ramp=paths.T_RAMP)
+    d += lane_supplies(vdd, quiet)
     d += src.clocks(vdd)
     d += f"Vrst rst_n 0 PWL(0 0 {T_RST:.4e} 0 {T_RST + 20e-12:.4e} {vdd})\n"
     d += cosim.spice_text(vvp, ck0="ck0", ck180="ck180", rst_n="rst_n", early="early",
@@ -368,14 +431,14 @@ def lane_figures(t, w, vdd, m):
     return f, far, tt, vf
 
 
-def lane_part(env, m):
+def lane_part(env, m, quiet=False):
     from benches.lane import paths
     import numpy as np
     from benches.common.spice import Session, read_wrdata
     from benches.cosim import cosim
     vvp = cosim.build(env.dir, manual=(m["pi_code"], m["dcc"]))
     deck = env.dir / "lane.sp"
-    deck.write_text(lane_deck(env, vvp, m["duty"]["op"]))
+    deck.write_text(lane_deck(env, vvp, m["duty"]["op"], quiet))
     paths.progress(f"lane: tx_lane for {T_STOP*1e9:.0f} ns at pi_code {m['pi_code']}, "
                    f"dcc {m['dcc']} (tx_core in manual mode)")
     s = Session(deck, env.dir)
@@ -476,6 +539,10 @@ def main():
     ap.add_argument("--write-params", default=None)
     ap.add_argument("--jobs", type=int, default=1, choices=(1, 2),
                     help="ngspice runs at once for the path runs (2 by hand)")
+    ap.add_argument("--block-wires", nargs="+", default=None, metavar="BLOCK=FACTOR",
+                    help="scale the Cw_ wire loads inside these subcircuits only, e.g. cmlmux=2")
+    ap.add_argument("--quiet-supplies", action="store_true",
+                    help="the lane run's vdda and vddd without their noise (by hand only)")
     ap.add_argument("--replot", default=None,
                     help="a lane run folder: measure its stored waveforms again, no simulation")
     a = ap.parse_args()
@@ -489,6 +556,10 @@ def main():
 
     at = dict(x.split("=", 1) for x in a.at)
     env = Env(a.bench, a.corner, view=a.view, **at)
+    if a.block_wires:
+        block_wires(env, a.block_wires)
+    if a.quiet_supplies:
+        own_folder(env, "quiet")
     command = " ".join(["python3 benches/lane/lane.py"] + sys.argv[1:])
     cpu0 = cpu_now()
 
@@ -511,7 +582,7 @@ def main():
         return
 
     # lane part
-    t, w = lane_part(env, m)
+    t, w = lane_part(env, m, a.quiet_supplies)
     try:
         f, far, tt, vf = lane_figures(t, w, env.vdd, m)
     except an.MeasureError as e:

@@ -650,6 +650,87 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   its tree left out at d464d78); the listed interpolator keeps its second attempt and now runs on
   the one-sweep bench through pi_islice.
 
+## cmlmux: select-edge glitch (attempt 1)
+- What failed: the first cut of the static-tail mux (one 640-fin tail, select by a NOR stage on
+  each data gate, clock pmos 48 fins shared by a pair, data pmos 48, clocked pull-down 12, data
+  pull-down 6) still dipped at each select edge on the tail bench at tt (ideal clocks): 33 mV of
+  glitch in runs of equal bits (8.2 % of the 403 mVppd DC swing), tail current down to 7.26 mA
+  and the tail's drain node x down to 0.132 V from about 0.21 V.
+- Cause: the outgoing gate fell about as fast as the incoming gate rose, so for a few ps neither
+  device on the conducting side was fully on and x fell into the tail's triode region.
+- Fix: a stronger pull-up and a weaker clocked pull-down (attempt 2).
+
+## cmlmux: select-edge glitch (attempt 2)
+- What failed: with 64-fin pull-ups the pull-down was swept on the tail bench at tt. At 3 fins the
+  glitch was gone (0.7 mV) but the pad edge took 40.5 ps (20-80 %), because the outgoing device
+  kept part of the current long after a data transition at the select edge. At 6 fins the edge
+  was 18.0 ps (glitch 3.2 %). A 96-fin clock pmos with an 8-fin pull-down gave an 11.5 ps edge
+  but let x dip to 0.189 V.
+- Cause: the same device sets both the overlap in runs of equal bits and the speed at which the
+  outgoing pair lets go at a data transition.
+- Fix: clock pmos 64, data pmos 64, clocked pull-down 9, data pull-down 6 (the listed sizes).
+  Tail bench (scratch decks of the bench's own pattern, before the bench was rerun): glitch 3.8 %
+  at tt, 3.2 % at ss_hot, 4.7 % at ss_cold and 6.3 % at ff_cold; pad edge 14.1, 17.9, 14.3 and
+  7.4 ps.
+
+## cmlmux: tail spare Vds at the slow corners (attempt 1)
+- What failed: the tail bench's spare Vds (tail line Nt01's Vds less BSIM-CMG's own vdssat, least
+  over the runs of equal bits, every supply 10 mV low) is -136.0 mV at ss_hot and -71.4 mV at
+  ss_cold against the 30 mV row (`signoff sim signoff/tickcleantx.toml tail --corner C`). At
+  ss_cold the tail's drain sits at 0.143 V (least 0.124 V at a select edge) and vdssat at 0.196 V.
+- Cause: at 8 mA the 480-fin data devices need Vgs of about 0.5 V, so the shared drain node x
+  sits near 0.14 V, while the 640-fin tail at its vbn (0.49-0.55 V) has a vdssat of 0.20-0.26 V.
+  The clocked-tail mux was no better on the same measure (about -111 mV at ss_hot on a scratch
+  run of the tail bench's deck, pair a's tail while it was selected). The replica in the bias
+  fixes the unit sizes of both devices, and a larger data device gains only tens of mV.
+- Fix: none within the fixed unit sizes; the row stays pending with its figures.
+
+## bias: 3-sigma-low tail current (attempt 4)
+- What failed: no bias within the 100 uA pin and 1 mW was found that brings the tail's
+  3-sigma-low to 7.36 mA at ff_cold. The best figure stays the listed bias's, 7.131 mA at
+  ff_cold (tail bench, sign-off run at c33ccfe). The tail bench was not run on a candidate,
+  because no candidate estimated better than the listed bias there.
+- Estimates: operating points of bias and cmlmux with pair a selected and the clocks stopped,
+  which stands for the static tail (no gate charge drawn from vbn). Each run used 30 seeds
+  (numpy 5000 + 17 k) of 10 mV delvtrand a line, on one cell's lines or one group of lines at a
+  time. The script was a scratch file at 8ec2b6d and is not kept. A seed whose operating point
+  failed was left out (at most 2 of 30).
+
+| corner | bias share, % | cmlmux, one tail of 16 lines, % | nominal, mA |
+|---|---|---|---|
+| tt | 1.94 | 1.50 | 8.033 |
+| ss_hot | 0.90 | 1.03 | 8.053 |
+| ss_cold | 1.28 | 1.15 | 8.000 |
+| ff_cold | 3.04 | 2.34 | 8.025 |
+
+- Budget at ff_cold: a 3-sigma-low of 7.36 mA from 8.01 mA allows a sigma of 2.7 %. One
+  static tail of 16 lines (m = 4 each) takes 2.34 % of that, which leaves 1.39 % for the bias.
+  The same tail written as 64 lines of one 10-fin unit gave 1.18 % at ff_cold and 0.87 % at tt,
+  which leaves 2.45 %. The listed replica's eight tails alone give 2.93 % at ff_cold.
+- Candidate: the pin into 32 nmos diode lines (4 fins, bank resistor), nmos copies into two pmos
+  diode banks, a pmos copy of 300 uA (112 lines) into the replica tails' drain, where the
+  headroom is 0.37-0.52 V, and a pmos copy of 50 uA into the replica's top over 3 data lines.
+  The replica has 32 tail lines and the OTA is unchanged. At ff_cold the nominal was 8.022 mA
+  and the sigma 3.13 %, made of the diode bank 1.30, its copy 1.24, the pmos stage 1.09, the top
+  feed 1.37, the replica tails 1.79 and the OTA 1.04 %. The OTA's offset now moves the top feed's
+  current, because that pmos has only 0.2 V below vdda. The bias drew 1.114 mW. At ss_cold the
+  nominal fell to 7.706 mA, because the nmos copy's drain had only 0.09 V of Vds.
+- Tail degeneration as a bound: 5 ohm under each clocked tail and 400 ohm under the replica's
+  tails cut the ff_cold shares to 2.23 % (bias) and 1.70 % (cmlmux). At ss_cold, however, the tail
+  line's Vds falls to 0.109 V against a BSIM-CMG vdssat of 0.227 V (0.154 against 0.192 V today),
+  which breaks the tail's spare-Vds requirement (design review R19).
+- Cause: with 10 mV a line whatever its size, a copy line errs by about 10 mV over its
+  degeneration plus n kT/q. An nmos stage and the pmos stage above it share about 0.3 V of
+  degeneration at ss_cold, so each line errs by 5 to 7 %, and a copy of iref needs about as many
+  lines as the replica it feeds. A 32-line replica on an exact 400 uA still leaves 1.79 % at
+  ff_cold. The candidate has 297 device lines against the listed bias's 20. The whole lane has
+  about 570, so the candidate would add about half again to the lane's device lines (not
+  run on the lane).
+- Fix: none, and blocks/bias.sp is unchanged. The row needs both the static tail written as
+  unit lines (about 1.2 % at ff_cold) and a copy of iref within about 1.6 %, for example a pmos
+  stage whose diode gate is level-shifted below its drain so that each stage gets about 0.25 V of
+  degeneration. Otherwise the row goes out of reach.
+
 ## sampler offset run: staircase too narrow under mismatch (attempt 1)
 - What failed: on the mismatch bench at tt, seed mm_s2 (5209, delvtrand sigma 10 mV a device
   line), the sampler said 1 at every level of its staircase from −5.75 to +5.75 mV, and the
