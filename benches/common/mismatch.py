@@ -39,3 +39,30 @@ def with_mismatch(text, seed, sigma=SIGMA_VT):
 
 def device_count(text):
     return sum(1 for line in text.splitlines() if DEVICE.match(line))
+
+
+def by_subcircuit_name(text):
+    """The netlist with its subcircuits sorted by name, lines outside them first. Values are
+    drawn in line order, so a seed gives every device the same value whichever order the
+    netlist was gathered in."""
+    outside, blocks, block = [], [], None
+    for number, line in enumerate(text.splitlines(), 1):
+        word = line.split()[0].lower() if line.split() else ""
+        if word == ".subckt":
+            if block is not None:
+                raise ValueError(f"line {number}: .subckt inside a subcircuit")
+            block = [line]
+        elif block is not None:
+            block.append(line)
+            if word == ".ends":
+                blocks.append(block)
+                block = None
+        else:
+            outside.append(line)
+    if block is not None:
+        raise ValueError(f"subcircuit {block[0].split()[1]} has no .ends")
+    names = [b[0].split()[1].lower() for b in blocks]
+    if len(set(names)) != len(names):
+        raise ValueError("a subcircuit name appears twice")
+    blocks.sort(key=lambda b: b[0].split()[1].lower())
+    return "\n".join(outside + [line for b in blocks for line in b]) + "\n"

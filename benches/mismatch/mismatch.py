@@ -18,9 +18,10 @@ LANE_SEED = "mm_s1"
 
 def seed_env(base, name, seed):
     """The corner's run environment with its own folder and a netlist whose every device line
-    carries delvtrand from the seed."""
-    from benches.common.mismatch import with_mismatch, device_count, SIGMA_VT
-    text = base.netlist.read_text()
+    carries delvtrand from the seed. The subcircuits are put in name order first, because signoff
+    gathers them in another order than a run by hand."""
+    from benches.common.mismatch import with_mismatch, device_count, by_subcircuit_name, SIGMA_VT
+    text = by_subcircuit_name(base.netlist.read_text())
     if device_count(text) == 0:
         raise SystemExit("the netlist holds no device lines: mismatch would change nothing")
     env = copy.copy(base)

@@ -101,3 +101,56 @@ def test_staircase_stays_when_the_sampler_switches_on_it():
     assert paths.next_staircase_centre(0.0, [0, 0, 1, 1, 1, 0]) is None
     with pytest.raises(an.MeasureError):
         paths.next_staircase_centre(0.0, [])
+
+
+# seed values independent of the order the netlist was gathered in
+
+NETLIST_A = """* cells
+.subckt zeta a b vss
+Nz1 a b vss vss nmos_lvt l=20n nfin=2
+.ends
+.subckt alpha a vss
+Na1 a a vss vss nmos_lvt l=20n nfin=1
+Na2 a vss vss vss nmos_lvt l=20n nfin=3
+.ends
+"""
+
+NETLIST_B = """* cells, other order
+.subckt alpha a vss
+Na1 a a vss vss nmos_lvt l=20n nfin=1
+Na2 a vss vss vss nmos_lvt l=20n nfin=3
+.ends
+.subckt zeta a b vss
+Nz1 a b vss vss nmos_lvt l=20n nfin=2
+.ends
+"""
+
+
+def delvt(text):
+    import re
+    return {m.group(1): m.group(2) for m in re.finditer(r"^(N\w+) .*delvtrand=(\S+)", text, re.M)}
+
+
+def test_seed_gives_each_device_one_value_in_either_order():
+    from benches.common.mismatch import with_mismatch, by_subcircuit_name
+    a = delvt(with_mismatch(by_subcircuit_name(NETLIST_A), 5101))
+    b = delvt(with_mismatch(by_subcircuit_name(NETLIST_B), 5101))
+    assert a == b and len(a) == 3
+    assert len(set(a.values())) == 3
+    # without the sort the two orders differ
+    assert delvt(with_mismatch(NETLIST_A, 5101)) != delvt(with_mismatch(NETLIST_B, 5101))
+
+
+def test_sort_keeps_every_line():
+    from benches.common.mismatch import by_subcircuit_name
+    out = by_subcircuit_name(NETLIST_A)
+    assert sorted(out.split("\n")) == sorted((NETLIST_A).split("\n"))
+    assert out.index(".subckt alpha") < out.index(".subckt zeta")
+
+
+def test_sort_fails_on_a_broken_netlist():
+    from benches.common.mismatch import by_subcircuit_name
+    with pytest.raises(ValueError):
+        by_subcircuit_name(".subckt a x\nN1 x x x x nmos_lvt\n")
+    with pytest.raises(ValueError):
+        by_subcircuit_name(".subckt a x\n.ends\n.subckt a x\n.ends\n")
