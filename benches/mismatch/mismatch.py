@@ -50,6 +50,11 @@ def one_seed(env, name, command, with_lane):
         raise an.MeasureError("the alignment table has no early-to-late turn, with or without "
                               "the codes held after training")
     f["turn_code"] = float(m["turn"])
+    for part, tag in (("align", "align"), ("align_extra", "align_extra")):
+        t = m[part]
+        for c, frac, phase in zip(t["codes"], t["early"], t["phase_ps"]):
+            f[f"{tag}_code_{c % 128}_early_fraction"] = float(frac)
+            f[f"{tag}_code_{c % 128}_phase_ps"] = float(phase)
 
     # offset and distance from the table and the codes held after training
     codes = list(m["align"]["codes"]) + list(m["align_extra"]["codes"])

@@ -3,8 +3,10 @@
 ASAP7 has no statistical models, so the mismatch bench draws its own. Every device line of the
 eight leaf cells (the netlist that signoff gathers) gets a delvtrand value from numpy's
 default_rng at a named fixed seed, with a sigma of 10 mV for every device line whatever its fin
-count. The values are drawn in line order, so a subcircuit's devices carry one set of values and
-every instance of that subcircuit shares it. The bbpd, the sampler, clkbuf8, bias and cmlmux are
+count. The values are drawn in line order after the subcircuits are sorted by name, so a seed
+gives each device the same value under signoff and by hand (signoff gathers the interpolator's
+subcircuits in another order). A subcircuit's devices carry one set of values, and every
+instance of that subcircuit shares it. The bbpd, the sampler, clkbuf8, bias and cmlmux are
 flat cells and get independent values on each device. The three mux4 instances (R, E and O) and
 the latches share theirs, and so do the interpolator's units and its two slices.
 
