@@ -11,6 +11,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from model.checks import check_params    # noqa: E402
+from model.status import FAILED          # noqa: E402
 
 RTL = ROOT / "rtl"
 SMP_HALF_PS = 1e3 / 0.97 / 2
@@ -51,16 +52,40 @@ endmodule
 
 
 class TrainingError(RuntimeError):
-    pass
+    """A training without mission; result holds the run's result when it wrote one."""
+
+    def __init__(self, message, result=None):
+        super().__init__(message)
+        self.result = result
+
+
+def lock_time_us(result):
+    """(lock time in us, exact) of a training result.
+
+    A training that reached mission gives its time from reset release, exactly. One that stopped
+    in tx_core's failure state gives the time it was watched after that without mission, as a
+    lower bound. A run stopped at the step limit with no failure flag raises TrainingError, as
+    does a result without its fields."""
+    try:
+        if result["reached"]:
+            return float(result["lock_time_us"]), True
+        if result["halted"] and result["status"] & FAILED:
+            return float(result["watched_us"]), False
+    except (KeyError, TypeError) as e:
+        raise TrainingError(f"training result lacks {e}") from e
+    raise TrainingError(f"no lock time: {result.get('reason', 'no mission')}, run stopped at "
+                        f"{result.get('stop_us', float('nan')):.2f} us", result)
 
 
 def train(params, seed=1, start_code=None, run_dir=None, max_word_cycles=250_000,
-          mission_word_cycles=2_000, drift_pct=5.0, drift_period_us=1000.0):
+          mission_word_cycles=2_000, drift_pct=5.0, drift_period_us=1000.0, watch_us=1100.0):
     """Reset, bias wait, alignment and duty calibration of tx_core's RTL against the stand-ins.
 
     Returns lock_time_us (reset release to mission), pi_code (the trained code tx_core reports),
     dcc (its code in mission), status and trace [(t_us, pi_code, dcc, status)]. Raises
-    TrainingError when mission is not reached within max_word_cycles."""
+    TrainingError, with the run's result, when mission is not reached within max_word_cycles.
+    A run that ends in tx_core's failure state is watched on, with the stand-ins stopped, until
+    watch_us after reset (past the 1 ms lock budget), and its result holds watched_us."""
     from cocotb_tools.runner import get_runner
 
     check_params(params)
@@ -92,6 +117,7 @@ def train(params, seed=1, start_code=None, run_dir=None, max_word_cycles=250_000
                TRAIN_START_CODE="" if start_code is None else str(int(start_code)),
                TRAIN_MAX_WORDS=str(int(max_word_cycles)),
                TRAIN_MISSION_WORDS=str(int(mission_word_cycles)), TRAIN_OUT=str(out),
+               TRAIN_WATCH_US=repr(float(watch_us)),
                TRAIN_DRIFT_PCT=repr(float(drift_pct)),
                TRAIN_DRIFT_PERIOD_US=repr(float(drift_period_us)),
                PYTHONPATH=str(ROOT))
@@ -114,7 +140,7 @@ def train(params, seed=1, start_code=None, run_dir=None, max_word_cycles=250_000
     print(f"training: {result['sim_us']:.2f} us simulated, {cpu_s:.1f} CPU s, "
           f"{time.time() - wall0:.1f} s", flush=True)
     if not result["reached"]:
-        raise TrainingError(result["reason"])
+        raise TrainingError(result["reason"], result)
     if not result["trained_valid"]:
         raise TrainingError("mission reached but tx_core reports no trained code")
     result["trace"] = [tuple(x) for x in result["trace"]]

@@ -9,6 +9,7 @@ from cocotb.utils import get_sim_time
 
 from model.checks import load
 from model.standins import AlignStandin, SamplerStandin
+from model.status import FAILED, MISSION
 
 T_RELEASE_PS = 2000
 # Group j of eight bits opens at the ck0 rise at 250 + 500 j ps. The stand-in's UI 0 is put
@@ -17,13 +18,8 @@ UI_ZERO_PS = 1250
 BBPD_DELAY_PS = 100
 SAMPLER_DELAY_PS = 50
 POLL_NS = 25
+WATCH_POLL_NS = 1000
 TRACE_EVERY = 2
-
-# status bits (doc/registers.md)
-MISSION, ALIGNED, DUTY_OK = 0x01, 0x02, 0x04
-ALIGN_LATE, DUTY_LATE, PINNED, BYTES_LOST = 0x10, 0x20, 0x40, 0x80
-# a lost sampler byte biases the duty counts, so it fails the run too
-FAILED = ALIGN_LATE | DUTY_LATE | PINNED | BYTES_LOST
 
 PI_TRAINED, DCC_CODE, MAN_PI, COUNT_SAMPLES = 0x28, 0x2C, 0x04, 0x38
 
@@ -129,6 +125,7 @@ async def train(dut):
     start_code = os.environ.get("TRAIN_START_CODE", "")
     max_words = int(os.environ["TRAIN_MAX_WORDS"])
     mission_words = int(os.environ["TRAIN_MISSION_WORDS"])
+    watch_us = float(os.environ["TRAIN_WATCH_US"])
     out = os.environ["TRAIN_OUT"]
     cpu0 = time.process_time()
 
@@ -137,8 +134,7 @@ async def train(dut):
         getattr(dut, name).value = 0
     link = Link(dut, params, seed, float(os.environ["TRAIN_DRIFT_PCT"]),
                 float(os.environ["TRAIN_DRIFT_PERIOD_US"]))
-    cocotb.start_soon(link.bbpd())
-    cocotb.start_soon(link.sample())
+    standins = [cocotb.start_soon(link.bbpd()), cocotb.start_soon(link.sample())]
     cocotb.start_soon(link.watch())
     await Timer(T_RELEASE_PS, unit="ps")
     dut.rst_n.value = 1
@@ -149,11 +145,11 @@ async def train(dut):
     if start_code:
         await apb_write(dut, MAN_PI, int(start_code))
 
-    # run to mission, then on for a stretch
+    # run to mission, then on for a stretch; after a failure, watch for mission up to watch_us
     trace, result = [], dict(reached=False, reason="")
-    t_mission, polls, events, last_status = None, 0, [], None
+    t_mission, t_failed, polls, events, last_status = None, None, 0, [], None
     while True:
-        await Timer(POLL_NS, unit="ns")
+        await Timer(POLL_NS if t_failed is None else WATCH_POLL_NS, unit="ns")
         await ReadOnly()
         polls += 1
         t = now_ps()
@@ -166,9 +162,15 @@ async def train(dut):
             events.append(((t - t0) * 1e-6, status))
             cocotb.log.info(f"{(t - t0) * 1e-6:.3f} us: status 0x{status:02x}, code {code}, dcc {dcc}")
             last_status = status
-        if status & FAILED:
-            result["reason"] = f"status 0x{status:02x}: training failed at {words:.0f} word cycles"
-            break
+        if status & FAILED and t_failed is None:
+            t_failed = t
+            result.update(reason=f"status 0x{status:02x}: training failed at {words:.0f} word cycles",
+                          halted=True, stop_us=(t - t0) * 1e-6)
+
+            # Stop the stand-ins with their outputs held, because only a retrain write leaves
+            # the failure state and the watch is cheap without a decision every cycle
+            for task in standins:
+                task.cancel()
         if t_mission is None and status & MISSION:
             t_mission = t
             link.mission = True
@@ -176,8 +178,13 @@ async def train(dut):
         if t_mission is not None:
             if (t - t_mission) / 1000 >= mission_words:
                 break
+        elif t_failed is not None:
+            if (t - t0) * 1e-6 >= watch_us:
+                result["watched_us"] = (t - t0) * 1e-6
+                break
         elif words >= max_words:
-            result["reason"] = f"no mission within {max_words} word cycles (status 0x{status:02x})"
+            result.update(reason=f"no mission within {max_words} word cycles (status 0x{status:02x})",
+                          halted=False, stop_us=(t - t0) * 1e-6)
             break
         if polls % 250 == 0:
             cocotb.log.info(f"{words / 1000:.1f} us: status 0x{status:02x} code {code} dcc {dcc} "

@@ -115,16 +115,26 @@ def model_part(env, command, jobs):
                            "stand-ins, which extend the table by the nominal step")
 
         # training
-        from model.train import train
+        from model.train import TrainingError, train
         from model.link import far_eye
-        tr = train(params, seed=SEED, start_code=align["first_code"], run_dir=env.dir / "train")
-        pi_code, dcc = int(tr["pi_code"]), int(tr["dcc"])
-        paths.progress(f"model: trained pi_code {pi_code}, dcc {dcc}, lock "
-                       f"{tr['lock_time_us']:.2f} us, training {tr['cpu_s']:.0f} CPU s")
+        try:
+            tr = train(params, seed=SEED, start_code=align["first_code"],
+                       run_dir=env.dir / "train")
+        except TrainingError as e:
+            if not (e.result or {}).get("halted"):
+                raise SystemExit(f"training: {e}")
+            tr = e.result
+            paths.progress(f"model: training stopped without mission ({e})")
+        pi_code = dcc = None
+        missing = []
+        if tr["reached"]:
+            pi_code, dcc = int(tr["pi_code"]), int(tr["dcc"])
+            paths.progress(f"model: trained pi_code {pi_code}, dcc {dcc}, lock "
+                           f"{tr['lock_time_us']:.2f} us, training {tr['cpu_s']:.0f} CPU s")
+            missing = an.missing_neighbours(pi_code, align["codes"])
 
         # the trained code and its neighbours, where the table lacks them
         extra = dict(codes=[], early=[], phase_ps=[], sim_ns=0.0, cpu_s=0.0)
-        missing = an.missing_neighbours(pi_code, align["codes"])
         if missing or turn is None:
             paths.progress(f"alignment: codes {missing} missing around the trained code"
                            + ("" if turn is not None else ", and no turn in the table")
@@ -136,7 +146,9 @@ def model_part(env, command, jobs):
             turn = merged_turn(align, extra)
     finally:
         align_run.close()
-    eye = far_eye(params, pi_code, dcc, SEED, N_BITS_MAX, run_dir=env.dir / "link")
+    eye = None
+    if tr["reached"]:
+        eye = far_eye(params, pi_code, dcc, SEED, N_BITS_MAX, run_dir=env.dir / "link")
     return dict(params=params, align=align, align_extra=extra, duty=duty, smp=smp, train=tr,
                 eye=eye, turn=turn, pi_code=pi_code, dcc=dcc, runs=runs)
 
@@ -172,13 +184,26 @@ def table_entry(m, code):
 
 
 def print_model(m):
-    align, duty = m["align"], m["duty"]
-    emit("lock_time_us", float(m["train"]["lock_time_us"]))
-    emit("pi_code", m["pi_code"])
-    emit("dcc", m["dcc"])
-    emit("model_far_eye_height_mv", float(m["eye"]["height_mv"]))
-    emit("model_far_eye_width_ui", float(m["eye"]["width_ui"]))
-    emit("model_far_errors", int(m["eye"]["errors"]))
+    from model.train import lock_time_us
+    align, duty, tr = m["align"], m["duty"], m["train"]
+    lock, exact = lock_time_us(tr)
+    emit("lock_time_us", lock)
+
+    # a training that stopped in tx_core's failure state has no trained codes
+    if not exact:
+        print(f"# lock_time_us is a lower bound: {tr['reason']}, {tr['stop_us']:.3f} us after "
+              f"reset, and no mission up to {lock:.1f} us; tx_core leaves that state only on a "
+              "retrain write", flush=True)
+        emit("lock_time_is_lower_bound", 1)
+        emit("training_stop_us", float(tr["stop_us"]))
+        emit("training_status", int(tr["status"]))
+        emit("training_dcc", int(tr["dcc_pin"]))
+    else:
+        emit("pi_code", m["pi_code"])
+        emit("dcc", m["dcc"])
+        emit("model_far_eye_height_mv", float(m["eye"]["height_mv"]))
+        emit("model_far_eye_width_ui", float(m["eye"]["width_ui"]))
+        emit("model_far_errors", int(m["eye"]["errors"]))
     emit("align_first_code", align["first_code"])
     emit("align_first_phase_ps", float(align["first_phase_ps"]))
     emit("align_powerup_ns", float(align["powerup_ns"]))
@@ -495,7 +520,9 @@ def main():
     # model part
     m = model_part(env, command, a.jobs)
     print_model(m)
-    (env.dir / "model_part.json").write_text(json.dumps(summary(m)))
+    locked = m["train"]["reached"]
+    if locked:
+        (env.dir / "model_part.json").write_text(json.dumps(summary(m)))
     for name, sec in CPU:
         emit(f"cpu_s_{Path(name).stem}", float(sec))
     emit("model_part_cpu_s", cpu_now() - cpu0)
@@ -503,11 +530,15 @@ def main():
         path = Path(a.write_params)
         path.write_text(json.dumps(asdict(m["params"]), indent=1) + "\n")
         paths.progress(f"parameters written to {path}")
-    if a.bench == "model":
+
+    # an unlocked training is the model bench's result, and leaves the lane no codes to run at
+    if a.bench == "model" or not locked:
         emit("cpu_s", cpu_now() - cpu0)
         if m["turn"] is None:
             raise SystemExit("the alignment table has no early-to-late turn, with or without "
                              "the codes held after training")
+        if not locked and a.bench == "lane":
+            raise SystemExit("training stopped without mission: no trained codes for tx_lane")
         return
 
     # lane part

@@ -43,3 +43,35 @@ def test_missing_neighbour_and_wrong_codes_fail():
     assert any("78" in x for x in fails)
     fails = lane.lane_checks(figures(lane_dcc_changes=3), model_part())
     assert any("codes other than" in x for x in fails)
+
+
+def unlocked_model_part():
+    align = dict(first_code=73, first_phase_ps=9.0, powerup_ns=1.2, powerup_move_ps=0.4,
+                 codes=[73, 74, 75, 76, 77], early=[1, 1, 1, 0, 0], phase_ps=[9, 7, 2, -2, -6],
+                 sim_ns=7.4, cpu_s=350.0, probe_codes=[], probe_early=[], probe_phase_ps=[],
+                 replica_sens_ps_per_mv=0.2)
+    duty = dict(duty_codes=[0, 8, 16], even_minus_odd_ps=[-8.3, 0.6, 8.5], sim_ns=5.0,
+                clock_sens_ps_per_mv=0.1, swing_mvppd=390.0, edge_2080_ps=15.0)
+    train = dict(reached=False, halted=True, status=0x42, dcc_pin=16, stop_us=9.25, cpu_s=8.0,
+                 watched_us=1200.5, reason="status 0x42: training failed at 11250 word cycles")
+    extra = dict(codes=[76], early=[0.0], phase_ps=[-2.0], sim_ns=1.0, cpu_s=50.0)
+    return dict(align=align, align_extra=extra, duty=duty, train=train, eye=None, turn=75.5,
+                pi_code=None, dcc=None,
+                smp=dict(sampler_offset_mv=1.0, sampler_hysteresis_mv=0.5))
+
+
+def test_unlocked_training_prints_its_watch_as_a_lower_bound(capsys):
+    lane.print_model(unlocked_model_part())
+    out = capsys.readouterr().out
+    print(out)
+    assert "lock_time_us = 1200\n" in out and "lock_time_is_lower_bound = 1\n" in out
+    assert "# lock_time_us is a lower bound" in out
+    assert "training_stop_us = 9.25\n" in out and "training_dcc = 16\n" in out
+    assert "pi_code =" not in out and "model_far_eye" not in out
+
+
+def test_unlocked_training_without_fields_fails():
+    m = unlocked_model_part()
+    del m["train"]["watched_us"]
+    with pytest.raises(Exception):
+        lane.print_model(m)

@@ -11,7 +11,8 @@ sys.path.insert(0, str(ROOT))
 from model.checks import load  # noqa: E402
 from model.plot_training import plot  # noqa: E402
 from model.standins import even_minus_odd_ps  # noqa: E402
-from model.train import TrainingError, train  # noqa: E402
+from model.status import PINNED  # noqa: E402
+from model.train import TrainingError, lock_time_us, train  # noqa: E402
 
 SYNTHETIC = ROOT / "tests" / "cases" / "params_synthetic.json"
 
@@ -60,16 +61,25 @@ def test_trace_plots(trained, tmp_path):
 
 def test_step_limit_raises(params, tmp_path):
     # the bias wait alone takes 1000 word cycles
-    with pytest.raises(TrainingError):
+    with pytest.raises(TrainingError) as failure:
         train(params, seed=1, run_dir=tmp_path, max_word_cycles=1500)
+    assert not failure.value.result["halted"]
+    with pytest.raises(TrainingError):
+        lock_time_us(failure.value.result)
 
 
 def test_duty_that_cannot_trim_raises(params, tmp_path):
     # a clock buffer whose even-to-odd difference rises with the code walks the trim to a rail
     swapped = dataclasses.replace(params, even_minus_odd_ps=[-x for x in params.even_minus_odd_ps])
     with pytest.raises(TrainingError) as failure:
-        train(swapped, seed=1, run_dir=tmp_path)
+        train(swapped, seed=1, run_dir=tmp_path, watch_us=50.0)
     print(failure.value)
+    r = failure.value.result
+    print(f"stopped at {r['stop_us']:.2f} us, watched to {r['watched_us']:.1f} us, "
+          f"CPU {r['cpu_s']:.1f} s")
+    assert r["halted"] and r["status"] & PINNED and r["dcc_pin"] in (0, 16)
+    assert r["stop_us"] < 50 <= r["watched_us"] < 52
+    assert lock_time_us(r) == (r["watched_us"], False)
 
 
 def test_loop_tracks_drift_in_mission(params, tmp_path):

@@ -54,7 +54,11 @@ in progress is readable in STATUS[10:8].
 A time-out is counted in units of 256 word cycles from the start of its step, and a value of 0
 turns it off. The defaults are 78 units (20.0 µs) for alignment and 781 units (199.9 µs) for
 duty calibration. The bias wait defaults to 1000 word cycles (1 µs). The lock time is the time
-from the release of rst_n to the rise of status bit 0.
+from the release of rst_n to the rise of status bit 0. A training that ends in the failure step
+never raises bit 0 without a retrain write. The model bench then stops the stand-ins, runs
+tx_core on to 1100 µs after reset, and prints that time as `lock_time_us` with
+`lock_time_is_lower_bound = 1`, together with the status (`training_status`), the trim code
+(`training_dcc`) and the time at which the failure was seen (`training_stop_us`).
 
 ### Alignment loop
 
