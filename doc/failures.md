@@ -649,3 +649,29 @@ Notes are appended as they happen; the latest attempt of a block is its last not
 - Fix: none in the tree. The candidate stays in the history at 4e61f16 (merged into main with
   its tree left out at d464d78); the listed interpolator keeps its second attempt and now runs on
   the one-sweep bench through pi_islice.
+
+## faults: mirrored duty-trim DAC not caught at tt (attempt 1)
+- What failed: a first duty-trim fault moved every resistor of the g_p bias network to g_n and
+  the other way round. Code k then acts as code 16 - k, and code 8 is the same circuit as the
+  listed one. With that patch, `signoff sim signoff/tickcleantx.toml model --corner tt` (branch
+  faults at 8ec2b6d plus the bench change, 358.8 CPU s) gave -0.74 ps at code 8 in the duty-path
+  run, equal sampler counts at the first evaluation, and mission at dcc 8 with lock_time_us 4.191.
+- Cause: a trim that is mirrored about its start code cannot be told from the right one when the
+  first evaluation reads equal counts. Note that the listed trim gives +0.56 ps at code 8 in the
+  same run at tt, although the two circuits are the same at that code. The cause of that
+  difference was not looked into.
+- Fix: the planted fault (tests/faults/clkbuf8_trim_swapped.patch) swaps only the switched legs
+  and keeps the fixed resistors. Code 8 then reads -9.36 ps at tt, and calibration walks dcc to 0
+  (status 0x42).
+
+## model bench: a training that ends in the failure state gave no figure (attempt 1)
+- What failed: model/train.py raises TrainingError when tx_core shows a failure flag, and
+  benches/lane/lane.py did not catch it, so the model bench could only exit non-zero with no
+  lock_time_us (read from the code, not run). Printing `lock_time_us = inf` instead was run with
+  the trim fault at tt, and signoff read it as no value ("not measured: 1 of 1 runs gave no
+  value"), as it reads a bench that exits non-zero.
+- Cause: the bench handled only trainings that reach mission.
+- Fix: after a failure flag the training stops the stand-ins, runs tx_core on to 1100 µs after
+  reset, and the bench prints that time as `lock_time_us` with `lock_time_is_lower_bound = 1`.
+  With the trim fault at tt this gave 1100 µs against 1000 (status 0x42 at 17.35 µs, dcc 0,
+  731.5 CPU s for the bench).
