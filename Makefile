@@ -9,7 +9,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 PY = python3
 
 .PHONY: venv lane lane-beh model test unit signoff pending channel pi tail logic cosim crossed clean \
-	group-blocks group-nets jitter-quiet plots
+	group-blocks group-plain group-nets jitter-quiet plots
 
 venv: $(STAMP)
 
@@ -66,6 +66,11 @@ group-blocks: $(addprefix group-block-,$(GROUP_BLOCKS))
 group-block-%: SHELL := /bin/bash
 group-block-%: $(STAMP)
 	@$(call LANE_RUN,build/lane/tt_$*_wires2,--corner tt --block-wires $*=2)
+
+# Lane at tt without any option, the reference of the one-part runs at the same commit
+group-plain: SHELL := /bin/bash
+group-plain: $(STAMP)
+	@$(call LANE_RUN,build/lane/tt,--corner tt)
 
 # Lane at tt with the nets between the group's blocks doubled alone: wire_scale_group = 2 with
 # each block's own wire loads halved back to nominal

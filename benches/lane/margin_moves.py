@@ -107,11 +107,11 @@ def largest_mover(moves):
     return block if moves[block] != 0 else None
 
 
-def block_table(spec, blocks_dir):
+def block_table(spec, blocks_dir, plain_dir=None):
     header = ("| figure | unit | plain | group ×2 | "
               + " | ".join(f"{name} ×2" for name, _ in PARTS) + " | moved most by |")
     rows = [header, "|" + "---|" * (header.count("|") - 1)]
-    plain, _ = load(spec / "lane" / "tt")
+    plain, _ = load(plain_dir or spec / "lane" / "tt")
     group, _ = load(spec / "lane" / "tt_wire_scale_group_2")
     runs = {name: load(blocks_dir / folder)[0] for name, folder in PARTS}
     for key, label, unit, _ in FIGURES:
@@ -124,6 +124,7 @@ def block_table(spec, blocks_dir):
                     + " | ".join(f"{cell(values[n])} ({move(values[n], base)})"
                                  for n, _ in PARTS)
                     + f" | {text} |")
+    runs["plain"] = plain
     return "\n".join(rows), runs
 
 
@@ -216,7 +217,7 @@ def plot_moves(path, runs_by_corner, block_runs, label):
                                          runs_by_corner[c + "_wire_scale_group_2"])
                                         for c in CORNERS])]
     if block_runs:
-        rows.append(("one part ×2 at tt", [(n, runs_by_corner["tt"], block_runs[n])
+        rows.append(("one part ×2 at tt", [(n, block_runs["plain"], block_runs[n])
                                            for n, _ in PARTS]))
     fig, axes = plt.subplots(len(rows), 2, figsize=(9, 3.0 * len(rows)), dpi=72,
                              squeeze=False, gridspec_kw=dict(width_ratios=[1, 2]))
@@ -251,6 +252,9 @@ def main():
     ap.add_argument("spec", help="a sign-off run's spec folder (holds lane/CORNER[_VAR]/)")
     ap.add_argument("--blocks", default=None,
                     help="folder of the `make group-blocks` runs (tt_BLOCK_wires2/)")
+    ap.add_argument("--plain", default=None,
+                    help="a by-hand plain run at tt (`make group-plain`) to set the one-part "
+                         "runs against, instead of the sign-off run's")
     ap.add_argument("--quiet", default=None,
                     help="the `make jitter-quiet` run folder (ss_hot, supplies without noise)")
     ap.add_argument("--commit", default=None, help="commit of the sign-off run")
@@ -287,22 +291,33 @@ def main():
     if a.blocks:
         blocks_dir = Path(a.blocks).resolve()
         progress(f"reading the one-block runs under {blocks_dir}")
-        table2, block_runs = block_table(spec, blocks_dir)
+        plain_dir = Path(a.plain).resolve() if a.plain else None
+        table2, block_runs = block_table(spec, blocks_dir, plain_dir)
         commits = block_commits(blocks_dir)
         failures = {name: run_failure(blocks_dir / folder) for name, folder in PARTS}
-        used = sorted({c for c in commits.values() if c})
         text += ["## One part of the group doubled", "",
                  "Each run doubles the Cw_ wire loads inside one subcircuit only, at tt, with "
                  "`make group-block-BLOCK` (`python3 benches/lane/lane.py --bench lane --corner "
                  "tt --block-wires BLOCK=2`). The nets between the group's blocks keep their "
                  "nominal load in these runs, while wire_scale_group also doubles them. The "
                  "nets column doubles those nets alone, with `make group-nets` (`--at "
-                 "wire_scale_group=2 --block-wires rtlatch=0.5 cmlmux=0.5 clkbuf8=0.5`). Plain "
-                 f"and group ×2 are the sign-off run's tt columns (commit {commit}). Each cell "
-                 "gives the figure and its move from the plain run.", ""]
-        for name, _ in PARTS:
+                 "wire_scale_group=2 --block-wires rtlatch=0.5 cmlmux=0.5 clkbuf8=0.5`).", ""]
+        if plain_dir is None:
+            text[-2] += (" Plain and group ×2 are the sign-off run's tt columns (commit "
+                         f"{commit}).")
+        else:
+            pc = (plain_dir / "commit").read_text().strip() \
+                if (plain_dir / "commit").is_file() else None
+            commits["plain"] = pc
+            failures["plain"] = run_failure(plain_dir)
+            text[-2] += (" Plain is the run without any option, `make group-plain`, and group "
+                         f"×2 the sign-off run's tt column (commit {commit}).")
+        text[-2] += " Each cell gives the figure and its move from the plain run."
+        used = sorted({c for c in commits.values() if c})
+        for name in commits:
             state = failures[name] or "finished"
-            text.append(f"- {name} ×2: commit {commits[name] or 'unknown'}, {state}.")
+            label = name if name == "plain" else f"{name} ×2"
+            text.append(f"- {label}: commit {commits[name] or 'unknown'}, {state}.")
         verdicts = {True: [], False: [], None: []}
         for c in used:
             verdicts[same_circuit(commit, c)].append(c)
@@ -313,7 +328,7 @@ def main():
                             f" at {' and '.join(verdicts[state])} {words} those at {commit}.")
         text += ["", table2, ""]
         for name, why in failures.items():
-            progress(f"{name} x2: {why or 'finished'}")
+            progress(f"{name}: {why or 'finished'}")
 
     # near-end jitter terms
     quiet_dir = Path(a.quiet).resolve() if a.quiet else None
