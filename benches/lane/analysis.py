@@ -164,6 +164,16 @@ def replica_phase(t_ck_rise, t_replica_rise):
     return float(wrap(ang * T8 / (2 * np.pi)))
 
 
+def rise_split(t_ck_rise, t_replica_rise):
+    """Phase of the first of a 2 GHz cycle's two replica rises minus that of the second,
+    wrapped to (-62.5, 62.5] ps: the two rises come from different interpolator phases, and the
+    bbpd sees each on its own."""
+    r = np.asarray(t_replica_rise)
+    if len(r) != 2:
+        raise MeasureError(f"{len(r)} replica rises for a split (want the cycle's 2)")
+    return float(wrap(replica_phase(t_ck_rise, r[:1]) - replica_phase(t_ck_rise, r[1:])))
+
+
 def decisions_after(t, v, t_events, hold, threshold):
     """Logic level of v a time `hold` after each event (1 above threshold)."""
     return (np.interp(np.asarray(t_events) + hold, t, v) > threshold).astype(int)

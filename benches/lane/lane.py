@@ -177,7 +177,7 @@ def model_part(env, command, jobs):
                        f"{tr['lock_time_us']:.2f} us, training {tr['cpu_s']:.0f} CPU s")
 
         # the trained code and its neighbours, where the table lacks them
-        extra = dict(codes=[], early=[], phase_ps=[], sim_ns=0.0, cpu_s=0.0)
+        extra = dict(codes=[], early=[], phase_ps=[], split_ps=[], sim_ns=0.0, cpu_s=0.0)
         missing = an.missing_neighbours(pi_code, align["codes"])
         if missing or turn is None:
             paths.progress(f"alignment: codes {missing} missing around the trained code"
@@ -240,6 +240,8 @@ def print_model(m):
     for c, f, p in zip(align["codes"], align["early"], align["phase_ps"]):
         emit(f"align_code_{c % 128}_early_fraction", float(f))
         emit(f"align_code_{c % 128}_phase_ps", float(p))
+    for c, x in zip(align["codes"], align["split_ps"]):
+        emit(f"align_code_{c % 128}_rise_split_ps", float(x))
     if m["turn"] is not None:
         emit("align_turn_code", float(m["turn"]))
     emit("align_sim_ns", float(align["sim_ns"]))
@@ -251,6 +253,8 @@ def print_model(m):
     for c, f, p in zip(extra["codes"], extra["early"], extra["phase_ps"]):
         emit(f"align_extra_code_{c % 128}_early_fraction", float(f))
         emit(f"align_extra_code_{c % 128}_phase_ps", float(p))
+    for c, x in zip(extra["codes"], extra["split_ps"]):
+        emit(f"align_extra_code_{c % 128}_rise_split_ps", float(x))
     emit("align_extra_codes", len(extra["codes"]))
     emit("align_extra_sim_ns", float(extra["sim_ns"]))
     emit("align_extra_cpu_s", float(extra["cpu_s"]))

@@ -145,8 +145,9 @@ class RiseCount(SystemExit):
 
 
 def judge_code(e, t_alter, vdd, cycle=JUDGED_CYCLE):
-    """Early fraction and replica phase of the code altered at t_alter, on the given 2 GHz
-    cycle after its capture (the first ck0 rise after the alter)."""
+    """Early fraction, replica phase and the split between the cycle's two replica rises
+    (ps) of the code altered at t_alter, on the given 2 GHz cycle after its capture (the first
+    ck0 rise after the alter)."""
     cap = e["ck0_rise"][e["ck0_rise"] > t_alter]
     if not len(cap):
         raise SystemExit(f"alignment: no ck0 rise after the change at {t_alter*1e9:.3f} ns")
@@ -156,7 +157,8 @@ def judge_code(e, t_alter, vdd, cycle=JUDGED_CYCLE):
         raise RiseCount(f"alignment: {len(rises)} replica rises in the judged cycle "
                         f"{a*1e9:.3f}-{b*1e9:.3f} ns (want 2): replica or interpolator not running")
     dec = an.decisions_after(e["t"], e["early"], rises, DECISION_DELAY, vdd / 2)
-    return float(dec.mean()), an.replica_phase(e["ck_rise"], rises) * 1e12
+    return (float(dec.mean()), an.replica_phase(e["ck_rise"], rises) * 1e12,
+            an.rise_split(e["ck_rise"], rises) * 1e12)
 
 
 def session_cpu(session):
@@ -183,6 +185,7 @@ class AlignRun:
         self.t_now = 0.0
         self.cpu_table = None
         self.entries = {}           # code (not wrapped): (early fraction, phase ps), as held
+        self.splits = {}            # code (not wrapped): split of its judged cycle's rises, ps
 
     def close(self):
         self.session.close()
@@ -201,7 +204,8 @@ class AlignRun:
         s.cmd(f"wrdata align.txt {ALIGN_VECS}")
         e = align_edges(self.env.dir / "align.txt", self.vdd)
         try:
-            return judge_code(e, self.alters[-1][0], self.vdd)
+            frac, phase, self.splits[code] = judge_code(e, self.alters[-1][0], self.vdd)
+            return frac, phase
         except RiseCount as err:
             # Hold the code a cycle more and judge that one: after a step of several codes an
             # interpolator that is still settling can put a replica rise on the cycle's edge
@@ -211,7 +215,9 @@ class AlignRun:
             s.run_to(self.t_now)
             s.cmd(f"wrdata align.txt {ALIGN_VECS}")
             e = align_edges(self.env.dir / "align.txt", self.vdd)
-            return judge_code(e, self.alters[-1][0], self.vdd, JUDGED_CYCLE + 1)
+            frac, phase, self.splits[code] = judge_code(e, self.alters[-1][0], self.vdd,
+                                                        JUDGED_CYCLE + 1)
+            return frac, phase
 
     def table(self):
         vdd, s = self.vdd, self.session
@@ -254,7 +260,7 @@ class AlignRun:
         while code is not None and len(entries) < TABLE_CODES:
             entries[code] = self._hold(code)
             progress(f"alignment: code {code % 128} early {entries[code][0]:.2f} "
-                     f"phase {entries[code][1]:+.2f} ps")
+                     f"phase {entries[code][1]:+.2f} ps, rises split {self.splits[code]:+.2f} ps")
             code = an.next_align_code(entries, TURN_MARGIN)
 
         # replica's supply sensitivity: vddd up 20 mV at the last code, judged a cycle later
@@ -275,7 +281,8 @@ class AlignRun:
         for c in probes:
             progress(f"alignment: code {c % 128} held but left out of the table (not next to it)")
         return dict(codes=codes, early=[entries[c][0] for c in codes],
-                    phase_ps=[entries[c][1] for c in codes], first_code=self.first_code,
+                    phase_ps=[entries[c][1] for c in codes],
+                    split_ps=[self.splits[c] for c in codes], first_code=self.first_code,
                     first_phase_ps=phase0 * 1e12, replica_sens_ps_per_mv=sens,
                     probe_codes=probes, probe_early=[entries[c][0] for c in probes],
                     probe_phase_ps=[entries[c][1] for c in probes],
@@ -316,7 +323,8 @@ class AlignRun:
         if queue:
             progress(f"alignment: {len(queue)} further codes not held (limit {FURTHER_MAX})")
         return dict(codes=[c for c, _, _ in out], early=[f for _, f, _ in out],
-                    phase_ps=[p for _, _, p in out], sim_ns=(self.t_now - t0) * 1e9,
+                    phase_ps=[p for _, _, p in out],
+                    split_ps=[self.splits[c] for c, _, _ in out], sim_ns=(self.t_now - t0) * 1e9,
                     cpu_s=session_cpu(self.session) - cpu0)
 
     def _has_turn(self):

@@ -171,3 +171,39 @@ def test_rise_moves_needs_whole_cycles():
     r = rises([1, 1, 1, 1, 1])
     with pytest.raises(an.MeasureError):
         an.rise_moves(ck, r, r[-1] + 1e-12)
+
+
+# split between a cycle's two replica rises
+
+def test_rise_split_sign_and_size():
+    ck = np.arange(0, 4e-9, an.T8)
+    assert an.rise_split(ck, rises([10, -5])) * 1e12 == pytest.approx(15, abs=1e-6)
+    assert an.rise_split(ck, rises([-5, 10])) * 1e12 == pytest.approx(-15, abs=1e-6)
+
+
+def test_rise_split_needs_the_two_rises():
+    ck = np.arange(0, 4e-9, an.T8)
+    with pytest.raises(an.MeasureError):
+        an.rise_split(ck, rises([3]))
+    with pytest.raises(an.MeasureError):
+        an.rise_split(ck, rises([3, 1, 2]))
+
+
+def judged(first_ps, second_ps, vdd=0.7):
+    """Edges of a made-up alignment run: ck0 every 500 ps, ck8 every 125 ps, the judged cycle's
+    two replica rises first_ps and second_ps ahead of ck8 rises at 1.125 and 1.375 ns, and an
+    early output high only between them."""
+    from benches.lane import paths
+    t = np.arange(0, 2e-9, 1e-12)
+    r = np.array([1.125e-9 - first_ps * 1e-12, 1.375e-9 - second_ps * 1e-12])
+    early = np.where((t >= r[0]) & (t < r[1]), vdd, 0.0)
+    e = dict(t=t, early=early, r_rise=r, ck_rise=np.arange(0, 2e-9, an.T8),
+             ck0_rise=np.arange(0, 2e-9, paths.T2))
+    return paths.judge_code(e, 0.3e-9, vdd)
+
+
+def test_judge_code_reads_each_rise_and_their_split():
+    frac, phase, split = judged(10, -5)
+    assert (frac, phase, split) == pytest.approx((0.5, 2.5, 15), abs=1e-6)
+    frac, phase, split = judged(-5, 10)
+    assert (frac, phase, split) == pytest.approx((0.5, 2.5, -15), abs=1e-6)
