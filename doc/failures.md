@@ -695,3 +695,37 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   unit lines (about 1.2 % at ff_cold) and a copy of iref within about 1.6 %, for example a pmos
   stage whose diode gate is level-shifted below its drain so that each stage gets about 0.25 V of
   degeneration. Otherwise the row goes out of reach.
+
+## lane: bbpd at the code below the turn (attempt 3)
+- What failed: lane.bbpd_early_code_minus_1 read 0.5 at tt, ss_hot and ss_cold in the sign-off
+  run at c33ccfe (1 at ff_cold), against 1. The trained code lay on the turn at every corner.
+- Analysis, from that run's alignment waveforms (align.txt) over every whole 2 GHz cycle from
+  2 ns on: the bbpd's decision after each replica rise followed the sign of that rise's own
+  phase in 66 of the 67 rises more than 1 ps from the clock. The two rises of a cycle (launched
+  by the interpolator's ck0 and ck180 through mux R) lay far apart, though. The split between
+  them on each code's judged cycle is given below, with the code below the trained one in bold.
+
+| corner | codes in the order held (judged near 2.9, 3.9, 4.9 and 5.9 ns) | split, first minus second rise, ps |
+|---|---|---|
+| tt | 73, **74**, 75, 76 | -14.4, **-12.6**, -5.7, +16.2 |
+| ss_hot | 67, 68, 69, **66** | -29.2, +2.6, -5.2, **-29.5** |
+| ss_cold | 65, **66**, 67, 68 | -39.2, **-20.3**, -11.4, +10.9 |
+| ff_cold | 48, **49**, 50, 51 | +0.9, **+1.0**, +2.6, +0.1 |
+
+- Cause: a code reads 1 only when both of its rises lead the clock, that is, when its mean
+  phase exceeds half the split. The code below the turn led by +4.1, +4.3 and +3.9 ps, against
+  half-splits of 6.3, 14.8 and 10.2 ps, so one rise was early and one late, and the bbpd read a
+  tie each time. The tie is not chance. The split comes from the listed interpolator's two
+  phases, which are still settling (R16) and which move again after each code step. It shrank
+  to 5.7 ps at tt by 4.9 ns, but at ss_hot it was 29-30 ps again at 5.9-6.4 ns after the step
+  back to code 66, and at ss_cold it stayed at 11-18 ps through 6.4 ns.
+- Holding the codes next to the turn again after training, over more cycles, would cost at
+  least 1 ns. That is beyond the 8 ns budget, since the run already takes 7.39-7.45 ns. By the
+  splits above it would change the reading at tt only, and more tied cycles would still average
+  to 0.5 at ss_hot and ss_cold.
+- Fix: none in the alignment run's order. The run now prints the split of each judged cycle
+  (align_code_N_rise_split_ps, align_extra_code_N_rise_split_ps, and in its progress lines), so
+  the cause shows in every lane run. Lane bench at tt (`python3 benches/lane/lane.py --bench
+  lane --corner tt`, commit 04aa4f3): -14.44, -12.61, -5.73 and +16.24 ps at codes 73-76, with
+  the table, the trained code (75) and bbpd_early_code_minus_1 = 0.5 as in the sign-off run. The
+  row waits for an interpolator that starts settled.
