@@ -9,7 +9,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 PY = python3
 
 .PHONY: venv lane lane-beh model test unit signoff pending channel pi tail logic cosim crossed clean \
-	group-blocks group-nets jitter-quiet plots
+	group-blocks group-nets jitter-quiet plots mismatch mismatch-sweep
 
 venv: $(STAMP)
 
@@ -42,6 +42,18 @@ pi: $(STAMP)
 
 tail: $(STAMP)
 	$(PY) benches/tail/tail_bench.py --corner ss_hot
+
+# Mismatch seeds at one corner as CI runs them (two seeds; the lane at ss_cold)
+MISMATCH_CORNER ?= ss_cold
+mismatch: $(STAMP)
+	$(PY) benches/mismatch/mismatch.py --corner $(MISMATCH_CORNER)
+
+# Longer sweep, outside CI (results in doc/mismatch.md); JOBS=2 runs two seeds at once
+SWEEP_CORNER ?= ss_cold
+SWEEP_SEEDS ?= 8
+JOBS ?= 1
+mismatch-sweep: $(STAMP)
+	$(PY) benches/mismatch/mismatch.py --corner $(SWEEP_CORNER) --seeds $(SWEEP_SEEDS) --lane none --build mismatch_sweep --jobs $(JOBS)
 
 logic: $(STAMP)
 	$(PY) benches/logic/logic_bench.py

@@ -650,6 +650,41 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   its tree left out at d464d78); the listed interpolator keeps its second attempt and now runs on
   the one-sweep bench through pi_islice.
 
+## cmlmux: select-edge glitch (attempt 1)
+- What failed: the first cut of the static-tail mux (one 640-fin tail, select by a NOR stage on
+  each data gate, clock pmos 48 fins shared by a pair, data pmos 48, clocked pull-down 12, data
+  pull-down 6) still dipped at each select edge on the tail bench at tt (ideal clocks): 33 mV of
+  glitch in runs of equal bits (8.2 % of the 403 mVppd DC swing), tail current down to 7.26 mA
+  and the tail's drain node x down to 0.132 V from about 0.21 V.
+- Cause: the outgoing gate fell about as fast as the incoming gate rose, so for a few ps neither
+  device on the conducting side was fully on and x fell into the tail's triode region.
+- Fix: a stronger pull-up and a weaker clocked pull-down (attempt 2).
+
+## cmlmux: select-edge glitch (attempt 2)
+- What failed: with 64-fin pull-ups the pull-down was swept on the tail bench at tt. At 3 fins the
+  glitch was gone (0.7 mV) but the pad edge took 40.5 ps (20-80 %), because the outgoing device
+  kept part of the current long after a data transition at the select edge. At 6 fins the edge
+  was 18.0 ps (glitch 3.2 %). A 96-fin clock pmos with an 8-fin pull-down gave an 11.5 ps edge
+  but let x dip to 0.189 V.
+- Cause: the same device sets both the overlap in runs of equal bits and the speed at which the
+  outgoing pair lets go at a data transition.
+- Fix: clock pmos 64, data pmos 64, clocked pull-down 9, data pull-down 6 (the listed sizes).
+  Tail bench (scratch decks of the bench's own pattern, before the bench was rerun): glitch 3.8 %
+  at tt, 3.2 % at ss_hot, 4.7 % at ss_cold and 6.3 % at ff_cold; pad edge 14.1, 17.9, 14.3 and
+  7.4 ps.
+
+## cmlmux: tail spare Vds at the slow corners (attempt 1)
+- What failed: the tail bench's spare Vds (tail line Nt01's Vds less BSIM-CMG's own vdssat, least
+  over the runs of equal bits, every supply 10 mV low) is -136.0 mV at ss_hot and -71.4 mV at
+  ss_cold against the 30 mV row (`signoff sim signoff/tickcleantx.toml tail --corner C`). At
+  ss_cold the tail's drain sits at 0.143 V (least 0.124 V at a select edge) and vdssat at 0.196 V.
+- Cause: at 8 mA the 480-fin data devices need Vgs of about 0.5 V, so the shared drain node x
+  sits near 0.14 V, while the 640-fin tail at its vbn (0.49-0.55 V) has a vdssat of 0.20-0.26 V.
+  The clocked-tail mux was no better on the same measure (about -111 mV at ss_hot on a scratch
+  run of the tail bench's deck, pair a's tail while it was selected). The replica in the bias
+  fixes the unit sizes of both devices, and a larger data device gains only tens of mV.
+- Fix: none within the fixed unit sizes; the row stays pending with its figures.
+
 ## bias: 3-sigma-low tail current (attempt 4)
 - What failed: no bias within the 100 uA pin and 1 mW was found that brings the tail's
   3-sigma-low to 7.36 mA at ff_cold. The best figure stays the listed bias's, 7.131 mA at
@@ -729,3 +764,26 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   lane --corner tt`, commit 04aa4f3): -14.44, -12.61, -5.73 and +16.24 ps at codes 73-76, with
   the table, the trained code (75) and bbpd_early_code_minus_1 = 0.5 as in the sign-off run. The
   row waits for an interpolator that starts settled.
+
+## sampler offset run: staircase too narrow under mismatch (attempt 1)
+- What failed: on the mismatch bench at tt, seed mm_s2 (5209, delvtrand sigma 10 mV a device
+  line), the sampler said 1 at every level of its staircase from −5.75 to +5.75 mV, and the
+  transistor runs stopped with "comparator did not switch inside the staircase" (commit
+  3014132).
+- Cause: the sampler's offset under that seed is −23.0 to −26.5 mV at tt, ss_hot and ss_cold,
+  beyond the ±6 mV that the staircase covers. The sampler's block bench gives −0.125 mV
+  without mismatch.
+- Fix: when every decision is the same, the sampler run moves its staircase 11.5 mV towards the
+  offset and runs again, three times at most (reach ±40 mV), at 67141d6. A sampler that
+  switches on the first staircase runs exactly as before, so the lane and model benches'
+  nominal runs are unchanged.
+
+## bbpd: offset at the alignment table's turn above 3 ps under mismatch (attempt 1)
+- What failed: the mismatch bench (commit 67141d6, two seeds a corner) measured a worst bbpd
+  offset of 3.86 ps at tt and 3.53 ps at ss_cold (both at seed mm_s1) against 3 ps. ss_hot gave
+  1.69 ps.
+- Cause: the nominal tables already give +2.77 ps at tt and +2.75 ps at ss_cold by the same
+  definition (sign-off run at c33ccfe), and the two seeds move it by −1.5 to +1.1 ps. The table judges each code
+  on two decisions, so the turn falls on the last tied code, and the replica then steps 6.5 to
+  11.4 ps to the first late code. The offset is resolved no finer than that step.
+- Fix: none yet. The row stays in with its figure on the pending list.
