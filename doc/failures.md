@@ -813,3 +813,21 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   reset, and the bench prints that time as `lock_time_us` with `lock_time_is_lower_bound = 1`.
   With the trim fault at tt this gave 1100 µs against 1000 (status 0x42 at 17.35 µs, dcc 0,
   731.5 CPU s for the bench).
+
+## bias: 3-sigma-low tail current (attempt 4, continued)
+- With the static-tail output mux in the tree, the listed bias was run on the tail bench at every
+  corner (`python3 benches/tail/tail_bench.py --corner C`, commit 8f0e80d, ten named seeds).
+  Only ff_cold misses. One 16-line tail is no longer averaged with a second one, so the sample
+  sigma there rose from 0.294 to 0.302 mA. With no gate charge drawn from vbn, the bias now
+  draws 0.72 mW at ff_cold.
+
+| corner | nominal, mA | sigma, mA | 3σ low, mA | swing nominal / 3σ low, mVppd | edge, ps | bias_mw |
+|---|---|---|---|---|---|---|
+| tt | 8.133 | 0.184 | 7.561 | 406.9 / 378.4 | 11.53 | 0.524 |
+| ss_hot | 8.086 | 0.099 | 7.816 | 371.4 / 361.1 | 17.91 | 0.451 |
+| ss_cold | 8.098 | 0.116 | 7.756 | 433.4 / 416.3 | 14.33 | 0.383 |
+| ff_cold | 8.060 | 0.302 | 7.116 | 370.5 / 327.1 | 7.40 | 0.723 |
+
+- The OTA's 0.6 mA tail was sized for the clocked tails' gate charge and could now shrink,
+  which frees about 0.3 mW. By the estimates of attempt 4 that buys no copy of iref accurate
+  enough for a 32-line replica, so the bias stays as it is.
