@@ -44,6 +44,8 @@ def one_seed(env, name, command, with_lane):
 
     cpu0 = lane.cpu_now()
     m = lane.model_part(env, command, 1)
+    if not m["train"]["reached"]:
+        raise an.MeasureError(f"training stopped without mission ({m['train']['reason']})")
     f = dict(pi_code=m["pi_code"], dcc=m["dcc"],
              sampler_offset_mv=float(m["smp"]["sampler_offset_mv"]))
     if m["turn"] is None:

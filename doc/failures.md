@@ -731,6 +731,40 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   stage whose diode gate is level-shifted below its drain so that each stage gets about 0.25 V of
   degeneration. Otherwise the row goes out of reach.
 
+## lane: bbpd at the code below the turn (attempt 3)
+- What failed: lane.bbpd_early_code_minus_1 read 0.5 at tt, ss_hot and ss_cold in the sign-off
+  run at c33ccfe (1 at ff_cold), against 1. The trained code lay on the turn at every corner.
+- Analysis, from that run's alignment waveforms (align.txt) over every whole 2 GHz cycle from
+  2 ns on: the bbpd's decision after each replica rise followed the sign of that rise's own
+  phase in 66 of the 67 rises more than 1 ps from the clock. The two rises of a cycle (launched
+  by the interpolator's ck0 and ck180 through mux R) lay far apart, though. The split between
+  them on each code's judged cycle is given below, with the code below the trained one in bold.
+
+| corner | codes in the order held (judged near 2.9, 3.9, 4.9 and 5.9 ns) | split, first minus second rise, ps |
+|---|---|---|
+| tt | 73, **74**, 75, 76 | -14.4, **-12.6**, -5.7, +16.2 |
+| ss_hot | 67, 68, 69, **66** | -29.2, +2.6, -5.2, **-29.5** |
+| ss_cold | 65, **66**, 67, 68 | -39.2, **-20.3**, -11.4, +10.9 |
+| ff_cold | 48, **49**, 50, 51 | +0.9, **+1.0**, +2.6, +0.1 |
+
+- Cause: a code reads 1 only when both of its rises lead the clock, that is, when its mean
+  phase exceeds half the split. The code below the turn led by +4.1, +4.3 and +3.9 ps, against
+  half-splits of 6.3, 14.8 and 10.2 ps, so one rise was early and one late, and the bbpd read a
+  tie each time. The tie is not chance. The split comes from the listed interpolator's two
+  phases, which are still settling (R16) and which move again after each code step. It shrank
+  to 5.7 ps at tt by 4.9 ns, but at ss_hot it was 29-30 ps again at 5.9-6.4 ns after the step
+  back to code 66, and at ss_cold it stayed at 11-18 ps through 6.4 ns.
+- Holding the codes next to the turn again after training, over more cycles, would cost at
+  least 1 ns. That is beyond the 8 ns budget, since the run already takes 7.39-7.45 ns. By the
+  splits above it would change the reading at tt only, and more tied cycles would still average
+  to 0.5 at ss_hot and ss_cold.
+- Fix: none in the alignment run's order. The run now prints the split of each judged cycle
+  (align_code_N_rise_split_ps, align_extra_code_N_rise_split_ps, and in its progress lines), so
+  the cause shows in every lane run. Lane bench at tt (`python3 benches/lane/lane.py --bench
+  lane --corner tt`, commit 04aa4f3): -14.44, -12.61, -5.73 and +16.24 ps at codes 73-76, with
+  the table, the trained code (75) and bbpd_early_code_minus_1 = 0.5 as in the sign-off run. The
+  row waits for an interpolator that starts settled.
+
 ## sampler offset run: staircase too narrow under mismatch (attempt 1)
 - What failed: on the mismatch bench at tt, seed mm_s2 (5209, delvtrand sigma 10 mV a device
   line), the sampler said 1 at every level of its staircase from −5.75 to +5.75 mV, and the
@@ -753,3 +787,47 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   on two decisions, so the turn falls on the last tied code, and the replica then steps 6.5 to
   11.4 ps to the first late code. The offset is resolved no finer than that step.
 - Fix: none yet. The row stays in with its figure on the pending list.
+
+## faults: mirrored duty-trim DAC not caught at tt (attempt 1)
+- What failed: a first duty-trim fault moved every resistor of the g_p bias network to g_n and
+  the other way round. Code k then acts as code 16 - k, and code 8 is the same circuit as the
+  listed one. With that patch, `signoff sim signoff/tickcleantx.toml model --corner tt` (branch
+  faults at 8ec2b6d plus the bench change, 358.8 CPU s) gave -0.74 ps at code 8 in the duty-path
+  run, equal sampler counts at the first evaluation, and mission at dcc 8 with lock_time_us 4.191.
+- Cause: a trim that is mirrored about its start code cannot be told from the right one when the
+  first evaluation reads equal counts. Note that the listed trim gives +0.56 ps at code 8 in the
+  same run at tt, although the two circuits are the same at that code. The cause of that
+  difference was not looked into.
+- Fix: the planted fault (tests/faults/clkbuf8_trim_swapped.patch) swaps only the switched legs
+  and keeps the fixed resistors. Code 8 then reads -9.36 ps at tt, and calibration walks dcc to 0
+  (status 0x42).
+
+## model bench: a training that ends in the failure state gave no figure (attempt 1)
+- What failed: model/train.py raises TrainingError when tx_core shows a failure flag, and
+  benches/lane/lane.py did not catch it, so the model bench could only exit non-zero with no
+  lock_time_us (read from the code, not run). Printing `lock_time_us = inf` instead was run with
+  the trim fault at tt, and signoff read it as no value ("not measured: 1 of 1 runs gave no
+  value"), as it reads a bench that exits non-zero.
+- Cause: the bench handled only trainings that reach mission.
+- Fix: after a failure flag the training stops the stand-ins, runs tx_core on to 1100 µs after
+  reset, and the bench prints that time as `lock_time_us` with `lock_time_is_lower_bound = 1`.
+  With the trim fault at tt this gave 1100 µs against 1000 (status 0x42 at 17.35 µs, dcc 0,
+  731.5 CPU s for the bench).
+
+## bias: 3-sigma-low tail current (attempt 4, continued)
+- With the static-tail output mux in the tree, the listed bias was run on the tail bench at every
+  corner (`python3 benches/tail/tail_bench.py --corner C`, commit 8f0e80d, ten named seeds).
+  Only ff_cold misses. One 16-line tail is no longer averaged with a second one, so the sample
+  sigma there rose from 0.294 to 0.302 mA. With no gate charge drawn from vbn, the bias now
+  draws 0.72 mW at ff_cold.
+
+| corner | nominal, mA | sigma, mA | 3σ low, mA | swing nominal / 3σ low, mVppd | edge, ps | bias_mw |
+|---|---|---|---|---|---|---|
+| tt | 8.133 | 0.184 | 7.561 | 406.9 / 378.4 | 11.53 | 0.524 |
+| ss_hot | 8.086 | 0.099 | 7.816 | 371.4 / 361.1 | 17.91 | 0.451 |
+| ss_cold | 8.098 | 0.116 | 7.756 | 433.4 / 416.3 | 14.33 | 0.383 |
+| ff_cold | 8.060 | 0.302 | 7.116 | 370.5 / 327.1 | 7.40 | 0.723 |
+
+- The OTA's 0.6 mA tail was sized for the clocked tails' gate charge and could now shrink,
+  which frees about 0.3 mW. By the estimates of attempt 4 that buys no copy of iref accurate
+  enough for a 32-line replica, so the bias stays as it is.
