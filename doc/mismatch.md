@@ -108,7 +108,35 @@ the staircase out by 11.5 mV up to three times.
 
 ## Sweep results
 
-Command `make mismatch-sweep SWEEP_CORNER=ss_cold JOBS=2` at commit bf151c9, every named seed,
-no lane.
+Command `make mismatch-sweep SWEEP_CORNER=ss_cold JOBS=2` (that is, `python3
+benches/mismatch/mismatch.py --corner ss_cold --seeds 8 --lane none --build mismatch_sweep
+--jobs 2`) at commit bf151c9, every named seed, no lane, 4207 CPU seconds in all. That commit
+drew the values in the order of the netlist gathered by hand, before the subcircuits were
+sorted, so the interpolator's devices carry other values than under signoff at the same seed.
+The sweep's mm_s1 and mm_s2 are therefore not the bench's.
 
-(results follow the run)
+| seed | turn | pi_code | distance | bbpd offset, ps | dcc | even − odd, ps | sampler offset, mV |
+|---|---|---|---|---|---|---|---|
+| mm_s1 | 67 | 67 | 0 | +4.20 | 8 | +0.09 | +2 |
+| mm_s2 | 68 | 68 | 0 | −3.50 | 9 | +0.04 | −23 |
+| mm_s3 | 68 | 68 | 0 | −5.06 | 7 | +0.18 | +7 |
+| mm_s4 | 66 | 68 | 2 | +6.45 | 9 | −0.51 | +5 |
+| mm_s5 | 67 | 68 | 1 | +2.35 | 8 | +0.31 | +6 |
+| mm_s6 | failed | | | | | | |
+| mm_s7 | failed | | | | | | |
+| mm_s8 | failed | | | | | | |
+
+Over the five seeds measured, the bbpd offset reaches 6.45 ps against 3 ps (four of five seeds
+miss), the trained code lies up to 2 codes from the turn against 1 (mm_s4 misses), and the
+even-to-odd difference after trim stays within 0.51 ps against 2 ps. At mm_s2, mm_s3, mm_s4 and
+mm_s5 the four-code alignment table has no early-to-late turn, because the replica still moves by
+23 to 26 ps a cycle at 2 ns (23.5 ps without mismatch) and the table is placed by its phase
+there. The turn
+then comes from the codes held after training. At mm_s4 the table starts at code 60 with the
+replica 17 to 20 ps early, and the training ends 2 codes past the turn that the further codes
+find.
+
+Seeds mm_s6, mm_s7 and mm_s8 failed in their training runs with `KeyError: 'TRAIN_WATCH_US'`.
+The worktree was updated to a newer model/train_bench.py while the sweep ran, and the sweep's
+loaded model/train.py did not set that variable. Their transistor runs finished, and nothing in
+the design caused the failure. They were not run again before the deadline.
