@@ -844,3 +844,14 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   extend the table by the nominal step and the training ends beside the turn.
 - Fix: none yet. The offset row stays on the pending list. The distance row met at every corner
   on the bench's two seeds, so it is not on the list.
+
+## duty path: no operating point at tt under mismatch seed mm_s1 (attempt 1)
+- What failed: the mismatch bench under signoff at tt (commit e7696b1, subcircuits sorted
+  before the draw), seed mm_s1 (5101): the duty path's operating point stopped with "Timestep
+  too small; trouble with node ckin_p" after gmin and source stepping. The bench exits non-zero,
+  so every mismatch row at tt goes unmeasured. Seed mm_s2 ran through at tt.
+- Cause: the draw itself. The same operating-point deck converges without mismatch (1.3 s) and
+  with the same seed drawn in the order that signoff gathers the cells (1.8 s). Which devices
+  set it was not found.
+- Fix: none yet. The duty run has no start other than its operating point, which the alignment
+  run also needs for the bias line.
