@@ -74,37 +74,47 @@ JOBS=2 runs two seeds at once, and CPU seconds are then given for the whole run 
 
 ## Bench results
 
-Commands `signoff sim signoff/tickcleantx.toml mismatch --corner C` at commit 67141d6, schematic
-netlists, two seeds a corner, the lane at mm_s1 at ss_cold.
+Commands `signoff sim signoff/tickcleantx.toml mismatch --corner C` at commit e7696b1 (the
+static-tail cmlmux, subcircuits sorted before the draw), schematic netlists, two seeds a
+corner, the lane at mm_s1 at ss_cold.
 
 | figure | tt | ss_hot | ss_cold | limit |
 |---|---|---|---|---|
-| mm_s1 turn, pi_code, dcc | 75, 75, 8 | 69, 69, 8 | 67, 67, 8 | |
-| mm_s1 bbpd offset, ps | +3.86 | −1.47 | +3.53 | |
-| mm_s1 even − odd at the trained dcc, ps | −0.19 | −0.04 | +0.09 | |
-| mm_s1 sampler offset, mV | +2 | +1 | +2 | |
-| mm_s2 turn, pi_code, dcc | 75, 75, 9 | 67, 67, 9 | 66, 66, 9 | |
-| mm_s2 bbpd offset, ps | +1.24 | −1.69 | +2.46 | |
-| mm_s2 even − odd at the trained dcc, ps | −0.02 | −0.04 | +0.04 | |
-| mm_s2 sampler offset, mV | −26.5 | −25.5 | −23.0 | |
-| mm_bbpd_offset_ps_worst | 3.86 | 1.69 | 3.53 | ≤ 3 |
-| mm_trained_code_distance_worst | 0 | 0 | 0 | ≤ 1 |
-| mm_even_odd_ps_worst | 0.19 | 0.04 | 0.74 | ≤ 2 |
-| mm_far_eye_height_mv (mm_s1) | | | 189.7 | ≥ 70 |
-| mm_far_eye_width_ui (mm_s1) | | | 0.824 | ≥ 0.55 |
+| mm_s1 turn, pi_code, dcc | failed | 67, 66, 6 | 69.5, 68, 6 | |
+| mm_s1 bbpd offset, ps | failed | +2.17 | +0.78 | |
+| mm_s1 even − odd at the trained dcc, ps | failed | +0.64 | +0.33 | |
+| mm_s1 sampler offset, mV | failed | −11 | −10.5 | |
+| mm_s2 turn, pi_code, dcc | 75, 75, 7 | 69, 69, 8 | 67, 67, 7 | |
+| mm_s2 bbpd offset, ps | +5.10 | −0.62 | +4.67 | |
+| mm_s2 even − odd at the trained dcc, ps | +0.41 | −0.52 | +0.14 | |
+| mm_s2 sampler offset, mV | −13.5 | −15 | −12.5 | |
+| mm_bbpd_offset_ps_worst | not printed | 2.17 | 4.67 | ≤ 3 |
+| mm_trained_code_distance_worst | not printed | 1 | 1.5 | ≤ 1 |
+| mm_even_odd_ps_worst | not printed | 0.64 | 1.20 | ≤ 2 |
+| mm_far_eye_height_mv (mm_s1) | | | 194.4 | ≥ 70 |
+| mm_far_eye_width_ui (mm_s1) | | | 0.804 | ≥ 0.55 |
 | mm_errors (mm_s1, 127 bits) | | | 0 | 0 |
-| CPU seconds | 981 | 827 | 1682 | |
+| CPU seconds | 528 | 1071 | 2047 | |
 
-At ss_cold the lane's own even-minus-odd difference at mm_s1 is −0.74 ps, and its replica sits
-at +3.97 ps at the trained code. The three corners cost 3490 CPU seconds (58 CPU-minutes) in
-all. A seed costs 395 to 511 CPU seconds, of which the alignment run takes most, and the lane
-at ss_cold adds 699.
+At tt the duty path's operating point does not converge with seed mm_s1, so the bench exits
+non-zero there and prints no worst figures (doc/failures.md, duty path attempt 1). At ss_cold
+the alignment table at mm_s1 has no turn, and the codes held after training put it at 69.5,
+1.5 codes from the trained code 68. The lane at mm_s1 has an even-minus-odd difference of
++1.20 ps at the pad.
 
-The bbpd offset misses 3 ps at tt and ss_cold with mm_s1. By the same definition the nominal
-tables of the sign-off run at c33ccfe give +2.77 ps at tt, +0.07 ps at ss_hot, +2.75 ps at
-ss_cold and +0.12 ps at ff_cold, so the nominal design has little room left at tt and ss_cold.
-The sampler's offset at mm_s2 lies beyond the ±6 mV staircase of its run, which therefore moves
-the staircase out by 11.5 mV up to three times.
+The three corners cost 3646 CPU seconds as run. With both seeds measured at tt (981 CPU
+seconds at 67141d6) the bench costs about 4100 CPU seconds (68 CPU-minutes), above the 60
+CPU-minutes planned for it. A seed costs 400 to 700 CPU seconds, of which the alignment run
+takes most, and the lane at ss_cold adds 936.
+
+An earlier run at commit 67141d6 (the previous cmlmux, subcircuits in signoff's order) gave a
+worst bbpd offset of 3.86 ps at tt, 1.69 ps at ss_hot and 3.53 ps at ss_cold, trained code
+distance 0 and even-to-odd within 0.74 ps at every corner, and at ss_cold a far eye of 189.7 mV
+and 0.824 UI with 0 errors, for 3490 CPU seconds over the three corners. By the same definition
+the nominal tables of the sign-off run at c33ccfe give +2.77 ps at tt, +0.07 ps at ss_hot,
++2.75 ps at ss_cold and +0.12 ps at ff_cold. The sampler's offset lies beyond the ±6 mV
+staircase of its run at several seeds, so the run moves the staircase out by 11.5 mV up to
+three times.
 
 ## Sweep results
 
