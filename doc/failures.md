@@ -649,3 +649,33 @@ Notes are appended as they happen; the latest attempt of a block is its last not
 - Fix: none in the tree. The candidate stays in the history at 4e61f16 (merged into main with
   its tree left out at d464d78); the listed interpolator keeps its second attempt and now runs on
   the one-sweep bench through pi_islice.
+
+## pi: steps uneven from the instant a unit changes bank (attempt 19)
+- What failed: the sign-off run at c33ccfe gave a largest step of 6.57 ps at ss_hot and 6.97 ps
+  at ss_cold. Tune decks of pi_islice at ss_cold (codes 30-42 and 54-62 held four cycles) showed
+  where it comes from. The second cycle after a coarse step came 2.6 ps early at the start of a
+  quadrant (codes 36, 40) and 0.7 ps late at its end (codes 56, 60), and the first cycle 7.9 ps
+  early at the start. The step after the coarse step then carries that error on top of a fine
+  step, 6.7 ps at code 37. The settled four-code advances also fall across the quadrant (16.8 ps
+  at codes 32-36, 14.1 ps at 56-60), but less than the second-cycle ones.
+- Cause: every enable of a moving unit switched at one instant, a fixed delay after slice I's
+  crossing. The crossing moves with the weight, so the switch lands at a different point of the
+  mixing node's waveform at each weight, and the node is left off its new waveform by an amount
+  that depends on the weight and decays over about two cycles. Unequal unit weights cannot remove
+  it, because they scale the advance but not the error of the second cycle.
+- Fix: each tri-state has its own enable nets (xp, xn, yp, yn a unit, in pi_ctl). An enable turns
+  off at once through a bypass device and turns on through 70 kohm and 1 fF, so a unit leaves its
+  old bank before it joins the new one and joins the bank lagging by about the input spacing as
+  if it had always driven it. Tune decks, second cycle against the third: 100 kohm left it 0.8 to
+  1.5 ps early at every code at ss_cold, and 50 kohm 1.2 ps early at code 60 at ss_hot, while 70
+  kohm kept it within 0.9 ps at both slow corners. The fine capacitor went from 0.27 to 0.25 fF,
+  because the first fine step after a coarse step stays the largest at ss_hot. 32 devices were
+  added (564 against 532).
+- Figures (`signoff sim signoff/tickcleantx.toml pi --corner ss_hot` and `--corner ss_cold`, on
+  commit 01fdafa): largest step 5.50 ps at ss_hot and 5.18 ps at ss_cold, 0 reversals, no lost
+  edge, narrowest pulse 178.6 and 171.7 ps (169.3 and 145.8 before), first-cycle error 2.39 and
+  2.48 ps (5.23 and 5.33 before).
+- What remains: a step down moves a unit toward the leading bank, where joining late is the wrong
+  way round, so the first period after a step down is further off (dyn_max_period_dev_ps 18.8 ps
+  at ss_cold against 13.4 before). The drift after start-up is unchanged (7.4 and 5.8 ps a cycle,
+  R16).
