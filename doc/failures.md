@@ -675,7 +675,7 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   commit 01fdafa): largest step 5.50 ps at ss_hot and 5.18 ps at ss_cold, 0 reversals, no lost
   edge, narrowest pulse 178.6 and 171.7 ps (169.3 and 145.8 before), first-cycle error 2.39 and
   2.48 ps (5.23 and 5.33 before).
-- What remains: a step down moves a unit toward the leading bank, where joining late is the wrong
-  way round, so the first period after a step down is further off (dyn_max_period_dev_ps 18.8 ps
-  at ss_cold against 13.4 before). The drift after start-up is unchanged (7.4 and 5.8 ps a cycle,
-  R16).
+- What remains: the first period after a one-code step of the dynamic run is further off
+  (dyn_max_period_dev_ps 12.2 and 18.8 ps against 8.7 and 13.4 before). The likely cause, not
+  separated, is that a step down moves a unit toward the leading bank, where joining late is the
+  wrong way round. The drift after start-up is unchanged (7.4 and 5.8 ps a cycle, R16).
