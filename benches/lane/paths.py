@@ -145,8 +145,9 @@ class RiseCount(SystemExit):
 
 
 def judge_code(e, t_alter, vdd, cycle=JUDGED_CYCLE):
-    """Early fraction and replica phase of the code altered at t_alter, on the given 2 GHz
-    cycle after its capture (the first ck0 rise after the alter)."""
+    """Early fraction, replica phase and the split between the cycle's two replica rises
+    (ps) of the code altered at t_alter, on the given 2 GHz cycle after its capture (the first
+    ck0 rise after the alter)."""
     cap = e["ck0_rise"][e["ck0_rise"] > t_alter]
     if not len(cap):
         raise SystemExit(f"alignment: no ck0 rise after the change at {t_alter*1e9:.3f} ns")
@@ -156,7 +157,8 @@ def judge_code(e, t_alter, vdd, cycle=JUDGED_CYCLE):
         raise RiseCount(f"alignment: {len(rises)} replica rises in the judged cycle "
                         f"{a*1e9:.3f}-{b*1e9:.3f} ns (want 2): replica or interpolator not running")
     dec = an.decisions_after(e["t"], e["early"], rises, DECISION_DELAY, vdd / 2)
-    return float(dec.mean()), an.replica_phase(e["ck_rise"], rises) * 1e12
+    return (float(dec.mean()), an.replica_phase(e["ck_rise"], rises) * 1e12,
+            an.rise_split(e["ck_rise"], rises) * 1e12)
 
 
 def session_cpu(session):
@@ -183,6 +185,7 @@ class AlignRun:
         self.t_now = 0.0
         self.cpu_table = None
         self.entries = {}           # code (not wrapped): (early fraction, phase ps), as held
+        self.splits = {}            # code (not wrapped): split of its judged cycle's rises, ps
 
     def close(self):
         self.session.close()
@@ -201,7 +204,8 @@ class AlignRun:
         s.cmd(f"wrdata align.txt {ALIGN_VECS}")
         e = align_edges(self.env.dir / "align.txt", self.vdd)
         try:
-            return judge_code(e, self.alters[-1][0], self.vdd)
+            frac, phase, self.splits[code] = judge_code(e, self.alters[-1][0], self.vdd)
+            return frac, phase
         except RiseCount as err:
             # Hold the code a cycle more and judge that one: after a step of several codes an
             # interpolator that is still settling can put a replica rise on the cycle's edge
@@ -211,7 +215,9 @@ class AlignRun:
             s.run_to(self.t_now)
             s.cmd(f"wrdata align.txt {ALIGN_VECS}")
             e = align_edges(self.env.dir / "align.txt", self.vdd)
-            return judge_code(e, self.alters[-1][0], self.vdd, JUDGED_CYCLE + 1)
+            frac, phase, self.splits[code] = judge_code(e, self.alters[-1][0], self.vdd,
+                                                        JUDGED_CYCLE + 1)
+            return frac, phase
 
     def table(self):
         vdd, s = self.vdd, self.session
@@ -254,7 +260,7 @@ class AlignRun:
         while code is not None and len(entries) < TABLE_CODES:
             entries[code] = self._hold(code)
             progress(f"alignment: code {code % 128} early {entries[code][0]:.2f} "
-                     f"phase {entries[code][1]:+.2f} ps")
+                     f"phase {entries[code][1]:+.2f} ps, rises split {self.splits[code]:+.2f} ps")
             code = an.next_align_code(entries, TURN_MARGIN)
 
         # replica's supply sensitivity: vddd up 20 mV at the last code, judged a cycle later
@@ -275,7 +281,8 @@ class AlignRun:
         for c in probes:
             progress(f"alignment: code {c % 128} held but left out of the table (not next to it)")
         return dict(codes=codes, early=[entries[c][0] for c in codes],
-                    phase_ps=[entries[c][1] for c in codes], first_code=self.first_code,
+                    phase_ps=[entries[c][1] for c in codes],
+                    split_ps=[self.splits[c] for c in codes], first_code=self.first_code,
                     first_phase_ps=phase0 * 1e12, replica_sens_ps_per_mv=sens,
                     probe_codes=probes, probe_early=[entries[c][0] for c in probes],
                     probe_phase_ps=[entries[c][1] for c in probes],
@@ -316,7 +323,8 @@ class AlignRun:
         if queue:
             progress(f"alignment: {len(queue)} further codes not held (limit {FURTHER_MAX})")
         return dict(codes=[c for c, _, _ in out], early=[f for _, f, _ in out],
-                    phase_ps=[p for _, _, p in out], sim_ns=(self.t_now - t0) * 1e9,
+                    phase_ps=[p for _, _, p in out],
+                    split_ps=[self.splits[c] for c, _, _ in out], sim_ns=(self.t_now - t0) * 1e9,
                     cpu_s=session_cpu(self.session) - cpu0)
 
     def _has_turn(self):
@@ -424,14 +432,15 @@ def duty_run(env):
 TS = src.TS
 SMP_RANGE = 6e-3
 SMP_STEP = 0.5e-3
+SMP_SHIFTS = 3          # staircases moved further out at most, each by 11 mV
 
 
-def sampler_run(env, cm):
-    """Offset of the transistor sampler at the pad's common mode: a staircase of differential
-    levels, one a sampler cycle, rising from -6 mV to +6 mV and back."""
+def sampler_deck(env, cm, centre):
+    """Staircase of differential levels around centre, one a sampler cycle, rising through
+    2 x SMP_RANGE and back. Returns the deck, the levels, the sampler's rises and the stop."""
     vdd = env.vdd
     n = int(round(2 * SMP_RANGE / SMP_STEP))
-    up = [-SMP_RANGE + (k + 0.5) * SMP_STEP for k in range(n)]
+    up = [centre - SMP_RANGE + (k + 0.5) * SMP_STEP for k in range(n)]
     levels = up + up[::-1]
     t0 = 0.2e-9
     rises = t0 + src.EDGE / 2 + TS * (np.arange(len(levels) + 1) + 1)
@@ -456,13 +465,46 @@ def sampler_run(env, cm):
     t_stop = rises[len(levels)] + 50e-12
     d += f".tran 1p {t_stop:.4e}\n.save v(q)\n"
     d += ".control\nrun\nwrdata sampler.txt v(q)\necho \"analysis done\"\n.endc\n.end\n"
-    deck = env.dir / "sampler.sp"
-    deck.write_text(d)
-    log = run(deck, env.dir)
-    if "analysis done" not in log:
-        raise SystemExit("sampler: analysis did not finish")
-    t, y = read_wrdata(env.dir / "sampler.txt")
-    dec = an.decisions_after(t, y[:, 0], rises[:len(levels)], 0.9 * TS, vdd / 2)
+    return d, levels, rises, t_stop
+
+
+def next_staircase_centre(centre, decisions):
+    """Centre of the next staircase when the sampler gave one decision throughout, or None:
+    one staircase's span less a step towards its offset (down when it always said 1)."""
+    decisions = np.asarray(decisions, dtype=int)
+    if not len(decisions):
+        raise an.MeasureError("no sampler decisions")
+    if decisions.min() != decisions.max():
+        return None
+    return centre + (-1 if decisions[0] else 1) * (2 * SMP_RANGE - SMP_STEP)
+
+
+def sampler_run(env, cm):
+    """Offset of the transistor sampler at the pad's common mode: a staircase of differential
+    levels, one a sampler cycle, rising from -6 mV to +6 mV and back. A sampler that does not
+    switch on it gets the staircase moved 11 mV towards its offset, SMP_SHIFTS times at most."""
+    vdd = env.vdd
+    centre, sim_ns = 0.0, 0.0
+    for shift in range(SMP_SHIFTS + 1):
+        text, levels, rises, t_stop = sampler_deck(env, cm, centre)
+        deck = env.dir / "sampler.sp"
+        deck.write_text(text)
+        log = run(deck, env.dir)
+        if "analysis done" not in log:
+            raise SystemExit("sampler: analysis did not finish")
+        sim_ns += t_stop * 1e9
+        t, y = read_wrdata(env.dir / "sampler.txt")
+        dec = an.decisions_after(t, y[:, 0], rises[:len(levels)], 0.9 * TS, vdd / 2)
+
+        # Move the staircase out when every decision is the same: with device mismatch the
+        # offset can lie beyond 6 mV, and a wider staircase at the same step would cost the
+        # lane bench's nominal runs several times as much.
+        moved = next_staircase_centre(centre, dec)
+        if moved is None or shift == SMP_SHIFTS:
+            break
+        centre = moved
+        progress(f"sampler: every decision {int(dec[0])} from {(min(levels)) * 1e3:+.2f} to "
+                 f"{max(levels) * 1e3:+.2f} mV; staircase moved to {centre * 1e3:+.1f} mV")
     off, hyst = an.staircase_offset(levels, dec)
     return dict(sampler_offset_mv=off * 1e3, sampler_hysteresis_mv=hyst * 1e3,
-                sim_ns=t_stop * 1e9)
+                sim_ns=sim_ns)

@@ -650,6 +650,188 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   its tree left out at d464d78); the listed interpolator keeps its second attempt and now runs on
   the one-sweep bench through pi_islice.
 
+## cmlmux: select-edge glitch (attempt 1)
+- What failed: the first cut of the static-tail mux (one 640-fin tail, select by a NOR stage on
+  each data gate, clock pmos 48 fins shared by a pair, data pmos 48, clocked pull-down 12, data
+  pull-down 6) still dipped at each select edge on the tail bench at tt (ideal clocks): 33 mV of
+  glitch in runs of equal bits (8.2 % of the 403 mVppd DC swing), tail current down to 7.26 mA
+  and the tail's drain node x down to 0.132 V from about 0.21 V.
+- Cause: the outgoing gate fell about as fast as the incoming gate rose, so for a few ps neither
+  device on the conducting side was fully on and x fell into the tail's triode region.
+- Fix: a stronger pull-up and a weaker clocked pull-down (attempt 2).
+
+## cmlmux: select-edge glitch (attempt 2)
+- What failed: with 64-fin pull-ups the pull-down was swept on the tail bench at tt. At 3 fins the
+  glitch was gone (0.7 mV) but the pad edge took 40.5 ps (20-80 %), because the outgoing device
+  kept part of the current long after a data transition at the select edge. At 6 fins the edge
+  was 18.0 ps (glitch 3.2 %). A 96-fin clock pmos with an 8-fin pull-down gave an 11.5 ps edge
+  but let x dip to 0.189 V.
+- Cause: the same device sets both the overlap in runs of equal bits and the speed at which the
+  outgoing pair lets go at a data transition.
+- Fix: clock pmos 64, data pmos 64, clocked pull-down 9, data pull-down 6 (the listed sizes).
+  Tail bench (scratch decks of the bench's own pattern, before the bench was rerun): glitch 3.8 %
+  at tt, 3.2 % at ss_hot, 4.7 % at ss_cold and 6.3 % at ff_cold; pad edge 14.1, 17.9, 14.3 and
+  7.4 ps.
+
+## cmlmux: tail spare Vds at the slow corners (attempt 1)
+- What failed: the tail bench's spare Vds (tail line Nt01's Vds less BSIM-CMG's own vdssat, least
+  over the runs of equal bits, every supply 10 mV low) is -136.0 mV at ss_hot and -71.4 mV at
+  ss_cold against the 30 mV row (`signoff sim signoff/tickcleantx.toml tail --corner C`). At
+  ss_cold the tail's drain sits at 0.143 V (least 0.124 V at a select edge) and vdssat at 0.196 V.
+- Cause: at 8 mA the 480-fin data devices need Vgs of about 0.5 V, so the shared drain node x
+  sits near 0.14 V, while the 640-fin tail at its vbn (0.49-0.55 V) has a vdssat of 0.20-0.26 V.
+  The clocked-tail mux was no better on the same measure (about -111 mV at ss_hot on a scratch
+  run of the tail bench's deck, pair a's tail while it was selected). The replica in the bias
+  fixes the unit sizes of both devices, and a larger data device gains only tens of mV.
+- Fix: none within the fixed unit sizes; the row stays pending with its figures.
+
+## bias: 3-sigma-low tail current (attempt 4)
+- What failed: no bias within the 100 uA pin and 1 mW was found that brings the tail's
+  3-sigma-low to 7.36 mA at ff_cold. The best figure stays the listed bias's, 7.131 mA at
+  ff_cold (tail bench, sign-off run at c33ccfe). The tail bench was not run on a candidate,
+  because no candidate estimated better than the listed bias there.
+- Estimates: operating points of bias and cmlmux with pair a selected and the clocks stopped,
+  which stands for the static tail (no gate charge drawn from vbn). Each run used 30 seeds
+  (numpy 5000 + 17 k) of 10 mV delvtrand a line, on one cell's lines or one group of lines at a
+  time. The script was a scratch file at 8ec2b6d and is not kept. A seed whose operating point
+  failed was left out (at most 2 of 30).
+
+| corner | bias share, % | cmlmux, one tail of 16 lines, % | nominal, mA |
+|---|---|---|---|
+| tt | 1.94 | 1.50 | 8.033 |
+| ss_hot | 0.90 | 1.03 | 8.053 |
+| ss_cold | 1.28 | 1.15 | 8.000 |
+| ff_cold | 3.04 | 2.34 | 8.025 |
+
+- Budget at ff_cold: a 3-sigma-low of 7.36 mA from 8.01 mA allows a sigma of 2.7 %. One
+  static tail of 16 lines (m = 4 each) takes 2.34 % of that, which leaves 1.39 % for the bias.
+  The same tail written as 64 lines of one 10-fin unit gave 1.18 % at ff_cold and 0.87 % at tt,
+  which leaves 2.45 %. The listed replica's eight tails alone give 2.93 % at ff_cold.
+- Candidate: the pin into 32 nmos diode lines (4 fins, bank resistor), nmos copies into two pmos
+  diode banks, a pmos copy of 300 uA (112 lines) into the replica tails' drain, where the
+  headroom is 0.37-0.52 V, and a pmos copy of 50 uA into the replica's top over 3 data lines.
+  The replica has 32 tail lines and the OTA is unchanged. At ff_cold the nominal was 8.022 mA
+  and the sigma 3.13 %, made of the diode bank 1.30, its copy 1.24, the pmos stage 1.09, the top
+  feed 1.37, the replica tails 1.79 and the OTA 1.04 %. The OTA's offset now moves the top feed's
+  current, because that pmos has only 0.2 V below vdda. The bias drew 1.114 mW. At ss_cold the
+  nominal fell to 7.706 mA, because the nmos copy's drain had only 0.09 V of Vds.
+- Tail degeneration as a bound: 5 ohm under each clocked tail and 400 ohm under the replica's
+  tails cut the ff_cold shares to 2.23 % (bias) and 1.70 % (cmlmux). At ss_cold, however, the tail
+  line's Vds falls to 0.109 V against a BSIM-CMG vdssat of 0.227 V (0.154 against 0.192 V today),
+  which breaks the tail's spare-Vds requirement (design review R19).
+- Cause: with 10 mV a line whatever its size, a copy line errs by about 10 mV over its
+  degeneration plus n kT/q. An nmos stage and the pmos stage above it share about 0.3 V of
+  degeneration at ss_cold, so each line errs by 5 to 7 %, and a copy of iref needs about as many
+  lines as the replica it feeds. A 32-line replica on an exact 400 uA still leaves 1.79 % at
+  ff_cold. The candidate has 297 device lines against the listed bias's 20. The whole lane has
+  about 570, so the candidate would add about half again to the lane's device lines (not
+  run on the lane).
+- Fix: none, and blocks/bias.sp is unchanged. The row needs both the static tail written as
+  unit lines (about 1.2 % at ff_cold) and a copy of iref within about 1.6 %, for example a pmos
+  stage whose diode gate is level-shifted below its drain so that each stage gets about 0.25 V of
+  degeneration. Otherwise the row goes out of reach.
+
+## lane: bbpd at the code below the turn (attempt 3)
+- What failed: lane.bbpd_early_code_minus_1 read 0.5 at tt, ss_hot and ss_cold in the sign-off
+  run at c33ccfe (1 at ff_cold), against 1. The trained code lay on the turn at every corner.
+- Analysis, from that run's alignment waveforms (align.txt) over every whole 2 GHz cycle from
+  2 ns on: the bbpd's decision after each replica rise followed the sign of that rise's own
+  phase in 66 of the 67 rises more than 1 ps from the clock. The two rises of a cycle (launched
+  by the interpolator's ck0 and ck180 through mux R) lay far apart, though. The split between
+  them on each code's judged cycle is given below, with the code below the trained one in bold.
+
+| corner | codes in the order held (judged near 2.9, 3.9, 4.9 and 5.9 ns) | split, first minus second rise, ps |
+|---|---|---|
+| tt | 73, **74**, 75, 76 | -14.4, **-12.6**, -5.7, +16.2 |
+| ss_hot | 67, 68, 69, **66** | -29.2, +2.6, -5.2, **-29.5** |
+| ss_cold | 65, **66**, 67, 68 | -39.2, **-20.3**, -11.4, +10.9 |
+| ff_cold | 48, **49**, 50, 51 | +0.9, **+1.0**, +2.6, +0.1 |
+
+- Cause: a code reads 1 only when both of its rises lead the clock, that is, when its mean
+  phase exceeds half the split. The code below the turn led by +4.1, +4.3 and +3.9 ps, against
+  half-splits of 6.3, 14.8 and 10.2 ps, so one rise was early and one late, and the bbpd read a
+  tie each time. The tie is not chance. The split comes from the listed interpolator's two
+  phases, which are still settling (R16) and which move again after each code step. It shrank
+  to 5.7 ps at tt by 4.9 ns, but at ss_hot it was 29-30 ps again at 5.9-6.4 ns after the step
+  back to code 66, and at ss_cold it stayed at 11-18 ps through 6.4 ns.
+- Holding the codes next to the turn again after training, over more cycles, would cost at
+  least 1 ns. That is beyond the 8 ns budget, since the run already takes 7.39-7.45 ns. By the
+  splits above it would change the reading at tt only, and more tied cycles would still average
+  to 0.5 at ss_hot and ss_cold.
+- Fix: none in the alignment run's order. The run now prints the split of each judged cycle
+  (align_code_N_rise_split_ps, align_extra_code_N_rise_split_ps, and in its progress lines), so
+  the cause shows in every lane run. Lane bench at tt (`python3 benches/lane/lane.py --bench
+  lane --corner tt`, commit 04aa4f3): -14.44, -12.61, -5.73 and +16.24 ps at codes 73-76, with
+  the table, the trained code (75) and bbpd_early_code_minus_1 = 0.5 as in the sign-off run. The
+  row waits for an interpolator that starts settled.
+
+## sampler offset run: staircase too narrow under mismatch (attempt 1)
+- What failed: on the mismatch bench at tt, seed mm_s2 (5209, delvtrand sigma 10 mV a device
+  line), the sampler said 1 at every level of its staircase from −5.75 to +5.75 mV, and the
+  transistor runs stopped with "comparator did not switch inside the staircase" (commit
+  3014132).
+- Cause: the sampler's offset under that seed is −23.0 to −26.5 mV at tt, ss_hot and ss_cold,
+  beyond the ±6 mV that the staircase covers. The sampler's block bench gives −0.125 mV
+  without mismatch.
+- Fix: when every decision is the same, the sampler run moves its staircase 11.5 mV towards the
+  offset and runs again, three times at most (reach ±40 mV), at 67141d6. A sampler that
+  switches on the first staircase runs exactly as before, so the lane and model benches'
+  nominal runs are unchanged.
+
+## bbpd: offset at the alignment table's turn above 3 ps under mismatch (attempt 1)
+- What failed: the mismatch bench (commit 67141d6, two seeds a corner) measured a worst bbpd
+  offset of 3.86 ps at tt and 3.53 ps at ss_cold (both at seed mm_s1) against 3 ps. ss_hot gave
+  1.69 ps.
+- Cause: the nominal tables already give +2.77 ps at tt and +2.75 ps at ss_cold by the same
+  definition (sign-off run at c33ccfe), and the two seeds move it by −1.5 to +1.1 ps. The table judges each code
+  on two decisions, so the turn falls on the last tied code, and the replica then steps 6.5 to
+  11.4 ps to the first late code. The offset is resolved no finer than that step.
+- Fix: none yet. The row stays in with its figure on the pending list.
+
+## faults: mirrored duty-trim DAC not caught at tt (attempt 1)
+- What failed: a first duty-trim fault moved every resistor of the g_p bias network to g_n and
+  the other way round. Code k then acts as code 16 - k, and code 8 is the same circuit as the
+  listed one. With that patch, `signoff sim signoff/tickcleantx.toml model --corner tt` (branch
+  faults at 8ec2b6d plus the bench change, 358.8 CPU s) gave -0.74 ps at code 8 in the duty-path
+  run, equal sampler counts at the first evaluation, and mission at dcc 8 with lock_time_us 4.191.
+- Cause: a trim that is mirrored about its start code cannot be told from the right one when the
+  first evaluation reads equal counts. Note that the listed trim gives +0.56 ps at code 8 in the
+  same run at tt, although the two circuits are the same at that code. The cause of that
+  difference was not looked into.
+- Fix: the planted fault (tests/faults/clkbuf8_trim_swapped.patch) swaps only the switched legs
+  and keeps the fixed resistors. Code 8 then reads -9.36 ps at tt, and calibration walks dcc to 0
+  (status 0x42).
+
+## model bench: a training that ends in the failure state gave no figure (attempt 1)
+- What failed: model/train.py raises TrainingError when tx_core shows a failure flag, and
+  benches/lane/lane.py did not catch it, so the model bench could only exit non-zero with no
+  lock_time_us (read from the code, not run). Printing `lock_time_us = inf` instead was run with
+  the trim fault at tt, and signoff read it as no value ("not measured: 1 of 1 runs gave no
+  value"), as it reads a bench that exits non-zero.
+- Cause: the bench handled only trainings that reach mission.
+- Fix: after a failure flag the training stops the stand-ins, runs tx_core on to 1100 µs after
+  reset, and the bench prints that time as `lock_time_us` with `lock_time_is_lower_bound = 1`.
+  With the trim fault at tt this gave 1100 µs against 1000 (status 0x42 at 17.35 µs, dcc 0,
+  731.5 CPU s for the bench).
+
+## bias: 3-sigma-low tail current (attempt 4, continued)
+- With the static-tail output mux in the tree, the listed bias was run on the tail bench at every
+  corner (`python3 benches/tail/tail_bench.py --corner C`, commit 8f0e80d, ten named seeds).
+  Only ff_cold misses. One 16-line tail is no longer averaged with a second one, so the sample
+  sigma there rose from 0.294 to 0.302 mA. With no gate charge drawn from vbn, the bias now
+  draws 0.72 mW at ff_cold.
+
+| corner | nominal, mA | sigma, mA | 3σ low, mA | swing nominal / 3σ low, mVppd | edge, ps | bias_mw |
+|---|---|---|---|---|---|---|
+| tt | 8.133 | 0.184 | 7.561 | 406.9 / 378.4 | 11.53 | 0.524 |
+| ss_hot | 8.086 | 0.099 | 7.816 | 371.4 / 361.1 | 17.91 | 0.451 |
+| ss_cold | 8.098 | 0.116 | 7.756 | 433.4 / 416.3 | 14.33 | 0.383 |
+| ff_cold | 8.060 | 0.302 | 7.116 | 370.5 / 327.1 | 7.40 | 0.723 |
+
+- The OTA's 0.6 mA tail was sized for the clocked tails' gate charge and could now shrink,
+  which frees about 0.3 mW. By the estimates of attempt 4 that buys no copy of iref accurate
+  enough for a 32-line replica, so the bias stays as it is.
+
 ## pi: steps uneven from the instant a unit changes bank (attempt 19)
 - What failed: the sign-off run at c33ccfe gave a largest step of 6.57 ps at ss_hot and 6.97 ps
   at ss_cold. Tune decks of pi_islice at ss_cold (codes 30-42 and 54-62 held four cycles) showed
