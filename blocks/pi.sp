@@ -10,9 +10,8 @@
 * step (c1, c0), sized on ss_hot and ss_cold tune decks so that 3 fine steps stay below one
 * coarse step (R10).
 * Known limit: a unit that changes bank leaves the mixing node off its new waveform for some
-* cycles (the integrator has no fast DC restoring). The delayed turn-on of the unit enables
-* (pi_ctl) removes most of it, but the first cycle after a coarse step still comes up to 3.4 ps
-* early and the second up to 0.9 ps (ss_hot and ss_cold tune decks, against the third cycle).
+* cycles (the integrator has no fast DC restoring), so the first cycle after a coarse step comes
+* about 4 ps early at ss_hot and ss_cold (tune decks; the static bench's first-cycle phase sees it).
 * Quadrants (c6 c5): bank X takes I-role or its complement, bank Y Q-role or its complement;
 * the bank that switches polarity at a quadrant seam has weight 0 on both sides of it.
 * Wiring: I' roles (I, Q, Ib, Qb) = (Qb, I, Q, Ib), so code 0 puts ck0 one chain delay after
@@ -33,14 +32,12 @@
 * inverters' inputs reach their trip points with the 3 ns feedback time constant; the DC operating
 * point has no unique answer (latches), so benches ramp the supply from 0 (uic).
 
-* ---- one slice: inputs a (I-role), b (Q-role), ab, bb; selects; enables xp, xn, yp, yn of units
-* 0..7.
+* ---- one slice: inputs a (I-role), b (Q-role), ab, bb; selects; enables u0..u7 and ub0..ub7.
 * Two mixing nodes: m from banks X, Y and mb from their complements, so m and mb make the same
 * waveform half a period apart: cka and ckb each take their rise from the same kind of crossing
 * of their own node, so the cka-to-ckb spacing does not rest on the duty of one slow node
 * (a single node with an inverted output gave 175 ps instead of 250 at tt).
-.subckt pi_slice a b ab bb sx sxb sy syb xp0 xp1 xp2 xp3 xp4 xp5 xp6 xp7 xn0 xn1 xn2 xn3 xn4 xn5 xn6 xn7
-+ yp0 yp1 yp2 yp3 yp4 yp5 yp6 yp7 yn0 yn1 yn2 yn3 yn4 yn5 yn6 yn7
+.subckt pi_slice a b ab bb sx sxb sy syb u0 u1 u2 u3 u4 u5 u6 u7 ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7
 + f0 f1 cka ckb tap vddd vss
 * bank inputs: X = sx ? ab : a, Y = sy ? bb : b, Xb and Yb the complements (transmission gates,
 * nfin=1: each drives 8 tri-state gates straight from the 50 ohm pins)
@@ -60,24 +57,24 @@ Nwa1 yb syb bb vss nmos_lvt l=20n nfin=1
 Nwa2 yb sy bb vddd pmos_lvt l=20n nfin=1
 Nwb1 yb sy b vss nmos_lvt l=20n nfin=1
 Nwb2 yb syb b vddd pmos_lvt l=20n nfin=1
-* eight units a node: X tri-state on when u_j = 0, Y tri-state on when u_j = 1 (enable nets from
-* pi_ctl); nfin=1 (about 15 uA a unit) against Cmix sets the integrator slope
-Xu0 x y xp0 xn0 yp0 yn0 m vddd vss pi_unit
-Xu1 x y xp1 xn1 yp1 yn1 m vddd vss pi_unit
-Xu2 x y xp2 xn2 yp2 yn2 m vddd vss pi_unit
-Xu3 x y xp3 xn3 yp3 yn3 m vddd vss pi_unit
-Xu4 x y xp4 xn4 yp4 yn4 m vddd vss pi_unit
-Xu5 x y xp5 xn5 yp5 yn5 m vddd vss pi_unit
-Xu6 x y xp6 xn6 yp6 yn6 m vddd vss pi_unit
-Xu7 x y xp7 xn7 yp7 yn7 m vddd vss pi_unit
-Xv0 xb yb xp0 xn0 yp0 yn0 mb vddd vss pi_unit
-Xv1 xb yb xp1 xn1 yp1 yn1 mb vddd vss pi_unit
-Xv2 xb yb xp2 xn2 yp2 yn2 mb vddd vss pi_unit
-Xv3 xb yb xp3 xn3 yp3 yn3 mb vddd vss pi_unit
-Xv4 xb yb xp4 xn4 yp4 yn4 mb vddd vss pi_unit
-Xv5 xb yb xp5 xn5 yp5 yn5 mb vddd vss pi_unit
-Xv6 xb yb xp6 xn6 yp6 yn6 mb vddd vss pi_unit
-Xv7 xb yb xp7 xn7 yp7 yn7 mb vddd vss pi_unit
+* eight units a node: X tri-state on when u_j = 0, Y tri-state on when u_j = 1; nfin=1 (about
+* 15 uA a unit) against Cmix sets the integrator slope
+Xu0 x y u0 ub0 m vddd vss pi_unit
+Xu1 x y u1 ub1 m vddd vss pi_unit
+Xu2 x y u2 ub2 m vddd vss pi_unit
+Xu3 x y u3 ub3 m vddd vss pi_unit
+Xu4 x y u4 ub4 m vddd vss pi_unit
+Xu5 x y u5 ub5 m vddd vss pi_unit
+Xu6 x y u6 ub6 m vddd vss pi_unit
+Xu7 x y u7 ub7 m vddd vss pi_unit
+Xv0 xb yb u0 ub0 mb vddd vss pi_unit
+Xv1 xb yb u1 ub1 mb vddd vss pi_unit
+Xv2 xb yb u2 ub2 mb vddd vss pi_unit
+Xv3 xb yb u3 ub3 mb vddd vss pi_unit
+Xv4 xb yb u4 ub4 mb vddd vss pi_unit
+Xv5 xb yb u5 ub5 mb vddd vss pi_unit
+Xv6 xb yb u6 ub6 mb vddd vss pi_unit
+Xv7 xb yb u7 ub7 mb vddd vss pi_unit
 * mixing capacitance: 150 fF keeps the triangle at 0.16-0.48 V at tt, inside the stacks'
 * linear range at every weight (70 fF gave coarse steps of 19 to 12 ps, 150 fF 18 to 15 ps);
 * its self-centring takes a few ns after power-up
@@ -113,16 +110,14 @@ Ntbn tapb n1b vss vss nmos_lvt l=20n nfin=1
 * fine steps: bottom-plate switched capacitors on n2 and n2b, 1 and 2 units (f0 = c0, f1 = c1);
 * 0.45 fF a unit gave 9.1, 6.9, 5.7 ps at ss_cold (pi attempt 7); with the AC-coupled first
 * inverter 0.3 fF gave 5.6, 5.0, 4.5 ps at ss_hot and 3.9, 3.7, 3.5 at ss_cold (tune decks, codes
-* 0-3), against coarse steps of 13.5-18 ps. 0.25 fF, with the delayed unit enables, gave steps
-* of 3.8-4.7 ps at ss_hot and 2.9-4.2 at ss_cold (tune decks, codes 33-45 and 55-65, the third
-* cycle); the first of the three is the largest at both corners
-Cf0 n2 x0 {0.25f*cap_scale}
+* 0-3), against coarse steps of 13.5-18 ps: 0.27 fF aims at about 4.6 (ss_hot) and 3.4 (ss_cold)
+Cf0 n2 x0 {0.27f*cap_scale}
 Nf0 x0 f0 vss vss nmos_lvt l=20n nfin=2
-Cf1 n2 x1 {2*0.25f*cap_scale}
+Cf1 n2 x1 {2*0.27f*cap_scale}
 Nf1 x1 f1 vss vss nmos_lvt l=20n nfin=2 m=2
-Cg0 n2b y0 {0.25f*cap_scale}
+Cg0 n2b y0 {0.27f*cap_scale}
 Ng0 y0 f0 vss vss nmos_lvt l=20n nfin=2
-Cg1 n2b y1 {2*0.25f*cap_scale}
+Cg1 n2b y1 {2*0.27f*cap_scale}
 Ng1 y1 f1 vss vss nmos_lvt l=20n nfin=2 m=2
 * drivers: three mux4 clock pins and 1 fF of net, about 8 fF, 20-25 ps edges
 Ndap cka n2 vddd vddd pmos_lvt l=20n nfin=3
@@ -145,20 +140,19 @@ Cw_tap tap vss {0.15f*cap_scale*wire_scale}
 Cw_tapb tapb vss {0.15f*cap_scale*wire_scale}
 .ends pi_slice
 
-* ---- one unit: two tri-state inverters onto m (enable devices at the rails, each with its own
-* enable net so that the new bank can join later than the old one leaves). The p input
+* ---- one unit: two tri-state inverters onto m (enable devices at the rails). The p input
 * device has two fins so that the p stack matches the n stack at mid-rail at every corner
 * (22.4/21.7 uA tt, 15.2/13.8 ss_hot, 17.6/17.1 ss_cold, 32.5/33.6 ff_cold): the triangle on m
 * then centres near mid-rail
-.subckt pi_unit x y xp xn yp yn m vddd vss
-Nxpe px xp vddd vddd pmos_lvt l=20n nfin=1
+.subckt pi_unit x y u ub m vddd vss
+Nxpe px u vddd vddd pmos_lvt l=20n nfin=1
 Nxp m x px vddd pmos_lvt l=20n nfin=2
 Nxn m x nx vss nmos_lvt l=20n nfin=1
-Nxne nx xn vss vss nmos_lvt l=20n nfin=1
-Nype py yp vddd vddd pmos_lvt l=20n nfin=1
+Nxne nx ub vss vss nmos_lvt l=20n nfin=1
+Nype py ub vddd vddd pmos_lvt l=20n nfin=1
 Nyp m y py vddd pmos_lvt l=20n nfin=2
 Nyn m y ny vss nmos_lvt l=20n nfin=1
-Nyne ny yn vss vss nmos_lvt l=20n nfin=1
+Nyne ny u vss vss nmos_lvt l=20n nfin=1
 .ends pi_unit
 
 * ---- static master-slave flop, captures d on ck's rise; q = d, qb = not d. Clocked feedback
@@ -196,10 +190,9 @@ N3 o s db vss nmos_lvt l=20n nfin=1
 N4 o sb db vddd pmos_lvt l=20n nfin=1
 .ends pi_xor
 
-* ---- capture, decode and unit enables, shared by both slices
-.subckt pi_ctl c6 c5 c4 c3 c2 c1 c0 tapi sx sxb sy syb xp0 xp1 xp2 xp3 xp4 xp5 xp6 xp7 xn0 xn1 xn2 xn3 xn4 xn5 xn6 xn7
-+ yp0 yp1 yp2 yp3 yp4 yp5 yp6 yp7 yn0 yn1 yn2 yn3 yn4 yn5 yn6 yn7
-+ f0 f1 vddd vss
+* ---- capture and decode, shared by both slices
+.subckt pi_ctl c6 c5 c4 c3 c2 c1 c0 tapi sx sxb sy syb u0 u1 u2 u3 u4 u5 u6 u7
++ ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7 f0 f1 vddd vss
 * flop clock: tapi is ck0's phase inverted; p1 (nfin=2) rises with ck0, ckfn (nfin=4) falls,
 * ckf (nfin=4) rises with ck0. The seven flops put 28 gates on ckf and on ckfn: a single
 * nfin=2 inverter gave a 0.08-0.57 V clock at ss_hot and the flops raced through
@@ -271,7 +264,7 @@ Nt6p3 ub6 b2 vddd vddd pmos_lvt l=20n nfin=1
 Nt6n1 ub6 b4 t6a vss nmos_lvt l=20n nfin=1
 Nt6n2 t6a b3 t6b vss nmos_lvt l=20n nfin=1
 Nt6n3 t6b b2 vss vss nmos_lvt l=20n nfin=1
-* u = not ub (each feeds two enable nets and two bypass gates below)
+* u = not ub (each drives 4 tri-state enable gates; ub drives 4 more)
 Nu0p u0 ub0 vddd vddd pmos_lvt l=20n nfin=1
 Nu0n u0 ub0 vss vss nmos_lvt l=20n nfin=1
 Nu1p u1 ub1 vddd vddd pmos_lvt l=20n nfin=1
@@ -300,113 +293,6 @@ Nf1ap f1a r1 vddd vddd pmos_lvt l=20n nfin=1
 Nf1an f1a r1 vss vss nmos_lvt l=20n nfin=1
 Nf1p f1 f1a vddd vddd pmos_lvt l=20n nfin=1
 Nf1n f1 f1a vss vss nmos_lvt l=20n nfin=1
-* unit enables, four nets a unit: xp and yp (p side, on when low), xn and yn (n side, on when
-* high). Each turns off at once through its bypass device and turns on through 70 kohm and 1 fF
-* (about 0.1 ns with its gates), so a unit that changes bank leaves the old one before it joins
-* the new one.
-* Switched at one instant, a moving unit left the mixing node off its new waveform, because the
-* capture sits a fixed delay after slice I's crossing and so lands at a different point of the
-* waveform at each weight: the second cycle after a coarse step came 2.6 ps early at the start
-* of a quadrant and 0.7 ps late at its end (ss_cold tune deck). A unit that joins the bank lagging
-* by about the input spacing carries on as if it had always driven it. 70 kohm is the tune decks'
-* choice between ss_cold (R +15 %) and ss_hot (R -15 %): 50 kohm left the second cycle 1.2 ps
-* early at ss_hot late in a quadrant, 100 kohm 0.8-1.5 ps early everywhere at ss_cold.
-Rxp0 u0 xp0 {70k*res_scale}
-Nxpf0 xp0 ub0 vddd vddd pmos_lvt l=20n nfin=1
-Cxp0 xp0 vss {1f*cap_scale}
-Rxn0 ub0 xn0 {70k*res_scale}
-Nxnf0 xn0 u0 vss vss nmos_lvt l=20n nfin=1
-Cxn0 xn0 vss {1f*cap_scale}
-Ryp0 ub0 yp0 {70k*res_scale}
-Nypf0 yp0 u0 vddd vddd pmos_lvt l=20n nfin=1
-Cyp0 yp0 vss {1f*cap_scale}
-Ryn0 u0 yn0 {70k*res_scale}
-Nynf0 yn0 ub0 vss vss nmos_lvt l=20n nfin=1
-Cyn0 yn0 vss {1f*cap_scale}
-Rxp1 u1 xp1 {70k*res_scale}
-Nxpf1 xp1 ub1 vddd vddd pmos_lvt l=20n nfin=1
-Cxp1 xp1 vss {1f*cap_scale}
-Rxn1 ub1 xn1 {70k*res_scale}
-Nxnf1 xn1 u1 vss vss nmos_lvt l=20n nfin=1
-Cxn1 xn1 vss {1f*cap_scale}
-Ryp1 ub1 yp1 {70k*res_scale}
-Nypf1 yp1 u1 vddd vddd pmos_lvt l=20n nfin=1
-Cyp1 yp1 vss {1f*cap_scale}
-Ryn1 u1 yn1 {70k*res_scale}
-Nynf1 yn1 ub1 vss vss nmos_lvt l=20n nfin=1
-Cyn1 yn1 vss {1f*cap_scale}
-Rxp2 u2 xp2 {70k*res_scale}
-Nxpf2 xp2 ub2 vddd vddd pmos_lvt l=20n nfin=1
-Cxp2 xp2 vss {1f*cap_scale}
-Rxn2 ub2 xn2 {70k*res_scale}
-Nxnf2 xn2 u2 vss vss nmos_lvt l=20n nfin=1
-Cxn2 xn2 vss {1f*cap_scale}
-Ryp2 ub2 yp2 {70k*res_scale}
-Nypf2 yp2 u2 vddd vddd pmos_lvt l=20n nfin=1
-Cyp2 yp2 vss {1f*cap_scale}
-Ryn2 u2 yn2 {70k*res_scale}
-Nynf2 yn2 ub2 vss vss nmos_lvt l=20n nfin=1
-Cyn2 yn2 vss {1f*cap_scale}
-Rxp3 u3 xp3 {70k*res_scale}
-Nxpf3 xp3 ub3 vddd vddd pmos_lvt l=20n nfin=1
-Cxp3 xp3 vss {1f*cap_scale}
-Rxn3 ub3 xn3 {70k*res_scale}
-Nxnf3 xn3 u3 vss vss nmos_lvt l=20n nfin=1
-Cxn3 xn3 vss {1f*cap_scale}
-Ryp3 ub3 yp3 {70k*res_scale}
-Nypf3 yp3 u3 vddd vddd pmos_lvt l=20n nfin=1
-Cyp3 yp3 vss {1f*cap_scale}
-Ryn3 u3 yn3 {70k*res_scale}
-Nynf3 yn3 ub3 vss vss nmos_lvt l=20n nfin=1
-Cyn3 yn3 vss {1f*cap_scale}
-Rxp4 u4 xp4 {70k*res_scale}
-Nxpf4 xp4 ub4 vddd vddd pmos_lvt l=20n nfin=1
-Cxp4 xp4 vss {1f*cap_scale}
-Rxn4 ub4 xn4 {70k*res_scale}
-Nxnf4 xn4 u4 vss vss nmos_lvt l=20n nfin=1
-Cxn4 xn4 vss {1f*cap_scale}
-Ryp4 ub4 yp4 {70k*res_scale}
-Nypf4 yp4 u4 vddd vddd pmos_lvt l=20n nfin=1
-Cyp4 yp4 vss {1f*cap_scale}
-Ryn4 u4 yn4 {70k*res_scale}
-Nynf4 yn4 ub4 vss vss nmos_lvt l=20n nfin=1
-Cyn4 yn4 vss {1f*cap_scale}
-Rxp5 u5 xp5 {70k*res_scale}
-Nxpf5 xp5 ub5 vddd vddd pmos_lvt l=20n nfin=1
-Cxp5 xp5 vss {1f*cap_scale}
-Rxn5 ub5 xn5 {70k*res_scale}
-Nxnf5 xn5 u5 vss vss nmos_lvt l=20n nfin=1
-Cxn5 xn5 vss {1f*cap_scale}
-Ryp5 ub5 yp5 {70k*res_scale}
-Nypf5 yp5 u5 vddd vddd pmos_lvt l=20n nfin=1
-Cyp5 yp5 vss {1f*cap_scale}
-Ryn5 u5 yn5 {70k*res_scale}
-Nynf5 yn5 ub5 vss vss nmos_lvt l=20n nfin=1
-Cyn5 yn5 vss {1f*cap_scale}
-Rxp6 u6 xp6 {70k*res_scale}
-Nxpf6 xp6 ub6 vddd vddd pmos_lvt l=20n nfin=1
-Cxp6 xp6 vss {1f*cap_scale}
-Rxn6 ub6 xn6 {70k*res_scale}
-Nxnf6 xn6 u6 vss vss nmos_lvt l=20n nfin=1
-Cxn6 xn6 vss {1f*cap_scale}
-Ryp6 ub6 yp6 {70k*res_scale}
-Nypf6 yp6 u6 vddd vddd pmos_lvt l=20n nfin=1
-Cyp6 yp6 vss {1f*cap_scale}
-Ryn6 u6 yn6 {70k*res_scale}
-Nynf6 yn6 ub6 vss vss nmos_lvt l=20n nfin=1
-Cyn6 yn6 vss {1f*cap_scale}
-Rxp7 u7 xp7 {70k*res_scale}
-Nxpf7 xp7 ub7 vddd vddd pmos_lvt l=20n nfin=1
-Cxp7 xp7 vss {1f*cap_scale}
-Rxn7 ub7 xn7 {70k*res_scale}
-Nxnf7 xn7 u7 vss vss nmos_lvt l=20n nfin=1
-Cxn7 xn7 vss {1f*cap_scale}
-Ryp7 ub7 yp7 {70k*res_scale}
-Nypf7 yp7 u7 vddd vddd pmos_lvt l=20n nfin=1
-Cyp7 yp7 vss {1f*cap_scale}
-Ryn7 u7 yn7 {70k*res_scale}
-Nynf7 yn7 ub7 vss vss nmos_lvt l=20n nfin=1
-Cyn7 yn7 vss {1f*cap_scale}
 Cw_ckf ckf vss {0.15f*cap_scale*wire_scale}
 Cw_ckfn ckfn vss {0.15f*cap_scale*wire_scale}
 Cw_sx sx vss {0.15f*cap_scale*wire_scale}
@@ -423,15 +309,12 @@ Cw_f1 f1 vss {0.15f*cap_scale*wire_scale}
 
 .subckt pi i_p i_n q_p q_n c6 c5 c4 c3 c2 c1 c0 ck0 ck90 ck180 ck270 vddd vss
 * ---- the two slices
-XsI q_n i_p q_p i_n sx sxb sy syb xp0 xp1 xp2 xp3 xp4 xp5 xp6 xp7 xn0 xn1 xn2 xn3 xn4 xn5 xn6 xn7
-+ yp0 yp1 yp2 yp3 yp4 yp5 yp6 yp7 yn0 yn1 yn2 yn3 yn4 yn5 yn6 yn7
+XsI q_n i_p q_p i_n sx sxb sy syb u0 u1 u2 u3 u4 u5 u6 u7 ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7
 + f0 f1 ck0 ck180 tapi vddd vss pi_slice
-XsQ i_p q_p i_n q_n sx sxb sy syb xp0 xp1 xp2 xp3 xp4 xp5 xp6 xp7 xn0 xn1 xn2 xn3 xn4 xn5 xn6 xn7
-+ yp0 yp1 yp2 yp3 yp4 yp5 yp6 yp7 yn0 yn1 yn2 yn3 yn4 yn5 yn6 yn7
+XsQ i_p q_p i_n q_n sx sxb sy syb u0 u1 u2 u3 u4 u5 u6 u7 ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7
 + f0 f1 ck90 ck270 tapq vddd vss pi_slice
-Xctl c6 c5 c4 c3 c2 c1 c0 tapi sx sxb sy syb xp0 xp1 xp2 xp3 xp4 xp5 xp6 xp7 xn0 xn1 xn2 xn3 xn4 xn5 xn6 xn7
-+ yp0 yp1 yp2 yp3 yp4 yp5 yp6 yp7 yn0 yn1 yn2 yn3 yn4 yn5 yn6 yn7
-+ f0 f1 vddd vss pi_ctl
+Xctl c6 c5 c4 c3 c2 c1 c0 tapi sx sxb sy syb u0 u1 u2 u3 u4 u5 u6 u7
++ ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7 f0 f1 vddd vss pi_ctl
 * tapq is the dummy tap load of slice Q (one inverter input, so the slices match)
 Ntqp tqd tapq vddd vddd pmos_lvt l=20n nfin=2
 Ntqn tqd tapq vss vss nmos_lvt l=20n nfin=2

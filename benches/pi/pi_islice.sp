@@ -5,8 +5,7 @@
 
 * ---- gate load of one slice on the shared nets: each net carries as many fins of n and p
 * gate as a pi_slice puts on it, as one device of each kind with its channel at its rail
-.subckt pi_sliceload sx sxb sy syb xp0 xp1 xp2 xp3 xp4 xp5 xp6 xp7 xn0 xn1 xn2 xn3 xn4 xn5 xn6 xn7
-+ yp0 yp1 yp2 yp3 yp4 yp5 yp6 yp7 yn0 yn1 yn2 yn3 yn4 yn5 yn6 yn7
+.subckt pi_sliceload sx sxb sy syb u0 u1 u2 u3 u4 u5 u6 u7 ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7
 + f0 f1 vddd vss
 Nld_sx vss sx vss vss nmos_lvt l=20n nfin=2
 Nldp_sx vddd sx vddd vddd pmos_lvt l=20n nfin=2
@@ -16,52 +15,49 @@ Nld_sy vss sy vss vss nmos_lvt l=20n nfin=2
 Nldp_sy vddd sy vddd vddd pmos_lvt l=20n nfin=2
 Nld_syb vss syb vss vss nmos_lvt l=20n nfin=2
 Nldp_syb vddd syb vddd vddd pmos_lvt l=20n nfin=2
-Nldp_xp0 vddd xp0 vddd vddd pmos_lvt l=20n nfin=2
-Nld_xn0 vss xn0 vss vss nmos_lvt l=20n nfin=2
-Nldp_yp0 vddd yp0 vddd vddd pmos_lvt l=20n nfin=2
-Nld_yn0 vss yn0 vss vss nmos_lvt l=20n nfin=2
-Nldp_xp1 vddd xp1 vddd vddd pmos_lvt l=20n nfin=2
-Nld_xn1 vss xn1 vss vss nmos_lvt l=20n nfin=2
-Nldp_yp1 vddd yp1 vddd vddd pmos_lvt l=20n nfin=2
-Nld_yn1 vss yn1 vss vss nmos_lvt l=20n nfin=2
-Nldp_xp2 vddd xp2 vddd vddd pmos_lvt l=20n nfin=2
-Nld_xn2 vss xn2 vss vss nmos_lvt l=20n nfin=2
-Nldp_yp2 vddd yp2 vddd vddd pmos_lvt l=20n nfin=2
-Nld_yn2 vss yn2 vss vss nmos_lvt l=20n nfin=2
-Nldp_xp3 vddd xp3 vddd vddd pmos_lvt l=20n nfin=2
-Nld_xn3 vss xn3 vss vss nmos_lvt l=20n nfin=2
-Nldp_yp3 vddd yp3 vddd vddd pmos_lvt l=20n nfin=2
-Nld_yn3 vss yn3 vss vss nmos_lvt l=20n nfin=2
-Nldp_xp4 vddd xp4 vddd vddd pmos_lvt l=20n nfin=2
-Nld_xn4 vss xn4 vss vss nmos_lvt l=20n nfin=2
-Nldp_yp4 vddd yp4 vddd vddd pmos_lvt l=20n nfin=2
-Nld_yn4 vss yn4 vss vss nmos_lvt l=20n nfin=2
-Nldp_xp5 vddd xp5 vddd vddd pmos_lvt l=20n nfin=2
-Nld_xn5 vss xn5 vss vss nmos_lvt l=20n nfin=2
-Nldp_yp5 vddd yp5 vddd vddd pmos_lvt l=20n nfin=2
-Nld_yn5 vss yn5 vss vss nmos_lvt l=20n nfin=2
-Nldp_xp6 vddd xp6 vddd vddd pmos_lvt l=20n nfin=2
-Nld_xn6 vss xn6 vss vss nmos_lvt l=20n nfin=2
-Nldp_yp6 vddd yp6 vddd vddd pmos_lvt l=20n nfin=2
-Nld_yn6 vss yn6 vss vss nmos_lvt l=20n nfin=2
-Nldp_xp7 vddd xp7 vddd vddd pmos_lvt l=20n nfin=2
-Nld_xn7 vss xn7 vss vss nmos_lvt l=20n nfin=2
-Nldp_yp7 vddd yp7 vddd vddd pmos_lvt l=20n nfin=2
-Nld_yn7 vss yn7 vss vss nmos_lvt l=20n nfin=2
+Nld_u0 vss u0 vss vss nmos_lvt l=20n nfin=2
+Nldp_u0 vddd u0 vddd vddd pmos_lvt l=20n nfin=2
+Nld_u1 vss u1 vss vss nmos_lvt l=20n nfin=2
+Nldp_u1 vddd u1 vddd vddd pmos_lvt l=20n nfin=2
+Nld_u2 vss u2 vss vss nmos_lvt l=20n nfin=2
+Nldp_u2 vddd u2 vddd vddd pmos_lvt l=20n nfin=2
+Nld_u3 vss u3 vss vss nmos_lvt l=20n nfin=2
+Nldp_u3 vddd u3 vddd vddd pmos_lvt l=20n nfin=2
+Nld_u4 vss u4 vss vss nmos_lvt l=20n nfin=2
+Nldp_u4 vddd u4 vddd vddd pmos_lvt l=20n nfin=2
+Nld_u5 vss u5 vss vss nmos_lvt l=20n nfin=2
+Nldp_u5 vddd u5 vddd vddd pmos_lvt l=20n nfin=2
+Nld_u6 vss u6 vss vss nmos_lvt l=20n nfin=2
+Nldp_u6 vddd u6 vddd vddd pmos_lvt l=20n nfin=2
+Nld_u7 vss u7 vss vss nmos_lvt l=20n nfin=2
+Nldp_u7 vddd u7 vddd vddd pmos_lvt l=20n nfin=2
+Nld_ub0 vss ub0 vss vss nmos_lvt l=20n nfin=2
+Nldp_ub0 vddd ub0 vddd vddd pmos_lvt l=20n nfin=2
+Nld_ub1 vss ub1 vss vss nmos_lvt l=20n nfin=2
+Nldp_ub1 vddd ub1 vddd vddd pmos_lvt l=20n nfin=2
+Nld_ub2 vss ub2 vss vss nmos_lvt l=20n nfin=2
+Nldp_ub2 vddd ub2 vddd vddd pmos_lvt l=20n nfin=2
+Nld_ub3 vss ub3 vss vss nmos_lvt l=20n nfin=2
+Nldp_ub3 vddd ub3 vddd vddd pmos_lvt l=20n nfin=2
+Nld_ub4 vss ub4 vss vss nmos_lvt l=20n nfin=2
+Nldp_ub4 vddd ub4 vddd vddd pmos_lvt l=20n nfin=2
+Nld_ub5 vss ub5 vss vss nmos_lvt l=20n nfin=2
+Nldp_ub5 vddd ub5 vddd vddd pmos_lvt l=20n nfin=2
+Nld_ub6 vss ub6 vss vss nmos_lvt l=20n nfin=2
+Nldp_ub6 vddd ub6 vddd vddd pmos_lvt l=20n nfin=2
+Nld_ub7 vss ub7 vss vss nmos_lvt l=20n nfin=2
+Nldp_ub7 vddd ub7 vddd vddd pmos_lvt l=20n nfin=2
 Nld_f0 vss f0 vss vss nmos_lvt l=20n nfin=4
 Nld_f1 vss f1 vss vss nmos_lvt l=20n nfin=8
 .ends pi_sliceload
 
 .subckt pi_islice i_p i_n q_p q_n c6 c5 c4 c3 c2 c1 c0 ck0 ck180 vddd vss
-XsI q_n i_p q_p i_n sx sxb sy syb xp0 xp1 xp2 xp3 xp4 xp5 xp6 xp7 xn0 xn1 xn2 xn3 xn4 xn5 xn6 xn7
-+ yp0 yp1 yp2 yp3 yp4 yp5 yp6 yp7 yn0 yn1 yn2 yn3 yn4 yn5 yn6 yn7
+XsI q_n i_p q_p i_n sx sxb sy syb u0 u1 u2 u3 u4 u5 u6 u7 ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7
 + f0 f1 ck0 ck180 tapi vddd vss pi_slice
-Xctl c6 c5 c4 c3 c2 c1 c0 tapi sx sxb sy syb xp0 xp1 xp2 xp3 xp4 xp5 xp6 xp7 xn0 xn1 xn2 xn3 xn4 xn5 xn6 xn7
-+ yp0 yp1 yp2 yp3 yp4 yp5 yp6 yp7 yn0 yn1 yn2 yn3 yn4 yn5 yn6 yn7
-+ f0 f1 vddd vss pi_ctl
-Xqld sx sxb sy syb xp0 xp1 xp2 xp3 xp4 xp5 xp6 xp7 xn0 xn1 xn2 xn3 xn4 xn5 xn6 xn7
-+ yp0 yp1 yp2 yp3 yp4 yp5 yp6 yp7 yn0 yn1 yn2 yn3 yn4 yn5 yn6 yn7
-+ f0 f1 vddd vss pi_sliceload
+Xctl c6 c5 c4 c3 c2 c1 c0 tapi sx sxb sy syb u0 u1 u2 u3 u4 u5 u6 u7
++ ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7 f0 f1 vddd vss pi_ctl
+Xqld sx sxb sy syb u0 u1 u2 u3 u4 u5 u6 u7 ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7 f0 f1 vddd vss
++ pi_sliceload
 Cw_ck0 ck0 vss {0.15f*cap_scale*wire_scale}
 Cw_ck180 ck180 vss {0.15f*cap_scale*wire_scale}
 .ends pi_islice

@@ -851,13 +851,23 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   if it had always driven it. Tune decks, second cycle against the third: 100 kohm left it 0.8 to
   1.5 ps early at every code at ss_cold, and 50 kohm 1.2 ps early at code 60 at ss_hot, while 70
   kohm kept it within 0.9 ps at both slow corners. The fine capacitor went from 0.27 to 0.25 fF,
-  because the first fine step after a coarse step stays the largest at ss_hot. 32 devices were
-  added (564 against 532).
+  because the first fine step after a coarse step stays the largest at ss_hot. This adds 32
+  devices (564 against 532).
 - Figures (`signoff sim signoff/tickcleantx.toml pi --corner ss_hot` and `--corner ss_cold`, on
   commit 01fdafa): largest step 5.50 ps at ss_hot and 5.18 ps at ss_cold, 0 reversals, no lost
   edge, narrowest pulse 178.6 and 171.7 ps (169.3 and 145.8 before), first-cycle error 2.39 and
   2.48 ps (5.23 and 5.33 before).
-- What remains: the first period after a one-code step of the dynamic run is further off
-  (dyn_max_period_dev_ps 12.2 and 18.8 ps against 8.7 and 13.4 before). The likely cause, not
-  separated, is that a step down moves a unit toward the leading bank, where joining late is the
-  wrong way round. The drift after start-up is unchanged (7.4 and 5.8 ps a cycle, R16).
+- What failed next: the lane at ss_cold (`python3 benches/lane/lane.py --bench lane --corner
+  ss_cold` on commit 072ff0b) carried PRBS7 with 0 errors over 127 bits, with retiming margins of
+  77.3 and 35.9 ps (E setup and hold) and 76.9 and 35.1 ps (O). But its alignment table read code
+  66 late (phase -2.8 ps) between early codes 63-65 and a tie at 67, so the turn came at 67 while
+  training ended at 64 (trained_code_distance 3, lane_early_fraction 1). Code 66 was held right
+  after a step down from 69. In the pi bench's dynamic run, the first period after a one-code step
+  is also further off than before (dyn_max_period_dev_ps 12.2 and 18.8 ps, against 8.7 and 13.4).
+- Cause: not separated. The likely one is the step down. A unit that moves toward the leading
+  bank needs the new bank to join at once and the old one to leave later, and the enables here
+  do the opposite. The drift after start-up is unchanged (7.4 and 5.8 ps a cycle, R16), so the
+  table is still taken while the phase settles.
+- Fix: none in the listed cell, which stays as it was. The circuit stays in the history at
+  01fdafa. The next try delays the lagging bank's enables on both edges (bank Y in quadrants 0 and
+  2, bank X in 1 and 3), so that a step up leaves a gap and a step down an overlap.
