@@ -8,7 +8,7 @@ BASE_PY := $(shell command -v python3)
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 PY = python3
 
-.PHONY: venv lane lane-beh model test unit signoff pending channel pi tail logic cosim crossed clean
+.PHONY: venv lane lane-beh model test unit signoff pending channel pi tail logic cosim flow crossed clean
 
 venv: $(STAMP)
 
@@ -47,6 +47,10 @@ logic: $(STAMP)
 
 cosim: $(STAMP)
 	$(PY) benches/cosim/cosim_check.py
+
+# tx_core through OpenROAD-flow-scripts on asap7 ($$FLOW_HOME), timed at the slow and fast corners
+flow: $(STAMP)
+	$(PY) flow/flow.py
 
 # Block benches at the crossed corners (outside CI; results in doc/crossed_corners.md)
 crossed: $(STAMP)

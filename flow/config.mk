@@ -1,0 +1,40 @@
+# tx_core on asap7
+export PLATFORM     = asap7
+export DESIGN_NAME  = tx_core
+export DESIGN_NICKNAME = tx_core
+
+export FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+export RTL_DIR  := $(abspath $(FLOW_DIR)/../rtl)
+
+# Sources: tx_core and its modules, never the tx_cosim wrapper
+export VERILOG_FILES = $(addprefix $(RTL_DIR)/, sync.sv prbs.sv ser16to8.sv regs.sv seq.sv \
+                         align_loop.sv dcc_cal.sv smp_pack.sv tx_core.sv)
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(FLOW_DIR)/constraint.sdc
+
+# Low-threshold cells, synthesised at the slow corner
+export ASAP7_USE_VT = LVT
+export CORNER = WC
+
+# Repair at both library corners
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+export HOLD_SLACK_MARGIN ?= 10
+export SETUP_SLACK_MARGIN ?= 0
+
+# Floorplan
+export CORE_UTILIZATION ?= 30
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 1
+export PLACE_DENSITY ?= 0.45
+
+# Keep the run short, and end detailed routing after a fixed number of passes so that a
+# layout that cannot route stops with its violations counted
+export SKIP_LAST_GASP = 1
+export DETAILED_ROUTE_END_ITERATION = 12
+export GLOBAL_ROUTE_ARGS = -congestion_iterations 30 -congestion_report_iter_step 5 -allow_congestion
+
+# Buffer the inputs only: a buffer on the word_clk output port would take the word-domain
+# clock net away from the tree builder, which then leaves its 400 registers on one net.
+export BUFFER_PORTS_ARGS = -inputs
