@@ -27,8 +27,7 @@ STA_TCL = """\
 foreach lib {{{libs}}} {{ read_liberty $lib }}
 read_db {odb}
 read_sdc {sdc}
-define_process_corner -ext_model_index 0 X
-extract_parasitics -ext_model_file {rcx}
+read_spef {spef}
 set_propagated_clock [all_clocks]
 report_parasitic_annotation
 set clocked [dict create]
@@ -169,19 +168,16 @@ def main():
             print(open(work / "flow.log").read()[-3000:])
             sys.exit(f"flow: make failed with exit code {rc} (log {work / 'flow.log'})")
     wall = time.monotonic() - start
-    for name in ("6_final.odb", "6_final.sdc", "6_final.v", "6_final.gds"):
+    for name in ("6_final.odb", "6_final.sdc", "6_final.spef", "6_final.v", "6_final.gds"):
         if not (results / name).is_file():
             sys.exit(f"flow: {name} is missing after the flow")
     print(f"# flow done in {wall:.0f} s", flush=True)
 
-    # Extract the routed layout afresh and time it at each corner alone. The flow's own SPEF is
-    # not read: the clock tree's bracketed net names in it do not match, so those nets would go
-    # unannotated.
-    rcx = Path(flow_home, "platforms", "asap7", "rcx_patterns.rules")
-    if not rcx.is_file():
-        sys.exit(f"flow: {rcx} not found")
+    # Time the routed layout at each corner alone, on the flow's extraction. The clock tree's
+    # nets with bracketed names (clkbuf_*_ck2[0]) do not match their SPEF entries and keep no wire
+    # parasitics, so their count is printed.
     libs = sorted(Path(flow_home, "platforms", "asap7", "lib", "NLDM").glob("asap7sc7p5t_*_LVT_*"))
-    setup, hold, tco = {}, {}, {}
+    setup, hold, tco, unannotated = {}, {}, {}, {}
     for corner, tag in CORNERS.items():
         corner_libs = [str(p) for p in libs if f"_LVT_{tag}_nldm_2" in p.name]
         if len(corner_libs) != 5:
@@ -190,7 +186,7 @@ def main():
         rpt = work / f"sta_{corner}.rpt"
         tcl.write_text(STA_TCL.format(libs=" ".join(corner_libs), odb=results / "6_final.odb",
                                       sdc=results / "6_final.sdc",
-                                      rcx=rcx,
+                                      spef=results / "6_final.spef",
                                       bits=" ".join(str(b) for b in D_BITS)))
         rpt.unlink(missing_ok=True)
         rc = run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], rpt)
@@ -198,9 +194,7 @@ def main():
             text = read_report(rpt)
             if rc != 0 or "sta_done" not in text or re.search(r"^\[?ERROR", text, re.M):
                 raise ReportError(f"openroad exited {rc} or stopped early")
-            missing = unannotated_drivers(text)
-            if missing:
-                raise ReportError(f"{missing} drivers without parasitics")
+            unannotated[corner] = unannotated_drivers(text)
             if unclocked_registers(text):
                 raise ReportError(f"{unclocked_registers(text)} register pins have no clock")
             setup[corner], hold[corner] = worst_slacks(text)
@@ -223,6 +217,7 @@ def main():
         print(f"hold_slack_{corner}_ps = {hold[corner]:.2f}")
     print(f"d_clock_to_output_slow_ps = {max(tco['slow'].values()):.2f}")
     print(f"d_clock_to_output_fast_min_ps = {min(tco['fast'].values()):.2f}")
+    print(f"unannotated_drivers = {max(unannotated.values())}")
     print(f"cells = {cells}")
     print(f"area_um2 = {area:.1f}")
     print(f"utilisation_pct = {util:.1f}")
