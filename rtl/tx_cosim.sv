@@ -2,7 +2,9 @@
 // Co-simulation wrapper for ngspice d_cosim
 
 module tx_cosim #(
-    parameter int TCO_PS  = 60,
+    // Slowest clock-to-output of d[7:0] in the routed logic, 162.7 ps rounded up: the flow
+    // bench's run at 93289bf, timed by OpenSTA at the slow corner (SS libraries) at f9c6946
+    parameter int TCO_PS  = 163,
     parameter int MANUAL  = 0,
     parameter int MAN_PI  = 0,
     parameter int MAN_DCC = 8,

@@ -649,3 +649,20 @@ Notes are appended as they happen; the latest attempt of a block is its last not
 - Fix: none in the tree. The candidate stays in the history at 4e61f16 (merged into main with
   its tree left out at d464d78); the listed interpolator keeps its second attempt and now runs on
   the one-sweep bench through pi_islice.
+
+## flow: setup and hold of the routed logic (attempt 1)
+- What failed: `python3 flow/flow.py` (flow run at 93289bf, timed at f9c6946; asap7 LVT cells,
+  30 % core utilisation, 3816 cells, 480 um2) gave a worst setup slack of -304.8 ps at the slow
+  corner and -47.8 ps at the fast one, and a worst hold slack of -38.0 ps (slow) and -22.0 ps
+  (fast). The router left 0 violations.
+- Cause: word_clk is the output of a dividing register with about 400 registers behind it. Its
+  tree reaches them some 450 ps after ck0 and ck180 reach theirs at the slow corner (520 against
+  66 ps after global routing), so the 250 ps crossing from the word domain into the code-bus
+  registers (pi_code, dcc, -305 ps) and the 500 ps crossing into the 16:8 stage's word register
+  (-201 ps) miss setup, and the word domain's reset, released on ck0, misses removal (-38 ps).
+  align_loop's mean of 64 updates is about 1.1 ns of slow-corner logic against the 1 ns word
+  period (-227 ps). The code bus reaches the interpolator 407 ps after ck0 at the slow corner
+  against 400 ps (its 410 ps limit less 10 ps of clock uncertainty).
+- Fix: none yet. Clocking the word-domain registers from ck0 with an enable would put them on
+  one tree with the 16:8 stage and the code-bus registers, and the mean can be taken over two word
+  cycles. Both change the RTL and were not tried.
