@@ -813,3 +813,17 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   reset, and the bench prints that time as `lock_time_us` with `lock_time_is_lower_bound = 1`.
   With the trim fault at tt this gave 1100 µs against 1000 (status 0x42 at 17.35 µs, dcc 0,
   731.5 CPU s for the bench).
+
+## faults: duty-trim faults stop the duty path's operating point (attempts 2 and 3)
+- What failed: after main gained the static-tail output mux (42d2ecc), the switched-legs trim
+  fault of attempt 1 stopped the model bench at tt before any figure: the operating point of the
+  duty path (duty_op.sp, dcc at code 0) failed in gmin and source stepping, "trouble with node
+  iref". A trim with its pull-down Rpd at ru/160 instead of ru/16 failed the same way ("trouble
+  with node ckin_p"). The listed clkbuf8 found that point in the same runs (branch faults at
+  043957d, `signoff sim ... model --corner tt` and the duty-path run alone).
+- Cause: both faults move g_p and g_n far from their listed levels at code 0, where the operating
+  point is solved. Why the point now fails, when attempt 1 found it before the merge, was not
+  looked into.
+- Fix: the planted fault is a sizing slip outside the trim (tests/faults/clkbuf8_stage2_fins.patch,
+  ck_p's stage-2 pull-down at 8 fins), which leaves the DAC's levels alone. Its duty-path run at tt
+  gives -5.7 ps at code 0 and -13.6 ps at code 8, beyond the trim's reach.
