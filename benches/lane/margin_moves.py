@@ -142,13 +142,16 @@ SAME_PATHS = ["blocks", "top", "rtl", "model", "benches/common", "benches/cosim"
               "benches/lane/analysis.py"]
 
 
-def same_circuit(a, b):
-    """Whether the circuit, the logic, the model and the lane's decks and measurements are the
-    same at two commits (None: unknown)."""
+def changed_files(a, b):
+    """Files among SAME_PATHS that differ between two commits; None when they cannot be
+    compared (a commit unknown, dirty or not in this clone)."""
     if not a or not b or a.endswith("dirty") or b.endswith("dirty"):
         return None
-    r = subprocess.run(["git", "-C", str(ROOT), "diff", "--quiet", a, b, "--"] + SAME_PATHS)
-    return {0: True, 1: False}.get(r.returncode)
+    r = subprocess.run(["git", "-C", str(ROOT), "diff", "--name-only", a, b, "--"] + SAME_PATHS,
+                       capture_output=True, text=True)
+    if r.returncode != 0:
+        return None
+    return r.stdout.split()
 
 
 def budget_table(spec, quiet_dir):
@@ -318,14 +321,19 @@ def main():
             state = failures[name] or "finished"
             label = name if name == "plain" else f"{name} ×2"
             text.append(f"- {label}: commit {commits[name] or 'unknown'}, {state}.")
-        verdicts = {True: [], False: [], None: []}
-        for c in used:
-            verdicts[same_circuit(commit, c)].append(c)
-        for state, words in ((True, "are the same as"), (False, "differ from"),
-                             (None, "were not compared with")):
-            if verdicts[state]:
-                text.append(f"- The files that make the lane's figures ({', '.join(SAME_PATHS)})"
-                            f" at {' and '.join(verdicts[state])} {words} those at {commit}.")
+        reference = commits.get("plain") if plain_dir is not None else commit
+        text.append(f"- The files that make the lane's figures are {', '.join(SAME_PATHS)}.")
+        for c in sorted(set(used) | {commit}):
+            if c == reference:
+                continue
+            diff = changed_files(reference, c)
+            if diff is None:
+                text.append(f"- Those files at {c} were not compared with {reference}.")
+            elif diff:
+                text.append(f"- Those files at {c} differ from {reference} in "
+                            f"{', '.join(diff)}.")
+            else:
+                text.append(f"- Those files at {c} are the same as at {reference}.")
         text += ["", table2, ""]
         for name, why in failures.items():
             progress(f"{name}: {why or 'finished'}")
