@@ -18,9 +18,10 @@ LANE_SEED = "mm_s1"
 
 def seed_env(base, name, seed):
     """The corner's run environment with its own folder and a netlist whose every device line
-    carries delvtrand from the seed."""
-    from benches.common.mismatch import with_mismatch, device_count, SIGMA_VT
-    text = base.netlist.read_text()
+    carries delvtrand from the seed. The subcircuits are put in name order first, because signoff
+    gathers them in another order than a run by hand."""
+    from benches.common.mismatch import with_mismatch, device_count, by_subcircuit_name, SIGMA_VT
+    text = by_subcircuit_name(base.netlist.read_text())
     if device_count(text) == 0:
         raise SystemExit("the netlist holds no device lines: mismatch would change nothing")
     env = copy.copy(base)
@@ -51,6 +52,11 @@ def one_seed(env, name, command, with_lane):
         raise an.MeasureError("the alignment table has no early-to-late turn, with or without "
                               "the codes held after training")
     f["turn_code"] = float(m["turn"])
+    for part, tag in (("align", "align"), ("align_extra", "align_extra")):
+        t = m[part]
+        for c, frac, phase in zip(t["codes"], t["early"], t["phase_ps"]):
+            f[f"{tag}_code_{c % 128}_early_fraction"] = float(frac)
+            f[f"{tag}_code_{c % 128}_phase_ps"] = float(phase)
 
     # offset and distance from the table and the codes held after training
     codes = list(m["align"]["codes"]) + list(m["align_extra"]["codes"])
