@@ -8,7 +8,8 @@ BASE_PY := $(shell command -v python3)
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 PY = python3
 
-.PHONY: venv lane lane-beh model test unit signoff pending channel pi tail logic cosim flow crossed clean
+.PHONY: venv lane lane-beh model test unit signoff pending channel pi tail logic cosim flow crossed \
+	clean group-blocks group-plain group-nets jitter-quiet plots mismatch mismatch-sweep
 
 venv: $(STAMP)
 
@@ -42,6 +43,18 @@ pi: $(STAMP)
 tail: $(STAMP)
 	$(PY) benches/tail/tail_bench.py --corner ss_hot
 
+# Mismatch seeds at one corner as CI runs them (two seeds; the lane at ss_cold)
+MISMATCH_CORNER ?= ss_cold
+mismatch: $(STAMP)
+	$(PY) benches/mismatch/mismatch.py --corner $(MISMATCH_CORNER)
+
+# Longer sweep, outside CI (results in doc/mismatch.md); JOBS=2 runs two seeds at once
+SWEEP_CORNER ?= ss_cold
+SWEEP_SEEDS ?= 8
+JOBS ?= 1
+mismatch-sweep: $(STAMP)
+	$(PY) benches/mismatch/mismatch.py --corner $(SWEEP_CORNER) --seeds $(SWEEP_SEEDS) --lane none --build mismatch_sweep --jobs $(JOBS)
+
 logic: $(STAMP)
 	$(PY) benches/logic/logic_bench.py
 
@@ -55,6 +68,46 @@ flow: $(STAMP)
 # Block benches at the crossed corners (outside CI; results in doc/crossed_corners.md)
 crossed: $(STAMP)
 	$(PY) benches/crossed/crossed.py
+
+# One lane run by hand into FOLDER with OPTIONS, keeping its commit, log and exit status
+LANE_RUN = mkdir -p $(1) && git describe --always --dirty --abbrev=7 > $(1)/commit; \
+	set -o pipefail; $(PY) benches/lane/lane.py --bench lane $(2) 2>&1 | tee $(1)/command.log; \
+	status=$$?; echo $$status > $(1)/exit; exit $$status
+
+# Lane at tt with one block of the group at twice its own wire loads, one run a block (outside
+# CI, about 20 CPU minutes each); benches/lane/margin_moves.py reads their command.logs
+GROUP_BLOCKS = rtlatch cmlmux clkbuf8
+group-blocks: $(addprefix group-block-,$(GROUP_BLOCKS))
+
+group-block-%: SHELL := /bin/bash
+group-block-%: $(STAMP)
+	@$(call LANE_RUN,build/lane/tt_$*_wires2,--corner tt --block-wires $*=2)
+
+# Lane at tt without any option, the reference of the one-part runs at the same commit
+group-plain: SHELL := /bin/bash
+group-plain: $(STAMP)
+	@$(call LANE_RUN,build/lane/tt,--corner tt)
+
+# Lane at tt with the nets between the group's blocks doubled alone: wire_scale_group = 2 with
+# each block's own wire loads halved back to nominal
+GROUP_NETS = build/lane/tt_wire_scale_group2_$(subst $(space),_,$(GROUP_BLOCKS:%=%_wires0.5))
+space := $(subst ,, )
+group-nets: SHELL := /bin/bash
+group-nets: $(STAMP)
+	@$(call LANE_RUN,$(GROUP_NETS),--corner tt --at wire_scale_group=2 \
+		--block-wires $(GROUP_BLOCKS:%=%=0.5))
+
+# Lane at ss_hot with quiet supplies, for the near-end jitter budget (outside CI)
+jitter-quiet: SHELL := /bin/bash
+jitter-quiet: $(STAMP)
+	@$(call LANE_RUN,build/lane/ss_hot_quiet,--corner ss_hot --quiet-supplies)
+
+# Datasheet plots and the margin tables from a sign-off run's spec folder
+SPEC ?= build/signoff/tickcleantx/spec
+plots: $(STAMP)
+	$(PY) benches/lane/eyes.py $(SPEC) --eyes doc/eyes.png --scan doc/margin_scan.png
+	$(PY) benches/lane/margin_moves.py $(SPEC) --blocks build/lane --quiet build/lane/ss_hot_quiet \
+		--out doc/margin_moves.md --png doc/margin_moves.png
 
 # Own tests: measurement code on made-up waveforms, the co-simulation's bit order
 unit: $(STAMP)

@@ -3,6 +3,7 @@
 import argparse
 import importlib.util
 import json
+import os
 import resource
 import shutil
 import sys
@@ -31,6 +32,59 @@ SMP_MARGIN = 0.05        # V: sampler decisions closer to a crossing than this a
 T_SETTLED = 2.0e-9       # lane bbpd decisions and codes are read from here on
 LANE_STEP = 1.5e-9       # progress line every this much simulated time
 XTRTOL = 7
+
+
+def scale_wires(text, block, factor):
+    """The netlist text with each Cw_ wire load inside block's own .subckt times factor."""
+    out, inside, hits, found = [], False, 0, False
+    for line in text.splitlines():
+        words = line.split()
+        low = [w.lower() for w in words[:2]]
+        if low[:1] == [".subckt"] and len(low) > 1 and low[1] == block.lower():
+            inside = found = True
+        elif low[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0].lower().startswith("cw_"):
+            value = words[3] if len(words) > 3 else ""
+            if len(words) != 4 or not value.startswith("{") or not value.endswith("}"):
+                raise SystemExit(f"{block}: wire load line not of the form "
+                                 f"`Cw_name a b {{value}}`: {line}")
+            words[3] = f"{{({value[1:-1]})*{factor:g}}}"
+            line = " ".join(words)
+            hits += 1
+        out.append(line)
+    if not found:
+        raise SystemExit(f"no .subckt {block} in the netlist")
+    if hits == 0:
+        raise SystemExit(f".subckt {block} has no Cw_ wire load")
+    return "\n".join(out) + "\n", hits
+
+
+def own_folder(env, tag):
+    """By hand, a run that differs from the corner's own moves to a folder of its own."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return
+    run_dir = env.dir.with_name(f"{env.dir.name}_{tag}")
+    run_dir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(env.dir / ".spiceinit", run_dir / ".spiceinit")
+    env.dir = run_dir
+
+
+def block_wires(env, specs):
+    """Moves the run to its own folder with some blocks' own wire loads scaled, each spec
+    BLOCK=FACTOR."""
+    from benches.lane import paths
+    text, tags = env.netlist.read_text(), []
+    for spec in specs:
+        block, _, factor = spec.partition("=")
+        factor = float(factor or 2)
+        text, hits = scale_wires(text, block, factor)
+        tags.append(f"{block}_wires{factor:g}")
+        paths.progress(f"wire loads: {hits} Cw_ lines of {block} x {factor:g}")
+    own_folder(env, "_".join(tags))
+    env.netlist = env.dir / f"cells_{'_'.join(tags)}.spice"
+    env.netlist.write_text(text)
+    paths.progress(f"netlist with scaled wire loads: {env.netlist}")
 
 
 def check_setup(plot):
@@ -115,16 +169,26 @@ def model_part(env, command, jobs):
                            "stand-ins, which extend the table by the nominal step")
 
         # training
-        from model.train import train
+        from model.train import TrainingError, train
         from model.link import far_eye
-        tr = train(params, seed=SEED, start_code=align["first_code"], run_dir=env.dir / "train")
-        pi_code, dcc = int(tr["pi_code"]), int(tr["dcc"])
-        paths.progress(f"model: trained pi_code {pi_code}, dcc {dcc}, lock "
-                       f"{tr['lock_time_us']:.2f} us, training {tr['cpu_s']:.0f} CPU s")
+        try:
+            tr = train(params, seed=SEED, start_code=align["first_code"],
+                       run_dir=env.dir / "train")
+        except TrainingError as e:
+            if not (e.result or {}).get("halted"):
+                raise SystemExit(f"training: {e}")
+            tr = e.result
+            paths.progress(f"model: training stopped without mission ({e})")
+        pi_code = dcc = None
+        missing = []
+        if tr["reached"]:
+            pi_code, dcc = int(tr["pi_code"]), int(tr["dcc"])
+            paths.progress(f"model: trained pi_code {pi_code}, dcc {dcc}, lock "
+                           f"{tr['lock_time_us']:.2f} us, training {tr['cpu_s']:.0f} CPU s")
+            missing = an.missing_neighbours(pi_code, align["codes"])
 
         # the trained code and its neighbours, where the table lacks them
-        extra = dict(codes=[], early=[], phase_ps=[], sim_ns=0.0, cpu_s=0.0)
-        missing = an.missing_neighbours(pi_code, align["codes"])
+        extra = dict(codes=[], early=[], phase_ps=[], split_ps=[], sim_ns=0.0, cpu_s=0.0)
         if missing or turn is None:
             paths.progress(f"alignment: codes {missing} missing around the trained code"
                            + ("" if turn is not None else ", and no turn in the table")
@@ -136,7 +200,9 @@ def model_part(env, command, jobs):
             turn = merged_turn(align, extra)
     finally:
         align_run.close()
-    eye = far_eye(params, pi_code, dcc, SEED, N_BITS_MAX, run_dir=env.dir / "link")
+    eye = None
+    if tr["reached"]:
+        eye = far_eye(params, pi_code, dcc, SEED, N_BITS_MAX, run_dir=env.dir / "link")
     return dict(params=params, align=align, align_extra=extra, duty=duty, smp=smp, train=tr,
                 eye=eye, turn=turn, pi_code=pi_code, dcc=dcc, runs=runs)
 
@@ -172,13 +238,26 @@ def table_entry(m, code):
 
 
 def print_model(m):
-    align, duty = m["align"], m["duty"]
-    emit("lock_time_us", float(m["train"]["lock_time_us"]))
-    emit("pi_code", m["pi_code"])
-    emit("dcc", m["dcc"])
-    emit("model_far_eye_height_mv", float(m["eye"]["height_mv"]))
-    emit("model_far_eye_width_ui", float(m["eye"]["width_ui"]))
-    emit("model_far_errors", int(m["eye"]["errors"]))
+    from model.train import lock_time_us
+    align, duty, tr = m["align"], m["duty"], m["train"]
+    lock, exact = lock_time_us(tr)
+    emit("lock_time_us", lock)
+
+    # a training that stopped in tx_core's failure state has no trained codes
+    if not exact:
+        print(f"# lock_time_us is a lower bound: {tr['reason']}, {tr['stop_us']:.3f} us after "
+              f"reset, and no mission up to {lock:.1f} us; tx_core leaves that state only on a "
+              "retrain write", flush=True)
+        emit("lock_time_is_lower_bound", 1)
+        emit("training_stop_us", float(tr["stop_us"]))
+        emit("training_status", int(tr["status"]))
+        emit("training_dcc", int(tr["dcc_pin"]))
+    else:
+        emit("pi_code", m["pi_code"])
+        emit("dcc", m["dcc"])
+        emit("model_far_eye_height_mv", float(m["eye"]["height_mv"]))
+        emit("model_far_eye_width_ui", float(m["eye"]["width_ui"]))
+        emit("model_far_errors", int(m["eye"]["errors"]))
     emit("align_first_code", align["first_code"])
     emit("align_first_phase_ps", float(align["first_phase_ps"]))
     emit("align_powerup_ns", float(align["powerup_ns"]))
@@ -186,6 +265,8 @@ def print_model(m):
     for c, f, p in zip(align["codes"], align["early"], align["phase_ps"]):
         emit(f"align_code_{c % 128}_early_fraction", float(f))
         emit(f"align_code_{c % 128}_phase_ps", float(p))
+    for c, x in zip(align["codes"], align["split_ps"]):
+        emit(f"align_code_{c % 128}_rise_split_ps", float(x))
     if m["turn"] is not None:
         emit("align_turn_code", float(m["turn"]))
     emit("align_sim_ns", float(align["sim_ns"]))
@@ -197,6 +278,8 @@ def print_model(m):
     for c, f, p in zip(extra["codes"], extra["early"], extra["phase_ps"]):
         emit(f"align_extra_code_{c % 128}_early_fraction", float(f))
         emit(f"align_extra_code_{c % 128}_phase_ps", float(p))
+    for c, x in zip(extra["codes"], extra["split_ps"]):
+        emit(f"align_extra_code_{c % 128}_rise_split_ps", float(x))
     emit("align_extra_codes", len(extra["codes"]))
     emit("align_extra_sim_ns", float(extra["sim_ns"]))
     emit("align_extra_cpu_s", float(extra["cpu_s"]))
@@ -220,7 +303,17 @@ LANE_VECS = ("v(out_p) v(out_n) v(far_p) v(far_n) v(xl.ck_p) v(xl.ck_n) v(xl.e) 
              + " ".join(f"v({n})" for n in PI_NODES + DCC_NODES))
 
 
-def lane_deck(env, vvp, duty_op):
+def lane_supplies(vdd, quiet=False):
+    """vdda and vddd ramping up from zero, with their seeded noise unless quiet."""
+    from benches.lane import paths
+    from benches.lane import sources as src
+    if quiet:
+        return paths.power_up(vdd, t_ramp=paths.T_RAMP)
+    return (src.supply("vdda", "vdda", vdd, T_STOP, ramp=paths.T_RAMP)
+            + src.supply("vddd", "vddd", vdd, T_STOP, ramp=paths.T_RAMP))
+
+
+def lane_deck(env, vvp, duty_op, quiet=False):
     from benches.lane import paths
     from benches.lane import sources as src
     from benches.cosim import cosim
@@ -230,8 +323,7 @@ def lane_deck(env, vvp, duty_op):
     # ngspice cuts trtol from 7 to 1 when XSPICE devices are present; the co-simulation's
     # bridges are its only ones, so the analog lane keeps the trtol of the path runs
     d += f".options xtrtol={XTRTOL}\n"
-    d += src.supply("vdda", "vdda", vdd, T_STOP, ramp=paths.T_RAMP)
-    d += src.supply("vddd", "vddd", vdd, T_STOP, ramp=paths.T_RAMP)
+    d += lane_supplies(vdd, quiet)
     d += src.clocks(vdd)
     d += f"Vrst rst_n 0 PWL(0 0 {T_RST:.4e} 0 {T_RST + 20e-12:.4e} {vdd})\n"
     d += cosim.spice_text(vvp, ck0="ck0", ck180="ck180", rst_n="rst_n", early="early",
@@ -368,14 +460,14 @@ def lane_figures(t, w, vdd, m):
     return f, far, tt, vf
 
 
-def lane_part(env, m):
+def lane_part(env, m, quiet=False):
     from benches.lane import paths
     import numpy as np
     from benches.common.spice import Session, read_wrdata
     from benches.cosim import cosim
     vvp = cosim.build(env.dir, manual=(m["pi_code"], m["dcc"]))
     deck = env.dir / "lane.sp"
-    deck.write_text(lane_deck(env, vvp, m["duty"]["op"]))
+    deck.write_text(lane_deck(env, vvp, m["duty"]["op"], quiet))
     paths.progress(f"lane: tx_lane for {T_STOP*1e9:.0f} ns at pi_code {m['pi_code']}, "
                    f"dcc {m['dcc']} (tx_core in manual mode)")
     s = Session(deck, env.dir)
@@ -476,6 +568,10 @@ def main():
     ap.add_argument("--write-params", default=None)
     ap.add_argument("--jobs", type=int, default=1, choices=(1, 2),
                     help="ngspice runs at once for the path runs (2 by hand)")
+    ap.add_argument("--block-wires", nargs="+", default=None, metavar="BLOCK=FACTOR",
+                    help="scale the Cw_ wire loads inside these subcircuits only, e.g. cmlmux=2")
+    ap.add_argument("--quiet-supplies", action="store_true",
+                    help="the lane run's vdda and vddd without their noise (by hand only)")
     ap.add_argument("--replot", default=None,
                     help="a lane run folder: measure its stored waveforms again, no simulation")
     a = ap.parse_args()
@@ -489,13 +585,19 @@ def main():
 
     at = dict(x.split("=", 1) for x in a.at)
     env = Env(a.bench, a.corner, view=a.view, **at)
+    if a.block_wires:
+        block_wires(env, a.block_wires)
+    if a.quiet_supplies:
+        own_folder(env, "quiet")
     command = " ".join(["python3 benches/lane/lane.py"] + sys.argv[1:])
     cpu0 = cpu_now()
 
     # model part
     m = model_part(env, command, a.jobs)
     print_model(m)
-    (env.dir / "model_part.json").write_text(json.dumps(summary(m)))
+    locked = m["train"]["reached"]
+    if locked:
+        (env.dir / "model_part.json").write_text(json.dumps(summary(m)))
     for name, sec in CPU:
         emit(f"cpu_s_{Path(name).stem}", float(sec))
     emit("model_part_cpu_s", cpu_now() - cpu0)
@@ -503,15 +605,19 @@ def main():
         path = Path(a.write_params)
         path.write_text(json.dumps(asdict(m["params"]), indent=1) + "\n")
         paths.progress(f"parameters written to {path}")
-    if a.bench == "model":
+
+    # an unlocked training is the model bench's result, and leaves the lane no codes to run at
+    if a.bench == "model" or not locked:
         emit("cpu_s", cpu_now() - cpu0)
         if m["turn"] is None:
             raise SystemExit("the alignment table has no early-to-late turn, with or without "
                              "the codes held after training")
+        if not locked and a.bench == "lane":
+            raise SystemExit("training stopped without mission: no trained codes for tx_lane")
         return
 
     # lane part
-    t, w = lane_part(env, m)
+    t, w = lane_part(env, m, a.quiet_supplies)
     try:
         f, far, tt, vf = lane_figures(t, w, env.vdd, m)
     except an.MeasureError as e:
