@@ -832,6 +832,37 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   which frees about 0.3 mW. By the estimates of attempt 4 that buys no copy of iref accurate
   enough for a 32-line replica, so the bias stays as it is.
 
+## faults: duty-trim faults stop the duty path's operating point (attempts 2 and 3)
+- What failed: after main gained the static-tail output mux (42d2ecc), the switched-legs trim
+  fault of attempt 1 stopped the model bench at tt before any figure: the operating point of the
+  duty path (duty_op.sp, dcc at code 0) failed in gmin and source stepping, "trouble with node
+  iref". A trim with its pull-down Rpd at ru/160 instead of ru/16 failed the same way ("trouble
+  with node ckin_p"). The listed clkbuf8 found that point in the same runs (branch faults at
+  043957d, `signoff sim ... model --corner tt` and the duty-path run alone).
+- Cause: both faults move g_p and g_n far from their listed levels at code 0, where the operating
+  point is solved. Why the point now fails, when attempt 1 found it before the merge, was not
+  looked into.
+- Fix: the planted fault is a sizing slip outside the trim (tests/faults/clkbuf8_stage2_fins.patch,
+  ck_p's stage-2 pull-down at 8 fins), which leaves the DAC's levels alone. Its duty-path run at tt
+  gives -5.7 ps at code 0 and -13.6 ps at code 8, beyond the trim's reach.
+
+## flow: setup and hold of the routed logic (attempt 1)
+- What failed: `python3 flow/flow.py` (flow run at 93289bf, timed at f9c6946; asap7 LVT cells,
+  30 % core utilisation, 3816 cells, 480 um2) gave a worst setup slack of -304.8 ps at the slow
+  corner and -47.8 ps at the fast one, and a worst hold slack of -38.0 ps (slow) and -22.0 ps
+  (fast). The router left 0 violations.
+- Cause: word_clk is the output of a dividing register with about 400 registers behind it. Its
+  tree reaches them some 450 ps after ck0 and ck180 reach theirs at the slow corner (520 against
+  66 ps after global routing), so the 250 ps crossing from the word domain into the code-bus
+  registers (pi_code, dcc, -305 ps) and the 500 ps crossing into the 16:8 stage's word register
+  (-201 ps) miss setup, and the word domain's reset, released on ck0, misses removal (-38 ps).
+  align_loop's mean of 64 updates is about 1.1 ns of slow-corner logic against the 1 ns word
+  period (-227 ps). The code bus reaches the interpolator 407 ps after ck0 at the slow corner
+  against 400 ps (its 410 ps limit less 10 ps of clock uncertainty).
+- Fix: none yet. Clocking the word-domain registers from ck0 with an enable would put them on
+  one tree with the 16:8 stage and the code-bus registers, and the mean can be taken over two word
+  cycles. Both change the RTL and were not tried.
+
 ## pi: steps uneven from the instant a unit changes bank (attempt 19)
 - What failed: the sign-off run at c33ccfe gave a largest step of 6.57 ps at ss_hot and 6.97 ps
   at ss_cold. Tune decks of pi_islice at ss_cold (codes 30-42 and 54-62 held four cycles) showed
