@@ -832,6 +832,77 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   which frees about 0.3 mW. By the estimates of attempt 4 that buys no copy of iref accurate
   enough for a 32-line replica, so the bias stays as it is.
 
+## faults: duty-trim faults stop the duty path's operating point (attempts 2 and 3)
+- What failed: after main gained the static-tail output mux (42d2ecc), the switched-legs trim
+  fault of attempt 1 stopped the model bench at tt before any figure: the operating point of the
+  duty path (duty_op.sp, dcc at code 0) failed in gmin and source stepping, "trouble with node
+  iref". A trim with its pull-down Rpd at ru/160 instead of ru/16 failed the same way ("trouble
+  with node ckin_p"). The listed clkbuf8 found that point in the same runs (branch faults at
+  043957d, `signoff sim ... model --corner tt` and the duty-path run alone).
+- Cause: both faults move g_p and g_n far from their listed levels at code 0, where the operating
+  point is solved. Why the point now fails, when attempt 1 found it before the merge, was not
+  looked into.
+- Fix: the planted fault is a sizing slip outside the trim (tests/faults/clkbuf8_stage2_fins.patch,
+  ck_p's stage-2 pull-down at 8 fins), which leaves the DAC's levels alone. Its duty-path run at tt
+  gives -5.7 ps at code 0 and -13.6 ps at code 8, beyond the trim's reach.
+
+## flow: setup and hold of the routed logic (attempt 1)
+- What failed: `python3 flow/flow.py` (flow run at 93289bf, timed at f9c6946; asap7 LVT cells,
+  30 % core utilisation, 3816 cells, 480 um2) gave a worst setup slack of -304.8 ps at the slow
+  corner and -47.8 ps at the fast one, and a worst hold slack of -38.0 ps (slow) and -22.0 ps
+  (fast). The router left 0 violations.
+- Cause: word_clk is the output of a dividing register with about 400 registers behind it. Its
+  tree reaches them some 450 ps after ck0 and ck180 reach theirs at the slow corner (520 against
+  66 ps after global routing), so the 250 ps crossing from the word domain into the code-bus
+  registers (pi_code, dcc, -305 ps) and the 500 ps crossing into the 16:8 stage's word register
+  (-201 ps) miss setup, and the word domain's reset, released on ck0, misses removal (-38 ps).
+  align_loop's mean of 64 updates is about 1.1 ns of slow-corner logic against the 1 ns word
+  period (-227 ps). The code bus reaches the interpolator 407 ps after ck0 at the slow corner
+  against 400 ps (its 410 ps limit less 10 ps of clock uncertainty).
+- Fix: none yet. Clocking the word-domain registers from ck0 with an enable would put them on
+  one tree with the 16:8 stage and the code-bus registers, and the mean can be taken over two word
+  cycles. Both change the RTL and were not tried.
+
+## pi: steps uneven from the instant a unit changes bank (attempt 19)
+- What failed: the sign-off run at c33ccfe gave a largest step of 6.57 ps at ss_hot and 6.97 ps
+  at ss_cold. Tune decks of pi_islice at ss_cold (codes 30-42 and 54-62 held four cycles) showed
+  where it comes from. The second cycle after a coarse step came 2.6 ps early at the start of a
+  quadrant (codes 36, 40) and 0.7 ps late at its end (codes 56, 60), and the first cycle 7.9 ps
+  early at the start. The step after the coarse step then carries that error on top of a fine
+  step, 6.7 ps at code 37. The settled four-code advances also fall across the quadrant (16.8 ps
+  at codes 32-36, 14.1 ps at 56-60), but less than the second-cycle ones.
+- Cause: every enable of a moving unit switched at one instant, a fixed delay after slice I's
+  crossing. The crossing moves with the weight, so the switch lands at a different point of the
+  mixing node's waveform at each weight, and the node is left off its new waveform by an amount
+  that depends on the weight and decays over about two cycles. Unequal unit weights cannot remove
+  it, because they scale the advance but not the error of the second cycle.
+- Fix: each tri-state has its own enable nets (xp, xn, yp, yn a unit, in pi_ctl). An enable turns
+  off at once through a bypass device and turns on through 70 kohm and 1 fF, so a unit leaves its
+  old bank before it joins the new one and joins the bank lagging by about the input spacing as
+  if it had always driven it. Tune decks, second cycle against the third: 100 kohm left it 0.8 to
+  1.5 ps early at every code at ss_cold, and 50 kohm 1.2 ps early at code 60 at ss_hot, while 70
+  kohm kept it within 0.9 ps at both slow corners. The fine capacitor went from 0.27 to 0.25 fF,
+  because the first fine step after a coarse step stays the largest at ss_hot. This adds 32
+  devices (564 against 532).
+- Figures (`signoff sim signoff/tickcleantx.toml pi --corner ss_hot` and `--corner ss_cold`, on
+  commit 01fdafa): largest step 5.50 ps at ss_hot and 5.18 ps at ss_cold, 0 reversals, no lost
+  edge, narrowest pulse 178.6 and 171.7 ps (169.3 and 145.8 before), first-cycle error 2.39 and
+  2.48 ps (5.23 and 5.33 before).
+- What failed next: the lane at ss_cold (`python3 benches/lane/lane.py --bench lane --corner
+  ss_cold` on commit 072ff0b) carried PRBS7 with 0 errors over 127 bits, with retiming margins of
+  77.3 and 35.9 ps (E setup and hold) and 76.9 and 35.1 ps (O). But its alignment table read code
+  66 late (phase -2.8 ps) between early codes 63-65 and a tie at 67, so the turn came at 67 while
+  training ended at 64 (trained_code_distance 3, lane_early_fraction 1). Code 66 was held right
+  after a step down from 69. In the pi bench's dynamic run, the first period after a one-code step
+  is also further off than before (dyn_max_period_dev_ps 12.2 and 18.8 ps, against 8.7 and 13.4).
+- Cause: not separated. The likely one is the step down. A unit that moves toward the leading
+  bank needs the new bank to join at once and the old one to leave later, and the enables here
+  do the opposite. The drift after start-up is unchanged (7.4 and 5.8 ps a cycle, R16), so the
+  table is still taken while the phase settles.
+- Fix: none in the listed cell, which stays as it was. The circuit stays in the history at
+  01fdafa. The next try delays the lagging bank's enables on both edges (bank Y in quadrants 0 and
+  2, bank X in 1 and 3), so that a step up leaves a gap and a step down an overlap.
+
 ## alignment run: no turn in the table and a trained code 2 codes off under mismatch (attempt 1)
 - What failed: the mismatch sweep at ss_cold (`make mismatch-sweep`, commit bf151c9, five seeds
   measured) found no early-to-late turn in the four-code alignment table at four of five seeds.
