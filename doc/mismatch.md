@@ -40,6 +40,7 @@ lane bench's fixed seed 1.
 | SEED_trained_code_distance | distance in codes from the trained pi_code to the turn |
 | SEED_even_minus_odd_ps | even-minus-odd difference of the duty-path table at the trained dcc code |
 | SEED_sampler_offset_mv | the sampler's offset at the pad's common mode |
+| SEED_align_code_C_early_fraction, _phase_ps | the seed's alignment table (align_extra_ for the codes held after training) |
 | SEED_lane_far_eye_height_mv, _width_ui, _errors | far-end eye of the whole lane at the trained codes (lane seed only) |
 | SEED_lane_even_minus_odd_ps | even-minus-odd difference at the pad in the whole lane (lane seed only) |
 | mm_bbpd_offset_ps_worst | largest magnitude of the bbpd offset over the seeds |
@@ -50,7 +51,7 @@ lane bench's fixed seed 1.
 A bbpd with no offset turns where the replica rise meets ck_p's rise, at 0 ps. Note that the
 alignment table judges each code on two bbpd decisions, so the early fraction is 0, 0.5 or 1
 and the turn falls on a code or half way between two. The offset is therefore resolved only to
-the replica's step between the codes at the turn, which is 1.0 to 11.4 ps in the bench runs
+the replica's step between the codes at the turn, which reaches about 11 ps in the runs
 below. The bbpd's block bench (a vernier sweep of the bbpd alone) measures its offset on far
 finer steps, without the replica path and the interpolator.
 
