@@ -67,6 +67,8 @@ def own_folder(env, tag):
     run_dir = env.dir.with_name(f"{env.dir.name}_{tag}")
     run_dir.mkdir(parents=True, exist_ok=True)
     shutil.copy(env.dir / ".spiceinit", run_dir / ".spiceinit")
+    shutil.copy(env.header, run_dir / "header.spice")
+    env.header = run_dir / "header.spice"
     env.dir = run_dir
 
 

@@ -354,8 +354,14 @@ def main():
         state = run_failure(quiet_dir) or "finished"
         text += ["", f"The quiet column is the lane at ss_hot with vdda and vddd held at their "
                  f"nominal value, `make jitter-quiet` (`python3 benches/lane/lane.py --bench lane "
-                 f"--corner ss_hot --quiet-supplies`) at commit {qc}, {state}. Its rest, set "
-                 "against the ss_hot column's, gives the share of the supply noise."]
+                 f"--corner ss_hot --quiet-supplies`) at commit {qc}, {state}."]
+        diff = changed_files(commit, qc)
+        if diff == []:
+            text[-1] += " Its rest, set against the ss_hot column's, gives the supply noise's share."
+        else:
+            text[-1] += (f" The files that make the lane's figures differ between {commit} and "
+                         f"{qc} ({', '.join(diff) if diff else 'not compared'}), so the two "
+                         "ss_hot columns do not separate the supply noise's share.")
     else:
         text += ["", "No run with quiet supplies was given, so the supply noise's share is not "
                  "separated from the rest."]

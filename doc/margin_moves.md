@@ -109,16 +109,16 @@ Each run doubles the Cw_ wire loads inside one subcircuit only, at tt, with `mak
 
 The near-end crossings of each lane run are fitted, by least squares, with a step between even and odd crossings (residual duty) and one level for each edge direction and length of the run the edge ends, up to 4 bits (the driver's ISI and its reflections). The rest is what neither explains. The terms are peak to peak and do not add. The corner columns come from the sign-off run at commit c33ccfe.
 
-The quiet column is the lane at ss_hot with vdda and vddd held at their nominal value, `make jitter-quiet` (`python3 benches/lane/lane.py --bench lane --corner ss_hot --quiet-supplies`) at commit 54914a2, unfinished: [23:41:37] alignment: replica phase -2.91 ps with vddd +20 mV. Its rest, set against the ss_hot column's, gives the share of the supply noise.
+The quiet column is the lane at ss_hot with vdda and vddd held at their nominal value, `make jitter-quiet` (`python3 benches/lane/lane.py --bench lane --corner ss_hot --quiet-supplies`) at commit 54914a2, finished. The files that make the lane's figures differ between c33ccfe and 54914a2 (benches/common/mismatch.py, benches/lane/analysis.py, benches/lane/paths.py, blocks/cmlmux.sp, model/status.py, model/train.py, model/train_bench.py), so the two ss_hot columns do not separate the supply noise's share.
 
 The clock path row is an estimate from the model part's duty path run (a 20 mV vddd step), not a jitter measurement. The latch feedthrough is not measured as timing: the select glitch row gives its amplitude inside runs of equal bits, where no crossing lies.
 
 | term | unit | tt | ss_hot | ss_cold | ff_cold | ss_hot, quiet supplies |
 |---|---|---|---|---|---|---|
-| near jitter, peak to peak (the lane's figure) | ps | 2.159 | 2.982 | 2.66 | 1.882 | missing |
-| residual duty, step between even and odd crossings | ps | 0.7671 | 0.9168 | 0.8394 | 0.7414 | missing |
-| half the lane's even-to-odd difference, for comparison | ps | 0.6715 | 0.7825 | 0.7085 | 0.721 | missing |
-| driver ISI and reflections, spread over direction and run length | ps | 0.3987 | 0.4812 | 0.5297 | 0.2686 | missing |
-| rest: supply noise through the clock path and driver, latch feedthrough | ps | 1.616 | 2.659 | 2.18 | 1.22 | missing |
-| clock path, estimate: the duty path's vddd sensitivity x 20 mVpp | ps | 0.502 | 0.8652 | 0.7758 | 0.701 | missing |
-| select glitch at the pad inside runs (amplitude, not timing) | mV | 35.7 | 6.588 | 18.82 | 77.24 | missing |
+| near jitter, peak to peak (the lane's figure) | ps | 2.159 | 2.982 | 2.66 | 1.882 | 3.243 |
+| residual duty, step between even and odd crossings | ps | 0.7671 | 0.9168 | 0.8394 | 0.7414 | 0.8802 |
+| half the lane's even-to-odd difference, for comparison | ps | 0.6715 | 0.7825 | 0.7085 | 0.721 | 0.651 |
+| driver ISI and reflections, spread over direction and run length | ps | 0.3987 | 0.4812 | 0.5297 | 0.2686 | 1.152 |
+| rest: supply noise through the clock path and driver, latch feedthrough | ps | 1.616 | 2.659 | 2.18 | 1.22 | 1.804 |
+| clock path, estimate: the duty path's vddd sensitivity x 20 mVpp | ps | 0.502 | 0.8652 | 0.7758 | 0.701 | 0.3366 |
+| select glitch at the pad inside runs (amplitude, not timing) | mV | 35.7 | 6.588 | 18.82 | 77.24 | 15.92 |
