@@ -5,8 +5,9 @@
 * carries iref with its drain near the cmlmux's out-low level (vt = 0.714 vdda): vbn is whatever
 * gate voltage makes the tail fins carry 12.5 uA each at the stack's own Vds. The OTA's offset only
 * moves the replica's drain (a small Vds change of the data device), not the current.
-* vbn is low impedance: the OTA output sources the clocked tails' gate charge (~0.25 mA average at
-* 8 GHz, design review R11) and an ideal decoupling capacitor holds it within a cycle.
+* vbn is low impedance and decoupled. The OTA was sized to source two clocked tails' gate charge
+* (~0.25 mA at 8 GHz, design review R11); the output mux's tail is now static (R19), so that
+* charge is gone and the OTA keeps its sizes with room to spare.
 .subckt bias iref vbn vdda vss
 * ---- replica of one on-state half at 1/80: 8 one-fin tails, 6 one-fin data devices ------------
 * separate lines so the 10 mV per-device mismatch averages (10 mV/sqrt(8) = 3.5 mV on the tail)
@@ -31,18 +32,18 @@ Rt2 vt vss {5k*res_scale}
 * OTA tail reference: ~50 uA through 5 kohm into a 4-fin diode
 Rb vdda nb {5k*res_scale}
 Nb nb nb vss vss nmos_lvt l=20n nfin=4
-* OTA tail x12: ~0.6 mA, so the output can source the tails' 0.25 mA of gate charge
+* OTA tail x12: ~0.6 mA (sized for the clocked tails' gate charge of R11)
 Not ts nb vss vss nmos_lvt l=20n nfin=12 m=4
 * input pair, 64 fins each: Vgs ~0.33 V at 0.3 mA, leaving ~0.15 V on the OTA tail
 N1 m iref ts vss nmos_lvt l=20n nfin=16 m=4
 N2 vbn vt ts vss nmos_lvt l=20n nfin=16 m=4
 * pmos mirror load, 40 : 80 fins: the output side can source up to twice the input side's
-* current (~1.2 mA at tt), so vbn holds at ss_hot (0.52 V, 0.14 V below vdda) while the clocked
-* tails draw their gate charge; the ratio's systematic offset only moves the replica's drain
+* current (~1.2 mA at tt), so vbn holds at ss_hot (0.52 V, 0.14 V below vdda) under a load
+* step; the ratio's systematic offset only moves the replica's drain
 Np1 m m vdda vdda pmos_lvt l=20n nfin=10 m=4
 Np2 vbn m vdda vdda pmos_lvt l=20n nfin=10 m=8
-* decoupling: holds vbn against each half-cycle's ~16 fC of tail-gate charge (1 mV) and makes
-* vbn the loop's dominant pole
+* decoupling: holds vbn against the tail's gate coupling at 8 GHz and makes vbn the loop's
+* dominant pole
 Cvbn vbn vss {20p*cap_scale}
 * wire loads
 Cw_iref iref vss {0.15f*cap_scale*wire_scale}

@@ -34,8 +34,12 @@ First review
        late bits 0 and 8 at ss
      - high
      - Windows 0–1 launch on ck180, windows 2–3 on ck0; the co-simulated outputs carry 60 ps
+       until the routed logic meets timing
      - ``benches/cosim/cosim_check.py`` (``make unit``) fails on a launch under 60 ps or a
-       wrong bit; bench ``retime`` launches at that delay; ``prbs7_errors`` at ss_cold
+       wrong bit; bench ``retime`` launches at that delay; ``prbs7_errors`` at ss_cold; bench
+       ``flow`` prints the routed clock-to-output (``d_clock_to_output_slow_ps``, 163 ps);
+       pending: the lane keeps 60 ps while the routed code bus misses the interpolator's window
+       (``routed_tco_in_lane``)
    * - R3
      - A 2 ps trim step left ``even_odd_trimmed`` a whole step from balance at ss
      - high
@@ -54,7 +58,10 @@ First review
      - high
      - Stand-ins answer from transistor runs at the lane's corner and wire scales
      - bench ``lane``: ``bbpd_early_code_minus_1`` = 1 and ``bbpd_early_code_plus_1`` = 0
-       (project rows ``bbpd_early_below_code``, ``bbpd_late_above_code``)
+       (project rows ``bbpd_early_below_code``, ``bbpd_late_above_code``); bench ``mismatch``:
+       bbpd offset and trained code distance over named seeds (rows ``mismatch_bbpd_offset``,
+       ``mismatch_trained_code_distance``); pending: the code below the turn reads a tie while
+       the interpolator settles (R16), and the offset misses 3 ps under mismatch
    * - R6
      - A toggle handshake kept one sampler decision in five, on a fixed 6 ps grid
      - high
@@ -67,7 +74,8 @@ First review
      - high
      - Replica bias of the on-state half, mirrors of unit cells, 8 mA ± 8 %
      - bench ``tail``: 3σ-low tail current and swing over named seeds (project rows
-       ``tail_current_3sigma``, ``tail_swing_3sigma``)
+       ``tail_current_3sigma``, ``tail_swing_3sigma``); pending: the current misses at ff_cold
+       (7.12 mA against 7.36, bias attempts 2–4)
    * - R8
      - No budget covered the model's phase and duty error
      - medium
@@ -89,7 +97,8 @@ First review
    * - R11
      - Two clocked tails' gate charge pulled vbn down by three times the reference current
      - medium
-     - vbn buffered and decoupled; bias budget 1 mW
+     - vbn buffered and decoupled; bias budget 1 mW. The static-tail output mux of R19 has
+       no clocked tail gate, so the load is gone
      - bench ``tail`` runs with the 8 GHz clocks running
 
 Second review
@@ -178,7 +187,9 @@ Second review
        bus from ck180
      - bench ``pi``'s dynamic run skews the bits to both ends of the window;
        ``benches/cosim/cosim_check.py`` measures the bus's arrival (319.5 ps after ck0 at 60 ps
-       of clock-to-output); the window as a flow constraint is pending
+       of clock-to-output); bench ``flow`` holds the window as an output constraint of the
+       routed logic (row ``flow_setup_slack``), where the code bus arrives 7 ps late at the slow
+       corner; pending with that row
    * - S2
      - No bench checked the transistor sampler's decisions
      - medium
