@@ -1,110 +1,267 @@
 # tickcleantx datasheet
 
-tickcleantx is a 16 Gb/s NRZ transmitter slice for a port of a switch or retimer chip,
-pre-layout, on the ASAP7 predictive FinFET models with low-threshold devices, at 0.7 V ±5 %
-over −40 to 105 °C. Quarter-rate CMOS 4:1 muxes run on 2 GHz clocks from a phase
-interpolator, and only the retiming latches and the CML 2:1 mux-driver see the clean two-phase
-8 GHz clock, so every output edge is an edge of that clock. Every figure below names the run
-that made it and whether it comes from the transistor schematic or the link model. Nothing here
-is extracted from a layout. What is not met or not built yet stands in signoff/pending.
+tickcleantx is a 16 Gb/s NRZ transmitter slice for a port of a switch or retimer chip. It is a
+pre-layout design on the ASAP7 predictive FinFET models with low-threshold devices, for 0.7 V
+±5 % over −40 to 105 °C. Quarter-rate CMOS 4:1 muxes run on 2 GHz clocks from a phase
+interpolator. Only the retiming latches and the CML 2:1 mux-driver see the clean two-phase
+8 GHz clock, so every output edge is an edge of that clock and the timing noise of everything
+upstream stays out of the output.
+
+Every figure in this datasheet names the run that made it and says whether it comes from the
+transistor schematic, the link model or the routed logic. No analog block is drawn on this kit,
+so no figure comes from an extracted layout. What is not met or not built yet stands in
+signoff/pending.
 
 ## Two changes from the source design
 
-The source design is "20 Gb/s 0.13 µm CMOS Serial Link" (Chiang, Dally, Lee, Stanford
-Computer Systems Laboratory): a 4:1-then-2:1 transmitter whose last stage alone is clocked by a
-clean LC-oscillator clock.
+The source design is "20 Gb/s 0.13 µm CMOS Serial Link" (Chiang, Dally, Lee, Stanford Computer
+Systems Laboratory), a 4:1-then-2:1 transmitter whose last stage alone is clocked by a clean
+LC-oscillator clock.
 
-1. **16 Gb/s, not 20 Gb/s.** 16 Gb/s is the half-rate limit here: the CML latch and 2:1 mux
-   must run at 8 GHz on ASAP7 at 0.665 V, the slow supply.
+1. **The rate is 16 Gb/s, not 20 Gb/s.** 16 Gb/s is the half-rate limit here, because the
+   retiming latches and the CML 2:1 mux must run at 8 GHz on ASAP7 at 0.665 V, the low supply.
 2. **The clean clock comes from the bench, not from an LC oscillator.** The kit's models hold no
-   inductor, so the clean two-phase 8 GHz clock is a bench source (through 50 Ω with 20 ps
-   edges), buffered by clkbuf8.
+   inductor, so you supply the two-phase 8 GHz clock through 50 Ω with 20 ps edges, and clkbuf8
+   buffers and trims it.
+
+## Using the slice
+
+top/tx_lane.sp holds the slice as one subcircuit, tx_lane, which your bench includes after the
+corner's header. Its ports are listed below. tx_core (rtl/) is the digital side. You run it on
+the word clock that it makes from ck0, and it drives d, pi_code and dcc.
+
+| port | direction | what you connect |
+|---|---|---|
+| ckin_p, ckin_n | in | clean 8 GHz differential clock, through 50 Ω, 20 ps edges |
+| i_p, i_n, q_p, q_n | in | 2 GHz quadrature reference, through 50 Ω |
+| cks | in | sampler clock, 0.97 GHz, incommensurate with the data |
+| iref | in | 100 µA reference current into the bias |
+| c6 … c0 | in | pi_code from tx_core, binary |
+| dcc4 … dcc0 | in | duty trim code from tx_core, 0 to 16 |
+| d0 … d7 | in | the 16:8 stage's outputs from tx_core |
+| out_p, out_n | out | the pad, 50 Ω per side, 150 fF per side with ESD |
+| ck0, ck180 | out | the interpolator's 2 GHz phases for tx_core |
+| early | out | the bbpd's decision for tx_core's alignment loop |
+| smp_q | out | the sampler's decision for tx_core's duty calibration |
+| vdda, vddd, vss | supply | vdda feeds the driver and bias, vddd all else |
+
+### Bring-up
+
+After you release rst_n, tx_core waits for the bias (1 µs), closes the alignment loop from the
+code in MAN_PI, calibrates the duty trim from the code in MAN_DCC and enters mission, where the
+loop stays closed and tracks drift. Status bit 0 (mission) rises at the end. A step that fails
+sets its own flag and never reaches mission:
+
+| status bit | name | what it tells you |
+|---|---|---|
+| 0 | mission | training ended on its codes, or manual mode is on, and data is on d |
+| 1 | aligned | the alignment loop locked and its trained code is valid |
+| 2 | duty_done | duty calibration ended on a code |
+| 3 | manual | manual mode is on |
+| 4 | align_timeout | alignment did not lock within ALIGN_TIMEOUT |
+| 5 | duty_timeout | duty calibration did not end within DUTY_TIMEOUT |
+| 6 | duty_pinned | the trim needed a code below 0 or above 16 |
+| 7 | smp_lost | a sampler byte was lost in the clock crossing |
+
+You can skip training with CTRL.manual. pi_code and dcc then come from MAN_PI and MAN_DCC, as a
+bring-up script would set them. A write to RETRAIN runs the duty calibration again without
+leaving the loop. The lock time runs from the release of rst_n to status bit 0. The results
+table gives it for the model at every corner, against a limit of 1 ms.
+
+### Registers
+
+Addresses are byte addresses on tx_core's APB port. doc/registers.md gives each field, the
+training steps and the timing of the code bus.
+
+| address | name | access | reset | use |
+|---|---|---|---|---|
+| 0x00 | CTRL | rw | 0x0000 | [0] manual, [2:1] PRBS order (7, 15, 31), [3] data from the word input |
+| 0x04 | MAN_PI | rw | 0 | pi_code in manual mode and the loop's start code |
+| 0x08 | MAN_DCC | rw | 8 | dcc in manual mode and the calibration's start code |
+| 0x0C | RETRAIN | wo | 0 | write 1 to run the duty calibration again |
+| 0x10 | BIAS_WAIT | rw | 1000 | bias wait in word cycles |
+| 0x14 | ALIGN_TIMEOUT | rw | 78 | in units of 256 word cycles, 0 for none |
+| 0x18 | DUTY_TIMEOUT | rw | 781 | in units of 256 word cycles, 0 for none |
+| 0x1C | CAL_CFG | rw | 0x0803 | [3:0] k of N = 97 · 2^k samples, [15:8] reversals to lock |
+| 0x20 | STATUS | ro | 0 | [7:0] status bits, [10:8] training step |
+| 0x24 | PI_CODE | ro | 0 | the loop's present code |
+| 0x28 | PI_TRAINED | ro | 0 | mean of the last 64 loop updates, rounded, with lock and valid bits |
+| 0x2C | DCC_CODE | ro | 8 | present trim code |
+| 0x30 … 0x38 | COUNT_1010, COUNT_0101, COUNT_SAMPLES | ro | 0 | the calibration's last counts |
+| 0x3C | BYTES_LOST | ro | 0 | sampler bytes lost since reset |
 
 ## Conditions
 
 | item | value |
 |---|---|
-| supply | vdda (driver, bias) and vddd (all else), 0.70 V typical, 0.665 V slow, 0.735 V fast, each with its own seeded noise, uniform ±10 mV (20 mVpp), a new value every 20 ps |
+| supplies | vdda and vddd, 0.70 V typical, 0.665 V slow, 0.735 V fast, each with its own seeded noise, uniform ±10 mV (20 mVpp), a new value every 20 ps |
 | corners | tt (0.70 V, 25 °C), ss_hot (0.665 V, 105 °C, R −15 %, C +15 %), ss_cold (0.665 V, −40 °C, R +15 %, C +15 %), ff_cold (0.735 V, −40 °C, R −15 %, C −15 %) |
 | bench clocks | 8 GHz differential, 2 GHz quadrature, 0.97 GHz sampler clock, each through 50 Ω with 20 ps 10–90 % edges, rail to rail |
-| reference current | 100 µA into the bias pin |
-| load | pad 150 fF per side (ESD included), channel 6.15 dB SDD21 at 8 GHz (bench `channel`), bench receiver 50 Ω per side to a clean supply and 150 fF per side |
-| wire loads | 0.15 fF on every net inside a leaf, 1 fF on every net between leaves, × cap_scale (× wire_scale, and × wire_scale_group in the latch, output mux and clock buffer group) |
-| data | PRBS7 from tx_core, through the 16:8 stage co-simulated on Icarus by ngspice's d_cosim, 60 ps clock-to-output |
-
-## Bring-up
-
-After you release rst_n, tx_core waits for the bias (1 µs), closes the alignment loop from the
-code in MAN_PI, calibrates the duty trim from the code in MAN_DCC, and enters mission, where the
-loop stays closed and tracks drift. Status bit 0 (mission) rises at the end. A failed step
-sets its own flag (bits 4 to 7) and never reaches mission. You can skip training with the
-manual bit of CTRL, and then pi_code and dcc come from MAN_PI and MAN_DCC. A write to RETRAIN
-runs the duty calibration again without leaving the loop. doc/registers.md has the register
-map, the status bits and the timing of the code bus.
-
-The lane is judged at the codes that tx_core trains on the link model at each corner. The lane
-bench first runs two short transistor simulations at the corner: the alignment path (clkbuf8,
-pi, mux R with its dummy load, bbpd) with its code stepped, and the duty path (clkbuf8, the
-latches, bias, cmlmux, pad and receiver) with the trim code stepped 0 to 16, plus the sampler's
-offset. The model's bbpd and sampler stand-ins answer from these tables, with seeded supply
-noise and a slow drift of ±5 % over 1 ms, while cocotb drives tx_core's RTL through its whole
-training. The lane then runs tx_lane for 15 ns with tx_core co-simulated in manual mode at the
-trained codes.
-
-doc/training_trace.png shows one training at tt (made by
-`python3 model/plot_training.py --params tests/cases/params_tt.json --seed 1 --start-code 64 --out doc/training_trace.png`,
-on the parameters that the lane bench's tt run wrote): mission at 5.68 µs, pi_code 76, dcc 9.
+| reference current | 100 µA into iref |
+| load | pad 150 fF per side, channel of 6.15 dB SDD21 at 8 GHz, bench receiver 50 Ω per side to a clean supply and 150 fF per side |
+| wire loads | 0.15 fF on every net inside a leaf and 1 fF on every net between leaves, × cap_scale, × wire_scale, and × wire_scale_group in the latch, output mux and clock buffer group |
+| mismatch | none in the lane; the tail and mismatch benches apply 10 mV sigma of threshold per device from named seeds |
+| data | PRBS7 from tx_core through the 16:8 stage, co-simulated on Icarus by ngspice's d_cosim with 60 ps of clock-to-output (see Routed logic) |
 
 ## Results
 
-The whole lane on transistor leaves, from the sign-off run of `.ci/run` on a fresh clone of
-main at commit c33ccfe (2026-12-20, empty HOME; `signoff run signoff/tickcleantx.toml`, bench
-`lane`). At each corner the lane ran at the codes that tx_core trained on the link model at that
-corner. Errors are counted by an ideal slicer at the far-end eye's centre against PRBS7 over the
-bits compared, in one seeded run: a count, not an error rate. The supply noise is the bench's
-(uniform ±10 mV on each supply, a new value every 20 ps, seeds 1101 for vdda and 2202 for vddd),
-and no device mismatch is applied in the lane.
+<!-- begin source: generated by doc/results.py, do not edit -->
+Sign-off run of `.ci/run` on a fresh clone of main at commit e7139d0: SIGNOFF FAIL, 29 of 39 spec items passed.
+<!-- end source -->
 
+The run failed only because the flow bench reached its time-out, and with it the layout fault
+could not be judged (see Routed logic). Every other
+item that failed stands in signoff/pending.
+
+The lane runs on transistor leaves at each corner, at the codes that tx_core trained on the
+link model at that corner (R14: tx_core in manual mode at the trained codes). Errors are counted
+by an ideal slicer at the far-end eye's centre against PRBS7 over the bits compared, in one
+seeded run, so an error count of 0 is a count and not an error rate. The supply noise is the
+bench's (uniform ±10 mV on each supply, a new value every 20 ps, seeds 1101 for vdda and 2202 for
+vddd), and no device mismatch is applied in the lane. Model rows come from the link model at the
+same corner and codes, and every other row from the transistor schematic.
+
+<!-- begin lane: generated by doc/results.py, do not edit -->
 | figure (transistor schematic unless marked) | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
 | PRBS7 errors / bits compared | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 129 | 0 / ≥ 127 |
-| far-end eye height, mV | 185.0 | 147.1 | 189.1 | 175.3 | ≥ 70 |
-| far-end eye width, UI | 0.844 | 0.804 | 0.836 | 0.852 | ≥ 0.55 |
-| model far-end eye height, mV (model) | 181.1 | 156.9 | 188.3 | 172.8 |  |
-| model far-end eye width, UI (model) | 0.824 | 0.812 | 0.820 | 0.828 |  |
-| model against transistors, height / width, % | 2.1 / 2.4 | 6.7 / 1.0 | 0.4 / 1.9 | 1.4 / 2.8 | ≤ 20 |
-| near-end swing, mVppd | 428.4 | 390.2 | 457.6 | 393.6 | ≥ 300 at ss |
-| near-end jitter pp against the 62.5 ps grid, ps | 2.16 | 2.98 | 2.66 | 1.88 | ≤ 9 at ss (5 stretch) |
-| even-to-odd after trim (the logic's dcc), ps | 1.34 | 1.56 | 1.42 | 1.44 | ≤ 2 |
-| even-to-odd untrimmed (dcc = 8, duty-path run), ps | 0.56 | 1.17 | 0.59 | 0.44 | printed |
-| energy, pJ/bit | 0.430 | 0.444 | 0.400 | 0.464 | ≤ 2.5 at tt |
-| lock time, µs (model, tx_core RTL in cocotb) | 5.86 | 5.72 | 5.74 | 5.87 | ≤ 1000 |
+| far-end eye height, mV | 188.2 | 158.7 | 193.8 | 177.8 | ≥ 70 |
+| far-end eye width, UI | 0.844 | 0.812 | 0.832 | 0.852 | ≥ 0.55 |
+| model far-end eye height, mV (model) | 186.6 | 158.1 | 191.5 | 178.4 |  |
+| model far-end eye width, UI (model) | 0.828 | 0.808 | 0.824 | 0.836 |  |
+| model against transistors, height / width, % | 0.8 / 1.9 | 0.4 / 0.5 | 1.2 / 1.0 | 0.4 / 1.9 | ≤ 20 |
+| near-end swing, mVppd | 437.4 | 398.7 | 467.7 | 398.1 | ≥ 300 at ss |
+| near-end jitter pp against the 62.5 ps grid, ps | 2.24 | 3.58 | 3.00 | 1.73 | ≤ 9 at ss (5 stretch) |
+| even-to-odd after trim (the logic's dcc), ps | 1.25 | 1.17 | 1.21 | 1.33 | ≤ 2 |
+| even-to-odd untrimmed (dcc = 8), ps | 0.55 | 1.20 | 0.62 | 0.43 | printed |
+| energy, pJ/bit | 0.445 | 0.413 | 0.402 | 0.493 | ≤ 2.5 at tt |
+| lock time, µs (model, tx_core RTL in cocotb) | 5.86 | 7.38 | 5.74 | 5.87 | ≤ 1000 |
 | trained pi_code / dcc | 75 / 9 | 67 / 9 | 67 / 9 | 50 / 9 |  |
 | trained code's distance from the alignment table's turn, codes | 0.0 | 0.0 | 0.0 | 0.0 | ≤ 1 (R18) |
-| bbpd at trained code − 1 / + 1 (early fraction) | 0.50 / 0.00 | 0.50 / 0.00 | 0.50 / 0.00 | 1.00 / 0.00 | 1 / 0 (R5) |
-| lane's own bbpd early fraction at the trained code | 0.45 | 0.29 | 0.45 | 0.14 | printed (R18) |
-| lane's replica minus the table at the trained code, ps | -1.94 | 0.58 | -0.91 | -1.27 | printed (R5) |
-| retiming margin E setup / hold, ps | 62.2 / 51.8 | 46.4 / 51.1 | 63.0 / 48.3 | 61.7 / 51.1 | ≥ 20 (R1) |
-| retiming margin O setup / hold, ps | 61.0 / 51.0 | 47.1 / 49.5 | 65.0 / 45.7 | 63.1 / 52.0 | ≥ 20 (R1) |
-| largest select-edge glitch in runs of equal bits, % of swing | 8.3 | 1.7 | 4.1 | 19.6 | (R19, not yet a row) |
-| transistor sampler decisions wrong / judged | 0 / 7 | 0 / 5 | 0 / 7 | 0 / 7 | 0 (S2) |
-| far-end eye height / width, every wire load doubled | 184.8 / 0.844 | 146.4 / 0.796 | 188.6 / 0.832 | 175.9 / 0.852 | width ≥ 0.55 (stretch) |
-| far-end eye height / width, group's wire loads doubled | 184.9 / 0.844 | 146.7 / 0.800 | 188.7 / 0.832 | 175.1 / 0.848 | printed |
+| bbpd early fraction at trained code − 1 / + 1 | 0.50 / 0.00 | 0.50 / 0.00 | 0.50 / 0.00 | 1.00 / 0.00 | 1 / 0 (R5) |
+| lane's own bbpd early fraction at the trained code | 0.49 | 0.29 | 0.45 | 0.16 | printed (R18) |
+| retiming margin E setup / hold, ps | 62.4 / 51.7 | 46.4 / 51.1 | 63.0 / 48.3 | 61.9 / 51.0 | ≥ 20 (R1) |
+| retiming margin O setup / hold, ps | 61.1 / 50.9 | 47.1 / 49.5 | 65.0 / 45.7 | 63.3 / 51.8 | ≥ 20 (R1) |
+| largest select-edge glitch in runs of equal bits, % of swing | 4.9 | 4.0 | 4.5 | 7.0 | ≤ 10 (R19) |
+| transistor sampler decisions wrong / judged | 0 / 7 | 0 / 7 | 0 / 7 | 0 / 7 | 0 (S2) |
+| far-end eye height / width, every wire load doubled | 187.8 / 0.844 | 157.8 / 0.812 | 193.2 / 0.836 | 179.2 / 0.852 | width ≥ 0.55 (stretch) |
+| far-end eye height / width, group's wire loads doubled | 188.0 / 0.844 | 158.0 / 0.808 | 193.4 / 0.836 | 177.7 / 0.852 | printed |
+<!-- end lane -->
 
-At tt the lane draws 6.88 mW: vdda 3.33, vddd 0.88, iref 0.07, and the receiver termination's
-share of the tail current 2.59.
+Note that the trimmed even-to-odd difference can be larger than the untrimmed one. The
+calibration counts the sampler's ones on the 1.29 ps grid that the 0.97 GHz clock makes against
+the 8 GHz pattern, so at k = 3 it cannot tell two neighbouring codes apart when both lie within
+about a step of balance. Both figures stay inside the 2 ps row.
 
-Note that the trimmed even-to-odd difference is larger than the untrimmed one at every corner.
-The calibration counts the sampler's ones on the 1.29 ps grid that the 0.97 GHz clock makes
-against the 8 GHz pattern, so at k = 3 it cannot tell dcc 8 (+0.56 ps at tt) from dcc 9
-(−0.82 ps), and the lane's own crossings read dcc 9 as 1.34 ps. Both are inside the 2 ps row.
+The bbpd at the trained code − 1 reads 0.5 at three corners, although the trained code lies on
+the alignment table's turn. Each judged cycle has two replica rises, launched by ck0 and ck180,
+and at the code below the turn they lie 12.6 to 29.5 ps apart (sign-off run at c33ccfe) while the
+interpolator is still settling after power-up (R16). One rise is then early and one late. The
+alignment run prints this split as `align_code_N_rise_split_ps`.
 
-The alignment run simulates tx_lane itself for about 7.4 ns, so its table sees the lane's own
-loads, and the lane's replica sits within 1.9 ps of the table at the trained code. Each code is
-judged on the second cycle after its capture, 2.7 to 5.4 ns after power-up, while the listed
-interpolator is still settling (R16). Codes next to the turn then read 0.5 by chance, which is
-why the bbpd at the trained code − 1 reads 0.5 at three corners (bbpd_early_below_code stays on
-signoff/pending).
+If training fails, the model bench reports the lock time as a lower bound: tx_core is watched to
+1100 µs after reset, and the bench prints that time with `lock_time_is_lower_bound = 1` and the
+status word.
+
+## Margins with the wire loads doubled
+
+On this kit no analog block is drawn, so the layout step is to double the wire loads and see what
+the design keeps. doc/margin_moves.md (generated by `benches/lane/margin_moves.py`) gives every
+lane figure with the wire loads of the latch, output mux and clock buffer group doubled
+(wire_scale_group = 2) and with every wire load doubled (wire_scale = 2), at every corner, for
+the transistors and the model side by side, and doc/margin_moves.png plots the moves. The table
+below gives the same figures from the sign-off run named under Results. Doubling the wires of
+one block of the group alone at tt (`make group-blocks`) shows that the clock buffer's loads move the retiming margins most, by 0.2 to
+0.3 ps, while the latches, the output mux and the nets between the blocks move every figure by
+0.2 mV, 0.025 ps or less. The trained codes stay at 75 and 9 in every one-block run. Each cell
+below reads plain / group's wire loads doubled / every wire load doubled.
+
+<!-- begin moves: generated by doc/results.py, do not edit -->
+| figure: plain / group ×2 / all ×2 | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| far-end eye height, mV | 188.2 / 188.0 / 187.8 | 158.7 / 158.0 / 157.8 | 193.8 / 193.4 / 193.2 | 177.8 / 177.7 / 179.2 |
+| far-end eye height, model, mV | 186.6 / 186.7 / 186.6 | 158.1 / 157.4 / 157.3 | 191.5 / 191.5 / 191.4 | 178.4 / 178.5 / 178.5 |
+| far-end eye width, UI | 0.844 / 0.844 / 0.844 | 0.812 / 0.808 / 0.812 | 0.832 / 0.836 / 0.836 | 0.852 / 0.852 / 0.852 |
+| far-end eye width, model, UI | 0.828 / 0.828 / 0.828 | 0.808 / 0.808 / 0.808 | 0.824 / 0.824 / 0.824 | 0.836 / 0.836 / 0.836 |
+| near-end jitter pp, ps | 2.24 / 2.25 / 2.24 | 3.58 / 3.67 / 3.71 | 3.00 / 3.04 / 3.03 | 1.73 / 1.71 / 1.53 |
+| near-end swing, mVppd | 437.4 / 437.7 / 437.7 | 398.7 / 399.1 / 399.0 | 467.7 / 468.1 / 468.2 | 398.1 / 398.2 / 397.9 |
+| even-to-odd after trim, ps | 1.25 / 1.24 / 1.24 | 1.17 / 1.17 / 1.17 | 1.21 / 1.21 / 1.21 | 1.33 / 1.33 / 1.28 |
+| even-to-odd untrimmed, ps | 0.55 / 0.54 / 0.54 | 1.20 / 1.19 / 1.19 | 0.62 / 0.62 / 0.62 | 0.43 / 0.41 / 0.41 |
+| E setup margin, ps | 62.4 / 62.8 / 64.7 | 46.4 / 46.3 / 42.2 | 63.0 / 63.6 / 61.7 | 61.9 / 62.3 / 60.9 |
+| E hold margin, ps | 51.7 / 51.3 / 47.3 | 51.1 / 50.5 / 53.2 | 48.3 / 47.8 / 48.3 | 51.0 / 50.8 / 50.0 |
+| O setup margin, ps | 61.1 / 61.7 / 64.3 | 47.1 / 46.9 / 42.7 | 65.0 / 65.6 / 63.5 | 63.3 / 63.6 / 64.0 |
+| O hold margin, ps | 50.9 / 50.5 / 46.2 | 49.5 / 48.9 / 52.1 | 45.7 / 45.2 / 46.3 | 51.8 / 51.6 / 50.0 |
+| trained pi_code | 75 / 75 / 68 | 67 / 67 / 58 | 67 / 67 / 58 | 50 / 50 / 79 |
+| trained dcc | 9 / 9 / 9 | 9 / 9 / 9 | 9 / 9 / 9 | 9 / 9 / 9 |
+| energy, pJ/bit | 0.445 / 0.447 / 0.448 | 0.413 / 0.415 / 0.417 | 0.402 / 0.404 / 0.405 | 0.493 / 0.495 / 0.496 |
+<!-- end moves -->
+
+## Jitter budget
+
+doc/margin_moves.md, section "Near-end jitter terms", splits the near-end jitter of each lane
+run of the sign-off run by a least-squares fit of its crossings: a step between even and odd
+crossings (residual duty), one level for each edge direction and run length (driver ISI and
+reflections), and the rest (supply noise through the clock path and driver, and latch
+feedthrough). The clock path's share is estimated from the duty path's supply sensitivity times
+20 mVpp. The latch feedthrough is not measured as timing, and its amplitude is the select glitch
+in the results table. A lane run at ss_hot with quiet supplies (`make jitter-quiet`) stands beside
+them, on an earlier commit that doc/margin_moves.md names.
+
+## Mismatch
+
+The mismatch bench (`benches/mismatch/mismatch.py`, bench `mismatch`) draws a threshold offset
+for every device line of the eight leaf cells from a named fixed seed, with a sigma of 10 mV,
+and runs the training's transistor runs (duty path, alignment run, sampler offset) and the
+training at tt, ss_hot and ss_cold with two seeds, then at ss_cold the whole lane at seed mm_s1.
+doc/mismatch.md defines each figure and gives a longer sweep at ss_cold.
+
+<!-- begin mismatch: generated by doc/results.py, do not edit -->
+| figure | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|
+| bbpd offset, worst over the seeds, ps | — | 2.17 | 4.67 | not run | ≤ 3 |
+| trained code's distance from the turn, worst, codes | — | 1.0 | 1.5 | not run | ≤ 1 |
+| even-to-odd after trim, worst, ps | — | 0.64 | 1.20 | not run | ≤ 2 |
+| sampler offset, worst, mV | — | 15.0 | 12.5 | not run | printed |
+| seeds measured / run | 1 / 2 | 2 / 2 | 2 / 2 | not run |  |
+| whole lane at seed mm_s1: far eye mV / UI | — / — | — / — | 194.4 / 0.804 | not run | ≥ 70 / ≥ 0.55 at ss_cold |
+| whole lane at seed mm_s1: errors | — | — | 0 | not run | 0 at ss_cold |
+<!-- end mismatch -->
+
+The offset is read from the alignment table, which judges each code on two decisions, so it is
+resolved only to the replica's step between the codes at the turn. The sampler's offset reaches
+−26.5 mV under mismatch, and it cancels in the duty calibration as designed. At tt, seed mm_s1
+finds no operating point for the duty path, so the bench prints no worst figures there.
+
+## Routed logic
+
+tx_core runs through the kit's stock OpenROAD flow by one script (`make flow`, `flow/flow.py`)
+on asap7 with low-threshold cells. The SDC constrains word_clk (1 GHz), the 2 GHz phases, the
+sampler clock, a 5 % derate, the code bus's arrival window at the interpolator and the 16:8
+stage's outputs. Each corner is loaded alone on the routed layout. These are routed-layout
+figures from `signoff sim signoff/tickcleantx.toml flow --corner tt` at e83a130, because in the
+sign-off run named under Results the flow was stopped at its 20-minute time-out (raised to 90
+minutes at e83a130). The flow took about 21 minutes of wall time on 2 cores there.
+
+<!-- begin flow: generated by doc/results.py, do not edit -->
+| figure | routed logic | limit |
+|---|---|---|
+| worst setup slack, slow / fast corner, ps | -304.8 / -47.8 | ≥ 0 |
+| worst hold slack, slow / fast corner, ps | -38.0 / -22.0 | ≥ 0 |
+| detailed-router violations | 0 | 0 |
+| clock-to-output of d, slowest at slow / fastest at fast, ps | 162.7 / 75.0 |  |
+| cells / area µm² / utilisation % | 3816 / 480.0 / 37.0 |  |
+| drivers without parasitics | 73 |  |
+<!-- end flow -->
+
+The routed logic does not meet timing yet. word_clk comes from a dividing register with about
+400 registers behind it, so its clock tree lands some 450 ps after those of ck0 and ck180 at the
+slow corner. The 250 ps crossing into the code-bus registers and the 500 ps crossing into the
+16:8 stage's word register miss setup, the word domain's reset misses removal, and the loop's
+64-update mean is longer than the word period. The fix is in the RTL: clock the word domain
+from ck0 with an enable, so that it shares one clock tree, and take the mean over two word
+cycles. Until then the lane keeps a clock-to-output of 60 ps on the co-simulated outputs,
+because the routed 163 ps would put the code bus 12.5 ps past the interpolator's window.
+doc/layout.png shows the routed logic.
 
 ## Link model
 
@@ -118,19 +275,23 @@ transistor lane's. Every parameter comes from the transistor runs of the same co
 scales: the alignment path gives the early fraction and replica phase against the code and the
 replica's supply sensitivity, the duty path gives the even-to-odd difference against the trim
 code, the driver's step and the clock path's sensitivity, and a short run gives the sampler's
-offset. The bench `model` prints the training and the model's eye alone; bench `lane` puts the
-model's eye beside the transistors'.
+offset. The bench `model` prints the training and the model's eye alone, and the bench `lane`
+puts the model's eye beside the transistors'.
 
 An error rate printed by the model is an estimate. It takes the samples at the eye's centre as
 two Gaussian distributions, which hold the ISI, the duty term and the jitter of 20 mVpp supply
-noise together, and extrapolates them. It assumes no random jitter of the devices, since ngspice's
-devices are silent in transient.
+noise together, and extrapolates them. It assumes no random jitter of the devices, since
+ngspice's devices are silent in transient.
+
+doc/training_trace.png shows one training at tt (made by `python3 model/plot_training.py
+--params tests/cases/params_tt.json --seed 1 --start-code 64 --out doc/training_trace.png`, on
+the parameters that the lane bench's tt run wrote at c33ccfe): mission at 5.68 µs, pi_code 76,
+dcc 9.
 
 ## Blocks
 
-Figures of the leaf benches, each from the command named, on the leaf files as committed with
-this datasheet. These are transistor-schematic figures. "—" marks a bench that was not run
-there.
+Figures of the leaf benches, each from the command named. These are transistor-schematic
+figures.
 
 **clkbuf8** (`python3 benches/clkbuf8/clkbuf8.py --corner C`, with the latch and cmlmux clock
 loads). Each first-stage input is AC-coupled from its pin and biased by a resistor DAC with a
@@ -151,31 +312,35 @@ Note that the specification names a switched-capacitor trim. The switched-capaci
 followed device strength, so the resistor DAC is used and the switched-capacitor trim stays on
 signoff/pending.
 
-**cmlmux and bias** (`python3 benches/driver/driver_bench.py --corner C`: latches, bias, output
-mux, pad, channel and receiver with ideal 8 GHz clocks and PRBS7 data; and
-`python3 benches/tail/tail_bench.py --corner C`: ten named delvtrand seeds, sigma 10 mV, with the
-clocks running; the tail rows are the sign-off run's at c33ccfe)
+**cmlmux and bias.** The output mux has one static tail of 8 mA under both data pairs. Each data
+gate is driven by a NOR of the other data rail and the select clock inside the cell, with a strong
+pull-up and a weak clocked pull-down, so the incoming gate is high before the outgoing one falls
+and the tail current never stops at a select edge (R19). In a run of equal bits the current only
+moves from one pair's device to the other pair's device on the same side. The bias forces the
+100 µA reference through a 1/80 replica of the mux's on-state half and holds vbn with an OTA and
+a decoupling capacitor. The tail bench (`python3 benches/tail/tail_bench.py --corner C`) applies
+ten named delvtrand seeds, sigma 10 mV, with the clocks running. Its figures below come from the
+sign-off run named under Results.
 
-| figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| far-end eye height, mV (driver bench) | 185.7 | 152.6 | 192.4 | 173.2 |
-| far-end eye width, UI (driver bench) | 0.856 | 0.832 | 0.848 | 0.864 |
-| near-end swing, mVppd (driver bench) | 428.6 | 391.1 | 459.2 | 392.7 |
-| pad edge 20–80 %, ps (driver bench) | 14.78 | 17.93 | 16.07 | 14.40 |
-| tail current nominal / 3σ low, mA (tail bench) | 7.93 / 7.37 | 8.11 / 7.83 | 7.89 / 7.51 | 8.01 / 7.13 |
-| DC swing nominal / 3σ low, mVppd (tail bench) | 391.8 / 363.9 | 364.6 / 352.8 | 416.3 / 396.1 | 365.9 / 325.4 |
+<!-- begin tail: generated by doc/results.py, do not edit -->
+| figure | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|
+| tail current nominal / 3σ low, mA | 8.13 / 7.56 | 8.09 / 7.82 | 8.10 / 7.76 | 8.06 / 7.12 | 3σ ≥ 7.36 (R7) |
+| DC swing nominal / 3σ low, mVppd | 406.9 / 378.4 | 371.4 / 361.1 | 433.4 / 416.3 | 370.5 / 327.1 | 3σ ≥ 337 at ss (R7) |
+| tail spare Vds, mV | 5.6 | -136.0 | -71.4 | 91.3 | ≥ 30 at ss (R19) |
+<!-- end tail -->
 
-The 3σ-low tail current misses 7.36 mA at ff_cold. Runs with mismatch on one cell at a time put
-a sigma of 0.260 mA in the bias and 0.136 mA in the cmlmux, so the bias alone leaves 7.20 mA.
-Stacked replica tails did not track a single fin over corners, and an internal copy of the
-100 µA reference averages no better than the replica lines it would feed, because it has about
-30 mV of room at ff_cold (bias attempt 3 in doc/failures.md). In estimate runs a 400 µA reference
-into a 32-line replica met every corner (3σ low 7.58 to 7.84 mA, bias 0.935 mW at ff_cold),
-which would change the bias port's current.
+The 3σ-low tail current misses 7.36 mA at ff_cold. At 10 mV a device line, the replica's eight
+one-fin tails alone take 2.93 % of the 2.7 % sigma that the row allows there, and a copy of the
+100 µA reference needs about as many lines as the replica it feeds (bias attempts 2 to 4 in
+doc/failures.md). The tail's spare Vds is measured against the model's own saturation voltage
+(BSIM-CMG vdssat) with every supply 10 mV low, and it is negative at both slow corners: at 8 mA
+the data devices need about 0.5 V of Vgs, which leaves the tail's drain at 0.12 to 0.14 V
+against a vdssat of 0.20 to 0.26 V. The earlier clocked-tail mux was no better by this measure.
 
 **mux4 and rtlatch** (`python3 benches/retime/retime.py --corner C`: the mux window bench of
 design review R2, inputs launched 60 ps after ck180 and ck0, into E1 and O1→O2 and a cmlmux;
-figures of the previous datasheet, blocks unchanged since)
+run before the output mux was replaced)
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -203,30 +368,39 @@ a gate load on the shared enables), because Q' is the same circuit one quadrant 
 is one transient: the start from a supply ramp with code 0 held, every code and the wrap held two
 cycles and judged on the second (the settled phase), and one-code steps through every seam with
 the changing bits at both ends of the code bus's window. The sign-off runs the bench only at the
-slow corners, where its rows are judged: ss_hot and ss_cold below come from the sign-off run at
-c33ccfe, tt and ff_cold from `python3 benches/pi/pi_bench.py --corner tt` (and `ff_cold`) on the
-same netlist at 8be8ab1.
+slow corners, where its rows are judged, so the table below has no tt or ff_cold figures. By hand
+at 8be8ab1 (`python3 benches/pi/pi_bench.py --corner tt`, and `ff_cold`) the same netlist gave a
+largest step of 10.23 and 16.83 ps with no reversal and no lost edge.
 
+<!-- begin pi: generated by doc/results.py, do not edit -->
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| max step, ps | 10.23 | 6.57 | 6.97 | 16.83 | ≤ 6 at ss |
-| smallest step, ps | 0.22 | 0.68 | 0.88 | 0.28 |  |
-| reversals | 0 | 0 | 0 | 0 | 0 at ss |
-| lost or extra edges over the run | 0 | 0 | 0 | 0 | 0 at ss |
-| narrowest pulse, ps | 184 | 169 | 146 | 197 |  |
-| first-cycle error, ps | 5.15 | 5.23 | 5.33 | 3.18 | printed (R17) |
-| drift at a held code after 2 ns, ps a cycle | 6.63 | 7.21 | 5.66 | 4.46 | 0.3 (R16) |
-| start after the supply ramp, ns | 1.56 | 1.57 | 2.08 | 1.03 | 2 (R16) |
-| turn / INL, ps | 496.4 / 5.0 | 491.3 / 5.4 | 492.8 / 6.5 | 500.5 / 8.2 |  |
-| ck0 to ck180 spacing error, ps | 22.4 | 18.9 | 20.7 | 22.8 |  |
-| power of slice I' with capture and decode, mW | 0.140 | 0.097 | 0.103 | 0.199 |  |
-| CPU s | 1600 | 1422 | 1556 | 1715 |  |
+| max step, ps | not run | 6.57 | 6.97 | not run | ≤ 6 at ss |
+| smallest step, ps | not run | 0.68 | 0.88 | not run |  |
+| reversals | not run | 0 | 0 | not run | 0 at ss |
+| lost or extra edges over the run | not run | 0 | 0 | not run | 0 at ss |
+| narrowest pulse, ps | not run | 169 | 146 | not run |  |
+| first-cycle error, ps | not run | 5.23 | 5.33 | not run | printed (R17) |
+| drift at a held code after 2 ns, ps a cycle | not run | 7.21 | 5.66 | not run | 0.3 (R16) |
+| start after the supply ramp, ns | not run | 1.57 | 2.08 | not run | 2 (R16) |
+| ck0 to ck180 spacing error, ps | not run | 18.9 | 20.7 | not run |  |
+| power of slice I' with capture and decode, mW | not run | 0.097 | 0.103 | not run |  |
+<!-- end pi -->
 
-The interpolator is monotonic and loses no edge at every corner, but its single code steps run
-from 0.7 to 7.0 ps at the slow corners, because the two fine bits do not split each unit's step
-evenly. ck0 and ck180 run every cycle 1.0 to 2.1 ns after the supply ramp, but a held code still
-moves 4.5 to 7.2 ps a cycle after 2 ns, against 0.3 ps in the architecture (R16), because the
-AC-coupled first stage settles with the mixing nodes' slow common level.
+The interpolator is monotonic and loses no edge, but its largest step misses 6 ps at both slow
+corners. A moving unit switches banks at one instant, a fixed delay after slice I's crossing, so
+the switch lands at a different point of the mixing node's waveform at each weight, and the second
+cycle after a coarse step comes 2.6 ps early at a quadrant's start and 0.7 ps late at its end. The
+next fine step carries that error. A held code also still moves 4.5 to 7.4 ps a cycle after 2 ns,
+against 0.3 ps in the architecture (R16), because the AC-coupled first stage settles with the
+mixing nodes' slow common level.
+
+Attempt 19 (in the history at 01fdafa) gives each tri-state its own enable, which turns off at
+once and on through 70 kΩ and 1 fF, so that a unit leaves its old bank before it joins the new
+one. It met the step row with 5.50 ps at ss_hot and 5.18 ps at ss_cold, 0 reversals and no lost
+edge. The lane at ss_cold then carried PRBS7 with no error, but its alignment table read one code
+late after a step down, and training ended 3 codes from the table's turn. It is therefore not
+listed. The next attempt delays the lagging bank's enables on both edges.
 
 A 2 + 4 + 1 candidate (16 coarse units, one fine step) with a differential first stage, current
 comparators on m against mb, starts settled at every corner (0.002 to 0.17 ps a cycle after 2 ns)
@@ -243,31 +417,34 @@ describes it, and doc/channel_loss.png plots its loss.
 The crossed corners (slow and cold at the high supply, fast and hot at the low supply, and the
 passives against the transistors) are in doc/crossed_corners.md.
 
+
 ## Simulation cost
 
-CPU seconds of each bench point in the sign-off run at c33ccfe (one ngspice thread a run, on
-this 8-core machine), as the benches print them (cpu_s).
+CPU seconds of each bench point in the sign-off run named under Results (one ngspice thread a
+run, on an 8-core machine), as the benches print them (cpu_s).
 
-| bench | tt | ss_hot | ss_cold | ff_cold |
+<!-- begin cost: generated by doc/results.py, do not edit -->
+| bench point, CPU s | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| lane | 1147 | 1102 | 1178 | 1336 |
-| lane, every wire load doubled | 1199 | 1101 | 1250 | 1415 |
-| lane, group's wire loads doubled | 1207 | 1105 | 1153 | 1215 |
-| model | 423 | 411 | 466 | 499 |
-| pi (run at the slow corners only) | | 1422 | 1556 | |
-| tail (ngspice CPU s as the bench prints it) | 231 | 261 | 278 | 223 |
-| lane: alignment run CPU s / simulated ns, tx_lane CPU s | 346 / 7.42 / 714 | 321 / 7.43 / 686 | 351 / 7.45 / 739 | 402 / 7.39 / 838 |
-
-The logic bench took 100 CPU s (53 cocotb tests). The whole CI run took 49 minutes of wall
-time (2931 s, `.ci/run`'s own figure) and about 340 CPU-minutes (the sum of the benches' cpu_s
-and the unit tests), within the architecture's 60 minutes and 400 CPU-minutes (R15). ngspice forces its transient tolerance trtol to 1 when XSPICE devices are present, which
-the co-simulation bridges are; the lane deck sets `.options xtrtol=7`, which cut tx_lane from
-1117 to 822 CPU s at tt with every figure within 0.2 mV, 0.02 ps and 0.4 %.
+| lane | 1552 | 1365 | 1551 | 1788 |
+| lane, every wire load doubled | 1281 | 1097 | 1260 | 1531 |
+| lane, group's wire loads doubled | 1199 | 1047 | 1149 | 1324 |
+| model | 593 | 522 | 586 | 679 |
+| pi | not run | 1764 | 1889 | not run |
+| tail | 205 | 238 | 229 | 265 |
+| mismatch | 507 | 811 | 1555 | not run |
+| logic (one run) | 132 | | | |
+| channel (one run) | — | | | |
+| flow (one run) | not run | | | |
+<!-- end cost -->
 
 ## Plots
 
 | file | what | made by |
 |---|---|---|
-| doc/eye_tt.png | far-end eye at tt, PRBS7, transistors | `python3 benches/lane/lane.py --replot RUN --plot doc/eye_tt.png` on the lane folder at tt of the sign-off run at c33ccfe (its stored waveforms; 185.0 mV, 0.844 UI) |
-| doc/training_trace.png | tx_core's codes against time, training on the model at tt | the command under Bring-up |
+| doc/eyes.png | far-end eyes at the four corners, PRBS7, transistors | `python3 benches/lane/eyes.py SPEC --eyes doc/eyes.png --scan doc/margin_scan.png` on the spec folder of the sign-off run named under Results |
+| doc/margin_scan.png | eye opening against sampling phase and threshold at the corner with the smallest far-end eye | the same command |
+| doc/margin_moves.png | margin moves with the wire loads doubled | `python3 benches/lane/margin_moves.py` (doc/margin_moves.md names its runs) |
+| doc/training_trace.png | tx_core's codes against time, training on the model at tt | the command under Link model |
 | doc/channel_loss.png | the channel's SDD21 | `make channel` |
+| doc/layout.png | the routed logic | `flow/layout_png.py` on the flow's GDS |

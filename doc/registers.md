@@ -175,7 +175,10 @@ stand-ins.
 The co-simulation wrapper rtl/tx_cosim.sv runs tx_core in ngspice. With MANUAL = 1 it acts as
 a bring-up script: it writes MAN_PI, MAN_DCC and then CTRL.manual (with PRBS7) three word
 cycles after reset release, and holds pi_code and dcc at MAN_PI and MAN_DCC until tx_core drives
-the same codes itself. Every output of the wrapper is delayed by TCO_PS (60 ps by default).
+the same codes itself. Every output of the wrapper is delayed by TCO_PS. Its default is the
+routed logic's slow-corner clock-to-output of d (163 ps, bench `flow`), but the benches pass
+60 ps until the routed logic meets timing, because at 163 ps the code bus would reach the
+interpolator past its window.
 
 ## Verification
 
