@@ -36,7 +36,7 @@ def test_unannotated_drivers_counts_both_lines():
 
 
 def test_route_violations_takes_the_last_iteration():
-    assert flow.route_violations(flow.read_report(CASES / "route.log")) == 3
+    assert flow.route_violations(flow.read_report(CASES / "route_messages.txt")) == 3
 
 
 def test_cell_count():
@@ -59,7 +59,7 @@ def test_cut_or_unconstrained_report_fails(name):
 
 def test_cut_route_log_fails():
     with pytest.raises(flow.ReportError):
-        flow.route_violations(flow.read_report(CASES / "route_cut.log"))
+        flow.route_violations(flow.read_report(CASES / "route_messages_cut.txt"))
 
 
 def test_missing_or_empty_report_fails(tmp_path):
