@@ -35,3 +35,10 @@ def test_block_replaced_and_missing_block_fails(tmp_path):
 def test_run_without_report_fails(tmp_path):
     with pytest.raises(SystemExit):
         results.Run(tmp_path)
+
+
+def test_garbled_figure_fails(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("errors = zero\n")
+    with pytest.raises(SystemExit):
+        results.read_figures(log)
