@@ -25,6 +25,13 @@ Pattern after a settling stretch (a 1100 pattern): a run of ones, a run of zeros
                   less the model's own saturation voltage (BSIM-CMG vdssat, at that instant),
                   least value over the last 4 clock periods of the ones run and of the zeros
                   run, select edges included
+  vdda step     = operating points of the nominal netlist with the clocks held (pair a selected,
+                  a = b = 1, the ones run's state), at the corner's vdd and with the vdda pins of
+                  bias and cmlmux 10 mV lower; clocks, data and the termination stay at vdd.
+                  tail_ma_per_10mv_vdda is the first tail current less the second, in mA, so it
+                  is positive when the tail loses current as vdda falls. The same difference
+                  between the nominal and supply-low transients (every level 10 mV low) is
+                  printed as tail_ma_per_10mv_supplies
 
 Mismatch: each device line of a copy of the netlist gets delvtrand= drawn from a normal
 distribution of sigma 10 mV, one value per device line (its m copies share it), from each named
@@ -43,7 +50,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from benches.common.spice import Env, run, measures, read_wrdata  # noqa: E402
+from benches.common.spice import CPU, Env, run, measures, read_wrdata  # noqa: E402
 from benches.common.mismatch import with_mismatch  # noqa: E402
 
 # named fixed seeds: name -> seed of numpy's default_rng
@@ -59,6 +66,7 @@ N_ALT = 4              # clock periods of 1010 at the end
 T_EDGE = 25e-12        # 0-100 % ramp for 20 ps 10-90 %
 T_SAMPLE = 15e-12      # settled samples: this long before each select edge's 50 % point
 SUPPLY_DROP = 0.010    # supply noise allowance of the spare-Vds run
+VDDA_STEP = 0.010      # vdda step of the sensitivity operating points
 TAIL_LINE = "n.xm.nt01"
 
 
@@ -93,6 +101,18 @@ def spare_vds(t, vds, vdsat, spans):
     if worst is None:
         raise ValueError("spare_vds needs at least one span")
     return worst
+
+
+def per_step(high, low, name):
+    """Tail current at the higher supply less that at the lower one, in mA; both in amperes,
+    read from one run's measures."""
+    for label, x in (("high", high), ("low", low)):
+        if x is None or not np.isfinite(x):
+            raise ValueError(f"{name}: no finite tail current at the {label} supply")
+        if not 1e-3 < x < 20e-3:
+            raise ValueError(f"{name}: tail current {x:.4g} A at the {label} supply is not a "
+                             f"tail's (1 to 20 mA)")
+    return (high - low) * 1e3
 
 
 def pwl(levels, t_change, vdd):
@@ -194,6 +214,64 @@ echo "analysis done"
     return txt
 
 
+def step_deck(env, netlist):
+    vdd = env.vdd
+    low = vdd - VDDA_STEP
+    states = []
+    for tag, level in (("hi", vdd), ("lo", low)):
+        states.append(f"""alter Vdd_b dc = {level:.6f}
+alter Vdd_m dc = {level:.6f}
+op
+let itail_{tag} = -i(Vdd_m) - i(Vterm)
+let x_{tag} = v(xm.x)
+let vdsat_{tag} = @{TAIL_LINE}[vdssat]
+print itail_{tag} x_{tag} vdsat_{tag}""")
+    body = "\n".join(states)
+    return f"""* tail-current bench, vdda step, {env.corner}
+.param res_scale=1 cap_scale=1 wire_scale=1 wire_scale_group=1
+.include {env.header}
+.include {netlist}
+Vdd_b vdda_b 0 {vdd}
+Vdd_m vdda_m 0 {vdd}
+Vterm vterm 0 {vdd}
+Iref 0 iref 100u
+Xb iref vbn vdda_b 0 bias
+Xm a_p a_n b_p b_n ck_p ck_n vbn out_p out_n vdda_m 0 cmlmux
+Cpad_p out_p 0 {{150f*cap_scale}}
+Cpad_n out_n 0 {{150f*cap_scale}}
+Rch_p out_p vterm 50
+Rch_n out_n vterm 50
+* clocks held with pair a selected, a = b = 1
+Vckp ck_p 0 0
+Vckn ck_n 0 {vdd}
+Vap a_p 0 {vdd}
+Van a_n 0 0
+Vbp b_p 0 {vdd}
+Vbnn b_n 0 0
+.options noopiter
+.control
+{body}
+echo "analysis done"
+.endc
+.end
+"""
+
+
+def vdda_step(env, netlist):
+    """Tail current change for VDDA_STEP of the cells' vdda, from two operating points."""
+    path = env.dir / "tail_vdda_step.sp"
+    path.write_text(step_deck(env, netlist))
+    log = run(path, env.dir)
+    if "analysis done" not in log:
+        raise SystemExit("vdda step: analysis did not finish")
+    m = measures(log, ["itail_hi", "itail_lo", "x_hi", "x_lo", "vdsat_hi", "vdsat_lo"])
+    try:
+        per = per_step(m["itail_hi"], m["itail_lo"], "vdda step")
+    except ValueError as e:
+        raise SystemExit(str(e))
+    return per, m
+
+
 NAMES = ["tail_avg", "tail_a", "vhi", "vlo", "vbn_end", "vbn_pp", "pbias_w", "pmux_w", "trise",
          "tfall", "qckp", "qckn"]
 
@@ -241,6 +319,18 @@ def main():
     spare, m_low = tail_spare(env, env.netlist)
     print(f"# supply-low run done ({SUPPLY_DROP * 1e3:.0f} mV below vdd): tail "
           f"{m_low['tail_a'] * 1e3:.3f} mA, vbn {m_low['vbn_end']:.4f} V", flush=True)
+    try:
+        per_supplies = per_step(m0["tail_a"], m_low["tail_a"], "supply-low run") \
+            * VDDA_STEP / SUPPLY_DROP
+    except ValueError as e:
+        raise SystemExit(str(e))
+    cpu0 = sum(sec for _, sec in CPU)
+    per_vdda, ms = vdda_step(env, env.netlist)
+    step_cpu = sum(sec for _, sec in CPU) - cpu0
+    print(f"# vdda step done: tail {ms['itail_hi'] * 1e3:.4f} mA at vdda {env.vdd:.3f} V, "
+          f"{ms['itail_lo'] * 1e3:.4f} mA at {env.vdd - VDDA_STEP:.3f} V; tail Vds "
+          f"{ms['x_hi']:.4f} and {ms['x_lo']:.4f} V against vdssat {ms['vdsat_hi']:.4f} and "
+          f"{ms['vdsat_lo']:.4f} V; {step_cpu:.1f} CPU s", flush=True)
     tails, swings = [], []
     names = list(SEEDS)[:args.seeds]
     if len(names) < 8:
@@ -268,8 +358,11 @@ def main():
     print(f"ck_p_load_ff = {-m0['qckp'] / env.vdd * 1e15:.2f}")
     print(f"ck_n_load_ff = {-m0['qckn'] / env.vdd * 1e15:.2f}")
     print(f"tail_spare_vds_mv = {spare * 1e3:.1f}")
+    print(f"tail_ma_per_10mv_vdda = {per_vdda:.4f}")
+    print(f"tail_ma_per_10mv_supplies = {per_supplies:.4f}")
+    print(f"vdda_step_cpu_s = {step_cpu:.2f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# {used.ru_utime + used.ru_stime:.0f} CPU s in ngspice")
+    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

@@ -85,3 +85,39 @@ def test_no_window_fails():
     t, vds, vdsat = traces([], [])
     with pytest.raises(ValueError):
         tb.spare_vds(t, vds, vdsat, [])
+
+
+# tail current change for a vdda step
+
+def test_step_is_high_less_low_in_ma():
+    print("8.050 mA at vdd, 8.030 mA 10 mV lower: +0.020 mA expected")
+    assert tb.per_step(8.050e-3, 8.030e-3, "case") == pytest.approx(0.020, abs=1e-9)
+
+
+def test_step_sign_follows_the_current():
+    print("current rising as vdda falls: -0.020 mA expected")
+    assert tb.per_step(8.030e-3, 8.050e-3, "case") == pytest.approx(-0.020, abs=1e-9)
+
+
+@pytest.mark.parametrize("high, low", [(None, 8e-3), (8e-3, np.nan), (8.0, 8.0), (0.0, 8e-3)])
+def test_step_without_a_tail_current_fails(high, low):
+    print(f"tail currents {high} and {low} A: no figure expected")
+    with pytest.raises(ValueError):
+        tb.per_step(high, low, "case")
+
+
+class FakeEnv:
+    corner = "tt"
+    vdd = 0.7
+    header = Path("header.spice")
+
+
+def test_step_deck_moves_only_the_cells_vdda():
+    text = tb.step_deck(FakeEnv(), Path("cells.spice"))
+    levels = [float(l.split("=")[1]) for l in text.splitlines() if l.startswith("alter Vdd_m")]
+    print(f"cmlmux vdda levels {levels}: 0.700 then 0.690 V expected")
+    assert levels == pytest.approx([0.700, 0.690], abs=1e-9)
+    bias = [float(l.split("=")[1]) for l in text.splitlines() if l.startswith("alter Vdd_b")]
+    assert bias == pytest.approx(levels, abs=1e-9)
+    assert not [l for l in text.splitlines() if l.startswith("alter") and "Vdd_" not in l]
+    assert "Vterm vterm 0 0.7" in text and "Vap a_p 0 0.7" in text and "Vckp ck_p 0 0\n" in text
