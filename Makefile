@@ -9,7 +9,8 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 PY = python3
 
 .PHONY: venv lane lane-beh model test unit signoff pending channel pi tail logic cosim flow crossed \
-	clean group-blocks group-plain group-nets jitter-quiet plots mismatch mismatch-sweep
+	clean group-blocks group-plain group-nets group-wires jitter-quiet plots mismatch \
+	mismatch-sweep
 
 venv: $(STAMP)
 
@@ -97,6 +98,16 @@ group-nets: $(STAMP)
 	@$(call LANE_RUN,$(GROUP_NETS),--corner tt --at wire_scale_group=2 \
 		--block-wires $(GROUP_BLOCKS:%=%=0.5))
 
+# Lane at every corner with the group's wire loads doubled (wire_scale_group = 2), one run a
+# corner (outside CI since the third design review, about 25 CPU minutes each); `make plots`
+# reads their command.logs
+GROUP_CORNERS = tt ss_hot ss_cold ff_cold
+group-wires: $(addprefix group-wires-,$(GROUP_CORNERS))
+
+group-wires-%: SHELL := /bin/bash
+group-wires-%: $(STAMP)
+	@$(call LANE_RUN,build/lane/$*_wire_scale_group2,--corner $* --at wire_scale_group=2)
+
 # Lane at ss_hot with quiet supplies, for the near-end jitter budget (outside CI)
 jitter-quiet: SHELL := /bin/bash
 jitter-quiet: $(STAMP)
@@ -106,8 +117,8 @@ jitter-quiet: $(STAMP)
 SPEC ?= build/signoff/tickcleantx/spec
 plots: $(STAMP)
 	$(PY) benches/lane/eyes.py $(SPEC) --eyes doc/eyes.png --scan doc/margin_scan.png
-	$(PY) benches/lane/margin_moves.py $(SPEC) --blocks build/lane --quiet build/lane/ss_hot_quiet \
-		--out doc/margin_moves.md --png doc/margin_moves.png
+	$(PY) benches/lane/margin_moves.py $(SPEC) --group build/lane --blocks build/lane \
+		--quiet build/lane/ss_hot_quiet --out doc/margin_moves.md --png doc/margin_moves.png
 
 # Own tests: measurement code on made-up waveforms, the co-simulation's bit order
 unit: $(STAMP)

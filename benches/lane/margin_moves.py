@@ -17,6 +17,8 @@ GROUP_BLOCKS = ("rtlatch", "cmlmux", "clkbuf8")
 PARTS = [(b, f"tt_{b}_wires2") for b in GROUP_BLOCKS] + [
     ("nets", "tt_wire_scale_group2_" + "_".join(f"{b}_wires0.5" for b in GROUP_BLOCKS))]
 VARIANTS = (("", "plain"), ("_wire_scale_group_2", "group ×2"), ("_wire_scale_2", "all ×2"))
+# `make group-wires`: the lane at each corner with wire_scale_group = 2, outside CI
+GROUP_FOLDER = "{corner}_wire_scale_group2"
 
 # (figure, label, unit, margin: +1 larger is better, -1 smaller is better, 0 not a margin)
 FIGURES = [
@@ -81,13 +83,23 @@ def run_failure(folder):
     return f"exit {code}: {last}" if code is not None else f"unfinished: {last}"
 
 
-def corner_table(spec):
+def group_folder(spec, corner, group_dir=None):
+    """Run folder of the group ×2 lane at a corner: a `make group-wires` run under group_dir,
+    or, without group_dir, the sign-off run's own wire_scale_group = 2 point (sign-off runs
+    before the third review had one)."""
+    if group_dir is None:
+        return spec / "lane" / f"{corner}_wire_scale_group_2"
+    return Path(group_dir) / GROUP_FOLDER.format(corner=corner)
+
+
+def corner_table(spec, group_dir=None):
     rows = ["| figure | unit | corner | plain | group ×2 | move | all ×2 | move |",
             "|---|---|---|---|---|---|---|---|"]
     runs = {}
     for corner in CORNERS:
         for suffix, _ in VARIANTS:
             runs[corner + suffix], _ = load(spec / "lane" / (corner + suffix))
+        runs[corner + "_wire_scale_group_2"], _ = load(group_folder(spec, corner, group_dir))
     for key, label, unit, _ in FIGURES:
         for corner in CORNERS:
             base = number(runs[corner], key)
@@ -96,6 +108,41 @@ def corner_table(spec):
             rows.append(f"| {label} | {unit} | {corner} | {cell(base)} | {cell(group)} | "
                         f"{move(group, base)} | {cell(every)} | {move(every, base)} |")
     return "\n".join(rows), runs
+
+
+def group_text(spec, group_dir, commit):
+    """Where the group ×2 columns come from, each run's commit and state, and whether the files
+    that make the lane's figures match the sign-off run's."""
+    out = [f"The plain and all ×2 columns come from the sign-off run at commit {commit} (the lane "
+           "bench, `signoff sim signoff/tickcleantx.toml lane --corner CORNER`, with its `at` "
+           "point). The group ×2 columns come from `make group-wires`, one lane run a corner "
+           "outside CI (`python3 benches/lane/lane.py --bench lane --corner CORNER --at "
+           f"wire_scale_group=2`, into {GROUP_FOLDER.format(corner='CORNER')}/). The model's eye "
+           "is the link model's far-end eye at the same corner and trained codes, next to the "
+           "transistor lane's own.", ""]
+    missing = []
+    for corner in CORNERS:
+        folder = group_folder(spec, corner, group_dir)
+        state = run_failure(folder)
+        if state == "not run":
+            missing.append(corner)
+            continue
+        f = folder / "commit"
+        c = f.read_text().strip() if f.is_file() else None
+        line = f"- {corner}: commit {c or 'unknown'}, {state or 'finished'}."
+        diff = changed_files(commit, c)
+        if diff is None:
+            line += f" The files that make the lane's figures were not compared with {commit}."
+        elif diff:
+            line += f" The files that make the lane's figures differ from {commit} in {', '.join(diff)}."
+        else:
+            line += f" The files that make the lane's figures are the same as at {commit}."
+        out.append(line)
+    if missing:
+        out.append(f"- {', '.join(missing)}: not in yet. `make group-wires` makes them (about "
+                   "25 CPU-minutes a corner), and `make plots` reads them; their columns read "
+                   "missing until then.")
+    return out + [""]
 
 
 def largest_mover(moves):
@@ -107,12 +154,12 @@ def largest_mover(moves):
     return block if moves[block] != 0 else None
 
 
-def block_table(spec, blocks_dir, plain_dir=None):
+def block_table(spec, blocks_dir, plain_dir=None, group_dir=None):
     header = ("| figure | unit | plain | group ×2 | "
               + " | ".join(f"{name} ×2" for name, _ in PARTS) + " | moved most by |")
     rows = [header, "|" + "---|" * (header.count("|") - 1)]
     plain, _ = load(plain_dir or spec / "lane" / "tt")
-    group, _ = load(spec / "lane" / "tt_wire_scale_group_2")
+    group, _ = load(group_folder(spec, "tt", group_dir))
     runs = {name: load(blocks_dir / folder)[0] for name, folder in PARTS}
     for key, label, unit, _ in FIGURES:
         base = number(plain, key)
@@ -258,6 +305,9 @@ def main():
     ap.add_argument("--plain", default=None,
                     help="a by-hand plain run at tt (`make group-plain`) to set the one-part "
                          "runs against, instead of the sign-off run's")
+    ap.add_argument("--group", default=None,
+                    help="folder of the `make group-wires` runs (CORNER_wire_scale_group2/); "
+                         "without it the group columns come from the sign-off run's own points")
     ap.add_argument("--quiet", default=None,
                     help="the `make jitter-quiet` run folder (ss_hot, supplies without noise)")
     ap.add_argument("--commit", default=None, help="commit of the sign-off run")
@@ -269,7 +319,8 @@ def main():
     command = "python3 benches/lane/margin_moves.py " + " ".join(sys.argv[1:])
 
     progress(f"reading the lane runs under {spec / 'lane'}")
-    table1, runs = corner_table(spec)
+    group_dir = Path(a.group).resolve() if a.group else None
+    table1, runs = corner_table(spec, group_dir)
     for name, figures in runs.items():
         if figures is None:
             progress(f"{name}: no command.log, its figures print as missing")
@@ -283,19 +334,22 @@ def main():
             "you double the wire loads inside one block of the group alone. A move is the "
             "figure less the plain run's figure at the same corner. A figure that a run did "
             "not print reads as missing.", "",
-            "## Group and all wire loads doubled", "",
-            f"Every column comes from the sign-off run at commit {commit} (the lane bench, "
-            "`signoff sim signoff/tickcleantx.toml lane --corner CORNER`, with its `at` "
-            "points). The model's eye is the link model's far-end eye at the same corner and "
-            "trained codes, next to the transistor lane's own.", "",
-            table1, ""]
+            "## Group and all wire loads doubled", ""]
+    if group_dir is None:
+        text += [f"Every column comes from the sign-off run at commit {commit} (the lane bench, "
+                 "`signoff sim signoff/tickcleantx.toml lane --corner CORNER`, with its `at` "
+                 "points). The model's eye is the link model's far-end eye at the same corner "
+                 "and trained codes, next to the transistor lane's own.", ""]
+    else:
+        text += group_text(spec, group_dir, commit)
+    text += [table1, ""]
 
     block_runs = None
     if a.blocks:
         blocks_dir = Path(a.blocks).resolve()
         progress(f"reading the one-block runs under {blocks_dir}")
         plain_dir = Path(a.plain).resolve() if a.plain else None
-        table2, block_runs = block_table(spec, blocks_dir, plain_dir)
+        table2, block_runs = block_table(spec, blocks_dir, plain_dir, group_dir)
         commits = block_commits(blocks_dir)
         failures = {name: run_failure(blocks_dir / folder) for name, folder in PARTS}
         text += ["## One part of the group doubled", "",
@@ -314,7 +368,8 @@ def main():
             commits["plain"] = pc
             failures["plain"] = run_failure(plain_dir)
             text[-2] += (" Plain is the run without any option, `make group-plain`, and group "
-                         f"×2 the sign-off run's tt column (commit {commit}).")
+                         + (f"×2 the sign-off run's tt column (commit {commit})."
+                            if group_dir is None else "×2 the `make group-wires` run at tt."))
         text[-2] += " Each cell gives the figure and its move from the plain run."
         used = sorted({c for c in commits.values() if c})
         for name in commits:

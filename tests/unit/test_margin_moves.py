@@ -61,3 +61,34 @@ def test_run_failure(tmp_path):
     assert mm.run_failure(tmp_path / "checks").startswith("exit 1")
     write_run(tmp_path / "cut", far_eye_height_mv=185)
     assert mm.run_failure(tmp_path / "cut").startswith("unfinished")
+
+
+def test_group_columns_from_group_wires_runs(tmp_path):
+    print("group columns from `make group-wires` folders; a corner not run reads missing")
+    spec = tmp_path / "spec"
+    group = tmp_path / "lane"
+    for corner in mm.CORNERS:
+        write_run(spec / "lane" / corner, far_eye_height_mv=185)
+        # a stale sign-off point that must not be read when the group folder is given
+        write_run(spec / "lane" / f"{corner}_wire_scale_group_2", far_eye_height_mv=100)
+    write_run(group / "tt_wire_scale_group2", far_eye_height_mv=183)
+    table, runs = mm.corner_table(spec, group)
+    rows = {c: next(r for r in table.splitlines()
+                    if r.startswith("| far eye height, transistors") and f"| {c} |" in r)
+            for c in mm.CORNERS}
+    assert rows["tt"].rstrip(" |").split(" | ")[3:6] == ["185", "183", "-2"]
+    assert rows["ss_hot"].rstrip(" |").split(" | ")[3:6] == ["185", "missing", "missing"]
+    table, _ = mm.corner_table(spec)
+    row = next(r for r in table.splitlines() if r.startswith("| far eye height, transistors")
+               and "| tt |" in r)
+    assert row.rstrip(" |").split(" | ")[3:6] == ["185", "100", "-85"]
+
+
+def test_group_text_names_the_missing_corners(tmp_path):
+    print("corners without a group-wires run are named, with the target that makes them")
+    write_run(tmp_path / "tt_wire_scale_group2", far_eye_height_mv=183, cpu_s=1500)
+    (tmp_path / "tt_wire_scale_group2" / "exit").write_text("0\n")
+    lines = mm.group_text(tmp_path, tmp_path, "abc1234")
+    assert any(l.startswith("- tt: commit unknown, finished.") for l in lines)
+    last = [l for l in lines if l.startswith("- ss_hot, ss_cold, ff_cold: not in yet")]
+    assert last and "`make group-wires`" in last[0]
