@@ -1,13 +1,15 @@
 Design review
 =============
 
-The plan was reviewed twice before design work: once before any circuit existed, and once after
-the first transistor lane. Each finding below has its failing case, a severity, the fix, and the
-bench figure or test that guards it. A guard that is not built yet, or a row it holds that is not
-met, stands in signoff/pending.
+The plan was reviewed three times: once before any circuit existed, once after the first
+transistor lane, and once after the logic, the model, the corners and the wire loads had landed.
+Each finding below has its failing case, a severity, the fix, and the bench figure or test that
+guards it. A guard that is not built yet, or a row it holds that is not met, stands in
+signoff/pending.
 
-Severity: *high* means a binding row of the specification fails without the fix; *medium* means
-a margin or a measurement is wrong without it, but no row fails by itself.
+Severity: *high* means a binding row or a stated requirement of the specification fails without
+the fix; *medium* means a margin or a measurement is wrong without it, but nothing fails by
+itself.
 
 First review
 ------------
@@ -195,3 +197,105 @@ Second review
      - medium
      - The lane compares the sampler's q with the pad's sign at every judged decision
      - bench ``lane``: ``sampler_mismatches`` (project row ``sampler_sign``)
+
+Third review
+------------
+
+This review worked from the measured state of the whole lane, with every row printed at every
+corner, and from the plan changes that state called for. Its reader also found five faults in the
+first draft of those changes, which were fixed before the rows below were written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - guard
+   * - R20
+     - The self-biased, AC-coupled first stage that R12 asked for keeps the interpolator's mixing
+       node off the rails, so it remembers its past for nanoseconds. A held code still moves
+       4.5–7.2 ps a cycle after 2 ns, and the alignment table is taken while it moves: codes
+       reverse, the bbpd ties at the code below the turn at three corners, the two replica rises
+       of a cycle lie up to 29 ps from their 250 ps spacing, and the largest step misses at both
+       slow corners after 19 attempts
+     - high
+     - A restore, timed from the slice's own output or from the quadrature, returns the mixing
+       node to one fixed level after each crossing, so the node's slew can still be set for
+       linear interpolation. The code split stays 2 + 4 + 1, and the ck0 and ck180 (ck90 and
+       ck270) edges lie within 4 ps of 250 ps apart at every corner and code
+     - bench ``pi`` at the slow corners: ``max_step_ps``, ``reversals``, ``drift_ps_per_cycle``
+       of a held code from 1 ns (at most 0.3 ps a cycle; the present bench starts it at 2 ns),
+       ``settle_err_ps`` (second cycle after every step within 0.5 ps of the settled phase) and
+       ``spacing_err_ps`` (within 4 ps); bench ``lane``: ``align_code_N_rise_split_ps`` (at most
+       4 ps) and R5's straddle at every corner; bench ``mismatch``: the turn and the bbpd
+       offset; the pi sweep at tt and ff_cold as a make target with recorded results (not built
+       yet). Pending until the restored interpolator is listed: ``tickcleantx:spec:pi_step``,
+       ``tickcleantx:spec:bbpd_early_below_code``, ``review_r16_settled_start``,
+       ``r5_alignment_path_load``, ``tickcleantx:spec:mismatch_bbpd_offset``
+   * - R21
+     - word_clk leaves a dividing register and reaches about 400 registers some 450 ps after
+       ck0's tree at the slow corner. The 250 ps crossing into the code-bus registers misses
+       setup by 305 ps, the 16:8 word register by 201 ps, the word domain's reset misses
+       removal by 38 ps, and the loop's 64-update mean takes 1.1 ns of a 1 ns period
+     - high
+     - Every word-domain register is clocked by ck0 with a word enable (one tree), word_clk is
+       an output only, and the SDC's clocks are defined on ck0's net. The mean is pipelined. The
+       code bus launches on ck0 with its fast path padded to the interpolator window's 85 ps
+       floor. The reset is released synchronously to ck0, and the first PRBS bit reaches d within
+       about 1 ns of that release. The routed slow and fast clock-to-output become the lane's
+       co-simulated delays
+     - bench ``flow``: setup and hold slack of at least 0 at the slow and fast corners with the
+       5 % derate (rows ``flow_setup_slack``, ``flow_hold_slack``);
+       ``benches/cosim/cosim_check.py`` at the routed delays; the lane at every corner at the
+       routed slow delay. Pending until the logic's one-clock-tree work lands:
+       ``tickcleantx:spec:flow_setup_slack``, ``tickcleantx:spec:flow_hold_slack``,
+       ``routed_tco_in_lane``
+   * - R22
+     - CI did not fit the machines it may land on. The landing's CI took 5987 s of the 7200 s
+       allowed on 8 cores, about 545 CPU-minutes, so a 2-core machine would need over 4 hours.
+       Twelve lane points (four of them the group's sensitivity rows, which moved no figure by
+       more than 4 ps or 1 mV), 7.4 ns alignment runs and a model fault rerun at four corners
+       made most of it
+     - high
+     - The group's sensitivity rows leave the locked limits, and the group-doubled lane at
+       every corner becomes ``make group-wires``, whose results are recorded in the margin-moves
+       document. The alignment run is at most 6 ns with R20, and the lane stays 15 ns until a
+       run shows the first PRBS bit at the pad by 3.6 ns. Faults aim at the shortest bench that
+       shows them. CI is sized for 8 cores from each bench's printed CPU time: at most 450
+       CPU-minutes and 70 minutes. A 2-core machine cannot land it, which the README states
+     - every bench prints its CPU seconds (``cpu_s`` as a figure from benches ``lane``,
+       ``model``, ``pi``, ``mismatch`` and ``tail``; a comment line from ``flow`` and
+       ``logic``); each landing states CI's wall time and each bench's CPU. Pending:
+       ``r15_ci_budget`` (sign-off run at e7139d0, 97 minutes and about 545 CPU-minutes)
+   * - R23
+     - The specification names a switched-capacitor duty trim. The first switched capacitors
+       loaded a device-driven node, so the step followed device strength (2.1 ps a code at
+       ss_hot against 1.4 ps at tt), and the cell went to a resistor DAC, a third change from
+       the source design that the datasheet cannot state as one of its two
+     - high
+     - Switched capacitors whose step is set by capacitor ratios timed by the pins' 20 ps edge,
+       as the present DAC's step is set by resistor ratios and that edge (1.01–1.12 ps a code
+       at all four corners). Neither an RC product nor a device's drive sets the step
+     - the duty-path run of benches ``lane`` and ``model``: even-to-odd against dcc at every
+       corner (``duty_dcc_N_even_minus_odd_ps``; the trim's largest step and range are to be
+       printed with the new trim); ``even_odd_trimmed`` at every corner. Pending:
+       ``clkbuf8_switched_cap_trim`` (the built trim is a resistor DAC, clkbuf8 attempts 1–4
+       in the failures notes)
+   * - R19, corrected
+     - R19's guard asked for 30 mV of spare tail Vds at the slow corners. That is more than the
+       stack can give at 0.665 V: the data pairs' Vgs of about 0.5 V leaves the tail 0.12–0.16 V
+       against a vdssat of 0.20–0.26 V, the figures that R19's own dropped proposal used
+     - medium
+     - None in the stack. The tail works at the knee, and the bias replica, which carries the
+       data device at the same gate level, holds its current (R7). The row stays printed as
+       unmet with this analysis, and the tail current's sensitivity to vdda at the slow corners
+       is printed beside it
+     - bench ``tail`` at ss_hot and ss_cold: ``tail_spare_vds_mv`` (project row
+       ``tail_spare_vds``, pending: the tail sits below the model's vdssat at both slow
+       corners) and, printed beside it with no row, ``tail_ma_per_10mv_vdda`` (the tail
+       current at the corner's vdda less that with the cells' vdda 10 mV lower, two operating
+       points) and ``tail_ma_per_10mv_supplies`` (the same between the nominal and supply-low
+       transients)

@@ -102,8 +102,9 @@ before any simulation. `.ci/run` installs Debian's make, patch and python3-venv,
 `make venv` and `make test`. Other targets: `make model` (the transistor runs and the training
 only), `make pi`, `make tail`, `make logic`, `make channel`, `make flow` (the logic through
 OpenROAD-flow-scripts, about 20 minutes on 2 cores), `make mismatch` and `make mismatch-sweep`
-(doc/mismatch.md), `make group-blocks` (one block's wire loads doubled at tt;
-doc/margin_moves.md), and `make crossed` (every block bench at the crossed corners, outside CI;
+(doc/mismatch.md), `make group-wires` (the lane at every corner with the group's wire loads
+doubled, outside CI) and `make group-blocks` (one block's wire loads doubled at tt), both for
+doc/margin_moves.md, and `make crossed` (every block bench at the crossed corners, outside CI;
 doc/crossed_corners.md).
 
 ## Sign-off
@@ -117,6 +118,11 @@ signoff/pending, the one list of what is not met or not built yet, with its reas
 The release check (`signoff run signoff/tickcleantx.toml --release`, where nothing may be open)
 has not been run. It cannot pass while signoff/pending holds rows, and it costs a whole sign-off
 run.
+
+A machine with 2 cores cannot land this CI. The whole CI is sized for 8 cores: about 450
+CPU-minutes of benches, which take about 70 minutes there, against CI's limit of 120 minutes. On
+2 cores the same limit allows at most 240 CPU-minutes, so the CI would have to fit in under about
+240 CPU-minutes, and it is sized for nearly twice that.
 
 Tools also needed, as installed on the machine: ngspice 45 (with the OSDI BSIM-CMG of the kit),
 Icarus Verilog 13 (for ngspice's d_cosim and cocotb), and the ASAP7 kit under $PDK_ROOT.
