@@ -685,6 +685,35 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   fixes the unit sizes of both devices, and a larger data device gains only tens of mV.
 - Fix: none within the fixed unit sizes; the row stays pending with its figures.
 
+## cmlmux: tail spare Vds at the slow corners (attempt 1, the third design review's analysis)
+- Analysis: the third design review corrected R19. Its 30 mV of spare tail Vds at the slow
+  corners is more than the stack can give at 0.665 V. The data pairs' Vgs of about 0.5 V leaves
+  the tail 0.12-0.16 V against a vdssat of 0.20-0.26 V, the same figures that R19's dropped
+  steering-pair proposal used. The tail works at the knee, and the bias replica, which carries
+  the data device at the same gate level, holds its current (R7). The row stays printed as unmet
+  with this analysis.
+- Sensitivity: the tail bench now prints the tail current's change for a 10 mV step of vdda
+  beside the spare Vds. Two operating points are solved with the clocks held (pair a selected,
+  a = b = 1), one at the corner's vdd and one with the vdda pins of bias and cmlmux 10 mV lower,
+  while clocks, data and the termination stay at vdd. tail_ma_per_10mv_vdda is the first current
+  less the second. tail_ma_per_10mv_supplies is the same difference between the bench's nominal
+  and supply-low transients, in which every level is 10 mV low. Runs: `signoff sim
+  signoff/tickcleantx.toml tail --corner ss_hot` at commit 04e314f and `--corner ss_cold` at
+  5f01b38 (the same bench and blocks).
+
+| corner | tail_spare_vds_mv | tail at vdd and 10 mV lower, mA | tail_ma_per_10mv_vdda | tail Vds, V | vdssat, V | tail_ma_per_10mv_supplies | CPU s of the step |
+|---|---|---|---|---|---|---|---|
+| ss_hot | -136.0 | 8.0518, 8.0285 | 0.0234 | 0.1422, 0.1334 | 0.2534, 0.2627 | 0.044 | 0.57 |
+| ss_cold | -71.4 | 8.0003, 8.0012 | -0.0010 | 0.1539, 0.1444 | 0.1915, 0.1958 | 0.015 | 0.33 |
+
+- Reading: the step takes 9 to 10 mV off the tail's Vds, below a vdssat that is already 0.04 to
+  0.11 V above it, yet the tail current moves by 0.29 % at ss_hot and by 0.01 % at ss_cold. The
+  model's vdssat rises with the step, which points to a higher vbn: the replica sees the same
+  drop at its own data device and raises the tail's gate. Every level 10 mV low moves the
+  current by 0.54 % and 0.19 % in the transients.
+- Fix: none. tail_spare_vds stays on signoff/pending, and the step is printed beside it as the
+  stretch row tail_vdda_sensitivity, which gates nothing.
+
 ## bias: 3-sigma-low tail current (attempt 4)
 - What failed: no bias within the 100 uA pin and 1 mW was found that brings the tail's
   3-sigma-low to 7.36 mA at ff_cold. The best figure stays the listed bias's, 7.131 mA at
