@@ -298,7 +298,7 @@ first draft of those changes, which were fixed before the rows below were writte
        corners) and, printed beside it with no row, ``tail_ma_per_10mv_vdda`` (the tail
        current at the corner's vdda less that with the cells' vdda 10 mV lower, two operating
        points) and ``tail_ma_per_10mv_supplies`` (the same between the nominal and supply-low
-       transients), through the stretch row ``tail_vdda_sensitivity``. `signoff sim
-       signoff/tickcleantx.toml tail --corner C` gave 0.0234 mA at ss_hot (commit 04e314f) and
+       transients), through the stretch row ``tail_vdda_sensitivity``. ``signoff sim
+       signoff/tickcleantx.toml tail --corner C`` gave 0.0234 mA at ss_hot (commit 04e314f) and
        −0.0010 mA at ss_cold (commit 5f01b38) for the vdda step, with spare Vds of −136.0 and
        −71.4 mV
