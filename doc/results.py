@@ -68,6 +68,7 @@ TAIL = [
     ("DC swing nominal / 3σ low, mVppd", ["swing_mvppd_nominal", "swing_mvppd_3sigma_low"], [1, 1],
      "3σ ≥ 337 at ss (R7)"),
     ("tail spare Vds, mV", ["tail_spare_vds_mv"], [1], "≥ 30 at ss (R19)"),
+    ("tail current change for 10 mV of vdda, mA", ["tail_ma_per_10mv_vdda"], [4], "printed (R19)"),
 ]
 
 MISMATCH = [
