@@ -99,8 +99,8 @@ group-nets: $(STAMP)
 		--block-wires $(GROUP_BLOCKS:%=%=0.5))
 
 # Lane at every corner with the group's wire loads doubled (wire_scale_group = 2), one run a
-# corner (outside CI since the third design review, about 25 CPU minutes each); `make plots`
-# reads their command.logs
+# corner (outside CI since the third design review, 17 to 22 CPU minutes each at e7139d0);
+# `make plots` reads their command.logs
 GROUP_CORNERS = tt ss_hot ss_cold ff_cold
 group-wires: $(addprefix group-wires-,$(GROUP_CORNERS))
 

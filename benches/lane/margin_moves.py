@@ -140,7 +140,7 @@ def group_text(spec, group_dir, commit):
         out.append(line)
     if missing:
         out.append(f"- {', '.join(missing)}: not in yet. `make group-wires` makes them (about "
-                   "25 CPU-minutes a corner), and `make plots` reads them; their columns read "
+                   "20 CPU-minutes a corner), and `make plots` reads them. Their columns read "
                    "missing until then.")
     return out + [""]
 

@@ -8,7 +8,7 @@ The retiming latches, the output mux and the 8 GHz clock buffer (rtlatch, cmlmux
 
 Every column comes from the sign-off run at commit e7139d0 (the lane bench, `signoff sim signoff/tickcleantx.toml lane --corner CORNER`, with its `at` points). The model's eye is the link model's far-end eye at the same corner and trained codes, next to the transistor lane's own.
 
-The group ×2 columns here come from that run's own wire_scale_group = 2 points, which sign-off no longer runs since the third design review (R22). `make group-wires` now runs the lane at every corner with wire_scale_group = 2, outside CI, each run in its own folder (build/lane/CORNER_wire_scale_group2/) with its commit, log and exit status, about 100 CPU-minutes in all. `make plots` reads those runs into this table. Their results are not in yet: the target has not been run at any commit.
+The group ×2 columns here come from that run's own wire_scale_group = 2 points, which sign-off no longer runs since the third design review (R22). `make group-wires` now runs the lane at every corner with wire_scale_group = 2, outside CI, each run in its own folder (build/lane/CORNER_wire_scale_group2/) with its commit, log and exit status. These points took 1047 to 1324 CPU s a corner in the sign-off run at e7139d0, about 80 CPU-minutes in all. `make plots` reads those runs into this table. Their results are not in yet: the target has not been run at any commit.
 
 | figure | unit | corner | plain | group ×2 | move | all ×2 | move |
 |---|---|---|---|---|---|---|---|
