@@ -955,3 +955,40 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   set it was not found.
 - Fix: none yet. The duty run has no start other than its operating point, which the alignment
   run also needs for the bias line.
+
+## pi: restored mixing node (attempt 20)
+- What changed: the self-biased first stage (R12) left each mixing node with a memory of about
+  1 ns through the units' output conductance and 3 ns through the feedback (R20). In the new cell
+  each node is restored to vddd while both of its banks are low and then discharged by 16
+  identical one-fin units, w from the leading bank's rise and 16 - w from the lagging bank's.
+  Every unit sees the same node voltage, so the node reaches the detector's trip point when the
+  units' summed on-time reaches a fixed amount, and the crossing moves by 125/16 ps a unit
+  whatever the units' current, as long as it falls after the lagging units start and before the
+  windows close. A set-reset latch takes ck0's rise from node m and ck180's from node mb.
+- What failed on the way (static tune decks of the whole pi with three mux4 loads a phase, codes
+  held, ideal quadrature through 50 ohm):
+  - Restore through two 6-fin devices in series: the node came back only to 0.13 V in the 100 ps
+    that both banks are low, and no code crossed. A single restore device of 96 fins, gated one
+    stage from the bank nets while the units' gates take two, restores to within 4 mV of vddd at
+    ss_hot.
+  - Mixing capacitance as an ideal 170 fF capacitor (cap_scale 1.15 at ss, 0.85 at ff): at
+    ss_hot code 31 the node did not reach the trip point before the windows closed and ck0 stopped
+    after two edges, while at ff_cold the crossing with every unit on the leading bank came before
+    the lagging units started (step 31 to 32 6.9 ps). A MOS capacitor of 3000 fins follows the
+    units' drive over the process corners: code 0 to 32 then took 125.1 ps at tt and ss_hot and
+    126.0 ps at ff_cold, every code crossed at every corner tried.
+  - Set and reset taken as levels, and as pulses three one-fin inverters wide: a node stays low
+    until its restore, past the other node's crossing, and the narrow pulse reached only 0.55 V
+    at ss_hot, so the latch never turned. Pulses five inverters wide after a sharpening stage
+    turn it at every corner tried.
+  - A restore gate whose two series devices took the bank nets in a fixed order loaded them
+    unequally: code 0 to 32 came 126.3 ps at tt and 126.7 ps at ss_hot. Two stacks in opposite
+    order gave 125.1 ps at both.
+- Tune-deck figures on the listed cell (ck0 phase from the fourth cycle of a held code): fine step
+  (code 0 to 1) 4.2 ps at tt, 3.9 ps at ss_hot, 4.2 ps at ss_cold, 4.5 ps at ff_cold; ck0 to
+  ck180 250.1-250.4 ps and ck0 to ck90 125.0 ps at every corner; a held code moved 0.00-0.06 ps
+  between its third and fourth cycle. The bench figures (every code, the second cycle after each
+  change, the dynamic run) are in the datasheet with their run.
+- Cost: the cell has more devices than attempt 19 (the 2 + 4 + 1 decode, four nodes of 16 units),
+  and a static deck of the whole pi with its loads took about twice the CPU time a simulated ns
+  of the same deck on the old cell (118 against 63 CPU s for 2.5 ns at tt).
