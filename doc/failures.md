@@ -985,7 +985,7 @@ Notes are appended as they happen; the latest attempt of a block is its last not
     unequally: code 0 to 32 came 126.3 ps at tt and 126.7 ps at ss_hot. Two stacks in opposite
     order gave 125.1 ps at both.
 - Tune-deck figures on the listed cell (ck0 phase from the fourth cycle of a held code): fine step
-  (code 0 to 1) 4.2 ps at tt, 3.9 ps at ss_hot, 4.2 ps at ss_cold, 4.5 ps at ff_cold; ck0 to
+  (code 0 to 1, before the last change) 4.2 ps at tt, 3.9 ps at ss_hot, 4.3 ps at ss_cold, 4.5 ps at ff_cold; ck0 to
   ck180 250.1-250.4 ps and ck0 to ck90 125.0 ps at every corner; a held code moved 0.00-0.06 ps
   between its third and fourth cycle. The bench figures (every code, the second cycle after each
   change, the dynamic run) are in the datasheet with their run.
