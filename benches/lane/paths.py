@@ -387,12 +387,65 @@ def duty_deck(env):
     return d, sch
 
 
+def circuit_lines(text):
+    """The deck without its analysis, saves and control block."""
+    body, in_control = [], False
+    for line in text.splitlines():
+        low = line.strip().lower()
+        if low.startswith(".control"):
+            in_control = True
+        if not in_control and not low.startswith((".tran", ".save", ".end")):
+            body.append(line)
+        if low.startswith(".endc"):
+            in_control = False
+    return "\n".join(body) + "\n"
+
+
+def nodeset_file(nodes_path, out_path):
+    """A .nodeset of every node voltage in an ngspice `print all` file."""
+    nodes = op_nodes(nodes_path)
+    out_path.write_text(".nodeset " + "\n+ ".join(f"v({n})={v:.6g}" for n, v in nodes.items())
+                        + "\n")
+    return out_path
+
+
+def seeded_duty_start(env, text):
+    """Nodeset for a duty deck whose netlist carries a mismatch draw: the operating point of the
+    same deck on the seedless netlist guides the seeded one, whose own nodes are written to
+    duty_op_nodes.txt and returned as the transient's nodeset."""
+    here, seedless = f".include {env.netlist}\n", f".include {env.seedless_netlist}\n"
+    circuit = circuit_lines(text)
+    if circuit.count(here) != 1:
+        raise SystemExit(f"duty path: deck does not include {env.netlist} exactly once")
+
+    # operating point without mismatch
+    deck = env.dir / "duty_seedless_op.sp"
+    deck.write_text(circuit.replace(here, seedless)
+                    + ".control\nop\nprint all > duty_seedless_op_nodes.txt\n.endc\n.end\n")
+    run(deck, env.dir)
+    guess = nodeset_file(env.dir / "duty_seedless_op_nodes.txt",
+                         env.dir / "duty_seedless_nodeset.sp")
+
+    # the seed's own operating point from it
+    deck = env.dir / "duty_op.sp"
+    deck.write_text(circuit.replace(here, here + f".include {guess}\n")
+                    + ".control\nop\nprint all > duty_op_nodes.txt\n.endc\n.end\n")
+    run(deck, env.dir)
+    return nodeset_file(env.dir / "duty_op_nodes.txt", env.dir / "duty_nodeset.sp")
+
+
 def duty_run(env):
     """One rising edge, dcc 0..16 with 1010 at the pad, a 20 mV vddd step at dcc 8."""
     deck = env.dir / "duty.sp"
     text, sch = duty_deck(env)
     deck.write_text(text)
-    log, ns_path = run_tran(deck, env.dir)
+
+    # Start a seeded netlist from its own operating point, found from the seedless one: ngspice's
+    # gmin and source stepping miss the point at mm_s1, tt, which Newton reaches from there in a
+    # few iterations. Where stepping finds it, both starts give the same point, and a uic ramp
+    # would move the step response that the run measures from 0.19 ns.
+    start = seeded_duty_start(env, text) if getattr(env, "seedless_netlist", None) else None
+    log, ns_path = run_tran(deck, env.dir, nodeset=start)
     if "analysis done" not in log:
         raise SystemExit("duty path: analysis did not finish")
     t, y = read_wrdata(env.dir / "duty.txt")

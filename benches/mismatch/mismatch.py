@@ -19,7 +19,8 @@ LANE_SEED = "mm_s1"
 def seed_env(base, name, seed):
     """The corner's run environment with its own folder and a netlist whose every device line
     carries delvtrand from the seed. The subcircuits are put in name order first, because signoff
-    gathers them in another order than a run by hand."""
+    gathers them in another order than a run by hand. The seedless netlist stays named, as the
+    duty run starts from its operating point."""
     from benches.common.mismatch import with_mismatch, device_count, by_subcircuit_name, SIGMA_VT
     text = by_subcircuit_name(base.netlist.read_text())
     if device_count(text) == 0:
@@ -29,6 +30,7 @@ def seed_env(base, name, seed):
     env.dir.mkdir(parents=True, exist_ok=True)
     (env.dir / ".spiceinit").write_text((base.dir / ".spiceinit").read_text())
     env.netlist = env.dir / "cells.spice"
+    env.seedless_netlist = base.netlist
     env.netlist.write_text(f"* cells with delvtrand from seed {seed}, sigma {SIGMA_VT * 1e3:.0f} mV\n"
                            + with_mismatch(text, seed))
     return env, device_count(text)
