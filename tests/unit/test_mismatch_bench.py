@@ -154,3 +154,54 @@ def test_sort_fails_on_a_broken_netlist():
         by_subcircuit_name(".subckt a x\nN1 x x x x nmos_lvt\n")
     with pytest.raises(ValueError):
         by_subcircuit_name(".subckt a x\n.ends\n.subckt a x\n.ends\n")
+
+
+# seeded duty start: the deck's circuit and nodesets from an operating point
+
+DUTY_DECK = """* duty path, tt
+.include /cells.spice
+V1 a 0 0.7
+R1 a b 1k
+.tran 0.5p 6n 0 1p
+.save v(a) v(b)
+.control
+run
+wrdata duty.txt v(a)
+.endc
+.end
+"""
+
+
+def test_circuit_keeps_the_elements_and_drops_the_analysis():
+    from benches.lane import paths
+    out = paths.circuit_lines(DUTY_DECK)
+    assert out.splitlines() == ["* duty path, tt", ".include /cells.spice", "V1 a 0 0.7",
+                                "R1 a b 1k"]
+
+
+def test_nodeset_takes_every_node_and_no_branch(tmp_path):
+    from benches.lane import paths
+    nodes = tmp_path / "op_nodes.txt"
+    nodes.write_text("xd.vbn = 4.365795e-01\nb = -2.5e-03\nv1#branch = -1.0e-04\n"
+                     "l.xch.ln0#branch = -7.97341e-08\n")
+    text = paths.nodeset_file(nodes, tmp_path / "ns.sp").read_text()
+    assert text == ".nodeset v(xd.vbn)=0.43658\n+ v(b)=-0.0025\n"
+
+
+def test_nodeset_from_an_empty_operating_point_fails(tmp_path):
+    from benches.lane import paths
+    nodes = tmp_path / "op_nodes.txt"
+    nodes.write_text("op simulation(s) aborted\n")
+    with pytest.raises(SystemExit):
+        paths.nodeset_file(nodes, tmp_path / "ns.sp")
+    with pytest.raises(FileNotFoundError):
+        paths.nodeset_file(tmp_path / "missing.txt", tmp_path / "ns.sp")
+
+
+def test_seeded_start_needs_the_seeded_netlist_in_the_deck(tmp_path):
+    from types import SimpleNamespace
+    from benches.lane import paths
+    env = SimpleNamespace(dir=tmp_path, netlist=Path("/other/cells.spice"),
+                          seedless_netlist=Path("/cells.spice"))
+    with pytest.raises(SystemExit):
+        paths.seeded_duty_start(env, DUTY_DECK)
