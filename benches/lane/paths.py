@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.common.spice import Session, run, run_tran, read_wrdata
+from benches.common.spice import CPU, Session, run, run_tran, read_wrdata
 from benches.lane import analysis as an
 from benches.lane import sources as src
 
@@ -415,6 +415,7 @@ def seeded_duty_start(env, text):
     duty_op_nodes.txt and returned as the transient's nodeset."""
     here, seedless = f".include {env.netlist}\n", f".include {env.seedless_netlist}\n"
     circuit = circuit_lines(text)
+    runs = len(CPU)
     if circuit.count(here) != 1:
         raise SystemExit(f"duty path: deck does not include {env.netlist} exactly once")
 
@@ -431,6 +432,10 @@ def seeded_duty_start(env, text):
     deck.write_text(circuit.replace(here, here + f".include {guess}\n")
                     + ".control\nop\nprint all > duty_op_nodes.txt\n.endc\n.end\n")
     run(deck, env.dir)
+    # Count these two decks only. With --jobs 2 the other seed's start, which runs at the same
+    # time, can be counted too.
+    cpu = sum(sec for name, sec in CPU[runs:] if name in ("duty_seedless_op.sp", "duty_op.sp"))
+    progress(f"duty: seeded operating point from the seedless one, {cpu:.1f} CPU s")
     return nodeset_file(env.dir / "duty_op_nodes.txt", env.dir / "duty_nodeset.sp")
 
 
