@@ -945,7 +945,7 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   from 0.19 ns. Where stepping found the point before, the two starts agree within 175 µV on
   every node (mm_s1 and mm_s2 at ss_hot and ss_cold, mm_s2 at tt). The duty tables of mm_s2 at
   tt and mm_s1 at ss_hot agree within 1e-7 ps, and so do the supply sensitivity, the swing and
-  the edge. The start costs 0.7 CPU s at tt and about 7 CPU s at ss_hot, as the single operating
+  the edge. The start costs 0.7 to 0.9 CPU s at tt and about 7 CPU s at ss_hot, as the single operating
   point did before.
 - Result: `signoff sim signoff/tickcleantx.toml mismatch --corner tt` at commit e2a1fec measured
   both seeds in 1266 CPU s. At mm_s1 the table (codes 72 to 75) has no turn, the codes held
