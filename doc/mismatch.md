@@ -17,6 +17,11 @@ also runs the whole lane (tx_lane for 15 ns, tx_core in manual mode at that seed
 codes, PRBS7 through the channel with noisy supplies) at one seed. The training itself keeps the
 lane bench's fixed seed 1.
 
+The duty-path run of a seed starts from the seed's own operating point, which is solved with the
+seedless circuit's operating point as its .nodeset. Note that ngspice's gmin and source stepping
+miss the point at some draws (mm_s1 at tt) although it exists. Where stepping finds it, both
+starts give the same point and the same figures.
+
 ## Seeds
 
 | name | seed | runs in |
@@ -76,37 +81,41 @@ JOBS=2 runs two seeds at once, and CPU seconds are then given for the whole run 
 ## Bench results
 
 Commands `signoff sim signoff/tickcleantx.toml mismatch --corner C` at commit e7696b1 (the
-static-tail cmlmux, subcircuits sorted before the draw), schematic netlists, two seeds a
-corner, the lane at mm_s1 at ss_cold.
+static-tail cmlmux, subcircuits sorted before the draw) for ss_hot and ss_cold, and at commit
+e2a1fec (the duty run started from the seedless operating point) for tt, schematic netlists, two
+seeds a corner, the lane at mm_s1 at ss_cold.
 
 | figure | tt | ss_hot | ss_cold | limit |
 |---|---|---|---|---|
-| mm_s1 turn, pi_code, dcc | failed | 67, 66, 6 | 69.5, 68, 6 | |
-| mm_s1 bbpd offset, ps | failed | +2.17 | +0.78 | |
-| mm_s1 even − odd at the trained dcc, ps | failed | +0.64 | +0.33 | |
-| mm_s1 sampler offset, mV | failed | −11 | −10.5 | |
+| mm_s1 turn, pi_code, dcc | 75.5, 77, 7 | 67, 66, 6 | 69.5, 68, 6 | |
+| mm_s1 bbpd offset, ps | +2.79 | +2.17 | +0.78 | |
+| mm_s1 even − odd at the trained dcc, ps | −0.41 | +0.64 | +0.33 | |
+| mm_s1 sampler offset, mV | −10.5 | −11 | −10.5 | |
 | mm_s2 turn, pi_code, dcc | 75, 75, 7 | 69, 69, 8 | 67, 67, 7 | |
 | mm_s2 bbpd offset, ps | +5.10 | −0.62 | +4.67 | |
 | mm_s2 even − odd at the trained dcc, ps | +0.41 | −0.52 | +0.14 | |
 | mm_s2 sampler offset, mV | −13.5 | −15 | −12.5 | |
-| mm_bbpd_offset_ps_worst | not printed | 2.17 | 4.67 | ≤ 3 |
-| mm_trained_code_distance_worst | not printed | 1 | 1.5 | ≤ 1 |
-| mm_even_odd_ps_worst | not printed | 0.64 | 1.20 | ≤ 2 |
+| mm_bbpd_offset_ps_worst | 5.10 | 2.17 | 4.67 | ≤ 3 |
+| mm_trained_code_distance_worst | 1.5 | 1 | 1.5 | ≤ 1 |
+| mm_even_odd_ps_worst | 0.41 | 0.64 | 1.20 | ≤ 2 |
 | mm_far_eye_height_mv (mm_s1) | | | 194.4 | ≥ 70 |
 | mm_far_eye_width_ui (mm_s1) | | | 0.804 | ≥ 0.55 |
 | mm_errors (mm_s1, 127 bits) | | | 0 | 0 |
-| CPU seconds | 528 | 1071 | 2047 | |
+| CPU seconds | 1266 | 1071 | 2047 | |
 
-At tt the duty path's operating point does not converge with seed mm_s1, so the bench exits
-non-zero there and prints no worst figures (doc/failures.md, duty path attempt 1). At ss_cold
-the alignment table at mm_s1 has no turn, and the codes held after training put it at 69.5,
-1.5 codes from the trained code 68. The lane at mm_s1 has an even-minus-odd difference of
-+1.20 ps at the pad.
+At e7696b1 the duty path's operating point did not converge at tt with seed mm_s1, so the
+bench printed no worst figures there (Design failures, duty path, attempts 1 and 2). With the
+duty run started from the seedless operating point, mm_s2 gives the same figures at tt as
+before. Runs by hand at commit 56cb32a (`python3 benches/mismatch/mismatch.py --corner C`)
+gave every figure of the ss_hot and ss_cold columns again to the digits shown, in 1013 and 2190
+CPU seconds. At tt and ss_cold the alignment table at mm_s1 has no turn. The codes held after
+training put it at 75.5 and 69.5, 1.5 codes from the trained codes 77 and 68. The lane at mm_s1
+has an even-minus-odd difference of +1.20 ps at the pad.
 
-The three corners cost 3646 CPU seconds as run. With both seeds measured at tt (981 CPU
-seconds at 67141d6) the bench costs about 4100 CPU seconds (68 CPU-minutes), above the 60
-CPU-minutes planned for it. A seed costs 400 to 700 CPU seconds, of which the alignment run
-takes most, and the lane at ss_cold adds 936.
+The three corners cost 4384 CPU seconds (73 CPU-minutes) as run, above the 60 CPU-minutes
+planned for the bench. A seed costs 450 to 800 CPU seconds, of which the alignment run takes
+most, and the lane at ss_cold adds about 900. The duty run's start from the seedless operating
+point costs 0.7 to 7 CPU seconds a seed, about as much as the single operating point before it.
 
 An earlier run at commit 67141d6 (the previous cmlmux, subcircuits in signoff's order) gave a
 worst bbpd offset of 3.86 ps at tt, 1.69 ps at ss_hot and 3.53 ps at ss_cold, trained code
