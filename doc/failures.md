@@ -928,29 +928,29 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   run also needs for the bias line.
 
 ## duty path: no operating point at tt under mismatch seed mm_s1 (attempt 2)
-- What failed: as in attempt 1. The duty deck alone with seed mm_s1 at tt (commit ff1e69a, run
-  by hand) went through gmin stepping, source stepping and the transient operating point, and
-  stopped with "Timestep too small; trouble with node ckin_p" after 64 CPU s.
-- Cause: the operating point exists, and ngspice's stepping does not reach it. Given the
-  seedless circuit's operating point as a .nodeset, Newton converges on the seeded one in
-  0.06 CPU s. With the draw kept on three of the duty path's four cells (bias, clkbuf8, rtlatch,
-  cmlmux) and taken off the fourth, each of the four decks converged in 1.1 to 1.5 s. Only the
-  full draw fails, so no single cell sets it. The largest move from the seedless point is on
-  the inner node xb of latches E1 and O1, from 0.11 to 0.27 V.
-- Fix: a netlist that carries a draw now starts the duty run from its own operating point,
-  solved from the seedless one (commit 1e9bef9). The duty run first solves the seedless
-  circuit's operating point, gives it as the .nodeset of the seeded circuit's operating point,
-  and starts the transient from that point. The model and lane benches' duty run is unchanged.
-  A start from a uic supply ramp was not taken, because the run measures the pad's step response
-  from 0.19 ns. Where stepping found the point before, the two starts agree within 175 µV on
-  every node (mm_s1 and mm_s2 at ss_hot and ss_cold, mm_s2 at tt). The duty tables of mm_s2 at
-  tt and mm_s1 at ss_hot agree within 1e-7 ps, and so do the supply sensitivity, the swing and
-  the edge. The start costs 0.7 to 0.9 CPU s at tt and about 7 CPU s at ss_hot, as the single operating
-  point did before.
+- What failed: as in attempt 1. The duty deck alone with seed mm_s1 at tt (commit ff1e69a, run by
+  hand) went through gmin stepping, source stepping and the transient operating point, and stopped
+  with "Timestep too small; trouble with node ckin_p" after 64 CPU s.
+- Cause: the operating point exists, and ngspice's stepping does not reach it. Given the seedless
+  circuit's operating point as a .nodeset, Newton converges on the seeded one in 0.06 CPU s. With
+  the draw kept on three of the duty path's four cells (bias, clkbuf8, rtlatch, cmlmux) and taken
+  off the fourth, each of the four decks converged in 1.1 to 1.5 s. Only the full draw fails, so no
+  single cell sets it. The largest move from the seedless point is on the inner node xb of latches
+  E1 and O1, from 0.11 to 0.27 V.
+- Fix: a netlist that carries a draw now starts the duty run from its own operating point, solved
+  from the seedless one (commit 1e9bef9). The duty run first solves the seedless circuit's operating
+  point, gives it as the .nodeset of the seeded circuit's operating point, and starts the transient
+  from that point. The model and lane benches' duty run is unchanged. A start from a uic supply ramp
+  was not taken, because the run measures the pad's step response from 0.19 ns. Where stepping found
+  the point before, the two starts agree within 175 µV on every node (mm_s1 and mm_s2 at ss_hot and
+  ss_cold, mm_s2 at tt). The duty tables of mm_s2 at tt and mm_s1 at ss_hot agree within 1e-7 ps,
+  and so do the supply sensitivity, the swing and the edge. The start costs 0.7 to 0.9 CPU s at tt
+  and about 7 CPU s at ss_hot, as the single operating point did before.
 - Result: `signoff sim signoff/tickcleantx.toml mismatch --corner tt` at commit e2a1fec measured
-  both seeds in 1266 CPU s. At mm_s1 the table (codes 72 to 75) has no turn, the codes held
-  after training put it at 75.5, and the trained pi_code 77 lies 1.5 codes from it. The bbpd
-  offset is +2.79 ps, dcc 7 gives −0.41 ps even − odd, and the sampler's offset is −10.5 mV. At
-  mm_s2 every figure equals that of commit e7696b1 (turn and pi_code 75, dcc 7, +5.10 ps, +0.41
-  ps, −13.5 mV). Worst figures at tt: bbpd offset 5.10 ps (limit 3 ps), trained code distance
-  1.5 (limit 1), even − odd 0.41 ps (limit 2 ps).
+  both seeds in 1266 CPU s. At mm_s1 the table (codes 72 to 75) has no turn, the codes held after
+  training put it at 75.5, and the trained pi_code 77 lies 1.5 codes from it. The bbpd offset is
+  +2.79 ps, dcc 7 gives −0.41 ps even − odd, and the sampler's offset is −10.5 mV. At mm_s2 every
+  figure equals that of commit e7696b1 (turn and pi_code 75, dcc 7, +5.10 ps, +0.41 ps, −13.5 mV).
+  Worst figures at tt: bbpd offset 5.10 ps (limit 3 ps), trained code distance 1.5 (limit 1),
+  even − odd 0.41 ps (limit 2 ps). Runs by hand at commit 56cb32a at ss_hot and ss_cold gave the
+  figures of e7696b1 again.
