@@ -47,6 +47,22 @@ Nfv f0n m f0n vss nmos_lvt l=20n nfin=110
 * detector
 Ndp d m vddd vddd pmos_lvt l=20n nfin=2
 Ndn d m vss vss nmos_lvt l=20n nfin=1
+* restore completion: a code change can cut a restore short (a bank's polarity flips inside
+* it), and a node left near its trip point crosses without a clean detector edge, so the latch
+* misses it. A second device keeps restoring, against the units if need be, from the moment
+* both banks are low until the node is above hi's trip point (about 0.45 V); in a whole
+* restore window it turns off long before the units start
+Nhp hi m vddd vddd pmos_lvt l=20n nfin=4
+Nhn hi m vss vss nmos_lvt l=20n nfin=1
+Nkpa kq rg vddd vddd pmos_lvt l=20n nfin=1
+Nkpb kq kqb vddd vddd pmos_lvt l=20n nfin=1
+Nkna kq rg ka vss nmos_lvt l=20n nfin=1
+Nknb ka kqb vss vss nmos_lvt l=20n nfin=1
+Nkpc kqb hi vddd vddd pmos_lvt l=20n nfin=2
+Nkpd kqb kq vddd vddd pmos_lvt l=20n nfin=2
+Nknc kqb hi kb vss nmos_lvt l=20n nfin=2
+Nknd kb kq vss vss nmos_lvt l=20n nfin=2
+Nrc m kqb vddd vddd pmos_lvt l=20n nfin=32
 * units: the enable sits at the node, so a disabled bank couples in only through an off device
 Nex0 m ub0 ex0 vss nmos_lvt l=20n nfin=1
 Ncx0 ex0 cx vss vss nmos_lvt l=20n nfin=1
