@@ -164,14 +164,20 @@ def replica_phase(t_ck_rise, t_replica_rise):
     return float(wrap(ang * T8 / (2 * np.pi)))
 
 
-def rise_split(t_ck_rise, t_replica_rise):
-    """Phase of the first of a 2 GHz cycle's two replica rises minus that of the second,
-    wrapped to (-62.5, 62.5] ps: the two rises come from different interpolator phases, and the
-    bbpd sees each on its own."""
-    r = np.asarray(t_replica_rise)
+def rise_split(t_ck0_rise, t_replica_rise, period=500e-12):
+    """The ck180-launched replica rise less the ck0-launched one, less their nominal spacing of
+    half a 2 GHz period. The first of the two rises must follow a ck0 rise by less than half a
+    period (else it is ck180's), and the second must follow the first within a period."""
+    r = np.asarray(t_replica_rise, dtype=float)
     if len(r) != 2:
         raise MeasureError(f"{len(r)} replica rises for a split (want the cycle's 2)")
-    return float(wrap(replica_phase(t_ck_rise, r[:1]) - replica_phase(t_ck_rise, r[1:])))
+    ck0 = np.asarray(t_ck0_rise, dtype=float)
+    before = ck0[ck0 <= r[0]]
+    if not len(before) or r[0] - before[-1] >= period / 2:
+        raise MeasureError(f"the replica rise at {r[0]*1e9:.4f} ns is not launched by ck0")
+    if not 0 < r[1] - r[0] < period:
+        raise MeasureError("the second replica rise does not follow the first within a period")
+    return float(r[1] - r[0] - period / 2)
 
 
 def decisions_after(t, v, t_events, hold, threshold):
@@ -199,32 +205,6 @@ def turn_code(codes, early_fraction):
             x = codes[k] + (f[k] - 0.5) / (f[k] - f[k + 1])
             return float(x % 128)
     raise MeasureError("no early-to-late turn in the alignment table")
-
-
-def next_table_code(codes, early_fraction, margin):
-    """The next code an alignment table needs. With a turn in it, one beyond the end that lies
-    within `margin` codes of the turn, so that a trained code one from the turn has both
-    neighbours; without one, one above when the highest code is early, else one below when the
-    lowest is late. None when nothing is missing or the table gives no direction."""
-    order = np.argsort(codes)
-    cs = [codes[i] for i in order]
-    fs = [early_fraction[i] for i in order]
-    try:
-        turn = turn_code(cs, fs)
-    except MeasureError:
-        turn = None
-    if turn is not None:
-        turn = cs[0] + (turn - cs[0]) % 128
-        if cs[-1] < turn + margin:
-            return cs[-1] + 1
-        if cs[0] > turn - margin:
-            return cs[0] - 1
-        return None
-    if fs[-1] > 0.5:
-        return cs[-1] + 1
-    if fs[0] < 0.5:
-        return cs[0] - 1
-    return None
 
 
 def code_distance(a, b, turn=128):
@@ -392,29 +372,43 @@ def _run_of(codes, code):
     return list(range(lo, hi + 1))
 
 
-def next_align_code(entries, margin):
-    """The next code an alignment run holds, from entries {code: (early fraction, phase ps)} in
-    the order held: the run of consecutive codes around the last one held, extended one code at
-    a time as next_table_code says, or past a tie at its end when it has no turn yet. None when
-    the run is complete or gives no direction."""
+def turn_guess(entries, estimate, step_ps):
+    """Where the early-to-late turn lies, from entries {code: (early fraction, phase ps)} in
+    the order held. The early fractions' turn where the table has one; otherwise the held code
+    whose phase lies nearest the clock, moved by its phase at step_ps a code and kept above the
+    codes read early and below those read late. With nothing held, the estimate."""
     if not entries:
-        raise MeasureError("no code held yet")
-    last = list(entries)[-1]
-    run = _run_of(entries, last)
-    fr = [entries[c][0] for c in run]
-    nxt = next_table_code(run, fr, margin)
+        return float(estimate)
+    run, _ = table_run(entries)
     try:
-        turn_code(run, fr)
-        return nxt
+        return turn_code(run, [entries[c][0] for c in run])
     except MeasureError:
         pass
-    if nxt is None:
-        # a tie at an end with no turn yet: the turn lies at that code, so hold its neighbour
-        if fr[-1] == 0.5:
-            return run[-1] + 1
-        if fr[0] == 0.5:
-            return run[0] - 1
-    return nxt
+    near = min(entries, key=lambda c: abs(entries[c][1]))
+    guess = near + entries[near][1] / step_ps
+    early = [c for c in entries if entries[c][0] > 0.5]
+    late = [c for c in entries if entries[c][0] < 0.5]
+    low = max(early) + 0.5 if early else -np.inf
+    high = min(late) - 0.5 if late else np.inf
+    if low <= high:
+        guess = min(max(guess, low), high)
+    return float(guess)
+
+
+def next_align_code(entries, estimate, step_ps, count=5):
+    """The next code of an alignment run of `count` codes: the free code of the `count` codes
+    centred on the turn's guess that lies nearest the last code held (then nearest the guess,
+    then the lower). The first is the code nearest the estimate; None once `count` are held."""
+    if len(entries) >= count:
+        return None
+    guess = turn_guess(entries, estimate, step_ps)
+    centre = int(np.floor(guess + 0.5))
+    if not entries:
+        return centre
+    last = list(entries)[-1]
+    window = range(centre - count // 2, centre - count // 2 + count)
+    free = [c for c in window if c not in entries]
+    return min(free, key=lambda c: (abs(c - last), abs(c - guess), c))
 
 
 def table_run(entries):
@@ -438,22 +432,3 @@ def table_run(entries):
             pass
     best = max(with_turn, key=len) if with_turn else _run_of(entries, list(entries)[-1])
     return best, sorted(c for c in entries if c not in best)
-
-
-def missing_neighbours(code, table_codes):
-    """Codes of code - 1, code and code + 1 (on the 128-code circle) that the table lacks, in
-    rising order from code - 1."""
-    have = {int(c) % 128 for c in table_codes}
-    return [(code + k) % 128 for k in (-1, 0, 1) if (code + k) % 128 not in have]
-
-
-def rise_moves(t_ck_rise, t_replica_rise, t_end, cycles=3, period=500e-12):
-    """Moves of the replica's phase from one 2 GHz cycle to the next, each of the cycle's two
-    rises against the same rise a cycle earlier, over the `cycles` cycles before t_end."""
-    r = np.asarray(t_replica_rise)
-    r = r[(r > t_end - cycles * period) & (r <= t_end)]
-    if len(r) != 2 * cycles:
-        raise MeasureError(f"{len(r)} replica rises in the last {cycles} cycles "
-                           f"(want {2 * cycles})")
-    p = np.array([replica_phase(t_ck_rise, [x]) for x in r])
-    return wrap(p[2:] - p[:-2])

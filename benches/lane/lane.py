@@ -158,85 +158,48 @@ def model_part(env, command, jobs):
         else:
             align = align_run.table()
             smp = paths.sampler_run(env, duty["pad_cm_v"])
-        paths.progress(f"alignment: {align['sim_ns']:.2f} ns simulated, "
-                       f"{align['cpu_s']:.0f} CPU s")
-        runs = {name: sec for name, sec in CPU}
-        params = corner_params(env, align, duty, smp, command)
-        try:
-            turn = an.turn_code(align["codes"], align["early"])
-            paths.progress(f"model: table turn at code {turn:.2f}; training on the stand-ins")
-        except an.MeasureError as e:
-            turn = None
-            paths.progress(f"model: no turn in the alignment table ({e}); training on the "
-                           "stand-ins, which extend the table by the nominal step")
-
-        # training
-        from model.train import TrainingError, train
-        from model.link import far_eye
-        try:
-            tr = train(params, seed=SEED, start_code=align["first_code"],
-                       run_dir=env.dir / "train")
-        except TrainingError as e:
-            if not (e.result or {}).get("halted"):
-                raise SystemExit(f"training: {e}")
-            tr = e.result
-            paths.progress(f"model: training stopped without mission ({e})")
-        pi_code = dcc = None
-        missing = []
-        if tr["reached"]:
-            pi_code, dcc = int(tr["pi_code"]), int(tr["dcc"])
-            paths.progress(f"model: trained pi_code {pi_code}, dcc {dcc}, lock "
-                           f"{tr['lock_time_us']:.2f} us, training {tr['cpu_s']:.0f} CPU s")
-            missing = an.missing_neighbours(pi_code, align["codes"])
-
-        # the trained code and its neighbours, where the table lacks them
-        extra = dict(codes=[], early=[], phase_ps=[], split_ps=[], sim_ns=0.0, cpu_s=0.0)
-        if missing or turn is None:
-            paths.progress(f"alignment: codes {missing} missing around the trained code"
-                           + ("" if turn is not None else ", and no turn in the table")
-                           + "; holding further codes in the same transient")
-            extra = align_run.extend(missing, find_turn=turn is None)
-            paths.progress(f"alignment, further codes: {extra['sim_ns']:.2f} ns simulated, "
-                           f"{extra['cpu_s']:.0f} CPU s")
-        if turn is None:
-            turn = merged_turn(align, extra)
     finally:
         align_run.close()
+    paths.progress(f"alignment: {align['sim_ns']:.2f} ns simulated, {align['cpu_s']:.0f} CPU s")
+    runs = {name: sec for name, sec in CPU}
+    params = corner_params(env, align, duty, smp, command)
+    try:
+        turn = an.turn_code(align["codes"], align["early"])
+        paths.progress(f"model: table turn at code {turn:.2f}; training on the stand-ins")
+    except an.MeasureError as e:
+        turn = None
+        paths.progress(f"model: no turn in the alignment table ({e}); training on the "
+                       "stand-ins, which extend the table by the nominal step")
+
+    # training
+    from model.train import TrainingError, train
+    from model.link import far_eye
+    try:
+        tr = train(params, seed=SEED, start_code=align["first_code"], run_dir=env.dir / "train")
+    except TrainingError as e:
+        if not (e.result or {}).get("halted"):
+            raise SystemExit(f"training: {e}")
+        tr = e.result
+        paths.progress(f"model: training stopped without mission ({e})")
+    pi_code = dcc = None
+    if tr["reached"]:
+        pi_code, dcc = int(tr["pi_code"]), int(tr["dcc"])
+        paths.progress(f"model: trained pi_code {pi_code}, dcc {dcc}, lock "
+                       f"{tr['lock_time_us']:.2f} us, training {tr['cpu_s']:.0f} CPU s")
     eye = None
     if tr["reached"]:
         eye = far_eye(params, pi_code, dcc, SEED, N_BITS_MAX, run_dir=env.dir / "link")
-    return dict(params=params, align=align, align_extra=extra, duty=duty, smp=smp, train=tr,
-                eye=eye, turn=turn, pi_code=pi_code, dcc=dcc, runs=runs)
-
-
-def merged_turn(align, extra):
-    """Turn of the table together with the codes held after training, or None."""
-    from benches.lane import analysis as an
-    from benches.lane import paths
-    entries = dict(zip(align["codes"], zip(align["early"], align["phase_ps"])))
-    for c, f, p in zip(extra["codes"], extra["early"], extra["phase_ps"]):
-        near = min(entries, key=lambda x: abs(an.wrap(x - c, 128))) if entries else c
-        entries[near + int(an.wrap(c - near, 128))] = (f, p)
-    run, _ = an.table_run(entries)
-    try:
-        turn = an.turn_code(run, [entries[c][0] for c in run])
-    except an.MeasureError:
-        paths.progress("alignment: still no turn with the further codes")
-        return None
-    paths.progress(f"alignment: turn at code {turn:.2f} with the further codes")
-    return turn
+    return dict(params=params, align=align, duty=duty, smp=smp, train=tr, eye=eye, turn=turn,
+                pi_code=pi_code, dcc=dcc, runs=runs)
 
 
 def table_entry(m, code):
-    """(early fraction, phase ps) of a code from the alignment table or the codes held after
-    training; None when neither has it."""
-    for part in ("align", "align_extra"):
-        t = m.get(part) or {}
-        codes = [c % 128 for c in t.get("codes", [])]
-        if code % 128 in codes:
-            k = codes.index(code % 128)
-            return float(t["early"][k]), float(t["phase_ps"][k])
-    return None
+    """(early fraction, phase ps) of a code from the alignment table, or None."""
+    codes = [c % 128 for c in m["align"]["codes"]]
+    if code % 128 not in codes:
+        return None
+    k = codes.index(code % 128)
+    return float(m["align"]["early"][k]), float(m["align"]["phase_ps"][k])
 
 
 def print_model(m):
@@ -262,13 +225,13 @@ def print_model(m):
         emit("model_far_errors", int(m["eye"]["errors"]))
     emit("align_first_code", align["first_code"])
     emit("align_first_phase_ps", float(align["first_phase_ps"]))
-    emit("align_powerup_ns", float(align["powerup_ns"]))
-    emit("align_powerup_move_ps", float(align["powerup_move_ps"]))
+    emit("align_first_read_ns", float(align["first_read_ns"]))
     for c, f, p in zip(align["codes"], align["early"], align["phase_ps"]):
         emit(f"align_code_{c % 128}_early_fraction", float(f))
         emit(f"align_code_{c % 128}_phase_ps", float(p))
     for c, x in zip(align["codes"], align["split_ps"]):
         emit(f"align_code_{c % 128}_rise_split_ps", float(x))
+    emit("align_rise_split_ps_max", float(align["split_max_ps"]))
     if m["turn"] is not None:
         emit("align_turn_code", float(m["turn"]))
     emit("align_sim_ns", float(align["sim_ns"]))
@@ -276,15 +239,6 @@ def print_model(m):
     for c, f, p in zip(align["probe_codes"], align["probe_early"], align["probe_phase_ps"]):
         emit(f"align_probe_code_{c % 128}_early_fraction", float(f))
         emit(f"align_probe_code_{c % 128}_phase_ps", float(p))
-    extra = m["align_extra"]
-    for c, f, p in zip(extra["codes"], extra["early"], extra["phase_ps"]):
-        emit(f"align_extra_code_{c % 128}_early_fraction", float(f))
-        emit(f"align_extra_code_{c % 128}_phase_ps", float(p))
-    for c, x in zip(extra["codes"], extra["split_ps"]):
-        emit(f"align_extra_code_{c % 128}_rise_split_ps", float(x))
-    emit("align_extra_codes", len(extra["codes"]))
-    emit("align_extra_sim_ns", float(extra["sim_ns"]))
-    emit("align_extra_cpu_s", float(extra["cpu_s"]))
     emit("replica_sens_ps_per_mv", float(align["replica_sens_ps_per_mv"]))
     for c, x in zip(duty["duty_codes"], duty["even_minus_odd_ps"]):
         emit(f"duty_dcc_{c}_even_minus_odd_ps", float(x))
@@ -511,7 +465,6 @@ def summary(m):
     """What the lane's figures need from the model part, as stored for --replot."""
     return dict(pi_code=m["pi_code"], dcc=m["dcc"], turn=m["turn"],
                 align={k: m["align"][k] for k in ("codes", "early", "phase_ps")},
-                align_extra={k: m["align_extra"][k] for k in ("codes", "early", "phase_ps")},
                 duty={k: m["duty"][k] for k in ("duty_codes", "even_minus_odd_ps")},
                 eye={k: float(m["eye"][k]) for k in ("height_mv", "width_ui")})
 
@@ -525,8 +478,7 @@ def lane_checks(f, m):
     f["model_width_err_pct"] = abs(m["eye"]["width_ui"] - f["far_eye_width_ui"]) \
         / f["far_eye_width_ui"] * 100
     if m["turn"] is None:
-        fails.append("the alignment table has no early-to-late turn, with or without the "
-                     "codes held after training")
+        fails.append("the alignment table has no early-to-late turn")
     else:
         f["trained_code_distance"] = an.code_distance(m["pi_code"], m["turn"])
     for side, c in (("minus", (m["pi_code"] - 1) % 128), ("plus", (m["pi_code"] + 1) % 128)):
@@ -534,8 +486,7 @@ def lane_checks(f, m):
         if entry is not None:
             f[f"bbpd_early_code_{side}_1"] = entry[0]
         else:
-            fails.append(f"trained code {m['pi_code']}: code {c} is neither in the alignment "
-                         "table nor among the codes held after training")
+            fails.append(f"trained code {m['pi_code']}: code {c} is not in the alignment table")
     if f["lane_pi_code_changes"] or f["lane_dcc_changes"]:
         fails.append(f"tx_core drove codes other than pi_code {m['pi_code']}, dcc {m['dcc']} "
                      f"({f['lane_pi_code_changes']} and {f['lane_dcc_changes']} reads differ)")
@@ -612,8 +563,7 @@ def main():
     if a.bench == "model" or not locked:
         emit("cpu_s", cpu_now() - cpu0)
         if m["turn"] is None:
-            raise SystemExit("the alignment table has no early-to-late turn, with or without "
-                             "the codes held after training")
+            raise SystemExit("the alignment table has no early-to-late turn")
         if not locked and a.bench == "lane":
             raise SystemExit("training stopped without mission: no trained codes for tx_lane")
         return

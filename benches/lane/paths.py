@@ -24,18 +24,16 @@ OPTIONS = ".options method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5 chgtol=1e-16 
 
 T_RAMP = 100e-12                # supplies' ramp at power-up
 
-# alignment run: first code, then each stepped code held two 2 GHz cycles, judged on the second
+# alignment run: first code, then five codes held two 2 GHz cycles each, judged on the second
 FIRST_CODE = 64
-T_ESTIMATE = 2.0e-9
+T_FIRST_CK0 = 0.25e-9           # the first code is read after the first ck0 rise past this
+READ_POLL = 50e-12              # stop interval while waiting for a replica rise
 ALTER_AFTER_CK0 = 300e-12       # inside the pi's 80-410 ps capture window, with 70 ps to spare
-SETTLE_PS = 1.5                 # replica move a cycle above which the start is called unsettled
 JUDGED_CYCLE = 2
-HOLD = JUDGED_CYCLE * T2
-TABLE_CODES = 4                 # after a 2 ns power-up, four codes end the run within 8 ns
-TURN_MARGIN = 1.5               # codes the table must reach beyond its turn on each side
+TABLE_CODES = 5
 DECISION_DELAY = 200e-12        # early read this long after the replica rise that set it
-T_RESERVE = 20e-9               # the deck's stop time, room for further codes after training
-FURTHER_MAX = 6                 # codes held after training at most
+T_RUN_MAX = 6.0e-9              # the run's budget (R22)
+T_DECK = 7.0e-9                 # the deck's stop time, so that a late ck0 phase still runs
 
 # duty run: one rising data edge, then 1010 with dcc 0..16, then a vddd step at dcc 8
 T_STEP = 0.25e-9
@@ -140,25 +138,33 @@ def align_edges(path, vdd):
                 ck_rise=an.crossings(t, ckd, 0.0, +1), ck0_rise=an.crossings(t, ck0, vdd / 2, +1))
 
 
-class RiseCount(SystemExit):
-    """A judged cycle without exactly two replica rises."""
+def judged_window(e, t_alter, cycle=JUDGED_CYCLE):
+    """Start and end of the given 2 GHz cycle after the capture of a code altered at t_alter,
+    from the ck0 rises seen (the first one after the alter captures the code); an end not yet
+    simulated is taken a period after the start."""
+    caps = e["ck0_rise"][e["ck0_rise"] > t_alter]
+    if len(caps) < cycle:
+        raise an.MeasureError(f"{len(caps)} ck0 rises after the change at {t_alter*1e9:.3f} ns "
+                              f"(want {cycle})")
+    a = caps[cycle - 1]
+    return a, (caps[cycle] if len(caps) > cycle else a + T2)
 
 
 def judge_code(e, t_alter, vdd, cycle=JUDGED_CYCLE):
-    """Early fraction, replica phase and the split between the cycle's two replica rises
-    (ps) of the code altered at t_alter, on the given 2 GHz cycle after its capture (the first
-    ck0 rise after the alter)."""
-    cap = e["ck0_rise"][e["ck0_rise"] > t_alter]
-    if not len(cap):
-        raise SystemExit(f"alignment: no ck0 rise after the change at {t_alter*1e9:.3f} ns")
-    a, b = cap[0] + (cycle - 1) * T2, cap[0] + cycle * T2
+    """Early fraction, replica phase (ps) and rise split (ps) of the code altered at t_alter, on
+    the given 2 GHz cycle after its capture. Each decision is read DECISION_DELAY after its
+    replica rise, and must lie inside the waveform."""
+    a, b = judged_window(e, t_alter, cycle)
     rises = e["r_rise"][(e["r_rise"] >= a) & (e["r_rise"] < b)]
     if len(rises) != 2:
-        raise RiseCount(f"alignment: {len(rises)} replica rises in the judged cycle "
-                        f"{a*1e9:.3f}-{b*1e9:.3f} ns (want 2): replica or interpolator not running")
+        raise an.MeasureError(f"alignment: {len(rises)} replica rises in the judged cycle "
+                              f"{a*1e9:.3f}-{b*1e9:.3f} ns (want 2)")
+    if rises[-1] + DECISION_DELAY > e["t"][-1]:
+        raise an.MeasureError(f"alignment: the decision after {rises[-1]*1e9:.3f} ns lies past "
+                              f"the waveform's end at {e['t'][-1]*1e9:.3f} ns")
     dec = an.decisions_after(e["t"], e["early"], rises, DECISION_DELAY, vdd / 2)
     return (float(dec.mean()), an.replica_phase(e["ck_rise"], rises) * 1e12,
-            an.rise_split(e["ck_rise"], rises) * 1e12)
+            an.rise_split(e["ck0_rise"], rises) * 1e12)
 
 
 def session_cpu(session):
@@ -171,169 +177,165 @@ class AlignRun:
     """The alignment run: tx_lane, loaded and clocked as in the lane run, in one ngspice
     session whose pi code is stepped by alter commands.
 
-    table() powers up at the first code, estimates the turn from the replica's phase, holds
-    TABLE_CODES codes around it and measures the replica's supply sensitivity.
-    extend() later holds further codes in the same transient (the supply back at its level),
-    for a trained code that lands beside the table. close() ends the session."""
+    The first code is read on its first ck0-launched replica rise after T_FIRST_CK0, which gives
+    the estimate; vddd then steps up 20 mV until the same code's ck0-launched rise a cycle
+    later, which gives the replica's supply sensitivity. Five codes around the estimate follow,
+    each held two 2 GHz cycles and judged on the second. Each code is chosen in the middle of the
+    previous code's judged cycle, from the codes judged before it and the first of its two
+    rises, because the next alter must reach the interpolator before that cycle ends."""
 
     def __init__(self, env, duty_op, first_code=FIRST_CODE):
         self.env, self.vdd, self.first_code = env, env.vdd, first_code
         self.deck = env.dir / "align.sp"
-        self.deck.write_text(align_deck(env, first_code, T_RESERVE, duty_op))
+        self.deck.write_text(align_deck(env, first_code, T_DECK, duty_op))
         self.session = Session(self.deck, env.dir)
-        self.alters = []            # (time, code)
+        self.started = False
         self.t_now = 0.0
-        self.cpu_table = None
+        self.alters = []            # (time, code)
         self.entries = {}           # code (not wrapped): (early fraction, phase ps), as held
-        self.splits = {}            # code (not wrapped): split of its judged cycle's rises, ps
+        self.splits = {}            # code (not wrapped): rise split of its judged cycle, ps
 
     def close(self):
         self.session.close()
 
-    def _hold(self, code):
-        """Alters the code at the next slot and runs through its judged cycle."""
-        s = self.session
-        s.run_to(self.t_next)
+    def _run_to(self, t):
+        if t <= self.t_now:
+            raise SystemExit(f"alignment: asked to stop at {t*1e9:.4f} ns, already at "
+                             f"{self.t_now*1e9:.4f} ns")
+        self.session.run_to(t, first=not self.started)
+        self.started, self.t_now = True, t
+
+    def _edges(self):
+        self.session.cmd(f"wrdata align.txt {ALIGN_VECS}")
+        return align_edges(self.env.dir / "align.txt", self.vdd)
+
+    def _first_after(self, kind, t_from, t_limit, expect=None):
+        """First rise of kind (r_rise or ck0_rise) after t_from, simulating on to `expect` and
+        then in READ_POLL steps up to t_limit; returns the edges read and the rise."""
+        if expect is not None and expect > self.t_now:
+            self._run_to(min(expect, t_limit))
+        while True:
+            e = self._edges()
+            x = e[kind][e[kind] > t_from]
+            if len(x):
+                return e, float(x[0])
+            if self.t_now >= t_limit:
+                raise SystemExit(f"alignment: no {kind.replace('_', ' ')} between "
+                                 f"{t_from*1e9:.3f} and {t_limit*1e9:.3f} ns")
+            self._run_to(min(self.t_now + READ_POLL, t_limit))
+
+    def _set_code(self, code):
         for line in src.code_alters("pic", PI_NODES, code % 128, self.vdd):
-            s.cmd(line)
-        self.alters.append((self.t_next, code))
-        progress(f"alignment: code {code % 128} from {self.t_next*1e9:.3f} ns")
-        self.t_now = self.t_next + (T2 - ALTER_AFTER_CK0) + JUDGED_CYCLE * T2 + 50e-12
-        self.t_next += HOLD
-        s.run_to(self.t_now)
-        s.cmd(f"wrdata align.txt {ALIGN_VECS}")
-        e = align_edges(self.env.dir / "align.txt", self.vdd)
-        try:
-            frac, phase, self.splits[code] = judge_code(e, self.alters[-1][0], self.vdd)
-            return frac, phase
-        except RiseCount as err:
-            # Hold the code a cycle more and judge that one: after a step of several codes an
-            # interpolator that is still settling can put a replica rise on the cycle's edge
-            progress(f"{err}; holding code {code % 128} one cycle more")
-            self.t_now += T2
-            self.t_next += T2
-            s.run_to(self.t_now)
-            s.cmd(f"wrdata align.txt {ALIGN_VECS}")
-            e = align_edges(self.env.dir / "align.txt", self.vdd)
-            frac, phase, self.splits[code] = judge_code(e, self.alters[-1][0], self.vdd,
-                                                        JUDGED_CYCLE + 1)
-            return frac, phase
+            self.session.cmd(line)
+        self.alters.append((self.t_now, code))
+        progress(f"alignment: code {code % 128} from {self.t_now*1e9:.3f} ns")
+
+    def _ck0_launched(self, t_ck0):
+        """The replica rise launched by the ck0 rise at t_ck0, and the edges read."""
+        e, r = self._first_after("r_rise", t_ck0, t_ck0 + T2 / 2)
+        if r - t_ck0 >= T2 / 2:
+            raise SystemExit(f"alignment: no replica rise within {T2/2*1e12:.0f} ps of the ck0 "
+                             f"rise at {t_ck0*1e9:.3f} ns")
+        return e, r
+
+    def _first_half(self, e, t_start):
+        """(decision, phase ps) of the first rise of a judged cycle starting at t_start, where its
+        decision has been simulated, else its phase with a tie."""
+        r = e["r_rise"][(e["r_rise"] >= t_start) & (e["r_rise"] < t_start + T2 / 2)]
+        if not len(r):
+            raise SystemExit(f"alignment: no ck0-launched rise after {t_start*1e9:.3f} ns")
+        phase = an.replica_phase(e["ck_rise"], r[:1]) * 1e12
+        if r[0] + DECISION_DELAY > e["t"][-1]:
+            return 0.5, phase
+        dec = an.decisions_after(e["t"], e["early"], r[:1], DECISION_DELAY, self.vdd / 2)
+        return float(dec[0]), phase
 
     def table(self):
-        vdd, s = self.vdd, self.session
+        s, vdd = self.session, self.vdd
+
+        # first code: one ck0-launched rise at vddd, then one a cycle later at vddd + 20 mV
         progress(f"alignment: power-up at code {self.first_code}")
-        s.run_to(T_ESTIMATE, first=True)
-        t_up = T_ESTIMATE
-        s.cmd(f"wrdata align_partial.txt {ALIGN_VECS}")
-        e = align_edges(self.env.dir / "align_partial.txt", vdd)
-
-        # how far the replica still moves a cycle: the table assumes it has settled
-        try:
-            moves = an.rise_moves(e["ck_rise"], e["r_rise"], t_up, cycles=2) * 1e12
-            worst = float(np.max(np.abs(moves)))
-            progress(f"alignment: replica moves up to {worst:.2f} ps a cycle at "
-                     f"{t_up*1e9:.2f} ns" + ("" if worst <= SETTLE_PS else
-                                            f", more than the {SETTLE_PS} ps of a settled start"))
-        except an.MeasureError as err:
-            worst = float("nan")
-            progress(f"alignment: replica's move a cycle not measured at {t_up*1e9:.2f} ns ({err})")
-        rises = e["r_rise"][e["r_rise"] > t_up - T2]
-        if len(rises) < 2:
-            raise SystemExit(f"alignment: {len(rises)} replica rises by {t_up*1e9:.2f} ns")
-        phase0 = an.replica_phase(e["ck_rise"], rises)
-        estimate = self.first_code + phase0 / PI_STEP
-        progress(f"alignment: code {self.first_code} phase {phase0*1e12:+.1f} ps, "
-                 f"turn near {estimate:.1f}")
-        ck0 = e["ck0_rise"][e["ck0_rise"] <= t_up]
-        if not len(ck0):
-            raise SystemExit("alignment: no ck0 rise before the estimate")
-        self.t_next = ck0[-1] + ALTER_AFTER_CK0
-        while self.t_next < t_up + 5e-12:
-            self.t_next += T2
-        # time the data from ck0, as tx_core launches it
-        s.cmd(f"alter Vdshift dc={ck0[-1] % T2 + T2:.6e}")
-
-        # codes around the turn, from the estimate's floor one code at a time: a code held
-        # right after a step of several codes is still moving on its judged cycle
-        entries = self.entries
-        code = int(np.floor(estimate))
-        while code is not None and len(entries) < TABLE_CODES:
-            entries[code] = self._hold(code)
-            progress(f"alignment: code {code % 128} early {entries[code][0]:.2f} "
-                     f"phase {entries[code][1]:+.2f} ps, rises split {self.splits[code]:+.2f} ps")
-            code = an.next_align_code(entries, TURN_MARGIN)
-
-        # replica's supply sensitivity: vddd up 20 mV at the last code, judged a cycle later
-        last = self.alters[-1][1]
+        self._run_to(T_FIRST_CK0 + READ_POLL)
+        _, c0 = self._first_after("ck0_rise", T_FIRST_CK0, T_FIRST_CK0 + 2 * T2)
+        if c0 > T_FIRST_CK0 + T2:
+            progress(f"alignment: no ck0 rise until {c0*1e9:.3f} ns, so the run ends late")
+        e, r0 = self._ck0_launched(c0)
         s.cmd(f"alter Vstep dc={SUPPLY_STEP}")
-        t_sens = self.t_now + 2 * T2
-        s.run_to(t_sens)
-        s.cmd(f"wrdata align.txt {ALIGN_VECS}")
-        self.t_now = t_sens
-        e = align_edges(self.env.dir / "align.txt", vdd)
-        rises = e["r_rise"][(e["r_rise"] > t_sens - T2) & (e["r_rise"] < t_sens - 0.05e-9)]
-        shift = an.wrap(an.replica_phase(e["ck_rise"], rises) * 1e12 - entries[last][1], 125.0)
-        sens = float(shift / (SUPPLY_STEP * 1e3))
-        progress(f"alignment: replica phase {shift:+.2f} ps with vddd +{SUPPLY_STEP*1e3:.0f} mV")
-        self.cpu_table = session_cpu(s)
+        t_step = self.t_now
+        phase0 = an.replica_phase(e["ck_rise"], [r0])
+        estimate = self.first_code + phase0 / PI_STEP
+        progress(f"alignment: code {self.first_code} phase {phase0*1e12:+.1f} ps at "
+                 f"{r0*1e9:.3f} ns, turn near {estimate:.1f}; vddd +{SUPPLY_STEP*1e3:.0f} mV "
+                 f"from {t_step*1e9:.3f} ns")
+        # time the data from ck0, as tx_core launches it
+        s.cmd(f"alter Vdshift dc={c0 % T2 + T2:.6e}")
 
+        entries, step_ps = self.entries, PI_STEP * 1e12
+        code = an.next_align_code(entries, estimate, step_ps, TABLE_CODES)
+        self._run_to(c0 + ALTER_AFTER_CK0)
+        self._set_code(code)
+        sens = None
+        while code is not None:
+            t_alter = self.alters[-1][0]
+            _, cap = self._first_after("ck0_rise", t_alter, t_alter + T2 + READ_POLL,
+                                       expect=t_alter + T2 - ALTER_AFTER_CK0 + 20e-12)
+
+            # The capturing ck0 rise is still the old code's (the new enables reach slice I
+            # after its mixing node has crossed), so the replica rise it launches reads the
+            # first code at the raised supply.
+            if sens is None:
+                e, r1 = self._ck0_launched(cap)
+                shift = an.wrap(an.replica_phase(e["ck_rise"], [r1]) - phase0) * 1e12
+                sens = float(shift / (SUPPLY_STEP * 1e3))
+                s.cmd("alter Vstep dc=0")
+                progress(f"alignment: replica phase {shift:+.2f} ps with vddd "
+                         f"+{SUPPLY_STEP*1e3:.0f} mV ({(r1 - t_step)*1e12:.0f} ps after the "
+                         f"step), back at {self.t_now*1e9:.3f} ns")
+
+            # next code from the judged cycle's first rise, altered inside the capture window
+            _, start = self._first_after("ck0_rise", cap + T2 / 2, cap + 1.5 * T2 + READ_POLL,
+                                         expect=cap + T2 + 20e-12)
+            nxt = None
+            if len(self.alters) < TABLE_CODES:
+                self._run_to(start + ALTER_AFTER_CK0)
+                partial = dict(entries)
+                partial[code] = self._first_half(self._edges(), start)
+                nxt = an.next_align_code(partial, estimate, step_ps, TABLE_CODES)
+                self._set_code(nxt)
+
+            # the judged cycle, through the decision after its last rise
+            self._run_to(max(self.t_now, start + T2) + 5e-12)
+            e = self._edges()
+            a, b = judged_window(e, t_alter)
+            rises = e["r_rise"][(e["r_rise"] >= a) & (e["r_rise"] < b)]
+            if len(rises) and rises[-1] + DECISION_DELAY + 5e-12 > self.t_now:
+                self._run_to(rises[-1] + DECISION_DELAY + 5e-12)
+                e = self._edges()
+            try:
+                frac, phase, self.splits[code] = judge_code(e, t_alter, vdd)
+            except an.MeasureError as err:
+                raise SystemExit(str(err))
+            entries[code] = (frac, phase)
+            progress(f"alignment: code {code % 128} early {frac:.2f} phase {phase:+.2f} ps, "
+                     f"rise split {self.splits[code]:+.2f} ps")
+            code = nxt
+
+        cpu = session_cpu(s)
+        if self.t_now > T_RUN_MAX:
+            progress(f"alignment: run ends at {self.t_now*1e9:.3f} ns, past its "
+                     f"{T_RUN_MAX*1e9:.0f} ns")
         codes, probes = an.table_run(entries)
         for c in probes:
             progress(f"alignment: code {c % 128} held but left out of the table (not next to it)")
         return dict(codes=codes, early=[entries[c][0] for c in codes],
                     phase_ps=[entries[c][1] for c in codes],
                     split_ps=[self.splits[c] for c in codes], first_code=self.first_code,
-                    first_phase_ps=phase0 * 1e12, replica_sens_ps_per_mv=sens,
-                    probe_codes=probes, probe_early=[entries[c][0] for c in probes],
+                    first_phase_ps=phase0 * 1e12, first_read_ns=r0 * 1e9,
+                    replica_sens_ps_per_mv=sens, probe_codes=probes,
+                    probe_early=[entries[c][0] for c in probes],
                     probe_phase_ps=[entries[c][1] for c in probes],
-                    powerup_ns=t_up * 1e9, powerup_move_ps=worst,
-                    sim_ns=t_sens * 1e9, cpu_s=self.cpu_table)
-
-    def extend(self, codes, find_turn=False):
-        """Further codes in the same transient, with vddd back at its level: the first code's
-        judged cycle comes at least 1.2 ns after the supply's return. With find_turn, codes
-        beyond these follow, as the table's own run chooses them, until the codes held have a
-        turn or FURTHER_MAX codes are held."""
-        t0, cpu0 = self.t_now, session_cpu(self.session)
-        self.session.cmd("alter Vstep dc=0")
-        e = align_edges(self.env.dir / "align.txt", self.vdd)
-        ck0 = e["ck0_rise"][e["ck0_rise"] <= self.t_now]
-        self.t_next = ck0[-1] + ALTER_AFTER_CK0
-        while self.t_next < self.t_now + 5e-12:
-            self.t_next += T2
-
-        # codes as held, unwrapped next to the table
-        centre = float(np.mean(list(self.entries))) if self.entries else 64.0
-        queue = [int(round(centre + an.wrap(c - centre, 128))) for c in codes]
-        out = []
-        while len(out) < FURTHER_MAX:
-            if queue:
-                c = queue.pop(0)
-            elif find_turn and not self._has_turn():
-                c = an.next_align_code(self.entries, TURN_MARGIN)
-                if c is None:
-                    break
-            else:
-                break
-            frac, phase = self._hold(c)
-            self.entries.pop(c, None)
-            self.entries[c] = (frac, phase)
-            progress(f"alignment, further code {c % 128}: early {frac:.2f} phase {phase:+.2f} ps")
-            out.append((c, frac, phase))
-        if queue:
-            progress(f"alignment: {len(queue)} further codes not held (limit {FURTHER_MAX})")
-        return dict(codes=[c for c, _, _ in out], early=[f for _, f, _ in out],
-                    phase_ps=[p for _, _, p in out],
-                    split_ps=[self.splits[c] for c, _, _ in out], sim_ns=(self.t_now - t0) * 1e9,
-                    cpu_s=session_cpu(self.session) - cpu0)
-
-    def _has_turn(self):
-        run, _ = an.table_run(self.entries)
-        try:
-            an.turn_code(run, [self.entries[c][0] for c in run])
-            return True
-        except an.MeasureError:
-            return False
+                    split_max_ps=max(abs(x) for x in self.splits.values()),
+                    sim_ns=self.t_now * 1e9, cpu_s=cpu)
 
 
 # ---------------------------------------------------------------- duty path

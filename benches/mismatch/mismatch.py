@@ -49,19 +49,15 @@ def one_seed(env, name, command, with_lane):
     f = dict(pi_code=m["pi_code"], dcc=m["dcc"],
              sampler_offset_mv=float(m["smp"]["sampler_offset_mv"]))
     if m["turn"] is None:
-        raise an.MeasureError("the alignment table has no early-to-late turn, with or without "
-                              "the codes held after training")
+        raise an.MeasureError("the alignment table has no early-to-late turn")
     f["turn_code"] = float(m["turn"])
-    for part, tag in (("align", "align"), ("align_extra", "align_extra")):
-        t = m[part]
-        for c, frac, phase in zip(t["codes"], t["early"], t["phase_ps"]):
-            f[f"{tag}_code_{c % 128}_early_fraction"] = float(frac)
-            f[f"{tag}_code_{c % 128}_phase_ps"] = float(phase)
+    t = m["align"]
+    for c, frac, phase in zip(t["codes"], t["early"], t["phase_ps"]):
+        f[f"align_code_{c % 128}_early_fraction"] = float(frac)
+        f[f"align_code_{c % 128}_phase_ps"] = float(phase)
 
-    # offset and distance from the table and the codes held after training
-    codes = list(m["align"]["codes"]) + list(m["align_extra"]["codes"])
-    phases = list(m["align"]["phase_ps"]) + list(m["align_extra"]["phase_ps"])
-    f["bbpd_offset_ps"] = ms.bbpd_offset_ps(m["turn"], codes, phases)
+    # offset and distance from the table
+    f["bbpd_offset_ps"] = ms.bbpd_offset_ps(m["turn"], t["codes"], t["phase_ps"])
     f["trained_code_distance"] = an.code_distance(m["pi_code"], m["turn"])
     duty = m["duty"]
     f["even_minus_odd_ps"] = ms.even_minus_odd_at(duty["duty_codes"],

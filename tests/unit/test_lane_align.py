@@ -14,44 +14,79 @@ def held(pairs):
     return {c: (f, p) for c, f, p in pairs}
 
 
-# next code of the alignment run
+# next code of the alignment run: a replica 3.9 ps a code, turn at 73.5 unless said
 
-def test_next_code_steps_towards_the_turn():
-    # early one code from the turn: one up; late: one down
-    assert an.next_align_code(held([(75, 1, 3.0)]), 1.5) == 76
-    assert an.next_align_code(held([(75, 0, -3.0)]), 1.5) == 74
+STEP = 500 / 128
 
 
-def test_next_code_fills_the_margin_then_stops():
-    e = held([(75, 1, 2.0), (76, 0, -2.0)])
-    assert an.next_align_code(e, 1.5) == 77
-    e[77] = (0, -6.0)
-    assert an.next_align_code(e, 1.5) == 74
-    e[74] = (1, 6.0)
-    assert an.next_align_code(e, 1.5) is None
+def bbpd(code, turn=73.5, offset_ps=0.0):
+    """(early fraction, phase ps) of a made-up settled replica."""
+    phase = (turn - code) * STEP
+    return (1.0 if phase > offset_ps else 0.0), phase
 
 
-def test_next_code_steps_one_code_however_far_the_turn():
-    # 13 ps early is 3.3 codes, but a step of several codes leaves the phase moving
-    assert an.next_align_code(held([(60, 1, 13.0)]), 1.5) == 61
-    assert an.next_align_code(held([(60, 0, -13.0)]), 1.5) == 59
+def walk(estimate, turn=73.5, count=5):
+    """Codes an alignment run holds from the estimate, each judged as bbpd() says."""
+    e = {}
+    while (c := an.next_align_code(e, estimate, STEP, count)) is not None:
+        e[c] = bbpd(c, turn)
+    return e
 
 
-def test_next_code_after_ties():
-    assert an.next_align_code(held([(60, 0.5, 0.3)]), 1.5) == 61
-    # a run of ties with no turn goes on upward
-    assert an.next_align_code(held([(76, 0.5, 4.1), (77, 0.5, 2.3), (78, 0.5, 1.4)]), 1.5) == 79
+def test_first_code_is_the_estimate_rounded():
+    assert an.next_align_code({}, 73.2, STEP) == 73
+    assert an.next_align_code({}, 73.5, STEP) == 74
+    assert an.next_align_code({}, 72.8, STEP) == 73
 
 
-def test_next_code_follows_the_last_run():
-    # the run around the last code held decides, not an earlier code apart from it
-    e = held([(63, 0, -2.0), (60, 1, 13.0)])
-    assert an.next_align_code(e, 1.5) == 61
+def test_walk_from_a_good_estimate_brackets_the_turn():
+    e = walk(73.2)
+    assert list(e) == [73, 74, 75, 76, 72]
+    codes, probes = an.table_run(e)
+    assert codes == [72, 73, 74, 75, 76] and probes == []
+    assert an.turn_code(codes, [e[c][0] for c in codes]) == pytest.approx(73.5)
 
 
-def test_next_code_needs_entries():
-    with pytest.raises(an.MeasureError):
-        an.next_align_code({}, 1.5)
+@pytest.mark.parametrize("estimate", [71.2, 75.6, 69.6, 76.4])
+def test_walk_from_a_wrong_estimate_still_gives_both_neighbours(estimate):
+    # a trained code within one code of the turn (73 or 74) needs 72..75
+    e = walk(estimate)
+    assert len(e) == 5
+    codes, _ = an.table_run(e)
+    assert set(range(72, 76)) <= set(codes)
+
+
+def test_walk_from_four_codes_high_keeps_the_turn_but_not_the_margin():
+    e = walk(77.4)
+    assert list(e) == [77, 76, 75, 74, 73]
+    codes, _ = an.table_run(e)
+    assert an.turn_code(codes, [e[c][0] for c in codes]) == pytest.approx(73.5)
+    assert 72 not in codes
+
+
+def test_walk_from_two_codes_low_steps_one_code_at_a_time():
+    e = walk(71.2)
+    assert list(e) == [71, 72, 73, 74, 75]
+
+
+def test_turn_guess_from_phase_is_kept_beyond_the_codes_read():
+    # 76 lies 2 ps early by its phase, but read late: the turn lies below 75.5
+    e = {70: (1.0, 20.0), 76: (0.0, 2.0)}
+    assert an.turn_guess(e, 60.0, STEP) == pytest.approx(75.5)
+    # an early code above the phase's guess moves it up
+    e = {70: (1.0, -1.0), 71: (1.0, 0.5)}
+    assert an.turn_guess(e, 60.0, STEP) == pytest.approx(71.5)
+
+
+def test_turn_guess_takes_the_early_fractions_turn():
+    e = {73: (1.0, 12.0), 74: (0.0, 11.0)}
+    assert an.turn_guess(e, 60.0, STEP) == pytest.approx(73.5)
+
+
+def test_next_code_stops_at_the_count():
+    e = walk(73.2)
+    assert an.next_align_code(e, 73.2, STEP) is None
+    assert len(walk(73.2, count=3)) == 3
 
 
 # table out of the codes held
@@ -68,14 +103,6 @@ def test_table_run_without_a_turn_takes_the_last_run():
     assert an.table_run(e) == ([60, 61], [70])
     with pytest.raises(an.MeasureError):
         an.table_run({})
-
-
-def test_missing_neighbours_wrap():
-    assert an.missing_neighbours(76, [73, 74, 75, 76]) == [77]
-    assert an.missing_neighbours(74, [74, 75]) == [73]
-    assert an.missing_neighbours(0, [126, 127, 128]) == [1]
-    assert an.missing_neighbours(127, [0, 1]) == [126, 127]
-    assert an.missing_neighbours(75, [74, 75, 76]) == []
 
 
 # data pins
@@ -105,100 +132,59 @@ def test_data_points_launch_after_ck0_and_ck180():
     assert src.data_points(lv, 1) == [(pytest.approx(-750e-12), 0)]
 
 
-# codes held after training
+# table entries for the lane's checks
 
-def model_part(pi_code, extra_codes=(), turn=75.5):
+def test_table_entry_reads_the_table_only():
     from benches.lane import lane
-    extra = dict(codes=list(extra_codes), early=[0] * len(extra_codes),
-                 phase_ps=[-10.0] * len(extra_codes))
-    return lane, dict(pi_code=pi_code, dcc=9, turn=turn,
-                      align=dict(codes=[73, 74, 75, 76, 77], early=[1, 1, 1, 0, 0],
-                                 phase_ps=[9, 7, 2, -2, -6]),
-                      align_extra=extra, eye=dict(height_mv=150.0, width_ui=0.66))
-
-
-def figures():
-    return dict(far_eye_height_mv=200.0, far_eye_width_ui=0.6, lane_pi_code_changes=0,
-                lane_dcc_changes=0)
-
-
-def test_further_codes_give_the_missing_neighbour():
-    lane, m = model_part(77, extra_codes=[78])
-    f = figures()
-    assert lane.lane_checks(f, m) == []
-    assert f["bbpd_early_code_plus_1"] == 0
-    assert lane.table_entry(m, 78) == (0.0, -10.0)
-    assert lane.table_entry(m, 75) == (1.0, 2.0)
-    assert lane.table_entry(m, 79) is None
-
-
-def test_no_turn_fails_the_checks():
-    lane, m = model_part(75, turn=None)
-    f = figures()
-    fails = lane.lane_checks(f, m)
-    assert any("no early-to-late turn" in x for x in fails)
-    assert "trained_code_distance" not in f
-
-
-def test_merged_turn_across_the_wrap():
-    from benches.lane import lane
-    align = dict(codes=[125, 126, 127], early=[1, 1, 1], phase_ps=[9, 5, 1])
-    extra = dict(codes=[0, 1], early=[0, 0], phase_ps=[-3, -7])
-    assert lane.merged_turn(align, extra) == pytest.approx(127.5)
-    extra = dict(codes=[0], early=[1], phase_ps=[0.5])
-    assert lane.merged_turn(align, extra) is None
-
-
-# settling of the replica during the power-up
-
-def rises(phases_ps, t0=2e-9):
-    """Replica rises two a 2 GHz cycle, each phases_ps[k] ahead of a ck8 rise."""
-    return np.array([t0 + k * 250e-12 - p * 1e-12 for k, p in enumerate(phases_ps)])
-
-
-def test_rise_moves_known_answer():
-    ck = np.arange(0, 4e-9, an.T8)
-    r = rises([12, -15, 10, -9, 9, -8])
-    moves = an.rise_moves(ck, r, r[-1] + 1e-12) * 1e12
-    assert moves == pytest.approx([-2, 6, -1, 1], abs=1e-6)
-    # settling in the other direction gives the same sizes
-    r = rises([-12, 15, -10, 9, -9, 8])
-    assert np.abs(an.rise_moves(ck, r, r[-1] + 1e-12) * 1e12) == pytest.approx([2, 6, 1, 1], abs=1e-6)
-
-
-def test_rise_moves_needs_whole_cycles():
-    ck = np.arange(0, 4e-9, an.T8)
-    r = rises([1, 1, 1, 1, 1])
-    with pytest.raises(an.MeasureError):
-        an.rise_moves(ck, r, r[-1] + 1e-12)
+    m = dict(align=dict(codes=[126, 127, 128, 129], early=[1, 1, 0, 0],
+                        phase_ps=[6, 2, -2, -6]))
+    assert lane.table_entry(m, 0) == (0.0, -2.0)
+    assert lane.table_entry(m, 127) == (1.0, 2.0)
+    assert lane.table_entry(m, 2) is None
 
 
 # split between a cycle's two replica rises
 
-def test_rise_split_sign_and_size():
-    ck = np.arange(0, 4e-9, an.T8)
-    assert an.rise_split(ck, rises([10, -5])) * 1e12 == pytest.approx(15, abs=1e-6)
-    assert an.rise_split(ck, rises([-5, 10])) * 1e12 == pytest.approx(-15, abs=1e-6)
+def launched(after_ck0_ps, spacing_ps, t0=2e-9):
+    """ck0 rises every 500 ps, and one cycle's replica rises: the first after_ck0_ps after the
+    ck0 rise at t0, the second spacing_ps after the first."""
+    ck0 = np.arange(0, 4e-9, 500e-12)
+    first = t0 + after_ck0_ps * 1e-12
+    return ck0, np.array([first, first + spacing_ps * 1e-12])
 
 
-def test_rise_split_needs_the_two_rises():
-    ck = np.arange(0, 4e-9, an.T8)
+def test_rise_split_known_answer_and_sign():
+    ck0, r = launched(40, 262.5)
+    assert an.rise_split(ck0, r) * 1e12 == pytest.approx(12.5, abs=1e-6)
+    ck0, r = launched(40, 230)
+    assert an.rise_split(ck0, r) * 1e12 == pytest.approx(-20, abs=1e-6)
+
+
+def test_rise_split_needs_the_ck0_launched_rise_first():
+    ck0, r = launched(290, 250)
     with pytest.raises(an.MeasureError):
-        an.rise_split(ck, rises([3]))
+        an.rise_split(ck0, r)
+    ck0, r = launched(40, 250)
     with pytest.raises(an.MeasureError):
-        an.rise_split(ck, rises([3, 1, 2]))
+        an.rise_split(ck0, r[:1])
+    with pytest.raises(an.MeasureError):
+        an.rise_split(ck0, np.r_[r, r[-1] + 250e-12])
+    with pytest.raises(an.MeasureError):
+        an.rise_split(ck0[ck0 > r[0]], r)
 
 
-def judged(first_ps, second_ps, vdd=0.7):
-    """Edges of a made-up alignment run: ck0 every 500 ps, ck8 every 125 ps, the judged cycle's
-    two replica rises first_ps and second_ps ahead of ck8 rises at 1.125 and 1.375 ns, and an
-    early output high only between them."""
+def judged(first_ps, second_ps, vdd=0.7, t_end=2e-9, ck0_shift_ps=0.0):
+    """Edges of a made-up alignment run: ck0 every 500 ps (from the second on moved by
+    ck0_shift_ps, as a code step moves it), ck8 every 125 ps, the judged cycle's two replica
+    rises first_ps and second_ps ahead of ck8 rises at 1.125 and 1.375 ns, and an early output
+    high only between them."""
     from benches.lane import paths
-    t = np.arange(0, 2e-9, 1e-12)
+    t = np.arange(0, t_end, 1e-12)
     r = np.array([1.125e-9 - first_ps * 1e-12, 1.375e-9 - second_ps * 1e-12])
     early = np.where((t >= r[0]) & (t < r[1]), vdd, 0.0)
-    e = dict(t=t, early=early, r_rise=r, ck_rise=np.arange(0, 2e-9, an.T8),
-             ck0_rise=np.arange(0, 2e-9, paths.T2))
+    ck0 = np.arange(0, 2e-9, paths.T2)
+    ck0[2:] += ck0_shift_ps * 1e-12
+    e = dict(t=t, early=early, r_rise=r, ck_rise=np.arange(0, 2e-9, an.T8), ck0_rise=ck0)
     return paths.judge_code(e, 0.3e-9, vdd)
 
 
@@ -207,3 +193,15 @@ def test_judge_code_reads_each_rise_and_their_split():
     assert (frac, phase, split) == pytest.approx((0.5, 2.5, 15), abs=1e-6)
     frac, phase, split = judged(-5, 10)
     assert (frac, phase, split) == pytest.approx((0.5, 2.5, -15), abs=1e-6)
+
+
+def test_judge_code_takes_the_cycle_from_the_ck0_rises_seen():
+    # a code step moved ck0 60 ps early: the judged cycle starts at the ck0 rise itself
+    frac, phase, split = judged(10, -5, ck0_shift_ps=-60)
+    assert (frac, phase, split) == pytest.approx((0.5, 2.5, 15), abs=1e-6)
+
+
+def test_judge_code_fails_on_a_decision_past_the_waveform():
+    from benches.lane import analysis
+    with pytest.raises(analysis.MeasureError):
+        judged(10, -5, t_end=1.5e-9)

@@ -46,17 +46,16 @@ def test_missing_neighbour_and_wrong_codes_fail():
 
 
 def unlocked_model_part():
-    align = dict(first_code=73, first_phase_ps=9.0, powerup_ns=1.2, powerup_move_ps=0.4,
+    align = dict(first_code=73, first_phase_ps=9.0, first_read_ns=0.41,
                  codes=[73, 74, 75, 76, 77], early=[1, 1, 1, 0, 0], phase_ps=[9, 7, 2, -2, -6],
-                 split_ps=[20.1, 18.2, 16.0, 15.1, 14.3],
-                 sim_ns=7.4, cpu_s=350.0, probe_codes=[], probe_early=[], probe_phase_ps=[],
+                 split_ps=[20.1, -18.2, 16.0, 15.1, 14.3], split_max_ps=20.1,
+                 sim_ns=5.9, cpu_s=350.0, probe_codes=[], probe_early=[], probe_phase_ps=[],
                  replica_sens_ps_per_mv=0.2)
     duty = dict(duty_codes=[0, 8, 16], even_minus_odd_ps=[-8.3, 0.6, 8.5], sim_ns=5.0,
                 clock_sens_ps_per_mv=0.1, swing_mvppd=390.0, edge_2080_ps=15.0)
     train = dict(reached=False, halted=True, status=0x42, dcc_pin=16, stop_us=9.25, cpu_s=8.0,
                  watched_us=1200.5, reason="status 0x42: training failed at 11250 word cycles")
-    extra = dict(codes=[76], early=[0.0], phase_ps=[-2.0], split_ps=[14.0], sim_ns=1.0, cpu_s=50.0)
-    return dict(align=align, align_extra=extra, duty=duty, train=train, eye=None, turn=75.5,
+    return dict(align=align, duty=duty, train=train, eye=None, turn=75.5,
                 pi_code=None, dcc=None,
                 smp=dict(sampler_offset_mv=1.0, sampler_hysteresis_mv=0.5))
 
@@ -69,6 +68,8 @@ def test_unlocked_training_prints_its_watch_as_a_lower_bound(capsys):
     assert "# lock_time_us is a lower bound" in out
     assert "training_stop_us = 9.25\n" in out and "training_dcc = 16\n" in out
     assert "pi_code =" not in out and "model_far_eye" not in out
+    assert "align_code_74_rise_split_ps = -18.2\n" in out
+    assert "align_rise_split_ps_max = 20.1\n" in out and "align_sim_ns = 5.9\n" in out
 
 
 def test_unlocked_training_without_fields_fails():

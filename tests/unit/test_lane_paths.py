@@ -56,19 +56,6 @@ def test_turn_across_the_wrap():
         an.turn_code([10, 12, 13], [1, 1, 0])
 
 
-def test_next_table_code():
-    # turn 75.5 with 76 the last code: 77 is still needed, then nothing
-    assert an.next_table_code([72, 73, 74, 75, 76], [1, 1, 1, 1, 0], 1.5) == 77
-    assert an.next_table_code([72, 73, 74, 75, 76, 77], [1, 1, 1, 1, 0, 0], 1.5) is None
-    # turn 72.5 with 72 the first code: 71 is needed
-    assert an.next_table_code([72, 73, 74, 75, 76], [1, 0, 0, 0, 0], 1.5) == 71
-    # no turn: follow the early end up, or the late end down
-    assert an.next_table_code([64, 65, 66, 67, 68], [0.5, 1, 1, 1, 1], 1.5) == 69
-    assert an.next_table_code([64, 65, 66, 67, 68], [0, 0, 0, 0, 0], 1.5) == 63
-    # codes given out of order
-    assert an.next_table_code([76, 72, 74, 73, 75], [0, 1, 1, 1, 1], 1.5) == 77
-
-
 def test_code_distance_wraps():
     assert an.code_distance(127, 1) == 2
     assert an.code_distance(1, 127) == 2

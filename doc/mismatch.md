@@ -40,7 +40,7 @@ lane bench's fixed seed 1.
 | SEED_trained_code_distance | distance in codes from the trained pi_code to the turn |
 | SEED_even_minus_odd_ps | even-minus-odd difference of the duty-path table at the trained dcc code |
 | SEED_sampler_offset_mv | the sampler's offset at the pad's common mode |
-| SEED_align_code_C_early_fraction, _phase_ps | the seed's alignment table (align_extra_ for the codes held after training) |
+| SEED_align_code_C_early_fraction, _phase_ps | the seed's alignment table |
 | SEED_lane_far_eye_height_mv, _width_ui, _errors | far-end eye of the whole lane at the trained codes (lane seed only) |
 | SEED_lane_even_minus_odd_ps | even-minus-odd difference at the pad in the whole lane (lane seed only) |
 | mm_bbpd_offset_ps_worst | largest magnitude of the bbpd offset over the seeds |
