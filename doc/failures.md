@@ -926,3 +926,30 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   set it was not found.
 - Fix: none yet. The duty run has no start other than its operating point, which the alignment
   run also needs for the bias line.
+
+## alignment run: 6 ns run on the listed interpolator (attempt 1)
+- What was built: the run reads the first code (64) on its first ck0-launched replica rise after
+  0.25 ns, which gives the estimate, and steps vddd up 20 mV right after it. The same code's
+  ck0-launched rise a cycle later, launched by the ck0 rise that captures the first table code,
+  gives the supply sensitivity, and vddd returns. Five codes follow, each held two 2 GHz cycles
+  and judged on the second. A code is chosen 300 ps into the previous code's judged cycle, from
+  the codes judged so far and the first rise of that cycle: the free code of the five centred on
+  the turn's guess that lies nearest the last code held. The codes held after training are gone.
+  The rise split is now the ck180-launched rise less the ck0-launched one, less 250 ps, and
+  align_rise_split_ps_max gives its largest size.
+- Found on the way: in the 7.4 ns run (model bench at tt, ff1e69a) every code after the first was
+  altered 50 ps after the ck0 rise meant to capture it. ngspice ignored the stop time in the past
+  ("command 'stop' would set breakpoint in the past"), so the code was captured a cycle later and
+  judged on the first cycle after its capture, not the second. The new run refuses a stop time
+  in the past, and it takes the judged cycle from the ck0 rises seen.
+- What failed: with the listed interpolator (`python3 benches/lane/lane.py --bench model --corner
+  tt`, tree of 31ff9d5), ck0 had no rise between 0.13 and 0.84 ns, so the first read came at
+  0.885 ns and the run ended at 6.38 ns instead of about 5.9 ns (418 CPU s, against 7.42 ns and
+  430 CPU s before). The replica moved 27 ps within the cycle after the step, so the sensitivity
+  read -1.355 ps/mV (-0.106 ps/mV at 7.4 ns before). The splits were -29.95, -38.35, -9.89, -2.47
+  and +1.29 ps at codes 76, 71, 70, 69 and 72, in the order held. The early fractions read 1, 1,
+  0.5 and 1 at codes 69-72 and 0.5 at 76, so the table's turn came at a tie (71.0), and training
+  ended at code 75, 4 codes from it.
+- Cause: the listed interpolator is not settled in the first nanoseconds (R16, R20), and its
+  split makes one rise a poor guide for the next code (code 76's first rise read 28 ps late).
+- Fix: none in the run. It is built for an interpolator that settles within a cycle.
