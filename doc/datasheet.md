@@ -157,7 +157,9 @@ The bbpd at the trained code − 1 reads 0.5 at three corners, although the trai
 the alignment table's turn. Each judged cycle has two replica rises, launched by ck0 and ck180,
 and at the code below the turn they lie 12.6 to 29.5 ps apart (sign-off run at c33ccfe) while the
 interpolator is still settling after power-up (R16). One rise is then early and one late. The
-alignment run prints this split as `align_code_N_rise_split_ps`.
+alignment run prints this split, the ck180-launched rise less the ck0-launched one less 250 ps,
+as `align_code_N_rise_split_ps`, and its largest size over the codes held as
+`align_rise_split_ps_max` (4 ps is budgeted, R20).
 
 If training fails, the model bench reports the lock time as a lower bound: tx_core is watched to
 1100 µs after reset, and the bench prints that time with `lock_time_is_lower_bound = 1` and the
