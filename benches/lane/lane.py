@@ -193,6 +193,11 @@ def model_part(env, command, jobs):
                 pi_code=pi_code, dcc=dcc, runs=runs)
 
 
+def not_judged(align):
+    return "alignment: " + "; ".join(f"code {c} not judged ({why})"
+                                     for c, why in align["broken"].items())
+
+
 def table_entry(m, code):
     """(early fraction, phase ps) of a code from the alignment table, or None."""
     codes = [c % 128 for c in m["align"]["codes"]]
@@ -232,6 +237,7 @@ def print_model(m):
     for c, x in zip(align["codes"], align["split_ps"]):
         emit(f"align_code_{c % 128}_rise_split_ps", float(x))
     emit("align_rise_split_ps_max", float(align["split_max_ps"]))
+    emit("align_codes_not_judged", len(align["broken"]))
     if m["turn"] is not None:
         emit("align_turn_code", float(m["turn"]))
     emit("align_sim_ns", float(align["sim_ns"]))
@@ -562,6 +568,8 @@ def main():
     # an unlocked training is the model bench's result, and leaves the lane no codes to run at
     if a.bench == "model" or not locked:
         emit("cpu_s", cpu_now() - cpu0)
+        if m["align"]["broken"]:
+            raise SystemExit(not_judged(m["align"]))
         if m["turn"] is None:
             raise SystemExit("the alignment table has no early-to-late turn")
         if not locked and a.bench == "lane":
@@ -575,6 +583,8 @@ def main():
     except an.MeasureError as e:
         raise SystemExit(f"lane measure failed: {e}")
     fails = lane_checks(f, m)
+    if m["align"]["broken"]:
+        fails.append(not_judged(m["align"]))
     for k, v in f.items():
         emit(k, v)
     lane_cpu = [sec for name, sec in CPU if Path(name).stem == "lane"]

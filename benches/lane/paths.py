@@ -194,6 +194,7 @@ class AlignRun:
         self.alters = []            # (time, code)
         self.entries = {}           # code (not wrapped): (early fraction, phase ps), as held
         self.splits = {}            # code (not wrapped): rise split of its judged cycle, ps
+        self.broken = {}            # code (not wrapped): why its judged cycle gave no reading
 
     def close(self):
         self.session.close()
@@ -240,10 +241,10 @@ class AlignRun:
 
     def _first_half(self, e, t_start):
         """(decision, phase ps) of the first rise of a judged cycle starting at t_start, where its
-        decision has been simulated, else its phase with a tie."""
+        decision has been simulated, else its phase with a tie; None without that rise."""
         r = e["r_rise"][(e["r_rise"] >= t_start) & (e["r_rise"] < t_start + T2 / 2)]
         if not len(r):
-            raise SystemExit(f"alignment: no ck0-launched rise after {t_start*1e9:.3f} ns")
+            return None
         phase = an.replica_phase(e["ck_rise"], r[:1]) * 1e12
         if r[0] + DECISION_DELAY > e["t"][-1]:
             return 0.5, phase
@@ -299,7 +300,9 @@ class AlignRun:
             if len(self.alters) < TABLE_CODES:
                 self._run_to(start + ALTER_AFTER_CK0)
                 partial = dict(entries)
-                partial[code] = self._first_half(self._edges(), start)
+                first = self._first_half(self._edges(), start)
+                if first is not None:
+                    partial[code] = first
                 nxt = an.next_align_code(partial, estimate, step_ps, TABLE_CODES)
                 self._set_code(nxt)
 
@@ -311,19 +314,24 @@ class AlignRun:
             if len(rises) and rises[-1] + DECISION_DELAY + 5e-12 > self.t_now:
                 self._run_to(rises[-1] + DECISION_DELAY + 5e-12)
                 e = self._edges()
+            # A judged cycle without its two rises is a failure of the run, kept to the end so
+            # that the other codes are still measured and printed.
             try:
                 frac, phase, self.splits[code] = judge_code(e, t_alter, vdd)
+                entries[code] = (frac, phase)
+                progress(f"alignment: code {code % 128} early {frac:.2f} phase {phase:+.2f} ps, "
+                         f"rise split {self.splits[code]:+.2f} ps")
             except an.MeasureError as err:
-                raise SystemExit(str(err))
-            entries[code] = (frac, phase)
-            progress(f"alignment: code {code % 128} early {frac:.2f} phase {phase:+.2f} ps, "
-                     f"rise split {self.splits[code]:+.2f} ps")
+                self.broken[code] = str(err)
+                progress(f"alignment: code {code % 128} not judged ({err})")
             code = nxt
 
         cpu = session_cpu(s)
         if self.t_now > T_RUN_MAX:
             progress(f"alignment: run ends at {self.t_now*1e9:.3f} ns, past its "
                      f"{T_RUN_MAX*1e9:.0f} ns")
+        if not entries:
+            raise SystemExit("alignment: no code judged: " + "; ".join(self.broken.values()))
         codes, probes = an.table_run(entries)
         for c in probes:
             progress(f"alignment: code {c % 128} held but left out of the table (not next to it)")
@@ -335,6 +343,7 @@ class AlignRun:
                     probe_early=[entries[c][0] for c in probes],
                     probe_phase_ps=[entries[c][1] for c in probes],
                     split_max_ps=max(abs(x) for x in self.splits.values()),
+                    broken={c % 128: why for c, why in self.broken.items()},
                     sim_ns=self.t_now * 1e9, cpu_s=cpu)
 
 

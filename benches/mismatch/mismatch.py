@@ -48,6 +48,8 @@ def one_seed(env, name, command, with_lane):
         raise an.MeasureError(f"training stopped without mission ({m['train']['reason']})")
     f = dict(pi_code=m["pi_code"], dcc=m["dcc"],
              sampler_offset_mv=float(m["smp"]["sampler_offset_mv"]))
+    if m["align"]["broken"]:
+        raise an.MeasureError(lane.not_judged(m["align"]))
     if m["turn"] is None:
         raise an.MeasureError("the alignment table has no early-to-late turn")
     f["turn_code"] = float(m["turn"])

@@ -48,7 +48,7 @@ def test_missing_neighbour_and_wrong_codes_fail():
 def unlocked_model_part():
     align = dict(first_code=73, first_phase_ps=9.0, first_read_ns=0.41,
                  codes=[73, 74, 75, 76, 77], early=[1, 1, 1, 0, 0], phase_ps=[9, 7, 2, -2, -6],
-                 split_ps=[20.1, -18.2, 16.0, 15.1, 14.3], split_max_ps=20.1,
+                 split_ps=[20.1, -18.2, 16.0, 15.1, 14.3], split_max_ps=20.1, broken={},
                  sim_ns=5.9, cpu_s=350.0, probe_codes=[], probe_early=[], probe_phase_ps=[],
                  replica_sens_ps_per_mv=0.2)
     duty = dict(duty_codes=[0, 8, 16], even_minus_odd_ps=[-8.3, 0.6, 8.5], sim_ns=5.0,
@@ -77,3 +77,10 @@ def test_unlocked_training_without_fields_fails():
     del m["train"]["watched_us"]
     with pytest.raises(Exception):
         lane.print_model(m)
+
+
+def test_a_code_not_judged_is_printed_and_named():
+    m = unlocked_model_part()
+    m["align"]["broken"] = {51: "0 replica rises in the judged cycle"}
+    assert lane.not_judged(m["align"]) == ("alignment: code 51 not judged (0 replica rises in "
+                                           "the judged cycle)")
