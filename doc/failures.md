@@ -953,3 +953,31 @@ Notes are appended as they happen; the latest attempt of a block is its last not
 - Cause: the listed interpolator is not settled in the first nanoseconds (R16, R20), and its
   split makes one rise a poor guide for the next code (code 76's first rise read 28 ps late).
 - Fix: none in the run. It is built for an interpolator that settles within a cycle.
+
+## alignment run: 6 ns run on the restored-node interpolator (attempt 2)
+- What was run: the run of attempt 1 (commit cd2fa81) with the restored-node interpolator copied
+  over blocks/pi.sp for these runs only (the interpolator helper's snapshot2, not listed here):
+  `python3 benches/lane/lane.py --bench model --corner C` at four corners.
+
+| corner | codes in the order held | turn | trained | split, largest, ps | sensitivity, ps/mV | run, ns | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt | 51 (not judged), 51, 50, 49, 48 | 49.5 | 50 | 2.92 | +0.108 | 5.89 | 460 |
+| ss_hot | 69, 68, 67, 66, 65 | 66.0 | 66 | 3.85 | -0.125 | 6.01 | 428 |
+| ss_cold | 75, 74, 73, 72, 71 | 71.5 | 72 | 2.94 | -0.192 | 6.01 | 476 |
+| ff_cold | 60 (not judged), 60, 59, 58, 61 | 59.5 | 60 | 2.26 | +0.109 | 5.91 | 593 |
+
+- The table read early at the trained code - 1 and late at the trained code + 1 at all four
+  corners, and every trained code lay within 0.5 codes of the turn.
+- What failed: at tt and ff_cold the first table code, a step down across the seam at code 64
+  (13 and 4 codes), had one replica rise in its judged cycle. A scratch run of the tt case with
+  ck90 and ck270 saved showed ck90 without a rise from 1.07 to 2.02 ns and ck270 from 0.82 to
+  1.77 ns, while ck0 and ck180 ran on. The run held the code again and judged it, but the bench
+  exits non-zero (align_codes_not_judged = 1). At ss_hot and ss_cold the run ended 8 and 12 ps
+  past 6 ns, because ck0's first rise at code 64 came near 0.47 ns. The supply sensitivity
+  carries the first code's own drift: without the step (same scratch run) its two ck0-launched
+  rises at tt moved -3.40 ps, against +2.16 ps with it, so the step alone moved the replica about
+  +5.6 ps (+0.28 ps/mV), not the +0.108 ps/mV printed.
+- Cause: the lost edges belong to the interpolator (slice Q after a step across a seam). The
+  run's length and the sensitivity come from reading the first code in the first nanosecond.
+- Fix: none yet. A first code near 56 would move ck0 about 31 ps earlier and the run's end with
+  it. A cleaner sensitivity needs a read at least a cycle after power-up, which costs 0.5 ns.
