@@ -973,8 +973,8 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   ck90 and ck270 saved showed ck90 without a rise from 1.07 to 2.02 ns and ck270 from 0.82 to
   1.77 ns, while ck0 and ck180 ran on. The run held the code again and judged it, but the bench
   exits non-zero (align_codes_not_judged = 1). At ss_hot and ss_cold the run ended 8 and 12 ps
-  past 6 ns, because ck0's first rise at code 64 came near 0.47 ns. The supply sensitivity
-  carries the first code's own drift: without the step (same scratch run) its two ck0-launched
+  past 6 ns, because ck0's first rise at code 64 came at 0.486 and 0.467 ns. The supply
+  sensitivity carries the first code's own drift: without the step (same scratch run) its two ck0-launched
   rises at tt moved -3.40 ps, against +2.16 ps with it, so the step alone moved the replica about
   +5.6 ps (+0.28 ps/mV), not the +0.108 ps/mV printed.
 - Cause: the lost edges belong to the interpolator (slice Q after a step across a seam). The
