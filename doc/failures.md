@@ -967,7 +967,10 @@ Notes are appended as they happen; the latest attempt of a block is its last not
 | ff_cold | 60 (not judged), 60, 59, 58, 61 | 59.5 | 60 | 2.26 | +0.109 | 5.91 | 593 |
 
 - The table read early at the trained code - 1 and late at the trained code + 1 at all four
-  corners, and every trained code lay within 0.5 codes of the turn.
+  corners, and every trained code lay within 0.5 codes of the turn. The lane bench at tt (`--bench
+  lane --corner tt`, same copy) gave bbpd_early_code_minus_1 = 1, bbpd_early_code_plus_1 = 0,
+  trained_code_distance 0.5, the lane's replica 0.25 ps behind the table at code 50, and a far
+  eye of 188.1 mV and 0.844 UI with no errors (1664 CPU s, 1079 of them the lane).
 - What failed: at tt and ff_cold the first table code, a step down across the seam at code 64
   (13 and 4 codes), had one replica rise in its judged cycle. A scratch run of the tt case with
   ck90 and ck270 saved showed ck90 without a rise from 1.07 to 2.02 ns and ck270 from 0.82 to
