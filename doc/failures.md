@@ -1020,3 +1020,61 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   Worst figures at tt: bbpd offset 5.10 ps (limit 3 ps), trained code distance 1.5 (limit 1),
   even − odd 0.41 ps (limit 2 ps). Runs by hand at commit 56cb32a at ss_hot and ss_cold gave the
   figures of e7696b1 again.
+
+## alignment run: 6 ns run on the listed interpolator (attempt 1)
+- What was built: the run reads the first code (64) on its first ck0-launched replica rise after
+  0.25 ns, which gives the estimate, and steps vddd up 20 mV right after it. The same code's
+  ck0-launched rise a cycle later, launched by the ck0 rise that captures the first table code,
+  gives the supply sensitivity, and vddd returns. Five codes follow, each held two 2 GHz cycles
+  and judged on the second. A code is chosen 300 ps into the previous code's judged cycle, from
+  the codes judged so far and the first rise of that cycle: the free code of the five centred on
+  the turn's guess that lies nearest the last code held. The codes held after training are gone.
+  The rise split is now the ck180-launched rise less the ck0-launched one, less 250 ps, and
+  align_rise_split_ps_max gives its largest size.
+- Found on the way: in the 7.4 ns run (model bench at tt, ff1e69a) every code after the first was
+  altered 50 ps after the ck0 rise meant to capture it. ngspice ignored the stop time in the past
+  ("command 'stop' would set breakpoint in the past"), so the code was captured a cycle later and
+  judged on the first cycle after its capture, not the second. The new run refuses a stop time
+  in the past, and it takes the judged cycle from the ck0 rises seen.
+- What failed: with the listed interpolator (`python3 benches/lane/lane.py --bench model --corner
+  tt`, tree of 31ff9d5), ck0 had no rise between 0.13 and 0.84 ns, so the first read came at
+  0.885 ns and the run ended at 6.38 ns instead of about 5.9 ns (418 CPU s, against 7.42 ns and
+  430 CPU s before). The replica moved 27 ps within the cycle after the step, so the sensitivity
+  read -1.355 ps/mV (-0.106 ps/mV at 7.4 ns before). The splits were -29.95, -38.35, -9.89, -2.47
+  and +1.29 ps at codes 76, 71, 70, 69 and 72, in the order held. The early fractions read 1, 1,
+  0.5 and 1 at codes 69-72 and 0.5 at 76, so the table's turn came at a tie (71.0), and training
+  ended at code 75, 4 codes from it.
+- Cause: the listed interpolator is not settled in the first nanoseconds (R16, R20), and its
+  split makes one rise a poor guide for the next code (code 76's first rise read 28 ps late).
+- Fix: none in the run. It is built for an interpolator that settles within a cycle.
+
+## alignment run: 6 ns run on the restored-node interpolator (attempt 2)
+- What was run: the run of attempt 1 (commit cd2fa81) with the restored-node interpolator copied
+  over blocks/pi.sp for these runs only (the interpolator helper's snapshot2, not listed here):
+  `python3 benches/lane/lane.py --bench model --corner C` at four corners.
+
+| corner | codes in the order held | turn | trained | split, largest, ps | sensitivity, ps/mV | run, ns | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt | 51 (not judged), 51, 50, 49, 48 | 49.5 | 50 | 2.92 | +0.108 | 5.89 | 460 |
+| ss_hot | 69, 68, 67, 66, 65 | 66.0 | 66 | 3.85 | -0.125 | 6.01 | 428 |
+| ss_cold | 75, 74, 73, 72, 71 | 71.5 | 72 | 2.94 | -0.192 | 6.01 | 476 |
+| ff_cold | 60 (not judged), 60, 59, 58, 61 | 59.5 | 60 | 2.26 | +0.109 | 5.91 | 593 |
+
+- The table read early at the trained code - 1 and late at the trained code + 1 at all four
+  corners, and every trained code lay within 0.5 codes of the turn. The lane bench at tt (`--bench
+  lane --corner tt`, same copy) gave bbpd_early_code_minus_1 = 1, bbpd_early_code_plus_1 = 0,
+  trained_code_distance 0.5, the lane's replica 0.25 ps behind the table at code 50, and a far
+  eye of 188.1 mV and 0.844 UI with no errors (1664 CPU s, 1079 of them the lane).
+- What failed: at tt and ff_cold the first table code, a step down across the seam at code 64
+  (13 and 4 codes), had one replica rise in its judged cycle. A scratch run of the tt case with
+  ck90 and ck270 saved showed ck90 without a rise from 1.07 to 2.02 ns and ck270 from 0.82 to
+  1.77 ns, while ck0 and ck180 ran on. The run held the code again and judged it, but the bench
+  exits non-zero (align_codes_not_judged = 1). At ss_hot and ss_cold the run ended 8 and 12 ps
+  past 6 ns, because ck0's first rise at code 64 came at 0.486 and 0.467 ns. The supply
+  sensitivity carries the first code's own drift: without the step (same scratch run) its two ck0-launched
+  rises at tt moved -3.40 ps, against +2.16 ps with it, so the step alone moved the replica about
+  +5.6 ps (+0.28 ps/mV), not the +0.108 ps/mV printed.
+- Cause: the lost edges belong to the interpolator (slice Q after a step across a seam). The
+  run's length and the sensitivity come from reading the first code in the first nanosecond.
+- Fix: none yet. A first code near 56 would move ck0 about 31 ps earlier and the run's end with
+  it. A cleaner sensitivity needs a read at least a cycle after power-up, which costs 0.5 ns.
