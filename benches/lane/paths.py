@@ -62,18 +62,6 @@ def power_up(vdd, names=("vdda", "vddd"), t_ramp=None):
     return "".join(f"V{n} {n} 0 PWL(0 0 {t_ramp:.3e} {vdd})\n" for n in names)
 
 
-def pi_start(netlist_text, prefix, vdd):
-    """Initial conditions near the interpolator's running levels: its mixing nodes at 0.45 vdd,
-    and its AC-coupled first-inverter inputs at 0.49 vdd where it has them. From 0 V the 150 fF
-    mixing nodes take several ns to centre."""
-    if "pi_slice" not in netlist_text:
-        return ""
-    ics = [f"v({prefix}xpi.{sl}.{m})={0.45 * vdd:.3f}" for sl in ("xsi", "xsq") for m in ("m", "mb")]
-    if "Cc_m" in netlist_text:
-        ics += [f"v({prefix}xpi.{sl}.{g})={0.49 * vdd:.3f}" for sl in ("xsi", "xsq") for g in ("g", "gb")]
-    return ".ic " + " ".join(ics) + "\n"
-
-
 def op_nodes(path):
     """Node voltages from an ngspice `print all` file."""
     out = {}
@@ -102,11 +90,10 @@ def lane_instance():
 
 def lane_start(env, vdd, duty_op):
     """Start of a tx_lane transient: the bias line at its operating point from the duty run,
-    the interpolator near its running levels, every other node from zero."""
-    ics = pi_start(env.netlist.read_text(), "xl.xa.", vdd)
+    every other node from zero (the interpolator restores its mixing nodes every cycle)."""
     if "xd.vbn" not in duty_op:
         raise SystemExit("duty path's operating point holds no bias line (xd.vbn)")
-    return ics + f".ic v(xl.xd.vbn)={duty_op['xd.vbn']:.5f}\n"
+    return f".ic v(xl.xd.vbn)={duty_op['xd.vbn']:.5f}\n"
 
 
 # ---------------------------------------------------------------- alignment run
