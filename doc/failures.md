@@ -989,6 +989,18 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   ck180 250.1-250.4 ps and ck0 to ck90 125.0 ps at every corner; a held code moved 0.00-0.06 ps
   between its third and fourth cycle. The bench figures (every code, the second cycle after each
   change, the dynamic run) are in the datasheet with their run.
+- What failed next: in the alignment run of the lane and model benches, the first table code is
+  a step of several codes across the seam at code 64 (64 to 51 at tt, 64 to 60 at ff_cold), and
+  slice Q' lost one ck90 and one ck270 rise (scratch run of the alignment path, and a tune deck
+  of the whole pi with the step from 64 to 51 at ck0 + 300 ps). The step flipped bank X's
+  polarity inside node mb's restore window, so the restore lasted 25 ps and left the node at
+  0.37 V, just above the trip point. The node then crossed again without a clean detector
+  edge, the latch took no reset pulse and ck90 stayed high a cycle.
+- Fix: a second restore device on each node, held on by a small latch from the moment both
+  banks are low until the node is above 0.45 V, against the units if need be. In a whole restore
+  window it turns off long before the units start, so the static figures moved by under 1 ps
+  (code 0 to 32 125.1 ps at tt and ss_hot). The same step from 64 to 51 at tt then lost no edge:
+  ck270's first period after it was 342.6 ps and the next 606.4 ps, ck90's 451.2 and 499.9 ps.
 - Cost: the cell has more devices than attempt 19 (the 2 + 4 + 1 decode, four nodes of 16 units),
   and a static deck of the whole pi with its loads took about twice the CPU time a simulated ns
   of the same deck on the old cell (118 against 63 CPU s for 2.5 ns at tt).
