@@ -238,6 +238,7 @@ def print_model(m):
         emit(f"align_code_{c % 128}_rise_split_ps", float(x))
     emit("align_rise_split_ps_max", float(align["split_max_ps"]))
     emit("align_codes_not_judged", len(align["broken"]))
+    emit("align_codes_held_again", len(align.get("held_again", [])))
     if m["turn"] is not None:
         emit("align_turn_code", float(m["turn"]))
     emit("align_sim_ns", float(align["sim_ns"]))

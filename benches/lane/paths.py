@@ -218,6 +218,23 @@ class AlignRun:
         self.alters.append((self.t_now, code))
         progress(f"alignment: code {code % 128} from {self.t_now*1e9:.3f} ns")
 
+    def _first_launching_ck0(self, t_from, tries=3):
+        """The first ck0 rise after t_from that launches a replica rise, with that rise. Right
+        after the supply's ramp ck0 can rise before slice Q' runs, and mux R then has no window."""
+        t = t_from
+        for _ in range(tries):
+            _, c0 = self._first_after("ck0_rise", t, t + 2 * T2)
+            if self.t_now < c0 + T2 / 2:
+                self._run_to(c0 + T2 / 2)
+            e = self._edges()
+            r = e["r_rise"][(e["r_rise"] > c0) & (e["r_rise"] < c0 + T2 / 2)]
+            if len(r):
+                return e, c0, float(r[0])
+            progress(f"alignment: the ck0 rise at {c0*1e9:.3f} ns launched no replica rise")
+            t = c0
+        raise SystemExit(f"alignment: no ck0 rise from {t_from*1e9:.3f} to {t*1e9:.3f} ns "
+                         f"launched a replica rise")
+
     def _ck0_launched(self, t_ck0):
         """The replica rise launched by the ck0 rise at t_ck0, and the edges read."""
         e, r = self._first_after("r_rise", t_ck0, t_ck0 + T2 / 2)
@@ -244,10 +261,10 @@ class AlignRun:
         # first code: one ck0-launched rise at vddd, then one a cycle later at vddd + 20 mV
         progress(f"alignment: power-up at code {self.first_code}")
         self._run_to(T_FIRST_CK0 + READ_POLL)
-        _, c0 = self._first_after("ck0_rise", T_FIRST_CK0, T_FIRST_CK0 + 2 * T2)
+        e, c0, r0 = self._first_launching_ck0(T_FIRST_CK0)
         if c0 > T_FIRST_CK0 + T2:
-            progress(f"alignment: no ck0 rise until {c0*1e9:.3f} ns, so the run ends late")
-        e, r0 = self._ck0_launched(c0)
+            progress(f"alignment: no ck0 rise launched the replica until {c0*1e9:.3f} ns, so "
+                     f"the run ends late")
         s.cmd(f"alter Vstep dc={SUPPLY_STEP}")
         t_step = self.t_now
         phase0 = an.replica_phase(e["ck_rise"], [r0])
@@ -301,8 +318,9 @@ class AlignRun:
             if len(rises) and rises[-1] + DECISION_DELAY + 5e-12 > self.t_now:
                 self._run_to(rises[-1] + DECISION_DELAY + 5e-12)
                 e = self._edges()
-            # A judged cycle without its two rises is a failure of the run, kept to the end so
-            # that the other codes are still measured and printed.
+            # A judged cycle without its two rises (a step of several codes across a quadrant seam
+            # can cost slice Q' an edge) is held again when the code is next chosen; a code never
+            # judged is a failure of the run, kept to the end so that the others are measured.
             try:
                 frac, phase, self.splits[code] = judge_code(e, t_alter, vdd)
                 entries[code] = (frac, phase)
@@ -330,7 +348,8 @@ class AlignRun:
                     probe_early=[entries[c][0] for c in probes],
                     probe_phase_ps=[entries[c][1] for c in probes],
                     split_max_ps=max(abs(x) for x in self.splits.values()),
-                    broken={c % 128: why for c, why in self.broken.items()},
+                    broken={c % 128: why for c, why in self.broken.items() if c not in entries},
+                    held_again=sorted(c % 128 for c in self.broken if c in entries),
                     sim_ns=self.t_now * 1e9, cpu_s=cpu)
 
 
