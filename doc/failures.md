@@ -1001,6 +1001,16 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   window it turns off long before the units start, so the static figures moved by under 1 ps
   (code 0 to 32 125.1 ps at tt and ss_hot). The same step from 64 to 51 at tt then lost no edge:
   ck270's first period after it was 342.6 ps and the next 606.4 ps, ck90's 451.2 and 499.9 ps.
+- Still open: the restore completion mends a restore cut short, not one that a step skips. At
+  ff_cold the step from 64 to 60 moved node mb's restore window of slice Q' past the moment of the
+  step, so the node stayed low for a whole cycle and ck90 and ck270 lost one rise each (983 and
+  984 ps periods, tune deck with the step at ck0 + 300 ps). With sx then formed ahead of its own
+  flop (so that it cannot glitch when c6 and c5 change together, at 63 to 64 and 127 to 0) the tt
+  step from 64 to 51 lost one rise of each again (949 and 951 ps) and ff_cold's stayed lost.
+  Steps of one code are the ones the loop makes, and a seam step of one code moves a restore
+  window by 125 ps, to next to the old one, so it cannot skip one; the dynamic run of the pi
+  bench is the check. The alignment run's first step is one of several codes, so the run holds
+  a code whose judged cycle lacks a rise once more (align_codes_held_again).
 - Cost: the cell has more devices than attempt 19 (the 2 + 4 + 1 decode, four nodes of 16 units),
   and a static deck of the whole pi with its loads took about twice the CPU time a simulated ns
   of the same deck on the old cell (118 against 63 CPU s for 2.5 ns at tt).
