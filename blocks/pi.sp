@@ -1,46 +1,132 @@
-* pi: 7-bit phase interpolator on the 2 GHz quadrature
-* ("tickcleantx: architecture", Blocks; "tickcleantx: design review", R10).
-*
-* Two slices, I' (ck0, ck180) and Q' (ck90, ck270). Each slice is a linear-integrator
-* interpolator: eight identical tri-state-inverter units share one mixing node m; unit j drives
-* m from bank X or bank Y (thermometer, one unit a step). The slow mixing node, AC-coupled into a
-* self-biased first inverter, crosses its trip point only after both bank edges have passed, so
-* the crossing moves linearly with the weight: 8 coarse steps of 15.6 ps a quadrant. Two
-* switched capacitors (1 and 2 units) on the sharp node n2 add 3 fine steps inside each coarse
-* step (c1, c0), sized on ss_hot and ss_cold tune decks so that 3 fine steps stay below one
-* coarse step (R10).
-* Known limit: a unit that changes bank leaves the mixing node off its new waveform for some
-* cycles (the integrator has no fast DC restoring), so the first cycle after a coarse step comes
-* about 4 ps early at ss_hot and ss_cold (tune decks; the static bench's first-cycle phase sees it).
-* Quadrants (c6 c5): bank X takes I-role or its complement, bank Y Q-role or its complement;
-* the bank that switches polarity at a quadrant seam has weight 0 on both sides of it.
-* Wiring: I' roles (I, Q, Ib, Qb) = (Qb, I, Q, Ib), so code 0 puts ck0 one chain delay after
-* i_p's rise; Q' roles = (I, Q, Ib, Qb), i.e. Q' sits at code + 32 by wiring.
-*
-* Retiming (second review's case, R10): all seven bits are captured together on the rise of
-* ck0, taken one stage after slice I's mixing node (tap of n1, some 40 ps before the ck0 port),
-* by seven static master-slave flops (clock p1 -> ckfn -> ckf); the decode behind them is
-* static. Why ck0: it is the phase that launches the code (word_clk = ck0 / 2), so the bus has
-* the whole cycle to settle, and the new enables reach the slices after slice I's mixing node
-* has crossed and before slice Q's crosses (intent: the middle of the 125 ps between them;
-* the dynamic bench run is the check). Every code step toggles one unit or one fine
-* capacitor, in both slices together.
-* Code bus arrival window: the bus may change from 420 ps to 90 ps before the capturing ck0
-* rise at the port (80 to 410 ps after the ck0 rise before it); the dynamic pi bench puts the
-* changing bits at both limits, alternately.
-* Start-up: the mixing nodes centre themselves in a few ns after power-up, and the first
-* inverters' inputs reach their trip points with the 3 ns feedback time constant; the DC operating
-* point has no unique answer (latches), so benches ramp the supply from 0 (uic).
+* pi: restored-node phase interpolator
 
-* ---- one slice: inputs a (I-role), b (Q-role), ab, bb; selects; enables u0..u7 and ub0..ub7.
-* Two mixing nodes: m from banks X, Y and mb from their complements, so m and mb make the same
-* waveform half a period apart: cka and ckb each take their rise from the same kind of crossing
-* of their own node, so the cka-to-ckb spacing does not rest on the duty of one slow node
-* (a single node with an inverted output gave 175 ps instead of 250 at tt).
-.subckt pi_slice a b ab bb sx sxb sy syb u0 u1 u2 u3 u4 u5 u6 u7 ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7
-+ f0 f1 cka ckb tap vddd vss
-* bank inputs: X = sx ? ab : a, Y = sy ? bb : b, Xb and Yb the complements (transmission gates,
-* nfin=1: each drives 8 tri-state gates straight from the 50 ohm pins)
+* ---- one mixing node: windows, restore, 16 units, fine capacitor, detector
+* The leading bank's window lasts until the lagging bank falls, so every unit is on through the
+* crossing; the node is restored while both banks are low.
+.subckt pi_node xs ys xc yc lx lxb u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 ub0 ub1
++ ub2 ub3 ub4 ub5 ub6 ub7 ub8 ub9 ub10 ub11 ub12 ub13 ub14 ub15 f0n m d vddd vss
+* gxn = not(xs | ys & lx), gyn = not(ys | xs & lxb): the lone device on the own bank sets
+* each window's start, the same in both
+Nxa1 gxn xs vss vss nmos_lvt l=20n nfin=2
+Nxa2 gxn ys xa vss nmos_lvt l=20n nfin=2
+Nxa3 xa lx vss vss nmos_lvt l=20n nfin=2
+Nxa4 xp xs vddd vddd pmos_lvt l=20n nfin=2
+Nxa5 gxn ys xp vddd pmos_lvt l=20n nfin=2
+Nxa6 gxn lx xp vddd pmos_lvt l=20n nfin=2
+Nya1 gyn ys vss vss nmos_lvt l=20n nfin=2
+Nya2 gyn xs ya vss nmos_lvt l=20n nfin=2
+Nya3 ya lxb vss vss nmos_lvt l=20n nfin=2
+Nya4 yp ys vddd vddd pmos_lvt l=20n nfin=2
+Nya5 gyn xs yp vddd pmos_lvt l=20n nfin=2
+Nya6 gyn lxb yp vddd pmos_lvt l=20n nfin=2
+* unit gates cx, cy (16 one-fin gates and 1 fF each)
+Nx1p cx gxn vddd vddd pmos_lvt l=20n nfin=3
+Nx1n cx gxn vss vss nmos_lvt l=20n nfin=3
+Ny1p cy gyn vddd vddd pmos_lvt l=20n nfin=3
+Ny1n cy gyn vss vss nmos_lvt l=20n nfin=3
+* restore gate rg = xs | ys = nand(xc, yc), one stage from the bank nets where the unit gates
+* take two, so the restore is off before the units start
+Nr1 rg xc vddd vddd pmos_lvt l=20n nfin=4
+Nr2 rg yc vddd vddd pmos_lvt l=20n nfin=4
+* two stacks in opposite order, so both bank nets carry the same load
+Nr3 rg xc rn vss nmos_lvt l=20n nfin=2
+Nr4 rn yc vss vss nmos_lvt l=20n nfin=2
+Nr7 rg yc ro vss nmos_lvt l=20n nfin=2
+Nr8 ro xc vss vss nmos_lvt l=20n nfin=2
+* restore device: from near 0 to within a few mV of vddd in the 100 ps that both banks are
+* low, at ss_hot
+Nrs m rg vddd vddd pmos_lvt l=20n nfin=96
+* mixing capacitance, about 175 fF at tt: a MOS capacitor, inverted over the swing above the
+* trip point, whose charge follows the units' drive over the process corners, so the slowest
+* crossing stays inside the windows at ss_hot and the fastest after the lagging units' start
+* at ff_cold (an ideal capacitor spread 1.15 against 0.85 and lost ck0 at ss_hot)
+Ncm vss m vss vss nmos_lvt l=20n nfin=3000
+* fine step: inverted channel (f0n = 0, c0 = 1) adds its gate capacitance over the whole
+* swing above the trip point; f0n = vddd leaves only the overlap
+Nfv f0n m f0n vss nmos_lvt l=20n nfin=110
+* detector
+Ndp d m vddd vddd pmos_lvt l=20n nfin=2
+Ndn d m vss vss nmos_lvt l=20n nfin=1
+* units: the enable sits at the node, so a disabled bank couples in only through an off device
+Nex0 m ub0 ex0 vss nmos_lvt l=20n nfin=1
+Ncx0 ex0 cx vss vss nmos_lvt l=20n nfin=1
+Ney0 m u0 ey0 vss nmos_lvt l=20n nfin=1
+Ncy0 ey0 cy vss vss nmos_lvt l=20n nfin=1
+Nex1 m ub1 ex1 vss nmos_lvt l=20n nfin=1
+Ncx1 ex1 cx vss vss nmos_lvt l=20n nfin=1
+Ney1 m u1 ey1 vss nmos_lvt l=20n nfin=1
+Ncy1 ey1 cy vss vss nmos_lvt l=20n nfin=1
+Nex2 m ub2 ex2 vss nmos_lvt l=20n nfin=1
+Ncx2 ex2 cx vss vss nmos_lvt l=20n nfin=1
+Ney2 m u2 ey2 vss nmos_lvt l=20n nfin=1
+Ncy2 ey2 cy vss vss nmos_lvt l=20n nfin=1
+Nex3 m ub3 ex3 vss nmos_lvt l=20n nfin=1
+Ncx3 ex3 cx vss vss nmos_lvt l=20n nfin=1
+Ney3 m u3 ey3 vss nmos_lvt l=20n nfin=1
+Ncy3 ey3 cy vss vss nmos_lvt l=20n nfin=1
+Nex4 m ub4 ex4 vss nmos_lvt l=20n nfin=1
+Ncx4 ex4 cx vss vss nmos_lvt l=20n nfin=1
+Ney4 m u4 ey4 vss nmos_lvt l=20n nfin=1
+Ncy4 ey4 cy vss vss nmos_lvt l=20n nfin=1
+Nex5 m ub5 ex5 vss nmos_lvt l=20n nfin=1
+Ncx5 ex5 cx vss vss nmos_lvt l=20n nfin=1
+Ney5 m u5 ey5 vss nmos_lvt l=20n nfin=1
+Ncy5 ey5 cy vss vss nmos_lvt l=20n nfin=1
+Nex6 m ub6 ex6 vss nmos_lvt l=20n nfin=1
+Ncx6 ex6 cx vss vss nmos_lvt l=20n nfin=1
+Ney6 m u6 ey6 vss nmos_lvt l=20n nfin=1
+Ncy6 ey6 cy vss vss nmos_lvt l=20n nfin=1
+Nex7 m ub7 ex7 vss nmos_lvt l=20n nfin=1
+Ncx7 ex7 cx vss vss nmos_lvt l=20n nfin=1
+Ney7 m u7 ey7 vss nmos_lvt l=20n nfin=1
+Ncy7 ey7 cy vss vss nmos_lvt l=20n nfin=1
+Nex8 m ub8 ex8 vss nmos_lvt l=20n nfin=1
+Ncx8 ex8 cx vss vss nmos_lvt l=20n nfin=1
+Ney8 m u8 ey8 vss nmos_lvt l=20n nfin=1
+Ncy8 ey8 cy vss vss nmos_lvt l=20n nfin=1
+Nex9 m ub9 ex9 vss nmos_lvt l=20n nfin=1
+Ncx9 ex9 cx vss vss nmos_lvt l=20n nfin=1
+Ney9 m u9 ey9 vss nmos_lvt l=20n nfin=1
+Ncy9 ey9 cy vss vss nmos_lvt l=20n nfin=1
+Nex10 m ub10 ex10 vss nmos_lvt l=20n nfin=1
+Ncx10 ex10 cx vss vss nmos_lvt l=20n nfin=1
+Ney10 m u10 ey10 vss nmos_lvt l=20n nfin=1
+Ncy10 ey10 cy vss vss nmos_lvt l=20n nfin=1
+Nex11 m ub11 ex11 vss nmos_lvt l=20n nfin=1
+Ncx11 ex11 cx vss vss nmos_lvt l=20n nfin=1
+Ney11 m u11 ey11 vss nmos_lvt l=20n nfin=1
+Ncy11 ey11 cy vss vss nmos_lvt l=20n nfin=1
+Nex12 m ub12 ex12 vss nmos_lvt l=20n nfin=1
+Ncx12 ex12 cx vss vss nmos_lvt l=20n nfin=1
+Ney12 m u12 ey12 vss nmos_lvt l=20n nfin=1
+Ncy12 ey12 cy vss vss nmos_lvt l=20n nfin=1
+Nex13 m ub13 ex13 vss nmos_lvt l=20n nfin=1
+Ncx13 ex13 cx vss vss nmos_lvt l=20n nfin=1
+Ney13 m u13 ey13 vss nmos_lvt l=20n nfin=1
+Ncy13 ey13 cy vss vss nmos_lvt l=20n nfin=1
+Nex14 m ub14 ex14 vss nmos_lvt l=20n nfin=1
+Ncx14 ex14 cx vss vss nmos_lvt l=20n nfin=1
+Ney14 m u14 ey14 vss nmos_lvt l=20n nfin=1
+Ncy14 ey14 cy vss vss nmos_lvt l=20n nfin=1
+Nex15 m ub15 ex15 vss nmos_lvt l=20n nfin=1
+Ncx15 ex15 cx vss vss nmos_lvt l=20n nfin=1
+Ney15 m u15 ey15 vss nmos_lvt l=20n nfin=1
+Ncy15 ey15 cy vss vss nmos_lvt l=20n nfin=1
+Cw_gxn gxn vss {0.15f*cap_scale*wire_scale}
+Cw_gyn gyn vss {0.15f*cap_scale*wire_scale}
+Cw_cx cx vss {1f*cap_scale*wire_scale}
+Cw_cy cy vss {1f*cap_scale*wire_scale}
+Cw_rg rg vss {0.15f*cap_scale*wire_scale}
+Cw_m m vss {0.15f*cap_scale*wire_scale}
+Cw_d d vss {0.15f*cap_scale*wire_scale}
+.ends pi_node
+
+* ---- one slice: bank inputs, two nodes, and a set-reset latch that takes ck rises from
+* m's crossing and ckb rises from mb's, so the two outputs lie exactly the nodes' spacing apart
+.subckt pi_slice a b ab bb sx sxb sy syb lx lxb u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13
++ u14 u15 ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7 ub8 ub9 ub10 ub11 ub12 ub13 ub14 ub15
++ f0n cka ckb tap vddd vss
+* bank inputs: X = sx ? ab : a, Y = sy ? bb : b, Xb and Yb the complements
 Nxa1 x sxb a vss nmos_lvt l=20n nfin=1
 Nxa2 x sx a vddd pmos_lvt l=20n nfin=1
 Nxb1 x sx ab vss nmos_lvt l=20n nfin=1
@@ -57,103 +143,82 @@ Nwa1 yb syb bb vss nmos_lvt l=20n nfin=1
 Nwa2 yb sy bb vddd pmos_lvt l=20n nfin=1
 Nwb1 yb sy b vss nmos_lvt l=20n nfin=1
 Nwb2 yb syb b vddd pmos_lvt l=20n nfin=1
-* eight units a node: X tri-state on when u_j = 0, Y tri-state on when u_j = 1; nfin=1 (about
-* 15 uA a unit) against Cmix sets the integrator slope
-Xu0 x y u0 ub0 m vddd vss pi_unit
-Xu1 x y u1 ub1 m vddd vss pi_unit
-Xu2 x y u2 ub2 m vddd vss pi_unit
-Xu3 x y u3 ub3 m vddd vss pi_unit
-Xu4 x y u4 ub4 m vddd vss pi_unit
-Xu5 x y u5 ub5 m vddd vss pi_unit
-Xu6 x y u6 ub6 m vddd vss pi_unit
-Xu7 x y u7 ub7 m vddd vss pi_unit
-Xv0 xb yb u0 ub0 mb vddd vss pi_unit
-Xv1 xb yb u1 ub1 mb vddd vss pi_unit
-Xv2 xb yb u2 ub2 mb vddd vss pi_unit
-Xv3 xb yb u3 ub3 mb vddd vss pi_unit
-Xv4 xb yb u4 ub4 mb vddd vss pi_unit
-Xv5 xb yb u5 ub5 mb vddd vss pi_unit
-Xv6 xb yb u6 ub6 mb vddd vss pi_unit
-Xv7 xb yb u7 ub7 mb vddd vss pi_unit
-* mixing capacitance: 150 fF keeps the triangle at 0.16-0.48 V at tt, inside the stacks'
-* linear range at every weight (70 fF gave coarse steps of 19 to 12 ps, 150 fF 18 to 15 ps);
-* its self-centring takes a few ns after power-up
-Cmix m vss {150f*cap_scale}
-Cmixb mb vss {150f*cap_scale}
-* inv1 on each node (p 3 fins, n 2). A weak
-* cross-coupled pair between n1 and n1b was tried and dropped: with the slow triangles it held
-* the pair at the middle codes (see the project's failure notes)
-* The first inverters take m and mb through 20 fF coupling capacitors and are self-biased by
-* 150 kohm from their outputs, so each input sits at its own trip point at every corner (tau
-* about 3 ns; the feedback's 2 uA is about 1/7 of the coupled current at the crossing, and the
-* input keeps 0.15 V of the triangle at ss_cold). Without them the triangle on m
-* centred where the unit stacks balance, which at ss_hot lay below the inverter's trip point:
-* the phases stopped after about 9 ns (see the project's failure notes, pi attempt 6)
-Cc_m m g {20f*cap_scale}
-Rf_m n1 g {150k*res_scale}
-Cc_mb mb gb {20f*cap_scale}
-Rf_mb n1b gb {150k*res_scale}
-Nm1p n1 g vddd vddd pmos_lvt l=20n nfin=3
-Nm1n n1 g vss vss nmos_lvt l=20n nfin=2
-Nb1p n1b gb vddd vddd pmos_lvt l=20n nfin=3
-Nb1n n1b gb vss vss nmos_lvt l=20n nfin=2
-* inv2 (nfin=2: sharpens the edge that the fine capacitors load)
-Nm2p n2 n1 vddd vddd pmos_lvt l=20n nfin=2
-Nm2n n2 n1 vss vss nmos_lvt l=20n nfin=2
-Nb2p n2b n1b vddd vddd pmos_lvt l=20n nfin=2
-Nb2n n2b n1b vss vss nmos_lvt l=20n nfin=2
-* tap for the code flops' clock, in phase with cka (a dummy of the same load on slice Q)
-Ntp tap n1 vddd vddd pmos_lvt l=20n nfin=1
-Ntn tap n1 vss vss nmos_lvt l=20n nfin=1
-Ntbp tapb n1b vddd vddd pmos_lvt l=20n nfin=1
-Ntbn tapb n1b vss vss nmos_lvt l=20n nfin=1
-* fine steps: bottom-plate switched capacitors on n2 and n2b, 1 and 2 units (f0 = c0, f1 = c1);
-* 0.45 fF a unit gave 9.1, 6.9, 5.7 ps at ss_cold (pi attempt 7); with the AC-coupled first
-* inverter 0.3 fF gave 5.6, 5.0, 4.5 ps at ss_hot and 3.9, 3.7, 3.5 at ss_cold (tune decks, codes
-* 0-3), against coarse steps of 13.5-18 ps: 0.27 fF aims at about 4.6 (ss_hot) and 3.4 (ss_cold)
-Cf0 n2 x0 {0.27f*cap_scale}
-Nf0 x0 f0 vss vss nmos_lvt l=20n nfin=2
-Cf1 n2 x1 {2*0.27f*cap_scale}
-Nf1 x1 f1 vss vss nmos_lvt l=20n nfin=2 m=2
-Cg0 n2b y0 {0.27f*cap_scale}
-Ng0 y0 f0 vss vss nmos_lvt l=20n nfin=2
-Cg1 n2b y1 {2*0.27f*cap_scale}
-Ng1 y1 f1 vss vss nmos_lvt l=20n nfin=2 m=2
+* nodes
+Xm x y xb yb lx lxb u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 ub0 ub1 ub2 ub3 ub4
++ ub5 ub6 ub7 ub8 ub9 ub10 ub11 ub12 ub13 ub14 ub15 f0n m d vddd vss pi_node
+Xmb xb yb x y lx lxb u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 ub0 ub1 ub2 ub3 ub4
++ ub5 ub6 ub7 ub8 ub9 ub10 ub11 ub12 ub13 ub14 ub15 f0n mb db vddd vss pi_node
+* set and reset pulses, five inverter delays wide: a node stays low until its
+* restore, past the other node's crossing, so the latch takes edges, not levels
+Nsap sa d vddd vddd pmos_lvt l=20n nfin=1
+Nsan sa d vss vss nmos_lvt l=20n nfin=1
+Nsep se sa vddd vddd pmos_lvt l=20n nfin=2
+Nsen se sa vss vss nmos_lvt l=20n nfin=2
+Ns1p s1 se vddd vddd pmos_lvt l=20n nfin=1
+Ns1n s1 se vss vss nmos_lvt l=20n nfin=1
+Ns2p s2 s1 vddd vddd pmos_lvt l=20n nfin=1
+Ns2n s2 s1 vss vss nmos_lvt l=20n nfin=1
+Ns3p s3 s2 vddd vddd pmos_lvt l=20n nfin=1
+Ns3n s3 s2 vss vss nmos_lvt l=20n nfin=1
+Ns4p s4 s3 vddd vddd pmos_lvt l=20n nfin=1
+Ns4n s4 s3 vss vss nmos_lvt l=20n nfin=1
+Ns5p s5 s4 vddd vddd pmos_lvt l=20n nfin=1
+Ns5n s5 s4 vss vss nmos_lvt l=20n nfin=1
+Nspa sn se vddd vddd pmos_lvt l=20n nfin=2
+Nspb sn s5 vddd vddd pmos_lvt l=20n nfin=2
+Nsna sn se sm vss nmos_lvt l=20n nfin=2
+Nsnb sm s5 vss vss nmos_lvt l=20n nfin=2
+Nrap ra db vddd vddd pmos_lvt l=20n nfin=1
+Nran ra db vss vss nmos_lvt l=20n nfin=1
+Nrep re ra vddd vddd pmos_lvt l=20n nfin=2
+Nren re ra vss vss nmos_lvt l=20n nfin=2
+Nr1p r1 re vddd vddd pmos_lvt l=20n nfin=1
+Nr1n r1 re vss vss nmos_lvt l=20n nfin=1
+Nr2p r2 r1 vddd vddd pmos_lvt l=20n nfin=1
+Nr2n r2 r1 vss vss nmos_lvt l=20n nfin=1
+Nr3p r3 r2 vddd vddd pmos_lvt l=20n nfin=1
+Nr3n r3 r2 vss vss nmos_lvt l=20n nfin=1
+Nr4p r4 r3 vddd vddd pmos_lvt l=20n nfin=1
+Nr4n r4 r3 vss vss nmos_lvt l=20n nfin=1
+Nr5p r5 r4 vddd vddd pmos_lvt l=20n nfin=1
+Nr5n r5 r4 vss vss nmos_lvt l=20n nfin=1
+Nrpa rsn re vddd vddd pmos_lvt l=20n nfin=2
+Nrpb rsn r5 vddd vddd pmos_lvt l=20n nfin=2
+Nrna rsn re rm vss nmos_lvt l=20n nfin=2
+Nrnb rm r5 vss vss nmos_lvt l=20n nfin=2
+* latch: q = nand(sn, qb), qb = nand(rsn, q)
+Nqpa q sn vddd vddd pmos_lvt l=20n nfin=2
+Nqpb q qb vddd vddd pmos_lvt l=20n nfin=2
+Nqna q sn qm vss nmos_lvt l=20n nfin=2
+Nqnb qm qb vss vss nmos_lvt l=20n nfin=2
+Nbpa qb rsn vddd vddd pmos_lvt l=20n nfin=2
+Nbpb qb q vddd vddd pmos_lvt l=20n nfin=2
+Nbna qb rsn bm vss nmos_lvt l=20n nfin=2
+Nbnb bm q vss vss nmos_lvt l=20n nfin=2
 * drivers: three mux4 clock pins and 1 fF of net, about 8 fF, 20-25 ps edges
-Ndap cka n2 vddd vddd pmos_lvt l=20n nfin=3
-Ndan cka n2 vss vss nmos_lvt l=20n nfin=3
-Ndbp ckb n2b vddd vddd pmos_lvt l=20n nfin=3
-Ndbn ckb n2b vss vss nmos_lvt l=20n nfin=3
+Ndq1p qd q vddd vddd pmos_lvt l=20n nfin=1
+Ndq1n qd q vss vss nmos_lvt l=20n nfin=1
+Ndap cka qd vddd vddd pmos_lvt l=20n nfin=3
+Ndan cka qd vss vss nmos_lvt l=20n nfin=3
+Ndb1p qbd qb vddd vddd pmos_lvt l=20n nfin=1
+Ndb1n qbd qb vss vss nmos_lvt l=20n nfin=1
+Ndbp ckb qbd vddd vddd pmos_lvt l=20n nfin=3
+Ndbn ckb qbd vss vss nmos_lvt l=20n nfin=3
+* tap for the code flops' clock, cka's phase inverted (a dummy of the same load on slice Q')
+Ntp tap q vddd vddd pmos_lvt l=20n nfin=1
+Ntn tap q vss vss nmos_lvt l=20n nfin=1
+Ntbp tapb qb vddd vddd pmos_lvt l=20n nfin=1
+Ntbn tapb qb vss vss nmos_lvt l=20n nfin=1
 Cw_x x vss {0.15f*cap_scale*wire_scale}
 Cw_y y vss {0.15f*cap_scale*wire_scale}
 Cw_xb xb vss {0.15f*cap_scale*wire_scale}
 Cw_yb yb vss {0.15f*cap_scale*wire_scale}
-Cw_m m vss {0.15f*cap_scale*wire_scale}
-Cw_mb mb vss {0.15f*cap_scale*wire_scale}
-Cw_g g vss {0.15f*cap_scale*wire_scale}
-Cw_gb gb vss {0.15f*cap_scale*wire_scale}
-Cw_n1 n1 vss {0.15f*cap_scale*wire_scale}
-Cw_n1b n1b vss {0.15f*cap_scale*wire_scale}
-Cw_n2 n2 vss {0.15f*cap_scale*wire_scale}
-Cw_n2b n2b vss {0.15f*cap_scale*wire_scale}
+Cw_sn sn vss {0.15f*cap_scale*wire_scale}
+Cw_rsn rsn vss {0.15f*cap_scale*wire_scale}
+Cw_q q vss {0.15f*cap_scale*wire_scale}
+Cw_qb qb vss {0.15f*cap_scale*wire_scale}
 Cw_tap tap vss {0.15f*cap_scale*wire_scale}
-Cw_tapb tapb vss {0.15f*cap_scale*wire_scale}
 .ends pi_slice
-
-* ---- one unit: two tri-state inverters onto m (enable devices at the rails). The p input
-* device has two fins so that the p stack matches the n stack at mid-rail at every corner
-* (22.4/21.7 uA tt, 15.2/13.8 ss_hot, 17.6/17.1 ss_cold, 32.5/33.6 ff_cold): the triangle on m
-* then centres near mid-rail
-.subckt pi_unit x y u ub m vddd vss
-Nxpe px u vddd vddd pmos_lvt l=20n nfin=1
-Nxp m x px vddd pmos_lvt l=20n nfin=2
-Nxn m x nx vss nmos_lvt l=20n nfin=1
-Nxne nx ub vss vss nmos_lvt l=20n nfin=1
-Nype py ub vddd vddd pmos_lvt l=20n nfin=1
-Nyp m y py vddd pmos_lvt l=20n nfin=2
-Nyn m y ny vss nmos_lvt l=20n nfin=1
-Nyne ny u vss vss nmos_lvt l=20n nfin=1
-.ends pi_unit
 
 * ---- static master-slave flop, captures d on ck's rise; q = d, qb = not d. Clocked feedback
 * holds both latches, so the code survives a stopped clock: a dynamic flop lost its state at
@@ -190,12 +255,26 @@ N3 o s db vss nmos_lvt l=20n nfin=1
 N4 o sb db vddd pmos_lvt l=20n nfin=1
 .ends pi_xor
 
+* ---- thermometer cell: u = g | e & l, ub its complement; each drives four enable gates
+.subckt pi_th g e l u ub vddd vss
+Np1 t g vddd vddd pmos_lvt l=20n nfin=2
+Np2 ub e t vddd pmos_lvt l=20n nfin=2
+Np3 ub l t vddd pmos_lvt l=20n nfin=2
+Nn1 ub g vss vss nmos_lvt l=20n nfin=1
+Nn2 ub e s vss nmos_lvt l=20n nfin=2
+Nn3 s l vss vss nmos_lvt l=20n nfin=2
+Nup u ub vddd vddd pmos_lvt l=20n nfin=2
+Nun u ub vss vss nmos_lvt l=20n nfin=2
+Cw_u u vss {0.15f*cap_scale*wire_scale}
+Cw_ub ub vss {0.15f*cap_scale*wire_scale}
+.ends pi_th
+
 * ---- capture and decode, shared by both slices
-.subckt pi_ctl c6 c5 c4 c3 c2 c1 c0 tapi sx sxb sy syb u0 u1 u2 u3 u4 u5 u6 u7
-+ ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7 f0 f1 vddd vss
-* flop clock: tapi is ck0's phase inverted; p1 (nfin=2) rises with ck0, ckfn (nfin=4) falls,
-* ckf (nfin=4) rises with ck0. The seven flops put 28 gates on ckf and on ckfn: a single
-* nfin=2 inverter gave a 0.08-0.57 V clock at ss_hot and the flops raced through
+.subckt pi_ctl c6 c5 c4 c3 c2 c1 c0 tapi sx sxb sy syb lx lxb u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10
++ u11 u12 u13 u14 u15
++ ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7 ub8 ub9 ub10 ub11 ub12 ub13 ub14 ub15 f0n vddd vss
+* flop clock: tapi is ck0's phase inverted; p1 rises with ck0, ckfn falls, ckf rises with ck0
+* (seven flops put 28 gates on ckf and on ckfn)
 Nc1p p1 tapi vddd vddd pmos_lvt l=20n nfin=2
 Nc1n p1 tapi vss vss nmos_lvt l=20n nfin=2
 Ncnp ckfn p1 vddd vddd pmos_lvt l=20n nfin=4
@@ -211,111 +290,125 @@ Xd3 c3 r3 r3b ckf ckfn vddd vss pi_dff
 Xd2 c2 r2 r2b ckf ckfn vddd vss pi_dff
 Xd1 c1 r1 r1b ckf ckfn vddd vss pi_dff
 Xd0 c0 r0 r0b ckf ckfn vddd vss pi_dff
-* quadrant: sy = c6 (bank Y uses Q-role complement in quadrants 2, 3), sx = c6 xor c5
+* quadrant: sy = c6 (bank Y takes the Q-role complement in quadrants 2, 3), sx = c6 xor c5,
+* X leads in quadrants 0 and 2 (lx = not c5)
 Xsx r6 r6b r5 r5b sx vddd vss pi_xor
 Xsxb r6b r6 r5 r5b sxb vddd vss pi_xor
 Nsyp sy r6b vddd vddd pmos_lvt l=20n nfin=1
 Nsyn sy r6b vss vss nmos_lvt l=20n nfin=1
 Nsybp syb sy vddd vddd pmos_lvt l=20n nfin=1
 Nsybn syb sy vss vss nmos_lvt l=20n nfin=1
-* coarse: b = (c4 c3 c2) xor c5; unit m (0..6) takes Y when b > m; unit 7 takes Y when c5.
-* In odd quadrants this counts 8 - k units, and every code step toggles one unit only.
-Xb4 r4 r4b r5 r5b b4 vddd vss pi_xor
-Xb3 r3 r3b r5 r5b b3 vddd vss pi_xor
-Xb2 r2 r2b r5 r5b b2 vddd vss pi_xor
-* ub0 = nor3(b4, b3, b2)
-Nt0p1 t0a b4 vddd vddd pmos_lvt l=20n nfin=1
-Nt0p2 t0b b3 t0a vddd pmos_lvt l=20n nfin=1
-Nt0p3 ub0 b2 t0b vddd pmos_lvt l=20n nfin=1
-Nt0n1 ub0 b4 vss vss nmos_lvt l=20n nfin=1
-Nt0n2 ub0 b3 vss vss nmos_lvt l=20n nfin=1
-Nt0n3 ub0 b2 vss vss nmos_lvt l=20n nfin=1
-* ub1 = nor2(b4, b3)
-Nt1p1 t1a b4 vddd vddd pmos_lvt l=20n nfin=1
-Nt1p2 ub1 b3 t1a vddd pmos_lvt l=20n nfin=1
-Nt1n1 ub1 b4 vss vss nmos_lvt l=20n nfin=1
-Nt1n2 ub1 b3 vss vss nmos_lvt l=20n nfin=1
-* ub2 = not(b4 | b3 & b2)
-Nt2p1 t2a b4 vddd vddd pmos_lvt l=20n nfin=1
-Nt2p2 ub2 b3 t2a vddd pmos_lvt l=20n nfin=1
-Nt2p3 ub2 b2 t2a vddd pmos_lvt l=20n nfin=1
-Nt2n1 ub2 b4 vss vss nmos_lvt l=20n nfin=1
-Nt2n2 ub2 b3 t2b vss nmos_lvt l=20n nfin=1
-Nt2n3 t2b b2 vss vss nmos_lvt l=20n nfin=1
-* u3 = b4: inverted twice for drive (ub3, u3)
-Nt3p ub3 b4 vddd vddd pmos_lvt l=20n nfin=1
-Nt3n ub3 b4 vss vss nmos_lvt l=20n nfin=1
-* ub4 = not(b4 & (b3 | b2))
-Nt4p1 ub4 b4 vddd vddd pmos_lvt l=20n nfin=1
-Nt4p2 t4a b3 vddd vddd pmos_lvt l=20n nfin=1
-Nt4p3 ub4 b2 t4a vddd pmos_lvt l=20n nfin=1
-Nt4n1 ub4 b4 t4b vss nmos_lvt l=20n nfin=1
-Nt4n2 t4b b3 vss vss nmos_lvt l=20n nfin=1
-Nt4n3 t4b b2 vss vss nmos_lvt l=20n nfin=1
-* ub5 = nand2(b4, b3)
-Nt5p1 ub5 b4 vddd vddd pmos_lvt l=20n nfin=1
-Nt5p2 ub5 b3 vddd vddd pmos_lvt l=20n nfin=1
-Nt5n1 ub5 b4 t5a vss nmos_lvt l=20n nfin=1
-Nt5n2 t5a b3 vss vss nmos_lvt l=20n nfin=1
-* ub6 = nand3(b4, b3, b2)
-Nt6p1 ub6 b4 vddd vddd pmos_lvt l=20n nfin=1
-Nt6p2 ub6 b3 vddd vddd pmos_lvt l=20n nfin=1
-Nt6p3 ub6 b2 vddd vddd pmos_lvt l=20n nfin=1
-Nt6n1 ub6 b4 t6a vss nmos_lvt l=20n nfin=1
-Nt6n2 t6a b3 t6b vss nmos_lvt l=20n nfin=1
-Nt6n3 t6b b2 vss vss nmos_lvt l=20n nfin=1
-* u = not ub (each drives 4 tri-state enable gates; ub drives 4 more)
-Nu0p u0 ub0 vddd vddd pmos_lvt l=20n nfin=1
-Nu0n u0 ub0 vss vss nmos_lvt l=20n nfin=1
-Nu1p u1 ub1 vddd vddd pmos_lvt l=20n nfin=1
-Nu1n u1 ub1 vss vss nmos_lvt l=20n nfin=1
-Nu2p u2 ub2 vddd vddd pmos_lvt l=20n nfin=1
-Nu2n u2 ub2 vss vss nmos_lvt l=20n nfin=1
-Nu3p u3 ub3 vddd vddd pmos_lvt l=20n nfin=1
-Nu3n u3 ub3 vss vss nmos_lvt l=20n nfin=1
-Nu4p u4 ub4 vddd vddd pmos_lvt l=20n nfin=1
-Nu4n u4 ub4 vss vss nmos_lvt l=20n nfin=1
-Nu5p u5 ub5 vddd vddd pmos_lvt l=20n nfin=1
-Nu5n u5 ub5 vss vss nmos_lvt l=20n nfin=1
-Nu6p u6 ub6 vddd vddd pmos_lvt l=20n nfin=1
-Nu6n u6 ub6 vss vss nmos_lvt l=20n nfin=1
-* unit 7 follows c5 straight from its flop (r5, r5b are static)
-Nu7p u7 r5b vddd vddd pmos_lvt l=20n nfin=1
-Nu7n u7 r5b vss vss nmos_lvt l=20n nfin=1
-Nv7p ub7 u7 vddd vddd pmos_lvt l=20n nfin=1
-Nv7n ub7 u7 vss vss nmos_lvt l=20n nfin=1
-* fine bits, one inverter pair each (delays them toward the coarse enables, isolates the flop)
-Nf0ap f0a r0 vddd vddd pmos_lvt l=20n nfin=1
-Nf0an f0a r0 vss vss nmos_lvt l=20n nfin=1
-Nf0p f0 f0a vddd vddd pmos_lvt l=20n nfin=1
-Nf0n f0 f0a vss vss nmos_lvt l=20n nfin=1
-Nf1ap f1a r1 vddd vddd pmos_lvt l=20n nfin=1
-Nf1an f1a r1 vss vss nmos_lvt l=20n nfin=1
-Nf1p f1 f1a vddd vddd pmos_lvt l=20n nfin=1
-Nf1n f1 f1a vss vss nmos_lvt l=20n nfin=1
+Nlxp lx r5 vddd vddd pmos_lvt l=20n nfin=2
+Nlxn lx r5 vss vss nmos_lvt l=20n nfin=2
+Nlxbp lxb lx vddd vddd pmos_lvt l=20n nfin=2
+Nlxbn lxb lx vss vss nmos_lvt l=20n nfin=2
+* coarse: b = (c4 c3 c2 c1) xor c5; unit k (0..14) takes Y when b > k, unit 15 when c5. In odd
+* quadrants this counts 16 - n units, and every code step moves one unit only
+Xb3 r4 r4b r5 r5b b3 vddd vss pi_xor
+Xb2 r3 r3b r5 r5b b2 vddd vss pi_xor
+Xb1 r2 r2b r5 r5b b1 vddd vss pi_xor
+Xb0 r1 r1b r5 r5b b0 vddd vss pi_xor
+Nb0ip b0b b0 vddd vddd pmos_lvt l=20n nfin=1
+Nb0in b0b b0 vss vss nmos_lvt l=20n nfin=1
+Nb1ip b1b b1 vddd vddd pmos_lvt l=20n nfin=1
+Nb1in b1b b1 vss vss nmos_lvt l=20n nfin=1
+Nb2ip b2b b2 vddd vddd pmos_lvt l=20n nfin=1
+Nb2in b2b b2 vss vss nmos_lvt l=20n nfin=1
+Nb3ip b3b b3 vddd vddd pmos_lvt l=20n nfin=1
+Nb3in b3b b3 vss vss nmos_lvt l=20n nfin=1
+* b > k from the upper pair (gh, eh) and the lower pair (gl): gh_i = upper > i, eh_i = upper == i
+Neh0p1 eh0t b3 vddd vddd pmos_lvt l=20n nfin=2
+Neh0p2 eh0 b2 eh0t vddd pmos_lvt l=20n nfin=2
+Neh0n1 eh0 b3 vss vss nmos_lvt l=20n nfin=1
+Neh0n2 eh0 b2 vss vss nmos_lvt l=20n nfin=1
+Ngh0p gh0 eh0 vddd vddd pmos_lvt l=20n nfin=1
+Ngh0n gh0 eh0 vss vss nmos_lvt l=20n nfin=1
+Neh1p1 eh1t b3 vddd vddd pmos_lvt l=20n nfin=2
+Neh1p2 eh1 b2b eh1t vddd pmos_lvt l=20n nfin=2
+Neh1n1 eh1 b3 vss vss nmos_lvt l=20n nfin=1
+Neh1n2 eh1 b2b vss vss nmos_lvt l=20n nfin=1
+Neh2p1 eh2t b3b vddd vddd pmos_lvt l=20n nfin=2
+Neh2p2 eh2 b2 eh2t vddd pmos_lvt l=20n nfin=2
+Neh2n1 eh2 b3b vss vss nmos_lvt l=20n nfin=1
+Neh2n2 eh2 b2 vss vss nmos_lvt l=20n nfin=1
+Ngh2np1 gh2n b3 vddd vddd pmos_lvt l=20n nfin=1
+Ngh2np2 gh2n b2 vddd vddd pmos_lvt l=20n nfin=1
+Ngh2nn1 gh2n b3 gh2nt vss nmos_lvt l=20n nfin=2
+Ngh2nn2 gh2nt b2 vss vss nmos_lvt l=20n nfin=2
+Ngh2p gh2 gh2n vddd vddd pmos_lvt l=20n nfin=1
+Ngh2n gh2 gh2n vss vss nmos_lvt l=20n nfin=1
+Ngl0np1 gl0nt b1 vddd vddd pmos_lvt l=20n nfin=2
+Ngl0np2 gl0n b0 gl0nt vddd pmos_lvt l=20n nfin=2
+Ngl0nn1 gl0n b1 vss vss nmos_lvt l=20n nfin=1
+Ngl0nn2 gl0n b0 vss vss nmos_lvt l=20n nfin=1
+Ngl0p gl0 gl0n vddd vddd pmos_lvt l=20n nfin=1
+Ngl0n gl0 gl0n vss vss nmos_lvt l=20n nfin=1
+Ngl2np1 gl2n b1 vddd vddd pmos_lvt l=20n nfin=1
+Ngl2np2 gl2n b0 vddd vddd pmos_lvt l=20n nfin=1
+Ngl2nn1 gl2n b1 gl2nt vss nmos_lvt l=20n nfin=2
+Ngl2nn2 gl2nt b0 vss vss nmos_lvt l=20n nfin=2
+Ngl2p gl2 gl2n vddd vddd pmos_lvt l=20n nfin=1
+Ngl2n gl2 gl2n vss vss nmos_lvt l=20n nfin=1
+Xt0 gh0 eh0 gl0 u0 ub0 vddd vss pi_th
+Xt1 gh0 eh0 b1 u1 ub1 vddd vss pi_th
+Xt2 gh0 eh0 gl2 u2 ub2 vddd vss pi_th
+* u3 = gh0: buffered from the compare terms
+Nu3ap u3 eh0 vddd vddd pmos_lvt l=20n nfin=2
+Nu3an u3 eh0 vss vss nmos_lvt l=20n nfin=2
+Nu3bp ub3 u3 vddd vddd pmos_lvt l=20n nfin=2
+Nu3bn ub3 u3 vss vss nmos_lvt l=20n nfin=2
+Xt4 b3 eh1 gl0 u4 ub4 vddd vss pi_th
+Xt5 b3 eh1 b1 u5 ub5 vddd vss pi_th
+Xt6 b3 eh1 gl2 u6 ub6 vddd vss pi_th
+* u7 = gh1: buffered from the compare terms
+Nu7ap u7 b3b vddd vddd pmos_lvt l=20n nfin=2
+Nu7an u7 b3b vss vss nmos_lvt l=20n nfin=2
+Nu7bp ub7 u7 vddd vddd pmos_lvt l=20n nfin=2
+Nu7bn ub7 u7 vss vss nmos_lvt l=20n nfin=2
+Xt8 gh2 eh2 gl0 u8 ub8 vddd vss pi_th
+Xt9 gh2 eh2 b1 u9 ub9 vddd vss pi_th
+Xt10 gh2 eh2 gl2 u10 ub10 vddd vss pi_th
+* u11 = gh2: buffered from the compare terms
+Nu11ap u11 gh2n vddd vddd pmos_lvt l=20n nfin=2
+Nu11an u11 gh2n vss vss nmos_lvt l=20n nfin=2
+Nu11bp ub11 u11 vddd vddd pmos_lvt l=20n nfin=2
+Nu11bn ub11 u11 vss vss nmos_lvt l=20n nfin=2
+Xt12 vss gh2 gl0 u12 ub12 vddd vss pi_th
+Xt13 vss gh2 b1 u13 ub13 vddd vss pi_th
+Xt14 vss gh2 gl2 u14 ub14 vddd vss pi_th
+* unit 15 follows c5
+Nu15p u15 r5b vddd vddd pmos_lvt l=20n nfin=2
+Nu15n u15 r5b vss vss nmos_lvt l=20n nfin=2
+Nub15p ub15 u15 vddd vddd pmos_lvt l=20n nfin=2
+Nub15n ub15 u15 vss vss nmos_lvt l=20n nfin=2
+* fine bit: f0n drives the channels of the four fine capacitors
+Nf0ap f0a r0 vddd vddd pmos_lvt l=20n nfin=2
+Nf0an f0a r0 vss vss nmos_lvt l=20n nfin=2
+Nf0bp f0b f0a vddd vddd pmos_lvt l=20n nfin=2
+Nf0bn f0b f0a vss vss nmos_lvt l=20n nfin=2
+Nf0np f0n f0b vddd vddd pmos_lvt l=20n nfin=4
+Nf0nn f0n f0b vss vss nmos_lvt l=20n nfin=4
 Cw_ckf ckf vss {0.15f*cap_scale*wire_scale}
 Cw_ckfn ckfn vss {0.15f*cap_scale*wire_scale}
 Cw_sx sx vss {0.15f*cap_scale*wire_scale}
 Cw_sy sy vss {0.15f*cap_scale*wire_scale}
-Cw_b4 b4 vss {0.15f*cap_scale*wire_scale}
-Cw_b3 b3 vss {0.15f*cap_scale*wire_scale}
-Cw_b2 b2 vss {0.15f*cap_scale*wire_scale}
-Cw_u0 u0 vss {0.15f*cap_scale*wire_scale}
-Cw_u7 u7 vss {0.15f*cap_scale*wire_scale}
-Cw_f0 f0 vss {0.15f*cap_scale*wire_scale}
-Cw_f1 f1 vss {0.15f*cap_scale*wire_scale}
+Cw_lx lx vss {0.15f*cap_scale*wire_scale}
+Cw_lxb lxb vss {0.15f*cap_scale*wire_scale}
+Cw_f0n f0n vss {0.15f*cap_scale*wire_scale}
 .ends pi_ctl
-
 
 .subckt pi i_p i_n q_p q_n c6 c5 c4 c3 c2 c1 c0 ck0 ck90 ck180 ck270 vddd vss
 * ---- the two slices
-XsI q_n i_p q_p i_n sx sxb sy syb u0 u1 u2 u3 u4 u5 u6 u7 ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7
-+ f0 f1 ck0 ck180 tapi vddd vss pi_slice
-XsQ i_p q_p i_n q_n sx sxb sy syb u0 u1 u2 u3 u4 u5 u6 u7 ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7
-+ f0 f1 ck90 ck270 tapq vddd vss pi_slice
-Xctl c6 c5 c4 c3 c2 c1 c0 tapi sx sxb sy syb u0 u1 u2 u3 u4 u5 u6 u7
-+ ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7 f0 f1 vddd vss pi_ctl
-* tapq is the dummy tap load of slice Q (one inverter input, so the slices match)
+XsI q_n i_p q_p i_n sx sxb sy syb lx lxb u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15
++ ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7 ub8 ub9 ub10 ub11 ub12 ub13 ub14 ub15 f0n ck0 ck180 tapi vddd
++ vss pi_slice
+XsQ i_p q_p i_n q_n sx sxb sy syb lx lxb u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15
++ ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7 ub8 ub9 ub10 ub11 ub12 ub13 ub14 ub15 f0n ck90 ck270 tapq vddd
++ vss pi_slice
+Xctl c6 c5 c4 c3 c2 c1 c0 tapi sx sxb sy syb lx lxb u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12
++ u13 u14 u15
++ ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7 ub8 ub9 ub10 ub11 ub12 ub13 ub14 ub15 f0n vddd vss pi_ctl
+* tapq: the dummy of slice Q' (one flop-clock inverter's input, so the slices match)
 Ntqp tqd tapq vddd vddd pmos_lvt l=20n nfin=2
 Ntqn tqd tapq vss vss nmos_lvt l=20n nfin=2
 Cw_ck0 ck0 vss {0.15f*cap_scale*wire_scale}
