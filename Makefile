@@ -9,7 +9,8 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 PY = python3
 
 .PHONY: venv lane lane-beh model test unit signoff pending channel pi tail logic cosim flow crossed \
-	clean group-blocks group-plain group-nets jitter-quiet plots mismatch mismatch-sweep
+	clean group-blocks group-plain group-nets jitter-quiet plots mismatch mismatch-sweep \
+	pi-corners
 
 venv: $(STAMP)
 
@@ -39,6 +40,18 @@ channel: $(STAMP)
 
 pi: $(STAMP)
 	$(PY) benches/pi/pi_bench.py --corner ss_cold
+
+# Interpolator bench at tt and ff_cold (outside CI, for the datasheet), one folder a corner
+# under build/pi_corners/ with its commit, log and exit status; make -j2 runs both at once
+PI_CORNERS = tt ff_cold
+pi-corners: $(addprefix pi-corner-,$(PI_CORNERS))
+
+pi-corner-%: SHELL := /bin/bash
+pi-corner-%: $(STAMP)
+	@mkdir -p build/pi_corners/$* && git describe --always --dirty --abbrev=7 > build/pi_corners/$*/commit; \
+	set -o pipefail; $(PY) benches/pi/pi_bench.py --corner $* --build pi_corners 2>&1 \
+		| tee build/pi_corners/$*/command.log; \
+	status=$$?; echo $$status > build/pi_corners/$*/exit; exit $$status
 
 tail: $(STAMP)
 	$(PY) benches/tail/tail_bench.py --corner ss_hot

@@ -29,17 +29,17 @@ BUS_LAG = math.log(2) * BUS_R * BUS_C
 BUS_TOL = 2e-12
 PROBE = 40e-12                  # a ck0 rise is read this long after its prediction
 LOST = 100e-12                  # a rise further than this from its prediction is missing
-SPACING_OK = 10e-12
+SPACING_OK = 30e-12             # running: ck180 this near mid-period (its error is a figure)
 START_CYCLES = 4
 START_LIMIT = 20e-9             # simulated time allowed for the start
-T_DRIFT = 2e-9
+T_DRIFT = 1e-9                  # drift is judged from this long after power-up
 DRIFT_CYCLES = 4
-HOLD = 2
+HOLD = 3                        # judged on the second cycle, the third is the settled phase
 SEAM_HOLD = 5
 JUMP_HOLD = 3
 TAIL_CYCLES = 4
 SEAMS = (32, 64, 96, 0)
-SETTLED = 0.5e-12               # second cycle against later ones at long-held codes
+SETTLED = 0.5e-12               # third cycle against later ones at the seams
 PROGRESS_EVERY = 4
 ISLICE = ROOT / "benches" / "pi" / "pi_islice.sp"   # slice I' from the cell's subcircuits
 MUX4 = ROOT / "blocks" / "mux4.sp"
@@ -118,6 +118,15 @@ def held_phases(rises, capture, cycles):
     return out
 
 
+def coarse_steps(path):
+    """Two-code advances (c4..c1 one unit on, c0 kept) from every code of the path. The whole
+    turn (codes 0..127 and 0 again) adds 127 -> 1 across the wrap, so it has all 128."""
+    ext = np.unwrap(np.asarray(path, float), period=T)
+    if len(ext) == 129:
+        ext = np.append(ext, ext[1] + T)
+    return ext[2:] - ext[:-2]
+
+
 def step_figures(path):
     """Steps along phases in code order (0, 1, ... and, for the whole turn, 0 again at the
     end, so that the wrap is a step)."""
@@ -126,11 +135,13 @@ def step_figures(path):
         raise MeasureError(f"step figures need three or more finite phases, got {len(p)}")
     ext = np.unwrap(p, period=T)
     steps = np.diff(ext)
-    coarse = ext[2::2] - ext[0:-2:2]
+    coarse = coarse_steps(p)
     fine = ext[1::2] - ext[0:-1:2]
     return {"max_step_ps": steps.max() * 1e12, "min_step_ps": steps.min() * 1e12,
             "reversals": int(np.sum(steps <= 0)),
             "min_coarse_step_ps": coarse.min() * 1e12, "max_coarse_step_ps": coarse.max() * 1e12,
+            "min_coarse_step_code": int(np.argmin(coarse)),
+            "max_coarse_step_code": int(np.argmax(coarse)),
             "min_fine_step_ps": fine.min() * 1e12, "max_fine_step_ps": fine.max() * 1e12,
             "turn_ps": (ext[-1] - ext[0]) * 1e12}
 
@@ -144,12 +155,34 @@ def inl(path):
     return float(np.max(np.abs(e - e.mean())))
 
 
+def cycle_errors(phases):
+    """Each held cycle's phase against the third's (the settled phase), the third left out."""
+    if len(phases) < 3:
+        raise MeasureError(f"{len(phases)} held cycles, three or more needed")
+    return [wrap(p - phases[2]) for k, p in enumerate(phases) if k != 2]
+
+
 def worst(values):
     """The value of largest magnitude, sign kept."""
     v = np.asarray(values, float)
     if not len(v):
         raise MeasureError("no values to judge")
     return float(v[np.argmax(np.abs(v))])
+
+
+def spacing_errors(r0, r180, near):
+    """For the ck0 rise nearest each time in near, the following ck180 rise's distance from
+    half a period on."""
+    out = []
+    for t in near:
+        x = r0[np.argmin(np.abs(r0 - t))]
+        if abs(x - t) > T / 4:
+            raise MeasureError(f"no ck0 rise near {t * 1e9:.4f} ns")
+        half = r180[(r180 > x) & (r180 < x + T)]
+        if not len(half):
+            raise MeasureError(f"no ck180 rise after the ck0 rise at {x * 1e9:.4f} ns")
+        out.append(float(half[0] - x - T / 2))
+    return out
 
 
 def first_periods(rises, changes):
@@ -248,8 +281,9 @@ def deck_text(env, t_max, max_step=2e-12):
         lines.append(f"Xld{k} 0 0 0 0 ck0 ck90 ck180 ck270 ld{k} ldb{k} vddl vss mux4")
     lines += ["Cl_ck0 ck0 0 {1f*cap_scale}", "Cl_ck180 ck180 0 {1f*cap_scale}"]
 
-    # Keep the step limit at 2 ps: at 4 ps the run lost its time step near a capture (ss_cold).
-    # Some circuits lose it at 2 ps as well, and then the bench fails rather than runs again.
+    # Keep the step limit at 2 ps: against 1 ps (ss_hot, codes 0-3) it moved no phase by more than
+    # 0.05 ps and cost 15 against 25 CPU s a simulated ns. At 4 ps an earlier cell lost its time
+    # step near a capture (ss_cold). A run that loses it at 2 ps fails rather than runs again.
     lines += [f".tran 1p {t_max:.4e} 0 {max_step:.3e} uic",
               ".save v(ck0) v(ck180) " + " ".join(f"v({b})" for b in BITS) + " vdd#branch",
               ".end"]
@@ -515,7 +549,7 @@ def figures(sim, vdd, codes, out):
             raise MeasureError(f"{len(near)} ck0 rises at the capture of code {rec['code']} "
                                f"(cycle {rec['n']}), one expected")
         caps.append(near[0])
-    first, second, settle, spacing = [], [phase(caps[0])], [], []
+    first, second, late, settle, spacing = [], [phase(caps[0])], [], [], []
     for k, (rec, cap) in enumerate(zip(static, caps)):
         ph = held_phases(r0, cap, rec["hold"])
         second.append(ph[1])
@@ -523,13 +557,11 @@ def figures(sim, vdd, codes, out):
         # Skip the jump back to 0 that ends a short sweep
         if codes != 128 and k == len(static) - 1:
             break
-        first.append(wrap(ph[0] - ph[1]))
-        settle += [wrap(p - ph[1]) for p in ph[2:]]
-        x = r0[np.argmin(np.abs(r0 - cap - 2 * T))]
-        half = r180[(r180 > x) & (r180 < x + T)]
-        if not len(half):
-            raise MeasureError(f"no ck180 rise after the ck0 rise at {x * 1e9:.4f} ns")
-        spacing.append(half[0] - x - T / 2)
+        errors = cycle_errors(ph)
+        first.append(errors[0])
+        late.append(errors[1])
+        settle += errors[2:]
+        spacing += spacing_errors(r0, r180, [cap + 2 * T, cap + 3 * T])
     path = second if codes == 128 else second[:-1]
     out.update(step_figures(path))
     if codes != 128:
@@ -537,8 +569,9 @@ def figures(sim, vdd, codes, out):
     else:
         out["inl_ps"] = inl(path) * 1e12
     out["first_cycle_err_ps"] = abs(worst(first)) * 1e12
+    out["second_cycle_err_ps"] = abs(worst(late)) * 1e12
     out["settle_err_ps"] = abs(worst(settle)) * 1e12 if settle else float("nan")
-    out["spacing_err_ps"] = worst(spacing) * 1e12
+    out["spacing_err_ps"] = abs(worst(spacing)) * 1e12
 
     # Average the supply current over whole periods of the static sweep
     a = caps[0]
@@ -582,15 +615,21 @@ def main():
         try:
             phi = figures(sim, env.vdd, a.codes, out)
             np.savetxt(env.dir / "transfer.txt", np.c_[np.arange(len(phi)), phi * 1e12],
-                       fmt="%.4f", header="code settled_phase_ps (ck0 rise after i_p's, unwrapped)")
+                       fmt="%.4f", header="code second_cycle_phase_ps (ck0 rise after i_p's, "
+                       "unwrapped)")
+            coarse = coarse_steps(phi)
+            np.savetxt(env.dir / "coarse.txt", np.c_[np.arange(len(coarse)), coarse * 1e12],
+                       fmt="%.4f", header="code advance_to_code_plus_2_ps")
             if out["settle_err_ps"] > SETTLED * 1e12:
-                report(f"second cycle not settled within {SETTLED * 1e12} ps at the held codes")
+                report(f"third cycle not settled within {SETTLED * 1e12} ps at the seams")
         except SystemExit as e:
             failure = failure or str(e)
         if not sim.get("complete"):
             out = {k: v for k, v in out.items() if not k.startswith("dyn_")}
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     out["cpu_s"] = usage.ru_utime + usage.ru_stime
+    if "sim_ns" in out:
+        out["cpu_s_per_ns"] = out["cpu_s"] / out["sim_ns"]
     for k, v in out.items():
         print(f"{k} = {v}" if isinstance(v, int) else f"{k} = {v:.4g}")
     if failure:

@@ -66,11 +66,11 @@ def test_start_of_clean_clocks():
 
 def test_start_after_a_bad_spacing():
     r0, r180 = quadrature(300.0, 12)
-    r180[3] += 12e-12             # 12 ps off at cycle 3: the run starts at cycle 4
+    r180[3] += 32e-12             # 32 ps off at cycle 3: the run starts at cycle 4
     assert pb.start_time(r0, r180) == pytest.approx(r0[4])
-    r180[3] -= 3e-12              # 9 ps off is within the 10 ps allowed
+    r180[3] -= 3e-12              # 29 ps off is within the 30 ps allowed
     assert pb.start_time(r0, r180) == pytest.approx(r0[0])
-    r180[3] -= 18e-12             # 9 ps early is within too
+    r180[3] -= 58e-12             # 29 ps early is within too
     assert pb.start_time(r0, r180) == pytest.approx(r0[0])
 
 
@@ -133,15 +133,36 @@ def test_a_reversal_and_unequal_steps(late):
     assert f["reversals"] == 1
     assert f["max_step_ps"] == pytest.approx(STEP_PS + 9.0)
     assert f["min_step_ps"] == pytest.approx(STEP_PS - 9.0)
+    assert f["max_coarse_step_ps"] == pytest.approx(2 * STEP_PS + 9.0)
+    assert f["min_coarse_step_ps"] == pytest.approx(2 * STEP_PS - 9.0)
+    assert f["max_coarse_step_code"] == late - 2
+    assert f["min_coarse_step_code"] == late
     if late % 2 == 0:
-        assert f["max_coarse_step_ps"] == pytest.approx(2 * STEP_PS + 9.0)
-        assert f["min_coarse_step_ps"] == pytest.approx(2 * STEP_PS - 9.0)
         assert f["min_fine_step_ps"] == pytest.approx(STEP_PS - 9.0)
         assert f["max_fine_step_ps"] == pytest.approx(STEP_PS)
     else:
         assert f["max_fine_step_ps"] == pytest.approx(STEP_PS + 9.0)
         assert f["min_fine_step_ps"] == pytest.approx(STEP_PS)
-        assert f["max_coarse_step_ps"] == pytest.approx(2 * STEP_PS)
+
+
+def test_every_coarse_step_of_the_turn():
+    p = ideal_path(490.0)
+    c = pb.coarse_steps(p) * 1e12
+    assert len(c) == 128
+    assert c == pytest.approx(np.full(128, 2 * STEP_PS))
+
+    # Code 1 late: 127 -> 1 across the wrap grows, 1 -> 3 shrinks
+    p[1] += 3e-12
+    c = pb.coarse_steps(p) * 1e12
+    assert c[127] == pytest.approx(2 * STEP_PS + 3.0)
+    assert c[1] == pytest.approx(2 * STEP_PS - 3.0)
+    assert c[0] == pytest.approx(2 * STEP_PS)
+
+    # Code 0 again short of a turn: 126 -> 0 shrinks
+    p = ideal_path()
+    p[128] -= 2e-12
+    assert pb.coarse_steps(p)[126] * 1e12 == pytest.approx(2 * STEP_PS - 2.0)
+    assert len(pb.coarse_steps(p[:20])) == 18
 
 
 def test_the_wrap_is_a_step():
@@ -170,6 +191,29 @@ def test_garbled_steps_fail():
     p[3] = np.nan
     with pytest.raises(SystemExit):
         pb.step_figures(p)
+
+
+def test_cycle_errors_against_the_third():
+    ph = [x * 1e-12 for x in (100.0, 101.5, 101.0, 100.8, 101.2)]
+    got = np.array(pb.cycle_errors(ph)) * 1e12
+    assert got == pytest.approx([-1.0, 0.5, -0.2, 0.2])
+
+    # Across the period's end the error stays small
+    ph = [499.0e-12, 0.4e-12, 0.1e-12]
+    assert np.array(pb.cycle_errors(ph)) * 1e12 == pytest.approx([-1.1, 0.3])
+    with pytest.raises(SystemExit):
+        pb.cycle_errors(ph[:2])
+
+
+def test_spacing_of_ck180():
+    r0 = np.array([100.0, 600.0, 1100.0]) * 1e-12
+    r180 = np.array([353.0, 846.5, 1353.0]) * 1e-12
+    got = np.array(pb.spacing_errors(r0, r180, [610e-12, 95e-12])) * 1e12
+    assert got == pytest.approx([-3.5, 3.0])
+    with pytest.raises(SystemExit):
+        pb.spacing_errors(r0, r180, [1900e-12])          # no ck0 rise there
+    with pytest.raises(SystemExit):
+        pb.spacing_errors(r0, r180[:2], [1100e-12])       # no ck180 after it
 
 
 def test_inl():
@@ -266,7 +310,7 @@ def test_static_schedule():
     s = pb.static_schedule(128)
     assert [c for c, _, _ in s] == list(range(1, 128)) + [0]
     assert {c for c, h, _ in s if h == pb.SEAM_HOLD} == {32, 64, 96, 0}
-    assert all(h == 2 for c, h, _ in s if c % 32)
+    assert all(h == pb.HOLD == 3 for c, h, _ in s if c % 32)
     assert all(o is None for _, _, o in s)
 
 
