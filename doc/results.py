@@ -53,13 +53,15 @@ LANE = [
 PI = [
     ("max step, ps", ["max_step_ps"], [2], "≤ 6 at ss"),
     ("smallest step, ps", ["min_step_ps"], [2], ""),
+    ("smallest / largest coarse step, ps", ["min_coarse_step_ps", "max_coarse_step_ps"], [2, 2], ""),
     ("reversals", ["reversals"], [0], "0 at ss"),
     ("lost or extra edges over the run", ["dyn_missing_edges"], [0], "0 at ss"),
     ("narrowest pulse, ps", ["dyn_min_pulse_ps"], [0], ""),
     ("first-cycle error, ps", ["first_cycle_err_ps"], [2], "printed (R17)"),
-    ("drift at a held code after 2 ns, ps a cycle", ["drift_ps_per_cycle"], [2], "0.3 (R16)"),
+    ("second-cycle error, ps", ["second_cycle_err_ps"], [2], "≤ 0.5 at ss"),
+    ("drift at a held code after 1 ns, ps a cycle", ["drift_ps_per_cycle"], [3], "≤ 0.3 at ss (R16)"),
     ("start after the supply ramp, ns", ["start_ns"], [2], "2 (R16)"),
-    ("ck0 to ck180 spacing error, ps", ["spacing_err_ps"], [1], ""),
+    ("ck0 to ck180 spacing error, ps", ["spacing_err_ps"], [1], "≤ 4 at ss"),
     ("power of slice I' with capture and decode, mW", ["power_mw"], [3], ""),
 ]
 

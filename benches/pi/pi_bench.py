@@ -478,9 +478,10 @@ def simulate(env, codes, seams, report, max_step, sim):
 
 # ---------------------------------------------------------------- figures
 
-def figures(sim, vdd, codes, out):
-    """Fills out with the figures, in order; raises MeasureError at the first that cannot be
-    taken (those before it stay)."""
+def figures(sim, vdd, codes, out, held=None):
+    """Fills out with the figures, in order, and held (if given) with a row for each code of
+    the static sweep; raises MeasureError at the first figure that cannot be taken (those
+    before it stay)."""
     t, y = sim["t"], sim["y"]
     th = vdd / 2
     r0, f0 = crossings(t, y[:, 0], th), crossings(t, y[:, 0], th, rising=False)
@@ -549,7 +550,7 @@ def figures(sim, vdd, codes, out):
             raise MeasureError(f"{len(near)} ck0 rises at the capture of code {rec['code']} "
                                f"(cycle {rec['n']}), one expected")
         caps.append(near[0])
-    first, second, late, settle, spacing = [], [phase(caps[0])], [], [], []
+    first, second, late, settle, spacing, at_capture = [], [phase(caps[0])], [], [], [], []
     for k, (rec, cap) in enumerate(zip(static, caps)):
         ph = held_phases(r0, cap, rec["hold"])
         second.append(ph[1])
@@ -561,7 +562,14 @@ def figures(sim, vdd, codes, out):
         first.append(errors[0])
         late.append(errors[1])
         settle += errors[2:]
-        spacing += spacing_errors(r0, r180, [cap + 2 * T, cap + 3 * T])
+
+        # Judge ck180 after the first and second held rises. The one after the capture rise
+        # already shows part of the new code, so it is printed apart.
+        gaps = spacing_errors(r0, r180, [cap + T, cap + 2 * T])
+        spacing += gaps
+        at_capture += spacing_errors(r0, r180, [cap])
+        if held is not None:
+            held.append([rec["code"], cap * 1e9] + [x * 1e12 for x in ph[:3] + errors[:2] + gaps])
     path = second if codes == 128 else second[:-1]
     out.update(step_figures(path))
     if codes != 128:
@@ -572,6 +580,7 @@ def figures(sim, vdd, codes, out):
     out["second_cycle_err_ps"] = abs(worst(late)) * 1e12
     out["settle_err_ps"] = abs(worst(settle)) * 1e12 if settle else float("nan")
     out["spacing_err_ps"] = abs(worst(spacing)) * 1e12
+    out["capture_spacing_err_ps"] = abs(worst(at_capture)) * 1e12
 
     # Average the supply current over whole periods of the static sweep
     a = caps[0]
@@ -613,7 +622,14 @@ def main():
         if not sim.get("complete"):
             report("run lost in the dynamic section: figures of the static sweep only")
         try:
-            phi = figures(sim, env.vdd, a.codes, out)
+            held = []
+            try:
+                phi = figures(sim, env.vdd, a.codes, out, held)
+            finally:
+                np.savetxt(env.dir / "held.txt", np.array(held).reshape(-1, 9), fmt="%.4f",
+                           header="code capture_ns phase1_ps phase2_ps phase3_ps first_err_ps "
+                           "second_err_ps spacing1_ps spacing2_ps (phases after i_p's rise, "
+                           "errors against the third cycle)")
             np.savetxt(env.dir / "transfer.txt", np.c_[np.arange(len(phi)), phi * 1e12],
                        fmt="%.4f", header="code second_cycle_phase_ps (ck0 rise after i_p's, "
                        "unwrapped)")
