@@ -414,3 +414,80 @@ def test_a_dip_in_the_high_half_counts_once_a_side(at):
     count, narrowest = pb.edge_figures(r, f, 0, 4.9e-9)
     assert count == 2
     assert narrowest * 1e12 == pytest.approx(15.0, abs=0.5)
+
+
+# figures of a whole short sweep
+
+def sweep(second_late_ps=0.0, spacing_ps=0.0, capture_spacing_ps=0.0):
+    """A made-up static sweep over codes 0..3 (held three cycles, code 0 five), as the bench
+    records it: code c shows from two rises after its bus change at 100 + 3.9 c ps. Code 2's
+    second cycle is second_late_ps late, code 3's ck180 after its second rise spacing_ps late,
+    and the ck180 after code 2's capture rise capture_spacing_ps late."""
+    dt = 0.25e-12
+    n0, cycles = 8, 28
+    records, alters, shown = [], {i: [] for i in range(7)}, {}
+    n, code = n0, 0
+    for c, hold, _ in pb.static_schedule(4):
+        rise = pb.T_I0 + n * pb.T + 3.9e-12 * code
+        changed = [i for i in range(7) if (c >> i) & 1 != (code >> i) & 1]
+        for i in changed:
+            alters[i].append((rise + pb.MID - pb.BUS_LAG, (c >> i) & 1))
+        records.append(dict(code=c, n=n, hold=hold, rise=rise, offsets=None, changed=changed))
+        for m in range(n + 2, n + 2 + hold):
+            shown[m] = c
+        n, code = n + hold, c
+    r0, r180 = [], []
+    for m in range(cycles):
+        c = shown.get(m, 0 if m < n0 + 2 else code)
+        r = pb.T_I0 + m * pb.T + 3.9e-12 * c
+        if m == records[1]["n"] + 3:
+            r += second_late_ps * 1e-12
+        half = r + pb.T / 2
+        if m == records[2]["n"] + 3:
+            half += spacing_ps * 1e-12
+        if m == records[1]["n"] + 1:
+            half += capture_spacing_ps * 1e-12
+        r0.append(r * 1e12)
+        r180.append(half * 1e12)
+    t, ck0 = clock(r0, dt=dt)
+    _, ck180 = clock(r180, dt=dt, stop=t[-1] + dt / 2)
+    y = np.zeros((len(t), 10))
+    y[:, 0], y[:, 1] = ck0, ck180[:len(t)]
+    for i in range(7):
+        for t_alter, level in alters[i]:
+            step = 1 - np.exp(-np.clip(t - t_alter, 0, None) / (pb.BUS_R * pb.BUS_C))
+            y[:, 2 + i] += (VDD if level else -VDD) * step * (t >= t_alter)
+    return dict(t=t, y=y, records=records, n_static=len(records), lost=0, start=r0[2] * 1e-12,
+                t_end=pb.T_I0 + (cycles - 1) * pb.T, alters=alters)
+
+
+def test_figures_of_a_clean_sweep():
+    out, held = {}, []
+    pb.figures(sweep(), VDD, 4, out, held)
+    assert out["max_step_ps"] == pytest.approx(3.9, abs=0.01)
+    assert out["reversals"] == 0
+    assert out["min_coarse_step_ps"] == pytest.approx(7.8, abs=0.01)
+    assert out["second_cycle_err_ps"] == pytest.approx(0.0, abs=0.01)
+    assert out["spacing_err_ps"] == pytest.approx(0.0, abs=0.01)
+    assert out["drift_ps_per_cycle"] == pytest.approx(0.0, abs=0.01)
+    assert out["dyn_missing_edges"] == 0
+    assert [row[0] for row in held] == [1, 2, 3]
+    assert out["bus_mid_latest_ps"] == pytest.approx(pb.MID * 1e12, abs=0.5)
+
+
+def test_figures_catch_a_late_second_cycle_and_a_spacing_error():
+    out = {}
+    pb.figures(sweep(second_late_ps=1.2, spacing_ps=-5.0, capture_spacing_ps=9.0), VDD, 4, out)
+    assert out["second_cycle_err_ps"] == pytest.approx(1.2, abs=0.01)
+    assert out["max_step_ps"] == pytest.approx(3.9 + 1.2, abs=0.01)
+    assert out["spacing_err_ps"] == pytest.approx(5.0, abs=0.01)
+    assert out["capture_spacing_err_ps"] == pytest.approx(9.0, abs=0.01)
+
+
+def test_figures_fail_on_a_lost_held_rise():
+    sim = sweep()
+    keep = pb.crossings(sim["t"], sim["y"][:, 0], VDD / 2)
+    gone = keep[sim["records"][2]["n"] + 3]
+    sim["y"][(sim["t"] > gone - 10e-12) & (sim["t"] < gone + 260e-12), 0] = 0.0
+    with pytest.raises(SystemExit):
+        pb.figures(sim, VDD, 4, {})
