@@ -512,36 +512,6 @@ def figures(sim, vdd, codes, out, held=None):
     # Judge drift on code 0, held until the capture of code 1
     out["drift_ps_per_cycle"] = drift(r0, T_DRIFT, recs[0]["rise"] + 5 * T / 4) * 1e12
 
-    # Check the bus: static changes in the middle of the window, dynamic ones at its ends
-    changes = {id(rec): [] for rec in recs}
-    for i in range(7):
-        queue = list(sim["alters"][i])
-        for rec in recs:
-            if i in rec["changed"]:
-                changes[id(rec)].append((i, queue.pop(0)))
-    mids, ends = [], []
-    for rec in recs:
-        for i, (t_alter, level) in changes[id(rec)]:
-            off = bus_offsets(t, y[:, 2 + i], th, [(t_alter, level)], r0)[0]
-            if rec["offsets"]:
-                ends.append((off, rec["offsets"][i]))
-            else:
-                mids.append(off)
-    if mids:
-        lo, hi = min(mids), max(mids)
-        out["bus_mid_earliest_ps"], out["bus_mid_latest_ps"] = lo * 1e12, hi * 1e12
-        if lo < WINDOW[0] + MID_MARGIN or hi > WINDOW[1] - MID_MARGIN:
-            raise MeasureError(f"static bus changes at {lo * 1e12:.0f} to {hi * 1e12:.0f} ps "
-                               "after a ck0 rise, outside the middle of the window")
-    if ends:
-        out["dyn_bus_earliest_ps"] = min(o for o, _ in ends) * 1e12
-        out["dyn_bus_latest_ps"] = max(o for o, _ in ends) * 1e12
-        off_by = max(abs(o - want) for o, want in ends)
-        out["dyn_bus_placement_err_ps"] = off_by * 1e12
-        if off_by > BUS_TOL:
-            raise MeasureError(f"a dynamic bus change lands {off_by * 1e12:.1f} ps from its "
-                               "window end")
-
     # Take static phases: code 0 at the first capture, then each code's held cycles
     caps = []
     for rec in static:
@@ -587,7 +557,53 @@ def figures(sim, vdd, codes, out, held=None):
     b = a + int((caps[len(static) - 1] - a) / T) * T
     w = (t >= a) & (t <= b)
     out["power_mw"] = abs(np.trapezoid(y[w, 9], t[w]) / (b - a)) * vdd * 1e3
-    return np.unwrap(np.asarray(path), period=T)
+    sim["path"] = np.unwrap(np.asarray(path), period=T)
+
+    # Check the bus last, static changes mid-window and dynamic ones at its ends. A lost ck0
+    # rise puts the dynamic changes off their ends, and the figures above must still print.
+    changes = {id(rec): [] for rec in recs}
+    for i in range(7):
+        queue = list(sim["alters"][i])
+        for rec in recs:
+            if i in rec["changed"]:
+                changes[id(rec)].append((i, queue.pop(0)))
+    mids, ends = [], []
+    for rec in recs:
+        for i, (t_alter, level) in changes[id(rec)]:
+            off = bus_offsets(t, y[:, 2 + i], th, [(t_alter, level)], r0)[0]
+            if rec["offsets"]:
+                ends.append((off, rec["offsets"][i]))
+            else:
+                mids.append(off)
+    if mids:
+        lo, hi = min(mids), max(mids)
+        out["bus_mid_earliest_ps"], out["bus_mid_latest_ps"] = lo * 1e12, hi * 1e12
+        if lo < WINDOW[0] + MID_MARGIN or hi > WINDOW[1] - MID_MARGIN:
+            raise MeasureError(f"static bus changes at {lo * 1e12:.0f} to {hi * 1e12:.0f} ps "
+                               "after a ck0 rise, outside the middle of the window")
+    if ends:
+        out["dyn_bus_earliest_ps"] = min(o for o, _ in ends) * 1e12
+        out["dyn_bus_latest_ps"] = max(o for o, _ in ends) * 1e12
+        off_by = max(abs(o - want) for o, want in ends)
+        out["dyn_bus_placement_err_ps"] = off_by * 1e12
+        if off_by > BUS_TOL:
+            raise MeasureError(f"a dynamic bus change lands {off_by * 1e12:.1f} ps from its "
+                               "window end")
+    return sim["path"]
+
+
+def write_tables(folder, sim, held):
+    np.savetxt(folder / "held.txt", np.array(held).reshape(-1, 9), fmt="%.4f",
+               header="code capture_ns phase1_ps phase2_ps phase3_ps first_err_ps second_err_ps "
+               "spacing1_ps spacing2_ps (phases after i_p's rise, errors against the third cycle)")
+    if "path" not in sim:
+        return
+    phi = sim["path"]
+    np.savetxt(folder / "transfer.txt", np.c_[np.arange(len(phi)), phi * 1e12], fmt="%.4f",
+               header="code second_cycle_phase_ps (ck0 rise after i_p's, unwrapped)")
+    coarse = coarse_steps(phi)
+    np.savetxt(folder / "coarse.txt", np.c_[np.arange(len(coarse)), coarse * 1e12], fmt="%.4f",
+               header="code advance_to_code_plus_2_ps")
 
 
 def main():
@@ -624,18 +640,9 @@ def main():
         try:
             held = []
             try:
-                phi = figures(sim, env.vdd, a.codes, out, held)
+                figures(sim, env.vdd, a.codes, out, held)
             finally:
-                np.savetxt(env.dir / "held.txt", np.array(held).reshape(-1, 9), fmt="%.4f",
-                           header="code capture_ns phase1_ps phase2_ps phase3_ps first_err_ps "
-                           "second_err_ps spacing1_ps spacing2_ps (phases after i_p's rise, "
-                           "errors against the third cycle)")
-            np.savetxt(env.dir / "transfer.txt", np.c_[np.arange(len(phi)), phi * 1e12],
-                       fmt="%.4f", header="code second_cycle_phase_ps (ck0 rise after i_p's, "
-                       "unwrapped)")
-            coarse = coarse_steps(phi)
-            np.savetxt(env.dir / "coarse.txt", np.c_[np.arange(len(coarse)), coarse * 1e12],
-                       fmt="%.4f", header="code advance_to_code_plus_2_ps")
+                write_tables(env.dir, sim, held)
             if out["settle_err_ps"] > SETTLED * 1e12:
                 report(f"third cycle not settled within {SETTLED * 1e12} ps at the seams")
         except SystemExit as e:
