@@ -281,8 +281,8 @@ def deck_text(env, t_max, max_step=2e-12):
         lines.append(f"Xld{k} 0 0 0 0 ck0 ck90 ck180 ck270 ld{k} ldb{k} vddl vss mux4")
     lines += ["Cl_ck0 ck0 0 {1f*cap_scale}", "Cl_ck180 ck180 0 {1f*cap_scale}"]
 
-    # Keep the step limit at 2 ps: against 1 ps (ss_hot, codes 0-3) it moved no phase by more than
-    # 0.05 ps and cost 15 against 25 CPU s a simulated ns. At 4 ps an earlier cell lost its time
+    # Keep the step limit at 2 ps: against 1 ps (ss_hot, codes 0-15) it moved no phase by more than
+    # 0.08 ps and cost 15 against 27 CPU s a simulated ns. At 4 ps an earlier cell lost its time
     # step near a capture (ss_cold). A run that loses it at 2 ps fails rather than runs again.
     lines += [f".tran 1p {t_max:.4e} 0 {max_step:.3e} uic",
               ".save v(ck0) v(ck180) " + " ".join(f"v({b})" for b in BITS) + " vdd#branch",

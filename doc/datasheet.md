@@ -410,6 +410,50 @@ It has 1130 devices against 532, costs about three times as much a simulated ns,
 point 2116 to 2213 CPU s, so it is kept in the history only (doc/failures.md, pi attempts
 14 to 18).
 
+### Restored-node interpolator on the pi bench (attempt 20)
+
+The restored-node cell (blocks/pi.sp at 0e98f74, snapshot2) was run on the rewritten bench at
+commit 870c057 with `signoff sim signoff/tickcleantx.toml pi --corner ss_hot,ss_cold -j 2`. Both
+corners exited non-zero, because ck0 rises were lost in the dynamic run and the bench could not
+then place the code bus in its window, so signoff judged no pi row. The bench at 870c057 checked
+the bus before the static figures, so it printed only the drift and the dynamic figures. The
+static figures below were re-taken from the same runs' saved waveforms by the measurement code of
+6a23a7f, which checks the bus last. The re-taken dynamic figures equal the printed ones. The tt and
+ff_cold runs (`make pi-corners`) were not made.
+
+Each code is held three cycles, judged on the second, with the third taken as the settled phase.
+The bench holds the step limit at 2 ps. Against 1 ps at ss_hot over codes 0 to 15, no phase moved
+by more than 0.08 ps, and the cost fell from 26.6 to 15.4 CPU s a simulated ns.
+
+| figure | ss_hot | ss_cold | limit |
+|---|---|---|---|
+| largest step, ps | 4.65 | 4.32 | ≤ 6 |
+| smallest step, ps | 2.75 | 2.95 | |
+| reversals | 0 | 0 | 0 |
+| smallest coarse step (from code), ps | 6.20 (62) | 6.75 (126) | printed |
+| largest coarse step (from code), ps | 8.27 (115) | 8.27 (120) | printed |
+| smallest / largest fine step, ps | 3.32 / 3.77 | 3.58 / 4.12 | |
+| INL, ps | 1.46 | 0.96 | |
+| first-cycle error, ps | 4.13 | 2.25 | printed (R17) |
+| second-cycle error, ps | 0.062 | 0.075 | ≤ 0.5 |
+| drift of a held code from 1 ns, ps a cycle | 0.023 | 0.016 | ≤ 0.3 (R16) |
+| ck0 to ck180 spacing error, first and second held cycles, ps | 4.33 | 2.55 | ≤ 4 |
+| ck0 to ck180 spacing error after a capture rise, ps | 9.72 | 9.64 | printed |
+| lost or extra edges, dynamic run included | 32 | 10 | 0 |
+| ck0 rises not found while running | 4 | 10 | |
+| narrowest pulse, ps | 231.9 | 70.9 | printed |
+| start after the supply ramp, ns | 0.67 | 0.66 | 2 (R16) |
+| power of slice I' with capture and decode, mW | 0.236 | 0.245 | |
+| CPU s (CPU s a simulated ns) | 3478 (15.4) | 3618 (16.0) | 1200 a corner |
+
+The static sweep meets the step, monotonic, drift and second-cycle rows at both slow corners. The
+spacing row misses at ss_hot, on the first held cycle of codes 31, 63, 95 and 127 (4.32 to 4.33 ps), where ck0 is also
+4.1 ps early. Every down step across a seam (32 to 31, 64 to 63, 96 to 95 and 0 to 127) loses a
+ck0 rise at both corners, and at ss_cold ck0 also carries low pulses of 71 ps. A sweep of 225.5
+simulated ns costs about 58 CPU minutes a corner, so the bench cannot meet the 20 CPU-minute
+budget. The whole sweep is kept. Each run folder holds held.txt (every code's three cycles),
+transfer.txt and coarse.txt (every two-code advance).
+
 **channel** (`python3 benches/channel/channel_bench.py`): SDD21 −6.15 dB at 8 GHz, pulse against
 the inverse FFT of its own S21 0.0044 %, delay 157.5 ps, 101.7 Ω differential. doc/channel.md
 describes it, and doc/channel_loss.png plots its loss.

@@ -926,3 +926,23 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   set it was not found.
 - Fix: none yet. The duty run has no start other than its operating point, which the alignment
   run also needs for the bias line.
+
+## pi: ck0 rises lost at every down step across a seam (attempt 20)
+- What failed: the restored-node cell (snapshot2, blocks/pi.sp at 0e98f74) on the pi bench at
+  870c057 (`signoff sim signoff/tickcleantx.toml pi --corner ss_hot,ss_cold -j 2`). In the
+  dynamic run, the cycle that should first show a step from a seam code to the code below it (32
+  to 31, 64 to 63, 96 to 95, 0 to 127) has no ck0 rise at ss_hot: ck0 stays low for 742 ps and
+  ck180 high for 759 ps, from 204.649, 206.649, 210.275, 212.275, 215.899, 217.899, 221.525 and
+  223.525 ns (both passes of each seam, bits at both ends of the window). That is 32 lost or extra
+  edges. At ss_cold 10 ck0 rises were not found near their prediction (204.88 to 222.76 ns), and
+  ck0 carries low pulses of 70.8 and 71.5 ps at 212.269 and 223.519 ns (10 lost or extra edges). The
+  spacing row also misses at ss_hot: ck180 lies 4.32 to 4.33 ps late after the first held rise of
+  codes 31, 63, 95 and 127, where that rise is 4.1 ps early, and within 0.45 ps after the second.
+  After each capture rise, ck180 moves 9.7 ps at both corners while a fine step is 3.3 to 4.1 ps.
+- Figures met: largest step 4.65 and 4.32 ps, 0 reversals, second cycle within 0.062 and 0.075
+  ps of the third, drift 0.023 and 0.016 ps a cycle from 1 ns (re-taken from the runs' saved
+  waveforms by the bench at 6a23a7f, because the bench at 870c057 stopped at the bus check).
+- Cause: not separated. The lost rise follows the step on which lx changes (X stops leading)
+  and every unit moves bank at once, so the likely cause is the window gates (gxn, gyn) changing
+  while a node discharges. It was not simulated apart.
+- Fix: none yet (the cell is the lead's).
