@@ -47,6 +47,22 @@ Nfv f0n m f0n vss nmos_lvt l=20n nfin=110
 * detector
 Ndp d m vddd vddd pmos_lvt l=20n nfin=2
 Ndn d m vss vss nmos_lvt l=20n nfin=1
+* restore completion: a code change can cut a restore short (a bank's polarity flips inside
+* it), and a node left near its trip point crosses without a clean detector edge, so the latch
+* misses it. A second device keeps restoring, against the units if need be, from the moment
+* both banks are low until the node is above hi's trip point (about 0.45 V); in a whole
+* restore window it turns off long before the units start
+Nhp hi m vddd vddd pmos_lvt l=20n nfin=4
+Nhn hi m vss vss nmos_lvt l=20n nfin=1
+Nkpa kq rg vddd vddd pmos_lvt l=20n nfin=1
+Nkpb kq kqb vddd vddd pmos_lvt l=20n nfin=1
+Nkna kq rg ka vss nmos_lvt l=20n nfin=1
+Nknb ka kqb vss vss nmos_lvt l=20n nfin=1
+Nkpc kqb hi vddd vddd pmos_lvt l=20n nfin=2
+Nkpd kqb kq vddd vddd pmos_lvt l=20n nfin=2
+Nknc kqb hi kb vss nmos_lvt l=20n nfin=2
+Nknd kb kq vss vss nmos_lvt l=20n nfin=2
+Nrc m kqb vddd vddd pmos_lvt l=20n nfin=32
 * units: the enable sits at the node, so a disabled bank couples in only through an off device
 Nex0 m ub0 ex0 vss nmos_lvt l=20n nfin=1
 Ncx0 ex0 cx vss vss nmos_lvt l=20n nfin=1
@@ -274,7 +290,7 @@ Cw_ub ub vss {0.15f*cap_scale*wire_scale}
 + u11 u12 u13 u14 u15
 + ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7 ub8 ub9 ub10 ub11 ub12 ub13 ub14 ub15 f0n vddd vss
 * flop clock: tapi is ck0's phase inverted; p1 rises with ck0, ckfn falls, ckf rises with ck0
-* (seven flops put 28 gates on ckf and on ckfn)
+* (eight flops put 32 gates on ckf and on ckfn)
 Nc1p p1 tapi vddd vddd pmos_lvt l=20n nfin=2
 Nc1n p1 tapi vss vss nmos_lvt l=20n nfin=2
 Ncnp ckfn p1 vddd vddd pmos_lvt l=20n nfin=4
@@ -282,7 +298,7 @@ Ncnn ckfn p1 vss vss nmos_lvt l=20n nfin=4
 Nckp ckf ckfn vddd vddd pmos_lvt l=20n nfin=4
 Nckn ckf ckfn vss vss nmos_lvt l=20n nfin=4
 Cw_p1 p1 vss {0.15f*cap_scale*wire_scale}
-* seven code flops, all on ckf's rise
+* code flops, all on ckf's rise
 Xd6 c6 r6 r6b ckf ckfn vddd vss pi_dff
 Xd5 c5 r5 r5b ckf ckfn vddd vss pi_dff
 Xd4 c4 r4 r4b ckf ckfn vddd vss pi_dff
@@ -290,10 +306,16 @@ Xd3 c3 r3 r3b ckf ckfn vddd vss pi_dff
 Xd2 c2 r2 r2b ckf ckfn vddd vss pi_dff
 Xd1 c1 r1 r1b ckf ckfn vddd vss pi_dff
 Xd0 c0 r0 r0b ckf ckfn vddd vss pi_dff
-* quadrant: sy = c6 (bank Y takes the Q-role complement in quadrants 2, 3), sx = c6 xor c5,
-* X leads in quadrants 0 and 2 (lx = not c5)
-Xsx r6 r6b r5 r5b sx vddd vss pi_xor
-Xsxb r6b r6 r5 r5b sxb vddd vss pi_xor
+* quadrant: sy = c6 (bank Y takes the Q-role complement in quadrants 2, 3), sx = c6 xor c5
+* formed ahead of its own flop, so it cannot glitch when c6 and c5 change together (a glitch
+* moved a node's restore window and lost a ck90 rise at ff_cold); X leads in quadrants 0 and 2
+* (lx = not c5)
+Xsx c6 c6i c5 c5i sxd vddd vss pi_xor
+Xd7 sxd sx sxb ckf ckfn vddd vss pi_dff
+Nc6p c6i c6 vddd vddd pmos_lvt l=20n nfin=1
+Nc6n c6i c6 vss vss nmos_lvt l=20n nfin=1
+Nc5p c5i c5 vddd vddd pmos_lvt l=20n nfin=1
+Nc5n c5i c5 vss vss nmos_lvt l=20n nfin=1
 Nsyp sy r6b vddd vddd pmos_lvt l=20n nfin=1
 Nsyn sy r6b vss vss nmos_lvt l=20n nfin=1
 Nsybp syb sy vddd vddd pmos_lvt l=20n nfin=1
