@@ -454,6 +454,10 @@ simulated ns costs about 58 CPU minutes a corner, so the bench cannot meet the 2
 budget. The whole sweep is kept. Each run folder holds held.txt (every code's three cycles),
 transfer.txt and coarse.txt (every two-code advance).
 
+The next snapshot (blocks/pi.sp at f4cef09) was run on the dynamic section alone, after codes 0
+to 3 (`python3 benches/pi/pi_bench.py --corner C --codes 4 --seams 32,64,96,0` at f4cef09). It
+still loses ck0 rises: 18 lost or extra edges at ss_hot and 4 at ss_cold.
+
 **channel** (`python3 benches/channel/channel_bench.py`): SDD21 −6.15 dB at 8 GHz, pulse against
 the inverse FFT of its own S21 0.0044 %, delay 157.5 ps, 101.7 Ω differential. doc/channel.md
 describes it, and doc/channel_loss.png plots its loss.

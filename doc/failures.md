@@ -946,3 +946,8 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   and every unit moves bank at once, so the likely cause is the window gates (gxn, gyn) changing
   while a node discharges. It was not simulated apart.
 - Fix: none yet (the cell is the lead's).
+- Snapshot4 (blocks/pi.sp at f4cef09: sx from its own flop, restore completion) on the dynamic
+  run alone (`python3 benches/pi/pi_bench.py --corner C --codes 4 --seams 32,64,96,0`, bench at
+  f4cef09): ck0 rises are still lost, 18 lost or extra edges with 8 rises not found at ss_hot
+  (first near 15.39 ns) and 4 with 2 at ss_cold, narrowest pulse 110 and 137.5 ps. The whole
+  sweep was not run on it.
