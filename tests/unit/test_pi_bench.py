@@ -66,11 +66,11 @@ def test_start_of_clean_clocks():
 
 def test_start_after_a_bad_spacing():
     r0, r180 = quadrature(300.0, 12)
-    r180[3] += 12e-12             # 12 ps off at cycle 3: the run starts at cycle 4
+    r180[3] += 32e-12             # 32 ps off at cycle 3: the run starts at cycle 4
     assert pb.start_time(r0, r180) == pytest.approx(r0[4])
-    r180[3] -= 3e-12              # 9 ps off is within the 10 ps allowed
+    r180[3] -= 3e-12              # 29 ps off is within the 30 ps allowed
     assert pb.start_time(r0, r180) == pytest.approx(r0[0])
-    r180[3] -= 18e-12             # 9 ps early is within too
+    r180[3] -= 58e-12             # 29 ps early is within too
     assert pb.start_time(r0, r180) == pytest.approx(r0[0])
 
 
@@ -133,15 +133,36 @@ def test_a_reversal_and_unequal_steps(late):
     assert f["reversals"] == 1
     assert f["max_step_ps"] == pytest.approx(STEP_PS + 9.0)
     assert f["min_step_ps"] == pytest.approx(STEP_PS - 9.0)
+    assert f["max_coarse_step_ps"] == pytest.approx(2 * STEP_PS + 9.0)
+    assert f["min_coarse_step_ps"] == pytest.approx(2 * STEP_PS - 9.0)
+    assert f["max_coarse_step_code"] == late - 2
+    assert f["min_coarse_step_code"] == late
     if late % 2 == 0:
-        assert f["max_coarse_step_ps"] == pytest.approx(2 * STEP_PS + 9.0)
-        assert f["min_coarse_step_ps"] == pytest.approx(2 * STEP_PS - 9.0)
         assert f["min_fine_step_ps"] == pytest.approx(STEP_PS - 9.0)
         assert f["max_fine_step_ps"] == pytest.approx(STEP_PS)
     else:
         assert f["max_fine_step_ps"] == pytest.approx(STEP_PS + 9.0)
         assert f["min_fine_step_ps"] == pytest.approx(STEP_PS)
-        assert f["max_coarse_step_ps"] == pytest.approx(2 * STEP_PS)
+
+
+def test_every_coarse_step_of_the_turn():
+    p = ideal_path(490.0)
+    c = pb.coarse_steps(p) * 1e12
+    assert len(c) == 128
+    assert c == pytest.approx(np.full(128, 2 * STEP_PS))
+
+    # Code 1 late: 127 -> 1 across the wrap grows, 1 -> 3 shrinks
+    p[1] += 3e-12
+    c = pb.coarse_steps(p) * 1e12
+    assert c[127] == pytest.approx(2 * STEP_PS + 3.0)
+    assert c[1] == pytest.approx(2 * STEP_PS - 3.0)
+    assert c[0] == pytest.approx(2 * STEP_PS)
+
+    # Code 0 again short of a turn: 126 -> 0 shrinks
+    p = ideal_path()
+    p[128] -= 2e-12
+    assert pb.coarse_steps(p)[126] * 1e12 == pytest.approx(2 * STEP_PS - 2.0)
+    assert len(pb.coarse_steps(p[:20])) == 18
 
 
 def test_the_wrap_is_a_step():
@@ -170,6 +191,29 @@ def test_garbled_steps_fail():
     p[3] = np.nan
     with pytest.raises(SystemExit):
         pb.step_figures(p)
+
+
+def test_cycle_errors_against_the_third():
+    ph = [x * 1e-12 for x in (100.0, 101.5, 101.0, 100.8, 101.2)]
+    got = np.array(pb.cycle_errors(ph)) * 1e12
+    assert got == pytest.approx([-1.0, 0.5, -0.2, 0.2])
+
+    # Across the period's end the error stays small
+    ph = [499.0e-12, 0.4e-12, 0.1e-12]
+    assert np.array(pb.cycle_errors(ph)) * 1e12 == pytest.approx([-1.1, 0.3])
+    with pytest.raises(SystemExit):
+        pb.cycle_errors(ph[:2])
+
+
+def test_spacing_of_ck180():
+    r0 = np.array([100.0, 600.0, 1100.0]) * 1e-12
+    r180 = np.array([353.0, 846.5, 1353.0]) * 1e-12
+    got = np.array(pb.spacing_errors(r0, r180, [610e-12, 95e-12])) * 1e12
+    assert got == pytest.approx([-3.5, 3.0])
+    with pytest.raises(SystemExit):
+        pb.spacing_errors(r0, r180, [1900e-12])          # no ck0 rise there
+    with pytest.raises(SystemExit):
+        pb.spacing_errors(r0, r180[:2], [1100e-12])       # no ck180 after it
 
 
 def test_inl():
@@ -266,7 +310,7 @@ def test_static_schedule():
     s = pb.static_schedule(128)
     assert [c for c, _, _ in s] == list(range(1, 128)) + [0]
     assert {c for c, h, _ in s if h == pb.SEAM_HOLD} == {32, 64, 96, 0}
-    assert all(h == 2 for c, h, _ in s if c % 32)
+    assert all(h == pb.HOLD == 3 for c, h, _ in s if c % 32)
     assert all(o is None for _, _, o in s)
 
 
@@ -370,3 +414,80 @@ def test_a_dip_in_the_high_half_counts_once_a_side(at):
     count, narrowest = pb.edge_figures(r, f, 0, 4.9e-9)
     assert count == 2
     assert narrowest * 1e12 == pytest.approx(15.0, abs=0.5)
+
+
+# figures of a whole short sweep
+
+def sweep(second_late_ps=0.0, spacing_ps=0.0, capture_spacing_ps=0.0):
+    """A made-up static sweep over codes 0..3 (held three cycles, code 0 five), as the bench
+    records it: code c shows from two rises after its bus change at 100 + 3.9 c ps. Code 2's
+    second cycle is second_late_ps late, code 3's ck180 after its second rise spacing_ps late,
+    and the ck180 after code 2's capture rise capture_spacing_ps late."""
+    dt = 0.25e-12
+    n0, cycles = 8, 28
+    records, alters, shown = [], {i: [] for i in range(7)}, {}
+    n, code = n0, 0
+    for c, hold, _ in pb.static_schedule(4):
+        rise = pb.T_I0 + n * pb.T + 3.9e-12 * code
+        changed = [i for i in range(7) if (c >> i) & 1 != (code >> i) & 1]
+        for i in changed:
+            alters[i].append((rise + pb.MID - pb.BUS_LAG, (c >> i) & 1))
+        records.append(dict(code=c, n=n, hold=hold, rise=rise, offsets=None, changed=changed))
+        for m in range(n + 2, n + 2 + hold):
+            shown[m] = c
+        n, code = n + hold, c
+    r0, r180 = [], []
+    for m in range(cycles):
+        c = shown.get(m, 0 if m < n0 + 2 else code)
+        r = pb.T_I0 + m * pb.T + 3.9e-12 * c
+        if m == records[1]["n"] + 3:
+            r += second_late_ps * 1e-12
+        half = r + pb.T / 2
+        if m == records[2]["n"] + 3:
+            half += spacing_ps * 1e-12
+        if m == records[1]["n"] + 1:
+            half += capture_spacing_ps * 1e-12
+        r0.append(r * 1e12)
+        r180.append(half * 1e12)
+    t, ck0 = clock(r0, dt=dt)
+    _, ck180 = clock(r180, dt=dt, stop=t[-1] + dt / 2)
+    y = np.zeros((len(t), 10))
+    y[:, 0], y[:, 1] = ck0, ck180[:len(t)]
+    for i in range(7):
+        for t_alter, level in alters[i]:
+            step = 1 - np.exp(-np.clip(t - t_alter, 0, None) / (pb.BUS_R * pb.BUS_C))
+            y[:, 2 + i] += (VDD if level else -VDD) * step * (t >= t_alter)
+    return dict(t=t, y=y, records=records, n_static=len(records), lost=0, start=r0[2] * 1e-12,
+                t_end=pb.T_I0 + (cycles - 1) * pb.T, alters=alters)
+
+
+def test_figures_of_a_clean_sweep():
+    out, held = {}, []
+    pb.figures(sweep(), VDD, 4, out, held)
+    assert out["max_step_ps"] == pytest.approx(3.9, abs=0.01)
+    assert out["reversals"] == 0
+    assert out["min_coarse_step_ps"] == pytest.approx(7.8, abs=0.01)
+    assert out["second_cycle_err_ps"] == pytest.approx(0.0, abs=0.01)
+    assert out["spacing_err_ps"] == pytest.approx(0.0, abs=0.01)
+    assert out["drift_ps_per_cycle"] == pytest.approx(0.0, abs=0.01)
+    assert out["dyn_missing_edges"] == 0
+    assert [row[0] for row in held] == [1, 2, 3]
+    assert out["bus_mid_latest_ps"] == pytest.approx(pb.MID * 1e12, abs=0.5)
+
+
+def test_figures_catch_a_late_second_cycle_and_a_spacing_error():
+    out = {}
+    pb.figures(sweep(second_late_ps=1.2, spacing_ps=-5.0, capture_spacing_ps=9.0), VDD, 4, out)
+    assert out["second_cycle_err_ps"] == pytest.approx(1.2, abs=0.01)
+    assert out["max_step_ps"] == pytest.approx(3.9 + 1.2, abs=0.01)
+    assert out["spacing_err_ps"] == pytest.approx(5.0, abs=0.01)
+    assert out["capture_spacing_err_ps"] == pytest.approx(9.0, abs=0.01)
+
+
+def test_figures_fail_on_a_lost_held_rise():
+    sim = sweep()
+    keep = pb.crossings(sim["t"], sim["y"][:, 0], VDD / 2)
+    gone = keep[sim["records"][2]["n"] + 3]
+    sim["y"][(sim["t"] > gone - 10e-12) & (sim["t"] < gone + 260e-12), 0] = 0.0
+    with pytest.raises(SystemExit):
+        pb.figures(sim, VDD, 4, {})
