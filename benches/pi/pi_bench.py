@@ -521,6 +521,7 @@ def figures(sim, vdd, codes, out, held=None):
                                f"(cycle {rec['n']}), one expected")
         caps.append(near[0])
     first, second, late, settle, spacing, at_capture = [], [phase(caps[0])], [], [], [], []
+    first_spacing = []
     for k, (rec, cap) in enumerate(zip(static, caps)):
         ph = held_phases(r0, cap, rec["hold"])
         second.append(ph[1])
@@ -533,10 +534,12 @@ def figures(sim, vdd, codes, out, held=None):
         late.append(errors[1])
         settle += errors[2:]
 
-        # Judge ck180 after the first and second held rises. The one after the capture rise
-        # already shows part of the new code, so it is printed apart.
+        # Judge ck180 after the second held rise, the cycle that steps are judged on. The ones
+        # after the capture rise and the first held rise still carry the change's first-cycle
+        # error, so they are printed apart.
         gaps = spacing_errors(r0, r180, [cap + T, cap + 2 * T])
-        spacing += gaps
+        spacing.append(gaps[1])
+        first_spacing.append(gaps[0])
         at_capture += spacing_errors(r0, r180, [cap])
         if held is not None:
             held.append([rec["code"], cap * 1e9] + [x * 1e12 for x in ph[:3] + errors[:2] + gaps])
@@ -550,6 +553,7 @@ def figures(sim, vdd, codes, out, held=None):
     out["second_cycle_err_ps"] = abs(worst(late)) * 1e12
     out["settle_err_ps"] = abs(worst(settle)) * 1e12 if settle else float("nan")
     out["spacing_err_ps"] = abs(worst(spacing)) * 1e12
+    out["first_spacing_err_ps"] = abs(worst(first_spacing)) * 1e12
     out["capture_spacing_err_ps"] = abs(worst(at_capture)) * 1e12
 
     # Average the supply current over whole periods of the static sweep
@@ -586,7 +590,12 @@ def figures(sim, vdd, codes, out, held=None):
         out["dyn_bus_latest_ps"] = max(o for o, _ in ends) * 1e12
         off_by = max(abs(o - want) for o, want in ends)
         out["dyn_bus_placement_err_ps"] = off_by * 1e12
-        if off_by > BUS_TOL:
+        # A lost ck0 rise moves the later changes off their ends; the run has then failed
+        # pi_dynamic_edges already, and the other rows keep their figures.
+        if off_by > BUS_TOL and out.get("dyn_missing_edges", 0) > 0:
+            print(f"# dynamic bus changes up to {off_by * 1e12:.1f} ps off their window ends "
+                  f"after {out['dyn_missing_edges']} lost or extra ck0 edges", flush=True)
+        elif off_by > BUS_TOL:
             raise MeasureError(f"a dynamic bus change lands {off_by * 1e12:.1f} ps from its "
                                "window end")
     return sim["path"]
