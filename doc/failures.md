@@ -1011,6 +1011,18 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   window by 125 ps, to next to the old one, so it cannot skip one; the dynamic run of the pi
   bench is the check. The alignment run's first step is one of several codes, so the run holds
   a code whose judged cycle lacks a rise once more (align_codes_held_again).
+- Still open, the one-code step down across a seam (pi bench dynamic run, and a tune deck of the
+  whole pi at ss_hot stepping 33, 32, 31, 32, 31, 30): a step down across a seam moves each node's
+  restore window 125 ps earlier, and the new code reaches slice I's node m about 90 ps after its
+  crossing, inside the new window or after it. At ss_hot the restore then lasted 60 ps and the
+  completion device stopped at 0.44 V, where the second detector trips, so the node crossed
+  from 0.44 V: ck0 came 140 ps early (periods 360.4 and 636.1 ps) and ck180 was high for 115 ps.
+  On the cell before the completion device the same steps lost ck0 rises (pi bench, 32 lost or
+  extra edges at ss_hot and 10 at ss_cold, snapshot of 06:10). The unsafe instants of the four
+  nodes together cover most of a cycle, so no single capture phase avoids them. Fix, not yet
+  made: hold the units of a node off while its completion device runs and release them only
+  once the node is back near vddd, so that a cut restore gives a late first cycle, never an
+  early or a lost one.
 - Cost: the cell has more devices than attempt 19 (the 2 + 4 + 1 decode, four nodes of 16 units),
   and a static deck of the whole pi with its loads took about twice the CPU time a simulated ns
   of the same deck on the old cell (118 against 63 CPU s for 2.5 ns at tt).
