@@ -151,9 +151,9 @@ Second review
        4 ns
      - high
      - The first stage starts settled
-     - bench ``pi``: ``start_ns`` and ``drift_ps_per_cycle`` at a held code after 2 ns; lane
-       bench: ``align_powerup_move_ps``; pending: the listed interpolator drifts several ps a
-       cycle after 2 ns (``review_r16_settled_start`` on signoff/pending)
+     - bench ``pi``: ``start_ns`` and ``drift_ps_per_cycle`` of a held code from 1 ns (project
+       row ``pi_drift``); since R20 the mixing nodes are restored every cycle, so there is no
+       slow start left to wait for
    * - R17
      - The first cycle after a coarse step is about 4 ps early, so both interpolator rows
        failed on a settled transfer that passes
@@ -226,15 +226,14 @@ first draft of those changes, which were fixed before the rows below were writte
        node to one fixed level after each crossing, so the node's slew can still be set for
        linear interpolation. The code split stays 2 + 4 + 1, and the ck0 and ck180 (ck90 and
        ck270) edges lie within 4 ps of 250 ps apart at every corner and code
-     - bench ``pi`` at the slow corners: ``max_step_ps``, ``reversals``, ``drift_ps_per_cycle``
-       of a held code from 1 ns (at most 0.3 ps a cycle; the present bench starts it at 2 ns),
-       ``settle_err_ps`` (second cycle after every step within 0.5 ps of the settled phase) and
-       ``spacing_err_ps`` (within 4 ps); bench ``lane``: ``align_code_N_rise_split_ps`` (at most
-       4 ps) and R5's straddle at every corner; bench ``mismatch``: the turn and the bbpd
-       offset; the pi sweep at tt and ff_cold as a make target with recorded results (not built
-       yet). Pending until the restored interpolator is listed: ``tickcleantx:spec:pi_step``,
-       ``tickcleantx:spec:bbpd_early_below_code``, ``review_r16_settled_start``,
-       ``r5_alignment_path_load``, ``tickcleantx:spec:mismatch_bbpd_offset``
+     - bench ``pi`` at the slow corners: ``max_step_ps``, ``reversals``,
+       ``drift_ps_per_cycle`` of a held code from 1 ns (row ``pi_drift``, at most 0.3 ps a
+       cycle), ``second_cycle_err_ps`` (row ``pi_second_cycle``, the second cycle after every
+       step within 0.5 ps of the third), ``spacing_err_ps`` on that second cycle (row
+       ``pi_spacing``, within 4 ps) and ``dyn_missing_edges`` (row ``pi_dynamic_edges``);
+       ``make pi-corners`` runs the same bench at tt and ff_cold; bench ``lane``:
+       ``align_rise_split_ps_max`` and R5's straddle at every corner; bench ``mismatch``: the
+       turn and the bbpd offset. Rows still missed are on signoff/pending with their figures
    * - R21
      - word_clk leaves a dividing register and reaches about 400 registers some 450 ps after
        ck0's tree at the slow corner. The 250 ps crossing into the code-bus registers misses
