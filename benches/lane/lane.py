@@ -22,7 +22,10 @@ PI_NODES = ["c6", "c5", "c4", "c3", "c2", "c1", "c0"]
 DCC_NODES = ["dcc4", "dcc3", "dcc2", "dcc1", "dcc0"]
 
 # lane run: power-up, reset, bring-up writes, then the compared window
-T_RST = 1.5e-9           # the reset synchroniser needs ck0 running for some cycles first
+# Release the reset between ck0 rises: ck0 runs from about 0.5 ns after the supply ramp at every
+# corner, and a release at 1.5 ns, next to a ck0 rise at ss_hot, started the data a cycle late
+# (6.64 ns, room for 126 bits). An earlier release can only start the data earlier.
+T_RST = 1.25e-9
 T_DATA = 3.0e-9          # no data can reach the pad before this
 T_STOP = 15e-9
 N_BITS_MAX = 130
