@@ -1137,3 +1137,15 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   f4cef09): ck0 rises are still lost, 18 lost or extra edges with 8 rises not found at ss_hot
   (first near 15.39 ns) and 4 with 2 at ss_cold, narrowest pulse 110 and 137.5 ps. The whole
   sweep was not run on it.
+
+## lane: data a cycle late at ss_hot with the restored-node interpolator (attempt 1)
+- What failed: the lane bench at ss_hot on 46d0f57 (`python3 benches/lane/lane.py --bench lane
+  --corner ss_hot`) stopped with "data started at 6.64 ns: room for 126 bits only". The same
+  commit at tt, ss_cold and ff_cold carried PRBS7 with 0 errors over 127 to 129 bits.
+- Cause: the reset was released at 1.5 ns, close to a ck0 rise at ss_hot (the alignment run of
+  the same commit read ck0 rises near 0.5 ns plus whole periods), so the synchroniser took the
+  release a cycle later.
+- Fix: the release moved to 1.25 ns, between ck0 rises at the slow corners. ck0 runs from about
+  0.5 ns after the supply ramp at every corner (tune decks of the whole pi from a ramp, and the
+  alignment runs), and an earlier release can only start the data earlier. The first lane run
+  on the fix is the sign-off run of this change.
