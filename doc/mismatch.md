@@ -80,6 +80,35 @@ JOBS=2 runs two seeds at once, and CPU seconds are then given for the whole run 
 
 ## Bench results
 
+### On the restored-node interpolator
+
+Runs by hand at commit 08cda79 (`python3 benches/mismatch/mismatch.py --corner C`), the
+restored-node interpolator of pi attempt 20 and the 6 ns alignment run. The ss_cold run was
+stopped after its first seed to free the machine for the sign-off run.
+
+| figure | tt | ss_hot | ss_cold | limit |
+|---|---|---|---|---|
+| mm_s1 turn, pi_code | 49, 49 | not measured | 71, 71 | |
+| mm_s1 bbpd offset, ps | +0.69 | not measured | +2.30 | |
+| mm_s1 even − odd at the trained dcc, ps | −0.43 | not measured | −0.78 | |
+| mm_s2 turn, pi_code | 48.5, 49 | 64.5, 65 | not run | |
+| mm_s2 bbpd offset, ps | +2.54 | +2.55 | not run | |
+| mm_s2 even − odd at the trained dcc, ps | +0.41 | +0.37 | not run | |
+| mm_bbpd_offset_ps_worst | 2.54 | 2.55 (one seed) | | ≤ 3 |
+| mm_trained_code_distance_worst | 0.5 | 0.5 (one seed) | | ≤ 1 |
+| mm_even_odd_ps_worst | 0.43 | 0.37 (one seed) | | ≤ 2 |
+| CPU s | 1192 | 929 | | |
+
+At ss_hot the alignment run of seed mm_s1 stepped from code 64 down to 63, across a quadrant
+seam, and ck0 had no rise from 5.247 to 5.797 ns, so the seed gave no figure and the bench
+counted one seed of two. That step is the interpolator's open fault (pi_dynamic_edges on
+signoff/pending). At ss_cold the lane at mm_s1 stopped with "data started at 6.64 ns: room for
+126 bits only", from the reset released at 1.5 ns next to a ck0 rise; the lane now releases it at
+1.25 ns.
+
+### Before the restored-node interpolator
+
+
 Commands `signoff sim signoff/tickcleantx.toml mismatch --corner C` at commit e7696b1 (the
 static-tail cmlmux, subcircuits sorted before the draw) for ss_hot and ss_cold, and at commit
 e2a1fec (the duty run started from the seedless operating point) for tt, schematic netlists, two
