@@ -1149,3 +1149,15 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   0.5 ns after the supply ramp at every corner (tune decks of the whole pi from a ramp, and the
   alignment runs), and an earlier release can only start the data earlier. The first lane run
   on the fix is the sign-off run of this change.
+
+## pi: no ck0 with every wire load doubled (attempt 20, open)
+- What failed: in the sign-off run of this change, the lane points with every wire load doubled
+  (wire_scale = 2, the stretch row's point) stopped at tt, ss_hot and ss_cold with "alignment: no
+  ck0 rise between 0.250 and 1.250 ns"; at ff_cold the same point ran, its first replica rise at
+  0.927 ns. The plain points at the four corners ran, with 0 errors.
+- Cause: not separated; the run saved no interpolator node. The suspects are the latch's set and
+  reset pulses, five inverter delays wide after a sharpening stage: three delays were too narrow
+  to turn the latch at ss_hot with plain wires, and doubled wires slow the detector's edge and
+  the pulse stage alike.
+- Fix: none yet. A tune deck of the whole pi at wire_scale = 2 from a supply ramp, with the
+  detector, pulse and latch nodes saved, is the next step.
