@@ -258,6 +258,8 @@ def print_model(m):
     emit("duty_edge_2080_ps", float(duty["edge_2080_ps"]))
     emit("sampler_offset_mv", float(m["smp"]["sampler_offset_mv"]))
     emit("sampler_hysteresis_mv", float(m["smp"]["sampler_hysteresis_mv"]))
+    emit("sampler_sim_ns", float(m["smp"]["sim_ns"]))
+    emit("training_sim_us", float(m["train"]["sim_us"]))
     emit("training_cpu_s", float(m["train"]["cpu_s"]))
 
 
@@ -365,6 +367,12 @@ def lane_figures(t, w, vdd, m):
     f["near_glitch_mv"] = glitch * 1e3
     f["near_glitch_pct"] = glitch * 1e3 / f["near_swing_mvppd"] * 100
     f["near_glitch_edges"] = n_edges
+
+    # first bit compared at the far end, as it leaves the pad, and the room past the stop
+    lag = (far["offset"] - near["offset"]) % len(ref)
+    f["first_bit_at_pad_ns"] = (near["t0"] + lag * UI) * 1e9
+    f["first_bit_prbs_index"] = far["offset"]
+    f["stop_slack_ns"] = (t[-1] - t_far - (N_BITS_MIN + 1) * UI) * 1e9
 
     # jitter and duty at the logic's dcc
     mt = (tt >= t_near) & (tt <= t_near + n_bits * UI)

@@ -54,10 +54,11 @@ def unlocked_model_part():
     duty = dict(duty_codes=[0, 8, 16], even_minus_odd_ps=[-8.3, 0.6, 8.5], sim_ns=5.0,
                 clock_sens_ps_per_mv=0.1, swing_mvppd=390.0, edge_2080_ps=15.0)
     train = dict(reached=False, halted=True, status=0x42, dcc_pin=16, stop_us=9.25, cpu_s=8.0,
+                 sim_us=1200.6,
                  watched_us=1200.5, reason="status 0x42: training failed at 11250 word cycles")
     return dict(align=align, duty=duty, train=train, eye=None, turn=75.5,
                 pi_code=None, dcc=None,
-                smp=dict(sampler_offset_mv=1.0, sampler_hysteresis_mv=0.5))
+                smp=dict(sampler_offset_mv=1.0, sampler_hysteresis_mv=0.5, sim_ns=50.8))
 
 
 def test_unlocked_training_prints_its_watch_as_a_lower_bound(capsys):
@@ -70,6 +71,7 @@ def test_unlocked_training_prints_its_watch_as_a_lower_bound(capsys):
     assert "pi_code =" not in out and "model_far_eye" not in out
     assert "align_code_74_rise_split_ps = -18.2\n" in out
     assert "align_rise_split_ps_max = 20.1\n" in out and "align_sim_ns = 5.9\n" in out
+    assert "sampler_sim_ns = 50.8\n" in out and "training_sim_us = 1201\n" in out
 
 
 def test_unlocked_training_without_fields_fails():

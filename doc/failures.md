@@ -1161,3 +1161,21 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   the pulse stage alike.
 - Fix: none yet. A tune deck of the whole pi at wire_scale = 2 from a supply ramp, with the
   detector, pulse and latch nodes saved, is the next step.
+
+## lane: first PRBS7 bit at the pad at 6.0 ns, so tx_lane stays 15 ns (attempt 1)
+- What failed: the 12 ns lane of the CI budget (R22) needs PRBS7 at the pad by about 3.6 ns. The
+  lane bench at tt and ss_hot (`python3 benches/lane/lane.py --bench lane --corner C`) put bit 0
+  at the pad at 6.010 and 6.143 ns (data_start_ns). The first bit compared at the far end, bit 4,
+  leaves the pad at 6.260 and 6.393 ns (first_bit_at_pad_ns). A 12 ns stop would compare 85 to 87
+  bits, not a PRBS7 period. The 15 ns run ends 0.55 ns (tt) and 0.42 ns (ss_hot) past the
+  shortest stop that still compares 127 bits (stop_slack_ns).
+- Cause: the logic's start is still long. In manual mode the first bit reaches d 4.5 ns after the
+  reset release (logic bench, tx_cosim_manual): three ck0 stages of the reset synchroniser, two
+  stages of the word domain's release on word_clk's cycles, then the PRBS word through word_in
+  and the 16:8 stage. The single clock tree of R21, with the first bit at d about 1 ns after the
+  release, is not built yet.
+- Fix: none in the bench. T_STOP stays 15 ns until a run shows the short start. With the present
+  window (two UIs after the first crossing, the far end's 0.25 ns wait, one bit spare at each
+  end) a 12 ns stop compares 127 bits only when bit 0 reaches the pad by 3.56 ns, and 129 bits by
+  3.44 ns. T_DATA (3.0 ns) must then move below the new start, or the window starts on a later
+  crossing.
