@@ -19,11 +19,16 @@ Nya3 ya lxb vss vss nmos_lvt l=20n nfin=2
 Nya4 yp ys vddd vddd pmos_lvt l=20n nfin=2
 Nya5 gyn xs yp vddd pmos_lvt l=20n nfin=2
 Nya6 gyn lxb yp vddd pmos_lvt l=20n nfin=2
-* unit gates cx, cy (16 one-fin gates and 1 fF each)
-Nx1p cx gxn vddd vddd pmos_lvt l=20n nfin=3
+* unit gates cx = nor(gxn, ka), cy = nor(gyn, ka) (16 one-fin gates and 1 fF each): ka holds
+* every unit off while the restore completion runs
+Nx1p cxp ka vddd vddd pmos_lvt l=20n nfin=6
+Nx2p cx gxn cxp vddd pmos_lvt l=20n nfin=6
 Nx1n cx gxn vss vss nmos_lvt l=20n nfin=3
-Ny1p cy gyn vddd vddd pmos_lvt l=20n nfin=3
+Nx2n cx ka vss vss nmos_lvt l=20n nfin=3
+Ny1p cyp ka vddd vddd pmos_lvt l=20n nfin=6
+Ny2p cy gyn cyp vddd pmos_lvt l=20n nfin=6
 Ny1n cy gyn vss vss nmos_lvt l=20n nfin=3
+Ny2n cy ka vss vss nmos_lvt l=20n nfin=3
 * restore gate rg = xs | ys = nand(xc, yc), one stage from the bank nets where the unit gates
 * take two, so the restore is off before the units start
 Nr1 rg xc vddd vddd pmos_lvt l=20n nfin=4
@@ -48,21 +53,36 @@ Nfv f0n m f0n vss nmos_lvt l=20n nfin=110
 Ndp d m vddd vddd pmos_lvt l=20n nfin=2
 Ndn d m vss vss nmos_lvt l=20n nfin=1
 * restore completion: a code change can cut a restore short (a bank's polarity flips inside
-* it), and a node left near its trip point crosses without a clean detector edge, so the latch
-* misses it. A second device keeps restoring, against the units if need be, from the moment
-* both banks are low until the node is above hi's trip point (about 0.45 V); in a whole
-* restore window it turns off long before the units start
+* it), and a node left part-way up crosses early or not at all. A latch set while both banks are
+* low keeps a second device restoring and holds every unit off until the node has passed hi's
+* trip point (about 0.45 V) and two more gate delays, so a cut restore still starts the
+* discharge from within a few mV of vddd; in a whole restore window it lets go long before the
+* units start
 Nhp hi m vddd vddd pmos_lvt l=20n nfin=4
 Nhn hi m vss vss nmos_lvt l=20n nfin=1
-Nkpa kq rg vddd vddd pmos_lvt l=20n nfin=1
+Nh1p h1 hi vddd vddd pmos_lvt l=20n nfin=1
+Nh1n h1 hi vss vss nmos_lvt l=20n nfin=1
+Nh2p hid h1 vddd vddd pmos_lvt l=20n nfin=1
+Nh2n hid h1 vss vss nmos_lvt l=20n nfin=1
+Nkpa kq rg vddd vddd pmos_lvt l=20n nfin=4
+* the bank nets set the latch directly as well: a cut window leaves both banks low for as little
+* as 20 ps, and rg only part-way down
+Nkpx kxy xs vddd vddd pmos_lvt l=20n nfin=2
+Nkpy kq ys kxy vddd pmos_lvt l=20n nfin=2
 Nkpb kq kqb vddd vddd pmos_lvt l=20n nfin=1
-Nkna kq rg ka vss nmos_lvt l=20n nfin=1
-Nknb ka kqb vss vss nmos_lvt l=20n nfin=1
-Nkpc kqb hi vddd vddd pmos_lvt l=20n nfin=2
+Nkna kq rg ka_s vss nmos_lvt l=20n nfin=1
+Nknb ka_s kqb vss vss nmos_lvt l=20n nfin=1
+Nkpc kqb hid vddd vddd pmos_lvt l=20n nfin=2
 Nkpd kqb kq vddd vddd pmos_lvt l=20n nfin=2
-Nknc kqb hi kb vss nmos_lvt l=20n nfin=2
+Nknc kqb hid kb vss nmos_lvt l=20n nfin=2
 Nknd kb kq vss vss nmos_lvt l=20n nfin=2
-Nrc m kqb vddd vddd pmos_lvt l=20n nfin=32
+* ka = not kqb holds the units; kcn drives the completion device, sized to take the node from
+* hi's trip point to within a few mV of vddd in those two gate delays at ss_hot
+Nkap ka kqb vddd vddd pmos_lvt l=20n nfin=4
+Nkan ka kqb vss vss nmos_lvt l=20n nfin=4
+Nkcp kcn ka vddd vddd pmos_lvt l=20n nfin=16
+Nkcn kcn ka vss vss nmos_lvt l=20n nfin=16
+Nrc m kcn vddd vddd pmos_lvt l=20n nfin=192
 * units: the enable sits at the node, so a disabled bank couples in only through an off device
 Nex0 m ub0 ex0 vss nmos_lvt l=20n nfin=1
 Ncx0 ex0 cx vss vss nmos_lvt l=20n nfin=1
@@ -135,6 +155,8 @@ Cw_cy cy vss {1f*cap_scale*wire_scale}
 Cw_rg rg vss {0.15f*cap_scale*wire_scale}
 Cw_m m vss {0.15f*cap_scale*wire_scale}
 Cw_d d vss {0.15f*cap_scale*wire_scale}
+Cw_ka ka vss {0.15f*cap_scale*wire_scale}
+Cw_kcn kcn vss {0.15f*cap_scale*wire_scale}
 .ends pi_node
 
 * ---- one slice: bank inputs, two nodes, and a set-reset latch that takes ck rises from

@@ -284,6 +284,9 @@ def deck_text(env, t_max, max_step=2e-12):
     # Keep the step limit at 2 ps: against 1 ps (ss_hot, codes 0-15) it moved no phase by more than
     # 0.08 ps and cost 15 against 27 CPU s a simulated ns. At 4 ps an earlier cell lost its time
     # step near a capture (ss_cold). A run that loses it at 2 ps fails rather than runs again.
+    # Use the lane's integration settings: with trapezoidal integration and the default abstol
+    # the run lost its time step at an input pin at tt and ff_cold
+    lines.append(".options method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5 chgtol=1e-16 rshunt=1e9")
     lines += [f".tran 1p {t_max:.4e} 0 {max_step:.3e} uic",
               ".save v(ck0) v(ck180) " + " ".join(f"v({b})" for b in BITS) + " vdd#branch",
               ".end"]

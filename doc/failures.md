@@ -1161,3 +1161,44 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   the pulse stage alike.
 - Fix: none yet. A tune deck of the whole pi at wire_scale = 2 from a supply ramp, with the
   detector, pulse and latch nodes saved, is the next step.
+
+## pi: cut restores at a seam, mended by holding the units (attempt 21)
+- What failed: the one-code step down across a seam of attempt 20 (pi_dynamic_edges). A tune
+  deck of slice I' at ss_hot (the pi bench's deck with the code bus from PWL sources) showed the
+  cause. The step moves node m's restore window 125 ps earlier, and the new code reaches the bank
+  nets about 140 ps after m's crossing, inside the new window. Both banks were then low for only
+  20 to 35 ps, rg fell to 0.28 to 0.36 V, and the completion latch of attempt 20 did not set
+  from so short a pulse. The node stayed near 0.1 V for a cycle and the ck0 rise was lost (995.9
+  ps periods at seams 96 and 0).
+- Fix, in three steps, each on the same tune deck at ss_hot:
+  - Units held off by the latch (cx = nor(gxn, ka)), release two gate delays after hi trips,
+    completion device 96 fins: seams 32 and 64 clean, seams 96 and 0 still lost a rise, because
+    the latch did not set.
+  - Latch set also straight from the bank nets (two series PMOS on xs and ys) and kq's set device
+    4 fins: no lost rise at any seam, but the first period after each down step was 471 to 473 ps
+    against 496 ps, because the completion let go with the node at 0.63 V of 0.665 V.
+  - Completion device 192 fins, driven through a 16-fin buffer: the first period after the down
+    steps was 496.1 ps at seam 96 and 497.5 ps at seam 0 (ideal 496.1 ps).
+- Figures on the pi bench's dynamic section, every seam both ways (`python3
+  benches/pi/pi_bench.py --corner C --codes 4`, with the bench's new integration settings, one
+  thread each): 0 lost or extra edges at tt, ss_hot and ss_cold, largest period change after a
+  one-code step 5.7, 4.5 and 4.4 ps, narrowest pulse 233.1, 225.5 and 228.6 ps, second-cycle error
+  0.037, 0.015 and 0.051 ps. Codes 0 to 15 at ss_hot (trapezoidal integration, against the cell
+  of attempt 20 on the same run): largest step 4.22 against 4.28 ps, fine steps 3.89 to 4.22
+  against 3.58 to 3.86 ps, coarse steps 7.64 to 7.79 against 7.78 to 7.89 ps.
+- Steps of several codes across a seam (pi_multicode_seam_step), on the same tune deck of slice I'
+  with Gear integration: 96 to 83 and back at tt, and 96 to 92 and 32 to 28 and back at ff_cold,
+  the cases that are slice Q''s 64 to 51 and 64 to 60 one quadrant on. No rise was lost; the
+  first period after each jump was 447.8 ps at tt (ideal 449.3) and 483.8 ps at ff_cold (ideal
+  484.4).
+- Cost: 24 devices a node more (about 96 in all); the dynamic run took 8.1 against 7.6 CPU s a
+  simulated ns at ss_hot.
+
+## pi bench: lost time step at tt and ff_cold (attempt 4)
+- What failed: the pi bench at tt and ff_cold (never run before in that form) stopped with
+  "Timestep too small ... trouble with node i_p" at 19.7 ns (tt) and 0.29 to 5.3 ns (ff_cold),
+  on the cell of attempt 20 and on attempt 21 alike (tune decks and `--codes 4` runs). A 2 fF
+  capacitor on each quadrature input, rshunt alone, and Gear integration alone did not help.
+- Fix: the bench takes the lane's integration settings (Gear, reltol 1e-3, abstol 1 nA, vntol
+  10 uV, rshunt 1 Gohm). Every corner then ran through. The dynamic run at ss_hot cost 8.8 against
+  8.1 CPU s a simulated ns.
