@@ -80,6 +80,30 @@ JOBS=2 runs two seeds at once, and CPU seconds are then given for the whole run 
 
 ## Bench results
 
+### With the restore completion of pi attempt 21
+
+Runs by hand at commit e0dd850 (`python3 benches/mismatch/mismatch.py --corner C`, one ngspice
+thread each, three corners at once on an 8-core machine shared with other runs).
+
+| figure | tt | ss_hot | ss_cold | limit |
+|---|---|---|---|---|
+| mm_s1 turn, pi_code | 80, 80 | 62, 63 | 68.5, 69 | |
+| mm_s1 bbpd offset, ps | +0.65 | +3.15 | +2.80 | |
+| mm_s1 even − odd at the trained dcc, ps | +0.69 | −0.55 | +0.33 | |
+| mm_s2 turn, pi_code | 79, 79 | 61.5, 62 | 68, 68 | |
+| mm_s2 bbpd offset, ps | +1.51 | +3.17 | +3.66 | |
+| mm_s2 even − odd at the trained dcc, ps | −0.43 | +0.34 | −0.73 | |
+| lane at mm_s1: far eye, errors, even − odd | | | 191.9 mV, 0.808 UI, 0 of 129, +1.32 ps | |
+| mm_bbpd_offset_ps_worst | 1.51 | 3.17 | 3.66 | ≤ 3 |
+| mm_trained_code_distance_worst | 0 | 1 | 0.5 | ≤ 1 |
+| mm_even_odd_ps_worst | 0.69 | 0.55 | 1.32 | ≤ 2 |
+| CPU s | 622 | 509 | 1094 | |
+
+Both seeds now give figures at every corner. The trained code and the even-to-odd difference
+meet their rows at all three corners. The bbpd offset misses 3 ps at ss_hot and ss_cold. At
+ss_hot both seeds sit within 0.02 ps of 3.16 ps, so most of it is the bbpd's own offset at
+that corner rather than the draw.
+
 ### On the restored-node interpolator
 
 Runs by hand at commit 08cda79 (`python3 benches/mismatch/mismatch.py --corner C`), the
@@ -101,8 +125,8 @@ stopped after its first seed to free the machine for the sign-off run.
 
 At ss_hot the alignment run of seed mm_s1 stepped from code 64 down to 63, across a quadrant
 seam, and ck0 had no rise from 5.247 to 5.797 ns, so the seed gave no figure and the bench
-counted one seed of two. That step is the interpolator's open fault (pi_dynamic_edges on
-signoff/pending). At ss_cold the lane at mm_s1 stopped with "data started at 6.64 ns: room for
+counted one seed of two. That step was the interpolator's fault of pi attempt 20, mended in
+attempt 21 (table above). At ss_cold the lane at mm_s1 stopped with "data started at 6.64 ns: room for
 126 bits only", from the reset released at 1.5 ns next to a ck0 rise; the lane now releases it at
 1.25 ns.
 
