@@ -164,7 +164,7 @@ Xm x y xb yb lx lxb u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 ub0 ub
 + ub5 ub6 ub7 ub8 ub9 ub10 ub11 ub12 ub13 ub14 ub15 f0n m d vddd vss pi_node
 Xmb xb yb x y lx lxb u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 ub0 ub1 ub2 ub3 ub4
 + ub5 ub6 ub7 ub8 ub9 ub10 ub11 ub12 ub13 ub14 ub15 f0n mb db vddd vss pi_node
-* set and reset pulses, five inverter delays wide: a node stays low until its
+* set and reset pulses, nine inverter delays wide: a node stays low until its
 * restore, past the other node's crossing, so the latch takes edges, not levels
 Nsap sa d vddd vddd pmos_lvt l=20n nfin=1
 Nsan sa d vss vss nmos_lvt l=20n nfin=1
@@ -180,10 +180,20 @@ Ns4p s4 s3 vddd vddd pmos_lvt l=20n nfin=1
 Ns4n s4 s3 vss vss nmos_lvt l=20n nfin=1
 Ns5p s5 s4 vddd vddd pmos_lvt l=20n nfin=1
 Ns5n s5 s4 vss vss nmos_lvt l=20n nfin=1
+* s6-s9 keep the pulse on until the latch has turned: five delays ended first with every
+* wire load doubled (no ck0 at tt, ss_hot, ss_cold), seven with the wire loads tripled
+Ns6p s6 s5 vddd vddd pmos_lvt l=20n nfin=1
+Ns6n s6 s5 vss vss nmos_lvt l=20n nfin=1
+Ns7p s7 s6 vddd vddd pmos_lvt l=20n nfin=1
+Ns7n s7 s6 vss vss nmos_lvt l=20n nfin=1
+Ns8p s8 s7 vddd vddd pmos_lvt l=20n nfin=1
+Ns8n s8 s7 vss vss nmos_lvt l=20n nfin=1
+Ns9p s9 s8 vddd vddd pmos_lvt l=20n nfin=1
+Ns9n s9 s8 vss vss nmos_lvt l=20n nfin=1
 Nspa sn se vddd vddd pmos_lvt l=20n nfin=2
-Nspb sn s5 vddd vddd pmos_lvt l=20n nfin=2
+Nspb sn s9 vddd vddd pmos_lvt l=20n nfin=2
 Nsna sn se sm vss nmos_lvt l=20n nfin=2
-Nsnb sm s5 vss vss nmos_lvt l=20n nfin=2
+Nsnb sm s9 vss vss nmos_lvt l=20n nfin=2
 Nrap ra db vddd vddd pmos_lvt l=20n nfin=1
 Nran ra db vss vss nmos_lvt l=20n nfin=1
 Nrep re ra vddd vddd pmos_lvt l=20n nfin=2
@@ -198,10 +208,19 @@ Nr4p r4 r3 vddd vddd pmos_lvt l=20n nfin=1
 Nr4n r4 r3 vss vss nmos_lvt l=20n nfin=1
 Nr5p r5 r4 vddd vddd pmos_lvt l=20n nfin=1
 Nr5n r5 r4 vss vss nmos_lvt l=20n nfin=1
+* r6-r9 as s6-s9
+Nr6p r6 r5 vddd vddd pmos_lvt l=20n nfin=1
+Nr6n r6 r5 vss vss nmos_lvt l=20n nfin=1
+Nr7p r7 r6 vddd vddd pmos_lvt l=20n nfin=1
+Nr7n r7 r6 vss vss nmos_lvt l=20n nfin=1
+Nr8p r8 r7 vddd vddd pmos_lvt l=20n nfin=1
+Nr8n r8 r7 vss vss nmos_lvt l=20n nfin=1
+Nr9p r9 r8 vddd vddd pmos_lvt l=20n nfin=1
+Nr9n r9 r8 vss vss nmos_lvt l=20n nfin=1
 Nrpa rsn re vddd vddd pmos_lvt l=20n nfin=2
-Nrpb rsn r5 vddd vddd pmos_lvt l=20n nfin=2
+Nrpb rsn r9 vddd vddd pmos_lvt l=20n nfin=2
 Nrna rsn re rm vss nmos_lvt l=20n nfin=2
-Nrnb rm r5 vss vss nmos_lvt l=20n nfin=2
+Nrnb rm r9 vss vss nmos_lvt l=20n nfin=2
 * latch: q = nand(sn, qb), qb = nand(rsn, q)
 Nqpa q sn vddd vddd pmos_lvt l=20n nfin=2
 Nqpb q qb vddd vddd pmos_lvt l=20n nfin=2
