@@ -1161,3 +1161,80 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   the pulse stage alike.
 - Fix: none yet. A tune deck of the whole pi at wire_scale = 2 from a supply ramp, with the
   detector, pulse and latch nodes saved, is the next step.
+- Cause found: the latch's set and reset pulses ended before the latch had turned. A tune deck of
+  the whole pi as tx_lane drives and loads it (the lane's quadrature through 50 ohm, mux E, O and
+  R on every phase with 1 fF of net times wire_scale, vddd ramped from 0 in 100 ps, code 64
+  through 1 kohm and 5 fF, 2.5 ns, slice I's nodes saved) showed both mixing nodes crossing and
+  both pulse stages firing at every corner with doubled wires. Only the latch failed. At tt each
+  reset pulse (11.3 ps below half supply) lifted qb to 0.48 V and let it fall back, at ss_hot to
+  0.38 V, and at ss_cold, where the latch powered up the other way, each set pulse lifted q to
+  0.38 V. The pulse nets (sn, rsn) and the latch nets (q, qb) are small, so their 0.15 fF of wire
+  is a large part of each. Doubled, it slowed the pulses' fall from 5.2 to 6.6 ps (80 to 20 %, tt)
+  and the latch's turn with it, while the inverters that time the pulse carry no wire load. With
+  plain wires the set pulse already ended 0.4 ps (ff_cold) to 3.2 ps (ss_hot) before qb crossed
+  half supply, and the latch finished on its own feedback. At ff_cold the latch turned with
+  doubled wires, but it had powered up with q high, so ck0 waited for the first reset pulse
+  (0.655 ns) and first rose at 0.927 ns, the sign-off run's figure. The lane's window of 0.25 to
+  1.25 ns is not the cause.
+- Fix (commit 37587fe): four more inverters in each pulse stage, so that each pulse is nine
+  inverter delays wide and lasts until the latch has turned. With doubled wires the pulses are
+  22.0 ps wide at tt, 27.5 at ss_hot, 23.9 at ss_cold and 18.1 at ff_cold. Seven delays also
+  started every corner with doubled wires, and both slow corners at 2.5 times the wire load, but
+  not ss_hot or ss_cold at three times. Nine delays start every corner at three times. The change
+  adds 16 devices, all in pi_slice's pulse stages.
+- Start at code 64 in the tune deck, first ck0 and ck180 rise from which every period is 500 ps
+  within 20 ps (ns):
+
+| corner | wires x1, before | wires x1, after | wires x2, before | wires x2, after | wires x3, after |
+|---|---|---|---|---|---|
+| tt | 0.448, 0.697 | 0.448, 0.697 | none | 0.467, 0.716 | 0.485, 0.734 |
+| ss_hot | 0.498, 0.745 | 0.497, 0.745 | none | 0.528, 0.776 | 0.558, 0.805 |
+| ss_cold | 0.980, 0.730 | 0.980, 0.730 | none | 0.508, 0.758 | 0.535, 0.784 |
+| ff_cold | 0.415, 0.666 | 0.415, 0.666 | 0.927, 0.677 | 0.927, 0.677 | 0.938, 0.688 |
+
+  The late ck0 at ss_cold with plain wires and at ff_cold with doubled wires comes from the
+  latch's power-up state, not from the pulses, and the fix leaves it as it was.
+- Held phase with plain wires (the same deck from a ramp at code 0, then codes 1, 31, 32 and 64,
+  each held five cycles and changed 245 ps after a ck0 rise; ck0 on the fourth cycle after the
+  capture), after the fix less before, in ps:
+
+| corner | 0 | 1 | 31 | 32 | 64 | ck180 - ck0 |
+|---|---|---|---|---|---|---|
+| tt | +0.026 | +0.039 | +0.020 | +0.027 | +0.028 | -0.01 to -0.02 |
+| ss_hot | -0.375 | -0.357 | -0.378 | -0.377 | -0.374 | -0.13 to -0.14 |
+| ss_cold | -0.167 | -0.232 | -0.221 | -0.166 | -0.170 | -0.09 to -0.11 |
+| ff_cold | +0.058 | +0.058 | +0.057 | +0.058 | +0.058 | 0.00 to +0.01 |
+
+  The aim of a move under 0.2 ps is missed at ss_hot (every code) and at ss_cold (codes 1 and
+  31). Before the fix q sagged from 80 to 76 % of vddd at ss_hot after the set pulse ended, and
+  the longer pulse removes the sag, so ck0 comes earlier. Seven delays moved every phase the same
+  within 0.02 ps, so the move comes from a pulse that outlasts the latch's turn, not from its
+  length. Every code moves
+  alike within 0.07 ps, so the steps barely change (0 to 1: 4.273 to 4.208 ps at ss_cold, 3.916
+  to 3.934 ps at ss_hot).
+- Model bench with doubled wires on 37587fe (`python3 benches/lane/lane.py --bench model
+  --corner C --at wire_scale=2`):
+
+| corner | first read, ns | codes in the order held | turn | trained | run, ns | CPU s |
+|---|---|---|---|---|---|---|
+| tt | 0.518 | 74, 73, 72, 71, 75 | 73.0 | 73 | 6.02 | 246 |
+| ss_hot | 0.606 | 52, stopped | - | - | - | - |
+| ss_cold | 1.072 | 60 (held again), 60, 59, 58, 57 | 58.0 | 59 | 6.50 | 246 |
+| ff_cold | 0.964 | 55 (held again), 55, 54, 53, 56 | 54.5 | 55 | 6.40 | 289 |
+
+- With plain wires on 37587fe (same command without --at), the model bench's table turned at
+  49.5 (trained 50) at tt and at 66 (trained 66) at ss_hot, as on the cell before (alignment run,
+  attempt 2), in 205 and 185 CPU s.
+- What failed next: at ss_hot the first table code, 52, is a step of 12 codes down across the
+  seam at 64, and the run stopped with "alignment: no ck0 rise between 1.256 and 1.806 ns". This
+  is the open step down across a seam ("pi: ck0 rises lost at every down step across a seam").
+  The tune deck with the same step (64 to 52 at 0.828 ns, ss_hot) lost one ck0 and one ck180 rise
+  with doubled wires (ck0 from 1.025 to 1.978 ns). Bank Y's polarity flip left a 0.15 V glitch on
+  yb that did not open node m's restore window, so m stayed low until its next restore. With
+  plain wires the glitch opened a partial restore to 0.45 V, and ck0 rose 333 to 337 ps after
+  the rise before it, the same before and after the fix. With plain wires at ss_hot the table
+  steps up from 64 instead (codes 66, 67, 68, 65), so the plain point does not meet it. At
+  ss_cold and ff_cold the first step (64 to 60, 64 to 55) lost a replica rise, and the code was
+  held again. At ss_cold slice Q' ran
+  only from 1.13 ns, so the first ck0 rise (0.506 ns) launched no replica rise and the run ended
+  at 6.50 ns, past its 6 ns.
