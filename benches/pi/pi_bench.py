@@ -43,6 +43,7 @@ SETTLED = 0.5e-12               # third cycle against later ones at the seams
 PROGRESS_EVERY = 4
 ISLICE = ROOT / "benches" / "pi" / "pi_islice.sp"   # slice I' from the cell's subcircuits
 MUX4 = ROOT / "blocks" / "mux4.sp"
+LOADS = 3                       # mux4 E, O and R on each phase
 BITS = [f"c{i}" for i in range(7)]
 SAVED = ["v(ck0)", "v(ck180)"] + [f"v({b})" for b in BITS] + ["i(vdd)"]
 
@@ -241,6 +242,24 @@ def bus_offsets(t, v, th, alters, ck0_rises):
 
 # ---------------------------------------------------------------- the run
 
+def parallel_mux4(net, copies):
+    """Subcircuit mux4_xN: mux4 with every element at m = N, the same as N copies in parallel."""
+    text = net if re.search(r"^\s*\.subckt\s+mux4\s", net, re.M | re.I) else MUX4.read_text()
+    body = re.search(r"^\s*\.subckt\s+mux4\s.*?^\s*\.ends\b", text, re.M | re.S | re.I).group(0)
+    body = re.sub(r"\n\s*\+", " ", body)
+    out = []
+    for line in body.splitlines():
+        word = line.split()[0].lower() if line.strip() else "*"
+        if word in (".subckt", ".ends"):
+            line = re.sub(r"(?i)^(\s*\.\w+\s+)mux4\b", rf"\g<1>mux4_x{copies}", line)
+        elif word[0] in "ncrm" and not re.search(r"[;$]|\bm\s*=", line):
+            line += f" m={copies}"
+        elif word[0] != "*":
+            raise SystemExit(f"mux4: cannot put `{line.strip()}` in parallel by m")
+        out.append(line)
+    return "\n".join(out)
+
+
 def deck_text(env, t_max, max_step=2e-12):
     net = env.netlist.read_text()
     for sub in ("pi_slice", "pi_ctl"):
@@ -248,9 +267,7 @@ def deck_text(env, t_max, max_step=2e-12):
             raise SystemExit(f"{env.netlist}: no .subckt {sub} (slice I' is built from it)")
     lines = ["* interpolator bench, I' slice",
              ".param res_scale=1 cap_scale=1 wire_scale=1 wire_scale_group=1",
-             env.includes().rstrip(), f".include {ISLICE}"]
-    if not re.search(r"^\s*\.subckt\s+mux4\s", net, re.M | re.I):
-        lines.append(f".include {MUX4}")
+             env.includes().rstrip(), f".include {ISLICE}", parallel_mux4(net, LOADS)]
 
     # Give the loads their own supply, so that i(vdd) is pi_islice's alone
     ramp = f"PWL(0 0 {T_RAMP:.4e} {{vdd}})"
@@ -276,14 +293,16 @@ def deck_text(env, t_max, max_step=2e-12):
 
     lines.append("Xpi i_p i_n q_p q_n c6 c5 c4 c3 c2 c1 c0 ck0 ck180 vddd vss pi_islice")
 
-    # Load each phase with the E, O and R mux4 clock pins (data low) and 1 fF of net
-    for k in range(3):
-        lines.append(f"Xld{k} 0 0 0 0 ck0 ck90 ck180 ck270 ld{k} ldb{k} vddl vss mux4")
+    # Load each phase with the E, O and R mux4 clock pins (data low) and 1 fF of net. The three
+    # see the same pins, so one copy at m = 3 stands for them with a third of the devices.
+    lines.append(f"Xld 0 0 0 0 ck0 ck90 ck180 ck270 ld ldb vddl vss mux4_x{LOADS}")
     lines += ["Cl_ck0 ck0 0 {1f*cap_scale}", "Cl_ck180 ck180 0 {1f*cap_scale}"]
 
-    # Keep the step limit at 2 ps: against 1 ps (ss_hot, codes 0-15) it moved no phase by more than
-    # 0.08 ps and cost 15 against 27 CPU s a simulated ns. At 4 ps an earlier cell lost its time
-    # step near a capture (ss_cold). A run that loses it at 2 ps fails rather than runs again.
+    # Keep the step limit at 2 ps. It sets nearly every step, since the truncation-error control
+    # stays above it. Against 1 ps (ss_hot, codes 0-15) it moved no phase by more than 0.08 ps. At
+    # 3 ps the phases of those codes moved 0.08-0.29 ps (ss_hot) and ss_cold lost its time step at
+    # 4.5 ns; at 4 ps both slow corners lost it near 0.5 ns. A run that loses it at 2 ps fails
+    # rather than runs again.
     lines += [f".tran 1p {t_max:.4e} 0 {max_step:.3e} uic",
               ".save v(ck0) v(ck180) " + " ".join(f"v({b})" for b in BITS) + " vdd#branch",
               ".end"]
@@ -466,7 +485,10 @@ def simulate(env, codes, seams, report, max_step, sim):
         lost += drive(run, plan, dynamic_schedule(seams), "dynamic", records)
         t_end = plan.predict(plan.n + TAIL_CYCLES) + T / 2
         run.to(t_end)
-        report(f"end: {t_end * 1e9:.3f} ns, ngspice {run.cpu():.0f} CPU s")
+        usage = run.session.cmd("rusage all")
+        counts = [f"{m.group(2)} {m.group(1)}" for m in
+                  re.finditer(r"^Transient (timepoints|iterations) = (\d+)", usage, re.M)]
+        report(f"end: {t_end * 1e9:.3f} ns, ngspice {run.cpu():.0f} CPU s, " + ", ".join(counts))
         tw, y = run.wrdata("pi.txt")
         if tw[-1] < t_end * 0.999:
             raise MeasureError(f"waveform ends at {tw[-1] * 1e9:.3f} ns, not {t_end * 1e9:.3f}")

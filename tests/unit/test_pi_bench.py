@@ -374,7 +374,25 @@ def test_deck_needs_the_slice_and_its_decode(tmp_path):
         pb.deck_text(env, 10e-9)
     env.netlist.write_text(".subckt pi_slice a b\n.ends pi_slice\n.subckt pi_ctl c6\n.ends pi_ctl\n")
     text = pb.deck_text(env, 10e-9)
-    assert str(pb.ISLICE) in text and " pi_islice\n" in text and text.count(" mux4\n") == 3
+    assert str(pb.ISLICE) in text and " pi_islice\n" in text
+    assert ".subckt mux4_x3 " in text and text.count(" mux4_x3\n") == 1
+
+
+def test_one_mux4_stands_for_three_in_parallel():
+    net = (".subckt mux4 d0 d1 d2 d3 ck0 ck90 ck180 ck270 q qb vddd vss\n* stack\n"
+           "Nno0 bus ck0 nb0 vss nmos_lvt l=20n\n+ nfin=3\nCw_bus bus vss {0.15f*cap_scale}\n"
+           ".ends mux4\n")
+    text = pb.parallel_mux4(net, 3)
+    assert text.splitlines()[0].startswith(".subckt mux4_x3 d0 ")
+    assert "Nno0 bus ck0 nb0 vss nmos_lvt l=20n  nfin=3 m=3" in text
+    assert "Cw_bus bus vss {0.15f*cap_scale} m=3" in text
+    with pytest.raises(SystemExit):
+        pb.parallel_mux4(net.replace("* stack", "Xinv a b inv"), 3)
+    with pytest.raises(SystemExit):
+        pb.parallel_mux4(net.replace("nfin=3", "nfin=3 m=2"), 3)
+    listed = pb.parallel_mux4("", 3)
+    assert listed.count(" m=3") == sum(1 for l in pb.MUX4.read_text().splitlines()
+                                        if l[:1] in ("N", "C"))
 
 
 def test_slice_wrapper_uses_the_cell():
