@@ -378,10 +378,12 @@ nodes' spacing apart. The mixing capacitance is a MOS capacitor, whose charge fo
 drive over the process corners, and the fine step (c0) is a MOS capacitor switched by the level
 of its channel. Codes are captured on ck0's rise by eight static flops (sx, the quadrant's bank
 polarity, is formed ahead of its own flop so that it cannot glitch) and decoded statically. The
-code bus may change 80 to 410 ps after a ck0 rise. A step of several codes across a quadrant seam
-can skip one restore of a slice Q' node and drop one ck90 and one ck270 rise, and a step of one
-code down across a seam can cut slice I's restore short, so that ck0 comes early or is lost on
-that cycle (pi attempt 20 in doc/failures.md, pending as pi_dynamic_edges). The alignment run
+code bus may change 80 to 410 ps after a ck0 rise. A code change that flips a bank's polarity
+moves a node's restore window by 125 ps, and a step down across a seam can cut that window to
+20 to 35 ps. A latch on each node, set while both of its banks are low (from the restore gate
+and straight from the bank nets), then keeps a 192-fin completion device restoring and holds
+every unit off until the node is back near vddd, so the first period after such a step is
+within about 1.5 ps of its ideal (pi attempt 21 in doc/failures.md). The alignment run
 holds a code again when its judged cycle lacks a replica rise. The bench simulates slice I'
 alone (pi_islice, with slice Q' as a gate load on the shared nets), holds every code three
 cycles, judges steps, reversals and the ck0-to-ck180 spacing on the second cycle after each
