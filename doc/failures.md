@@ -1161,3 +1161,37 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   the pulse stage alike.
 - Fix: none yet. A tune deck of the whole pi at wire_scale = 2 from a supply ramp, with the
   detector, pulse and latch nodes saved, is the next step.
+
+## pi bench: CPU cost over its budget (attempt 1)
+- What failed: the bench cost 3621 and 3892 CPU s (ss_hot, ss_cold) in the sign-off run named in
+  the README, against 1200 CPU s a corner. No cut found here that keeps every judged phase within
+  0.1 ps of the 2 ps run comes near it.
+- Levers measured on this machine, on the 16-code run (`--codes 16 --seams ''`) and the dynamic run
+  (`--codes 4 --seams 32,64,96,0`) at both slow corners, and on 3 ns scratch decks of the bench's
+  own deck at ss_hot (2 ps lies 0.04 ps from 1 ps there):
+  - A 3 ps step limit moved the phases of codes 1-15 by 0.08 to 0.29 ps at ss_hot for 0.72 of the
+    CPU time, and ss_cold lost its time step at 4.49 ns (node i_p). At 4 ps both corners lost it
+    near 0.5 ns. A 2.5 ps limit moved ck0 by 0.19 ps on the scratch deck.
+  - Gear integration at 2 ps moved ck0 by 0.45 ps. A tighter truncation-error control (chgtol
+    1e-17) at a 4 ps limit took as many time points as 2 ps and moved ck0 by 0.1 ps.
+  - The mux4 loads as gate fins only (18 n and 24 p fins a phase, channels at the rails) cost 0.72
+    to 0.75 of the CPU time, but every phase came 1.12 to 1.23 ps (ss_hot) and 0.73 to 0.83 ps
+    (ss_cold) later.
+  - reltol 2e-3, abstol 1e-9 and vntol 1e-5 each saved 1 to 2 % of the iterations, and KLU saved
+    nothing. The eight corners of the PULSE sources in each cycle cost about 8 % of the time
+    points, and the same ramps from B-sources (no breakpoints) moved ck0 by 0.07 ps.
+  - Each stop of the session costs about 8 iterations, under 1 % over the 370 stops of a sweep. The
+    start (3.3 ns), the seam holds (2 ns), the gap and the tail (3.25 ns) are set by the rows.
+- Cause: the 2 ps limit sets almost every step (549 time points a simulated ns), each point takes
+  3.4 to 3.8 Newton iterations, and evaluating the BSIM-CMG devices is about 90 % of the CPU time.
+  CPU seconds also follow the machine's load. The same 3 ns deck took 13.9 to 17.3 s in three runs
+  as other jobs came and went, and the bench cost 7.0 CPU s a simulated ns here lightly loaded
+  against 15.4 to 16 in the sign-off run.
+- Fix: the three mux4 loads run as one copy at m = 3 (681 devices instead of 753). Against the
+  three copies, run side by side over codes 0-91 at ss_cold, it cost 0.91 of the CPU time (924
+  against 1012 CPU s). Phases moved by at most 0.015 ps except the second held cycle of code 91
+  (0.058 ps), whose first cycle is 1.5 ps off, so second_cycle_err_ps at ss_cold went from 0.035
+  to 0.069 ps. The ck180 spacing after the first held rise of code 54 moved 0.06 ps. The whole sweep then cost 1420 and 1566 CPU s here (225.5 ns, load average 5 to 7),
+  which scales to about 3300 to 3550 CPU s in the sign-off run. The budget stays missed by 2.8 to
+  3 times. The rows fix the simulated time (three cycles a code), so the rest of the gap needs
+  fewer devices in the deck or fewer bench points in CI.
