@@ -18,7 +18,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow" / "config.mk"
-NUM_CORES = 2
+# Four threads: the routed result is the same as on two (every slack, the clock-to-output, the
+# cell count and the router's violations), in about half the wall time
+NUM_CORES = 4
 CORNERS = {"slow": "SS", "fast": "FF"}
 # d[3:0] launch on ck180 (rise at 250 ps), d[7:4] on ck0 (rise at 0)
 D_BITS = range(8)

@@ -107,7 +107,7 @@ PyPI) on first use; a machine without Debian's python3-venv, ngspice or iverilog
 before any simulation. `.ci/run` installs Debian's make, patch and python3-venv, then runs
 `make venv` and `make test`. Other targets: `make model` (the transistor runs and the training
 only), `make pi`, `make tail`, `make logic`, `make channel`, `make flow` (the logic through
-OpenROAD-flow-scripts, about 20 minutes on 2 cores), `make mismatch` and `make mismatch-sweep`
+OpenROAD-flow-scripts on 4 threads, about 10 minutes), `make mismatch` and `make mismatch-sweep`
 (doc/mismatch.md), `make group-wires` (the lane at every corner with the group's wire loads
 doubled, outside CI) and `make group-blocks` (one block's wire loads doubled at tt), both for
 doc/margin_moves.md, and `make crossed` (every block bench at the crossed corners, outside CI;

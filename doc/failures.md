@@ -1332,3 +1332,13 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   which scales to about 3300 to 3550 CPU s in the sign-off run. The budget stays missed by 2.8 to
   3 times. The rows fix the simulated time (three cycles a code), so the rest of the gap needs
   fewer devices in the deck or fewer bench points in CI.
+
+## flow: wall time in the fault run (attempt 1)
+- What failed: the CI budget (R22). In the sign-off run at 9216418 the flow took 1300 s of wall
+  time on two threads (1979 CPU s), and the layout fault runs it again after the spec checks, so
+  the flow set most of the faults' 1714 s.
+- Fix: the flow runs on four threads. The flow bench at 3d031d8 with NUM_CORES = 4 (`python3
+  flow/flow.py`, on a machine loaded with eight ngspice runs) gave every printed figure equal to
+  that run's (setup slack -304.76 and -47.75 ps, hold -38.01 and -21.98 ps, clock-to-output 162.69
+  and 74.97 ps, 3816 cells, 480.0 um2, 73 drivers without parasitics, 0 violations) in 610 s of
+  wall time and 1171 CPU s.
