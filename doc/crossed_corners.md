@@ -84,7 +84,7 @@ script and its ngspice runs.
 
 Twenty-one of the 24 runs pass.
 
-The interpolator bench ran once in each case, on the listed pi, with the committed one-sweep
+The interpolator bench ran once in each case, on the pi listed before pi attempt 20, with the committed one-sweep
 bench (slice I' alone, every code held two cycles and judged on the second, one-code steps
 through every seam). The rows it judges are the specification's interpolator rows, which the
 locked corners judge at ss_hot and ss_cold only.
@@ -95,6 +95,21 @@ locked corners judge at ss_hot and ss_cold only.
 | ss_cold_high | pi | max_step_ps 6.403 [<= 6] (miss); reversals 2 [= 0] (miss); dyn_missing_edges 0 [= 0]; dyn_min_pulse_ps 156.5; first_cycle_err_ps 5.481; drift_ps_per_cycle 6.456; power_mw 0.1421 | miss | `python3 benches/crossed/crossed.py --case ss_cold_high --bench pi`, 1523 CPU s |
 | ss_fast_rc | pi | max_step_ps 9.254 [<= 6] (miss); reversals 0 [= 0]; dyn_missing_edges 0 [= 0]; dyn_min_pulse_ps 193.5; first_cycle_err_ps 4.644; drift_ps_per_cycle 7.089; power_mw 0.09549 | miss | `python3 benches/crossed/crossed.py --case ss_fast_rc --bench pi`, 1446 CPU s |
 | ff_slow_rc | pi | max_step_ps 11.3 [<= 6] (miss); reversals 1 [= 0] (miss); dyn_missing_edges 0 [= 0]; dyn_min_pulse_ps 183.4; first_cycle_err_ps 5.098; drift_ps_per_cycle 5.69; power_mw 0.1996 | miss | `python3 benches/crossed/crossed.py --case ff_slow_rc --bench pi`, 1425 CPU s |
+
+### Restored-node interpolator (pi attempt 21)
+
+The same bench on the restored-node cell with its restore completion, at commit e94d396 (every
+code held three cycles and judged on the second, the lane's Gear settings, one-code steps
+through every seam). Two cases ran through and met every judged budget. Two stopped on a lost
+time step at node i_p and gave no figure, as the same bench did at tt and ff_cold (pi bench
+attempt 4 in doc/failures.md).
+
+| case | bench | figures [budget] | result | run, CPU |
+|---|---|---|---|---|
+| ff_hot_low | pi | max_step_ps 5.186 [<= 6]; reversals 0 [= 0]; dyn_missing_edges 0 [= 0]; dyn_min_pulse_ps 234.9; first_cycle_err_ps 1.002; drift_ps_per_cycle 0.07138; power_mw 0.3752 | pass | `python3 benches/crossed/crossed.py --case ff_hot_low --bench pi`, 1620 CPU s |
+| ss_fast_rc | pi | max_step_ps 4.284 [<= 6]; reversals 0 [= 0]; dyn_missing_edges 0 [= 0]; dyn_min_pulse_ps 232.7; first_cycle_err_ps 3.121; drift_ps_per_cycle 0.05383; power_mw 0.2716 | pass | `python3 benches/crossed/crossed.py --case ss_fast_rc --bench pi`, 1581 CPU s |
+| ss_cold_high | pi | run failed: lost time step at 19.00 ns (node i_p) | failed | `python3 benches/crossed/crossed.py --case ss_cold_high --bench pi`, 144 CPU s |
+| ff_slow_rc | pi | run failed: lost time step at 16.98 ns (node i_p) | failed | `python3 benches/crossed/crossed.py --case ff_slow_rc --bench pi`, 144 CPU s |
 
 ## Misses and open points
 
@@ -110,8 +125,8 @@ put 10 mV/√8 on vbn (doc/failures.md, bias attempt 2).
 
 At ff_hot_low the swing misses by 0.9 mV although the tail current passes, because the load
 resistors are 15 % low there, as at ss_hot. These misses stay open until the bias is mended.
-The interpolator's results in the crossed cases are in the table above; its step row is open at
-the locked slow corners as well (signoff/pending, pi_step).
+The interpolator's results in the crossed cases are in the tables above. On the restored-node
+cell two cases stop on a lost time step (signoff/pending, crossed_pi).
 
 Two runs stopped or missed before the rows above and were mended:
 

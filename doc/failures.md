@@ -1294,9 +1294,20 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   "Timestep too small ... trouble with node i_p" at 19.7 ns (tt) and 0.29 to 5.3 ns (ff_cold),
   on the cell of attempt 20 and on attempt 21 alike (tune decks and `--codes 4` runs). A 2 fF
   capacitor on each quadrature input, rshunt alone, and Gear integration alone did not help.
-- Fix: the bench takes the lane's integration settings (Gear, reltol 1e-3, abstol 1 nA, vntol
-  10 uV, rshunt 1 Gohm). Every corner then ran through. The dynamic run at ss_hot cost 8.8 against
-  8.1 CPU s a simulated ns.
+- Change: the bench takes the lane's integration settings (Gear, reltol 1e-3, abstol 1 nA, vntol
+  10 uV, rshunt 1 Gohm). The dynamic run (`--codes 4`) then ran through at all four corners, at
+  8.8 against 8.1 CPU s a simulated ns at ss_hot. Gear moves every phase by about 0.45 ps alike
+  (the cost note below).
+- Still open: the whole sweep at e94d396 lost its time step at tt at 28.53 ns and at ff_cold at
+  70.10 ns (`make pi-corners`), and at the crossed corners ss_cold_high at 19.00 ns and ff_slow_rc
+  at 16.98 ns (`python3 benches/crossed/crossed.py --case C --bench pi`), always at node i_p. On
+  the cell before the latch's nine-delay pulses (e0dd850) the two crossings had stopped at 4.97
+  and 1.94 ns. Two more tries did not mend it: 1 fF of net on each quadrature input (tt then
+  stopped at 8.48 ns, the crossings at 7.48 and 22.99 ns), and itl4 = 100 (tt and both crossings
+  stopped at exactly the same instants as without it). So it looks like a point where the device
+  equations do not converge, not a matter of step size or iteration count. The tt stop comes
+  1 ns after the fine bit is set. The whole sweep at e94d396 ran through at ss_hot and ss_cold
+  (1531 and 1688 CPU s), and at the crossings ss_fast_rc and ff_hot_low.
 
 
 ## pi bench: CPU cost over its budget (attempt 1)
