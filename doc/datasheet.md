@@ -482,6 +482,39 @@ The next snapshot (blocks/pi.sp at f4cef09) was run on the dynamic section alone
 to 3 (`python3 benches/pi/pi_bench.py --corner C --codes 4 --seams 32,64,96,0` at f4cef09). It
 still loses ck0 rises: 18 lost or extra edges at ss_hot and 4 at ss_cold.
 
+### Restore completion on the pi bench (attempt 21)
+
+The cell with its restore completion and nine-delay latch pulses was run on the whole sweep by
+hand at commit e94d396 (`python3 benches/pi/pi_bench.py --corner C`, one ngspice thread each,
+with other runs on the same 8-core machine). The bench now drives the three mux4 loads of a
+phase as one copy at m = 3 and integrates with the lane's Gear settings. The tt and ff_cold runs
+(`make pi-corners`) and two of the crossed corners stopped on a lost time step at node i_p and
+gave no figure (pi bench attempt 4 in doc/failures.md).
+
+| figure | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|
+| largest step, ps | lost time step at 28.53 ns | 4.76 | 4.26 | lost time step at 70.10 ns | ≤ 6 |
+| smallest step, ps | | 3.44 | 3.20 | | |
+| reversals | | 0 | 0 | | 0 |
+| smallest / largest coarse step (from code), ps | | 7.53 (119) / 9.10 (95) | 7.20 (62) / 8.29 (118) | | 6 to 9.5 |
+| smallest / largest fine step, ps | | 3.63 / 4.36 | 3.82 / 4.26 | | |
+| INL, ps | | 0.88 | 0.70 | | |
+| first-cycle error, ps | | 4.60 | 2.57 | | printed (R17) |
+| second-cycle error, ps | | 0.070 | 0.081 | | ≤ 0.5 |
+| drift of a held code from 1 ns, ps a cycle | | 0.084 | 0.082 | | ≤ 0.3 |
+| ck0 to ck180 spacing error, second held cycle (first), ps | | 0.31 (4.86) | 0.28 (2.82) | | ≤ 4 |
+| lost or extra edges, dynamic run included | | 0 | 0 | | 0 |
+| largest period change after a one-code step, ps | | 4.53 | 4.38 | | |
+| narrowest pulse, ps | | 231.4 | 233.3 | | |
+| start after the supply ramp, ns | | 0.68 | 0.66 | | 2 (R16) |
+| power of slice I' with capture and decode, mW | | 0.272 | 0.279 | | |
+| CPU s (CPU s a simulated ns) | | 1531 (6.8) | 1688 (7.5) | | 1200 a corner |
+
+Every interpolator row is met at both slow corners, the dynamic run included. The CPU seconds
+here were taken on a machine shared with five to nine other runs and are about half of what the
+same bench cost in the last sign-off run, so the 1200 CPU s budget is still missed there (the
+sign-off run's figures are under Results and Simulation cost).
+
 **channel** (`python3 benches/channel/channel_bench.py`): SDD21 −6.15 dB at 8 GHz, pulse against
 the inverse FFT of its own S21 0.0044 %, delay 157.5 ps, 101.7 Ω differential. doc/channel.md
 describes it, and doc/channel_loss.png plots its loss.

@@ -1353,3 +1353,20 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   that run's (setup slack -304.76 and -47.75 ps, hold -38.01 and -21.98 ps, clock-to-output 162.69
   and 74.97 ps, 3816 cells, 480.0 um2, 73 drivers without parasitics, 0 violations) in 610 s of
   wall time and 1171 CPU s.
+
+## alignment run: table and training on different ck8 nulls at tt under mismatch (attempt 3)
+- What failed: mismatch_trained_code_distance in the sign-off run at 44833d1. At tt both seeds
+  trained pi_code 80, while their alignment tables turned at codes 48 and 47.5: 32.0 and 32.5
+  codes apart. ss_hot and ss_cold gave 1 and 0.5 codes. By hand at e0dd850, before the latch's
+  nine-delay pulses moved every seed's draw, the same seeds turned at 80 and 79 and trained there.
+- Cause: 32 codes are 125 ps, one period of ck8, so codes 48 and 80 are the same bbpd null. The
+  alignment run reads code 64 at power-up and centres its table on 64 plus the replica phase
+  over the step. At tt that phase was -61.6 and -62.3 ps, next to half a ck8 period, so the
+  estimate (48.2, 48.1) took the null below 64, while the loop, starting from 64 with the
+  replica almost half a period off, walked up to the null above. Which null each picks at that
+  edge depends on the sign of a few ps. Both nulls align the lane, but the table around 48 says
+  nothing about the code the logic holds.
+- Fix, not made yet: the alignment run should centre its table on the null that the loop
+  reaches from its start code, for example by taking the replica phase at code 64 in the same
+  wrapped range that the loop's decisions use, or by the model's own training run before the
+  table. The row stays on signoff/pending with its figures.
