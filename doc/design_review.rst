@@ -267,8 +267,9 @@ first draft of those changes, which were fixed before the rows below were writte
        CPU-minutes and 70 minutes. A 2-core machine cannot land it, which the README states
      - every bench prints its CPU seconds (``cpu_s`` as a figure from benches ``lane``,
        ``model``, ``pi``, ``mismatch`` and ``tail``; a comment line from ``flow`` and
-       ``logic``); each landing states CI's wall time and each bench's CPU. Pending:
-       ``r15_ci_budget`` (sign-off run at e7139d0, 97 minutes and about 545 CPU-minutes)
+       ``logic``); each landing states CI's wall time and each bench's CPU. Met in the
+       sign-off run at e4b055d (47 minutes, about 252 CPU-minutes, the flow on four threads);
+       pending: ``pi_bench_cpu``, the interpolator bench's own 1200 CPU s a corner
    * - R23
      - The specification names a switched-capacitor duty trim. The first switched capacitors
        loaded a device-driven node, so the step followed device strength (2.1 ps a code at

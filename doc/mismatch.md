@@ -80,6 +80,29 @@ JOBS=2 runs two seeds at once, and CPU seconds are then given for the whole run 
 
 ## Bench results
 
+### In the sign-off run
+
+The sign-off run named in the datasheet's Results (the cell of pi attempt 21 with nine-delay
+latch pulses, which add devices to the interpolator and so move every seed's draw after them).
+
+| figure | tt | ss_hot | ss_cold | limit |
+|---|---|---|---|---|
+| mm_s1 turn, pi_code | 48, 80 | 62, 63 | 68.5, 69 | |
+| mm_s1 bbpd offset, ps | +1.58 | +3.84 | +2.79 | |
+| mm_s1 even − odd at the trained dcc, ps | +0.68 | −1.35 | +0.32 | |
+| mm_s2 turn, pi_code | 47.5, 80 | 61.5, 62 | 68.5, 69 | |
+| mm_s2 bbpd offset, ps | +0.24 | +4.81 | +3.04 | |
+| mm_s2 even − odd at the trained dcc, ps | −0.43 | +0.35 | −0.72 | |
+| lane at mm_s1: far eye, errors, even − odd | | | 191.9 mV, 0.804 UI, 0 of 129, +1.31 ps | |
+| mm_bbpd_offset_ps_worst | 1.58 | 4.81 | 3.04 | ≤ 3 |
+| mm_trained_code_distance_worst | 32.5 | 1 | 0.5 | ≤ 1 |
+| mm_even_odd_ps_worst | 0.68 | 1.35 | 1.31 | ≤ 2 |
+
+At tt both seeds trained pi_code 80 while their tables turn at 48 and 47.5. The two codes are
+32 codes, one period of ck8, apart, so they are the same bbpd null, but the table says nothing
+about the code that the logic holds (alignment run attempt 3 in doc/failures.md). The even-to-odd
+row is met at every corner, and the bbpd offset misses at ss_hot and ss_cold.
+
 ### With the restore completion of pi attempt 21
 
 Runs by hand at commit e0dd850 (`python3 benches/mismatch/mismatch.py --corner C`, one ngspice
@@ -99,8 +122,8 @@ thread each, three corners at once on an 8-core machine shared with other runs).
 | mm_even_odd_ps_worst | 0.69 | 0.55 | 1.32 | ≤ 2 |
 | CPU s | 622 | 509 | 1094 | |
 
-Both seeds now give figures at every corner. The trained code and the even-to-odd difference
-meet their rows at all three corners. The bbpd offset misses 3 ps at ss_hot and ss_cold. At
+Both seeds now give figures at every corner. In these runs the trained code and the even-to-odd
+difference met their rows at all three corners. The bbpd offset misses 3 ps at ss_hot and ss_cold. At
 ss_hot both seeds sit within 0.02 ps of 3.16 ps, so most of it is the bbpd's own offset at
 that corner rather than the draw.
 
