@@ -56,8 +56,7 @@ Ndn d m vss vss nmos_lvt l=20n nfin=1
 * it), and a node left part-way up crosses early or not at all. A latch set while both banks are
 * low keeps a second device restoring and holds every unit off until the node has passed hi's
 * trip point (about 0.45 V) and two more gate delays, so a cut restore still starts the
-* discharge from within a few mV of vddd; in a whole restore window it lets go long before the
-* units start
+* discharge from near vddd; in a whole restore window it lets go long before the units start
 Nhp hi m vddd vddd pmos_lvt l=20n nfin=4
 Nhn hi m vss vss nmos_lvt l=20n nfin=1
 Nh1p h1 hi vddd vddd pmos_lvt l=20n nfin=1
@@ -76,8 +75,9 @@ Nkpc kqb hid vddd vddd pmos_lvt l=20n nfin=2
 Nkpd kqb kq vddd vddd pmos_lvt l=20n nfin=2
 Nknc kqb hid kb vss nmos_lvt l=20n nfin=2
 Nknd kb kq vss vss nmos_lvt l=20n nfin=2
-* ka = not kqb holds the units; kcn drives the completion device, sized to take the node from
-* hi's trip point to within a few mV of vddd in those two gate delays at ss_hot
+* ka = not kqb holds the units; kcn drives the completion device, sized so that the node is back
+* near vddd when the units restart (first period after a one-code step down a seam 496.1 to
+* 497.5 ps against 496.1 ps at ss_hot; 96 fins left it at 0.63 V and gave 471 ps)
 Nkap ka kqb vddd vddd pmos_lvt l=20n nfin=4
 Nkan ka kqb vss vss nmos_lvt l=20n nfin=4
 Nkcp kcn ka vddd vddd pmos_lvt l=20n nfin=16

@@ -84,6 +84,12 @@ class Env:
         return f".include {self.header}\n.include {self.netlist}\n"
 
 
+# Integration settings of the transistor decks. rshunt: 1 Gohm from every node to ground (under a
+# nanoampere at 0.7 V) gives the nodes behind off switches and closed pass gates a DC path, so the
+# operating point converges
+OPTIONS = ".options method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5 chgtol=1e-16 rshunt=1e9\n"
+
+
 CPU = []        # (run name, CPU seconds) of every ngspice process this bench ran
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.common.spice import CPU, Session, run, run_tran, read_wrdata
+from benches.common.spice import CPU, OPTIONS, Session, run, run_tran, read_wrdata
 from benches.lane import analysis as an
 from benches.lane import sources as src
 
@@ -18,9 +18,6 @@ PI_NODES = ["c6", "c5", "c4", "c3", "c2", "c1", "c0"]
 DCC_NODES = ["dcc4", "dcc3", "dcc2", "dcc1", "dcc0"]
 DCC_MID = 8
 
-# rshunt: 1 Gohm from every node to ground (under a nanoampere at 0.7 V) gives the nodes behind
-# off switches and closed pass gates a DC path, so the operating point converges
-OPTIONS = ".options method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5 chgtol=1e-16 rshunt=1e9\n"
 
 T_RAMP = 100e-12                # supplies' ramp at power-up
 

@@ -13,7 +13,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from benches.common.spice import Env, Session, read_wrdata  # noqa: E402
+from benches.common.spice import OPTIONS, Env, Session, read_wrdata  # noqa: E402
 
 T = 500e-12
 STEP = T / 128
@@ -305,7 +305,7 @@ def deck_text(env, t_max, max_step=2e-12):
     # loses it at 2 ps fails rather than runs again.
     # Use the lane's integration settings: with trapezoidal integration and the default abstol
     # the run lost its time step at an input pin at tt and ff_cold
-    lines.append(".options method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5 chgtol=1e-16 rshunt=1e9")
+    lines.append(OPTIONS.rstrip())
     lines += [f".tran 1p {t_max:.4e} 0 {max_step:.3e} uic",
               ".save v(ck0) v(ck180) " + " ".join(f"v({b})" for b in BITS) + " vdd#branch",
               ".end"]

@@ -383,7 +383,7 @@ moves a node's restore window by 125 ps, and a step down across a seam can cut t
 20 to 35 ps. A latch on each node, set while both of its banks are low (from the restore gate
 and straight from the bank nets), then keeps a 192-fin completion device restoring and holds
 every unit off until the node is back near vddd, so the first period after such a step is
-within about 1.5 ps of its ideal (pi attempt 21 in doc/failures.md). The alignment run
+within about 1.5 ps of its ideal in a tune deck at ss_hot (pi attempt 21 in doc/failures.md). The alignment run
 holds a code again when its judged cycle lacks a replica rise. The bench simulates slice I'
 alone (pi_islice, with slice Q' as a gate load on the shared nets), holds every code three
 cycles, judges steps, reversals and the ck0-to-ck180 spacing on the second cycle after each
