@@ -1,9 +1,12 @@
 `timescale 1ps/1ps
 // Duty calibration
 
-module dcc_cal (
+module dcc_cal #(
+    parameter logic [4:0] RESET_CODE = 5'd8
+) (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        word_en,
     input  logic        follow,
     input  logic [4:0]  follow_code,
     input  logic        run,
@@ -22,12 +25,12 @@ module dcc_cal (
     localparam logic [4:0] CODE_MAX = 5'd16;
     localparam logic [2:0] DISCARD_BYTES = 3'd4;
 
-    typedef enum logic [1:0] {IDLE, DISCARD, COUNT, EVAL} state_t;
+    typedef enum logic [2:0] {IDLE, DISCARD, COUNT, EVAL, SIZE, DECIDE} state_t;
     state_t state;
 
     logic        run_q;
     logic [2:0]  discarded;
-    logic [12:0] bytes, bytes_needed;
+    logic [12:0] bytes, bytes_needed, bytes_last;
     logic [15:0] ones, ones_next;
     logic [3:0]  weight;
     logic [3:0]  k_used;
@@ -47,32 +50,32 @@ module dcc_cal (
     end
     assign ones_next = ones + weight;
 
-    // Positive diff means the even UI is the longer, and a higher code shortens it
-    assign diff      = $signed({1'b0, count_1010}) - $signed({1'b0, count_0101});
-    assign diff_mag  = diff < 0 ? -diff : diff;
-    assign prev_mag  = prev_diff < 0 ? -prev_diff : prev_diff;
-
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state         <= IDLE;
             run_q         <= 1'b0;
-            code          <= 5'd8;
+            code          <= RESET_CODE;
             pattern       <= 1'b0;
             done          <= 1'b0;
             pinned        <= 1'b0;
             discarded     <= '0;
             bytes         <= '0;
+            bytes_last    <= '0;
             ones          <= '0;
             have_prev     <= 1'b0;
             prev_code     <= '0;
+            diff          <= '0;
+            diff_mag      <= '0;
             prev_diff     <= '0;
+            prev_mag      <= '0;
             count_1010    <= '0;
             count_0101    <= '0;
             count_samples <= '0;
-        end else begin
-            run_q  <= run;
-            done   <= 1'b0;
-            pinned <= 1'b0;
+        end else if (word_en) begin
+            run_q      <= run;
+            done       <= 1'b0;
+            pinned     <= 1'b0;
+            bytes_last <= bytes_needed - 13'd1;
 
             if (!run) begin
                 state <= IDLE;
@@ -103,7 +106,7 @@ module dcc_cal (
                         if (byte_valid) begin
                             bytes <= bytes + 13'd1;
                             ones  <= ones_next;
-                            if (bytes == bytes_needed - 13'd1) begin
+                            if (bytes == bytes_last) begin
                                 count_samples <= {bytes_needed, 3'd0};
                                 discarded     <= '0;
                                 if (!pattern) begin
@@ -117,11 +120,24 @@ module dcc_cal (
                             end
                         end
 
+                    // Take the difference and its size in stages of their own. Positive diff
+                    // means the even UI is the longer, and a higher code shortens it.
                     EVAL: begin
+                        diff  <= $signed({1'b0, count_1010}) - $signed({1'b0, count_0101});
+                        state <= SIZE;
+                    end
+
+                    SIZE: begin
+                        diff_mag <= diff < 0 ? -diff : diff;
+                        state    <= DECIDE;
+                    end
+
+                    DECIDE: begin
                         pattern   <= 1'b0;
                         state     <= DISCARD;
                         prev_code <= code;
                         prev_diff <= diff;
+                        prev_mag  <= diff_mag;
                         have_prev <= 1'b1;
 
                         if (diff == 0) begin

@@ -1,8 +1,10 @@
 `timescale 1ps/1ps
 // PRBS generator, sixteen bits a word
 
-module prbs (
-    input  logic        word_clk,
+module prbs #(
+    parameter logic [1:0] RESET_SEL = 2'd0
+) (
+    input  logic        clk,
     input  logic        rst_n,
     input  logic        en,
     input  logic [1:0]  sel,
@@ -35,28 +37,27 @@ module prbs (
             b31[i] = b31[i-28] ^ b31[i-31];
     end
 
-    always_ff @(posedge word_clk or negedge rst_n) begin
+    // The word is read straight from the state, so the first word is there out of reset
+    always_comb begin
+        case (sel)
+            PRBS15:  word = b15[15:0];
+            PRBS31:  word = b31[15:0];
+            default: word = b7[15:0];
+        endcase
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             s     <= '1;
-            sel_q <= PRBS7;
-            word  <= '0;
+            sel_q <= RESET_SEL;
         end else begin
             sel_q <= sel;
             if (!en)
                 s <= start;
             else case (sel)
-                PRBS15: begin
-                    word <= b15[15:0];
-                    s    <= {16'h0000, b15[30:16]};
-                end
-                PRBS31: begin
-                    word <= b31[15:0];
-                    s    <= b31[46:16];
-                end
-                default: begin
-                    word <= b7[15:0];
-                    s    <= {24'h000000, b7[22:16]};
-                end
+                PRBS15:  s <= {16'h0000, b15[30:16]};
+                PRBS31:  s <= b31[46:16];
+                default: s <= {24'h000000, b7[22:16]};
             endcase
         end
     end

@@ -1,9 +1,16 @@
 `timescale 1ps/1ps
 // Control and status registers
 
-module regs (
+module regs #(
+    parameter logic        MANUAL_RESET    = 1'b0,
+    parameter logic [1:0]  PRBS_SEL_RESET  = 2'd0,
+    parameter logic [6:0]  MAN_PI_RESET    = 7'd0,
+    parameter logic [4:0]  MAN_DCC_RESET   = 5'd8,
+    parameter logic [15:0] BIAS_WAIT_RESET = 16'd1000
+) (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        word_en,
 
     // APB port
     input  logic        psel,
@@ -62,18 +69,18 @@ module regs (
     // Write on the access phase
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            manual         <= 1'b0;
-            prbs_sel       <= 2'd0;
+            manual         <= MANUAL_RESET;
+            prbs_sel       <= PRBS_SEL_RESET;
             word_source    <= 1'b0;
-            man_pi         <= 7'd0;
-            man_dcc        <= 5'd8;
+            man_pi         <= MAN_PI_RESET;
+            man_dcc        <= MAN_DCC_RESET;
             retrain        <= 1'b0;
-            bias_wait      <= 16'd1000;
+            bias_wait      <= BIAS_WAIT_RESET;
             align_timeout  <= 16'd78;
             duty_timeout   <= 16'd781;
             cal_k          <= 4'd3;
             lock_reversals <= 8'd8;
-        end else begin
+        end else if (word_en) begin
             retrain <= write && paddr == RETRAIN && pwdata[0];
             if (write) begin
                 case (paddr)

@@ -1,9 +1,12 @@
 `timescale 1ps/1ps
 // Training sequencer
 
-module seq (
+module seq #(
+    parameter logic START_MANUAL = 1'b0
+) (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        word_en,
     input  logic        manual,
     input  logic        retrain,
     input  logic [15:0] bias_wait,
@@ -27,27 +30,40 @@ module seq (
     logic [23:0] elapsed;
     logic        mission, aligned, duty_ok, manual_on;
     logic        align_late, duty_late, pinned;
-    logic        align_over, duty_over, bias_over;
+    logic        align_over, duty_over, bias_over, counting;
 
-    // Time-outs count in units of 256 word cycles, and 0 turns one off
-    assign bias_over  = elapsed[15:0] >= bias_wait;
-    assign align_over = align_timeout != 0 && elapsed >= {align_timeout, 8'd0};
-    assign duty_over  = duty_timeout != 0 && elapsed >= {duty_timeout, 8'd0};
+    // Compare the elapsed count in a register stage of its own, so the count and the compares
+    // do not share one ck0 period. A compare is used only once the count has run a word since
+    // its restart (counting), because the stage still holds the old count's result there.
+    // Time-outs count in units of 256 word cycles, and 0 turns one off.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            bias_over  <= 1'b0;
+            align_over <= 1'b0;
+            duty_over  <= 1'b0;
+        end else if (word_en) begin
+            bias_over  <= elapsed[15:0] >= bias_wait;
+            align_over <= align_timeout != 0 && elapsed >= {align_timeout, 8'd0};
+            duty_over  <= duty_timeout != 0 && elapsed >= {duty_timeout, 8'd0};
+        end
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            step       <= BIAS;
+            step       <= START_MANUAL ? MANUAL : BIAS;
             elapsed    <= '0;
-            mission    <= 1'b0;
+            counting   <= 1'b0;
+            mission    <= START_MANUAL;
             aligned    <= 1'b0;
             duty_ok    <= 1'b0;
-            manual_on  <= 1'b0;
+            manual_on  <= START_MANUAL;
             align_late <= 1'b0;
             duty_late  <= 1'b0;
             pinned     <= 1'b0;
-        end else if (manual && step != MANUAL) begin
+        end else if (word_en && manual && step != MANUAL) begin
             step       <= MANUAL;
             elapsed    <= '0;
+            counting   <= 1'b0;
             mission    <= 1'b1;
             manual_on  <= 1'b1;
             aligned    <= 1'b0;
@@ -55,23 +71,26 @@ module seq (
             align_late <= 1'b0;
             duty_late  <= 1'b0;
             pinned     <= 1'b0;
-        end else begin
+        end else if (word_en) begin
+            counting <= 1'b1;
             if (elapsed != '1)
                 elapsed <= elapsed + 1'b1;
 
             case (step)
                 BIAS:
-                    if (bias_over) begin
-                        step    <= ALIGN;
-                        elapsed <= '0;
+                    if (counting && bias_over) begin
+                        step     <= ALIGN;
+                        elapsed  <= '0;
+                        counting <= 1'b0;
                     end
 
                 ALIGN:
                     if (align_done) begin
-                        step    <= DUTY;
-                        elapsed <= '0;
-                        aligned <= 1'b1;
-                    end else if (align_over) begin
+                        step     <= DUTY;
+                        elapsed  <= '0;
+                        counting <= 1'b0;
+                        aligned  <= 1'b1;
+                    end else if (counting && align_over) begin
                         step       <= FAIL;
                         align_late <= 1'b1;
                     end
@@ -84,7 +103,7 @@ module seq (
                     end else if (duty_pinned) begin
                         step   <= FAIL;
                         pinned <= 1'b1;
-                    end else if (duty_over) begin
+                    end else if (counting && duty_over) begin
                         step      <= FAIL;
                         duty_late <= 1'b1;
                     end
@@ -93,6 +112,7 @@ module seq (
                     if (retrain && aligned) begin
                         step      <= DUTY;
                         elapsed   <= '0;
+                        counting  <= 1'b0;
                         mission   <= 1'b0;
                         duty_ok   <= 1'b0;
                         duty_late <= 1'b0;
@@ -103,6 +123,7 @@ module seq (
                     if (!manual) begin
                         step      <= ALIGN;
                         elapsed   <= '0;
+                        counting  <= 1'b0;
                         mission   <= 1'b0;
                         manual_on <= 1'b0;
                     end

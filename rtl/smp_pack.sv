@@ -5,8 +5,9 @@ module smp_pack (
     input  logic       smp_ck,
     input  logic       rst_n_in,
     input  logic       smp_q,
-    input  logic       word_clk,
+    input  logic       ck0,
     input  logic       rst_n,
+    input  logic       word_en,
     output logic [7:0] byte_data,
     output logic       byte_valid,
     output logic       lost
@@ -46,17 +47,18 @@ module smp_pack (
 
     sync_bit #(.STAGES(2)) u_ack (.clk(smp_ck), .rst_n(smp_rst_n), .d(ack), .q(ack_seen));
 
-    // Word side: hold is steady for two word cycles before the request is seen
-    sync_toggle u_req (.clk(word_clk), .rst_n(rst_n), .toggle(req), .pulse(take));
-    sync_toggle u_lost (.clk(word_clk), .rst_n(rst_n), .toggle(lost_toggle), .pulse(lost_pulse));
+    // Word side: hold is steady for two ck0 cycles before the request is seen
+    sync_toggle u_req (.clk(ck0), .rst_n(rst_n), .en(word_en), .toggle(req), .pulse(take));
+    sync_toggle u_lost (.clk(ck0), .rst_n(rst_n), .en(word_en), .toggle(lost_toggle),
+                        .pulse(lost_pulse));
 
-    always_ff @(posedge word_clk or negedge rst_n) begin
+    always_ff @(posedge ck0 or negedge rst_n) begin
         if (!rst_n) begin
             ack        <= 1'b0;
             byte_data  <= '0;
             byte_valid <= 1'b0;
             lost       <= 1'b0;
-        end else begin
+        end else if (word_en) begin
             byte_valid <= take;
             lost       <= lost_pulse;
             if (take) begin

@@ -22,7 +22,7 @@ endmodule
 
 // Reset synchroniser, asserted at once and released on the clock
 module sync_reset #(
-    parameter int STAGES = 3
+    parameter int STAGES = 2
 ) (
     input  logic clk,
     input  logic rst_n_in,
@@ -42,16 +42,19 @@ endmodule
 module sync_toggle (
     input  logic clk,
     input  logic rst_n,
+    input  logic en,
     input  logic toggle,
     output logic pulse
 );
     logic level, seen;
 
+    // The stages run on every clock edge, so each has a whole period to settle; the pulse
+    // holds until an enabled edge takes it.
     sync_bit #(.STAGES(2)) u_level (.clk(clk), .rst_n(rst_n), .d(toggle), .q(level));
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) seen <= 1'b0;
-        else        seen <= level;
+        if (!rst_n)  seen <= 1'b0;
+        else if (en) seen <= level;
     end
 
     assign pulse = level ^ seen;

@@ -1,7 +1,14 @@
 `timescale 1ps/1ps
 // Transmitter core logic
 
-module tx_core (
+module tx_core #(
+    // Reset values of the bring-up registers, the product's by default
+    parameter int MANUAL     = 0,
+    parameter int MAN_PI     = 0,
+    parameter int MAN_DCC    = 8,
+    parameter int PRBS_ORDER = 7,
+    parameter int BIAS_WAIT  = 1000
+) (
     input  logic [1:0]  ck2,
     input  logic        rst_n,
     input  logic [15:0] word,
@@ -20,11 +27,13 @@ module tx_core (
     output logic [4:0]  dcc,
     output logic [7:0]  status
 );
+    localparam logic [1:0] PRBS_SEL = PRBS_ORDER == 31 ? 2'd2 : PRBS_ORDER == 15 ? 2'd1 : 2'd0;
+    localparam logic [7:0] STATUS_RESET = MANUAL != 0 ? 8'h09 : 8'h00;
+
     logic ck0, ck180;
     assign {ck180, ck0} = ck2;
 
-    logic       rst_ck_n, rst_w_n;
-    logic [1:0] word_reset;
+    logic        rst_w_n, word_en;
 
     logic        manual, word_source, retrain;
     logic [1:0]  prbs_sel;
@@ -46,23 +55,26 @@ module tx_core (
     logic        smp_valid, smp_lost;
     logic [15:0] word_in, prbs_word, tx_word;
 
-    // Reset and word clock in the ck0 domain
-    sync_reset #(.STAGES(3)) u_ck0_reset (.clk(ck0), .rst_n_in(rst_n), .rst_n(rst_ck_n));
+    // Release the reset on ck0
+    sync_reset #(.STAGES(2)) u_reset (.clk(ck0), .rst_n_in(rst_n), .rst_n(rst_w_n));
 
-    always_ff @(posedge ck0 or negedge rst_ck_n) begin
-        if (!rst_ck_n) word_clk <= 1'b0;
-        else           word_clk <= ~word_clk;
+    // Word enable and word clock. The word domain advances on the ck0 rises where word_clk
+    // rises; word_clk clocks nothing here.
+    always_ff @(posedge ck0 or negedge rst_w_n) begin
+        if (!rst_w_n) begin
+            word_en  <= 1'b0;
+            word_clk <= 1'b1;
+        end else begin
+            word_en  <= ~word_en;
+            word_clk <= word_en;
+        end
     end
 
-    // Release the word domain where word_clk falls, so every word_clk rise sees a steady reset
-    always_ff @(posedge ck0 or negedge rst_ck_n) begin
-        if (!rst_ck_n)     word_reset <= 2'b00;
-        else if (word_clk) word_reset <= {word_reset[0], 1'b1};
-    end
-    assign rst_w_n = word_reset[1];
-
-    regs u_regs (
-        .clk(word_clk), .rst_n(rst_w_n),
+    regs #(
+        .MANUAL_RESET(MANUAL != 0), .PRBS_SEL_RESET(PRBS_SEL), .MAN_PI_RESET(7'(MAN_PI)),
+        .MAN_DCC_RESET(5'(MAN_DCC)), .BIAS_WAIT_RESET(16'(BIAS_WAIT))
+    ) u_regs (
+        .clk(ck0), .rst_n(rst_w_n), .word_en(word_en),
         .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
         .prdata(prdata),
         .manual(manual), .prbs_sel(prbs_sel), .word_source(word_source), .man_pi(man_pi),
@@ -74,31 +86,31 @@ module tx_core (
         .count_0101(count_0101), .count_samples(count_samples), .bytes_lost(bytes_lost)
     );
 
-    seq u_seq (
-        .clk(word_clk), .rst_n(rst_w_n),
+    seq #(.START_MANUAL(MANUAL != 0)) u_seq (
+        .clk(ck0), .rst_n(rst_w_n), .word_en(word_en),
         .manual(manual), .retrain(retrain), .bias_wait(bias_wait),
         .align_timeout(align_timeout), .duty_timeout(duty_timeout),
         .align_done(trained_valid), .duty_done(cal_done), .duty_pinned(cal_pinned),
         .loop_en(loop_en), .duty_run(duty_run), .step(step), .status(seq_status)
     );
 
-    // One bbpd decision a word cycle
-    sync_bit #(.STAGES(2)) u_early (.clk(word_clk), .rst_n(rst_w_n), .d(early), .q(early_sync));
+    // bbpd decisions, one a word taken by the loop
+    sync_bit #(.STAGES(2)) u_early (.clk(ck0), .rst_n(rst_w_n), .d(early), .q(early_sync));
 
-    align_loop u_loop (
-        .clk(word_clk), .rst_n(rst_w_n),
+    align_loop #(.RESET_CODE(7'(MAN_PI))) u_loop (
+        .clk(ck0), .rst_n(rst_w_n), .word_en(word_en),
         .en(loop_en), .start_code(man_pi), .early(early_sync), .lock_reversals(lock_reversals),
         .code(loop_code), .locked(locked), .trained(trained), .trained_valid(trained_valid)
     );
 
     smp_pack u_pack (
         .smp_ck(smp_ck), .rst_n_in(rst_n), .smp_q(smp_q),
-        .word_clk(word_clk), .rst_n(rst_w_n),
+        .ck0(ck0), .rst_n(rst_w_n), .word_en(word_en),
         .byte_data(smp_byte), .byte_valid(smp_valid), .lost(smp_lost)
     );
 
-    dcc_cal u_dcc (
-        .clk(word_clk), .rst_n(rst_w_n),
+    dcc_cal #(.RESET_CODE(5'(MAN_DCC))) u_dcc (
+        .clk(ck0), .rst_n(rst_w_n), .word_en(word_en),
         .follow(!loop_en), .follow_code(man_dcc), .run(duty_run), .k(cal_k),
         .byte_valid(smp_valid), .byte_data(smp_byte),
         .code(cal_code), .busy(cal_busy), .pattern(cal_pattern), .done(cal_done),
@@ -107,23 +119,27 @@ module tx_core (
     );
 
     // Count lost sampler bytes
-    always_ff @(posedge word_clk or negedge rst_w_n) begin
-        if (!rst_w_n)                       bytes_lost <= '0;
-        else if (smp_lost && bytes_lost != '1) bytes_lost <= bytes_lost + 16'd1;
+    always_ff @(posedge ck0 or negedge rst_w_n) begin
+        if (!rst_w_n)
+            bytes_lost <= '0;
+        else if (word_en && smp_lost && bytes_lost != '1)
+            bytes_lost <= bytes_lost + 16'd1;
     end
 
-    always_ff @(posedge word_clk or negedge rst_w_n) begin
-        if (!rst_w_n) status <= '0;
-        else          status <= {bytes_lost != '0, seq_status};
+    always_ff @(posedge ck0 or negedge rst_w_n) begin
+        if (!rst_w_n)     status <= STATUS_RESET;
+        else if (word_en) status <= {bytes_lost != '0, seq_status};
     end
 
     // Data source
-    always_ff @(posedge word_clk or negedge rst_w_n) begin
-        if (!rst_w_n) word_in <= '0;
-        else          word_in <= word;
+    always_ff @(posedge ck0 or negedge rst_w_n) begin
+        if (!rst_w_n)     word_in <= '0;
+        else if (word_en) word_in <= word;
     end
 
-    prbs u_prbs (.word_clk(word_clk), .rst_n(rst_w_n), .en(1'b1), .sel(prbs_sel), .word(prbs_word));
+    prbs #(.RESET_SEL(PRBS_SEL)) u_prbs (
+        .clk(ck0), .rst_n(rst_w_n), .en(word_en), .sel(prbs_sel), .word(prbs_word)
+    );
 
     // The calibration patterns are 1010 and 0101 in send order, bit 0 first
     always_comb begin
@@ -133,15 +149,15 @@ module tx_core (
     end
 
     ser16to8 u_ser (
-        .ck0(ck0), .ck180(ck180), .word_clk(word_clk), .rst_n(rst_ck_n), .word(tx_word), .d(d)
+        .ck0(ck0), .ck180(ck180), .rst_n(rst_w_n), .word_en(word_en), .word(tx_word), .d(d)
     );
 
-    // Launch the code bus on ck180, 250 ps after the word clock, so it reaches the
-    // interpolator 310 to 400 ps after a ck0 rise for a clock-to-output of 60 to 150 ps
-    always_ff @(posedge ck180 or negedge rst_ck_n) begin
-        if (!rst_ck_n) begin
-            pi_code <= '0;
-            dcc     <= 5'd8;
+    // Code bus, launched on ck0. The loop and the duty trim follow the manual codes until
+    // training starts, so the bus leaves reset with them.
+    always_ff @(posedge ck0 or negedge rst_w_n) begin
+        if (!rst_w_n) begin
+            pi_code <= 7'(MAN_PI);
+            dcc     <= 5'(MAN_DCC);
         end else begin
             pi_code <= loop_code;
             dcc     <= cal_code;

@@ -2,13 +2,16 @@
 // Co-simulation wrapper for ngspice d_cosim
 
 module tx_cosim #(
-    // Slowest clock-to-output of d[7:0] in the routed logic, 162.7 ps rounded up: the flow
-    // bench's run at 93289bf, timed by OpenSTA at the slow corner (SS libraries) at f9c6946
-    parameter int TCO_PS  = 163,
-    parameter int MANUAL  = 0,
-    parameter int MAN_PI  = 0,
-    parameter int MAN_DCC = 8,
-    parameter int BIAS_WAIT = 0
+    // Slowest clock-to-output of d[7:0] and of the code bus in the routed logic. Both stay at
+    // 163 ps, the d figure of the flow run at 93289bf (OpenSTA, slow corner, at f9c6946), until
+    // the flow has routed the one-tree logic.
+    parameter int TCO_D_PS    = 163,
+    parameter int TCO_CODE_PS = 163,
+    parameter int MANUAL      = 0,
+    parameter int MAN_PI      = 0,
+    parameter int MAN_DCC     = 8,
+    parameter int PRBS_ORDER  = 7,
+    parameter int BIAS_WAIT   = 1000
 ) (
     input  logic [5:0]  ain,
     output logic [28:0] dout
@@ -17,78 +20,42 @@ module tx_cosim #(
     assign {smp_ck, smp_q, early, rst_n, ck180, ck0} = ain;
 
     logic        word_clk;
-    logic        psel, penable, pwrite;
-    logic [7:0]  paddr;
-    logic [15:0] pwdata, prdata;
+    logic [15:0] prdata;
     logic [7:0]  d, status;
-    logic [6:0]  core_pi;
-    logic [4:0]  core_dcc;
+    logic [6:0]  pi_code;
+    logic [4:0]  dcc;
 
-    tx_core u_core (
+    // No register bus: the bring-up values are tx_core's reset values
+    tx_core #(
+        .MANUAL(MANUAL), .MAN_PI(MAN_PI), .MAN_DCC(MAN_DCC), .PRBS_ORDER(PRBS_ORDER),
+        .BIAS_WAIT(BIAS_WAIT)
+    ) u_core (
         .ck2({ck180, ck0}), .rst_n(rst_n), .word(16'h0000), .word_clk(word_clk),
-        .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
+        .psel(1'b0), .penable(1'b0), .pwrite(1'b0), .paddr(8'h00), .pwdata(16'h0000),
         .prdata(prdata), .early(early), .smp_q(smp_q), .smp_ck(smp_ck),
-        .d(d), .pi_code(core_pi), .dcc(core_dcc), .status(status)
+        .d(d), .pi_code(pi_code), .dcc(dcc), .status(status)
     );
 
     initial begin
-        if (TCO_PS <= 0) $fatal(1, "TCO_PS must be positive");
+        if (TCO_D_PS <= 0 || TCO_CODE_PS <= 0)
+            $fatal(1, "TCO_D_PS and TCO_CODE_PS must be positive");
         if (MAN_PI < 0 || MAN_PI > 127 || MAN_DCC < 0 || MAN_DCC > 16)
             $fatal(1, "MAN_PI must lie in 0..127 and MAN_DCC in 0..16");
+        if (PRBS_ORDER != 7 && PRBS_ORDER != 15 && PRBS_ORDER != 31)
+            $fatal(1, "PRBS_ORDER must be 7, 15 or 31");
+        if (BIAS_WAIT < 0 || BIAS_WAIT > 65535)
+            $fatal(1, "BIAS_WAIT must lie in 0..65535");
     end
 
-    // Bring-up script: manual codes and PRBS7, or a short bias wait, written right after reset
-    task automatic apb_write(input logic [7:0] addr, input logic [15:0] data);
-        @(posedge word_clk);
-        psel    <= 1'b1;
-        penable <= 1'b0;
-        pwrite  <= 1'b1;
-        paddr   <= addr;
-        pwdata  <= data;
-        @(posedge word_clk);
-        penable <= 1'b1;
-        @(posedge word_clk);
-        psel    <= 1'b0;
-        penable <= 1'b0;
-        pwrite  <= 1'b0;
-    endtask
+    // Delay the code bus by TCO_CODE_PS and every other output by TCO_D_PS, as transport delays
+    logic [11:0] code_now, code_out;
+    logic [16:0] rest_now, rest_out;
+    assign code_now = {pi_code, dcc};
+    assign rest_now = {status, word_clk, d};
+    always @(code_now)
+        code_out <= #(TCO_CODE_PS) code_now;
+    always @(rest_now)
+        rest_out <= #(TCO_D_PS) rest_now;
 
-    initial begin
-        psel    = 1'b0;
-        penable = 1'b0;
-        pwrite  = 1'b0;
-        paddr   = '0;
-        pwdata  = '0;
-        if (MANUAL != 0 || BIAS_WAIT != 0) begin
-            wait (rst_n === 1'b1);
-            // Wait out the reset synchronisers of the ck0 and word domains
-            repeat (3) @(posedge word_clk);
-        end
-        if (MANUAL != 0) begin
-            apb_write(8'h04, 16'(MAN_PI));
-            apb_write(8'h08, 16'(MAN_DCC));
-            apb_write(8'h00, 16'h0001);
-        end else if (BIAS_WAIT != 0) begin
-            apb_write(8'h10, 16'(BIAS_WAIT));
-        end
-    end
-
-    // Hold the manual codes until the core drives the same codes from its registers
-    logic       released;
-    logic [6:0] pi_out;
-    logic [4:0] dcc_out;
-
-    initial released = MANUAL == 0;
-    always @(posedge ck180)
-        if (status[3] && core_pi == 7'(MAN_PI) && core_dcc == 5'(MAN_DCC))
-            released <= 1'b1;
-
-    assign pi_out  = released ? core_pi : 7'(MAN_PI);
-    assign dcc_out = released ? core_dcc : 5'(MAN_DCC);
-
-    // Every output is delayed by TCO_PS as a transport delay
-    logic [28:0] dout_now;
-    assign dout_now = {status, word_clk, pi_out, dcc_out, d};
-    always @(dout_now)
-        dout <= #(TCO_PS) dout_now;
+    assign dout = {rest_out[16:8], code_out, rest_out[7:0]};
 endmodule

@@ -30,9 +30,13 @@ MODULES = {
     "dcc_cal": ("dcc_cal", ["dcc_cal.sv"], {}),
     "smp_pack": ("smp_pack", ["sync.sv", "smp_pack.sv"], {}),
     "tx_core": ("tx_core", CORE, {}),
-    "tx_cosim": ("tx_cosim", CORE + ["tx_cosim.sv"], {}),
+    "tx_core_manual": ("tx_core", CORE,
+                       {"MANUAL": 1, "MAN_PI": 45, "MAN_DCC": 3, "PRBS_ORDER": 15,
+                        "BIAS_WAIT": 40}),
+    "tx_cosim": ("tx_cosim", CORE + ["tx_cosim.sv"], {"BIAS_WAIT": 8}),
     "tx_cosim_manual": ("tx_cosim", CORE + ["tx_cosim.sv"],
-                        {"MANUAL": 1, "MAN_PI": 37, "MAN_DCC": 5, "TCO_PS": 150}),
+                        {"MANUAL": 1, "MAN_PI": 37, "MAN_DCC": 5, "TCO_D_PS": 150,
+                         "TCO_CODE_PS": 120}),
 }
 
 

@@ -26,6 +26,7 @@ class Bench:
     async def start(self, start_code, reversals=8):
         dut = self.dut
         Clock(dut.clk, PERIOD_PS, unit="ps").start()
+        dut.word_en.value = 1       # word enable held high (tx_core's tests toggle it)
         dut.en.value = 0
         dut.early.value = 0
         dut.start_code.value = start_code

@@ -34,6 +34,7 @@ class Pad:
 
 async def start(dut, pad, k=3, start_code=8):
     Clock(dut.clk, PERIOD_PS, unit="ps").start()
+    dut.word_en.value = 1       # word enable held high (tx_core's tests toggle it)
     dut.follow.value = 1
     dut.follow_code.value = start_code
     dut.run.value = 0

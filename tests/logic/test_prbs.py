@@ -10,21 +10,21 @@ SEL = {7: 0, 15: 1, 31: 2}
 
 
 async def start(dut, order=7):
-    Clock(dut.word_clk, PERIOD_PS, unit="ps").start()
+    Clock(dut.clk, PERIOD_PS, unit="ps").start()
     dut.en.value = 0
     dut.sel.value = SEL[order]
     dut.rst_n.value = 0
     for _ in range(2):
-        await FallingEdge(dut.word_clk)
+        await FallingEdge(dut.clk)
 
 
 async def words(dut, n):
+    """The word offered to each of the next n rising edges, read between edges."""
     out = []
     for _ in range(n):
-        await RisingEdge(dut.word_clk)
         await ReadOnly()
         out.append(int(dut.word.value))
-    await FallingEdge(dut.word_clk)
+        await FallingEdge(dut.clk)
     return out
 
 
@@ -36,7 +36,7 @@ def bits_of(ws):
 async def sequence(dut):
     """After reset the words are PRBS7 from the all-ones seed, bit 0 first."""
     await start(dut)
-    assert int(dut.word.value) == 0, "word is not zero in reset"
+    assert int(dut.word.value) == prbs_words(1, 7)[0], "the first word is not there in reset"
     dut.rst_n.value = 1
     dut.en.value = 1
     got = await words(dut, 24)
@@ -98,19 +98,19 @@ async def select_reseeds(dut):
 
 @cocotb.test()
 async def enable_and_reset(dut):
-    """en = 0 holds word and state; a reset mid-run starts the sequence again."""
+    """en = 0 holds the state; a reset mid-run starts the sequence again."""
     await start(dut)
     dut.rst_n.value = 1
     dut.en.value = 1
     first = await words(dut, 3)
     dut.en.value = 0
     held = await words(dut, 4)
-    assert held == [first[-1]] * 4, "word changed with en = 0"
     dut.en.value = 1
     more = await words(dut, 3)
+    assert held == [more[0]] * 4, "word changed with en = 0"
     assert first + more == prbs_words(6, 7), "sequence did not resume where it stopped"
     dut.rst_n.value = 0
     r = await words(dut, 2)
-    assert r == [0, 0], "reset does not clear the word"
+    assert r == prbs_words(1, 7) * 2, "reset does not return to the first word"
     dut.rst_n.value = 1
     assert await words(dut, 4) == prbs_words(4, 7), "sequence does not restart after reset"

@@ -22,6 +22,7 @@ RW = {
 
 async def start(dut):
     Clock(dut.clk, PERIOD_PS, unit="ps").start()
+    dut.word_en.value = 1       # word enable held high (tx_core's tests toggle it)
     bus = Apb(dut, dut.clk)
     readback = {"status": 0xA5, "step": 5, "pi_code": 0x5A, "trained": 0x33, "trained_valid": 1, "locked": 1,
                 "dcc": 0x11, "count_1010": 0x1234, "count_0101": 0x4321,

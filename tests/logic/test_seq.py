@@ -11,6 +11,7 @@ BIAS, ALIGN, DUTY, MISSION_STEP, FAIL, MANUAL_STEP = range(6)
 
 async def start(dut, bias_wait=40, align_timeout=2, duty_timeout=2):
     Clock(dut.clk, PERIOD_PS, unit="ps").start()
+    dut.word_en.value = 1       # word enable held high (tx_core's tests toggle it)
     for name, value in dict(manual=0, retrain=0, bias_wait=bias_wait, align_timeout=align_timeout,
                             duty_timeout=duty_timeout, align_done=0, duty_done=0,
                             duty_pinned=0).items():
@@ -105,11 +106,11 @@ async def duty_pinned_flag(dut):
 
 @cocotb.test()
 async def duty_timeout_flag(dut):
-    """A duty step that never ends times out into its flag."""
+    """A duty step that never ends times out into its flag, a word after the count reaches it."""
     await start(dut, duty_timeout=1)
     await to_duty(dut)
     n = await cycles_until(dut, lambda: step(dut) != DUTY, 1000)
-    assert n is not None and 254 <= n <= 257, f"duty time-out after {n} cycles"
+    assert n is not None and 255 <= n <= 258, f"duty time-out after {n} cycles"
     assert step(dut) == FAIL and flag(dut, DUTY_LATE) and not flag(dut, MISSION)
     assert int(dut.duty_run.value) == 0
 

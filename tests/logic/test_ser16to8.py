@@ -1,7 +1,7 @@
 """cocotb tests of rtl/ser16to8.sv: bit order, latency and launch edges (design review R2).
 
-ck0 and ck180 are 2 GHz (ck180 250 ps after ck0); word_clk = ck0 / 2 is made here as the
-divider would, 20 ps after ck0's rise; words change 30 ps after word_clk's rise. The RTL has no
+ck0 and ck180 are 2 GHz (ck180 250 ps after ck0); word_en toggles 20 ps after every ck0 rise,
+as tx_core's enable register does, and words change 30 ps after the ck0 rises it enables. The RTL has no
 delays, so launch edges are checked by the times at which d changes: d[3:0] only at ck180's
 rise, d[7:4] only at ck0's rise.
 """
@@ -19,29 +19,32 @@ SEED = 7
 class Bench:
     def __init__(self, dut):
         self.dut = dut
-        self.launched = []      # (time of word_clk rise, word)
+        self.launched = []      # (time of the enabled ck0 rise, word)
         self.changes = []       # (time, old d, new d)
 
-    async def divider(self):
+    async def enable(self):
         dut = self.dut
-        dut.word_clk.value = 0
-        wc = 0
+        en = 0
+        dut.word_en.value = en
         while True:
             await RisingEdge(dut.ck0)
             await Timer(20, unit="ps")
-            wc ^= 1
-            dut.word_clk.value = wc
+            en ^= 1
+            dut.word_en.value = en
 
     async def words(self):
+        """A new word 30 ps after each ck0 rise that word_en enables."""
         dut = self.dut
         rng = random.Random(SEED)
         while True:
-            await RisingEdge(dut.word_clk)
-            t = get_sim_time(unit="ps") - 20        # the ck0 rise behind this word_clk rise
+            await RisingEdge(dut.ck0)
+            t = get_sim_time(unit="ps")
+            enabled = int(dut.word_en.value)
             await Timer(30, unit="ps")
-            w = rng.getrandbits(16)
-            dut.word.value = w
-            self.launched.append((t, w))
+            if enabled:
+                w = rng.getrandbits(16)
+                dut.word.value = w
+                self.launched.append((t, w))
 
     async def monitor(self):
         dut = self.dut
@@ -63,7 +66,7 @@ class Bench:
         await Timer(T2, unit="ps")
         self.t_ck0 = get_sim_time(unit="ps")     # ck0 rises here + k * 500 ps (tests share one run)
         Clock(dut.ck0, T2, unit="ps").start()
-        cocotb.start_soon(self.divider())
+        cocotb.start_soon(self.enable())
         await Timer(T2 // 2, unit="ps")
         Clock(dut.ck180, T2, unit="ps").start()
         await Timer(4 * T2 + 100, unit="ps")       # released between edges
@@ -130,11 +133,11 @@ async def launch_edges(dut):
 
 @cocotb.test()
 async def reset_clears(dut):
-    """A synchronous reset in mid-run brings d to zero within one ck0 cycle."""
+    """A reset in mid-run brings d to zero at once."""
     b = Bench(dut)
     await b.start()
     await Timer(12 * T2 + 100, unit="ps")
     dut.rst_n.value = 0
-    await Timer(T2 + 10, unit="ps")
+    await Timer(10, unit="ps")
     await ReadOnly()
     assert int(dut.d.value) == 0, "d not cleared by reset"

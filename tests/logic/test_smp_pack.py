@@ -4,7 +4,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
-WORD_PS = 1000
+CK0_PS = 500
 
 
 def pattern(i):
@@ -44,11 +44,25 @@ class Bench:
             dut.smp_ck.value = 0
             k += 1
 
+    async def enable(self):
+        """word_en toggles 20 ps after every ck0 rise, as tx_core's enable register does."""
+        dut = self.dut
+        en = 0
+        while True:
+            await RisingEdge(dut.ck0)
+            await Timer(20, unit="ps")
+            en ^= 1
+            dut.word_en.value = en
+
     async def receiver(self):
+        """Reads the word side after each ck0 rise that word_en enables."""
         dut = self.dut
         while True:
-            await RisingEdge(dut.word_clk)
+            await RisingEdge(dut.ck0)
+            enabled = int(dut.word_en.value)
             await ReadOnly()
+            if not enabled:
+                continue
             if int(dut.byte_valid.value):
                 v = int(dut.byte_data.value)
                 self.got += [(v >> j) & 1 for j in range(8)]
@@ -60,11 +74,13 @@ class Bench:
         dut.smp_q.value = 0
         dut.rst_n_in.value = 0
         dut.rst_n.value = 0
-        Clock(dut.word_clk, WORD_PS, unit="ps").start()
+        dut.word_en.value = 0
+        Clock(dut.ck0, CK0_PS, unit="ps").start()
+        cocotb.start_soon(self.enable())
         await Timer(300, unit="ps")
         cocotb.start_soon(self.sampler())
-        await Timer(5 * WORD_PS, unit="ps")
-        await FallingEdge(dut.word_clk)
+        await Timer(10 * CK0_PS, unit="ps")
+        await FallingEdge(dut.ck0)
         dut.rst_n_in.value = 1
         dut.rst_n.value = 1
         cocotb.start_soon(self.receiver())
@@ -80,7 +96,7 @@ def locate(sent, got):
 
 @cocotb.test()
 async def every_sample_in_order(dut):
-    """At 0.97 GHz against a 1 GHz word clock, 4000 samples cross with none lost."""
+    """At 0.97 GHz against a 1 GHz word enable, 4000 samples cross with none lost."""
     b = Bench(dut, 1e5 / 97)
     await b.start()
     await Timer(round(4200 * 1e5 / 97), unit="ps")
@@ -99,9 +115,9 @@ async def every_sample_in_order(dut):
 @cocotb.test()
 async def overrun_is_flagged(dut):
     """A sampler clock too fast for the handshake loses bytes and says so."""
-    b = Bench(dut, 350)
+    b = Bench(dut, 200)
     await b.start()
-    await Timer(2000 * 350, unit="ps")
-    print(f"# at 2.86 GHz: {len(b.got)} samples received, {b.lost} bytes lost", flush=True)
+    await Timer(2000 * 200, unit="ps")
+    print(f"# at 5 GHz: {len(b.got)} samples received, {b.lost} bytes lost", flush=True)
     assert b.lost > 0, "no lost byte reported"
     assert len(b.got) + 8 * b.lost >= len(b.sent) - 48, "a byte went missing unreported"

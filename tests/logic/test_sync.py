@@ -9,6 +9,7 @@ PERIOD_PS = 1000
 async def start(dut):
     dut.d.value = 0
     dut.toggle.value = 0
+    dut.en.value = 1
     dut.rst_n.value = 0
     Clock(dut.clk, PERIOD_PS, unit="ps").start()
     await Timer(3 * PERIOD_PS + 300, unit="ps")
@@ -36,11 +37,11 @@ async def level_two_stages(dut):
 
 @cocotb.test()
 async def reset_asserts_at_once(dut):
-    """The reset synchroniser asserts without a clock edge and releases on the third edge."""
+    """The reset synchroniser asserts without a clock edge and releases on the second edge."""
     await start(dut)
     dut.rst_n.value = 1
     released = [int(await sample(dut, dut.rst_out_n)) for _ in range(4)]
-    assert released == [0, 0, 1, 1], f"release after {released}"
+    assert released == [0, 1, 1, 1], f"release after {released}"
     await Timer(300, unit="ps")
     dut.rst_n.value = 0
     await Timer(10, unit="ps")

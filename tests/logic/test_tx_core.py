@@ -386,7 +386,7 @@ async def manual_mode(dut):
     assert stream == prbs_bits(len(stream), 7), "d does not carry PRBS7"
     assert first - release_cycle <= 12, "PRBS7 late at d"
 
-    # A new manual code leaves on a ck180 rise
+    # A new manual code leaves on a ck0 rise
     await core.bus.write(apb.MAN_PI, 41)
     for _ in range(3):
         await FallingEdge(dut.word_clk)
@@ -396,7 +396,7 @@ async def manual_mode(dut):
 
 @cocotb.test()
 async def code_launch_edge(dut):
-    """pi_code and dcc change only at ck180's rise, 250 ps after ck0's."""
+    """pi_code and dcc change only at ck0's rise."""
     params = corner_params()
     core = Core(dut, params)
     await core.start()
@@ -423,7 +423,7 @@ async def code_launch_edge(dut):
         await FallingEdge(dut.word_clk)
     phases = sorted({t % T2 for t in changes})
     print(f"# {len(changes)} code changes, at {phases} ps after ck0's rise", flush=True)
-    assert len(changes) >= 10 and phases == [T2 // 2], f"code changes at {phases} ps"
+    assert len(changes) >= 10 and phases == [0], f"code changes at {phases} ps"
 
 
 @cocotb.test()
@@ -461,3 +461,99 @@ async def word_input_source(dut):
     stream = [b for c in range(last - 7, last + 1) for b in core.cycles[c]]
     word = [(0x8C35 >> i) & 1 for i in range(16)]
     assert stream in (word * 4, word[8:] + word * 3 + word[:8]), "d does not carry the word"
+
+
+async def change_times(signal, log, stop):
+    """Appends the time and new value of every change of signal until stop() is true."""
+    while not stop():
+        await signal.value_change
+        await ReadOnly()
+        v = signal.value
+        log.append((int(get_sim_time(unit="ps")), int(v) if v.is_resolvable else None))
+
+
+@cocotb.test()
+async def word_enable(dut):
+    """word_en toggles at every ck0 rise, word_clk is ck0 / 2, and the word domain's registers
+    change only at the ck0 rises where word_clk rises."""
+    params = corner_params()
+    core = Core(dut, params)
+    await core.start()
+    await core.train_setup(0)
+    watched = {"word_en": dut.word_en, "word_clk": dut.word_clk, "elapsed": dut.u_seq.elapsed,
+               "taken": dut.u_loop.taken, "prbs": dut.u_prbs.s, "votes": dut.u_loop.votes,
+               "code": dut.u_loop.code, "bias_wait": dut.u_regs.bias_wait}
+    logs = {name: [] for name in watched}
+    done = []
+    for name, signal in watched.items():
+        cocotb.start_soon(change_times(signal, logs[name], lambda: done))
+    t0 = get_sim_time(unit="ps")
+    await core.bus.write(apb.BIAS_WAIT, 30)
+    for _ in range(600):
+        await FallingEdge(dut.word_clk)
+    done.append(True)
+    en = [t for t, _ in logs.pop("word_en")]
+    wc = logs.pop("word_clk")
+    rises = [t for t, v in wc if v == 1]
+    print(f"# {len(en)} word_en changes, {len(wc)} word_clk changes, register changes "
+          f"{ {k: len(v) for k, v in logs.items()} }", flush=True)
+    assert all(t % T2 == 0 for t in en + [t for t, _ in wc]), "word_en or word_clk off ck0"
+    assert [b - a for a, b in zip(en, en[1:])] == [T2] * (len(en) - 1), "word_en skipped a cycle"
+    assert [b - a for a, b in zip(rises, rises[1:])] == [2 * T2] * (len(rises) - 1), \
+        "word_clk is not ck0 / 2"
+    rise_phase = rises[0] % (2 * T2)
+    for name, changes in logs.items():
+        assert changes, f"{name} never changed"
+        phases = sorted({t % (2 * T2) for t, _ in changes if t > t0})
+        assert phases == [rise_phase], f"{name} changed {phases} ps into the word, not at " \
+                                       f"{rise_phase} where word_clk rises"
+
+
+@cocotb.test()
+async def reset_release_on_ck0(dut):
+    """The word domain's reset asserts with rst_n at once and is released at the second ck0
+    rise after rst_n, whatever the phase of the release."""
+    params = corner_params()
+    core = Core(dut, params)
+    await core.start(release=False)
+    for offset in (130, 370, 499):
+        dut.rst_n.value = 0
+        await Timer(10, unit="ps")
+        await ReadOnly()
+        assert int(dut.rst_w_n.value) == 0, "reset not asserted without a clock edge"
+        await Timer(4 * T2 - (get_sim_time(unit="ps") % T2) + offset, unit="ps")
+        dut.rst_n.value = 1
+        t_rel = get_sim_time(unit="ps")
+        await RisingEdge(dut.rst_w_n)
+        t_w = get_sim_time(unit="ps")
+        second = (t_rel // T2 + 2) * T2
+        print(f"# rst_n released {offset} ps after a ck0 rise, word domain released "
+              f"{t_w - t_rel} ps later", flush=True)
+        assert t_w == second, f"released at {t_w} ps, not at the second ck0 rise {second} ps"
+        await Timer(3 * T2, unit="ps")
+
+
+@cocotb.test()
+async def first_bit_within_a_nanosecond(dut):
+    """The first PRBS7 bit is on d within 1 ns of the word domain's release, and d carries
+    PRBS7 from bit 0 on."""
+    params = corner_params()
+    core = Core(dut, params)
+    await core.start(release=False)
+    d_changes = []
+    done = []
+    cocotb.start_soon(change_times(dut.d, d_changes, lambda: done))
+    dut.rst_n.value = 1
+    await RisingEdge(dut.rst_w_n)
+    t_w = get_sim_time(unit="ps")
+    for _ in range(80):
+        await FallingEdge(dut.word_clk)
+    done.append(True)
+    first = d_changes[0][0] - t_w
+    cycle = min(c for c, bits in core.cycles.items() if any(bits))
+    stream = [b for c in range(cycle, cycle + 60) for b in core.cycles[c]]
+    print(f"# first change of d {first} ps after the word domain's release, its first 2 GHz "
+          f"cycle opens {cycle * T2 - t_w} ps after it", flush=True)
+    assert first > 0, "d changed before the release"
+    assert first <= 1000, f"first bit on d {first} ps after the release"
+    assert stream == prbs_bits(len(stream), 7), "d does not carry PRBS7 from bit 0"

@@ -1,9 +1,10 @@
-"""Co-simulation wrapper as d_cosim sees it, training mode: bit order and clock-to-output."""
+"""Co-simulation wrapper as d_cosim sees it, training mode: bit order, start and
+clock-to-output."""
 import cocotb
 from cocotb.triggers import ReadOnly, Timer
 from cocotb.utils import get_sim_time
 
-from benches.cosim.cosim import prbs_bits, TCO_PS
+from benches.cosim.cosim import prbs_bits
 
 T2 = 500
 
@@ -51,7 +52,7 @@ async def run(dut, cycles):
     await Timer(6 * T2 + 100, unit="ps")
     state["rst_n"] = 1
     await Timer(T2, unit="ps")
-    t_rel = 7 * T2
+    t_rel = 6 * T2 + 100
     samples = []
     await Timer(T2 - 100, unit="ps")
     for _ in range(cycles):
@@ -74,17 +75,29 @@ async def run(dut, cycles):
     return t_rel, samples, log
 
 
+def first_d_change(log, t_rel):
+    """Time of the first change of d after t_rel."""
+    return next(t for t, old, new in log if t > t_rel and old.is_resolvable
+                and new.is_resolvable and fields(int(old))[4] != fields(int(new))[4])
+
+
 @cocotb.test()
 async def prbs7_at_pad_order(dut):
-    """After reset the serial order carries PRBS7 over three periods, from bit 0 of a word."""
-    t_rel, samples, _ = await run(dut, 2 * 60)
+    """After reset the serial order carries PRBS7 over three periods, from bit 0 of a word, and
+    its first bit leaves within 1 ns (and the clock-to-output) of the word domain's release at
+    the second ck0 rise after rst_n."""
+    tco = int(dut.TCO_D_PS.value)
+    t_rel, samples, log = await run(dut, 2 * 60)
     stream = [b for _, _, bits in samples for b in bits]
     assert None not in stream, "X on d after reset"
     i0 = stream.index(1)
     t0, wc, _ = samples[i0 // 8]
-    print(f"# first PRBS7 bit {t0 - t_rel} ps after reset release", flush=True)
+    release = (t_rel // T2 + 2) * T2
+    first = first_d_change(log, t_rel)
+    print(f"# rst_n at {t_rel} ps, word domain released at {release} ps, first change of d at "
+          f"{first} ps, first 2 GHz cycle of PRBS7 opens at {t0} ps", flush=True)
     assert i0 % 8 == 0 and wc == 1, "PRBS7 does not start at bit 0 of a word's first cycle"
-    assert t0 - t_rel <= 14 * T2, f"first bit {t0 - t_rel} ps after reset release"
+    assert first - release <= 1000 + tco, f"first bit {first - release} ps after the release"
     got = stream[i0:]
     assert len(got) >= 3 * 127
     assert got == prbs_bits(len(got), 7), "serial order differs from PRBS7"
@@ -92,10 +105,11 @@ async def prbs7_at_pad_order(dut):
 
 @cocotb.test()
 async def clock_to_output(dut):
-    """Outputs change TCO_PS after their clock: d[3:0], pi_code and dcc after ck180, the rest
-    after ck0; word_clk is ck0 / 2."""
-    assert TCO_PS >= 60
-    tco = int(dut.TCO_PS.value)
+    """d[3:0] changes TCO_D_PS after ck180, d[7:4], word_clk and status TCO_D_PS after ck0, and
+    pi_code and dcc TCO_CODE_PS after ck0; word_clk is ck0 / 2."""
+    tco = int(dut.TCO_D_PS.value)
+    tco_code = int(dut.TCO_CODE_PS.value)
+    assert tco >= 60 and tco_code >= 60
     t_rel, _, log = await run(dut, 2400)
     counts = {"d_lo": 0, "d_hi": 0, "code": 0, "word_clk": 0, "status": 0}
     for t, old, new in log:
@@ -109,7 +123,7 @@ async def clock_to_output(dut):
             assert (t - tco) % T2 == 0, f"d[7:4] changed at {t} ps"
             counts["d_hi"] += 1
         if a[2] != b[2] or a[3] != b[3]:
-            assert (t - T2 // 2 - tco) % T2 == 0, f"pi_code or dcc changed at {t} ps"
+            assert (t - tco_code) % T2 == 0, f"pi_code or dcc changed at {t} ps"
             counts["code"] += 1
         if a[1] != b[1]:
             assert (t - tco) % T2 == 0, f"word_clk changed at {t} ps"
@@ -117,7 +131,8 @@ async def clock_to_output(dut):
         if a[0] != b[0]:
             assert (t - tco) % T2 == 0, f"status changed at {t} ps"
             counts["status"] += 1
-    print(f"# clock-to-output {tco} ps, changes {counts}", flush=True)
+    print(f"# clock-to-output {tco} ps (d), {tco_code} ps (code bus), changes {counts}",
+          flush=True)
     rises = [t for t, o, nw in log if t > t_rel and o.is_resolvable and nw.is_resolvable
              and not fields(int(o))[1] and fields(int(nw))[1]]
     assert len(rises) > 10 and all(b - a == 2 * T2 for a, b in zip(rises, rises[1:])), \
