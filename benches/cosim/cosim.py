@@ -1,15 +1,16 @@
 """tx_core in ngspice: rtl/tx_cosim.sv on Icarus through d_cosim.
 
     from benches.cosim.cosim import build, spice_text
-    vvp = build(run_dir, manual=(pi, dcc))
+    vvp = build(run_dir, manual=(pi, dcc))      # PRBS7, the slow corner's clock-to-output
     deck += spice_text(vvp, ck0="ck0", ck180="ck180", rst_n="rst_n", early="early",
                        smp_q="smp_q", smp_ck="cks", d=[f"d{i}" for i in range(8)],
                        word_clk="word_clk", pi_code=[f"c{i}" for i in range(7)],
                        dcc=[f"dcc{i}" for i in range(5)])
 
 Inputs go through adc_bridge at vdd/2 with 1 ps of delay; outputs through dac_bridge, 0 to vdd
-with 15 ps ramps. The logic's clock-to-output delay is in the Verilog (TCO_PS), never in the
-bridges. An input given as None is tied low; an output bus given as None is left digital.
+with 15 ps ramps. The logic's clock-to-output delays are in the Verilog (TCO_D_PS for d, word_clk
+and status, TCO_CODE_PS for the code bus), never in the bridges. An input given as None is tied
+low; an output bus given as None is left digital.
 """
 import shutil
 import subprocess
@@ -19,25 +20,33 @@ ROOT = Path(__file__).resolve().parents[2]
 RTL = [ROOT / "rtl" / f for f in ("sync.sv", "prbs.sv", "ser16to8.sv", "regs.sv", "seq.sv",
                                   "align_loop.sv", "dcc_cal.sv", "smp_pack.sv", "tx_core.sv",
                                   "tx_cosim.sv")]
-# Keep 60 ps until the routed logic meets timing: its slow-corner 163 ps (tx_cosim's default)
-# puts the code bus 12.5 ps past the interpolator's window (signoff/pending, routed_tco_in_lane).
-TCO_PS = 60
+# Routed clock-to-output in ps, (d, code bus). The slow pair is 163 ps for both, the d figure of
+# the flow run at 93289bf, until the flow has routed the one-tree logic. At the fast corner d
+# took 75 ps in that run, and the code bus is put at the 85 ps the flow pads it to.
+TCO_SLOW = (163, 163)
+TCO_FAST = (75, 85)
 EDGE = 15e-12        # dac_bridge ramp
 
 # PRBS orders as rtl/prbs.sv makes them: b[n] = b[n - tap] ^ b[n - order]
 PRBS_TAPS = {7: 6, 15: 14, 31: 28}
 
 
-def build(run_dir, tco_ps=TCO_PS, manual=None, bias_wait=None):
+def build(run_dir, tco=TCO_SLOW, manual=None, bias_wait=None, prbs_order=7):
     """Compile tx_cosim with iverilog into run_dir and return the .vvp path.
 
-    manual is None (training runs) or (pi_code, dcc), which the wrapper writes after reset.
-    bias_wait (word cycles) shortens the bias wait of a training run for short checks."""
+    tco is the (d, code bus) clock-to-output in ps. manual is None (training runs) or
+    (pi_code, dcc): tx_core is then built to leave reset in manual mode at those codes.
+    bias_wait (word cycles) sets the reset value of the bias wait, so a training run can be
+    short; prbs_order (7, 15 or 31) the order sent from reset."""
     if not shutil.which("iverilog"):
         raise SystemExit("iverilog not on PATH: the co-simulation cannot be built")
-    if tco_ps <= 0:
-        raise SystemExit("tco_ps must be positive: a zero clock-to-output hides late launches")
-    params = {"TCO_PS": int(tco_ps), "MANUAL": 0}
+    tco_d, tco_code = (int(x) for x in tco)
+    if tco_d <= 0 or tco_code <= 0:
+        raise SystemExit("clock-to-output must be positive: zero hides late launches")
+    if prbs_order not in PRBS_TAPS:
+        raise SystemExit(f"no PRBS of order {prbs_order}")
+    params = {"TCO_D_PS": tco_d, "TCO_CODE_PS": tco_code, "MANUAL": 0,
+              "PRBS_ORDER": int(prbs_order)}
     tag = "auto"
     if manual is not None:
         pi, dcc = (int(x) for x in manual)
@@ -45,14 +54,14 @@ def build(run_dir, tco_ps=TCO_PS, manual=None, bias_wait=None):
             raise SystemExit(f"manual codes out of range: pi {pi}, dcc {dcc}")
         params.update(MANUAL=1, MAN_PI=pi, MAN_DCC=dcc)
         tag = f"pi{pi}_dcc{dcc}"
-    elif bias_wait is not None:
+    if bias_wait is not None:
         if not 0 < int(bias_wait) < 65536:
             raise SystemExit(f"bias wait out of range: {bias_wait}")
         params["BIAS_WAIT"] = int(bias_wait)
-        tag = f"bias{int(bias_wait)}"
+        tag += f"_bias{int(bias_wait)}"
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
-    vvp = run_dir / f"tx_cosim_{tag}_tco{int(tco_ps)}.vvp"
+    vvp = run_dir / f"tx_cosim_{tag}_prbs{int(prbs_order)}_tco{tco_d}_{tco_code}.vvp"
     cmd = ["iverilog", "-g2012", "-s", "tx_cosim", "-o", str(vvp)]
     cmd += [f"-Ptx_cosim.{k}={v}" for k, v in params.items()]
     cmd += [str(f) for f in RTL]

@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
-"""Co-simulated tx_core in ngspice: bit order, launch edges and the code bus.
+"""Co-simulated tx_core in ngspice: bit order, start, launch edges and the code bus.
 
-Two short transients with ideal 2 GHz clocks. In the first, tx_core trains with early held
-high after an 8-word bias wait, so pi_code climbs one code every 16 words. In the second, the
-wrapper's bring-up script puts it in manual mode at pi_code 37 and dcc 5. An ASAP7 inverter on
-word_clk shows the co-simulation runs beside the BSIM-CMG devices. Any failure exits non-zero.
+Two short transients with ideal 2 GHz clocks at each of the routed slow and fast
+clock-to-output pairs. In the first, tx_core is built with an 8-word bias wait and trains with
+early held high, so pi_code climbs one code every 16 words. In the second, it is built to leave
+reset in manual mode at pi_code 37 and dcc 5. An ASAP7 inverter on word_clk shows the
+co-simulation runs beside the BSIM-CMG devices. Any failure exits non-zero.
 
-    python3 benches/cosim/cosim_check.py [--corner tt] [--words 24] [--tco 60]
+    python3 benches/cosim/cosim_check.py [--corner tt] [--words 24]
+                                         [--slow D CODE] [--fast D CODE]
 """
 import argparse
 import resource
@@ -17,14 +19,17 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from benches.common.spice import Env, run, read_wrdata   # noqa: E402
-from benches.cosim.cosim import build, spice_text, prbs_bits, TCO_PS   # noqa: E402
+from benches.cosim.cosim import build, spice_text, prbs_bits, TCO_SLOW, TCO_FAST   # noqa: E402
 
 T2 = 500e-12         # 2 GHz period
 T_CK0 = 100e-12      # start of ck0's first rise
 EDGE = 25e-12        # 0-100 % ramp of the ideal clocks, 20 ps 10-90 %
 T_RST = 2.2e-9       # rst_n release, away from every clock edge
-MIN_LAUNCH = 60e-12  # outputs change at least 60 ps after their launching edge
-CODE_WINDOW = (80e-12, 410e-12)   # code bus arrival after a ck0 rise, as blocks/pi.sp states
+MIN_LAUNCH = 60e-12  # d changes at least 60 ps after its launching edge
+# The interpolator takes a code bus that changes 80 to 410 ps after a ck0 rise; the flow keeps
+# 5 ps of hold uncertainty above the 80, so the floor checked here is 85 ps.
+CODE_WINDOW = (85e-12, 410e-12)
+FIRST_BIT_MAX = 1e-9   # first bit on d after the word domain's release, less the clock-to-output
 MAN_PI, MAN_DCC = 37, 5
 BIAS_WAIT = 8
 
@@ -148,106 +153,131 @@ def data_checks(t, w, vdd, r0, r180, fail, tag):
     return len(got), errors, launch
 
 
-def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("--corner", default="tt")
-    ap.add_argument("--words", type=int, default=24, help="PRBS words after reset (count)")
-    ap.add_argument("--tco", type=int, default=TCO_PS,
-                    help="Verilog clock-to-output in ps (other values only to show the check fails)")
-    a = ap.parse_args()
+def code_arrivals(t, w, r0, nets, half, after):
+    """Each code bus crossing after `after`, less the ck0 rise before it."""
+    out = []
+    for n in nets:
+        for tc in crossings(t, w[n], half):
+            l0 = r0[r0 < tc]
+            if tc > after and len(l0):
+                out.append(tc - l0[-1])
+    return out
 
-    env = Env("cosim", a.corner, cells=[])
+
+def window_miss(arrival, window=CODE_WINDOW):
+    """Why the arrivals miss the interpolator's window, or None when they lie inside it."""
+    if not arrival:
+        return "the code bus never changed"
+    if window[0] <= min(arrival) and max(arrival) <= window[1]:
+        return None
+    return (f"code bus arrives {min(arrival) * 1e12:.1f} to {max(arrival) * 1e12:.1f} ps after "
+            f"ck0, outside {window[0] * 1e12:.0f} to {window[1] * 1e12:.0f} ps")
+
+
+def check_at(env, label, tco, words, fail):
+    """Training and manual runs at one (d, code bus) clock-to-output pair; returns figures."""
     vdd = env.vdd
     half = vdd / 2
-    fail = []
+    tag = f"{label} ({tco[0]} ps d, {tco[1]} ps code bus)"
+    f = {}
 
     # Training run: early held high, so the code climbs from 0 once the bias wait ends
-    vvp = build(env.dir, a.tco, bias_wait=BIAS_WAIT)
-    tstop = max(T_RST + 3 * T2 + 8 * 2 * T2 + a.words * 2 * T2, 110e-9)
-    t, w = simulate(env, "training", vvp, tstop)
+    vvp = build(env.dir, tco, bias_wait=BIAS_WAIT)
+    tstop = max(T_RST + 3 * T2 + 8 * 2 * T2 + words * 2 * T2, 110e-9)
+    t, w = simulate(env, f"training_{label}", vvp, tstop)
     r0 = crossings(t, w["ck0"], half, True)
     r180 = crossings(t, w["ck180"], half, True)
-    bits, errors, launch = data_checks(t, w, vdd, r0, r180, fail, "training")
+    bits, errors, launch = data_checks(t, w, vdd, r0, r180, fail, f"training {tag}")
 
-    # Code bus: launched on ck180, inside the interpolator's window after ck0, values +1 apart
-    code_launch, arrival, wrong = [], [], 0
-    for n in PI + DCC:
-        for tc in crossings(t, w[n], half):
-            if tc < T_RST:
-                continue
-            l180, l0 = r180[r180 < tc], r0[r0 < tc]
-            if len(l180) == 0 or len(l0) == 0 or l0[-1] > l180[-1]:
-                wrong += 1
-                continue
-            code_launch.append(tc - l180[-1])
-            arrival.append(tc - l0[-1])
+    # Code bus: launched on ck0, inside the interpolator's window after it, values +1 apart
+    arrival = code_arrivals(t, w, r0, PI + DCC, half, T_RST)
     capture = r0[(r0 > T_RST) & (r0 < t[-1] - T2)]
     codes = bus_value(t, w, PI, capture, half)
     dccs = bus_value(t, w, DCC, capture, half)
     steps = [c for c in codes.tolist() if c >= 0]
     seq = [c for i, c in enumerate(steps) if i == 0 or c != steps[i - 1]]
-    print(f"# training: pi_code at the ck0 rises {seq}, dcc {sorted(set(dccs.tolist()))}, "
-          f"{len(code_launch)} code bit transitions, {wrong} on a wrong edge", flush=True)
+    print(f"# training {tag}: pi_code at the ck0 rises {seq}, dcc {sorted(set(dccs.tolist()))}, "
+          f"{len(arrival)} code bit transitions", flush=True)
     if -1 in codes or -1 in dccs:
-        fail.append("code bus mid-swing at a ck0 rise")
+        fail.append(f"{tag}: code bus mid-swing at a ck0 rise")
     if len(seq) < 4 or seq != list(range(seq[0], seq[0] + len(seq))):
-        fail.append(f"pi_code did not climb one code at a time: {seq}")
+        fail.append(f"{tag}: pi_code did not climb one code at a time: {seq}")
     if set(dccs.tolist()) != {8}:
-        fail.append(f"dcc not 8 before calibration: {sorted(set(dccs.tolist()))}")
-    if wrong or not code_launch:
-        fail.append(f"{wrong} code bus transitions not launched by ck180")
-    elif not (CODE_WINDOW[0] <= min(arrival) and max(arrival) <= CODE_WINDOW[1]):
-        fail.append(f"code bus arrives {min(arrival) * 1e12:.0f} to {max(arrival) * 1e12:.0f} ps "
-                    "after ck0, outside 80 to 410 ps")
+        fail.append(f"{tag}: dcc not 8 before calibration: {sorted(set(dccs.tolist()))}")
+    miss = window_miss(arrival)
+    if miss:
+        fail.append(f"{tag}: {miss}")
 
     wr = crossings(t, w["wclk"], half, True)
     wr = wr[wr > T_RST]
     wper = np.diff(wr)
     wi = wr[wr + 3 * T2 / 2 < t[-1]]
-    inv_ok = len(wi) > a.words and bool(
+    inv_ok = len(wi) > words and bool(
         np.all(np.interp(wi + T2 / 2, t, w["wclk_b"]) < 0.1 * vdd)
         and np.all(np.interp(wi + 3 * T2 / 2, t, w["wclk_b"]) > 0.9 * vdd))
-    if not (len(wper) > a.words and np.allclose(wper, 2 * T2, rtol=0, atol=3e-12)):
-        fail.append("word_clk is not ck0 / 2")
+    if not (len(wper) > words and np.allclose(wper, 2 * T2, rtol=0, atol=3e-12)):
+        fail.append(f"{tag}: word_clk is not ck0 / 2")
     if not inv_ok:
-        fail.append("ASAP7 inverter on word_clk did not follow it")
+        fail.append(f"{tag}: ASAP7 inverter on word_clk did not follow it")
 
-    # Manual run: the bring-up script's codes from the start, PRBS7, manual and mission status
-    vvp = build(env.dir, a.tco, manual=(MAN_PI, MAN_DCC))
-    tstop_m = T_RST + 3 * T2 + 8 * 2 * T2 + a.words * 2 * T2
-    tm, wm = simulate(env, "manual", vvp, tstop_m)
+    # Manual run: codes and status from reset, PRBS7 from the first word
+    vvp = build(env.dir, tco, manual=(MAN_PI, MAN_DCC))
+    tstop_m = T_RST + 3 * T2 + 8 * 2 * T2 + words * 2 * T2
+    tm, wm = simulate(env, f"manual_{label}", vvp, tstop_m)
     m0 = crossings(tm, wm["ck0"], half, True)
     m180 = crossings(tm, wm["ck180"], half, True)
-    bits_m, errors_m, launch_m = data_checks(tm, wm, vdd, m0, m180, fail, "manual")
+    bits_m, errors_m, launch_m = data_checks(tm, wm, vdd, m0, m180, fail, f"manual {tag}")
     after = m0[m0 > 1e-9]
     pis = set(bus_value(tm, wm, PI, after, half).tolist())
     dcs = set(bus_value(tm, wm, DCC, after, half).tolist())
-    status_end = int(bus_value(tm, wm, ST, np.array([tm[-1] - T2]), half)[0])
-    print(f"# manual: pi_code {sorted(pis)}, dcc {sorted(dcs)}, status at the end "
-          f"{status_end:#04x}", flush=True)
+    status = set(bus_value(tm, wm, ST, after, half).tolist())
+    print(f"# manual {tag}: pi_code {sorted(pis)}, dcc {sorted(dcs)}, status {sorted(status)}",
+          flush=True)
     if pis != {MAN_PI} or dcs != {MAN_DCC}:
-        fail.append(f"manual codes {sorted(pis)} {sorted(dcs)}, not {MAN_PI} {MAN_DCC}")
-    if status_end != 0x09:
-        fail.append(f"status {status_end:#04x} in manual mode, not 0x09 (manual, mission)")
+        fail.append(f"{tag}: manual codes {sorted(pis)} {sorted(dcs)}, not {MAN_PI} {MAN_DCC}")
+    if status != {0x09}:
+        fail.append(f"{tag}: status {sorted(status)} in manual mode, not 0x09 (manual, mission)")
+
+    # First bit: d's first crossing after the word domain's release at the second ck0 rise
+    release = m0[m0 > T_RST][1]
+    first = min(c for n in D for c in crossings(tm, wm[n], half) if c > T_RST)
+    f["first_bit_after_release_ps"] = (first - release) * 1e12
+    if first - release > FIRST_BIT_MAX + tco[0] * 1e-12 + EDGE:
+        fail.append(f"{tag}: first bit on d {(first - release) * 1e12:.0f} ps after the release")
 
     launch += launch_m
-    ld = min(launch) if launch else float("nan")
-    cl = min(code_launch) if code_launch else float("nan")
-    print(f"cosim_bits = {bits + bits_m}")
-    print(f"cosim_errors = {errors + errors_m}")
-    print(f"launch_delay_ps = {ld * 1e12:.2f}")
-    print(f"launch_delay_max_ps = {max(launch) * 1e12 if launch else float('nan'):.2f}")
-    print(f"code_launch_delay_ps = {cl * 1e12:.2f}")
+    f["bits"] = bits + bits_m
+    f["errors"] = errors + errors_m
+    f["launch_delay_ps"] = min(launch) * 1e12 if launch else float("nan")
+    f["launch_delay_max_ps"] = max(launch) * 1e12 if launch else float("nan")
     if arrival:
-        print(f"code_arrival_min_ps = {min(arrival) * 1e12:.2f}")
-        print(f"code_arrival_max_ps = {max(arrival) * 1e12:.2f}")
-    print(f"word_clk_period_ps = {np.median(wper) * 1e12:.2f}")
-    if not launch or ld < MIN_LAUNCH:
-        fail.append(f"launch delay {ld * 1e12:.1f} ps < 60 ps")
-    if not code_launch or cl < MIN_LAUNCH:
-        fail.append(f"code launch delay {cl * 1e12:.1f} ps < 60 ps")
+        f["code_arrival_min_ps"] = min(arrival) * 1e12
+        f["code_arrival_max_ps"] = max(arrival) * 1e12
+    f["word_clk_period_ps"] = float(np.median(wper)) * 1e12 if len(wper) else float("nan")
+    if not launch or min(launch) < MIN_LAUNCH:
+        fail.append(f"{tag}: launch delay {f['launch_delay_ps']:.1f} ps < 60 ps")
+    return f
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--words", type=int, default=24, help="PRBS words after reset (count)")
+    ap.add_argument("--slow", type=int, nargs=2, default=TCO_SLOW, metavar=("D", "CODE"),
+                    help="routed slow-corner clock-to-output of d and of the code bus, ps")
+    ap.add_argument("--fast", type=int, nargs=2, default=TCO_FAST, metavar=("D", "CODE"),
+                    help="routed fast-corner clock-to-output of d and of the code bus, ps")
+    a = ap.parse_args()
+
+    env = Env("cosim", a.corner, cells=[])
+    fail = []
+    for label, tco in (("slow", tuple(a.slow)), ("fast", tuple(a.fast))):
+        f = check_at(env, label, tco, a.words, fail)
+        for k, v in f.items():
+            print(f"{k}_{label} = {v:.2f}" if isinstance(v, float) else f"{k}_{label} = {v}")
     used = [resource.getrusage(x) for x in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"# corner {env.corner}, vdd {vdd} V, Verilog clock-to-output {a.tco} ps, "
+    print(f"# corner {env.corner}, vdd {env.vdd} V, clock-to-output slow {tuple(a.slow)} ps, "
+          f"fast {tuple(a.fast)} ps (d, code bus), "
           f"cpu_s {sum(u.ru_utime + u.ru_stime for u in used):.1f}")
     if fail:
         raise SystemExit("cosim_check FAILED: " + "; ".join(fail))

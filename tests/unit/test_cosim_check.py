@@ -109,3 +109,31 @@ def test_missing_net_fails():
     del w["d5"]
     with pytest.raises(KeyError):
         run_checks(t, w)
+
+
+def code_bus(tco):
+    """ck0 and a one-bit code that changes tco after every other ck0 rise."""
+    t = np.arange(0, 12 * T2, DT)
+    r0 = cc.T_CK0 + np.arange(12) * T2
+    w = {"ck0": (((t - cc.T_CK0) % T2 < T2 / 2) & (t >= cc.T_CK0)) * VDD,
+         "c0": ramp_wave(t, [(r0[k] + tco, k % 4 == 0) for k in range(0, 12, 2)], 0)}
+    return t, w
+
+
+@pytest.mark.parametrize("tco, inside", [(75e-12, False), (90e-12, True), (163e-12, True),
+                                         (405e-12, False), (30e-12, False)])
+def test_code_window(tco, inside):
+    t, w = code_bus(tco)
+    r0 = cc.crossings(t, w["ck0"], VDD / 2, True)
+    arrival = cc.code_arrivals(t, w, r0, ["c0"], VDD / 2, 0.0)
+    assert len(arrival) >= 4
+    assert min(arrival) == pytest.approx(tco + 7.5e-12, abs=1.5e-12)
+    assert (cc.window_miss(arrival) is None) == inside
+
+
+def test_window_floor_and_ceiling():
+    assert cc.CODE_WINDOW == (85e-12, 410e-12)
+    assert cc.window_miss([]) is not None
+    assert cc.window_miss([85e-12, 410e-12]) is None
+    assert cc.window_miss([84.9e-12]) is not None
+    assert cc.window_miss([410.1e-12]) is not None
