@@ -26,7 +26,9 @@ DCC_NODES = ["dcc4", "dcc3", "dcc2", "dcc1", "dcc0"]
 # corner, and a release at 1.5 ns, next to a ck0 rise at ss_hot, started the data a cycle late
 # (6.64 ns, room for 126 bits). An earlier release can only start the data earlier.
 T_RST = 1.25e-9
-T_DATA = 3.0e-9          # no data can reach the pad before this
+# The word domain is released at the second ck0 rise after T_RST and the first bit leaves d
+# 750 ps later, so no data reaches the pad before T_RST + 1.25 ns.
+T_DATA = 2.0e-9
 T_STOP = 15e-9
 N_BITS_MAX = 130
 N_BITS_MIN = 128         # 127 compared bits
@@ -281,12 +283,12 @@ def lane_supplies(vdd, quiet=False):
             + src.supply("vddd", "vddd", vdd, T_STOP, ramp=paths.T_RAMP))
 
 
-def lane_deck(env, vvp, duty_op, quiet=False):
+def lane_deck(env, vvp, duty_op, quiet=False, order=7):
     from benches.lane import paths
     from benches.lane import sources as src
     from benches.cosim import cosim
     vdd = env.vdd
-    d = paths.head(env, f"tx_lane, PRBS7, {env.corner}", ["tx_lane"])
+    d = paths.head(env, f"tx_lane, PRBS{order}, {env.corner}", ["tx_lane"])
     d += f".include {ROOT}/benches/channel/channel.sp\n"
     # ngspice cuts trtol from 7 to 1 when XSPICE devices are present; the co-simulation's
     # bridges are its only ones, so the analog lane keeps the trtol of the path runs
@@ -314,11 +316,12 @@ def read_code(t, w, nodes, vdd, times):
     return out
 
 
-def lane_figures(t, w, vdd, m):
+def lane_figures(t, w, vdd, m, order=7):
     import numpy as np
     from benches.lane import analysis as an
-    from benches.cosim.cosim import prbs7_bits
-    ref = np.array(prbs7_bits(127), dtype=int)
+    from benches.cosim.cosim import prbs_bits
+    # one whole period of the order sent, which the eye rotates onto the decisions
+    ref = np.array(prbs_bits(2 ** order - 1, order), dtype=int)
     f = {}
 
     # codes that tx_core drove, over the whole run after its start
@@ -434,16 +437,16 @@ def lane_figures(t, w, vdd, m):
     return f, far, tt, vf
 
 
-def lane_part(env, m, quiet=False):
+def lane_part(env, m, quiet=False, order=7):
     from benches.lane import paths
     import numpy as np
     from benches.common.spice import Session, read_wrdata
     from benches.cosim import cosim
-    vvp = cosim.build(env.dir, manual=(m["pi_code"], m["dcc"]))
+    vvp = cosim.build(env.dir, manual=(m["pi_code"], m["dcc"]), prbs_order=order)
     deck = env.dir / "lane.sp"
-    deck.write_text(lane_deck(env, vvp, m["duty"]["op"], quiet))
+    deck.write_text(lane_deck(env, vvp, m["duty"]["op"], quiet, order))
     paths.progress(f"lane: tx_lane for {T_STOP*1e9:.0f} ns at pi_code {m['pi_code']}, "
-                   f"dcc {m['dcc']} (tx_core in manual mode)")
+                   f"dcc {m['dcc']}, PRBS{order} (tx_core built in manual mode)")
     s = Session(deck, env.dir)
     try:
         for k, t_at in enumerate(np.arange(1, int(T_STOP / LANE_STEP)) * LANE_STEP):
@@ -460,7 +463,7 @@ def lane_part(env, m, quiet=False):
     return t, w
 
 
-def plot_eye(path, tt, vf, far, corner):
+def plot_eye(path, tt, vf, far, corner, order=7):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -472,16 +475,16 @@ def plot_eye(path, tt, vf, far, corner):
         ax.plot((tt[sel] - a) * 1e12, vf[sel] * 1e3, color="C0", lw=0.4, alpha=0.5)
     ax.set_xlabel("time (ps), centre at 62.5")
     ax.set_ylabel("far-end differential (mV)")
-    ax.set_title(f"far-end eye, PRBS7, {corner}: {far['height']*1e3:.0f} mV, "
+    ax.set_title(f"far-end eye, PRBS{order}, {corner}: {far['height']*1e3:.0f} mV, "
                  f"{far['width_ui']:.2f} UI", fontsize=9)
     ax.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(path)
 
 
-def summary(m):
+def summary(m, order=7):
     """What the lane's figures need from the model part, as stored for --replot."""
-    return dict(pi_code=m["pi_code"], dcc=m["dcc"], turn=m["turn"],
+    return dict(pi_code=m["pi_code"], dcc=m["dcc"], turn=m["turn"], prbs_order=order,
                 align={k: m["align"][k] for k in ("codes", "early", "phase_ps")},
                 duty={k: m["duty"][k] for k in ("duty_codes", "even_minus_odd_ps")},
                 eye={k: float(m["eye"][k]) for k in ("height_mv", "width_ui")})
@@ -519,12 +522,13 @@ def replot(run_dir, plot):
                      .splitlines() if line.startswith(".param vdd=")))
     t, y = read_wrdata(run_dir / "lane.txt")
     w = {n: y[:, i] for i, n in enumerate(LANE_VECS.split())}
-    f, far, tt, vf = lane_figures(t, w, vdd, m)
+    order = m.get("prbs_order", 7)
+    f, far, tt, vf = lane_figures(t, w, vdd, m, order)
     fails = lane_checks(f, m)
     for k, v in f.items():
         emit(k, v)
     if plot:
-        plot_eye(plot, tt, vf, far, run_dir.name)
+        plot_eye(plot, tt, vf, far, run_dir.name, order)
     if fails:
         raise SystemExit("; ".join(fails))
 
@@ -545,6 +549,9 @@ def main():
                     help="the lane run's vdda and vddd without their noise (by hand only)")
     ap.add_argument("--replot", default=None,
                     help="a lane run folder: measure its stored waveforms again, no simulation")
+    ap.add_argument("--prbs", type=int, default=7, choices=(7, 15),
+                    help="order tx_core sends from reset and the far end is checked against "
+                         "(15 by hand only)")
     a = ap.parse_args()
     check_setup(a.plot)
     from benches.common.spice import Env, CPU
@@ -560,6 +567,8 @@ def main():
         block_wires(env, a.block_wires)
     if a.quiet_supplies:
         own_folder(env, "quiet")
+    if a.prbs != 7:
+        own_folder(env, f"prbs{a.prbs}")
     command = " ".join(["python3 benches/lane/lane.py"] + sys.argv[1:])
     cpu0 = cpu_now()
 
@@ -568,7 +577,7 @@ def main():
     print_model(m)
     locked = m["train"]["reached"]
     if locked:
-        (env.dir / "model_part.json").write_text(json.dumps(summary(m)))
+        (env.dir / "model_part.json").write_text(json.dumps(summary(m, a.prbs)))
     for name, sec in CPU:
         emit(f"cpu_s_{Path(name).stem}", float(sec))
     emit("model_part_cpu_s", cpu_now() - cpu0)
@@ -589,9 +598,9 @@ def main():
         return
 
     # lane part
-    t, w = lane_part(env, m, a.quiet_supplies)
+    t, w = lane_part(env, m, a.quiet_supplies, a.prbs)
     try:
-        f, far, tt, vf = lane_figures(t, w, env.vdd, m)
+        f, far, tt, vf = lane_figures(t, w, env.vdd, m, a.prbs)
     except an.MeasureError as e:
         raise SystemExit(f"lane measure failed: {e}")
     fails = lane_checks(f, m)
@@ -603,7 +612,7 @@ def main():
     emit("cpu_s_lane", float(lane_cpu[-1]) if lane_cpu else float("nan"))
     emit("cpu_s", cpu_now() - cpu0)
     if a.plot:
-        plot_eye(a.plot, tt, vf, far, env.corner)
+        plot_eye(a.plot, tt, vf, far, env.corner, a.prbs)
     if fails:
         raise SystemExit("; ".join(fails))
 
