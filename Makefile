@@ -10,7 +10,7 @@ PY = python3
 
 .PHONY: venv lane lane-beh model test unit signoff pending channel pi tail logic cosim flow crossed \
 	clean group-blocks group-plain group-nets group-wires jitter-quiet plots mismatch \
-	mismatch-sweep pi-corners
+	mismatch-sweep pi-corners lane-prbs15
 
 venv: $(STAMP)
 
@@ -124,6 +124,13 @@ group-wires-%: $(STAMP)
 jitter-quiet: SHELL := /bin/bash
 jitter-quiet: $(STAMP)
 	@$(call LANE_RUN,build/lane/ss_hot_quiet,--corner ss_hot --quiet-supplies)
+
+# Lane at tt with tx_core sending PRBS15 from reset in manual mode, the far end checked against
+# PRBS15 (outside CI). Its commit, log and exit status go to build/lane/tt_prbs15_run, the
+# simulation's files to build/lane/tt_prbs15
+lane-prbs15: SHELL := /bin/bash
+lane-prbs15: $(STAMP)
+	@$(call LANE_RUN,build/lane/tt_prbs15_run,--corner tt --prbs 15)
 
 # Datasheet plots and the margin tables from a sign-off run's spec folder
 SPEC ?= build/signoff/tickcleantx/spec

@@ -246,10 +246,18 @@ first draft of those changes, which were fixed before the rows below were writte
        floor. The reset is released synchronously to ck0, and the first PRBS bit reaches d within
        about 1 ns of that release. The routed slow and fast clock-to-output become the lane's
        co-simulated delays
-     - bench ``flow``: setup and hold slack of at least 0 at the slow and fast corners with the
-       5 % derate (rows ``flow_setup_slack``, ``flow_hold_slack``);
-       ``benches/cosim/cosim_check.py`` at the routed delays; the lane at every corner at the
-       routed slow delay. Pending until the logic's one-clock-tree work lands:
+     - bench ``logic`` (row ``logic_failures``): tx_core's ``word_enable`` (every watched
+       word-domain register changes only at the ck0 rises where word_clk rises, word_clk is
+       ck0 / 2), ``reset_release_on_ck0`` (released at the second ck0 rise after rst_n),
+       ``first_bit_within_a_nanosecond`` (first bit on d at most 1 ns after that release, PRBS7
+       from bit 0) and ``code_launch_edge`` (code bus only at ck0's rise); tx_core_manual's
+       cases for the reset-value parameters (manual codes and status from reset, the chosen
+       PRBS order from the first bit); tx_cosim's clock-to-output of d and of the code bus.
+       Bench ``flow``: setup and hold slack of at least 0 at the slow and fast corners with the
+       5 % derate (rows ``flow_setup_slack``, ``flow_hold_slack``), from the flow on the
+       one-tree RTL. ``benches/cosim/cosim_check.py`` at the slow and fast routed delays with
+       the code bus inside 85–410 ps; the lane at every corner at the routed slow delay.
+       Pending until the flow's figures on the one-tree RTL:
        ``tickcleantx:spec:flow_setup_slack``, ``tickcleantx:spec:flow_hold_slack``,
        ``routed_tco_in_lane``
    * - R22

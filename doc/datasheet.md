@@ -27,8 +27,9 @@ LC-oscillator clock.
 ## Using the slice
 
 top/tx_lane.sp holds the slice as one subcircuit, tx_lane, which your bench includes after the
-corner's header. Its ports are listed below. tx_core (rtl/) is the digital side. You run it on
-the word clock that it makes from ck0, and it drives d, pi_code and dcc.
+corner's header. Its ports are listed below. tx_core (rtl/) is the digital side. It runs on
+ck0's clock tree, with a word enable in place of a divided clock, and drives d, pi_code and dcc.
+Its word_clk output (ck0 / 2) is only for your word source.
 
 | port | direction | what you connect |
 |---|---|---|
@@ -68,25 +69,41 @@ bring-up script would set them. A write to RETRAIN runs the duty calibration aga
 leaving the loop. The lock time runs from the release of rst_n to status bit 0. The results
 table gives it for the model at every corner, against a limit of 1 ms.
 
+The word domain leaves reset at the second ck0 rise after rst_n rises, and the first PRBS bit
+leaves d 750 ps after that, plus the logic's clock-to-output. You can also start tx_core with no
+register write at all. Its parameters set the reset values of the bring-up registers:
+
+| parameter | default | what it does |
+|---|---|---|
+| MANUAL | 0 | 1 starts tx_core in manual mode, with status bits 0 and 3 set from reset |
+| MAN_PI | 0 | reset value of MAN_PI, and pi_code from reset |
+| MAN_DCC | 8 | reset value of MAN_DCC, and dcc from reset |
+| PRBS_ORDER | 7 | PRBS order sent from reset (7, 15 or 31) |
+| BIAS_WAIT | 1000 | reset value of BIAS_WAIT, in word cycles |
+
+The lane bench builds its co-simulated tx_core with MANUAL = 1 and the trained codes, so PRBS7
+and the codes come from tx_core in manual mode from the first bit.
+
 ### Registers
 
-Addresses are byte addresses on tx_core's APB port. doc/registers.md gives each field, the
-training steps and the timing of the code bus.
+Addresses are byte addresses on tx_core's APB port. A parameter named beside a reset value sets
+it, and the value given is that parameter's default. The logic and registers document gives each
+field, the training steps and the timing of the code bus.
 
 | address | name | access | reset | use |
 |---|---|---|---|---|
-| 0x00 | CTRL | rw | 0x0000 | [0] manual, [2:1] PRBS order (7, 15, 31), [3] data from the word input |
-| 0x04 | MAN_PI | rw | 0 | pi_code in manual mode and the loop's start code |
-| 0x08 | MAN_DCC | rw | 8 | dcc in manual mode and the calibration's start code |
+| 0x00 | CTRL | rw | 0x0000 (MANUAL, PRBS_ORDER) | [0] manual, [2:1] PRBS order (7, 15, 31), [3] data from the word input |
+| 0x04 | MAN_PI | rw | 0 (MAN_PI) | pi_code in manual mode and the loop's start code |
+| 0x08 | MAN_DCC | rw | 8 (MAN_DCC) | dcc in manual mode and the calibration's start code |
 | 0x0C | RETRAIN | wo | 0 | write 1 to run the duty calibration again |
-| 0x10 | BIAS_WAIT | rw | 1000 | bias wait in word cycles |
+| 0x10 | BIAS_WAIT | rw | 1000 (BIAS_WAIT) | bias wait in word cycles |
 | 0x14 | ALIGN_TIMEOUT | rw | 78 | in units of 256 word cycles, 0 for none |
 | 0x18 | DUTY_TIMEOUT | rw | 781 | in units of 256 word cycles, 0 for none |
 | 0x1C | CAL_CFG | rw | 0x0803 | [3:0] k of N = 97 · 2^k samples, [15:8] reversals to lock |
-| 0x20 | STATUS | ro | 0 | [7:0] status bits, [10:8] training step |
-| 0x24 | PI_CODE | ro | 0 | the loop's present code |
+| 0x20 | STATUS | ro | 0 (0x0509 with MANUAL = 1) | [7:0] status bits, [10:8] training step |
+| 0x24 | PI_CODE | ro | 0 (MAN_PI) | the loop's present code |
 | 0x28 | PI_TRAINED | ro | 0 | mean of the last 64 loop updates, rounded, with lock and valid bits |
-| 0x2C | DCC_CODE | ro | 8 | present trim code |
+| 0x2C | DCC_CODE | ro | 8 (MAN_DCC) | present trim code |
 | 0x30 … 0x38 | COUNT_1010, COUNT_0101, COUNT_SAMPLES | ro | 0 | the calibration's last counts |
 | 0x3C | BYTES_LOST | ro | 0 | sampler bytes lost since reset |
 
@@ -255,14 +272,16 @@ minutes at e83a130). The flow took about 21 minutes of wall time on 2 cores ther
 | drivers without parasitics | 73 |  |
 <!-- end flow -->
 
-The routed logic does not meet timing yet. word_clk comes from a dividing register with about
-400 registers behind it, so its clock tree lands some 450 ps after those of ck0 and ck180 at the
-slow corner. The 250 ps crossing into the code-bus registers and the 500 ps crossing into the
-16:8 stage's word register miss setup, the word domain's reset misses removal, and the loop's
-64-update mean is longer than the word period. The fix is in the RTL: clock the word domain
-from ck0 with an enable, so that it shares one clock tree, and take the mean over two word
-cycles. Until then the lane keeps a clock-to-output of 60 ps on the co-simulated outputs,
-because the routed 163 ps would put the code bus 12.5 ps past the interpolator's window.
+These figures are of the RTL before one clock tree, and that routed logic does not meet
+timing. word_clk came from a dividing register with about 400 registers behind it, so its clock
+tree landed some 450 ps after those of ck0 and ck180 at the slow corner. The 250 ps crossing
+into the code-bus registers and the 500 ps crossing into the 16:8 stage's word register missed
+setup, the word domain's reset missed removal, and the loop's 64-update mean was longer than the
+word period. The RTL at e861154 clocks every word-domain register from ck0 with a word enable,
+launches the code bus on ck0 and pipelines the mean. It has not been routed in this document
+yet. The lane's co-simulated tx_core carries 163 ps on d and on the code bus, the slow figure
+above, and the code bus launched on ck0 then reaches the interpolator 172.5 ps after ck0 in the
+co-simulation check, inside its 85 to 410 ps window.
 doc/layout.png shows the routed logic.
 
 ## Link model

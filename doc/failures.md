@@ -1370,3 +1370,38 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   reaches from its start code, for example by taking the replica phase at code 64 in the same
   wrapped range that the loop's decisions use, or by the model's own training run before the
   table. The row stays on signoff/pending with its figures.
+
+## flow: setup and hold of the routed logic (attempt 2, RTL side)
+- What failed: attempt 1 above. The cause lay in the RTL's clocking: word_clk left a dividing
+  register as the clock of about 400 registers, and the loop's mean ran 1.1 ns in one word.
+- Fix: one clock tree (R21). Every word-domain register is clocked by ck0 and advances on a word
+  enable that toggles at every ck0 rise. word_clk is a register output that clocks nothing. The
+  code bus is launched on ck0, and the 16:8 stage takes its word on the ck0 rises between
+  enables. Long paths got register stages of their own, one word a stage, so each fits one
+  500 ps ck0 period without a multicycle exception: align_loop's vote, code step, block sum,
+  rounding and base add (an update comes every 16 words), dcc_cal's count difference and its
+  size, seq's time-out compares and dcc_cal's last-byte count. The word domain's reset is
+  released by two ck0 stages. The logic bench at e861154 passes (60 tests, 0 failures), and the
+  routed slack comes from the flow on this RTL.
+
+## logic: first PRBS bit late at d after the reset's release (attempt 1)
+- What failed: the lane's first PRBS7 bit left the pad at 6.0 ns (lane: first PRBS7 bit at the
+  pad at 6.0 ns, attempt 1), because d carried it 4.5 ns after rst_n.
+- Cause: three ck0 synchroniser stages, two more stages released on word_clk's cycles, a
+  registered PRBS word behind a word-clock register in the 16:8 stage.
+- Fix: two ck0 stages release the word domain, the PRBS word is read straight from the
+  generator's state (so the first word is there out of reset), and the 16:8 stage takes it at
+  the first ck0 rise after the release. The first bit leaves d 750 ps after the release, plus
+  the clock-to-output (logic bench at e861154, tx_core first_bit_within_a_nanosecond; 900 ps
+  in tx_cosim_manual at TCO_D_PS = 150). A two-stage synchroniser at 2 GHz gives each stage
+  500 ps to settle.
+
+## logic: manual mode set by a register write after the lane's compared bits (attempt 1)
+- What failed: tx_cosim's bring-up script wrote MAN_PI, MAN_DCC and CTRL three word cycles
+  after reset sync, three cycles of three word clocks each, so CTRL landed about 14 ns after
+  the start, after every compared bit of the 15 ns lane, so the lane's bits and codes came from
+  tx_core in training mode and from the wrapper's hold of the codes.
+- Fix: the bring-up registers take their reset values from tx_core parameters (MANUAL, MAN_PI,
+  MAN_DCC, PRBS_ORDER, BIAS_WAIT), whose defaults are the product's reset values. seq, the loop,
+  the duty trim and the code-bus registers leave reset in manual mode at those codes. tx_cosim
+  passes them down and writes no register, and its code hold is gone.

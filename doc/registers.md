@@ -2,9 +2,10 @@
 
 tx_core is the transmitter's digital side. It sends the data to the 16:8 stage, trains the
 interpolator code (pi_code) and the duty trim code (dcc), and keeps the alignment loop running
-in mission. Everything except the sampler's packing runs in one word domain, clocked by
-word_clk = ck0 / 2, which tx_core makes and puts out. The APB port, the loop, the duty
-calibration and the data source all run on word_clk's rising edge.
+in mission. Everything except the sampler's packing runs on ck0's clock tree. The word domain
+(the APB port, the loop, the duty calibration and the data source) advances on a word enable
+that toggles at every ck0 rise, so it moves at the ck0 rises where word_clk rises, once a word.
+word_clk = ck0 / 2 is a register output for the bench's word source and clocks nothing inside.
 
 ## Ports
 
@@ -12,9 +13,9 @@ calibration and the data source all run on word_clk's rising edge.
 |---|---|---|---|
 | ck2 | in | 2 | {ck180, ck0} from the interpolator, 2 GHz. ck180 rises 250 ps after ck0 |
 | rst_n | in | 1 | asynchronous reset, active low |
-| word | in | 16 | data word, bit 0 sent first. Launch it on word_clk's rise; it is registered |
-| word_clk | out | 1 | ck0 / 2, 1 GHz |
-| psel, penable, pwrite | in | 1 each | APB control, sampled on word_clk's rise |
+| word | in | 16 | data word, bit 0 sent first. Launch it on word_clk's rise; it is registered at the next one |
+| word_clk | out | 1 | ck0 / 2, 1 GHz, high in reset |
+| psel, penable, pwrite | in | 1 each | APB control, sampled at the ck0 rises where word_clk rises |
 | paddr | in | 8 | register byte address |
 | pwdata | in | 16 | write data |
 | prdata | out | 16 | read data, valid while psel is high and pwrite is low |
@@ -31,11 +32,23 @@ edge of the access phase (psel and penable high). Reads are combinational from p
 
 ## Clocks and reset
 
-rst_n is asserted asynchronously into every domain. It is released on ck0 after three flops,
-and the word domain leaves reset two word cycles later, on a ck0 edge where word_clk falls, so
-every word_clk rise sees a steady reset. The smp_ck domain has its own three-flop synchroniser.
-While rst_n is low, word_clk stays low and every output except d is already defined. d is
-cleared by the first ck0 edges in reset, so ck0 must run during reset.
+rst_n is asserted asynchronously into every domain. Two ck0 flops release it, so every ck0
+register leaves reset at the second ck0 rise after rst_n rises, as soon as ck0 runs. The word
+enable is low in reset, so the first ck0 rise after the release takes the first data word into
+the 16:8 stage, and the next one is the first word edge. The first bit leaves d 750 ps after
+the release (on ck180's rise). The smp_ck domain has its own three-flop synchroniser. Every
+output is defined while rst_n is low, with no clock running.
+
+| parameter | default | sets the reset value of |
+|---|---|---|
+| MANUAL | 0 | CTRL.manual. With 1, tx_core leaves reset in the manual step with status 0x09 |
+| MAN_PI | 0 | MAN_PI, the loop's code and pi_code |
+| MAN_DCC | 8 | MAN_DCC, the duty trim's code and dcc |
+| PRBS_ORDER | 7 | CTRL's PRBS order (7, 15 or 31) |
+| BIAS_WAIT | 1000 | BIAS_WAIT, in word cycles |
+
+These tx_core parameters let a bring-up that never writes a register start in manual mode at
+chosen codes. The defaults are the product's reset values.
 
 ## Training
 
@@ -51,8 +64,9 @@ in progress is readable in STATUS[10:8].
 | failure | 4 | loop stays closed, data source on d | a retrain write, if alignment passed | none | none |
 | manual | 5 | loop open, pi_code = MAN_PI, dcc = MAN_DCC | CTRL.manual cleared | none | none |
 
-A time-out is counted in units of 256 word cycles from the start of its step, and a value of 0
-turns it off. The defaults are 78 units (20.0 µs) for alignment and 781 units (199.9 µs) for
+A time-out is counted in units of 256 word cycles from the start of its step and acts one word
+after the count reaches it, and a value of 0 turns it off. The bias wait also ends one word after
+its count. The defaults are 78 units (20.0 µs) for alignment and 781 units (199.9 µs) for
 duty calibration. The bias wait defaults to 1000 word cycles (1 µs). The lock time is the time
 from the release of rst_n to the rise of status bit 0. A training that ends in the failure step
 never raises bit 0 without a retrain write. The model bench then stops the stand-ins, runs
@@ -62,14 +76,16 @@ tx_core on to 1100 µs after reset, and prints that time as `lock_time_us` with
 
 ### Alignment loop
 
-early is synchronised by two flops on word_clk and taken once per word cycle, which is every
-other bbpd decision. One decision per word cycle keeps the loop in the word domain, and the
+early is synchronised by two flops on ck0 and taken once per word cycle, which is every other
+bbpd decision. One decision per word cycle keeps the loop in the word domain, and the
 skipped decision is one 2 GHz cycle from the kept one, so little information is lost. Sixteen
 decisions give one vote: 9 or more early move the code up by one (the replica later), 7 or
 fewer move it down by one, and a tie of 8 moves nothing. The code wraps 127 to 0 and 0 to 127.
 An update every 16 ns gives a slew of 0.24 ps/ns.
 
-The loop counts reversals of direction and declares lock after CAL_CFG.lock_reversals of them
+Each vote moves the code one word after it is taken, and the block's sum, its rounding and the
+base add take a word each, so trained_valid rises three words after the 64th update. The loop
+counts reversals of direction and declares lock after CAL_CFG.lock_reversals of them
 (8 by default). From lock on, the loop averages each block of 64 updates and reports the
 rounded mean in PI_TRAINED. The mean is taken over offsets from the block's first code, so a
 loop dithering across 127 and 0 reports a code next to the wrap. The align step ends when the
@@ -95,15 +111,16 @@ A retrain is accepted in mission and in failure, provided alignment has passed.
 ### Manual mode
 
 Setting CTRL.manual skips training from any step. The loop opens, pi_code shows MAN_PI and dcc
-shows MAN_DCC (values above 16 act as 16), and status bits 0 and 3 are set. The data source keeps
-running from reset, so PRBS7 reaches d about 10 cycles of 2 GHz after reset release whether or
-not manual mode is set. When you clear CTRL.manual, alignment starts at once from MAN_PI,
+shows MAN_DCC (values above 16 act as 16), and status bits 0 and 3 are set. A tx_core built with
+MANUAL = 1 is in this step from reset, with pi_code and dcc at the built codes from the start.
+The data source runs from reset whether or not manual mode is set. When you clear CTRL.manual, alignment starts at once from MAN_PI,
 without a bias wait. Note that a write to MAN_PI in manual mode moves pi_code in one step.
 
 ## Data path
 
-The data source is PRBS7 by default, with PRBS15 and PRBS31 selectable in CTRL. Each sequence
-starts from the all-ones state after reset and restarts from it when the order is changed.
+The data source is PRBS7 by default (PRBS_ORDER), with PRBS15 and PRBS31 selectable in CTRL.
+Each sequence starts from the all-ones state after reset and restarts from it when the order is
+changed.
 
 | order | polynomial | sequence |
 |---|---|---|
@@ -112,17 +129,18 @@ starts from the all-ones state after reset and restarts from it when the order i
 | PRBS31 | x^31 + x^28 + 1 | b[n] = b[n−28] ⊕ b[n−31] |
 
 Word bit i is b[16k + i]. Bits 0 to 7 of a word go out in the first 2 GHz cycle and bits 8
-to 15 in the second. d[3:0] (windows 0 and 1) is launched on ck180's rise and d[7:4]
+to 15 in the second. The 16:8 stage takes a word at the ck0 rise between two word edges, half a
+word after its launch. d[3:0] (windows 0 and 1) is launched on ck180's rise and d[7:4]
 (windows 2 and 3) on ck0's rise.
 
 ## Code bus timing
 
 The interpolator captures all seven pi_code bits on ck0, and the code must arrive 80 to 410 ps
-after the ck0 rise before the capturing one. tx_core therefore launches pi_code and dcc from
-flops clocked on ck180's rise. The word domain changes a code on a ck0 rise, ck180 registers it
-250 ps later, and the bus arrives 310 to 400 ps after that ck0 rise for a clock-to-output of
-60 to 150 ps. The path from the word domain into these flops is a half-cycle path of 250 ps,
-which the flow must constrain.
+after the ck0 rise before the capturing one. tx_core launches pi_code and dcc from ck0 flops on
+the same tree as the word domain, which copy the loop's and the trim's codes at every ck0 rise.
+The bus then arrives one clock-to-output after ck0. The flow pads its fast path so that it
+arrives no earlier than 85 ps (the window's 80 ps and 5 ps of hold uncertainty), and the slow
+path must stay under 410 ps.
 
 ## Status bits
 
@@ -138,27 +156,28 @@ which the flow must constrain.
 | 7 | smp_lost | a sampler byte was lost in the clock crossing (BYTES_LOST is not 0) |
 
 Bits 4 to 6 end training in the failure step, and bit 0 stays low there. The status output
-is registered on word_clk.
+is registered at the word edges.
 
 ## Register map
 
 Addresses are byte addresses. Unlisted addresses read 0, and writes to them and to read-only
-registers are ignored.
+registers are ignored. A parameter named beside a reset value sets it, and the value given is
+that parameter's default.
 
 | address | name | access | bits | reset | description |
 |---|---|---|---|---|---|
-| 0x00 | CTRL | rw | [0] manual, [2:1] prbs, [3] source | 0x0000 | prbs: 0 PRBS7, 1 PRBS15, 2 PRBS31 (3 acts as PRBS7). source: 0 PRBS, 1 word input |
-| 0x04 | MAN_PI | rw | [6:0] | 0 | pi_code in manual mode, and the loop's start code |
-| 0x08 | MAN_DCC | rw | [4:0] | 8 | dcc in manual mode, and the calibration's start code |
+| 0x00 | CTRL | rw | [0] manual, [2:1] prbs, [3] source | 0x0000 (MANUAL, PRBS_ORDER) | prbs: 0 PRBS7, 1 PRBS15, 2 PRBS31 (3 acts as PRBS7). source: 0 PRBS, 1 word input |
+| 0x04 | MAN_PI | rw | [6:0] | 0 (MAN_PI) | pi_code in manual mode, and the loop's start code |
+| 0x08 | MAN_DCC | rw | [4:0] | 8 (MAN_DCC) | dcc in manual mode, and the calibration's start code |
 | 0x0C | RETRAIN | wo | [0] | 0 | writing 1 starts a duty retrain. Reads 0 |
-| 0x10 | BIAS_WAIT | rw | [15:0] | 1000 | bias wait in word cycles |
+| 0x10 | BIAS_WAIT | rw | [15:0] | 1000 (BIAS_WAIT) | bias wait in word cycles |
 | 0x14 | ALIGN_TIMEOUT | rw | [15:0] | 78 | align time-out in units of 256 word cycles, 0 for none |
 | 0x18 | DUTY_TIMEOUT | rw | [15:0] | 781 | duty calibration time-out in units of 256 word cycles, 0 for none |
 | 0x1C | CAL_CFG | rw | [3:0] k, [15:8] lock_reversals | 0x0803 | N = 97 · 2^k samples a count (k below 3 acts as 3, above 9 as 9), reversals to lock |
-| 0x20 | STATUS | ro | [7:0] status, [10:8] step | 0 | status bits and the step in progress |
-| 0x24 | PI_CODE | ro | [6:0] | 0 | the loop's present code |
+| 0x20 | STATUS | ro | [7:0] status, [10:8] step | 0 (0x0509 with MANUAL = 1) | status bits and the step in progress |
+| 0x24 | PI_CODE | ro | [6:0] | 0 (MAN_PI) | the loop's present code |
 | 0x28 | PI_TRAINED | ro | [6:0] code, [14] locked, [15] valid | 0 | mean of the last block of 64 loop updates, rounded, and the loop's lock |
-| 0x2C | DCC_CODE | ro | [4:0] | 8 | present duty trim code |
+| 0x2C | DCC_CODE | ro | [4:0] | 8 (MAN_DCC) | present duty trim code |
 | 0x30 | COUNT_1010 | ro | [15:0] | 0 | ones counted with 1010 at the last measured code |
 | 0x34 | COUNT_0101 | ro | [15:0] | 0 | ones counted with 0101 at the last measured code |
 | 0x38 | COUNT_SAMPLES | ro | [15:0] | 0 | samples in each of those counts (N) |
@@ -172,39 +191,45 @@ BIAS_WAIT, MAN_PI (the start code) and, if needed, CAL_CFG during the bias wait,
 status bit 0 or any of bits 4 to 6. tests/logic/test_tx_core.py does this with the model's
 stand-ins.
 
-The co-simulation wrapper rtl/tx_cosim.sv runs tx_core in ngspice. With MANUAL = 1 it acts as
-a bring-up script: it writes MAN_PI, MAN_DCC and then CTRL.manual (with PRBS7) three word
-cycles after reset release, and holds pi_code and dcc at MAN_PI and MAN_DCC until tx_core drives
-the same codes itself. Every output of the wrapper is delayed by TCO_PS. Its default is the
-routed logic's slow-corner clock-to-output of d (163 ps, bench `flow`), but the benches pass
-60 ps until the routed logic meets timing, because at 163 ps the code bus would reach the
-interpolator past its window.
+The co-simulation wrapper rtl/tx_cosim.sv runs tx_core in ngspice with no register bus. It
+passes MANUAL, MAN_PI, MAN_DCC, PRBS_ORDER and BIAS_WAIT down to tx_core, so a lane built with
+MANUAL = 1 sends from reset in manual mode at the trained codes. The code bus is delayed by
+TCO_CODE_PS and every other output by TCO_D_PS. Both default to 163 ps, the routed
+slow-corner clock-to-output of d (bench `flow` at 93289bf), until the flow has routed the
+one-tree logic. benches/cosim/cosim.py builds it with those slow figures for the lane.
 
 ## Verification
 
-`python3 benches/logic/logic_bench.py` runs the cocotb tests of every module on Icarus and
-printed `tests = 53` and `failures = 0` (112 CPU seconds). The tx_core cases drive the model's
-bbpd and sampler stand-ins with the made-up parameter set tests/cases/params_synthetic.json,
-whose bbpd null lies at code 12.5 (and every 32 codes from it) and whose even-to-odd difference
-changes sign between dcc 10 (+0.72 ps) and 11 (−0.13 ps). Their results in that run:
+`python3 benches/logic/logic_bench.py` at e861154 runs the cocotb tests of every module on
+Icarus and printed `tests = 60` and `failures = 0` (51.7 CPU seconds). The tx_core cases drive
+the model's bbpd and sampler stand-ins with tests/cases/params_tt.json, the transistor set at tt
+that the lane bench wrote, whose bbpd turns lie at codes 10.5, 42.5, 75.5 and 107.5. Their
+results in that run:
 
 | case | result |
 |---|---|
-| lock from code 0, 64, 127 (bias wait 100 words) | aligned 1.47, 1.47, 1.49 µs after reset at trained codes 13, 77, 13 |
-| duty calibration from dcc 8 | mission 9.82 µs after reset at dcc 11, count differences 19, 15, 5, 2, −3 at codes 8 to 12 |
+| lock from code 0, 64, 127 (bias wait 100 words) | aligned 1.52, 1.46, 1.46 µs after reset at trained codes 11, 76, 11 |
+| duty calibration from dcc 8 | mission 4.80 µs after reset at dcc 9, count differences 8 and −7 at codes 8 and 9 |
 | even-to-odd shifted to +3 ps or more at every code | pinned flag at dcc 16, status 0x42, no mission |
-| drift of ±5 % of vdd over 4 µs in mission (17.5 ps pp) | codes 9 to 15, replica at most 5.07 ps from the bbpd null |
+| drift of ±5 % of vdd over 4 µs in mission (16.0 ps pp) | codes 8 to 14, replica at most 6.08 ps from the bbpd null |
 | sampler answer of period 97 with 37 ones | 296 and 296 ones of 776 samples (k = 3), 592 and 592 of 1552 (k = 4), no byte lost |
-| manual mode | codes 40 and 5 within 17.4 ns of reset release, PRBS7 at d 10 cycles of 2 GHz after it |
-| code bus | 40 changes, every one at ck180's rise |
+| manual mode by register writes | codes 40 and 5 within 17.4 ns of reset release, PRBS7 at d 4 cycles of 2 GHz after it |
+| code bus | 43 changes, every one at ck0's rise |
+| word enable | 1205 changes of word_en and of word_clk over 600 words, every one at a ck0 rise; the loop's state, the PRBS state, the sequencer's count and a register change only where word_clk rises |
+| reset release | the word domain leaves reset at the second ck0 rise after rst_n (rst_n 130, 370 and 499 ps after a ck0 rise) |
+| first bit | d first changes 750 ps after the word domain's release, carrying PRBS7 from bit 0 |
+| built with MANUAL = 1, MAN_PI = 45, MAN_DCC = 3, PRBS_ORDER = 15, BIAS_WAIT = 40 | codes 45 and 3 with status 0x09 in reset and at every ck0 rise of 2 µs, the registers read those values, PRBS15 on d from bit 0 (first change 750 ps after the release), alignment from 45 once CTRL.manual is cleared |
+| tx_cosim, built with BIAS_WAIT = 8, 163 ps on both delays | first change of d 913 ps after the word domain's release, PRBS7 from bit 0, the code bus 163 ps after ck0 |
+| tx_cosim, built with MANUAL = 1, 150 ps on d and 120 ps on the code bus | codes 37 and 5 and status 0x09 from the start, first bit on d 900 ps after the release |
 
-`python3 benches/cosim/cosim_check.py --corner tt` runs tx_cosim in ngspice through d_cosim
-and measured a launch delay of 69.5 ps on d and on the code bus (60 ps of clock-to-output and
-the bridges), a code bus arrival 319.5 ps after ck0, pi_code climbing 0 to 5 one code at a
-time, the manual codes 37 and 5 with status 0x09, and 2096 bits of PRBS7 with no error
-(48 CPU seconds). With `--tco 150` the code bus arrived 409.5 ps after ck0, of which 9.5 ps
-are the bridges, so the check passed with 0.5 ps to spare. With `--tco 30` it fails on the
-launch delay, as it must.
+`python3 benches/cosim/cosim_check.py --corner tt` at 15ad16e runs tx_cosim in ngspice through
+d_cosim at the slow pair (163 ps on d and on the code bus) and the fast pair (75 ps on d, 85 ps
+on the code bus). It measured a launch delay of 172.5 and 84.5 ps on d, a code bus arrival of
+172.5 and 94.5 ps after ck0 (inside 85 to 410 ps), pi_code climbing 0 to 5 one code at a time,
+the manual codes 37 and 5 with status 0x09 from reset, the first bit on d 922.5 and 834.5 ps
+after the word domain's release, and 2192 bits of PRBS7 with no error at each pair (31.8 CPU
+seconds). The fast pair's 85 ps on the code bus is the floor the flow pads it to, not yet a
+routed figure.
 
-`yosys` with read_slang and `synth -top tx_core` maps the logic with no latch and no problem
-from `check` (467 flops).
+`yosys` with read_slang and `synth -top tx_core` maps the logic at e861154 with no latch and no
+problem from `check -assert` (528 flops).
