@@ -32,7 +32,8 @@ module dcc_cal #(
     logic [2:0]  discarded;
     logic [12:0] bytes, bytes_needed, bytes_last;
     logic [15:0] ones, ones_next;
-    logic [3:0]  weight;
+    logic [3:0]  weight, byte_ones;
+    logic        byte_taken;
     logic [3:0]  k_used;
     logic        have_prev;
     logic [4:0]  prev_code;
@@ -48,7 +49,7 @@ module dcc_cal #(
         for (int i = 0; i < 8; i++)
             weight = weight + byte_data[i];
     end
-    assign ones_next = ones + weight;
+    assign ones_next = ones + byte_ones;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -58,6 +59,8 @@ module dcc_cal #(
             pattern       <= 1'b0;
             done          <= 1'b0;
             pinned        <= 1'b0;
+            byte_taken    <= 1'b0;
+            byte_ones     <= '0;
             discarded     <= '0;
             bytes         <= '0;
             bytes_last    <= '0;
@@ -77,6 +80,10 @@ module dcc_cal #(
             pinned     <= 1'b0;
             bytes_last <= bytes_needed - 13'd1;
 
+            // Count a byte's ones a word before adding them, to keep the two out of one period
+            byte_taken <= byte_valid;
+            byte_ones  <= weight;
+
             if (!run) begin
                 state <= IDLE;
                 if (follow)
@@ -93,7 +100,7 @@ module dcc_cal #(
 
                     // Drop the bytes already in flight from the previous pattern or code
                     DISCARD:
-                        if (byte_valid) begin
+                        if (byte_taken) begin
                             discarded <= discarded + 3'd1;
                             if (discarded == DISCARD_BYTES - 3'd1) begin
                                 state <= COUNT;
@@ -103,7 +110,7 @@ module dcc_cal #(
                         end
 
                     COUNT:
-                        if (byte_valid) begin
+                        if (byte_taken) begin
                             bytes <= bytes + 13'd1;
                             ones  <= ones_next;
                             if (bytes == bytes_last) begin

@@ -29,7 +29,8 @@ T_RST = 1.25e-9
 # The word domain is released at the second ck0 rise after T_RST and the first bit leaves d
 # 750 ps later, so no data reaches the pad before T_RST + 1.25 ns.
 T_DATA = 2.0e-9
-T_STOP = 15e-9
+# 127 compared bits in 12 ns need bit 0 at the pad by 3.56 ns (3.01 ns at tt with one tree)
+T_STOP = 12e-9
 N_BITS_MAX = 130
 N_BITS_MIN = 128         # 127 compared bits
 CH_DELAY_MAX = 0.25e-9   # the channel's delay is 157 ps: the far end's window waits this

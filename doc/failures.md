@@ -1383,6 +1383,9 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   size, seq's time-out compares and dcc_cal's last-byte count. The word domain's reset is
   released by two ck0 stages. The logic bench at e861154 passes (60 tests, 0 failures), and the
   routed slack comes from the flow on this RTL.
+- Attempt 3: the flow's route of e861154 left dcc_cal's count path at -53 ps at the slow corner
+  (a sampler byte's popcount and the 16-bit add into the counts in one period, behind an 81 ps
+  clock-to-Q). The popcount now has a register of its own, a word before the add.
 
 ## logic: first PRBS bit late at d after the reset's release (attempt 1)
 - What failed: the lane's first PRBS7 bit left the pad at 6.0 ns (lane: first PRBS7 bit at the
@@ -1405,3 +1408,13 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   MAN_DCC, PRBS_ORDER, BIAS_WAIT), whose defaults are the product's reset values. seq, the loop,
   the duty trim and the code-bus registers leave reset in manual mode at those codes. tx_cosim
   passes them down and writes no register, and its code hold is gone.
+
+## lane: first PRBS7 bit at the pad at 6.0 ns, so tx_lane stays 15 ns (attempt 2)
+- Fix: the one-tree logic's short start (logic: first PRBS bit late at d, attempt 1) with the
+  lane's tx_core built in manual mode (163 ps of clock-to-output on d and on the code bus).
+  `signoff sim signoff/tickcleantx.toml lane --corner tt` at da51ae8 (15 ns) put bit 0 at the
+  pad at 3.010 ns (data_start_ns) and the first compared bit at 3.260 ns (first_bit_at_pad_ns),
+  3.135 and 3.386 ns with every wire load doubled, 0 errors over 129 bits at both points and
+  3.553 and 3.427 ns of room past the shortest stop. T_DATA moved from 3.0 to 2.0 ns, below
+  the new start. T_STOP is now 12 ns (R22). The same run with the 12 ns stop gave the same
+  start, 0 errors over 129 bits and 0.553 and 0.427 ns of room.
