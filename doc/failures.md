@@ -1416,5 +1416,5 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   pad at 3.010 ns (data_start_ns) and the first compared bit at 3.260 ns (first_bit_at_pad_ns),
   3.135 and 3.386 ns with every wire load doubled, 0 errors over 129 bits at both points and
   3.553 and 3.427 ns of room past the shortest stop. T_DATA moved from 3.0 to 2.0 ns, below
-  the new start. T_STOP is now 12 ns (R22). The same run with the 12 ns stop gave the same
-  start, 0 errors over 129 bits and 0.553 and 0.427 ns of room.
+  the new start. T_STOP is now 12 ns (R22). The same command at e9f2698, with the 12 ns stop,
+  gave the same start, 0 errors over 129 bits and 0.553 and 0.427 ns of room.
