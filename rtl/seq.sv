@@ -72,9 +72,10 @@ module seq #(
             duty_late  <= 1'b0;
             pinned     <= 1'b0;
         end else if (word_en) begin
+            // The count wraps after 2^24 words, past the longest time-out ({16'hFFFF, 8'd0}),
+            // so it needs no test for all ones in series with its increment
             counting <= 1'b1;
-            if (elapsed != '1)
-                elapsed <= elapsed + 1'b1;
+            elapsed  <= elapsed + 1'b1;
 
             case (step)
                 BIAS:

@@ -1385,7 +1385,10 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   routed slack comes from the flow on this RTL.
 - Attempt 3: the flow's route of e861154 left dcc_cal's count path at -53 ps at the slow corner
   (a sampler byte's popcount and the 16-bit add into the counts in one period, behind an 81 ps
-  clock-to-Q). The popcount now has a register of its own, a word before the add.
+  clock-to-Q). The popcount now has a register of its own, a word before the add. The same run
+  left seq's elapsed count at -18.8 ps (its 24-bit increment behind the test for all ones that
+  held it at saturation). The count now wraps after 2^24 words, past the longest time-out
+  ({0xFFFF, 8'd0} words), so the test is gone. The logic bench passes at 60 tests.
 
 ## logic: first PRBS bit late at d after the reset's release (attempt 1)
 - What failed: the lane's first PRBS7 bit left the pad at 6.0 ns (lane: first PRBS7 bit at the
