@@ -222,14 +222,14 @@ results in that run:
 | tx_cosim, built with BIAS_WAIT = 8, 163 ps on both delays | first change of d 913 ps after the word domain's release, PRBS7 from bit 0, the code bus 163 ps after ck0 |
 | tx_cosim, built with MANUAL = 1, 150 ps on d and 120 ps on the code bus | codes 37 and 5 and status 0x09 from the start, first bit on d 900 ps after the release |
 
-`python3 benches/cosim/cosim_check.py --corner tt` at 15ad16e runs tx_cosim in ngspice through
+`python3 benches/cosim/cosim_check.py --corner tt` at 15ad16e ran tx_cosim in ngspice through
 d_cosim at the slow pair (163 ps on d and on the code bus) and the fast pair (75 ps on d, 85 ps
 on the code bus). It measured a launch delay of 172.5 and 84.5 ps on d, a code bus arrival of
 172.5 and 94.5 ps after ck0 (inside 85 to 410 ps), pi_code climbing 0 to 5 one code at a time,
 the manual codes 37 and 5 with status 0x09 from reset, the first bit on d 922.5 and 834.5 ps
 after the word domain's release, and 2192 bits of PRBS7 with no error at each pair (31.8 CPU
-seconds). The fast pair's 85 ps on the code bus is the floor the flow pads it to, not yet a
-routed figure.
+seconds). The same command at 275354f gave the same figures. The fast pair's 85 ps on the code
+bus is the floor the flow pads it to, not yet a routed figure.
 
 `yosys` with read_slang and `synth -top tx_core` maps the logic at e861154 with no latch and no
 problem from `check -assert` (528 flops).
