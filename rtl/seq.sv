@@ -28,6 +28,7 @@ module seq #(
     localparam logic [2:0] MANUAL  = 3'd5;
 
     logic [23:0] elapsed;
+    logic        carry;
     logic        mission, aligned, duty_ok, manual_on;
     logic        align_late, duty_late, pinned;
     logic        align_over, duty_over, bias_over, counting;
@@ -43,8 +44,8 @@ module seq #(
             duty_over  <= 1'b0;
         end else if (word_en) begin
             bias_over  <= elapsed[15:0] >= bias_wait;
-            align_over <= align_timeout != 0 && elapsed >= {align_timeout, 8'd0};
-            duty_over  <= duty_timeout != 0 && elapsed >= {duty_timeout, 8'd0};
+            align_over <= align_timeout != 0 && elapsed[23:8] >= align_timeout;
+            duty_over  <= duty_timeout != 0 && elapsed[23:8] >= duty_timeout;
         end
     end
 
@@ -53,6 +54,7 @@ module seq #(
             step       <= START_MANUAL ? MANUAL : BIAS;
             elapsed    <= '0;
             counting   <= 1'b0;
+            carry      <= 1'b0;
             mission    <= START_MANUAL;
             aligned    <= 1'b0;
             duty_ok    <= 1'b0;
@@ -64,6 +66,7 @@ module seq #(
             step       <= MANUAL;
             elapsed    <= '0;
             counting   <= 1'b0;
+            carry      <= 1'b0;
             mission    <= 1'b1;
             manual_on  <= 1'b1;
             aligned    <= 1'b0;
@@ -72,10 +75,14 @@ module seq #(
             duty_late  <= 1'b0;
             pinned     <= 1'b0;
         end else if (word_en) begin
-            // The count wraps after 2^24 words, past the longest time-out ({16'hFFFF, 8'd0}),
-            // so it needs no test for all ones in series with its increment
-            counting <= 1'b1;
-            elapsed  <= elapsed + 1'b1;
+            // Count words in the low byte and units of 256 words above it, with the byte's
+            // carry registered a word ahead, so no carry runs through 24 bits in one period.
+            // The count wraps after 2^24 words, past the longest time-out.
+            counting      <= 1'b1;
+            elapsed[7:0]  <= elapsed[7:0] + 8'd1;
+            carry         <= elapsed[7:0] == 8'hFE;
+            if (carry)
+                elapsed[23:8] <= elapsed[23:8] + 16'd1;
 
             case (step)
                 BIAS:
@@ -83,6 +90,7 @@ module seq #(
                         step     <= ALIGN;
                         elapsed  <= '0;
                         counting <= 1'b0;
+                        carry    <= 1'b0;
                     end
 
                 ALIGN:
@@ -90,6 +98,7 @@ module seq #(
                         step     <= DUTY;
                         elapsed  <= '0;
                         counting <= 1'b0;
+                        carry    <= 1'b0;
                         aligned  <= 1'b1;
                     end else if (counting && align_over) begin
                         step       <= FAIL;
@@ -114,6 +123,7 @@ module seq #(
                         step      <= DUTY;
                         elapsed   <= '0;
                         counting  <= 1'b0;
+                        carry     <= 1'b0;
                         mission   <= 1'b0;
                         duty_ok   <= 1'b0;
                         duty_late <= 1'b0;
@@ -125,6 +135,7 @@ module seq #(
                         step      <= ALIGN;
                         elapsed   <= '0;
                         counting  <= 1'b0;
+                        carry     <= 1'b0;
                         mission   <= 1'b0;
                         manual_on <= 1'b0;
                     end

@@ -1388,7 +1388,11 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   clock-to-Q). The popcount now has a register of its own, a word before the add. The same run
   left seq's elapsed count at -18.8 ps (its 24-bit increment behind the test for all ones that
   held it at saturation). The count now wraps after 2^24 words, past the longest time-out
-  ({0xFFFF, 8'd0} words), so the test is gone. The logic bench passes at 60 tests.
+  ({0xFFFF, 8'd0} words), so the test is gone.
+- Attempt 4: the flow's run with the registered popcount left the same count at -6.9 ps, the
+  24-bit increment's carry mapped as one linear chain (401 ps of logic). The count is now a low
+  byte and 16 bits of 256-word units above it, the byte's carry registered a word ahead, and the
+  time-outs compare the units alone. The logic bench passes (60 tests, 0 failures).
 
 ## logic: first PRBS bit late at d after the reset's release (attempt 1)
 - What failed: the lane's first PRBS7 bit left the pad at 6.0 ns (lane: first PRBS7 bit at the
