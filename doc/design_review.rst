@@ -40,7 +40,8 @@ First review
      - ``benches/cosim/cosim_check.py`` (``make unit``) fails on a launch under 60 ps or a
        wrong bit; bench ``retime`` launches at that delay; ``prbs7_errors`` at ss_cold; bench
        ``flow`` prints the routed clock-to-output (``d_clock_to_output_slow_ps``, 163 ps);
-       pending: the lane keeps 60 ps while the routed code bus misses the interpolator's window
+       the lane carries 163 ps on d and on the code bus (the routed figure before one clock
+       tree, R21), pending until the flow's figures of the one-tree logic replace it
        (``routed_tco_in_lane``)
    * - R3
      - A 2 ps trim step left ``even_odd_trimmed`` a whole step from balance at ss
