@@ -26,8 +26,8 @@ T_CK0 = 100e-12      # start of ck0's first rise
 EDGE = 25e-12        # 0-100 % ramp of the ideal clocks, 20 ps 10-90 %
 T_RST = 2.2e-9       # rst_n release, away from every clock edge
 MIN_LAUNCH = 60e-12  # d changes at least 60 ps after its launching edge
-# The interpolator takes a code bus that changes 80 to 410 ps after a ck0 rise; the flow keeps
-# 5 ps of hold uncertainty above the 80, so the floor checked here is 85 ps.
+# Code bus after a ck0 rise: the interpolator's window (80 to 410 ps on the pi bench) with the
+# flow's 85 ps floor
 CODE_WINDOW = (85e-12, 410e-12)
 FIRST_BIT_MAX = 1e-9   # first bit on d after the word domain's release, less the clock-to-output
 MAN_PI, MAN_DCC = 37, 5

@@ -138,9 +138,8 @@ word after its launch. d[3:0] (windows 0 and 1) is launched on ck180's rise and 
 The interpolator captures all seven pi_code bits on ck0, and the code must arrive 80 to 410 ps
 after the ck0 rise before the capturing one. tx_core launches pi_code and dcc from ck0 flops on
 the same tree as the word domain, which copy the loop's and the trim's codes at every ck0 rise.
-The bus then arrives one clock-to-output after ck0. The flow pads its fast path so that it
-arrives no earlier than 85 ps (the window's 80 ps and 5 ps of hold uncertainty), and the slow
-path must stay under 410 ps.
+The bus then arrives one clock-to-output after ck0. The flow's SDC asks for 85 to 410 ps, 5 ps
+inside the window's start, and its hold repair pads the fast path up to the 85 ps floor.
 
 ## Status bits
 
