@@ -21,7 +21,7 @@ DCC_MID = 8
 PI_NODES = ["c6", "c5", "c4", "c3", "c2", "c1", "c0"]
 DCC_NODES = ["dcc4", "dcc3", "dcc2", "dcc1", "dcc0"]
 
-# lane run: power-up, reset, bring-up writes, then the compared window
+# lane run: power-up, reset with tx_core built in manual mode, then the compared window
 # Release the reset between ck0 rises: ck0 runs from about 0.5 ns after the supply ramp at every
 # corner, and a release at 1.5 ns, next to a ck0 rise at ss_hot, started the data a cycle late
 # (6.64 ns, room for 126 bits). An earlier release can only start the data earlier.
