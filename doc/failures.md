@@ -1407,10 +1407,10 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   500 ps to settle.
 
 ## logic: manual mode set by a register write after the lane's compared bits (attempt 1)
-- What failed: tx_cosim's bring-up script wrote MAN_PI, MAN_DCC and CTRL three word cycles
-  after reset sync, three cycles of three word clocks each, so CTRL landed about 14 ns after
-  the start, after every compared bit of the 15 ns lane, so the lane's bits and codes came from
-  tx_core in training mode and from the wrapper's hold of the codes.
+- What failed: tx_cosim's bring-up script waited three word cycles for the reset synchronisers
+  and then wrote MAN_PI, MAN_DCC and CTRL, three word cycles a write. CTRL landed about 14 ns
+  after the start, after every compared bit of the 15 ns lane, so the lane's bits and codes came
+  from tx_core in training mode and from the wrapper's hold of the codes.
 - Fix: the bring-up registers take their reset values from tx_core parameters (MANUAL, MAN_PI,
   MAN_DCC, PRBS_ORDER, BIAS_WAIT), whose defaults are the product's reset values. seq, the loop,
   the duty trim and the code-bus registers leave reset in manual mode at those codes. tx_cosim
@@ -1419,7 +1419,7 @@ Notes are appended as they happen; the latest attempt of a block is its last not
 ## lane: first PRBS7 bit at the pad at 6.0 ns, so tx_lane stays 15 ns (attempt 2)
 - Fix: the one-tree logic's short start (logic: first PRBS bit late at d, attempt 1) with the
   lane's tx_core built in manual mode (163 ps of clock-to-output on d and on the code bus).
-  `signoff sim signoff/tickcleantx.toml lane --corner tt` at da51ae8 (15 ns) put bit 0 at the
+  `signoff sim signoff/tickcleantx.toml lane --corner tt` at 3a5da7c (15 ns) put bit 0 at the
   pad at 3.010 ns (data_start_ns) and the first compared bit at 3.260 ns (first_bit_at_pad_ns),
   3.135 and 3.386 ns with every wire load doubled, 0 errors over 129 bits at both points and
   3.553 and 3.427 ns of room past the shortest stop. T_DATA moved from 3.0 to 2.0 ns, below
