@@ -25,13 +25,17 @@ module dcc_cal #(
     localparam logic [4:0] CODE_MAX = 5'd16;
     localparam logic [2:0] DISCARD_BYTES = 3'd4;
 
-    typedef enum logic [2:0] {IDLE, DISCARD, COUNT, EVAL, SIZE, DECIDE} state_t;
+    typedef enum logic [2:0] {IDLE, DISCARD, COUNT, EVAL, SIZE, DECIDE, TOTAL} state_t;
     state_t state;
 
     logic        run_q;
     logic [2:0]  discarded;
-    logic [12:0] bytes, bytes_needed, bytes_last;
-    logic [15:0] ones, ones_next;
+    logic [12:0] bytes_needed, bytes_last;
+    logic [7:0]  bytes_lo, ones_lo, ones_hi;
+    logic [4:0]  bytes_hi;
+    logic        bytes_carry, ones_carry;
+    logic [8:0]  ones_lo_next;
+    logic [15:0] ones_total;
     logic [3:0]  weight, byte_ones;
     logic        byte_taken;
     logic [3:0]  k_used;
@@ -49,7 +53,12 @@ module dcc_cal #(
         for (int i = 0; i < 8; i++)
             weight = weight + byte_data[i];
     end
-    assign ones_next = ones + byte_ones;
+
+    // The counts run a byte at a time, each low byte's carry added to the high part a word
+    // later, because the synthesis maps a wide add as one linear carry chain. Bytes come eight
+    // words apart, so a carry is always in before the next byte.
+    assign ones_lo_next = ones_lo + byte_ones;
+    assign ones_total   = {ones_hi + ones_carry, ones_lo};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -62,9 +71,13 @@ module dcc_cal #(
             byte_taken    <= 1'b0;
             byte_ones     <= '0;
             discarded     <= '0;
-            bytes         <= '0;
+            bytes_lo      <= '0;
+            bytes_hi      <= '0;
+            bytes_carry   <= 1'b0;
             bytes_last    <= '0;
-            ones          <= '0;
+            ones_lo       <= '0;
+            ones_hi       <= '0;
+            ones_carry    <= 1'b0;
             have_prev     <= 1'b0;
             prev_code     <= '0;
             diff          <= '0;
@@ -83,6 +96,12 @@ module dcc_cal #(
             // Count a byte's ones a word before adding them, to keep the two out of one period
             byte_taken <= byte_valid;
             byte_ones  <= weight;
+
+            // Add the last word's carries to the high parts
+            bytes_hi    <= bytes_hi + bytes_carry;
+            bytes_carry <= 1'b0;
+            ones_hi     <= ones_hi + ones_carry;
+            ones_carry  <= 1'b0;
 
             if (!run) begin
                 state <= IDLE;
@@ -103,29 +122,37 @@ module dcc_cal #(
                         if (byte_taken) begin
                             discarded <= discarded + 3'd1;
                             if (discarded == DISCARD_BYTES - 3'd1) begin
-                                state <= COUNT;
-                                bytes <= '0;
-                                ones  <= '0;
+                                state       <= COUNT;
+                                bytes_lo    <= '0;
+                                bytes_hi    <= '0;
+                                bytes_carry <= 1'b0;
+                                ones_lo     <= '0;
+                                ones_hi     <= '0;
+                                ones_carry  <= 1'b0;
                             end
                         end
 
                     COUNT:
                         if (byte_taken) begin
-                            bytes <= bytes + 13'd1;
-                            ones  <= ones_next;
-                            if (bytes == bytes_last) begin
-                                count_samples <= {bytes_needed, 3'd0};
-                                discarded     <= '0;
-                                if (!pattern) begin
-                                    count_1010 <= ones_next;
-                                    pattern    <= 1'b1;
-                                    state      <= DISCARD;
-                                end else begin
-                                    count_0101 <= ones_next;
-                                    state      <= EVAL;
-                                end
-                            end
+                            {bytes_carry, bytes_lo} <= bytes_lo + 9'd1;
+                            {ones_carry, ones_lo}   <= ones_lo_next;
+                            if ({bytes_hi, bytes_lo} == bytes_last)
+                                state <= TOTAL;
                         end
+
+                    // The last byte's carry is in the total a word after the byte
+                    TOTAL: begin
+                        count_samples <= {bytes_needed, 3'd0};
+                        discarded     <= '0;
+                        if (!pattern) begin
+                            count_1010 <= ones_total;
+                            pattern    <= 1'b1;
+                            state      <= DISCARD;
+                        end else begin
+                            count_0101 <= ones_total;
+                            state      <= EVAL;
+                        end
+                    end
 
                     // Take the difference and its size in stages of their own. Positive diff
                     // means the even UI is the longer, and a higher code shortens it.

@@ -28,7 +28,7 @@ module seq #(
     localparam logic [2:0] MANUAL  = 3'd5;
 
     logic [23:0] elapsed;
-    logic        carry;
+    logic [1:0]  carry;
     logic        mission, aligned, duty_ok, manual_on;
     logic        align_late, duty_late, pinned;
     logic        align_over, duty_over, bias_over, counting;
@@ -54,7 +54,7 @@ module seq #(
             step       <= START_MANUAL ? MANUAL : BIAS;
             elapsed    <= '0;
             counting   <= 1'b0;
-            carry      <= 1'b0;
+            carry      <= '0;
             mission    <= START_MANUAL;
             aligned    <= 1'b0;
             duty_ok    <= 1'b0;
@@ -66,7 +66,7 @@ module seq #(
             step       <= MANUAL;
             elapsed    <= '0;
             counting   <= 1'b0;
-            carry      <= 1'b0;
+            carry      <= '0;
             mission    <= 1'b1;
             manual_on  <= 1'b1;
             aligned    <= 1'b0;
@@ -75,14 +75,17 @@ module seq #(
             duty_late  <= 1'b0;
             pinned     <= 1'b0;
         end else if (word_en) begin
-            // Count words in the low byte and units of 256 words above it, with the byte's
-            // carry registered a word ahead, so no carry runs through 24 bits in one period.
-            // The count wraps after 2^24 words, past the longest time-out.
-            counting      <= 1'b1;
-            elapsed[7:0]  <= elapsed[7:0] + 8'd1;
-            carry         <= elapsed[7:0] == 8'hFE;
-            if (carry)
-                elapsed[23:8] <= elapsed[23:8] + 16'd1;
+            // Count a byte at a time, each byte's carry registered a word ahead, because the
+            // synthesis maps a wide increment as one linear carry chain. The count wraps after
+            // 2^24 words, past the longest time-out.
+            counting     <= 1'b1;
+            elapsed[7:0] <= elapsed[7:0] + 8'd1;
+            carry[0]     <= elapsed[7:0] == 8'hFE;
+            carry[1]     <= elapsed[7:0] == 8'hFE && elapsed[15:8] == 8'hFF;
+            if (carry[0])
+                elapsed[15:8] <= elapsed[15:8] + 8'd1;
+            if (carry[1])
+                elapsed[23:16] <= elapsed[23:16] + 8'd1;
 
             case (step)
                 BIAS:
@@ -90,7 +93,7 @@ module seq #(
                         step     <= ALIGN;
                         elapsed  <= '0;
                         counting <= 1'b0;
-                        carry    <= 1'b0;
+                        carry    <= '0;
                     end
 
                 ALIGN:
@@ -98,7 +101,7 @@ module seq #(
                         step     <= DUTY;
                         elapsed  <= '0;
                         counting <= 1'b0;
-                        carry    <= 1'b0;
+                        carry    <= '0;
                         aligned  <= 1'b1;
                     end else if (counting && align_over) begin
                         step       <= FAIL;
@@ -123,7 +126,7 @@ module seq #(
                         step      <= DUTY;
                         elapsed   <= '0;
                         counting  <= 1'b0;
-                        carry     <= 1'b0;
+                        carry     <= '0;
                         mission   <= 1'b0;
                         duty_ok   <= 1'b0;
                         duty_late <= 1'b0;
@@ -135,7 +138,7 @@ module seq #(
                         step      <= ALIGN;
                         elapsed   <= '0;
                         counting  <= 1'b0;
-                        carry     <= 1'b0;
+                        carry     <= '0;
                         mission   <= 1'b0;
                         manual_on <= 1'b0;
                     end

@@ -79,6 +79,18 @@ async def training_to_mission(dut):
 
 
 @cocotb.test()
+async def long_align_timeout(dut):
+    """A time-out of 257 units runs the count through the carry of its top byte and ends on
+    time."""
+    await start(dut, align_timeout=257)
+    await cycles_until(dut, lambda: step(dut) == ALIGN, 100)
+    n = await cycles_until(dut, lambda: step(dut) != ALIGN, 70000)
+    print(f"# align left after {n} word cycles, {257 * 256} expected", flush=True)
+    assert n is not None and 257 * 256 - 1 <= n <= 257 * 256 + 2, f"time-out after {n} cycles"
+    assert step(dut) == FAIL and flag(dut, ALIGN_LATE)
+
+
+@cocotb.test()
 async def align_timeout_flag(dut):
     """An align step without lock ends in its flag after 256 word cycles a unit, never mission."""
     await start(dut, align_timeout=2)

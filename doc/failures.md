@@ -1392,7 +1392,14 @@ Notes are appended as they happen; the latest attempt of a block is its last not
 - Attempt 4: the flow's run with the registered popcount left the same count at -6.9 ps, the
   24-bit increment's carry mapped as one linear chain (401 ps of logic). The count is now a low
   byte and 16 bits of 256-word units above it, the byte's carry registered a word ahead, and the
-  time-outs compare the units alone. The logic bench passes (60 tests, 0 failures).
+  time-outs compare the units alone.
+- Attempt 5: the flow's run on 275354f (slow-corner setup -35.6 ps) showed that the synthesis
+  maps every add or increment wider than about 12 bits as one linear carry chain, 30 to 45 ps a
+  stage: seq's count (-35.6 ps), dcc_cal's 16-bit ones count (-34.9 ps) and its 13-bit byte
+  count (-15.4 ps). Each of these counts now runs a byte at a time, each low byte's carry
+  registered and added to the part above it a word later. dcc_cal writes its totals a word
+  after the last byte, when that byte's carry is in. The logic bench passes (61 tests, 0
+  failures), with a time-out of 257 units that runs seq's count through its top byte's carry.
 
 ## logic: first PRBS bit late at d after the reset's release (attempt 1)
 - What failed: the lane's first PRBS7 bit left the pad at 6.0 ns (lane: first PRBS7 bit at the
