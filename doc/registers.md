@@ -199,8 +199,8 @@ one-tree logic. benches/cosim/cosim.py builds it with those slow figures for the
 
 ## Verification
 
-`python3 benches/logic/logic_bench.py` at e9f2698 runs the cocotb tests of every module on
-Icarus and printed `tests = 60` and `failures = 0` (46.8 CPU seconds). The tx_core cases drive
+`python3 benches/logic/logic_bench.py` at fce342b runs the cocotb tests of every module on
+Icarus and printed `tests = 61` and `failures = 0` (53.2 CPU seconds). The tx_core cases drive
 the model's bbpd and sampler stand-ins with tests/cases/params_tt.json, the transistor set at tt
 that the lane bench wrote, whose bbpd turns lie at codes 10.5, 42.5, 75.5 and 107.5. Their
 results in that run:
@@ -210,7 +210,7 @@ results in that run:
 | lock from code 0, 64, 127 (bias wait 100 words) | aligned 1.52, 1.46, 1.46 µs after reset at trained codes 11, 76, 11 |
 | duty calibration from dcc 8 | mission 4.80 µs after reset at dcc 9, count differences 8 and −7 at codes 8 and 9 |
 | even-to-odd shifted to +3 ps or more at every code | pinned flag at dcc 16, status 0x42, no mission |
-| drift of ±5 % of vdd over 4 µs in mission (16.0 ps pp) | codes 8 to 14, replica at most 5.90 ps from the bbpd null |
+| drift of ±5 % of vdd over 4 µs in mission (16.0 ps pp) | codes 8 to 14, replica at most 5.70 ps from the bbpd null |
 | sampler answer of period 97 with 37 ones | 296 and 296 ones of 776 samples (k = 3), 592 and 592 of 1552 (k = 4), no byte lost |
 | manual mode by register writes | codes 40 and 5 within 17.4 ns of reset release, PRBS7 at d 4 cycles of 2 GHz after it |
 | code bus | 43 changes, every one at ck0's rise |
@@ -238,5 +238,5 @@ benches/ equal 275354f, it gave 0 errors over 129 bits at the far end, bit 0 at 
 433.5 mVppd near-end swing and 1.77 ps of near-end jitter, with pi_code and dcc never off the
 manual codes (762 CPU seconds).
 
-`yosys` with read_slang and `synth -top tx_core` maps the logic at e861154 with no latch and no
-problem from `check -assert` (528 flops).
+`yosys` with read_slang and `synth -top tx_core` maps the logic at fce342b with no latch and no
+problem from `check -assert` (537 flops).
