@@ -1,25 +1,55 @@
-* clkbuf8: 8 GHz clock buffer with duty trim
+* clkbuf8: 8 GHz clock buffer, switched-capacitor duty trim
 .subckt clkbuf8 ckin_p ckin_n dcc4 dcc3 dcc2 dcc1 dcc0 ck_p ck_n vddd vss
 
-* The trim moves each stage-1 input's bias against its trip point, g_p up and g_n down by about
-* 1 % of vddd a code. The pins ramp by vddd in 25 ps, so a code moves each edge by about 0.25 ps
-* and the even-to-odd difference by about 1 ps at every corner. The step is set by the bench's
-* 20 ps edge and resistor ratios, not by device strength, so a slower edge at the pins gives a
-* larger step.
+* Each stage-1 input is a capacitive divider: Cc from its pin and 16 unit capacitors whose
+* bottom plates the code drives to vddd or vss. A unit moved to vddd lifts the input by
+* vddd * cu / Ctot while the pin's edge reaches it scaled by Cc / Ctot, so each edge moves by
+* cu / Cc of the pin's 25 ps ramp, whatever Ctot, the gate's capacitance or the trip point.
+* Code k lifts k units of g_p and 16 - k of g_n: the even-to-odd difference moves by
+* 4 * (cu / Cc) * 25 ps a code. Each capacitor has a resistor of the same time constant beside
+* it, the pin's included, so the DC level equals the capacitive one. A code change then settles
+* at once and nothing droops between edges.
 
-* input coupling, large against stage 1's gate, so most of the pin's ramp reaches it
-Ccp ckin_p g_p {40f*cap_scale}
-Ccn ckin_n g_n {40f*cap_scale}
-* DC path from each pin: without it the operating point is the metastable one of an AC-coupled
-* pair and failed with the latch loads. It outweighs the DAC's largest offset at DC.
-Rdp ckin_p g_p {7.5k*res_scale}
-Rdn ckin_n g_n {7.5k*res_scale}
+* cu: 0.97 ps a code from the ratio; the gates' and wires' capacitance, which has no resistor
+* beside it, adds about 4 %. tau: the dividers draw under 30 uA.
+.param cc = 40f
+.param cu = 0.388f
+.param tau = 0.5n
 
-* stage 1: plain inverters, trip near mid-rail
-Nm1p a_n g_p vss vss nmos_lvt l=20n nfin=16
-Nm1pp a_n g_p vddd vddd pmos_lvt l=20n nfin=16
-Nm1n b_n g_n vss vss nmos_lvt l=20n nfin=16
-Nm1np b_n g_n vddd vddd pmos_lvt l=20n nfin=16
+* input dividers
+Ccp ckin_p g_p {cc*cap_scale}
+Rcp ckin_p g_p {tau/cc*res_scale}
+Ccn ckin_n g_n {cc*cap_scale}
+Rcn ckin_n g_n {tau/cc*res_scale}
+
+* unit capacitors, binary weights 1 2 4 8 and a second 1 for code 16
+Cp0 g_p bp0 {1*cu*cap_scale}
+Rp0 g_p bp0 {tau/(1*cu)*res_scale}
+Cp1 g_p bp1 {2*cu*cap_scale}
+Rp1 g_p bp1 {tau/(2*cu)*res_scale}
+Cp2 g_p bp2 {4*cu*cap_scale}
+Rp2 g_p bp2 {tau/(4*cu)*res_scale}
+Cp3 g_p bp3 {8*cu*cap_scale}
+Rp3 g_p bp3 {tau/(8*cu)*res_scale}
+Cp4 g_p bp4 {1*cu*cap_scale}
+Rp4 g_p bp4 {tau/(1*cu)*res_scale}
+Cn0 g_n bn0 {1*cu*cap_scale}
+Rn0 g_n bn0 {tau/(1*cu)*res_scale}
+Cn1 g_n bn1 {2*cu*cap_scale}
+Rn1 g_n bn1 {tau/(2*cu)*res_scale}
+Cn2 g_n bn2 {4*cu*cap_scale}
+Rn2 g_n bn2 {tau/(4*cu)*res_scale}
+Cn3 g_n bn3 {8*cu*cap_scale}
+Rn3 g_n bn3 {tau/(8*cu)*res_scale}
+Cn4 g_n bn4 {1*cu*cap_scale}
+Rn4 g_n bn4 {tau/(1*cu)*res_scale}
+
+* stage 1: plain inverters, trip near mid-rail. 24 fins keep the step within 1 % from ss_hot
+* to ff_cold: 16 fins gave 12 % more at ss_hot than at ff_cold, 32 fins 6 % less.
+Nm1p a_n g_p vss vss nmos_lvt l=20n nfin=24
+Nm1pp a_n g_p vddd vddd pmos_lvt l=20n nfin=24
+Nm1n b_n g_n vss vss nmos_lvt l=20n nfin=24
+Nm1np b_n g_n vddd vddd pmos_lvt l=20n nfin=24
 
 * stage 2: drives the latch and cmlmux clock pins (~10-15 fF a phase with the 1 fF net); n
 * stronger than p to pull the crossing level toward mid-rail
@@ -34,105 +64,57 @@ Nxpp ck_n ck_p vddd vddd pmos_lvt l=20n nfin=40
 Nxn ck_p ck_n vss vss nmos_lvt l=20n nfin=32
 Nxnp ck_p ck_n vddd vddd pmos_lvt l=20n nfin=40
 
-* bias DAC: each g node sees 78 units of conductance (unit ru), so it sits at vddd times (units
-* to vddd) / 78. Code k < 16 puts k switched units of g_p and 16 - k of g_n at vddd; 16..31 put
-* all 16 of g_p there and none of g_n. With 31 fixed units up, both sit at vddd/2 at code 8.
-* Rdp and Rdn take a quarter of each step. Source resistance 1.9 kohm with 43 fF: a code settles
-* in 0.4 ns. The node droops within each half period, which moves both edges of a path alike
-* and so leaves the duty alone.
-.param ru = 195k
-Rpu g_p vddd {ru/31*res_scale}
-Rpd g_p vss {ru/16*res_scale}
-Rp0 g_p ea0 {ru/1*res_scale}
-Rp1 g_p ea1 {ru/2*res_scale}
-Rp2 g_p ea2 {ru/4*res_scale}
-Rp3 g_p ea3 {ru/8*res_scale}
-Rp4 g_p ea4 {ru/16*res_scale}
-Rnu g_n vddd {ru/31*res_scale}
-Rnd g_n vss {ru/31*res_scale}
-Rn0 g_n eb0 {ru/1*res_scale}
-Rn1 g_n eb1 {ru/2*res_scale}
-Rn2 g_n eb2 {ru/4*res_scale}
-Rn3 g_n eb3 {ru/8*res_scale}
-Rnu4 g_n nb4 {ru/1*res_scale}
+* code decode, off the clock path: bit k of g_p's bank is dcc_k | dcc4 and g_n's bank takes
+* the inverse, so codes 16..31 lift all 16 units of g_p and none of g_n. The NOR gates grow
+* with the weight they drive, so every bank settles within about 15 ps of its bit: the duty
+* path judges a code from 30 ps after it changes.
+Nr0 nr0 dcc0 vss vss nmos_lvt l=20n nfin=1
+Nr0b nr0 dcc4 vss vss nmos_lvt l=20n nfin=1
+Nr0p sr0 dcc4 vddd vddd pmos_lvt l=20n nfin=2
+Nr0q nr0 dcc0 sr0 vddd pmos_lvt l=20n nfin=2
+Nr1 nr1 dcc1 vss vss nmos_lvt l=20n nfin=2
+Nr1b nr1 dcc4 vss vss nmos_lvt l=20n nfin=2
+Nr1p sr1 dcc4 vddd vddd pmos_lvt l=20n nfin=4
+Nr1q nr1 dcc1 sr1 vddd pmos_lvt l=20n nfin=4
+Nr2 nr2 dcc2 vss vss nmos_lvt l=20n nfin=4
+Nr2b nr2 dcc4 vss vss nmos_lvt l=20n nfin=4
+Nr2p sr2 dcc4 vddd vddd pmos_lvt l=20n nfin=8
+Nr2q nr2 dcc2 sr2 vddd pmos_lvt l=20n nfin=8
+Nr3 nr3 dcc3 vss vss nmos_lvt l=20n nfin=8
+Nr3b nr3 dcc4 vss vss nmos_lvt l=20n nfin=8
+Nr3p sr3 dcc4 vddd vddd pmos_lvt l=20n nfin=16
+Nr3q nr3 dcc3 sr3 vddd pmos_lvt l=20n nfin=16
 
-* code decode, off the clock path
-Ni0 nd0 dcc0 vss vss nmos_lvt l=20n nfin=1
-Ni0p nd0 dcc0 vddd vddd pmos_lvt l=20n nfin=1
-Ni1 nd1 dcc1 vss vss nmos_lvt l=20n nfin=1
-Ni1p nd1 dcc1 vddd vddd pmos_lvt l=20n nfin=1
-Ni2 nd2 dcc2 vss vss nmos_lvt l=20n nfin=1
-Ni2p nd2 dcc2 vddd vddd pmos_lvt l=20n nfin=1
-Ni3 nd3 dcc3 vss vss nmos_lvt l=20n nfin=1
-Ni3p nd3 dcc3 vddd vddd pmos_lvt l=20n nfin=1
-Ni4 nb4 dcc4 vss vss nmos_lvt l=20n nfin=2
-Ni4p nb4 dcc4 vddd vddd pmos_lvt l=20n nfin=2
+* bottom-plate drivers, two fins a unit: about 1 ps with the unit at tt, and the same share of
+* every weight
+Ndp0 bp0 nr0 vss vss nmos_lvt l=20n nfin=2
+Ndp0p bp0 nr0 vddd vddd pmos_lvt l=20n nfin=2
+Ndp1 bp1 nr1 vss vss nmos_lvt l=20n nfin=4
+Ndp1p bp1 nr1 vddd vddd pmos_lvt l=20n nfin=4
+Ndp2 bp2 nr2 vss vss nmos_lvt l=20n nfin=8
+Ndp2p bp2 nr2 vddd vddd pmos_lvt l=20n nfin=8
+Ndp3 bp3 nr3 vss vss nmos_lvt l=20n nfin=16
+Ndp3p bp3 nr3 vddd vddd pmos_lvt l=20n nfin=16
+Ndn0 bn0 bp0 vss vss nmos_lvt l=20n nfin=2
+Ndn0p bn0 bp0 vddd vddd pmos_lvt l=20n nfin=2
+Ndn1 bn1 bp1 vss vss nmos_lvt l=20n nfin=4
+Ndn1p bn1 bp1 vddd vddd pmos_lvt l=20n nfin=4
+Ndn2 bn2 bp2 vss vss nmos_lvt l=20n nfin=8
+Ndn2p bn2 bp2 vddd vddd pmos_lvt l=20n nfin=8
+Ndn3 bn3 bp3 vss vss nmos_lvt l=20n nfin=16
+Ndn3p bn3 bp3 vddd vddd pmos_lvt l=20n nfin=16
+Ndn4 bn4 dcc4 vss vss nmos_lvt l=20n nfin=2
+Ndn4p bn4 dcc4 vddd vddd pmos_lvt l=20n nfin=2
+Ndp4 bp4 bn4 vss vss nmos_lvt l=20n nfin=2
+Ndp4p bp4 bn4 vddd vddd pmos_lvt l=20n nfin=2
 
-* pa_k = nand(dcc_k, nb4), pb_k = nand(nd_k, nb4)
-Nga0 pa0 dcc0 sa0 vss nmos_lvt l=20n nfin=1
-Nga0b sa0 nb4 vss vss nmos_lvt l=20n nfin=1
-Nga0p pa0 dcc0 vddd vddd pmos_lvt l=20n nfin=1
-Nga0q pa0 nb4 vddd vddd pmos_lvt l=20n nfin=1
-Nga1 pa1 dcc1 sa1 vss nmos_lvt l=20n nfin=1
-Nga1b sa1 nb4 vss vss nmos_lvt l=20n nfin=1
-Nga1p pa1 dcc1 vddd vddd pmos_lvt l=20n nfin=1
-Nga1q pa1 nb4 vddd vddd pmos_lvt l=20n nfin=1
-Nga2 pa2 dcc2 sa2 vss nmos_lvt l=20n nfin=1
-Nga2b sa2 nb4 vss vss nmos_lvt l=20n nfin=1
-Nga2p pa2 dcc2 vddd vddd pmos_lvt l=20n nfin=1
-Nga2q pa2 nb4 vddd vddd pmos_lvt l=20n nfin=1
-Nga3 pa3 dcc3 sa3 vss nmos_lvt l=20n nfin=1
-Nga3b sa3 nb4 vss vss nmos_lvt l=20n nfin=1
-Nga3p pa3 dcc3 vddd vddd pmos_lvt l=20n nfin=1
-Nga3q pa3 nb4 vddd vddd pmos_lvt l=20n nfin=1
-Ngb0 pb0 nd0 sb0 vss nmos_lvt l=20n nfin=1
-Ngb0b sb0 nb4 vss vss nmos_lvt l=20n nfin=1
-Ngb0p pb0 nd0 vddd vddd pmos_lvt l=20n nfin=1
-Ngb0q pb0 nb4 vddd vddd pmos_lvt l=20n nfin=1
-Ngb1 pb1 nd1 sb1 vss nmos_lvt l=20n nfin=1
-Ngb1b sb1 nb4 vss vss nmos_lvt l=20n nfin=1
-Ngb1p pb1 nd1 vddd vddd pmos_lvt l=20n nfin=1
-Ngb1q pb1 nb4 vddd vddd pmos_lvt l=20n nfin=1
-Ngb2 pb2 nd2 sb2 vss nmos_lvt l=20n nfin=1
-Ngb2b sb2 nb4 vss vss nmos_lvt l=20n nfin=1
-Ngb2p pb2 nd2 vddd vddd pmos_lvt l=20n nfin=1
-Ngb2q pb2 nb4 vddd vddd pmos_lvt l=20n nfin=1
-Ngb3 pb3 nd3 sb3 vss nmos_lvt l=20n nfin=1
-Ngb3b sb3 nb4 vss vss nmos_lvt l=20n nfin=1
-Ngb3p pb3 nd3 vddd vddd pmos_lvt l=20n nfin=1
-Ngb3q pb3 nb4 vddd vddd pmos_lvt l=20n nfin=1
-
-* DAC drivers, fins in step with the resistor they drive, so the switch takes the same small
-* share of every weight
-Nda0 ea0 pa0 vss vss nmos_lvt l=20n nfin=1
-Nda0p ea0 pa0 vddd vddd pmos_lvt l=20n nfin=1
-Nda1 ea1 pa1 vss vss nmos_lvt l=20n nfin=2
-Nda1p ea1 pa1 vddd vddd pmos_lvt l=20n nfin=2
-Nda2 ea2 pa2 vss vss nmos_lvt l=20n nfin=4
-Nda2p ea2 pa2 vddd vddd pmos_lvt l=20n nfin=4
-Nda3 ea3 pa3 vss vss nmos_lvt l=20n nfin=8
-Nda3p ea3 pa3 vddd vddd pmos_lvt l=20n nfin=8
-Nda4 ea4 nb4 vss vss nmos_lvt l=20n nfin=16
-Nda4p ea4 nb4 vddd vddd pmos_lvt l=20n nfin=16
-Ndb0 eb0 pb0 vss vss nmos_lvt l=20n nfin=1
-Ndb0p eb0 pb0 vddd vddd pmos_lvt l=20n nfin=1
-Ndb1 eb1 pb1 vss vss nmos_lvt l=20n nfin=2
-Ndb1p eb1 pb1 vddd vddd pmos_lvt l=20n nfin=2
-Ndb2 eb2 pb2 vss vss nmos_lvt l=20n nfin=4
-Ndb2p eb2 pb2 vddd vddd pmos_lvt l=20n nfin=4
-Ndb3 eb3 pb3 vss vss nmos_lvt l=20n nfin=8
-Ndb3p eb3 pb3 vddd vddd pmos_lvt l=20n nfin=8
-
-* 1 Gohm on the NAND stack midpoints: junction leakage stand-in, since the OSDI models leave
-* these nodes undefined at -40 C
-Rlk_sa0 sa0 vss 1g
-Rlk_sa1 sa1 vss 1g
-Rlk_sa2 sa2 vss 1g
-Rlk_sa3 sa3 vss 1g
-Rlk_sb0 sb0 vss 1g
-Rlk_sb1 sb1 vss 1g
-Rlk_sb2 sb2 vss 1g
-Rlk_sb3 sb3 vss 1g
+* 1 Gohm on the NOR stack midpoints: junction leakage stand-in, since the OSDI models leave
+* these nodes undefined at -40 C. To vddd, where the upper device holds them: to vss, the
+* duty path's operating point failed at tt.
+Rlk_sr0 sr0 vddd 1g
+Rlk_sr1 sr1 vddd 1g
+Rlk_sr2 sr2 vddd 1g
+Rlk_sr3 sr3 vddd 1g
 
 * wire loads, parasitic-sensitive group
 .param cwl = {0.15f*cap_scale*wire_scale*wire_scale_group}
@@ -142,34 +124,22 @@ Cw_a_n a_n vss {cwl}
 Cw_b_n b_n vss {cwl}
 Cw_ck_p ck_p vss {cwl}
 Cw_ck_n ck_n vss {cwl}
-Cw_nd0 nd0 vss {cwl}
-Cw_nd1 nd1 vss {cwl}
-Cw_nd2 nd2 vss {cwl}
-Cw_nd3 nd3 vss {cwl}
-Cw_nb4 nb4 vss {cwl}
-Cw_pa0 pa0 vss {cwl}
-Cw_pa1 pa1 vss {cwl}
-Cw_pa2 pa2 vss {cwl}
-Cw_pa3 pa3 vss {cwl}
-Cw_pb0 pb0 vss {cwl}
-Cw_pb1 pb1 vss {cwl}
-Cw_pb2 pb2 vss {cwl}
-Cw_pb3 pb3 vss {cwl}
-Cw_sa0 sa0 vss {cwl}
-Cw_sa1 sa1 vss {cwl}
-Cw_sa2 sa2 vss {cwl}
-Cw_sa3 sa3 vss {cwl}
-Cw_sb0 sb0 vss {cwl}
-Cw_sb1 sb1 vss {cwl}
-Cw_sb2 sb2 vss {cwl}
-Cw_sb3 sb3 vss {cwl}
-Cw_ea0 ea0 vss {cwl}
-Cw_ea1 ea1 vss {cwl}
-Cw_ea2 ea2 vss {cwl}
-Cw_ea3 ea3 vss {cwl}
-Cw_ea4 ea4 vss {cwl}
-Cw_eb0 eb0 vss {cwl}
-Cw_eb1 eb1 vss {cwl}
-Cw_eb2 eb2 vss {cwl}
-Cw_eb3 eb3 vss {cwl}
+Cw_nr0 nr0 vss {cwl}
+Cw_nr1 nr1 vss {cwl}
+Cw_nr2 nr2 vss {cwl}
+Cw_nr3 nr3 vss {cwl}
+Cw_sr0 sr0 vss {cwl}
+Cw_sr1 sr1 vss {cwl}
+Cw_sr2 sr2 vss {cwl}
+Cw_sr3 sr3 vss {cwl}
+Cw_bp0 bp0 vss {cwl}
+Cw_bp1 bp1 vss {cwl}
+Cw_bp2 bp2 vss {cwl}
+Cw_bp3 bp3 vss {cwl}
+Cw_bp4 bp4 vss {cwl}
+Cw_bn0 bn0 vss {cwl}
+Cw_bn1 bn1 vss {cwl}
+Cw_bn2 bn2 vss {cwl}
+Cw_bn3 bn3 vss {cwl}
+Cw_bn4 bn4 vss {cwl}
 .ends clkbuf8

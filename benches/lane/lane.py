@@ -252,6 +252,11 @@ def print_model(m):
     emit("replica_sens_ps_per_mv", float(align["replica_sens_ps_per_mv"]))
     for c, x in zip(duty["duty_codes"], duty["even_minus_odd_ps"]):
         emit(f"duty_dcc_{c}_even_minus_odd_ps", float(x))
+
+    # trim step and range over codes 0..16, the range on the shorter side of code 8
+    eo = dict(zip(duty["duty_codes"], (float(x) for x in duty["even_minus_odd_ps"])))
+    emit("duty_trim_max_step_ps", max(abs(eo[c + 1] - eo[c]) for c in range(16)))
+    emit("duty_trim_range_ps", min(abs(eo[0] - eo[DCC_MID]), abs(eo[DCC_MID] - eo[16])))
     emit("duty_sim_ns", float(duty["sim_ns"]))
     emit("clock_sens_ps_per_mv", float(duty["clock_sens_ps_per_mv"]))
     emit("duty_swing_mvppd", float(duty["swing_mvppd"]))
