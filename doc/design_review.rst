@@ -279,11 +279,14 @@ first draft of those changes, which were fixed before the rows below were writte
      - Switched capacitors whose step is set by capacitor ratios timed by the pins' 20 ps edge,
        as the present DAC's step is set by resistor ratios and that edge (1.01–1.12 ps a code
        at all four corners). Neither an RC product nor a device's drive sets the step
-     - the duty-path run of benches ``lane`` and ``model``: even-to-odd against dcc at every
-       corner (``duty_dcc_N_even_minus_odd_ps``; the trim's largest step and range are to be
-       printed with the new trim); ``even_odd_trimmed`` at every corner. Pending:
-       ``clkbuf8_switched_cap_trim`` (the built trim is a resistor DAC, clkbuf8 attempts 1–4
-       in the failures notes)
+     - the duty-path run of benches ``lane`` and ``model`` at every corner: even-to-odd
+       against dcc (``duty_dcc_N_even_minus_odd_ps``), the trim's largest step between
+       neighbouring codes (``duty_trim_max_step_ps``, project row ``duty_trim_step``, at most
+       1.4 ps) and its range on the shorter side of code 8 (``duty_trim_range_ps``, project row
+       ``duty_trim_range``, at least 8 ps); ``even_odd_trimmed`` at every corner; the clkbuf8
+       bench's step, range, jitter and power at every corner (``python3
+       benches/clkbuf8/clkbuf8.py --corner C``). The trim is built as switched capacitors
+       (clkbuf8 switched-capacitor trim, attempts 1 and 2 in the failures notes)
    * - R19, corrected
      - R19's guard asked for 30 mV of spare tail Vds at the slow corners. That is more than the
        stack can give at 0.665 V: the data pairs' Vgs of about 0.5 V leaves the tail 0.12–0.16 V

@@ -296,23 +296,27 @@ Figures of the leaf benches, each from the command named. These are transistor-s
 figures.
 
 **clkbuf8** (`python3 benches/clkbuf8/clkbuf8.py --corner C`, with the latch and cmlmux clock
-loads). Each first-stage input is AC-coupled from its pin and biased by a resistor DAC with a
-unit of 1/78 of vddd, so a code moves the input's bias against the stage's trip point and the
-step is set by the pins' 20 ps edge and resistor ratios. A slower clock edge at the pins gives
-a larger step.
+loads, at commit 2498692). The duty trim is switched capacitors. Each first-stage input is a
+capacitive divider of 40 fF from its pin and 16 units of 0.388 fF, whose bottom plates the code
+drives to vddd or vss, and every capacitor has a resistor of the same time constant beside it.
+A unit moved to vddd lifts the input by its share of vddd while the pin's edge reaches the input
+by Cc's share, so each code moves an edge by cu / Cc of the pins' 25 ps ramp, whatever the
+input's total capacitance or the stage's trip point. Code k lifts k units on the ck_p side and
+16 − k on the ck_n side. The step is set by that capacitor ratio and the pins' 20 ps edge: a
+slower clock edge at the pins gives a larger step.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| trim step min / max, ps a code (1 ps target, ≤ 1.4 at ss) | 1.010 / 1.104 | 1.031 / 1.091 | 1.011 / 1.103 | 1.085 / 1.122 |
-| trim range code 0 − code 16, ps | 16.89 | 17.00 | 16.86 | 17.63 |
-| even-to-odd at code 8, ps | −0.236 | −0.278 | −0.459 | −0.116 |
-| supply-induced jitter pp, ps | 0.312 | 0.366 | 0.372 | 0.256 |
-| power, mW | 0.342 | 0.310 | 0.260 | 0.430 |
+| trim step min / max, ps a code (1 ps target, ≤ 1.4) | 0.988 / 1.068 | 0.990 / 1.067 | 1.000 / 1.094 | 1.019 / 1.081 |
+| trim range code 0 − code 8 / code 8 − code 16, ps (≥ 8) | 8.20 / 8.13 | 8.27 / 8.18 | 8.33 / 8.17 | 8.35 / 8.41 |
+| even-to-odd at code 8, ps | 1.079 | 0.802 | 1.054 | 1.042 |
+| supply-induced jitter pp, ps (≤ 3) | 0.312 | 0.339 | 0.393 | 0.246 |
+| power, mW (≤ 3) | 0.254 | 0.213 | 0.189 | 0.318 |
 
-Note that the specification names a switched-capacitor trim. The switched-capacitor versions
-(clkbuf8 attempts 1 and 2 in doc/failures.md) gave 2.1 ps a code at ss_hot, because their step
-followed device strength, so the resistor DAC is used and the switched-capacitor trim stays on
-signoff/pending.
+The duty path of the model and lane benches steps the code every 250 ps and reads the
+even-to-odd difference at the pad, where the driver's edges add to a duty error. It prints the
+trim's largest step (duty_trim_max_step_ps, ≤ 1.4 ps) and its range on the shorter side of code 8
+(duty_trim_range_ps, ≥ 8 ps). Its figures are under Results with the run that made them.
 
 **cmlmux and bias.** The output mux has one static tail of 8 mA under both data pairs. Each data
 gate is driven by a NOR of the other data rail and the select clock inside the cell, with a strong

@@ -1370,3 +1370,47 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   reaches from its start code, for example by taking the replica phase at code 64 in the same
   wrapped range that the loop's decisions use, or by the model's own training run before the
   table. The row stays on signoff/pending with its figures.
+
+## clkbuf8: switched-capacitor trim (attempt 1)
+- What was built: each stage-1 input held a fixed offset above the trip point (a replica of stage
+  1 gave the trip level, a resistor ratio the offset, about 70 mV at tt), and code k switched
+  k of 16 unit capacitors (2.2 fF, 20 fF coupling) to vss on g_p and 16 - k on g_n, so the code
+  changed each input's slope and with it the time that the offset costs. The offset must have
+  the same sign on both inputs: with g_p above the trip point and g_n below it, the two inputs'
+  shares cancel and the code moves nothing, to first order.
+- What failed: the bench (`python3 benches/clkbuf8/clkbuf8.py --corner tt`) gave 1.49-2.03 ps a
+  code, and the duty path, which steps the code every 250 ps, gave 0.54-3.91 ps a step with
+  the small and large steps alternating. The phases' crossing level rose from 0.32 to 0.51 V.
+- Cause: a unit switched in takes the charge of its present voltage from the input, which then
+  settles through the bias network (160 ps), past the cycle that the duty path judges. A carry
+  in the binary code switches several units in and out for a moment, so the odd-to-even steps
+  carried more of that charge. The same offset on both inputs also skews the two phases by
+  about 9 ps.
+- Fix: attempt 2 changes the trim's principle.
+
+## clkbuf8: switched-capacitor trim (attempt 2)
+- What was built: each stage-1 input is a capacitive divider, 40 fF from its pin and 16 units
+  of cu (binary 1, 2, 4, 8 and 1) whose bottom plates the code drives to vddd or vss, each
+  capacitor with a resistor of the same 0.5 ns time constant beside it. A unit moved to vddd
+  lifts the input by vddd * cu / Ctot, and the pin's edge reaches the input as Cc / Ctot of
+  itself, so an edge moves by cu / Cc of the pin's 25 ps ramp. No charge is left to settle
+  after a code change.
+- What failed: with 16-fin stage-1 inverters and one-fin decode gates, the bench gave 1.00-1.08
+  ps a code at tt but 1.06-1.17 at ss_hot. The duty path read code 8 0.9 ps off its
+  neighbours at tt (steps 0.12 and 1.99 ps), and its largest step at ss_hot was 1.46 ps. With
+  the decode gates enlarged, the duty path's operating point at tt failed ("trouble with node
+  ckin_p").
+- Cause: the 8-unit bank changed 35-45 ps after its bit, during the first edge that the duty
+  path judges. The step still depends a little on stage 1's speed against its load. The duty
+  path adds about 15 % at ss_hot, where the driver's slow edges amplify a duty error on 1010.
+  The operating point failed by chance of the stepping, and moving the NOR stacks' 1 Gohm
+  stand-ins from vss to vddd let it converge.
+- Fix: NOR gates sized with the weight they drive (every bank settles within about 15 ps of its
+  bit), stack stand-ins to vddd, stage 1 at 24 fins (16 fins gave 12 % more step at ss_hot than
+  at ff_cold, 32 fins 6 % less), cu 0.388 fF. Bench at 2498692 (`python3
+  benches/clkbuf8/clkbuf8.py --corner C`, latch and cmlmux loads), tt / ss_hot / ss_cold /
+  ff_cold: step 0.988-1.068 / 0.990-1.067 / 1.000-1.094 / 1.019-1.081 ps a code, code 0 to 8
+  8.20 / 8.27 / 8.33 / 8.35 ps, code 8 to 16 8.13 / 8.18 / 8.17 / 8.41 ps, supply jitter
+  0.312 / 0.339 / 0.393 / 0.246 ps pp, 0.254 / 0.213 / 0.189 / 0.318 mW. The duty-path run
+  alone (duty_run of benches/lane/paths.py, called by hand on the same circuit) gave largest
+  steps of 1.16 / 1.33 / 1.22 / 1.09 ps and ranges of at least 8.41 / 9.46 / 8.69 / 8.49 ps.
