@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """clkbuf8 bench: duty trim against code, supply-induced jitter and power.
 
-("tickcleantx: architecture", Blocks and Budgets; "tickcleantx: design review", R3.)
+("tickcleantx: architecture", Blocks and Budgets; "tickcleantx: design review", R3 and R23.)
 ngspice runs with one thread each (at most two at a time), at one corner:
   trim   one deck a code, codes 0..16 and 31 (must act as 16), each with an ideal 50 ohm
          differential 8 GHz source (20 ps 10-90 % edges, rail to rail on vdd, 50 % duty) and
