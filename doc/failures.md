@@ -1414,3 +1414,16 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   0.312 / 0.339 / 0.393 / 0.246 ps pp, 0.254 / 0.213 / 0.189 / 0.318 mW. The duty-path run
   alone (duty_run of benches/lane/paths.py, called by hand on the same circuit) gave largest
   steps of 1.16 / 1.33 / 1.22 / 1.09 ps and ranges of at least 8.41 / 9.46 / 8.69 / 8.49 ps.
+
+## faults: stage-2 slip on ck_p stops the duty path's operating point (attempt 4)
+- What failed: with the switched-capacitor trim, the listed fault (ck_p's stage-2 pull-down at 8
+  fins instead of 88) stopped the model bench at tt before any figure. The duty path's operating
+  point failed in gmin and source stepping ("trouble with node ckin_p"), and so it did with 18
+  fins, with the NOR stand-ins back at vss, and with cu or tau moved by a few percent. The listed
+  cell and the same slip on ck_n's pull-down, or on ck_p's pull-up, converge.
+- Cause: not found. A bench that stops is no catch.
+- Fix: the planted fault moves to ck_n's stage-2 pull-down (88 to 8 fins, the same dropped digit).
+  Run by hand at tt on a copy of 488811a with the patch applied (`python3 benches/lane/lane.py
+  --bench model --corner tt`, 397 CPU s): the duty path reads +21.2 ps at code 0, +12.6 ps at
+  code 8 and +4.2 ps at code 16, calibration stops at dcc 16 with status 0x42 after 17.6 us, and
+  lock_time_us is 1101 against 1000.
