@@ -1423,7 +1423,7 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   cell and the same slip on ck_n's pull-down, or on ck_p's pull-up, converge.
 - Cause: not found. A bench that stops is no catch.
 - Fix: the planted fault moves to ck_n's stage-2 pull-down (88 to 8 fins, the same dropped digit).
-  Run by hand at tt on a copy of 488811a with the patch applied (`python3 benches/lane/lane.py
+  Run by hand at tt on a copy of 2498692 with the patch applied (`python3 benches/lane/lane.py
   --bench model --corner tt`, 397 CPU s): the duty path reads +21.2 ps at code 0, +12.6 ps at
   code 8 and +4.2 ps at code 16, calibration stops at dcc 16 with status 0x42 after 17.6 us, and
   lock_time_us is 1101 against 1000.
