@@ -316,7 +316,12 @@ slower clock edge at the pins gives a larger step.
 The duty path of the model and lane benches steps the code every 250 ps and reads the
 even-to-odd difference at the pad, where the driver's edges add to a duty error. It prints the
 trim's largest step (duty_trim_max_step_ps, ≤ 1.4 ps) and its range on the shorter side of code 8
-(duty_trim_range_ps, ≥ 8 ps). Its figures are under Results with the run that made them.
+(duty_trim_range_ps, ≥ 8 ps). At tt, `signoff sim signoff/tickcleantx.toml model --corner tt` at
+commit 2498692 gave 1.164 ps and 8.409 ps. The table fell from 8.69 ps at code 0 through 0.03 ps
+at code 8 to −8.38 ps at code 16, and training ended at dcc 9 (−1.005 ps in the table) with
+lock_time_us 5.741. The duty-path run alone, called by hand on the same circuit, gave 1.33 /
+1.22 / 1.09 ps and 9.46 / 8.69 / 8.49 ps at ss_hot / ss_cold / ff_cold. The largest steps are
+the first ones at ss_hot, where the pad's slow edges add about 15 % to the clock's step.
 
 **cmlmux and bias.** The output mux has one static tail of 8 mA under both data pairs. Each data
 gate is driven by a NOR of the other data rail and the select clock inside the cell, with a strong
