@@ -321,7 +321,7 @@ commit 2498692 gave 1.164 ps and 8.409 ps. The table fell from 8.69 ps at code 0
 at code 8 to −8.38 ps at code 16, and training ended at dcc 9 (−1.005 ps in the table) with
 lock_time_us 5.741. The duty-path run alone, called by hand on the same circuit, gave 1.33 /
 1.22 / 1.09 ps and 9.46 / 8.69 / 8.49 ps at ss_hot / ss_cold / ff_cold. The largest steps are
-the first ones at ss_hot, where the pad's slow edges add about 15 % to the clock's step.
+the first ones at ss_hot, where the pad's slow edges add about 20 % to the clock's step.
 
 **cmlmux and bias.** The output mux has one static tail of 8 mA under both data pairs. Each data
 gate is driven by a NOR of the other data rail and the select clock inside the cell, with a strong

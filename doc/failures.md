@@ -1402,7 +1402,7 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   ckin_p").
 - Cause: the 8-unit bank changed 35-45 ps after its bit, during the first edge that the duty
   path judges. The step still depends a little on stage 1's speed against its load. The duty
-  path adds about 15 % at ss_hot, where the driver's slow edges amplify a duty error on 1010.
+  path adds about 20 % at ss_hot, where the driver's slow edges amplify a duty error on 1010.
   The operating point failed by chance of the stepping, and moving the NOR stacks' 1 Gohm
   stand-ins from vss to vddd let it converge.
 - Fix: NOR gates sized with the weight they drive (every bank settles within about 15 ps of its
