@@ -22,9 +22,10 @@ $(STAMP):
 	$(VENV)/bin/pip install -q --disable-pip-version-check $(PACKAGES)
 	@touch $@
 
-# Whole lane at typical, transistors; writes the far-end eye
+# Whole lane at typical, transistors; writes the far-end eye under build/, so a first run leaves
+# the committed doc/eye_tt.png alone
 lane: $(STAMP)
-	$(PY) benches/lane/lane.py --bench lane --corner tt --plot doc/eye_tt.png
+	$(PY) benches/lane/lane.py --bench lane --corner tt --plot build/eye_tt.png
 
 # Same lane on the behavioural views (fast view while designing)
 lane-beh: $(STAMP)

@@ -95,7 +95,7 @@ ff_cold and its spare Vds stand in signoff/pending with their figures.
   from them, trains tx_core's RTL on the model in cocotb, then runs tx_lane for 15 ns with
   tx_core co-simulated in manual mode at the trained codes, PRBS7 through the channel with noisy
   supplies. It prints every figure, with progress lines and its CPU seconds, and writes the
-  far-end eye to doc/eye_tt.png.
+  far-end eye to build/eye_tt.png.
 - `make test`: the project's own tests (measurement code and the model on made-up inputs, the
   co-simulation's bit order, launch delay and code-bus arrival), then
   `signoff run signoff/tickcleantx.toml`, then the pending list signoff/pending. SIGNOFF FAIL
