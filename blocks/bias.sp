@@ -42,9 +42,16 @@ N2 vbn vt ts vss nmos_lvt l=20n nfin=16 m=4
 * step; the ratio's systematic offset only moves the replica's drain
 Np1 m m vdda vdda pmos_lvt l=20n nfin=10 m=4
 Np2 vbn m vdda vdda pmos_lvt l=20n nfin=10 m=8
-* decoupling: holds vbn against the tail's gate coupling at 8 GHz and makes vbn the loop's
-* dominant pole
-Cvbn vbn vss {20p*cap_scale}
+* vbn now carries only the static tail's gate (R19) and its coupling from the tail's drain.
+* 5 pF, sized with the zero below: the loop's phase margin is 67-79 degrees over the four
+* corners, and under the lane's supply noise vbn's ripple moves the tail by at most 0.1 mA pp
+* (gm x ripple), no more than the former 20 pF let through; 2 pF let 0.18 mA through at ff_cold
+Cvbn vbn vss {5p*cap_scale}
+* loop zero: iref and vbn are both high-impedance nodes (the reference into the replica's
+* cascode), so the loop needs a zero. It sits on iref, because a resistor under Cvbn would pass
+* the tail's 8 GHz coupling onto vbn; no DC flows in it, so the replica still carries iref
+Rzero iref izero {2k*res_scale}
+Czero izero vss {1p*cap_scale}
 * wire loads
 Cw_iref iref vss {0.15f*cap_scale*wire_scale}
 Cw_vbn vbn vss {0.15f*cap_scale*wire_scale}
@@ -53,4 +60,5 @@ Cw_vt vt vss {0.15f*cap_scale*wire_scale}
 Cw_nb nb vss {0.15f*cap_scale*wire_scale}
 Cw_ts ts vss {0.15f*cap_scale*wire_scale}
 Cw_m m vss {0.15f*cap_scale*wire_scale}
+Cw_izero izero vss {0.15f*cap_scale*wire_scale}
 .ends bias

@@ -319,8 +319,10 @@ gate is driven by a NOR of the other data rail and the select clock inside the c
 pull-up and a weak clocked pull-down, so the incoming gate is high before the outgoing one falls
 and the tail current never stops at a select edge (R19). In a run of equal bits the current only
 moves from one pair's device to the other pair's device on the same side. The bias forces the
-100 µA reference through a 1/80 replica of the mux's on-state half and holds vbn with an OTA and
-a decoupling capacitor. The tail bench (`python3 benches/tail/tail_bench.py --corner C`) applies
+100 µA reference through a 1/80 replica of the mux's on-state half and holds vbn with an OTA. A
+5 pF capacitor holds vbn, and a series 2 kΩ and 1 pF on the reference pin gives the loop its zero,
+for a phase margin of 66 to 79 degrees over the four corners (bias attempt 5 in the design
+failures). The tail bench (`python3 benches/tail/tail_bench.py --corner C`) applies
 ten named delvtrand seeds, sigma 10 mV, with the clocks running. Its figures below come from the
 sign-off run named under Results.
 

@@ -1370,3 +1370,23 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   reaches from its start code, for example by taking the replica phase at code 64 in the same
   wrapped range that the loop's decisions use, or by the model's own training run before the
   table. The row stays on signoff/pending with its figures.
+
+## bias: loop phase margin at tt and ff_cold (attempt 5)
+- What failed: while vbn's 20 pF was being sized again for the static tail (R19 took the
+  clocked tails' gate charge of R11 away), the bias loop, broken at the replica tails' gates with
+  the clocks held, showed a phase margin of 35 degrees at tt, 92 at ss_hot, 66 at ss_cold and 9 at
+  ff_cold (crossover 1.07 GHz, 87 MHz, 0.50 GHz and 1.92 GHz). A smaller capacitor made it worse:
+  at ff_cold 5 pF gave 2 degrees and 2 pF -1.5, and in the tail bench's deck 1 pF oscillated at
+  45-49 mVpp on vbn and 3.5-3.9 mA pp of tail current.
+- Cause: iref and vbn are both high-impedance nodes. The ideal reference feeds the replica's
+  cascoded drain, so the loop gain at 1 kHz is 507 at tt and 1703 at ff_cold (11 at ss_hot, where
+  the replica tails sit at the knee), and two integrators leave the phase margin to the parasitic
+  poles. vbn's capacitor set the crossover, not a dominant pole.
+- Tried: a resistor in series with vbn's capacitor gives the loop its zero (20 pF with 10 ohm:
+  75-107 degrees), but it passes the tail's 8 GHz coupling onto vbn: 1.3-1.5 mVpp at tt without
+  supply noise against 0.01-0.03 mVpp before, and 2.0-2.3 mVpp at ff_cold with the lane's noise.
+- Fix: the zero sits on iref (2 kohm and 1 pF to vss, no DC current), and vbn keeps a plain
+  capacitor of 5 pF. Phase margin 72.5, 72.6, 66.5 and 78.7 degrees at tt, ss_hot, ss_cold and
+  ff_cold. With the clocks, the data and the lane's vdda noise (20 mVpp, seeded), vbn's ripple
+  times the tail's gm stays within 0.1 mA pp at every corner and below the old 20 pF's figure at
+  each. 2 pF with the same zero let 0.18 mA through at ff_cold.
