@@ -47,10 +47,10 @@ def with_cvbn(netlist, value, rz=None):
 
 def with_iref_rc(netlist, r, c):
     """The cells' text with r ohms and c farads in series from iref to vss inside the bias, in
-    place of its Rzero and Czero (none: as listed)."""
+    place of its Rzero and Czero and their node's wire load (none: as listed)."""
     if r is None:
         return netlist
-    netlist, _ = re.subn(r"^(Rzero|Czero)\s.*\n", "", netlist, flags=re.M | re.I)
+    netlist, _ = re.subn(r"^\w+\s[^*\n]*\bizero\b.*\n", "", netlist, flags=re.M | re.I)
     if r == "open":
         return netlist
     zero = f"Rzero iref izero {{{r}*res_scale}}\nCzero izero vss {{{c}*cap_scale}}\n"

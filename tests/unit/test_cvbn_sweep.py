@@ -14,6 +14,7 @@ Rt2 vt vss {5k*res_scale}
 Cvbn vbn vss {5p*cap_scale}
 Rzero iref izero {2k*res_scale}
 Czero izero vss {1p*cap_scale}
+Cw_izero izero vss {0.15f*cap_scale*wire_scale}
 .ends bias
 """
 
@@ -67,7 +68,8 @@ def test_iref_zero_replaced_or_opened():
     opened = sw.with_iref_rc(BIAS, "open", None)
     print(swapped, opened)
     assert swapped.count("Rzero") == 1 and "{1k*res_scale}" in swapped
-    assert "Rzero" not in opened and "Czero" not in opened
+    assert swapped.count("izero") == 2
+    assert "izero" not in opened
 
 
 def test_loop_break_on_replica_gates_only():
