@@ -1384,9 +1384,15 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   poles. vbn's capacitor set the crossover, not a dominant pole.
 - Tried: a resistor in series with vbn's capacitor gives the loop its zero (20 pF with 10 ohm:
   75-107 degrees), but it passes the tail's 8 GHz coupling onto vbn: 1.3-1.5 mVpp at tt without
-  supply noise against 0.01-0.03 mVpp before, and 2.0-2.3 mVpp at ff_cold with the lane's noise.
+  supply noise against 0.02 mVpp with the capacitor alone, and 2.0-2.3 mVpp at ff_cold with the
+  lane's noise against 0.9-1.2 mVpp.
 - Fix: the zero sits on iref (2 kohm and 1 pF to vss, no DC current), and vbn keeps a plain
   capacitor of 5 pF. Phase margin 72.5, 72.6, 66.5 and 78.7 degrees at tt, ss_hot, ss_cold and
   ff_cold. With the clocks, the data and the lane's vdda noise (20 mVpp, seeded), vbn's ripple
   times the tail's gm stays within 0.1 mA pp at every corner and below the old 20 pF's figure at
   each. 2 pF with the same zero let 0.18 mA through at ff_cold.
+- Runs, at b3ae55a: `python3 benches/tail/cvbn_sweep.py --corner tt ss_hot ss_cold ff_cold` with
+  `--loop-only --caps 20p 5p 2p 1p --iref-rc open` (the capacitor alone), `--caps 5p 2p --noise`
+  (the zero as listed), `--caps 20p --iref-rc open` with and without `--noise` (the old bias)
+  and `--caps 5p` (no noise); the series resistor by `--caps 20p --rz 10 --iref-rc open` at tt and at ff_cold
+  with `--noise`, the oscillation by `--corner ff_cold --caps 2p 1p --iref-rc open`.
