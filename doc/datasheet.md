@@ -321,7 +321,7 @@ and the tail current never stops at a select edge (R19). In a run of equal bits 
 moves from one pair's device to the other pair's device on the same side. The bias forces the
 100 µA reference through a 1/80 replica of the mux's on-state half and holds vbn with an OTA. A
 5 pF capacitor holds vbn, and a series 2 kΩ and 1 pF on the reference pin gives the loop its zero,
-for a phase margin of 66 to 79 degrees over the four corners (bias attempt 5 in the design
+for a phase margin of 67 to 79 degrees over the four corners (bias attempt 5 in the design
 failures). The tail bench (`python3 benches/tail/tail_bench.py --corner C`) applies
 ten named delvtrand seeds, sigma 10 mV, with the clocks running. Its figures below come from the
 sign-off run named under Results.
