@@ -1489,3 +1489,29 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   --bench model --corner tt`, 397 CPU s): the duty path reads +21.2 ps at code 0, +12.6 ps at
   code 8 and +4.2 ps at code 16, calibration stops at dcc 16 with status 0x42 after 17.6 us, and
   lock_time_us is 1101 against 1000.
+
+## bias: loop phase margin at tt and ff_cold (attempt 5)
+- What failed: while vbn's 20 pF was being sized again for the static tail (R19 took the
+  clocked tails' gate charge of R11 away), the bias loop, broken at the replica tails' gates with
+  the clocks held, showed a phase margin of 35 degrees at tt, 92 at ss_hot, 66 at ss_cold and 9 at
+  ff_cold (crossover 1.07 GHz, 87 MHz, 0.50 GHz and 1.92 GHz). A smaller capacitor made it worse:
+  at ff_cold 5 pF gave 2 degrees and 2 pF -1.5, and in the tail bench's deck 1 pF oscillated at
+  45-49 mVpp on vbn and 3.5-3.9 mA pp of tail current.
+- Cause: iref and vbn are both high-impedance nodes. The ideal reference feeds the replica's
+  cascoded drain, so the loop gain at 1 kHz is 507 at tt and 1703 at ff_cold (11 at ss_hot, where
+  the replica tails sit at the knee), and two integrators leave the phase margin to the parasitic
+  poles. vbn's capacitor set the crossover, not a dominant pole.
+- Tried: a resistor in series with vbn's capacitor gives the loop its zero (20 pF with 10 ohm:
+  75-107 degrees), but it passes the tail's 8 GHz coupling onto vbn: 1.3-1.5 mVpp at tt without
+  supply noise against 0.02 mVpp with the capacitor alone, and 2.0-2.3 mVpp at ff_cold with the
+  lane's noise against 0.9-1.2 mVpp.
+- Fix: the zero sits on iref (2 kohm and 1 pF to vss, no DC current), and vbn keeps a plain
+  capacitor of 5 pF. Phase margin 72.5, 72.6, 66.5 and 78.7 degrees at tt, ss_hot, ss_cold and
+  ff_cold. With the clocks, the data and the lane's vdda noise (20 mVpp, seeded), vbn's ripple
+  times the tail's gm stays within 0.1 mA pp at every corner and below the old 20 pF's figure at
+  each. 2 pF with the same zero let 0.18 mA through at ff_cold.
+- Runs, at b3ae55a: `python3 benches/tail/cvbn_sweep.py --corner tt ss_hot ss_cold ff_cold` with
+  `--loop-only --caps 20p 5p 2p 1p --iref-rc open` (the capacitor alone), `--caps 5p 2p --noise`
+  (the zero as listed), `--caps 20p --iref-rc open` with and without `--noise` (the old bias)
+  and `--caps 5p` (no noise); the series resistor by `--caps 20p --rz 10 --iref-rc open` at tt and at ff_cold
+  with `--noise`, the oscillation by `--corner ff_cold --caps 2p 1p --iref-rc open`.
