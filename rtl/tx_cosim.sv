@@ -2,11 +2,10 @@
 // Co-simulation wrapper for ngspice d_cosim
 
 module tx_cosim #(
-    // Slowest clock-to-output of d[7:0] and of the code bus in the routed logic. Both stay at
-    // 163 ps, the d figure of the flow run at 93289bf (OpenSTA, slow corner, at f9c6946), until
-    // the flow has routed the one-tree logic.
-    parameter int TCO_D_PS    = 163,
-    parameter int TCO_CODE_PS = 163,
+    // Slowest clock-to-output of d[7:0] and of the code bus in the routed logic, rounded up:
+    // 178.6 and 218.4 ps at the slow corner with the 5 % derate (flow at 68f3287, RTL fce342b)
+    parameter int TCO_D_PS    = 179,
+    parameter int TCO_CODE_PS = 219,
     parameter int MANUAL      = 0,
     parameter int MAN_PI      = 0,
     parameter int MAN_DCC     = 8,
