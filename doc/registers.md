@@ -193,9 +193,11 @@ stand-ins.
 The co-simulation wrapper rtl/tx_cosim.sv runs tx_core in ngspice with no register bus. It
 passes MANUAL, MAN_PI, MAN_DCC, PRBS_ORDER and BIAS_WAIT down to tx_core, so a lane built with
 MANUAL = 1 sends from reset in manual mode at the trained codes. The code bus is delayed by
-TCO_CODE_PS and every other output by TCO_D_PS. Both default to 163 ps, the routed
-slow-corner clock-to-output of d (bench `flow` at 93289bf), until the flow has routed the
-one-tree logic. benches/cosim/cosim.py builds it with those slow figures for the lane.
+TCO_CODE_PS and every other output by TCO_D_PS. They default to 219 and 179 ps, the routed
+logic's slowest clock-to-output at the slow corner with the 5 % derate (bench `flow` at
+68f3287, 218.4 and 178.6 ps, rounded up). benches/cosim/cosim.py builds it with those figures
+for the lane, and with the fastest at the fast corner (93 and 70 ps, rounded down from 93.8
+and 70.1 ps) for the co-simulation check.
 
 ## Verification
 
@@ -218,17 +220,16 @@ results in that run:
 | reset release | the word domain leaves reset at the second ck0 rise after rst_n (rst_n 130, 370 and 499 ps after a ck0 rise) |
 | first bit | d first changes 750 ps after the word domain's release, carrying PRBS7 from bit 0 |
 | built with MANUAL = 1, MAN_PI = 45, MAN_DCC = 3, PRBS_ORDER = 15, BIAS_WAIT = 40 | codes 45 and 3 with status 0x09 in reset and at every ck0 rise of 2 µs, the registers read those values, PRBS15 on d from bit 0 (first change 750 ps after the release), alignment from 45 once CTRL.manual is cleared |
-| tx_cosim, built with BIAS_WAIT = 8, 163 ps on both delays | first change of d 913 ps after the word domain's release, PRBS7 from bit 0, the code bus 163 ps after ck0 |
+| tx_cosim, built with BIAS_WAIT = 8, 163 ps on both delays | first change of d 913 ps after the word domain's release, PRBS7 from bit 0, the code bus 163 ps after ck0 (929 ps and 219 ps with the routed 179 and 219 ps at f09ba6e) |
 | tx_cosim, built with MANUAL = 1, 150 ps on d and 120 ps on the code bus | codes 37 and 5 and status 0x09 from the start, first bit on d 900 ps after the release |
 
-`python3 benches/cosim/cosim_check.py --corner tt` at 15ad16e ran tx_cosim in ngspice through
-d_cosim at the slow pair (163 ps on d and on the code bus) and the fast pair (75 ps on d, 85 ps
-on the code bus). It measured a launch delay of 172.5 and 84.5 ps on d, a code bus arrival of
-172.5 and 94.5 ps after ck0 (inside 85 to 410 ps), pi_code climbing 0 to 5 one code at a time,
-the manual codes 37 and 5 with status 0x09 from reset, the first bit on d 922.5 and 834.5 ps
-after the word domain's release, and 2192 bits of PRBS7 with no error at each pair (31.8 CPU
-seconds). The same command at 275354f gave the same figures. The fast pair's 85 ps on the code
-bus is the floor the flow pads it to, not yet a routed figure.
+`python3 benches/cosim/cosim_check.py --corner tt` at f09ba6e runs tx_cosim in ngspice through
+d_cosim at the routed slow pair (179 ps on d, 219 ps on the code bus) and the routed fast pair
+(70 and 93 ps). It measured a launch delay of 188.5 and 79.5 ps on d, a code bus arrival of
+228.0 to 228.5 and 102.0 to 102.5 ps after ck0 (inside 85 to 410 ps), pi_code climbing 0 to 5
+one code at a time, the manual codes 37 and 5 with status 0x09 from reset, the first bit on d
+938.5 and 829.5 ps after the word domain's release, and 2192 bits of PRBS7 with no error at
+each pair (37.6 CPU seconds).
 
 `make lane-prbs15` runs the transistor lane at tt with tx_core built in manual mode at the
 trained codes (pi_code 49, dcc 9) sending PRBS15 from reset, and checks the far end against
