@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""tx_core through OpenROAD-flow-scripts on asap7, then timing at each corner alone
-
-    python3 flow/flow.py [--keep]
-
-Prints setup_slack_ps, hold_slack_ps (worst over the slow and fast corners) and
-drc_violations, and exits non-zero when a flow step or a timing run fails.
-"""
+"""Routed logic flow"""
 import argparse
 import os
 import re
@@ -22,16 +16,43 @@ CONFIG = ROOT / "flow" / "config.mk"
 # cell count and the router's violations), in about half the wall time
 NUM_CORES = 4
 CORNERS = {"slow": "SS", "fast": "FF"}
-# d[3:0] launch on ck180 (rise at 250 ps), d[7:4] on ck0 (rise at 0)
-D_BITS = range(8)
+D_PORTS = [f"d[{bit}]" for bit in range(8)]
+CODE_PORTS = [f"pi_code[{bit}]" for bit in range(7)] + [f"dcc[{bit}]" for bit in range(5)]
 
-STA_TCL = """\
+# The routed layout is extracted again in the timing session. The clock tree's buffers are named
+# after the bus bit (clkbuf_0_ck2[0]), and read_spef does not find them again under the names that
+# write_spef gives them, so their nets would keep no wire parasitics: they are renamed first.
+# Drivers that drive nothing (unused adder outputs) have no wire to extract and are counted apart.
+STA_TCL = r"""
 foreach lib {{{libs}}} {{ read_liberty $lib }}
 read_db {odb}
 read_sdc {sdc}
+foreach inst [[ord::get_db_block] getInsts] {{
+  set name [$inst getName]
+  if {{[string match {{clkbuf_*\[*}} $name]}} {{ $inst rename [string map {{[ _ ] _}} $name] }}
+}}
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file {rules}
+write_spef {spef}
 read_spef {spef}
 set_propagated_clock [all_clocks]
-report_parasitic_annotation
+
+# Annotation, and drivers with no load
+with_output_to_variable annotation {{ report_parasitic_annotation -report_unannotated }}
+puts $annotation
+set unloaded 0
+foreach line [split $annotation "\n"] {{
+  if {{![regexp {{^ (\S+)$}} $line -> driver]}} {{ continue }}
+  set pin [get_pins -quiet $driver]
+  if {{$pin eq ""}} {{ set pin [get_ports $driver] }}
+  set net [get_nets -of_objects $pin]
+  set loads [llength [get_pins -quiet -of_objects $net -filter "direction==input"]]
+  incr loads [llength [get_ports -quiet -of_objects $net -filter "direction==output"]]
+  if {{$loads == 0}} {{ incr unloaded }}
+}}
+puts "unloaded_drivers $unloaded"
+
+# Clocks, slack and clock-to-output
 set clocked [dict create]
 foreach clock [all_clocks] {{
   foreach reg [all_registers -clock $clock] {{ dict set clocked [get_full_name $reg] 1 }}
@@ -39,9 +60,11 @@ foreach clock [all_clocks] {{
 puts "unclocked_registers [expr {{[llength [all_registers]] - [dict size $clocked]}}]"
 report_worst_slack -max -digits 3
 report_worst_slack -min -digits 3
-foreach bit {{{bits}}} {{
-  puts "clock_to_output d\\[$bit\\]"
-  report_checks -path_delay max -to [get_ports "d\\[$bit\\]"] -format full -digits 3
+foreach port {{{ports}}} {{
+  foreach kind {{max min}} {{
+    puts "clock_to_output $kind $port"
+    report_checks -path_delay $kind -to [get_ports $port] -format full -digits 3
+  }}
 }}
 report_design_area
 puts "sta_done"
@@ -78,19 +101,31 @@ def worst_slacks(text):
     return found["max"], found["min"]
 
 
-def clock_to_output(text):
+def clock_to_output(text, kind="max"):
     """{port: data arrival minus launching clock edge} in ps, from report_checks -to each port."""
     out = {}
     for block in re.split(r"^clock_to_output ", text, flags=re.M)[1:]:
-        port = block.split("\n", 1)[0].strip()
+        head = block.split("\n", 1)[0].split()
+        if len(head) != 2:
+            raise ReportError(f"clock_to_output {' '.join(head)}: expected a kind and a port")
+        if head[0] != kind:
+            continue
+        port = head[1]
         launch = re.search(r"^\s*\S+\s+(-?[\d.]+)\s+clock \S+ \((rise|fall) edge\)", block, re.M)
         arrival = re.search(r"^\s*(-?[\d.]+)\s+data arrival time", block, re.M)
         if not launch or not arrival:
-            raise ReportError(f"{port}: no launching edge or arrival in its path report")
+            raise ReportError(f"{port}: no launching edge or arrival in its {kind} path report")
         out[port] = float(arrival.group(1)) - float(launch.group(1))
     if not out:
-        raise ReportError("no clock_to_output paths in the report")
+        raise ReportError(f"no {kind} clock_to_output paths in the report")
     return out
+
+
+def pick(tco, ports):
+    missing = [port for port in ports if port not in tco]
+    if missing:
+        raise ReportError(f"no clock-to-output path for {' '.join(missing)}")
+    return [tco[port] for port in ports]
 
 
 def design_area(text):
@@ -109,11 +144,18 @@ def unclocked_registers(text):
 
 
 def unannotated_drivers(text):
-    """Drivers that the extraction left without parasitics, wholly or in part."""
+    """(drivers left without parasitics, wholly or in part, though they drive a load;
+    drivers of no load)."""
     found = re.findall(r"^Found (\d+) (?:partially )?unannotated drivers", text, re.M)
     if len(found) != 2:
         raise ReportError("no parasitic annotation report")
-    return sum(int(n) for n in found)
+    m = re.search(r"^unloaded_drivers\s+(\d+)\s*$", text, re.M)
+    if not m:
+        raise ReportError("no unloaded_drivers line")
+    total, unloaded = sum(int(n) for n in found), int(m.group(1))
+    if unloaded > total:
+        raise ReportError(f"{unloaded} unloaded drivers of {total} unannotated")
+    return total - unloaded, unloaded
 
 
 def route_violations(log_text):
@@ -134,14 +176,35 @@ def cell_count(netlist_text):
     return len(cells)
 
 
-def run(cmd, log, **kw):
+def stage_name(line):
+    """The flow step that a make output line starts, or None."""
+    m = re.match(r"^Running \S+, stage (\S+)\s*$", line)
+    return m.group(1) if m else None
+
+
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def run(cmd, log, start, **kw):
+    """Run cmd with its output in log, printing each flow step as it starts."""
     print("# " + " ".join(str(c) for c in cmd), flush=True)
-    with open(log, "w") as f:
-        return subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, **kw).returncode
+    with open(log, "w") as f, subprocess.Popen(cmd, stdout=subprocess.PIPE,
+                                               stderr=subprocess.STDOUT, text=True,
+                                               errors="replace", **kw) as proc:
+        for line in proc.stdout:
+            f.write(line)
+            stage = stage_name(line)
+            if stage:
+                print(f"# {stage} at {time.monotonic() - start:.0f} s, "
+                      f"{cpu_seconds():.0f} CPU s", flush=True)
+        return proc.wait()
 
 
 def main():
-    ap = argparse.ArgumentParser()
+    ap = argparse.ArgumentParser(description="tx_core through OpenROAD-flow-scripts, timed at "
+                                             "the slow and fast corners alone")
     ap.add_argument("--keep", action="store_true",
                     help="time the results already in the run folder, without running the flow")
     args = ap.parse_args()
@@ -152,6 +215,9 @@ def main():
     for tool in ("openroad", "yosys"):
         if not shutil.which(tool):
             sys.exit(f"flow: {tool} is not on PATH")
+    rules = Path(flow_home) / "platforms" / "asap7" / "rcx_patterns.rules"
+    if not rules.is_file():
+        sys.exit(f"flow: no extraction rules at {rules}")
 
     base = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build"
     work = (base / "flow").resolve()
@@ -165,21 +231,19 @@ def main():
             shutil.rmtree(work / sub, ignore_errors=True)
         work.mkdir(parents=True, exist_ok=True)
         rc = run(["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
-                  f"NUM_CORES={NUM_CORES}"], work / "flow.log")
+                  f"NUM_CORES={NUM_CORES}"], work / "flow.log", start)
         if rc != 0:
             print(open(work / "flow.log").read()[-3000:])
             sys.exit(f"flow: make failed with exit code {rc} (log {work / 'flow.log'})")
-    wall = time.monotonic() - start
-    for name in ("6_final.odb", "6_final.sdc", "6_final.spef", "6_final.v", "6_final.gds"):
+    for name in ("6_final.odb", "6_final.sdc", "6_final.v", "6_final.gds"):
         if not (results / name).is_file():
             sys.exit(f"flow: {name} is missing after the flow")
-    print(f"# flow done in {wall:.0f} s", flush=True)
+    print(f"# flow done at {time.monotonic() - start:.0f} s, {cpu_seconds():.0f} CPU s",
+          flush=True)
 
-    # Time the routed layout at each corner alone, on the flow's extraction. The clock tree's
-    # nets with bracketed names (clkbuf_*_ck2[0]) do not match their SPEF entries and keep no wire
-    # parasitics, so their count is printed.
+    # Time the routed layout at each corner alone
     libs = sorted(Path(flow_home, "platforms", "asap7", "lib", "NLDM").glob("asap7sc7p5t_*_LVT_*"))
-    setup, hold, tco, unannotated = {}, {}, {}, {}
+    setup, hold, tco_max, tco_min, unannotated = {}, {}, {}, {}, {}
     for corner, tag in CORNERS.items():
         corner_libs = [str(p) for p in libs if f"_LVT_{tag}_nldm_2" in p.name]
         if len(corner_libs) != 5:
@@ -187,11 +251,11 @@ def main():
         tcl = work / f"sta_{corner}.tcl"
         rpt = work / f"sta_{corner}.rpt"
         tcl.write_text(STA_TCL.format(libs=" ".join(corner_libs), odb=results / "6_final.odb",
-                                      sdc=results / "6_final.sdc",
-                                      spef=results / "6_final.spef",
-                                      bits=" ".join(str(b) for b in D_BITS)))
+                                      sdc=results / "6_final.sdc", rules=rules,
+                                      spef=work / f"sta_{corner}.spef",
+                                      ports=" ".join("{%s}" % p for p in D_PORTS + CODE_PORTS)))
         rpt.unlink(missing_ok=True)
-        rc = run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], rpt)
+        rc = run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], rpt, start)
         try:
             text = read_report(rpt)
             if rc != 0 or "sta_done" not in text or re.search(r"^\[?ERROR", text, re.M):
@@ -200,35 +264,45 @@ def main():
             if unclocked_registers(text):
                 raise ReportError(f"{unclocked_registers(text)} register pins have no clock")
             setup[corner], hold[corner] = worst_slacks(text)
-            tco[corner] = clock_to_output(text)
+            tco_max[corner] = clock_to_output(text, "max")
+            tco_min[corner] = clock_to_output(text, "min")
             if corner == "slow":
                 area, util = design_area(text)
         except ReportError as e:
             sys.exit(f"flow: timing at {corner}: {e} ({rpt})")
-        print(f"# {corner}: setup {setup[corner]:.1f} ps, hold {hold[corner]:.1f} ps", flush=True)
+        print(f"# {corner}: setup {setup[corner]:.1f} ps, hold {hold[corner]:.1f} ps, "
+              f"{time.monotonic() - start:.0f} s", flush=True)
 
     # Routing and size
     try:
         drc = route_violations(read_report(logs / "5_2_route.log"))
         cells = cell_count(read_report(results / "6_final.v"))
+        d_slow = max(pick(tco_max["slow"], D_PORTS))
+        d_fast = min(pick(tco_min["fast"], D_PORTS))
+        code_slow = max(pick(tco_max["slow"], CODE_PORTS))
+        code_fast = min(pick(tco_min["fast"], CODE_PORTS))
     except ReportError as e:
         sys.exit(f"flow: {e}")
 
     for corner in CORNERS:
         print(f"setup_slack_{corner}_ps = {setup[corner]:.2f}")
         print(f"hold_slack_{corner}_ps = {hold[corner]:.2f}")
-    print(f"d_clock_to_output_slow_ps = {max(tco['slow'].values()):.2f}")
-    print(f"d_clock_to_output_fast_min_ps = {min(tco['fast'].values()):.2f}")
-    print(f"unannotated_drivers = {max(unannotated.values())}")
+    print(f"d_clock_to_output_slow_ps = {d_slow:.2f}")
+    print(f"d_clock_to_output_fast_min_ps = {d_fast:.2f}")
+    print(f"code_clock_to_output_slow_ps = {code_slow:.2f}")
+    print(f"code_clock_to_output_fast_min_ps = {code_fast:.2f}")
+    print(f"unannotated_drivers = {max(u[0] for u in unannotated.values())}")
+    print(f"unloaded_drivers = {max(u[1] for u in unannotated.values())}")
     print(f"cells = {cells}")
     print(f"area_um2 = {area:.1f}")
     print(f"utilisation_pct = {util:.1f}")
     print(f"setup_slack_ps = {min(setup.values()):.2f}")
     print(f"hold_slack_ps = {min(hold.values()):.2f}")
     print(f"drc_violations = {drc}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# cpu_s {used.ru_utime + used.ru_stime:.0f} wall_s {time.monotonic() - start:.0f}",
-          flush=True)
+    wall, cpu = time.monotonic() - start, cpu_seconds()
+    print(f"flow_wall_s = {wall:.0f}")
+    print(f"flow_cpu_s = {cpu:.0f}")
+    print(f"# cpu_s {cpu:.0f} wall_s {wall:.0f}", flush=True)
 
 
 if __name__ == "__main__":

@@ -29,10 +29,27 @@ def test_area_and_unclocked():
     assert flow.unclocked_registers("unclocked_registers 12\n") == 12
 
 
-def test_unannotated_drivers_counts_both_lines():
-    assert flow.unannotated_drivers(flow.read_report(CASES / "sta_slow.rpt")) == 2
+def test_unannotated_drivers_counts_both_lines_less_the_unloaded():
+    assert flow.unannotated_drivers(flow.read_report(CASES / "sta_slow.rpt")) == (2, 1)
     with pytest.raises(flow.ReportError):
         flow.unannotated_drivers("Found 0 unannotated drivers.\n")
+    with pytest.raises(flow.ReportError):
+        flow.unannotated_drivers("Found 0 unannotated drivers.\n"
+                                 "Found 0 partially unannotated drivers.\n")
+    with pytest.raises(flow.ReportError):
+        flow.unannotated_drivers("Found 1 unannotated drivers.\n _1_/SN\n"
+                                 "Found 0 partially unannotated drivers.\nunloaded_drivers 2\n")
+
+
+def test_stage_lines():
+    assert flow.stage_name("Running detail_route.tcl, stage 5_2_route\n") == "5_2_route"
+    assert flow.stage_name("[INFO DRT-0195] Start 0th optimization iteration.\n") is None
+
+
+def test_every_port_needs_a_path():
+    assert flow.pick({"d[0]": 1.0, "d[1]": 2.0}, ["d[1]", "d[0]"]) == [2.0, 1.0]
+    with pytest.raises(flow.ReportError):
+        flow.pick({"d[0]": 1.0}, ["d[0]", "d[1]"])
 
 
 def test_route_violations_takes_the_last_iteration():
@@ -72,7 +89,9 @@ def test_missing_or_empty_report_fails(tmp_path):
 
 def test_garbled_reports_fail():
     with pytest.raises(flow.ReportError):
-        flow.clock_to_output("clock_to_output d[0]\nno path\n")
+        flow.clock_to_output("clock_to_output max d[0]\nno path\n")
+    with pytest.raises(flow.ReportError):
+        flow.clock_to_output("clock_to_output d[0]\n")
     with pytest.raises(flow.ReportError):
         flow.design_area("Design area about half\n")
     with pytest.raises(flow.ReportError):
