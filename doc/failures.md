@@ -1370,3 +1370,28 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   reaches from its start code, for example by taking the replica phase at code 64 in the same
   wrapped range that the loop's decisions use, or by the model's own training run before the
   table. The row stays on signoff/pending with its figures.
+
+## flow: one clock tree, first routed run (attempt 2)
+- What failed: `python3 flow/flow.py` on the one-tree RTL (h-logic at e861154, merged at
+  8bcc108) with the new SDC (clocks on ck2[0] and ck2[1], no word_clk inside) gave a setup slack
+  of -483.3 ps at the slow corner and -62.2 ps at the fast one. Hold met (31.2 and 10.5 ps), the
+  router left 0 violations, 4220 cells.
+- Cause: the platform's full-adder map built dcc_cal's 16-bit count (u_dcc.ones, count_1010,
+  count_0101) and seq's elapsed counter as ripple chains of half adders, about 1 ns at the slow
+  corner. ck0's tree now carries 500 registers and is about 150 ps deep against ck180's 50 ps,
+  so d[7:4] left 220 ps after ck0 (215 allowed) and the half-cycle paths into d_lo missed by
+  8 ps. prdata, a flow-through path from paddr, had 90 ps between the input and output delays
+  of one ck0 cycle.
+- Fix: attempt 3 (adders left to ABC, a denser floorplan, the strongest clock buffers).
+
+## flow: dcc_cal's popcount and count in one ck0 cycle (attempt 3)
+- What failed: the same bench with ADDER_MAP_FILE empty, 45 % utilisation, density 0.60 and
+  BUFx24/BUFx16f for the tree gave -175.5 ps (slow) and -52.6 ps (fast) of setup slack. Hold met
+  (20.2 and 6.3 ps), 0 violations, 4153 cells, 538 um2.
+- Cause: prdata's flow-through path (-176 ps) was timed in one ck0 cycle, although the bus runs
+  on word_clk. dcc_cal's byte_data -> popcount -> 16-bit add -> count path is about 450 ps of
+  logic behind an 81 ps clock-to-Q (-53 ps). The half-cycle path into d_lo missed by 2.5 ps, and
+  d[7:4] met with 4.5 ps to spare.
+- Fix: the word-domain port paths get two ck0 cycles (every register behind them advances on
+  the word enable), and the repair margin for setup rose to 20 ps. The count path is in the
+  notes to the logic (build/notes_for_logic.txt): the popcount needs a register stage.
