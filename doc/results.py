@@ -90,8 +90,12 @@ FLOW = [
     ("detailed-router violations", ["drc_violations"], [0], "0"),
     ("clock-to-output of d, slowest at slow / fastest at fast, ps",
      ["d_clock_to_output_slow_ps", "d_clock_to_output_fast_min_ps"], [1, 1], ""),
+    ("clock-to-output of pi_code and dcc, slowest at slow / fastest at fast, ps",
+     ["code_clock_to_output_slow_ps", "code_clock_to_output_fast_min_ps"], [1, 1], "≤ 400 / ≥ 90"),
     ("cells / area µm² / utilisation %", ["cells", "area_um2", "utilisation_pct"], [0, 1, 1], ""),
-    ("drivers without parasitics", ["unannotated_drivers"], [0], ""),
+    ("loaded drivers without parasitics / drivers of no load", ["unannotated_drivers", "unloaded_drivers"],
+     [0, 0], ""),
+    ("flow wall time / CPU time, s", ["flow_wall_s", "flow_cpu_s"], [0, 0], ""),
 ]
 
 # margin moves: each cell is plain / group's wires doubled / every wire doubled

@@ -182,23 +182,32 @@ def stage_name(line):
     return m.group(1) if m else None
 
 
+def step_cpu(line):
+    """CPU seconds of a finished flow step from its 'Elapsed time' line, or 0."""
+    m = re.search(r"CPU time: user ([\d.]+) sys ([\d.]+)", line)
+    return float(m.group(1)) + float(m.group(2)) if m else 0.0
+
+
 def cpu_seconds():
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     return used.ru_utime + used.ru_stime
 
 
 def run(cmd, log, start, **kw):
-    """Run cmd with its output in log, printing each flow step as it starts."""
+    """Run cmd with its output in log, printing each flow step as it starts. Children's CPU
+    time is known only once make ends, so the steps' own CPU lines are summed meanwhile."""
     print("# " + " ".join(str(c) for c in cmd), flush=True)
+    steps = 0.0
     with open(log, "w") as f, subprocess.Popen(cmd, stdout=subprocess.PIPE,
                                                stderr=subprocess.STDOUT, text=True,
                                                errors="replace", **kw) as proc:
         for line in proc.stdout:
             f.write(line)
+            steps += step_cpu(line)
             stage = stage_name(line)
             if stage:
                 print(f"# {stage} at {time.monotonic() - start:.0f} s, "
-                      f"{cpu_seconds():.0f} CPU s", flush=True)
+                      f"{steps:.0f} CPU s in the steps before", flush=True)
         return proc.wait()
 
 

@@ -44,6 +44,10 @@ def test_unannotated_drivers_counts_both_lines_less_the_unloaded():
 def test_stage_lines():
     assert flow.stage_name("Running detail_route.tcl, stage 5_2_route\n") == "5_2_route"
     assert flow.stage_name("[INFO DRT-0195] Start 0th optimization iteration.\n") is None
+    line = ("Elapsed time: 0:06.56[h:]min:sec. CPU time: user 6.35 sys 0.24 (100%). "
+            "Peak memory: 167664KB.\n")
+    assert flow.step_cpu(line) == pytest.approx(6.59)
+    assert flow.step_cpu("Running floorplan.tcl, stage 2_1_floorplan\n") == 0.0
 
 
 def test_every_port_needs_a_path():
