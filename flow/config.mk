@@ -25,6 +25,7 @@ export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN ?= 10
 export SETUP_SLACK_MARGIN ?= 20
+export SKIP_LAST_GASP = 0
 
 # Floorplan
 export CORE_UTILIZATION ?= 45
@@ -35,9 +36,8 @@ export PLACE_DENSITY ?= 0.60
 # Clock tree with the strongest buffers, for a short insertion delay on ck0's 500 registers
 export CTS_BUF_LIST = BUFx24_ASAP7_75t_L BUFx16f_ASAP7_75t_L
 
-# Keep the run short, and end detailed routing after a fixed number of passes so that a
-# layout that cannot route stops with its violations counted
-export SKIP_LAST_GASP = 0
+# End detailed routing after a fixed number of passes, so that a layout that cannot route
+# stops with its violations counted
 export DETAILED_ROUTE_END_ITERATION = 12
 export GLOBAL_ROUTE_ARGS = -congestion_iterations 30 -congestion_report_iter_step 5 -allow_congestion
 
