@@ -33,8 +33,12 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 1
 export PLACE_DENSITY ?= 0.60
 
-# Clock tree with the strongest buffers, for a short insertion delay on ck0's 500 registers
+# Clock tree with the strongest buffers, for a short insertion delay on ck0's 500 registers.
+# The timing repair after the tree runs in post_cts.tcl, once d[7:4]'s registers are on the
+# tree's root and ck180's tree is delayed.
 export CTS_BUF_LIST = BUFx24_ASAP7_75t_L BUFx16f_ASAP7_75t_L
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 
 # End detailed routing after a fixed number of passes, so that a layout that cannot route
 # stops with its violations counted
