@@ -1447,3 +1447,26 @@ Notes are appended as they happen; the latest attempt of a block is its last not
 - Fix: the word-domain port paths get two ck0 cycles (every register behind them advances on
   the word enable), and the repair margin for setup rose to 20 ps. The count path needs a
   register stage in dcc_cal, an RTL change.
+
+## flow: popcount and 24-bit count in one ck0 cycle (attempt 5)
+- What failed: `python3 flow/flow.py` with the flow settings of c5ac292 on the RTL of e861154
+  met every fast-corner check (setup 99.2 ps, hold 7.1 ps) and hold at the slow corner, but gave
+  -54.7 ps of setup at the slow corner. 0 violations, 4093 cells, 532 um2.
+- Cause: dcc_cal added a byte's popcount into its 16-bit counts in the same ck0 cycle
+  (u_pack.byte_data -> u_dcc.ones, about 430 ps of logic, -54.7 ps), and seq's 24-bit elapsed
+  count tested for all ones in series with its increment (-18.8 ps).
+- Fix: in the RTL, the popcount is registered a word before the add (e9f2698) and the count
+  wraps instead of saturating (275354f).
+
+## flow: d[3:0]'s half-cycle paths and d[7:4]'s clock-to-output on the deep ck0 tree (attempt 6)
+- What failed: `signoff sim signoff/tickcleantx.toml flow --corner tt` at af28285 (popcount
+  registered, count still saturating) gave -6.9 ps of setup at the slow corner: seq's count
+  (-6.9 ps, fixed in the RTL since) and the half-cycle paths from the ck0 word register into
+  d_lo (-3.8 ps). d[7:4] left 213.8 ps after ck0 against 215. Hold 29.7 ps (slow) and 5.2 ps
+  (fast), 0 violations, 3996 cells.
+- Cause: the ports are timed against the bench's ck0 and ck180, and ck0's tree for 500 registers
+  is 100 to 150 ps deep at the slow corner, while ck180's, for d_lo's four registers, is about
+  50 ps. Each run placed these paths within a few ps of their limit, on either side.
+- Fix: after the tree is built (flow/post_cts.tcl), d[7:4]'s four registers are clocked from the
+  tree's root net and two BUFx2 delay ck180's tree by about 35 ps; timing repair then runs on
+  that tree.
