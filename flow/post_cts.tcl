@@ -35,9 +35,10 @@ proc late_ck180 {} {
   puts "post_cts: two delay buffers ahead of ck180's tree"
 }
 
-# Move, then repair with the tree as it now is
-early_output_registers
+# Delay, move, then repair with the tree as it now is. insert_buffer goes first: it stops on
+# parasitics that a move by hand has left out of date.
 late_ck180
+early_output_registers
 estimate_parasitics -placement
 repair_timing_helper
 detailed_placement
