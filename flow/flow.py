@@ -22,7 +22,8 @@ CODE_PORTS = [f"pi_code[{bit}]" for bit in range(7)] + [f"dcc[{bit}]" for bit in
 # The routed layout is extracted again in the timing session. The clock tree's buffers are named
 # after the bus bit (clkbuf_0_ck2[0]), and read_spef does not find them again under the names that
 # write_spef gives them, so their nets would keep no wire parasitics: they are renamed first.
-# Drivers that drive nothing (unused adder outputs) have no wire to extract and are counted apart.
+# Drivers of no load (the tree's dummy loads, unused cell outputs) have no wire to extract and
+# are counted apart.
 STA_TCL = r"""
 foreach lib {{{libs}}} {{ read_liberty $lib }}
 read_db {odb}
@@ -45,7 +46,8 @@ foreach line [split $annotation "\n"] {{
   if {{![regexp {{^ (\S+)$}} $line -> driver]}} {{ continue }}
   set pin [get_pins -quiet $driver]
   if {{$pin eq ""}} {{ set pin [get_ports $driver] }}
-  set net [get_nets -of_objects $pin]
+  set net [get_nets -quiet -of_objects $pin]
+  if {{$net eq "" || $net eq "NULL"}} {{ incr unloaded; continue }}
   set loads [llength [get_pins -quiet -of_objects $net -filter "direction==input"]]
   incr loads [llength [get_ports -quiet -of_objects $net -filter "direction==output"]]
   if {{$loads == 0}} {{ incr unloaded }}
