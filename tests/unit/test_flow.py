@@ -100,3 +100,17 @@ def test_garbled_reports_fail():
         flow.design_area("Design area about half\n")
     with pytest.raises(flow.ReportError):
         flow.cell_count("module tx_core;\nendmodule\n")
+
+
+def test_routed_report():
+    text = flow.read_report(CASES / "sta_fast_routed.rpt")
+    assert flow.worst_slacks(text) == (121.753, 9.423)
+    assert flow.unannotated_drivers(text) == (0, 26)
+    assert flow.unclocked_registers(text) == 0
+    fastest = flow.clock_to_output(text, "min")
+    slowest = flow.clock_to_output(text, "max")
+    assert fastest["d[4]"] == pytest.approx(74.423)
+    assert fastest["pi_code[0]"] == pytest.approx(99.853)
+    # d[0] launches on ck180's rise at 250 ps
+    assert slowest["d[0]"] == pytest.approx(93.247)
+    assert all(fastest[port] < slowest[port] for port in fastest)
