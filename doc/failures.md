@@ -1470,3 +1470,17 @@ Notes are appended as they happen; the latest attempt of a block is its last not
 - Fix: after the tree is built (flow/post_cts.tcl), d[7:4]'s four registers are clocked from the
   tree's root net and two BUFx2 delay ck180's tree by about 35 ps; timing repair then runs on
   that tree.
+
+## flow: long carries in one ck0 cycle (attempt 7)
+- What failed: `signoff sim signoff/tickcleantx.toml flow --corner tt` at 8a05156 (RTL with the
+  registered popcount and the wrapping count) gave -35.6 ps of setup at the slow corner. Every
+  other check met: setup 121.8 ps at the fast corner, hold 26.4 and 9.4 ps, 0 violations,
+  d[7:4] at 173.4 ps and the half-cycle paths into d_lo with room. 4051 cells, 530 um2,
+  448 s of wall time and 1114 CPU s.
+- Cause: seq's 24-bit elapsed increment (-35.6 ps into elapsed[23]), dcc_cal's 16-bit add of a
+  byte's ones into ones, count_1010 and count_0101 (-34.9 ps) and its 13-bit byte count
+  (-15.4 ps). Yosys and ABC (the platform's speed script) map each carry as one linear chain of
+  OR and AND gates, about 40 ps a stage at the slow corner. ABC's delay target has no effect on
+  that script, and the flow's alternative adders need its hierarchical mode.
+- Fix, not made here: in the RTL, each long count in a low and a high part, the high part
+  advanced by the low part's registered carry.
