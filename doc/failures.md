@@ -1388,7 +1388,18 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   clock-to-Q). The popcount now has a register of its own, a word before the add. The same run
   left seq's elapsed count at -18.8 ps (its 24-bit increment behind the test for all ones that
   held it at saturation). The count now wraps after 2^24 words, past the longest time-out
-  ({0xFFFF, 8'd0} words), so the test is gone. The logic bench passes at 60 tests.
+  ({0xFFFF, 8'd0} words), so the test is gone.
+- Attempt 4: the flow's run with the registered popcount left the same count at -6.9 ps, the
+  24-bit increment's carry mapped as one linear chain (401 ps of logic). The count is now a low
+  byte and 16 bits of 256-word units above it, the byte's carry registered a word ahead, and the
+  time-outs compare the units alone.
+- Attempt 5: the flow's run on 275354f (slow-corner setup -35.6 ps) showed that the synthesis
+  maps every add or increment wider than about 12 bits as one linear carry chain, 30 to 45 ps a
+  stage: seq's count (-35.6 ps), dcc_cal's 16-bit ones count (-34.9 ps) and its 13-bit byte
+  count (-15.4 ps). Each of these counts now runs a byte at a time, each low byte's carry
+  registered and added to the part above it a word later. dcc_cal writes its totals a word
+  after the last byte, when that byte's carry is in. The logic bench passes (61 tests, 0
+  failures), with a time-out of 257 units that runs seq's count through its top byte's carry.
 
 ## logic: first PRBS bit late at d after the reset's release (attempt 1)
 - What failed: the lane's first PRBS7 bit left the pad at 6.0 ns (lane: first PRBS7 bit at the
@@ -1403,10 +1414,10 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   500 ps to settle.
 
 ## logic: manual mode set by a register write after the lane's compared bits (attempt 1)
-- What failed: tx_cosim's bring-up script wrote MAN_PI, MAN_DCC and CTRL three word cycles
-  after reset sync, three cycles of three word clocks each, so CTRL landed about 14 ns after
-  the start, after every compared bit of the 15 ns lane, so the lane's bits and codes came from
-  tx_core in training mode and from the wrapper's hold of the codes.
+- What failed: tx_cosim's bring-up script waited three word cycles for the reset synchronisers
+  and then wrote MAN_PI, MAN_DCC and CTRL, three word cycles a write. CTRL landed about 14 ns
+  after the start, after every compared bit of the 15 ns lane, so the lane's bits and codes came
+  from tx_core in training mode and from the wrapper's hold of the codes.
 - Fix: the bring-up registers take their reset values from tx_core parameters (MANUAL, MAN_PI,
   MAN_DCC, PRBS_ORDER, BIAS_WAIT), whose defaults are the product's reset values. seq, the loop,
   the duty trim and the code-bus registers leave reset in manual mode at those codes. tx_cosim
@@ -1415,7 +1426,7 @@ Notes are appended as they happen; the latest attempt of a block is its last not
 ## lane: first PRBS7 bit at the pad at 6.0 ns, so tx_lane stays 15 ns (attempt 2)
 - Fix: the one-tree logic's short start (logic: first PRBS bit late at d, attempt 1) with the
   lane's tx_core built in manual mode (163 ps of clock-to-output on d and on the code bus).
-  `signoff sim signoff/tickcleantx.toml lane --corner tt` at da51ae8 (15 ns) put bit 0 at the
+  `signoff sim signoff/tickcleantx.toml lane --corner tt` at 3a5da7c (15 ns) put bit 0 at the
   pad at 3.010 ns (data_start_ns) and the first compared bit at 3.260 ns (first_bit_at_pad_ns),
   3.135 and 3.386 ns with every wire load doubled, 0 errors over 129 bits at both points and
   3.553 and 3.427 ns of room past the shortest stop. T_DATA moved from 3.0 to 2.0 ns, below
