@@ -254,7 +254,7 @@ finds no operating point for the duty path, so the bench prints no worst figures
 ## Routed logic
 
 tx_core runs through the kit's stock OpenROAD flow by one script (`make flow`, `flow/flow.py`)
-on asap7 with low-threshold cells, at 45 % core utilisation. Every register of the word domain,
+on asap7 with low-threshold cells, in a core sized for 45 % utilisation. Every register of the word domain,
 the 16:8 stage and the code bus is clocked by ck0's tree, ck180 clocks only d[3:0]'s four
 registers, and smp_ck clocks smp_pack. The ports are timed against the bench's clocks, so the
 depth of ck0's tree (about 100 to 125 ps at the slow corner for its 500 registers) adds to every
