@@ -254,14 +254,14 @@ finds no operating point for the duty path, so the bench prints no worst figures
 ## Routed logic
 
 tx_core runs through the kit's stock OpenROAD flow by one script (`make flow`, `flow/flow.py`)
-on asap7 with low-threshold cells, in a core sized for 45 % utilisation. Every register of the word domain,
-the 16:8 stage and the code bus is clocked by ck0's tree, ck180 clocks only d[3:0]'s four
-registers, and smp_ck clocks smp_pack. The ports are timed against the bench's clocks, so the
-depth of ck0's tree (about 100 to 125 ps at the slow corner for its 500 registers) adds to every
-clock-to-output. After the tree is built, d[7:4]'s four registers are therefore clocked from the
-tree's root, and ck180's tree is delayed by two buffers so that the half-cycle paths from ck0's
-word register into d[3:0]'s registers keep their room. Timing repair then runs on that tree, at
-the slow and fast library corners together.
+on asap7 with low-threshold cells, in a core sized for 45 % utilisation. Every register of the
+word domain, the 16:8 stage and the code bus is clocked by ck0's tree, ck180 clocks only
+d[3:0]'s four registers, and smp_ck clocks smp_pack. The ports are timed against the bench's
+clocks, so the depth of ck0's tree (about 100 to 125 ps at the slow corner for its 500
+registers) adds to every clock-to-output. After the tree is built, d[7:4]'s four registers are
+therefore clocked from the tree's root, and ck180's tree is delayed by two buffers so that the
+half-cycle paths from ck0's word register into d[3:0]'s registers keep their room. Timing repair
+then runs on that tree, at the slow and fast library corners together.
 
 The constraints are in picoseconds. Every clock carries 10 ps of setup and 5 ps of hold
 uncertainty and a 5 % derate, early and late, on cells and nets. smp_ck is asynchronous to ck0
