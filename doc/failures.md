@@ -1515,3 +1515,68 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   (the zero as listed), `--caps 20p --iref-rc open` with and without `--noise` (the old bias)
   and `--caps 5p` (no noise); the series resistor by `--caps 20p --rz 10 --iref-rc open` at tt and at ff_cold
   with `--noise`, the oscillation by `--corner ff_cold --caps 2p 1p --iref-rc open`.
+
+## flow: one clock tree, first routed run (attempt 3)
+- What failed: `python3 flow/flow.py` on the one-tree RTL (e861154, merged at 8bcc108), run
+  from the working tree with a first, uncommitted SDC (clocks on ck2[0] and ck2[1], no word_clk
+  inside, every path in one ck0 cycle) and the flow settings of 8bcc108, gave a setup slack
+  of -483.3 ps at the slow corner and -62.2 ps at the fast one. Hold met (31.2 and 10.5 ps), the
+  router left 0 violations, 4220 cells.
+- Cause: the platform's full-adder map built dcc_cal's 16-bit count (u_dcc.ones, count_1010,
+  count_0101) and seq's elapsed counter as ripple chains of half adders, about 1 ns at the slow
+  corner. ck0's tree now carries 500 registers and is about 150 ps deep against ck180's 50 ps,
+  so d[7:4] left 220 ps after ck0 (215 allowed) and the half-cycle paths into d_lo missed by
+  8 ps. prdata, a flow-through path from paddr, had 90 ps between the input and output delays
+  of one ck0 cycle.
+- Fix: attempt 4 (adders left to ABC, a denser floorplan, the strongest clock buffers).
+
+## flow: dcc_cal's popcount and count in one ck0 cycle (attempt 4)
+- What failed: the same bench and SDC with ADDER_MAP_FILE empty, 45 % utilisation, density
+  0.60 and BUFx24/BUFx16f for the tree (flow settings of 6e668f0 but a setup margin of 0) gave -175.5 ps (slow) and -52.6 ps (fast) of setup slack. Hold met
+  (20.2 and 6.3 ps), 0 violations, 4153 cells, 538 um2.
+- Cause: prdata's flow-through path (-176 ps) was timed in one ck0 cycle, although the bus runs
+  on word_clk. dcc_cal's byte_data -> popcount -> 16-bit add -> count path is about 450 ps of
+  logic behind an 81 ps clock-to-Q (-53 ps). The half-cycle path into d_lo missed by 2.5 ps, and
+  d[7:4] met with 4.5 ps to spare.
+- Fix: the word-domain port paths get two ck0 cycles (every register behind them advances on
+  the word enable), and the repair margin for setup rose to 20 ps. The count path needs a
+  register stage in dcc_cal, an RTL change.
+
+## flow: popcount and 24-bit count in one ck0 cycle (attempt 5)
+- What failed: `python3 flow/flow.py` with the flow settings of c5ac292 on the RTL of e861154
+  met every fast-corner check (setup 99.2 ps, hold 7.1 ps) and hold at the slow corner, but gave
+  -54.7 ps of setup at the slow corner. 0 violations, 4093 cells, 532 um2.
+- Cause: dcc_cal added a byte's popcount into its 16-bit counts in the same ck0 cycle
+  (u_pack.byte_data -> u_dcc.ones, about 430 ps of logic, -54.7 ps), and seq's 24-bit elapsed
+  count tested for all ones in series with its increment (-18.8 ps).
+- Fix: in the RTL, the popcount is registered a word before the add (e9f2698) and the count
+  wraps instead of saturating (275354f).
+
+## flow: d[3:0]'s half-cycle paths and d[7:4]'s clock-to-output on the deep ck0 tree (attempt 6)
+- What failed: `signoff sim signoff/tickcleantx.toml flow --corner tt` at af28285 (popcount
+  registered, count still saturating) gave -6.9 ps of setup at the slow corner: seq's count
+  (-6.9 ps, fixed in the RTL since) and the half-cycle paths from the ck0 word register into
+  d_lo (-3.8 ps). d[7:4] left 213.8 ps after ck0 against 215. Hold 29.7 ps (slow) and 5.2 ps
+  (fast), 0 violations, 3996 cells.
+- Cause: the ports are timed against the bench's ck0 and ck180, and ck0's tree for 500 registers
+  is 100 to 150 ps deep at the slow corner, while ck180's, for d_lo's four registers, is about
+  50 ps. Each run placed these paths within a few ps of their limit, on either side.
+- Fix: after the tree is built (flow/post_cts.tcl), d[7:4]'s four registers are clocked from the
+  tree's root net and two BUFx2 delay ck180's tree by about 35 ps; timing repair then runs on
+  that tree.
+
+## flow: long carries in one ck0 cycle (attempt 7)
+- What failed: `signoff sim signoff/tickcleantx.toml flow --corner tt` at 8a05156 (RTL with the
+  registered popcount and the wrapping count) gave -35.6 ps of setup at the slow corner. Every
+  other check met: setup 121.8 ps at the fast corner, hold 26.4 and 9.4 ps, 0 violations,
+  d[7:4] at 173.4 ps and the half-cycle paths into d_lo with room. 4051 cells, 530 um2,
+  448 s of wall time and 1114 CPU s.
+- Cause: seq's 24-bit elapsed increment (-35.6 ps into elapsed[23]), dcc_cal's 16-bit add of a
+  byte's ones into ones, count_1010 and count_0101 (-34.9 ps) and its 13-bit byte count
+  (-15.4 ps). Yosys and ABC (the platform's speed script) map each carry as one linear chain of
+  OR and AND gates, about 40 ps a stage at the slow corner. ABC's delay target has no effect on
+  that script, and the flow's alternative adders need its hierarchical mode.
+- Fix: in the RTL (fce342b), seq's elapsed count and dcc_cal's ones and byte counts run a byte
+  at a time with registered carries. The same command at 68f3287 gave 25.8 ps of setup slack
+  (slow) and 119.4 ps (fast), 18.6 and 3.8 ps of hold, 0 violations, 3962 cells, 522 um2, in
+  434 s of wall time and 1132 CPU s.
