@@ -1493,7 +1493,7 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   (-15.4 ps). Yosys and ABC (the platform's speed script) map each carry as one linear chain of
   OR and AND gates, about 40 ps a stage at the slow corner. ABC's delay target has no effect on
   that script, and the flow's alternative adders need its hierarchical mode.
-- Fix: in the RTL (a5daa03, fce342b), seq's elapsed count and dcc_cal's ones and byte counts run a byte
-  at a time with registered carries. The same command at 68f3287 gave 25.8 ps of setup slack
-  (slow) and 119.4 ps (fast), 18.6 and 3.8 ps of hold, 0 violations, 3962 cells, 522 um2, in
-  434 s of wall time and 1132 CPU s.
+- Fix: in the RTL (a5daa03, fce342b), seq's elapsed count and dcc_cal's ones and byte counts run
+  a byte at a time with registered carries. The same command at 68f3287 gave 25.8 ps of setup
+  slack (slow) and 119.4 ps (fast), 18.6 and 3.8 ps of hold, 0 violations, 3962 cells, 522 um2,
+  in 434 s of wall time and 1132 CPU s.
