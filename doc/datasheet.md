@@ -307,8 +307,8 @@ after its launching edge at the slow corner and at least 70.1 ps after it at the
 the code bus leaves 218.4 ps and 93.8 ps after ck0, inside its 85 to 410 ps window at both.
 d[3:0] leave 176.9 to 178.6 ps after ck180's rise at the slow corner and d[7:4] 153.5 to 160.2
 ps after ck0's, because ck180's tree is the later one. The fast corner's hold slack (3.8 ps) is
-the code bus's own floor. The co-simulation check still runs at 163 ps (slow) and 75 and 85 ps
-(fast). doc/layout.png shows the routed logic.
+the code bus's own floor. tx_cosim carries these delays, rounded to 179 and 219 ps at the slow
+corner and 70 and 93 ps at the fast one, since f09ba6e. doc/layout.png shows the routed logic.
 
 ## Link model
 
