@@ -1427,3 +1427,12 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   --bench model --corner tt`, 397 CPU s): the duty path reads +21.2 ps at code 0, +12.6 ps at
   code 8 and +4.2 ps at code 16, calibration stops at dcc 16 with status 0x42 after 17.6 us, and
   lock_time_us is 1101 against 1000.
+
+## mismatch: whole lane's even-to-odd at ss_cold after the new trim (attempt 1)
+- What failed: mismatch_even_odd at ss_cold. The mismatch bench at 2498692 (`python3
+  benches/mismatch/mismatch.py --corner ss_cold`, 1165 CPU s) gave 2.32 ps against 2 ps in the
+  whole lane at seed mm_s1 (dcc 9), while the duty path of the same seed reads -0.67 ps at dcc 9
+  and +0.40 ps at dcc 8. The trim's new devices moved every seed's draw.
+- Cause: not separated. The lane carries PRBS7 on noisy supplies and the duty path 1010 on quiet
+  ones, and at tt without mismatch the two agree (1.15 against -1.00 ps at dcc 9).
+- Fix: none yet.
