@@ -1434,5 +1434,6 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   whole lane at seed mm_s1 (dcc 9), while the duty path of the same seed reads -0.67 ps at dcc 9
   and +0.40 ps at dcc 8. The trim's new devices moved every seed's draw.
 - Cause: not separated. The lane carries PRBS7 on noisy supplies and the duty path 1010 on quiet
-  ones, and at tt without mismatch the two agree (1.15 against -1.00 ps at dcc 9).
+  ones. At tt without mismatch the two agree in size (1.15 ps in the lane, -1.00 ps in the
+  table at dcc 9).
 - Fix: none yet.
