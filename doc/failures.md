@@ -1426,7 +1426,9 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   Run by hand at tt on a copy of 2498692 with the patch applied (`python3 benches/lane/lane.py
   --bench model --corner tt`, 397 CPU s): the duty path reads +21.2 ps at code 0, +12.6 ps at
   code 8 and +4.2 ps at code 16, calibration stops at dcc 16 with status 0x42 after 17.6 us, and
-  lock_time_us is 1101 against 1000.
+  lock_time_us is 1101 against 1000. The same run at ss_hot and ff_cold stopped at dcc 16 with
+  lock_time_us 1100 (+8.8 and +1.6 ps at code 16); at ss_cold only the duty path was run (+5.4 ps
+  at code 16).
 
 ## mismatch: whole lane's even-to-odd at ss_cold after the new trim (attempt 1)
 - What failed: mismatch_even_odd at ss_cold. The mismatch bench at 2498692 (`python3
