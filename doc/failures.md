@@ -1580,3 +1580,17 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   a byte at a time with registered carries. The same command at 68f3287 gave 25.8 ps of setup
   slack (slow) and 119.4 ps (fast), 18.6 and 3.8 ps of hold, 0 violations, 3962 cells, 522 um2,
   in 434 s of wall time and 1132 CPU s.
+
+  lock_time_us is 1101 against 1000. The same run at ss_hot and ff_cold stopped at dcc 16 with
+  lock_time_us 1100 (+8.8 and +1.6 ps at code 16); at ss_cold only the duty path was run (+5.4 ps
+  at code 16).
+
+## mismatch: whole lane's even-to-odd at ss_cold after the new trim (attempt 1)
+- What failed: mismatch_even_odd at ss_cold. The mismatch bench at 2498692 (`python3
+  benches/mismatch/mismatch.py --corner ss_cold`, 1165 CPU s) gave 2.32 ps against 2 ps in the
+  whole lane at seed mm_s1 (dcc 9), while the duty path of the same seed reads -0.67 ps at dcc 9
+  and +0.40 ps at dcc 8. The trim's new devices moved every seed's draw.
+- Cause: not separated. The lane carries PRBS7 on noisy supplies and the duty path 1010 on quiet
+  ones. At tt without mismatch the two agree in size (1.15 ps in the lane, -1.00 ps in the
+  table at dcc 9).
+- Fix: none yet.
