@@ -325,13 +325,15 @@ def read_code(t, w, nodes, vdd, times):
 def lane_figures(t, w, vdd, m, order=7):
     import numpy as np
     from benches.lane import analysis as an
-    from benches.cosim.cosim import prbs_bits
+    from benches.cosim.cosim import prbs_bits, TCO_SLOW
     # one whole period of the order sent, which the eye rotates onto the decisions
     ref = np.array(prbs_bits(2 ** order - 1, order), dtype=int)
     f = {}
 
     # codes that tx_core drove, over the whole run after its start
-    times = np.arange(0.2e-9, t[-1], T8 * 4)
+    # Start the reads once the code bus's own delay has passed: before it the bridge still
+    # holds its power-up level, which no register drove.
+    times = np.arange(max(0.2e-9, TCO_SLOW[1] * 1e-12 + T8), t[-1], T8 * 4)
     pis = read_code(t, w, PI_NODES, vdd, times)
     dccs = read_code(t, w, DCC_NODES, vdd, times)
     f["lane_pi_code_changes"] = int(sum(x != m["pi_code"] for x in pis))

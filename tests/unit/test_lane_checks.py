@@ -51,7 +51,8 @@ def unlocked_model_part():
                  split_ps=[20.1, -18.2, 16.0, 15.1, 14.3], split_max_ps=20.1, broken={},
                  sim_ns=5.9, cpu_s=350.0, probe_codes=[], probe_early=[], probe_phase_ps=[],
                  replica_sens_ps_per_mv=0.2)
-    duty = dict(duty_codes=[0, 8, 16], even_minus_odd_ps=[-8.3, 0.6, 8.5], sim_ns=5.0,
+    duty = dict(duty_codes=list(range(17)),
+                even_minus_odd_ps=[-8.3 + 1.05 * c for c in range(17)], sim_ns=5.0,
                 clock_sens_ps_per_mv=0.1, swing_mvppd=390.0, edge_2080_ps=15.0)
     train = dict(reached=False, halted=True, status=0x42, dcc_pin=16, stop_us=9.25, cpu_s=8.0,
                  sim_us=1200.6,
