@@ -174,7 +174,10 @@ async def train(dut):
         if t_mission is None and status & MISSION:
             t_mission = t
             link.mission = True
-            result.update(reached=True, lock_time_us=(link.t_mission - t0) * 1e-6)
+            # The watch and this poll can see the status change in the same time step, in
+            # either order; if the poll ran first, the change happened at this very step.
+            first = link.t_mission if link.t_mission is not None else t
+            result.update(reached=True, lock_time_us=(first - t0) * 1e-6)
         if t_mission is not None:
             if (t - t_mission) / 1000 >= mission_words:
                 break

@@ -502,10 +502,11 @@ def lane_checks(f, m):
     """Figures set against the model part's; returns what fails."""
     from benches.lane import analysis as an
     fails = []
-    f["model_height_err_pct"] = abs(m["eye"]["height_mv"] - f["far_eye_height_mv"]) \
-        / f["far_eye_height_mv"] * 100
-    f["model_width_err_pct"] = abs(m["eye"]["width_ui"] - f["far_eye_width_ui"]) \
-        / f["far_eye_width_ui"] * 100
+    # A closed transistor eye leaves no base for the agreement: it fails as unbounded.
+    for name, model, lane in (("height", m["eye"]["height_mv"], f["far_eye_height_mv"]),
+                              ("width", m["eye"]["width_ui"], f["far_eye_width_ui"])):
+        f[f"model_{name}_err_pct"] = (abs(model - lane) / lane * 100 if lane > 0
+                                      else float("inf"))
     if m["turn"] is None:
         fails.append("the alignment table has no early-to-late turn")
     else:

@@ -86,11 +86,16 @@ def lane_instance():
 
 
 def lane_start(env, vdd, duty_op):
-    """Start of a tx_lane transient: the bias line at its operating point from the duty run,
-    every other node from zero (the interpolator restores its mixing nodes every cycle)."""
-    if "xd.vbn" not in duty_op:
-        raise SystemExit("duty path's operating point holds no bias line (xd.vbn)")
-    return f".ic v(xl.xd.vbn)={duty_op['xd.vbn']:.5f}\n"
+    """Start of a tx_lane transient: the bias loop's two capacitors at their operating point
+    from the duty run, every other node from zero (the interpolator restores its mixing nodes
+    every cycle)."""
+    # Start the loop zero's capacitor charged too: from zero it drains iref for several ns, and
+    # the tail current falls to about a quarter before the loop recovers.
+    held = ("xd.vbn", "xd.xbias.izero")
+    missing = [n for n in held if n not in duty_op]
+    if missing:
+        raise SystemExit(f"duty path's operating point holds no bias node {', '.join(missing)}")
+    return "".join(f".ic v(xl.{n})={duty_op[n]:.5f}\n" for n in held)
 
 
 # ---------------------------------------------------------------- alignment run
