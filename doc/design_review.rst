@@ -35,14 +35,13 @@ First review
      - The 16:8 launched all eight bits at window 0's opening; a zero-delay co-simulation hid
        late bits 0 and 8 at ss
      - high
-     - Windows 0–1 launch on ck180, windows 2–3 on ck0; the co-simulated outputs carry 60 ps
-       until the routed logic meets timing
+     - Windows 0–1 launch on ck180, windows 2–3 on ck0; the co-simulated outputs carry the
+       routed logic's slow-corner clock-to-output
      - ``benches/cosim/cosim_check.py`` (``make unit``) fails on a launch under 60 ps or a
-       wrong bit; bench ``retime`` launches at that delay; ``prbs7_errors`` at ss_cold; bench
-       ``flow`` prints the routed clock-to-output (``d_clock_to_output_slow_ps``, 163 ps);
-       the lane carries 163 ps on d and on the code bus (the routed figure before one clock
-       tree, R21), pending until the flow's figures of the one-tree logic replace it
-       (``routed_tco_in_lane``)
+       wrong bit, at the slow and the fast routed delays; bench ``retime`` launches at 60 ps;
+       ``prbs7_errors`` at every corner; bench ``flow`` prints the routed clock-to-output (d at
+       178.6 ps slow and 70.1 ps fast, the code bus at 218.4 and 93.8 ps, flow at 68f3287),
+       and the lane carries 179 ps on d and 219 ps on the code bus
    * - R3
      - A 2 ps trim step left ``even_odd_trimmed`` a whole step from balance at ss
      - high
@@ -187,12 +186,12 @@ Second review
      - The interpolator could capture a half-changed code and jump about 250 ps
      - high
      - All seven bits captured on ck0; the bus's arrival window stated; the logic launches the
-       bus from ck180
+       bus from ck0, and the flow pads its fast path to the window's 85 ps floor (R21)
      - bench ``pi``'s dynamic run skews the bits to both ends of the window;
-       ``benches/cosim/cosim_check.py`` measures the bus's arrival (319.5 ps after ck0 at 60 ps
-       of clock-to-output); bench ``flow`` holds the window as an output constraint of the
-       routed logic (row ``flow_setup_slack``), where the code bus arrives 7 ps late at the slow
-       corner; pending with that row
+       ``benches/cosim/cosim_check.py`` measures the bus's arrival at the slow and the fast
+       routed delays; bench ``flow`` holds the window as an output constraint of the routed
+       logic (rows ``flow_setup_slack`` and ``flow_hold_slack``, met at both corners by the flow
+       at 68f3287, the code bus at 93.8 to 218.4 ps)
    * - S2
      - No bench checked the transistor sampler's decisions
      - medium
@@ -257,10 +256,7 @@ first draft of those changes, which were fixed before the rows below were writte
        Bench ``flow``: setup and hold slack of at least 0 at the slow and fast corners with the
        5 % derate (rows ``flow_setup_slack``, ``flow_hold_slack``), from the flow on the
        one-tree RTL. ``benches/cosim/cosim_check.py`` at the slow and fast routed delays with
-       the code bus inside 85–410 ps; the lane at every corner at the routed slow delay.
-       Pending until the flow's figures on the one-tree RTL:
-       ``tickcleantx:spec:flow_setup_slack``, ``tickcleantx:spec:flow_hold_slack``,
-       ``routed_tco_in_lane``
+       the code bus inside 85–410 ps; the lane at every corner at the routed slow delay
    * - R22
      - CI did not fit the machines it may land on. The landing's CI took 5987 s of the 7200 s
        allowed on 8 cores, about 545 CPU-minutes, so a 2-core machine would need over 4 hours.
