@@ -36,6 +36,9 @@ N_BITS_MIN = 128         # 127 compared bits
 CH_DELAY_MAX = 0.25e-9   # the channel's delay is 157 ps: the far end's window waits this
 SMP_MARGIN = 0.05        # V: sampler decisions closer to a crossing than this are not judged
 T_SETTLED = 2.0e-9       # lane bbpd decisions and codes are read from here on
+# The co-simulated code bus first shows its reset codes one clock-to-output (219 ps) after the
+# start, and ck0, which captures them, runs from about 0.5 ns
+T_CODES = 0.3e-9
 LANE_STEP = 1.5e-9       # progress line every this much simulated time
 XTRTOL = 7
 
@@ -325,8 +328,8 @@ def lane_figures(t, w, vdd, m, order=7):
     ref = np.array(prbs_bits(2 ** order - 1, order), dtype=int)
     f = {}
 
-    # codes that tx_core drove, over the whole run after its start
-    times = np.arange(0.2e-9, t[-1], T8 * 4)
+    # codes that tx_core drove, over the whole run from T_CODES
+    times = np.arange(T_CODES, t[-1], T8 * 4)
     pis = read_code(t, w, PI_NODES, vdd, times)
     dccs = read_code(t, w, DCC_NODES, vdd, times)
     f["lane_pi_code_changes"] = int(sum(x != m["pi_code"] for x in pis))
