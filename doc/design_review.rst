@@ -258,9 +258,10 @@ first draft of those changes, which were fixed before the rows below were writte
        5 % derate (rows ``flow_setup_slack``, ``flow_hold_slack``), from the flow on the
        one-tree RTL. ``benches/cosim/cosim_check.py`` at the slow and fast routed delays with
        the code bus inside 85–410 ps; the lane at every corner at the routed slow delay.
-       Pending until the flow's figures on the one-tree RTL:
-       ``tickcleantx:spec:flow_setup_slack``, ``tickcleantx:spec:flow_hold_slack``,
-       ``routed_tco_in_lane``
+       The logic bench passes at fce342b (61 tests), the flow at 68f3287 meets setup and hold
+       at both corners on that RTL, and the co-simulated delays are its routed 179 and 219 ps
+       (70 and 93 ps fast) from f09ba6e. The lane at the routed slow delay has run at tt only
+       (``routed_tco_in_lane``)
    * - R22
      - CI did not fit the machines it may land on. The landing's CI took 5987 s of the 7200 s
        allowed on 8 cores, about 545 CPU-minutes, so a 2-core machine would need over 4 hours.

@@ -1423,6 +1423,17 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   the duty trim and the code-bus registers leave reset in manual mode at those codes. tx_cosim
   passes them down and writes no register, and its code hold is gone.
 
+## lane: codes read before the co-simulated code bus had its first output (attempt 1)
+- What failed: `signoff sim signoff/tickcleantx.toml lane --corner tt` at f09ba6e, the first
+  run at the routed delays, stopped at both points with "tx_core drove codes other than
+  pi_code 49, dcc 9 (1 and 1 reads differ)".
+- Cause: the lane reads the code bus from 0.2 ns. d_cosim's outputs are undefined until the
+  first input event plus the clock-to-output, so with 219 ps on the code bus the read at 0.2 ns
+  saw 0, and every read from 0.25 ns on saw 49 and 9 (replot of that run's waveforms).
+- Fix: the codes are read from 0.3 ns (T_CODES), still before ck0 runs. A replot of the same
+  waveforms (`lane.py --replot`) then gave 0 code changes, 0 errors over 129 bits and the first
+  compared bit at the pad at 3.26 ns (tt) and 3.386 ns (every wire load doubled).
+
 ## lane: first PRBS7 bit at the pad at 6.0 ns, so tx_lane stays 15 ns (attempt 2)
 - Fix: the one-tree logic's short start (logic: first PRBS bit late at d, attempt 1) with the
   lane's tx_core built in manual mode (163 ps of clock-to-output on d and on the code bus).

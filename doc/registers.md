@@ -231,6 +231,12 @@ one code at a time, the manual codes 37 and 5 with status 0x09 from reset, the f
 938.5 and 829.5 ps after the word domain's release, and 2192 bits of PRBS7 with no error at
 each pair (37.6 CPU seconds).
 
+`signoff sim signoff/tickcleantx.toml lane --corner tt` at 7b9b0b3, with tx_core built in
+manual mode at the routed 179 and 219 ps and tx_lane run for 12 ns, put bit 0 at the pad at
+3.010 ns and the first compared bit at 3.260 ns (3.135 and 3.386 ns with every wire load
+doubled), with 0 errors over 129 bits at both points and pi_code and dcc never off the manual
+codes.
+
 `make lane-prbs15` runs the transistor lane at tt with tx_core built in manual mode at the
 trained codes (pi_code 49, dcc 9) sending PRBS15 from reset, and checks the far end against
 PRBS15 (outside CI, its log in build/lane/tt_prbs15_run). Run from a tree whose rtl/ and
