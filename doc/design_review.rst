@@ -256,7 +256,9 @@ first draft of those changes, which were fixed before the rows below were writte
        Bench ``flow``: setup and hold slack of at least 0 at the slow and fast corners with the
        5 % derate (rows ``flow_setup_slack``, ``flow_hold_slack``), from the flow on the
        one-tree RTL. ``benches/cosim/cosim_check.py`` at the slow and fast routed delays with
-       the code bus inside 85–410 ps; the lane at every corner at the routed slow delay
+       the code bus inside 85–410 ps; the lane at every corner at the routed slow delay.
+       The logic bench passes at fce342b (61 tests), and the flow at 68f3287 meets setup
+       and hold at both corners on that RTL
    * - R22
      - CI did not fit the machines it may land on. The landing's CI took 5987 s of the 7200 s
        allowed on 8 cores, about 545 CPU-minutes, so a 2-core machine would need over 4 hours.
