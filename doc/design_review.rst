@@ -138,7 +138,8 @@ Second review
    * - R14
      - A 13 ns lane held about 101 bits, and the 1 µs bias wait put data beyond any run
      - medium
-     - tx_lane runs 15 ns; seq's manual mode takes the codes from registers
+     - tx_lane runs 12 ns; seq's manual mode and the trained codes are tx_core's reset values
+       in the lane (R21)
      - ``prbs7_bits`` at every corner; cocotb case ``manual_mode``
    * - R15
      - The CI budget was about 2.5 times too small
@@ -268,8 +269,8 @@ first draft of those changes, which were fixed before the rows below were writte
      - high
      - The group's sensitivity rows leave the locked limits, and the group-doubled lane at
        every corner becomes ``make group-wires``, whose results are recorded in the margin-moves
-       document. The alignment run is at most 6 ns with R20, and the lane stays 15 ns until a
-       run shows the first PRBS bit at the pad by 3.6 ns. Faults aim at the shortest bench that
+       document. The alignment run is at most 6 ns with R20, and the lane runs 12 ns, since a
+       run at tt shows the first PRBS bit at the pad by 3.26 ns (lane bench at e9f2698). Faults aim at the shortest bench that
        shows them. CI is sized for 8 cores from each bench's printed CPU time: at most 450
        CPU-minutes and 70 minutes. A 2-core machine cannot land it, which the README states
      - every bench prints its CPU seconds (``cpu_s`` as a figure from benches ``lane``,

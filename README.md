@@ -92,7 +92,7 @@ ff_cold and its spare Vds stand in signoff/pending with their figures.
 
 - `make lane`: the main job, the whole lane at the typical corner on transistors. It runs the
   alignment-path and duty-path transistor runs and the sampler's offset, builds the link model
-  from them, trains tx_core's RTL on the model in cocotb, then runs tx_lane for 15 ns with
+  from them, trains tx_core's RTL on the model in cocotb, then runs tx_lane for 12 ns with
   tx_core co-simulated in manual mode at the trained codes, PRBS7 through the channel with noisy
   supplies. It prints every figure, with progress lines and its CPU seconds, and writes the
   far-end eye to build/eye_tt.png.

@@ -118,7 +118,7 @@ field, the training steps and the timing of the code bus.
 | load | pad 150 fF per side, channel of 6.15 dB SDD21 at 8 GHz, bench receiver 50 Ω per side to a clean supply and 150 fF per side |
 | wire loads | 0.15 fF on every net inside a leaf and 1 fF on every net between leaves, × cap_scale, × wire_scale, and × wire_scale_group in the latch, output mux and clock buffer group |
 | mismatch | none in the lane; the tail and mismatch benches apply 10 mV sigma of threshold per device from named seeds |
-| data | PRBS7 from tx_core through the 16:8 stage, co-simulated on Icarus by ngspice's d_cosim with 60 ps of clock-to-output (see Routed logic) |
+| data | PRBS7 from tx_core through the 16:8 stage, co-simulated on Icarus by ngspice's d_cosim with the routed slow-corner clock-to-output, 179 ps on d and 219 ps on the code bus (see Routed logic) |
 
 ## Results
 

@@ -13,7 +13,7 @@ the latches share theirs, and so do the interpolator's units and its two slices.
 At each seed the bench runs what the lane script runs before the lane: the duty-path run, the
 alignment run on tx_lane and the sampler's offset, on the mismatched cells. It then builds the
 link model's stand-ins from those tables and trains tx_core on them in cocotb. At ss_cold it
-also runs the whole lane (tx_lane for 15 ns, tx_core in manual mode at that seed's trained
+also runs the whole lane (tx_lane for 12 ns, tx_core in manual mode at that seed's trained
 codes, PRBS7 through the channel with noisy supplies) at one seed. The training itself keeps the
 lane bench's fixed seed 1.
 
