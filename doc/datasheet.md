@@ -597,9 +597,19 @@ stand when it runs, so rerun it after any block's capacitors change.
 | bias | Cvbn | 5 pF | 1 | 0.435 | 40.2 | 124.39 | 124.39 |
 | bias | Czero | 1 pF | 1 | 0.463 | 41.2 | 24.27 | 24.27 |
 | clkbuf8 | Ccn | 40 fF | 1 | 0.000 | 15.5 | 2.58 | 2.58 |
-| clkbuf8 | Ccp | 40 fF | 1 | 0.001 | 15.5 | 2.58 | 2.58 |
+| clkbuf8 | Ccp | 40 fF | 1 | 0.000 | 15.5 | 2.58 | 2.58 |
+| clkbuf8 | Cn3 | 3.1 fF | 1 | 0.349 | 35.7 | 0.09 | 0.09 |
+| clkbuf8 | Cp3 | 3.1 fF | 1 | 0.349 | 35.6 | 0.09 | 0.09 |
+| clkbuf8 | Cn2 | 1.55 fF | 1 | 0.349 | 35.6 | 0.04 | 0.04 |
+| clkbuf8 | Cp2 | 1.55 fF | 1 | 0.349 | 35.7 | 0.04 | 0.04 |
+| clkbuf8 | Cn1 | 0.776 fF | 1 | 0.349 | 35.6 | 0.02 | 0.02 |
+| clkbuf8 | Cp1 | 0.776 fF | 1 | 0.349 | 35.7 | 0.02 | 0.02 |
+| clkbuf8 | Cn0 | 0.388 fF | 1 | 0.349 | 35.6 | 0.01 | 0.01 |
+| clkbuf8 | Cn4 | 0.388 fF | 1 | 0.349 | 35.6 | 0.01 | 0.01 |
+| clkbuf8 | Cp0 | 0.388 fF | 1 | 0.349 | 35.7 | 0.01 | 0.01 |
+| clkbuf8 | Cp4 | 0.388 fF | 1 | 0.349 | 35.7 | 0.01 | 0.01 |
 
-Gate capacitance of an nmos_lvt (l = 20 nm, source, drain and bulk at vss) at tt: 67 aF a fin with the gate at 0.70 V and 52 aF at 0.35 V, over a footprint of 27 nm (fin pitch, FIN.S.1) by 54 nm (gate pitch, GATE.S.1) a fin, so 45.8 fF/µm² at most. Generated at commit 2492dea.
+Gate capacitance of an nmos_lvt (l = 20 nm, source, drain and bulk at vss) at tt: 67 aF a fin with the gate at 0.70 V and 52 aF at 0.35 V, over a footprint of 27 nm (fin pitch, FIN.S.1) by 54 nm (gate pitch, GATE.S.1) a fin, so 45.8 fF/µm² at most. Generated at commit 15f08ec.
 <!-- end capacitors -->
 
 ## Simulation cost
