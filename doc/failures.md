@@ -1604,4 +1604,6 @@ Notes are appended as they happen; the latest attempt of a block is its last not
 - Cause: not separated. The lane carries PRBS7 on noisy supplies and the duty path 1010 on quiet
   ones. At tt without mismatch the two agree in size (1.15 ps in the lane, -1.00 ps in the
   table at dcc 9).
-- Fix: none yet.
+- Fix: none yet. With the one-tree logic, the 12 ns lane and the bias loop's zero merged
+  (`signoff sim signoff/tickcleantx.toml mismatch --corner ss_cold` at 0732628) the whole lane
+  at mm_s1 gave 2.43 ps, so the row stands on signoff/pending with its figures.
