@@ -82,26 +82,29 @@ JOBS=2 runs two seeds at once, and CPU seconds are then given for the whole run 
 
 ### In the sign-off run
 
-The sign-off run named in the datasheet's Results (the cell of pi attempt 21 with nine-delay
-latch pulses, which add devices to the interpolator and so move every seed's draw after them).
+The sign-off run named in the datasheet's Results (317356f, with the switched-capacitor duty
+trim, whose devices move every seed's draw after them, the one-tree logic and the 12 ns lane).
 
 | figure | tt | ss_hot | ss_cold | limit |
 |---|---|---|---|---|
-| mm_s1 turn, pi_code | 48, 80 | 62, 63 | 68.5, 69 | |
-| mm_s1 bbpd offset, ps | +1.58 | +3.84 | +2.79 | |
-| mm_s1 even − odd at the trained dcc, ps | +0.68 | −1.35 | +0.32 | |
-| mm_s2 turn, pi_code | 47.5, 80 | 61.5, 62 | 68.5, 69 | |
-| mm_s2 bbpd offset, ps | +0.24 | +4.81 | +3.04 | |
-| mm_s2 even − odd at the trained dcc, ps | −0.43 | +0.35 | −0.72 | |
-| lane at mm_s1: far eye, errors, even − odd | | | 191.9 mV, 0.804 UI, 0 of 129, +1.31 ps | |
-| mm_bbpd_offset_ps_worst | 1.58 | 4.81 | 3.04 | ≤ 3 |
-| mm_trained_code_distance_worst | 32.5 | 1 | 0.5 | ≤ 1 |
-| mm_even_odd_ps_worst | 0.68 | 1.35 | 1.31 | ≤ 2 |
+| mm_s1 turn, trained pi_code, dcc | 48.5, 49, 9 | 63.5, 64, 10 | 70, 70, 9 | |
+| mm_s1 bbpd offset, ps | +0.92 | +3.07 | +2.03 | |
+| mm_s1 even − odd at the trained dcc, ps | −1.00 | −1.22 | −0.67 | |
+| mm_s2 turn, trained pi_code, dcc | 47.5, 80, 10 | 62, 64, 12 | 69, 70, 10 | |
+| mm_s2 bbpd offset, ps | +2.96 | +3.37 | +3.25 | |
+| mm_s2 even − odd at the trained dcc, ps | +0.18 | −0.50 | +1.07 | |
+| lane at mm_s1: far eye, errors, even − odd | | | 190.7 mV, 0.836 UI, 0 of 129, −2.43 ps | |
+| mm_bbpd_offset_ps_worst | 2.96 | 3.37 | 3.25 | ≤ 3 |
+| mm_trained_code_distance_worst | 32.5 | 2 | 1 | ≤ 1 |
+| mm_even_odd_ps_worst | 1.00 | 1.22 | 2.43 | ≤ 2 |
 
-At tt both seeds trained pi_code 80 while their tables turn at 48 and 47.5. The two codes are
-32 codes, one period of ck8, apart, so they are the same bbpd null, but the table says nothing
-about the code that the logic holds (alignment run attempt 3 in doc/failures.md). The even-to-odd
-row is met at every corner, and the bbpd offset misses at ss_hot and ss_cold.
+At tt seed mm_s2 trained pi_code 80 while its table turns at 47.5, one period of ck8 away, so the
+same bbpd null, but the table says nothing about the code that the logic holds (alignment run
+attempt 3 in doc/failures.md). At ss_hot seed mm_s2's codes 62 and 63 read a tie, and the
+training held 64, 2 codes from the turn. The whole lane at mm_s1, ss_cold, reads −2.43 ps at
+dcc 9, where the duty path of the same seed reads −0.67 ps, so mismatch_even_odd misses there;
+the cause is not separated (mismatch: whole lane's even-to-odd, in doc/failures.md). All three
+rows stand on signoff/pending.
 
 ### With the restore completion of pi attempt 21
 
