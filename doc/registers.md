@@ -239,11 +239,11 @@ codes.
 
 `make lane-prbs15` runs the transistor lane at tt with tx_core built in manual mode at the
 trained codes (pi_code 49, dcc 9) sending PRBS15 from reset, and checks the far end against
-PRBS15 (outside CI, its log in build/lane/tt_prbs15_run). Run from a tree whose rtl/ and
-benches/ equal 275354f, it gave 0 errors over 129 bits at the far end, bit 0 at the pad at
-3.01 ns and the first compared bit at 3.26 ns, a far-end eye of 180.7 mV and 0.808 UI,
-433.5 mVppd near-end swing and 1.77 ps of near-end jitter, with pi_code and dcc never off the
-manual codes (762 CPU seconds).
+PRBS15 (outside CI, its log in build/lane/tt_prbs15_run). At 8311d17, with the routed delays
+(179 ps on d, 219 ps on the code bus), it gave 0 errors over 129 bits at the far end, bit 0 at
+the pad at 3.01 ns and the first compared bit at 3.26 ns, a far-end eye of 181.1 mV and
+0.808 UI, 434.4 mVppd near-end swing and 1.72 ps of near-end jitter, with pi_code and dcc never
+off the manual codes (772 CPU seconds).
 
 `yosys` with read_slang and `synth -top tx_core` maps the logic at fce342b with no latch and no
 problem from `check -assert` (537 flops).
