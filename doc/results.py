@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benches.common.text import replace_block as replace_marked   # noqa: E402
 from benches.lane import eyes   # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
@@ -256,14 +257,8 @@ def summary_table(run, pending):
 
 
 def replace_block(path, name, lines):
-    text = path.read_text()
-    begin, end = BEGIN.format(name=name), END.format(name=name)
-    if begin not in text or end not in text:
-        raise SystemExit(f"results: {path} has no block {name}")
-    head, rest = text.split(begin, 1)
-    _, tail = rest.split(end, 1)
-    path.write_text(head + begin + "\n" + "\n".join(lines) + "\n" + end + tail)
-    print(f"results: {path} block {name}, {len(lines)} lines")
+    replace_marked(path, BEGIN.format(name=name), END.format(name=name), lines,
+                   f"results ({name})")
 
 
 def main():

@@ -118,6 +118,18 @@ def transient(env, netlist, tag, with_noise):
     return measures(log, names)
 
 
+def run_control(env, text, body, name):
+    """Run a deck with its control block replaced by body; its log, or an exit if it stopped."""
+    text = re.sub(r"^\.control\n.*?^\.endc$", f".control\n{body}echo \"analysis done\"\n.endc",
+                  text, count=1, flags=re.M | re.S)
+    path = env.dir / f"{name}.sp"
+    path.write_text(text)
+    log = run(path, env.dir)
+    if "analysis done" not in log:
+        raise SystemExit(f"{name}: analysis did not finish")
+    return log
+
+
 def loop_gain(env, netlist, tag):
     """Crossover frequency and phase margin of the bias loop, clocks held (pair a selected)."""
     net = env.dir / f"cells_{tag}_lg.spice"
@@ -128,13 +140,7 @@ def loop_gain(env, netlist, tag):
     body = ("ac dec 40 1k 100g\n"
             "let tl = -v(vbn)/v(xb.vbr)\n"
             f"wrdata lg_{tag}.txt real(tl) imag(tl)\n")
-    text = re.sub(r"^\.control\n.*?^\.endc$", f".control\n{body}echo \"analysis done\"\n.endc",
-                  text, count=1, flags=re.M | re.S)
-    path = env.dir / f"lg_{tag}.sp"
-    path.write_text(text)
-    log = run(path, env.dir)
-    if "analysis done" not in log:
-        raise SystemExit(f"{tag}: loop gain did not finish")
+    run_control(env, text, body, f"lg_{tag}")
     a = np.loadtxt(env.dir / f"lg_{tag}.txt")
     f, t = a[:, 0], a[:, 1] + 1j * a[:, 3]
     return margin(f, t)
@@ -150,13 +156,7 @@ def step(env, netlist, tag):
             "meas tran v1 avg v(vbn) from=5n to=6n\n"
             "meas tran vmax max v(vbn) from=210p to=6n\n"
             "meas tran vmin min v(vbn) from=210p to=6n\n")
-    text = re.sub(r"^\.control\n.*?^\.endc$", f".control\n{body}echo \"analysis done\"\n.endc",
-                  text, count=1, flags=re.M | re.S)
-    path = env.dir / f"step_{tag}.sp"
-    path.write_text(text)
-    log = run(path, env.dir)
-    if "analysis done" not in log:
-        raise SystemExit(f"{tag}: step did not finish")
+    log = run_control(env, text, body, f"step_{tag}")
     m = measures(log, ["v0", "v1", "vmax", "vmin"])
     move = m["v1"] - m["v0"]
     if abs(move) < 1e-6:

@@ -472,6 +472,20 @@ async def change_times(signal, log, stop):
         log.append((int(get_sim_time(unit="ps")), int(v) if v.is_resolvable else None))
 
 
+async def d_after_release(dut, word_cycles):
+    """Release rst_n and log d's changes for word_cycles words; the word domain's release time
+    and the changes."""
+    d_changes, done = [], []
+    cocotb.start_soon(change_times(dut.d, d_changes, lambda: done))
+    dut.rst_n.value = 1
+    await RisingEdge(dut.rst_w_n)
+    t_w = get_sim_time(unit="ps")
+    for _ in range(word_cycles):
+        await FallingEdge(dut.word_clk)
+    done.append(True)
+    return t_w, d_changes
+
+
 @cocotb.test()
 async def word_enable(dut):
     """word_en toggles at every ck0 rise, word_clk is ck0 / 2, and the word domain's registers
@@ -540,15 +554,7 @@ async def first_bit_within_a_nanosecond(dut):
     params = corner_params()
     core = Core(dut, params)
     await core.start(release=False)
-    d_changes = []
-    done = []
-    cocotb.start_soon(change_times(dut.d, d_changes, lambda: done))
-    dut.rst_n.value = 1
-    await RisingEdge(dut.rst_w_n)
-    t_w = get_sim_time(unit="ps")
-    for _ in range(80):
-        await FallingEdge(dut.word_clk)
-    done.append(True)
+    t_w, d_changes = await d_after_release(dut, 80)
     first = d_changes[0][0] - t_w
     cycle = min(c for c, bits in core.cycles.items() if any(bits))
     stream = [b for c in range(cycle, cycle + 60) for b in core.cycles[c]]

@@ -2,11 +2,10 @@
 with no register write."""
 import cocotb
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
-from cocotb.utils import get_sim_time
 
 import apb
 from benches.cosim.cosim import prbs_bits
-from test_tx_core import Core, T2, corner_params, change_times
+from test_tx_core import Core, T2, corner_params, d_after_release
 
 
 def built(dut):
@@ -58,14 +57,7 @@ async def chosen_order_from_the_first_bit(dut):
     p = built(dut)
     core = Core(dut, corner_params())
     await core.start(release=False)
-    d_changes, done = [], []
-    cocotb.start_soon(change_times(dut.d, d_changes, lambda: done))
-    dut.rst_n.value = 1
-    await RisingEdge(dut.rst_w_n)
-    t_w = get_sim_time(unit="ps")
-    for _ in range(300):
-        await FallingEdge(dut.word_clk)
-    done.append(True)
+    t_w, d_changes = await d_after_release(dut, 300)
     cycle = min(c for c, bits in core.cycles.items() if any(bits))
     stream = [b for c in range(cycle, max(core.cycles) + 1) for b in core.cycles[c]]
     order = p["PRBS_ORDER"]
