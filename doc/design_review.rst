@@ -100,8 +100,13 @@ First review
      - Two clocked tails' gate charge pulled vbn down by three times the reference current
      - medium
      - vbn buffered and decoupled; bias budget 1 mW. The static-tail output mux of R19 has
-       no clocked tail gate, so the load is gone
-     - bench ``tail`` runs with the 8 GHz clocks running
+       no clocked tail gate, so the load is gone. vbn's capacitor is now 5 pF with a 2 kΩ and
+       1 pF zero on iref, sized for the bias loop's phase margin (35° at tt and 9° at ff_cold
+       with the former 20 pF alone) and for vbn's ripple under the lane's supply noise (bias
+       attempt 5 in the failures notes)
+     - bench ``tail`` runs with the 8 GHz clocks running; ``benches/tail/cvbn_sweep.py``
+       prints the loop's phase margin (66–79° at the four corners) and vbn's ripple, outside
+       CI; the lane starts the zero's capacitor at its operating point
 
 Second review
 -------------
