@@ -1607,3 +1607,22 @@ Notes are appended as they happen; the latest attempt of a block is its last not
 - Fix: none yet. With the one-tree logic, the 12 ns lane and the bias loop's zero merged
   (`signoff sim signoff/tickcleantx.toml mismatch --corner ss_cold` at 0732628) the whole lane
   at mm_s1 gave 2.43 ps, so the row stands on signoff/pending with its figures.
+
+## lane: tail current at a quarter for several ns after the bias loop's zero (attempt 1)
+- What failed: on the merged tree with bias attempt 5, `signoff sim signoff/tickcleantx.toml lane
+  --corner ss_hot` gave 186.8 mVppd near-end swing and a 26 mV far-end eye. The tail current
+  fell from 5.9 mA in the first ns to 1.3 mA at 4 ns and was back near 5.3 mA only at 11 ns. At
+  ff_cold the closed eye made the bench divide by a zero eye width and stop.
+- Cause: the lane starts with `uic`, every node at zero but vbn. The new 1 pF of the loop's
+  zero then charged from iref's 100 uA through 2 kohm, so vbn sagged until the loop recovered.
+- Fix: the lane's start sets the zero's capacitor to its level in the duty path's operating
+  point too (benches/lane/paths.py lane_start), and a closed lane eye prints an unbounded
+  model disagreement instead of stopping. The lane at ss_hot, ss_cold and ff_cold then met
+  every row, and so did the sign-off run at 317356f.
+
+## training: mission time lost when the watch and the poll see it in one step (attempt 1)
+- What failed: the mismatch bench at ss_hot, seed mm_s1, stopped in the training with a
+  TypeError: the poll read status 0x07 while the watch had not yet stored the mission time.
+- Cause: with the one-tree logic, status changes on a ck0 rise that can fall on the poll's own
+  time step, and cocotb may run the poll's ReadOnly before the watch's.
+- Fix: the poll takes its own time when the watch has none, which is then the same step.
