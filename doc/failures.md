@@ -1617,8 +1617,9 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   zero then charged from iref's 100 uA through 2 kohm, so vbn sagged until the loop recovered.
 - Fix: the lane's start sets the zero's capacitor to its level in the duty path's operating
   point too (benches/lane/paths.py lane_start), and a closed lane eye prints an unbounded
-  model disagreement instead of stopping. The lane at ss_hot, ss_cold and ff_cold then met
-  every row, and so did the sign-off run at 317356f.
+  model disagreement instead of stopping. The plain lane points at ss_hot, ss_cold and
+  ff_cold then met every row, as did the sign-off run at 317356f (the doubled-wire point at
+  ss_hot still stops in its alignment run, pi_start_wires_doubled).
 
 ## training: mission time lost when the watch and the poll see it in one step (attempt 1)
 - What failed: the mismatch bench at ss_hot, seed mm_s1, stopped in the training with a
