@@ -281,7 +281,7 @@ first draft of those changes, which were fixed before the rows below were writte
      - every bench prints its CPU seconds (``cpu_s`` as a figure from benches ``lane``,
        ``model``, ``pi``, ``mismatch`` and ``tail``; a comment line from ``flow`` and
        ``logic``); each landing states CI's wall time and each bench's CPU. Met in the
-       sign-off run at 317356f (58 minutes, about 300 CPU-minutes with the faults, the flow on
+       sign-off run at 5271600 (56 minutes, about 303 CPU-minutes with the faults, the flow on
        four threads, the lane at 12 ns);
        pending: ``pi_bench_cpu``, the interpolator bench's own 1200 CPU s a corner
    * - R23

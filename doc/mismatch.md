@@ -82,7 +82,7 @@ JOBS=2 runs two seeds at once, and CPU seconds are then given for the whole run 
 
 ### In the sign-off run
 
-The sign-off run named in the datasheet's Results (317356f, with the switched-capacitor duty
+The sign-off run named in the datasheet's Results (5271600, equal in every mismatch figure to the run at 317356f, with the switched-capacitor duty
 trim, whose devices move every seed's draw after them, the one-tree logic and the 12 ns lane).
 
 | figure | tt | ss_hot | ss_cold | limit |
