@@ -15,6 +15,7 @@ module seq #(
     input  logic        align_done,
     input  logic        duty_done,
     input  logic        duty_pinned,
+    input  logic        code_settled,
     output logic        loop_en,
     output logic        duty_run,
     output logic [2:0]  step,
@@ -87,9 +88,10 @@ module seq #(
             if (carry[1])
                 elapsed[23:16] <= elapsed[23:16] + 8'd1;
 
+            // Start alignment only once pi_code has walked to the start code
             case (step)
                 BIAS:
-                    if (counting && bias_over) begin
+                    if (counting && bias_over && code_settled) begin
                         step     <= ALIGN;
                         elapsed  <= '0;
                         counting <= 1'b0;
@@ -134,7 +136,7 @@ module seq #(
                     end
 
                 MANUAL:
-                    if (!manual) begin
+                    if (!manual && code_settled) begin
                         step      <= ALIGN;
                         elapsed   <= '0;
                         counting  <= 1'b0;

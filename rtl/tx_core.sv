@@ -48,6 +48,9 @@ module tx_core #(
     logic [6:0]  seq_status;
     logic        early_sync, locked, trained_valid;
     logic [6:0]  loop_code, trained;
+    logic [6:0]  walk, walk_up, walk_down, walk_gap;
+    logic [1:0]  walk_hold;
+    logic        code_settled;
     logic [4:0]  cal_code;
     logic        cal_busy, cal_pattern, cal_done, cal_pinned;
     logic [15:0] count_1010, count_0101, count_samples, bytes_lost;
@@ -91,7 +94,8 @@ module tx_core #(
         .manual(manual), .retrain(retrain), .bias_wait(bias_wait),
         .align_timeout(align_timeout), .duty_timeout(duty_timeout),
         .align_done(trained_valid), .duty_done(cal_done), .duty_pinned(cal_pinned),
-        .loop_en(loop_en), .duty_run(duty_run), .step(step), .status(seq_status)
+        .code_settled(code_settled), .loop_en(loop_en), .duty_run(duty_run), .step(step),
+        .status(seq_status)
     );
 
     // bbpd decisions, one a word taken by the loop
@@ -152,14 +156,42 @@ module tx_core #(
         .ck0(ck0), .ck180(ck180), .rst_n(rst_w_n), .word_en(word_en), .word(tx_word), .d(d)
     );
 
+    // Walk toward the loop's code by one code at most every four ck0 cycles, the short way
+    // round the turn. ck0 comes from the interpolator, which needs each code held two ck0
+    // cycles, so a larger step could cost the word domain a cycle. The gap and both neighbours
+    // are registered a cycle ahead, which the hold leaves room for.
+    always_ff @(posedge ck0 or negedge rst_w_n) begin
+        if (!rst_w_n) begin
+            walk      <= 7'(MAN_PI);
+            walk_up   <= 7'(MAN_PI + 1);
+            walk_down <= 7'(MAN_PI - 1);
+            walk_gap  <= '0;
+            walk_hold <= '0;
+        end else begin
+            walk_gap  <= loop_code - walk;
+            walk_up   <= walk + 7'd1;
+            walk_down <= walk - 7'd1;
+            if (walk_hold == 2'd3 && walk_gap != '0) begin
+                walk      <= walk_gap[6] ? walk_down : walk_up;
+                walk_hold <= '0;
+            end else if (walk_hold != 2'd3) begin
+                walk_hold <= walk_hold + 2'd1;
+            end
+        end
+    end
+
+    assign code_settled = walk_gap == '0;
+
     // Code bus, launched on ck0. The loop and the duty trim follow the manual codes until
-    // training starts, so the bus leaves reset with them.
+    // training starts, so the bus leaves reset with them. Reset is not walked, and sets the bus
+    // to MAN_PI at once while the word domain is held. The port registers drive nothing else,
+    // to keep their clock-to-output short.
     always_ff @(posedge ck0 or negedge rst_w_n) begin
         if (!rst_w_n) begin
             pi_code <= 7'(MAN_PI);
             dcc     <= 5'(MAN_DCC);
         end else begin
-            pi_code <= loop_code;
+            pi_code <= walk;
             dcc     <= cal_code;
         end
     end

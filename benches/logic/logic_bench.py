@@ -30,6 +30,7 @@ MODULES = {
     "dcc_cal": ("dcc_cal", ["dcc_cal.sv"], {}),
     "smp_pack": ("smp_pack", ["sync.sv", "smp_pack.sv"], {}),
     "tx_core": ("tx_core", CORE, {}),
+    "code_slew": ("tx_core", CORE, {}),
     "tx_core_manual": ("tx_core", CORE,
                        {"MANUAL": 1, "MAN_PI": 45, "MAN_DCC": 3, "PRBS_ORDER": 15,
                         "BIAS_WAIT": 40}),

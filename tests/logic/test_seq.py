@@ -14,7 +14,7 @@ async def start(dut, bias_wait=40, align_timeout=2, duty_timeout=2):
     dut.word_en.value = 1       # word enable held high (tx_core's tests toggle it)
     for name, value in dict(manual=0, retrain=0, bias_wait=bias_wait, align_timeout=align_timeout,
                             duty_timeout=duty_timeout, align_done=0, duty_done=0,
-                            duty_pinned=0).items():
+                            duty_pinned=0, code_settled=1).items():
         getattr(dut, name).value = value
     dut.rst_n.value = 0
     await Timer(2 * PERIOD_PS + 200, unit="ps")
@@ -117,6 +117,19 @@ async def duty_pinned_flag(dut):
 
 
 @cocotb.test()
+async def bias_wait_holds_for_the_code(dut):
+    """Alignment waits past the bias wait until pi_code has walked to the start code."""
+    await start(dut, bias_wait=40)
+    dut.code_settled.value = 0
+    n = await cycles_until(dut, lambda: step(dut) != BIAS, 100)
+    assert n is None, f"left the bias wait after {n} cycles with the code still walking"
+    dut.code_settled.value = 1
+    n = await cycles_until(dut, lambda: step(dut) == ALIGN, 3)
+    print(f"# align {n} cycles after the code settled", flush=True)
+    assert n is not None and n <= 2
+
+
+@cocotb.test()
 async def duty_timeout_flag(dut):
     """A duty step that never ends times out into its flag, a word after the count reaches it."""
     await start(dut, duty_timeout=1)
@@ -152,6 +165,10 @@ async def manual_skips_training(dut):
     await FallingEdge(dut.clk)
     assert flag(dut, MANUAL) and flag(dut, MISSION) and int(dut.loop_en.value) == 0
     assert int(dut.duty_run.value) == 0
+    dut.code_settled.value = 0
     dut.manual.value = 0
+    assert await cycles_until(dut, lambda: step(dut) != MANUAL_STEP, 20) is None, \
+        "alignment started before pi_code reached the start code"
+    dut.code_settled.value = 1
     assert await cycles_until(dut, lambda: step(dut) == ALIGN, 3) is not None
     assert not flag(dut, MANUAL) and not flag(dut, MISSION)

@@ -367,10 +367,17 @@ async def manual_mode(dut):
     await core.bus.write(apb.CTRL, 0x0001)
     for _ in range(4):
         await FallingEdge(dut.word_clk)
-    t_set = get_sim_time(unit="ps")
     status = core.status()
     assert status >> apb.MANUAL & 1 and status >> apb.MISSION & 1, f"status {status:#04x}"
-    assert int(dut.pi_code.value) == 40 and int(dut.dcc.value) == 5
+    assert int(dut.dcc.value) == 5
+
+    # pi_code walks from 0 to 40, a code every 2 ns
+    for _ in range(100):
+        if int(dut.pi_code.value) == 40:
+            break
+        await FallingEdge(dut.word_clk)
+    t_set = get_sim_time(unit="ps")
+    assert int(dut.pi_code.value) == 40, f"pi_code {int(dut.pi_code.value)}, not 40"
 
     # The loop stays open however early answers
     for _ in range(3000):
@@ -391,7 +398,7 @@ async def manual_mode(dut):
     for _ in range(3):
         await FallingEdge(dut.word_clk)
     t, code = core.codes[-1]
-    assert code == 41
+    assert code == 41 and t % T2 == 0
 
 
 @cocotb.test()
