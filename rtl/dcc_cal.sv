@@ -15,9 +15,12 @@ module dcc_cal #(
     input  logic [7:0]  byte_data,
     output logic [4:0]  code,
     output logic        busy,
+    output logic        all_ones,
     output logic        pattern,
     output logic        done,
     output logic        pinned,
+    output logic        dead,
+    output logic [15:0] count_ones,
     output logic [15:0] count_1010,
     output logic [15:0] count_0101,
     output logic [15:0] count_samples
@@ -25,7 +28,8 @@ module dcc_cal #(
     localparam logic [4:0] CODE_MAX = 5'd16;
     localparam logic [2:0] DISCARD_BYTES = 3'd4;
 
-    typedef enum logic [2:0] {IDLE, DISCARD, COUNT, EVAL, SIZE, DECIDE, TOTAL} state_t;
+    typedef enum logic [3:0] {IDLE, DISCARD, COUNT, EVAL, SIZE, DECIDE, TOTAL, WEIGH, CHECK}
+        state_t;
     state_t state;
 
     logic        run_q;
@@ -43,10 +47,28 @@ module dcc_cal #(
     logic [4:0]  prev_code;
     logic signed [16:0] diff, prev_diff;
     logic [16:0] diff_mag, prev_mag;
+    logic [15:0] three_quarters;
+    logic [17:0] ones_floor, ones_x5;
+    logic        out_of_band;
 
     // N = 97 * 2^k samples, k from 3 to 9, counted as whole bytes
     assign k_used       = k < 4'd3 ? 4'd3 : (k > 4'd9 ? 4'd9 : k);
     assign bytes_needed = 13'd97 << (k_used - 4'd3);
+
+    // Limits of a live output. N is eight samples a byte, so a quarter of N is two a byte. The
+    // all-ones count must reach 95 % of N, tested as 5 ones >= 19 N / 4 = 38 bytes_needed, and
+    // each side is formed in a register of its own (bytes_needed holds through a calibration).
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            three_quarters <= '0;
+            ones_floor     <= '0;
+            ones_x5        <= '0;
+        end else begin
+            three_quarters <= {bytes_needed, 2'b00} + {bytes_needed, 1'b0};
+            ones_floor     <= {bytes_needed, 5'b00000} + three_quarters;
+            ones_x5        <= {count_ones, 2'b00} + count_ones;
+        end
+    end
 
     always_comb begin
         weight = '0;
@@ -65,9 +87,11 @@ module dcc_cal #(
             state         <= IDLE;
             run_q         <= 1'b0;
             code          <= RESET_CODE;
+            all_ones      <= 1'b0;
             pattern       <= 1'b0;
             done          <= 1'b0;
             pinned        <= 1'b0;
+            dead          <= 1'b0;
             byte_taken    <= 1'b0;
             byte_ones     <= '0;
             discarded     <= '0;
@@ -84,6 +108,8 @@ module dcc_cal #(
             diff_mag      <= '0;
             prev_diff     <= '0;
             prev_mag      <= '0;
+            out_of_band   <= 1'b0;
+            count_ones    <= '0;
             count_1010    <= '0;
             count_0101    <= '0;
             count_samples <= '0;
@@ -91,6 +117,7 @@ module dcc_cal #(
             run_q      <= run;
             done       <= 1'b0;
             pinned     <= 1'b0;
+            dead       <= 1'b0;
             bytes_last <= bytes_needed - 13'd1;
 
             // Count a byte's ones a word before adding them, to keep the two out of one period
@@ -109,9 +136,11 @@ module dcc_cal #(
                     code <= follow_code > CODE_MAX ? CODE_MAX : follow_code;
             end else begin
                 case (state)
+                    // Start on the all-ones word, which tells a live output from a dead one
                     IDLE:
                         if (!run_q) begin
                             state     <= DISCARD;
+                            all_ones  <= 1'b1;
                             pattern   <= 1'b0;
                             discarded <= '0;
                             have_prev <= 1'b0;
@@ -144,7 +173,10 @@ module dcc_cal #(
                     TOTAL: begin
                         count_samples <= {bytes_needed, 3'd0};
                         discarded     <= '0;
-                        if (!pattern) begin
+                        if (all_ones) begin
+                            count_ones <= ones_total;
+                            state      <= WEIGH;
+                        end else if (!pattern) begin
                             count_1010 <= ones_total;
                             pattern    <= 1'b1;
                             state      <= DISCARD;
@@ -154,11 +186,31 @@ module dcc_cal #(
                         end
                     end
 
+                    // Let ones_x5 take the new count
+                    WEIGH:
+                        state <= CHECK;
+
+                    // A stuck sampler, random decisions or a pad with no swing read well under
+                    // 95 % ones here
+                    CHECK:
+                        if (ones_x5 < ones_floor) begin
+                            dead  <= 1'b1;
+                            state <= IDLE;
+                        end else begin
+                            all_ones <= 1'b0;
+                            state    <= DISCARD;
+                        end
+
                     // Take the difference and its size in stages of their own. Positive diff
-                    // means the even UI is the longer, and a higher code shortens it.
+                    // means the even UI is the longer, and a higher code shortens it. A live
+                    // pattern reads 25 to 75 % ones, which leaves out a count of 0 or of N.
                     EVAL: begin
-                        diff  <= $signed({1'b0, count_1010}) - $signed({1'b0, count_0101});
-                        state <= SIZE;
+                        diff        <= $signed({1'b0, count_1010}) - $signed({1'b0, count_0101});
+                        out_of_band <= count_1010 < {bytes_needed, 1'b0}
+                                       || count_0101 < {bytes_needed, 1'b0}
+                                       || count_1010 > three_quarters
+                                       || count_0101 > three_quarters;
+                        state       <= SIZE;
                     end
 
                     SIZE: begin
@@ -174,7 +226,10 @@ module dcc_cal #(
                         prev_mag  <= diff_mag;
                         have_prev <= 1'b1;
 
-                        if (diff == 0) begin
+                        if (out_of_band) begin
+                            dead  <= 1'b1;
+                            state <= IDLE;
+                        end else if (diff == 0) begin
                             done  <= 1'b1;
                             state <= IDLE;
                         end else if (have_prev && (diff < 0) != (prev_diff < 0)) begin

@@ -34,13 +34,14 @@ module regs #(
     output logic [7:0]  lock_reversals,
 
     // Readback
-    input  logic [7:0]  status,
+    input  logic [8:0]  status,
     input  logic [2:0]  step,
     input  logic [6:0]  pi_code,
     input  logic        locked,
     input  logic [6:0]  trained,
     input  logic        trained_valid,
     input  logic [4:0]  dcc,
+    input  logic [15:0] count_ones,
     input  logic [15:0] count_1010,
     input  logic [15:0] count_0101,
     input  logic [15:0] count_samples,
@@ -62,6 +63,7 @@ module regs #(
     localparam logic [7:0] COUNT_0101    = 8'h34;
     localparam logic [7:0] COUNT_SAMPLES = 8'h38;
     localparam logic [7:0] BYTES_LOST    = 8'h3C;
+    localparam logic [7:0] COUNT_ONES    = 8'h40;
 
     logic write;
     assign write = psel && penable && pwrite;
@@ -112,7 +114,7 @@ module regs #(
                 ALIGN_TIMEOUT: prdata = align_timeout;
                 DUTY_TIMEOUT:  prdata = duty_timeout;
                 CAL_CFG:       prdata = {lock_reversals, 4'd0, cal_k};
-                STATUS:        prdata = {5'd0, step, status};
+                STATUS:        prdata = {1'b0, step, 3'd0, status};
                 PI_CODE:       prdata = {9'd0, pi_code};
                 PI_TRAINED:    prdata = {trained_valid, locked, 7'd0, trained};
                 DCC_CODE:      prdata = {11'd0, dcc};
@@ -120,6 +122,7 @@ module regs #(
                 COUNT_0101:    prdata = count_0101;
                 COUNT_SAMPLES: prdata = count_samples;
                 BYTES_LOST:    prdata = bytes_lost;
+                COUNT_ONES:    prdata = count_ones;
                 default:       prdata = '0;
             endcase
         end

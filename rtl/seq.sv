@@ -15,11 +15,12 @@ module seq #(
     input  logic        align_done,
     input  logic        duty_done,
     input  logic        duty_pinned,
+    input  logic        duty_dead,
     input  logic        code_settled,
     output logic        loop_en,
     output logic        duty_run,
     output logic [2:0]  step,
-    output logic [6:0]  status
+    output logic [7:0]  status
 );
     localparam logic [2:0] BIAS    = 3'd0;
     localparam logic [2:0] ALIGN   = 3'd1;
@@ -31,7 +32,7 @@ module seq #(
     logic [23:0] elapsed;
     logic [1:0]  carry;
     logic        mission, aligned, duty_ok, manual_on;
-    logic        align_late, duty_late, pinned;
+    logic        align_late, duty_late, pinned, dead;
     logic        align_over, duty_over, bias_over, counting;
 
     // Compare the elapsed count in a register stage of its own, so the count and the compares
@@ -63,6 +64,7 @@ module seq #(
             align_late <= 1'b0;
             duty_late  <= 1'b0;
             pinned     <= 1'b0;
+            dead       <= 1'b0;
         end else if (word_en && manual && step != MANUAL) begin
             step       <= MANUAL;
             elapsed    <= '0;
@@ -75,6 +77,7 @@ module seq #(
             align_late <= 1'b0;
             duty_late  <= 1'b0;
             pinned     <= 1'b0;
+            dead       <= 1'b0;
         end else if (word_en) begin
             // Count a byte at a time, each byte's carry registered a word ahead, because the
             // synthesis maps a wide increment as one linear carry chain. The count wraps after
@@ -118,6 +121,9 @@ module seq #(
                     end else if (duty_pinned) begin
                         step   <= FAIL;
                         pinned <= 1'b1;
+                    end else if (duty_dead) begin
+                        step <= FAIL;
+                        dead <= 1'b1;
                     end else if (counting && duty_over) begin
                         step      <= FAIL;
                         duty_late <= 1'b1;
@@ -133,6 +139,7 @@ module seq #(
                         duty_ok   <= 1'b0;
                         duty_late <= 1'b0;
                         pinned    <= 1'b0;
+                        dead      <= 1'b0;
                     end
 
                 MANUAL:
@@ -153,5 +160,5 @@ module seq #(
     // The loop stays closed through duty calibration, mission and failure
     assign loop_en  = step == ALIGN || step == DUTY || step == MISSION || step == FAIL;
     assign duty_run = step == DUTY;
-    assign status   = {pinned, duty_late, align_late, manual_on, duty_ok, aligned, mission};
+    assign status   = {dead, pinned, duty_late, align_late, manual_on, duty_ok, aligned, mission};
 endmodule

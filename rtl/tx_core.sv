@@ -25,10 +25,10 @@ module tx_core #(
     output logic [7:0]  d,
     output logic [6:0]  pi_code,
     output logic [4:0]  dcc,
-    output logic [7:0]  status
+    output logic [8:0]  status
 );
     localparam logic [1:0] PRBS_SEL = PRBS_ORDER == 31 ? 2'd2 : PRBS_ORDER == 15 ? 2'd1 : 2'd0;
-    localparam logic [7:0] STATUS_RESET = MANUAL != 0 ? 8'h09 : 8'h00;
+    localparam logic [8:0] STATUS_RESET = MANUAL != 0 ? 9'h009 : 9'h000;
 
     logic ck0, ck180;
     assign {ck180, ck0} = ck2;
@@ -45,15 +45,15 @@ module tx_core #(
 
     logic        loop_en, duty_run;
     logic [2:0]  step;
-    logic [6:0]  seq_status;
+    logic [7:0]  seq_status;
     logic        early_sync, locked, trained_valid;
     logic [6:0]  loop_code, trained;
     logic [6:0]  walk, walk_up, walk_down, walk_gap;
     logic [1:0]  walk_hold;
     logic        code_settled;
     logic [4:0]  cal_code;
-    logic        cal_busy, cal_pattern, cal_done, cal_pinned;
-    logic [15:0] count_1010, count_0101, count_samples, bytes_lost;
+    logic        cal_busy, cal_all_ones, cal_pattern, cal_done, cal_pinned, cal_dead;
+    logic [15:0] count_ones, count_1010, count_0101, count_samples, bytes_lost;
     logic [7:0]  smp_byte;
     logic        smp_valid, smp_lost;
     logic [15:0] word_in, prbs_word, tx_word;
@@ -85,8 +85,9 @@ module tx_core #(
         .align_timeout(align_timeout), .duty_timeout(duty_timeout), .cal_k(cal_k),
         .lock_reversals(lock_reversals),
         .status(status), .step(step), .pi_code(loop_code), .locked(locked),
-        .trained(trained), .trained_valid(trained_valid), .dcc(cal_code), .count_1010(count_1010),
-        .count_0101(count_0101), .count_samples(count_samples), .bytes_lost(bytes_lost)
+        .trained(trained), .trained_valid(trained_valid), .dcc(cal_code),
+        .count_ones(count_ones), .count_1010(count_1010), .count_0101(count_0101),
+        .count_samples(count_samples), .bytes_lost(bytes_lost)
     );
 
     seq #(.START_MANUAL(MANUAL != 0)) u_seq (
@@ -94,8 +95,8 @@ module tx_core #(
         .manual(manual), .retrain(retrain), .bias_wait(bias_wait),
         .align_timeout(align_timeout), .duty_timeout(duty_timeout),
         .align_done(trained_valid), .duty_done(cal_done), .duty_pinned(cal_pinned),
-        .code_settled(code_settled), .loop_en(loop_en), .duty_run(duty_run), .step(step),
-        .status(seq_status)
+        .duty_dead(cal_dead), .code_settled(code_settled), .loop_en(loop_en),
+        .duty_run(duty_run), .step(step), .status(seq_status)
     );
 
     // bbpd decisions, one a word taken by the loop
@@ -117,9 +118,9 @@ module tx_core #(
         .clk(ck0), .rst_n(rst_w_n), .word_en(word_en),
         .follow(!loop_en), .follow_code(man_dcc), .run(duty_run), .k(cal_k),
         .byte_valid(smp_valid), .byte_data(smp_byte),
-        .code(cal_code), .busy(cal_busy), .pattern(cal_pattern), .done(cal_done),
-        .pinned(cal_pinned), .count_1010(count_1010), .count_0101(count_0101),
-        .count_samples(count_samples)
+        .code(cal_code), .busy(cal_busy), .all_ones(cal_all_ones), .pattern(cal_pattern),
+        .done(cal_done), .pinned(cal_pinned), .dead(cal_dead), .count_ones(count_ones),
+        .count_1010(count_1010), .count_0101(count_0101), .count_samples(count_samples)
     );
 
     // Count lost sampler bytes
@@ -145,11 +146,12 @@ module tx_core #(
         .clk(ck0), .rst_n(rst_w_n), .en(word_en), .sel(prbs_sel), .word(prbs_word)
     );
 
-    // The calibration patterns are 1010 and 0101 in send order, bit 0 first
+    // The calibration sends all ones, then 1010 and 0101 in send order, bit 0 first
     always_comb begin
-        if (cal_busy)         tx_word = cal_pattern ? 16'hAAAA : 16'h5555;
-        else if (word_source) tx_word = word_in;
-        else                  tx_word = prbs_word;
+        if (cal_busy && cal_all_ones) tx_word = 16'hFFFF;
+        else if (cal_busy)            tx_word = cal_pattern ? 16'hAAAA : 16'h5555;
+        else if (word_source)         tx_word = word_in;
+        else                          tx_word = prbs_word;
     end
 
     ser16to8 u_ser (

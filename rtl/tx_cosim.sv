@@ -20,7 +20,8 @@ module tx_cosim #(
 
     logic        word_clk;
     logic [15:0] prdata;
-    logic [7:0]  d, status;
+    logic [7:0]  d;
+    logic [8:0]  status;
     logic [6:0]  pi_code;
     logic [4:0]  dcc;
 
@@ -46,11 +47,12 @@ module tx_cosim #(
             $fatal(1, "BIAS_WAIT must lie in 0..65535");
     end
 
-    // Delay the code bus by TCO_CODE_PS and every other output by TCO_D_PS, as transport delays
+    // Delay the code bus by TCO_CODE_PS and every other output by TCO_D_PS, as transport delays.
+    // status[8] (smp_lost) stays inside, so the output vector keeps its 29 bits.
     logic [11:0] code_now, code_out;
     logic [16:0] rest_now, rest_out;
     assign code_now = {pi_code, dcc};
-    assign rest_now = {status, word_clk, d};
+    assign rest_now = {status[7:0], word_clk, d};
     always @(code_now)
         code_out <= #(TCO_CODE_PS) code_now;
     always @(rest_now)

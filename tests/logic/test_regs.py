@@ -24,9 +24,9 @@ async def start(dut):
     Clock(dut.clk, PERIOD_PS, unit="ps").start()
     dut.word_en.value = 1       # word enable held high (tx_core's tests toggle it)
     bus = Apb(dut, dut.clk)
-    readback = {"status": 0xA5, "step": 5, "pi_code": 0x5A, "trained": 0x33, "trained_valid": 1, "locked": 1,
-                "dcc": 0x11, "count_1010": 0x1234, "count_0101": 0x4321,
-                "count_samples": 776, "bytes_lost": 3}
+    readback = {"status": 0x1A5, "step": 5, "pi_code": 0x5A, "trained": 0x33, "trained_valid": 1,
+                "locked": 1, "dcc": 0x11, "count_ones": 0x2E1, "count_1010": 0x1234,
+                "count_0101": 0x4321, "count_samples": 776, "bytes_lost": 3}
     for name, value in readback.items():
         getattr(dut, name).value = value
     dut.rst_n.value = 0
@@ -67,15 +67,16 @@ async def write_and_read(dut):
 async def read_only_fields(dut):
     """Status, codes and counts read back from their inputs, and writes leave them alone."""
     bus, rb = await start(dut)
-    expect = {apb.STATUS: (rb["step"] << 8) | rb["status"], apb.PI_CODE: rb["pi_code"],
+    expect = {apb.STATUS: (rb["step"] << 12) | rb["status"], apb.PI_CODE: rb["pi_code"],
               apb.PI_TRAINED: 0xC000 | rb["trained"], apb.DCC_CODE: rb["dcc"],
               apb.COUNT_1010: rb["count_1010"], apb.COUNT_0101: rb["count_0101"],
-              apb.COUNT_SAMPLES: rb["count_samples"], apb.BYTES_LOST: rb["bytes_lost"]}
+              apb.COUNT_SAMPLES: rb["count_samples"], apb.BYTES_LOST: rb["bytes_lost"],
+              apb.COUNT_ONES: rb["count_ones"]}
     for addr, value in expect.items():
         await bus.write(addr, 0xFFFF)
         got = await bus.read(addr)
         assert got == value, f"{addr:#04x} reads {got:#06x}, not {value:#06x}"
-    assert await bus.read(0x40) == 0, "an unmapped address does not read zero"
+    assert await bus.read(0x44) == 0, "an unmapped address does not read zero"
     assert await bus.read(apb.RETRAIN) == 0
     for addr, (value, _) in RW.items():
         assert await bus.read(addr) == value, f"a read-only write changed {addr:#04x}"

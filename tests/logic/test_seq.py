@@ -3,7 +3,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
-from apb import MISSION, ALIGNED, DUTY_DONE, MANUAL, ALIGN_LATE, DUTY_LATE, PINNED
+from apb import MISSION, ALIGNED, DUTY_DONE, MANUAL, ALIGN_LATE, DUTY_LATE, PINNED, DEAD
 
 PERIOD_PS = 1000
 BIAS, ALIGN, DUTY, MISSION_STEP, FAIL, MANUAL_STEP = range(6)
@@ -14,7 +14,7 @@ async def start(dut, bias_wait=40, align_timeout=2, duty_timeout=2):
     dut.word_en.value = 1       # word enable held high (tx_core's tests toggle it)
     for name, value in dict(manual=0, retrain=0, bias_wait=bias_wait, align_timeout=align_timeout,
                             duty_timeout=duty_timeout, align_done=0, duty_done=0,
-                            duty_pinned=0, code_settled=1).items():
+                            duty_pinned=0, duty_dead=0, code_settled=1).items():
         getattr(dut, name).value = value
     dut.rst_n.value = 0
     await Timer(2 * PERIOD_PS + 200, unit="ps")
@@ -114,6 +114,22 @@ async def duty_pinned_flag(dut):
     await FallingEdge(dut.clk)
     assert step(dut) == FAIL and flag(dut, PINNED) and not flag(dut, MISSION)
     assert not flag(dut, DUTY_DONE)
+
+
+@cocotb.test()
+async def dead_output_flag(dut):
+    """A dead output ends the duty step in its own flag, never mission, until a retrain."""
+    await start(dut)
+    await to_duty(dut)
+    await pulse(dut, "duty_dead")
+    await FallingEdge(dut.clk)
+    assert step(dut) == FAIL and flag(dut, DEAD) and not flag(dut, MISSION)
+    assert not flag(dut, PINNED) and not flag(dut, DUTY_DONE) and int(dut.duty_run.value) == 0
+    await Timer(20 * PERIOD_PS, unit="ps")
+    assert step(dut) == FAIL and not flag(dut, MISSION), "left the failure on its own"
+    await pulse(dut, "retrain")
+    await FallingEdge(dut.clk)
+    assert step(dut) == DUTY and not flag(dut, DEAD), "a retrain kept the flag"
 
 
 @cocotb.test()

@@ -1,5 +1,6 @@
 """tx_core around the model's bbpd and sampler stand-ins: training, drift, manual mode, reset."""
 import dataclasses
+import random
 from pathlib import Path
 
 import cocotb
@@ -160,7 +161,7 @@ class Core:
             await self.bus.write(apb.CAL_CFG, (8 << 8) | k)
 
 
-FAILS = (apb.ALIGN_LATE, apb.DUTY_LATE, apb.PINNED)
+FAILS = (apb.ALIGN_LATE, apb.DUTY_LATE, apb.PINNED, apb.DEAD)
 
 
 async def lock_from(dut, start_code):
@@ -299,6 +300,49 @@ async def duty_cannot_succeed(dut):
     assert not core.status() >> apb.MISSION & 1, "mission after a pinned code"
 
 
+async def dead_output(dut, answer, what):
+    """Training with the sampler's answer fixed by answer(i) ends in the dead-output flag and
+    stays out of mission."""
+    core = Core(dut, corner_params(), smp_pattern=answer)
+    await core.start()
+    await core.train_setup(0)
+    n = await core.wait_status(apb.DEAD, 60000, (apb.MISSION, apb.ALIGN_LATE, apb.DUTY_LATE,
+                                                 apb.PINNED))
+    status = core.status()
+    counts = [await core.bus.read(a) for a in (apb.COUNT_ONES, apb.COUNT_1010, apb.COUNT_0101)]
+    t_us = (get_sim_time(unit="ps") - core.rst) * 1e-6
+    print(f"# {what}: status {status:#05x} {t_us:.2f} us after reset, all-ones, 1010 and 0101 "
+          f"counts {counts} of 776, dcc {int(dut.dcc.value)}", flush=True)
+    assert n is not None, f"{what}: no dead-output flag, status {status:#05x}"
+    assert status == 1 << apb.DEAD | 1 << apb.ALIGNED, f"{what}: status {status:#05x}"
+    for _ in range(2000):
+        await FallingEdge(dut.word_clk)
+        assert not core.status() >> apb.MISSION & 1, f"{what}: mission after the flag"
+    return counts
+
+
+@cocotb.test()
+async def dead_output_stuck_low(dut):
+    """smp_q stuck at 0 ends training in the dead-output flag, never in mission (R25)."""
+    counts = await dead_output(dut, lambda i: 0, "smp_q stuck at 0")
+    assert counts[0] == 0
+
+
+@cocotb.test()
+async def dead_output_stuck_high(dut):
+    """smp_q stuck at 1 reads all ones, then a 1010 count of N: the flag, never mission."""
+    counts = await dead_output(dut, lambda i: 1, "smp_q stuck at 1")
+    assert counts == [776, 776, 776]
+
+
+@cocotb.test()
+async def dead_output_random(dut):
+    """smp_q toggling at random (seed 7) ends in the flag, never mission."""
+    rng = random.Random(7)
+    counts = await dead_output(dut, lambda i: rng.getrandbits(1), "smp_q random")
+    assert counts[0] < 0.95 * 776
+
+
 @cocotb.test()
 async def drift_in_mission(dut):
     """The loop tracks a slow supply drift in mission, here 250 times faster than over 1 ms."""
@@ -341,17 +385,26 @@ async def drift_in_mission(dut):
 async def samples_counted_exactly(dut):
     """A sampler answer of period 97 with 37 ones gives 37 * 2^k ones in every count (R6)."""
     params = corner_params()
+
+    # A live pad reads one while the calibration sends its all-ones word
+    def answer(i):
+        if int(dut.u_dcc.busy.value) and int(dut.u_dcc.all_ones.value):
+            return 1
+        return int((i * 37) % 97 < 37)
+
     for k in (3, 4):
-        core = Core(dut, params, smp_pattern=lambda i: int((i * 37) % 97 < 37))
+        core = Core(dut, params, smp_pattern=answer)
         await core.start()
         await core.train_setup(20, k=k)
         n = await core.wait_status(apb.MISSION, 60000, FAILS)
         assert n is not None, f"no mission: status {core.status():#04x}"
         counts = [await core.bus.read(a) for a in (apb.COUNT_1010, apb.COUNT_0101,
-                                                     apb.COUNT_SAMPLES, apb.BYTES_LOST)]
+                                                     apb.COUNT_SAMPLES, apb.BYTES_LOST,
+                                                     apb.COUNT_ONES)]
         print(f"# k {k}: ones {counts[0]} and {counts[1]} of {counts[2]} samples, "
-              f"{counts[3]} bytes lost", flush=True)
-        assert counts == [37 * 2 ** k, 37 * 2 ** k, 97 * 2 ** k, 0], f"counts {counts}"
+              f"{counts[3]} bytes lost, all-ones count {counts[4]}", flush=True)
+        assert counts == [37 * 2 ** k, 37 * 2 ** k, 97 * 2 ** k, 0, 97 * 2 ** k], \
+            f"counts {counts}"
         dut.rst_n.value = 0
         await Timer(10 * T2, unit="ps")
 
