@@ -98,17 +98,21 @@ class SamplerStandin:
 
     The even and odd UI boundaries move apart by the trim code's even-to-odd difference, each
     edge moves with the supply noise through the clock path's sensitivity, and the sampler
-    decides against its offset on the driver's own edge shape."""
+    decides against its offset on the driver's own edge shape. swing_scale scales the driver's
+    swing (0 is a driver with no tail current, as with iref absent)."""
 
     def __init__(self, params, seed, drift_pct=5.0, drift_period_us=1000.0, noise_mvpp=20.0,
-                 dcc=8):
+                 dcc=8, swing_scale=1.0):
+        if not (isinstance(swing_scale, (int, float)) and math.isfinite(swing_scale)
+                and swing_scale >= 0):
+            raise ValueError(f"swing_scale must be a finite number >= 0, not {swing_scale!r}")
         self.params = check_params(params)
         self.seed = seed
         self.noise = SupplyNoise(seed, noise_mvpp)
         self.drift_pct = drift_pct
         self.drift_period_us = drift_period_us
         self.edge = EdgeShape(params)
-        self.swing = pad_swing_mvppd(params, self.edge)
+        self.swing = pad_swing_mvppd(params, self.edge) * swing_scale
         self.dcc = dcc
         pre, post = self.edge.span_ps
         self.reach = (int(math.ceil(-pre / UI_PS)) + 1, int(math.ceil(post / UI_PS)) + 1)

@@ -11,7 +11,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from model.checks import check_params    # noqa: E402
-from model.status import FAILED          # noqa: E402
+from model.status import DEAD_OUTPUT, FAILED, MISSION    # noqa: E402
 
 RTL = ROOT / "rtl"
 SMP_HALF_PS = 1e3 / 0.97 / 2
@@ -26,7 +26,7 @@ module train_top (
     output logic [7:0]  d,
     output logic [6:0]  pi_code,
     output logic [4:0]  dcc,
-    output logic [7:0]  status,
+    output logic [8:0]  status,
     output logic        word_clk,
     output logic        ck0,
     output logic        smp_ck
@@ -78,14 +78,16 @@ def lock_time_us(result):
 
 
 def train(params, seed=1, start_code=None, run_dir=None, max_word_cycles=250_000,
-          mission_word_cycles=2_000, drift_pct=5.0, drift_period_us=1000.0, watch_us=1100.0):
+          mission_word_cycles=2_000, drift_pct=5.0, drift_period_us=1000.0, watch_us=1100.0,
+          swing_scale=1.0):
     """Reset, bias wait, alignment and duty calibration of tx_core's RTL against the stand-ins.
 
     Returns lock_time_us (reset release to mission), pi_code (the trained code tx_core reports),
     dcc (its code in mission), status and trace [(t_us, pi_code, dcc, status)]. Raises
     TrainingError, with the run's result, when mission is not reached within max_word_cycles.
     A run that ends in tx_core's failure state is watched on, with the stand-ins stopped, until
-    watch_us after reset (past the 1 ms lock budget), and its result holds watched_us."""
+    watch_us after reset (past the 1 ms lock budget), and its result holds watched_us.
+    swing_scale scales the driver's swing that the sampler stand-in sees."""
     from cocotb_tools.runner import get_runner
 
     check_params(params)
@@ -120,6 +122,7 @@ def train(params, seed=1, start_code=None, run_dir=None, max_word_cycles=250_000
                TRAIN_WATCH_US=repr(float(watch_us)),
                TRAIN_DRIFT_PCT=repr(float(drift_pct)),
                TRAIN_DRIFT_PERIOD_US=repr(float(drift_period_us)),
+               TRAIN_SWING_SCALE=repr(float(swing_scale)),
                PYTHONPATH=str(ROOT))
     runner.test(test_module="model.train_bench", hdl_toplevel="train_top", seed=seed,
                 build_dir=run_dir / "sim_build", test_dir=run_dir, extra_env=env,
@@ -132,7 +135,7 @@ def train(params, seed=1, start_code=None, run_dir=None, max_word_cycles=250_000
         raise TrainingError(f"the training run wrote no result; see {run_dir}/sim.log")
     result = json.loads(out.read_text())
     result.update(cpu_s=cpu_s, corner=params.corner, note=params.note, seed=seed,
-                  start_code=start_code,
+                  start_code=start_code, swing_scale=swing_scale,
                   drift_pct=drift_pct, drift_period_us=drift_period_us)
     out.write_text(json.dumps(result))
     for t_us, status in result["events"]:
@@ -145,3 +148,34 @@ def train(params, seed=1, start_code=None, run_dir=None, max_word_cycles=250_000
         raise TrainingError("mission reached but tx_core reports no trained code")
     result["trace"] = [tuple(x) for x in result["trace"]]
     return result
+
+
+def dead_output_training(params, seed=1, start_code=None, run_dir=None, watch_us=20.0):
+    """The training with the driver's swing at zero, as with iref absent. Returns its result
+    whether or not it reached mission; dead_output_figures reads it."""
+    try:
+        return train(params, seed=seed, start_code=start_code, run_dir=run_dir,
+                     watch_us=watch_us, swing_scale=0.0)
+    except TrainingError as e:
+        if e.result is None:
+            raise
+        return e.result
+
+
+def dead_output_figures(result):
+    """dead_output_flag (status bit 7 set), dead_output_mission (mission reached at any time),
+    dead_output_status and dead_output_stop_us (the failure's time after reset, or the lock
+    time when mission came instead) of a training result. Raises TrainingError on a result
+    without them."""
+    try:
+        status, reached = result["status"], result["reached"]
+        if not isinstance(status, int) or isinstance(status, bool) or status < 0:
+            raise TrainingError(f"training status is {status!r}, not a status word")
+        if not isinstance(reached, bool):
+            raise TrainingError(f"training result says reached = {reached!r}")
+        stop = float(result["lock_time_us"] if reached else result["stop_us"])
+    except (KeyError, TypeError, ValueError) as e:
+        raise TrainingError(f"training result lacks {e}") from e
+    return dict(dead_output_flag=int(bool(status & DEAD_OUTPUT)),
+                dead_output_mission=int(reached or bool(status & MISSION)),
+                dead_output_status=status, dead_output_stop_us=stop)

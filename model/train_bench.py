@@ -52,11 +52,12 @@ async def apb_read(dut, addr):
 class Link:
     """The stand-ins wired to tx_core's pins."""
 
-    def __init__(self, dut, params, seed, drift_pct, drift_period_us):
+    def __init__(self, dut, params, seed, drift_pct, drift_period_us, swing_scale=1.0):
         # both answer from one supply, vddd, so they share its seed
         self.dut = dut
         self.align = AlignStandin(params, seed, drift_pct, drift_period_us)
-        self.sampler = SamplerStandin(params, seed, drift_pct, drift_period_us)
+        self.sampler = SamplerStandin(params, seed, drift_pct, drift_period_us,
+                                      swing_scale=swing_scale)
         self.groups = []
         self.early_count = [0, 0]
         self.released = False
@@ -133,7 +134,8 @@ async def train(dut):
     for name in ("rst_n", "early", "smp_q", "psel", "penable", "pwrite", "paddr", "pwdata"):
         getattr(dut, name).value = 0
     link = Link(dut, params, seed, float(os.environ["TRAIN_DRIFT_PCT"]),
-                float(os.environ["TRAIN_DRIFT_PERIOD_US"]))
+                float(os.environ["TRAIN_DRIFT_PERIOD_US"]),
+                float(os.environ.get("TRAIN_SWING_SCALE", "1")))
     standins = [cocotb.start_soon(link.bbpd()), cocotb.start_soon(link.sample())]
     cocotb.start_soon(link.watch())
     await Timer(T_RELEASE_PS, unit="ps")

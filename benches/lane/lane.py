@@ -585,6 +585,16 @@ def main():
     # model part
     m = model_part(env, command, a.jobs)
     print_model(m)
+
+    # Train again with no driver swing (iref absent), which must end in the dead-output flag
+    if a.bench == "model":
+        from model.train import dead_output_figures, dead_output_training
+        dead = dead_output_training(m["params"], SEED, m["train"].get("start_code"),
+                                    env.dir / "train_dead")
+        for name, value in dead_output_figures(dead).items():
+            emit(name, value)
+        emit("dead_output_training_cpu_s", float(dead["cpu_s"]))
+
     locked = m["train"]["reached"]
     if locked:
         (env.dir / "model_part.json").write_text(json.dumps(summary(m, a.prbs)))

@@ -159,6 +159,33 @@ def test_sampler_trim_clamps_above_16(params):
     assert even_minus_odd_ps(params, 31) == even_minus_odd_ps(params, 16)
 
 
+def test_sampler_swing_scale(params):
+    full = SamplerStandin(params, seed=4, noise_mvpp=0.0)
+    half = SamplerStandin(params, seed=4, noise_mvpp=0.0, swing_scale=0.5)
+    times = np.arange(10, 400) * 31.3
+    v_full = np.array([full.pad_mv(t, one_zero) for t in times])
+    v_half = np.array([half.pad_mv(t, one_zero) for t in times])
+    print(f"pad swing {np.ptp(v_full):.1f} mV at scale 1, {np.ptp(v_half):.1f} mV at 0.5")
+    assert np.ptp(v_full) > 100
+    assert v_half == pytest.approx(v_full / 2)
+
+
+@pytest.mark.parametrize("offset_mv, answer", [(-3.0, 1), (4.0, 0)])
+def test_sampler_with_no_swing_answers_its_offset_sign(params, offset_mv, answer):
+    # no swing at the pad: every decision is the sign of the offset, whatever is sent
+    dead = SamplerStandin(quiet(params, sampler_offset_mv=offset_mv), seed=4, swing_scale=0.0)
+    decisions = {dead.decide(t, pattern) for t in np.arange(1, 300) * 1.031
+                 for pattern in (one_zero, zero_one)}
+    print(f"offset {offset_mv} mV, no swing: decisions {decisions}")
+    assert decisions == {answer}
+
+
+@pytest.mark.parametrize("scale", [-0.5, float("nan"), "1", None])
+def test_sampler_garbled_swing_scale_fails(params, scale):
+    with pytest.raises(ValueError):
+        SamplerStandin(params, seed=4, swing_scale=scale)
+
+
 # garbled or missing parameters
 
 def test_missing_file_fails(tmp_path):

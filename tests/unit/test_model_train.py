@@ -11,8 +11,9 @@ sys.path.insert(0, str(ROOT))
 from model.checks import load  # noqa: E402
 from model.plot_training import plot  # noqa: E402
 from model.standins import even_minus_odd_ps  # noqa: E402
-from model.status import PINNED  # noqa: E402
-from model.train import TrainingError, lock_time_us, train  # noqa: E402
+from model.status import DEAD_OUTPUT, MISSION, PINNED  # noqa: E402
+from model.train import (TrainingError, dead_output_figures, dead_output_training,  # noqa: E402
+                         lock_time_us, train)
 
 SYNTHETIC = ROOT / "tests" / "cases" / "params_synthetic.json"
 
@@ -80,6 +81,16 @@ def test_duty_that_cannot_trim_raises(params, tmp_path):
     assert r["halted"] and r["status"] & PINNED and r["dcc_pin"] in (0, 16)
     assert r["stop_us"] < 50 <= r["watched_us"] < 52
     assert lock_time_us(r) == (r["watched_us"], False)
+
+
+def test_dead_output_ends_in_its_flag(params, tmp_path):
+    # no driver swing: the sampler answers its offset's sign whatever is sent
+    r = dead_output_training(params, seed=1, run_dir=tmp_path, watch_us=12.0)
+    f = dead_output_figures(r)
+    print(f"{f}, watched to {r.get('watched_us')} us, CPU {r['cpu_s']:.1f} s")
+    assert f["dead_output_flag"] == 1 and f["dead_output_mission"] == 0
+    assert r["status"] & DEAD_OUTPUT and not r["status"] & MISSION
+    assert f["dead_output_stop_us"] < 12 <= r["watched_us"] < 14
 
 
 def test_loop_tracks_drift_in_mission(params, tmp_path):
