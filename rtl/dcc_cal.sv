@@ -47,6 +47,7 @@ module dcc_cal #(
     logic [4:0]  prev_code;
     logic signed [16:0] diff, prev_diff;
     logic [16:0] diff_mag, prev_mag;
+    logic [13:0] quarter;
     logic [15:0] three_quarters;
     logic [17:0] ones_floor, ones_x5;
     logic        out_of_band;
@@ -56,16 +57,19 @@ module dcc_cal #(
     assign bytes_needed = 13'd97 << (k_used - 4'd3);
 
     // Limits of a live output. N is eight samples a byte, so a quarter of N is two a byte. The
-    // all-ones count must reach 95 % of N, tested as 5 ones >= 19 N / 4 = 38 bytes_needed, and
-    // each side is formed in a register of its own (bytes_needed holds through a calibration).
+    // all-ones count must reach 95 % of N, tested as 5 ones >= 19 N / 4 = 16 quarter + 3 quarter.
+    // Each term is formed in a register of its own, from k's clamp and shift onwards, to keep
+    // the adds out of one ck0 period with them; k holds through a calibration.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            quarter        <= '0;
             three_quarters <= '0;
             ones_floor     <= '0;
             ones_x5        <= '0;
         end else begin
-            three_quarters <= {bytes_needed, 2'b00} + {bytes_needed, 1'b0};
-            ones_floor     <= {bytes_needed, 5'b00000} + three_quarters;
+            quarter        <= {bytes_needed, 1'b0};
+            three_quarters <= {quarter, 1'b0} + quarter;
+            ones_floor     <= {quarter, 4'b0000} + three_quarters;
             ones_x5        <= {count_ones, 2'b00} + count_ones;
         end
     end
@@ -206,8 +210,8 @@ module dcc_cal #(
                     // pattern reads 25 to 75 % ones, which leaves out a count of 0 or of N.
                     EVAL: begin
                         diff        <= $signed({1'b0, count_1010}) - $signed({1'b0, count_0101});
-                        out_of_band <= count_1010 < {bytes_needed, 1'b0}
-                                       || count_0101 < {bytes_needed, 1'b0}
+                        out_of_band <= count_1010 < quarter
+                                       || count_0101 < quarter
                                        || count_1010 > three_quarters
                                        || count_0101 > three_quarters;
                         state       <= SIZE;
