@@ -56,10 +56,10 @@ module dcc_cal #(
     assign k_used       = k < 4'd3 ? 4'd3 : (k > 4'd9 ? 4'd9 : k);
     assign bytes_needed = 13'd97 << (k_used - 4'd3);
 
-    // Limits of a live output. N is eight samples a byte, so a quarter of N is two a byte. The
-    // all-ones count must reach 95 % of N, tested as 5 ones >= 19 N / 4 = 16 quarter + 3 quarter.
-    // Each term is formed in a register of its own, from k's clamp and shift onwards, to keep
-    // the adds out of one ck0 period with them; k holds through a calibration.
+    // Limits of a live output: a quarter and three quarters of N, and 19 N / 4 for the all-ones
+    // count, which must reach 95 % of N (5 ones >= 19 N / 4). Like N, each is a constant times
+    // 2^(k-3), and each is registered so that only the compares share a ck0 period with the
+    // counts.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             quarter        <= '0;
@@ -67,9 +67,9 @@ module dcc_cal #(
             ones_floor     <= '0;
             ones_x5        <= '0;
         end else begin
-            quarter        <= {bytes_needed, 1'b0};
-            three_quarters <= {quarter, 1'b0} + quarter;
-            ones_floor     <= {quarter, 4'b0000} + three_quarters;
+            quarter        <= 14'(97 * 2) << (k_used - 4'd3);
+            three_quarters <= 16'(97 * 6) << (k_used - 4'd3);
+            ones_floor     <= 18'(97 * 38) << (k_used - 4'd3);
             ones_x5        <= {count_ones, 2'b00} + count_ones;
         end
     end
