@@ -3,9 +3,9 @@
 
 module tx_cosim #(
     // Slowest clock-to-output of d[7:0] and of the code bus in the routed logic, rounded up:
-    // 178.6 and 218.4 ps at the slow corner with the 5 % derate (flow at 68f3287, RTL fce342b)
-    parameter int TCO_D_PS    = 179,
-    parameter int TCO_CODE_PS = 219,
+    // 184.55 and 214.07 ps at the slow corner with the 5 % derate (flow at 3576557)
+    parameter int TCO_D_PS    = 185,
+    parameter int TCO_CODE_PS = 215,
     parameter int MANUAL      = 0,
     parameter int MAN_PI      = 0,
     parameter int MAN_DCC     = 8,

@@ -20,11 +20,11 @@ ROOT = Path(__file__).resolve().parents[2]
 RTL = [ROOT / "rtl" / f for f in ("sync.sv", "prbs.sv", "ser16to8.sv", "regs.sv", "seq.sv",
                                   "align_loop.sv", "dcc_cal.sv", "smp_pack.sv", "tx_core.sv",
                                   "tx_cosim.sv")]
-# Routed clock-to-output in ps, (d, code bus), from the flow at 68f3287 (RTL fce342b) with the
-# 5 % derate: the slowest at the slow corner rounded up (178.6, 218.4), the fastest at the fast
-# corner rounded down (70.1, 93.8)
-TCO_SLOW = (179, 219)
-TCO_FAST = (70, 93)
+# Routed clock-to-output in ps, (d, code bus), from the flow at 3576557 with the 5 % derate: the
+# slowest at the slow corner rounded up (184.55, 214.07), the fastest at the fast corner rounded
+# down (68.64, 96.78)
+TCO_SLOW = (185, 215)
+TCO_FAST = (68, 96)
 EDGE = 15e-12        # dac_bridge ramp
 
 # PRBS orders as rtl/prbs.sv makes them: b[n] = b[n - tap] ^ b[n - order]
