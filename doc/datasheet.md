@@ -62,7 +62,8 @@ sets its own flag and never reaches mission:
 | 4 | align_timeout | alignment did not lock within ALIGN_TIMEOUT |
 | 5 | duty_timeout | duty calibration did not end within DUTY_TIMEOUT |
 | 6 | duty_pinned | the trim needed a code below 0 or above 16 |
-| 7 | smp_lost | a sampler byte was lost in the clock crossing |
+| 7 | dead_output | the sampler did not read the pad's all-ones word as ones, or a 1010 or 0101 count lay outside 25 to 75 %, as with no swing at the pad or a stuck sampler |
+| 8 | smp_lost | a sampler byte was lost in the clock crossing |
 
 You can skip training with CTRL.manual. pi_code and dcc then come from MAN_PI and MAN_DCC, as a
 bring-up script would set them. A write to RETRAIN runs the duty calibration again without
@@ -93,19 +94,20 @@ field, the training steps and the timing of the code bus.
 | address | name | access | reset | use |
 |---|---|---|---|---|
 | 0x00 | CTRL | rw | 0x0000 (MANUAL, PRBS_ORDER) | [0] manual, [2:1] PRBS order (7, 15, 31), [3] data from the word input |
-| 0x04 | MAN_PI | rw | 0 (MAN_PI) | pi_code in manual mode and the loop's start code |
+| 0x04 | MAN_PI | rw | 0 (MAN_PI) | pi_code in manual mode and the loop's start code. pi_code walks to a new value one code every 2 ns, so 64 codes take 128 ns |
 | 0x08 | MAN_DCC | rw | 8 (MAN_DCC) | dcc in manual mode and the calibration's start code |
 | 0x0C | RETRAIN | wo | 0 | write 1 to run the duty calibration again |
 | 0x10 | BIAS_WAIT | rw | 1000 (BIAS_WAIT) | bias wait in word cycles |
 | 0x14 | ALIGN_TIMEOUT | rw | 78 | in units of 256 word cycles, 0 for none |
 | 0x18 | DUTY_TIMEOUT | rw | 781 | in units of 256 word cycles, 0 for none |
 | 0x1C | CAL_CFG | rw | 0x0803 | [3:0] k of N = 97 · 2^k samples, [15:8] reversals to lock |
-| 0x20 | STATUS | ro | 0 (0x0509 with MANUAL = 1) | [7:0] status bits, [10:8] training step |
+| 0x20 | STATUS | ro | 0 (0x5009 with MANUAL = 1) | [8:0] status bits, [14:12] training step |
 | 0x24 | PI_CODE | ro | 0 (MAN_PI) | the loop's present code |
 | 0x28 | PI_TRAINED | ro | 0 | mean of the last 64 loop updates, rounded, with lock and valid bits |
 | 0x2C | DCC_CODE | ro | 8 (MAN_DCC) | present trim code |
 | 0x30 … 0x38 | COUNT_1010, COUNT_0101, COUNT_SAMPLES | ro | 0 | the calibration's last counts |
 | 0x3C | BYTES_LOST | ro | 0 | sampler bytes lost since reset |
+| 0x40 | COUNT_ONES | ro | 0 | ones in the calibration's all-ones count |
 
 ## Conditions
 

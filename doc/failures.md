@@ -1627,3 +1627,23 @@ Notes are appended as they happen; the latest attempt of a block is its last not
 - Cause: with the one-tree logic, status changes on a ck0 rise that can fall on the poll's own
   time step, and cocotb may run the poll's ReadOnly before the watch's.
 - Fix: the poll takes its own time when the watch has none, which is then the same step.
+
+## flow: dead-output limits on the worst setup path (attempt 8)
+- What failed: `python3 flow/flow.py` at c349e6f (RTL with the code walk and the dead-output
+  flag) met every check but left 13.9 ps of setup slack at the slow corner, against 25.8 ps
+  before the change. Hold 20.8 and 5.2 ps, 0 violations, 4793 cells.
+- Cause: dcc_cal formed its new limits (ones_floor = 38 bytes_needed, three quarters of N) by
+  adds from bytes_needed, which is itself k's clamp and shift. The clamp, the shift and an
+  18-bit carry chain shared one ck0 period (ones_floor, 15.0 ps in a timing session on the
+  routed layout). The code walk was not among the worst paths.
+- Fix: attempt 9 (N/4 registered first).
+
+## flow: dead-output limits on the worst setup path (attempt 9)
+- What failed: the same bench at fc4fdf4, with N/4 registered and the other limits added from
+  it, left 20.6 ps of setup slack at the slow corner. Hold 34.4 and 3.4 ps, 0 violations.
+- Cause: ones_floor's 18-bit add from the registered quarter was still the worst path
+  (21.8 ps in a timing session on the routed layout).
+- Fix: each limit is a constant times 2^(k-3), like N itself, so dcc_cal now shifts constants
+  and adds nothing (3576557). The same bench gave 25.7 ps (slow) and 116.7 ps (fast) of setup
+  slack, 18.5 and 3.6 ps of hold, 0 violations, 4752 cells, 622 um2, in 579 s of wall time and
+  1159 CPU s. The worst setup path is dcc_cal's state (29.3 ps in the timing session).
