@@ -31,13 +31,15 @@ EDGE = 15e-12        # dac_bridge ramp
 PRBS_TAPS = {7: 6, 15: 14, 31: 28}
 
 
-def build(run_dir, tco=TCO_SLOW, manual=None, bias_wait=None, prbs_order=7):
+def build(run_dir, tco=TCO_SLOW, manual=None, bias_wait=None, prbs_order=7, write=None):
     """Compile tx_cosim with iverilog into run_dir and return the .vvp path.
 
     tco is the (d, code bus) clock-to-output in ps. manual is None (training runs) or
     (pi_code, dcc): tx_core is then built to leave reset in manual mode at those codes.
     bias_wait (word cycles) sets the reset value of the bias wait, so a training run can be
-    short; prbs_order (7, 15 or 31) the order sent from reset."""
+    short; prbs_order (7, 15 or 31) the order sent from reset. write is None or (words, code):
+    tx_cosim_walk is built instead, which writes code to MAN_PI through the APB pins, its setup
+    phase that many word cycles after reset's release."""
     if not shutil.which("iverilog"):
         raise SystemExit("iverilog not on PATH: the co-simulation cannot be built")
     tco_d, tco_code = (int(x) for x in tco)
@@ -59,12 +61,21 @@ def build(run_dir, tco=TCO_SLOW, manual=None, bias_wait=None, prbs_order=7):
             raise SystemExit(f"bias wait out of range: {bias_wait}")
         params["BIAS_WAIT"] = int(bias_wait)
         tag += f"_bias{int(bias_wait)}"
+    top, sources = "tx_cosim", RTL
+    if write is not None:
+        words, code = (int(x) for x in write)
+        if not (0 <= words < 65536 and 0 <= code <= 127):
+            raise SystemExit(f"write out of range: {words} words, code {code}")
+        params.update(WRITE_WORDS=words, WRITE_PI=code)
+        top = "tx_cosim_walk"
+        sources = [f for f in RTL if f.name != "tx_cosim.sv"] + [ROOT / "rtl" / f"{top}.sv"]
+        tag += f"_write{code}_at{words}"
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
-    vvp = run_dir / f"tx_cosim_{tag}_prbs{int(prbs_order)}_tco{tco_d}_{tco_code}.vvp"
-    cmd = ["iverilog", "-g2012", "-s", "tx_cosim", "-o", str(vvp)]
-    cmd += [f"-Ptx_cosim.{k}={v}" for k, v in params.items()]
-    cmd += [str(f) for f in RTL]
+    vvp = run_dir / f"{top}_{tag}_prbs{int(prbs_order)}_tco{tco_d}_{tco_code}.vvp"
+    cmd = ["iverilog", "-g2012", "-s", top, "-o", str(vvp)]
+    cmd += [f"-P{top}.{k}={v}" for k, v in params.items()]
+    cmd += [str(f) for f in sources]
     r = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     if r.returncode != 0 or not vvp.exists():
         raise SystemExit("iverilog failed:\n" + r.stdout)
