@@ -282,17 +282,17 @@ LANE_VECS = ("v(out_p) v(out_n) v(far_p) v(far_n) v(xl.ck_p) v(xl.ck_n) v(xl.e) 
              + " ".join(f"v({n})" for n in PI_NODES + DCC_NODES))
 
 
-def lane_supplies(vdd, quiet=False):
+def lane_supplies(vdd, quiet=False, t_stop=T_STOP):
     """vdda and vddd ramping up from zero, with their seeded noise unless quiet."""
     from benches.lane import paths
     from benches.lane import sources as src
     if quiet:
         return paths.power_up(vdd, t_ramp=paths.T_RAMP)
-    return (src.supply("vdda", "vdda", vdd, T_STOP, ramp=paths.T_RAMP)
-            + src.supply("vddd", "vddd", vdd, T_STOP, ramp=paths.T_RAMP))
+    return (src.supply("vdda", "vdda", vdd, t_stop, ramp=paths.T_RAMP)
+            + src.supply("vddd", "vddd", vdd, t_stop, ramp=paths.T_RAMP))
 
 
-def lane_deck(env, vvp, duty_op, quiet=False, order=7):
+def lane_deck(env, vvp, duty_op, quiet=False, order=7, t_stop=T_STOP, save=LANE_VECS):
     from benches.lane import paths
     from benches.lane import sources as src
     from benches.cosim import cosim
@@ -302,7 +302,7 @@ def lane_deck(env, vvp, duty_op, quiet=False, order=7):
     # ngspice cuts trtol from 7 to 1 when XSPICE devices are present; the co-simulation's
     # bridges are its only ones, so the analog lane keeps the trtol of the path runs
     d += f".options xtrtol={XTRTOL}\n"
-    d += lane_supplies(vdd, quiet)
+    d += lane_supplies(vdd, quiet, t_stop)
     d += src.clocks(vdd)
     d += f"Vrst rst_n 0 PWL(0 0 {T_RST:.4e} 0 {T_RST + 20e-12:.4e} {vdd})\n"
     d += cosim.spice_text(vvp, ck0="ck0", ck180="ck180", rst_n="rst_n", early="early",
@@ -311,7 +311,7 @@ def lane_deck(env, vvp, duty_op, quiet=False, order=7):
                           dcc=[f"dcc{i}" for i in range(5)])
     d += paths.lane_instance() + src.receiver(vdd)
     d += paths.lane_start(env, vdd, duty_op)
-    d += f".tran 0.5p {T_STOP:.4e} 0 1p uic\n.save {LANE_VECS}\n.end\n"
+    d += f".tran 0.5p {t_stop:.4e} 0 1p uic\n.save {save}\n.end\n"
     return d
 
 
