@@ -10,7 +10,7 @@ PY = python3
 
 .PHONY: venv lane lane-beh model test unit signoff pending channel pi tail logic cosim flow crossed \
 	clean group-blocks group-plain group-nets group-wires jitter-quiet plots mismatch \
-	mismatch-sweep pi-corners lane-prbs15
+	mismatch-sweep pi-corners lane-prbs15 code-walk
 
 venv: $(STAMP)
 
@@ -56,6 +56,11 @@ pi-corner-%: $(STAMP)
 
 tail: $(STAMP)
 	$(PY) benches/tail/tail_bench.py --corner ss_hot
+
+# tx_lane taking one MAN_PI write down across the interpolator's seam, at one corner
+WALK_CORNER ?= tt
+code-walk: $(STAMP)
+	$(PY) benches/code_walk/code_walk.py --corner $(WALK_CORNER)
 
 # Mismatch seeds at one corner as CI runs them (two seeds; the lane at ss_cold)
 MISMATCH_CORNER ?= ss_cold
