@@ -1627,3 +1627,16 @@ Notes are appended as they happen; the latest attempt of a block is its last not
 - Cause: with the one-tree logic, status changes on a ck0 rise that can fall on the poll's own
   time step, and cocotb may run the poll's ReadOnly before the watch's.
 - Fix: the poll takes its own time when the watch has none, which is then the same step.
+
+## code walk: a MAN_PI write reaches the interpolator in one step (attempt 1)
+- What failed: code_walk_bus_step at tt and ss_hot. `python3 benches/code_walk/code_walk.py
+  --corner C` (bench of a2ff7ac on the RTL of 63d134c, 9 ns simulated, 411 CPU s at tt and
+  345 at ss_hot) saw pi_code go from 66 to 62 in one change, at 6.70 ns (tt) and 6.75 ns
+  (ss_hot). The cell lost no ck0 or ck90 rise, and ck0's shortest period was 487.4 ps at both
+  corners, with ck0 14.5 ps earlier after the step. By hand, a write from 64 to 51 at tt gave a
+  451.5 ps ck0 period and no lost rise, and a write from 64 to 52 at ss_hot with every wire load
+  doubled (`--at wire_scale=2`) lost one ck0 rise (a 956.8 ps period).
+- Cause: pi_code copies the alignment loop's code, which follows MAN_PI in one step while the
+  loop is open (design review R24).
+- Fix: the code bus's slew, one code at most every four ck0 cycles, goes into the RTL. The row
+  stays on signoff/pending until the bench has run on it.
