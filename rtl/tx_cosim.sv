@@ -47,6 +47,23 @@ module tx_cosim #(
             $fatal(1, "BIAS_WAIT must lie in 0..65535");
     end
 
+    cosim_outputs #(.TCO_D_PS(TCO_D_PS), .TCO_CODE_PS(TCO_CODE_PS)) u_out (
+        .status(status), .word_clk(word_clk), .pi_code(pi_code), .dcc(dcc), .d(d), .dout(dout)
+    );
+endmodule
+
+// Output vector of the co-simulation wrappers
+module cosim_outputs #(
+    parameter int TCO_D_PS    = 179,
+    parameter int TCO_CODE_PS = 219
+) (
+    input  logic [8:0]  status,
+    input  logic        word_clk,
+    input  logic [6:0]  pi_code,
+    input  logic [4:0]  dcc,
+    input  logic [7:0]  d,
+    output logic [28:0] dout
+);
     // Delay the code bus by TCO_CODE_PS and every other output by TCO_D_PS, as transport delays.
     // status[8] (smp_lost) stays inside, so the output vector keeps its 29 bits.
     logic [11:0] code_now, code_out;

@@ -25,7 +25,8 @@ module tx_cosim_walk #(
     logic        psel, penable, pwrite;
     logic [7:0]  paddr;
     logic [15:0] pwdata, prdata;
-    logic [7:0]  d, status;
+    logic [7:0]  d;
+    logic [8:0]  status;
     logic [6:0]  pi_code;
     logic [4:0]  dcc;
 
@@ -72,15 +73,7 @@ module tx_cosim_walk #(
         end
     end
 
-    // Delay the code bus by TCO_CODE_PS and every other output by TCO_D_PS, as tx_cosim does
-    logic [11:0] code_now, code_out;
-    logic [16:0] rest_now, rest_out;
-    assign code_now = {pi_code, dcc};
-    assign rest_now = {status, word_clk, d};
-    always @(code_now)
-        code_out <= #(TCO_CODE_PS) code_now;
-    always @(rest_now)
-        rest_out <= #(TCO_D_PS) rest_now;
-
-    assign dout = {rest_out[16:8], code_out, rest_out[7:0]};
+    cosim_outputs #(.TCO_D_PS(TCO_D_PS), .TCO_CODE_PS(TCO_CODE_PS)) u_out (
+        .status(status), .word_clk(word_clk), .pi_code(pi_code), .dcc(dcc), .d(d), .dout(dout)
+    );
 endmodule

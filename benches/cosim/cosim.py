@@ -68,7 +68,7 @@ def build(run_dir, tco=TCO_SLOW, manual=None, bias_wait=None, prbs_order=7, writ
             raise SystemExit(f"write out of range: {words} words, code {code}")
         params.update(WRITE_WORDS=words, WRITE_PI=code)
         top = "tx_cosim_walk"
-        sources = [f for f in RTL if f.name != "tx_cosim.sv"] + [ROOT / "rtl" / f"{top}.sv"]
+        sources = RTL + [ROOT / "rtl" / f"{top}.sv"]
         tag += f"_write{code}_at{words}"
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)

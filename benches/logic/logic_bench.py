@@ -38,7 +38,7 @@ MODULES = {
     "tx_cosim_manual": ("tx_cosim", CORE + ["tx_cosim.sv"],
                         {"MANUAL": 1, "MAN_PI": 37, "MAN_DCC": 5, "TCO_D_PS": 150,
                          "TCO_CODE_PS": 120}),
-    "tx_cosim_walk": ("tx_cosim_walk", CORE + ["tx_cosim_walk.sv"],
+    "tx_cosim_walk": ("tx_cosim_walk", CORE + ["tx_cosim.sv", "tx_cosim_walk.sv"],
                       {"MAN_PI": 66, "WRITE_PI": 62, "WRITE_WORDS": 1}),
 }
 
