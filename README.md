@@ -143,10 +143,10 @@ Icarus Verilog 13 (for ngspice's d_cosim and cocotb), and the ASAP7 kit under $P
 | blocks/NAME.sp | the eight leaf blocks as transistor subcircuits: bias, clkbuf8, pi, mux4, rtlatch, cmlmux, bbpd, sampler |
 | blocks/beh/NAME.sp | the behavioural view of each leaf, same ports (a fast view for the lane) |
 | top/ | the levels above the leaves: align_path (clkbuf8, pi, mux R with its dummy load, bbpd), drive_path (latches, bias, cmlmux, pad) and tx_lane, which holds both with mux E, mux O and the sampler |
-| rtl/ | tx_core and its modules (regs, seq, align_loop, dcc_cal, smp_pack, sync, prbs, ser16to8); tx_cosim, the d_cosim wrapper for simulation |
+| rtl/ | tx_core and its modules (regs, seq, align_loop, dcc_cal, smp_pack, sync, prbs, ser16to8); tx_cosim, the d_cosim wrapper for simulation, and tx_cosim_walk, which also makes one MAN_PI write |
 | flow/ | the logic's OpenROAD flow on asap7: script, configuration, SDC, layout picture |
 | model/ | the bit-by-bit link model, the bbpd and sampler stand-ins, and the training of tx_core in cocotb |
-| benches/ | lane (benches lane and model), pi, tail, mismatch, channel, logic, and the block benches |
+| benches/ | lane (benches lane and model), code_walk, pi, tail, mismatch, channel, logic, and the block benches |
 | tests/ | unit tests of the measurement code and the model; cocotb tests of the logic; planted faults in tests/faults; test inputs in tests/cases |
 | doc/ | datasheet, register map, design review, failures, crossed corners, channel, plots |
 | signoff/ | the sign-off configuration, the locked limits' copy, the pending list |

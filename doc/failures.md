@@ -1638,5 +1638,8 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   doubled (`--at wire_scale=2`) lost one ck0 rise (a 956.8 ps period).
 - Cause: pi_code copies the alignment loop's code, which follows MAN_PI in one step while the
   loop is open (design review R24).
-- Fix: the code bus's slew, one code at most every four ck0 cycles, goes into the RTL. The row
-  stays on signoff/pending until the bench has run on it.
+- Fix: the code bus's slew (5b300d8), one code at most every four ck0 cycles. At e6dca5d the
+  bench saw 66, 65, 64, 63 and 62 on the bus, each held 2.0 ns, with no lost ck0 or ck90 rise.
+  ck0's shortest period was 494.2 ps at tt (script by hand, 16 ns, 671.6 CPU s) and 493.4 ps at
+  ss_hot (`signoff sim signoff/tickcleantx.toml code_walk --corner ss_hot`, 16 ns, 572 CPU s),
+  and every code walk row was met at both corners.
