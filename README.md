@@ -107,8 +107,10 @@ Both make their own Python venv (build/venv: numpy, scipy, matplotlib, cocotb an
 PyPI) on first use; a machine without Debian's python3-venv, ngspice or iverilog fails there,
 before any simulation. `.ci/run` installs Debian's make, patch and python3-venv, then runs
 `make venv` and `make test`. Other targets: `make model` (the transistor runs and the training
-only), `make pi`, `make tail`, `make logic`, `make channel`, `make flow` (the logic through
-OpenROAD-flow-scripts on 4 threads, about 10 minutes), `make mismatch` and `make mismatch-sweep`
+only), `make pi`, `make tail`, `make code-walk` (the whole transistor lane while tx_core takes
+one MAN_PI write across an interpolator seam, at tt or at WALK_CORNER), `make logic`,
+`make channel`, `make flow` (the logic through OpenROAD-flow-scripts on 4 threads, about 10
+minutes), `make mismatch` and `make mismatch-sweep`
 (doc/mismatch.md), `make group-wires` (the lane at every corner with the group's wire loads
 doubled, outside CI) and `make group-blocks` (one block's wire loads doubled at tt), both for
 doc/margin_moves.md, and `make crossed` (every block bench at the crossed corners, outside CI;
@@ -141,10 +143,10 @@ Icarus Verilog 13 (for ngspice's d_cosim and cocotb), and the ASAP7 kit under $P
 | blocks/NAME.sp | the eight leaf blocks as transistor subcircuits: bias, clkbuf8, pi, mux4, rtlatch, cmlmux, bbpd, sampler |
 | blocks/beh/NAME.sp | the behavioural view of each leaf, same ports (a fast view for the lane) |
 | top/ | the levels above the leaves: align_path (clkbuf8, pi, mux R with its dummy load, bbpd), drive_path (latches, bias, cmlmux, pad) and tx_lane, which holds both with mux E, mux O and the sampler |
-| rtl/ | tx_core and its modules (regs, seq, align_loop, dcc_cal, smp_pack, sync, prbs, ser16to8); tx_cosim, the d_cosim wrapper for simulation |
+| rtl/ | tx_core and its modules (regs, seq, align_loop, dcc_cal, smp_pack, sync, prbs, ser16to8); tx_cosim, the d_cosim wrapper for simulation, and tx_cosim_walk, which also makes one MAN_PI write |
 | flow/ | the logic's OpenROAD flow on asap7: script, configuration, SDC, layout picture |
 | model/ | the bit-by-bit link model, the bbpd and sampler stand-ins, and the training of tx_core in cocotb |
-| benches/ | lane (benches lane and model), pi, tail, mismatch, channel, logic, and the block benches |
+| benches/ | lane (benches lane and model), code_walk, pi, tail, mismatch, channel, logic, and the block benches |
 | tests/ | unit tests of the measurement code and the model; cocotb tests of the logic; planted faults in tests/faults; test inputs in tests/cases |
 | doc/ | datasheet, register map, design review, failures, crossed corners, channel, plots |
 | signoff/ | the sign-off configuration, the locked limits' copy, the pending list |

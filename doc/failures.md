@@ -1647,3 +1647,19 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   and adds nothing (3576557). The same bench gave 25.7 ps (slow) and 116.7 ps (fast) of setup
   slack, 18.5 and 3.6 ps of hold, 0 violations, 4752 cells, 622 um2, in 579 s of wall time and
   1159 CPU s. The worst setup path is dcc_cal's state (29.3 ps in the timing session).
+
+## code walk: a MAN_PI write reaches the interpolator in one step (attempt 1)
+- What failed: code_walk_bus_step at tt and ss_hot. `python3 benches/code_walk/code_walk.py
+  --corner C` (bench of a2ff7ac on the RTL of 63d134c, 9 ns simulated, 411 CPU s at tt and
+  345 at ss_hot) saw pi_code go from 66 to 62 in one change, at 6.70 ns (tt) and 6.75 ns
+  (ss_hot). The cell lost no ck0 or ck90 rise, and ck0's shortest period was 487.4 ps at both
+  corners, with ck0 14.5 ps earlier after the step. By hand, a write from 64 to 51 at tt gave a
+  451.5 ps ck0 period and no lost rise, and a write from 64 to 52 at ss_hot with every wire load
+  doubled (`--at wire_scale=2`) lost one ck0 rise (a 956.8 ps period).
+- Cause: pi_code copies the alignment loop's code, which follows MAN_PI in one step while the
+  loop is open (design review R24).
+- Fix: the code bus's slew (5b300d8), one code at most every four ck0 cycles. At e6dca5d the
+  bench saw 66, 65, 64, 63 and 62 on the bus, each held 2.0 ns, with no lost ck0 or ck90 rise.
+  ck0's shortest period was 494.2 ps at tt (script by hand, 16 ns, 671.6 CPU s) and 493.4 ps at
+  ss_hot (`signoff sim signoff/tickcleantx.toml code_walk --corner ss_hot`, 16 ns, 572 CPU s),
+  and every code walk row was met at both corners.
