@@ -372,43 +372,85 @@ def _run_of(codes, code):
     return list(range(lo, hi + 1))
 
 
-def turn_guess(entries, estimate, step_ps):
-    """Where the early-to-late turn lies, from entries {code: (early fraction, phase ps)} in
-    the order held. The early fractions' turn where the table has one; otherwise the held code
-    whose phase lies nearest the clock, moved by its phase at step_ps a code and kept above the
-    codes read early and below those read late. With nothing held, the estimate."""
-    if not entries:
-        return float(estimate)
-    run, _ = table_run(entries)
-    try:
-        return turn_code(run, [entries[c][0] for c in run])
-    except MeasureError:
-        pass
-    near = min(entries, key=lambda c: abs(entries[c][1]))
-    guess = near + entries[near][1] / step_ps
-    early = [c for c in entries if entries[c][0] > 0.5]
-    late = [c for c in entries if entries[c][0] < 0.5]
-    low = max(early) + 0.5 if early else -np.inf
-    high = min(late) - 0.5 if late else np.inf
-    if low <= high:
-        guess = min(max(guess, low), high)
-    return float(guess)
+def next_table_code(held, count=5, most=8):
+    """The code after those held in the alignment table's sweep, or None when the sweep ends.
 
-
-def next_align_code(entries, estimate, step_ps, count=5):
-    """The next code of an alignment run of `count` codes: the free code of the `count` codes
-    centred on the turn's guess that lies nearest the last code held (then nearest the guess,
-    then the lower). The first is the code nearest the estimate; None once `count` are held."""
-    if len(entries) >= count:
+    held lists (code, early fraction) in the order held; the last may come from the first rise
+    of its judged cycle only. The sweep steps one code at a time, up from its first code, or down
+    when the first code reads late, because the turn then lies below it. It ends once `count`
+    codes are held with a turn and two codes past it (read late going up, early going down),
+    or at `most` codes."""
+    if not held:
+        raise MeasureError("no code held")
+    codes = [int(c) for c, _ in held]
+    steps = set(np.diff(codes))
+    if len(steps) > 1 or steps - {1, -1}:
+        raise MeasureError(f"codes held ({codes}) do not step by one code in one direction")
+    if len(codes) >= most:
         return None
-    guess = turn_guess(entries, estimate, step_ps)
-    centre = int(np.floor(guess + 0.5))
-    if not entries:
-        return centre
-    last = list(entries)[-1]
-    window = range(centre - count // 2, centre - count // 2 + count)
-    free = [c for c in window if c not in entries]
-    return min(free, key=lambda c: (abs(c - last), abs(c - guess), c))
+    direction = codes[1] - codes[0] if len(codes) > 1 else (-1 if held[0][1] < 0.5 else 1)
+    if len(codes) >= count:
+        table = sorted(zip(codes, (float(f) for _, f in held)))
+        fractions = [f for _, f in table]
+        try:
+            turn_code([c for c, _ in table], fractions)
+            past = sum((f < 0.5) if direction > 0 else (f > 0.5) for f in fractions)
+            if past >= 2:
+                return None
+        except MeasureError:
+            pass
+    return codes[-1] + direction
+
+
+def code_changes(t, pins, threshold, merge=30e-12):
+    """Changes of a binary code read from its pins' voltages (columns MSB first), as a list of
+    (time, code before, code after). Pins that change within `merge` of a change's first pin
+    belong to that change."""
+    t = np.asarray(t, dtype=float)
+    pins = np.asarray(pins, dtype=float)
+    if pins.ndim != 2 or pins.shape[0] != len(t) or len(t) < 2 or pins.shape[1] < 1:
+        raise MeasureError("code pins: waveform missing or ragged")
+    if not np.all(np.isfinite(pins)) or np.any(np.diff(t) <= 0):
+        raise MeasureError("code pins: waveform garbled")
+    weights = 2 ** np.arange(pins.shape[1] - 1, -1, -1)
+    codes = (pins > threshold).astype(int) @ weights
+    at = np.nonzero(np.diff(codes))[0] + 1
+    changes = []
+    k = 0
+    while k < len(at):
+        j = k
+        while j + 1 < len(at) and t[at[j + 1]] - t[at[k]] <= merge:
+            j += 1
+        changes.append((float(t[at[k]]), int(codes[at[k] - 1]), int(codes[at[j]])))
+        k = j + 1
+    return changes
+
+
+def contract_breaks(changes, ck0_rise, window=(80e-12, 410e-12), turn=128):
+    """Code changes that break the interpolator's contract, each with its reason: a change of
+    more than one code, a change outside the capture window after a ck0 rise, or a code held
+    fewer than two ck0 cycles (fewer than two ck0 rises since the change before it, or since
+    time zero, where the power-up sets the first code)."""
+    ck0 = np.sort(np.asarray(ck0_rise, dtype=float))
+    times = [c[0] for c in changes]
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise MeasureError("code changes out of order")
+    breaks, before = [], 0.0
+    for t_change, old, new in changes:
+        at = f"{old} to {new} at {t_change*1e9:.3f} ns"
+        size = min((new - old) % turn, (old - new) % turn)
+        if size != 1:
+            breaks.append(f"{at}: {size} codes in one change")
+        last = ck0[ck0 < t_change]
+        if not len(last) or not window[0] <= t_change - last[-1] <= window[1]:
+            after = f"{(t_change - last[-1])*1e12:.0f} ps" if len(last) else "no ck0 rise"
+            breaks.append(f"{at}: {after} after ck0, outside its {window[0]*1e12:.0f} to "
+                          f"{window[1]*1e12:.0f} ps capture window")
+        held = int(np.sum((ck0 > before) & (ck0 < t_change)))
+        if held < 2:
+            breaks.append(f"{at}: the code before was held {held} ck0 cycles")
+        before = t_change
+    return breaks
 
 
 def table_run(entries):

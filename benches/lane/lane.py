@@ -183,8 +183,9 @@ def model_part(env, command, jobs):
     # training
     from model.train import TrainingError, train
     from model.link import far_eye
+    start_code = align["first_code"]
     try:
-        tr = train(params, seed=SEED, start_code=align["first_code"], run_dir=env.dir / "train")
+        tr = train(params, seed=SEED, start_code=start_code, run_dir=env.dir / "train")
     except TrainingError as e:
         if not (e.result or {}).get("halted"):
             raise SystemExit(f"training: {e}")
@@ -199,12 +200,20 @@ def model_part(env, command, jobs):
     if tr["reached"]:
         eye = far_eye(params, pi_code, dcc, SEED, N_BITS_MAX, run_dir=env.dir / "link")
     return dict(params=params, align=align, duty=duty, smp=smp, train=tr, eye=eye, turn=turn,
-                pi_code=pi_code, dcc=dcc, runs=runs)
+                pi_code=pi_code, dcc=dcc, runs=runs, start_code=start_code)
 
 
 def not_judged(align):
     return "alignment: " + "; ".join(f"code {c} not judged ({why})"
                                      for c, why in align["broken"].items())
+
+
+def align_failures(align):
+    """What makes the alignment run fail: codes not judged and code changes that break the
+    interpolator's contract."""
+    fails = [not_judged(align)] if align["broken"] else []
+    fails += [f"alignment: contract broken, {why}" for why in align["contract_breaks"]]
+    return fails
 
 
 def table_entry(m, code):
@@ -240,6 +249,10 @@ def print_model(m):
     emit("align_first_code", align["first_code"])
     emit("align_first_phase_ps", float(align["first_phase_ps"]))
     emit("align_first_read_ns", float(align["first_read_ns"]))
+    emit("align_estimate_code", float(align["estimate"]))
+    emit("align_table_start_code", int(align["table_start_code"]))
+    for k, t in enumerate(align["ck0_start_ns"], 1):
+        emit(f"align_power_up_{k}_ck0_start_ns", float(t))
     for c, f, p in zip(align["codes"], align["early"], align["phase_ps"]):
         emit(f"align_code_{c % 128}_early_fraction", float(f))
         emit(f"align_code_{c % 128}_phase_ps", float(p))
@@ -247,14 +260,15 @@ def print_model(m):
         emit(f"align_code_{c % 128}_rise_split_ps", float(x))
     emit("align_rise_split_ps_max", float(align["split_max_ps"]))
     emit("align_codes_not_judged", len(align["broken"]))
-    emit("align_codes_held_again", len(align.get("held_again", [])))
+    emit("align_code_changes", int(align["code_changes"]))
+    emit("align_contract_breaks", len(align["contract_breaks"]))
     if m["turn"] is not None:
         emit("align_turn_code", float(m["turn"]))
+    emit("training_start_code", int(m["start_code"]))
+    emit("align_estimate_sim_ns", float(align["estimate_sim_ns"]))
+    emit("align_table_sim_ns", float(align["table_sim_ns"]))
     emit("align_sim_ns", float(align["sim_ns"]))
     emit("align_cpu_s", float(align["cpu_s"]))
-    for c, f, p in zip(align["probe_codes"], align["probe_early"], align["probe_phase_ps"]):
-        emit(f"align_probe_code_{c % 128}_early_fraction", float(f))
-        emit(f"align_probe_code_{c % 128}_phase_ps", float(p))
     emit("replica_sens_ps_per_mv", float(align["replica_sens_ps_per_mv"]))
     for c, x in zip(duty["duty_codes"], duty["even_minus_odd_ps"]):
         emit(f"duty_dcc_{c}_even_minus_odd_ps", float(x))
@@ -398,6 +412,7 @@ def lane_figures(t, w, vdd, m, order=7):
     f["even_odd_ps"] = abs(eo) * 1e12
     duty = m["duty"]
     f["even_odd_untrimmed_ps"] = abs(duty["even_minus_odd_ps"][duty["duty_codes"].index(DCC_MID)])
+
 
     # energy over the compared window: both supplies, iref, and the receiver termination's
     # share of the driver's current
@@ -599,8 +614,8 @@ def main():
     # an unlocked training is the model bench's result, and leaves the lane no codes to run at
     if a.bench == "model" or not locked:
         emit("cpu_s", cpu_now() - cpu0)
-        if m["align"]["broken"]:
-            raise SystemExit(not_judged(m["align"]))
+        if align_failures(m["align"]):
+            raise SystemExit("; ".join(align_failures(m["align"])))
         if m["turn"] is None:
             raise SystemExit("the alignment table has no early-to-late turn")
         if not locked and a.bench == "lane":
@@ -613,9 +628,7 @@ def main():
         f, far, tt, vf = lane_figures(t, w, env.vdd, m, a.prbs)
     except an.MeasureError as e:
         raise SystemExit(f"lane measure failed: {e}")
-    fails = lane_checks(f, m)
-    if m["align"]["broken"]:
-        fails.append(not_judged(m["align"]))
+    fails = lane_checks(f, m) + align_failures(m["align"])
     for k, v in f.items():
         emit(k, v)
     lane_cpu = [sec for name, sec in CPU if Path(name).stem == "lane"]

@@ -21,16 +21,26 @@ DCC_MID = 8
 
 T_RAMP = 100e-12                # supplies' ramp at power-up
 
-# alignment run: first code, then five codes held two 2 GHz cycles each, judged on the second
+# alignment run: an estimate from a power-up at code 64, then a table from a second power-up at
+# its lowest code, stepped one code every two 2 GHz cycles and judged on the second
 FIRST_CODE = 64
-T_FIRST_CK0 = 0.25e-9           # the first code is read after the first ck0 rise past this
-READ_POLL = 50e-12              # stop interval while waiting for a replica rise
-ALTER_AFTER_CK0 = 300e-12       # inside the pi's 80-410 ps capture window, with 70 ps to spare
-JUDGED_CYCLE = 2
+T_FIRST_CK0 = 0.25e-9           # ck0 is looked for from here after a power-up
+READ_POLL = 50e-12              # stop interval while waiting for a rise
+ALTER_AFTER_CK0 = 300e-12       # inside the pi's 80-410 ps capture window, with 110 ps to spare
+CAPTURE_WINDOW = (80e-12, 410e-12)
 TABLE_CODES = 5
+TABLE_CODES_MAX = 8             # codes held at most when the turn lies near the sweep's end
+T_TABLE = 1.0e-9                # the table's first judged cycle starts at or after this (R20)
 DECISION_DELAY = 200e-12        # early read this long after the replica rise that set it
-T_RUN_MAX = 6.0e-9              # the run's budget (R22)
-T_DECK = 7.0e-9                 # the deck's stop time, so that a late ck0 phase still runs
+T_RUN_MAX = 7.5e-9              # both power-ups together (R24)
+T_ESTIMATE_DECK = 3.5e-9        # decks' stop times, past the latest ck0 start seen
+T_TABLE_DECK = 12.0e-9
+# The first power-up's data is timed from an assumed ck0 rise. A bit launched 180 ps after ck0
+# is steady from 205 to 680 ps, around its mux window at 250 to 375 ps, so the timing holds for
+# a real ck0 from 45 ps before to 180 ps after the one assumed. 0.4 ns covers code 64's first
+# ck0 rise at every corner (0.415 to 0.528 ns in the pi's tune decks of the failure note on
+# ck0 with every wire load doubled).
+T_CK0_GUESS = 0.4e-9
 
 # duty run: one rising data edge, then 1010 with dcc 0..16, then a vddd step at dcc 8
 T_STEP = 0.25e-9
@@ -100,20 +110,22 @@ def lane_start(env, vdd, duty_op):
 
 # ---------------------------------------------------------------- alignment run
 
-ALIGN_VECS = "v(xl.r) v(xl.ck_p) v(xl.ck_n) v(early) v(ck0)"
+ALIGN_VECS = ("v(xl.r) v(xl.ck_p) v(xl.ck_n) v(early) v(ck0) "
+              + " ".join(f"v({n})" for n in PI_NODES))
 
 
-def align_deck(env, first_code, t_stop, duty_op):
+def align_deck(env, code, t_stop, duty_op, t_ck0):
+    """tx_lane from a power-up at a held code, its data timed from a ck0 rise at t_ck0."""
     vdd = env.vdd
     d = head(env, f"alignment run on tx_lane, {env.corner}", ["tx_lane"])
     d += f".include {ROOT}/benches/channel/channel.sp\n"
     d += power_up(vdd, names=("vdda", "vddd_ramp"))
     d += "Vstep vddd vddd_ramp DC 0\n"
     d += src.clocks(vdd)
-    d += src.held_code("pic", PI_NODES, first_code, vdd)
+    d += src.held_code("pic", PI_NODES, code % 128, vdd)
     d += "".join(f"Vdcc{i} {n} 0 {vdd if (DCC_MID >> (4 - i)) & 1 else 0}\n"
                  for i, n in enumerate(DCC_NODES))
-    d += src.data_sources(vdd, t_stop)
+    d += src.data_sources(vdd, t_stop, t_ck0)
     d += lane_instance() + src.receiver(vdd)
     d += lane_start(env, vdd, duty_op)
     d += f".tran 0.5p {t_stop:.4e} 0 1p uic\n.save {ALIGN_VECS}\n.end\n"
@@ -122,32 +134,23 @@ def align_deck(env, first_code, t_stop, duty_op):
 
 def align_edges(path, vdd):
     t, y = read_wrdata(path)
+    if y.ndim != 2 or y.shape[1] != 5 + len(PI_NODES):
+        raise an.MeasureError(f"{path}: {y.shape[-1]} vectors, want {5 + len(PI_NODES)}")
     r, ckd, early, ck0 = y[:, 0], y[:, 1] - y[:, 2], y[:, 3], y[:, 4]
-    return dict(t=t, early=early, r_rise=an.crossings(t, r, vdd / 2, +1),
+    return dict(t=t, early=early, code_pins=y[:, 5:], r_rise=an.crossings(t, r, vdd / 2, +1),
                 ck_rise=an.crossings(t, ckd, 0.0, +1), ck0_rise=an.crossings(t, ck0, vdd / 2, +1))
 
 
-def judged_window(e, t_alter, cycle=JUDGED_CYCLE):
-    """Start and end of the given 2 GHz cycle after the capture of a code altered at t_alter,
-    from the ck0 rises seen (the first one after the alter captures the code); an end not yet
-    simulated is taken a period after the start."""
-    caps = e["ck0_rise"][e["ck0_rise"] > t_alter]
-    if len(caps) < cycle:
-        raise an.MeasureError(f"{len(caps)} ck0 rises after the change at {t_alter*1e9:.3f} ns "
-                              f"(want {cycle})")
-    a = caps[cycle - 1]
-    return a, (caps[cycle] if len(caps) > cycle else a + T2)
-
-
-def judge_code(e, t_alter, vdd, cycle=JUDGED_CYCLE):
-    """Early fraction, replica phase (ps) and rise split (ps) of the code altered at t_alter, on
-    the given 2 GHz cycle after its capture. Each decision is read DECISION_DELAY after its
-    replica rise, and must lie inside the waveform."""
-    a, b = judged_window(e, t_alter, cycle)
-    rises = e["r_rise"][(e["r_rise"] >= a) & (e["r_rise"] < b)]
+def judge_code(e, start, vdd):
+    """Early fraction, replica phase (ps) and rise split (ps) of the 2 GHz cycle from the ck0
+    rise at `start` to the next one (a period later where that is not simulated yet). Each
+    decision is read DECISION_DELAY after its replica rise, and must lie inside the waveform."""
+    later = e["ck0_rise"][e["ck0_rise"] > start + T2 / 2]
+    end = float(later[0]) if len(later) else start + T2
+    rises = e["r_rise"][(e["r_rise"] >= start) & (e["r_rise"] < end)]
     if len(rises) != 2:
         raise an.MeasureError(f"alignment: {len(rises)} replica rises in the judged cycle "
-                              f"{a*1e9:.3f}-{b*1e9:.3f} ns (want 2)")
+                              f"{start*1e9:.3f}-{end*1e9:.3f} ns (want 2)")
     if rises[-1] + DECISION_DELAY > e["t"][-1]:
         raise an.MeasureError(f"alignment: the decision after {rises[-1]*1e9:.3f} ns lies past "
                               f"the waveform's end at {e['t'][-1]*1e9:.3f} ns")
@@ -162,73 +165,64 @@ def session_cpu(session):
     return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
 
-class AlignRun:
-    """The alignment run: tx_lane, loaded and clocked as in the lane run, in one ngspice
-    session whose pi code is stepped by alter commands.
+class PowerUp:
+    """One transient of tx_lane from a power-up at a held code, in an ngspice session that
+    stops on request, is read between stops, and has its code and supply step altered."""
 
-    The first code is read on its first ck0-launched replica rise after T_FIRST_CK0, which gives
-    the estimate; vddd then steps up 20 mV until the same code's ck0-launched rise a cycle
-    later, which gives the replica's supply sensitivity. Five codes around the estimate follow,
-    each held two 2 GHz cycles and judged on the second. Each code is chosen in the middle of the
-    previous code's judged cycle, from the codes judged before it and the first of its two
-    rises, because the next alter must reach the interpolator before that cycle ends."""
-
-    def __init__(self, env, duty_op, first_code=FIRST_CODE):
-        self.env, self.vdd, self.first_code = env, env.vdd, first_code
-        self.deck = env.dir / "align.sp"
-        self.deck.write_text(align_deck(env, first_code, T_DECK, duty_op))
+    def __init__(self, env, name, code, t_stop, duty_op, t_ck0):
+        self.env, self.vdd, self.name = env, env.vdd, name
+        self.deck = env.dir / f"{name}.sp"
+        self.deck.write_text(align_deck(env, code, t_stop, duty_op, t_ck0))
         self.session = Session(self.deck, env.dir)
-        self.started = False
-        self.t_now = 0.0
-        self.alters = []            # (time, code)
-        self.entries = {}           # code (not wrapped): (early fraction, phase ps), as held
-        self.splits = {}            # code (not wrapped): rise split of its judged cycle, ps
-        self.broken = {}            # code (not wrapped): why its judged cycle gave no reading
+        self.started, self.t_now, self.cpu = False, 0.0, None
+        self.code = code
 
     def close(self):
+        if self.cpu is None and self.started and self.session.proc.returncode is None:
+            self.cpu = session_cpu(self.session)
         self.session.close()
 
-    def _run_to(self, t):
+    def run_to(self, t):
         if t <= self.t_now:
             raise SystemExit(f"alignment: asked to stop at {t*1e9:.4f} ns, already at "
                              f"{self.t_now*1e9:.4f} ns")
         self.session.run_to(t, first=not self.started)
         self.started, self.t_now = True, t
 
-    def _edges(self):
-        self.session.cmd(f"wrdata align.txt {ALIGN_VECS}")
-        return align_edges(self.env.dir / "align.txt", self.vdd)
+    def edges(self):
+        self.session.cmd(f"wrdata {self.name}.txt {ALIGN_VECS}")
+        return align_edges(self.env.dir / f"{self.name}.txt", self.vdd)
 
-    def _first_after(self, kind, t_from, t_limit, expect=None):
+    def first_after(self, kind, t_from, t_limit, expect=None):
         """First rise of kind (r_rise or ck0_rise) after t_from, simulating on to `expect` and
         then in READ_POLL steps up to t_limit; returns the edges read and the rise."""
         if expect is not None and expect > self.t_now:
-            self._run_to(min(expect, t_limit))
+            self.run_to(min(expect, t_limit))
         while True:
-            e = self._edges()
+            e = self.edges()
             x = e[kind][e[kind] > t_from]
             if len(x):
                 return e, float(x[0])
             if self.t_now >= t_limit:
                 raise SystemExit(f"alignment: no {kind.replace('_', ' ')} between "
-                                 f"{t_from*1e9:.3f} and {t_limit*1e9:.3f} ns")
-            self._run_to(min(self.t_now + READ_POLL, t_limit))
+                                 f"{t_from*1e9:.3f} and {t_limit*1e9:.3f} ns ({self.name})")
+            self.run_to(min(self.t_now + READ_POLL, t_limit))
 
-    def _set_code(self, code):
+    def set_code(self, code):
         for line in src.code_alters("pic", PI_NODES, code % 128, self.vdd):
             self.session.cmd(line)
-        self.alters.append((self.t_now, code))
+        self.code = code
         progress(f"alignment: code {code % 128} from {self.t_now*1e9:.3f} ns")
 
-    def _first_launching_ck0(self, t_from, tries=3):
+    def first_launching_ck0(self, t_from, tries=3):
         """The first ck0 rise after t_from that launches a replica rise, with that rise. Right
         after the supply's ramp ck0 can rise before slice Q' runs, and mux R then has no window."""
         t = t_from
         for _ in range(tries):
-            _, c0 = self._first_after("ck0_rise", t, t + 2 * T2)
+            _, c0 = self.first_after("ck0_rise", t, t + 2 * T2)
             if self.t_now < c0 + T2 / 2:
-                self._run_to(c0 + T2 / 2)
-            e = self._edges()
+                self.run_to(c0 + T2 / 2)
+            e = self.edges()
             r = e["r_rise"][(e["r_rise"] > c0) & (e["r_rise"] < c0 + T2 / 2)]
             if len(r):
                 return e, c0, float(r[0])
@@ -237,122 +231,167 @@ class AlignRun:
         raise SystemExit(f"alignment: no ck0 rise from {t_from*1e9:.3f} to {t*1e9:.3f} ns "
                          f"launched a replica rise")
 
-    def _ck0_launched(self, t_ck0):
+    def ck0_launched(self, t_ck0):
         """The replica rise launched by the ck0 rise at t_ck0, and the edges read."""
-        e, r = self._first_after("r_rise", t_ck0, t_ck0 + T2 / 2)
+        e, r = self.first_after("r_rise", t_ck0, t_ck0 + T2 / 2)
         if r - t_ck0 >= T2 / 2:
             raise SystemExit(f"alignment: no replica rise within {T2/2*1e12:.0f} ps of the ck0 "
                              f"rise at {t_ck0*1e9:.3f} ns")
         return e, r
 
-    def _first_half(self, e, t_start):
-        """(decision, phase ps) of the first rise of a judged cycle starting at t_start, where its
-        decision has been simulated, else its phase with a tie; None without that rise."""
-        r = e["r_rise"][(e["r_rise"] >= t_start) & (e["r_rise"] < t_start + T2 / 2)]
+    def first_half(self, e, start):
+        """Early fraction of the first rise of the judged cycle from `start`, where its decision
+        has been simulated, else a tie; None without that rise."""
+        r = e["r_rise"][(e["r_rise"] >= start) & (e["r_rise"] < start + T2 / 2)]
         if not len(r):
             return None
-        phase = an.replica_phase(e["ck_rise"], r[:1]) * 1e12
         if r[0] + DECISION_DELAY > e["t"][-1]:
-            return 0.5, phase
-        dec = an.decisions_after(e["t"], e["early"], r[:1], DECISION_DELAY, self.vdd / 2)
-        return float(dec[0]), phase
+            return 0.5
+        return float(an.decisions_after(e["t"], e["early"], r[:1], DECISION_DELAY,
+                                        self.vdd / 2)[0])
 
-    def table(self):
-        s, vdd = self.session, self.vdd
 
-        # first code: one ck0-launched rise at vddd, then one a cycle later at vddd + 20 mV
+class AlignRun:
+    """The alignment run: tx_lane, loaded and clocked as in the lane run, in two transients from
+    the same start, so that no code step breaks the interpolator's contract (R24).
+
+    The first powers up at code 64. Its replica rise launched by the second ck0 rise gives the
+    estimate, and vddd then steps up 20 mV until the next ck0-launched rise, which gives the
+    replica's supply sensitivity. The second powers up at the table's lowest code, two below the
+    estimate, and steps up one code every two 2 GHz cycles, each judged on its second cycle, the
+    first from T_TABLE. Each next code is altered 300 ps into the judged cycle before it, from
+    the first rise of that cycle. The sweep runs down instead when its first code reads late,
+    and goes on past five codes while fewer than two codes lie on either side of the turn, up to
+    TABLE_CODES_MAX. The run then reads every code change on the pins against ck0."""
+
+    def __init__(self, env, duty_op, first_code=FIRST_CODE):
+        self.env, self.vdd, self.first_code, self.duty_op = env, env.vdd, first_code, duty_op
+        self.runs = []
+        self.first = None
+
+    def close(self):
+        for run_ in self.runs:
+            run_.close()
+
+    def estimate(self):
+        """First power-up: the estimate and the supply sensitivity."""
         progress(f"alignment: power-up at code {self.first_code}")
-        self._run_to(T_FIRST_CK0 + READ_POLL)
-        e, c0, r0 = self._first_launching_ck0(T_FIRST_CK0)
-        if c0 > T_FIRST_CK0 + T2:
-            progress(f"alignment: no ck0 rise launched the replica until {c0*1e9:.3f} ns, so "
-                     f"the run ends late")
-        s.cmd(f"alter Vstep dc={SUPPLY_STEP}")
-        t_step = self.t_now
+        p = PowerUp(self.env, "align_estimate", self.first_code, T_ESTIMATE_DECK, self.duty_op,
+                    T_CK0_GUESS)
+        self.runs.append(p)
+        p.run_to(T_FIRST_CK0 + READ_POLL)
+        _, c_start, _ = p.first_launching_ck0(T_FIRST_CK0)
+
+        # read on the second ck0 cycle, as every code of the table
+        _, c0 = p.first_after("ck0_rise", c_start + T2 / 2, c_start + 1.5 * T2 + READ_POLL,
+                              expect=c_start + T2 + 20e-12)
+        e, r0 = p.ck0_launched(c0)
         phase0 = an.replica_phase(e["ck_rise"], [r0])
         estimate = self.first_code + phase0 / PI_STEP
+        p.session.cmd(f"alter Vstep dc={SUPPLY_STEP}")
+        t_step = p.t_now
         progress(f"alignment: code {self.first_code} phase {phase0*1e12:+.1f} ps at "
                  f"{r0*1e9:.3f} ns, turn near {estimate:.1f}; vddd +{SUPPLY_STEP*1e3:.0f} mV "
                  f"from {t_step*1e9:.3f} ns")
-        # time the data from ck0, as tx_core launches it
-        s.cmd(f"alter Vdshift dc={c0 % T2 + T2:.6e}")
 
-        entries, step_ps = self.entries, PI_STEP * 1e12
-        code = an.next_align_code(entries, estimate, step_ps, TABLE_CODES)
-        self._run_to(c0 + ALTER_AFTER_CK0)
-        self._set_code(code)
-        sens = None
-        while code is not None:
-            t_alter = self.alters[-1][0]
-            _, cap = self._first_after("ck0_rise", t_alter, t_alter + T2 + READ_POLL,
-                                       expect=t_alter + T2 - ALTER_AFTER_CK0 + 20e-12)
+        # supply sensitivity from the next ck0-launched rise
+        _, c1 = p.first_after("ck0_rise", c0 + T2 / 2, c0 + 1.5 * T2 + READ_POLL,
+                              expect=c0 + T2 + 20e-12)
+        e, r1 = p.ck0_launched(c1)
+        shift = an.wrap(an.replica_phase(e["ck_rise"], [r1]) - phase0) * 1e12
+        sens = float(shift / (SUPPLY_STEP * 1e3))
+        progress(f"alignment: replica phase {shift:+.2f} ps with vddd +{SUPPLY_STEP*1e3:.0f} mV "
+                 f"({(r1 - t_step)*1e12:.0f} ps after the step)")
+        p.close()
+        self.first = dict(estimate=float(estimate), phase_ps=phase0 * 1e12, read_ns=r0 * 1e9,
+                          ck0=c0, ck0_start_ns=c_start * 1e9, sens=sens, sim_ns=p.t_now * 1e9,
+                          cpu_s=p.cpu)
+        return self.first
 
-            # The capturing ck0 rise is still the old code's (the new enables reach slice I
-            # after its mixing node has crossed), so the replica rise it launches reads the
-            # first code at the raised supply.
-            if sens is None:
-                e, r1 = self._ck0_launched(cap)
-                shift = an.wrap(an.replica_phase(e["ck_rise"], [r1]) - phase0) * 1e12
-                sens = float(shift / (SUPPLY_STEP * 1e3))
-                s.cmd("alter Vstep dc=0")
-                progress(f"alignment: replica phase {shift:+.2f} ps with vddd "
-                         f"+{SUPPLY_STEP*1e3:.0f} mV ({(r1 - t_step)*1e12:.0f} ps after the "
-                         f"step), back at {self.t_now*1e9:.3f} ns")
+    def table(self):
+        first = self.first or self.estimate()
+        start = int(np.floor(first["estimate"] + 0.5)) - TABLE_CODES // 2
+        t_ck0 = first["ck0"] + (start - self.first_code) * PI_STEP
+        progress(f"alignment: power-up at code {start % 128}")
+        p = PowerUp(self.env, "align_table", start, T_TABLE_DECK, self.duty_op, t_ck0)
+        self.runs.append(p)
+        p.run_to(T_FIRST_CK0 + READ_POLL)
+        _, c_start, _ = p.first_launching_ck0(T_FIRST_CK0)
 
-            # next code from the judged cycle's first rise, altered inside the capture window
-            _, start = self._first_after("ck0_rise", cap + T2 / 2, cap + 1.5 * T2 + READ_POLL,
-                                         expect=cap + T2 + 20e-12)
-            nxt = None
-            if len(self.alters) < TABLE_CODES:
-                self._run_to(start + ALTER_AFTER_CK0)
-                partial = dict(entries)
-                first = self._first_half(self._edges(), start)
-                if first is not None:
-                    partial[code] = first
-                nxt = an.next_align_code(partial, estimate, step_ps, TABLE_CODES)
-                self._set_code(nxt)
+        # first judged cycle: from T_TABLE, and not before the second cycle after ck0 starts
+        t_from = max(T_TABLE - 1e-12, c_start + T2 / 2)
+        _, a = p.first_after("ck0_rise", t_from, t_from + 2 * T2, expect=t_from + 5e-12)
+
+        entries, splits, broken, held = {}, {}, {}, []
+        code = start
+        while True:
+            # next code from the first rise of this code's judged cycle
+            p.run_to(a + ALTER_AFTER_CK0)
+            frac = p.first_half(p.edges(), a)
+            nxt = an.next_table_code(held + [(code, 0.5 if frac is None else frac)],
+                                     TABLE_CODES, TABLE_CODES_MAX)
+            if nxt is not None:
+                p.set_code(nxt)
 
             # the judged cycle, through the decision after its last rise
-            self._run_to(max(self.t_now, start + T2) + 5e-12)
-            e = self._edges()
-            a, b = judged_window(e, t_alter)
+            e, b = p.first_after("ck0_rise", a + T2 / 2, a + 1.5 * T2 + READ_POLL,
+                                 expect=a + T2 + 5e-12)
             rises = e["r_rise"][(e["r_rise"] >= a) & (e["r_rise"] < b)]
-            if len(rises) and rises[-1] + DECISION_DELAY + 5e-12 > self.t_now:
-                self._run_to(rises[-1] + DECISION_DELAY + 5e-12)
-                e = self._edges()
-            # A judged cycle without its two rises (a step of several codes across a quadrant seam
-            # can cost slice Q' an edge) is held again when the code is next chosen; a code never
-            # judged is a failure of the run, kept to the end so that the others are measured.
+            if len(rises) and rises[-1] + DECISION_DELAY + 5e-12 > p.t_now:
+                p.run_to(rises[-1] + DECISION_DELAY + 5e-12)
+                e = p.edges()
             try:
-                frac, phase, self.splits[code] = judge_code(e, t_alter, vdd)
+                frac, phase, splits[code] = judge_code(e, a, self.vdd)
                 entries[code] = (frac, phase)
+                held.append((code, frac))
                 progress(f"alignment: code {code % 128} early {frac:.2f} phase {phase:+.2f} ps, "
-                         f"rise split {self.splits[code]:+.2f} ps")
+                         f"rise split {splits[code]:+.2f} ps")
             except an.MeasureError as err:
-                self.broken[code] = str(err)
+                # kept to the end, so that the other codes are measured
+                broken[code] = str(err)
+                held.append((code, 0.5))
                 progress(f"alignment: code {code % 128} not judged ({err})")
+            if nxt is None:
+                break
+            _, a = p.first_after("ck0_rise", b + T2 / 2, b + 1.5 * T2 + READ_POLL,
+                                 expect=b + T2 + 5e-12)
             code = nxt
 
-        cpu = session_cpu(s)
-        if self.t_now > T_RUN_MAX:
-            progress(f"alignment: run ends at {self.t_now*1e9:.3f} ns, past its "
-                     f"{T_RUN_MAX*1e9:.0f} ns")
+        # every code change on the pins against ck0, from the end of the supply's ramp, where
+        # the pins' RC has set the first code
+        e = p.edges()
+        ramped = e["t"] > T_RAMP
+        changes = an.code_changes(e["t"][ramped], e["code_pins"][ramped], self.vdd / 2)
+        breaks = an.contract_breaks(changes, e["ck0_rise"], CAPTURE_WINDOW)
+        seen = [c % 128 for c in [start] + [x[2] for x in changes]]
+        if changes and changes[0][1] != start % 128 or seen != [c % 128 for c, _ in held]:
+            breaks.append(f"the pins held codes {seen}, the run set {[c % 128 for c, _ in held]}")
+        for why in breaks:
+            progress(f"alignment: contract broken: {why}")
+        p.close()
+        return self.result(first, p, start, c_start, entries, splits, broken, changes, breaks)
+
+    def result(self, first, p, start, c_start, entries, splits, broken, changes, breaks):
+        sim_ns = first["sim_ns"] + p.t_now * 1e9
+        if sim_ns > T_RUN_MAX * 1e9:
+            progress(f"alignment: {sim_ns:.2f} ns simulated, past the run's "
+                     f"{T_RUN_MAX*1e9:.1f} ns")
         if not entries:
-            raise SystemExit("alignment: no code judged: " + "; ".join(self.broken.values()))
-        codes, probes = an.table_run(entries)
-        for c in probes:
-            progress(f"alignment: code {c % 128} held but left out of the table (not next to it)")
+            raise SystemExit("alignment: no code judged: " + "; ".join(broken.values()))
+        codes, _ = an.table_run(entries)
         return dict(codes=codes, early=[entries[c][0] for c in codes],
                     phase_ps=[entries[c][1] for c in codes],
-                    split_ps=[self.splits[c] for c in codes], first_code=self.first_code,
-                    first_phase_ps=phase0 * 1e12, first_read_ns=r0 * 1e9,
-                    replica_sens_ps_per_mv=sens, probe_codes=probes,
-                    probe_early=[entries[c][0] for c in probes],
-                    probe_phase_ps=[entries[c][1] for c in probes],
-                    split_max_ps=max(abs(x) for x in self.splits.values()),
-                    broken={c % 128: why for c, why in self.broken.items() if c not in entries},
-                    held_again=sorted(c % 128 for c in self.broken if c in entries),
-                    sim_ns=self.t_now * 1e9, cpu_s=cpu)
+                    split_ps=[splits[c] for c in codes], first_code=self.first_code,
+                    first_phase_ps=first["phase_ps"], first_read_ns=first["read_ns"],
+                    estimate=first["estimate"], table_start_code=start % 128,
+                    ck0_start_ns=[first["ck0_start_ns"], c_start * 1e9],
+                    replica_sens_ps_per_mv=first["sens"],
+                    split_max_ps=max(abs(x) for x in splits.values()),
+                    broken={c % 128: why for c, why in broken.items()},
+                    code_changes=len(changes), contract_breaks=breaks,
+                    estimate_sim_ns=first["sim_ns"], table_sim_ns=p.t_now * 1e9,
+                    sim_ns=sim_ns, cpu_s=first["cpu_s"] + p.cpu,
+                    estimate_cpu_s=first["cpu_s"], table_cpu_s=p.cpu)
 
 
 # ---------------------------------------------------------------- duty path

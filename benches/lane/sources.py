@@ -7,6 +7,8 @@ own seeded noise: uniform within +-10 mV (20 mVpp), a new value every 20 ps, lin
 """
 import numpy as np
 
+from benches.cosim.cosim import TCO_SLOW, prbs7_bits
+
 UI = 62.5e-12            # 16 Gb/s
 T8 = 125e-12             # 8 GHz
 T2 = 500e-12             # 2 GHz
@@ -127,8 +129,10 @@ def timed_code(prefix, nodes, steps, vdd, edge=20e-12):
     return s
 
 
-DATA_LAUNCH = 61e-12     # tx_core's d after ck0 or ck180: 1 ps adc_bridge, 60 ps clock-to-output
-DATA_EDGE = 15e-12       # dac_bridge ramp
+# tx_core's d after ck0 or ck180 as the lane co-simulates it: 1 ps adc_bridge and the routed
+# slow-corner clock-to-output
+DATA_LAUNCH = 1e-12 + TCO_SLOW[0] * 1e-12
+DATA_EDGE = EDGE
 
 
 def data_levels(bits, n_cycles):
@@ -157,21 +161,22 @@ def data_points(levels, pin, launch=DATA_LAUNCH, edge=DATA_EDGE, period=T2):
     return pts
 
 
-def data_sources(vdd, t_stop, shift_name="dshift"):
-    """PRBS7 on d0..d7 as tx_core sends it, timed from a ck0 rise at the voltage of node
-    `shift_name` (seconds as volts). The bench alters V<shift_name> once it has seen ck0, so
-    every pin launches 61 ps after ck0 or ck180 as in the lane; the shift moves through a 5 ps
-    RC, which gives the data a short burst of edges at that moment and nothing else."""
-    from benches.cosim.cosim import prbs7_bits
+def data_sources(vdd, t_stop, t_ck0, r_source=50.0):
+    """PRBS7 on d0..d7 as tx_core sends it, each pin from a PWL source through r_source (the
+    bench's 50 ohm, 20 ps 10-90 % edges). The data is timed from a ck0 rise at t_ck0 (any
+    rise: only its phase in the 2 GHz cycle counts), so that every pin launches DATA_LAUNCH
+    after ck0 or ck180 as in the lane."""
     n = int(np.ceil(t_stop / T2)) + 2
     levels = data_levels(prbs7_bits(8 * n), n)
-    s = (f"* PRBS7 on the data pins, timed from ck0\nV{shift_name} {shift_name}_src 0 DC 0\n"
-         f"R{shift_name} {shift_name}_src {shift_name} 1k\nC{shift_name} {shift_name} 0 5f\n")
+
+    # first launch a whole cycle after time zero, so that no corner lies before it
+    t0 = t_ck0 % T2 + T2
+    s = "* PRBS7 on the data pins, timed from ck0, each through the bench's source impedance\n"
     for pin in range(8):
-        pts = data_points(levels, pin)
-        pts.append((n * T2 + 1e-9, pts[-1][1]))
-        pairs = [f"{x:.5e}, {lv}" for x, lv in pts]
-        lines = [", ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8)]
-        s += (f"Bd{pin} d{pin} 0 V = {vdd} * pwl(time - v({shift_name}),\n+ "
-              + ",\n+ ".join(lines) + ")\n")
+        pts = [(max(x + t0, 0.0), lv) for x, lv in data_points(levels, pin)]
+        pts.append((t0 + n * T2 + 1e-9, pts[-1][1]))
+        pairs = [f"{t:.5e} {lv * vdd:g}" for t, lv in pts]
+        lines = [" ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8)]
+        s += (f"Vd{pin} d{pin}_s 0 PWL(\n+ " + "\n+ ".join(lines) + ")\n"
+              f"Rd{pin} d{pin}_s d{pin} {r_source:g}\n")
     return s

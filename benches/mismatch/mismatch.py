@@ -48,10 +48,10 @@ def one_seed(env, name, command, with_lane):
     m = lane.model_part(env, command, 1)
     if not m["train"]["reached"]:
         raise an.MeasureError(f"training stopped without mission ({m['train']['reason']})")
-    f = dict(pi_code=m["pi_code"], dcc=m["dcc"],
+    f = dict(pi_code=m["pi_code"], dcc=m["dcc"], training_start_code=m["start_code"],
              sampler_offset_mv=float(m["smp"]["sampler_offset_mv"]))
-    if m["align"]["broken"]:
-        raise an.MeasureError(lane.not_judged(m["align"]))
+    if lane.align_failures(m["align"]):
+        raise an.MeasureError("; ".join(lane.align_failures(m["align"])))
     if m["turn"] is None:
         raise an.MeasureError("the alignment table has no early-to-late turn")
     f["turn_code"] = float(m["turn"])

@@ -46,11 +46,12 @@ def test_missing_neighbour_and_wrong_codes_fail():
 
 
 def unlocked_model_part():
-    align = dict(first_code=73, first_phase_ps=9.0, first_read_ns=0.41,
+    align = dict(first_code=64, first_phase_ps=9.0, first_read_ns=0.99, estimate=75.2,
+                 table_start_code=73, ck0_start_ns=[0.45, 0.46],
                  codes=[73, 74, 75, 76, 77], early=[1, 1, 1, 0, 0], phase_ps=[9, 7, 2, -2, -6],
                  split_ps=[20.1, -18.2, 16.0, 15.1, 14.3], split_max_ps=20.1, broken={},
-                 sim_ns=5.9, cpu_s=350.0, probe_codes=[], probe_early=[], probe_phase_ps=[],
-                 replica_sens_ps_per_mv=0.2)
+                 code_changes=4, contract_breaks=[], estimate_sim_ns=1.5, table_sim_ns=6.2,
+                 sim_ns=7.7, cpu_s=350.0, replica_sens_ps_per_mv=0.2)
     duty = dict(duty_codes=list(range(17)),
                 even_minus_odd_ps=[-8.3 + 1.05 * c for c in range(17)], sim_ns=5.0,
                 clock_sens_ps_per_mv=0.1, swing_mvppd=390.0, edge_2080_ps=15.0)
@@ -58,7 +59,7 @@ def unlocked_model_part():
                  sim_us=1200.6,
                  watched_us=1200.5, reason="status 0x42: training failed at 11250 word cycles")
     return dict(align=align, duty=duty, train=train, eye=None, turn=75.5,
-                pi_code=None, dcc=None,
+                pi_code=None, dcc=None, start_code=76,
                 smp=dict(sampler_offset_mv=1.0, sampler_hysteresis_mv=0.5, sim_ns=50.8))
 
 
@@ -71,7 +72,9 @@ def test_unlocked_training_prints_its_watch_as_a_lower_bound(capsys):
     assert "training_stop_us = 9.25\n" in out and "training_dcc = 16\n" in out
     assert "pi_code =" not in out and "model_far_eye" not in out
     assert "align_code_74_rise_split_ps = -18.2\n" in out
-    assert "align_rise_split_ps_max = 20.1\n" in out and "align_sim_ns = 5.9\n" in out
+    assert "align_rise_split_ps_max = 20.1\n" in out and "align_sim_ns = 7.7\n" in out
+    assert "align_contract_breaks = 0\n" in out and "training_start_code = 76\n" in out
+    assert "align_table_start_code = 73\n" in out and "align_estimate_code = 75.2\n" in out
     assert "sampler_sim_ns = 50.8\n" in out and "training_sim_us = 1201\n" in out
 
 
@@ -87,3 +90,13 @@ def test_a_code_not_judged_is_printed_and_named():
     m["align"]["broken"] = {51: "0 replica rises in the judged cycle"}
     assert lane.not_judged(m["align"]) == ("alignment: code 51 not judged (0 replica rises in "
                                            "the judged cycle)")
+
+
+def test_a_broken_contract_fails_the_run():
+    m = unlocked_model_part()
+    assert lane.align_failures(m["align"]) == []
+    m["align"]["contract_breaks"] = ["64 to 49 at 0.750 ns: 15 codes in one change"]
+    m["align"]["broken"] = {49: "1 replica rises in the judged cycle"}
+    fails = lane.align_failures(m["align"])
+    assert len(fails) == 2 and any("15 codes" in x for x in fails)
+
