@@ -180,10 +180,11 @@ def model_part(env, command, jobs):
         paths.progress(f"model: no turn in the alignment table ({e}); training on the "
                        "stand-ins, which extend the table by the nominal step")
 
-    # training
+    # training, from the table's turn so that it dithers inside the table (R28)
     from model.train import TrainingError, train
     from model.link import far_eye
-    start_code = align["first_code"]
+    start_code = training_start(align, turn)
+    paths.progress(f"model: training starts at pi_code {start_code}")
     try:
         tr = train(params, seed=SEED, start_code=start_code, run_dir=env.dir / "train")
     except TrainingError as e:
@@ -201,6 +202,18 @@ def model_part(env, command, jobs):
         eye = far_eye(params, pi_code, dcc, SEED, N_BITS_MAX, run_dir=env.dir / "link")
     return dict(params=params, align=align, duty=duty, smp=smp, train=tr, eye=eye, turn=turn,
                 pi_code=pi_code, dcc=dcc, runs=runs, start_code=start_code)
+
+
+def training_start(align, turn):
+    """The code that the training starts from: the table's turn rounded, or without a turn the
+    middle of the table."""
+    import numpy as np
+    if turn is not None:
+        return int(np.floor(turn + 0.5)) % 128
+    codes = list(align["codes"])
+    if not codes:
+        raise SystemExit("alignment: an empty table leaves the training no start")
+    return int(codes[len(codes) // 2]) % 128
 
 
 def not_judged(align):

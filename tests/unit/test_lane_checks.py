@@ -100,3 +100,14 @@ def test_a_broken_contract_fails_the_run():
     fails = lane.align_failures(m["align"])
     assert len(fails) == 2 and any("15 codes" in x for x in fails)
 
+
+def test_training_starts_at_the_tables_turn():
+    align = dict(codes=[126, 127, 128, 129, 130])
+    assert lane.training_start(align, 48.5) == 49
+    assert lane.training_start(align, 48.4) == 48
+    assert lane.training_start(align, 127.6) == 0
+    # without a turn, the table's middle
+    assert lane.training_start(align, None) == 0
+    with pytest.raises(SystemExit):
+        lane.training_start(dict(codes=[]), None)
+
