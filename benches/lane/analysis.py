@@ -280,6 +280,40 @@ def step_response(t, v, t_from, t_to, dt, length, lead=20e-12, lo_at=-2 * UI + 5
                 shape=shape, settle_at=hi_at)
 
 
+def drop_resistance(v_before, v_after, current):
+    """Output resistance from an operating point before and after a test current is drawn from
+    the output (positive current pulls it down, negative pushes it up)."""
+    values = np.array([v_before, v_after, current], dtype=float)
+    if not np.all(np.isfinite(values)) or current == 0:
+        raise MeasureError("output resistance: a voltage or the current is missing")
+    r = (v_before - v_after) / current
+    if r <= 0:
+        raise MeasureError(f"output resistance: the output moved against the current "
+                           f"({v_before:.5f} V to {v_after:.5f} V)")
+    return float(r)
+
+
+def edge_1090(t, v, low, high, most=62.5e-12, least=3):
+    """Mean 10-90 % rise and 90-10 % fall times of v between levels low and high. Each edge
+    must pass from one level to the other within `most`, and each kind needs `least` edges."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if len(t) != len(v) or len(t) < 10 or high <= low:
+        raise MeasureError("edges: waveform missing or levels reversed")
+    a, b = low + 0.1 * (high - low), low + 0.9 * (high - low)
+    times = []
+    for start, end in ((crossings(t, v, a, +1), crossings(t, v, b, +1)),
+                       (crossings(t, v, b, -1), crossings(t, v, a, -1))):
+        j = np.searchsorted(end, start)
+        ok = j < len(end)
+        span = end[j[ok]] - start[ok]
+        span = span[span <= most]
+        if len(span) < least:
+            raise MeasureError(f"edges: {len(span)} whole edges within {most*1e12:.1f} ps "
+                               f"(want {least})")
+        times.append(float(span.mean()))
+    return times[0], times[1]
+
+
 def crossing_shift(t_before, t_after, period=T8):
     """Mean shift of crossings after a change against before, folded to one period: each list
     holds crossings of the same kind (the pattern repeats every period)."""

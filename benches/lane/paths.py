@@ -5,7 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.common.spice import CPU, OPTIONS, Session, run, run_tran, read_wrdata
+from benches.common.spice import (CPU, OPTIONS, Session, measures, read_wrdata, run,
+                                  run_tran)
 from benches.lane import analysis as an
 from benches.lane import sources as src
 
@@ -49,7 +50,8 @@ DCC_PHASE = 65e-12              # code changes this long after a multiple of 125
 SUPPLY_STEP = 0.02
 STEP_DT = 1e-12
 STEP_LENGTH = 260e-12
-DATA_EDGE = 15e-12
+MUX_TEST_CURRENT = 10e-6        # drawn from mux4's outputs for their resistance
+T_MUX = 2.5e-9                  # mux4's run, edges read from 1 ns
 
 
 def progress(msg):
@@ -413,7 +415,58 @@ def duty_schedule():
                 t_stop=t_supply + 3 * T8)
 
 
-def duty_deck(env):
+def mux_deck(env):
+    """mux4 on the bench's quadrature, d = 1,0,1,0 (its q toggles every window) and loaded as
+    mux E is, by a tracking latch and a cmlmux input pair. A test current swept at each output
+    with the clocks at their start (window 3 open: q low, qb high) gives the outputs'
+    resistance, then a transient from a power-up gives their edges."""
+    vdd = env.vdd
+    d = head(env, f"mux4's output as the duty path's data source, {env.corner}", [])
+    d += "".join(f"V{n} {n} 0 DC {vdd} PWL(0 0 {T_RAMP:.3e} {vdd})\n" for n in ("vddd", "vdda"))
+    d += src.clocks(vdd, parts=("ck2",))
+    d += "Xm vddd 0 vddd 0 i_p q_p i_n q_n q qb vddd 0 mux4\n"
+    d += ".param cw = {1f*cap_scale*wire_scale}\n"
+    d += ".param cwg = {1f*cap_scale*wire_scale*wire_scale_group}\n"
+    d += "Cw_q q 0 {cw}\nCw_qb qb 0 {cw}\n"
+    d += "XL q qb vddd 0 ql qlb vddd 0 rtlatch\nCw_ql ql 0 {cwg}\nCw_qlb qlb 0 {cwg}\n"
+    d += "XC ql qlb ql qlb 0 vddd 0 cp cn vdda 0 cmlmux\n"
+
+    # The second point of each sweep starts from the first: an operating point with the current
+    # alone found no solution at tt.
+    d += "Itq 0 q DC 0\nItqb qb 0 DC 0\n"
+    i = MUX_TEST_CURRENT
+    d += (f".control\ndc Itq 0 {i:g} {i:g}\nlet q_0 = v(q)[0]\nlet q_1 = v(q)[1]\n"
+          "print q_0 q_1\n"
+          f"dc Itqb 0 {i:g} {i:g}\nlet qb_0 = v(qb)[0]\nlet qb_1 = v(qb)[1]\n"
+          "print qb_0 qb_1\n"
+          f"tran 0.5p {T_MUX:.4e} 0 1p uic\nwrdata mux.txt v(q) v(qb)\n"
+          "echo \"analysis done\"\n.endc\n.end\n")
+    return d
+
+
+def mux_source(env):
+    """Resistance (ohm) of mux4's q while low and of qb while high, and the 10-90 % edge (ps) of
+    both outputs, at the corner."""
+    deck = env.dir / "mux.sp"
+    deck.write_text(mux_deck(env))
+    log = run(deck, env.dir)
+    if "analysis done" not in log:
+        raise SystemExit("mux4 source: analysis did not finish")
+    v = measures(log, ["q_0", "qb_0", "q_1", "qb_1"])
+    t, y = read_wrdata(env.dir / "mux.txt")
+    if t[-1] < T_MUX * 0.999:
+        raise SystemExit(f"mux4 source: waveform ends at {t[-1]*1e9:.3f} ns")
+    out = dict(rout_low_ohm=an.drop_resistance(v["q_0"], v["q_1"], -MUX_TEST_CURRENT),
+               rout_high_ohm=an.drop_resistance(v["qb_0"], v["qb_1"], MUX_TEST_CURRENT))
+    late = t >= 1e-9
+    edges = [an.edge_1090(t[late], y[late, k], 0.0, env.vdd) for k in (0, 1)]
+    out["edge_1090_ps"] = float(np.mean([x for pair in edges for x in pair])) * 1e12
+    progress(f"mux4 source: q {out['rout_low_ohm']:.0f} ohm low, qb {out['rout_high_ohm']:.0f} "
+             f"ohm high, edges {out['edge_1090_ps']:.1f} ps 10-90 %")
+    return out
+
+
+def duty_deck(env, mux):
     vdd = env.vdd
     sch = duty_schedule()
     d = head(env, f"duty path, {env.corner}", ["drive_path"])
@@ -427,17 +480,26 @@ def duty_deck(env):
     steps.append((sch["t_mid"], DCC_MID))
     d += src.timed_code("dcc", DCC_NODES, steps, vdd)
 
-    # data: low, one rising edge, then E = 1 and O = 0
+    # data: low, one rising edge, then E = 1 and O = 0, each from a source with mux4's edge and
+    # resistance into the net that tx_lane gives it
     a, b = T_STEP, sch["t_1010"]
+    ramp = mux["edge_1090_ps"] * 1e-12 / 0.8
+    rout = 0.5 * (mux["rout_low_ohm"] + mux["rout_high_ohm"])
+    d += ".param cw = {1f*cap_scale*wire_scale}\n"
     for node, high_at_end in (("e", 1), ("o", 0)):
         for name, inv in ((node, 0), (node + "_b", 1)):
             lv = [x ^ inv for x in (0, 1, high_at_end)]
-            d += (f"V{name} {name} 0 PWL(0 {lv[0] * vdd} {a:.4e} {lv[0] * vdd} "
-                  f"{a + DATA_EDGE:.4e} {lv[1] * vdd} {b:.4e} {lv[1] * vdd} "
-                  f"{b + DATA_EDGE:.4e} {lv[2] * vdd})\n")
+            d += (f"V{name} {name}_s 0 PWL(0 {lv[0] * vdd} {a:.4e} {lv[0] * vdd} "
+                  f"{a + ramp:.4e} {lv[1] * vdd} {b:.4e} {lv[1] * vdd} "
+                  f"{b + ramp:.4e} {lv[2] * vdd})\n"
+                  f"R{name} {name}_s {name} {rout:.1f}\nCw_{name} {name} 0 {{cw}}\n")
+
+    # every load that tx_lane puts on ck_p and ck_n: the drive path's pins, the bbpd's and the
+    # nets. The bbpd's ckr is held low, as its clock pins drive only inverters.
     d += "Xck ckin_p ckin_n dcc4 dcc3 dcc2 dcc1 dcc0 ck_p ck_n vddd 0 clkbuf8\n"
     d += ".param cwg = {1f*cap_scale*wire_scale*wire_scale_group}\n"
     d += "Cw_ckp ck_p 0 {cwg}\nCw_ckn ck_n 0 {cwg}\n"
+    d += "Xpd 0 ck_p ck_n early vddd 0 bbpd\nCw_early early 0 {cw}\n"
     d += "Xd e e_b o o_b ck_p ck_n iref out_p out_n vdda vddd 0 drive_path\n"
     d += "Xch out_p out_n far_p far_n channel\n" + src.receiver(vdd)
     d += f".tran 0.5p {sch['t_stop']:.4e} 0 1p\n.save {DUTY_VECS}\n"
@@ -499,8 +561,9 @@ def seeded_duty_start(env, text):
 
 def duty_run(env):
     """One rising edge, dcc 0..16 with 1010 at the pad, a 20 mV vddd step at dcc 8."""
+    mux = mux_source(env)
     deck = env.dir / "duty.sp"
-    text, sch = duty_deck(env)
+    text, sch = duty_deck(env, mux)
     deck.write_text(text)
 
     # Start a seeded netlist from its own operating point, found from the seedless one: ngspice's
@@ -539,7 +602,7 @@ def duty_run(env):
                 swing_mvppd=st["swing"] * 1e3, edge_2080_ps=st["edge_2080"] * 1e12,
                 swing_settle_ps=st["settle_at"] * 1e12,
                 near_step=[float(x) for x in st["shape"]], near_step_dt_ps=STEP_DT * 1e12,
-                pad_cm_v=float(cm[m].mean()), sim_ns=sch["t_stop"] * 1e9,
+                pad_cm_v=float(cm[m].mean()), sim_ns=sch["t_stop"] * 1e9, mux=mux,
                 op=op_nodes(ns_path.with_name("duty_op_nodes.txt")) if ns_path else {})
 
 

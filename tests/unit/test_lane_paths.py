@@ -206,3 +206,52 @@ def test_wrap_and_decisions():
     t = np.arange(0, 1e-9, 1e-12)
     early = np.where(t < 0.5e-9, 0.7, 0.0)
     assert list(an.decisions_after(t, early, [0.1e-9, 0.6e-9], 0.2e-9, 0.35)) == [1, 0]
+
+
+# mux4's output as a source
+
+def test_drop_resistance_both_ways():
+    # 10 uA pulls a high output from 0.700 to 0.682 V: 1.8 kohm
+    assert an.drop_resistance(0.700, 0.682, 10e-6) == pytest.approx(1800.0)
+    # 10 uA pushed into a low output lifts it 13.2 mV: 1.32 kohm
+    assert an.drop_resistance(0.0, 0.0132, -10e-6) == pytest.approx(1320.0)
+
+
+def test_drop_resistance_refuses_a_wrong_sign_or_missing_value():
+    with pytest.raises(an.MeasureError):
+        an.drop_resistance(0.0, 0.0132, 10e-6)
+    with pytest.raises(an.MeasureError):
+        an.drop_resistance(0.7, float("nan"), 10e-6)
+    with pytest.raises(an.MeasureError):
+        an.drop_resistance(0.7, 0.69, 0.0)
+
+
+def trapezoid(rise_1090, fall_1090, period=250e-12, vdd=0.7, n=8):
+    """A square wave between 0 and vdd with linear edges of the given 10-90 % times."""
+    t = np.arange(0, n * period, 0.1e-12)
+    x = t % period
+    ramp_up, ramp_down = rise_1090 / 0.8, fall_1090 / 0.8
+    half = period / 2
+    v = np.where(x < ramp_up, x / ramp_up,
+                 np.where(x < half, 1.0,
+                          np.where(x < half + ramp_down, 1 - (x - half) / ramp_down, 0.0)))
+    return t, v * vdd
+
+
+def test_edge_1090_known_rise_and_fall():
+    t, v = trapezoid(16e-12, 24e-12)
+    rise, fall = an.edge_1090(t, v, 0.0, 0.7)
+    assert rise == pytest.approx(16e-12, abs=0.2e-12)
+    assert fall == pytest.approx(24e-12, abs=0.2e-12)
+    rise, fall = an.edge_1090(t, v[::-1], 0.0, 0.7)
+    assert rise == pytest.approx(24e-12, abs=0.2e-12)
+
+
+def test_edge_1090_fails_on_slow_or_missing_edges():
+    t, v = trapezoid(16e-12, 24e-12)
+    with pytest.raises(an.MeasureError):
+        an.edge_1090(t, v, 0.0, 0.7, most=20e-12)
+    with pytest.raises(an.MeasureError):
+        an.edge_1090(t, np.full(len(t), 0.7), 0.0, 0.7)
+    with pytest.raises(an.MeasureError):
+        an.edge_1090(t, v, 0.7, 0.0)
