@@ -352,6 +352,14 @@ def read_code(t, w, nodes, vdd, times):
     return out
 
 
+def table_gap(lane_even_minus_odd_ps, duty, dcc):
+    """The duty table's even-to-odd difference at the trained dcc, which the model trained on,
+    and the whole lane's distance from it, both in ps (R27)."""
+    from benches.mismatch.measure import even_minus_odd_at
+    table = even_minus_odd_at(duty["duty_codes"], duty["even_minus_odd_ps"], dcc)
+    return table, abs(float(lane_even_minus_odd_ps) - table)
+
+
 def lane_figures(t, w, vdd, m, order=7):
     import numpy as np
     from benches.lane import analysis as an
@@ -426,6 +434,8 @@ def lane_figures(t, w, vdd, m, order=7):
     duty = m["duty"]
     f["even_odd_untrimmed_ps"] = abs(duty["even_minus_odd_ps"][duty["duty_codes"].index(DCC_MID)])
 
+    f["duty_table_even_minus_odd_ps"], f["even_odd_table_gap_ps"] = table_gap(
+        f["even_minus_odd_ps"], duty, m["dcc"])
 
     # energy over the compared window: both supplies, iref, and the receiver termination's
     # share of the driver's current

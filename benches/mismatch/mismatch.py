@@ -84,6 +84,7 @@ def one_seed(env, name, command, with_lane):
                  lane_far_eye_width_ui=lf["far_eye_width_ui"], lane_errors=int(lf["errors"]),
                  lane_bits_checked=int(lf["bits_checked"]),
                  lane_even_minus_odd_ps=lf["even_minus_odd_ps"],
+                 lane_even_odd_table_gap_ps=lf["even_odd_table_gap_ps"],
                  lane_replica_phase_ps=lf["lane_replica_phase_ps"],
                  lane_cpu_s=lane.cpu_now() - cpu1)
         paths.progress(f"{name}: lane far eye {lf['far_eye_height_mv']:.1f} mV "

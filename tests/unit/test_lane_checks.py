@@ -111,3 +111,22 @@ def test_training_starts_at_the_tables_turn():
     with pytest.raises(SystemExit):
         lane.training_start(dict(codes=[]), None)
 
+
+DUTY = dict(duty_codes=list(range(17)), even_minus_odd_ps=[8.7 - 1.05 * c for c in range(17)])
+
+
+def test_table_gap_known_answer_and_sign():
+    table, gap = lane.table_gap(-1.09, DUTY, 9)
+    assert table == pytest.approx(-0.75) and gap == pytest.approx(0.34)
+    # the same size with the other sign lies the whole difference away
+    assert lane.table_gap(1.09, DUTY, 9)[1] == pytest.approx(1.84)
+    assert lane.table_gap(-0.75, DUTY, 9)[1] == pytest.approx(0.0, abs=1e-12)
+    assert lane.table_gap(0.0, DUTY, 8)[1] == pytest.approx(0.3)
+
+
+def test_table_gap_needs_the_trained_dcc_in_the_table():
+    from benches.lane import analysis as an
+    with pytest.raises(an.MeasureError):
+        lane.table_gap(0.5, DUTY, 20)
+    with pytest.raises(an.MeasureError):
+        lane.table_gap(0.5, dict(duty_codes=[8, 9], even_minus_odd_ps=[0.1]), 9)
