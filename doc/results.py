@@ -28,6 +28,8 @@ LANE = [
      "≤ 9 at ss (5 stretch)", ""),
     ("even-to-odd after trim (the logic's dcc), ps", "lane", ["even_odd_ps"], [2], "≤ 2", ""),
     ("even-to-odd untrimmed (dcc = 8), ps", "lane", ["even_odd_untrimmed_ps"], [2], "printed", ""),
+    ("even-to-odd, the lane's distance from the duty table at the trained dcc, ps", "lane",
+     ["even_odd_table_gap_ps"], [2], "≤ 0.7 (R27)", ""),
     ("energy, pJ/bit", "lane", ["energy_pj_per_bit"], [3], "≤ 2.5 at tt", ""),
     ("lock time, µs (model, tx_core RTL in cocotb)", "model", ["lock_time_us"], [2], "≤ 1000", ""),
     ("trained pi_code / dcc", "lane", ["pi_code", "dcc"], [0, 0], "", ""),

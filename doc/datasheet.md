@@ -174,9 +174,28 @@ Each judged cycle of the alignment run has two replica rises, launched by ck0 an
 prints the split between them, the ck180-launched rise less the ck0-launched one less 250 ps, as
 `align_code_N_rise_split_ps`, and its largest size over the codes held as
 `align_rise_split_ps_max`. In the sign-off run it was 1.23 to 3.79 ps at the plain points
-against the 4 ps of R20. At tt and ff_cold the run's first step, a jump of several codes across
-the seam at code 64, cost slice Q' an edge, and that code was held again
-(`align_codes_held_again` = 1).
+against the 4 ps of R20.
+
+The alignment run keeps the interpolator's contract (R24), so it powers tx_lane up twice from
+the same start. The first transient holds code 64 and reads the replica's phase on the second
+ck0 cycle, which gives the estimate, and then raises vddd by 20 mV until the next ck0-launched
+rise, which gives the replica's supply sensitivity. The second transient powers up two codes
+below the estimate and steps up one code every two 2 GHz cycles, from the first ck0 rise after
+1 ns, and each code is judged on its second cycle. When its first code reads late the sweep
+runs down instead, and it goes on past five codes, up to eight, until two codes lie past the
+turn. The run then reads every change of the code pins against ck0 and fails on a change of more
+than one code, a change outside the 80 to 410 ps capture window, or a code held for fewer than
+two ck0 cycles (`align_contract_breaks`). The data reaches d from PWL sources through 50 Ω with
+20 ps edges, launched 180 ps after ck0 and ck180 as tx_core's routed logic launches it in the
+lane. The training starts from the table's turn, rounded (`training_start_code`), so that it
+dithers inside the table (R28).
+
+At tt (`signoff sim signoff/tickcleantx.toml model --corner tt` at commit 9380e43) the estimate
+was 48.7, the table held codes 47 to 51 with its turn at 48.5, and the training started at 49
+and trained 49 with no code change outside the contract. The two transients simulated 1.52 and
+5.91 ns in 59 and 246 CPU s. The run before it (commit 63d134c) jumped from 64 to 49 across the
+seam at code 64 and lost a replica rise in that code's first judged cycle, in 5.90 ns and 236
+CPU s.
 
 If training fails, the model bench reports the lock time as a lower bound: tx_core is watched to
 1100 µs after reset, and the bench prints that time with `lock_time_is_lower_bound = 1` and the
@@ -325,6 +344,16 @@ code, the driver's step and the clock path's sensitivity, and a short run gives 
 offset. The bench `model` prints the training and the model's eye alone, and the bench `lane`
 puts the model's eye beside the transistors'.
 
+The duty path has no interpolator (R27). It drives E1 and O1 from sources with mux4's own output
+resistance and edge, which a short run of mux4 with its lane load measures at the corner, into
+the 1 fF nets that tx_lane gives them, and it carries every load that tx_lane puts on ck_p and
+ck_n, the bbpd's clock pins included. At tt the outputs measured 1.32 kΩ low, 1.77 kΩ high and a
+16.0 ps 10–90 % edge. The table barely moved from the one before (−1.01 against −1.005 ps at dcc
+9), and the duty path's runs cost 29 CPU s against 17. The lane bench prints how far the whole
+lane's even-to-odd difference lies from the table's at the trained dcc
+(`even_odd_table_gap_ps`), and the project row even_odd_table_gap holds it within 0.7 ps at
+every corner.
+
 An error rate printed by the model is an estimate. It takes the samples at the eye's centre as
 two Gaussian distributions, which hold the ISI, the duty term and the jitter of 20 mVpp supply
 noise together, and extrapolates them. It assumes no random jitter of the devices, since
@@ -439,8 +468,7 @@ moves a node's restore window by 125 ps, and a step down across a seam can cut t
 20 to 35 ps. A latch on each node, set while both of its banks are low (from the restore gate
 and straight from the bank nets), then keeps a 192-fin completion device restoring and holds
 every unit off until the node is back near vddd, so the first period after such a step is
-within about 1.5 ps of its ideal in a tune deck at ss_hot (pi attempt 21 in doc/failures.md). The alignment run
-holds a code again when its judged cycle lacks a replica rise. The bench simulates slice I'
+within about 1.5 ps of its ideal in a tune deck at ss_hot (pi attempt 21 in doc/failures.md). The bench simulates slice I'
 alone (pi_islice, with slice Q' as a gate load on the shared nets), holds every code three
 cycles, judges steps, reversals and the ck0-to-ck180 spacing on the second cycle after each
 change and takes the third as the settled phase, then steps one code at a time through every

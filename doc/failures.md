@@ -1627,3 +1627,32 @@ Notes are appended as they happen; the latest attempt of a block is its last not
 - Cause: with the one-tree logic, status changes on a ck0 rise that can fall on the poll's own
   time step, and cocotb may run the poll's ReadOnly before the watch's.
 - Fix: the poll takes its own time when the watch has none, which is then the same step.
+
+## alignment run: the contract check read the power-up as a code step (attempt 4)
+- What was built: the run in two transients from the same start, so that no code step breaks
+  the interpolator's contract (R24). The first holds code 64 and reads the estimate on the
+  second ck0 cycle, then the supply sensitivity. The second powers up two codes below the
+  estimate and steps up one code every two 2 GHz cycles from the first ck0 rise after 1 ns. The
+  run before it (model bench at tt at 63d134c, `python3 benches/lane/lane.py --bench model
+  --corner tt`) jumped from 64 to 49 across the seam at code 64, and code 49's first judged cycle
+  had one replica rise (1.390 to 1.892 ns), so the code was held again.
+- What failed: the first version of the run's own contract check (the same bench by hand, on
+  the working tree before commit 859c992) gave three breaks, all at 0.004 ns, "0 to 47". The
+  table itself was right (codes 47 to 51, turn 48.5, training started at 49 and trained 49).
+- Cause: the check read the code pins from time zero. The transient starts with every node at
+  zero (uic), and the pins' 1 kΩ and 5 fF charge to the first code within picoseconds, which
+  read as a change of 47 codes before any ck0 rise.
+- Fix: the check reads the pins from the end of the supply's ramp (0.1 ns), where the power-up
+  has set the first code, and compares the codes seen on the pins with the codes that the run
+  set. `signoff sim signoff/tickcleantx.toml model --corner tt` at 9380e43 then gave four code
+  changes and no break.
+
+## duty path: mux4's output resistance from an operating point (attempt 1)
+- What failed: the first version of the duty path's mux4 source run (tt, by hand) found the
+  first operating point by source stepping, but none with 10 µA drawn from each output, and
+  the transient's own operating point after it failed too ("Timestep too small", node i_p).
+- Cause: not separated. mux4's cross-coupled output pair and the latch behind it give gmin and
+  source stepping trouble, as in the other decks of these cells.
+- Fix: a dc sweep of each test current from 0, so that its second point starts from the first,
+  and a transient from a supply ramp (uic). At tt the outputs then measured 1.32 kΩ low, 1.77 kΩ
+  high and 16.0 ps 10–90 % (model bench at 9380e43).

@@ -15,7 +15,7 @@ alignment run on tx_lane and the sampler's offset, on the mismatched cells. It t
 link model's stand-ins from those tables and trains tx_core on them in cocotb. At ss_cold it
 also runs the whole lane (tx_lane for 12 ns, tx_core in manual mode at that seed's trained
 codes, PRBS7 through the channel with noisy supplies) at one seed. The training itself keeps the
-lane bench's fixed seed 1.
+lane bench's fixed seed 1, and it starts from the seed's own table's turn, as in the lane bench.
 
 The duty-path run of a seed starts from the seed's own operating point, which is solved with the
 seedless circuit's operating point as its .nodeset. Note that ngspice's gmin and source stepping
@@ -42,12 +42,14 @@ starts give the same point and the same figures.
 | SEED_bbpd_offset_ps | replica phase (ck_p's rise minus the replica's rise, positive when the replica leads) at the alignment table's early-to-late turn, interpolated linearly between the two held codes around the turn |
 | SEED_turn_code | the turn, as the lane bench finds it: the code where the early fraction falls through one half |
 | SEED_pi_code, SEED_dcc | codes that tx_core trained on the seed's model |
+| SEED_training_start_code | the code that the training starts from, the seed's table's turn rounded |
 | SEED_trained_code_distance | distance in codes from the trained pi_code to the turn |
 | SEED_even_minus_odd_ps | even-minus-odd difference of the duty-path table at the trained dcc code |
 | SEED_sampler_offset_mv | the sampler's offset at the pad's common mode |
 | SEED_align_code_C_early_fraction, _phase_ps | the seed's alignment table |
 | SEED_lane_far_eye_height_mv, _width_ui, _errors | far-end eye of the whole lane at the trained codes (lane seed only) |
 | SEED_lane_even_minus_odd_ps | even-minus-odd difference at the pad in the whole lane (lane seed only) |
+| SEED_lane_even_odd_table_gap_ps | the whole lane's even-minus-odd difference less the seed's duty-path table at the trained dcc, in size (lane seed only) |
 | mm_bbpd_offset_ps_worst | largest magnitude of the bbpd offset over the seeds |
 | mm_trained_code_distance_worst | largest distance over the seeds |
 | mm_even_odd_ps_worst | largest magnitude of the even-minus-odd difference over the seeds' tables and the lane |
