@@ -30,6 +30,11 @@ READ_POLL = 50e-12              # stop interval while waiting for a rise
 ALTER_AFTER_CK0 = 300e-12       # inside the pi's 80-410 ps capture window, with 110 ps to spare
 CAPTURE_WINDOW = (80e-12, 410e-12)
 TABLE_CODES = 5
+# The turn lay 0.2 to 1.5 codes below the estimate at tt, ss_cold and, with every wire doubled,
+# ss_hot and ss_cold (model and lane benches at 9380e43), because the bbpd turns with the
+# replica a few ps ahead of ck8. The table therefore starts three codes below the estimate, so
+# that two codes lie below the turn.
+TABLE_BELOW_ESTIMATE = 3
 TABLE_CODES_MAX = 8             # codes held at most when the turn lies near the sweep's end
 T_TABLE = 1.0e-9                # the table's first judged cycle starts at or after this (R20)
 DECISION_DELAY = 200e-12        # early read this long after the replica rise that set it
@@ -259,12 +264,12 @@ class AlignRun:
 
     The first powers up at code 64. Its replica rise launched by the second ck0 rise gives the
     estimate, and vddd then steps up 20 mV until the next ck0-launched rise, which gives the
-    replica's supply sensitivity. The second powers up at the table's lowest code, two below the
-    estimate, and steps up one code every two 2 GHz cycles, each judged on its second cycle, the
+    replica's supply sensitivity. The second powers up at the table's lowest code, three below
+    the estimate, and steps up one code every two 2 GHz cycles, each judged on its second cycle, the
     first from T_TABLE. Each next code is altered 300 ps into the judged cycle before it, from
     the first rise of that cycle. The sweep runs down instead when its first code reads late,
-    and goes on past five codes while fewer than two codes lie on either side of the turn, up to
-    TABLE_CODES_MAX. The run then reads every code change on the pins against ck0."""
+    and goes on past five codes until two codes lie past the turn, up to TABLE_CODES_MAX. The
+    run then reads every code change on the pins against ck0."""
 
     def __init__(self, env, duty_op, first_code=FIRST_CODE):
         self.env, self.vdd, self.first_code, self.duty_op = env, env.vdd, first_code, duty_op
@@ -312,7 +317,7 @@ class AlignRun:
 
     def table(self):
         first = self.first or self.estimate()
-        start = int(np.floor(first["estimate"] + 0.5)) - TABLE_CODES // 2
+        start = int(np.floor(first["estimate"] + 0.5)) - TABLE_BELOW_ESTIMATE
         t_ck0 = first["ck0"] + (start - self.first_code) * PI_STEP
         progress(f"alignment: power-up at code {start % 128}")
         p = PowerUp(self.env, "align_table", start, T_TABLE_DECK, self.duty_op, t_ck0)

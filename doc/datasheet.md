@@ -179,9 +179,11 @@ against the 4 ps of R20.
 The alignment run keeps the interpolator's contract (R24), so it powers tx_lane up twice from
 the same start. The first transient holds code 64 and reads the replica's phase on the second
 ck0 cycle, which gives the estimate, and then raises vddd by 20 mV until the next ck0-launched
-rise, which gives the replica's supply sensitivity. The second transient powers up two codes
+rise, which gives the replica's supply sensitivity. The second transient powers up three codes
 below the estimate and steps up one code every two 2 GHz cycles, from the first ck0 rise after
-1 ns, and each code is judged on its second cycle. When its first code reads late the sweep
+1 ns, and each code is judged on its second cycle. It starts three codes below, not two,
+because the bbpd turns with the replica a few ps ahead of ck8, which put the turn 0.2 to 1.5
+codes below the estimate. When its first code reads late the sweep
 runs down instead, and it goes on past five codes, up to eight, until two codes lie past the
 turn. The run then reads every change of the code pins against ck0 and fails on a change of more
 than one code, a change outside the 80 to 410 ps capture window, or a code held for fewer than
