@@ -30,10 +30,10 @@ READ_POLL = 50e-12              # stop interval while waiting for a rise
 ALTER_AFTER_CK0 = 300e-12       # inside the pi's 80-410 ps capture window, with 110 ps to spare
 CAPTURE_WINDOW = (80e-12, 410e-12)
 TABLE_CODES = 5
-# The turn lay 0.2 to 1.5 codes below the estimate at tt, ss_cold and, with every wire doubled,
-# ss_hot and ss_cold (model and lane benches at 9380e43), because the bbpd turns with the
-# replica a few ps ahead of ck8. The table therefore starts three codes below the estimate, so
-# that two codes lie below the turn.
+# The turn lay up to 1.5 codes below the estimate (tt, ss_cold, and ss_hot and ss_cold with
+# every wire doubled) and 0.1 above it once (tt, wires doubled), in the model and lane benches at
+# 9380e43, because the bbpd turns with the replica a few ps ahead of ck8. The table therefore
+# starts three codes below the estimate, so that two codes lie below the turn.
 TABLE_BELOW_ESTIMATE = 3
 TABLE_CODES_MAX = 8             # codes held at most when the turn lies near the sweep's end
 T_TABLE = 1.0e-9                # the table's first judged cycle starts at or after this (R20)

@@ -182,7 +182,7 @@ ck0 cycle, which gives the estimate, and then raises vddd by 20 mV until the nex
 rise, which gives the replica's supply sensitivity. The second transient powers up three codes
 below the estimate and steps up one code every two 2 GHz cycles, from the first ck0 rise after
 1 ns, and each code is judged on its second cycle. It starts three codes below, not two,
-because the bbpd turns with the replica a few ps ahead of ck8, which put the turn 0.2 to 1.5
+because the bbpd turns with the replica a few ps ahead of ck8, which put the turn up to 1.5
 codes below the estimate. When its first code reads late the sweep
 runs down instead, and it goes on past five codes, up to eight, until two codes lie past the
 turn. The run then reads every change of the code pins against ck0 and fails on a change of more
@@ -192,12 +192,18 @@ two ck0 cycles (`align_contract_breaks`). The data reaches d from PWL sources th
 lane. The training starts from the table's turn, rounded (`training_start_code`), so that it
 dithers inside the table (R28).
 
-At tt (`signoff sim signoff/tickcleantx.toml model --corner tt` at commit 9380e43) the estimate
-was 48.7, the table held codes 47 to 51 with its turn at 48.5, and the training started at 49
-and trained 49 with no code change outside the contract. The two transients simulated 1.52 and
-5.91 ns in 59 and 246 CPU s. The run before it (commit 63d134c) jumped from 64 to 49 across the
-seam at code 64 and lost a replica rise in that code's first judged cycle, in 5.90 ns and 236
-CPU s.
+At tt (`signoff sim signoff/tickcleantx.toml model --corner tt` at commit 10a37ea) the estimate
+was 48.7 and the table held codes 46 to 51. Code 49 read a tie, so the turn fell on it and the
+sweep took a sixth code. The training started at 49 and trained 49, and none of the five code
+changes broke the contract. The two transients simulated 1.52 and 6.90 ns in 65 and 283 CPU s.
+The run before it (commit 63d134c) jumped from 64 to 49 across the seam at code 64 and lost a
+replica rise in that code's first judged cycle, in 5.90 ns and 236 CPU s. With every wire
+doubled at ss_hot, where the old run's jump from 64 to 52 lost a ck0 rise (model bench by hand
+at e94d396), the model bench now holds codes 49 to 53 and trains 50 on a turn at 50.0 (commit
+10a37ea). The lane bench at tt
+and ss_cold, plain and with every wire doubled (commit 9380e43, with the table two codes below
+the estimate), met every row, and the lane's own replica at the trained code lay −0.18 to
++0.47 ps from the table's phase for that code.
 
 If training fails, the model bench reports the lock time as a lower bound: tx_core is watched to
 1100 µs after reset, and the bench prints that time with `lock_time_is_lower_bound = 1` and the
@@ -351,10 +357,11 @@ resistance and edge, which a short run of mux4 with its lane load measures at th
 the 1 fF nets that tx_lane gives them, and it carries every load that tx_lane puts on ck_p and
 ck_n, the bbpd's clock pins included. At tt the outputs measured 1.32 kΩ low, 1.77 kΩ high and a
 16.0 ps 10–90 % edge. The table barely moved from the one before (−1.01 against −1.005 ps at dcc
-9), and the duty path's runs cost 29 CPU s against 17. The lane bench prints how far the whole
-lane's even-to-odd difference lies from the table's at the trained dcc
-(`even_odd_table_gap_ps`), and the project row even_odd_table_gap holds it within 0.7 ps at
-every corner.
+9), and the duty path's runs cost 29 CPU s against 17 (model bench at tt, commits 9380e43 and
+63d134c). The lane bench prints how far the whole lane's even-to-odd difference lies from the
+table's at the trained dcc (`even_odd_table_gap_ps`), and the project row even_odd_table_gap
+holds it within 0.7 ps at every corner. At commit 9380e43 it was 0.08 ps at tt and 0.04 ps at
+ss_cold, and 0.11 and 0.12 ps with every wire doubled. ss_hot and ff_cold were not run.
 
 An error rate printed by the model is an estimate. It takes the samples at the eye's centre as
 two Gaussian distributions, which hold the ISI, the duty term and the jitter of 20 mVpp supply

@@ -1656,3 +1656,19 @@ Notes are appended as they happen; the latest attempt of a block is its last not
 - Fix: a dc sweep of each test current from 0, so that its second point starts from the first,
   and a transient from a supply ramp (uic). At tt the outputs then measured 1.32 kΩ low, 1.77 kΩ
   high and 16.0 ps 10–90 % (model bench at 9380e43).
+
+## alignment run: one code below the turn with every wire doubled (attempt 5)
+- What failed: with the table two codes below the estimate (commit 9380e43), the model bench at
+  ss_hot with every wire doubled (`signoff sim signoff/tickcleantx.toml model --corner ss_hot
+  --at wire_scale=2`) held codes 50 to 54 with the turn at 50.5, and the lane bench's doubled
+  point at ss_cold held 57 to 61 with the turn at 57.5. Each table had one code below its turn,
+  so a training that ended on the turn's lower side would have had no table entry for the code
+  below it, and the lane's check of the bbpd at the trained code − 1 would have failed. Both
+  trainings ended above the turn (51 and 58).
+- Cause: the estimate lay above the turn at four of the five points run: 48.7 against 48.5 at
+  tt, 71.1 against 70.5 at ss_cold, 51.9 against 50.5 and 59.0 against 57.5 with doubled wires
+  at ss_hot and ss_cold, and 72.4 against 72.5 at tt with doubled wires. The estimate puts the
+  turn where the replica meets ck8, and the bbpd turns with the replica a few ps ahead of it.
+- Fix: the table starts three codes below the estimate (commit 10a37ea). The same two points
+  then held 49 to 53 (turn 50.0, trained 50) and 56 to 60 (turn 57.5, trained 58), each with
+  two codes below the turn and no code change outside the contract.
