@@ -1672,3 +1672,13 @@ Notes are appended as they happen; the latest attempt of a block is its last not
 - Fix: the table starts three codes below the estimate (commit 10a37ea). The same two points
   then held 49 to 53 (turn 50.0, trained 50) and 56 to 60 (turn 57.5, trained 58), each with
   two codes below the turn and no code change outside the contract.
+
+## alignment run: table and training on different ck8 nulls at tt under mismatch (attempt 3, continued)
+- Fix: the training starts from the alignment table's turn, rounded, in the lane, model and
+  mismatch benches (R28, commit 378ecd4), so it starts and dithers inside the table whichever
+  null the estimate takes.
+- Run: `signoff sim signoff/tickcleantx.toml mismatch --corner tt` at 10a37ea (821 CPU s).
+  Seed mm_s1 turned at 48.5 and trained 49, seed mm_s2 turned at 80.0 and trained 80, so
+  mismatch_trained_code_distance met at tt with 0.5 codes (32.5 at 0732628). The worst bbpd
+  offset at tt was 0.43 ps. ss_hot and ss_cold were not run on this fix, and the row stays on
+  signoff/pending with its ss_hot figure.
