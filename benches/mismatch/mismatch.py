@@ -48,10 +48,10 @@ def one_seed(env, name, command, with_lane):
     m = lane.model_part(env, command, 1)
     if not m["train"]["reached"]:
         raise an.MeasureError(f"training stopped without mission ({m['train']['reason']})")
-    f = dict(pi_code=m["pi_code"], dcc=m["dcc"],
+    f = dict(pi_code=m["pi_code"], dcc=m["dcc"], training_start_code=m["start_code"],
              sampler_offset_mv=float(m["smp"]["sampler_offset_mv"]))
-    if m["align"]["broken"]:
-        raise an.MeasureError(lane.not_judged(m["align"]))
+    if lane.align_failures(m["align"]):
+        raise an.MeasureError("; ".join(lane.align_failures(m["align"])))
     if m["turn"] is None:
         raise an.MeasureError("the alignment table has no early-to-late turn")
     f["turn_code"] = float(m["turn"])
@@ -84,6 +84,7 @@ def one_seed(env, name, command, with_lane):
                  lane_far_eye_width_ui=lf["far_eye_width_ui"], lane_errors=int(lf["errors"]),
                  lane_bits_checked=int(lf["bits_checked"]),
                  lane_even_minus_odd_ps=lf["even_minus_odd_ps"],
+                 lane_even_odd_table_gap_ps=lf["even_odd_table_gap_ps"],
                  lane_replica_phase_ps=lf["lane_replica_phase_ps"],
                  lane_cpu_s=lane.cpu_now() - cpu1)
         paths.progress(f"{name}: lane far eye {lf['far_eye_height_mv']:.1f} mV "

@@ -1663,3 +1663,58 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   ck0's shortest period was 494.2 ps at tt (script by hand, 16 ns, 671.6 CPU s) and 493.4 ps at
   ss_hot (`signoff sim signoff/tickcleantx.toml code_walk --corner ss_hot`, 16 ns, 572 CPU s),
   and every code walk row was met at both corners.
+
+## alignment run: the contract check read the power-up as a code step (attempt 4)
+- What was built: the run in two transients from the same start, so that no code step breaks
+  the interpolator's contract (R24). The first holds code 64 and reads the estimate on the
+  second ck0 cycle, then the supply sensitivity. The second powers up two codes below the
+  estimate and steps up one code every two 2 GHz cycles from the first ck0 rise after 1 ns. The
+  run before it (model bench at tt at 63d134c, `python3 benches/lane/lane.py --bench model
+  --corner tt`) jumped from 64 to 49 across the seam at code 64, and code 49's first judged cycle
+  had one replica rise (1.390 to 1.892 ns), so the code was held again.
+- What failed: the first version of the run's own contract check (the same bench by hand, on
+  the working tree before commit 859c992) gave three breaks, all at 0.004 ns, "0 to 47". The
+  table itself was right (codes 47 to 51, turn 48.5, training started at 49 and trained 49).
+- Cause: the check read the code pins from time zero. The transient starts with every node at
+  zero (uic), and the pins' 1 kΩ and 5 fF charge to the first code within picoseconds, which
+  read as a change of 47 codes before any ck0 rise.
+- Fix: the check reads the pins from the end of the supply's ramp (0.1 ns), where the power-up
+  has set the first code, and compares the codes seen on the pins with the codes that the run
+  set. `signoff sim signoff/tickcleantx.toml model --corner tt` at 9380e43 then gave four code
+  changes and no break.
+
+## duty path: mux4's output resistance from an operating point (attempt 1)
+- What failed: the first version of the duty path's mux4 source run (tt, by hand) found the
+  first operating point by source stepping, but none with 10 µA drawn from each output, and
+  the transient's own operating point after it failed too ("Timestep too small", node i_p).
+- Cause: not separated. mux4's cross-coupled output pair and the latch behind it give gmin and
+  source stepping trouble, as in the other decks of these cells.
+- Fix: a dc sweep of each test current from 0, so that its second point starts from the first,
+  and a transient from a supply ramp (uic). At tt the outputs then measured 1.32 kΩ low, 1.77 kΩ
+  high and 16.0 ps 10–90 % (model bench at 9380e43).
+
+## alignment run: one code below the turn with every wire doubled (attempt 5)
+- What failed: with the table two codes below the estimate (commit 9380e43), the model bench at
+  ss_hot with every wire doubled (`signoff sim signoff/tickcleantx.toml model --corner ss_hot
+  --at wire_scale=2`) held codes 50 to 54 with the turn at 50.5, and the lane bench's doubled
+  point at ss_cold held 57 to 61 with the turn at 57.5. Each table had one code below its turn,
+  so a training that ended on the turn's lower side would have had no table entry for the code
+  below it, and the lane's check of the bbpd at the trained code − 1 would have failed. Both
+  trainings ended above the turn (51 and 58).
+- Cause: the estimate lay above the turn at four of the five points run: 48.7 against 48.5 at
+  tt, 71.1 against 70.5 at ss_cold, 51.9 against 50.5 and 59.0 against 57.5 with doubled wires
+  at ss_hot and ss_cold, and 72.4 against 72.5 at tt with doubled wires. The estimate puts the
+  turn where the replica meets ck8, and the bbpd turns with the replica a few ps ahead of it.
+- Fix: the table starts three codes below the estimate (commit 10a37ea). The same two points
+  then held 49 to 53 (turn 50.0, trained 50) and 56 to 60 (turn 57.5, trained 58), each with
+  two codes below the turn and no code change outside the contract.
+
+## alignment run: table and training on different ck8 nulls at tt under mismatch (attempt 3, continued)
+- Fix: the training starts from the alignment table's turn, rounded, in the lane, model and
+  mismatch benches (R28, commit 378ecd4), so it starts and dithers inside the table whichever
+  null the estimate takes.
+- Run: `signoff sim signoff/tickcleantx.toml mismatch --corner tt` at 10a37ea (821 CPU s).
+  Seed mm_s1 turned at 48.5 and trained 49, seed mm_s2 turned at 80.0 and trained 80, so
+  mismatch_trained_code_distance met at tt with 0.5 codes (32.5 at 0732628). The worst bbpd
+  offset at tt was 0.43 ps. ss_hot and ss_cold were not run on this fix, and the row stays on
+  signoff/pending with its ss_hot figure.
