@@ -36,7 +36,7 @@ N_BITS_MIN = 128         # 127 compared bits
 CH_DELAY_MAX = 0.25e-9   # the channel's delay is 157 ps: the far end's window waits this
 SMP_MARGIN = 0.05        # V: sampler decisions closer to a crossing than this are not judged
 T_SETTLED = 2.0e-9       # lane bbpd decisions and codes are read from here on
-# The co-simulated code bus first shows its reset codes one clock-to-output (219 ps) after the
+# The co-simulated code bus first shows its reset codes one clock-to-output (215 ps) after the
 # start, and ck0, which captures them, runs from about 0.5 ns
 T_CODES = 0.3e-9
 LANE_STEP = 1.5e-9       # progress line every this much simulated time
