@@ -116,8 +116,8 @@ def test_data_points_launch_after_ck0_and_ck180():
 
 
 def test_data_launches_as_the_lane_does():
-    # 1 ps of adc_bridge and the routed slow clock-to-output, with the bench's 20 ps edge
-    assert src.DATA_LAUNCH == pytest.approx(180e-12)
+    # 1 ps of adc_bridge and the routed slow clock-to-output (185 ps), with the bench's 20 ps edge
+    assert src.DATA_LAUNCH == pytest.approx(186e-12)
     assert src.DATA_EDGE == pytest.approx(25e-12)
 
 
@@ -146,9 +146,9 @@ def test_data_sources_through_the_bench_impedance_timed_from_ck0():
     # PRBS7 from all ones: d0..d6 rise in the first cycle, d7 stays low; ck0 at 0.43 ns of its
     # cycle, the first launch a cycle later, d[7:4] at ck0 and d[3:0] at ck180
     rise4 = next(t for t, v in pwl[4] if v == 0.7)
-    assert rise4 == pytest.approx(0.93e-9 + 180e-12 + 25e-12)
+    assert rise4 == pytest.approx(0.93e-9 + 186e-12 + 25e-12)
     rise0 = next(t for t, v in pwl[0] if v == 0.7)
-    assert rise0 == pytest.approx(0.93e-9 - 250e-12 + 180e-12 + 25e-12)
+    assert rise0 == pytest.approx(0.93e-9 - 250e-12 + 186e-12 + 25e-12)
     assert all(v == 0.0 for t, v in pwl[7] if t < 1.4e-9)
     # a ck0 a whole cycle later times the data alike
     assert pwl_sources(src.data_sources(0.7, 3e-9, t_ck0=0.93e-9))[0][4][:6] == pwl[4][:6]
