@@ -35,7 +35,7 @@ VECS = "v(ck0) v(xl.ck90) " + " ".join(f"v({n})" for n in lane.PI_NODES)
 def bias_start(env):
     """Operating point of the duty path's circuit, which the lane's start takes its bias loop
     capacitors from."""
-    text, _ = paths.duty_deck(env)
+    text, _ = paths.duty_deck(env, paths.mux_source(env))
     deck = env.dir / "bias_op.sp"
     deck.write_text(paths.circuit_lines(text)
                     + ".control\nop\nprint all > bias_op_nodes.txt\n.endc\n.end\n")
