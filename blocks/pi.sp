@@ -64,12 +64,15 @@ Nh1n h1 hi vss vss nmos_lvt l=20n nfin=1
 Nh2p hid h1 vddd vddd pmos_lvt l=20n nfin=1
 Nh2n hid h1 vss vss nmos_lvt l=20n nfin=1
 Nkpa kq rg vddd vddd pmos_lvt l=20n nfin=4
-* the bank nets set the latch directly as well: a cut window leaves both banks low for as little
-* as 20 ps, and rg only part-way down
-Nkpx kxy xs vddd vddd pmos_lvt l=20n nfin=2
-Nkpy kq ys kxy vddd pmos_lvt l=20n nfin=2
+* the bank nets set the latch directly as well, and reset it in rg's place: a cut window leaves
+* both banks low for as little as 20 ps, one bank net only part-way down and rg hardly moving,
+* and a reset on rg held kq down against the set. Set devices of 4 fins take kq past kqb's trip
+* point inside such a dip
+Nkpx kxy xs vddd vddd pmos_lvt l=20n nfin=4
+Nkpy kq ys kxy vddd pmos_lvt l=20n nfin=4
 Nkpb kq kqb vddd vddd pmos_lvt l=20n nfin=1
-Nkna kq rg ka_s vss nmos_lvt l=20n nfin=1
+Nknx kq xs ka_s vss nmos_lvt l=20n nfin=1
+Nkny kq ys ka_s vss nmos_lvt l=20n nfin=1
 Nknb ka_s kqb vss vss nmos_lvt l=20n nfin=1
 Nkpc kqb hid vddd vddd pmos_lvt l=20n nfin=2
 Nkpd kqb kq vddd vddd pmos_lvt l=20n nfin=2
@@ -86,152 +89,138 @@ Nrc m kcn vddd vddd pmos_lvt l=20n nfin=192
 * coarse units: a tri-state inverter pair each, on bank X (enabled by ub) and bank Y (by u)
 * pull-downs: the enable sits at the node, so a disabled bank couples in only through an off
 * device
-* pull-ups: rg at the node gates the stack, so a unit pulls up only while both banks are low
-* and joins the restore instead of fighting the leading bank. One fin each, because the
-* restore devices set the level and the 16 off drains add about 0.2 fF to m
+* pull-ups: the halves meet at pu, which one device gated by rg joins to m, so a unit pulls up
+* only while both banks are low and joins the restore instead of fighting the leading bank.
+* One fin each, because the restore devices set the level. One shared 4-fin gate keeps rg's
+* load and edges near those of the restore gate alone
+Npr m rg pu vddd pmos_lvt l=20n nfin=4
 Nex0 m ub0 ex0 vss nmos_lvt l=20n nfin=1
 Ncx0 ex0 cx vss vss nmos_lvt l=20n nfin=1
 Ney0 m u0 ey0 vss nmos_lvt l=20n nfin=1
 Ncy0 ey0 cy vss vss nmos_lvt l=20n nfin=1
-Npr0 m rg pr0 vddd pmos_lvt l=20n nfin=1
-Npx0 pr0 u0 px0 vddd pmos_lvt l=20n nfin=1
+Npx0 pu u0 px0 vddd pmos_lvt l=20n nfin=1
 Nqx0 px0 cx vddd vddd pmos_lvt l=20n nfin=1
-Npy0 pr0 ub0 py0 vddd pmos_lvt l=20n nfin=1
+Npy0 pu ub0 py0 vddd pmos_lvt l=20n nfin=1
 Nqy0 py0 cy vddd vddd pmos_lvt l=20n nfin=1
 Nex1 m ub1 ex1 vss nmos_lvt l=20n nfin=1
 Ncx1 ex1 cx vss vss nmos_lvt l=20n nfin=1
 Ney1 m u1 ey1 vss nmos_lvt l=20n nfin=1
 Ncy1 ey1 cy vss vss nmos_lvt l=20n nfin=1
-Npr1 m rg pr1 vddd pmos_lvt l=20n nfin=1
-Npx1 pr1 u1 px1 vddd pmos_lvt l=20n nfin=1
+Npx1 pu u1 px1 vddd pmos_lvt l=20n nfin=1
 Nqx1 px1 cx vddd vddd pmos_lvt l=20n nfin=1
-Npy1 pr1 ub1 py1 vddd pmos_lvt l=20n nfin=1
+Npy1 pu ub1 py1 vddd pmos_lvt l=20n nfin=1
 Nqy1 py1 cy vddd vddd pmos_lvt l=20n nfin=1
 Nex2 m ub2 ex2 vss nmos_lvt l=20n nfin=1
 Ncx2 ex2 cx vss vss nmos_lvt l=20n nfin=1
 Ney2 m u2 ey2 vss nmos_lvt l=20n nfin=1
 Ncy2 ey2 cy vss vss nmos_lvt l=20n nfin=1
-Npr2 m rg pr2 vddd pmos_lvt l=20n nfin=1
-Npx2 pr2 u2 px2 vddd pmos_lvt l=20n nfin=1
+Npx2 pu u2 px2 vddd pmos_lvt l=20n nfin=1
 Nqx2 px2 cx vddd vddd pmos_lvt l=20n nfin=1
-Npy2 pr2 ub2 py2 vddd pmos_lvt l=20n nfin=1
+Npy2 pu ub2 py2 vddd pmos_lvt l=20n nfin=1
 Nqy2 py2 cy vddd vddd pmos_lvt l=20n nfin=1
 Nex3 m ub3 ex3 vss nmos_lvt l=20n nfin=1
 Ncx3 ex3 cx vss vss nmos_lvt l=20n nfin=1
 Ney3 m u3 ey3 vss nmos_lvt l=20n nfin=1
 Ncy3 ey3 cy vss vss nmos_lvt l=20n nfin=1
-Npr3 m rg pr3 vddd pmos_lvt l=20n nfin=1
-Npx3 pr3 u3 px3 vddd pmos_lvt l=20n nfin=1
+Npx3 pu u3 px3 vddd pmos_lvt l=20n nfin=1
 Nqx3 px3 cx vddd vddd pmos_lvt l=20n nfin=1
-Npy3 pr3 ub3 py3 vddd pmos_lvt l=20n nfin=1
+Npy3 pu ub3 py3 vddd pmos_lvt l=20n nfin=1
 Nqy3 py3 cy vddd vddd pmos_lvt l=20n nfin=1
 Nex4 m ub4 ex4 vss nmos_lvt l=20n nfin=1
 Ncx4 ex4 cx vss vss nmos_lvt l=20n nfin=1
 Ney4 m u4 ey4 vss nmos_lvt l=20n nfin=1
 Ncy4 ey4 cy vss vss nmos_lvt l=20n nfin=1
-Npr4 m rg pr4 vddd pmos_lvt l=20n nfin=1
-Npx4 pr4 u4 px4 vddd pmos_lvt l=20n nfin=1
+Npx4 pu u4 px4 vddd pmos_lvt l=20n nfin=1
 Nqx4 px4 cx vddd vddd pmos_lvt l=20n nfin=1
-Npy4 pr4 ub4 py4 vddd pmos_lvt l=20n nfin=1
+Npy4 pu ub4 py4 vddd pmos_lvt l=20n nfin=1
 Nqy4 py4 cy vddd vddd pmos_lvt l=20n nfin=1
 Nex5 m ub5 ex5 vss nmos_lvt l=20n nfin=1
 Ncx5 ex5 cx vss vss nmos_lvt l=20n nfin=1
 Ney5 m u5 ey5 vss nmos_lvt l=20n nfin=1
 Ncy5 ey5 cy vss vss nmos_lvt l=20n nfin=1
-Npr5 m rg pr5 vddd pmos_lvt l=20n nfin=1
-Npx5 pr5 u5 px5 vddd pmos_lvt l=20n nfin=1
+Npx5 pu u5 px5 vddd pmos_lvt l=20n nfin=1
 Nqx5 px5 cx vddd vddd pmos_lvt l=20n nfin=1
-Npy5 pr5 ub5 py5 vddd pmos_lvt l=20n nfin=1
+Npy5 pu ub5 py5 vddd pmos_lvt l=20n nfin=1
 Nqy5 py5 cy vddd vddd pmos_lvt l=20n nfin=1
 Nex6 m ub6 ex6 vss nmos_lvt l=20n nfin=1
 Ncx6 ex6 cx vss vss nmos_lvt l=20n nfin=1
 Ney6 m u6 ey6 vss nmos_lvt l=20n nfin=1
 Ncy6 ey6 cy vss vss nmos_lvt l=20n nfin=1
-Npr6 m rg pr6 vddd pmos_lvt l=20n nfin=1
-Npx6 pr6 u6 px6 vddd pmos_lvt l=20n nfin=1
+Npx6 pu u6 px6 vddd pmos_lvt l=20n nfin=1
 Nqx6 px6 cx vddd vddd pmos_lvt l=20n nfin=1
-Npy6 pr6 ub6 py6 vddd pmos_lvt l=20n nfin=1
+Npy6 pu ub6 py6 vddd pmos_lvt l=20n nfin=1
 Nqy6 py6 cy vddd vddd pmos_lvt l=20n nfin=1
 Nex7 m ub7 ex7 vss nmos_lvt l=20n nfin=1
 Ncx7 ex7 cx vss vss nmos_lvt l=20n nfin=1
 Ney7 m u7 ey7 vss nmos_lvt l=20n nfin=1
 Ncy7 ey7 cy vss vss nmos_lvt l=20n nfin=1
-Npr7 m rg pr7 vddd pmos_lvt l=20n nfin=1
-Npx7 pr7 u7 px7 vddd pmos_lvt l=20n nfin=1
+Npx7 pu u7 px7 vddd pmos_lvt l=20n nfin=1
 Nqx7 px7 cx vddd vddd pmos_lvt l=20n nfin=1
-Npy7 pr7 ub7 py7 vddd pmos_lvt l=20n nfin=1
+Npy7 pu ub7 py7 vddd pmos_lvt l=20n nfin=1
 Nqy7 py7 cy vddd vddd pmos_lvt l=20n nfin=1
 Nex8 m ub8 ex8 vss nmos_lvt l=20n nfin=1
 Ncx8 ex8 cx vss vss nmos_lvt l=20n nfin=1
 Ney8 m u8 ey8 vss nmos_lvt l=20n nfin=1
 Ncy8 ey8 cy vss vss nmos_lvt l=20n nfin=1
-Npr8 m rg pr8 vddd pmos_lvt l=20n nfin=1
-Npx8 pr8 u8 px8 vddd pmos_lvt l=20n nfin=1
+Npx8 pu u8 px8 vddd pmos_lvt l=20n nfin=1
 Nqx8 px8 cx vddd vddd pmos_lvt l=20n nfin=1
-Npy8 pr8 ub8 py8 vddd pmos_lvt l=20n nfin=1
+Npy8 pu ub8 py8 vddd pmos_lvt l=20n nfin=1
 Nqy8 py8 cy vddd vddd pmos_lvt l=20n nfin=1
 Nex9 m ub9 ex9 vss nmos_lvt l=20n nfin=1
 Ncx9 ex9 cx vss vss nmos_lvt l=20n nfin=1
 Ney9 m u9 ey9 vss nmos_lvt l=20n nfin=1
 Ncy9 ey9 cy vss vss nmos_lvt l=20n nfin=1
-Npr9 m rg pr9 vddd pmos_lvt l=20n nfin=1
-Npx9 pr9 u9 px9 vddd pmos_lvt l=20n nfin=1
+Npx9 pu u9 px9 vddd pmos_lvt l=20n nfin=1
 Nqx9 px9 cx vddd vddd pmos_lvt l=20n nfin=1
-Npy9 pr9 ub9 py9 vddd pmos_lvt l=20n nfin=1
+Npy9 pu ub9 py9 vddd pmos_lvt l=20n nfin=1
 Nqy9 py9 cy vddd vddd pmos_lvt l=20n nfin=1
 Nex10 m ub10 ex10 vss nmos_lvt l=20n nfin=1
 Ncx10 ex10 cx vss vss nmos_lvt l=20n nfin=1
 Ney10 m u10 ey10 vss nmos_lvt l=20n nfin=1
 Ncy10 ey10 cy vss vss nmos_lvt l=20n nfin=1
-Npr10 m rg pr10 vddd pmos_lvt l=20n nfin=1
-Npx10 pr10 u10 px10 vddd pmos_lvt l=20n nfin=1
+Npx10 pu u10 px10 vddd pmos_lvt l=20n nfin=1
 Nqx10 px10 cx vddd vddd pmos_lvt l=20n nfin=1
-Npy10 pr10 ub10 py10 vddd pmos_lvt l=20n nfin=1
+Npy10 pu ub10 py10 vddd pmos_lvt l=20n nfin=1
 Nqy10 py10 cy vddd vddd pmos_lvt l=20n nfin=1
 Nex11 m ub11 ex11 vss nmos_lvt l=20n nfin=1
 Ncx11 ex11 cx vss vss nmos_lvt l=20n nfin=1
 Ney11 m u11 ey11 vss nmos_lvt l=20n nfin=1
 Ncy11 ey11 cy vss vss nmos_lvt l=20n nfin=1
-Npr11 m rg pr11 vddd pmos_lvt l=20n nfin=1
-Npx11 pr11 u11 px11 vddd pmos_lvt l=20n nfin=1
+Npx11 pu u11 px11 vddd pmos_lvt l=20n nfin=1
 Nqx11 px11 cx vddd vddd pmos_lvt l=20n nfin=1
-Npy11 pr11 ub11 py11 vddd pmos_lvt l=20n nfin=1
+Npy11 pu ub11 py11 vddd pmos_lvt l=20n nfin=1
 Nqy11 py11 cy vddd vddd pmos_lvt l=20n nfin=1
 Nex12 m ub12 ex12 vss nmos_lvt l=20n nfin=1
 Ncx12 ex12 cx vss vss nmos_lvt l=20n nfin=1
 Ney12 m u12 ey12 vss nmos_lvt l=20n nfin=1
 Ncy12 ey12 cy vss vss nmos_lvt l=20n nfin=1
-Npr12 m rg pr12 vddd pmos_lvt l=20n nfin=1
-Npx12 pr12 u12 px12 vddd pmos_lvt l=20n nfin=1
+Npx12 pu u12 px12 vddd pmos_lvt l=20n nfin=1
 Nqx12 px12 cx vddd vddd pmos_lvt l=20n nfin=1
-Npy12 pr12 ub12 py12 vddd pmos_lvt l=20n nfin=1
+Npy12 pu ub12 py12 vddd pmos_lvt l=20n nfin=1
 Nqy12 py12 cy vddd vddd pmos_lvt l=20n nfin=1
 Nex13 m ub13 ex13 vss nmos_lvt l=20n nfin=1
 Ncx13 ex13 cx vss vss nmos_lvt l=20n nfin=1
 Ney13 m u13 ey13 vss nmos_lvt l=20n nfin=1
 Ncy13 ey13 cy vss vss nmos_lvt l=20n nfin=1
-Npr13 m rg pr13 vddd pmos_lvt l=20n nfin=1
-Npx13 pr13 u13 px13 vddd pmos_lvt l=20n nfin=1
+Npx13 pu u13 px13 vddd pmos_lvt l=20n nfin=1
 Nqx13 px13 cx vddd vddd pmos_lvt l=20n nfin=1
-Npy13 pr13 ub13 py13 vddd pmos_lvt l=20n nfin=1
+Npy13 pu ub13 py13 vddd pmos_lvt l=20n nfin=1
 Nqy13 py13 cy vddd vddd pmos_lvt l=20n nfin=1
 Nex14 m ub14 ex14 vss nmos_lvt l=20n nfin=1
 Ncx14 ex14 cx vss vss nmos_lvt l=20n nfin=1
 Ney14 m u14 ey14 vss nmos_lvt l=20n nfin=1
 Ncy14 ey14 cy vss vss nmos_lvt l=20n nfin=1
-Npr14 m rg pr14 vddd pmos_lvt l=20n nfin=1
-Npx14 pr14 u14 px14 vddd pmos_lvt l=20n nfin=1
+Npx14 pu u14 px14 vddd pmos_lvt l=20n nfin=1
 Nqx14 px14 cx vddd vddd pmos_lvt l=20n nfin=1
-Npy14 pr14 ub14 py14 vddd pmos_lvt l=20n nfin=1
+Npy14 pu ub14 py14 vddd pmos_lvt l=20n nfin=1
 Nqy14 py14 cy vddd vddd pmos_lvt l=20n nfin=1
 Nex15 m ub15 ex15 vss nmos_lvt l=20n nfin=1
 Ncx15 ex15 cx vss vss nmos_lvt l=20n nfin=1
 Ney15 m u15 ey15 vss nmos_lvt l=20n nfin=1
 Ncy15 ey15 cy vss vss nmos_lvt l=20n nfin=1
-Npr15 m rg pr15 vddd pmos_lvt l=20n nfin=1
-Npx15 pr15 u15 px15 vddd pmos_lvt l=20n nfin=1
+Npx15 pu u15 px15 vddd pmos_lvt l=20n nfin=1
 Nqx15 px15 cx vddd vddd pmos_lvt l=20n nfin=1
-Npy15 pr15 ub15 py15 vddd pmos_lvt l=20n nfin=1
+Npy15 pu ub15 py15 vddd pmos_lvt l=20n nfin=1
 Nqy15 py15 cy vddd vddd pmos_lvt l=20n nfin=1
 Cw_gxn gxn vss {0.15f*cap_scale*wire_scale}
 Cw_gyn gyn vss {0.15f*cap_scale*wire_scale}
@@ -242,6 +231,7 @@ Cw_m m vss {0.15f*cap_scale*wire_scale}
 Cw_d d vss {0.15f*cap_scale*wire_scale}
 Cw_ka ka vss {0.15f*cap_scale*wire_scale}
 Cw_kcn kcn vss {0.15f*cap_scale*wire_scale}
+Cw_pu pu vss {0.15f*cap_scale*wire_scale}
 .ends pi_node
 
 * ---- one slice: bank inputs, two nodes, and a set-reset latch that takes ck rises from
