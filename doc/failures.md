@@ -1627,3 +1627,57 @@ Notes are appended as they happen; the latest attempt of a block is its last not
 - Cause: with the one-tree logic, status changes on a ck0 rise that can fall on the poll's own
   time step, and cocotb may run the poll's ReadOnly before the watch's.
 - Fix: the poll takes its own time when the watch has none, which is then the same step.
+
+## pi: tri-state coarse units lose a ck0 rise at the wrap's down step (attempt 22)
+- What changed: each coarse unit became a pair of tri-state inverters (design review R26). Every
+  unit kept its pull-down halves and gained, on each bank, a one-fin pull-up stack from m
+  through a device gated by rg, the unit's enable (u or ub) and the bank input (cx or cy), so
+  that a pull-up conducts only while both banks are low. That is 80 devices a node (320 in the
+  cell).
+- What failed: the pi bench's whole sweep at 334ac6e (`signoff sim signoff/tickcleantx.toml pi
+  --corner ss_hot,ss_cold -j 2`). ss_cold met every row (largest step 4.31 ps, no reversal, no
+  lost edge). At ss_hot the static rows held (largest step 5.14 ps, no reversal), but the
+  dynamic run lost the ck0 rise that first shows the step from 0 down to 127, in both passes (8
+  lost or extra edges, pi_dynamic_edges).
+- Cause, from a tune deck of the same step (`benches/pi/pi_bench.py --corner ss_hot --codes 4
+  --seams 0` with node m's nets saved): the step flips bank Y's polarity about 40 ps after the
+  capture rise, just before the quadrature's edge, so y dips for about 25 ps while x is low.
+  With 16 more gates on rg and ck0 about 6 ps later than on the listed cell (phases of codes 1
+  to 15 moved 6.08 ps alike), the dip reached only 0.24 V (0.13 V on the listed cell) and rg
+  only 0.54 V (0.43 V). The completion latch, reset through rg, then got kq to 0.18 V and did
+  not set, and m stayed near 0.07 V through the next window without a crossing. The listed cell
+  sets the latch on this step with little to spare.
+- Tries on the same deck that still lost the rise: set devices of 4 fins (kq 0.35 V); unit-gate
+  drivers of 8 and 4 fins (ck0 about 4 ps earlier than attempt 22's, dip 0.18 V, kq 0.24 V); the
+  pull-up halves joined to m through one shared 4-fin device on rg (ck0 within about 1.5 ps of
+  the listed cell, dip 0.20 V, kq 0.20 V).
+- Fix (attempt 23): the shared device, and the latch reset from the bank nets (an NMOS on xs and
+  one on ys in parallel) in place of rg, with the set devices at 4 fins. On the same deck kq
+  reached 0.57 V 20 ps after y fell through half the supply (0.45 V with the reset alone and
+  2-fin set devices, which also set) and no rise was lost. The whole sweep at 18d3de8 (`signoff
+  sim signoff/tickcleantx.toml pi --corner ss_hot,ss_cold -j 2`) met every interpolator row at
+  both corners: largest step 5.11 and 4.33 ps, no reversal, no lost edge, drift 0.072 and 0.145
+  ps a cycle, second cycle 0.051 and 0.098 ps, spacing 0.33 and 0.26 ps. The largest step is the
+  seam step from code 31 (and 95) at ss_hot, against 4.76 ps from code 95 for the listed cell in
+  the sign-off run at 5271600.
+- Cost, each against the cell before the units with both run at once: the 16-code tune deck at
+  ss_hot (`--codes 16 --seams ''`) took 9.9 against 7.6 CPU s a simulated ns on attempt 22 and
+  9.5 against 7.8 on attempt 23; the lane bench at tt at 18d3de8 took 1194 against 950 CPU s
+  (alignment run 340 against 252, tx_lane 816 against 653). The phases of codes 1 to 15 at
+  ss_hot lie 6.2 to 6.3 ps later on attempt 23 and their steps are unchanged (largest 4.20
+  against 4.36 ps).
+- Contract: a jump from 127 to 49 and back at 16 instants spread over the cycle lost no ck0 rise
+  (a tune script under build/, not kept, on the pi bench's deck at ss_hot and ss_cold, 18d3de8).
+  Each jump showed as one period of 693 or 804 ps and the next period lay within 1.5 ps of 500
+  ps.
+
+## training: the other ck8 null at tt with the tri-state coarse units (attempt 1)
+- What failed: the lane bench at tt at 18d3de8 (`python3 benches/lane/lane.py --bench lane
+  --corner tt`) carried PRBS7 with 0 errors over 129 bits, but the training ended at pi_code 80
+  while the alignment table turned at 47.5 (trained_code_distance 32.5), so the bbpd straddle at
+  codes 79 and 81 was not judged and the bench ended with that message.
+- Cause: the units' added load moved code 64's replica phase from -57.4 to -62.3 ps, within 0.2
+  ps of half a ck8 period. The training still starts from code 64, the alignment run's first
+  code, and walked to the null above. This is design review R28's case without mismatch.
+- Fix: open. The fix is R28's, in the training (it starts from the table's turn estimate), not
+  in the cell. trained_code_near_turn and the two bbpd rows stand on signoff/pending until then.
