@@ -350,6 +350,9 @@ Cw_rsn rsn vss {0.15f*cap_scale*wire_scale}
 Cw_q q vss {0.15f*cap_scale*wire_scale}
 Cw_qb qb vss {0.15f*cap_scale*wire_scale}
 Cw_tap tap vss {0.15f*cap_scale*wire_scale}
+* tapb drives nothing but still needs its net load: bare, it swings inside one 2 ps time step
+* and the step after does not converge at 0.7 V and above
+Cw_tapb tapb vss {0.15f*cap_scale*wire_scale}
 .ends pi_slice
 
 * ---- static master-slave flop, captures d on ck's rise; q = d, qb = not d. Clocked feedback
@@ -549,6 +552,7 @@ Xctl c6 c5 c4 c3 c2 c1 c0 tapi sx sxb sy syb lx lxb u0 u1 u2 u3 u4 u5 u6 u7 u8 u
 * tapq: the dummy of slice Q' (one flop-clock inverter's input, so the slices match)
 Ntqp tqd tapq vddd vddd pmos_lvt l=20n nfin=2
 Ntqn tqd tapq vss vss nmos_lvt l=20n nfin=2
+Cw_tqd tqd vss {0.15f*cap_scale*wire_scale}
 Cw_ck0 ck0 vss {0.15f*cap_scale*wire_scale}
 Cw_ck90 ck90 vss {0.15f*cap_scale*wire_scale}
 Cw_ck180 ck180 vss {0.15f*cap_scale*wire_scale}
