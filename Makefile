@@ -10,7 +10,7 @@ PY = python3
 
 .PHONY: venv lane lane-beh model test unit signoff pending channel pi tail logic cosim flow crossed \
 	clean group-blocks group-plain group-nets group-wires jitter-quiet plots mismatch \
-	mismatch-sweep pi-corners lane-prbs15
+	mismatch-sweep pi-corners pi-steps lane-prbs15
 
 venv: $(STAMP)
 
@@ -39,20 +39,27 @@ channel: $(STAMP)
 	$(PY) benches/channel/channel_bench.py
 	$(PY) benches/channel/plot_channel.py
 
+# The interpolator bench runs its four parts side by side; PI_JOBS = 1 runs them one at a time
+PI_JOBS ?= 4
 pi: $(STAMP)
-	$(PY) benches/pi/pi_bench.py --corner ss_cold
+	$(PY) benches/pi/pi_bench.py --corner ss_cold --jobs $(PI_JOBS)
 
-# Interpolator bench at tt and ff_cold (outside CI, for the datasheet), one folder a corner
-# under build/pi_corners/ with its commit, log and exit status; make -j2 runs both at once
-PI_CORNERS = tt ff_cold
+# Interpolator bench at the four corners (tt and ff_cold are outside CI, for the datasheet), one
+# folder a corner under build/pi_corners/ with its commit, log and exit status
+PI_CORNERS = tt ss_hot ss_cold ff_cold
 pi-corners: $(addprefix pi-corner-,$(PI_CORNERS))
 
 pi-corner-%: SHELL := /bin/bash
 pi-corner-%: $(STAMP)
 	@mkdir -p build/pi_corners/$* && git describe --always --dirty --abbrev=7 > build/pi_corners/$*/commit; \
-	set -o pipefail; $(PY) benches/pi/pi_bench.py --corner $* --build pi_corners 2>&1 \
+	set -o pipefail; $(PY) benches/pi/pi_bench.py --corner $* --build pi_corners --jobs $(PI_JOBS) 2>&1 \
 		| tee build/pi_corners/$*/command.log; \
 	status=$$?; echo $$status > build/pi_corners/$*/exit; exit $$status
+
+# Every step of the four corners' runs, plotted into doc/pi_steps.png
+pi-steps: $(STAMP)
+	$(PY) doc/pi_steps.py $(foreach c,$(PI_CORNERS),$(c)=build/pi_corners/$(c)) \
+		--label "pi bench at $$(cat build/pi_corners/tt/commit)"
 
 tail: $(STAMP)
 	$(PY) benches/tail/tail_bench.py --corner ss_hot

@@ -63,6 +63,7 @@ PI = [
     ("drift at a held code after 1 ns, ps a cycle", ["drift_ps_per_cycle"], [3], "≤ 0.3 at ss (R16)"),
     ("start after the supply ramp, ns", ["start_ns"], [2], "2 (R16)"),
     ("ck0 to ck180 spacing error, ps", ["spacing_err_ps"], [1], "≤ 4 at ss"),
+    ("cycles until ck0 runs again after the jump from 127 to 49", ["jump_cycles"], [0], "≤ 2 at ss (R24)"),
     ("power of slice I' with capture and decode, mW", ["power_mw"], [3], ""),
 ]
 

@@ -91,7 +91,8 @@ BENCHES = {
         command=["benches/pi/pi_bench.py"], cells=["pi"],
         judge={"max_step_ps": ("<= 6", at_most(6.0)),
                "reversals": ("= 0", equal(0)),
-               "dyn_missing_edges": ("= 0", equal(0))},
+               "dyn_missing_edges": ("= 0", equal(0)),
+               "jump_cycles": ("<= 2", at_most(2))},
         show=["dyn_min_pulse_ps", "first_cycle_err_ps", "drift_ps_per_cycle", "power_mw"]),
 }
 ORDER = ["clkbuf8", "tail", "retime", "driver", "bbpd", "sampler"]
@@ -129,7 +130,7 @@ def run_one(case, bench, jobs=2):
                SIGNOFF_VDD=str(CASES[case]["vdd"]), SIGNOFF_CORNER=case)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.time()
-    extra = ["--jobs", str(jobs)] if bench in ("clkbuf8", "bbpd") else []
+    extra = ["--jobs", str(jobs)] if bench in ("clkbuf8", "bbpd", "pi") else []
     proc = subprocess.run([sys.executable] + spec["command"] + extra, cwd=ROOT, env=env,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -178,7 +179,7 @@ def main():
                     help="default: every block bench but pi")
     ap.add_argument("--pi", action="store_true", help="run the pi bench last in each case")
     ap.add_argument("--jobs", type=int, default=2,
-                    help="ngspice runs at a time inside the clkbuf8 and bbpd benches")
+                    help="ngspice runs at a time inside the clkbuf8, bbpd and pi benches")
     a = ap.parse_args()
     cases = a.case or list(CASES)
     benches = a.bench or ORDER + (["pi"] if a.pi else [])

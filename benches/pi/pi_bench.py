@@ -1,19 +1,22 @@
 #!/usr/bin/env python3
 """Interpolator bench"""
 import argparse
+import itertools
 import math
 import os
 import re
 import resource
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from benches.common.spice import OPTIONS, Env, Session, read_wrdata  # noqa: E402
+from benches.common.spice import CPU, OPTIONS, Env, Session, read_wrdata  # noqa: E402
 
 T = 500e-12
 STEP = T / 128
@@ -41,11 +44,16 @@ TAIL_CYCLES = 4
 SEAMS = (32, 64, 96, 0)
 SETTLED = 0.5e-12               # third cycle against later ones at the seams
 PROGRESS_EVERY = 4
+PARTS = 4                       # ngspice runs side by side, each from its own power-up
+JUMP_FROM, JUMP_TO = 127, 49
+JUMP_WATCH = 8                  # cycles watched after the jump
+FLOP_CLOCK = "v(xpi.xctl.ckf)"  # clock of the cell's code flops
+STATIC = ("static", "return")
 ISLICE = ROOT / "benches" / "pi" / "pi_islice.sp"   # slice I' from the cell's subcircuits
 MUX4 = ROOT / "blocks" / "mux4.sp"
 LOADS = 3                       # mux4 E, O and R on each phase
 BITS = [f"c{i}" for i in range(7)]
-SAVED = ["v(ck0)", "v(ck180)"] + [f"v({b})" for b in BITS] + ["i(vdd)"]
+SAVED = ["v(ck0)", "v(ck180)"] + [f"v({b})" for b in BITS] + ["i(vdd)", FLOP_CLOCK]
 
 
 class MeasureError(SystemExit):
@@ -239,6 +247,36 @@ def bus_offsets(t, v, th, alters, ck0_rises):
         out.append(c[0] - before[-1])
     return out
 
+def restart_cycles(r0, r180, t_change, stop, run_cycles=START_CYCLES):
+    """ck0 periods from a code change at t_change until ck0 runs again, and whether it did by
+    stop. A period counts from the first one that is not about one period long with one ck180
+    rise near its middle, a long one by the periods it spans, up to the first of run_cycles
+    good periods in a row."""
+    r0, r180 = np.asarray(r0), np.asarray(r180)
+    before = r0[r0 <= t_change]
+    if not len(before):
+        raise MeasureError(f"no ck0 rise before the jump at {t_change * 1e9:.4f} ns")
+    rises = np.concatenate([before[-1:], r0[(r0 > t_change) & (r0 <= stop)]])
+    good, spans = [], []
+    for a, b in zip(rises[:-1], rises[1:]):
+        half = r180[(r180 > a) & (r180 < b)]
+        good.append(abs(b - a - T) < T / 4 and len(half) == 1
+                    and abs(half[0] - a - T / 2) <= SPACING_OK)
+        spans.append(max(1, int(round((b - a) / T))))
+
+    # Close a stop that comes more than a period after the last rise with one bad period
+    tail = stop - rises[-1]
+    if tail > T + T / 4:
+        good.append(False)
+        spans.append(int(tail // T))
+    bad = [k for k, g in enumerate(good) if not g]
+    if not bad:
+        return 0, len(good) >= run_cycles
+    for j in range(bad[0] + 1, len(good) - run_cycles + 1):
+        if all(good[j:j + run_cycles]):
+            return sum(spans[bad[0]:j]), True
+    return sum(spans[bad[0]:]), False
+
 
 # ---------------------------------------------------------------- the run
 
@@ -260,7 +298,7 @@ def parallel_mux4(net, copies):
     return "\n".join(out)
 
 
-def deck_text(env, t_max, max_step=2e-12):
+def deck_text(env, t_max, max_step=2e-12, start_code=0):
     net = env.netlist.read_text()
     for sub in ("pi_slice", "pi_ctl"):
         if not re.search(rf"^\s*\.subckt\s+{sub}\s", net, re.M | re.I):
@@ -288,8 +326,9 @@ def deck_text(env, t_max, max_step=2e-12):
                      f"{T / 2 - EDGE:.4e} {T:.4e})")
 
     # Step the code bus from DC sources during the run, each through 1 kohm and 5 fF
-    for b in BITS:
-        lines += [f"V{b} {b}_s 0 DC 0", f"R{b} {b}_s {b} {BUS_R:g}", f"C{b} {b} 0 {BUS_C:g}"]
+    for b, level in zip(BITS, bits_of(start_code)):
+        lines += [f"V{b} {b}_s 0 DC {env.vdd * level:.6g}", f"R{b} {b}_s {b} {BUS_R:g}",
+                  f"C{b} {b} 0 {BUS_C:g}"]
 
     lines.append("Xpi i_p i_n q_p q_n c6 c5 c4 c3 c2 c1 c0 ck0 ck180 vddd vss pi_islice")
 
@@ -302,53 +341,58 @@ def deck_text(env, t_max, max_step=2e-12):
     # stays above it. Against 1 ps (ss_hot, codes 0-15) it moved no phase by more than 0.08 ps. At
     # 3 ps the phases of those codes moved 0.08-0.29 ps (ss_hot) and ss_cold lost its time step at
     # 4.5 ns; at 4 ps both slow corners lost it near 0.5 ns (trapezoidal integration). A run that
-    # loses it at 2 ps fails rather than runs again.
-    # Use the lane's integration settings: with trapezoidal integration and the default abstol
-    # the run lost its time step at an input pin at tt and ff_cold
+    # loses it at 2 ps fails rather than runs again. A net with no load at all, which switches
+    # within one step, can also stop the run at 0.7 V and above.
+    # Use the lane's integration settings
     lines.append(OPTIONS.rstrip())
     lines += [f".tran 1p {t_max:.4e} 0 {max_step:.3e} uic",
-              ".save v(ck0) v(ck180) " + " ".join(f"v({b})" for b in BITS) + " vdd#branch",
+              ".save " + " ".join(v for v in SAVED if not v.startswith("i(")) + " vdd#branch",
               ".end"]
     return "\n".join(lines) + "\n"
 
 
 class Run:
-    """One transient in an ngspice session: stops, reads ck0 rises and steps the code bus."""
+    """One transient in an ngspice session: stops, reads rises and steps the code bus."""
 
-    def __init__(self, env, report, t_max, max_step):
-        self.env = env
+    def __init__(self, folder, name, text, vdd, report, start_code=0, halt=None):
         self.report = report
-        self.th = env.vdd / 2
-        deck = env.dir / "pi.sp"
-        deck.write_text(deck_text(env, t_max, max_step))
-        self.session = Session(deck, env.dir)
+        self.halt = halt
+        self.vdd = vdd
+        self.th = vdd / 2
+        self.dir = folder
+        deck = folder / f"{name}.sp"
+        deck.write_text(text)
+        self.name = deck.name
+        self.session = Session(deck, folder)
         self.now = 0.0
         self.started = False
-        self.bits = [0] * 7
+        self.bits = bits_of(start_code)
         self.alters = {b: [] for b in range(7)}
 
     def to(self, t):
         if t <= self.now:
             return
+        if self.halt is not None and self.halt.is_set():
+            raise MeasureError(f"stopped at {self.now * 1e9:.3f} ns after another part failed")
         self.session.run_to(t, first=not self.started)
         self.started = True
         self.now = t
 
-    def last_rise(self):
-        reply = self.session.cmd(f"meas tran rlast when v(ck0)={self.th:.6g} rise=last")
+    def last_rise(self, vector="v(ck0)"):
+        reply = self.session.cmd(f"meas tran rlast when {vector}={self.th:.6g} rise=last")
         m = re.search(r"^\s*rlast\s*=\s*([-+0-9.eE]+)", reply, re.M)
         if not m:
-            raise MeasureError(f"no ck0 rise read at {self.now * 1e9:.3f} ns: {reply[-300:]}")
+            raise MeasureError(f"no {vector} rise read at {self.now * 1e9:.3f} ns: {reply[-300:]}")
         return float(m.group(1))
 
     def set_bit(self, i, level):
-        self.session.cmd(f"alter V{BITS[i]} dc={self.env.vdd * level:.6g}")
+        self.session.cmd(f"alter V{BITS[i]} dc={self.vdd * level:.6g}")
         self.alters[i].append((self.now, level))
         self.bits[i] = level
 
     def wrdata(self, name):
         self.session.cmd(f"wrdata {name} " + " ".join(SAVED))
-        return read_wrdata(self.env.dir / name)
+        return read_wrdata(self.dir / name)
 
     def cpu(self):
         try:
@@ -365,9 +409,9 @@ class Plan:
     """Cycle bookkeeping: cycle n's ck0 rise is predicted from the last one read, and from the
     phases of the codes the two rises show (a code changed in cycle n shows from n + 2)."""
 
-    def __init__(self, r_anchor):
+    def __init__(self, r_anchor, code=0):
         self.anchor = (0, r_anchor)
-        self.changes = [(-10, 0)]
+        self.changes = [(-10, code)]
         self.table = {}
         self.n = 1
 
@@ -388,23 +432,30 @@ class Plan:
         self.table[self.shown(m)] = phase(r)
 
 
-def drive(run, plan, schedule, label, records):
-    """Steps the bus through schedule entries (code, cycles held, per-bit offsets or None for
-    the middle of the window). Returns the number of ck0 rises not found near their
-    prediction."""
+def read_rise(run, plan, label):
+    """Runs past cycle plan.n's predicted ck0 rise and reads it; returns the rise and 1 if it
+    was not found near its prediction (the prediction then stands for it)."""
+    n = plan.n
+    r_pred = plan.predict(n)
+    run.to(r_pred + PROBE)
+    r = run.last_rise()
+    if abs(r - r_pred) > LOST:
+        run.report(f"{label}: ck0 rise of cycle {n} not found near {r_pred * 1e9:.4f} ns "
+                   f"(last rise {r * 1e9:.4f} ns)")
+        return r_pred, 1
+    plan.read(n, r)
+    return r, 0
+
+
+def drive(run, plan, entries, records):
+    """Steps the bus through schedule entries (index, kind, (code, cycles held, per-bit offsets
+    or None for the middle of the window)). Returns the number of ck0 rises not found near
+    their prediction."""
     lost = 0
-    for j, (code, hold, offsets) in enumerate(schedule):
+    for j, (index, kind, (code, hold, offsets)) in enumerate(entries):
         n = plan.n
-        r_pred = plan.predict(n)
-        run.to(r_pred + PROBE)
-        r = run.last_rise()
-        if abs(r - r_pred) > LOST:
-            lost += 1
-            run.report(f"{label}: ck0 rise of cycle {n} not found near {r_pred * 1e9:.4f} ns "
-                       f"(last rise {r * 1e9:.4f} ns)")
-            r = r_pred
-        else:
-            plan.read(n, r)
+        r, missed = read_rise(run, plan, kind)
+        lost += missed
         new = bits_of(code)
         offs = offsets or [MID] * 7
         changing = [i for i in range(7) if new[i] != run.bits[i]]
@@ -413,13 +464,41 @@ def drive(run, plan, schedule, label, records):
             for i in changing:
                 if offs[i] == off:
                     run.set_bit(i, new[i])
-        records.append(dict(code=code, n=n, hold=hold, rise=r, offsets=offsets,
-                            changed=changing))
+        records.append(dict(index=index, kind=kind, code=code, n=n, hold=hold, rise=r,
+                            offsets=offsets, changed=changing))
         plan.changes.append((n, code))
         plan.n += hold
-        if j % PROGRESS_EVERY == PROGRESS_EVERY - 1 or j == len(schedule) - 1:
-            run.report(f"{label}: code {code:3d} from {r * 1e9:8.3f} ns, phase of the last "
+        if j % PROGRESS_EVERY == PROGRESS_EVERY - 1 or j == len(entries) - 1:
+            run.report(f"{kind}: code {code:3d} from {r * 1e9:8.3f} ns, phase of the last "
                        f"rise {phase(r) * 1e12:6.1f} ps, ngspice {run.cpu():.0f} CPU s")
+    return lost
+
+
+def jump(run, plan, entry, records):
+    """Changes every bit of the bus at once, so that it crosses half supply at the code flops'
+    clock edge one cycle after the ck0 rise read. Returns 1 if that rise was not found."""
+    index, kind, (code, hold, _) = entry
+    n = plan.n
+    before = plan.shown(n)
+    r, lost = read_rise(run, plan, kind)
+    run.to(r + T / 2)
+    edge = run.last_rise(FLOP_CLOCK)
+    if not 0 <= edge - r < T / 2:
+        raise MeasureError(f"flop clock rise at {edge * 1e9:.4f} ns, not in the half period after "
+                           f"the ck0 rise at {r * 1e9:.4f} ns")
+    run.to(edge + T - BUS_LAG)
+    t_change = run.now
+    new = bits_of(code)
+    changing = [i for i in range(7) if new[i] != run.bits[i]]
+    for i in changing:
+        run.set_bit(i, new[i])
+    records.append(dict(index=index, kind=kind, code=code, n=n, hold=hold, rise=r, offsets=None,
+                        changed=changing, t_change=t_change))
+    plan.changes.append((n, code))
+    plan.n += hold
+    run.report(f"jump: {before} -> {code} at "
+               f"{t_change * 1e9:.4f} ns, the flop clock {(edge - r) * 1e12:.1f} ps after ck0, "
+               f"ngspice {run.cpu():.0f} CPU s")
     return lost
 
 
@@ -442,15 +521,54 @@ def dynamic_schedule(seams):
     return out
 
 
-def simulate(env, codes, seams, report, max_step, sim):
-    """Runs the transient and fills sim: the start, the waveforms and the records of every code
-    change. The static sweep's waveforms are kept before the dynamic section runs, so that a
+def whole_schedule(codes, seams, jump_at_end=True):
+    """Every entry of the bench in order, as (index, kind, (code, hold, offsets)): the static
+    sweep, the dynamic section and the jump from JUMP_FROM to JUMP_TO. A short sweep ends on
+    a jump back to 0, which is not judged."""
+    static = static_schedule(codes)
+    kinds = ["static"] * len(static)
+    if codes != 128:
+        kinds[-1] = "return"
+    entries = list(zip(kinds, static)) + [("dynamic", e) for e in dynamic_schedule(seams)]
+    if jump_at_end:
+        if entries[-1][1][0] != JUMP_FROM:
+            entries.append(("dynamic", (JUMP_FROM, JUMP_HOLD, None)))
+        entries.append(("jump", (JUMP_TO, JUMP_WATCH, None)))
+    return [(i, kind, e) for i, (kind, e) in enumerate(entries)]
+
+
+def split(entries, parts):
+    """Cuts the schedule into parts of about equal simulated time. Each part powers up at the
+    code that the part before it ends on, so every step is taken in one of them."""
+    if not 1 <= parts <= len(entries):
+        raise SystemExit(f"{parts} parts for {len(entries)} schedule entries")
+    cycles = np.cumsum([hold for _, _, (_, hold, _) in entries])
+    cuts = [0] + [int(np.searchsorted(cycles, cycles[-1] * k / parts)) + 1
+                  for k in range(1, parts)] + [len(entries)]
+    out = []
+    for k in range(parts):
+        if cuts[k + 1] <= cuts[k]:
+            raise SystemExit(f"part {k + 1} of {parts} would be empty")
+        start = 0 if k == 0 else entries[cuts[k] - 1][2][0]
+        out.append(dict(number=k + 1, start_code=start, entries=entries[cuts[k]:cuts[k + 1]]))
+    return out
+
+
+def simulate(env, part, report, max_step, sim, halt=None):
+    """Runs one part's transient and fills sim: the start, the waveforms and the records of every
+    code change. A static sweep's waveforms are kept before a dynamic section runs, so that a
     run lost there still leaves them (sim["complete"] stays unset)."""
-    cycles = sum(h for _, h, _ in static_schedule(codes) + dynamic_schedule(seams))
+    entries = part["entries"]
+    cycles = sum(hold for _, _, (_, hold, _) in entries)
     t_max = START_LIMIT + (cycles + TAIL_CYCLES + 20) * T
-    run = Run(env, report, t_max, max_step)
+    folder = env.dir / f"part{part['number']}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text((env.dir / ".spiceinit").read_text())
+    text = deck_text(env, t_max, max_step, part["start_code"])
+    run = Run(folder, f"pi_part{part['number']}", text, env.vdd, report, part["start_code"], halt)
+    sim.update(deck=run.name, start_code=part["start_code"])
     try:
-        # Hold code 0 from the supply ramp until both phases run
+        # Hold the first code from the supply ramp until both phases run
         t = 1e-9
         while True:
             run.to(t)
@@ -469,23 +587,29 @@ def simulate(env, codes, seams, report, max_step, sim):
         sim["start"] = start
 
         # Capture the first code DRIFT_CYCLES periods after 2 ns and after the start
-        plan = Plan(float(r0[-1]))
+        plan = Plan(float(r0[-1]), part["start_code"])
         first_capture = max(T_DRIFT, start) + DRIFT_CYCLES * T
         while plan.predict(plan.n + 1) < first_capture or plan.predict(plan.n) < t:
             plan.n += 1
 
-        records = []
-        lost = drive(run, plan, static_schedule(codes), "static", records)
+        records, lost = [], 0
+        for kind, group in itertools.groupby(entries, key=lambda e: e[1]):
+            group = list(group)
 
-        # Keep the static sweep through its last judged rise, then wait two cycles
-        t_static = plan.predict(plan.n + 1) + T / 4
-        run.to(t_static)
-        tw, y = run.wrdata("static.txt")
-        sim.update(t=tw, y=y, records=list(records), n_static=len(records), lost=lost,
-                   t_end=t_static, alters={i: list(v) for i, v in run.alters.items()})
-        plan.n += 2
+            # Keep a static sweep through its last judged rise, then wait two cycles
+            if kind not in STATIC and records and records[-1]["kind"] in STATIC:
+                t_static = plan.predict(plan.n + 1) + T / 4
+                run.to(t_static)
+                tw, y = run.wrdata("static.txt")
+                sim.update(t=tw, y=y, records=list(records), lost=lost, t_end=t_static,
+                           alters={i: list(v) for i, v in run.alters.items()}, static_done=True)
+                plan.n += 2
+            if kind == "jump":
+                for entry in group:
+                    lost += jump(run, plan, entry, records)
+            else:
+                lost += drive(run, plan, group, records)
 
-        lost += drive(run, plan, dynamic_schedule(seams), "dynamic", records)
         t_end = plan.predict(plan.n + TAIL_CYCLES) + T / 2
         run.to(t_end)
         usage = run.session.cmd("rusage all")
@@ -496,48 +620,47 @@ def simulate(env, codes, seams, report, max_step, sim):
         if tw[-1] < t_end * 0.999:
             raise MeasureError(f"waveform ends at {tw[-1] * 1e9:.3f} ns, not {t_end * 1e9:.3f}")
         sim.update(t=tw, y=y, records=records, lost=lost, t_end=t_end, alters=run.alters,
-                   complete=True)
+                   complete=True, static_done=True)
     finally:
         run.close()
 
 
 # ---------------------------------------------------------------- figures
 
-def figures(sim, vdd, codes, out, held=None):
-    """Fills out with the figures, in order, and held (if given) with a row for each code of
-    the static sweep; raises MeasureError at the first figure that cannot be taken (those
-    before it stay)."""
+def part_figures(sim, vdd):
+    """The measurements of one part, before they are put together with the other parts'."""
     t, y = sim["t"], sim["y"]
     th = vdd / 2
     r0, f0 = crossings(t, y[:, 0], th), crossings(t, y[:, 0], th, rising=False)
     r180, f180 = crossings(t, y[:, 1], th), crossings(t, y[:, 1], th, rising=False)
     recs = sim["records"]
-    static, dynamic = recs[:sim["n_static"]], recs[sim["n_static"]:]
+    if not recs:
+        raise MeasureError("no code change recorded")
+    static = [rec for rec in recs if rec["kind"] in STATIC]
+    dynamic = [rec for rec in recs if rec["kind"] == "dynamic"]
+    jumps = [rec for rec in recs if rec["kind"] == "jump"]
     start = sim["start"]
-    out["start_ns"] = (start - T_RAMP) * 1e9
-    out["sim_ns"] = sim["t_end"] * 1e9
+    res = dict(start=start, sim_ns=sim["t_end"] * 1e9, lost=sim["lost"],
+               complete=bool(sim.get("complete")), static=[], held=[])
 
-    # Count edges over the whole run after the start
-    stop = sim["t_end"] - T / 4
-    missing, narrowest = 0, np.inf
-    for rises, falls in ((r0, f0), (r180, f180)):
-        m, w = edge_figures(rises, falls, start - T / 4, stop)
-        missing += m
-        narrowest = min(narrowest, w)
-    out["dyn_missing_edges"] = missing
-    out["dyn_min_pulse_ps"] = narrowest * 1e12
-    out["rises_lost_while_running"] = sim["lost"]
+    # Count edges after the start, up to the jump
+    if res["complete"]:
+        stop = jumps[0]["t_change"] if jumps else sim["t_end"] - T / 4
+        missing, narrowest = 0, np.inf
+        for rises, falls in ((r0, f0), (r180, f180)):
+            m, w = edge_figures(rises, falls, start - T / 4, stop)
+            missing += m
+            narrowest = min(narrowest, w)
+        res.update(edges=missing, narrowest=narrowest)
 
-    # Take the period that first shows each one-code step (jumps between seams left out)
-    steps = [rec["rise"] for rec in dynamic if rec["offsets"]]
-    dev = np.abs(first_periods(r0, steps) - T) if steps else np.array([np.nan])
-    if np.any(np.isfinite(dev)):
-        out["dyn_max_period_dev_ps"] = float(np.nanmax(dev)) * 1e12
+        # Take the period that first shows each one-code step (jumps between seams left out)
+        steps = [rec["rise"] for rec in dynamic if rec["offsets"]]
+        res["period_devs"] = list(np.abs(first_periods(r0, steps) - T)) if steps else []
 
-    # Judge drift on code 0, held until the capture of code 1
-    out["drift_ps_per_cycle"] = drift(r0, T_DRIFT, recs[0]["rise"] + 5 * T / 4) * 1e12
+    # Judge drift on the power-up code, held until its capture
+    res["drift"] = drift(r0, T_DRIFT, recs[0]["rise"] + 5 * T / 4)
 
-    # Take static phases: code 0 at the first capture, then each code's held cycles
+    # Take static phases: the power-up code at the first capture, then each code's held cycles
     caps = []
     for rec in static:
         near = r0[(r0 > rec["rise"] + T / 2) & (r0 <= rec["rise"] + 3 * T / 2)]
@@ -545,48 +668,34 @@ def figures(sim, vdd, codes, out, held=None):
             raise MeasureError(f"{len(near)} ck0 rises at the capture of code {rec['code']} "
                                f"(cycle {rec['n']}), one expected")
         caps.append(near[0])
-    first, second, late, settle, spacing, at_capture = [], [phase(caps[0])], [], [], [], []
-    first_spacing = []
-    for k, (rec, cap) in enumerate(zip(static, caps)):
+    if static and static[0] is recs[0]:
+        res["power_up_phase"] = phase(caps[0])
+        res["power_up_code"] = sim.get("start_code", 0)
+    for rec, cap in zip(static, caps):
+        if rec["kind"] == "return":
+            continue
         ph = held_phases(r0, cap, rec["hold"])
-        second.append(ph[1])
-
-        # Skip the jump back to 0 that ends a short sweep
-        if codes != 128 and k == len(static) - 1:
-            break
         errors = cycle_errors(ph)
-        first.append(errors[0])
-        late.append(errors[1])
-        settle += errors[2:]
 
         # Judge ck180 after the second held rise, the cycle that steps are judged on. The ones
         # after the capture rise and the first held rise still carry the change's first-cycle
         # error, so they are printed apart.
         gaps = spacing_errors(r0, r180, [cap + T, cap + 2 * T])
-        spacing.append(gaps[1])
-        first_spacing.append(gaps[0])
-        at_capture += spacing_errors(r0, r180, [cap])
-        if held is not None:
-            held.append([rec["code"], cap * 1e9] + [x * 1e12 for x in ph[:3] + errors[:2] + gaps])
-    path = second if codes == 128 else second[:-1]
-    out.update(step_figures(path))
-    if codes != 128:
-        del out["turn_ps"]
-    else:
-        out["inl_ps"] = inl(path) * 1e12
-    out["first_cycle_err_ps"] = abs(worst(first)) * 1e12
-    out["second_cycle_err_ps"] = abs(worst(late)) * 1e12
-    out["settle_err_ps"] = abs(worst(settle)) * 1e12 if settle else float("nan")
-    out["spacing_err_ps"] = abs(worst(spacing)) * 1e12
-    out["first_spacing_err_ps"] = abs(worst(first_spacing)) * 1e12
-    out["capture_spacing_err_ps"] = abs(worst(at_capture)) * 1e12
+        res["static"].append(dict(index=rec["index"], code=rec["code"], second=ph[1],
+                                  first=errors[0], late=errors[1], settle=errors[2:],
+                                  spacing=gaps[1], first_spacing=gaps[0],
+                                  at_capture=spacing_errors(r0, r180, [cap])))
+        res["held"].append((rec["index"], [rec["code"], cap * 1e9]
+                            + [x * 1e12 for x in ph[:3] + errors[:2] + gaps]))
 
-    # Average the supply current over whole periods of the static sweep
-    a = caps[0]
-    b = a + int((caps[len(static) - 1] - a) / T) * T
-    w = (t >= a) & (t <= b)
-    out["power_mw"] = abs(np.trapezoid(y[w, 9], t[w]) / (b - a)) * vdd * 1e3
-    sim["path"] = np.unwrap(np.asarray(path), period=T)
+    # Integrate the supply current over whole periods of the static sweep
+    if caps:
+        a = caps[0]
+        b = a + int((caps[-1] - a) / T) * T
+        w = (t >= a) & (t <= b)
+        if b > a:
+            res["charge"] = np.trapezoid(y[w, 9], t[w])
+            res["span"] = b - a
 
     # Check the bus last, static changes mid-window and dynamic ones at its ends. A lost ck0
     # rise puts the dynamic changes off their ends, and the figures above must still print.
@@ -596,14 +705,96 @@ def figures(sim, vdd, codes, out, held=None):
         for rec in recs:
             if i in rec["changed"]:
                 changes[id(rec)].append((i, queue.pop(0)))
-    mids, ends = [], []
+    res["mids"], res["ends"] = [], []
     for rec in recs:
+        if rec["kind"] == "jump":
+            continue
         for i, (t_alter, level) in changes[id(rec)]:
             off = bus_offsets(t, y[:, 2 + i], th, [(t_alter, level)], r0)[0]
             if rec["offsets"]:
-                ends.append((off, rec["offsets"][i]))
+                res["ends"].append((off, rec["offsets"][i]))
             else:
-                mids.append(off)
+                res["mids"].append(off)
+
+    # Count the cycles until ck0 runs again after the jump, and place its bus against the flop
+    # clock that takes it
+    if jumps and res["complete"]:
+        rec = jumps[0]
+        res["jump_cycles"], res["jump_ran"] = restart_cycles(r0, r180, rec["t_change"],
+                                                             sim["t_end"] - T / 4)
+        i, (t_alter, level) = changes[id(rec)][0]
+        c = crossings(t, y[:, 2 + i], th, rising=bool(level))
+        c = c[(c >= t_alter) & (c < t_alter + 50e-12)]
+        edges = crossings(t, y[:, 10], th)
+        if not len(c) or not len(edges):
+            raise MeasureError("jump: no bus crossing or no flop clock rise after the change")
+        res["jump_bus_to_flop_ps"] = (c[0] - edges[np.argmin(np.abs(edges - c[0]))]) * 1e12
+    return res
+
+
+def combine(results, codes, vdd, out, held=None):
+    """Fills out with the figures of every part together, in order, and held (if given) with a
+    row for each code of the static sweep. Returns the static path."""
+    out["start_ns"] = max(r["start"] - T_RAMP for r in results) * 1e9
+    out["sim_ns"] = sum(r["sim_ns"] for r in results)
+    if all(r["complete"] for r in results):
+        out["dyn_missing_edges"] = sum(r["edges"] for r in results)
+        out["dyn_min_pulse_ps"] = min(r["narrowest"] for r in results) * 1e12
+        out["rises_lost_while_running"] = sum(r["lost"] for r in results)
+        devs = np.array([d for r in results for d in r["period_devs"]] or [np.nan])
+        if np.any(np.isfinite(devs)):
+            out["dyn_max_period_dev_ps"] = float(np.nanmax(devs)) * 1e12
+    out["drift_ps_per_cycle"] = max(r["drift"] for r in results) * 1e12
+
+    # Put the static codes in schedule order behind the first part's power-up code
+    rows = sorted((e for r in results for e in r["static"]), key=lambda e: e["index"])
+    if not rows:
+        raise MeasureError("no static code judged")
+    if "power_up_phase" not in results[0]:
+        raise MeasureError("the first part does not start on the static sweep")
+    path = [results[0]["power_up_phase"]] + [e["second"] for e in rows]
+    out.update(step_figures(path))
+    if codes != 128:
+        del out["turn_ps"]
+    else:
+        out["inl_ps"] = inl(path) * 1e12
+
+    # Compare each later part's power-up phase with the code's phase in the part before it
+    seams = []
+    for before, after in zip(results, results[1:]):
+        if ("power_up_phase" in after and before["static"]
+                and before["static"][-1]["code"] == after["power_up_code"]):
+            seams.append(wrap(after["power_up_phase"] - before["static"][-1]["second"]))
+    if seams:
+        out["part_seam_err_ps"] = abs(worst(seams)) * 1e12
+
+    out["first_cycle_err_ps"] = abs(worst([e["first"] for e in rows])) * 1e12
+    out["second_cycle_err_ps"] = abs(worst([e["late"] for e in rows])) * 1e12
+    settle = [x for e in rows for x in e["settle"]]
+    out["settle_err_ps"] = abs(worst(settle)) * 1e12 if settle else float("nan")
+    out["spacing_err_ps"] = abs(worst([e["spacing"] for e in rows])) * 1e12
+    out["first_spacing_err_ps"] = abs(worst([e["first_spacing"] for e in rows])) * 1e12
+    out["capture_spacing_err_ps"] = abs(worst([x for e in rows for x in e["at_capture"]])) * 1e12
+    spans = [r["span"] for r in results if "span" in r]
+    if spans:
+        charge = sum(r["charge"] for r in results if "span" in r)
+        out["power_mw"] = abs(charge / sum(spans)) * vdd * 1e3
+    if held is not None:
+        held += [row for _, row in sorted((x for r in results for x in r["held"]),
+                                          key=lambda x: x[0])]
+
+    # Judge the jump: cycles until ck0 runs again, and the bus against the flop clock
+    for r in results:
+        if "jump_cycles" in r:
+            out["jump_cycles"] = r["jump_cycles"]
+            out["jump_bus_to_flop_ps"] = r["jump_bus_to_flop_ps"]
+            if not r["jump_ran"]:
+                print("# ck0 did not run again before the end of the watch after the jump",
+                      flush=True)
+
+    # Check the bus last
+    mids = [x for r in results for x in r["mids"]]
+    ends = [x for r in results for x in r["ends"]]
     if mids:
         lo, hi = min(mids), max(mids)
         out["bus_mid_earliest_ps"], out["bus_mid_latest_ps"] = lo * 1e12, hi * 1e12
@@ -623,19 +814,24 @@ def figures(sim, vdd, codes, out, held=None):
         elif off_by > BUS_TOL:
             raise MeasureError(f"a dynamic bus change lands {off_by * 1e12:.1f} ps from its "
                                "window end")
-    return sim["path"]
+    return np.unwrap(np.asarray(path), period=T)
 
 
-def write_tables(folder, sim, held):
-    np.savetxt(folder / "held.txt", np.array(held).reshape(-1, 9), fmt="%.4f",
-               header="code capture_ns phase1_ps phase2_ps phase3_ps first_err_ps second_err_ps "
-               "spacing1_ps spacing2_ps (phases after i_p's rise, errors against the third cycle)")
-    if "path" not in sim:
+def figures(sim, vdd, codes, out, held=None):
+    """The figures of a single run (one part), as combine gives them."""
+    return combine([part_figures(sim, vdd)], codes, vdd, out, held)
+
+
+def write_tables(folder, path, held):
+    np.savetxt(folder / "held.txt", np.array(held).reshape(-1, 9),
+               fmt="%.4f", header="code capture_ns phase1_ps phase2_ps phase3_ps first_err_ps "
+               "second_err_ps spacing1_ps spacing2_ps (phases after i_p's rise, errors against "
+               "the third cycle)")
+    if path is None:
         return
-    phi = sim["path"]
-    np.savetxt(folder / "transfer.txt", np.c_[np.arange(len(phi)), phi * 1e12], fmt="%.4f",
+    np.savetxt(folder / "transfer.txt", np.c_[np.arange(len(path)), path * 1e12], fmt="%.4f",
                header="code second_cycle_phase_ps (ck0 rise after i_p's, unwrapped)")
-    coarse = coarse_steps(phi)
+    coarse = coarse_steps(path)
     np.savetxt(folder / "coarse.txt", np.c_[np.arange(len(coarse)), coarse * 1e12], fmt="%.4f",
                header="code advance_to_code_plus_2_ps")
 
@@ -650,47 +846,85 @@ def main():
                     help="static sweep over codes 0..N-1 (even N; 128 is the whole turn)")
     ap.add_argument("--seams", default=",".join(map(str, SEAMS)),
                     help="seams of the dynamic section, comma-separated (empty for none)")
+    ap.add_argument("--parts", type=int, default=PARTS,
+                    help="ngspice runs that share the schedule, each from its own power-up")
+    ap.add_argument("--jobs", type=int, default=None, help="parts run at once (default: every part)")
     a = ap.parse_args()
     if a.codes % 2 or not 4 <= a.codes <= 128:
         raise SystemExit("--codes must be even, 4 to 128")
     seams = [int(s) % 128 for s in a.seams.split(",") if s.strip()]
     env = Env(a.build, a.corner, view=a.view, cells=["pi"])
+    wall = time.time()
 
-    def report(msg):
-        print(f"[pi {env.corner} {time.strftime('%H:%M:%S')}] {msg}", flush=True)
+    def reporter(label):
+        def report(msg):
+            print(f"[pi {env.corner}{label} {time.strftime('%H:%M:%S')}] {msg}", flush=True)
+        return report
 
-    report(f"run folder {env.dir}; codes 0..{a.codes - 1}, seams {seams}")
-    out, sim = {}, {}
-    failure = None
-    try:
-        simulate(env, a.codes, seams, report, a.max_step * 1e-12, sim)
-    except SystemExit as e:
-        failure = str(e)
-    if "t" not in sim and "start" in sim:
-        out["start_ns"] = (sim["start"] - T_RAMP) * 1e9
-    if "t" in sim:
-        if not sim.get("complete"):
-            report("run lost in the dynamic section: figures of the static sweep only")
+    report = reporter("")
+    parts = split(whole_schedule(a.codes, seams), a.parts)
+    report(f"run folder {env.dir}; codes 0..{a.codes - 1}, seams {seams}, jump {JUMP_FROM} -> "
+           f"{JUMP_TO}; {len(parts)} parts, {a.jobs or len(parts)} at a time")
+    for part in parts:
+        codes = [code for _, _, (code, _, _) in part["entries"]]
+        cycles = sum(hold for _, _, (_, hold, _) in part["entries"])
+        kinds = sorted({kind for _, kind, _ in part["entries"]})
+        report(f"part {part['number']}: power-up at code {part['start_code']}, then codes "
+               f"{codes[0]} .. {codes[-1]} ({', '.join(kinds)}), {cycles} cycles")
+
+    # Stop every part once one has failed, since the bench has then failed
+    halt = threading.Event()
+
+    def one(part):
+        sim = {}
         try:
-            held = []
-            try:
-                figures(sim, env.vdd, a.codes, out, held)
-            finally:
-                write_tables(env.dir, sim, held)
+            simulate(env, part, reporter(f" part {part['number']}"), a.max_step * 1e-12, sim, halt)
+        except SystemExit as e:
+            halt.set()
+            return sim, str(e)
+        return sim, None
+
+    with ThreadPoolExecutor(a.jobs or len(parts)) as pool:
+        runs = list(pool.map(one, parts))
+    failures = [f"part {part['number']}: {msg}" for part, (_, msg) in zip(parts, runs) if msg]
+
+    # Put the parts' figures together
+    out, held, path = {}, [], None
+    if all("t" in sim for sim, _ in runs):
+        complete = all(sim.get("complete") for sim, _ in runs)
+        if not complete:
+            report("a part was lost after its static sweep: figures of the static sweep only")
+        try:
+            results = [part_figures(sim, env.vdd) for sim, _ in runs]
+            path = combine(results, a.codes, env.vdd, out, held)
             if out["settle_err_ps"] > SETTLED * 1e12:
                 report(f"third cycle not settled within {SETTLED * 1e12} ps at the seams")
         except SystemExit as e:
-            failure = failure or str(e)
-        if not sim.get("complete"):
-            out = {k: v for k, v in out.items() if not k.startswith("dyn_")}
+            failures.append(str(e))
+        finally:
+            write_tables(env.dir, path, held)
+        if not complete:
+            out = {k: v for k, v in out.items() if not k.startswith(("dyn_", "jump_"))}
+    else:
+        starts = [sim["start"] for sim, _ in runs if "start" in sim]
+        if starts:
+            out["start_ns"] = (max(starts) - T_RAMP) * 1e9
+
+    # Book each part's ngspice CPU time and the whole bench's
+    for part, (sim, _) in zip(parts, runs):
+        spent = sum(c for name, c in CPU if name == sim.get("deck"))
+        out[f"part{part['number']}_cpu_s"] = spent
+        report(f"part {part['number']}: {sim.get('t_end', float('nan')) * 1e9:.1f} simulated ns, "
+               f"{spent:.0f} CPU s")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     out["cpu_s"] = usage.ru_utime + usage.ru_stime
     if "sim_ns" in out:
         out["cpu_s_per_ns"] = out["cpu_s"] / out["sim_ns"]
+    out["wall_s"] = time.time() - wall
     for k, v in out.items():
-        print(f"{k} = {v}" if isinstance(v, int) else f"{k} = {v:.4g}")
-    if failure:
-        print(f"pi bench failed: {failure}", file=sys.stderr, flush=True)
+        print(f"{k} = {v}" if isinstance(v, (int, np.integer)) else f"{k} = {v:.4g}")
+    if failures:
+        print("pi bench failed: " + "; ".join(failures), file=sys.stderr, flush=True)
         return 1
     return 0
 

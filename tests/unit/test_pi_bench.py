@@ -445,12 +445,13 @@ def sweep(second_late_ps=0.0, spacing_ps=0.0, capture_spacing_ps=0.0):
     n0, cycles = 8, 28
     records, alters, shown = [], {i: [] for i in range(7)}, {}
     n, code = n0, 0
-    for c, hold, _ in pb.static_schedule(4):
+    for index, kind, (c, hold, _) in pb.whole_schedule(4, [], jump_at_end=False):
         rise = pb.T_I0 + n * pb.T + 3.9e-12 * code
         changed = [i for i in range(7) if (c >> i) & 1 != (code >> i) & 1]
         for i in changed:
             alters[i].append((rise + pb.MID - pb.BUS_LAG, (c >> i) & 1))
-        records.append(dict(code=c, n=n, hold=hold, rise=rise, offsets=None, changed=changed))
+        records.append(dict(index=index, kind=kind, code=c, n=n, hold=hold, rise=rise,
+                            offsets=None, changed=changed))
         for m in range(n + 2, n + 2 + hold):
             shown[m] = c
         n, code = n + hold, c
@@ -475,8 +476,8 @@ def sweep(second_late_ps=0.0, spacing_ps=0.0, capture_spacing_ps=0.0):
         for t_alter, level in alters[i]:
             step = 1 - np.exp(-np.clip(t - t_alter, 0, None) / (pb.BUS_R * pb.BUS_C))
             y[:, 2 + i] += (VDD if level else -VDD) * step * (t >= t_alter)
-    return dict(t=t, y=y, records=records, n_static=len(records), lost=0, start=r0[2] * 1e-12,
-                t_end=pb.T_I0 + (cycles - 1) * pb.T, alters=alters)
+    return dict(t=t, y=y, records=records, lost=0, start=r0[2] * 1e-12,
+                t_end=pb.T_I0 + (cycles - 1) * pb.T, alters=alters, complete=True)
 
 
 def test_figures_of_a_clean_sweep():
@@ -509,3 +510,121 @@ def test_figures_fail_on_a_lost_held_rise():
     sim["y"][(sim["t"] > gone - 10e-12) & (sim["t"] < gone + 260e-12), 0] = 0.0
     with pytest.raises(SystemExit):
         pb.figures(sim, VDD, 4, {})
+
+
+# the jump: cycles until ck0 runs again
+
+def running(first_ps, cycles, moves=()):
+    """ck0 and ck180 rises of a clock that moves by each (cycle, ps) in moves from that cycle on."""
+    r0 = first_ps + np.arange(cycles) * T_PS
+    for cycle, move in moves:
+        r0[cycle:] += move
+    return r0 * 1e-12, (r0 + T_PS / 2) * 1e-12
+
+
+def test_a_clean_jump_costs_one_cycle_either_way():
+    for move in (195.3, -200.0):
+        r0, r180 = running(100.0, 20, [(9, move)])
+        assert pb.restart_cycles(r0, r180, 3.7e-9, 9.9e-9) == (1, True)
+
+
+def test_no_move_costs_nothing():
+    r0, r180 = running(100.0, 20)
+    assert pb.restart_cycles(r0, r180, 3.7e-9, 9.9e-9) == (0, True)
+
+
+def test_a_torn_capture_and_a_lost_rise_count_their_cycles():
+    r0, r180 = running(100.0, 20, [(9, 150.0), (10, 150.0)])
+    assert pb.restart_cycles(r0, r180, 3.7e-9, 9.9e-9) == (2, True)
+    r0, r180 = running(100.0, 20, [(9, 195.3)])
+    r0, r180 = np.delete(r0, 10), np.delete(r180, 10)
+    assert pb.restart_cycles(r0, r180, 3.7e-9, 9.9e-9) == (3, True)
+
+
+def test_a_misplaced_ck180_delays_the_restart():
+    r0, r180 = running(100.0, 20, [(9, 195.3)])
+    r180[11] += 40e-12
+    assert pb.restart_cycles(r0, r180, 3.7e-9, 9.9e-9) == (4, True)
+
+
+def test_ck0_that_never_runs_again_counts_to_the_stop():
+    r0, r180 = running(100.0, 12)
+    assert pb.restart_cycles(r0[:9], r180[:9], 3.7e-9, 6.3e-9) == (4, False)
+    with pytest.raises(SystemExit):
+        pb.restart_cycles(r0, r180, 50e-12, 6.1e-9)         # no ck0 rise before the change
+
+
+# schedule and parts
+
+def test_whole_schedule_ends_on_the_jump_from_127():
+    s = pb.whole_schedule(128, pb.SEAMS)
+    assert [i for i, _, _ in s] == list(range(len(s)))
+    assert s[-1][1] == "jump" and s[-1][2][0] == pb.JUMP_TO
+    assert s[-2][2][0] == pb.JUMP_FROM
+    assert [c for _, k, (c, _, _) in s if k == "static"] == list(range(1, 128)) + [0]
+    short = pb.whole_schedule(8, [])
+    assert [k for _, k, _ in short] == ["static"] * 7 + ["return", "dynamic", "jump"]
+    assert [c for _, _, (c, _, _) in short][-3:] == [0, pb.JUMP_FROM, pb.JUMP_TO]
+
+
+@pytest.mark.parametrize("parts", [1, 3, 4, 7])
+def test_parts_cover_every_entry_once_and_chain_their_codes(parts):
+    s = pb.whole_schedule(128, pb.SEAMS)
+    split = pb.split(s, parts)
+    assert [e for p in split for e in p["entries"]] == s
+    assert split[0]["start_code"] == 0
+    for before, after in zip(split, split[1:]):
+        assert after["start_code"] == before["entries"][-1][2][0]
+    cycles = [sum(h for _, _, (_, h, _) in p["entries"]) for p in split]
+    assert max(cycles) - min(cycles) <= 2 * pb.SEAM_HOLD
+    with pytest.raises(SystemExit):
+        pb.split(s[:3], 4)
+
+
+def part(index0, codes, phases_ps, power_up_ps=None):
+    """A part's measurements as part_figures gives them: static codes with their second-cycle
+    phases."""
+    static = [dict(index=index0 + k, code=c, second=p * 1e-12, first=0.0, late=0.0, settle=[],
+                   spacing=0.0, first_spacing=0.0, at_capture=[0.0])
+              for k, (c, p) in enumerate(zip(codes, phases_ps))]
+    res = dict(start=0.7e-9, sim_ns=60.0, lost=0, complete=True, edges=0, narrowest=230e-12,
+               period_devs=[], drift=0.05e-12, static=static, held=[], mids=[], ends=[])
+    if power_up_ps is not None:
+        res["power_up_phase"] = power_up_ps * 1e-12
+        res["power_up_code"] = (codes[0] - 1) % 128
+    return res
+
+
+def test_two_parts_give_the_whole_turn():
+    p = (30.0 + np.arange(129) * STEP_PS) % T_PS
+    first = part(0, list(range(1, 64)), p[1:64], power_up_ps=p[0])
+    second = part(63, list(range(64, 128)) + [0], p[64:], power_up_ps=p[63] + 0.3)
+    out = {}
+    path = pb.combine([first, second], 128, VDD, out)
+    assert len(path) == 129
+    assert out["max_step_ps"] == pytest.approx(STEP_PS)
+    assert out["reversals"] == 0
+    assert out["turn_ps"] == pytest.approx(T_PS)
+    assert out["part_seam_err_ps"] == pytest.approx(0.3)
+    assert out["dyn_missing_edges"] == 0
+
+
+def test_a_reversal_at_the_parts_boundary_is_caught():
+    p = (30.0 + np.arange(129) * STEP_PS) % T_PS
+    p[64] -= 5.0
+    out = {}
+    pb.combine([part(0, list(range(1, 64)), p[1:64], power_up_ps=p[0]),
+                part(63, list(range(64, 128)) + [0], p[64:], power_up_ps=p[63])], 128, VDD, out)
+    assert out["reversals"] == 1
+    assert out["min_step_ps"] == pytest.approx(STEP_PS - 5.0)
+
+
+def test_parts_need_their_power_up_and_every_part_for_the_edges():
+    p = (30.0 + np.arange(129) * STEP_PS) % T_PS
+    with pytest.raises(SystemExit):
+        pb.combine([part(0, list(range(1, 128)) + [0], p[1:])], 128, VDD, {})
+    lost = part(63, list(range(64, 128)) + [0], p[64:], power_up_ps=p[63])
+    lost["complete"] = False
+    out = {}
+    pb.combine([part(0, list(range(1, 64)), p[1:64], power_up_ps=p[0]), lost], 128, VDD, out)
+    assert "dyn_missing_edges" not in out and out["max_step_ps"] == pytest.approx(STEP_PS)
