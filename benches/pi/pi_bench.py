@@ -478,6 +478,10 @@ def jump(run, plan, entry, records):
     """Changes every bit of the bus at once, so that it crosses half supply at the code flops'
     clock edge one cycle after the ck0 rise read. Returns 1 if that rise was not found."""
     index, kind, (code, hold, _) = entry
+
+    # Read a rise of the code before the jump at least two cycles after it shows, so that the
+    # flop clock edge read is its own
+    plan.n += 2
     n = plan.n
     before = plan.shown(n)
     r, lost = read_rise(run, plan, kind)
