@@ -60,6 +60,10 @@ class MeasureError(SystemExit):
     pass
 
 
+class Halted(MeasureError):
+    pass
+
+
 def crossings(t, v, th, rising=True):
     s = v - th
     if rising:
@@ -373,7 +377,7 @@ class Run:
         if t <= self.now:
             return
         if self.halt is not None and self.halt.is_set():
-            raise MeasureError(f"stopped at {self.now * 1e9:.3f} ns after another part failed")
+            raise Halted(f"stopped at {self.now * 1e9:.3f} ns after another part failed")
         self.session.run_to(t, first=not self.started)
         self.started = True
         self.now = t
@@ -883,6 +887,8 @@ def main():
         sim = {}
         try:
             simulate(env, part, reporter(f" part {part['number']}"), a.max_step * 1e-12, sim, halt)
+        except Halted:
+            return sim, None
         except SystemExit as e:
             halt.set()
             return sim, str(e)
@@ -891,6 +897,10 @@ def main():
     with ThreadPoolExecutor(a.jobs or len(parts)) as pool:
         runs = list(pool.map(one, parts))
     failures = [f"part {part['number']}: {msg}" for part, (_, msg) in zip(parts, runs) if msg]
+    stopped = [str(part["number"]) for part, (sim, msg) in zip(parts, runs)
+               if not msg and not sim.get("complete")]
+    if stopped:
+        failures.append(f"part {', '.join(stopped)} stopped after that")
 
     # Put the parts' figures together
     out, held, path = {}, [], None
