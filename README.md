@@ -107,7 +107,9 @@ Both make their own Python venv (build/venv: numpy, scipy, matplotlib, cocotb an
 PyPI) on first use; a machine without Debian's python3-venv, ngspice or iverilog fails there,
 before any simulation. `.ci/run` installs Debian's make, patch and python3-venv, then runs
 `make venv` and `make test`. Other targets: `make model` (the transistor runs and the training
-only), `make pi`, `make tail`, `make logic`, `make channel`, `make flow` (the logic through
+only), `make pi` (the interpolator bench at ss_cold, four parts side by side; `PI_JOBS=1`
+runs them one at a time), `make pi-corners` and `make pi-steps` (the same bench at the four
+corners, and doc/pi_steps.png from those runs), `make tail`, `make logic`, `make channel`, `make flow` (the logic through
 OpenROAD-flow-scripts on 4 threads, about 10 minutes), `make mismatch` and `make mismatch-sweep`
 (doc/mismatch.md), `make group-wires` (the lane at every corner with the group's wire loads
 doubled, outside CI) and `make group-blocks` (one block's wire loads doubled at tt), both for

@@ -47,7 +47,7 @@ although the specification judges swing at the slow corners only.
 | driver | bias, rtlatch, cmlmux | no far-end errors, far eye ≥ 70 mV and ≥ 0.55 UI, near swing ≥ 300 mVppd, pad edge 20–80 % ≤ 20 ps |
 | bbpd | bbpd | offset within ±3 ps, one flip per sweep with the right sense and no glitch |
 | sampler | sampler | no wrong decision at ±20 mV and ±100 mV |
-| pi (with `--pi`) | pi | largest step ≤ 6 ps, no reversal, no edge lost in the seam runs |
+| pi (with `--pi`) | pi | largest step ≤ 6 ps, no reversal, no edge lost in the seam runs, ck0 running again within two cycles after the jump from 127 to 49 |
 
 ## Results
 
@@ -111,6 +111,21 @@ attempt 4 in doc/failures.md).
 | ss_cold_high | pi | run failed: lost time step at 19.00 ns (node i_p) | failed | `python3 benches/crossed/crossed.py --case ss_cold_high --bench pi`, 144 CPU s |
 | ff_slow_rc | pi | run failed: lost time step at 16.98 ns (node i_p) | failed | `python3 benches/crossed/crossed.py --case ff_slow_rc --bench pi`, 144 CPU s |
 
+### Interpolator bench in four parts
+
+The bench as it now runs, in four parts side by side with the jump from 127 to 49 at its end,
+on the same cell (pi attempt 21), three parts at a time (`--jobs 3`). The two cases that pass
+ran at commit c9d535c and the two that stop at 8b91577. The two commits differ only in how a
+failure is reported. Both stops are those of the tt and ff_cold runs, a net of the cell with
+no load that switches inside one time step (pi bench attempt 5 in doc/failures.md).
+
+| case | bench | figures [budget] | result | run, CPU |
+|---|---|---|---|---|
+| ss_fast_rc | pi | max_step_ps 4.284 [<= 6]; reversals 0 [= 0]; dyn_missing_edges 0 [= 0]; jump_cycles 1 [<= 2]; dyn_min_pulse_ps 232.7; first_cycle_err_ps 3.125; drift_ps_per_cycle 0.05383; power_mw 0.2713 | pass | `python3 benches/crossed/crossed.py --case ss_fast_rc --bench pi --jobs 3`, 2116 CPU s |
+| ff_hot_low | pi | max_step_ps 5.186 [<= 6]; reversals 0 [= 0]; dyn_missing_edges 0 [= 0]; jump_cycles 1 [<= 2]; dyn_min_pulse_ps 234.9; first_cycle_err_ps 1.002; drift_ps_per_cycle 0.1327; power_mw 0.3745 | pass | `python3 benches/crossed/crossed.py --case ff_hot_low --bench pi --jobs 3`, 2281 CPU s |
+| ss_cold_high | pi | run failed: part 3 (power-up at code 73) lost its time step at 5.25 ns (node i_p) | failed | `python3 benches/crossed/crossed.py --case ss_cold_high --bench pi --jobs 3`, 187 CPU s |
+| ff_slow_rc | pi | run failed: part 3 (power-up at code 73) lost its time step at 11.74 ns (node i_p) | failed | `python3 benches/crossed/crossed.py --case ff_slow_rc --bench pi --jobs 3`, 438 CPU s |
+
 ## Misses and open points
 
 The tail bench misses in three cases, and every miss has the cause of the tail row's miss at
@@ -126,7 +141,9 @@ put 10 mV/√8 on vbn (doc/failures.md, bias attempt 2).
 At ff_hot_low the swing misses by 0.9 mV although the tail current passes, because the load
 resistors are 15 % low there, as at ss_hot. These misses stay open until the bias is mended.
 The interpolator's results in the crossed cases are in the tables above. On the restored-node
-cell two cases stop on a lost time step (signoff/pending, crossed_pi).
+cell the two cases at 0.735 V stop on a lost time step, because pi_slice's dummy tap output
+tapb carries no load at all. With its 0.15 fF of wire load added to a copy of the cell, the
+first 75 ns of the sweep ran through in every case that stops (signoff/pending, crossed_pi).
 
 Two runs stopped or missed before the rows above and were mended:
 

@@ -1627,3 +1627,47 @@ Notes are appended as they happen; the latest attempt of a block is its last not
 - Cause: with the one-tree logic, status changes on a ck0 rise that can fall on the poll's own
   time step, and cocotb may run the poll's ReadOnly before the watch's.
 - Fix: the poll takes its own time when the watch has none, which is then the same step.
+
+## pi bench: lost time step at tt and ff_cold (attempt 5)
+- What failed: the same stops as in attempt 4. The bench at 63d134c, on the first 75 ns of its
+  sweep (`python3 benches/pi/pi_bench.py --codes 48 --seams ''`, whose steps equal the whole
+  sweep's up to there), stopped with "Timestep too small ... trouble with node i_p" at 28.5278
+  ns at tt, 18.9991 ns at ss_cold_high and 16.9776 ns at ff_slow_rc, the instants of the whole
+  sweep at e94d396.
+- Cause: pi_slice's dummy tap output tapb, the inverter on qb that matches tap's load on q,
+  drives nothing and has no wire load. The kit's model gives the two one-fin drains no junction
+  or fringe capacitance (cjs, cjd, cfs and cfd are zero), so the net holds about 0.02 fF of gate
+  overlap and swings rail to rail in about 1.5 ps when qb rises. With every node saved, each
+  of the three stops came in the first 2 ps step after that swing, 13 to 18 ps before a ck180
+  rise, and no smaller step converged there. ngspice names i_p because it is the deck's first
+  free node and, near 0 V, has the tightest tolerance (10 uV). Runs at 0.665 V (ss_hot,
+  ss_cold, ss_fast_rc, ff_hot_low) have not shown it.
+- Evidence, on the same 75 ns at 63d134c with a copy of the cell:
+  - 0.15 fF on tapb (the load that every net of a leaf carries): ran through at tt, ff_cold,
+    ss_cold_high and ff_slow_rc.
+  - The same 0.15 fF added on tap instead, the loaded net on the q side: tt stopped at the same
+    28.5278 ns, and ss_cold_high at 7.9774 ns, again in the step after tapb's swing.
+  - vntol 1e-4 in place of 1e-5: tt stopped at 26.5278 ns and ss_cold_high at 4.4701 ns.
+  - A 1 ps step limit ran through the same point in attempt 3, at twice the CPU time.
+- Fix: in the cell, not made here, because blocks/pi.sp is being changed on another branch:
+  give tapb its wire load (`Cw_tapb tapb vss {0.15f*cap_scale*wire_scale}` in pi_slice), and
+  tqd, the dummy on slice Q's tap in pi, the same. Until the cell takes it the bench stops
+  plainly at tt, ff_cold, ss_cold_high and ff_slow_rc.
+
+## pi bench: CPU cost over its budget (attempt 2)
+- What failed: the bench cost 1823 and 2027 CPU s at ss_hot and ss_cold in the sign-off run at
+  5271600 as one ngspice run a corner, so its wall time equalled its CPU time and it was the
+  longest single run of CI.
+- Change: the bench cuts its schedule (128 codes held three cycles, the seams five, the dynamic
+  section and the jump) into four parts of about 110 cycles. They run side by side as four
+  ngspice processes of one thread each, and each powers up at the code on which the part
+  before it ends, so every step is taken within one part.
+- Result at ss_hot at 2e658eb, four parts two at a time against one run of the whole schedule
+  (`--parts 1`) on the same machine: every judged figure within 0.004 ps of the one run's, but
+  the drift, 0.100 against 0.084 ps a cycle, which now comes from part 2's power-up at code 37
+  (its start ends at 1.42 ns against 0.78 ns at code 0). CPU 1919 against 1926 s (464 to 496 s a
+  part), wall time 1025 s against 1971 s. The three more power-ups add 17.5 simulated ns, which
+  the machine's changing load hid here (7.8 and 8.4 CPU s a simulated ns).
+- Still open: the CPU time a corner is about that of one run, over the bench's own 1200 CPU s,
+  because the rows fix three held cycles a code. The wall time with all four parts at once in
+  a sign-off run has not been measured, since runs here were kept to three ngspice processes.
