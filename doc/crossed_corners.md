@@ -115,7 +115,7 @@ attempt 4 in doc/failures.md).
 
 The bench as it now runs, in four parts side by side with the jump from 127 to 49 at its end,
 on the same cell (pi attempt 21), three parts at a time (`--jobs 3`). The two cases that pass
-ran at commit c9d535c and the two that stop at 8b91577. The two commits differ only in how a
+ran at commit 6bce218 and the two that stop at 8b91577. The two commits differ only in how a
 failure is reported. Both stops are those of the tt and ff_cold runs, a net of the cell with
 no load that switches inside one time step (pi bench attempt 5 in doc/failures.md).
 
