@@ -40,6 +40,7 @@ channel: $(STAMP)
 	$(PY) benches/channel/plot_channel.py
 
 # The interpolator bench runs its four parts side by side; PI_JOBS = 1 runs them one at a time
+# (the bench reads PI_JOBS from the environment too, so it also limits signoff's runs)
 PI_JOBS ?= 4
 pi: $(STAMP)
 	$(PY) benches/pi/pi_bench.py --corner ss_cold --jobs $(PI_JOBS)

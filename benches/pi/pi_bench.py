@@ -856,7 +856,8 @@ def main():
                     help="seams of the dynamic section, comma-separated (empty for none)")
     ap.add_argument("--parts", type=int, default=PARTS,
                     help="ngspice runs that share the schedule, each from its own power-up")
-    ap.add_argument("--jobs", type=int, default=None, help="parts run at once (default: every part)")
+    ap.add_argument("--jobs", type=int, default=int(os.environ.get("PI_JOBS", 0)) or None,
+                    help="parts run at once (default: $PI_JOBS, else every part)")
     a = ap.parse_args()
     if a.codes % 2 or not 4 <= a.codes <= 128:
         raise SystemExit("--codes must be even, 4 to 128")
