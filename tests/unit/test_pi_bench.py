@@ -628,3 +628,16 @@ def test_parts_need_their_power_up_and_every_part_for_the_edges():
     out = {}
     pb.combine([part(0, list(range(1, 64)), p[1:64], power_up_ps=p[0]), lost], 128, VDD, out)
     assert "dyn_missing_edges" not in out and out["max_step_ps"] == pytest.approx(STEP_PS)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_the_worst_part_sets_drift_and_start_in_either_order(swap):
+    p = (30.0 + np.arange(129) * STEP_PS) % T_PS
+    first = part(0, list(range(1, 64)), p[1:64], power_up_ps=p[0])
+    second = part(63, list(range(64, 128)) + [0], p[64:], power_up_ps=p[63])
+    (first if swap else second)["drift"] = 0.25e-12
+    (second if swap else first)["start"] = 1.4e-9
+    out = {}
+    pb.combine([first, second], 128, VDD, out)
+    assert out["drift_ps_per_cycle"] == pytest.approx(0.25)
+    assert out["start_ns"] == pytest.approx(1.3)
