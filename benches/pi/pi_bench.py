@@ -32,7 +32,7 @@ BUS_LAG = math.log(2) * BUS_R * BUS_C
 BUS_TOL = 2e-12
 PROBE = 40e-12                  # a ck0 rise is read this long after its prediction
 LOST = 100e-12                  # a rise further than this from its prediction is missing
-SPACING_OK = 30e-12             # running: ck180 this near mid-period (its error is a figure)
+RUNNING_TOL = 30e-12            # running: each period this near T, ck180 this near its middle
 START_CYCLES = 4
 START_LIMIT = 20e-9             # simulated time allowed for the start
 T_DRIFT = 1e-9                  # drift is judged from this long after power-up
@@ -87,19 +87,24 @@ def phase(r):
 
 # ---------------------------------------------------------------- measurements
 
+def steady(r0, r180):
+    """For each period between the ck0 rises r0, whether it lies within RUNNING_TOL of one
+    period and holds one ck180 rise within RUNNING_TOL of its middle."""
+    good = []
+    for a, b in zip(r0[:-1], r0[1:]):
+        half = r180[(r180 > a) & (r180 < b)]
+        good.append(abs(b - a - T) <= RUNNING_TOL and len(half) == 1
+                    and abs(half[0] - a - T / 2) <= RUNNING_TOL)
+    return good
+
+
 def start_time(r0, r180, min_cycles=START_CYCLES):
-    """First ck0 rise from which every cycle up to the last complete one has the next ck0 rise
-    one period on and a ck180 rise within SPACING_OK of half a period; None before min_cycles
-    such cycles have run."""
+    """First ck0 rise from which every period up to the last complete one is steady; None
+    before min_cycles such periods have run."""
     r0, r180 = np.asarray(r0), np.asarray(r180)
     if len(r0) < 2:
         return None
-    good = []
-    for k in range(len(r0) - 1):
-        gap = r0[k + 1] - r0[k]
-        half = r180[(r180 > r0[k]) & (r180 < r0[k + 1])]
-        good.append(abs(gap - T) < T / 4 and len(half) == 1
-                    and abs(half[0] - r0[k] - T / 2) <= SPACING_OK)
+    good = steady(r0, r180)
     bad = [k for k, g in enumerate(good) if not g]
     first = bad[-1] + 1 if bad else 0
     if len(good) - first < min_cycles:
@@ -253,20 +258,15 @@ def bus_offsets(t, v, th, alters, ck0_rises):
 
 def restart_cycles(r0, r180, t_change, stop, run_cycles=START_CYCLES):
     """ck0 periods from a code change at t_change until ck0 runs again, and whether it did by
-    stop. A period counts from the first one that is not about one period long with one ck180
-    rise near its middle, a long one by the periods it spans, up to the first of run_cycles
-    good periods in a row."""
+    stop. Periods count from the first one that is not steady, a long one by the periods it
+    spans, up to the first of run_cycles steady periods in a row."""
     r0, r180 = np.asarray(r0), np.asarray(r180)
     before = r0[r0 <= t_change]
     if not len(before):
         raise MeasureError(f"no ck0 rise before the jump at {t_change * 1e9:.4f} ns")
     rises = np.concatenate([before[-1:], r0[(r0 > t_change) & (r0 <= stop)]])
-    good, spans = [], []
-    for a, b in zip(rises[:-1], rises[1:]):
-        half = r180[(r180 > a) & (r180 < b)]
-        good.append(abs(b - a - T) < T / 4 and len(half) == 1
-                    and abs(half[0] - a - T / 2) <= SPACING_OK)
-        spans.append(max(1, int(round((b - a) / T))))
+    good = steady(rises, r180)
+    spans = [max(1, int(round(gap / T))) for gap in np.diff(rises)]
 
     # Close a stop that comes more than a period after the last rise with one bad period
     tail = stop - rises[-1]

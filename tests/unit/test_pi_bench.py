@@ -74,6 +74,16 @@ def test_start_after_a_bad_spacing():
     assert pb.start_time(r0, r180) == pytest.approx(r0[0])
 
 
+def test_a_short_first_cycle_is_not_running():
+    r0, r180 = quadrature(300.0, 10)
+    r0[0] += 76e-12               # a first cycle of 424 ps with ck180 at its middle, as at tt
+    r180[0] = r0[0] + 212e-12
+    assert pb.start_time(r0, r180) == pytest.approx(r0[1])
+    r0[0] -= 50e-12               # 26 ps short is running
+    r180[0] = r0[0] + 237e-12
+    assert pb.start_time(r0, r180) == pytest.approx(r0[0])
+
+
 def test_no_start_at_half_rate_or_too_early():
     r0, r180 = quadrature(300.0, 12)
     assert pb.start_time(r0[::2], r180[::2]) is None
