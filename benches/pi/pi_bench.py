@@ -256,6 +256,7 @@ def bus_offsets(t, v, th, alters, ck0_rises):
         out.append(c[0] - before[-1])
     return out
 
+
 def restart_cycles(r0, r180, t_change, stop, run_cycles=START_CYCLES):
     """ck0 periods from a code change at t_change until ck0 runs again, and whether it did by
     stop. Periods count from the first one that is not steady, a long one by the periods it
