@@ -1723,5 +1723,9 @@ Notes are appended as they happen; the latest attempt of a block is its last not
 - Cause: the units' added load moved code 64's replica phase from -57.4 to -62.3 ps, within 0.2
   ps of half a ck8 period. The training still starts from code 64, the alignment run's first
   code, and walked to the null above. This is design review R28's case without mismatch.
-- Fix: open. The fix is R28's, in the training (it starts from the table's turn estimate), not
-  in the cell. trained_code_near_turn and the two bbpd rows stand on signoff/pending until then.
+- Fix: R28's, in the alignment run and the training (two power-ups, and the training starts
+  from the table's turn), not in the cell. On the tree at 8ce8c76, which has them, with this
+  cell (18d3de8 with the tapb load) copied in, the lane bench at tt read code 64 at +60.3 ps,
+  took its table over codes 76 to 81 (turn 79.5), trained 80 and met the rows: distance 0.5,
+  early at 79 and late at 81, 0 errors over 129 bits, 1143 CPU s. trained_code_near_turn and
+  the two bbpd rows stand on signoff/pending until the two changes meet.
