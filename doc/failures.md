@@ -1718,3 +1718,105 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   mismatch_trained_code_distance met at tt with 0.5 codes (32.5 at 0732628). The worst bbpd
   offset at tt was 0.43 ps. ss_hot and ss_cold were not run on this fix, and the row stays on
   signoff/pending with its ss_hot figure.
+
+## pi bench: lost time step at tt and ff_cold (attempt 5)
+- What failed: the same stops as in attempt 4. The bench at 63d134c, on the first 75 ns of its
+  sweep (`python3 benches/pi/pi_bench.py --codes 48 --seams ''`, whose steps equal the whole
+  sweep's up to there), stopped with "Timestep too small ... trouble with node i_p" at 28.5278
+  ns at tt, 18.9991 ns at ss_cold_high and 16.9776 ns at ff_slow_rc, the instants of the whole
+  sweep at e94d396.
+- Cause: pi_slice's dummy tap output tapb, the inverter on qb that matches tap's load on q,
+  drives nothing and has no wire load. The kit's model gives the two one-fin drains no junction
+  or fringe capacitance (cjs, cjd, cfs and cfd are zero), so the net holds about 0.02 fF of gate
+  overlap and swings rail to rail in about 1.5 ps when qb rises. With every node saved, each
+  of the three stops came in the first 2 ps step after that swing, 13 to 18 ps before a ck180
+  rise, and no smaller step converged there. ngspice names i_p because it is the deck's first
+  free node and, near 0 V, has the tightest tolerance (10 uV). Runs at 0.665 V (ss_hot,
+  ss_cold, ss_fast_rc, ff_hot_low) have not shown it.
+- Evidence, on the same 75 ns at 63d134c with a copy of the cell:
+  - 0.15 fF on tapb (the load that every net of a leaf carries): ran through at tt, ff_cold,
+    ss_cold_high and ff_slow_rc.
+  - The same 0.15 fF added on tap instead, the loaded net on the q side: tt stopped at the same
+    28.5278 ns, and ss_cold_high at 7.9774 ns, again in the step after tapb's swing.
+  - vntol 1e-4 in place of 1e-5: tt stopped at 26.5278 ns and ss_cold_high at 4.4701 ns.
+  - A 1 ps step limit ran through the same point in attempt 3, at twice the CPU time.
+- Fix: in the cell, not made here, because blocks/pi.sp is being changed on another branch:
+  give tapb its wire load (`Cw_tapb tapb vss {0.15f*cap_scale*wire_scale}` in pi_slice), and
+  tqd, the dummy on slice Q's tap in pi, the same. Until the cell takes it the bench stops
+  plainly at tt, ff_cold, ss_cold_high and ff_slow_rc.
+
+## pi bench: CPU cost over its budget (attempt 2)
+- What failed: the bench cost 1823 and 2027 CPU s at ss_hot and ss_cold in the sign-off run at
+  5271600 as one ngspice run a corner, so its wall time equalled its CPU time and it was the
+  longest single run of CI.
+- Change: the bench cuts its schedule (128 codes held three cycles, the seams five, the dynamic
+  section and the jump) into four parts of about 110 cycles. They run side by side as four
+  ngspice processes of one thread each, and each powers up at the code on which the part
+  before it ends, so every step is taken within one part.
+- Result at ss_hot at 2e658eb, four parts two at a time against one run of the whole schedule
+  (`--parts 1`) on the same machine: every judged figure within 0.004 ps of the one run's, but
+  the drift, 0.100 against 0.084 ps a cycle, which now comes from part 2's power-up at code 37
+  (its start ends at 1.42 ns against 0.78 ns at code 0). CPU 1919 against 1926 s (464 to 496 s a
+  part), wall time 1025 s against 1971 s. The three more power-ups add 17.5 simulated ns, which
+  the machine's changing load hid here (7.8 and 8.4 CPU s a simulated ns).
+- Still open: the CPU time a corner is about that of one run, over the bench's own 1200 CPU s,
+  because the rows fix three held cycles a code. The wall time with all four parts at once in
+  a sign-off run has not been measured, since runs here were kept to three ngspice processes.
+
+## pi: tri-state coarse units lose a ck0 rise at the wrap's down step (attempt 22)
+- What changed: each coarse unit became a pair of tri-state inverters (design review R26). Every
+  unit kept its pull-down halves and gained, on each bank, a one-fin pull-up stack from m
+  through a device gated by rg, the unit's enable (u or ub) and the bank input (cx or cy), so
+  that a pull-up conducts only while both banks are low. That is 80 devices a node (320 in the
+  cell).
+- What failed: the pi bench's whole sweep at 334ac6e (`signoff sim signoff/tickcleantx.toml pi
+  --corner ss_hot,ss_cold -j 2`). ss_cold met every row (largest step 4.31 ps, no reversal, no
+  lost edge). At ss_hot the static rows held (largest step 5.14 ps, no reversal), but the
+  dynamic run lost the ck0 rise that first shows the step from 0 down to 127, in both passes (8
+  lost or extra edges, pi_dynamic_edges).
+- Cause, from a tune deck of the same step (`benches/pi/pi_bench.py --corner ss_hot --codes 4
+  --seams 0` with node m's nets saved): the step flips bank Y's polarity about 40 ps after the
+  capture rise, just before the quadrature's edge, so y dips for about 25 ps while x is low.
+  With 16 more gates on rg and ck0 about 6 ps later than on the listed cell (phases of codes 1
+  to 15 moved 6.08 ps alike), the dip reached only 0.24 V (0.13 V on the listed cell) and rg
+  only 0.54 V (0.43 V). The completion latch, reset through rg, then got kq to 0.18 V and did
+  not set, and m stayed near 0.07 V through the next window without a crossing. The listed cell
+  sets the latch on this step with little to spare.
+- Tries on the same deck that still lost the rise: set devices of 4 fins (kq 0.35 V); unit-gate
+  drivers of 8 and 4 fins (ck0 about 4 ps earlier than attempt 22's, dip 0.18 V, kq 0.24 V); the
+  pull-up halves joined to m through one shared 4-fin device on rg (ck0 within about 1.5 ps of
+  the listed cell, dip 0.20 V, kq 0.20 V).
+- Fix (attempt 23): the shared device, and the latch reset from the bank nets (an NMOS on xs and
+  one on ys in parallel) in place of rg, with the set devices at 4 fins. On the same deck kq
+  reached 0.57 V 20 ps after y fell through half the supply (0.45 V with the reset alone and
+  2-fin set devices, which also set) and no rise was lost. The whole sweep at 18d3de8 (`signoff
+  sim signoff/tickcleantx.toml pi --corner ss_hot,ss_cold -j 2`) met every interpolator row at
+  both corners: largest step 5.11 and 4.33 ps, no reversal, no lost edge, drift 0.072 and 0.145
+  ps a cycle, second cycle 0.051 and 0.098 ps, spacing 0.33 and 0.26 ps. The largest step is the
+  seam step from code 31 (and 95) at ss_hot, against 4.76 ps from code 95 for the listed cell in
+  the sign-off run at 5271600.
+- Cost, each against the cell before the units with both run at once: the 16-code tune deck at
+  ss_hot (`--codes 16 --seams ''`) took 9.9 against 7.6 CPU s a simulated ns on attempt 22 and
+  9.5 against 7.8 on attempt 23; the lane bench at tt at 18d3de8 took 1194 against 950 CPU s
+  (alignment run 340 against 252, tx_lane 816 against 653). The phases of codes 1 to 15 at
+  ss_hot lie 6.2 to 6.3 ps later on attempt 23 and their steps are unchanged (largest 4.20
+  against 4.36 ps).
+- Contract: a jump from 127 to 49 and back at 16 instants spread over the cycle lost no ck0 rise
+  (a tune script under build/, not kept, on the pi bench's deck at ss_hot and ss_cold, 18d3de8).
+  Each jump showed as one period of 693 or 804 ps and the next period lay within 1.5 ps of 500
+  ps.
+
+## training: the other ck8 null at tt with the tri-state coarse units (attempt 1)
+- What failed: the lane bench at tt at 18d3de8 (`python3 benches/lane/lane.py --bench lane
+  --corner tt`) carried PRBS7 with 0 errors over 129 bits, but the training ended at pi_code 80
+  while the alignment table turned at 47.5 (trained_code_distance 32.5), so the bbpd straddle at
+  codes 79 and 81 was not judged and the bench ended with that message.
+- Cause: the units' added load moved code 64's replica phase from -57.4 to -62.3 ps, within 0.2
+  ps of half a ck8 period. The training still starts from code 64, the alignment run's first
+  code, and walked to the null above. This is design review R28's case without mismatch.
+- Fix: R28's, in the alignment run and the training (two power-ups, and the training starts
+  from the table's turn), not in the cell. On the tree at 8ce8c76, which has them, with this
+  cell (18d3de8 with the tapb load) copied in, the lane bench at tt read code 64 at +60.3 ps,
+  took its table over codes 76 to 81 (turn 79.5), trained 80 and met the rows: distance 0.5,
+  early at 79 and late at 81, 0 errors over 129 bits, 1143 CPU s. trained_code_near_turn and
+  the two bbpd rows stand on signoff/pending until the two changes meet.
