@@ -1649,8 +1649,9 @@ Notes are appended as they happen; the latest attempt of a block is its last not
     28.5278 ns, and ss_cold_high at 7.9774 ns, again in the step after tapb's swing.
   - vntol 1e-4 in place of 1e-5: tt stopped at 26.5278 ns and ss_cold_high at 4.4701 ns.
   - A 1 ps step limit ran through the same point in attempt 3, at twice the CPU time.
-  - The whole four-part bench on the copy with tapb loaded (`signoff`-style headers, bench at
-    6bce218, three parts at a time) ran through at tt and ff_cold: largest step 4.82 and 4.65
+  - The whole four-part bench on the copy with tapb loaded (bench at 6bce218 for tt and at
+    71fb5f5 for ff_cold, which measure alike, three parts at a time) ran through at tt and
+    ff_cold: largest step 4.82 and 4.65
     ps, no reversal, ck0 running again one cycle after the jump, 2345 and 2858 CPU s. Each
     counted one extra edge from a part's power-up (code 73), whose first cycle of 424 ps (tt)
     and 393 ps (ff_cold) the bench then took as running. From 317fcf3 a running period must lie
