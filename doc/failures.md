@@ -1651,9 +1651,8 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   - A 1 ps step limit ran through the same point in attempt 3, at twice the CPU time.
   - The whole four-part bench on the copy with tapb loaded (bench at 6bce218 for tt and at
     71fb5f5 for ff_cold, which measure alike, three parts at a time) ran through at tt and
-    ff_cold: largest step 4.82 and 4.65
-    ps, no reversal, ck0 running again one cycle after the jump, 2345 and 2858 CPU s. Each
-    counted one extra edge from a part's power-up (code 73), whose first cycle of 424 ps (tt)
+    ff_cold: largest step 4.82 and 4.65 ps, no reversal, ck0 running again one cycle after
+    the jump, 2345 and 2858 CPU s. Each counted one extra edge from a part's power-up (code 73), whose first cycle of 424 ps (tt)
     and 393 ps (ff_cold) the bench then took as running. From 317fcf3 a running period must lie
     within 30 ps of 500 ps, and the same waveforms then count no lost or extra edge.
 - Fix: in the cell, not made here, because blocks/pi.sp is being changed on another branch:
