@@ -427,7 +427,10 @@ units, w of them from the leading bank's rise and 16 − w from the lagging bank
 Every unit sees the same node voltage, so the node reaches the detector's trip point when the
 units' summed on-time reaches a fixed amount, and the crossing moves by 125/16 ps a unit whatever
 the units' current, provided it falls after the lagging units start and before the windows
-close. All 16 units are on at the crossing, so the detector sees one slope at every code. The
+close. All 16 units are on at the crossing, so the detector sees one slope at every code. Each
+unit is a tri-state inverter on each bank (R26): its pull-down half is the current unit, and
+its pull-up half joins the node through one device gated by the restore gate, so it conducts
+only while both banks are low and adds to the restore instead of fighting the leading bank. The
 restore erases each cycle's state, so the second cycle after a code change is settled. A
 set-reset latch takes ck0's rise from node m and ck180's from node mb, so the two lie the
 nodes' spacing apart. The mixing capacitance is a MOS capacitor, whose charge follows the units'
@@ -477,43 +480,45 @@ judged.
 
 ### Interpolator at the four corners
 
-The table gives the bench run by hand on blocks/pi.sp as listed (pi attempt 21): ss_hot at
-commit 2e658eb and ss_cold at 8b91577 (`python3 benches/pi/pi_bench.py --corner C --jobs 2`),
-tt and ff_cold at 8b91577 (`--jobs 1` and `--jobs 3`). The two commits differ only in the
-jump's timing, which at 2e658eb put the bus 2.9 ps after the flop clock's edge instead of on it.
-Each step of the turn, the wrap included, is judged on the second cycle after its change. A
-coarse step is a two-code advance (one unit moved, c0 kept), and a fine step is one that sets
-c0. doc/pi_steps.png plots every one-code and two-code step of the corners that ran through.
+The table gives the bench by hand on the files of commit c18f44a (the tri-state coarse units,
+with the dummy tap outputs loaded), `python3 benches/pi/pi_bench.py --corner C --jobs 2`. The
+runs were made on the same bench and cell just before that merge, on one machine shared with
+other runs. Each step of the turn, the wrap included, is judged on the second cycle after its
+change. A coarse step is a two-code advance
+(one unit moved, c0 kept), and a fine step is one that sets c0. doc/pi_steps.png plots every
+one-code and two-code step at the four corners.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| largest / smallest step, ps | no figure | 4.76 / 3.44 | 4.26 / 3.19 | no figure | ≤ 6 at ss |
-| reversals | | 0 | 0 | | 0 at ss |
-| coarse steps, smallest (from code) / largest (from code), ps | | 7.53 (119) / 9.10 (95) | 7.20 (62) / 8.29 (118) | | 6 to 9.5 |
-| fine steps, smallest / largest, ps | | 3.63 / 4.36 | 3.82 / 4.26 | | |
-| INL, ps | | 0.88 | 0.70 | | |
-| lost or extra edges, the seams and the wrap included | | 0 | 0 | | 0 at ss |
-| narrowest pulse, ps | | 231.4 | 233.3 | | |
-| largest period change after a one-code step, ps | | 4.52 | 4.38 | | |
-| first-cycle / second-cycle error, ps | | 4.60 / 0.070 | 2.57 / 0.079 | | printed (R17) / ≤ 0.5 at ss |
-| drift of a held code from 1 ns, worst of the four power-ups, ps a cycle | | 0.100 | 0.082 | | ≤ 0.3 at ss (R16) |
-| ck0 to ck180 spacing error, second held cycle (first), ps | | 0.31 (4.86) | 0.29 (2.82) | | ≤ 4 at ss |
-| cycles until ck0 runs again after the jump from 127 to 49 | | 1 | 1 | | ≤ 2 at ss (R24) |
-| start after the supply ramp, latest of the four power-ups, ns | | 1.32 | 1.31 | | 2 (R16) |
-| power of slice I' with capture and decode, mW | | 0.272 | 0.278 | | |
-| CPU s of parts 1 to 4 | | 464, 484, 475, 496 | 606, 665, 546, 578 | | |
-| wall time, two parts at a time, s | | 1025 | 1244 | | |
+| largest / smallest step, ps | 4.97 / 3.31 | 5.11 / 3.46 | 4.33 / 3.21 | 5.09 / 3.15 | ≤ 6 at ss |
+| reversals | 0 | 0 | 0 | 0 | 0 at ss |
+| coarse steps, smallest (from code) / largest (from code), ps | 7.40 (3) / 9.16 (31) | 7.55 (65) / 9.28 (31) | 7.08 (62) / 8.44 (117) | 7.26 (3) / 9.43 (31) | 6 to 9.5 |
+| fine steps, smallest / largest, ps | 3.62 / 4.25 | 3.65 / 4.20 | 3.76 / 4.21 | 3.76 / 4.49 |  |
+| INL, ps | 1.10 | 1.02 | 0.83 | 1.27 |  |
+| lost or extra edges, the seams and the wrap included | 0 | 0 | 0 | 0 | 0 at ss |
+| narrowest pulse, ps | 235.2 | 231.6 | 233.2 | 238.2 |  |
+| largest period change after a one-code step, ps | 6.00 | 5.11 | 4.21 | 5.39 |  |
+| first-cycle / second-cycle error, ps | 1.16 / 0.134 | 5.07 / 0.053 | 2.75 / 0.091 | 0.23 / 0.049 | printed (R17) / ≤ 0.5 at ss |
+| drift of a held code from 1 ns, worst of the four power-ups, ps a cycle | 0.138 | 0.103 | 0.145 | 0.086 | ≤ 0.3 at ss (R16) |
+| ck0 to ck180 spacing error, second held cycle (first), ps | 0.26 (1.25) | 0.11 (5.11) | 0.13 (2.76) | 0.27 (0.31) | ≤ 4 at ss |
+| cycles until ck0 runs again after the jump from 127 to 49 | 1 | 1 | 1 | 1 | ≤ 2 at ss (R24) |
+| start after the supply ramp, latest of the four power-ups, ns | 1.28 | 1.33 | 1.31 | 1.24 | 2 (R16) |
+| power of slice I' with capture and decode, mW | 0.367 | 0.275 | 0.281 | 0.495 |  |
+| CPU s of parts 1 to 4 | 660, 628, 560, 624 | 602, 597, 744, 705 | 818, 801, 692, 751 | 831, 810, 813, 887 |  |
+| wall time, two parts at a time, s | 1285 | 1341 | 1570 | 1718 |  |
 
-At tt and ff_cold the bench stops on a lost time step, at 28.53 ns in part 1 (tt) and at 13.60
-ns in part 2 (ff_cold), so it gives no figure there. The cause lies in the cell. The dummy tap
-output tapb of pi_slice drives nothing and carries no wire load, so it swings rail to rail in
-about 1.5 ps, inside one 2 ps time step, and at 0.7 V and above the step after that swing does
-not converge (pi bench attempt 5 in doc/failures.md). The slow corners run at 0.665 V.
+Every interpolator row is met at both slow corners, and the bench runs through at tt and
+ff_cold as well. Before the dummy tap outputs tapb and tqd got their wire loads, the bench
+stopped on a lost time step at tt and ff_cold and at the two crossed cases at 0.735 V, because
+tapb, which drives nothing, swung rail to rail inside one 2 ps time step (pi bench attempt 5 in
+doc/failures.md). At tt, ss_hot and ff_cold the largest steps are the seam steps from codes 31
+and 95, and the largest coarse step, 9.43 ps from code 31 at ff_cold, stays inside the 6 to
+9.5 ps window.
 
 ### One run against four parts
 
 At ss_hot the four parts gave the figures of one run of the whole schedule (`--parts 1`), both
-at commit 2e658eb on the same machine.
+at commit 2e658eb on the same machine, on the cell before the tri-state units.
 
 | figure | one run | four parts |
 |---|---|---|
@@ -609,7 +614,7 @@ run, on an 8-core machine), as the benches print them (cpu_s).
 |---|---|---|
 | doc/eyes.png | far-end eyes at the four corners, PRBS7, transistors | `python3 benches/lane/eyes.py SPEC --eyes doc/eyes.png --scan doc/margin_scan.png` on the spec folder of the sign-off run named under Results |
 | doc/margin_scan.png | eye opening against sampling phase and threshold at the corner with the smallest far-end eye | the same command |
-| doc/pi_steps.png | every one-code and two-code step of the interpolator at ss_hot and ss_cold | `python3 doc/pi_steps.py ss_hot=FOLDER ss_cold=FOLDER --label ...` on the run folders of the bench runs named under Blocks (pi) |
+| doc/pi_steps.png | every one-code and two-code step of the interpolator at the four corners | `python3 doc/pi_steps.py tt=FOLDER ss_hot=FOLDER ss_cold=FOLDER ff_cold=FOLDER --label ...` on the run folders of the bench runs named under Blocks (pi), or `make pi-corners pi-steps` |
 | doc/margin_moves.png | margin moves with the wire loads doubled | `python3 benches/lane/margin_moves.py` (doc/margin_moves.md names its runs) |
 | doc/training_trace.png | tx_core's codes against time, training on the model at tt | the command under Link model |
 | doc/channel_loss.png | the channel's SDD21 | `make channel` |

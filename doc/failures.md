@@ -1655,10 +1655,10 @@ Notes are appended as they happen; the latest attempt of a block is its last not
     the jump, 2345 and 2858 CPU s. Each counted one extra edge from a part's power-up (code 73), whose first cycle of 424 ps (tt)
     and 393 ps (ff_cold) the bench then took as running. From 317fcf3 a running period must lie
     within 30 ps of 500 ps, and the same waveforms then count no lost or extra edge.
-- Fix: in the cell, not made here, because blocks/pi.sp is being changed on another branch:
-  give tapb its wire load (`Cw_tapb tapb vss {0.15f*cap_scale*wire_scale}` in pi_slice), and
-  tqd, the dummy on slice Q's tap in pi, the same. Until the cell takes it the bench stops
-  plainly at tt, ff_cold, ss_cold_high and ff_slow_rc.
+- Fix: in the cell, tapb's wire load (`Cw_tapb tapb vss {0.15f*cap_scale*wire_scale}` in
+  pi_slice) and the same on tqd, the dummy on slice Q's tap in pi. The cell with the tri-state
+  coarse units took both (merged at c18f44a), and on it the whole bench ran through at the four
+  corners and at ss_cold_high and ff_slow_rc (doc/datasheet.md, doc/crossed_corners.md).
 
 ## pi bench: CPU cost over its budget (attempt 2)
 - What failed: the bench cost 1823 and 2027 CPU s at ss_hot and ss_cold in the sign-off run at
