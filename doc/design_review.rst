@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed three times: once before any circuit existed, once after the first
-transistor lane, and once after the logic, the model, the corners and the wire loads had landed.
-Each finding below has its failing case, a severity, the fix, and the bench figure or test that
-guards it. A guard that is not built yet, or a row it holds that is not met, stands in
-signoff/pending.
+The plan was reviewed four times: once before any circuit existed, once after the first
+transistor lane, once after the logic, the model, the corners and the wire loads had landed, and
+once after the interpolator, the trim and the routed logic had landed. Each finding below has its
+failing case, a severity, the fix, and the bench figure or test that guards it. A guard that is
+not built yet, or a row it holds that is not met, stands in signoff/pending.
 
 Severity: *high* means a binding row or a stated requirement of the specification fails without
 the fix; *medium* means a margin or a measurement is wrong without it, but nothing fails by
@@ -319,3 +319,103 @@ first draft of those changes, which were fixed before the rows below were writte
        signoff/tickcleantx.toml tail --corner C`` gave 0.0234 mA at ss_hot (commit 04e314f) and
        −0.0010 mA at ss_cold (commit 5f01b38) for the vdda step, with spare Vds of −136.0 and
        −71.4 mV
+
+Fourth review
+-------------
+
+This review worked from the sign-off run of the previous landing, in which every binding row was
+met, and from a reading of the netlists, the logic and the benches for ordinary operation, mode
+changes and bad inputs. Its reader also found five faults in the first draft of the fixes, which
+were corrected before the rows below were written. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - guard
+   * - R24
+     - pi_code copied the loop's code, which follows MAN_PI in one step while the loop is open.
+       A MAN_PI write in manual mode, manual mode's entry from mission and the training's start
+       write each gave the interpolator a step of many codes (64 → 51, 51 → 125, 125 → 3, 3 → 40
+       and 65 → 40 in one step each on tx_core's RTL). On the listed cell such steps cost slice
+       Q′ a ck90 and a ck270 rise, gave a 333 ps ck0 cycle at ss_hot and, with every wire
+       doubled, no ck0 rise for 550 ps. ck0 clocks the logic, so a lost rise slips the stream
+     - high
+     - pi_code moves toward the code asked for by one code, the short way round the turn, at
+       most once every four ck0 cycles while the word domain runs, whatever asks. Reset is
+       asserted asynchronously and released on ck0, and sets the code at once while the word
+       domain is held. The cell's contract is one code held at least two ck0 cycles, and no
+       transistor run breaks it: the alignment run reads its estimate in one power-up at code
+       64 and takes its table in a second power-up from its lowest code, one code every two
+       cycles
+     - bench ``logic`` (row ``logic_failures``): test_code_slew's ``man_pi_down_across_seam``,
+       ``man_pi_up_across_two_seams``, ``man_pi_through_wrap`` (127 → 0 and 0 → 127),
+       ``man_pi_rewritten_mid_walk``, ``manual_from_mission``, ``bias_wait_write`` and
+       ``reset_takes_its_code_at_once``, each checking one code a change, only on a ck0 rise,
+       at most once in four ck0 cycles, and the target reached. Bench ``code_walk`` at tt and
+       ss_hot (tx_lane on transistors, tx_core co-simulated taking a MAN_PI write from 66 to
+       62 across the seam at 64): rows ``code_walk_ck0_lost`` and ``code_walk_ck90_lost``
+       (0), ``code_walk_ck0_period`` (at least 480 ps) and ``code_walk_bus_step`` (one code).
+       Benches ``lane`` and ``model``: the alignment run checks every code change against ck0
+       and fails on a break (``align_contract_breaks``). Bench ``pi`` at ss_hot and ss_cold: a jump from code 127 to 49
+       at an arbitrary instant, row ``pi_jump_restart`` (ck0 running again within two cycles)
+   * - R25
+     - A dead output calibrated done. With iref absent, the driver dead or smp_q stuck, the
+       1010 and 0101 counts are equal or differ by noise, and dcc_cal ended done: training
+       reached mission with status 0x07 in 3 to 7 µs with smp_q stuck at 0, stuck at 1 or
+       random, and nothing left the pad
+     - high
+     - Before the 1010 count the calibration counts one constant word (all ones) and ends in
+       a flag of its own (status bit 7), never in mission, unless at least 95 % of its samples
+       read one. A 1010 or 0101 count at 0, at the sample count or outside 25–75 % of the
+       samples raises the same flag
+     - bench ``logic``: test_dcc_cal's ``dead_when_stuck_low``, ``dead_when_stuck_high``,
+       ``dead_when_random`` and ``all_ones_floor``, and test_tx_core's
+       ``dead_output_stuck_low``, ``dead_output_stuck_high`` and ``dead_output_random``, each
+       ending in the flag and never in mission, while the live cases still calibrate. Bench
+       ``model``: a second training with the driver's swing at zero (rows
+       ``dead_output_flag``, at least 1, and ``dead_output_no_mission``, 0)
+   * - R26
+     - The specification names tri-state-inverter coarse steps, while the listed cell
+       discharged its restored node through 16 one-fin NMOS stacks with enables, the pull-down
+       halves of tri-state inverters, and the datasheet did not say so. A pull-up half enabled
+       by the code alone would fight the leading bank through the whole window and break the
+       coarse steps' 6–9.5 ps window
+     - high
+     - Each coarse unit is a tri-state inverter: its pull-down half as before, and a pull-up
+       half on the same input whose two halves join through one device gated by the node's
+       restore, so it conducts only while both banks are low and joins the restore instead of
+       fighting the leading bank. The completion latch is reset from the bank nets, and the
+       dummy taps carry their wire loads. The units cost about a quarter more CPU time in a
+       lane point
+     - bench ``pi`` at ss_hot and ss_cold with the tri-state units in the cell: rows
+       ``pi_step``, ``pi_monotonic``, ``pi_dynamic_edges``, ``pi_drift``,
+       ``pi_second_cycle``, ``pi_spacing`` and ``pi_jump_restart``; the datasheet's interpolator
+       section names the unit and gives its figures at tt, ss_hot, ss_cold and ff_cold
+   * - R27
+     - The duty-path run drove the retiming latches' inputs from PWL sources with no source
+       impedance and left off the bbpd's clock-pin load on ck_p and ck_n, and the alignment
+       run drove d through behavioural delay sources. The duty table sets the code that the
+       model trains
+     - medium
+     - The duty path drives E1 and O1 through mux4's own output resistance and edge, measured
+       at the corner, into tx_lane's nets, and carries every clock-pin load that tx_lane puts
+       on ck_p and ck_n, the bbpd's included. No interpolator is in it. The alignment run's
+       data reaches d from PWL sources through the bench's 50 Ω
+     - bench ``lane``: ``even_odd_table_gap_ps``, the whole lane's even-to-odd difference
+       against the duty table's at the trained dcc (project row ``even_odd_table_gap``, at
+       most 0.7 ps, every corner)
+   * - R28
+     - A 500 ps turn holds four ck8 nulls, 32 codes apart. The training started at code 64
+       while the table covered the null that code 64's phase pointed to. Under mismatch at tt
+       the table took the null below (turn 47.5) and the training walked to the one above (80)
+     - high
+     - The training starts from the alignment table's turn, so that it starts and dithers
+       inside the table
+     - bench ``lane``: ``trained_code_distance`` (row ``trained_code_near_turn``); bench
+       ``mismatch``: ``mm_trained_code_distance_worst`` (row
+       ``mismatch_trained_code_distance``, on signoff/pending while a slow corner misses)
