@@ -1826,3 +1826,22 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   took its table over codes 76 to 81 (turn 79.5), trained 80 and met the rows: distance 0.5,
   early at 79 and late at 81, 0 errors over 129 bits, 1143 CPU s. trained_code_near_turn and
   the two bbpd rows stand on signoff/pending until the two changes meet.
+
+## bbpd: no early decision at the trained code - 1 at ss_hot (open)
+- What failed: in the sign-off run of `.ci/run` at ae25ed0 on a fresh clone, row
+  bbpd_early_below_code read 0.5 decisions at ss_hot (the bbpd said early at the trained code
+  - 1 in half of its judged decisions, against at least 1); tt, ss_cold and ff_cold read 1, and
+  bbpd_late_above_code read 0 at every corner.
+- Cause: not found yet. The run had the tri-state coarse units and the training's start at the
+  table's turn; the lane bench at ss_hot on the cell before the units met the row (65d9dfc).
+- Fix: open; the row stands on signoff/pending.
+
+## mismatch: operating point of seed mm_s1 at ss_cold (open)
+- What failed: in the same run, the mismatch bench at ss_cold stopped on seed mm_s1: ngspice's
+  operating point of the mux deck ended in "timestep too small" at node i_p, the
+  interpolator's input, so the whole lane under mismatch (mismatch_far_eye_height,
+  mismatch_far_eye_width, mismatch_errors) gave no figure. Seed mm_s2 ran (bbpd offset +1.96
+  ps, trained code 0.5 from the turn, 373 CPU s).
+- Cause: not found yet; the deck carries the tri-state coarse units, whose mismatch had not been
+  run before that sign-off run.
+- Fix: open; the three rows stand on signoff/pending.
