@@ -126,6 +126,21 @@ no load that switches inside one time step (pi bench attempt 5 in doc/failures.m
 | ss_cold_high | pi | run failed: part 3 (power-up at code 73) lost its time step at 5.25 ns (node i_p) | failed | `python3 benches/crossed/crossed.py --case ss_cold_high --bench pi --jobs 3`, 187 CPU s |
 | ff_slow_rc | pi | run failed: part 3 (power-up at code 73) lost its time step at 11.74 ns (node i_p) | failed | `python3 benches/crossed/crossed.py --case ff_slow_rc --bench pi --jobs 3`, 438 CPU s |
 
+### Interpolator with the tri-state coarse units
+
+The bench as it now runs, on the cell with tri-state coarse units (design review R26), in four
+parts side by side. Every case met every judged budget. ss_fast_rc and ff_hot_low ran at commit
+a56600f with `--jobs 4`, two cases at once. ss_cold_high and ff_slow_rc ran on the files of
+commit c18f44a, whose blocks and interpolator bench equal those of a56600f; only the figures
+below were kept from those two runs.
+
+| case | bench | figures [budget] | result | run, CPU |
+|---|---|---|---|---|
+| ss_fast_rc | pi | max_step_ps 4.581 [<= 6]; reversals 0 [= 0]; dyn_missing_edges 0 [= 0]; jump_cycles 1 [<= 2]; dyn_min_pulse_ps 232.6; first_cycle_err_ps 3.496; drift_ps_per_cycle 0.1202; power_mw 0.2744 | pass | `python3 benches/crossed/crossed.py --case ss_fast_rc --bench pi --jobs 4`, 2391 CPU s |
+| ff_hot_low | pi | max_step_ps 5.258 [<= 6]; reversals 0 [= 0]; dyn_missing_edges 0 [= 0]; jump_cycles 1 [<= 2]; dyn_min_pulse_ps 235; first_cycle_err_ps 1.065; drift_ps_per_cycle 0.05523; power_mw 0.379 | pass | `python3 benches/crossed/crossed.py --case ff_hot_low --bench pi --jobs 4`, 2387 CPU s |
+| ss_cold_high | pi | max_step_ps 4.717 [<= 6]; reversals 0 [= 0]; dyn_missing_edges 0 [= 0]; jump_cycles 1 [<= 2] | pass | `python3 benches/crossed/crossed.py --case ss_cold_high --bench pi --jobs 4`, 2670 CPU s |
+| ff_slow_rc | pi | max_step_ps 5.115 [<= 6]; reversals 0 [= 0]; dyn_missing_edges 0 [= 0]; jump_cycles 1 [<= 2] | pass | `python3 benches/crossed/crossed.py --case ff_slow_rc --bench pi --jobs 4`, 3333 CPU s |
+
 ## Misses and open points
 
 The tail bench misses in three cases, and every miss has the cause of the tail row's miss at
@@ -140,10 +155,10 @@ put 10 mV/√8 on vbn (doc/failures.md, bias attempt 2).
 
 At ff_hot_low the swing misses by 0.9 mV although the tail current passes, because the load
 resistors are 15 % low there, as at ss_hot. These misses stay open until the bias is mended.
-The interpolator's results in the crossed cases are in the tables above. On the restored-node
-cell the two cases at 0.735 V stop on a lost time step, because pi_slice's dummy tap output
-tapb carries no load at all. With its 0.15 fF of wire load added to a copy of the cell, the
-first 75 ns of the sweep ran through in every case that stops (signoff/pending, crossed_pi).
+The interpolator's results in the crossed cases are in the tables above. With the tri-state
+coarse units every case meets every judged budget. On the restored-node cell before them the
+two cases at 0.735 V stopped on a lost time step, because pi_slice's dummy tap output tapb
+carried no load at all; the cell now gives it its wire load.
 
 Two runs stopped or missed before the rows above and were mended:
 
