@@ -419,3 +419,19 @@ were corrected before the rows below were written. No limit was eased.
      - bench ``lane``: ``trained_code_distance`` (row ``trained_code_near_turn``); bench
        ``mismatch``: ``mm_trained_code_distance_worst`` (row
        ``mismatch_trained_code_distance``, on signoff/pending while a slow corner misses)
+   * - R29
+     - The mismatch bench gave every instance of a cell the same offsets. It wrote delvtrand
+       on each device line of the cells' subcircuit definitions (542 lines for the whole lane
+       in its cells netlist at tt, seed 90211), so mux4 E, O and R drew alike, as did the
+       retiming latches E1, O1 and O2, the interpolator's slices I′ and Q′ and its nodes m and
+       mb. The mismatch that sets the even-to-odd difference (E against O), the replica's skew
+       against the data muxes (R against E and O) and the ck0-to-ck180 spacing (m against mb)
+       was never drawn, so the mismatch rows understated it
+     - high
+     - Each instance draws its own offsets. Before delvtrand is written, the mismatch netlist
+       gives every instance of a leaf, and of the interpolator's inner cells, its own copy of
+       the subcircuit named after the instance, so a seed still gives one repeatable draw
+     - bench ``mismatch``: the expanded device count that it prints is checked against the
+       lane's expanded device count; the unit test
+       ``tests/unit/test_mismatch.py::test_two_instances_draw_differently`` (two instances of
+       one cell get different draws from one seed)

@@ -1,4 +1,4 @@
-"""Shared helpers for the project's ngspice benches.
+"""Shared functions for the project's ngspice benches.
 
 Under `signoff`, a command bench gets $SIGNOFF_HEADER (models, .temp, .param vdd and the
 corner's params) and $SIGNOFF_NETLIST (the listed cells). Run by hand, the same two files are

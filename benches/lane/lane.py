@@ -6,6 +6,7 @@ import json
 import os
 import resource
 import shutil
+import subprocess
 import sys
 from dataclasses import asdict
 from pathlib import Path
@@ -128,6 +129,20 @@ def emit(name, value):
 
 # ---------------------------------------------------------------- model part
 
+def tree_commit():
+    """HEAD of the clone that holds this bench, marked when its files differ from it."""
+    root = Path(__file__).resolve().parents[2]
+    try:
+        head = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"],
+                              capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "-C", str(root), "status", "--porcelain",
+                                "--untracked-files=no"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "an unknown commit (no git clone around the bench)"
+    return f"commit {head}" + (" with local changes" if dirty else "")
+
+
 def corner_params(env, align, duty, smp, command):
     from model.params import CornerParams
     return CornerParams(
@@ -141,9 +156,9 @@ def corner_params(env, align, duty, smp, command):
         near_step=list(duty["near_step"]), near_step_dt_ps=duty["near_step_dt_ps"],
         swing_settle_ps=duty["swing_settle_ps"],
         sampler_offset_mv=smp["sampler_offset_mv"],
-        note=(f"transistor runs of `{command}` at {env.corner}: alignment path "
-              f"{align['sim_ns']:.2f} ns, duty path {duty['sim_ns']:.2f} ns, sampler "
-              f"{smp['sim_ns']:.1f} ns"))
+        note=(f"transistor runs of `{command}` at {env.corner} on {tree_commit()}: "
+              f"alignment path {align['sim_ns']:.2f} ns, duty path {duty['sim_ns']:.2f} ns, "
+              f"sampler {smp['sim_ns']:.1f} ns"))
 
 
 def model_part(env, command, jobs):

@@ -1,3 +1,4 @@
+// Made-up case for tests/unit/test_flow.py, in the form of the final netlist that flow/flow.py reads
 module tx_core (ck2, d);
  input [1:0] ck2;
  output [7:0] d;

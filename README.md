@@ -89,14 +89,15 @@ routed logic (doc/layout.png).
 | even_odd_table_gap | met | 0.414 ps (at most 0.7) at ss_hot; 4 values from 0.05152 to 0.414 |
 <!-- end rows -->
 
-In that run every row outside signoff/pending was met. The interpolator is the restored-node
-cell with its restore completion (pi attempts 20 and 21): its largest step is 4.76 ps at ss_hot
-and 4.26 ps at ss_cold with no reversal, and the one-code steps through every seam lose no edge
-at either slow corner. A step of several codes across a seam can still skip a restore, which
-stops the doubled-wire lane point at ss_hot (a stretch point). Under mismatch at tt both seeds
-trained a code one ck8 period away from their alignment tables' turn, and the bbpd offset
-misses 3 ps at the slow corners. These, the routed logic's slack, the tail's 3-sigma current at
-ff_cold and its spare Vds stand in signoff/pending with their figures.
+In that run every row outside signoff/pending was met, the routed logic's setup and hold slack
+among them. Three rows of the plain lane and its blocks missed: the bbpd read early at the
+trained code − 1 in only half of its judged decisions at ss_hot, the tail's 3-sigma-low current
+was 7.12 mA at ff_cold against 7.36 mA, and the tail's spare Vds was negative at both slow
+corners. The mismatch bench stopped at ss_cold, where seed mm_s1's operating point lost its time
+step, so its six rows gave errors. At ss_hot it gave a bbpd offset of 3.14 ps against 3 ps and a
+trained code 2 codes from its table's turn against 1, and an even-to-odd difference of 1.13 ps
+(at most 2). Each of these stands in signoff/pending with its figures, as do the interpolator
+bench's CPU time and two cases of the crossed corners.
 
 ## Two commands
 
@@ -138,10 +139,17 @@ The release check (`signoff run signoff/tickcleantx.toml --release`, where nothi
 has not been run. It cannot pass while signoff/pending holds rows, and it costs a whole sign-off
 run.
 
-A machine with 2 cores cannot land this CI. It is sized for 8 cores: the sign-off run named
-under Results took 56 minutes of wall time and about 303 CPU-minutes of benches and faults, within the
-budget of 70 minutes and 450 CPU-minutes. CI's limit of 120 minutes allows at most 240
-CPU-minutes on 2 cores, so those machines would need a CI that is smaller than this one.
+CI misses the specification's aim of 30 minutes. The last run of `.ci/run`, at 5a901c8, took
+3861 s (64 minutes) of wall time on 8 cores, more than twice the aim. The transistor benches
+set that time. In the run named under Results, the bench points of the datasheet's Simulation
+cost table printed about 305 CPU-minutes (the code walk and the faults not counted), which
+takes at least 38 minutes on 8 cores even with every core busy. Eight lane points and two
+interpolator sweeps make about 70 % of it. The transistor lane costs 42 to 60 CPU s a simulated
+ns (the lane bench less the model bench, over its 12 ns), and evaluating the BSIM-CMG devices
+takes about 90 % of an ngspice run's CPU time (doc/failures.md, pi bench: CPU cost over its
+budget, attempt 1). CI is sized for 8 cores, within a budget of 70 minutes and 450
+CPU-minutes. A machine with 2 cores cannot land it, because CI's limit of 120 minutes allows at
+most 240 CPU-minutes there.
 
 Tools also needed, as installed on the machine: ngspice 45 (with the OSDI BSIM-CMG of the kit),
 Icarus Verilog 13 (for ngspice's d_cosim and cocotb), and the ASAP7 kit under $PDK_ROOT.

@@ -1,8 +1,9 @@
 # Channel: package plus short board trace
 
-The channel between the pad and the bench receiver ("tickcleantx: architecture", Benches:
-channel; the specification's brief: "a package and short board trace, modelled as a coupled
-RLGC ladder with skin and dielectric loss, 6 dB at 8 GHz").
+The channel between the pad and the bench receiver is "a package and short board trace,
+modelled as a coupled RLGC ladder with skin and dielectric loss, 6 dB at 8 GHz" ("tickcleantx
+specification", the paragraph on the output and channel; "tickcleantx: architecture",
+Benches).
 
 ## What it is
 

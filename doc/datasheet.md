@@ -415,8 +415,10 @@ and the tail current never stops at a select edge (R19). In a run of equal bits 
 moves from one pair's device to the other pair's device on the same side. The bias forces the
 100 µA reference through a 1/80 replica of the mux's on-state half and holds vbn with an OTA. A
 5 pF capacitor holds vbn, and a series 2 kΩ and 1 pF on the reference pin gives the loop its zero,
-for a phase margin of 67 to 79 degrees over the four corners (bias attempt 5 in the design
-failures). The tail bench (`python3 benches/tail/tail_bench.py --corner C`) applies
+for a phase margin of 72.5, 72.6, 66.5 and 78.7 degrees at tt, ss_hot, ss_cold and ff_cold
+with the clocks held (`python3 benches/tail/cvbn_sweep.py --corner tt ss_hot ss_cold ff_cold
+--caps 5p --loop-only`, by hand on the tree of commit a56600f, 30 CPU s; bias attempt 5 in
+doc/failures.md gives the same figures at b3ae55a). The tail bench (`python3 benches/tail/tail_bench.py --corner C`) applies
 ten named delvtrand seeds, sigma 10 mV, with the clocks running. Its figures below come from the
 sign-off run named under Results.
 
@@ -447,18 +449,21 @@ run before the output mux was replaced)
 | transition to closing edge E / O, ps (R1) | 62.4 / 60.1 | 61.0 / 60.2 | 62.3 / 60.2 | 61.5 / 60.0 |
 | latch output ready before its select, E / O, ps | 31.4 / 34.1 | 22.4 / 27.2 | 26.7 / 29.6 | 37.7 / 39.7 |
 
-**bbpd and sampler** (`python3 benches/bbpd/bbpd_tb.py --corner C`,
-`python3 benches/sampler/sampler_tb.py --corner C`; no mismatch unless stated)
+**bbpd and sampler** (`python3 benches/bbpd/bbpd_tb.py --corner C --jobs 1` and
+`python3 benches/sampler/sampler_tb.py --corner C`, by hand on the tree of commit a56600f, whose
+bbpd and sampler cells are those of d246d11; no mismatch unless stated). Each bbpd run took 40 to
+43 CPU s and each sampler run 23 to 27 CPU s.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| bbpd offset, ps (≤ 3) | +0.6 | −0.3 | −0.1 | +1.1 |
+| bbpd offset, ps (≤ 3, 0.25 ps sweep steps) | +0.625 | −0.250 | −0.125 | +1.125 |
+| bbpd hysteresis, ps | 0 | 0.25 | 0 | 0 |
 | sampler offset, mV (0.5 mV steps) | −0.125 | −0.125 | −0.125 | −0.125 |
 | sampler decisions wrong at ±20 / ±100 mV | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| sampler clock-to-q at 20 mV, ps | 48.1 | 67.6 | 59.7 | 35.0 |
+| sampler clock-to-q at 20 mV, ps | 48.11 | 67.57 | 59.71 | 35.00 |
 
-With mismatch at tt (named seed 1): bbpd offset 0.875 ps, sampler offset +13.5 mV (it cancels in
-the duty calibration).
+With mismatch at tt (`--seed 1` on both benches, the same tree): bbpd offset +0.875 ps, sampler
+offset +13.5 mV in 2 mV steps (it cancels in the duty calibration).
 
 **pi** (`python3 benches/pi/pi_bench.py --corner C`). Each slice has two mixing nodes, m for
 its 0° output and mb, fed by the complementary banks, for its 180° output. A node is restored to
@@ -478,12 +483,13 @@ drive over the process corners, and the fine step (c0) is a MOS capacitor switch
 of its channel. Codes are captured on ck0's rise by eight static flops (sx, the quadrant's bank
 polarity, is formed ahead of its own flop so that it cannot glitch) and decoded statically. The
 code bus may change 80 to 410 ps after a ck0 rise. A code change that flips a bank's polarity
-moves a node's restore window by 125 ps, and a step down across a seam can cut that window to
-20 to 35 ps. A latch on each node, set while both of its banks are low (from the restore gate
-and straight from the bank nets), then keeps a 192-fin completion device restoring and holds
-every unit off until the node is back near vddd, so the first period after such a step is
-within about 1.5 ps of its ideal in a tune deck at ss_hot (pi attempt 21 in doc/failures.md). The bench simulates slice I'
-alone (pi_islice, with slice Q' as a gate load on the shared nets), holds every code three
+moves a node's restore window by 125 ps, and a step down across a seam cut that window to 20 to
+35 ps in a tune deck of slice I' at ss_hot (pi attempt 21 in doc/failures.md, on the cell
+before the tri-state units). A latch on each node, set while both of its banks are low (from
+the restore gate and straight from the bank nets), then keeps a 192-fin completion device
+restoring and holds every unit off until the node is back near vddd. In the same tune deck the
+first period after such a step was 496.1 and 497.5 ps at seams 96 and 0, against 496.1 ps. The
+bench simulates slice I' alone (pi_islice, with slice Q' as a gate load on the shared nets), holds every code three
 cycles, judges steps, reversals and the ck0-to-ck180 spacing on the second cycle after each
 change and takes the third as the settled phase, then steps one code at a time through every
 seam and the wrap with the bus at both ends of its window. Last, the code jumps from 127 to 49

@@ -1084,7 +1084,7 @@ Notes are appended as they happen; the latest attempt of a block is its last not
 
 ## alignment run: 6 ns run on the restored-node interpolator (attempt 2)
 - What was run: the run of attempt 1 (commit cd2fa81) with the restored-node interpolator copied
-  over blocks/pi.sp for these runs only (the interpolator helper's snapshot2, not listed here):
+  over blocks/pi.sp for these runs only (snapshot2 of the restored-node cell, not listed here):
   `python3 benches/lane/lane.py --bench model --corner C` at four corners.
 
 | corner | codes in the order held | turn | trained | split, largest, ps | sensitivity, ps/mV | run, ns | CPU s |
@@ -1131,7 +1131,7 @@ Notes are appended as they happen; the latest attempt of a block is its last not
 - Cause: not separated. The lost rise follows the step on which lx changes (X stops leading)
   and every unit moves bank at once, so the likely cause is the window gates (gxn, gyn) changing
   while a node discharges. It was not simulated apart.
-- Fix: none yet (the cell is the lead's).
+- Fix: none in this attempt. Snapshot4, below, is the next cell.
 - Snapshot4 (blocks/pi.sp at f4cef09: sx from its own flop, restore completion) on the dynamic
   run alone (`python3 benches/pi/pi_bench.py --corner C --codes 4 --seams 32,64,96,0`, bench at
   f4cef09): ck0 rises are still lost, 18 lost or extra edges with 8 rises not found at ss_hot
