@@ -22,8 +22,7 @@ $(STAMP):
 	$(VENV)/bin/pip install -q --disable-pip-version-check $(PACKAGES)
 	@touch $@
 
-# Whole lane at typical, transistors; writes the far-end eye under build/, so a first run leaves
-# the committed doc/eye_tt.png alone
+# Whole lane at typical, transistors, with its far-end eye under build/
 lane: $(STAMP)
 	$(PY) benches/lane/lane.py --bench lane --corner tt --plot build/eye_tt.png
 

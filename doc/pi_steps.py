@@ -59,7 +59,7 @@ def main():
     top.legend(ncol=4, fontsize=8, loc="lower center")
     fig.text(0.01, 0.005, f"doc/pi_steps.py, {a.label}", fontsize=7, color="0.4")
     fig.tight_layout(rect=(0, 0.02, 1, 1))
-    fig.savefig(a.out, dpi=90)
+    fig.savefig(a.out, dpi=90, metadata={"Software": "doc/pi_steps.py", "Source": a.label})
     print(f"pi_steps: {a.out}")
     return 0
 

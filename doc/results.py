@@ -215,9 +215,10 @@ def moves_table(run):
     return lines
 
 
-def single_table(run, bench, rows):
+def single_table(run, bench, rows, commit):
     figures = run.single(bench)
-    lines = ["| figure | routed logic | limit |", "|---|---|---|"]
+    lines = [f"Bench `{bench}` of the sign-off run of `.ci/run` at commit {commit}:", "",
+             "| figure | routed logic | limit |", "|---|---|---|"]
     for label, keys, decimals, limit in rows:
         lines.append(f"| {label} | {cell(figures, keys, decimals)} | {limit} |")
     return lines
@@ -302,7 +303,7 @@ def main():
     replace_block(Path(args.datasheet), "tail", block_table(run, "tail", TAIL))
     replace_block(Path(args.datasheet), "moves", moves_table(run))
     replace_block(Path(args.datasheet), "mismatch", block_table(run, "mismatch", MISMATCH))
-    replace_block(Path(args.datasheet), "flow", single_table(run, "flow", FLOW))
+    replace_block(Path(args.datasheet), "flow", single_table(run, "flow", FLOW, args.commit))
     replace_block(Path(args.datasheet), "cost", cost_table(run))
     replace_block(Path(args.readme), "source", [source])
     replace_block(Path(args.readme), "rows", summary_table(run, pending) if run.report else lane_table(run))

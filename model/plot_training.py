@@ -44,7 +44,8 @@ def plot(result, path):
                   f"{result['seed']}{start}\nmission at {result['lock_time_us']:.2f} µs, "
                   f"pi_code {result['pi_code']}, dcc {result['dcc']}", fontsize=8)
     fig.tight_layout()
-    fig.savefig(path)
+    fig.savefig(path, metadata={"Software": "model/plot_training.py",
+                                "Source": result.get("note", "")})
     print(f"wrote {path}", flush=True)
 
 

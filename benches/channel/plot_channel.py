@@ -19,7 +19,7 @@ ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE))
 import channel_bench as cb  # noqa: E402
 
-OUT = ROOT / "docs" / "channel_loss.png"
+OUT = ROOT / "doc" / "channel_loss.png"
 
 
 def main():
@@ -45,7 +45,7 @@ def main():
     ax.legend(fontsize=7, loc="upper right")
     fig.tight_layout()
     OUT.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(OUT, dpi=100)
+    fig.savefig(OUT, dpi=100, metadata={"Software": "benches/channel/plot_channel.py"})
     print(f"wrote {OUT} ({OUT.stat().st_size // 1024} kB); loss_db = {loss8:.4f}")
 
 

@@ -541,7 +541,8 @@ def plot_eye(path, tt, vf, far, corner, order=7):
                  f"{far['width_ui']:.2f} UI", fontsize=9)
     ax.grid(alpha=0.3)
     fig.tight_layout()
-    fig.savefig(path)
+    fig.savefig(path, metadata={"Software": "benches/lane/lane.py",
+                                "Source": f"lane bench at {corner} on {tree_commit()}"})
 
 
 def summary(m, order=7):

@@ -32,4 +32,5 @@ for a in ax:
 ax[2].set_xlabel("time (ps)")
 ax[0].set_title(f"retime bench, {Path(sys.argv[1]).name}: mux transitions at ck_p's rise", fontsize=9)
 fig.tight_layout()
-fig.savefig(sys.argv[2], dpi=80)
+fig.savefig(sys.argv[2], dpi=80, metadata={"Software": "benches/retime/plot.py",
+                                           "Source": f"retime bench run {Path(sys.argv[1]).name}"})

@@ -42,3 +42,12 @@ def test_garbled_figure_fails(tmp_path):
     log.write_text("errors = zero\n")
     with pytest.raises(SystemExit):
         results.read_figures(log)
+
+
+def test_flow_table_names_its_run(tmp_path):
+    (tmp_path / "spec" / "flow" / "tt").mkdir(parents=True)
+    (tmp_path / "spec" / "flow" / "tt" / "command.log").write_text("drc_violations = 0\n")
+    lines = results.single_table(results.Run(tmp_path), "flow", results.FLOW, "abc1234")
+    assert lines[0] == "Bench `flow` of the sign-off run of `.ci/run` at commit abc1234:"
+    assert "| detailed-router violations | 0 | 0 |" in lines
+    assert "| flow wall time / CPU time, s | — / — |  |" in lines

@@ -89,15 +89,15 @@ routed logic (doc/layout.png).
 | even_odd_table_gap | met | 0.414 ps (at most 0.7) at ss_hot; 4 values from 0.05152 to 0.414 |
 <!-- end rows -->
 
-In that run every row outside signoff/pending was met, the routed logic's setup and hold slack
-among them. Three rows of the plain lane and its blocks missed: the bbpd read early at the
-trained code − 1 in only half of its judged decisions at ss_hot, the tail's 3-sigma-low current
-was 7.12 mA at ff_cold against 7.36 mA, and the tail's spare Vds was negative at both slow
-corners. The mismatch bench stopped at ss_cold, where seed mm_s1's operating point lost its time
-step, so its six rows gave errors. At ss_hot it gave a bbpd offset of 3.14 ps against 3 ps and a
-trained code 2 codes from its table's turn against 1, and an even-to-odd difference of 1.13 ps
-(at most 2). Each of these stands in signoff/pending with its figures, as do the interpolator
-bench's CPU time and two cases of the crossed corners.
+In the sign-off run at ae25ed0 every row outside signoff/pending was met, the routed logic's
+setup and hold slack among them. Three rows of the plain lane and its blocks missed: the bbpd
+read early at the trained code − 1 in only half of its judged decisions at ss_hot, the tail's
+3-sigma-low current was 7.12 mA at ff_cold against 7.36 mA, and the tail's spare Vds was
+negative at both slow corners. The mismatch bench stopped at ss_cold, where the operating point
+of seed mm_s1 lost its time step, so its six rows gave errors. At ss_hot it gave a bbpd offset
+of 3.14 ps against 3 ps and a trained code 2 codes from its table's turn against 1, and an
+even-to-odd difference of 1.13 ps (at most 2). Each of these stands in signoff/pending with its
+figures, as do the interpolator bench's CPU time and two cases of the crossed corners.
 
 ## Two commands
 

@@ -39,7 +39,8 @@ runs ngspice twice on the same netlist between 50 ohm per side ports: an .op and
 with the inverse FFT of the ac transfer times the pulse's exact spectrum, on a 0.5 ps grid,
 with no time shift.
 
-Last run (the command above, after `python3 benches/channel/make_channel.py`):
+Figures of `signoff sim signoff/tickcleantx.toml channel --corner tt`, by hand on the tree of
+commit a56600f (the channel's files as at bb92396, 2.4 CPU s):
 
 | figure | value | row |
 |---|---|---|
@@ -47,16 +48,14 @@ Last run (the command above, after `python3 benches/channel/make_channel.py`):
 | pulse_err_pct | 0.0044 % | <= 5 %: pass |
 | delay_ps (pulse peak minus source pulse centre) | 157.5 ps | printed |
 | pulse_peak (far-end differential peak per volt of EMF) | 0.354 | printed |
-| zdiff_ohm (at 8 GHz, far end terminated) | 101.7 ohm | printed |
-| sdd11_db (at 8 GHz) | -29.4 dB | printed |
+| zdiff_ohm (at 8 GHz, far end terminated) | 101.74 ohm | printed |
+| sdd11_db (at 8 GHz) | -29.35 dB | printed |
 
-That the pulse check can fail was seen in side runs (not part of the bench): the same
-comparison with the transient shifted by 1 ps gives 2.95 %; with a 4 ps max step, 0.91 %; with
-a 1 ps max step (the lane's order of step), 0.07 %.
+The pulse check can fail. In the same run, the transient shifted by 1 ps against the inverse
+FFT (pulse_cmp.dat in the run folder) differs by 3.01 % of the peak.
 
 `python3 benches/channel/plot_channel.py` makes `doc/channel_loss.png` (SDD21 to 40 GHz,
 8 GHz marked) from its own ac run in `build/channel/plot/`.
 
-Not run here: the channel inside the transistor lane. A side run with an ideal 8 mA
-current-steering driver (50 ohm to vdda and 150 fF per side), PRBS7 at 16 Gb/s, 1 ps steps,
-gave about 194 mV of far-end eye height; it is a sanity run of the include, not a lane figure.
+The lane bench drives this channel from the transistor output mux and pad at every corner, and
+the datasheet's results give its far-end eye.
