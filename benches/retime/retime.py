@@ -38,10 +38,10 @@ T0 = 100e-12          # first ck0 rise (50 %)
 T2 = 500e-12          # 2 GHz period
 T8 = 125e-12          # 8 GHz period
 NCYC = 6              # 2 GHz cycles simulated; the first is not checked
-LAUNCH = 60e-12       # 16:8 clock-to-output, the slow value the plan names (R2)
+LAUNCH = 60e-12       # 16:8 clock-to-output at the slow corner (design review R2)
 RAMP = 25e-12         # 0-100 % ramp of a 20 ps 10-90 % edge
 CML_PAIR_F = 3e-15    # the cmlmux input pair, per side, while blocks/cmlmux.sp is absent
-VSW_MIN = 0.3         # cmlmux drive needed, per the plan
+VSW_MIN = 0.3         # latch swing the cmlmux input pair needs
 
 
 def prbs7(n, seed=0x7F):

@@ -5,7 +5,7 @@ top/tx_lane.sp and the benches without edits. The blocks, ports and budgets are 
 project's architecture ("tickcleantx: architecture", sections Blocks and Budgets).
 
 ## Files
-- `blocks/NAME.sp`: the transistor leaf, one `.subckt NAME <ports in the plan's order>`.
+- `blocks/NAME.sp`: the transistor leaf, one `.subckt NAME <ports in the architecture's order>`.
   No `.include`, no `.param` of the corner, no `.model`, no `.end`. Reasons for sizes in short
   comments beside the devices.
 - `blocks/beh/NAME.sp`: the behavioural view of the same leaf, same name and ports, ideal
@@ -24,7 +24,7 @@ project's architecture ("tickcleantx: architecture", sections Blocks and Budgets
   (signoff's `$SIGNOFF_HEADER`); leaves use them and never define them.
 - Mismatch: leaves carry no `delvtrand`. A bench that applies mismatch rewrites the device lines
   of its own copy of the netlist with `delvtrand=` values drawn from a named fixed seed (sigma
-  10 mV), and says so.
+  10 mV), and says so. Every instance of a cell gets its own draw (design review R29).
 
 ## Supplies and levels
 - `vddd`: all CMOS blocks. `vdda`: the cmlmux and the bias. `vss`: ground. Both supplies are

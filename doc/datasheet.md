@@ -254,14 +254,14 @@ other codes because its design is later.
 
 ## Jitter budget
 
-doc/margin_moves.md, section "Near-end jitter terms", splits the near-end jitter of each lane
-run of the sign-off run at e7139d0 by a least-squares fit of its crossings: a step between even and odd
+doc/margin_moves.md, section "Near-end jitter terms", splits the near-end jitter of each lane run of
+the sign-off run at e7139d0 by a least-squares fit of its crossings: a step between even and odd
 crossings (residual duty), one level for each edge direction and run length (driver ISI and
-reflections), and the rest (supply noise through the clock path and driver, and latch
-feedthrough). The clock path's share is estimated from the duty path's supply sensitivity times
-20 mVpp. The latch feedthrough is not measured as timing, and its amplitude is the select glitch
-in the results table. A lane run at ss_hot with quiet supplies (`make jitter-quiet`) stands beside
-them, at commit 54914a2.
+reflections), and the rest (supply noise through the clock path and driver, and latch feedthrough).
+The clock path's share is estimated from the duty path's supply sensitivity times 20 mVpp. The latch
+feedthrough is not measured as timing, and its amplitude is the select glitch in the results table.
+A lane run at ss_hot with quiet supplies (`make jitter-quiet`) stands beside them, at commit
+54914a2.
 
 ## Mismatch
 
@@ -366,16 +366,16 @@ offset. The bench `model` prints the training and the model's eye alone, and the
 puts the model's eye beside the transistors'.
 
 The duty path has no interpolator (R27). It drives E1 and O1 from sources with mux4's own output
-resistance and edge, which a short run of mux4 with its lane load measures at the corner, into
-the 1 fF nets that tx_lane gives them, and it carries every load that tx_lane puts on ck_p and
-ck_n, the bbpd's clock pins included. At tt (model bench at 9380e43) the outputs measured
-1.32 kΩ low, 1.77 kΩ high and a 16.0 ps 10–90 % edge. The table barely moved from the one
-before (−1.01 against −1.005 ps at dcc 9), and the duty path's runs cost 29 CPU s against 17
-(model bench at tt, commits 9380e43 and 63d134c). The lane bench prints how far the whole lane's even-to-odd difference lies from the
-table's at the trained dcc (`even_odd_table_gap_ps`), and the project row even_odd_table_gap
-holds it within 0.7 ps at every corner. At commit 9380e43 it was 0.08 ps at tt and 0.04 ps at
-ss_cold, and 0.11 and 0.12 ps with every wire doubled, and ss_hot and ff_cold were not run at
-that commit. The lane table above gives it at all four corners.
+resistance and edge, which a short run of mux4 with its lane load measures at the corner, into the
+1 fF nets that tx_lane gives them, and it carries every load that tx_lane puts on ck_p and ck_n, the
+bbpd's clock pins included. At tt (model bench at 9380e43) the outputs measured 1.32 kΩ low, 1.77 kΩ
+high and a 16.0 ps 10–90 % edge. The table barely moved from the one before (−1.01 against −1.005 ps
+at dcc 9), and the duty path's runs cost 29 CPU s against 17 (model bench at tt, commits 9380e43 and
+63d134c). The lane bench prints how far the whole lane's even-to-odd difference lies from the
+table's at the trained dcc (`even_odd_table_gap_ps`), and the project row even_odd_table_gap holds
+it within 0.7 ps at every corner. At commit 9380e43 it was 0.08 ps at tt and 0.04 ps at ss_cold, and
+0.11 and 0.12 ps with every wire doubled, and ss_hot and ff_cold were not run at that commit. The
+lane table above gives it at all four corners.
 
 An error rate printed by the model is an estimate. It takes the samples at the eye's centre as
 two Gaussian distributions, which hold the ISI, the duty term and the jitter of 20 mVpp supply
@@ -423,16 +423,16 @@ the first ones at ss_hot, where the pad's slow edges add about 20 % to the clock
 
 **cmlmux and bias.** The output mux has one static tail of 8 mA under both data pairs. Each data
 gate is driven by a NOR of the other data rail and the select clock inside the cell, with a strong
-pull-up and a weak clocked pull-down, so the incoming gate is high before the outgoing one falls
-and the tail current never stops at a select edge (R19). In a run of equal bits the current only
-moves from one pair's device to the other pair's device on the same side. The bias forces the
-100 µA reference through a 1/80 replica of the mux's on-state half and holds vbn with an OTA. A
-5 pF capacitor holds vbn, and a series 2 kΩ and 1 pF on the reference pin gives the loop its zero,
-for a phase margin of 72.5, 72.6, 66.5 and 78.7 degrees at tt, ss_hot, ss_cold and ff_cold
-with the clocks held (`python3 benches/tail/cvbn_sweep.py --corner tt ss_hot ss_cold ff_cold
---caps 5p --loop-only`, by hand on the tree of commit a56600f, 30 CPU s; bias attempt 5 in
-doc/failures.md gives the same figures at b3ae55a). The tail bench (`python3 benches/tail/tail_bench.py --corner C`) applies
-ten named delvtrand seeds, sigma 10 mV, with the clocks running. Its figures below come from the
+pull-up and a weak clocked pull-down, so the incoming gate is high before the outgoing one falls and
+the tail current never stops at a select edge (R19). In a run of equal bits the current only moves
+from one pair's device to the other pair's device on the same side. The bias forces the 100 µA
+reference through a 1/80 replica of the mux's on-state half and holds vbn with an OTA. A 5 pF
+capacitor holds vbn, and a series 2 kΩ and 1 pF on the reference pin gives the loop its zero, for a
+phase margin of 72.5, 72.6, 66.5 and 78.7 degrees at tt, ss_hot, ss_cold and ff_cold with the clocks
+held (`python3 benches/tail/cvbn_sweep.py --corner tt ss_hot ss_cold ff_cold --caps 5p --loop-only`,
+by hand on the tree of commit a56600f, 30 CPU s; bias attempt 5 in doc/failures.md gives the same
+figures at b3ae55a). The tail bench (`python3 benches/tail/tail_bench.py --corner C`) applies ten
+named delvtrand seeds, sigma 10 mV, with the clocks running. Its figures below come from the
 sign-off run named under Results.
 
 <!-- begin tail: generated by doc/results.py, do not edit -->
@@ -479,37 +479,36 @@ bbpd and sampler cells are those of d246d11; no mismatch unless stated). Each bb
 With mismatch at tt (`--seed 1` on both benches, the same tree): bbpd offset +0.875 ps, sampler
 offset +13.5 mV in 2 mV steps (it cancels in the duty calibration).
 
-**pi** (`python3 benches/pi/pi_bench.py --corner C`). Each slice has two mixing nodes, m for
-its 0° output and mb, fed by the complementary banks, for its 180° output. A node is restored to
-vddd while both of its banks are low and is then discharged by 16 identical one-fin current
-units, w of them from the leading bank's rise and 16 − w from the lagging bank's, 125 ps later.
-Every unit sees the same node voltage, so the node reaches the detector's trip point when the
-units' summed on-time reaches a fixed amount, and the crossing moves by 125/16 ps a unit whatever
-the units' current, provided it falls after the lagging units start and before the windows
-close. All 16 units are on at the crossing, so the detector sees one slope at every code. Each
-unit is a tri-state inverter on each bank (R26): its pull-down half is the current unit, and
-its pull-up half joins the node through one device gated by the restore gate, so it conducts
-only while both banks are low and adds to the restore instead of fighting the leading bank. The
-restore erases each cycle's state, so the second cycle after a code change is settled. A
-set-reset latch takes ck0's rise from node m and ck180's from node mb, so the two lie the
-nodes' spacing apart. The mixing capacitance is a MOS capacitor, whose charge follows the units'
-drive over the process corners, and the fine step (c0) is a MOS capacitor switched by the level
-of its channel. Codes are captured on ck0's rise by eight static flops (sx, the quadrant's bank
-polarity, is formed ahead of its own flop so that it cannot glitch) and decoded statically. The
-code bus may change 80 to 410 ps after a ck0 rise. A code change that flips a bank's polarity
-moves a node's restore window by 125 ps, and a step down across a seam cut that window to 20 to
-35 ps in a tune deck of slice I' at ss_hot (pi attempt 21 in doc/failures.md, on the cell
-before the tri-state units). A latch on each node, set while both of its banks are low (from
-the restore gate and straight from the bank nets), then keeps a 192-fin completion device
-restoring and holds every unit off until the node is back near vddd. In the same tune deck the
-first period after such a step was 496.1 and 497.5 ps at seams 96 and 0, against 496.1 ps. The
-bench simulates slice I' alone (pi_islice, with slice Q' as a gate load on the shared nets), holds every code three
-cycles, judges steps, reversals and the ck0-to-ck180 spacing on the second cycle after each
-change and takes the third as the settled phase, then steps one code at a time through every
-seam and the wrap with the bus at both ends of its window. Last, the code jumps from 127 to 49
-with the whole bus crossing half supply at the code flops' clock edge, the worst instant for a
-capture, and the bench counts the ck0 cycles until ck0 runs again (R24). A clean jump costs
-one cycle, the one that carries the phase change.
+**pi** (`python3 benches/pi/pi_bench.py --corner C`). Each slice has two mixing nodes, m for its 0°
+output and mb, fed by the complementary banks, for its 180° output. A node is restored to vddd while
+both of its banks are low and is then discharged by 16 identical one-fin current units, w of them
+from the leading bank's rise and 16 − w from the lagging bank's, 125 ps later. Every unit sees the
+same node voltage, so the node reaches the detector's trip point when the units' summed on-time
+reaches a fixed amount, and the crossing moves by 125/16 ps a unit whatever the units' current,
+provided it falls after the lagging units start and before the windows close. All 16 units are on at
+the crossing, so the detector sees one slope at every code. Each unit is a tri-state inverter on
+each bank (R26): its pull-down half is the current unit, and its pull-up half joins the node through
+one device gated by the restore gate, so it conducts only while both banks are low and adds to the
+restore instead of fighting the leading bank. The restore erases each cycle's state, so the second
+cycle after a code change is settled. A set-reset latch takes ck0's rise from node m and ck180's
+from node mb, so the two lie the nodes' spacing apart. The mixing capacitance is a MOS capacitor,
+whose charge follows the units' drive over the process corners, and the fine step (c0) is a MOS
+capacitor switched by the level of its channel. Codes are captured on ck0's rise by eight static
+flops (sx, the quadrant's bank polarity, is formed ahead of its own flop so that it cannot glitch)
+and decoded statically. The code bus may change 80 to 410 ps after a ck0 rise. A code change that
+flips a bank's polarity moves a node's restore window by 125 ps, and a step down across a seam cut
+that window to 20 to 35 ps in a tune deck of slice I' at ss_hot (pi attempt 21 in doc/failures.md,
+on the cell before the tri-state units). A latch on each node, set while both of its banks are low
+(from the restore gate and straight from the bank nets), then keeps a 192-fin completion device
+restoring and holds every unit off until the node is back near vddd. In the same tune deck the first
+period after such a step was 496.1 and 497.5 ps at seams 96 and 0, against 496.1 ps. The bench
+simulates slice I' alone (pi_islice, with slice Q' as a gate load on the shared nets), holds every
+code three cycles, judges steps, reversals and the ck0-to-ck180 spacing on the second cycle after
+each change and takes the third as the settled phase, then steps one code at a time through every
+seam and the wrap with the bus at both ends of its window. Last, the code jumps from 127 to 49 with
+the whole bus crossing half supply at the code flops' clock edge, the worst instant for a capture,
+and the bench counts the ck0 cycles until ck0 runs again (R24). A clean jump costs one cycle, the
+one that carries the phase change.
 
 The bench cuts this schedule into four parts of about 60 simulated ns and runs them side by
 side, one ngspice process each. Every part powers up at the code on which the part before it
