@@ -454,14 +454,15 @@ against a vdssat of 0.20 to 0.26 V (`signoff sim signoff/tickcleantx.toml tail -
 cmlmux attempt 1 in doc/failures.md).
 
 **mux4 and rtlatch** (`python3 benches/retime/retime.py --corner C`: the mux window bench of
-design review R2, inputs launched 60 ps after ck180 and ck0, into E1 and O1→O2 and a cmlmux;
-run before the output mux was replaced)
+design review R2, inputs launched 60 ps after ck180 and ck0, into E1 and O1→O2 and the listed
+cmlmux; by hand on the tree of commit a56600f, 258 to 282 CPU s a corner)
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| mux clock-to-q mean / max, ps | 33.6 / 36.5 | 45.6 / 49.1 | 40.2 / 43.5 | 25.8 / 28.1 |
-| transition to closing edge E / O, ps (R1) | 62.4 / 60.1 | 61.0 / 60.2 | 62.3 / 60.2 | 61.5 / 60.0 |
-| latch output ready before its select, E / O, ps | 31.4 / 34.1 | 22.4 / 27.2 | 26.7 / 29.6 | 37.7 / 39.7 |
+| mux clock-to-q mean / max, ps | 33.57 / 36.52 | 45.60 / 49.05 | 40.18 / 43.54 | 25.80 / 28.07 |
+| transition to closing edge E / O, ps (R1) | 62.39 / 60.11 | 60.95 / 60.22 | 62.32 / 60.23 | 61.52 / 60.04 |
+| latch output ready before its select, E / O, ps | 36.25 / 39.57 | 27.85 / 33.08 | 31.93 / 35.32 | 41.46 / 44.30 |
+| mux transition may move late / early, ps (1 ps bisection) | 48.12 / 68.75 | 44.38 / 70.00 | 44.38 / 71.25 | 51.25 / 66.88 |
 
 **bbpd and sampler** (`python3 benches/bbpd/bbpd_tb.py --corner C --jobs 1` and
 `python3 benches/sampler/sampler_tb.py --corner C`, by hand on the tree of commit a56600f, whose
