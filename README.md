@@ -141,9 +141,9 @@ run.
 
 CI misses the specification's aim of 30 minutes. The last run of `.ci/run`, at 5a901c8, took
 3861 s (64 minutes) of wall time on 8 cores, more than twice the aim. The transistor benches
-set that time. In the run named under Results, the bench points of the datasheet's Simulation
+set that time. In the sign-off run at ae25ed0, the bench points of the datasheet's Simulation
 cost table printed about 305 CPU-minutes (the code walk and the faults not counted), which
-takes at least 38 minutes on 8 cores even with every core busy. Eight lane points and two
+take at least 38 minutes on 8 cores even with every core busy. Eight lane points and two
 interpolator sweeps make about 70 % of it. The transistor lane costs 42 to 60 CPU s a simulated
 ns (the lane bench less the model bench, over its 12 ns), and evaluating the BSIM-CMG devices
 takes about 90 % of an ngspice run's CPU time (doc/failures.md, pi bench: CPU cost over its
