@@ -172,7 +172,10 @@ calibration counts the sampler's ones on the 1.29 ps grid that the 0.97 GHz cloc
 the 8 GHz pattern, so at k = 3 it cannot tell two neighbouring codes apart when both lie within
 about a step of balance. Both figures stay inside the 2 ps row.
 
-The bbpd reads early at the trained code − 1 and late at the trained code + 1 at every corner.
+In the sign-off run at ae25ed0 the bbpd read early at the trained code − 1 and late at the
+trained code + 1 at tt, ss_cold and ff_cold. At ss_hot it read early at code − 1 in only half of
+its judged decisions, which stands in signoff/pending (bbpd_early_below_code).
+
 Each judged cycle of the alignment run has two replica rises, launched by ck0 and ck180. The run
 prints the split between them, the ck180-launched rise less the ck0-launched one less 250 ps, as
 `align_code_N_rise_split_ps`, and its largest size over the codes held as
@@ -186,27 +189,25 @@ rise, which gives the replica's supply sensitivity. The second transient powers 
 below the estimate and steps up one code every two 2 GHz cycles, from the first ck0 rise after
 1 ns, and each code is judged on its second cycle. It starts three codes below, not two,
 because the bbpd turns with the replica a few ps ahead of ck8, which put the turn up to 1.5
-codes below the estimate. When its first code reads late the sweep
-runs down instead, and it goes on past five codes, up to eight, until two codes lie past the
-turn. The run then reads every change of the code pins against ck0 and fails on a change of more
+codes below the estimate. When its first code reads late the sweep runs down instead, and it
+goes on past five codes, up to eight, until two codes lie past the turn. The run then reads every change of the code pins against ck0 and fails on a change of more
 than one code, a change outside the 80 to 410 ps capture window, or a code held for fewer than
 two ck0 cycles (`align_contract_breaks`). The data reaches d from PWL sources through 50 Ω with
 20 ps edges, launched 180 ps after ck0 and ck180 as tx_core's routed logic launches it in the
 lane. The training starts from the table's turn, rounded (`training_start_code`), so that it
 dithers inside the table (R28).
 
-At tt (`signoff sim signoff/tickcleantx.toml model --corner tt` at commit 10a37ea) the estimate
-was 48.7 and the table held codes 46 to 51. Code 49 read a tie, so the turn fell on it and the
-sweep took a sixth code. The training started at 49 and trained 49, and none of the five code
-changes broke the contract. The two transients simulated 1.52 and 6.90 ns in 65 and 283 CPU s.
-The run before it (commit 63d134c) jumped from 64 to 49 across the seam at code 64 and lost a
-replica rise in that code's first judged cycle, in 5.90 ns and 236 CPU s. With every wire
-doubled at ss_hot, where the old run's jump from 64 to 52 lost a ck0 rise (model bench by hand
-at e94d396), the model bench now holds codes 49 to 53 and trains 50 on a turn at 50.0 (commit
-10a37ea). The lane bench at tt
-and ss_cold, plain and with every wire doubled (commit 9380e43, with the table two codes below
-the estimate), met every row, and the lane's own replica at the trained code lay −0.18 to
-+0.47 ps from the table's phase for that code.
+At tt (`signoff sim signoff/tickcleantx.toml model --corner tt` at commit 10a37ea) the estimate was
+48.7 and the table held codes 46 to 51. Code 49 read a tie, so the turn fell on it and the sweep
+took a sixth code. The training started at 49 and trained 49, and none of the five code changes
+broke the contract. The two transients simulated 1.52 and 6.90 ns in 65 and 283 CPU s. The run
+before it (commit 63d134c) jumped from 64 to 49 across the seam at code 64 and lost a replica rise
+in that code's first judged cycle, in 5.90 ns and 236 CPU s. With every wire doubled at ss_hot,
+where the old run's jump from 64 to 52 lost a ck0 rise (model bench by hand at e94d396), the model
+bench now holds codes 49 to 53 and trains 50 on a turn at 50.0 (commit 10a37ea). The lane bench at
+tt and ss_cold, plain and with every wire doubled (commit 9380e43, with the table two codes below
+the estimate), met every row, and the lane's own replica at the trained code lay −0.18 to +0.47 ps
+from the table's phase for that code.
 
 If training fails, the model bench reports the lock time as a lower bound: tx_core is watched to
 1100 µs after reset, and the bench prints that time with `lock_time_is_lower_bound = 1` and the
