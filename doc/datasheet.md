@@ -325,7 +325,7 @@ are timed in one ck0 cycle. The code bus's floor is met by hold repair, which pa
 where the tree alone is too short.
 
 Each corner is loaded alone on the routed layout, and the routed wires are extracted again in
-that session (OpenRCX), so every driver with a load has its parasitics. The drivers of no load
+that timing run (OpenRCX), so every driver with a load has its parasitics. The drivers of no load
 are the clock tree's dummy loads, which connect to nothing. Clock-to-output runs from the clock's
 edge at the port to the output, with the 5 % derate. The table names the run that filled it.
 

@@ -510,7 +510,7 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   non-zero, because the trained code 49 had no neighbour in the alignment table. With the 8 ns
   run the first try stopped earlier: its four codes 76-79 all read 0.5, so the table had no
   turn and the bench stopped before training.
-- Fix: the alignment run's ngspice session stays open through training. Codes that the trained
+- Fix: the alignment run's ngspice process stays open through training. Codes that the trained
   code needs (itself and both neighbours) and the table lacks are then held in the same
   transient, with vddd back at its level first. With no turn in the table, further codes follow
   until one appears (six at most). They are printed as align_extra_code_* with their own
@@ -1328,7 +1328,7 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   - reltol 2e-3, abstol 1e-9 and vntol 1e-5 each saved 1 to 2 % of the iterations, and KLU saved
     nothing. The eight corners of the PULSE sources in each cycle cost about 8 % of the time
     points, and the same ramps from B-sources (no breakpoints) moved ck0 by 0.07 ps.
-  - Each stop of the session costs about 8 iterations, under 1 % over the 370 stops of a sweep. The
+  - Each stop of the ngspice process costs about 8 iterations, under 1 % over the 370 stops of a sweep. The
     start (3.3 ns), the seam holds (2 ns), the gap and the tail (3.25 ns) are set by the rows.
 - Cause: the 2 ps limit sets almost every step (549 time points a simulated ns), each point takes
   3.4 to 3.8 Newton iterations, and evaluating the BSIM-CMG devices is about 90 % of the CPU time.
@@ -1634,7 +1634,7 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   before the change. Hold 20.8 and 5.2 ps, 0 violations, 4793 cells.
 - Cause: dcc_cal formed its new limits (ones_floor = 38 bytes_needed, three quarters of N) by
   adds from bytes_needed, which is itself k's clamp and shift. The clamp, the shift and an
-  18-bit carry chain shared one ck0 period (ones_floor, 15.0 ps in a timing session on the
+  18-bit carry chain shared one ck0 period (ones_floor, 15.0 ps in a timing run on the
   routed layout). The code walk was not among the worst paths.
 - Fix: attempt 9 (N/4 registered first).
 
@@ -1642,11 +1642,11 @@ Notes are appended as they happen; the latest attempt of a block is its last not
 - What failed: the same bench at fc4fdf4, with N/4 registered and the other limits added from
   it, left 20.6 ps of setup slack at the slow corner. Hold 34.4 and 3.4 ps, 0 violations.
 - Cause: ones_floor's 18-bit add from the registered quarter was still the worst path
-  (21.8 ps in a timing session on the routed layout).
+  (21.8 ps in a timing run on the routed layout).
 - Fix: each limit is a constant times 2^(k-3), like N itself, so dcc_cal now shifts constants
   and adds nothing (3576557). The same bench gave 25.7 ps (slow) and 116.7 ps (fast) of setup
   slack, 18.5 and 3.6 ps of hold, 0 violations, 4752 cells, 622 um2, in 579 s of wall time and
-  1159 CPU s. The worst setup path is dcc_cal's state (29.3 ps in the timing session).
+  1159 CPU s. The worst setup path is dcc_cal's state (29.3 ps in the timing run).
 
 ## code walk: a MAN_PI write reaches the interpolator in one step (attempt 1)
 - What failed: code_walk_bus_step at tt and ss_hot. `python3 benches/code_walk/code_walk.py
