@@ -675,10 +675,10 @@ run, on an 8-core machine), as the benches print them (cpu_s).
 
 | file | what | made by |
 |---|---|---|
-| doc/eyes.png | far-end eyes at the four corners, PRBS7, transistors | `python3 benches/lane/eyes.py SPEC --eyes doc/eyes.png --scan doc/margin_scan.png` on the spec folder of the sign-off run named under Results |
-| doc/margin_scan.png | eye opening against sampling phase and threshold at the corner with the smallest far-end eye | the same command |
+| doc/eyes.png | far-end eyes at the four corners, PRBS7, transistors | `python3 benches/lane/eyes.py SPEC --eyes doc/eyes.png --scan doc/margin_scan.png` on the spec folder of the sign-off run of `.ci/run` at 5271600, which the plot names (the run named under Results did not replot it) |
+| doc/margin_scan.png | eye opening against sampling phase and threshold at the corner with the smallest far-end eye | the same command, on the same run |
 | doc/pi_steps.png | every one-code and two-code step of the interpolator at the four corners | `python3 doc/pi_steps.py tt=FOLDER ss_hot=FOLDER ss_cold=FOLDER ff_cold=FOLDER --label ...` on the run folders of the bench runs named under Blocks (pi), or `make pi-corners pi-steps` |
 | doc/margin_moves.png | margin moves with the wire loads doubled | `python3 benches/lane/margin_moves.py` (doc/margin_moves.md names its runs) |
-| doc/training_trace.png | tx_core's codes against time, training on the model at tt | the command under Link model |
-| doc/channel_loss.png | the channel's SDD21 | `make channel` |
-| doc/layout.png | the routed logic | `flow/layout_png.py` on the flow's GDS |
+| doc/training_trace.png | tx_core's codes against time, training on the model at tt | the command under Link model, on the tree of b1feed4 |
+| doc/channel_loss.png | the channel's SDD21 | `python3 benches/channel/plot_channel.py` (`make channel`), on the channel of bb92396 |
+| doc/layout.png | the routed logic | `flow/layout_png.py` on the GDS of the flow at 68f3287 |
