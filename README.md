@@ -96,10 +96,12 @@ setup and hold slack among them. Three rows of the plain lane and its blocks mis
 read early at the trained code − 1 in only half of its judged decisions at ss_hot, the tail's
 3-sigma-low current was 7.12 mA at ff_cold against 7.36 mA, and the tail's spare Vds was
 negative at both slow corners. The mismatch bench stopped at ss_cold, where the operating point
-of seed mm_s1 lost its time step, so its six rows gave errors. At ss_hot it gave a bbpd offset
-of 3.14 ps against 3 ps and a trained code 2 codes from its table's turn against 1, and an
-even-to-odd difference of 1.13 ps (at most 2). Each of these stands in signoff/pending with its
-figures, as do the interpolator bench's CPU time and two cases of the crossed corners.
+of seed mm_s1 lost its time step, so all six mismatch rows gave errors: the bbpd offset, the
+trained code's distance, the even-to-odd difference, and the whole lane's eye height, eye width
+and errors. At ss_hot the bench gave a bbpd offset of 3.14 ps against 3 ps, a trained code 2
+codes from its table's turn against 1, and an even-to-odd difference of 1.13 ps against 2. Each
+of these rows stands in signoff/pending with its figures, as do the interpolator bench's CPU
+time and two cases of the crossed corners.
 
 ## Two commands
 
