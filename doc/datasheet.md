@@ -172,12 +172,15 @@ calibration counts the sampler's ones on the 1.29 ps grid that the 0.97 GHz cloc
 the 8 GHz pattern, so at k = 3 it cannot tell two neighbouring codes apart when both lie within
 about a step of balance. Both figures stay inside the 2 ps row.
 
-The bbpd reads early at the trained code − 1 and late at the trained code + 1 at every corner.
+In the sign-off run at ae25ed0 the bbpd read early at the trained code − 1 and late at the
+trained code + 1 at tt, ss_cold and ff_cold. At ss_hot it read early at code − 1 in only half of
+its judged decisions, which stands in signoff/pending (bbpd_early_below_code).
+
 Each judged cycle of the alignment run has two replica rises, launched by ck0 and ck180. The run
 prints the split between them, the ck180-launched rise less the ck0-launched one less 250 ps, as
 `align_code_N_rise_split_ps`, and its largest size over the codes held as
-`align_rise_split_ps_max`. In the sign-off run it was 1.23 to 3.79 ps at the plain points
-against the 4 ps of R20.
+`align_rise_split_ps_max`. In the sign-off run of `.ci/run` at e4b055d it was 1.23 to 3.79 ps
+at the plain points against the 4 ps of R20.
 
 The alignment run keeps the interpolator's contract (R24), so it powers tx_lane up twice from
 the same start. The first transient holds code 64 and reads the replica's phase on the second
@@ -186,27 +189,25 @@ rise, which gives the replica's supply sensitivity. The second transient powers 
 below the estimate and steps up one code every two 2 GHz cycles, from the first ck0 rise after
 1 ns, and each code is judged on its second cycle. It starts three codes below, not two,
 because the bbpd turns with the replica a few ps ahead of ck8, which put the turn up to 1.5
-codes below the estimate. When its first code reads late the sweep
-runs down instead, and it goes on past five codes, up to eight, until two codes lie past the
-turn. The run then reads every change of the code pins against ck0 and fails on a change of more
+codes below the estimate. When its first code reads late the sweep runs down instead, and it
+goes on past five codes, up to eight, until two codes lie past the turn. The run then reads every change of the code pins against ck0 and fails on a change of more
 than one code, a change outside the 80 to 410 ps capture window, or a code held for fewer than
 two ck0 cycles (`align_contract_breaks`). The data reaches d from PWL sources through 50 Ω with
 20 ps edges, launched 180 ps after ck0 and ck180 as tx_core's routed logic launches it in the
 lane. The training starts from the table's turn, rounded (`training_start_code`), so that it
 dithers inside the table (R28).
 
-At tt (`signoff sim signoff/tickcleantx.toml model --corner tt` at commit 10a37ea) the estimate
-was 48.7 and the table held codes 46 to 51. Code 49 read a tie, so the turn fell on it and the
-sweep took a sixth code. The training started at 49 and trained 49, and none of the five code
-changes broke the contract. The two transients simulated 1.52 and 6.90 ns in 65 and 283 CPU s.
-The run before it (commit 63d134c) jumped from 64 to 49 across the seam at code 64 and lost a
-replica rise in that code's first judged cycle, in 5.90 ns and 236 CPU s. With every wire
-doubled at ss_hot, where the old run's jump from 64 to 52 lost a ck0 rise (model bench by hand
-at e94d396), the model bench now holds codes 49 to 53 and trains 50 on a turn at 50.0 (commit
-10a37ea). The lane bench at tt
-and ss_cold, plain and with every wire doubled (commit 9380e43, with the table two codes below
-the estimate), met every row, and the lane's own replica at the trained code lay −0.18 to
-+0.47 ps from the table's phase for that code.
+At tt (`signoff sim signoff/tickcleantx.toml model --corner tt` at commit 10a37ea) the estimate was
+48.7 and the table held codes 46 to 51. Code 49 read a tie, so the turn fell on it and the sweep
+took a sixth code. The training started at 49 and trained 49, and none of the five code changes
+broke the contract. The two transients simulated 1.52 and 6.90 ns in 65 and 283 CPU s. The run
+before it (commit 63d134c) jumped from 64 to 49 across the seam at code 64 and lost a replica rise
+in that code's first judged cycle, in 5.90 ns and 236 CPU s. With every wire doubled at ss_hot,
+where the old run's jump from 64 to 52 lost a ck0 rise (model bench by hand at e94d396), the model
+bench now holds codes 49 to 53 and trains 50 on a turn at 50.0 (commit 10a37ea). The lane bench at
+tt and ss_cold, plain and with every wire doubled (commit 9380e43, with the table two codes below
+the estimate), met every row, and the lane's own replica at the trained code lay −0.18 to +0.47 ps
+from the table's phase for that code.
 
 If training fails, the model bench reports the lock time as a lower bound: tx_core is watched to
 1100 µs after reset, and the bench prints that time with `lock_time_is_lower_bound = 1` and the
@@ -215,15 +216,22 @@ status word.
 ## Margins with the wire loads doubled
 
 On this kit no analog block is drawn, so the layout step is to double the wire loads and see what
-the design keeps. doc/margin_moves.md (generated by `benches/lane/margin_moves.py`) gives every
-lane figure with the wire loads of the latch, output mux and clock buffer group doubled
-(wire_scale_group = 2) and with every wire load doubled (wire_scale = 2), at every corner, for
-the transistors and the model side by side, and doc/margin_moves.png plots the moves. The table
-below gives the same figures from the sign-off run named under Results. Doubling the wires of
-one block of the group alone at tt (`make group-blocks`) shows that the clock buffer's loads move the retiming margins most, by 0.2 to
-0.3 ps, while the latches, the output mux and the nets between the blocks move every figure by
-0.2 mV, 0.025 ps or less. The trained codes stay at 75 and 9 in every one-block run. Each cell
-below reads plain / group's wire loads doubled / every wire load doubled.
+the design keeps. The table below gives the lane's figures from the sign-off run named under
+Results, plain and with every wire load doubled (wire_scale = 2). Each cell reads plain / group's
+wire loads doubled / every wire load doubled. The group is the latches, the output mux and the
+clock buffer (wire_scale_group = 2). Sign-off no longer runs the group's points (R22), and
+`make group-wires`, which runs them at every corner outside CI, has not been run at the listed
+design, so those entries read "not run".
+
+doc/margin_moves.md (generated by `benches/lane/margin_moves.py`, with doc/margin_moves.png)
+gives the group's moves from the sign-off run at e7139d0, an earlier design, where they moved no
+figure by more than 0.7 mV or 0.61 ps. It also doubles the wires of one block of the group alone
+at tt (`make group-blocks`, runs at 312c29d, dab6cc3, a7de1f3 and 54914a2 against a plain run
+at cb0e38d). There the clock buffer's loads and the nets between the blocks move the retiming
+margins most, by 0.18 to 0.32 ps, the latches' loads move O's setup margin by 0.12 ps, and no
+other move exceeds 0.2 mV or 0.025 ps. The trained codes are 75 and 9 in the plain run and in
+every one-block run, as in that document's table. The sign-off run named under Results trains
+other codes because its design is later.
 
 <!-- begin moves: generated by doc/results.py, do not edit -->
 | figure: plain / group ×2 / all ×2 | tt | ss_hot | ss_cold | ff_cold |
@@ -247,14 +255,14 @@ below reads plain / group's wire loads doubled / every wire load doubled.
 
 ## Jitter budget
 
-doc/margin_moves.md, section "Near-end jitter terms", splits the near-end jitter of each lane
-run of the sign-off run by a least-squares fit of its crossings: a step between even and odd
+doc/margin_moves.md, section "Near-end jitter terms", splits the near-end jitter of each lane run of
+the sign-off run at e7139d0 by a least-squares fit of its crossings: a step between even and odd
 crossings (residual duty), one level for each edge direction and run length (driver ISI and
-reflections), and the rest (supply noise through the clock path and driver, and latch
-feedthrough). The clock path's share is estimated from the duty path's supply sensitivity times
-20 mVpp. The latch feedthrough is not measured as timing, and its amplitude is the select glitch
-in the results table. A lane run at ss_hot with quiet supplies (`make jitter-quiet`) stands beside
-them, on an earlier commit that doc/margin_moves.md names.
+reflections), and the rest (supply noise through the clock path and driver, and latch feedthrough).
+The clock path's share is estimated from the duty path's supply sensitivity times 20 mVpp. The latch
+feedthrough is not measured as timing, and its amplitude is the select glitch in the results table.
+A lane run at ss_hot with quiet supplies (`make jitter-quiet`) stands beside them, at commit
+54914a2.
 
 ## Mismatch
 
@@ -277,9 +285,12 @@ doc/mismatch.md defines each figure and gives a longer sweep at ss_cold.
 <!-- end mismatch -->
 
 The offset is read from the alignment table, which judges each code on two decisions, so it is
-resolved only to the replica's step between the codes at the turn. The sampler's offset reaches
-−26.5 mV under mismatch, and it cancels in the duty calibration as designed. At tt, seed mm_s1
-finds no operating point for the duty path, so the bench prints no worst figures there.
+resolved only to the replica's step between the codes at the turn. In the run at ae25ed0 the
+sampler's offset reached 29.0 mV in size under mismatch (ss_hot), and it cancels in the duty
+calibration as designed. At ss_cold the operating point of seed mm_s1's mux deck stopped on
+"timestep too small" at node i_p, so that corner gave no worst figures and the whole lane at
+seed mm_s1 did not run. In that run every instance of a cell also carried the same draw, which
+design review R29 corrects.
 
 ## Routed logic
 
@@ -314,12 +325,13 @@ are timed in one ck0 cycle. The code bus's floor is met by hold repair, which pa
 where the tree alone is too short.
 
 Each corner is loaded alone on the routed layout, and the routed wires are extracted again in
-that session (OpenRCX), so every driver with a load has its parasitics. The drivers of no load
+that timing run (OpenRCX), so every driver with a load has its parasitics. The drivers of no load
 are the clock tree's dummy loads, which connect to nothing. Clock-to-output runs from the clock's
-edge at the port to the output, with the 5 % derate. These figures come from
-the flow bench of the sign-off run of `.ci/run` at ae25ed0.
+edge at the port to the output, with the 5 % derate. The table names the run that filled it.
 
 <!-- begin flow: generated by doc/results.py, do not edit -->
+Bench `flow` of the sign-off run of `.ci/run` at commit ae25ed0:
+
 | figure | routed logic | limit |
 |---|---|---|
 | worst setup slack, slow / fast corner, ps | 25.7 / 116.7 | ≥ 0 |
@@ -355,25 +367,27 @@ offset. The bench `model` prints the training and the model's eye alone, and the
 puts the model's eye beside the transistors'.
 
 The duty path has no interpolator (R27). It drives E1 and O1 from sources with mux4's own output
-resistance and edge, which a short run of mux4 with its lane load measures at the corner, into
-the 1 fF nets that tx_lane gives them, and it carries every load that tx_lane puts on ck_p and
-ck_n, the bbpd's clock pins included. At tt the outputs measured 1.32 kΩ low, 1.77 kΩ high and a
-16.0 ps 10–90 % edge. The table barely moved from the one before (−1.01 against −1.005 ps at dcc
-9), and the duty path's runs cost 29 CPU s against 17 (model bench at tt, commits 9380e43 and
+resistance and edge, which a short run of mux4 with its lane load measures at the corner, into the
+1 fF nets that tx_lane gives them, and it carries every load that tx_lane puts on ck_p and ck_n, the
+bbpd's clock pins included. At tt (model bench at 9380e43) the outputs measured 1.32 kΩ low, 1.77 kΩ
+high and a 16.0 ps 10–90 % edge. The table barely moved from the one before (−1.01 against −1.005 ps
+at dcc 9), and the duty path's runs cost 29 CPU s against 17 (model bench at tt, commits 9380e43 and
 63d134c). The lane bench prints how far the whole lane's even-to-odd difference lies from the
-table's at the trained dcc (`even_odd_table_gap_ps`), and the project row even_odd_table_gap
-holds it within 0.7 ps at every corner. At commit 9380e43 it was 0.08 ps at tt and 0.04 ps at
-ss_cold, and 0.11 and 0.12 ps with every wire doubled. ss_hot and ff_cold were not run.
+table's at the trained dcc (`even_odd_table_gap_ps`), and the project row even_odd_table_gap holds
+it within 0.7 ps at every corner. At commit 9380e43 it was 0.08 ps at tt and 0.04 ps at ss_cold, and
+0.11 and 0.12 ps with every wire doubled, and ss_hot and ff_cold were not run at that commit. The
+lane table above gives it at all four corners.
 
 An error rate printed by the model is an estimate. It takes the samples at the eye's centre as
 two Gaussian distributions, which hold the ISI, the duty term and the jitter of 20 mVpp supply
 noise together, and extrapolates them. It assumes no random jitter of the devices, since
 ngspice's devices are silent in transient.
 
-doc/training_trace.png shows one training at tt (made by `python3 model/plot_training.py
---params tests/cases/params_tt.json --seed 1 --start-code 64 --out doc/training_trace.png`, on
-the parameters that the lane bench's tt run wrote at c33ccfe): mission at 5.68 µs, pi_code 76,
-dcc 9.
+doc/training_trace.png shows one training at tt, made by `python3 model/plot_training.py
+--params tests/cases/params_tt.json --seed 1 --start-code 64 --out doc/training_trace.png` on
+the tree of commit b1feed4, with the transistor parameters at tt committed at 3d89fc5: mission
+at 5.68 µs, pi_code 76, dcc 9. The same command on the tree of commit a56600f reaches mission
+at 6.52 µs with the same codes.
 
 ## Blocks
 
@@ -410,14 +424,16 @@ the first ones at ss_hot, where the pad's slow edges add about 20 % to the clock
 
 **cmlmux and bias.** The output mux has one static tail of 8 mA under both data pairs. Each data
 gate is driven by a NOR of the other data rail and the select clock inside the cell, with a strong
-pull-up and a weak clocked pull-down, so the incoming gate is high before the outgoing one falls
-and the tail current never stops at a select edge (R19). In a run of equal bits the current only
-moves from one pair's device to the other pair's device on the same side. The bias forces the
-100 µA reference through a 1/80 replica of the mux's on-state half and holds vbn with an OTA. A
-5 pF capacitor holds vbn, and a series 2 kΩ and 1 pF on the reference pin gives the loop its zero,
-for a phase margin of 67 to 79 degrees over the four corners (bias attempt 5 in the design
-failures). The tail bench (`python3 benches/tail/tail_bench.py --corner C`) applies
-ten named delvtrand seeds, sigma 10 mV, with the clocks running. Its figures below come from the
+pull-up and a weak clocked pull-down, so the incoming gate is high before the outgoing one falls and
+the tail current never stops at a select edge (R19). In a run of equal bits the current only moves
+from one pair's device to the other pair's device on the same side. The bias forces the 100 µA
+reference through a 1/80 replica of the mux's on-state half and holds vbn with an OTA. A 5 pF
+capacitor holds vbn, and a series 2 kΩ and 1 pF on the reference pin gives the loop its zero, for a
+phase margin of 72.5, 72.6, 66.5 and 78.7 degrees at tt, ss_hot, ss_cold and ff_cold with the clocks
+held (`python3 benches/tail/cvbn_sweep.py --corner tt ss_hot ss_cold ff_cold --caps 5p --loop-only`,
+by hand on the tree of commit a56600f, 30 CPU s; bias attempt 5 in doc/failures.md gives the same
+figures at b3ae55a). The tail bench (`python3 benches/tail/tail_bench.py --corner C`) applies ten
+named delvtrand seeds, sigma 10 mV, with the clocks running. Its figures below come from the
 sign-off run named under Results.
 
 <!-- begin tail: generated by doc/results.py, do not edit -->
@@ -435,61 +451,66 @@ one-fin tails alone take 2.93 % of the 2.7 % sigma that the row allows there, an
 doc/failures.md). The tail's spare Vds is measured against the model's own saturation voltage
 (BSIM-CMG vdssat) with every supply 10 mV low, and it is negative at both slow corners: at 8 mA
 the data devices need about 0.5 V of Vgs, which leaves the tail's drain at 0.12 to 0.14 V
-against a vdssat of 0.20 to 0.26 V. The earlier clocked-tail mux was no better by this measure.
+against a vdssat of 0.20 to 0.26 V (`signoff sim signoff/tickcleantx.toml tail --corner C`,
+cmlmux attempt 1 in doc/failures.md).
 
 **mux4 and rtlatch** (`python3 benches/retime/retime.py --corner C`: the mux window bench of
-design review R2, inputs launched 60 ps after ck180 and ck0, into E1 and O1→O2 and a cmlmux;
-run before the output mux was replaced)
+design review R2, inputs launched 60 ps after ck180 and ck0, into E1 and O1→O2 and the listed
+cmlmux; by hand on the tree of commit a56600f, 258 to 282 CPU s a corner)
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| mux clock-to-q mean / max, ps | 33.6 / 36.5 | 45.6 / 49.1 | 40.2 / 43.5 | 25.8 / 28.1 |
-| transition to closing edge E / O, ps (R1) | 62.4 / 60.1 | 61.0 / 60.2 | 62.3 / 60.2 | 61.5 / 60.0 |
-| latch output ready before its select, E / O, ps | 31.4 / 34.1 | 22.4 / 27.2 | 26.7 / 29.6 | 37.7 / 39.7 |
+| mux clock-to-q mean / max, ps | 33.57 / 36.52 | 45.60 / 49.05 | 40.18 / 43.54 | 25.80 / 28.07 |
+| transition to closing edge E / O, ps (R1) | 62.39 / 60.11 | 60.95 / 60.22 | 62.32 / 60.23 | 61.52 / 60.04 |
+| latch output ready before its select, E / O, ps | 36.25 / 39.57 | 27.85 / 33.08 | 31.93 / 35.32 | 41.46 / 44.30 |
+| mux transition may move late / early, ps (1 ps bisection) | 48.12 / 68.75 | 44.38 / 70.00 | 44.38 / 71.25 | 51.25 / 66.88 |
 
-**bbpd and sampler** (`python3 benches/bbpd/bbpd_tb.py --corner C`,
-`python3 benches/sampler/sampler_tb.py --corner C`; no mismatch unless stated)
+**bbpd and sampler** (`python3 benches/bbpd/bbpd_tb.py --corner C --jobs 1` and
+`python3 benches/sampler/sampler_tb.py --corner C`, by hand on the tree of commit a56600f, whose
+bbpd and sampler cells are those of d246d11; no mismatch unless stated). Each bbpd run took 40 to
+43 CPU s and each sampler run 23 to 27 CPU s.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| bbpd offset, ps (≤ 3) | +0.6 | −0.3 | −0.1 | +1.1 |
+| bbpd offset, ps (≤ 3, 0.25 ps sweep steps) | +0.625 | −0.250 | −0.125 | +1.125 |
+| bbpd hysteresis, ps | 0 | 0.25 | 0 | 0 |
 | sampler offset, mV (0.5 mV steps) | −0.125 | −0.125 | −0.125 | −0.125 |
 | sampler decisions wrong at ±20 / ±100 mV | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| sampler clock-to-q at 20 mV, ps | 48.1 | 67.6 | 59.7 | 35.0 |
+| sampler clock-to-q at 20 mV, ps | 48.11 | 67.57 | 59.71 | 35.00 |
 
-With mismatch at tt (named seed 1): bbpd offset 0.875 ps, sampler offset +13.5 mV (it cancels in
-the duty calibration).
+With mismatch at tt (`--seed 1` on both benches, the same tree): bbpd offset +0.875 ps, sampler
+offset +13.5 mV in 2 mV steps (it cancels in the duty calibration).
 
-**pi** (`python3 benches/pi/pi_bench.py --corner C`). Each slice has two mixing nodes, m for
-its 0° output and mb, fed by the complementary banks, for its 180° output. A node is restored to
-vddd while both of its banks are low and is then discharged by 16 identical one-fin current
-units, w of them from the leading bank's rise and 16 − w from the lagging bank's, 125 ps later.
-Every unit sees the same node voltage, so the node reaches the detector's trip point when the
-units' summed on-time reaches a fixed amount, and the crossing moves by 125/16 ps a unit whatever
-the units' current, provided it falls after the lagging units start and before the windows
-close. All 16 units are on at the crossing, so the detector sees one slope at every code. Each
-unit is a tri-state inverter on each bank (R26): its pull-down half is the current unit, and
-its pull-up half joins the node through one device gated by the restore gate, so it conducts
-only while both banks are low and adds to the restore instead of fighting the leading bank. The
-restore erases each cycle's state, so the second cycle after a code change is settled. A
-set-reset latch takes ck0's rise from node m and ck180's from node mb, so the two lie the
-nodes' spacing apart. The mixing capacitance is a MOS capacitor, whose charge follows the units'
-drive over the process corners, and the fine step (c0) is a MOS capacitor switched by the level
-of its channel. Codes are captured on ck0's rise by eight static flops (sx, the quadrant's bank
-polarity, is formed ahead of its own flop so that it cannot glitch) and decoded statically. The
-code bus may change 80 to 410 ps after a ck0 rise. A code change that flips a bank's polarity
-moves a node's restore window by 125 ps, and a step down across a seam can cut that window to
-20 to 35 ps. A latch on each node, set while both of its banks are low (from the restore gate
-and straight from the bank nets), then keeps a 192-fin completion device restoring and holds
-every unit off until the node is back near vddd, so the first period after such a step is
-within about 1.5 ps of its ideal in a tune deck at ss_hot (pi attempt 21 in doc/failures.md). The bench simulates slice I'
-alone (pi_islice, with slice Q' as a gate load on the shared nets), holds every code three
-cycles, judges steps, reversals and the ck0-to-ck180 spacing on the second cycle after each
-change and takes the third as the settled phase, then steps one code at a time through every
-seam and the wrap with the bus at both ends of its window. Last, the code jumps from 127 to 49
-with the whole bus crossing half supply at the code flops' clock edge, the worst instant for a
-capture, and the bench counts the ck0 cycles until ck0 runs again (R24). A clean jump costs
-one cycle, the one that carries the phase change.
+**pi** (`python3 benches/pi/pi_bench.py --corner C`). Each slice has two mixing nodes, m for its 0°
+output and mb, fed by the complementary banks, for its 180° output. A node is restored to vddd while
+both of its banks are low and is then discharged by 16 identical one-fin current units, w of them
+from the leading bank's rise and 16 − w from the lagging bank's, 125 ps later. Every unit sees the
+same node voltage, so the node reaches the detector's trip point when the units' summed on-time
+reaches a fixed amount, and the crossing moves by 125/16 ps a unit whatever the units' current,
+provided it falls after the lagging units start and before the windows close. All 16 units are on at
+the crossing, so the detector sees one slope at every code. Each unit is a tri-state inverter on
+each bank (R26): its pull-down half is the current unit, and its pull-up half joins the node through
+one device gated by the restore gate, so it conducts only while both banks are low and adds to the
+restore instead of fighting the leading bank. The restore erases each cycle's state, so the second
+cycle after a code change is settled. A set-reset latch takes ck0's rise from node m and ck180's
+from node mb, so the two lie the nodes' spacing apart. The mixing capacitance is a MOS capacitor,
+whose charge follows the units' drive over the process corners, and the fine step (c0) is a MOS
+capacitor switched by the level of its channel. Codes are captured on ck0's rise by eight static
+flops (sx, the quadrant's bank polarity, is formed ahead of its own flop so that it cannot glitch)
+and decoded statically. The code bus may change 80 to 410 ps after a ck0 rise. A code change that
+flips a bank's polarity moves a node's restore window by 125 ps, and a step down across a seam cut
+that window to 20 to 35 ps in a tune deck of slice I' at ss_hot (pi attempt 21 in doc/failures.md,
+on the cell before the tri-state units). A latch on each node, set while both of its banks are low
+(from the restore gate and straight from the bank nets), then keeps a 192-fin completion device
+restoring and holds every unit off until the node is back near vddd. In the same tune deck the first
+period after such a step was 496.1 and 497.5 ps at seams 96 and 0, against 496.1 ps. The bench
+simulates slice I' alone (pi_islice, with slice Q' as a gate load on the shared nets), holds every
+code three cycles, judges steps, reversals and the ck0-to-ck180 spacing on the second cycle after
+each change and takes the third as the settled phase, then steps one code at a time through every
+seam and the wrap with the bus at both ends of its window. Last, the code jumps from 127 to 49 with
+the whole bus crossing half supply at the code flops' clock edge, the worst instant for a capture,
+and the bench counts the ck0 cycles until ck0 runs again (R24). A clean jump costs one cycle, the
+one that carries the phase change.
 
 The bench cuts this schedule into four parts of about 60 simulated ns and runs them side by
 side, one ngspice process each. Every part powers up at the code on which the part before it
@@ -586,8 +607,10 @@ The cells before this one are in the history and in doc/failures.md (pi attempts
 among them the AC-coupled first stage whose common level drifted, the tri-states with their
 own enables (attempt 19) and the differential first stage (attempts 14 to 18).
 
-**channel** (`python3 benches/channel/channel_bench.py`): SDD21 −6.15 dB at 8 GHz, pulse against
-the inverse FFT of its own S21 0.0044 %, delay 157.5 ps, 101.7 Ω differential. doc/channel.md
+**channel** (`signoff sim signoff/tickcleantx.toml channel --corner tt`, by hand on the tree of
+commit a56600f): SDD21 −6.15 dB at 8 GHz, pulse against the inverse FFT of its own S21
+0.0044 %, delay 157.5 ps, 101.7 Ω differential. The sign-off run named under Results gave the
+same loss and pulse figures. doc/channel.md
 describes it, and doc/channel_loss.png plots its loss.
 
 The crossed corners (slow and cold at the high supply, fast and hot at the low supply, and the
@@ -652,10 +675,10 @@ run, on an 8-core machine), as the benches print them (cpu_s).
 
 | file | what | made by |
 |---|---|---|
-| doc/eyes.png | far-end eyes at the four corners, PRBS7, transistors | `python3 benches/lane/eyes.py SPEC --eyes doc/eyes.png --scan doc/margin_scan.png` on the spec folder of the sign-off run named under Results |
-| doc/margin_scan.png | eye opening against sampling phase and threshold at the corner with the smallest far-end eye | the same command |
+| doc/eyes.png | far-end eyes at the four corners, PRBS7, transistors | `python3 benches/lane/eyes.py SPEC --eyes doc/eyes.png --scan doc/margin_scan.png` on the spec folder of the sign-off run of `.ci/run` at 5271600, which the plot names (the run named under Results did not replot it) |
+| doc/margin_scan.png | eye opening against sampling phase and threshold at the corner with the smallest far-end eye | the same command, on the same run |
 | doc/pi_steps.png | every one-code and two-code step of the interpolator at the four corners | `python3 doc/pi_steps.py tt=FOLDER ss_hot=FOLDER ss_cold=FOLDER ff_cold=FOLDER --label ...` on the run folders of the bench runs named under Blocks (pi), or `make pi-corners pi-steps` |
 | doc/margin_moves.png | margin moves with the wire loads doubled | `python3 benches/lane/margin_moves.py` (doc/margin_moves.md names its runs) |
-| doc/training_trace.png | tx_core's codes against time, training on the model at tt | the command under Link model |
-| doc/channel_loss.png | the channel's SDD21 | `make channel` |
-| doc/layout.png | the routed logic | `flow/layout_png.py` on the flow's GDS |
+| doc/training_trace.png | tx_core's codes against time, training on the model at tt | the command under Link model, on the tree of b1feed4 |
+| doc/channel_loss.png | the channel's SDD21 | `python3 benches/channel/plot_channel.py` (`make channel`), on the channel of bb92396 |
+| doc/layout.png | the routed logic | `flow/layout_png.py` on the GDS of the flow at 68f3287 |
