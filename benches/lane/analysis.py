@@ -12,8 +12,22 @@ class MeasureError(Exception):
     pass
 
 
+def waveform(t, v, what="waveform"):
+    """t and v as float arrays, checked: equal lengths, at least two points, finite values and
+    time that never runs backwards."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
+        raise MeasureError(f"{what}: missing or ragged ({t.shape} times, {v.shape} values)")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError(f"{what}: a time or value is not a number")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError(f"{what}: time runs backwards")
+    return t, v
+
+
 def crossings(t, v, level=0.0, direction=0):
     """Linear-interpolated times where v crosses level (direction +1 rising, -1 falling)."""
+    t, v = waveform(t, v)
     s = v - level
     i = np.nonzero((s[:-1] < 0) != (s[1:] < 0))[0]
     if direction > 0:
@@ -25,12 +39,25 @@ def crossings(t, v, level=0.0, direction=0):
 
 
 def sample(t, v, times):
+    """v at the given times; a time outside the waveform raises instead of holding its end."""
+    t, v = waveform(t, v)
+    times = np.asarray(times, dtype=float)
+    if not np.all(np.isfinite(times)):
+        raise MeasureError("sample: a time is not a number")
+    if times.size and (times.min() < t[0] or times.max() > t[-1]):
+        raise MeasureError(f"sample: times {times.min()*1e9:.4f}-{times.max()*1e9:.4f} ns fall "
+                           f"outside the waveform's {t[0]*1e9:.4f}-{t[-1]*1e9:.4f} ns")
     return np.interp(times, t, v)
 
 
 def align(decisions, ref):
     """Rotation of the reference sequence (period len(ref)) that best matches the decisions.
     The polarity is fixed: a transmitter that inverts the data shows as errors."""
+    decisions, ref = np.asarray(decisions), np.asarray(ref)
+    if not len(decisions) or not len(ref):
+        raise MeasureError("align: no decisions or no reference")
+    if not (np.isin(decisions, (0, 1)).all() and np.isin(ref, (0, 1)).all()):
+        raise MeasureError("align: decisions and reference must be bits (0 or 1)")
     n = len(ref)
     best = None
     for off in range(n):
@@ -50,6 +77,10 @@ def eye(t, v, t0, n_ui, ref, step=0.25e-12):
     Errors are counted by an ideal slicer at the eye's centre (the middle of the open phases, or
     the phase of greatest height when none is open) against the labels. The scan covers
     n_ui - 1 bits from the first mean crossing after t0."""
+    ref = np.asarray(ref)
+    if len(ref) < 2 or n_ui < 12:
+        raise MeasureError(f"eye: {len(ref)} reference bits and {n_ui} UIs are too few")
+    t, v = waveform(t, v, "eye")
     t0_in = t0
     # start the phase scan at the mean zero crossing, so that every phase of the scan lies in
     # the same unit interval and one rotation of the labels holds for all of them
@@ -109,8 +140,11 @@ def even_odd(tc, t_ck_fall):
     """Even UI minus odd UI from the near-end crossings. Even UIs are ck8's low time: a crossing
     that starts an even UI follows a fall of ck_p (the clkbuf8 output) by less than half a
     period of ck8. Returns (even - odd in s, counts)."""
+    tc, t_ck_fall = np.asarray(tc, dtype=float), np.asarray(t_ck_fall, dtype=float)
     if len(t_ck_fall) < 4 or len(tc) < 20:
         raise MeasureError("too few clock or data crossings for even/odd")
+    if np.any(np.diff(t_ck_fall) <= 0) or not np.all(np.isfinite(tc)):
+        raise MeasureError("even/odd: clock falls out of order or a crossing is not a number")
     T8 = 2 * UI
     j = np.searchsorted(t_ck_fall, tc) - 1
     ok = j >= 0
@@ -127,13 +161,62 @@ def even_odd(tc, t_ck_fall):
 def retiming_margins(t_trans, t_close):
     """Setup side (transition to the next closing edge) and hold side (last closing edge to the
     transition), the smallest over all transitions (design review R1)."""
+    t_trans, t_close = np.asarray(t_trans, dtype=float), np.asarray(t_close, dtype=float)
     if len(t_trans) < 5 or len(t_close) < 5:
         raise MeasureError("too few transitions or closing edges")
+    if np.any(np.diff(t_close) <= 0) or not np.all(np.isfinite(t_trans)):
+        raise MeasureError("retiming: closing edges out of order or a transition is not a number")
     j = np.searchsorted(t_close, t_trans)
     ok = (j > 0) & (j < len(t_close))
+    if not ok.any():
+        raise MeasureError("retiming: no transition between two closing edges")
     setup = t_close[j[ok]] - t_trans[ok]
     hold = t_trans[ok] - t_close[j[ok] - 1]
     return float(setup.min()), float(hold.min())
+
+
+def settled_swing(labels, samples, least=5):
+    """Differential swing in volts: mean of the ones less mean of the zeros, over the bits that
+    follow an equal bit (settled), from an eye's labels and its samples at the centre."""
+    labels = np.asarray(labels)
+    samples = np.asarray(samples, dtype=float)
+    if labels.shape != samples.shape or labels.ndim != 1 or not np.isin(labels, (0, 1)).all():
+        raise MeasureError("swing: labels and samples missing, ragged or not bits")
+    if not np.all(np.isfinite(samples)):
+        raise MeasureError("swing: a sample is not a number")
+    labels = labels.astype(bool)
+    settled = np.r_[False, labels[1:] == labels[:-1]]
+    hi, lo = samples[settled & labels], samples[settled & ~labels]
+    if len(hi) < least or len(lo) < least:
+        raise MeasureError("too few settled bits for the near-end swing")
+    return float(hi.mean() - lo.mean())
+
+
+def glitch_pct(glitch_mv, swing_mvppd):
+    """A select glitch as a share of the swing, in percent."""
+    if not (np.isfinite(glitch_mv) and np.isfinite(swing_mvppd)) or glitch_mv < 0 \
+            or swing_mvppd <= 0:
+        raise MeasureError(f"glitch share: {glitch_mv} mV of a {swing_mvppd} mVppd swing")
+    return float(glitch_mv / swing_mvppd * 100)
+
+
+def supply_power(t, powers):
+    """Mean power of each supply over the window t (watts), their total, and the energy a bit
+    (joules a 62.5 ps UI). powers maps each supply to its delivered power on t."""
+    t = np.asarray(t, dtype=float)
+    if not powers:
+        raise MeasureError("power: no supply given")
+    for name, pw in powers.items():
+        waveform(t, pw, f"power of {name}")
+    span = t[-1] - t[0]
+    if span < UI:
+        raise MeasureError(f"power: a window of {span*1e12:.1f} ps is shorter than a UI")
+    parts = {k: float(np.trapezoid(np.asarray(pw, dtype=float), t)) for k, pw in powers.items()}
+    total = sum(parts.values())
+    if not total > 0:
+        raise MeasureError(f"power: the supplies deliver {total/span*1e3:.3f} mW in all "
+                           f"(a current's sign is wrong)")
+    return {k: e / span for k, e in parts.items()}, total / span, total / (span / UI)
 
 
 # ---------------------------------------------------------------- path runs
@@ -143,6 +226,8 @@ T8 = 2 * UI
 
 def wrap(x, period=T8):
     """x folded into (-period/2, period/2]."""
+    if not (np.isfinite(period) and period > 0) or not np.all(np.isfinite(x)):
+        raise MeasureError("wrap: a time is not a number or the period is not positive")
     y = np.mod(np.asarray(x, dtype=float) + period / 2, period) - period / 2
     return np.where(y <= -period / 2, y + period, y)
 
@@ -182,7 +267,7 @@ def rise_split(t_ck0_rise, t_replica_rise, period=500e-12):
 
 def decisions_after(t, v, t_events, hold, threshold):
     """Logic level of v a time `hold` after each event (1 above threshold)."""
-    return (np.interp(np.asarray(t_events) + hold, t, v) > threshold).astype(int)
+    return (sample(t, v, np.asarray(t_events, dtype=float) + hold) > threshold).astype(int)
 
 
 def turn_code(codes, early_fraction):
@@ -209,6 +294,8 @@ def turn_code(codes, early_fraction):
 
 def code_distance(a, b, turn=128):
     """|a - b| on a circle of `turn` codes."""
+    if not (np.isfinite(a) and np.isfinite(b) and turn > 0):
+        raise MeasureError(f"code distance: codes {a} and {b} on a turn of {turn}")
     d = np.mod(a - b, turn)
     return float(min(d, turn - d))
 
@@ -398,6 +485,8 @@ def clocked_duty(ck_rise, ck_fall, pad_rise, pad_fall, t_from, t_to):
 def _run_of(codes, code):
     """The consecutive run of codes (no wrap) that holds code, sorted."""
     have = set(codes)
+    if code not in have:
+        raise MeasureError(f"code {code} is not among the codes held")
     lo = hi = code
     while lo - 1 in have:
         lo -= 1

@@ -401,18 +401,14 @@ def lane_figures(t, w, vdd, m, order=7):
 
     # near end: swing from bits after an equal bit, glitch in runs of four or more
     near = an.eye(tt, vn, t_near, n_bits, ref)
-    lab, s = near["labels"], near["samples"]
-    settled = np.r_[False, lab[1:] == lab[:-1]]
-    hi, lo = s[settled & lab], s[settled & ~lab]
-    if len(hi) < 5 or len(lo) < 5:
-        raise an.MeasureError("too few settled bits for the near-end swing")
-    f["near_swing_mvppd"] = (hi.mean() - lo.mean()) * 1e3
+    lab = near["labels"]
+    f["near_swing_mvppd"] = an.settled_swing(lab, near["samples"]) * 1e3
     f["near_eye_height_mv"] = near["height"] * 1e3
     f["near_errors"] = near["errors"]
     ck_edges = an.crossings(tt, W["v(xl.ck_p)"] - W["v(xl.ck_n)"], 0.0)
     glitch, n_edges = an.select_glitch(tt, vn, near["centre_abs"] - UI / 2, lab, ck_edges)
     f["near_glitch_mv"] = glitch * 1e3
-    f["near_glitch_pct"] = glitch * 1e3 / f["near_swing_mvppd"] * 100
+    f["near_glitch_pct"] = an.glitch_pct(f["near_glitch_mv"], f["near_swing_mvppd"])
     f["near_glitch_edges"] = n_edges
 
     # first bit compared at the far end, as it leaves the pad, and the room past the stop
@@ -439,16 +435,13 @@ def lane_figures(t, w, vdd, m, order=7):
 
     # energy over the compared window: both supplies, iref, and the receiver termination's
     # share of the driver's current
-    span = tt[mt][-1] - tt[mt][0]
     parts = {"vdda": -W["v(vdda)"] * W["i(Vvdda)"], "vddd": -W["v(vddd)"] * W["i(Vvddd)"],
              "iref": -vdd * W["i(Vref_clean)"], "rx_termination": -vdd * W["i(Vrx)"]}
-    e_j = 0.0
-    for k, pw in parts.items():
-        ek = np.trapezoid(pw[mt], tt[mt])
-        f[f"power_{k}_mw"] = ek / span * 1e3
-        e_j += ek
-    f["power_mw"] = e_j / span * 1e3
-    f["energy_pj_per_bit"] = e_j / (span / UI) * 1e12
+    powers, total, per_bit = an.supply_power(tt[mt], {k: pw[mt] for k, pw in parts.items()})
+    for k, pw in powers.items():
+        f[f"power_{k}_mw"] = pw * 1e3
+    f["power_mw"] = total * 1e3
+    f["energy_pj_per_bit"] = per_bit * 1e12
 
     # retiming margins (R1): mux transitions against ck_p's fall
     for name in ("e", "o"):

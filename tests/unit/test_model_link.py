@@ -13,6 +13,13 @@ from model import channel  # noqa: E402
 from model.checks import ParamsError, load  # noqa: E402
 from model.link import StepResponses, far_eye, lane_responses  # noqa: E402
 
+
+def need_ngspice():
+    # fail, never skip: a test that cannot run has not passed
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH, so this test cannot run")
+
+
 SYNTHETIC = ROOT / "tests" / "cases" / "params_synthetic.json"
 RAMP_PS = 20.0
 DELAY_PS = 100.0
@@ -101,8 +108,8 @@ def test_garbled_or_short_input_fails(params):
         StepResponses([0.0, 1.0], [0.0, 1.0], [0.0, 0.0])
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
 def test_channel_transfer_from_ngspice(tmp_path, params):
+    need_ngspice()
     f, near, far = channel.transfer(tmp_path, "tt")
     print(f"DC pad-to-far {far[0] / near[0]:.4f}")
     # 2 ohm per side of DC resistance into 50 ohm
@@ -134,8 +141,8 @@ def test_swing_is_read_where_the_bench_read_it(params):
         swing_level(r, 5000.0)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
 def test_measured_step_sets_the_swing(tmp_path, params):
+    need_ngspice()
     # the same edge read from -0.2 with a swing of 350 mV, or from 0 with 420 mV
     t = np.arange(0.0, 261.0)
     clean = np.clip((t - 10.0) / 20.0, 0, 1)

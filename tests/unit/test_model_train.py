@@ -17,9 +17,14 @@ from model.train import (TrainingError, dead_output_figures, dead_output_trainin
 
 SYNTHETIC = ROOT / "tests" / "cases" / "params_synthetic.json"
 
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None or
-                                not (ROOT / "rtl" / "tx_core.sv").exists(),
-                                reason="needs iverilog and rtl/tx_core.sv")
+
+@pytest.fixture(autouse=True)
+def logic_tools():
+    # fail, never skip: the training runs the logic in Icarus
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not on PATH, so this test cannot run")
+    if not (ROOT / "rtl" / "tx_core.sv").exists():
+        pytest.fail("rtl/tx_core.sv is missing, so this test cannot run")
 
 
 @pytest.fixture(scope="module")
