@@ -56,6 +56,11 @@ def sweep(env, direction):
 
 
 def crossings(t, v, level, rising=True):
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1 or len(t) < 2:
+        raise SystemExit(f"waveform missing or ragged ({t.shape} against {v.shape})")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) < 0):
+        raise SystemExit("waveform garbled: a value is not a number or time runs backwards")
     s = np.sign(v - level)
     idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0] if rising else \
         np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
@@ -64,7 +69,12 @@ def crossings(t, v, level, rising=True):
 
 def analyse(env, name, vdd):
     t, y = read_wrdata(env.dir / name)
-    ckr, ckp, early, ivdd = y[:, 0], y[:, 1], y[:, 2], y[:, 3]
+    return sweep_figures(t, y[:, 0], y[:, 1], y[:, 2], y[:, 3], vdd, name)
+
+
+def sweep_figures(t, ckr, ckp, early, ivdd, vdd, name="sweep"):
+    """Flip point, flips, glitches, first and last decision, slowest ckr-to-early delay and
+    power of one sweep's waveforms."""
     mid = vdd / 2
     tr_r = crossings(t, ckr, mid, True)
     tr_c = crossings(t, ckp, mid, True)
@@ -105,13 +115,33 @@ def analyse(env, name, vdd):
     # power over whole 500 ps cycles after the start-up
     w = t > tr_r[0]
     n_cyc = int((t[w][-1] - t[w][0]) / 500e-12)
+    if n_cyc < 1:
+        raise SystemExit(f"{name}: no whole 500 ps cycle for the power")
     a = t[w][0]
     ww = (t >= a) & (t <= a + n_cyc * 500e-12)
     p = vdd * -np.trapezoid(ivdd[ww], t[ww]) / (t[ww][-1] - t[ww][0])
+    if not p > 0:
+        raise SystemExit(f"{name}: the supply delivers {p*1e6:.2f} uW (a current's sign is wrong)")
     if not delays:
         raise SystemExit(f"{name}: early never crossed mid-rail")
     return dict(flip=flip_t, flips=len(flips), glitch=glitch, first=dec[0], last=dec[-1],
                 delay=max(delays), power=p)
+
+
+def summary(ru, rd):
+    """The bench's figures from the up and the down sweep."""
+    # up sweep walks from leading (early=1) to lagging (early=0); down the other way
+    sense_ok = (ru["first"], ru["last"], rd["first"], rd["last"]) == (1, 0, 0, 1)
+    offset = 0.5 * (ru["flip"] + rd["flip"])
+    ok = abs(offset) <= 3e-12 and sense_ok and ru["flips"] + rd["flips"] == 2 \
+        and ru["glitch"] + rd["glitch"] == 0
+    return dict(offset_ps=offset * 1e12, offset_up_ps=ru["flip"] * 1e12,
+                offset_down_ps=rd["flip"] * 1e12,
+                hysteresis_ps=(ru["flip"] - rd["flip"]) * 1e12,
+                early_flips=ru["flips"] + rd["flips"], early_sense_errors=0 if sense_ok else 1,
+                early_glitches=ru["glitch"] + rd["glitch"],
+                ckr_to_early_max_ps=max(ru["delay"], rd["delay"]) * 1e12,
+                power_uw=0.5 * (ru["power"] + rd["power"]) * 1e6, bbpd_pass=1 if ok else 0)
 
 
 def main():
@@ -136,24 +166,18 @@ def main():
     # the two sweeps run side by side: two ngspice runs, one thread each
     with ThreadPoolExecutor(a.jobs) as ex:
         list(ex.map(lambda d: run(env.dir / d, env.dir), (up, down)))
-    ru = analyse(env, "sweep_up.txt", env.vdd)
-    rd = analyse(env, "sweep_down.txt", env.vdd)
-    # up sweep walks from leading (early=1) to lagging (early=0); down the other way
-    sense_ok = (ru["first"], ru["last"], rd["first"], rd["last"]) == (1, 0, 0, 1)
-    offset = 0.5 * (ru["flip"] + rd["flip"])
-    print(f"offset_ps = {offset * 1e12:.3f}")
-    print(f"offset_up_ps = {ru['flip'] * 1e12:.3f}")
-    print(f"offset_down_ps = {rd['flip'] * 1e12:.3f}")
-    print(f"hysteresis_ps = {(ru['flip'] - rd['flip']) * 1e12:.3f}")
+    f = summary(analyse(env, "sweep_up.txt", env.vdd), analyse(env, "sweep_down.txt", env.vdd))
+    print(f"offset_ps = {f['offset_ps']:.3f}")
+    print(f"offset_up_ps = {f['offset_up_ps']:.3f}")
+    print(f"offset_down_ps = {f['offset_down_ps']:.3f}")
+    print(f"hysteresis_ps = {f['hysteresis_ps']:.3f}")
     print(f"sweep_resolution_ps = {STEP * 1e12:.3f}")
-    print(f"early_flips = {ru['flips'] + rd['flips']}")
-    print(f"early_sense_errors = {0 if sense_ok else 1}")
-    print(f"early_glitches = {ru['glitch'] + rd['glitch']}")
-    print(f"ckr_to_early_max_ps = {max(ru['delay'], rd['delay']) * 1e12:.2f}")
-    print(f"power_uw = {0.5 * (ru['power'] + rd['power']) * 1e6:.2f}")
-    ok = abs(offset) <= 3e-12 and sense_ok and ru["flips"] + rd["flips"] == 2 \
-        and ru["glitch"] + rd["glitch"] == 0
-    print(f"bbpd_pass = {1 if ok else 0}")
+    print(f"early_flips = {f['early_flips']}")
+    print(f"early_sense_errors = {f['early_sense_errors']}")
+    print(f"early_glitches = {f['early_glitches']}")
+    print(f"ckr_to_early_max_ps = {f['ckr_to_early_max_ps']:.2f}")
+    print(f"power_uw = {f['power_uw']:.2f}")
+    print(f"bbpd_pass = {f['bbpd_pass']}")
 
 
 if __name__ == "__main__":

@@ -153,6 +153,9 @@ def run_tran(d):
 def ifft_pulse(f, h, h0):
     """Far-end pulse from the ac transfer: y = IFFT(H X) on the DT grid."""
     n = int(round(1 / (DF * DT)))
+    h = np.asarray(h, dtype=complex)
+    if not len(h) or len(h) > n // 2 or not np.all(np.isfinite(h)) or not np.isfinite(h0):
+        raise SystemExit(f"transfer of {len(h)} points (want 1 to {n // 2}, finite)")
     k = np.arange(n // 2 + 1)
     fk = k * DF
     hk = np.zeros(len(k), complex)
@@ -162,27 +165,40 @@ def ifft_pulse(f, h, h0):
     return np.arange(n) * DT, y
 
 
-def main():
-    d = run_dir()
-    mac, f, h = run_ac(d)
-    mtr, t, v = run_tran(d)
-    ti, yi = ifft_pulse(f, h, mac["h0"])
+def pulse_compare(t, v, ti, yi):
+    """The transient pulse and the ac one on the DT grid over 0 .. TSTOP: the grid, both
+    pulses, the transient's peak and the largest difference as a share of it (percent)."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.shape != v.shape or len(t) < 2 or not np.all(np.isfinite(v)) or t[-1] < TSTOP * (1 - 1e-6):
+        raise SystemExit("transient pulse missing, ragged or short")
     grid = ti[ti <= TSTOP]
     yt = np.interp(grid, t, v)
     yf = yi[:len(grid)]
     peak = np.max(np.abs(yt))
     if not peak > 0:
         raise SystemExit("transient pulse response is empty")
-    err = np.max(np.abs(yt - yf)) / peak * 100
+    return grid, yt, yf, peak, np.max(np.abs(yt - yf)) / peak * 100
+
+
+def pulse_delay(grid, yt):
+    """Peak time of the far-end pulse less the source pulse's centre (s)."""
+    return grid[np.argmax(yt)] - (T0 + TR / 2 + UI / 2)
+
+
+def main():
+    d = run_dir()
+    mac, f, h = run_ac(d)
+    mtr, t, v = run_tran(d)
+    ti, yi = ifft_pulse(f, h, mac["h0"])
+    grid, yt, yf, peak, err = pulse_compare(t, v, ti, yi)
     # the gain-2 probe's peak must agree with the written waveform (a cross-check of the data path)
     if abs(mtr["vpk"] / 2 - np.max(v)) > 1e-3 * peak:
         raise SystemExit("transient measure and written waveform disagree")
-    tc = T0 + TR / 2 + UI / 2
     np.savetxt(d / "pulse_cmp.dat", np.column_stack([grid, yt, yf]),
                header="t tran ifft (V per V of differential EMF)")
     print(f"loss_db = {-mac['sdd21_db']:.4f}")
     print(f"pulse_err_pct = {err:.4f}")
-    print(f"delay_ps = {(grid[np.argmax(yt)] - tc) * 1e12:.2f}")
+    print(f"delay_ps = {pulse_delay(grid, yt) * 1e12:.2f}")
     print(f"pulse_peak = {peak:.4f}")
     print(f"zdiff_ohm = {mac['zdiff']:.2f}")
     print(f"sdd11_db = {mac['s11_db']:.2f}")

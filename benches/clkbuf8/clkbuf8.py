@@ -83,6 +83,11 @@ LOAD_SUPPLIES = ("Vdl vdl vss {vdd}\nVdda vdda vss {vdd}\nVbn vbn vss 0.45\n"
 
 def crossings(t, d):
     """Times where d changes sign, linear between points; sign +1 rising, -1 falling."""
+    t, d = np.asarray(t, dtype=float), np.asarray(d, dtype=float)
+    if t.shape != d.shape or t.ndim != 1 or len(t) < 2:
+        raise SystemExit(f"waveform missing or ragged ({t.shape} against {d.shape})")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(d))) or np.any(np.diff(t) < 0):
+        raise SystemExit("waveform garbled: a value is not a number or time runs backwards")
     s = np.sign(d)
     i = np.nonzero((s[:-1] != s[1:]) & (s[:-1] != 0))[0]
     tc = t[i] - d[i] * (t[i + 1] - t[i]) / (d[i + 1] - d[i])
@@ -129,7 +134,12 @@ def delay(t, din, dout, t0):
     d = []
     for tx, sx in zip(to[to > t0], so[to > t0]):
         prev = ti[(ti < tx) & (si == sx)]
+        if not len(prev):
+            raise SystemExit(f"trim deck: an output crossing at {tx*1e12:.1f} ps has no input "
+                             f"crossing of the same sense before it")
         d.append(tx - prev[-1])
+    if not d:
+        raise SystemExit("trim deck: no output crossing for the delay")
     return np.mean(d) * 1e12
 
 
@@ -150,7 +160,42 @@ def edges(t, vp, d, t0, vdd):
             prv = hi[0][(hi[0] < tl) & (hi[1] < 0)]
             if len(prv):
                 fall.append(tl - prv[-1])
+    if not rise or not fall or not len(vx):
+        raise SystemExit(f"trim deck: {len(rise)} rises, {len(fall)} falls and {len(vx)} "
+                         f"crossings of ck_p for its edges")
     return np.mean(rise) * 1e12, np.mean(fall) * 1e12, np.mean(vx)
+
+
+def trim_figures(eo):
+    """Steps, range and code 31's excess from even-to-odd (ps) against code, codes 0..16
+    and 31; each code's step is its even-to-odd less the next code's."""
+    missing = [c for c in CODES if c not in eo]
+    if missing:
+        raise SystemExit(f"trim figures: codes {missing} have no even-to-odd")
+    steps = [eo[c][0] - eo[c + 1][0] for c in range(16)]
+    return dict(step_min_ps=min(steps), step_max_ps=max(steps),
+                trim_range_ps=eo[0][0] - eo[16][0], even_odd_untrimmed_ps=eo[8][0],
+                code31_minus_code16_ps=eo[31][0] - eo[16][0])
+
+
+def supply_jitter(t, clean, noisy, t_from=0.5e-9):
+    """Peak-to-peak (ps) of the crossing-time difference between the noisy copy and the clean
+    one, over every crossing after t_from; the crossings must pair one to one."""
+    tq, sq = crossings(t, clean)
+    tn, sn = crossings(t, noisy)
+    kq, kn = tq > t_from, tn > t_from
+    tq, sq, tn, sn = tq[kq], sq[kq], tn[kn], sn[kn]
+    if len(tq) != len(tn) or len(tq) < 36 or np.any(sq != sn):
+        raise SystemExit(f"jitter deck: crossings do not pair ({len(tq)} against {len(tn)})")
+    dt = (tn - tq) * 1e12
+    return dt.max() - dt.min(), len(dt)
+
+
+def supply_power_mw(iavg, vdd):
+    """Power (mW) from the mean current of the supply source (negative while it delivers)."""
+    if not np.isfinite(iavg) or iavg >= 0:
+        raise SystemExit(f"jitter deck: supply current {iavg} A does not deliver power")
+    return -iavg * vdd * 1e3
 
 
 def trim_deck(env, codes, tstop=1.0e-9, jobs=2):
@@ -187,14 +232,8 @@ def jitter_deck(env, tstop=3e-9):
     log = run(deck, env.dir)
     m = measures(log, ["iavg"])
     t, v = read_wrdata(env.dir / "jit.dat")
-    tq, sq = crossings(t, v[:, 0])
-    tn, sn = crossings(t, v[:, 1])
-    kq, kn = tq > 0.5e-9, tn > 0.5e-9
-    tq, sq, tn, sn = tq[kq], sq[kq], tn[kn], sn[kn]
-    if len(tq) != len(tn) or len(tq) < 36 or np.any(sq != sn):
-        raise SystemExit(f"jitter deck: crossings do not pair ({len(tq)} against {len(tn)})")
-    dt = (tn - tq) * 1e12
-    return dt.max() - dt.min(), -m["iavg"] * env.vdd * 1e3, len(dt)
+    pp, n = supply_jitter(t, v[:, 0], v[:, 1])
+    return pp, supply_power_mw(m["iavg"], env.vdd), n
 
 
 def main():
@@ -228,12 +267,8 @@ def main():
             return
         for c in (0, 8, 16):
             print(f"high_time_code{c}_ps = {eo[c][1]:.3f}")
-        steps = [eo[c][0] - eo[c + 1][0] for c in range(16)]
-        print(f"step_min_ps = {min(steps):.3f}")
-        print(f"step_max_ps = {max(steps):.3f}")
-        print(f"trim_range_ps = {eo[0][0] - eo[16][0]:.3f}")
-        print(f"even_odd_untrimmed_ps = {eo[8][0]:.3f}")
-        print(f"code31_minus_code16_ps = {eo[31][0] - eo[16][0]:.3f}")
+        for name, value in trim_figures(eo).items():
+            print(f"{name} = {value:.3f}")
     if a.only != "trim":
         jpp, p, n = jitter_deck(env)
         print(f"supply_jitter_pp_ps = {jpp:.3f}  # {n} crossings, seed {NOISE_SEED}, +-{NOISE_MV:g} mV every 20 ps")

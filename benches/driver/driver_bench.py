@@ -205,12 +205,9 @@ def figures(t, w, vdd):
     f["far_errors"] = far["errors"]
     f["bits_checked"] = far["bits"]
     near = an.eye(tt, vn, T_START, N_BITS, ref)
-    lab, smp = near["labels"], near["samples"]
-    settled = np.r_[False, lab[1:] == lab[:-1]]
-    hi, lo = smp[settled & lab], smp[settled & ~lab]
-    if len(hi) < 5 or len(lo) < 5:
-        raise an.MeasureError("too few settled bits for the near-end swing")
-    f["near_swing_mvppd"] = (hi.mean() - lo.mean()) * 1e3
+    lab = near["labels"]
+    hi, lo = an.settled_levels(lab, near["samples"])
+    f["near_swing_mvppd"] = (hi - lo) * 1e3
     f["near_eye_height_mv"] = near["height"] * 1e3
     f["near_eye_width_ui"] = near["width_ui"]
     mt = (tt >= T_START) & (tt <= T_START + N_BITS * UI)
@@ -224,7 +221,7 @@ def figures(t, w, vdd):
     kk_c = np.clip(kk, 2, len(lab) - 2)
     runs_ok = ok & (lab[kk_c - 2] == lab[kk_c - 1]) & (lab[kk_c] == lab[kk_c + 1]) \
         & (lab[kk_c] != lab[kk_c - 1])
-    e = edges(tt, vn, lo.mean(), hi.mean(), tcr, lab[kk_c], runs_ok)
+    e = edges(tt, vn, lo, hi, tcr, lab[kk_c], runs_ok)
     if len(e) < 4:
         raise an.MeasureError(f"only {len(e)} settled transitions for the edge")
     f["edge_20_80_ps"] = float(e.mean()) * 1e12

@@ -175,9 +175,9 @@ def retiming_margins(t_trans, t_close):
     return float(setup.min()), float(hold.min())
 
 
-def settled_swing(labels, samples, least=5):
-    """Differential swing in volts: mean of the ones less mean of the zeros, over the bits that
-    follow an equal bit (settled), from an eye's labels and its samples at the centre."""
+def settled_levels(labels, samples, least=5):
+    """Mean of the ones and mean of the zeros in volts, over the bits that follow an equal bit
+    (settled), from an eye's labels and its samples at the centre."""
     labels = np.asarray(labels)
     samples = np.asarray(samples, dtype=float)
     if labels.shape != samples.shape or labels.ndim != 1 or not np.isin(labels, (0, 1)).all():
@@ -189,7 +189,13 @@ def settled_swing(labels, samples, least=5):
     hi, lo = samples[settled & labels], samples[settled & ~labels]
     if len(hi) < least or len(lo) < least:
         raise MeasureError("too few settled bits for the near-end swing")
-    return float(hi.mean() - lo.mean())
+    return float(hi.mean()), float(lo.mean())
+
+
+def settled_swing(labels, samples, least=5):
+    """Differential swing in volts: settled ones less settled zeros."""
+    one, zero = settled_levels(labels, samples, least)
+    return one - zero
 
 
 def glitch_pct(glitch_mv, swing_mvppd):

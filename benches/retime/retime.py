@@ -98,6 +98,11 @@ def load_text():
 
 def crossings(t, y, level=0.0):
     """Times where y crosses level (linear interpolation), and the direction (+1 rising)."""
+    t, y = np.asarray(t, dtype=float), np.asarray(y, dtype=float)
+    if t.shape != y.shape or t.ndim != 1 or len(t) < 2:
+        raise SystemExit(f"waveform missing or ragged ({t.shape} against {y.shape})")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))) or np.any(np.diff(t) < 0):
+        raise SystemExit("waveform garbled: a value is not a number or time runs backwards")
     s = y >= level                      # a sample exactly on the level counts as above
     idx = np.nonzero(s[:-1] != s[1:])[0]
     tc = t[idx] - (y[idx] - level) * (t[idx + 1] - t[idx]) / (y[idx + 1] - y[idx])
@@ -125,6 +130,65 @@ def simulate(env, tag, shift, tcq, vbn=0.45):
     return meas, t, dict(zip(names, v.T)), td8
 
 
+def clock_to_q(tc, ck_rise):
+    """Each transition less the latest phase rise before it (s), for the transitions that have
+    one."""
+    ck_rise = np.asarray(ck_rise, dtype=float)
+    tcq = [x - ck_rise[ck_rise < x][-1] for x in tc if np.any(ck_rise < x)]
+    if not tcq:
+        raise SystemExit("clock-to-q: no mux transition after a phase rise")
+    return np.array(tcq)
+
+
+def window_margins(tc, closing, period=T8):
+    """Smallest setup (closing edge less the last transition within a period before it) and
+    smallest hold (first transition within a period after it less the edge), in seconds."""
+    setup, hold = [], []
+    for f in closing:
+        before, after = tc[tc < f], tc[tc > f]
+        # a transition stands for a bit slot: the last one within a period before f
+        if len(before) and f - before[-1] < period:
+            setup.append(f - before[-1])
+        if len(after) and after[0] - f < period:
+            hold.append(after[0] - f)
+    if not setup or not hold:
+        raise SystemExit(f"margins: {len(setup)} setup and {len(hold)} hold sides found")
+    return min(setup), min(hold)
+
+
+def ready_margin(lc, pass_start, period=T8):
+    """Smallest time (s) from a latch's last output crossing to the start of the interval the
+    cmlmux passes it, over the crossings from a period before to half a period after."""
+    ready = []
+    for p in pass_start:
+        b = lc[(lc < p + period / 2) & (lc > p - period)]
+        if len(b):
+            ready.append(p - b[-1])
+    if not ready:
+        raise SystemExit("ready: no latch output crossing near a pass start")
+    return min(ready)
+
+
+def power_figures(meas, vdd):
+    """Supply power of the muxes and latches and the clock pins' charge as power (mW) and
+    capacitance (fF); the latch figures are the mean of E1, O1 and O2."""
+    need = ["i_muxe", "i_muxo", "i_le1", "i_lo1", "i_lo2", "q_ck0", "q_ck90", "q_ck180",
+            "q_ck270", "q_cklp", "q_ckln"]
+    missing = [k for k in need if k not in meas or not np.isfinite(meas[k])]
+    if missing:
+        raise SystemExit(f"power: measures {missing} missing")
+    f = {"p_mux4_mw": -1e3 * vdd * meas["i_muxe"], "p_mux4_o_mw": -1e3 * vdd * meas["i_muxo"],
+         "p_rtlatch_mw": -1e3 * vdd * (meas["i_le1"] + meas["i_lo1"] + meas["i_lo2"]) / 3}
+    qck = sum(-meas[f"q_ck{d}"] for d in (0, 90, 180, 270)) / 2   # two muxes on the phases
+    f["p_ck2_equiv_mw"] = 1e3 * qck * vdd / T2
+    # per latch, each clock pin: charge on its rise as a capacitance, and C*V^2*f for both pins
+    qp, qn = -meas["q_cklp"] / 3, -meas["q_ckln"] / 3
+    f["c_rtlatch_ck_ff"] = 1e15 * qp / vdd
+    f["c_rtlatch_ckb_ff"] = 1e15 * qn / vdd
+    f["p_rtlatch_ck_equiv_mw"] = 1e3 * (qp + qn) * vdd / T8
+    return f
+
+
 def analyse(env, t, w, topen):
     """topen: the ck8 rise (50 %) meant to sit on the opening of window 0 of cycle 0."""
     vdd = env.vdd
@@ -143,29 +207,17 @@ def analyse(env, t, w, topen):
         tc, _ = crossings(t, w[q] - w[qb])
         tc = tc[(tc > tmin - T8) & (tc < tmax)]
         if mux == "E":
-            # clock-to-q: each transition against the latest phase rise before it
-            tcq = [x - ck_rise[ck_rise < x][-1] for x in tc if np.any(ck_rise < x)]
+            tcq = clock_to_q(tc, ck_rise)
             out["mux_tcq_ps"] = 1e12 * float(np.mean(tcq))
             out["mux_tcq_max_ps"] = 1e12 * float(np.max(tcq))
         # margins: every closing edge (ck_p fall) against the mux transitions around it
-        setup, hold = [], []
-        for f in f8[(f8 > tmin) & (f8 < tmax)]:
-            before, after = tc[tc < f], tc[tc > f]
-            # a transition stands for a bit slot: the last one within a period before f
-            if len(before) and f - before[-1] < T8:
-                setup.append(f - before[-1])
-            if len(after) and after[0] - f < T8:
-                hold.append(after[0] - f)
-        out[f"margin_{mux.lower()}_ps"] = 1e12 * min(setup) if setup else float("nan")
-        out[f"hold_{mux.lower()}_ps"] = 1e12 * min(hold) if hold else float("nan")
+        setup, hold = window_margins(tc, f8[(f8 > tmin) & (f8 < tmax)])
+        out[f"margin_{mux.lower()}_ps"] = 1e12 * setup
+        out[f"hold_{mux.lower()}_ps"] = 1e12 * hold
         # ready: the latch's output crossing to the start of the interval the cmlmux passes it
         lc, _ = crossings(t, w[lq] - w[lqb])
-        ready = []
-        for p in pass_start[(pass_start > tmin) & (pass_start < tmax)]:
-            b = lc[(lc < p + T8 / 2) & (lc > p - T8)]
-            if len(b):
-                ready.append(p - b[-1])
-        out[f"ready_{mux.lower()}_ps"] = 1e12 * min(ready) if ready else float("nan")
+        out[f"ready_{mux.lower()}_ps"] = 1e12 * ready_margin(
+            lc, pass_start[(pass_start > tmin) & (pass_start < tmax)])
         # bits: sample the latch at the middle of the interval the cmlmux passes it
         for p in pass_start[(pass_start > tmin) & (pass_start < tmax - T8 / 2)]:
             ts = p + T8 / 4
@@ -181,7 +233,10 @@ def analyse(env, t, w, topen):
             sw_all.append(abs(dv))
             if (dv > 0) != bool(want) or abs(dv) < VSW_MIN:
                 ok_all = False
-    out["latch_swing_v"] = float(min(sw_all)) if sw_all else float("nan")
+    # no bit checked is no result: a check with nothing to judge must not pass
+    if not sw_all:
+        raise SystemExit("retime: no retimed bit inside the checked interval")
+    out["latch_swing_v"] = float(min(sw_all))
     sel = (t > tmin) & (t < tmax)
     out["latch_se_swing_v"] = float(w["e1q"][sel].max() - w["e1q"][sel].min())
     return out, ok_all
@@ -216,17 +271,8 @@ def main():
         print(f"{k} = {fig[k]:.4g}")
     print(f"bits_ok_at_ck8_rise = {int(ok)}")
     print(f"load_is_cmlmux = {int(USE_CML)}")
-    vdd = env.vdd
-    print(f"p_mux4_mw = {-1e3 * vdd * meas['i_muxe']:.4g}")
-    print(f"p_mux4_o_mw = {-1e3 * vdd * meas['i_muxo']:.4g}")
-    print(f"p_rtlatch_mw = {-1e3 * vdd * (meas['i_le1'] + meas['i_lo1'] + meas['i_lo2']) / 3:.4g}")
-    qck = sum(-meas[f"q_ck{d}"] for d in (0, 90, 180, 270)) / 2   # two muxes on the phases
-    print(f"p_ck2_equiv_mw = {1e3 * qck * vdd / T2:.4g}")
-    # per latch, each clock pin: charge on its rise as a capacitance, and C*V^2*f for both pins
-    qp, qn = -meas["q_cklp"] / 3, -meas["q_ckln"] / 3
-    print(f"c_rtlatch_ck_ff = {1e15 * qp / vdd:.4g}")
-    print(f"c_rtlatch_ckb_ff = {1e15 * qn / vdd:.4g}")
-    print(f"p_rtlatch_ck_equiv_mw = {1e3 * (qp + qn) * vdd / T8:.4g}")
+    for k, v in power_figures(meas, env.vdd).items():
+        print(f"{k} = {v:.4g}")
     if a.no_sweep:
         return 0 if ok else 1
     # early / late tolerance: bisection on the ck8 shift to 1 ps; a transition moving late

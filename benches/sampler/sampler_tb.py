@@ -80,6 +80,11 @@ def ck_rises(n):
 
 
 def crossings(t, v, level):
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1 or len(t) < 2:
+        raise SystemExit(f"waveform missing or ragged ({t.shape} against {v.shape})")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) < 0):
+        raise SystemExit("waveform garbled: a value is not a number or time runs backwards")
     s = np.sign(v - level)
     idx = np.where(s[:-1] != s[1:])[0]
     return np.array([t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]) for i in idx])
@@ -162,24 +167,100 @@ def mismatch_offset(env, seed):
     run(env.dir / "offset.sp", env.dir)
     t, y = read_wrdata(env.dir / "offset.txt")
     dec = decisions(t, y[:, 0], r_o, env.vdd, len(lv_o))[1:]
-    lv = np.array(lv_o[1:])
-    n = len(lv) // 2
-    fu, fd = np.where(np.diff(dec[:n]) != 0)[0], np.where(np.diff(dec[n:]) != 0)[0]
-    if len(fu) == 0 or len(fd) == 0:
-        raise SystemExit(f"seed {seed}: q did not flip inside +-40 mV")
-    v_up = 0.5 * (lv[fu[0]] + lv[fu[0] + 1])
-    v_dn = 0.5 * (lv[n + fd[0]] + lv[n + fd[0] + 1])
-    print(f"offset_mismatch_seed{seed}_mv = {0.5 * (v_up + v_dn) * 1e3:.3f}")
+    st = staircase(lv_o[1:], dec, f"seed {seed}: q did not flip inside +-40 mV")
+    print(f"offset_mismatch_seed{seed}_mv = {st['offset_mv']:.3f}")
     print(f"offset_mismatch_resolution_mv = {OFF_STEP * 1e3:.3f}")
-    print(f"offset_mismatch_flips = {len(fu) + len(fd)}")
+    print(f"offset_mismatch_flips = {st['flips']}")
 
 
 def decisions(t, q, rises, vdd, n):
+    """q read 0.9 of a cycle after each of the first n rises: 1 above vdd/2, -1 below."""
+    t, q = np.asarray(t, dtype=float), np.asarray(q, dtype=float)
+    if len(rises) < n or t.shape != q.shape or len(t) < 2:
+        raise SystemExit("decisions: waveform or sampler rises missing")
+    at = np.asarray(rises[:n], dtype=float) + 0.9 * TCK
+    if n and (at.min() < t[0] or at.max() > t[-1]):
+        raise SystemExit("decisions: a read time lies outside the waveform")
     out = []
     for k in range(n):
-        v = np.interp(rises[k] + 0.9 * TCK, t, q)
+        v = np.interp(at[k], t, q)
         out.append(1 if v > vdd / 2 else -1 if v < vdd / 2 else 0)
     return np.array(out)
+
+
+def staircase(levels, dec, missing="offset: q did not flip inside the staircase"):
+    """Switching points of a staircase that rises and falls through the same levels: the first
+    flip on the way up and on the way down, their mean (offset) and difference (hysteresis),
+    the flips counted and whether each half ends on the side it should."""
+    lv, dec = np.asarray(levels, dtype=float), np.asarray(dec)
+    n = len(lv) // 2
+    if n < 2 or len(lv) != 2 * n or len(dec) != len(lv):
+        raise SystemExit("staircase: levels and decisions missing or ragged")
+    up_d, up_l, dn_d, dn_l = dec[:n], lv[:n], dec[n:], lv[n:]
+    fu, fd = np.where(np.diff(up_d) != 0)[0], np.where(np.diff(dn_d) != 0)[0]
+    if len(fu) == 0 or len(fd) == 0:
+        raise SystemExit(missing)
+    sense_ok = not (up_d[0] != -1 or up_d[-1] != 1 or dn_d[0] != 1 or dn_d[-1] != -1)
+    v_up = 0.5 * (up_l[fu[0]] + up_l[fu[0] + 1])
+    v_dn = 0.5 * (dn_l[fd[0]] + dn_l[fd[0] + 1])
+    return dict(offset_mv=0.5 * (v_up + v_dn) * 1e3, hysteresis_mv=(v_up - v_dn) * 1e3,
+                flips=len(fu) + len(fd), sense_ok=sense_ok)
+
+
+def speed_errors(dec, levels):
+    """Decisions against the sign of each level: errors at 20 mV (first 16) and at 100 mV."""
+    dec, want = np.asarray(dec), np.sign(np.asarray(levels, dtype=float))
+    if len(dec) != len(want) or len(want) != 2 * len(PATTERN):
+        raise SystemExit(f"speed: {len(dec)} decisions for {len(want)} symbols")
+    return int(np.sum(dec[:16] != want[:16])), int(np.sum(dec[16:] != want[16:]))
+
+
+def clock_to_q(t, ck, q, levels, rises, vdd):
+    """Slowest ck-to-q (s) at 20 mV and at 100 mV over the symbols that change sign, from ck's
+    crossing nearest each rise to q's next crossing; q that never switches counts as infinite."""
+    ckx = crossings(t, ck, vdd / 2)
+    qx = crossings(t, q, vdd / 2)
+    if not len(ckx):
+        raise SystemExit("clock-to-q: ck never crosses mid-rail")
+    tcq = {20: [], 100: []}
+    for k in range(1, len(levels)):
+        if levels[k] == levels[k - 1] or np.sign(levels[k]) == np.sign(levels[k - 1]):
+            continue
+        rise = ckx[np.argmin(abs(ckx - rises[k]))]
+        after = qx[(qx > rise) & (qx < rise + 0.9 * TCK)]
+        key = 20 if abs(levels[k]) < 50e-3 else 100
+        tcq[key].append(after[0] - rise if after.size else np.inf)
+    if not tcq[20] or not tcq[100]:
+        raise SystemExit("clock-to-q: no change of sign at 20 mV or at 100 mV")
+    return max(tcq[20]), max(tcq[100])
+
+
+def q_glitches(t, q, rises, n, vdd):
+    """Cycles in which q leaves its rail between 0.3 of a cycle after a rise and the next rise."""
+    glitch = 0
+    for k in range(1, n - 1):
+        w = (t > rises[k] + 0.3 * TCK) & (t < rises[k + 1])
+        if w.any() and (q[w].max() - q[w].min()) > 0.1 * vdd:
+            glitch += 1
+    return glitch
+
+
+def kickback(t, vp, vn, vd, rises, n):
+    """Largest |pad differential - source differential| within 60 ps after each rise (V)."""
+    kick = 0.0
+    for k in range(1, n):
+        w = (t > rises[k]) & (t < rises[k] + 60e-12)
+        if not w.any():
+            raise SystemExit(f"kickback: no sample within 60 ps of rise {k}")
+        kick = max(kick, np.max(np.abs((vp[w] - vn[w]) - vd[w])))
+    return kick
+
+
+def input_cap(charge, step=0.02):
+    """Input capacitance (F) from the charge drawn over a step of the input."""
+    if not np.isfinite(charge) or charge == 0:
+        raise SystemExit(f"input capacitance: charge {charge} C")
+    return abs(charge) / step
 
 
 def main():
@@ -207,61 +288,34 @@ def main():
     t, y = read_wrdata(env.dir / "offset.txt")
     q = y[:, 0]
     dec = decisions(t, q, r_o, vdd, len(lv_o))[1:]
-    lv = np.array(lv_o[1:])
-    n = len(lv) // 2
-    up_d, up_l, dn_d, dn_l = dec[:n], lv[:n], dec[n:], lv[n:]
-    fu, fd = np.where(np.diff(up_d) != 0)[0], np.where(np.diff(dn_d) != 0)[0]
-    if len(fu) == 0 or len(fd) == 0:
-        raise SystemExit("offset: q did not flip inside the staircase (offset beyond +-R)")
-    if up_d[0] != -1 or up_d[-1] != 1 or dn_d[0] != 1 or dn_d[-1] != -1:
+    st = staircase(lv_o[1:], dec, "offset: q did not flip inside the staircase (offset beyond +-R)")
+    if not st["sense_ok"]:
         fails += 1
-    v_up = 0.5 * (up_l[fu[0]] + up_l[fu[0] + 1])
-    v_dn = 0.5 * (dn_l[fd[0]] + dn_l[fd[0] + 1])
-    print(f"offset_mv = {0.5 * (v_up + v_dn) * 1e3:.3f}")
-    print(f"hysteresis_mv = {(v_up - v_dn) * 1e3:.3f}")
+    print(f"offset_mv = {st['offset_mv']:.3f}")
+    print(f"hysteresis_mv = {st['hysteresis_mv']:.3f}")
     print(f"offset_resolution_mv = {OFF_STEP * 1e3:.3f}")
-    print(f"offset_flips = {len(fu) + len(fd)}")
+    print(f"offset_flips = {st['flips']}")
 
     # speed: decisions, clock-to-q, kickback
     t, y = read_wrdata(env.dir / "speed.txt")
     q, ck, vp, vn, vd = y[:, 0], y[:, 2], y[:, 3], y[:, 4], y[:, 1]
     dec = decisions(t, q, r_s, vdd, len(lv_s))[1:]
-    want = np.sign(lv_s[1:])
-    err20 = int(np.sum(dec[:16] != want[:16]))
-    err100 = int(np.sum(dec[16:] != want[16:]))
-    ckx = crossings(t, ck, vdd / 2)
-    qx = crossings(t, q, vdd / 2)
-    tcq = {20: [], 100: []}
-    for k in range(1, len(lv_s)):
-        if lv_s[k] == lv_s[k - 1] or np.sign(lv_s[k]) == np.sign(lv_s[k - 1]):
-            continue
-        rise = ckx[np.argmin(abs(ckx - r_s[k]))]
-        after = qx[(qx > rise) & (qx < rise + 0.9 * TCK)]
-        key = 20 if abs(lv_s[k]) < 50e-3 else 100
-        tcq[key].append(after[0] - rise if after.size else np.inf)
-    # glitches: q leaves its rail between 0.3 T after a rise and the next rise
-    glitch = 0
-    for k in range(1, len(lv_s) - 1):
-        w = (t > r_s[k] + 0.3 * TCK) & (t < r_s[k + 1])
-        if w.any() and (q[w].max() - q[w].min()) > 0.1 * vdd:
-            glitch += 1
-    # kickback: pad differential minus source differential, within 60 ps after each rise
-    kick = 0.0
-    for k in range(1, len(lv_s)):
-        w = (t > r_s[k]) & (t < r_s[k] + 60e-12)
-        kick = max(kick, np.max(np.abs((vp[w] - vn[w]) - vd[w])))
+    err20, err100 = speed_errors(dec, lv_s[1:])
+    tcq20, tcq100 = clock_to_q(t, ck, q, lv_s, r_s, vdd)
+    glitch = q_glitches(t, q, r_s, len(lv_s), vdd)
+    kick = kickback(t, vp, vn, vd, r_s, len(lv_s))
     m = measures(logs["speed.sp"], ["ivdd_avg"])
     print(f"errors_20mv = {err20}")
     print(f"errors_100mv = {err100}")
     print(f"decisions_checked = {len(dec)}")
     print(f"q_glitches = {glitch}")
-    print(f"clk_to_q_20mv_ps = {max(tcq[20]) * 1e12:.2f}")
-    print(f"clk_to_q_100mv_ps = {max(tcq[100]) * 1e12:.2f}")
+    print(f"clk_to_q_20mv_ps = {tcq20 * 1e12:.2f}")
+    print(f"clk_to_q_100mv_ps = {tcq100 * 1e12:.2f}")
     print(f"kickback_mv = {kick * 1e3:.3f}")
     print(f"power_uw = {-m['ivdd_avg'] * vdd * 1e6:.2f}")
 
     m = measures(logs["cin.sp"], ["q_low", "q_high"])
-    c_lo, c_hi = abs(m["q_low"]) / 0.02, abs(m["q_high"]) / 0.02
+    c_lo, c_hi = input_cap(m["q_low"]), input_cap(m["q_high"])
     print(f"cin_reset_ff = {c_lo * 1e15:.3f}")
     print(f"cin_latched_ff = {c_hi * 1e15:.3f}")
     print(f"sense_errors = {fails}")
