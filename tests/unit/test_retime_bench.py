@@ -104,3 +104,88 @@ def test_crossings_with_direction_and_garbled_input():
         rt.crossings(t, y[:-1])
     with pytest.raises(SystemExit):
         rt.crossings(t, np.r_[y[:-1], np.nan])
+
+
+# the whole analysis on made-up clocks, mux outputs and latches
+
+VDD = 0.7
+TCQ = 25 * PS
+T = np.arange(0.0, rt.T0 + rt.NCYC * rt.T2 + 100 * PS, 0.5 * PS)
+RISES = rt.T0 + TCQ + np.arange(4 * rt.NCYC + 1) * T8       # ck_p's rises, window n at RISES[n]
+
+
+def clock(first_rise, period, ramp=10 * PS):
+    phase = np.mod(T - first_rise + ramp / 2, period)
+    return np.interp(phase, [0, ramp, period / 2, period / 2 + ramp, period], [0, VDD, VDD, 0, 0])
+
+
+def stream(changes, first, swing=VDD, ramp=4 * PS):
+    """A differential level of +-swing that takes each (time, bit) at its time."""
+    points, level = [(T[0], first)], first
+    for x, b in changes:
+        if b != level:
+            points += [(x - ramp / 2, level), (x + ramp / 2, b)]
+            level = b
+    points.append((T[-1], level))
+    return (2 * np.interp(T, *zip(*points)) - 1) * swing
+
+
+def bench_waves(e1_bits=None, e1_swing=VDD, e_delay=5 * PS, o_delay=12 * PS):
+    n = np.arange(4 * rt.NCYC)
+    bits = {mux: [rt.bit(mux, *divmod(int(k), 4)) for k in n] for mux in "EO"}
+    e1 = bits["E"] if e1_bits is None else e1_bits
+    w = {f"ck{d}": clock(rt.T0 + i * T8, rt.T2) for i, d in enumerate((0, 90, 180, 270))}
+    w["ckp"] = clock(RISES[0], T8)
+    for name, changes, first, swing in (
+            ("em", zip(RISES[n] + e_delay, bits["E"]), bits["E"][0], VDD),
+            ("om", zip(RISES[n] + o_delay, bits["O"]), bits["O"][0], VDD),
+            ("e1", zip(RISES[n] + T8 / 2 - 20 * PS, e1), e1[0], e1_swing),
+            ("o1", zip(RISES[n] + T8 / 2, bits["O"]), bits["O"][0], VDD),
+            ("o2", zip(RISES[n + 1] - 30 * PS, bits["O"]), bits["O"][0], VDD)):
+        d = stream(list(changes), first, swing)
+        q, qb = (f"{name}q", f"{name}q_b") if name in ("em", "om") else (f"{name}q", f"{name}qb")
+        w[q], w[qb] = VDD / 2 + d / 2, VDD / 2 - d / 2
+    return w
+
+
+class Bench:
+    vdd = VDD
+
+
+def analyse(w):
+    return rt.analyse(Bench(), T, w, RISES[0])
+
+
+def test_analyse_known_margins_and_bits():
+    out, ok = analyse(bench_waves())
+    for k, v in out.items():
+        print(f"{k} = {v:.4g}")
+    assert ok
+    assert out["mux_tcq_ps"] == pytest.approx(30.0, abs=0.05)
+    assert out["margin_e_ps"] == pytest.approx(57.5, abs=0.05)
+    assert out["hold_e_ps"] == pytest.approx(67.5, abs=0.05)
+    assert out["margin_o_ps"] == pytest.approx(50.5, abs=0.05)
+    assert out["hold_o_ps"] == pytest.approx(74.5, abs=0.05)
+    assert out["ready_e_ps"] == pytest.approx(20.0, abs=0.05)
+    assert out["ready_o_ps"] == pytest.approx(30.0, abs=0.05)
+    assert out["latch_swing_v"] == pytest.approx(VDD)
+
+
+def test_analyse_catches_a_wrong_bit_a_late_window_and_an_inverted_latch():
+    n = 4 * rt.NCYC
+    right = [rt.bit("E", *divmod(k, 4)) for k in range(n)]
+    wrong = list(right)
+    wrong[10] = 1 - wrong[10]
+    assert not analyse(bench_waves(e1_bits=wrong))[1]
+    late = [right[0]] + right[:-1]
+    assert not analyse(bench_waves(e1_bits=late))[1]
+    assert not analyse(bench_waves(e1_bits=[1 - b for b in right]))[1]
+    small, ok = analyse(bench_waves(e1_swing=0.25))
+    assert not ok and small["latch_swing_v"] == pytest.approx(0.25)
+
+
+def test_analyse_fails_without_a_clock():
+    w = bench_waves()
+    w["ckp"] = np.full(len(T), VDD)
+    with pytest.raises(SystemExit):
+        analyse(w)
