@@ -180,6 +180,13 @@ def pulse_compare(t, v, ti, yi):
     return grid, yt, yf, peak, np.max(np.abs(yt - yf)) / peak * 100
 
 
+def loss(sdd21_db):
+    """Insertion loss (dB, positive) from SDD21 in dB; a passive channel has no gain."""
+    if not np.isfinite(sdd21_db) or sdd21_db > 0:
+        raise SystemExit(f"SDD21 of {sdd21_db} dB: not a passive channel's")
+    return -sdd21_db
+
+
 def pulse_delay(grid, yt):
     """Peak time of the far-end pulse less the source pulse's centre (s)."""
     return grid[np.argmax(yt)] - (T0 + TR / 2 + UI / 2)
@@ -196,7 +203,7 @@ def main():
         raise SystemExit("transient measure and written waveform disagree")
     np.savetxt(d / "pulse_cmp.dat", np.column_stack([grid, yt, yf]),
                header="t tran ifft (V per V of differential EMF)")
-    print(f"loss_db = {-mac['sdd21_db']:.4f}")
+    print(f"loss_db = {loss(mac['sdd21_db']):.4f}")
     print(f"pulse_err_pct = {err:.4f}")
     print(f"delay_ps = {pulse_delay(grid, yt) * 1e12:.2f}")
     print(f"pulse_peak = {peak:.4f}")

@@ -256,6 +256,13 @@ def kickback(t, vp, vn, vd, rises, n):
     return kick
 
 
+def supply_power(iavg, vdd):
+    """Power (W) from the mean current of the supply source (negative while it delivers)."""
+    if not np.isfinite(iavg) or iavg >= 0:
+        raise SystemExit(f"power: supply current {iavg} A does not deliver power")
+    return -iavg * vdd
+
+
 def input_cap(charge, step=0.02):
     """Input capacitance (F) from the charge drawn over a step of the input."""
     if not np.isfinite(charge) or charge == 0:
@@ -312,7 +319,7 @@ def main():
     print(f"clk_to_q_20mv_ps = {tcq20 * 1e12:.2f}")
     print(f"clk_to_q_100mv_ps = {tcq100 * 1e12:.2f}")
     print(f"kickback_mv = {kick * 1e3:.3f}")
-    print(f"power_uw = {-m['ivdd_avg'] * vdd * 1e6:.2f}")
+    print(f"power_uw = {supply_power(m['ivdd_avg'], vdd) * 1e6:.2f}")
 
     m = measures(logs["cin.sp"], ["q_low", "q_high"])
     c_lo, c_hi = input_cap(m["q_low"]), input_cap(m["q_high"])

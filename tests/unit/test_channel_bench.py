@@ -14,6 +14,14 @@ F = np.arange(1, int(round(cb.FMAX / cb.DF)) + 1) * cb.DF
 CENTRE = cb.T0 + cb.TR / 2 + cb.UI / 2
 
 
+def test_loss_is_sdd21_turned_over():
+    assert cb.loss(-6.15) == pytest.approx(6.15)
+    assert cb.loss(-12.3) == pytest.approx(12.3)
+    for sdd21 in (0.5, float("nan")):
+        with pytest.raises(SystemExit):
+            cb.loss(sdd21)
+
+
 def test_source_spectrum_is_the_pulse_area_at_dc():
     assert abs(cb.source_spectrum(np.array([0.0]))[0]) == pytest.approx(cb.UI)
     # the UI's sinc has its first null at 16 GHz

@@ -161,6 +161,14 @@ def test_glitches_and_kickback():
         sb.kickback(t[:100], vp[:100], vn[:100], vd[:100], rises, n)
 
 
+def test_supply_power():
+    assert sb.supply_power(-1.9e-6, 0.7) == pytest.approx(1.33e-6)
+    assert sb.supply_power(-3.8e-6, 0.7) == pytest.approx(2.66e-6)
+    for current in (1.9e-6, 0.0, float("nan")):
+        with pytest.raises(SystemExit):
+            sb.supply_power(current, 0.7)
+
+
 def test_input_capacitance():
     assert sb.input_cap(-5.2e-18) == pytest.approx(0.26e-15)
     assert sb.input_cap(1.64e-18) == pytest.approx(0.082e-15)
