@@ -163,7 +163,7 @@ Rrx_n far_n vrx 50
 Crx_p far_p 0 150f
 Crx_n far_n 0 150f
 """
-    vecs = ("v(out_p) v(out_n) v(far_p) v(far_n) v(ck_p) v(ck_n) v(vbn) v(xm.ga) v(xm.gb) "
+    vecs = ("v(out_p) v(out_n) v(far_p) v(far_n) v(ck_p) v(ck_n) v(vbn) v(xm.ga_p) v(xm.gb_p) "
             "i(Vdda_m) i(Vdda_b) i(Vddd) i(Vrx) i(Vmp) i(Vmn)")
     s += f".tran 0.5p {T_STOP:.4e} 0 1p\n.save {vecs}\n"
     s += f".control\nrun\nwrdata driver.txt {vecs}\necho \"analysis done\"\n.endc\n.end\n"
@@ -266,8 +266,8 @@ def plot(path, tt, vn, vf, far, near, itail, W, corner):
         a_.grid(alpha=0.3)
     sel = (tt >= T_START) & (tt <= T_START + 1e-9)
     ax[2].plot((tt[sel] - T_START) * 1e12, itail[sel] * 1e3, lw=0.8, label="pairs' current (mA)")
-    ax[2].plot((tt[sel] - T_START) * 1e12, 10 * W["v(xm.ga)"][sel], lw=0.6, label="ga x10 (V)")
-    ax[2].plot((tt[sel] - T_START) * 1e12, 10 * W["v(xm.gb)"][sel], lw=0.6, label="gb x10 (V)")
+    ax[2].plot((tt[sel] - T_START) * 1e12, 10 * W["v(xm.ga_p)"][sel], lw=0.6, label="ga_p x10 (V)")
+    ax[2].plot((tt[sel] - T_START) * 1e12, 10 * W["v(xm.gb_p)"][sel], lw=0.6, label="gb_p x10 (V)")
     ax[2].set_xlabel("ps")
     ax[2].legend(fontsize=7)
     ax[2].grid(alpha=0.3)
