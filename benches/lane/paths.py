@@ -57,6 +57,7 @@ STEP_DT = 1e-12
 STEP_LENGTH = 260e-12
 MUX_TEST_CURRENT = 10e-6        # drawn from mux4's outputs for their resistance
 T_MUX = 2.5e-9                  # mux4's run, edges read from 1 ns
+T_MUX_HOLD = (0.5e-9, 0.8e-9, 1.1e-9)   # held mux4: current into q, out of qb, end
 
 
 def progress(msg):
@@ -64,6 +65,9 @@ def progress(msg):
 
 
 def head(env, title, levels):
+    # a mismatch netlist with per-instance copies carries the levels above the leaves itself
+    if getattr(env, "levels_in_netlist", False):
+        levels = []
     inc = "".join(f".include {ROOT}/top/{lv}.sp\n" for lv in levels)
     return (f"* {title}\n.param res_scale=1 cap_scale=1 wire_scale=1 wire_scale_group=1\n"
             f"{env.includes()}{inc}{OPTIONS}")
@@ -420,44 +424,56 @@ def duty_schedule():
                 t_stop=t_supply + 3 * T8)
 
 
-def mux_deck(env):
+def mux_deck(env, held=False):
     """mux4 on the bench's quadrature, d = 1,0,1,0 (its q toggles every window) and loaded as
-    mux E is, by a tracking latch and a cmlmux input pair. A test current swept at each output
-    with the clocks at their start (window 3 open: q low, qb high) gives the outputs'
-    resistance, then a transient from a power-up gives their edges."""
+    mux E is, by a tracking latch and a cmlmux input pair, from a power-up. Held, the clocks
+    stay at their start (window 3 open: q low, qb high) and a test current flows into q, then
+    out of qb alone, for the outputs' resistance; otherwise the clocks run, for the outputs' edges."""
     vdd = env.vdd
     d = head(env, f"mux4's output as the duty path's data source, {env.corner}", [])
     d += "".join(f"V{n} {n} 0 DC {vdd} PWL(0 0 {T_RAMP:.3e} {vdd})\n" for n in ("vddd", "vdda"))
-    d += src.clocks(vdd, parts=("ck2",))
+    if held:
+        d += "".join(f"V{n} {n}_s 0 {level}\nR{n} {n}_s {n} 50\n"
+                     for n, level in (("i_p", 0), ("q_p", 0), ("i_n", vdd), ("q_n", vdd)))
+    else:
+        d += src.clocks(vdd, parts=("ck2",))
     d += "Xm vddd 0 vddd 0 i_p q_p i_n q_n q qb vddd 0 mux4\n"
     d += ".param cw = {1f*cap_scale*wire_scale}\n"
     d += ".param cwg = {1f*cap_scale*wire_scale*wire_scale_group}\n"
     d += "Cw_q q 0 {cw}\nCw_qb qb 0 {cw}\n"
     d += "XL q qb vddd 0 ql qlb vddd 0 rtlatch\nCw_ql ql 0 {cwg}\nCw_qlb qlb 0 {cwg}\n"
     d += "XC ql qlb ql qlb 0 vddd 0 cp cn vdda 0 cmlmux\n"
+    if not held:
+        return d + (f".control\ntran 0.5p {T_MUX:.4e} 0 1p uic\nwrdata mux.txt v(q) v(qb)\n"
+                    "echo \"analysis done\"\n.endc\n.end\n")
 
-    # The second point of each sweep starts from the first: an operating point with the current
-    # alone found no solution at tt.
-    d += "Itq 0 q DC 0\nItqb qb 0 DC 0\n"
+    # Ramp the supplies with the clocks held instead of solving an operating point: with some
+    # mismatch draws (mm_s1 at ss_cold) gmin, source and transient stepping all fail on it.
     i = MUX_TEST_CURRENT
-    d += (f".control\ndc Itq 0 {i:g} {i:g}\nlet q_0 = v(q)[0]\nlet q_1 = v(q)[1]\n"
-          "print q_0 q_1\n"
-          f"dc Itqb 0 {i:g} {i:g}\nlet qb_0 = v(qb)[0]\nlet qb_1 = v(qb)[1]\n"
-          "print qb_0 qb_1\n"
-          f"tran 0.5p {T_MUX:.4e} 0 1p uic\nwrdata mux.txt v(q) v(qb)\n"
-          "echo \"analysis done\"\n.endc\n.end\n")
-    return d
+    t_q, t_qb, t_end = T_MUX_HOLD
+    on = lambda t: f"{t:.4e} 0 {t + 20e-12:.4e} {i:g}"
+    d += f"Itq 0 q PWL(0 0 {on(t_q)} {t_qb:.4e} {i:g} {t_qb + 20e-12:.4e} 0)\n"
+    d += f"Itqb qb 0 PWL(0 0 {on(t_qb)})\n"
+    reads = (("q_0", "q", t_q), ("q_1", "q", t_qb), ("qb_0", "qb", t_q), ("qb_1", "qb", t_end))
+    d += f".control\ntran 0.5p {t_end:.4e} 0 1p uic\n"
+    d += "".join(f"meas tran {name} find v({node}) at={t:.4e}\n" for name, node, t in reads)
+    return d + "echo \"analysis done\"\n.endc\n.end\n"
 
 
 def mux_source(env):
     """Resistance (ohm) of mux4's q while low and of qb while high, and the 10-90 % edge (ps) of
     both outputs, at the corner."""
+    deck = env.dir / "mux_held.sp"
+    deck.write_text(mux_deck(env, held=True))
+    log = run(deck, env.dir)
+    if "analysis done" not in log:
+        raise SystemExit("mux4 source: held run did not finish")
+    v = measures(log, ["q_0", "qb_0", "q_1", "qb_1"])
     deck = env.dir / "mux.sp"
     deck.write_text(mux_deck(env))
     log = run(deck, env.dir)
     if "analysis done" not in log:
         raise SystemExit("mux4 source: analysis did not finish")
-    v = measures(log, ["q_0", "qb_0", "q_1", "qb_1"])
     t, y = read_wrdata(env.dir / "mux.txt")
     if t[-1] < T_MUX * 0.999:
         raise SystemExit(f"mux4 source: waveform ends at {t[-1]*1e9:.3f} ns")

@@ -16,24 +16,92 @@ LANE_CORNER = "ss_cold"
 LANE_SEED = "mm_s1"
 
 
+# The lane instance that a deck's own placement of a cell stands for: the mux deck's mux4, latch
+# and cmlmux are mux E and what loads it, the duty deck's clkbuf8, bbpd and drive path are the
+# lane's, so the duty table and the lane carry one draw.
+LANE = "tx_lane"
+STANDS_FOR = {"align_path": ("xa",), "drive_path": ("xd",), "clkbuf8": ("xa", "xck8"),
+              "pi": ("xa", "xpi"), "bbpd": ("xa", "xpd"), "mux4": ("xmuxe",),
+              "rtlatch": ("xd", "xe1"), "cmlmux": ("xd", "xdrv"), "bias": ("xd", "xbias"),
+              "sampler": ("xsmp",)}
+
+
+def levels_text(name=LANE, seen=None):
+    """A level above the leaves from top/, with the levels it includes written in place."""
+    seen = set() if seen is None else seen
+    if name in seen:
+        raise SystemExit(f"top/{name}.sp is included twice")
+    seen.add(name)
+    out = []
+    for line in (ROOT / "top" / f"{name}.sp").read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith(".inc"):
+            if len(words) != 2 or not words[1].endswith(".sp") or "/" in words[1]:
+                raise SystemExit(f"top/{name}.sp: include not of a level beside it: {line}")
+            out.append(levels_text(words[1][:-3], seen))
+        else:
+            out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def per_instance(cells_text, seed=None):
+    """The lane with a copy of every subcircuit for each instance (R29), delvtrand drawn on it in
+    the copies' order when a seed is given, and each cell a deck can place under its own name
+    as the lane instance it stands for. Returns the text, the copies' device count and the
+    lane's device count from the hierarchy."""
+    from benches.common.mismatch import (with_mismatch, expand, expanded_device_count,
+                                         device_count, renamed)
+    from benches.common.spice import CELLS
+    missing = [c for c in CELLS if c not in STANDS_FOR]
+    if missing:
+        raise SystemExit(f"no lane instance for a deck's own {', '.join(missing)}")
+    text = cells_text + "\n" + levels_text()
+    try:
+        lane, names = expand(text, LANE)
+        counted, lane_count = device_count(lane), expanded_device_count(text, LANE)
+        drawn = lane if seed is None else with_mismatch(lane, seed)
+        aliases = [renamed(drawn, names[path], cell) for cell, path in STANDS_FOR.items()]
+    except (ValueError, KeyError) as e:
+        raise SystemExit(f"per-instance netlist: {e!r}")
+    return drawn + "".join(aliases), counted, lane_count
+
+
+def check_decks(env):
+    """Every deck of a seed places each cell at most once at its top level: a second placement
+    would share the first one's copy and draw."""
+    from benches.common.mismatch import top_instances
+    from benches.lane import analysis as an
+    for deck in sorted(env.dir.glob("*.sp")):
+        placed = top_instances(deck.read_text())
+        twice = sorted({c for c in placed if placed.count(c) > 1 and c in STANDS_FOR})
+        if twice:
+            raise an.MeasureError(f"{deck.name} places {', '.join(twice)} twice at its top level")
+
+
 def seed_env(base, name, seed):
-    """The corner's run environment with its own folder and a netlist whose every device line
-    carries delvtrand from the seed. The subcircuits are put in name order first, because signoff
-    gathers them in another order than a run by hand. The seedless netlist stays named, as the
-    duty run starts from its operating point."""
-    from benches.common.mismatch import with_mismatch, device_count, by_subcircuit_name, SIGMA_VT
-    text = by_subcircuit_name(base.netlist.read_text())
-    if device_count(text) == 0:
-        raise SystemExit("the netlist holds no device lines: mismatch would change nothing")
+    """The corner's run environment with its own folder and a per-instance netlist whose every
+    device line carries delvtrand from the seed. The seedless netlist has the same copies, as
+    the duty run starts from its operating point."""
+    from benches.common.mismatch import SIGMA_VT
+    from benches.lane import paths
+    cells = base.netlist.read_text()
+    text, counted, lane_count = per_instance(cells, seed)
+    paths.progress(f"{name}: {counted} devices in the per-instance copies, {lane_count} in the "
+                   f"lane's hierarchy")
+    if counted != lane_count or counted == 0:
+        raise SystemExit(f"{name}: {counted} devices drawn against the lane's {lane_count}")
     env = copy.copy(base)
     env.dir = base.dir / name
     env.dir.mkdir(parents=True, exist_ok=True)
     (env.dir / ".spiceinit").write_text((base.dir / ".spiceinit").read_text())
+    env.levels_in_netlist = True
     env.netlist = env.dir / "cells.spice"
-    env.seedless_netlist = base.netlist
-    env.netlist.write_text(f"* cells with delvtrand from seed {seed}, sigma {SIGMA_VT * 1e3:.0f} mV\n"
-                           + with_mismatch(text, seed))
-    return env, device_count(text)
+    env.netlist.write_text(f"* tx_lane's copies with delvtrand from seed {seed}, sigma "
+                           f"{SIGMA_VT * 1e3:.0f} mV\n" + text)
+    env.seedless_netlist = env.dir / "cells_seedless.spice"
+    env.seedless_netlist.write_text("* tx_lane's copies without mismatch\n"
+                                    + per_instance(cells)[0])
+    return env, counted
 
 
 def one_seed(env, name, command, with_lane):
@@ -129,7 +197,9 @@ def main():
         env, devices = seed_env(base, name, SEEDS[name])
         paths.progress(f"{name}: seed {SEEDS[name]} on {devices} devices ({k} of {len(names)})")
         try:
-            results[name] = one_seed(env, name, command, with_lane and name == LANE_SEED)
+            figures = one_seed(env, name, command, with_lane and name == LANE_SEED)
+            check_decks(env)
+            results[name] = figures
         except (an.MeasureError, SystemExit, Exception) as e:
             fails.append(f"{name}: {e}")
             paths.progress(f"{name} failed: {e}")
