@@ -103,57 +103,72 @@ def test_staircase_stays_when_the_sampler_switches_on_it():
         paths.next_staircase_centre(0.0, [])
 
 
-# seed values independent of the order the netlist was gathered in
+# per-instance netlist of the lane (R29)
 
-NETLIST_A = """* cells
-.subckt zeta a b vss
-Nz1 a b vss vss nmos_lvt l=20n nfin=2
-.ends
-.subckt alpha a vss
-Na1 a a vss vss nmos_lvt l=20n nfin=1
-Na2 a vss vss vss nmos_lvt l=20n nfin=3
-.ends
-"""
-
-NETLIST_B = """* cells, other order
-.subckt alpha a vss
-Na1 a a vss vss nmos_lvt l=20n nfin=1
-Na2 a vss vss vss nmos_lvt l=20n nfin=3
-.ends
-.subckt zeta a b vss
-Nz1 a b vss vss nmos_lvt l=20n nfin=2
-.ends
-"""
+def lane_netlist(seed=5101):
+    from benches.common.spice import netlist_text
+    from benches.mismatch import mismatch as mm
+    return mm.per_instance(netlist_text(), seed)
 
 
-def delvt(text):
+def test_lane_copies_hold_the_lane_device_count():
+    text, counted, lane_count = lane_netlist()
+    assert counted == lane_count > 1000
+
+
+def test_lane_instances_of_one_cell_draw_differently():
     import re
-    return {m.group(1): m.group(2) for m in re.finditer(r"^(N\w+) .*delvtrand=(\S+)", text, re.M)}
+    text, _, _ = lane_netlist()
+    first = {}
+    for name, body in re.findall(r"^\.subckt (\S+)[^\n]*\n(.*?)^\.ends", text, re.M | re.S):
+        first[name] = re.findall(r"delvtrand=(\S+)", body)[:4]
+    for a, b in (("mux4__xmuxe", "mux4__xmuxo"), ("mux4__xmuxe", "mux4__xa_xmuxr"),
+                 ("rtlatch__xd_xe1", "rtlatch__xd_xo1"), ("rtlatch__xd_xo1", "rtlatch__xd_xo2"),
+                 ("pi_slice__xa_xpi_xsi", "pi_slice__xa_xpi_xsq"),
+                 ("pi_node__xa_xpi_xsi_xm", "pi_node__xa_xpi_xsi_xmb")):
+        assert first[a] and first[b] and first[a] != first[b], (a, b)
 
 
-def test_seed_gives_each_device_one_value_in_either_order():
-    from benches.common.mismatch import with_mismatch, by_subcircuit_name
-    a = delvt(with_mismatch(by_subcircuit_name(NETLIST_A), 5101))
-    b = delvt(with_mismatch(by_subcircuit_name(NETLIST_B), 5101))
-    assert a == b and len(a) == 3
-    assert len(set(a.values())) == 3
-    # without the sort the two orders differ
-    assert delvt(with_mismatch(NETLIST_A, 5101)) != delvt(with_mismatch(NETLIST_B, 5101))
+def test_deck_placements_share_the_lane_instance_draw():
+    import re
+    text, _, _ = lane_netlist()
+    bodies = {name: body for name, body in
+              re.findall(r"^\.subckt (\S+)[^\n]*\n(.*?)^\.ends", text, re.M | re.S)}
+    assert bodies["drive_path"] == bodies["drive_path__xd"]
+    assert bodies["mux4"] == bodies["mux4__xmuxe"]
+    assert bodies["rtlatch"] == bodies["rtlatch__xd_xe1"]
+    assert "XE1 e e_b ck_p ck_n e1 e1_b vddd vss rtlatch__xd_xe1" in bodies["drive_path"]
 
 
-def test_sort_keeps_every_line():
-    from benches.common.mismatch import by_subcircuit_name
-    out = by_subcircuit_name(NETLIST_A)
-    assert sorted(out.split("\n")) == sorted((NETLIST_A).split("\n"))
-    assert out.index(".subckt alpha") < out.index(".subckt zeta")
+def test_seedless_lane_has_the_same_copies():
+    import re
+    drawn, _, _ = lane_netlist()
+    bare, _, _ = lane_netlist(None)
+    assert "delvtrand" not in bare
+    words = lambda text: [line.split() for line in text.splitlines()]
+    assert words(re.sub(r" delvtrand=\S+", "", drawn)) == words(bare)
 
 
-def test_sort_fails_on_a_broken_netlist():
-    from benches.common.mismatch import by_subcircuit_name
-    with pytest.raises(ValueError):
-        by_subcircuit_name(".subckt a x\nN1 x x x x nmos_lvt\n")
-    with pytest.raises(ValueError):
-        by_subcircuit_name(".subckt a x\n.ends\n.subckt a x\n.ends\n")
+def test_a_deck_placing_a_cell_twice_fails(tmp_path):
+    from types import SimpleNamespace
+    from benches.mismatch import mismatch as mm
+    env = SimpleNamespace(dir=tmp_path)
+    (tmp_path / "ok.sp").write_text("* ok\nXm 1 2 mux4\nXL 3 4 rtlatch\n.end\n")
+    mm.check_decks(env)
+    (tmp_path / "twice.sp").write_text("* twice\nXm 1 2 mux4\nXm2 3 4 mux4\n.end\n")
+    with pytest.raises(an.MeasureError):
+        mm.check_decks(env)
+
+
+def test_broken_cells_fail_the_lane_netlist():
+    from benches.common.spice import netlist_text
+    from benches.mismatch import mismatch as mm
+    with pytest.raises(SystemExit):
+        mm.per_instance(netlist_text().replace(".ends mux4", ""), 5101)
+    with pytest.raises(SystemExit):
+        mm.per_instance(netlist_text(cells=[c for c in
+                                            ("bias", "clkbuf8", "pi", "rtlatch", "cmlmux",
+                                             "bbpd", "sampler")]), 5101)
 
 
 # seeded duty start: the deck's circuit and nodesets from an operating point
