@@ -1845,3 +1845,22 @@ Notes are appended as they happen; the latest attempt of a block is its last not
 - Cause: not found yet; the deck carries the tri-state coarse units, whose mismatch had not been
   run before that sign-off run.
 - Fix: open; the three rows stand on signoff/pending.
+
+## mismatch: operating point of seed mm_s1 at ss_cold (attempt 1)
+- What failed: the note above. Run again alone by hand on the tree of h-mm at a56600f (the mux
+  deck of seed mm_s1 at ss_cold, shared draws), the deck stopped the same way. Its first DC
+  sweep (test current into q) reached its points only through ngspice's transient stepping,
+  after gmin and source stepping failed. The second sweep (current out of qb) starts its own
+  operating point, and there gmin, source and transient stepping all failed, on "trouble with
+  node i_p". The transient of the same deck, from a supply ramp, ran to its end.
+- Cause: a start-up problem of the solver, not of the circuit. The mux deck holds mux4, a
+  tracking latch and a cmlmux input pair, and no interpolator: its i_p is the bench clock on
+  mux4's ck0 pin. With the clocks at their start, the weak cross-coupled pair on q and qb and the
+  tri-state bus give an operating point that Newton reaches only from a good start, and each DC
+  sweep solves it afresh.
+- Fix: the output resistance comes from a transient with the clocks held at their start, the
+  supplies ramped from zero and the test currents stepped in turn (benches/lane/paths.py
+  mux_deck). With per-instance draws (R29) the mux deck of mm_s1 at ss_cold ran (q 1459 Ω,
+  qb 2008 Ω, `signoff sim ... mismatch --corner ss_cold` at 1f3cca7). Without mismatch the held
+  run gives q's resistance within 0.2 Ω of the DC sweeps and qb's 1.2 to 1.6 % higher (tt and
+  ss_cold).

@@ -1,14 +1,35 @@
 # tickcleantx: mismatch
 
-ASAP7 has no statistical models, so the mismatch bench draws its own. Every device line of the
-eight leaf cells (the netlist that signoff gathers) gets a delvtrand value from numpy's
-default_rng at a named fixed seed, with a sigma of 10 mV for every device line whatever its fin
-count. The values are drawn in line order after the subcircuits are sorted by name, so a seed
-gives each device the same value under signoff and by hand (signoff gathers the interpolator's
-subcircuits in another order). A subcircuit's devices carry one set of values, and every
-instance of that subcircuit shares it. The bbpd, the sampler, clkbuf8, bias and cmlmux are
-flat cells and get independent values on each device. The three mux4 instances (R, E and O) and
-the latches share theirs, and so do the interpolator's units and its two slices.
+ASAP7 has no statistical models, so the mismatch bench draws its own. Every device of the lane
+gets a delvtrand value from numpy's default_rng at a named fixed seed, with a sigma of 10 mV for
+every device line whatever its fin count (the m copies of one line share its value).
+
+Each instance draws its own values (design review R29). Before the draw, the bench expands the
+lane's hierarchy, from tx_lane through align_path and drive_path down to the interpolator's
+inner cells, and gives every instance its own copy of its subcircuit, named after the instance
+path (mux4__xmuxe, rtlatch__xd_xo2, pi_node__xa_xpi_xsq_xmb). The copies are written depth first
+in the order of the instance lines, and the values are drawn in that line order, so a seed gives
+every device the same value whichever order signoff gathers the cells in. mux4 E, O and R, the
+latches E1, O1, O2 and the replica's latch, and the interpolator's slices, nodes and flops
+therefore all differ. The bench prints the device count of the copies and the lane's own count
+through its hierarchy (1624 devices) and stops if they differ.
+
+The decks that place a block outside tx_lane use the lane instance that the block stands for, so
+the duty table and the lane of one seed carry the same draw. The per-instance netlist defines
+each cell name as that instance's copy, and the levels above the leaves come from it instead of
+top/.
+
+| cell placed by a deck | lane instance | decks |
+|---|---|---|
+| drive_path | xd | duty path |
+| clkbuf8, bbpd | xa.xck8, xa.xpd | duty path |
+| mux4 | xmuxe | mux4 source |
+| rtlatch, cmlmux | xd.xe1, xd.xdrv | mux4 source (mux E's load) |
+| sampler | xsmp | sampler offset |
+| tx_lane | the lane | alignment run, whole lane |
+
+A deck that placed one cell twice at its top level would give both placements one draw, so the
+bench checks every deck of a seed after its runs and fails the seed if that happens.
 
 At each seed the bench runs what the lane script runs before the lane: the duty-path run, the
 alignment run on tx_lane and the sampler's offset, on the mismatched cells. It then builds the
@@ -20,7 +41,17 @@ lane bench's fixed seed 1, and it starts from the seed's own table's turn, as in
 The duty-path run of a seed starts from the seed's own operating point, which is solved with the
 seedless circuit's operating point as its .nodeset. Note that ngspice's gmin and source stepping
 miss the point at some draws (mm_s1 at tt) although it exists. Where stepping finds it, both
-starts give the same point and the same figures.
+starts give the same point and the same figures. The seedless netlist has the same copies
+without delvtrand, so the node names of the two agree.
+
+mux4's output resistance, which sets the duty path's data sources, comes from a transient with
+the clocks held at their start: the supplies ramp from zero, a 10 µA test current flows into q
+from 0.5 ns and out of qb from 0.8 ns, and the outputs are read at 0.5, 0.8 and 1.1 ns. An
+operating point of that deck is not found at every draw (mm_s1 at ss_cold before R29 failed
+gmin, source and transient stepping, Design failures, mismatch: operating point of seed mm_s1
+at ss_cold). Without mismatch the held run gives the same resistance as the DC sweeps it
+replaces for q (within 0.2 Ω) and 1.2 to 1.6 % more for qb (1794 against 1772 Ω at tt, 2030
+against 1998 Ω at ss_cold, by hand on the tree of h-mm at 1f3cca7 against its parent).
 
 ## Seeds
 
