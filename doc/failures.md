@@ -1863,4 +1863,43 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   mux_deck). With per-instance draws (R29) the mux deck of mm_s1 at ss_cold ran (q 1459 Ω,
   qb 2008 Ω, `signoff sim ... mismatch --corner ss_cold` at 1f3cca7). Without mismatch the held
   run gives q's resistance within 0.2 Ω of the DC sweeps and qb's 1.2 to 1.6 % higher (tt and
-  ss_cold).
+  ss_cold). In the same run the whole lane at mm_s1 gave a far eye of 189.0 mV and 0.832 UI
+  with 0 errors in 129 bits, so mismatch_far_eye_height, mismatch_far_eye_width and
+  mismatch_errors left the pending list.
+
+## mismatch: whole lane's even-to-odd against the duty table (attempt 2)
+- What failed: at seed mm_s1 and ss_cold the whole lane's even-to-odd difference lay 1.76 ps
+  from the duty table's at the trained dcc before per-instance draws (−2.43 against −0.67 ps at
+  dcc 9, mismatch bench by hand at 0732628, attempt 1), and 1.46 ps from it with them (−0.48
+  against +0.97 ps at dcc 8, `signoff sim ... mismatch --corner ss_cold` at 1f3cca7).
+- Cause: the duty table takes one polarity for each kind of UI. Its 1010 holds E = 1 and
+  O = 0, so every even UI starts with a rising pad crossing and every odd UI with a falling one,
+  and the table carries twice the skew between the two polarities. The lane's PRBS7 mixes both
+  polarities, in unequal numbers over 129 bits (27 even crossings, 9 rising, and 37 odd, 23
+  rising). In that lane's waveform the odd UI's falling crossings come 1.12 ps after its rising
+  ones and the even UI's 0.06 ps after. The lane's even rising and odd falling crossings alone
+  give +0.98 ps, the table's figure within 0.01 ps; both polarities weighted equally give
+  −0.19 ps. ck_p's own low-minus-high time agrees between the two runs (−0.11 ps in the lane,
+  +0.04 ps in the duty run at dcc 8), and the unselected input's transition at a crossing moves
+  it by 0.11 ps at most. The run length before a crossing moves it by up to 1.3 ps, and the
+  bootstrap spread of the lane's figure is 0.36 ps. The waveform of the lane before
+  per-instance draws was not kept, so the −2.43 ps was not split the same way.
+- Fix: none in this change; mismatch_even_odd (≤ 2 ps on the table and the lane) met at every
+  corner run. Taking the duty table on both polarities (1010 and 0101, as the calibration
+  counts both), or the lane's figure with both polarities weighted equally, would compare like
+  with like for R27's table gap; that is a change of the duty run and the lane's measure.
+
+## bbpd: offset at the alignment table's turn under per-instance draws (attempt 2)
+- What failed: mismatch_bbpd_offset with per-instance draws (R29), `signoff sim ... mismatch
+  --corner C` at 1f3cca7 on today's bbpd: 4.37 ps at tt (mm_s1), 5.93 ps at ss_hot (mm_s2) and
+  3.67 ps at ss_cold (mm_s2) against 3 ps; the other seed read 1.88, 3.09 and 3.51 ps.
+- Cause: the bbpd's own threshold. Each table code is judged on the replica's two rises of a
+  2 GHz cycle, and the table prints their mean phase and their split. Reading each rise against
+  its decision bounds the replica lead at which the bbpd turns: 2.0 to 4.5 ps (mm_s1) and 0.7
+  to 3.1 ps (mm_s2) at tt, 0.6 to 6.6 and 2.2 to 6.8 ps at ss_hot, 2.2 to 4.8 and 3.0 to 4.4 ps
+  at ss_cold. Every seed and corner turns with the replica ahead of ck_p's rise, and at mm_s2 at
+  ss_cold the whole interval lies above 3 ps. The draws now also separate the two rises, by 0.4
+  to 12.2 ps (ck0 against ck180 and mux R's windows), so a tied code's mean phase can lie half
+  a split away from the threshold.
+- Fix: none in the bench. The bbpd's sensing devices are being split into parallel lines in
+  another change, not on this tree; the row stays on signoff/pending with these figures.
