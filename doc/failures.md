@@ -1898,7 +1898,7 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   its decision bounds the replica lead at which the bbpd turns: 2.0 to 4.5 ps (mm_s1) and 0.7
   to 3.1 ps (mm_s2) at tt, 0.6 to 6.6 and 2.2 to 6.8 ps at ss_hot, 2.2 to 4.8 and 3.0 to 4.4 ps
   at ss_cold. Every seed and corner turns with the replica ahead of ck_p's rise, and at mm_s2 at
-  ss_cold the whole interval lies above 3 ps. The draws now also separate the two rises, by 0.4
+  ss_cold the interval starts at 2.96 ps. The draws now also separate the two rises, by 0.4
   to 12.2 ps (ck0 against ck180 and mux R's windows), so a tied code's mean phase can lie half
   a split away from the threshold.
 - Fix: none in the bench. The bbpd's sensing devices are being split into parallel lines in

@@ -113,7 +113,39 @@ JOBS=2 runs two seeds at once, and CPU seconds are then given for the whole run 
 
 ## Bench results
 
-### In the sign-off run
+### With per-instance draws
+
+Commands `signoff sim signoff/tickcleantx.toml mismatch --corner C` at commit 1f3cca7 (each
+instance its own draw, R29, and mux4's resistance from the held run), one ngspice thread each,
+two corners at once. The draws differ from every run below, which gave all instances of a cell
+one draw.
+
+| figure | tt | ss_hot | ss_cold | limit |
+|---|---|---|---|---|
+| mm_s1 turn, trained pi_code, dcc | 79, 79, 8 | 62, 63, 9 | 69, 69, 8 | |
+| mm_s1 bbpd offset, ps | +4.37 | +3.09 | +3.51 | |
+| mm_s1 even − odd at the trained dcc, ps | +0.69 | +0.59 | +0.97 | |
+| mm_s2 turn, trained pi_code, dcc | 79, 79, 9 | 61, 61, 10 | 68, 68, 9 | |
+| mm_s2 bbpd offset, ps | +1.88 | +5.93 | +3.67 | |
+| mm_s2 even − odd at the trained dcc, ps | −0.70 | −1.47 | −0.68 | |
+| sampler offset, mm_s1 and mm_s2, mV | +11, −35 | +13, −37 | +11, −32.5 | |
+| lane at mm_s1: far eye, errors, even − odd | | | 189.0 mV, 0.832 UI, 0 of 129, −0.48 ps | |
+| mm_bbpd_offset_ps_worst | 4.37 | 5.93 | 3.67 | ≤ 3 |
+| mm_trained_code_distance_worst | 0 | 1 | 0 | ≤ 1 |
+| mm_even_odd_ps_worst | 0.70 | 1.47 | 0.97 | ≤ 2 |
+| CPU s, mm_s1 and mm_s2 | 475, 445 | 430, 418 | 1031 (lane 557), 446 | |
+| CPU s, the corner | 920 | 848 | 1478 | |
+
+Every row but the bbpd offset is met at the three corners. At ss_hot seed mm_s1's codes 62 and
+63 both read a tie, and the training held 63, one code from the turn. The two replica rises of a
+2 GHz cycle now lie 0.4 to 12.2 ps apart, and the bbpd's decisions on each rise place its own
+threshold 0.6 to 6.8 ps ahead of ck_p's rise (design failures, bbpd: offset at the alignment
+table's turn under per-instance draws). The whole lane at mm_s1 reads −0.48 ps against the
+table's +0.97 ps. The table holds one polarity for each kind of UI, and the lane's even rising
+and odd falling crossings alone give +0.98 ps (design failures, mismatch: whole lane's even-to-
+odd against the duty table, attempt 2).
+
+### In the sign-off run before per-instance draws
 
 The sign-off run named in the datasheet's Results (5271600, equal in every mismatch figure to the run at 317356f, with the switched-capacitor duty
 trim, whose devices move every seed's draw after them, the one-tree logic and the 12 ns lane).
