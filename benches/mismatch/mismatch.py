@@ -222,6 +222,11 @@ def main():
         for key, value in f.items():
             lane.emit(f"{name}_{key}", value)
 
+    # devices drawn, against the lane's own count
+    _, counted, lane_count = per_instance(base.netlist.read_text())
+    lane.emit("mm_devices", counted)
+    lane.emit("mm_lane_devices", lane_count)
+
     # worst over the seeds
     lane.emit("mm_seeds", len(names))
     lane.emit("mm_seeds_measured", len(results))

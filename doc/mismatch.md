@@ -81,6 +81,7 @@ against 1998 Ω at ss_cold, by hand on the tree of h-mm at 1f3cca7 against its p
 | SEED_lane_far_eye_height_mv, _width_ui, _errors | far-end eye of the whole lane at the trained codes (lane seed only) |
 | SEED_lane_even_minus_odd_ps | even-minus-odd difference at the pad in the whole lane (lane seed only) |
 | SEED_lane_even_odd_table_gap_ps | the whole lane's even-minus-odd difference less the seed's duty-path table at the trained dcc, in size (lane seed only) |
+| mm_devices, mm_lane_devices | devices in the per-instance copies, and the lane's own count through its hierarchy; a seed whose two differ fails |
 | mm_bbpd_offset_ps_worst | largest magnitude of the bbpd offset over the seeds |
 | mm_trained_code_distance_worst | largest distance over the seeds |
 | mm_even_odd_ps_worst | largest magnitude of the even-minus-odd difference over the seeds' tables and the lane |
