@@ -1,14 +1,35 @@
 # tickcleantx: mismatch
 
-ASAP7 has no statistical models, so the mismatch bench draws its own. Every device line of the
-eight leaf cells (the netlist that signoff gathers) gets a delvtrand value from numpy's
-default_rng at a named fixed seed, with a sigma of 10 mV for every device line whatever its fin
-count. The values are drawn in line order after the subcircuits are sorted by name, so a seed
-gives each device the same value under signoff and by hand (signoff gathers the interpolator's
-subcircuits in another order). A subcircuit's devices carry one set of values, and every
-instance of that subcircuit shares it. The bbpd, the sampler, clkbuf8, bias and cmlmux are
-flat cells and get independent values on each device. The three mux4 instances (R, E and O) and
-the latches share theirs, and so do the interpolator's units and its two slices.
+ASAP7 has no statistical models, so the mismatch bench draws its own. Every device of the lane
+gets a delvtrand value from numpy's default_rng at a named fixed seed, with a sigma of 10 mV for
+every device line whatever its fin count (the m copies of one line share its value).
+
+Each instance draws its own values (design review R29). Before the draw, the bench expands the
+lane's hierarchy, from tx_lane through align_path and drive_path down to the interpolator's
+inner cells, and gives every instance its own copy of its subcircuit, named after the instance
+path (mux4__xmuxe, rtlatch__xd_xo2, pi_node__xa_xpi_xsq_xmb). The copies are written depth first
+in the order of the instance lines, and the values are drawn in that line order, so a seed gives
+every device the same value whichever order signoff gathers the cells in. mux4 E, O and R, the
+latches E1, O1, O2 and the replica's latch, and the interpolator's slices, nodes and flops
+therefore all differ. The bench prints the device count of the copies and the lane's own count
+through its hierarchy (1624 devices) and stops if they differ.
+
+The decks that place a block outside tx_lane use the lane instance that the block stands for, so
+the duty table and the lane of one seed carry the same draw. The per-instance netlist defines
+each cell name as that instance's copy, and the levels above the leaves come from it instead of
+top/.
+
+| cell placed by a deck | lane instance | decks |
+|---|---|---|
+| drive_path | xd | duty path |
+| clkbuf8, bbpd | xa.xck8, xa.xpd | duty path |
+| mux4 | xmuxe | mux4 source |
+| rtlatch, cmlmux | xd.xe1, xd.xdrv | mux4 source (mux E's load) |
+| sampler | xsmp | sampler offset |
+| tx_lane | the lane | alignment run, whole lane |
+
+A deck that placed one cell twice at its top level would give both placements one draw, so the
+bench checks every deck of a seed after its runs and fails the seed if that happens.
 
 At each seed the bench runs what the lane script runs before the lane: the duty-path run, the
 alignment run on tx_lane and the sampler's offset, on the mismatched cells. It then builds the
@@ -20,7 +41,17 @@ lane bench's fixed seed 1, and it starts from the seed's own table's turn, as in
 The duty-path run of a seed starts from the seed's own operating point, which is solved with the
 seedless circuit's operating point as its .nodeset. Note that ngspice's gmin and source stepping
 miss the point at some draws (mm_s1 at tt) although it exists. Where stepping finds it, both
-starts give the same point and the same figures.
+starts give the same point and the same figures. The seedless netlist has the same copies
+without delvtrand, so the node names of the two agree.
+
+mux4's output resistance, which sets the duty path's data sources, comes from a transient with
+the clocks held at their start: the supplies ramp from zero, a 10 µA test current flows into q
+from 0.5 ns and out of qb from 0.8 ns, and the outputs are read at 0.5, 0.8 and 1.1 ns. An
+operating point of that deck is not found at every draw (mm_s1 at ss_cold before R29 failed
+gmin, source and transient stepping, Design failures, mismatch: operating point of seed mm_s1
+at ss_cold). Without mismatch the held run gives the same resistance as the DC sweeps it
+replaces for q (within 0.2 Ω) and 1.2 to 1.6 % more for qb (1794 against 1772 Ω at tt, 2030
+against 1998 Ω at ss_cold, by hand on the tree of h-mm at 1f3cca7 against its parent).
 
 ## Seeds
 
@@ -50,6 +81,7 @@ starts give the same point and the same figures.
 | SEED_lane_far_eye_height_mv, _width_ui, _errors | far-end eye of the whole lane at the trained codes (lane seed only) |
 | SEED_lane_even_minus_odd_ps | even-minus-odd difference at the pad in the whole lane (lane seed only) |
 | SEED_lane_even_odd_table_gap_ps | the whole lane's even-minus-odd difference less the seed's duty-path table at the trained dcc, in size (lane seed only) |
+| mm_devices, mm_lane_devices | devices in the per-instance copies, and the lane's own count through its hierarchy; a seed whose two differ fails |
 | mm_bbpd_offset_ps_worst | largest magnitude of the bbpd offset over the seeds |
 | mm_trained_code_distance_worst | largest distance over the seeds |
 | mm_even_odd_ps_worst | largest magnitude of the even-minus-odd difference over the seeds' tables and the lane |
@@ -82,7 +114,39 @@ JOBS=2 runs two seeds at once, and CPU seconds are then given for the whole run 
 
 ## Bench results
 
-### In the sign-off run
+### With per-instance draws
+
+Commands `signoff sim signoff/tickcleantx.toml mismatch --corner C` at commit 1f3cca7 (each
+instance its own draw, R29, and mux4's resistance from the held run), one ngspice thread each,
+two corners at once. The draws differ from every run below, which gave all instances of a cell
+one draw.
+
+| figure | tt | ss_hot | ss_cold | limit |
+|---|---|---|---|---|
+| mm_s1 turn, trained pi_code, dcc | 79, 79, 8 | 62, 63, 9 | 69, 69, 8 | |
+| mm_s1 bbpd offset, ps | +4.37 | +3.09 | +3.51 | |
+| mm_s1 even − odd at the trained dcc, ps | +0.69 | +0.59 | +0.97 | |
+| mm_s2 turn, trained pi_code, dcc | 79, 79, 9 | 61, 61, 10 | 68, 68, 9 | |
+| mm_s2 bbpd offset, ps | +1.88 | +5.93 | +3.67 | |
+| mm_s2 even − odd at the trained dcc, ps | −0.70 | −1.47 | −0.68 | |
+| sampler offset, mm_s1 and mm_s2, mV | +11, −35 | +13, −37 | +11, −32.5 | |
+| lane at mm_s1: far eye, errors, even − odd | | | 189.0 mV, 0.832 UI, 0 of 129, −0.48 ps | |
+| mm_bbpd_offset_ps_worst | 4.37 | 5.93 | 3.67 | ≤ 3 |
+| mm_trained_code_distance_worst | 0 | 1 | 0 | ≤ 1 |
+| mm_even_odd_ps_worst | 0.70 | 1.47 | 0.97 | ≤ 2 |
+| CPU s, mm_s1 and mm_s2 | 475, 445 | 430, 418 | 1031 (lane 557), 446 | |
+| CPU s, the corner | 920 | 848 | 1478 | |
+
+Every row but the bbpd offset is met at the three corners. At ss_hot seed mm_s1's codes 62 and
+63 both read a tie, and the training held 63, one code from the turn. The two replica rises of a
+2 GHz cycle now lie 0.4 to 12.2 ps apart, and the bbpd's decisions on each rise place its own
+threshold 0.6 to 6.8 ps ahead of ck_p's rise (design failures, bbpd: offset at the alignment
+table's turn under per-instance draws). The whole lane at mm_s1 reads −0.48 ps against the
+table's +0.97 ps. The table holds one polarity for each kind of UI, and the lane's even rising
+and odd falling crossings alone give +0.98 ps (design failures, mismatch: whole lane's even-to-
+odd against the duty table, attempt 2).
+
+### In the sign-off run before per-instance draws
 
 The sign-off run named in the datasheet's Results (5271600, equal in every mismatch figure to the run at 317356f, with the switched-capacitor duty
 trim, whose devices move every seed's draw after them, the one-tree logic and the 12 ns lane).
