@@ -1836,15 +1836,14 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   table's turn; the lane bench at ss_hot on the cell before the units met the row (65d9dfc).
 - Fix: open; the row stands on signoff/pending.
 
-## mismatch: operating point of seed mm_s1 at ss_cold (open)
+## mismatch: operating point of seed mm_s1 at ss_cold
 - What failed: in the same run, the mismatch bench at ss_cold stopped on seed mm_s1: ngspice's
   operating point of the mux deck ended in "timestep too small" at node i_p, the
   interpolator's input, so the whole lane under mismatch (mismatch_far_eye_height,
   mismatch_far_eye_width, mismatch_errors) gave no figure. Seed mm_s2 ran (bbpd offset +1.96
   ps, trained code 0.5 from the turn, 373 CPU s).
-- Cause: not found yet; the deck carries the tri-state coarse units, whose mismatch had not been
-  run before that sign-off run.
-- Fix: open; the three rows stand on signoff/pending.
+- Cause and fix: in the note below (attempt 1), a start-up problem of the solver, mended by a
+  held transient in place of the DC sweeps.
 
 ## mismatch: operating point of seed mm_s1 at ss_cold (attempt 1)
 - What failed: the note above. Run again alone by hand on the tree of h-mm at a56600f (the mux
@@ -1903,3 +1902,11 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   a split away from the threshold.
 - Fix: none in the bench. The bbpd's sensing devices are being split into parallel lines in
   another change, not on this tree; the row stays on signoff/pending with these figures.
+
+## driver bench: a saved vector the cmlmux no longer has
+- What failed: `python3 benches/driver/driver_bench.py --corner tt` at a56600f stopped with
+  "no such vector xm.ga". The deck saved v(xm.ga) and v(xm.gb) for its plot, nodes the cmlmux
+  lost when its gate drive was split into ga_p, ga_n, gb_p and gb_n.
+- Fix: the deck saves and plots v(xm.ga_p) and v(xm.gb_p). At tt it then gave 0 far-end errors
+  over 129 bits, a far eye 0.836 UI wide, near swing 438.3 mVppd and a 13.38 ps pad edge (20 CPU s
+  in ngspice, at 3f4a060).
