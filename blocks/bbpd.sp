@@ -20,7 +20,8 @@
 * Sizes set at tt by the offset sweep (bench bbpd, tt): 2/2 and 2/2 fins left the flip 3.1 ps
 * late at tt, ss_cold and ff_cold alike (the delay tracks the aperture), 4/2 left 1.4 ps,
 * 6/2 0.6 ps. Stage 1: 6 fins (fast, light load from stage 2); stage 2: 2 fins (drives the
-* 2-fin pair). Load on each clock pin: one 6 n + 6 p fin inverter gate. ---
+* 2-fin pair). Load on each clock pin: one 6 n + 6 p fin inverter gate. The inverters stay
+* one line a device: 50 mV on any one of them moves the flip 0.15 ps or less at ss_hot. ---
 Nd1pn d1p ck_p vss vss nmos_lvt l=20n nfin=6
 Nd1pp d1p ck_p vddd vddd pmos_lvt l=20n nfin=6
 Nd2pn ckd_p d1p vss vss nmos_lvt l=20n nfin=2
@@ -30,16 +31,33 @@ Nd1np d1n ck_n vddd vddd pmos_lvt l=20n nfin=6
 Nd2nn ckd_n d1n vss vss nmos_lvt l=20n nfin=2
 Nd2np ckd_n d1n vddd vddd pmos_lvt l=20n nfin=2
 * --- StrongARM core; the "a" side wins when ck_n > ck_p (early) ---
-* tail: 8 fins, large so the tail turns on early in ckr's edge (short, fixed aperture delay)
-Ntail tl ckr vss vss nmos_lvt l=20n nfin=8
-* input pair: 2 fins a side; small, as the pair's gates load and kick back on the clean clock
-Nina xa ckd_n tl vss nmos_lvt l=20n nfin=2
-Ninb xb ckd_p tl vss nmos_lvt l=20n nfin=2
-* latch nmos 2 fins, latch pmos 2 fins: regenerates within the 125 ps ckr high phase
-Nlna oa ob xa vss nmos_lvt l=20n nfin=2
-Nlnb ob oa xb vss nmos_lvt l=20n nfin=2
-Nlpa oa ob vddd vddd pmos_lvt l=20n nfin=2
-Nlpb ob oa vddd vddd pmos_lvt l=20n nfin=2
+* tail: 8 fins, large so the tail turns on early in ckr's edge (short, fixed aperture delay).
+* Its threshold sets the aperture, about 0.35 ps of offset for 10 mV at ss_hot, so it is drawn
+* as eight one-fin lines that each draw their own threshold
+Ntail1 tl ckr vss vss nmos_lvt l=20n nfin=1
+Ntail2 tl ckr vss vss nmos_lvt l=20n nfin=1
+Ntail3 tl ckr vss vss nmos_lvt l=20n nfin=1
+Ntail4 tl ckr vss vss nmos_lvt l=20n nfin=1
+Ntail5 tl ckr vss vss nmos_lvt l=20n nfin=1
+Ntail6 tl ckr vss vss nmos_lvt l=20n nfin=1
+Ntail7 tl ckr vss vss nmos_lvt l=20n nfin=1
+Ntail8 tl ckr vss vss nmos_lvt l=20n nfin=1
+* input pair: 2 fins a side; small, as the pair's gates load and kick back on the clean clock.
+* Drawn as one-fin lines, each with its own threshold, to halve the offset's variance
+Nina1 xa ckd_n tl vss nmos_lvt l=20n nfin=1
+Nina2 xa ckd_n tl vss nmos_lvt l=20n nfin=1
+Ninb1 xb ckd_p tl vss nmos_lvt l=20n nfin=1
+Ninb2 xb ckd_p tl vss nmos_lvt l=20n nfin=1
+* latch nmos 2 fins, latch pmos 2 fins: regenerates within the 125 ps ckr high phase.
+* One-fin lines, as the input pair, for the latch's share of the offset
+Nlna1 oa ob xa vss nmos_lvt l=20n nfin=1
+Nlna2 oa ob xa vss nmos_lvt l=20n nfin=1
+Nlnb1 ob oa xb vss nmos_lvt l=20n nfin=1
+Nlnb2 ob oa xb vss nmos_lvt l=20n nfin=1
+Nlpa1 oa ob vddd vddd pmos_lvt l=20n nfin=1
+Nlpa2 oa ob vddd vddd pmos_lvt l=20n nfin=1
+Nlpb1 ob oa vddd vddd pmos_lvt l=20n nfin=1
+Nlpb2 ob oa vddd vddd pmos_lvt l=20n nfin=1
 * reset pmos: 2 fins on the outputs, 1 on xa/xb; reset inside ckr's 125 ps low phase
 Nroa oa ckr vddd vddd pmos_lvt l=20n nfin=2
 Nrob ob ckr vddd vddd pmos_lvt l=20n nfin=2
