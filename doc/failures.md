@@ -1827,14 +1827,35 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   early at 79 and late at 81, 0 errors over 129 bits, 1143 CPU s. trained_code_near_turn and
   the two bbpd rows stand on signoff/pending until the two changes meet.
 
-## bbpd: no early decision at the trained code - 1 at ss_hot (open)
+## bbpd: a tied code at the table's turn at ss_hot, trained one code above it (attempt 1, open)
 - What failed: in the sign-off run of `.ci/run` at ae25ed0 on a fresh clone, row
   bbpd_early_below_code read 0.5 decisions at ss_hot (the bbpd said early at the trained code
   - 1 in half of its judged decisions, against at least 1); tt, ss_cold and ff_cold read 1, and
   bbpd_late_above_code read 0 at every corner.
-- Cause: not found yet. The run had the tri-state coarse units and the training's start at the
-  table's turn; the lane bench at ss_hot on the cell before the units met the row (65d9dfc).
-- Fix: open; the row stands on signoff/pending.
+- Run: the model bench at ss_hot at a56600f (`signoff sim signoff/tickcleantx.toml model
+  --corner ss_hot`, 380 CPU s) gave the same. Codes 60 to 64 read early 1, 1, 0.5, 0, 0 at
+  replica phases +11.55, +8.69, +1.14, +1.33 and -4.54 ps, the turn fell on the tied code 62,
+  and the training ended at 63, so code - 1 is the tie.
+- Cause: the replica's two rises in code 62's judged cycle lie 5.85 ps apart (rise split, 1.7 ps
+  or less at the other codes), and the bbpd in the lane turns between replica leads of +1.5 and
+  +4.1 ps, so one rise read early and the other late. The step from 61 to 62 is a coarse step,
+  and each code is judged on the first cycle after its capture rise, which at ss_hot still
+  carries the interpolator's first-cycle error (5.07 ps, and 5.11 ps of ck0-to-ck180 spacing, in
+  the pi bench, R17). Code 62's ck0-launched rise lay about 4 ps behind its settled place, so
+  its mean phase stood below code 63's. The stand-ins take their phases from the table, so
+  code 63 answered early and code 62 late, and the loop settled one code above the tie.
+- Tried: each code held three ck0 cycles and judged on the third, by a change to the alignment
+  run on a copy of the tree at a56600f that was not kept (`python3 benches/lane/lane.py --bench
+  model --corner ss_hot`). The phases became monotonic (+11.55, +7.43, +3.46, +0.21, -3.49 ps),
+  the turn stayed on the tie at 62 and the training ended there, so code 61 read 1 and code 63
+  read 0. Code 62 still split by 4.46 ps, ck0's period still moved 1.2 ps in the third cycle
+  after the step, and the alignment run took 10.1 ns and 414 CPU s (8.1 ns and 330 CPU s). A
+  training that ends one code off a tied turn fails one of the two rows, so this alone is no
+  fix. The bbpd redrawn in one-fin lines (offset spread note below) gave the same table.
+- Fix: open. The table has to be judged on a settled cycle (R17), which is a change to the
+  alignment run, and the replica's split of 4.5 to 5.9 ps at the turn's code has to be traced
+  to the interpolator's settling in the lane or to mux4 R. Neither is a bbpd change, and the
+  row stands on signoff/pending.
 
 ## mismatch: operating point of seed mm_s1 at ss_cold (open)
 - What failed: in the same run, the mismatch bench at ss_cold stopped on seed mm_s1: ngspice's
@@ -1845,3 +1866,29 @@ Notes are appended as they happen; the latest attempt of a block is its last not
 - Cause: not found yet; the deck carries the tri-state coarse units, whose mismatch had not been
   run before that sign-off run.
 - Fix: open; the three rows stand on signoff/pending.
+
+## bbpd: offset spread of its own devices under mismatch (attempt 2)
+- What failed: row mismatch_bbpd_offset, worst 3.37 ps at ss_hot and 3.25 ps at ss_cold against
+  3 ps (the row on signoff/pending).
+- Cause, for the bbpd's own share: the kit's mismatch gives every device line its own 10 mV
+  whatever its fins. With one line's delvtrand set by hand at ss_hot (the bbpd bench's sweeps
+  at a 0.05 ps step), 10 mV moved the flip by about 0.35 ps on the 8-fin tail, whose threshold
+  sets the aperture, 0.10 ps on an input device, 0.09 ps on a latch pmos, 0.05 ps on a latch
+  nmos, and 0.03 ps or less on any clock-path inverter, reset device or output buffer. That is
+  about 0.4 ps rms, far below the row's figure, which the alignment table sets (two decisions
+  a code, codes 2.6 to 7.4 ps apart, and the tied code of attempt 1 at ss_hot above).
+- Fix: the tail, the input pair and the latch drawn as one-fin lines with the same fins (8, 2
+  and 2 a device), commit 43ed1d6. The clock-path inverters stay one line a device.
+- Runs: the bbpd bench by hand (`python3 benches/bbpd/bbpd_tb.py --corner C --seed N --span
+  4`, step 0.25 ps), before on the tree at a56600f and after on 43ed1d6. The offset's standard
+  deviation went from 0.476 to 0.328 ps at ss_hot (seeds 1 to 32, largest 1.125 to 0.875 ps) and
+  from 0.356 to 0.301 ps at ss_cold (seeds 1 to 16), about 0.1 ps more than the sensitivities
+  predict, and every seed passed. The nominal figures did not move: offset -0.250 and -0.125 ps,
+  hysteresis 0.250 and 0.000 ps, ckr_to_early_max 111.51 and 123.96 ps, power 11.38 and 9.51 uW
+  at ss_hot and ss_cold, before and after. The model bench at ss_hot on 43ed1d6 gave the
+  table of a56600f to 0.002 ps.
+- Still open: in the lane at ss_hot the bbpd turns between replica leads of +1.5 and +4.1 ps,
+  against -0.25 ps in its bench with 20 ps edges. In the bench, 40 ps ramps on both the clock
+  pair and ckr gave +0.875 ps, and on ckr alone (up to 45 ps) -0.125 ps, so the compensation
+  depends on the clean clock pair's edges as the lane delivers them. The mismatch bench was not
+  run on this change, and the row stays on signoff/pending.
