@@ -1885,7 +1885,8 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   from 0.356 to 0.301 ps at ss_cold (seeds 1 to 16), about 0.1 ps more than the sensitivities
   predict, and every seed passed. The nominal figures did not move: offset -0.250 and -0.125 ps,
   hysteresis 0.250 and 0.000 ps, ckr_to_early_max 111.51 and 123.96 ps, power 11.38 and 9.51 uW
-  at ss_hot and ss_cold, before and after. The model bench at ss_hot on 43ed1d6 gave the
+  at ss_hot and ss_cold, before and after, and 0.625 and 1.125 ps, 0.000 ps, 95.80 and 84.95 ps
+  and 12.50 and 14.50 uW at tt and ff_cold. The model bench at ss_hot on 43ed1d6 gave the
   table of a56600f to 0.002 ps.
 - Still open: in the lane at ss_hot the bbpd turns between replica leads of +1.5 and +4.1 ps,
   against -0.25 ps in its bench with 20 ps edges. In the bench, 40 ps ramps on both the clock
