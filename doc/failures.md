@@ -1837,8 +1837,8 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   replica phases +11.55, +8.69, +1.14, +1.33 and -4.54 ps, the turn fell on the tied code 62,
   and the training ended at 63, so code - 1 is the tie.
 - Cause: the replica's two rises in code 62's judged cycle lie 5.85 ps apart (rise split, 1.7 ps
-  or less at the other codes), and the bbpd in the lane turns between replica leads of +1.5 and
-  +4.1 ps, so one rise read early and the other late. The step from 61 to 62 is a coarse step,
+  or less at the other codes), and the bbpd in the lane turns at a replica lead between 1.5 and
+  4.1 ps, so one rise read early and the other late. The step from 61 to 62 is a coarse step,
   and each code is judged on the first cycle after its capture rise, which at ss_hot still
   carries the interpolator's first-cycle error (5.07 ps, and 5.11 ps of ck0-to-ck180 spacing, in
   the pi bench, R17). Code 62's ck0-launched rise lay about 4 ps behind its settled place, so
@@ -1888,8 +1888,11 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   at ss_hot and ss_cold, before and after, and 0.625 and 1.125 ps, 0.000 ps, 95.80 and 84.95 ps
   and 12.50 and 14.50 uW at tt and ff_cold. The model bench at ss_hot on 43ed1d6 gave the
   table of a56600f to 0.002 ps.
-- Still open: in the lane at ss_hot the bbpd turns between replica leads of +1.5 and +4.1 ps,
-  against -0.25 ps in its bench with 20 ps edges. In the bench, 40 ps ramps on both the clock
-  pair and ckr gave +0.875 ps, and on ckr alone (up to 45 ps) -0.125 ps, so the compensation
-  depends on the clean clock pair's edges as the lane delivers them. The mismatch bench was not
-  run on this change, and the row stays on signoff/pending.
+- Still open: in the lane at ss_hot the bbpd turns at a replica lead between 1.5 and 4.1 ps,
+  against 0.25 ps in its bench. In the model bench's alignment run at 43ed1d6 tx_lane's clean
+  pair (ck_p, ck_n) has 7.4 to 8.0 ps edges (10-90 %) and crosses at 0.307 V, and the replica
+  rises in 36.5 ps, while the bench drives 20 ps edges. With 8 ps edges on the bench's pair the bbpd
+  turned at a lead of 1.75 ps (1.625 ps with ckr at 36 ps as well). ckr's edge alone moved it
+  by 0.125 ps, and 32 ps edges on both gave a lag of 0.875 ps. The aperture compensation was
+  sized on 20 ps edges, so the clean pair's faster edges in the lane give most of its offset.
+  The mismatch bench was not run on this change, and the row stays on signoff/pending.
