@@ -1895,4 +1895,7 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   turned at a lead of 1.75 ps (1.625 ps with ckr at 36 ps as well). ckr's edge alone moved it
   by 0.125 ps, and 32 ps edges on both gave a lag of 0.875 ps. The aperture compensation was
   sized on 20 ps edges, so the clean pair's faster edges in the lane give most of its offset.
-  The mismatch bench was not run on this change, and the row stays on signoff/pending.
+  With those edges in the bench, stage 1 of the clock path at 4 and 3 fins in place of 6 turned
+  at leads of 1.0 and 0.375 ps. It was not kept, because the lane's edges at the other corners
+  and the table's turn have not been run with it. The mismatch bench was not run on this change,
+  and the row stays on signoff/pending.
