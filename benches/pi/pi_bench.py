@@ -286,21 +286,40 @@ def restart_cycles(r0, r180, t_change, stop, run_cycles=START_CYCLES):
 # ---------------------------------------------------------------- the run
 
 def parallel_mux4(net, copies):
-    """Subcircuit mux4_xN: mux4 with every element at m = N, the same as N copies in parallel."""
+    """Subcircuit mux4_xN: the part of mux4 that its clock pins see, every element at m = N, the
+    same as N copies in parallel. It keeps the devices gated by a clock or data pin (the four
+    stacks) and the wire capacitors of their nets. The splitter behind the bus is left out, since
+    with every data pin low the bus stays high and the splitter never switches."""
     text = net if re.search(r"^\s*\.subckt\s+mux4\s", net, re.M | re.I) else MUX4.read_text()
     body = re.search(r"^\s*\.subckt\s+mux4\s.*?^\s*\.ends\b", text, re.M | re.S | re.I).group(0)
     body = re.sub(r"\n\s*\+", " ", body)
-    out = []
+    pins = body.split("\n", 1)[0].split()[2:]
+    inputs = {p.lower() for p in pins if re.fullmatch(r"(?i)(ck|d)\d+", p)}
+
+    # Keep the stacks first, then the capacitors on the nets they use
+    kept, caps, nets = [], [], set()
     for line in body.splitlines():
-        word = line.split()[0].lower() if line.strip() else "*"
+        words = line.split()
+        word = words[0].lower() if words else "*"
         if word in (".subckt", ".ends"):
             line = re.sub(r"(?i)^(\s*\.\w+\s+)mux4\b", rf"\g<1>mux4_x{copies}", line)
-        elif word[0] in "ncrm" and not re.search(r"[;$]|\bm\s*=", line):
+        elif word[0] in "ncrm" and re.search(r"[;$]|\bm\s*=", line):
+            raise SystemExit(f"mux4: cannot put `{line.strip()}` in parallel by m")
+        elif word[0] == "n":
+            if words[2].lower() not in inputs:
+                continue
+            nets.update(w.lower() for w in words[1:5])
             line += f" m={copies}"
+        elif word[0] == "c":
+            caps.append((len(kept), line, {w.lower() for w in words[1:3]}))
+            continue
         elif word[0] != "*":
             raise SystemExit(f"mux4: cannot put `{line.strip()}` in parallel by m")
-        out.append(line)
-    return "\n".join(out)
+        kept.append(line)
+    for at, line, ends in reversed(caps):
+        if ends <= nets | {"vss", "0"}:
+            kept.insert(at, line + f" m={copies}")
+    return "\n".join(kept)
 
 
 def deck_text(env, t_max, max_step=2e-12, start_code=0):
@@ -338,7 +357,7 @@ def deck_text(env, t_max, max_step=2e-12, start_code=0):
     lines.append("Xpi i_p i_n q_p q_n c6 c5 c4 c3 c2 c1 c0 ck0 ck180 vddd vss pi_islice")
 
     # Load each phase with the E, O and R mux4 clock pins (data low) and 1 fF of net. The three
-    # see the same pins, so one copy at m = 3 stands for them with a third of the devices.
+    # see the same pins, so one copy of the stacks at m = 3 stands for them.
     lines.append(f"Xld 0 0 0 0 ck0 ck90 ck180 ck270 ld ldb vddl vss mux4_x{LOADS}")
     lines += ["Cl_ck0 ck0 0 {1f*cap_scale}", "Cl_ck180 ck180 0 {1f*cap_scale}"]
 
@@ -348,8 +367,12 @@ def deck_text(env, t_max, max_step=2e-12, start_code=0):
     # 4.5 ns; at 4 ps both slow corners lost it near 0.5 ns (trapezoidal integration). A run that
     # loses it at 2 ps fails rather than runs again. A net with no load at all, which switches
     # within one step, can also stop the run at 0.7 V and above.
-    # Use the lane's integration settings
+    # Use the lane's integration settings with reltol 2e-3 and vntol 0.1 mV. Against 1e-3 and
+    # 10 uV they took 6 % fewer iterations over the whole sweep at ss_hot and moved the largest
+    # step by 0.06 ps. A quadrature from B-sources, which set no breakpoints, saved 4 % more but
+    # moved held phases by up to 0.23 ps, so the PULSE sources stay.
     lines.append(OPTIONS.rstrip())
+    lines.append(".options reltol=2e-3 vntol=1e-4")
     lines += [f".tran 1p {t_max:.4e} 0 {max_step:.3e} uic",
               ".save " + " ".join(v for v in SAVED if not v.startswith("i(")) + " vdd#branch",
               ".end"]
@@ -619,7 +642,9 @@ def simulate(env, part, report, max_step, sim, halt=None):
             else:
                 lost += drive(run, plan, group, records)
 
-        t_end = plan.predict(plan.n + TAIL_CYCLES) + T / 2
+        # End a part half a period after its last judged rise, or after the watch of the jump
+        tail = TAIL_CYCLES if entries[-1][1] == "jump" else 1
+        t_end = plan.predict(plan.n + tail) + T / 2
         run.to(t_end)
         usage = run.session.cmd("rusage all")
         counts = [f"{m.group(2)} {m.group(1)}" for m in

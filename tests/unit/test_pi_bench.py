@@ -401,8 +401,20 @@ def test_one_mux4_stands_for_three_in_parallel():
     with pytest.raises(SystemExit):
         pb.parallel_mux4(net.replace("nfin=3", "nfin=3 m=2"), 3)
     listed = pb.parallel_mux4("", 3)
-    assert listed.count(" m=3") == sum(1 for l in pb.MUX4.read_text().splitlines()
-                                        if l[:1] in ("N", "C"))
+    assert listed.count(" m=3") == 24 + 17
+    assert "Nno0 " in listed and "Npd3 " in listed and "Cw_bus " in listed
+    assert "Ntgn " not in listed and "Nkq_n " not in listed and "Cw_s1 " not in listed
+
+
+def test_splitter_left_out_of_the_load():
+    net = (".subckt mux4 d0 d1 d2 d3 ck0 ck90 ck180 ck270 q qb vddd vss\n"
+           "Nno0 bus ck0 nb0 vss nmos_lvt l=20n nfin=3\n"
+           "Ns2_n s2 bus vss vss nmos_lvt l=20n nfin=2\n"
+           "Cw_bus bus vss 1f\nCw_s2 s2 vss 1f\n.ends mux4\n")
+    text = pb.parallel_mux4(net, 2)
+    assert "Nno0 bus ck0 nb0 vss nmos_lvt l=20n nfin=3 m=2" in text
+    assert "Cw_bus bus vss 1f m=2" in text
+    assert "Ns2_n" not in text and "Cw_s2" not in text
 
 
 def test_slice_wrapper_uses_the_cell():

@@ -1845,3 +1845,39 @@ Notes are appended as they happen; the latest attempt of a block is its last not
 - Cause: not found yet; the deck carries the tri-state coarse units, whose mismatch had not been
   run before that sign-off run.
 - Fix: open; the three rows stand on signoff/pending.
+
+## pi bench: CPU cost over its budget (attempt 3)
+- What failed: the bench cost 2474, 2648, 3062 and 3341 CPU s at tt, ss_hot, ss_cold and
+  ff_cold with the tri-state coarse units, against its own 1200 CPU s a corner.
+- Levers measured on 4 ns copies of the bench's own deck at ss_hot with code 0 held (2243 time
+  points, 7661 iterations). CPU seconds moved by up to a quarter between equal runs here (load
+  average 5 to 10), so time points and iterations are compared:
+  - The quadrature from B-sources of the same waveform, which set no breakpoints: 2084 points
+    and 7333 iterations, ck0 and ck180 within 0.03 ps.
+  - reltol 2e-3: 7329 iterations, phases 0.01 ps later. reltol 5e-3 took 7125 and was not
+    tried further. Both sources and reltol 2e-3 with vntol 0.1 mV: 2019 points and 6754
+    iterations, within 0.03 ps.
+  - The mux4 loads without their splitter (24 of 36 devices), since with every data pin low the
+    bus stays high: the same counts, phases 0.013 ps earlier. No load at all cost 0.97 of the CPU
+    time in two runs side by side and moved ck0 by 7.7 ps, so the loads were never the cost.
+  - A 3 ps step limit with gear integration (`--codes 4 --seams ''`): code 3 read 0.6 ps later.
+  - The start is set by the drift row's window (four cycles from 1 ns), so it was left. Parts 1
+    to 3 ran three cycles past their last judged rise, with no code step in them, read only by
+    the edge count. They now end half a period after that rise (4.5 ns less a sweep).
+- Whole bench at ss_hot (`signoff sim signoff/tickcleantx.toml pi --corner ss_hot`, two parts
+  at a time) against the unchanged bench of ede7770 run the same way: 490137 iterations and 2243
+  CPU s, largest step 5.112 ps, drift 0.103 ps, first-cycle error 5.073 ps, one jump cycle.
+  - All four levers: 1943 CPU s and every row met, but the largest step moved 0.135 ps, the
+    largest coarse step 0.142 ps and single held phases up to 0.23 ps, so this set was dropped.
+  - Stand-in and shorter tail: 481276 iterations (0.98), every figure within 0.035 ps.
+  - Stand-in, shorter tail, reltol 2e-3 and vntol 0.1 mV (kept): 452316 iterations (0.923) and
+    1866 CPU s on a lighter load. Largest step 5.052 ps (-0.060), no reversal, no lost edge, one
+    jump cycle, drift 0.099 ps (-0.004), first-cycle error 5.131 ps (+0.058), the dynamic
+    period deviation -0.091 ps, every other printed figure within 0.1 ps (two of them moved in
+    their last printed digit, 0.1 ps). Held phases moved 0.06 ps earlier on average, at most
+    0.15 ps (code 110).
+- Cause: as in attempt 1, the slice's 821 devices are evaluated about 3.4 times at each of
+  about 550 time points a simulated ns, and the rows fix about 244 simulated ns. The kept
+  levers scale the last sign-off figures to about 2280 to 3080 CPU s a corner.
+- Still open: the budget needs less than half the device evaluations. Every interpolator row is
+  judged at ss_hot and ss_cold only, while the bench runs at all four corners.
