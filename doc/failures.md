@@ -1855,8 +1855,8 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   - The quadrature from B-sources of the same waveform, which set no breakpoints: 2084 points
     and 7333 iterations, ck0 and ck180 within 0.03 ps.
   - reltol 2e-3: 7329 iterations, phases 0.01 ps later. reltol 5e-3 took 7125 and was not
-    tried further. Both sources and reltol 2e-3 with vntol 0.1 mV: 2019 points and 6754
-    iterations, within 0.03 ps.
+    tried further. The B-sources, the stand-in below, reltol 2e-3 and vntol 0.1 mV together:
+    2019 points and 6754 iterations, within 0.03 ps.
   - The mux4 loads without their splitter (24 of 36 devices), since with every data pin low the
     bus stays high: the same counts, phases 0.013 ps earlier. No load at all cost 0.97 of the CPU
     time in two runs side by side and moved ck0 by 7.7 ps, so the loads were never the cost.
