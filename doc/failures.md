@@ -1876,6 +1876,10 @@ Notes are appended as they happen; the latest attempt of a block is its last not
     period deviation -0.091 ps, every other printed figure within 0.1 ps (two of them moved in
     their last printed digit, 0.1 ps). Held phases moved 0.06 ps earlier on average, at most
     0.15 ps (code 110).
+- The kept bench at tt (four parts at once, load average about 7), where vntol 0.1 mV had not
+  cured attempt 5's lost time step before tapb was loaded: it ran through, 2109 CPU s and 477455
+  iterations, largest step 4.895 ps, no reversal, no lost edge, one jump cycle. No unchanged run
+  at tt was made to compare with, and ss_cold and ff_cold were not run.
 - Cause: as in attempt 1, the slice's 821 devices are evaluated about 3.4 times at each of
   about 550 time points a simulated ns, and the rows fix about 244 simulated ns. The kept
   levers scale the last sign-off figures to about 2280 to 3080 CPU s a corner.
