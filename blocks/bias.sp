@@ -3,28 +3,54 @@
 * cmlmux's on-state half: replica data devices (gate at vdda, as the on-side data gate at vddd)
 * over replica tails (gate vbn), built of the same unit fins. An OTA drives vbn until the replica
 * carries iref with its drain near the cmlmux's out-low level (vt = 0.714 vdda): vbn is whatever
-* gate voltage makes the tail fins carry 12.5 uA each at the stack's own Vds. The OTA's offset only
-* moves the replica's drain (a small Vds change of the data device), not the current.
+* gate voltage makes the tail stacks carry 6.25 uA a fin at the stack's own Vds. The OTA's offset
+* only moves the replica's drain (a small Vds change of the data device), not the current.
 * vbn is low impedance and decoupled. The OTA was sized to source two clocked tails' gate charge
 * (~0.25 mA at 8 GHz, design review R11); the output mux's tail is now static (R19), so that
 * charge is gone and the OTA keeps its sizes with room to spare.
 .subckt bias iref vbn vdda vss
-* ---- replica of one on-state half at 1/80: 8 one-fin tails, 6 one-fin data devices ------------
-* separate lines so the 10 mV per-device mismatch averages (10 mV/sqrt(8) = 3.5 mV on the tail)
+* ---- replica of one on-state half at 1/80: 16 two-high tail stacks, 6 one-fin data devices ----
+* Each tail stack is one fin over one fin, as the cmlmux's stacks are 20 fins over 20, and every
+* device is its own line, so the 10 mV per-line mismatch averages over 32 tail devices
+* (a stack also halves each device's share, and it needs more overdrive, so less gm per mA).
 Nrd1 iref vdda xr vss nmos_lvt l=20n nfin=1
 Nrd2 iref vdda xr vss nmos_lvt l=20n nfin=1
 Nrd3 iref vdda xr vss nmos_lvt l=20n nfin=1
 Nrd4 iref vdda xr vss nmos_lvt l=20n nfin=1
 Nrd5 iref vdda xr vss nmos_lvt l=20n nfin=1
 Nrd6 iref vdda xr vss nmos_lvt l=20n nfin=1
-Nrt1 xr vbn vss vss nmos_lvt l=20n nfin=1
-Nrt2 xr vbn vss vss nmos_lvt l=20n nfin=1
-Nrt3 xr vbn vss vss nmos_lvt l=20n nfin=1
-Nrt4 xr vbn vss vss nmos_lvt l=20n nfin=1
-Nrt5 xr vbn vss vss nmos_lvt l=20n nfin=1
-Nrt6 xr vbn vss vss nmos_lvt l=20n nfin=1
-Nrt7 xr vbn vss vss nmos_lvt l=20n nfin=1
-Nrt8 xr vbn vss vss nmos_lvt l=20n nfin=1
+Nrt01 xr vbn xs01 vss nmos_lvt l=20n nfin=1
+Nrs01 xs01 vbn vss vss nmos_lvt l=20n nfin=1
+Nrt02 xr vbn xs02 vss nmos_lvt l=20n nfin=1
+Nrs02 xs02 vbn vss vss nmos_lvt l=20n nfin=1
+Nrt03 xr vbn xs03 vss nmos_lvt l=20n nfin=1
+Nrs03 xs03 vbn vss vss nmos_lvt l=20n nfin=1
+Nrt04 xr vbn xs04 vss nmos_lvt l=20n nfin=1
+Nrs04 xs04 vbn vss vss nmos_lvt l=20n nfin=1
+Nrt05 xr vbn xs05 vss nmos_lvt l=20n nfin=1
+Nrs05 xs05 vbn vss vss nmos_lvt l=20n nfin=1
+Nrt06 xr vbn xs06 vss nmos_lvt l=20n nfin=1
+Nrs06 xs06 vbn vss vss nmos_lvt l=20n nfin=1
+Nrt07 xr vbn xs07 vss nmos_lvt l=20n nfin=1
+Nrs07 xs07 vbn vss vss nmos_lvt l=20n nfin=1
+Nrt08 xr vbn xs08 vss nmos_lvt l=20n nfin=1
+Nrs08 xs08 vbn vss vss nmos_lvt l=20n nfin=1
+Nrt09 xr vbn xs09 vss nmos_lvt l=20n nfin=1
+Nrs09 xs09 vbn vss vss nmos_lvt l=20n nfin=1
+Nrt10 xr vbn xs10 vss nmos_lvt l=20n nfin=1
+Nrs10 xs10 vbn vss vss nmos_lvt l=20n nfin=1
+Nrt11 xr vbn xs11 vss nmos_lvt l=20n nfin=1
+Nrs11 xs11 vbn vss vss nmos_lvt l=20n nfin=1
+Nrt12 xr vbn xs12 vss nmos_lvt l=20n nfin=1
+Nrs12 xs12 vbn vss vss nmos_lvt l=20n nfin=1
+Nrt13 xr vbn xs13 vss nmos_lvt l=20n nfin=1
+Nrs13 xs13 vbn vss vss nmos_lvt l=20n nfin=1
+Nrt14 xr vbn xs14 vss nmos_lvt l=20n nfin=1
+Nrs14 xs14 vbn vss vss nmos_lvt l=20n nfin=1
+Nrt15 xr vbn xs15 vss nmos_lvt l=20n nfin=1
+Nrs15 xs15 vbn vss vss nmos_lvt l=20n nfin=1
+Nrt16 xr vbn xs16 vss nmos_lvt l=20n nfin=1
+Nrs16 xs16 vbn vss vss nmos_lvt l=20n nfin=1
 * ---- target for the replica's drain: out low = vdda - 8 mA*(R||50) ~ 0.71 vdda -----------------
 Rt1 vdda vt {2k*res_scale}
 Rt2 vt vss {5k*res_scale}

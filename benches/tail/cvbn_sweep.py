@@ -14,17 +14,22 @@ from benches.lane.sources import supply  # noqa: E402
 from benches.tail import tail_bench as tb  # noqa: E402
 
 CVBN = re.compile(r"^(Cvbn\s+vbn\s+vss\s+)\{[^}]*\}", re.M | re.I)
-TAIL_LINE = re.compile(r"^Nt\d+\s+x\s+vbn\s+vss\s+vss\s+nmos_lvt\b.*?\bm=(\d+)", re.M | re.I)
+TAIL_LINE = re.compile(r"^Nt\d+\s+x\s+vbn\s+\S+\s+vss\s+nmos_lvt\b([^\n]*)", re.M | re.I)
 IDS = "@n.xm.nt01[ids]"
 GM = "@n.xm.nt01[gm]"
 
 
 def tail_units(netlist):
-    """Unit devices of the cmlmux's tail (lines times m); ids and gm are a unit's."""
+    """Unit devices of the cmlmux's tail (lines on x times m); ids and gm are a unit's. In a
+    stacked tail these are the upper devices, whose ids sum to the tail current and whose gm is
+    taken from their own gate-source voltage, so gm times vbn's ripple overstates a stack's."""
     m = re.search(r"^\.subckt cmlmux .*?^\.ends", netlist, re.M | re.S | re.I)
-    units = sum(int(k) for k in TAIL_LINE.findall(m.group(0))) if m else 0
+    units = 0
+    for rest in (TAIL_LINE.findall(m.group(0)) if m else []):
+        mult = re.search(r"\bm=(\d+)", rest)
+        units += int(mult.group(1)) if mult else 1
     if not units:
-        raise SystemExit("no tail lines (Nt.. x vbn vss vss) in the cmlmux")
+        raise SystemExit("no tail lines (Nt.. x vbn .. vss) in the cmlmux")
     return units
 
 
@@ -61,14 +66,15 @@ def with_iref_rc(netlist, r, c):
 
 
 def with_loop_break(netlist):
-    """A copy of the bias subcircuit, bias_lg, whose replica tails' gates are driven through
-    a 1 F capacitor by a 1 V AC source and held at vbn's DC level through a 1 MH inductor."""
+    """A copy of the bias subcircuit, bias_lg, whose replica tails' gates (both devices of a
+    stack) are driven through a 1 F capacitor by a 1 V AC source and held at vbn's DC level
+    through a 1 MH inductor."""
     m = re.search(r"^\.subckt bias .*?^\.ends bias\s*$", netlist, re.M | re.S | re.I)
     if not m:
         raise SystemExit("no bias subcircuit in the netlist")
     body = m.group(0).replace(".subckt bias ", ".subckt bias_lg ", 1)
     body = body.replace(".ends bias", ".ends bias_lg")
-    body, n = re.subn(r"^(Nrt\d+\s+xr\s+)vbn(\s)", r"\1vbr\2", body, flags=re.M)
+    body, n = re.subn(r"^(Nr[ts]\d+\s+\S+\s+)vbn(\s)", r"\1vbr\2", body, flags=re.M)
     if n == 0:
         raise SystemExit("no replica tail lines (Nrt) in the bias")
     tail = ("Lbrk vbn vbr 1meg\nCbrk vbr vinj 1\nVinj vinj vss dc 0 ac 1\n.ends bias_lg")

@@ -22,7 +22,9 @@ Pattern after a settling stretch (a 1100 pattern): a run of ones, a run of zeros
                   ones run (the half period from the ramp's start), over vdd, in fF
   tail spare Vds = from a further run of the nominal netlist with every supply, clock and data
                   level 10 mV below the corner's vdd: the tail line Nt01's drain-source voltage
-                  less the model's own saturation voltage (BSIM-CMG vdssat, at that instant),
+                  (its own drain and source nodes, read from the cmlmux's netlist, so the upper
+                  device of a stack is measured across itself) less the model's own saturation
+                  voltage (BSIM-CMG vdssat, at that instant),
                   least value over the last 4 clock periods of the ones run and of the zeros
                   run, select edges included
   vdda step     = operating points of the nominal netlist with the clocks held (pair a selected,
@@ -42,6 +44,7 @@ Usage: tail_bench.py [--corner tt|ss_hot|ss_cold|ff_cold] [--seeds N] [--view bl
 Prints `name = number` lines; exits non-zero when a simulation or a measure fails.
 """
 import argparse
+import re
 import statistics
 import sys
 import resource
@@ -68,6 +71,19 @@ T_SAMPLE = 15e-12      # settled samples: this long before each select edge's 50
 SUPPLY_DROP = 0.010    # supply noise allowance of the spare-Vds run
 VDDA_STEP = 0.010      # vdda step of the sensitivity operating points
 TAIL_LINE = "n.xm.nt01"
+PORTS = {"vss": "0", "vdda": "vdda_m"}      # cmlmux ports as the decks connect them
+
+
+def tail_line_nodes(netlist):
+    """Drain and source of the cmlmux's tail line Nt01, as vectors of the decks' instance Xm."""
+    m = re.search(r"^\.subckt cmlmux .*?^\.ends", netlist, re.M | re.S | re.I)
+    if not m:
+        raise SystemExit("no cmlmux subcircuit in the netlist")
+    line = re.search(r"^Nt01\s+(\S+)\s+\S+\s+(\S+)\s", m.group(0), re.M | re.I)
+    if not line:
+        raise SystemExit("no tail line Nt01 in the cmlmux")
+    return tuple(f"v({PORTS[n.lower()]})" if n.lower() in PORTS else f"v(xm.{n.lower()})"
+                 for n in line.groups())
 
 
 def bits():
@@ -128,6 +144,7 @@ def pwl(levels, t_change, vdd):
 
 def deck(env, netlist, tag, drop=0.0):
     vdd = env.vdd - drop
+    drain, source = tail_line_nodes(Path(netlist).read_text())
     seq = bits()
     a = seq[0::2]       # a's bit k is passed in UI 2k: [kT, kT + T/2)
     b = seq[1::2]       # b's bit k is passed in UI 2k+1: [kT + T/2, (k+1)T)
@@ -188,7 +205,8 @@ Vbnn b_n 0 {wn}
 .tran 0.5p {t_end:.4e}
 .control
 run
-wrdata tail_{tag}_vds.txt v(xm.x) @{TAIL_LINE}[vdssat]
+let vds_line = {drain} - {source}
+wrdata tail_{tag}_vds.txt vds_line @{TAIL_LINE}[vdssat]
 let vd = v(out_p) - v(out_n)
 let itail = -i(Vdd_m) - i(Vterm)
 let pbias = -i(Vdd_b)*{vdd} + 100u*v(iref)
@@ -216,6 +234,7 @@ echo "analysis done"
 
 def step_deck(env, netlist):
     vdd = env.vdd
+    drain, source = tail_line_nodes(Path(netlist).read_text())
     low = vdd - VDDA_STEP
     states = []
     for tag, level in (("hi", vdd), ("lo", low)):
@@ -223,7 +242,7 @@ def step_deck(env, netlist):
 alter Vdd_m dc = {level:.6f}
 op
 let itail_{tag} = -i(Vdd_m) - i(Vterm)
-let x_{tag} = v(xm.x)
+let x_{tag} = {drain} - {source}
 let vdsat_{tag} = @{TAIL_LINE}[vdssat]
 print itail_{tag} x_{tag} vdsat_{tag}""")
     body = "\n".join(states)

@@ -112,8 +112,10 @@ class FakeEnv:
     header = Path("header.spice")
 
 
-def test_step_deck_moves_only_the_cells_vdda():
-    text = tb.step_deck(FakeEnv(), Path("cells.spice"))
+def test_step_deck_moves_only_the_cells_vdda(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt cmlmux a b\nNt01 x vbn t01 vss nmos_lvt l=20n nfin=20\n.ends cmlmux\n")
+    text = tb.step_deck(FakeEnv(), cells)
     levels = [float(l.split("=")[1]) for l in text.splitlines() if l.startswith("alter Vdd_m")]
     print(f"cmlmux vdda levels {levels}: 0.700 then 0.690 V expected")
     assert levels == pytest.approx([0.700, 0.690], abs=1e-9)
@@ -121,3 +123,24 @@ def test_step_deck_moves_only_the_cells_vdda():
     assert bias == pytest.approx(levels, abs=1e-9)
     assert not [l for l in text.splitlines() if l.startswith("alter") and "Vdd_" not in l]
     assert "Vterm vterm 0 0.7" in text and "Vap a_p 0 0.7" in text and "Vckp ck_p 0 0\n" in text
+    assert "let x_hi = v(xm.x) - v(xm.t01)" in text
+
+
+# the tail line's own drain and source
+
+def test_tail_line_of_a_stack_is_measured_across_itself():
+    text = (".subckt cmlmux a b\nNt01 x vbn t01 vss nmos_lvt l=20n nfin=20\n"
+            "Ns01 t01 vbn vss vss nmos_lvt l=20n nfin=20\n.ends cmlmux\n")
+    print("stacked tail line: v(xm.x) and v(xm.t01) expected")
+    assert tb.tail_line_nodes(text) == ("v(xm.x)", "v(xm.t01)")
+
+
+def test_tail_line_on_the_rail_reads_ground():
+    text = ".subckt cmlmux a b\nNt01 x vbn vss vss nmos_lvt l=20n nfin=10 m=4\n.ends cmlmux\n"
+    print("single tail line: v(xm.x) and v(0) expected")
+    assert tb.tail_line_nodes(text) == ("v(xm.x)", "v(0)")
+
+
+def test_missing_tail_line_fails():
+    with pytest.raises(SystemExit):
+        tb.tail_line_nodes(".subckt cmlmux a b\nNt02 x vbn vss vss nmos_lvt nfin=1\n.ends cmlmux\n")
