@@ -71,7 +71,7 @@ T_SAMPLE = 15e-12      # settled samples: this long before each select edge's 50
 SUPPLY_DROP = 0.010    # supply noise allowance of the spare-Vds run
 VDDA_STEP = 0.010      # vdda step of the sensitivity operating points
 TAIL_LINE = "n.xm.nt01"
-PORTS = {"vss": "0", "vdda": "vdda_m"}      # cmlmux ports as the decks connect them
+PORTS = {"vss": "0", "vdda": "v(vdda_m)"}   # cmlmux ports as the decks connect them
 
 
 def tail_line_nodes(netlist):
@@ -82,8 +82,7 @@ def tail_line_nodes(netlist):
     line = re.search(r"^Nt01\s+(\S+)\s+\S+\s+(\S+)\s", m.group(0), re.M | re.I)
     if not line:
         raise SystemExit("no tail line Nt01 in the cmlmux")
-    return tuple(f"v({PORTS[n.lower()]})" if n.lower() in PORTS else f"v(xm.{n.lower()})"
-                 for n in line.groups())
+    return tuple(PORTS.get(n.lower(), f"v(xm.{n.lower()})") for n in line.groups())
 
 
 def bits():

@@ -137,8 +137,8 @@ def test_tail_line_of_a_stack_is_measured_across_itself():
 
 def test_tail_line_on_the_rail_reads_ground():
     text = ".subckt cmlmux a b\nNt01 x vbn vss vss nmos_lvt l=20n nfin=10 m=4\n.ends cmlmux\n"
-    print("single tail line: v(xm.x) and v(0) expected")
-    assert tb.tail_line_nodes(text) == ("v(xm.x)", "v(0)")
+    print("single tail line: v(xm.x) and ground (0) expected")
+    assert tb.tail_line_nodes(text) == ("v(xm.x)", "0")
 
 
 def test_missing_tail_line_fails():
