@@ -58,31 +58,33 @@ script and its ngspice runs.
 | case | bench | figures [budget] | result | run, CPU |
 |---|---|---|---|---|
 | ff_hot_low | clkbuf8 | step_min_ps 1.013 [> 0]; step_max_ps 1.085 [<= 1.4]; trim_range_ps 16.67 [>= 16]; code31_minus_code16_ps 0 [within ±0.1]; supply_jitter_pp_ps 0.282 [<= 3]; power_mw 0.276 [<= 3]; even_odd_untrimmed_ps 0.998 | pass | `python3 benches/crossed/crossed.py --case ff_hot_low --bench clkbuf8`, 103 CPU s |
-| ff_hot_low | tail | tail_ma_3sigma_low 7.424 [>= 7.36]; swing_mvppd_3sigma_low 336.1 [>= 337] (miss); bias_mw 0.6857 [<= 1]; tail_ma_nominal 8; swing_mvppd_nominal 362.8; edge_20_80_ps 11.23; cmlmux_mw 4.905 | miss | `python3 benches/crossed/crossed.py --case ff_hot_low --bench tail`, 301 CPU s |
+| ff_hot_low | tail | tail_ma_3sigma_low 7.803 [>= 7.36]; swing_mvppd_3sigma_low 358.1 [>= 337]; bias_mw 0.5459 [<= 1]; tail_ma_nominal 8.139; swing_mvppd_nominal 374.1; edge_20_80_ps 11.23; cmlmux_mw 5.482 | pass | `python3 benches/crossed/crossed.py --case ff_hot_low --bench tail`, 364 CPU s |
 | ff_hot_low | retime | bits_ok_at_ck8_rise 1 [= 1]; margin_e_ps 62.04 [>= 20]; margin_o_ps 60.07 [>= 20]; hold_e_ps 58.97 [>= 20]; hold_o_ps 58.87 [>= 20]; ready_e_ps 32.19 [> 0]; ready_o_ps 35.13 [> 0]; latch_swing_v 0.6116 [>= 0.3]; p_mux4_mw 0.009948 [<= 0.5]; mux_tcq_ps 31.63; mux_tcq_max_ps 34.3 | pass | `python3 benches/crossed/crossed.py --case ff_hot_low --bench retime`, 83 CPU s |
 | ff_hot_low | driver | far_errors 0 [= 0]; far_eye_height_mv 172.5 [>= 70]; far_eye_width_ui 0.86 [>= 0.55]; near_swing_mvppd 392.5 [>= 300]; edge_20_80_max_ps 14.32 [<= 20]; near_jitter_pp_ps 1.284; tail_settled_ma 8.029; cmlmux_mw 4.924; bias_mw 0.7075 | pass | `python3 benches/crossed/crossed.py --case ff_hot_low --bench driver`, 39 CPU s |
 | ff_hot_low | bbpd | offset_ps 0.625 [within ±3]; bbpd_pass 1 [= 1]; hysteresis_ps 0; ckr_to_early_max_ps 94.51 | pass | `python3 benches/crossed/crossed.py --case ff_hot_low --bench bbpd`, 92 CPU s |
 | ff_hot_low | sampler | errors_20mv 0 [= 0]; errors_100mv 0 [= 0]; sampler_pass 1 [= 1]; offset_mv -0.125; clk_to_q_20mv_ps 44.32 | pass | `python3 benches/crossed/crossed.py --case ff_hot_low --bench sampler`, 70 CPU s |
 | ss_cold_high | clkbuf8 | step_min_ps 0.98 [> 0]; step_max_ps 1.038 [<= 1.4]; trim_range_ps 16.11 [>= 16]; code31_minus_code16_ps 0 [within ±0.1]; supply_jitter_pp_ps 0.295 [<= 3]; power_mw 0.248 [<= 3]; even_odd_untrimmed_ps 1.072 | pass | `python3 benches/crossed/crossed.py --case ss_cold_high --bench clkbuf8`, 82 CPU s |
-| ss_cold_high | tail | tail_ma_3sigma_low 7.359 [>= 7.36] (miss); swing_mvppd_3sigma_low 389.1 [>= 337]; bias_mw 0.6606 [<= 1]; tail_ma_nominal 7.883; swing_mvppd_nominal 417.1; edge_20_80_ps 12.53; cmlmux_mw 5.267 | miss | `python3 benches/crossed/crossed.py --case ss_cold_high --bench tail`, 266 CPU s |
+| ss_cold_high | tail | tail_ma_3sigma_low 7.798 [>= 7.36]; swing_mvppd_3sigma_low 416.9 [>= 337]; bias_mw 0.5105 [<= 1]; tail_ma_nominal 8.143; swing_mvppd_nominal 435.9; edge_20_80_ps 12.53; cmlmux_mw 6.02 | pass | `python3 benches/crossed/crossed.py --case ss_cold_high --bench tail`, 387 CPU s |
 | ss_cold_high | retime | bits_ok_at_ck8_rise 1 [= 1]; margin_e_ps 62.69 [>= 20]; margin_o_ps 60.02 [>= 20]; hold_e_ps 57.87 [>= 20]; hold_o_ps 57.83 [>= 20]; ready_e_ps 30.61 [> 0]; ready_o_ps 33.3 [> 0]; latch_swing_v 0.6881 [>= 0.3]; p_mux4_mw 0.01119 [<= 0.5]; mux_tcq_ps 35.77; mux_tcq_max_ps 39.16 | pass | `python3 benches/crossed/crossed.py --case ss_cold_high --bench retime`, 84 CPU s |
 | ss_cold_high | driver | far_errors 0 [= 0]; far_eye_height_mv 196.6 [>= 70]; far_eye_width_ui 0.856 [>= 0.55]; near_swing_mvppd 461 [>= 300]; edge_20_80_max_ps 16.98 [<= 20]; near_jitter_pp_ps 1.709; tail_settled_ma 7.99; cmlmux_mw 5.311; bias_mw 0.6823 | pass | `python3 benches/crossed/crossed.py --case ss_cold_high --bench driver`, 45 CPU s |
 | ss_cold_high | bbpd | offset_ps 0.375 [within ±3]; bbpd_pass 1 [= 1]; hysteresis_ps 0; ckr_to_early_max_ps 100.2 | pass | `python3 benches/crossed/crossed.py --case ss_cold_high --bench bbpd`, 104 CPU s |
 | ss_cold_high | sampler | errors_20mv 0 [= 0]; errors_100mv 0 [= 0]; sampler_pass 1 [= 1]; offset_mv -0.125; clk_to_q_20mv_ps 52.52 | pass | `python3 benches/crossed/crossed.py --case ss_cold_high --bench sampler`, 72 CPU s |
 | ss_fast_rc | clkbuf8 | step_min_ps 1.02 [> 0]; step_max_ps 1.091 [<= 1.4]; trim_range_ps 16.82 [>= 16]; code31_minus_code16_ps 0 [within ±0.1]; supply_jitter_pp_ps 0.387 [<= 3]; power_mw 0.194 [<= 3]; even_odd_untrimmed_ps 0.759 | pass | `python3 benches/crossed/crossed.py --case ss_fast_rc --bench clkbuf8`, 81 CPU s |
-| ss_fast_rc | tail | tail_ma_3sigma_low 7.715 [>= 7.36]; swing_mvppd_3sigma_low 349.4 [>= 337]; bias_mw 0.6045 [<= 1]; tail_ma_nominal 7.999; swing_mvppd_nominal 361.9; edge_20_80_ps 12.43; cmlmux_mw 5.322 | pass | `python3 benches/crossed/crossed.py --case ss_fast_rc --bench tail`, 281 CPU s |
+| ss_fast_rc | tail | tail_ma_3sigma_low 7.898 [>= 7.36]; swing_mvppd_3sigma_low 364.5 [>= 337]; bias_mw 0.4398 [<= 1]; tail_ma_nominal 8.145; swing_mvppd_nominal 374.2; edge_20_80_ps 14.93; cmlmux_mw 5.455 | pass | `python3 benches/crossed/crossed.py --case ss_fast_rc --bench tail`, 375 CPU s |
 | ss_fast_rc | retime | bits_ok_at_ck8_rise 1 [= 1]; margin_e_ps 62.11 [>= 20]; margin_o_ps 60.56 [>= 20]; hold_e_ps 58.17 [>= 20]; hold_o_ps 58.09 [>= 20]; ready_e_ps 26.27 [> 0]; ready_o_ps 29.42 [> 0]; latch_swing_v 0.6105 [>= 0.3]; p_mux4_mw 0.007841 [<= 0.5]; mux_tcq_ps 38.72; mux_tcq_max_ps 41.62 | pass | `python3 benches/crossed/crossed.py --case ss_fast_rc --bench retime`, 72 CPU s |
 | ss_fast_rc | driver | far_errors 0 [= 0]; far_eye_height_mv 165.7 [>= 70]; far_eye_width_ui 0.852 [>= 0.55]; near_swing_mvppd 392.5 [>= 300]; edge_20_80_max_ps 15.32 [<= 20]; near_jitter_pp_ps 1.753; tail_settled_ma 7.978; cmlmux_mw 5.274; bias_mw 0.6207 | pass | `python3 benches/crossed/crossed.py --case ss_fast_rc --bench driver`, 55 CPU s |
 | ss_fast_rc | bbpd | offset_ps 0.125 [within ±3]; bbpd_pass 1 [= 1]; hysteresis_ps 0; ckr_to_early_max_ps 116 | pass | `python3 benches/crossed/crossed.py --case ss_fast_rc --bench bbpd`, 91 CPU s |
 | ss_fast_rc | sampler | errors_20mv 0 [= 0]; errors_100mv 0 [= 0]; sampler_pass 1 [= 1]; offset_mv -0.125; clk_to_q_20mv_ps 57.22 | pass | `python3 benches/crossed/crossed.py --case ss_fast_rc --bench sampler`, 53 CPU s |
 | ff_slow_rc | clkbuf8 | step_min_ps 0.978 [> 0]; step_max_ps 1.063 [<= 1.4]; trim_range_ps 16.39 [>= 16]; code31_minus_code16_ps -0 [within ±0.1]; supply_jitter_pp_ps 0.258 [<= 3]; power_mw 0.336 [<= 3]; even_odd_untrimmed_ps 1.437 | pass | `python3 benches/crossed/crossed.py --case ff_slow_rc --bench clkbuf8`, 95 CPU s |
-| ff_slow_rc | tail | tail_ma_3sigma_low 7.192 [>= 7.36] (miss); swing_mvppd_3sigma_low 382.4 [>= 337]; bias_mw 0.7431 [<= 1]; tail_ma_nominal 7.953; swing_mvppd_nominal 423.1; edge_20_80_ps 12.63; cmlmux_mw 5.19 | miss | `python3 benches/crossed/crossed.py --case ff_slow_rc --bench tail`, 224 CPU s |
+| ff_slow_rc | tail | tail_ma_3sigma_low 7.641 [>= 7.36]; swing_mvppd_3sigma_low 408.6 [>= 337]; bias_mw 0.6012 [<= 1]; tail_ma_nominal 8.089; swing_mvppd_nominal 433; edge_20_80_ps 9.94; cmlmux_mw 6.06 | pass | `python3 benches/crossed/crossed.py --case ff_slow_rc --bench tail`, 379 CPU s |
 | ff_slow_rc | retime | bits_ok_at_ck8_rise 1 [= 1]; margin_e_ps 61.82 [>= 20]; margin_o_ps 59.72 [>= 20]; hold_e_ps 58.93 [>= 20]; hold_o_ps 58.89 [>= 20]; ready_e_ps 34.42 [> 0]; ready_o_ps 37.11 [> 0]; latch_swing_v 0.6774 [>= 0.3]; p_mux4_mw 0.01341 [<= 0.5]; mux_tcq_ps 29.82; mux_tcq_max_ps 32.8 | pass | `python3 benches/crossed/crossed.py --case ff_slow_rc --bench retime`, 53 CPU s |
 | ff_slow_rc | driver | far_errors 0 [= 0]; far_eye_height_mv 197.2 [>= 70]; far_eye_width_ui 0.856 [>= 0.55]; near_swing_mvppd 460.7 [>= 300]; edge_20_80_max_ps 16.32 [<= 20]; near_jitter_pp_ps 1.667; tail_settled_ma 8.014; cmlmux_mw 5.222; bias_mw 0.7668 | pass | `python3 benches/crossed/crossed.py --case ff_slow_rc --bench driver`, 38 CPU s |
 | ff_slow_rc | bbpd | offset_ps 0.875 [within ±3]; bbpd_pass 1 [= 1]; hysteresis_ps -0; ckr_to_early_max_ps 89.9 | pass | `python3 benches/crossed/crossed.py --case ff_slow_rc --bench bbpd`, 66 CPU s |
 | ff_slow_rc | sampler | errors_20mv 0 [= 0]; errors_100mv 0 [= 0]; sampler_pass 1 [= 1]; offset_mv -0.125; clk_to_q_20mv_ps 41.29 | pass | `python3 benches/crossed/crossed.py --case ff_slow_rc --bench sampler`, 48 CPU s |
 
-Twenty-one of the 24 runs pass.
+Twenty-four of the 24 runs pass. The four tail rows come from the two-high stacked tail and
+replica, at commit bb6b53f. The clkbuf8, retime and driver rows were run before it, on the
+single-device tail, although their cells include the cmlmux (and the driver's the bias).
 
 The interpolator bench ran once in each case, on the pi listed before pi attempt 20, with the committed one-sweep
 bench (slice I' alone, every code held two cycles and judged on the second, one-code steps
@@ -128,18 +130,17 @@ no load that switches inside one time step (pi bench attempt 5 in doc/failures.m
 
 ## Misses and open points
 
-The tail bench misses in three cases, and every miss has the cause of the tail row's miss at
-ff_cold: the 3σ-low tail current is set mostly by the bias replica's eight one-fin tails, which
-put 10 mV/√8 on vbn (doc/failures.md, bias attempt 2).
+The tail bench met every budget in the four cases once the tail and the bias replica became
+two-high stacks (doc/failures.md, bias attempt 6). On the single-device tail it missed in three
+cases, all for the cause of the tail row's miss at ff_cold: the replica's eight one-fin tails
+put 10 mV/√8 on vbn (bias attempt 2).
 
-| case | figure | result | budget |
-|---|---|---|---|
-| ff_hot_low | 3σ-low DC swing | 336.1 mVppd | ≥ 337 |
-| ss_cold_high | 3σ-low tail current | 7.359 mA | ≥ 7.36 |
-| ff_slow_rc | 3σ-low tail current | 7.192 mA | ≥ 7.36 |
+| case | figure | single-device tail | stacked tail | budget |
+|---|---|---|---|---|
+| ff_hot_low | 3σ-low DC swing | 336.1 mVppd | 358.1 mVppd | ≥ 337 |
+| ss_cold_high | 3σ-low tail current | 7.359 mA | 7.798 mA | ≥ 7.36 |
+| ff_slow_rc | 3σ-low tail current | 7.192 mA | 7.641 mA | ≥ 7.36 |
 
-At ff_hot_low the swing misses by 0.9 mV although the tail current passes, because the load
-resistors are 15 % low there, as at ss_hot. These misses stay open until the bias is mended.
 The interpolator's results in the crossed cases are in the tables above. On the restored-node
 cell the two cases at 0.735 V stop on a lost time step, because pi_slice's dummy tap output
 tapb carries no load at all. With its 0.15 fF of wire load added to a copy of the cell, the

@@ -1845,3 +1845,44 @@ Notes are appended as they happen; the latest attempt of a block is its last not
 - Cause: not found yet; the deck carries the tri-state coarse units, whose mismatch had not been
   run before that sign-off run.
 - Fix: open; the three rows stand on signoff/pending.
+
+## bias: 3-sigma-low tail current (attempt 6, two-high stacks)
+- What failed: the tail bench at ff_cold gave a 3-sigma-low tail current of 7.116 mA against
+  7.36 mA (sample sigma 0.302 mA over the ten named seeds, tail bench at 8f0e80d), and the crossed
+  cases ss_cold_high and ff_slow_rc gave 7.359 and 7.192 mA (doc/crossed_corners.md).
+- Cause: at ff_cold vbn is lowest (0.398 V) and the tail's gm per mA highest, so the replica's
+  eight one-fin tails (10 mV/sqrt(8) on vbn) and the tail's 16 lines moved the current most.
+  More tail fins at the same current, so more one-fin replica lines at 100 uA, made it worse,
+  because the gm per mA rose faster than the lines averaged. Operating-point estimates at
+  ff_cold with pair a selected, 16 to 20 seeds, by a scratch script that is not kept: 2.95 %
+  sigma as listed, 2.25 % with the tail in 64 lines, 3.6 % with twice the tail fins and 16
+  replica tails, 4.7 % with four times the fins and 32.
+- Fix: the tail and the replica's tails are two-high stacks of one gate, each device its own
+  line. The cmlmux has 64 stacks of 20 over 20 fins, the replica 16 stacks of one over one fin,
+  so the replica keeps its 1/80 and 100 uA while it averages 32 devices. A stack needs more
+  overdrive for the same current, so its gm per mA is lower, and each device carries about
+  half of a stack's error. The estimate at ff_cold fell to 1.79 % (bias lines alone 1.75 %,
+  the tail's lines alone 0.94 %).
+- Runs: `signoff sim signoff/tickcleantx.toml tail --corner C` at bb6b53f, ten named seeds.
+  Every corner now meets the row, and the nominal current and the swing rows stay met.
+
+| corner | nominal, mA | 3σ low, mA | swing nominal / 3σ low, mVppd | edge, ps | bias_mw | CPU s |
+|---|---|---|---|---|---|---|
+| tt | 8.132 | 7.781 | 406.9 / 388.8 | 11.52 | 0.524 | 347 |
+| ss_hot | 8.104 | 7.869 | 372.2 / 363.7 | 17.93 | 0.448 | 335 |
+| ss_cold | 8.103 | 7.839 | 433.6 / 420.1 | 14.36 | 0.382 | 353 |
+| ff_cold | 8.052 | 7.534 | 370.1 / 346.1 | 7.36 | 0.723 | 343 |
+
+- Crossed cases (`python3 benches/crossed/crossed.py --case C --bench tail`, same tree): 3σ low
+  7.803, 7.798, 7.898 and 7.641 mA and swing 3σ low 358.1, 416.9, 364.5 and 408.6 mVppd at
+  ff_hot_low, ss_cold_high, ss_fast_rc and ff_slow_rc, bias 0.44 to 0.60 mW; all pass.
+- Bias loop (`python3 benches/tail/cvbn_sweep.py --loop-only --caps 5p --corner C`, at c9d08c2):
+  phase margin 74.4, 63.7, 68.6 and 79.1 degrees at tt, ss_hot, ss_cold and ff_cold (72.5,
+  72.6, 66.5 and 78.7 before), crossover 39 to 526 MHz; vbn's ripple in the tail bench 0.15 to
+  0.28 mVpp.
+- Cost: the bias power is unchanged (0.38 to 0.72 mW), but the two cells grow from 66 to 202
+  device lines (bias 20 to 44, cmlmux 46 to 158). The lane holds the cmlmux twice (the
+  driver and the alignment path's dummy load), so it gains about 248 lines. The tail bench
+  took 335 to 353 CPU s a corner on a loaded machine, against about 110 s before.
+- The tail bench now measures the spare Vds across Nt01 itself, the upper device of the first
+  stack, with its vdssat: -143.0 mV at ss_hot and -73.0 mV at ss_cold (the row stays open).
