@@ -1883,6 +1883,13 @@ Notes are appended as they happen; the latest attempt of a block is its last not
 - Cost: the bias power is unchanged (0.38 to 0.72 mW), but the two cells grow from 66 to 202
   device lines (bias 20 to 44, cmlmux 46 to 158). The lane holds the cmlmux twice (the
   driver and the alignment path's dummy load), so it gains about 248 lines. The tail bench
-  took 335 to 353 CPU s a corner on a loaded machine, against about 110 s before.
+  took 335 to 353 CPU s a corner on a loaded machine, against about 110 s before. The driver
+  bench at ss_hot (bias, latches and cmlmux into the channel) took 43 CPU s in ngspice against
+  20 s for the single-device tail, both run at once by hand on the tree at c9d08c2 with a copy
+  of benches/driver/driver_bench.py whose plotted vectors xm.ga and xm.gb read xm.ga_p and
+  xm.gb_p (the listed bench names nets that the static-tail cmlmux does not have). Its figures
+  barely moved: near swing 402.1 against 401.0 mVppd, far eye 156.4 mV and 0.804 UI (156.2
+  and 0.804), edge 20-80 % largest 20.61 against 20.55 ps, settled tail 8.089 against 8.071
+  mA, vbn ripple 0.52 against 0.13 mVpp.
 - The tail bench now measures the spare Vds across Nt01 itself, the upper device of the first
   stack, with its vdssat: -143.0 mV at ss_hot and -73.0 mV at ss_cold (the row stays open).
