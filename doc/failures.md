@@ -1893,3 +1893,32 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   mA, vbn ripple 0.52 against 0.13 mVpp.
 - The tail bench now measures the spare Vds across Nt01 itself, the upper device of the first
   stack, with its vdssat: -143.0 mV at ss_hot and -73.0 mV at ss_cold (the row stays open).
+
+## cmlmux: tail spare Vds at the slow corners (attempt 2)
+- Changed: a tail of four times the fins at the same 8 mA (64 lines of 40 fins, 2560), with the
+  bias replica scaled to match (32 one-fin tails at 100 uA), data devices as listed. Less
+  current a fin lowers the tail's overdrive and so its vdssat.
+- Runs: the tail bench (benches/tail/tail_bench.py at a56600f) by hand on the tree of h-tail
+  at a56600f, with its cells replaced by bias and cmlmux so changed, at ss_hot and ss_cold.
+- Figures: tail_spare_vds -6.4 mV at ss_hot (least Vds 0.121 V against a vdssat of 0.127 V) and
+  +19.7 mV at ss_cold (0.117 V against 0.097 V), against 30 mV. vdssat fell from 0.25 to 0.13 V
+  at ss_hot, while x stayed at 0.14 V, where the data devices' Vgs puts it.
+- Why it fell short: vdssat fell by half, but x did not move, so about 30 mV was still missing
+  at ss_hot. The lower current density also raised the tail's gm per mA: the 3-sigma-low tail
+  current at ss_cold fell to 7.369 mA (sample sigma 0.263 mA; 7.756 mA on the tail it replaced), and
+  an operating-point estimate at ff_cold gave a sigma of 4.7 %, which would break
+  tail_current_3sigma. Not kept.
+
+## cmlmux: tail spare Vds at the slow corners (attempt 3)
+- Changed: attempt 2's tail (a single device of 2560 fins in 64 lines, replica 32 one-fin
+  tails) with data devices of 1.5 times the fins (six lines a side a pair, 720 fins), so they
+  need less Vgs and x rises; the replica's data devices scaled to match (nine one-fin lines).
+- Runs: the tail bench by hand on the tree of h-tail at c9d08c2 (benches/tail/tail_bench.py
+  there), with its cells replaced by bias and cmlmux so changed, at ss_hot, ss_cold and ff_cold.
+- Figures: tail_spare_vds +61.0 mV at ss_hot (least Vds 0.185 V against a vdssat of 0.124 V)
+  and +62.7 mV at ss_cold, which meets the 30 mV row. x rose by about 70 mV at both corners.
+- Why it is not kept: the tail bench's pad edge at ss_hot grew to 20.32 ps (17.93 ps with the
+  stacked tail) against the cmlmux's 20 ps edge budget, from the larger data devices' drain
+  capacitance, and the low-density tail's mismatch cuts the 3-sigma-low tail current to 7.456
+  mA at ss_cold and 7.172 mA at ff_cold (7.839 and 7.534 mA with the stacked tail). A design that meets both needs the stack's low gm per mA
+  without its lost Vds, which none of the three attempts found.
