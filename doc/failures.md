@@ -1920,5 +1920,6 @@ Notes are appended as they happen; the latest attempt of a block is its last not
 - Why it is not kept: the tail bench's pad edge at ss_hot grew to 20.32 ps (17.93 ps with the
   stacked tail) against the cmlmux's 20 ps edge budget, from the larger data devices' drain
   capacitance, and the low-density tail's mismatch cuts the 3-sigma-low tail current to 7.456
-  mA at ss_cold and 7.172 mA at ff_cold (7.839 and 7.534 mA with the stacked tail). A design that meets both needs the stack's low gm per mA
-  without its lost Vds, which none of the three attempts found.
+  mA at ss_cold and 7.172 mA at ff_cold (7.839 and 7.534 mA with the stacked tail). A design
+  that meets both needs the stack's low gm per mA without its lost Vds, which none of the three
+  attempts found.
