@@ -1893,6 +1893,11 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   mA, vbn ripple 0.52 against 0.13 mVpp.
 - The tail bench now measures the spare Vds across Nt01 itself, the upper device of the first
   stack, with its vdssat: -143.0 mV at ss_hot and -73.0 mV at ss_cold (the row stays open).
+- Lane: `signoff sim signoff/tickcleantx.toml lane --corner ff_cold` at 29ef7e5 met every row
+  at both points (plain and every wire doubled): 0 errors over 129 bits, near swing 397.6
+  mVppd, far eye 177.9 mV and 0.856 UI, glitch 7.75 % of the swing (7.2 % before), retiming
+  margins 52.8 ps or more. It took 1532 and 1529 CPU s on a loaded machine, against 1237 and
+  1144 s in the sign-off run at ae25ed0. The other corners' lanes were not run.
 
 ## cmlmux: tail spare Vds at the slow corners (attempt 2)
 - Changed: a tail of four times the fins at the same 8 mA (64 lines of 40 fins, 2560), with the
