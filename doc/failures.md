@@ -2004,3 +2004,86 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   levers scale the last sign-off figures to about 2280 to 3080 CPU s a corner.
 - Still open: the budget needs less than half the device evaluations. Every interpolator row is
   judged at ss_hot and ss_cold only, while the bench runs at all four corners.
+
+## bias: 3-sigma-low tail current (attempt 6, two-high stacks)
+- What failed: the tail bench at ff_cold gave a 3-sigma-low tail current of 7.116 mA against
+  7.36 mA (sample sigma 0.302 mA over the ten named seeds, tail bench at 8f0e80d), and the crossed
+  cases ss_cold_high and ff_slow_rc gave 7.359 and 7.192 mA (doc/crossed_corners.md).
+- Cause: at ff_cold vbn is lowest (0.398 V) and the tail's gm per mA highest, so the replica's
+  eight one-fin tails (10 mV/sqrt(8) on vbn) and the tail's 16 lines moved the current most.
+  More tail fins at the same current, so more one-fin replica lines at 100 uA, made it worse,
+  because the gm per mA rose faster than the lines averaged. Operating-point estimates at
+  ff_cold with pair a selected, 16 to 20 seeds, by a scratch script that is not kept: 2.95 %
+  sigma as listed, 2.25 % with the tail in 64 lines, 3.6 % with twice the tail fins and 16
+  replica tails, 4.7 % with four times the fins and 32.
+- Fix: the tail and the replica's tails are two-high stacks of one gate, each device its own
+  line. The cmlmux has 64 stacks of 20 over 20 fins, the replica 16 stacks of one over one fin,
+  so the replica keeps its 1/80 and 100 uA while it averages 32 devices. A stack needs more
+  overdrive for the same current, so its gm per mA is lower, and each device carries about
+  half of a stack's error. The estimate at ff_cold fell to 1.79 % (bias lines alone 1.75 %,
+  the tail's lines alone 0.94 %).
+- Runs: `signoff sim signoff/tickcleantx.toml tail --corner C` at bb6b53f, ten named seeds.
+  Every corner now meets the row, and the nominal current and the swing rows stay met.
+
+| corner | nominal, mA | 3σ low, mA | swing nominal / 3σ low, mVppd | edge, ps | bias_mw | CPU s |
+|---|---|---|---|---|---|---|
+| tt | 8.132 | 7.781 | 406.9 / 388.8 | 11.52 | 0.524 | 347 |
+| ss_hot | 8.104 | 7.869 | 372.2 / 363.7 | 17.93 | 0.448 | 335 |
+| ss_cold | 8.103 | 7.839 | 433.6 / 420.1 | 14.36 | 0.382 | 353 |
+| ff_cold | 8.052 | 7.534 | 370.1 / 346.1 | 7.36 | 0.723 | 343 |
+
+- Crossed cases (`python3 benches/crossed/crossed.py --case C --bench tail`, same tree): 3σ low
+  7.803, 7.798, 7.898 and 7.641 mA and swing 3σ low 358.1, 416.9, 364.5 and 408.6 mVppd at
+  ff_hot_low, ss_cold_high, ss_fast_rc and ff_slow_rc, bias 0.44 to 0.60 mW; all pass.
+- Bias loop (`python3 benches/tail/cvbn_sweep.py --loop-only --caps 5p --corner C`, at c9d08c2):
+  phase margin 74.4, 63.7, 68.6 and 79.1 degrees at tt, ss_hot, ss_cold and ff_cold (72.5,
+  72.6, 66.5 and 78.7 before), crossover 39 to 526 MHz; vbn's ripple in the tail bench 0.15 to
+  0.28 mVpp.
+- Cost: the bias power is unchanged (0.38 to 0.72 mW), but the two cells grow from 66 to 202
+  device lines (bias 20 to 44, cmlmux 46 to 158). The lane holds the cmlmux twice (the
+  driver and the alignment path's dummy load), so it gains about 248 lines. The tail bench
+  took 335 to 353 CPU s a corner on a loaded machine, against about 110 s before. The driver
+  bench at ss_hot (bias, latches and cmlmux into the channel) took 43 CPU s in ngspice against
+  20 s for the single-device tail, both run at once by hand on the tree at c9d08c2 with a copy
+  of benches/driver/driver_bench.py whose plotted vectors xm.ga and xm.gb read xm.ga_p and
+  xm.gb_p (the listed bench names nets that the static-tail cmlmux does not have). Its figures
+  barely moved: near swing 402.1 against 401.0 mVppd, far eye 156.4 mV and 0.804 UI (156.2
+  and 0.804), edge 20-80 % largest 20.61 against 20.55 ps, settled tail 8.089 against 8.071
+  mA, vbn ripple 0.52 against 0.13 mVpp.
+- The tail bench now measures the spare Vds across Nt01 itself, the upper device of the first
+  stack, with its vdssat: -143.0 mV at ss_hot and -73.0 mV at ss_cold (the row stays open).
+- Lane: `signoff sim signoff/tickcleantx.toml lane --corner ff_cold` at 29ef7e5 met every row
+  at both points (plain and every wire doubled): 0 errors over 129 bits, near swing 397.6
+  mVppd, far eye 177.9 mV and 0.856 UI, glitch 7.75 % of the swing (7.2 % before), retiming
+  margins 52.8 ps or more. It took 1532 and 1529 CPU s on a loaded machine, against 1237 and
+  1144 s in the sign-off run at ae25ed0. The other corners' lanes were not run.
+
+## cmlmux: tail spare Vds at the slow corners (attempt 2)
+- Changed: a tail of four times the fins at the same 8 mA (64 lines of 40 fins, 2560), with the
+  bias replica scaled to match (32 one-fin tails at 100 uA), data devices as listed. Less
+  current a fin lowers the tail's overdrive and so its vdssat.
+- Runs: the tail bench (benches/tail/tail_bench.py at a56600f) by hand on the tree of h-tail
+  at a56600f, with its cells replaced by bias and cmlmux so changed, at ss_hot and ss_cold.
+- Figures: tail_spare_vds -6.4 mV at ss_hot (least Vds 0.121 V against a vdssat of 0.127 V) and
+  +19.7 mV at ss_cold (0.117 V against 0.097 V), against 30 mV. vdssat fell from 0.25 to 0.13 V
+  at ss_hot, while x stayed at 0.14 V, where the data devices' Vgs puts it.
+- Why it fell short: vdssat fell by half, but x did not move, so about 30 mV was still missing
+  at ss_hot. The lower current density also raised the tail's gm per mA: the 3-sigma-low tail
+  current at ss_cold fell to 7.369 mA (sample sigma 0.263 mA; 7.756 mA on the tail it replaced), and
+  an operating-point estimate at ff_cold gave a sigma of 4.7 %, which would break
+  tail_current_3sigma. Not kept.
+
+## cmlmux: tail spare Vds at the slow corners (attempt 3)
+- Changed: attempt 2's tail (a single device of 2560 fins in 64 lines, replica 32 one-fin
+  tails) with data devices of 1.5 times the fins (six lines a side a pair, 720 fins), so they
+  need less Vgs and x rises; the replica's data devices scaled to match (nine one-fin lines).
+- Runs: the tail bench by hand on the tree of h-tail at c9d08c2 (benches/tail/tail_bench.py
+  there), with its cells replaced by bias and cmlmux so changed, at ss_hot, ss_cold and ff_cold.
+- Figures: tail_spare_vds +61.0 mV at ss_hot (least Vds 0.185 V against a vdssat of 0.124 V)
+  and +62.7 mV at ss_cold, which meets the 30 mV row. x rose by about 70 mV at both corners.
+- Why it is not kept: the tail bench's pad edge at ss_hot grew to 20.32 ps (17.93 ps with the
+  stacked tail) against the cmlmux's 20 ps edge budget, from the larger data devices' drain
+  capacitance, and the low-density tail's mismatch cuts the 3-sigma-low tail current to 7.456
+  mA at ss_cold and 7.172 mA at ff_cold (7.839 and 7.534 mA with the stacked tail). A design
+  that meets both needs the stack's low gm per mA without its lost Vds, which none of the three
+  attempts found.
