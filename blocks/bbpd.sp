@@ -17,20 +17,17 @@
 * reaches the pair through two inverters, a delay made of the same kind of pull-up and
 * pull-down as the aperture, so it tracks it over corners. Each path has one rising and one
 * falling stage, so ckd_p and ckd_n still cross at ck_p's delayed mid-point.
-* Stage 1 is sized for the clean pair's edges in the lane (7.4-8.0 ps 10-90 %, the replica
-* 36.5 ps), which turn the aperture compensation earlier than the 20 ps edges of the bbpd bench.
-* With those edges on the bench's pair, stage 1 at 6 fins left the flip 0.4, 1.6 and 2.4 ps
-* early at tt, ss_hot and ss_cold and 0.6 ps late at ff_cold, and at 3 fins 0.6 ps late, 0.4 and
-* 1.1 ps early and 1.4 ps late, the narrowest spread over corners. Stage 1: 3 fins; stage 2:
-* 2 fins (drives the 2-fin pair). Load on each clock pin: one 3 n + 3 p fin inverter gate. The
-* inverters stay one line a device: 50 mV on any one of them moves the flip 0.15 ps or less at
-* ss_hot. ---
-Nd1pn d1p ck_p vss vss nmos_lvt l=20n nfin=3
-Nd1pp d1p ck_p vddd vddd pmos_lvt l=20n nfin=3
+* Sizes set at tt by the offset sweep (bench bbpd, tt): 2/2 and 2/2 fins left the flip 3.1 ps
+* late at tt, ss_cold and ff_cold alike (the delay tracks the aperture), 4/2 left 1.4 ps,
+* 6/2 0.6 ps. Stage 1: 6 fins (fast, light load from stage 2); stage 2: 2 fins (drives the
+* 2-fin pair). Load on each clock pin: one 6 n + 6 p fin inverter gate. The inverters stay
+* one line a device: 50 mV on any one of them moves the flip 0.15 ps or less at ss_hot. ---
+Nd1pn d1p ck_p vss vss nmos_lvt l=20n nfin=6
+Nd1pp d1p ck_p vddd vddd pmos_lvt l=20n nfin=6
 Nd2pn ckd_p d1p vss vss nmos_lvt l=20n nfin=2
 Nd2pp ckd_p d1p vddd vddd pmos_lvt l=20n nfin=2
-Nd1nn d1n ck_n vss vss nmos_lvt l=20n nfin=3
-Nd1np d1n ck_n vddd vddd pmos_lvt l=20n nfin=3
+Nd1nn d1n ck_n vss vss nmos_lvt l=20n nfin=6
+Nd1np d1n ck_n vddd vddd pmos_lvt l=20n nfin=6
 Nd2nn ckd_n d1n vss vss nmos_lvt l=20n nfin=2
 Nd2np ckd_n d1n vddd vddd pmos_lvt l=20n nfin=2
 * --- StrongARM core; the "a" side wins when ck_n > ck_p (early) ---

@@ -1964,3 +1964,31 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   at leads of 1.0 and 0.375 ps. It was not kept, because the lane's edges at the other corners
   and the table's turn have not been run with it. The mismatch bench was not run on this change,
   and the row stays on signoff/pending.
+
+## bbpd: clock-path stage for the lane's edges (attempt 4)
+- What failed: mismatch_bbpd_offset (attempt 4) and bbpd_early_below_code (attempt 2), both on
+  signoff/pending. In the lane the clean pair has faster edges than the bbpd bench's 20 ps, so
+  the aperture compensation turns with the replica ahead of ck_p's rise.
+- Tried: stage 1 of the clock path (Nd1pn, Nd1pp, Nd1nn, Nd1np) at 3 fins in place of 6, commit
+  af2943f. With the bench's pair at 8 ps and ckr at 36.5 ps (10-90 %, the lane's edges at
+  ss_hot), by hand on the tree of h-bbpd2 at 2bc978b with stage 1 set on a copy of the netlist
+  (span 4 ps, step 0.25 ps), the flip lay 0.375, 1.625 and 2.375 ps early at tt, ss_hot and
+  ss_cold and 0.625 ps late at ff_cold with 6 fins, and 0.625 ps late, 0.375 and 1.125 ps early
+  and 1.375 ps late with 3 fins. Two fins gave 0.75 ps late at ss_hot with 0.25 ps of
+  hysteresis. At ss_hot, 3 fins moved ckr_to_early_max from 121.65 to 126.39 ps and power from
+  10.97 to 10.25 uW. The lane's own edges differ by corner: the model bench's alignment run at
+  af2943f gave ck_p 7.8, 5.8 and 5.1 ps and ckr 36.3, 24.7 and 17.3 ps at ss_hot, tt and
+  ff_cold.
+- Model bench at af2943f (`signoff sim ... model --corner C`): at ss_hot codes 61 to 64 read
+  early 1, 0.5, 1, 0 at replica phases +8.63, +1.08, +1.28 and -4.56 ps. Code 63 now reads early
+  (it read late at +1.33 ps before), so the threshold moved towards zero, but code 62 still splits
+  its rises by 5.86 ps. The turn stays at the first fall through one half, 62, the training
+  ends at 64, and trained_code_near_turn reads 2 against at most 1 (1 today).
+  bbpd_early_below_code reads 1 and bbpd_late_above_code 0 (394 CPU s). tt (pi_code 80, turn
+  79.5, 463 CPU s) and ff_cold (pi_code 59, turn 58.5, 583 CPU s) met every model row.
+- Mismatch bench at ss_hot at af2943f: mm_bbpd_offset_ps_worst 3.022 ps (mm_s1, turn 62 at
+  +3.02 ps) and -0.84 ps at mm_s2, against 3.09 and 5.93 ps at 1f3cca7. The trained code
+  distance read 1 and even - odd 0.558 ps (895 CPU s). tt and ss_cold were not run.
+- Fix: not kept, because trained_code_near_turn fails at ss_hot, and blocks/bbpd.sp is back at
+  6 fins. Both rows stay open. The tie at code 62 comes from the replica's split after the
+  coarse step (attempt 1), and no bbpd threshold between -1.8 and +4.0 ps removes it.
