@@ -1977,15 +1977,16 @@ Notes are appended as they happen; the latest attempt of a block is its last not
   and 1.375 ps late with 3 fins. Two fins gave 0.75 ps late at ss_hot with 0.25 ps of
   hysteresis. At ss_hot, 3 fins moved ckr_to_early_max from 121.65 to 126.39 ps and power from
   10.97 to 10.25 uW. The lane's own edges differ by corner: the model bench's alignment run at
-  af2943f gave ck_p 7.8, 5.8 and 5.1 ps and ckr 36.3, 24.7 and 17.3 ps at ss_hot, tt and
-  ff_cold.
+  af2943f gave ck_p 7.8, 5.8, 6.0 and 5.1 ps and ckr 36.3, 24.7, 27.6 and 17.3 ps at ss_hot,
+  tt, ss_cold and ff_cold, so the bench's 8 ps stood only for ss_hot.
 - Model bench at af2943f (`signoff sim ... model --corner C`): at ss_hot codes 61 to 64 read
   early 1, 0.5, 1, 0 at replica phases +8.63, +1.08, +1.28 and -4.56 ps. Code 63 now reads early
   (it read late at +1.33 ps before), so the threshold moved towards zero, but code 62 still splits
   its rises by 5.86 ps. The turn stays at the first fall through one half, 62, the training
   ends at 64, and trained_code_near_turn reads 2 against at most 1 (1 today).
   bbpd_early_below_code reads 1 and bbpd_late_above_code 0 (394 CPU s). tt (pi_code 80, turn
-  79.5, 463 CPU s) and ff_cold (pi_code 59, turn 58.5, 583 CPU s) met every model row.
+  79.5, 463 CPU s), ss_cold (pi_code 69 on a tied turn at 69, +1.72 ps with a 3.30 ps split,
+  495 CPU s) and ff_cold (pi_code 59, turn 58.5, 583 CPU s) met every model row.
 - Mismatch bench at ss_hot at af2943f: mm_bbpd_offset_ps_worst 3.022 ps (mm_s1, turn 62 at
   +3.02 ps) and -0.84 ps at mm_s2, against 3.09 and 5.93 ps at 1f3cca7. The trained code
   distance read 1 and even - odd 0.558 ps (895 CPU s). tt and ss_cold were not run.
