@@ -76,8 +76,8 @@ First review
      - high
      - Replica bias of the on-state half, mirrors of unit cells, 8 mA ± 8 %
      - bench ``tail``: 3σ-low tail current and swing over named seeds (project rows
-       ``tail_current_3sigma``, ``tail_swing_3sigma``); pending: the current misses at ff_cold
-       (7.12 mA against 7.36, bias attempts 2–4)
+       ``tail_current_3sigma``, ``tail_swing_3sigma``); met at every corner with the tail and
+       the replica as two-high stacks (bias attempt 6)
    * - R8
      - No budget covered the model's phase and duty error
      - medium

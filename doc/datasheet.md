@@ -422,17 +422,19 @@ lock_time_us 5.741. The duty-path run alone, called by hand on the same circuit,
 1.22 / 1.09 ps and 9.46 / 8.69 / 8.49 ps at ss_hot / ss_cold / ff_cold. The largest steps are
 the first ones at ss_hot, where the pad's slow edges add about 20 % to the clock's step.
 
-**cmlmux and bias.** The output mux has one static tail of 8 mA under both data pairs. Each data
+**cmlmux and bias.** The output mux has one static tail of 8 mA under both data pairs, drawn as
+64 two-high stacks of 20 over 20 fins, so each device line's threshold error moves the current
+less than in a single device. Each data
 gate is driven by a NOR of the other data rail and the select clock inside the cell, with a strong
 pull-up and a weak clocked pull-down, so the incoming gate is high before the outgoing one falls and
 the tail current never stops at a select edge (R19). In a run of equal bits the current only moves
 from one pair's device to the other pair's device on the same side. The bias forces the 100 µA
-reference through a 1/80 replica of the mux's on-state half and holds vbn with an OTA. A 5 pF
-capacitor holds vbn, and a series 2 kΩ and 1 pF on the reference pin gives the loop its zero, for a
-phase margin of 72.5, 72.6, 66.5 and 78.7 degrees at tt, ss_hot, ss_cold and ff_cold with the clocks
-held (`python3 benches/tail/cvbn_sweep.py --corner tt ss_hot ss_cold ff_cold --caps 5p --loop-only`,
-by hand on the tree of commit a56600f, 30 CPU s; bias attempt 5 in doc/failures.md gives the same
-figures at b3ae55a). The tail bench (`python3 benches/tail/tail_bench.py --corner C`) applies ten
+reference through a 1/80 replica of the mux's on-state half (16 stacks of one over one fin) and
+holds vbn with an OTA. A 5 pF capacitor holds vbn, and a series 2 kΩ and 1 pF on the reference pin
+gives the loop its zero, for a phase margin of 74.4, 63.7, 68.6 and 79.1 degrees at tt, ss_hot,
+ss_cold and ff_cold with the clocks held (`python3 benches/tail/cvbn_sweep.py --corner tt ss_hot
+ss_cold ff_cold --caps 5p --loop-only`, by hand at commit c9d08c2 with the stacked tail; bias
+attempt 6 in doc/failures.md). The tail bench (`python3 benches/tail/tail_bench.py --corner C`) applies ten
 named delvtrand seeds, sigma 10 mV, with the clocks running. Its figures below come from the
 sign-off run named under Results.
 
@@ -445,14 +447,13 @@ sign-off run named under Results.
 | tail current change for 10 mV of vdda, mA | -0.0027 | 0.0234 | -0.0010 | -0.0001 | printed (R19) |
 <!-- end tail -->
 
-The 3σ-low tail current misses 7.36 mA at ff_cold. At 10 mV a device line, the replica's eight
-one-fin tails alone take 2.93 % of the 2.7 % sigma that the row allows there, and a copy of the
-100 µA reference needs about as many lines as the replica it feeds (bias attempts 2 to 4 in
-doc/failures.md). The tail's spare Vds is measured against the model's own saturation voltage
-(BSIM-CMG vdssat) with every supply 10 mV low, and it is negative at both slow corners: at 8 mA
-the data devices need about 0.5 V of Vgs, which leaves the tail's drain at 0.12 to 0.14 V
-against a vdssat of 0.20 to 0.26 V (`signoff sim signoff/tickcleantx.toml tail --corner C`,
-cmlmux attempt 1 in doc/failures.md).
+The 3σ-low tail current holds 7.36 mA at every corner since the tail and the replica became
+two-high stacks (bias attempt 6 in doc/failures.md). The tail's spare Vds is measured across the
+stack's upper device against the model's own saturation voltage (BSIM-CMG vdssat) with every
+supply 10 mV low, and it is negative at both slow corners: at 8 mA the data devices' Vgs leaves
+the tail too little drain voltage. Three attempts (cmlmux spare Vds attempts 1 to 3 in
+doc/failures.md) did not meet the row together with the pad edge and the 3σ-low current, so the
+row stays on signoff/pending with its best figure.
 
 **mux4 and rtlatch** (`python3 benches/retime/retime.py --corner C`: the mux window bench of
 design review R2, inputs launched 60 ps after ck180 and ck0, into E1 and O1→O2 and the listed
