@@ -267,8 +267,9 @@ A lane run at ss_hot with quiet supplies (`make jitter-quiet`) stands beside the
 ## Mismatch
 
 The mismatch bench (`benches/mismatch/mismatch.py`, bench `mismatch`) draws a threshold offset
-for every device line of the eight leaf cells from a named fixed seed, with a sigma of 10 mV,
-and runs the training's transistor runs (duty path, alignment run, sampler offset) and the
+for every device line of every instance from a named fixed seed, with a sigma of 10 mV. Each
+instance gets its own copy of its cell before the draw (design review R29), so E, O and R,
+the three retiming latches and the interpolator's slices and nodes differ. The bench runs the training's transistor runs (duty path, alignment run, sampler offset) and the
 training at tt, ss_hot and ss_cold with two seeds, then at ss_cold the whole lane at seed mm_s1.
 doc/mismatch.md defines each figure and gives a longer sweep at ss_cold.
 
