@@ -2116,3 +2116,33 @@ Notes are appended as they happen; the latest attempt of a block is its last not
 - Fix: not kept, because trained_code_near_turn fails at ss_hot, and blocks/bbpd.sp is back at
   6 fins. Both rows stay open. The tie at code 62 comes from the replica's split after the
   coarse step (attempt 1), and no bbpd threshold between -1.8 and +4.0 ps removes it.
+
+## bbpd: the alignment table on a settled cycle (attempt 3)
+- What failed: bbpd_early_below_code at ss_hot (0.5 decisions against at least 1 in the sign-off
+  run of `.ci/run` at 9eafb7f), because the table's turn fell on the tied code 62 and the training
+  ended at 63 (attempt 1 above).
+- Tried: the alignment run's second power-up held each table code three ck0 cycles instead of two
+  and judged its third cycle, following R17. In benches/lane/paths.py, after a code's judged
+  cycle ends at ck0 rise b, the next judged cycle starts two ck0 rises after b instead of one
+  (a constant CODE_HOLD_CYCLES = 3, with CODE_HOLD_CYCLES - 1 calls of `first_after("ck0_rise",
+  ...)` from b). The next code is still altered 300 ps into the judged cycle, one code at a
+  time, and T_TABLE_DECK went from 12.0 to 14.5 ns so that eight codes of three cycles fit.
+- Runs: `signoff sim signoff/tickcleantx.toml model --corner C --out build/signoff/m_C` at 23972ae,
+  four corners at once on a loaded machine. Every code step came 1.5 ns apart with no contract
+  break and no code left unjudged, and every table was monotonic in phase.
+
+| corner | table codes, early fraction | turn | pi_code | code - 1 / + 1 | align ns, CPU s | bench CPU s (9eafb7f) |
+|---|---|---|---|---|---|---|
+| tt | 76-81: 1 1 1 1 0 0 | 79.5 | 80 | 1 / 0 | 10.55, 632 | 708 (545) |
+| ss_hot | 60-64: 1 1 0.5 0 0 | 62 | 62 | 1 / 0 | 10.10, 497 | 573 (471) |
+| ss_cold | 66-71: 1 1 1 0.5 0 0 | 69 | 69 | 1 / 0 | 11.08, 649 | 726 (542) |
+| ff_cold | 55-60: 1 1 1 1 0 0 | 58.5 | 59 | 1 / 0 | 10.90, 764 | 842 (630) |
+
+- The trained code lay 0.5, 0, 0 and 0.5 codes from the turn, and lock_time (6.42, 6.52, 6.49,
+  6.35 us), duty_trim_step, duty_trim_range, dead_output_flag and dead_output_no_mission were met
+  at every corner. At ss_hot the phases read +11.55, +7.43, +3.46, +0.21 and -3.49 ps, and code 62
+  still split its rises by 4.46 ps, so the tie stays and the training now ends on it. The
+  alignment run simulated 10.1 to 11.1 ns against R24's 7.5 ns, and the bench cost 22 to 34 %
+  more CPU. The lane bench, which judges the bbpd and trained-code rows, was not run.
+- Fix: not kept in the product, because the change was not run in CI. The row stays on
+  signoff/pending with these figures.
