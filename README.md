@@ -142,8 +142,12 @@ and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fai
 signoff/pending, the one list of what is not met or not built yet, with its reason.
 
 The release check (`signoff run signoff/tickcleantx.toml --release`, where nothing may be open)
-has not been run. It cannot pass while signoff/pending holds rows, and it costs a whole sign-off
-run.
+ran on a fresh clone of main at 9eafb7f, the commit of the last CI run, from 18:22 to 20:08 UTC
+beside that CI run. Its last line is `SIGNOFF FAIL tickcleantx (not signed off): 2 passed;
+failed: spec`. The spec part passed 49 of 52 items, and the four faults were caught. The three
+items that failed are the rows that signoff/pending holds: bbpd_early_below_code (0.5 decisions
+at ss_hot), tail_spare_vds (−143 mV at ss_hot) and mismatch_bbpd_offset (4.389 ps at tt). A
+release waits until each is met or is given out of reach at review.
 
 CI misses the specification's aim of 30 minutes and, in its last run, the project's own budget
 of 70 minutes. The run of `.ci/run` at 9eafb7f took 6682 s (111 minutes) of wall time on 8 cores:
