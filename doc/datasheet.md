@@ -67,8 +67,14 @@ sets its own flag and never reaches mission:
 
 You can skip training with CTRL.manual. pi_code and dcc then come from MAN_PI and MAN_DCC, as a
 bring-up script would set them. A write to RETRAIN runs the duty calibration again without
-leaving the loop. The lock time runs from the release of rst_n to status bit 0. The results
-table gives it for the model at every corner, against a limit of 1 ms.
+leaving the loop. The lock time runs from the release of rst_n to status bit 0, against a limit
+of 1 ms. Each lock time in the results table is one training of tx_core's RTL on the link model
+at that corner, started at the alignment table's turn, at one phase of the sampler clock against
+the pattern. It is not a fixed figure of the corner. From MAN_DCC the duty calibration evaluates
+trim codes until COUNT_1010 − COUNT_0101 reads 0 or turns sign, and every further code that it
+evaluates adds two counts of N samples, each after four discarded bytes (about 1.7 µs at k = 3).
+How many codes it evaluates, and so the lock time, depends on the untrimmed error and on where
+the grid of the sampler clock falls on the 1010 pattern, which nothing on the chip sets.
 
 The word domain leaves reset at the second ck0 rise after rst_n rises, and the first PRBS bit
 leaves d 750 ps after that, plus the logic's clock-to-output. You can also start tx_core with no
